@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# spice.py : corner header, cell netlist and ngspice batch runs
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+LIMITS = ROOT / "signoff/indar.limits.toml"
+LEAVES = ["rxterm", "bias", "ctle", "slicer", "sdac", "demux", "clkdiv", "clkrx"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\b", re.M)
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|no such vector|^Undefined parameter", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+# ----------------------------------------------------------------------------
+# Corner and netlist, from signoff or standalone
+# ----------------------------------------------------------------------------
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: Corner(**{key: entry[key] for key in ("name", "process", "vdd", "temp")},
+                                  **{key: entry[key] for key in ("res", "cap", "hbt") if key in entry})
+            for entry in table["corner"]}
+
+
+def current_corner(name=None):
+    """The corner that signoff set, or the named one from the locked limits."""
+    if name is None and "SIGNOFF_CORNER" in os.environ:
+        environ = os.environ
+        return Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                      float(environ["SIGNOFF_TEMP"]), environ.get("SIGNOFF_RES", "typ"),
+                      environ.get("SIGNOFF_CAP", "typ"), environ.get("SIGNOFF_HBT", "typ"))
+    table = corners()
+    if (name or "tt") not in table:
+        raise SpiceError(f"no corner named {name!r} in {LIMITS.name}")
+    return table[name or "tt"]
+
+
+def header_text(corner, seed=None):
+    """The same model sections as signoff's header; a seed selects the mismatch sections."""
+    end = "_mismatch" if seed else ""
+    dio = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}{end}", "MOShv": f"mos_{corner.process}{end}",
+                "RES": f"res_{corner.res}{end}", "CAP": f"cap_{corner.cap}{end}",
+                "HBT": f"hbt_{corner.hbt}{end}", "DIO": f"dio_{dio}"}
+    lines = [f"* {corner.name}", *(f".lib {MODELS}/corner{part}.lib {section}" for part, section in sections.items()),
+             f".option seed={seed or 1}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+class Workspace:
+    """A run folder with the header and the cell netlist that the decks include."""
+
+    def __init__(self, corner=None, folder=None, seed=None):
+        inside = "SIGNOFF_HEADER" in os.environ and corner is None
+        self.corner = current_corner(corner)
+        if folder is None:
+            folder = os.environ["SIGNOFF_DIR"] if inside else tempfile.mkdtemp(prefix=f"indar_{self.corner.name}_")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.environment = dict(os.environ, OMP_NUM_THREADS="1")
+        if inside:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+            return
+        self.seed = seed
+        self.header = self.folder / "header.spice"
+        self.header.write_text(header_text(self.corner, seed))
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
+        init = self.folder / "init"
+        init.mkdir(exist_ok=True)
+        osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+        (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+                                                    *(f"osdi {path}" for path in osdi)]) + "\n")
+        self.environment["SPICE_USERINIT_DIR"] = str(init)
+        self.environment["PDK"] = "ihp-sg13g2"
+
+    def preamble(self, with_lane=False):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if with_lane:
+            lines.append(f".include {ROOT / 'circuits/lane.sp'}")
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, deck, minutes=20):
+        """Runs one deck in batch mode and returns its printed values and log text."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice ran past {minutes} minutes") from None
+        text = done.stdout + done.stderr
+        (self.folder / f"{name}.out").write_text(text)
+        fatal = FATAL.search(text)
+        if done.returncode != 0 or fatal:
+            line = fatal.group(0) if fatal else f"exit {done.returncode}"
+            raise SpiceError(f"{name}: ngspice failed ({line.strip()}); see {self.folder / (name + '.out')}")
+        return values(text), text
+
+
+def values(text):
+    """The 'name = number' lines of an ngspice log, the last of each name."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(text)}
+
+
+def read_table(path, header=False):
+    """Columns of a wrdata file: time or frequency, then one value a vector."""
+    import numpy
+
+    data = numpy.loadtxt(path, skiprows=1 if header else 0, ndmin=2)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SpiceError(f"{path} holds no table")
+    return data
