@@ -194,7 +194,7 @@ def run_lane(ws, levels, plan, clock):
     """The whole transistor lane; returns the table of probed waveforms."""
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T + T
-    stop = START + SYMBOLS * UI + 2e-9 + 2 * 4 * UI
+    stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
     ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay - 30e-12, clock["vctl_settled_v"], stop),
            minutes=25)
     path = ws.folder / "lane.txt"
