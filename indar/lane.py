@@ -44,11 +44,10 @@ def lane_instance(boost, codes, boost_nets=None):
 def bench_sources(ws, levels, clock_delay, vctl):
     """Transmitter, clock, reference current and supply of the bench."""
     amplitude = model.level_volts(levels)
-    points = [(0.0, 0.0), (START - model.RISE / 2, 0.0)]
+    points = [(0.0, 0.0)]
     for index, value in enumerate(amplitude):
         edge = START + index * UI
         points += [(edge - model.RISE / 2, points[-1][1]), (edge + model.RISE / 2, value)]
-    points = points[1:]
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
     half = T / 2 - 60e-12
@@ -62,9 +61,9 @@ cacp txp_r chin_p 100n
 cacn txn_r chin_n 100n
 xch  chin_p chin_n pad_p pad_n channel_long
 
-* bench clock, 0.4 Vppd at 0.8 V, 60 ps edges, 50 ohm per side
-vckp ckp 0 pulse(0.7 0.9 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
-vckn ckn 0 pulse(0.9 0.7 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
+* bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
+vckp ckp 0 pulse(0.6 1.0 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
+vckn ckn 0 pulse(1.0 0.6 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
 rckp ckp ckpad_p 50
 rckn ckn ckpad_n 50
 
@@ -114,7 +113,7 @@ def ac_deck(ws, boosts):
              lane_instance(0, [0] * 6, boost_nets=["b0", "b1", "b2"]), output_loads(), ".control", "set wr_singlescale"]
     for boost in boosts:
         for bit in range(3):
-            lines.append(f"alter vb{bit} dc = {'{vdd}' if (boost >> bit) & 1 else 0}")
+            lines.append(f"alter vb{bit} dc = {ws.corner.vdd if (boost >> bit) & 1 else 0}")
         lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
                   f"let hre = real(v(xl.slc_p) - v(xl.slc_n))", f"let him = imag(v(xl.slc_p) - v(xl.slc_n))",
                   f"wrdata ac_{boost}.txt hre him"]
@@ -136,9 +135,8 @@ rref vdd iref 1meg
 xbias iref vdd 0 nbc nbk nb0 nb1 nb2 nbx nby nbz bias
 xctle ip in op on vcm 0 0 0 0 vdd 0 nbc ctle
 {chr(10).join(ties)}
-.op
 .control
-run
+op
 {chr(10).join(f'print v(rp{index})-v(rn{index})' for index in range(len(codes)))}
 .endc
 .end
