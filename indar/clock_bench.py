@@ -1,0 +1,388 @@
+# ----------------------------------------------------------------------------
+# clock_bench.py : clock receiver benches, duty loop and ramp
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+
+import numpy
+
+from . import spice
+
+T           = 1562.5e-12
+EDGE        = 60e-12
+CLOCK_EMF   = 0.4           # V per side peak to peak, 0.4 Vppd differential at the matched load
+CLOCK_DELAY = 200e-12
+WINDOW      = 30            # cycles averaged for settled figures
+BAND        = 5e-12
+ENABLE      = 12e-9
+SETTLE_STOP = 260e-9
+GAIN_STEP   = 10e-3
+RAMP_START  = 200e-9
+RAMP_TIME   = 1e-6
+RAMP_LOW    = 1.14
+RAMP_HIGH   = 1.26
+
+
+class ClockError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edge and skew arithmetic
+# ----------------------------------------------------------------------------
+def _trace(time, value):
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ClockError("a waveform needs equal time and value vectors of two points or more")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise ClockError("a waveform holds a non-finite value")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ClockError("time runs backwards in a waveform")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which the waveform crosses level, by linear interpolation."""
+    time, value = _trace(time, value)
+    above = value >= level
+    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    first, second = value[index], value[index + 1]
+    share = (level - first) / (second - first)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def skews(clk_rising, clkb_rising, period=T):
+    """Skew of each clk rising edge: the next clkb rising edge, less half a period.
+
+    Returns the clk edge times and the skews, for every clk edge that has a clkb edge
+    within one period after it.
+    """
+    clk_rising = numpy.asarray(clk_rising, dtype=float)
+    clkb_rising = numpy.asarray(clkb_rising, dtype=float)
+    if clk_rising.size < 1 or clkb_rising.size < 1:
+        raise ClockError("skew needs rising edges on both clk and clkb")
+    if numpy.any(numpy.diff(clk_rising) <= 0) or numpy.any(numpy.diff(clkb_rising) <= 0):
+        raise ClockError("edge times must increase")
+    following = numpy.searchsorted(clkb_rising, clk_rising, side="right")
+    keep = following < clkb_rising.size
+    times, following = clk_rising[keep], following[keep]
+    delay = clkb_rising[following] - times
+    keep = delay < period
+    if not numpy.any(keep):
+        raise ClockError("no clkb rising edge follows a clk rising edge within one period")
+    return times[keep], delay[keep] - period / 2
+
+
+def window(times, values, count=WINDOW):
+    """The last count samples; fails when fewer exist."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size < count:
+        raise ClockError(f"{times.size} samples where the window needs {count}")
+    return times[-count:], values[-count:]
+
+
+def worst(values):
+    """Largest magnitude, signs ignored."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ClockError("no finite values to take the worst of")
+    return float(numpy.max(numpy.abs(values)))
+
+
+def settling_time(times, values, start, final, band=BAND):
+    """Time from start until every later value stays within band of final."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    after = times >= start
+    times, values = times[after], values[after]
+    if times.size < 2:
+        raise ClockError("no samples after the start of settling")
+    outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise ClockError("the value is still outside the band at the end of the run")
+    return float(times[last + 1] - start)
+
+
+def fit_tau(times, values, start, final, floor=1e-12):
+    """Time constant of an exponential approach to final, by a straight-line fit to
+    the log of the error, from start until the error first falls below floor."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    after = times >= start
+    times, error = times[after], numpy.abs(values[after] - final)
+    below = numpy.nonzero(error < floor)[0]
+    end = below[0] if below.size else times.size
+    times, error = times[:end], error[:end]
+    if times.size < 4:
+        raise ClockError("too few samples above the floor to fit a time constant")
+    slope = numpy.polyfit(times - times[0], numpy.log(error), 1)[0]
+    if slope >= 0:
+        raise ClockError("the error does not decay, so it has no time constant")
+    return float(-1 / slope)
+
+
+def loop_gain(skew_low, skew_high, step=GAIN_STEP):
+    """Control gain in s/V: skew at vctl - step less skew at vctl + step, over 2 step.
+    It is positive when raising vctl makes the skew smaller, which the charge pump needs."""
+    if step <= 0:
+        raise ClockError("the vctl step must be positive")
+    return (skew_low - skew_high) / (2 * step)
+
+
+def time_average(time, value, start, stop):
+    """Trapezoidal mean of a waveform between start and stop."""
+    time, value = _trace(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ClockError("the averaging interval lies outside the waveform")
+    grid = numpy.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(numpy.trapezoid(numpy.interp(grid, time, value), grid) / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+PROBES = ["v(src)", "v(clk_s)", "v(clkb_s)", "v(vctl)", "i(vrx)", "v(vdd)"]
+
+
+def supply_source(vdd):
+    if isinstance(vdd, (list, tuple)):
+        points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in vdd)
+        return f"vdd  vdd 0 pwl({points})"
+    return f"vdd  vdd 0 {vdd}"
+
+
+def enable_source(enable):
+    """En low until enable, then high; none keeps it low, and zero keeps it high."""
+    if enable is None:
+        share = "0"
+    elif enable <= 0:
+        share = "1"
+    else:
+        share = f"pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} 1)"
+    return f"ven  enshare 0 {share}\nben  en 0 v=v(vdd)*v(enshare)"
+
+
+def vctl_source(vctl):
+    """A bench source on vctl, a list of (time, volts); none leaves the loop free."""
+    if vctl is None:
+        return ""
+    points = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in vctl)
+    return f"vctl vctl 0 pwl({points})"
+
+
+def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES):
+    """The clock receiver with its real load: three slicers and the divider on each phase."""
+    half = T / 2 - EDGE
+    low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
+    slicers = []
+    for phase, net in (("e", "clk_s"), ("o", "clkb_s")):
+        for index in range(3):
+            slicers += [f"xs{phase}{index} dp dn rp rn {net} q{phase}{index} qb{phase}{index} vdd 0 slicer",
+                        f"cq{phase}{index} q{phase}{index} 0 3f"]
+    unused = " ".join(["nb_ctle"] + [f"nb_dac{index}" for index in range(6)])
+    return f"""INDAR clock receiver bench, {name}
+{ws.preamble()}
+* supply, clkrx measured apart
+{supply_source(vdd)}
+vrx  vdd vrx 0
+
+* bench clock, 60 ps edges, 50 ohm per side
+vckp ckp 0 pulse({low} {high} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
+vckn ckn 0 pulse({high} {low} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
+esrc src 0 ckp ckn 1
+rckp ckp ckpad_p 50
+rckn ckn ckpad_n 50
+xterm ckpad_p ckpad_n ck_p ck_n vdd 0 rxterm
+
+* reference current and bias
+iref vdd iref 50u
+rref vdd iref 1meg
+xbias iref vdd 0 {unused} nb_clk bias
+{chr(10).join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused.split()))}
+
+* device under test and loop control
+{enable_source(enable)}
+{vctl_source(vctl)}
+xrx  ck_p ck_n clk clkb en vctl vrx 0 nb_clk clkrx
+
+* clock spines, as in the lane
+rwc   clk  clk_s  10
+rwcb  clkb clkb_s 10
+cwc1  clk    0  8f
+cwcb1 clkb   0  8f
+cwc2  clk_s  0  8f
+cwcb2 clkb_s 0  8f
+
+* slicers at a fixed decision, inputs near the CTLE output common mode
+vdp dp 0 0.825
+vdn dn 0 0.815
+vrp rp 0 0.82
+vrn rn 0 0.82
+{chr(10).join(slicers)}
+
+* divider and its outputs
+xdiv clk_s clkb_s div_e div_o clk320 vdd 0 clkdiv
+cwde div_e  0 10f
+cwdo div_o  0 10f
+cw320 clk320 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save {' '.join(probes)}
+tran 2p {stop:.6e} 0 10p
+wrdata {name}.txt {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def simulate(ws, name, stop, **options):
+    """Runs a clock deck and returns its probes by name."""
+    ws.run(name, clock_deck(ws, name, stop, **options), minutes=12)
+    path = ws.folder / f"{name}.txt"
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SpiceError(f"{name}: unreadable waveform table ({error})") from None
+    if len(names) != data.shape[1] or data.shape[0] < 100:
+        raise spice.SpiceError(f"{name}: the waveform table does not match its probes")
+    return {label.lower(): data[:, column] for column, label in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def edge_skews(wave, vdd):
+    """Edge times and skew of every cycle, with clk and clkb judged at vdd/2."""
+    time = wave["time"]
+    threshold = vdd / 2 if numpy.isscalar(vdd) else None
+    if threshold is None:
+        clk = wave["v(clk_s)"] - wave["v(vdd)"] / 2
+        clkb = wave["v(clkb_s)"] - wave["v(vdd)"] / 2
+        rising_clk, rising_clkb = crossings(time, clk, 0.0), crossings(time, clkb, 0.0)
+    else:
+        rising_clk = crossings(time, wave["v(clk_s)"], threshold)
+        rising_clkb = crossings(time, wave["v(clkb_s)"], threshold)
+    return skews(rising_clk, rising_clkb)
+
+
+def path_delay(wave, vdd, count=WINDOW):
+    """Delay from the bench clock's rising differential zero crossing to clk rising at a slicer."""
+    time = wave["time"]
+    source = crossings(time, wave["v(src)"], 0.0)
+    clk = crossings(time, wave["v(clk_s)"], vdd / 2)[-count:]
+    if source.size < 2 or clk.size < count:
+        raise ClockError("too few clock edges for the path delay")
+    index = numpy.searchsorted(source, clk, side="right") - 1
+    if numpy.any(index < 0):
+        raise ClockError("a clk edge precedes every bench clock edge")
+    return float(numpy.mean(clk - source[index]))
+
+
+def settled(wave, vdd, enable=ENABLE, with_tau=True):
+    """Figures of a loop run that holds vctl at reset until enable, then closes the loop."""
+    times, skew = edge_skews(wave, vdd)
+    off = (times > enable - 6 * T) & (times < enable)
+    if numpy.count_nonzero(off) < 3:
+        raise ClockError("too few cycles before enable for the loop-off skew")
+    last_times, last = window(times, skew)
+    final = float(numpy.mean(last))
+    start, stop = last_times[0], last_times[-1]
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    figures = {
+        "skew_ps": 1e12 * worst(last),
+        "skew_final_ps": 1e12 * final,
+        "skew_loop_off_ps": 1e12 * float(numpy.mean(skew[off])),
+        "settle_ns": 1e9 * settling_time(times, skew, enable, final),
+        "vctl_settled_v": time_average(time, wave["v(vctl)"], start, stop),
+        "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
+        "path_delay_ps": 1e12 * path_delay(wave, vdd),
+        "power_mw": 1e3 * vdd * time_average(time, wave["i(vrx)"], start, stop),
+    }
+    if with_tau:
+        figures["tau_ns"] = 1e9 * fit_tau(times, skew, enable, final)
+    return figures
+
+
+def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False):
+    """Closes the loop from its reset level and returns the settled figures, vctl among them."""
+    vdd = workspace.corner.vdd
+    wave = simulate(workspace, "clock_settle", stop, enable=enable)
+    return settled(wave, vdd, enable, with_tau)
+
+
+def gain(workspace, vctl, step=GAIN_STEP, segment=16 * T):
+    """Control gain at vctl from one run with the bench driving vctl a step below, then above."""
+    vdd = workspace.corner.vdd
+    points = [(0, vctl - step), (segment, vctl - step), (segment + 100e-12, vctl + step), (2 * segment, vctl + step)]
+    wave = simulate(workspace, "clock_gain", 2 * segment, enable=0.0, vctl=points)
+    times, skew = edge_skews(wave, vdd)
+    low = skew[(times > segment - 6 * T) & (times < segment)]
+    high = skew[times > 2 * segment - 6 * T]
+    if low.size < 3 or high.size < 3:
+        raise ClockError("too few cycles in a gain segment")
+    return loop_gain(float(numpy.mean(low)), float(numpy.mean(high)), step)
+
+
+def ramp(workspace):
+    """Settles at the low supply, ramps to the high one, and measures the loop-off skew at both."""
+    figures = {}
+    supply = [(0, RAMP_LOW), (RAMP_START, RAMP_LOW), (RAMP_START + RAMP_TIME, RAMP_HIGH),
+              (RAMP_START + RAMP_TIME + 20e-9, RAMP_HIGH)]
+    wave = simulate(workspace, "ramp_on", supply[-1][0], vdd=supply, enable=2e-9)
+    times, skew = edge_skews(wave, None)
+    during = (times >= RAMP_START) & (times <= RAMP_START + RAMP_TIME)
+    if numpy.count_nonzero(during) < 100:
+        raise ClockError("too few cycles in the supply ramp")
+    figures["skew_ps"] = 1e12 * worst(skew[during])
+    figures["skew_before_ps"] = 1e12 * float(numpy.mean(skew[(times > RAMP_START - 10 * T) & (times < RAMP_START)]))
+
+    hold = 16 * T
+    supply = [(0, RAMP_LOW), (hold, RAMP_LOW), (hold + 2e-9, RAMP_HIGH), (2 * hold + 2e-9, RAMP_HIGH)]
+    wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply)
+    times, skew = edge_skews(wave, None)
+    low = skew[(times > hold - 6 * T) & (times < hold)]
+    high = skew[times > 2 * hold + 2e-9 - 6 * T]
+    if low.size < 3 or high.size < 3:
+        raise ClockError("too few cycles at a supply end")
+    figures["skew_off_low_ps"] = 1e12 * float(numpy.mean(low))
+    figures["skew_off_high_ps"] = 1e12 * float(numpy.mean(high))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m indar.clock_bench")
+    parser.add_argument("bench", choices=["clock", "ramp"])
+    parser.add_argument("--corner")
+    parser.add_argument("--folder")
+    arguments = parser.parse_args(argv)
+    try:
+        ws = spice.Workspace(arguments.corner, arguments.folder)
+        if arguments.bench == "clock":
+            figures = settle(ws, with_tau=True)
+            figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
+        else:
+            figures = ramp(ws)
+    except (spice.SpiceError, ClockError, OSError) as error:
+        print(f"clock bench failed: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# test_clock_bench.py : edge, skew, settling and gain arithmetic
+# ----------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from indar import clock_bench
+from indar.clock_bench import ClockError, T
+
+PS = 1e-12
+NS = 1e-9
+
+
+def square(times, rising, falling, vdd=1.2, edge=40 * PS):
+    """A trapezoid wave with linear edges centred on the given crossing times."""
+    points = [(0.0, 0.0)]
+    for up, down in zip(rising, falling):
+        points += [(up - edge / 2, 0.0), (up + edge / 2, vdd), (down - edge / 2, vdd), (down + edge / 2, 0.0)]
+    points.append((times[-1], 0.0))
+    corner_times, levels = zip(*points)
+    return numpy.interp(times, corner_times, levels)
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+def test_crossings_interpolate_between_samples():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = numpy.array([0.0, 0.2, 1.0, 1.0, 0.0])
+    assert clock_bench.crossings(time, value, 0.6) == pytest.approx([1.5])
+    assert clock_bench.crossings(time, value, 0.6, rising=False) == pytest.approx([3.4])
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(ClockError):
+        clock_bench.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(ClockError):
+        clock_bench.crossings([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 0.5)
+    with pytest.raises(ClockError):
+        clock_bench.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Skew
+# ----------------------------------------------------------------------------
+def test_skew_of_known_edges():
+    clk = numpy.arange(4) * T
+    clkb = clk + T / 2 + 12 * PS
+    times, skew = clock_bench.skews(clk, clkb)
+    assert times == pytest.approx(clk)
+    assert skew == pytest.approx([12 * PS] * 4)
+
+
+def test_skew_sign_follows_the_late_phase():
+    clk = numpy.arange(4) * T
+    _, early = clock_bench.skews(clk, clk + T / 2 - 20 * PS)
+    _, late = clock_bench.skews(clk, clk + T / 2 + 20 * PS)
+    assert early == pytest.approx([-20 * PS] * 4)
+    assert late == pytest.approx([20 * PS] * 4)
+
+
+def test_swapped_phases_change_the_skew():
+    clk = numpy.arange(6) * T
+    clkb = clk + T / 2 + 30 * PS
+    _, right = clock_bench.skews(clk, clkb)
+    _, swapped = clock_bench.skews(clkb, clk)
+    assert right[0] == pytest.approx(30 * PS)
+    assert swapped[0] == pytest.approx(-30 * PS)
+
+
+def test_skew_from_waveforms_at_half_supply():
+    time = numpy.linspace(0, 8 * T, 40001)
+    rising = numpy.arange(1, 7) * T
+    clk = square(time, rising, rising + T / 2)
+    clkb = square(time, rising + T / 2 + 7 * PS, rising + T + 7 * PS)
+    wave = {"time": time, "v(clk_s)": clk, "v(clkb_s)": clkb}
+    times, skew = clock_bench.edge_skews(wave, 1.2)
+    assert skew == pytest.approx([7 * PS] * len(skew), abs=0.05 * PS)
+
+
+def test_skew_needs_edges():
+    with pytest.raises(ClockError):
+        clock_bench.skews([], [1.0])
+    with pytest.raises(ClockError):
+        clock_bench.skews([0.0, 10 * T], [20 * T])
+
+
+def test_worst_takes_magnitude_in_either_order():
+    assert clock_bench.worst([3 * PS, -9 * PS, 5 * PS]) == pytest.approx(9 * PS)
+    assert clock_bench.worst([-9 * PS, 3 * PS, 5 * PS]) == pytest.approx(9 * PS)
+    assert clock_bench.worst([5 * PS, 3 * PS, -9 * PS]) == pytest.approx(9 * PS)
+    with pytest.raises(ClockError):
+        clock_bench.worst([])
+
+
+def test_window_needs_enough_cycles():
+    times = numpy.arange(40.0)
+    assert clock_bench.window(times, times * 2, 30)[1][0] == pytest.approx(20.0)
+    with pytest.raises(ClockError):
+        clock_bench.window(times[:10], times[:10], 30)
+
+
+# ----------------------------------------------------------------------------
+# Settling and time constant
+# ----------------------------------------------------------------------------
+def decay(tau, start=10 * NS, initial=100 * PS, final=2 * PS, stop=400 * NS):
+    times = numpy.arange(0, stop, T)
+    values = numpy.where(times < start, initial, final + (initial - final) * numpy.exp(-(times - start) / tau))
+    return times, values
+
+
+def test_settling_time_of_an_exponential():
+    times, values = decay(30 * NS)
+    expected = 30 * NS * math.log(98 / 5)
+    assert clock_bench.settling_time(times, values, 10 * NS, 2 * PS) == pytest.approx(expected, abs=T)
+
+
+def test_settling_time_doubles_with_tau():
+    times, fast = decay(20 * NS)
+    _, slow = decay(40 * NS)
+    first = clock_bench.settling_time(times, fast, 10 * NS, 2 * PS)
+    second = clock_bench.settling_time(times, slow, 10 * NS, 2 * PS)
+    assert second == pytest.approx(2 * first, rel=0.05)
+
+
+def test_settling_time_counts_a_late_excursion():
+    times, values = decay(10 * NS)
+    values = values.copy()
+    values[200] += 20 * PS
+    assert clock_bench.settling_time(times, values, 10 * NS, 2 * PS) == pytest.approx(times[201] - 10 * NS)
+
+
+def test_settling_time_fails_when_unsettled():
+    times, values = decay(30 * NS, stop=60 * NS)
+    with pytest.raises(ClockError):
+        clock_bench.settling_time(times, values, 10 * NS, 2 * PS)
+
+
+def test_tau_fit_recovers_the_time_constant():
+    for tau in (15 * NS, 30 * NS):
+        times, values = decay(tau)
+        assert clock_bench.fit_tau(times, values, 10 * NS, 2 * PS) == pytest.approx(tau, rel=0.02)
+
+
+def test_tau_fit_of_a_negative_approach():
+    times, values = decay(25 * NS, initial=-80 * PS, final=-3 * PS)
+    assert clock_bench.fit_tau(times, values, 10 * NS, -3 * PS) == pytest.approx(25 * NS, rel=0.02)
+
+
+def test_tau_fit_rejects_growth_and_short_data():
+    times = numpy.arange(0, 50 * NS, T)
+    growing = 1 * PS * numpy.exp(times / (20 * NS)) + 2 * PS
+    with pytest.raises(ClockError):
+        clock_bench.fit_tau(times, growing, 0.0, 0.0)
+    with pytest.raises(ClockError):
+        clock_bench.fit_tau(times[:3], growing[:3], 0.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Gain and averages
+# ----------------------------------------------------------------------------
+def test_loop_gain_sign_and_scale():
+    assert clock_bench.loop_gain(10 * PS, -10 * PS, 10e-3) == pytest.approx(1e-9)
+    assert clock_bench.loop_gain(-10 * PS, 10 * PS, 10e-3) == pytest.approx(-1e-9)
+    assert clock_bench.loop_gain(10 * PS, -10 * PS, 5e-3) == pytest.approx(2e-9)
+    with pytest.raises(ClockError):
+        clock_bench.loop_gain(0.0, 0.0, 0.0)
+
+
+def test_time_average_weights_by_time():
+    time = numpy.array([0.0, 1.0, 1.1, 4.0])
+    value = numpy.array([0.0, 0.0, 3.0, 3.0])
+    expected = (0.5 * 0.1 * 3 + 2.9 * 3) / 4
+    assert clock_bench.time_average(time, value, 0.0, 4.0) == pytest.approx(expected)
+    with pytest.raises(ClockError):
+        clock_bench.time_average(time, value, 0.0, 5.0)
+
+
+def test_path_delay_from_source_to_clk():
+    time = numpy.linspace(0, 40 * T, 400001)
+    source_edges = numpy.arange(1, 39) * T
+    source = square(time, source_edges, source_edges + T / 2) - 0.6
+    clk = square(time, source_edges + 300 * PS, source_edges + T / 2 + 300 * PS)
+    wave = {"time": time, "v(src)": source, "v(clk_s)": clk}
+    assert clock_bench.path_delay(wave, 1.2) == pytest.approx(300 * PS, abs=0.1 * PS)
+
+
+def test_supply_source_forms():
+    assert clock_bench.supply_source(1.2) == "vdd  vdd 0 1.2"
+    assert clock_bench.supply_source([(0, 1.14), (1e-6, 1.26)]).startswith("vdd  vdd 0 pwl(")
