@@ -51,6 +51,11 @@ def bench_sources(ws, levels, clock_delay, vctl):
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
     half = T / 2 - 60e-12
+
+    # The clock runs from the first half period, because a longer static phase at the
+    # start pumps vctl away from its settled value and the loop then takes 3 tau to return.
+    rising = clock_delay % T
+    clock, first = ((0.6, 1.0), rising) if rising <= T / 2 else ((1.0, 0.6), rising - T / 2)
     return f"""
 * bench transmitter, 50 ohm per side, 100 nF coupling
 vtxp txp 0 pwl({positive})
@@ -62,8 +67,8 @@ cacn txn_r chin_n 100n
 xch  chin_p chin_n pad_p pad_n channel_long
 
 * bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
-vckp ckp 0 pulse(0.6 1.0 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
-vckn ckn 0 pulse(1.0 0.6 {clock_delay:.5e} 60p 60p {half:.5e} {T:.5e})
+vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} 60p 60p {half:.5e} {T:.5e})
+vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} 60p 60p {half:.5e} {T:.5e})
 rckp ckp ckpad_p 50
 rckn ckn ckpad_n 50
 
@@ -81,7 +86,7 @@ def output_loads():
 
 def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop):
     probes = ["v(xl.slc_p)", "v(xl.slc_n)", "v(xl.clk_s)", "v(xl.clkb_s)", "v(clk320)", "v(xl.div_e)", "v(xl.div_o)",
-              "i(vdd)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
+              "i(vdd)", "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
     return f"""INDAR lane, long channel, PRBS7
 {ws.preamble(with_lane=True)}.include {spice.ROOT / CHANNEL}
@@ -191,7 +196,7 @@ def _printed(text, count):
 def run_lane(ws, levels, plan, clock):
     """The whole transistor lane; returns the table of probed waveforms."""
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
-    clock_delay = sampling % T + T
+    clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
     ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay - 30e-12, clock["vctl_settled_v"], stop),
            minutes=25)
@@ -253,6 +258,7 @@ def analyse(wave, levels, bits, plan, vdd):
 
     # energy over the compared symbols
     start, stop = START + WINDOW[0] * UI, START + WINDOW[1] * UI
+    figures["vctl_drift_mv"] = 1e3 * float(numpy.diff(measure.sample(time, wave["v(vctl)"], [start, stop]))[0])
     figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(time, wave["i(vdd)"], vdd, start, stop, BIT_RATE)
 
     # demultiplexer capture margins

@@ -78,7 +78,7 @@ class Workspace:
         self.corner = current_corner(corner)
         if folder is None:
             folder = os.environ["SIGNOFF_DIR"] if inside else tempfile.mkdtemp(prefix=f"indar_{self.corner.name}_")
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.environment = dict(os.environ, OMP_NUM_THREADS="1")
         if inside:

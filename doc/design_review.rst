@@ -1,0 +1,83 @@
+=============================
+INDAR design review
+=============================
+
+1. Result
+=========
+
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. A later reading of the plan added cases S1 and S2. The table lists every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Thresholds trained on a linear model land 13 to 24 mV off the transistors' eye centres once the CTLE compresses the outer levels.
+     - blocks ``lane_prbs`` at ss
+     - The model applies the CTLE's large-signal transfer from a transistor staircase run after the linear sum.
+     - ``ctle`` prints the level means. The model's compression and the slicer-distance figure are not built yet (link model).
+   * - R2
+     - The pulse response's peak is not the eye centre, and the slicer's aperture delay was ignored.
+     - blocks ``model_eye_slow``
+     - The model sweeps the phase in 1/32 UI steps on the lane's symbols and sets the bench clock from the clock bench's path delay.
+     - ``lane`` prints the model eye at the chosen phase and at 1/16 UI either side. The aperture-delay term and its pytest are not built yet (link model).
+   * - R3
+     - The logic captured the 12-bit bus on the edge that launched it.
+     - corrupts words on silicon
+     - The demultiplexers launch on the falling edge of ``clk320``, the logic captures on the rising edge, and the flow gets an input delay of 1.6 to 2.3 ns.
+     - ``demux`` launches on the falling edge (lane run). The flow's slack is not built yet (logic flow).
+   * - R4
+     - An 80-symbol run cannot compare 127 bits.
+     - blocks ``lane_bits``
+     - 16 trailing symbols, a run that goes on by the channel delay and two ``clk320`` cycles, and alignment symbol by symbol.
+     - ``lane`` prints ``bits_compared``; ``tests/test_measure.py`` compares with 0 to 3 symbols of delay and both divider start states.
+   * - R5
+     - The DAC's LSB window did not fit the resistor corners, and the threshold pair had no common-mode reference.
+     - costs margin
+     - Range of at least ±250 mV with an LSB of 1.97 to 3.0 mV, and a ``vcm`` port from a replica of the CTLE's output common mode.
+     - ``model`` and ``lane`` print the LSB and both full-scale ends at every corner.
+   * - R6
+     - The loop's settling, ripple and range implied an unstated control gain and left no room for the supply ramp.
+     - blocks ``loop_settling`` or ``skew_supply_ramp``
+     - Budgets for k, τ and the loop-off skew's supply change, and a loop capacitor referred to the rail of the device that ``vctl`` drives.
+     - ``clock`` prints k, τ and the ripple; ``ramp`` prints the ramp skew and the loop-off skew at both supply ends.
+   * - R7
+     - A search tolerance of 8 counts widened the plateau beyond the eye.
+     - costs margin
+     - Tolerance of 1 count by default, at most 31.
+     - Not built yet (logic and its cocotb bench).
+   * - R8
+     - Random mismatch between the main and the replica receiver was neither budgeted nor simulated.
+     - costs margin
+     - A budget of 1.5 ps sigma with input pairs of about 7 µm², and a mismatch row.
+     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``).
+   * - R9
+     - Bring-up had no failure path after offset calibration.
+     - costs diagnosability
+     - Flagged slicers keep code 0, a search at a DAC end sets ``search_fail``, ``ready`` needs every flag clear, and a boost or route write searches again.
+     - Not built yet (logic and its cocotb bench, row ``logic_cases``).
+   * - R10
+     - One block bench per corner could not fit its CPU budget.
+     - blocks the 30-minute CI
+     - Rows sit on short benches, and the faults aim at short benches.
+     - The CPU time of each bench is read from the sign-off logs and given in the datasheet.
+   * - R11
+     - The timing window's arithmetic gave 100 ps of setup where it claimed 300 ps.
+     - margin in the circuit
+     - The capture lies T/2 + t_div after the decision's edge, with t_div of 100 to 400 ps.
+     - ``lane`` prints the demultiplexers' setup and hold margins from the transistor run.
+   * - S1
+     - On the short route with outer levels near ±300 mV, the high slicer's plateau ends beyond the DAC's +250 mV once a 50 mV offset adds to it, so the search fails on an open eye.
+     - blocks training on the short route
+     - The CTLE's gain puts the short route's outer levels near ±200 mV at minimum boost, so the plateau ends inside the DAC range with a 50 mV offset. Training on the short route at every corner with ±50 mV offsets is not built yet.
+     - ``ctle`` prints the short route's level means at every corner. The training case is not built yet (logic bench).
+   * - S2
+     - The symbol order at the demultiplexer outputs was undefined, and no bench joined them to the RTL.
+     - corrupts every word
+     - ``clk320`` falls between the odd ``q1`` capture and the next even capture, so each launch holds even ``q0``, odd ``q0``, even ``q1``, odd ``q1`` in time order with ``q0`` the older.
+     - The lane run compares bits in that fixed order. Passing the lane's outputs through the RTL's ``rx_decode`` is not built yet (logic).
