@@ -14,7 +14,7 @@ channels:
 
 # whole transistor lane at typical, with its eye plot
 lane: channels
-	$(PYTHON) -m indar.lane --corner tt --folder build/lane/tt --plot doc/lane_eye_tt.png
+	$(PYTHON) -m indar.lane --corner tt --folder build/lane/tt --plot doc/lane_eye_tt.png --margin-plot doc/margin_scan_tt.png
 
 model: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only

@@ -74,8 +74,8 @@ The plan of the slice was reviewed against its requirements before any design wo
    * - S1
      - On the short route with outer levels near ±300 mV, the high slicer's plateau ends beyond the DAC's +250 mV once a 50 mV offset adds to it, so the search fails on an open eye.
      - blocks training on the short route
-     - The CTLE's gain puts the short route's outer levels near ±200 mV at minimum boost, so the plateau ends inside the DAC range with a 50 mV offset. Training on the short route at every corner with ±50 mV offsets is not built yet.
-     - ``ctle`` prints the short route's level means at every corner. The training case is not built yet (logic bench).
+     - The CTLE's gain puts the short route's outer levels at ±200 to ±225 mV at minimum boost, and the DAC reaches ±313 mV or more at every corner, so a plateau shifted by a 50 mV offset still ends inside the range. Training on the short route at every corner with ±50 mV offsets is not built yet.
+     - ``ctle`` prints the short route's level means and ``model`` the DAC's full-scale ends at every corner. The training case is not built yet (logic bench).
    * - S2
      - The symbol order at the demultiplexer outputs was undefined, and no bench joined them to the RTL.
      - corrupts every word

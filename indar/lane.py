@@ -209,6 +209,38 @@ def run_lane(ws, levels, plan, clock):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
+def sampling_points(wave, levels, vdd):
+    """Rising clock edges at the slicers, their phase (0 even, 1 odd) and the symbol each samples."""
+    time = wave["time"]
+    instants, phases = [], []
+    for phase, clock in enumerate(("v(xl.clk_s)", "v(xl.clkb_s)")):
+        found = measure.crossings(time, wave[clock], vdd / 2, rising=True)
+        found = found[(found > START) & (found < time[-1] - UI)]
+        instants.append(found)
+        phases.append(numpy.full(found.size, phase))
+    instants, phases = numpy.concatenate(instants), numpy.concatenate(phases)
+    order = numpy.argsort(instants)
+    instants, phases = instants[order], phases[order]
+    values = measure.sample(time, wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"], instants)
+    symbol = numpy.arange(instants.size) + measure.align_samples(values, levels, search=SYMBOLS // 2)
+    return instants, phases, symbol
+
+
+def phase_eyes(wave, levels, sampling, offset=0.0):
+    """Eye heights of each phase over the compared symbols, and each phase's sampling delay."""
+    instants, phases, symbol = sampling
+    differential = wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"]
+    heights, taus = [], []
+    for phase in (0, 1):
+        inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
+        if inside.sum() < COMPARED // 2 - 1:
+            raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
+        values = measure.sample(wave["time"], differential, instants[inside] + offset)
+        heights.append(measure.eye_heights(values, levels[symbol[inside]]))
+        taus.append(float(numpy.mean(instants[inside] - START - symbol[inside] * UI)))
+    return heights, taus
+
+
 def analyse(wave, levels, bits, plan, vdd):
     time = wave["time"]
     half = vdd / 2
@@ -225,25 +257,8 @@ def analyse(wave, levels, bits, plan, vdd):
     figures.update(measure.compare(bits, received, 2 * WINDOW[0], 2 * COMPARED, search=40))
 
     # eye at the slicer inputs, each phase at its own sampling instants
-    differential = wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"]
-    instants, phases = [], []
-    for phase, clock in enumerate(("v(xl.clk_s)", "v(xl.clkb_s)")):
-        found = measure.crossings(time, wave[clock], half, rising=True)
-        found = found[(found > START) & (found < time[-1])]
-        instants.append(found)
-        phases.append(numpy.full(found.size, phase))
-    instants, phases = numpy.concatenate(instants), numpy.concatenate(phases)
-    order = numpy.argsort(instants)
-    instants, phases = instants[order], phases[order]
-    values = measure.sample(time, differential, instants)
-    symbol = numpy.arange(instants.size) + measure.align_samples(values, levels, search=SYMBOLS // 2)
-    heights, taus = [], []
-    for phase in (0, 1):
-        inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
-        if inside.sum() < COMPARED // 2 - 1:
-            raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
-        heights.append(measure.eye_heights(values[inside], levels[symbol[inside]]))
-        taus.append(float(numpy.mean(instants[inside] - START - symbol[inside] * UI)))
+    sampling = sampling_points(wave, levels, vdd)
+    heights, taus = phase_eyes(wave, levels, sampling)
     transistor_eye = min(min(row) for row in heights)
     figures["eye_height_mv"] = 1e3 * transistor_eye
     figures["eye_even_mv"] = 1e3 * min(heights[0])
@@ -304,6 +319,35 @@ def plot_eye(wave, plan, vdd, path, corner):
     figure.savefig(path)
 
 
+def plot_margin(wave, levels, plan, vdd, path, corner):
+    """Smallest eye against the sampling offset, transistors and model on the same symbols."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    sampling = sampling_points(wave, levels, vdd)
+    _, taus = phase_eyes(wave, levels, sampling)
+    response_time, response = plan["response"]
+    offsets = numpy.arange(-12, 13) * UI / 32
+    transistor, linear = [], []
+    for offset in offsets:
+        heights, _ = phase_eyes(wave, levels, sampling, offset)
+        transistor.append(1e3 * min(min(row) for row in heights))
+        linear.append(1e3 * min(model.eye_at(response_time, response, levels, WINDOW, tau + offset)[0].min() for tau in taus))
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(1e12 * offsets, transistor, "o-", ms=3, label="transistor lane")
+    axis.plot(1e12 * offsets, linear, "s--", ms=3, label="link model, same symbols")
+    axis.axhline(45, color="k", lw=0.8, ls=":")
+    axis.set_ylim(bottom=min(-50, min(transistor + linear)))
+    axis.set_xlabel("sampling offset from the trained phase (ps)")
+    axis.set_ylabel("smallest eye height (mV)")
+    axis.set_title(f"Long route margin scan, {corner}")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -319,6 +363,7 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--folder")
     parser.add_argument("--plot")
+    parser.add_argument("--margin-plot")
     arguments = parser.parse_args(argv)
 
     from . import clock_bench
@@ -345,6 +390,8 @@ def main(argv=None):
     report(figures)
     if arguments.plot:
         plot_eye(wave, plan, ws.corner.vdd, arguments.plot, ws.corner.name)
+    if arguments.margin_plot:
+        plot_margin(wave, levels, plan, ws.corner.vdd, arguments.margin_plot, ws.corner.name)
     return 0
 
 
