@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. A later reading of the plan added cases S1 and S2. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. A later reading of the plan added cases S1 and S2, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Random mismatch between the main and the replica receiver was neither budgeted nor simulated.
      - costs margin
      - A budget of 1.5 ps sigma with input pairs of about 7 µm², and a mismatch row.
-     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``).
+     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``). The input-pair budget was superseded by case C1.
    * - R9
      - Bring-up had no failure path after offset calibration.
      - costs diagnosability
@@ -81,3 +81,8 @@ The plan of the slice was reviewed against its requirements before any design wo
      - corrupts every word
      - ``clk320`` falls between the odd ``q1`` capture and the next even capture, so each launch holds even ``q0``, odd ``q0``, even ``q1``, odd ``q1`` in time order with ``q0`` the older.
      - The lane run compares bits in that fixed order. Passing the lane's outputs through the RTL's ``rx_decode`` is not built yet (logic).
+   * - C1
+     - A replica receiver with its own front end differed from the main one by up to 42.5 ps of skew over 10 fixed-seed samples at tt, because the minimum-size starved stages and inverters after the input pair mismatch and the loop sees only the replica.
+     - blocks ``skew_mismatch``
+     - Architecture change: the main and replica outputs share the receiver up to the last restoring inverter, and only the splitter, the drivers and the dummy load are copied. The random delay of every slow edge then reaches both outputs and the loop removes it. What stays unseen by the loop is the mismatch of the two splitters and drivers, whose edges are fast.
+     - ``clock_mismatch`` (row ``skew_mismatch``), ``clock`` and ``ramp`` at every corner.

@@ -27,7 +27,25 @@ Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`,
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics with estimated wire loads (no block is extracted yet), in one whole sign-off run (`signoff run signoff/indar.toml`) of this revision. The lane figures are from the whole transistor lane carrying 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel, so a run compares 128 bits and shows no low error rate.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors, long route (`lane`) | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
+| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 94.0 mV | 86.4 mV | 87.3 mV |
+| Model's eye against the transistors' (`lane`) | ≤ 20 % | 4.2 % | 2.5 % | 4.0 % |
+| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.07 pJ/bit | 1.76 pJ/bit | 2.52 pJ/bit |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch 10 ps) | 2.4 ps | 16.9 ps | 13.0 ps |
+| Loop-off skew (`clock`) | printed | 56.8 ps | −20.0 ps | 85.1 ps |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 5.1 ps | 15.5 ps | 12.0 ps |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 102 ns | 135 ns | 112 ns |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 11.7 ps worst | | |
+| RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.986 | 0.953 | 0.980 |
+| CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.38, 8.55 dB | 0.57, 9.13 dB | 0.23, 7.57 dB |
+| Slicer offset over 30 mismatch samples (`offset`) | ≤ 12 mV after trim | 3.2 mV trimmed, 49.5 mV untrimmed | | |
+| Model's eye on the lane's symbols (`model`) | ≥ 45 mV at ss | 93.3 mV | 97.2 mV | 86.0 mV |
+
+The logic, its flow, the layout of the clock receiver and the planted faults are not built yet. `signoff/pending` lists them with every other open item, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## 3. Building and testing
 
