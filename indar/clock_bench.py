@@ -7,6 +7,7 @@ import sys
 import numpy
 
 from . import spice
+from .measure import MeasureError as ClockError, crossings, trace
 
 T           = 1562.5e-12
 EDGE        = 60e-12
@@ -23,34 +24,9 @@ RAMP_LOW    = 1.14
 RAMP_HIGH   = 1.26
 
 
-class ClockError(ValueError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Edge and skew arithmetic
 # ----------------------------------------------------------------------------
-def _trace(time, value):
-    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ClockError("a waveform needs equal time and value vectors of two points or more")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise ClockError("a waveform holds a non-finite value")
-    if numpy.any(numpy.diff(time) < 0):
-        raise ClockError("time runs backwards in a waveform")
-    return time, value
-
-
-def crossings(time, value, level, rising=True):
-    """Times at which the waveform crosses level, by linear interpolation."""
-    time, value = _trace(time, value)
-    above = value >= level
-    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    first, second = value[index], value[index + 1]
-    share = (level - first) / (second - first)
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def skews(clk_rising, clkb_rising, period=T):
     """Skew of each clk rising edge: the next clkb rising edge, less half a period.
 
@@ -132,7 +108,7 @@ def loop_gain(skew_low, skew_high, step=GAIN_STEP):
 
 def time_average(time, value, start, stop):
     """Trapezoidal mean of a waveform between start and stop."""
-    time, value = _trace(time, value)
+    time, value = trace(time, value)
     if not (time[0] <= start < stop <= time[-1]):
         raise ClockError("the averaging interval lies outside the waveform")
     grid = numpy.union1d(time[(time > start) & (time < stop)], [start, stop])

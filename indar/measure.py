@@ -10,18 +10,20 @@ class MeasureError(ValueError):
     pass
 
 
-def _trace(time, value):
+def trace(time, value):
     time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("a waveform needs equal time and value vectors of two points or more")
-    if not numpy.all(numpy.isfinite(value)) or not numpy.all(numpy.diff(time) >= 0):
-        raise MeasureError("a waveform holds a non-finite value or time runs backwards")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise MeasureError("a waveform holds a non-finite value")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time runs backwards in a waveform")
     return time, value
 
 
 def crossings(time, value, level, rising=True):
     """Times at which the waveform crosses level, by linear interpolation."""
-    time, value = _trace(time, value)
+    time, value = trace(time, value)
     above = value >= level
     if rising:
         index = numpy.nonzero(~above[:-1] & above[1:])[0]
@@ -33,7 +35,7 @@ def crossings(time, value, level, rising=True):
 
 
 def sample(time, value, instants):
-    time, value = _trace(time, value)
+    time, value = trace(time, value)
     instants = numpy.asarray(instants, dtype=float)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("a sampling instant lies outside the waveform")
@@ -146,7 +148,7 @@ def setup_hold(data_edges, capture_edges):
 
 def energy_per_bit(time, supply_current, volts, start, stop, bit_rate):
     """Mean supply power over the window, divided by the bit rate, in joules."""
-    time, current = _trace(time, supply_current)
+    time, current = trace(time, supply_current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("the energy window lies outside the run")
     inside = (time >= start) & (time <= stop)
