@@ -1,6 +1,6 @@
 # INDAR
 
-INDAR is a half-rate PAM4 receiver slice at 1.28 GBd (2.56 Gb/s) for the host link of an accelerator chip, in the IHP SG13G2 1.2 V CMOS process. One design serves a short package route (3 dB loss at 640 MHz) and a long board route (8 dB). The slice terminates the line, equalises it with a CTLE, slices each symbol with three StrongARM slicers on each clock phase, and demultiplexes the six decisions to 320 MHz. The bench supplies a 640 MHz clock, and an on-chip clock receiver holds its duty cycle at 50% with a replica receiver and a charge-pump loop, so even and odd samples stay T/2 apart over supply and temperature.
+INDAR is a half-rate PAM4 receiver slice at 1.28 GBd (2.56 Gb/s) for the host link of an accelerator chip, in the IHP SG13G2 1.2 V CMOS process. One design serves a short package route (3 dB loss at 640 MHz) and a long board route (8 dB). The slice terminates the line, equalises it with a CTLE, slices each symbol with three StrongARM slicers on each clock phase, and demultiplexes the six decisions to 320 MHz. The bench supplies a 640 MHz clock, and an on-chip clock receiver holds its duty cycle at 50% with a charge-pump loop around a replica of its output stage, which carries the same load as the main outputs, so even and odd samples stay T/2 apart over supply and temperature.
 
 ## 1. Block diagram
 
@@ -9,7 +9,7 @@ INDAR is a half-rate PAM4 receiver slice at 1.28 GBd (2.56 Gb/s) for the host li
  (0.8 Vppd, 50 Ω)    (RLGC)                      └─ 3 slicers + sdac (clkb) ── 3 demux ─┤ 12 b, 320 MHz
                                                                                          ▼
  bench clock 640 MHz ── rxterm ── clkrx ── clk, clkb ── clkdiv ── clk320 ──────────▶ logic
-                                  replica ── charge pump ── vctl (pull-up bias of both receivers)
+                                  replica outputs ── charge pump ── vctl (pull-up bias of the receiver)
 ```
 
 Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`, with the reason for each size beside the device. `circuits/lane.sp` wires the leaves and carries the estimated wire loads between them.
@@ -23,7 +23,7 @@ Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`,
 | `sdac` | 6 | 8-bit two's-complement threshold and offset DAC around `vcm` |
 | `demux` | 6 | TSPC 1:2 demultiplexer, launched on the falling edge of `clk320` |
 | `clkdiv` | 1 | TSPC divide-by-two, capture phases and `clk320` |
-| `clkrx` | 1 | clock receiver, replica, charge pump and loop capacitor |
+| `clkrx` | 1 | clock receiver, replica output stage with dummy load, charge pump and loop capacitor |
 
 ## 2. Results
 
