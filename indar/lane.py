@@ -16,6 +16,7 @@ WINDOW = (PREAMBLE, PREAMBLE + COMPARED)
 BIT_RATE = 2 / UI
 T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
+CLOCK_EDGE = 60e-12
 CHANNEL = "channel/long.sp"
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 AC_POINTS, AC_STEP = 1024, 20e6
@@ -42,7 +43,10 @@ def lane_instance(boost, codes, boost_nets=None):
 
 
 def bench_sources(ws, levels, clock_delay, vctl):
-    """Transmitter, clock, reference current and supply of the bench."""
+    """Transmitter, clock, reference current and supply of the bench.
+
+    clock_delay is the time of the bench clock's rising differential zero crossing, modulo T.
+    """
     amplitude = model.level_volts(levels)
     points = [(0.0, 0.0)]
     for index, value in enumerate(amplitude):
@@ -50,11 +54,11 @@ def bench_sources(ws, levels, clock_delay, vctl):
         points += [(edge - model.RISE / 2, points[-1][1]), (edge + model.RISE / 2, value)]
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
-    half = T / 2 - 60e-12
+    half = T / 2 - CLOCK_EDGE
 
     # The clock runs from the first half period, because a longer static phase at the
     # start pumps vctl away from its settled value and the loop then takes 3 tau to return.
-    rising = clock_delay % T
+    rising = (clock_delay - CLOCK_EDGE / 2) % T
     clock, first = ((0.6, 1.0), rising) if rising <= T / 2 else ((1.0, 0.6), rising - T / 2)
     return f"""
 * bench transmitter, 50 ohm per side, 100 nF coupling
@@ -67,8 +71,8 @@ cacn txn_r chin_n 100n
 xch  chin_p chin_n pad_p pad_n channel_long
 
 * bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
-vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} 60p 60p {half:.5e} {T:.5e})
-vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} 60p 60p {half:.5e} {T:.5e})
+vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
+vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
 rckp ckp ckpad_p 50
 rckn ckn ckpad_n 50
 
@@ -198,7 +202,7 @@ def run_lane(ws, levels, plan, clock):
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay - 30e-12, clock["vctl_settled_v"], stop),
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop),
            minutes=25)
     path = ws.folder / "lane.txt"
     with open(path) as handle:
