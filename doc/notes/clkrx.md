@@ -10,11 +10,11 @@ With 5 uA pumped for half a period (3.9 fC), both the drain-switched and the sou
 
 ## Up and down currents unequal at DC
 
-The first pump took its up current through a second mirror and its down current straight from `nbias`, and the series switches degenerated each source differently, which left 4% of mismatch (about 15 ps). Both sources now mirror from their own long-channel diodes (2 um), which match to 0.1% at vctl = 0.5 V. The match degrades by about 2% for each 0.1 V that vctl settles away from 0.5 V.
+The first pump took its up current through a second mirror and its down current straight from `nbias`, and the series switches degenerated each source differently, which left 4% of mismatch (about 15 ps). Both sources now mirror from their own long-channel diodes, which are sized in the section on charge pump mismatch below.
 
 ## Splitter skew seen by the loop
 
-The pump integrates the duty cycle of the replica `clkb`, so the residual skew equals the difference between the clkb falling and clk rising delays through the splitter. With equal inverter and transmission-gate paths this was 12 ps at tt. The NMOS of the splitter inverter was narrowed to 0.8 um, which leaves 1 ps to 2 ps at tt and ss.
+The pump integrates the duty cycle of the replica `clkb`, so the residual skew equals the difference between the clkb falling and clk rising delays through the splitter. With equal inverter and transmission-gate paths this was 12 ps at tt. The NMOS of the splitter inverter was narrowed, and its final width is set by the pump offset described below.
 
 ## First stage collapsed at ss
 
