@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all channels lane model test pytest signoff pending clean
+.PHONY: all channels lane model logic-case test pytest signoff pending clean
 
 all: channels
 
@@ -18,6 +18,10 @@ lane: channels
 
 model: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only
+
+# typical link data of both routes for the logic bench
+logic-case: channels
+	$(PYTHON) -m indar.lane --corner tt --folder build/case/tt --case tests/cases/link_tt.json
 
 pytest: channels
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 # lane.py : model training and the transistor lane run
 # ----------------------------------------------------------------------------
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -13,13 +14,21 @@ from .model import UI
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
 SYMBOLS = PREAMBLE + COMPARED + TRAILING
 WINDOW = (PREAMBLE, PREAMBLE + COMPARED)
+PERIOD = symbols.bits_to_levels(symbols.prbs7(254))
 BIT_RATE = 2 / UI
 T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
 CLOCK_EDGE = 60e-12
-CHANNEL = "channel/long.sp"
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 AC_POINTS, AC_STEP = 1024, 20e6
+BOOSTS = range(8)
+DAC_PROBE = (-100, 0, 100)
+
+# channel netlist and subcircuit of each route
+ROUTES = {
+    "long":  ("channel/long.sp",  "channel_long"),
+    "short": ("channel/short.sp", "channel_short"),
+}
 
 
 def sent_stream():
@@ -42,7 +51,12 @@ def lane_instance(boost, codes, boost_nets=None):
     return "xl " + " ".join(pins)
 
 
-def bench_sources(ws, levels, clock_delay, vctl):
+def channel_lines(route, ends="chin_p chin_n pad_p pad_n"):
+    netlist, subcircuit = ROUTES[route]
+    return f".include {spice.ROOT / netlist}", f"xch {ends} {subcircuit}"
+
+
+def bench_sources(ws, levels, clock_delay, vctl, route="long"):
     """Transmitter, clock, reference current and supply of the bench.
 
     clock_delay is the time of the bench clock's rising differential zero crossing, modulo T.
@@ -68,7 +82,7 @@ rtxp txp txp_r 50
 rtxn txn txn_r 50
 cacp txp_r chin_p 100n
 cacn txn_r chin_n 100n
-xch  chin_p chin_n pad_p pad_n channel_long
+{channel_lines(route)[1]}
 
 * bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
 vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
@@ -93,7 +107,7 @@ def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop):
               "i(vdd)", "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
     return f"""INDAR lane, long channel, PRBS7
-{ws.preamble(with_lane=True)}.include {spice.ROOT / CHANNEL}
+{ws.preamble(with_lane=True)}{channel_lines("long")[0]}
 {bench_sources(ws, levels, clock_delay, vctl)}
 {lane_instance(boost, codes)}
 {output_loads()}
@@ -110,12 +124,13 @@ wrdata lane.txt {' '.join(probes)}
 """
 
 
-def ac_deck(ws, boosts):
+def ac_deck(ws, boosts, route):
     """Small-signal transfer from the transmitter EMF to the slicer inputs at each boost."""
-    lines = [f"INDAR lane small-signal transfer\n{ws.preamble(with_lane=True)}.include {spice.ROOT / CHANNEL}",
+    include, channel = channel_lines(route)
+    lines = [f"INDAR lane small-signal transfer, {route} route\n{ws.preamble(with_lane=True)}{include}",
              "vtxp txp 0 dc 0.6 ac 0.5", "vtxn txn 0 dc 0.6 ac 0.5 180",
              "rtxp txp txp_r 50", "rtxn txn txn_r 50", "cacp txp_r chin_p 100n", "cacn txn_r chin_n 100n",
-             "xch chin_p chin_n pad_p pad_n channel_long",
+             channel,
              "vckp ckpad_p 0 0.7", "vckn ckpad_n 0 0.9",
              "iref vdd iref 50u", "rref vdd iref 1meg", "vdd vdd 0 {vdd}",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
@@ -125,7 +140,7 @@ def ac_deck(ws, boosts):
             lines.append(f"alter vb{bit} dc = {ws.corner.vdd if (boost >> bit) & 1 else 0}")
         lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
                   f"let hre = real(v(xl.slc_p) - v(xl.slc_n))", f"let him = imag(v(xl.slc_p) - v(xl.slc_n))",
-                  f"wrdata ac_{boost}.txt hre him"]
+                  f"wrdata ac_{route}_{boost}.txt hre him"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -160,31 +175,61 @@ def read_transfer(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def train(ws, levels):
-    boosts = list(range(8))
-    ws.run("lane_ac", ac_deck(ws, boosts))
-    responses = {}
-    for boost in boosts:
-        frequency, transfer = read_transfer(ws.folder / f"ac_{boost}.txt")
-        responses[boost] = model.pulse_response(frequency, transfer)
-    plans = {boost: model.best_phase(*responses[boost], levels, WINDOW) for boost in boosts}
-    boost = max(boosts, key=lambda key: plans[key]["eye"])
-    plan = dict(plans[boost], boost=boost, response=responses[boost])
+def dac_transfer(ws):
+    """Threshold step and code-0 offset of the DAC, from three codes."""
+    _, text = ws.run("lane_dac", dac_deck(ws, DAC_PROBE))
+    low, middle, high = (float(value) for value in _printed(text, len(DAC_PROBE)))
+    lsb = (high - low) / (DAC_PROBE[-1] - DAC_PROBE[0])
+    return {"lsb": lsb, "offset": middle, "low": middle - 128 * lsb, "high": middle + 127 * lsb}
 
-    probe = [-100, 0, 100]
-    _, text = ws.run("lane_dac", dac_deck(ws, probe))
-    outputs = [float(value) for value in _printed(text, len(probe))]
-    lsb = (outputs[2] - outputs[0]) / 200
-    offset = outputs[1]
-    plan["lsb"], plan["dac_offset"] = lsb, offset
-    plan["dac_low"], plan["dac_high"] = offset - 128 * lsb, offset + 127 * lsb
-    plan["codes"] = [model.dac_code(threshold, lsb, offset) for threshold in plan["thresholds"]] * 2
 
-    time, response = plan["response"]
-    plan["worst_eye"] = model.worst_eye(model.cursors(time, response, plan["tau"]))
-    plan["eye_early"] = model.eye_at(time, response, levels, WINDOW, plan["tau"] - UI / 16)[0].min()
-    plan["eye_late"] = model.eye_at(time, response, levels, WINDOW, plan["tau"] + UI / 16)[0].min()
-    return plan
+def route_plans(ws, route, levels):
+    """Pulse response, trained phase and eyes of one route at every boost."""
+    ws.run(f"lane_ac_{route}", ac_deck(ws, BOOSTS, route))
+    plans = {}
+    for boost in BOOSTS:
+        time, response = model.pulse_response(*read_transfer(ws.folder / f"ac_{route}_{boost}.txt"))
+        plan = model.best_phase(time, response, levels, WINDOW)
+        tau = plan["tau"]
+        plan["response"] = (time, response)
+        plan["worst_eye"] = model.worst_eye(model.cursors(time, response, tau))
+        plan["eye_early"] = model.eye_at(time, response, levels, WINDOW, tau - UI / 16)[0].min()
+        plan["eye_late"] = model.eye_at(time, response, levels, WINDOW, tau + UI / 16)[0].min()
+        plan["period"] = model.periodic_received(PERIOD, time, response, tau)
+        heights, middles = model.pattern_eye(plan["period"], PERIOD)
+        plan["period_eye"], plan["period_thresholds"] = heights.min(), middles
+        plans[boost] = plan
+    return plans
+
+
+def model_codes(plan, dac):
+    """DAC codes nearest the model's eye centres on the periodic stream, both phases."""
+    return [model.dac_code(threshold, dac["lsb"], dac["offset"]) for threshold in plan["period_thresholds"]] * 2
+
+
+def link_fields(plans, dac):
+    """The route's part of the training link: sampled levels at every boost and the DAC transfer."""
+    return {"levels": {boost: plans[boost]["period"] for boost in BOOSTS},
+            "lsb": numpy.full(len(SLICERS), dac["lsb"]),
+            "dac_offset": numpy.full(len(SLICERS), dac["offset"])}
+
+
+def write_case(path, corner, routes, dac, command):
+    """Link data of every route at one corner, as the logic bench reads it."""
+    case = {"generated": f"generated by {command} (make logic-case); do not edit", "corner": corner,
+            "symbols": "bits_to_levels(prbs7(254)), positions 0 to 126, one period",
+            "units": "V", "routes": {}}
+    for route, plans in routes.items():
+        fields = link_fields(plans, dac)
+        case["routes"][route] = {
+            "levels": {str(boost): [round(float(value), 7) for value in values] for boost, values in fields["levels"].items()},
+            "lsb": [round(float(value), 9) for value in fields["lsb"]],
+            "dac_offset": [round(float(value), 9) for value in fields["dac_offset"]],
+            "phase": {str(boost): round(float(plans[boost]["tau"]), 15) for boost in BOOSTS},
+            "eye": {str(boost): round(float(plans[boost]["period_eye"]), 7) for boost in BOOSTS},
+            "thresholds": {str(boost): [round(float(value), 7) for value in plans[boost]["period_thresholds"]] for boost in BOOSTS}}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(case, indent=1) + "\n")
 
 
 def _printed(text, count):
@@ -202,8 +247,7 @@ def run_lane(ws, levels, plan, clock):
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop),
-           minutes=25)
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop))
     path = ws.folder / "lane.txt"
     with open(path) as handle:
         names = handle.readline().split()
@@ -243,6 +287,25 @@ def phase_eyes(wave, levels, sampling, offset=0.0):
         heights.append(measure.eye_heights(values, levels[symbol[inside]]))
         taus.append(float(numpy.mean(instants[inside] - START - symbol[inside] * UI)))
     return heights, taus
+
+
+def data_rows(decisions):
+    """The logic's twelve data inputs, one row a clk320 cycle.
+
+    decisions maps (phase, slicer, half) to the sampled output of net q{phase}{slicer}_{half}.
+    Bit 3 s + slicer carries slot s = 2 half + odd, so the slots run in time order.
+    """
+    names = [(phase, index, half) for phase, index in SLICERS for half in range(2)]
+    if sorted(decisions) != sorted(names):
+        raise measure.MeasureError("the data rows need all twelve demultiplexer outputs")
+    cycles = {len(decisions[name]) for name in names}
+    if len(cycles) != 1:
+        raise measure.MeasureError("the demultiplexer outputs differ in length")
+    rows = numpy.zeros((cycles.pop(), 12), dtype=int)
+    for phase, index, half in names:
+        slot = 2 * half + (phase == "o")
+        rows[:, 3 * slot + index] = numpy.asarray(decisions[(phase, index, half)], dtype=int)
+    return rows
 
 
 def analyse(wave, levels, bits, plan, vdd):
@@ -361,6 +424,19 @@ def report(figures):
     sys.stdout.flush()
 
 
+def boost_table(routes):
+    """Eye of every route and boost at the trained phase and 1/16 UI either side."""
+    figures = {}
+    for route, plans in routes.items():
+        for boost, plan in plans.items():
+            figures[f"{route}_boost{boost}_eye_mv"] = 1e3 * plan["eye"]
+            figures[f"{route}_boost{boost}_eye_early_mv"] = 1e3 * plan["eye_early"]
+            figures[f"{route}_boost{boost}_eye_late_mv"] = 1e3 * plan["eye_late"]
+            figures[f"{route}_boost{boost}_period_eye_mv"] = 1e3 * plan["period_eye"]
+            figures[f"{route}_boost{boost}_phase_ps"] = 1e12 * plan["tau"]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m indar.lane")
     parser.add_argument("--model-only", action="store_true")
@@ -368,19 +444,36 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--plot")
     parser.add_argument("--margin-plot")
+    parser.add_argument("--case", help="write the corner's link data for the logic bench to this file")
+    parser.add_argument("--boost-table", action="store_true", help="print the eye of every route and boost")
     arguments = parser.parse_args(argv)
-
-    from . import clock_bench
 
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
+
+    # link data of both routes
+    if arguments.case or arguments.boost_table:
+        dac = dac_transfer(ws)
+        routes = {route: route_plans(ws, route, levels) for route in ROUTES}
+        if arguments.case:
+            write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}")
+        if arguments.boost_table:
+            report(boost_table(routes))
+        return 0
+
+    from . import clock_bench
+
     clock = clock_bench.settle(ws)
-    plan = train(ws, levels)
+    plans = route_plans(ws, "long", levels)
+    dac = dac_transfer(ws)
+    boost = max(BOOSTS, key=lambda key: plans[key]["eye"])
+    plan = dict(plans[boost], boost=boost, lsb=dac["lsb"], dac_offset=dac["offset"])
+    plan["codes"] = [model.dac_code(threshold, dac["lsb"], dac["offset"]) for threshold in plan["thresholds"]] * 2
 
     model_figures = {"eye_height_mv": 1e3 * plan["eye"], "worst_eye_mv": 1e3 * plan["worst_eye"],
                      "eye_early_mv": 1e3 * plan["eye_early"], "eye_late_mv": 1e3 * plan["eye_late"],
                      "phase_ps": 1e12 * plan["tau"], "boost": plan["boost"],
-                     "dac_lsb_mv": 1e3 * plan["lsb"], "dac_low_mv": 1e3 * plan["dac_low"], "dac_high_mv": 1e3 * plan["dac_high"],
+                     "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
                      **{f"code{index}": code for index, code in enumerate(plan["codes"])},
                      "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]}
     if arguments.model_only:

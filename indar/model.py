@@ -67,6 +67,22 @@ def received(levels, time, response, tau):
     return kernel @ amplitude
 
 
+def periodic_received(levels, time, response, tau):
+    """Steady-state sampled values of a stream that repeats the given symbols without end.
+
+    Every cursor of the response is folded onto the period, so y_s = sum_k h(tau + k UI) a_((s - k) mod N).
+    """
+    amplitude = level_volts(levels)
+    count = amplitude.size
+    first, last = int(numpy.ceil(-tau / UI)), int(numpy.floor((time[-1] - tau) / UI))
+    shifts = numpy.arange(first, last + 1)
+    weights = numpy.interp(tau + shifts * UI, time, response)
+    folded = numpy.zeros(count)
+    numpy.add.at(folded, shifts % count, weights)
+    index = numpy.arange(count)
+    return folded[(index[:, None] - index[None, :]) % count] @ amplitude
+
+
 def pattern_eye(values, levels):
     """Openings and midpoints of the three eyes of sampled values by sent level."""
     values, levels = numpy.asarray(values, float), numpy.asarray(levels, int)

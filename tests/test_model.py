@@ -105,3 +105,28 @@ def test_dac_code_rounds_and_clamps():
     assert model.dac_code(-0.1, 0.0025, 0.00125) == -40
     assert model.dac_code(1.0, 0.0025, 0.0) == 127
     assert model.dac_code(-1.0, 0.0025, 0.0) == -128
+
+
+# ----------------------------------------------------------------------------
+# Periodic stream
+# ----------------------------------------------------------------------------
+def test_periodic_values_match_a_long_repeated_stream():
+    time = numpy.arange(0, 24 * 64) * (UI / 64)
+    response = 0.3 * numpy.exp(-numpy.clip(time - 2 * UI, 0, None) / (1.5 * UI)) * (time >= 2 * UI)
+    period = symbols.bits_to_levels(symbols.prbs7(254))
+    tau = 2.25 * UI
+    steady = model.periodic_received(period, time, response, tau)
+    repeated = model.received(numpy.tile(period, 3), time, response, tau)
+    assert steady.shape == (127,)
+    assert numpy.allclose(steady, repeated[2 * 127:], atol=1e-12)
+
+
+def test_periodic_values_fold_a_tail_longer_than_the_period():
+    time = numpy.arange(0, 300 * 16) * (UI / 16)
+    response = numpy.zeros(time.size)
+    response[2 * 16] = 0.5
+    response[(2 + 130) * 16] = 0.1
+    levels = symbols.bits_to_levels(symbols.prbs7(254))
+    steady = model.periodic_received(levels, time, response, 2 * UI)
+    amplitude = model.level_volts(levels)
+    assert numpy.allclose(steady, 0.5 * amplitude + 0.1 * numpy.roll(amplitude, 130))

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# test_lane.py : lane data rows and the logic's link data
+# ----------------------------------------------------------------------------
+import json
+
+import numpy
+import pytest
+
+from indar import lane, measure, symbols
+
+STREAM = symbols.bits_to_levels(symbols.prbs7(2 * 127 * 4))
+
+
+def net_decisions(levels, swap_halves=False):
+    """Per-net decisions of a demultiplexer that launches four symbols a cycle in time order."""
+    cycles = levels.size // 4
+    thermometer = numpy.stack(symbols.thermometer(levels[:4 * cycles]), axis=1)
+    decisions = {}
+    for phase, index in lane.SLICERS:
+        for half in range(2):
+            slot = 2 * half + (phase == "o")
+            net = 1 - half if swap_halves else half
+            decisions[(phase, index, net)] = thermometer[slot::4, index]
+    return decisions
+
+
+# ----------------------------------------------------------------------------
+# Data rows
+# ----------------------------------------------------------------------------
+def test_rows_follow_the_logic_bit_order():
+    rows = lane.data_rows(net_decisions(STREAM))
+    assert rows.shape == (STREAM.size // 4, 12)
+    for cycle in (0, 5, 77):
+        for slot in range(4):
+            level = STREAM[4 * cycle + slot]
+            assert list(rows[cycle, 3 * slot:3 * slot + 3]) == [int(level >= 1), int(level >= 2), int(level >= 3)]
+
+
+def test_rows_and_the_python_comparison_agree():
+    decisions = net_decisions(STREAM)
+    rows = lane.data_rows(decisions)
+    even = numpy.array([[[decisions[("e", index, half)][cycle] for half in range(2)] for index in range(3)] for cycle in range(rows.shape[0])])
+    odd = numpy.array([[[decisions[("o", index, half)][cycle] for half in range(2)] for index in range(3)] for cycle in range(rows.shape[0])])
+    python = measure.thermometer_bits(measure.demux_thermometer(even, odd))
+    logic = symbols.thermometer_to_bits(rows[:, 0::3].ravel(), rows[:, 1::3].ravel(), rows[:, 2::3].ravel())
+    assert numpy.array_equal(python, logic)
+    assert numpy.array_equal(logic, symbols.levels_to_bits(STREAM))
+
+
+def test_rows_need_every_output():
+    decisions = net_decisions(STREAM)
+    del decisions[("o", 2, 1)]
+    with pytest.raises(measure.MeasureError):
+        lane.data_rows(decisions)
+
+
+# ----------------------------------------------------------------------------
+# Link data file
+# ----------------------------------------------------------------------------
+def test_case_file_holds_every_boost(tmp_path):
+    plans = {boost: {"period": numpy.linspace(-0.2, 0.2, 127) * (1 + boost / 10), "tau": 3e-9 + boost * 1e-11,
+                     "period_eye": 0.05 + boost * 1e-3, "period_thresholds": numpy.array([-0.1, 0.0, 0.1])}
+             for boost in lane.BOOSTS}
+    dac = {"lsb": 2.5e-3, "offset": 1.2e-3}
+    path = tmp_path / "cases" / "link.json"
+    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json")
+    case = json.loads(path.read_text())
+    assert "generated" in case["generated"] and case["corner"] == "tt"
+    for route in ("long", "short"):
+        assert sorted(case["routes"][route]["levels"]) == [str(boost) for boost in range(8)]
+        assert all(len(values) == 127 for values in case["routes"][route]["levels"].values())
+        assert case["routes"][route]["lsb"] == [2.5e-3] * 6
+        assert case["routes"][route]["dac_offset"] == [1.2e-3] * 6
