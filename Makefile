@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all channels lane model test pytest signoff pending clean
+.PHONY: all channels lane model lint logic test pytest signoff pending clean
 
 all: channels
 
@@ -19,6 +20,15 @@ lane: channels
 model: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only
 
+# RTL lint; any warning of either tool fails, and every flip-flop must have its reset
+lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	yosys -q -e '.*' -p "read_slang -Weverything -Werror $(RTL) --top rx_logic; hierarchy -check -top rx_logic; proc; opt; check -assert; select -assert-none t:\$$dff t:\$$aldff t:\$$dlatch t:\$$sr"
+
+# logic bench on the typical model
+logic:
+	$(PYTHON) -m indar.logic_bench --folder build/logic
+
 pytest: channels
 	$(PYTHON) -m pytest -q tests
 
@@ -28,7 +38,7 @@ signoff: channels
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+test: lint pytest signoff pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# training.py : RTL training and word check around the link model
+# ----------------------------------------------------------------------------
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import symbols
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "logic" / "rtl"
+TESTBENCH = ROOT / "logic" / "tb"
+MODULES = ["rx_decode", "rx_gearbox", "rx_prbs", "rx_cal", "rx_seq", "rx_regs", "rx_logic"]
+TOP = "rx_logic"
+TIMESCALE = ("1ns", "1fs")
+PERIOD_NS = 3.125
+
+SLICERS = 6
+PATTERN = 127               # PRBS7 symbols in one period of the stream
+ROUTES = {"short": 0, "long": 1}
+TARGETS = (192, 128, 64)    # ones in 254 decisions inside each eye
+
+
+# ----------------------------------------------------------------------------
+# Link seen by the slicers
+# ----------------------------------------------------------------------------
+@dataclass
+class Link:
+    levels: dict            # boost -> 127 slicer-input voltages (V) on the PRBS7 stream
+    lsb: numpy.ndarray      # V per code of each slicer's threshold
+    dac_offset: numpy.ndarray
+    slicer_offset: numpy.ndarray
+    noise: float            # V rms
+    seed: int
+
+    def __post_init__(self):
+        self.levels = {int(boost): numpy.asarray(values, dtype=float) for boost, values in self.levels.items()}
+        self.lsb = numpy.asarray(self.lsb, dtype=float)
+        self.dac_offset = numpy.asarray(self.dac_offset, dtype=float)
+        self.slicer_offset = numpy.asarray(self.slicer_offset, dtype=float)
+        for boost, values in self.levels.items():
+            if values.shape != (PATTERN,):
+                raise ValueError(f"boost {boost} needs {PATTERN} levels, not {values.shape}")
+        for name in ("lsb", "dac_offset", "slicer_offset"):
+            if getattr(self, name).shape != (SLICERS,):
+                raise ValueError(f"{name} needs one value for each of the {SLICERS} slicers")
+        if not numpy.all(self.lsb > 0):
+            raise ValueError("every DAC step must be positive")
+
+    def to_dict(self):
+        return {"levels": {str(boost): values.tolist() for boost, values in sorted(self.levels.items())},
+                "lsb": self.lsb.tolist(), "dac_offset": self.dac_offset.tolist(),
+                "slicer_offset": self.slicer_offset.tolist(), "noise": float(self.noise), "seed": int(self.seed)}
+
+    @classmethod
+    def from_dict(cls, data, **changes):
+        """A link from its dictionary; slicer_offset, noise and seed default to 0, 0 and 1."""
+        fields = {"slicer_offset": numpy.zeros(SLICERS), "noise": 0.0, "seed": 1}
+        fields.update({key: data[key] for key in ("levels", "lsb", "dac_offset", "slicer_offset", "noise", "seed") if key in data})
+        fields.update(changes)
+        return cls(**fields)
+
+    def thresholds(self, codes):
+        """Input-referred threshold of each slicer at the given codes."""
+        return self.dac_offset + numpy.asarray(codes, dtype=float) * self.lsb - self.slicer_offset
+
+
+def read_links(path, **changes):
+    """Links of both routes from a JSON file of the model: {"routes": {"short": {...}, "long": {...}}}."""
+    data = json.loads(Path(path).read_text())
+    return {route: Link.from_dict(data["routes"][route], **changes) for route in ROUTES}
+
+
+def stream_levels():
+    """PAM4 level 0..3 of each of the 127 symbols of the periodic stream."""
+    return symbols.bits_to_levels(symbols.prbs7(2 * PATTERN))
+
+
+def decide(value, slicer_offset, noise, dac_offset, code, lsb):
+    """A slicer's decision: 1 when its input plus offset and noise lies above its DAC threshold."""
+    return int(value + slicer_offset + noise > dac_offset + code * lsb)
+
+
+# ----------------------------------------------------------------------------
+# Eye centres and the search on a noise-free link
+# ----------------------------------------------------------------------------
+def eye_centres(link, boost):
+    """Code at the centre of each slicer's eye, and each eye's height in volts."""
+    values, levels = link.levels[boost], stream_levels()
+    centres, heights = numpy.empty(SLICERS), numpy.empty(SLICERS)
+    for slicer in range(SLICERS):
+        index = slicer % 3
+        below, above = values[levels == index].max(), values[levels == index + 1].min()
+        centre = 0.5 * (below + above) + link.slicer_offset[slicer]
+        centres[slicer] = (centre - link.dac_offset[slicer]) / link.lsb[slicer]
+        heights[slicer] = above - below
+    return centres, heights
+
+
+def search_counts(link, boost, slicer):
+    """Ones in 254 noise-free decisions at every code from -128 to +127."""
+    codes = numpy.arange(-128, 128)
+    threshold = link.dac_offset[slicer] + codes * link.lsb[slicer] - link.slicer_offset[slicer]
+    return 2 * (link.levels[boost][None, :] > threshold[:, None]).sum(axis=1)
+
+
+def expected_search(link, boost, tol, calibration=None):
+    """Codes and search_fail flags that the search must give on a noise-free link."""
+    calibration = numpy.zeros(SLICERS, dtype=int) if calibration is None else calibration
+    codes, failed = [], []
+    for slicer in range(SLICERS):
+        counts = search_counts(link, boost, slicer)
+        hits = numpy.flatnonzero(numpy.abs(counts - TARGETS[slicer % 3]) <= tol)
+        passed = (hits.size >= 4 and hits[-1] - hits[0] == hits.size - 1
+                  and hits[0] != 0 and hits[-1] != 255)
+        codes.append(int((hits[0] + hits[-1]) // 2) - 128 if passed else int(calibration[slicer]))
+        failed.append(not passed)
+    return codes, failed
+
+
+# ----------------------------------------------------------------------------
+# Simulator runs
+# ----------------------------------------------------------------------------
+_built = {}
+
+
+def _runner(folder):
+    """The Icarus build of the RTL, made once for each command and reused by every run."""
+    from cocotb_tools.runner import get_runner
+
+    if "runner" not in _built:
+        for path in (str(ROOT), str(TESTBENCH)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        build = Path(folder).resolve() / "rtl_build"
+        build.mkdir(parents=True, exist_ok=True)
+        runner = get_runner("icarus")
+        try:
+            runner.build(sources=[RTL / f"{name}.sv" for name in MODULES], hdl_toplevel=TOP,
+                         build_dir=build, timescale=TIMESCALE, always=True, log_file=build / "build.log")
+        except (RuntimeError, SystemExit) as error:
+            raise RuntimeError(f"the RTL failed to build, see {build / 'build.log'}: {error}") from None
+        _built.update(runner=runner, build=build)
+    return _built["runner"], _built["build"]
+
+
+def run_tests(folder, module, testcase=None, env=None):
+    """Run cocotb tests of logic/tb in the folder; returns (tests, failed) from the results file."""
+    from cocotb_tools.runner import get_results
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner, build = _runner(folder)
+    results = folder / f"{module}.results.xml"
+    results.unlink(missing_ok=True)
+    # The driver writes half a cycle ahead of the capturing edge, so writes need no extra phase.
+    settings = {"COCOTB_TRUST_INERTIAL_WRITES": "1", **(env or {})}
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, build_dir=build, test_dir=folder,
+                    results_xml=str(results), extra_env=settings, timescale=TIMESCALE, log_file=folder / f"{module}.log")
+    except (RuntimeError, SystemExit) as error:
+        raise RuntimeError(f"the simulation of {module} failed, see {folder / (module + '.log')}: {error}") from None
+    try:
+        return get_results(results)
+    except RuntimeError:
+        raise RuntimeError(f"the simulation of {module} left no results, see {folder / (module + '.log')}") from None
+
+
+def _run_case(folder, testcase, case):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    case_file, result_file = folder / f"{testcase}.case.json", folder / f"{testcase}.result.json"
+    result_file.unlink(missing_ok=True)
+    case_file.write_text(json.dumps(case))
+    tests, failed = run_tests(folder, "training_tests", testcase,
+                              {"INDAR_CASE": str(case_file), "INDAR_RESULT": str(result_file)})
+    if tests != 1 or failed:
+        raise RuntimeError(f"the RTL test {testcase} failed, see {folder / 'training_tests.log'}")
+    if not result_file.is_file():
+        raise RuntimeError(f"the RTL test {testcase} wrote no results file {result_file}")
+    return json.loads(result_file.read_text())
+
+
+def train(link, route, folder, **case):
+    """Bring-up of the RTL on the link: codes, timeout, search_fail, ready, boost and cycles.
+
+    case may set boost (a BOOST write, [2:0] short and [5:3] long), tol, position (the stream's
+    first symbol) and limit (clk320 cycles allowed for the sequence).
+    """
+    if route not in ROUTES:
+        raise ValueError(f"route must be one of {sorted(ROUTES)}")
+    unknown = set(case) - {"boost", "tol", "position", "limit"}
+    if unknown:
+        raise ValueError(f"unknown training settings {sorted(unknown)}")
+    result = _run_case(folder, "train", {"link": link.to_dict(), "route": ROUTES[route], **case})
+    return {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
+            "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
+            "boost": int(result["boost"]), "cycles": int(result["cycles"])}
+
+
+def check_words(samples, first, last, folder):
+    """The RTL checker's error count over the words that hold rows first to last.
+
+    samples holds one row of twelve decisions (data_in order) per clk320 cycle, and must run
+    at least three rows past last so that the word holding row last is complete.
+    """
+    samples = numpy.asarray(samples)
+    if samples.ndim != 2 or samples.shape[1] != 12 or not numpy.isin(samples, (0, 1)).all():
+        raise ValueError("samples must be rows of twelve 0/1 decisions")
+    if not 0 <= first <= last or samples.shape[0] < last + 4:
+        raise ValueError("rows first..last must lie in samples, with three rows after last")
+    rows = [int(sum(int(bit) << position for position, bit in enumerate(row))) for row in samples]
+    result = _run_case(folder, "check", {"rows": rows, "first": int(first), "last": int(last)})
+    return int(result["errors"])

@@ -1,0 +1,262 @@
+// ----------------------------------------------------------------------------
+// rx_cal.sv : offset calibration and threshold search, six slicers
+// ----------------------------------------------------------------------------
+module rx_cal (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [11:0] data,
+    input  logic        cal_start,
+    input  logic        search_start,
+    input  logic        expire,
+    input  logic        halt,
+    input  logic [4:0]  tol,
+    output logic [47:0] codes,
+    output logic [5:0]  timeout,
+    output logic [5:0]  search_fail,
+    output logic        done
+);
+
+    // ------------------------------------------------------------------------
+    // Windows and steps
+    // ------------------------------------------------------------------------
+    localparam logic [7:0] SETTLE_LAST  = 8'd31;     // 32 cycles after a code change
+    localparam logic [7:0] COUNT_LAST   = 8'd126;    // 127 cycles, 254 decisions
+    localparam logic [1:0] ATTEMPT_LAST = 2'd3;      // four tries of the DAC ends
+
+    localparam logic [3:0] STEP_LOW  = 4'd0;
+    localparam logic [3:0] STEP_HIGH = 4'd1;
+    localparam logic [3:0] STEP_SAR  = 4'd2;
+    localparam logic [3:0] STEP_LSB  = 4'd9;
+    localparam logic [3:0] STEP_DONE = 4'd10;
+
+    // Codes are kept in offset binary and leave as two's complement
+    localparam logic [7:0] CODE_LOWEST  = 8'h00;
+    localparam logic [7:0] CODE_ZERO    = 8'h80;
+    localparam logic [7:0] CODE_HIGHEST = 8'hFF;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, EVAL} state_t;
+
+    state_t     state;
+    logic [7:0] tick;
+    logic       searching;
+    logic [7:0] sweep;
+    logic [5:0] finished_next;
+
+    // ------------------------------------------------------------------------
+    // Shared window control
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            tick      <= 8'd0;
+            searching <= 1'b0;
+            sweep     <= CODE_LOWEST;
+            done      <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (halt) begin
+                state <= IDLE;
+            end else if (cal_start || search_start) begin
+                state     <= SETTLE;
+                tick      <= 8'd0;
+                searching <= search_start && !cal_start;
+                sweep     <= CODE_LOWEST;
+            end else if (expire && state != IDLE) begin
+                state <= IDLE;
+                done  <= 1'b1;
+            end else begin
+                case (state)
+                    SETTLE: begin
+                        tick <= tick + 8'd1;
+                        if (tick == SETTLE_LAST) begin
+                            state <= COUNT;
+                            tick  <= 8'd0;
+                        end
+                    end
+                    COUNT: begin
+                        tick <= tick + 8'd1;
+                        if (tick == COUNT_LAST)
+                            state <= EVAL;
+                    end
+                    EVAL: begin
+                        tick <= 8'd0;
+                        if (searching ? sweep == CODE_HIGHEST : &finished_next) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                        end else begin
+                            state <= SETTLE;
+                            if (searching)
+                                sweep <= sweep + 8'd1;
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // One ones-counter and search state for each slicer
+    // ------------------------------------------------------------------------
+    for (genvar j = 0; j < 6; j++) begin : slicer
+        localparam int         PHASE  = j / 3;
+        localparam int         INDEX  = j % 3;
+        localparam logic [7:0] TARGET = (INDEX == 0) ? 8'd192 : (INDEX == 1) ? 8'd128 : 8'd64;
+
+        logic       early, late;
+        logic [7:0] ones;
+        logic [3:0] step;
+        logic [1:0] attempt;
+        logic       low_ok;
+        logic [7:0] sar;
+        logic [7:0] cal_code;
+        logic       found, broken;
+        logic [7:0] low, high;
+        logic       flag_time, flag_fail;
+        logic [7:0] code;
+
+        logic       mostly_ones;
+        logic       ends_ok;
+        logic [2:0] position;
+        logic [7:0] trial;
+        logic [7:0] kept;
+        logic       hit;
+        logic       adjacent;
+        logic       found_after, broken_after;
+        logic [7:0] low_after, high_after;
+        logic [7:0] middle;
+        logic       passed;
+
+        // Both decisions of this slicer in one cycle
+        assign early = data[3 * PHASE + INDEX];
+        assign late  = data[3 * (PHASE + 2) + INDEX];
+
+        // Calibration: ones at -128, zeros at +127, then one bit a window from the MSB
+        assign mostly_ones = ones[7];
+        assign ends_ok     = low_ok && !mostly_ones;
+        assign position    = 3'(STEP_LSB - step);
+        assign trial       = sar | (8'd1 << position);
+        assign kept        = mostly_ones ? trial : sar;
+
+        // Search: the plateau as it stands after this code
+        assign hit          = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
+                                               : (TARGET - ones <= {3'd0, tol});
+        assign adjacent     = (high + 8'd1 == sweep);
+        assign found_after  = found || hit;
+        assign broken_after = broken || (hit && found && !adjacent);
+        assign low_after    = (hit && !found) ? sweep : low;
+        assign high_after   = (hit && (!found || adjacent)) ? sweep : high;
+        assign middle       = 8'(({1'b0, low_after} + {1'b0, high_after}) >> 1);
+        assign passed       = found_after && !broken_after && high_after - low_after >= 8'd3
+                              && low_after != CODE_LOWEST && high_after != CODE_HIGHEST;
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                ones      <= 8'd0;
+                step      <= STEP_DONE;
+                attempt   <= 2'd0;
+                low_ok    <= 1'b0;
+                sar       <= 8'd0;
+                cal_code  <= CODE_ZERO;
+                found     <= 1'b0;
+                broken    <= 1'b0;
+                low       <= CODE_LOWEST;
+                high      <= CODE_LOWEST;
+                flag_time <= 1'b0;
+                flag_fail <= 1'b0;
+                code      <= CODE_ZERO;
+            end else begin
+                // Ones over the count window
+                if (state == SETTLE)
+                    ones <= 8'd0;
+                else if (state == COUNT)
+                    ones <= ones + {7'd0, early} + {7'd0, late};
+
+                if (cal_start) begin
+                    step      <= STEP_LOW;
+                    attempt   <= 2'd0;
+                    low_ok    <= 1'b0;
+                    sar       <= 8'd0;
+                    cal_code  <= CODE_ZERO;
+                    flag_time <= 1'b0;
+                    flag_fail <= 1'b0;
+                    code      <= CODE_LOWEST;
+                end else if (search_start) begin
+                    found     <= 1'b0;
+                    broken    <= 1'b0;
+                    low       <= CODE_LOWEST;
+                    high      <= CODE_LOWEST;
+                    flag_fail <= 1'b0;
+                    code      <= flag_time ? CODE_ZERO : CODE_LOWEST;
+
+                // Step time-out from the sequence
+                end else if (expire && state != IDLE) begin
+                    if (!searching && step != STEP_DONE) begin
+                        step      <= STEP_DONE;
+                        flag_time <= 1'b1;
+                        cal_code  <= CODE_ZERO;
+                        code      <= CODE_ZERO;
+                    end else if (searching && !flag_time) begin
+                        flag_fail <= 1'b1;
+                        code      <= cal_code;
+                    end
+
+                // Offset calibration
+                end else if (state == EVAL && !searching && step != STEP_DONE) begin
+                    if (step == STEP_LOW) begin
+                        low_ok <= mostly_ones;
+                        step   <= STEP_HIGH;
+                        code   <= CODE_HIGHEST;
+                    end else if (step == STEP_HIGH) begin
+                        if (ends_ok) begin
+                            step <= STEP_SAR;
+                            sar  <= 8'd0;
+                            code <= 8'h80;
+                        end else if (attempt == ATTEMPT_LAST) begin
+                            step      <= STEP_DONE;
+                            flag_time <= 1'b1;
+                            code      <= CODE_ZERO;
+                        end else begin
+                            attempt <= attempt + 2'd1;
+                            step    <= STEP_LOW;
+                            code    <= CODE_LOWEST;
+                        end
+                    end else begin
+                        sar <= kept;
+                        if (step == STEP_LSB) begin
+                            step     <= STEP_DONE;
+                            cal_code <= kept;
+                            code     <= kept;
+                        end else begin
+                            step <= step + 4'd1;
+                            code <= kept | (8'd1 << (position - 3'd1));
+                        end
+                    end
+
+                // Threshold search: one contiguous plateau of four codes or more
+                end else if (state == EVAL && searching && !flag_time) begin
+                    found  <= found_after;
+                    broken <= broken_after;
+                    low    <= low_after;
+                    high   <= high_after;
+                    if (sweep != CODE_HIGHEST)
+                        code <= sweep + 8'd1;
+                    else if (passed)
+                        code <= middle;
+                    else begin
+                        code      <= cal_code;
+                        flag_fail <= 1'b1;
+                    end
+                end
+            end
+        end
+
+        // Calibration of this slicer ends with this window
+        assign finished_next[j] = (step == STEP_DONE) || (step == STEP_LSB)
+                                  || (step == STEP_HIGH && !ends_ok && attempt == ATTEMPT_LAST);
+        assign codes[8 * j +: 8] = code ^ 8'h80;
+        assign timeout[j]        = flag_time;
+        assign search_fail[j]    = flag_fail;
+    end
+
+endmodule

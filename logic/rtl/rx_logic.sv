@@ -1,0 +1,150 @@
+// ----------------------------------------------------------------------------
+// rx_logic.sv : INDAR receiver logic top level
+// ----------------------------------------------------------------------------
+module rx_logic (
+    input  logic        clk320,
+    input  logic        rst_n,
+    input  logic [11:0] data_in,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic        en,
+    // The port name is fixed by the lane netlist; Verilator only warns of its C++ model
+    /* verilator lint_off SYMRSVDWORD */
+    output logic        short,
+    /* verilator lint_on SYMRSVDWORD */
+    output logic [2:0]  boost,
+    output logic [47:0] codes,
+    output logic [31:0] word,
+    output logic        word_valid,
+    output logic        word_clk,
+    output logic        ready
+);
+
+    logic [1:0]  reset_sync;
+    logic        reset_n;
+    logic [11:0] data;
+    logic [7:0]  bits;
+    logic [15:0] errors;
+    logic        prbs_enable, manual;
+    logic [4:0]  tol;
+    logic [47:0] manual_codes, trained_codes;
+    logic        start, research, errors_clear;
+    logic        busy, cal_start, search_start, expire, halt, cal_done;
+    logic [5:0]  timeout, search_fail;
+
+    // ------------------------------------------------------------------------
+    // Reset: asserted at once, released through two flops
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk320 or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------
+    // Bus capture on the rising edge; the demultiplexers launch on the falling one
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk320 or negedge reset_n) begin
+        if (!reset_n)
+            data <= 12'd0;
+        else
+            data <= data_in;
+    end
+
+    // ------------------------------------------------------------------------
+    // Data path
+    // ------------------------------------------------------------------------
+    rx_decode u_decode (
+        .thermometer (data),
+        .bits        (bits)
+    );
+
+    rx_gearbox u_gearbox (
+        .clk        (clk320),
+        .rst_n      (reset_n),
+        .bits       (bits),
+        .word       (word),
+        .word_valid (word_valid),
+        .word_clk   (word_clk)
+    );
+
+    rx_prbs u_prbs (
+        .clk        (clk320),
+        .rst_n      (reset_n),
+        .word       (word),
+        .word_valid (word_valid),
+        .enable     (prbs_enable),
+        .clear      (errors_clear),
+        .errors     (errors)
+    );
+
+    // ------------------------------------------------------------------------
+    // Training
+    // ------------------------------------------------------------------------
+    rx_cal u_cal (
+        .clk          (clk320),
+        .rst_n        (reset_n),
+        .data         (data),
+        .cal_start    (cal_start),
+        .search_start (search_start),
+        .expire       (expire),
+        .halt         (halt),
+        .tol          (tol),
+        .codes        (trained_codes),
+        .timeout      (timeout),
+        .search_fail  (search_fail),
+        .done         (cal_done)
+    );
+
+    rx_seq u_seq (
+        .clk          (clk320),
+        .rst_n        (reset_n),
+        .start        (start),
+        .research     (research),
+        .cal_done     (cal_done),
+        .timeout      (timeout),
+        .search_fail  (search_fail),
+        .en           (en),
+        .ctle_short   (short),
+        .busy         (busy),
+        .ready        (ready),
+        .cal_start    (cal_start),
+        .search_start (search_start),
+        .expire       (expire),
+        .halt         (halt)
+    );
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    rx_regs u_regs (
+        .clk          (clk320),
+        .rst_n        (reset_n),
+        .reg_addr     (reg_addr),
+        .reg_wdata    (reg_wdata),
+        .reg_we       (reg_we),
+        .reg_rdata    (reg_rdata),
+        .busy         (busy),
+        .ready        (ready),
+        .timeout      (timeout),
+        .search_fail  (search_fail),
+        .codes        (codes),
+        .errors       (errors),
+        .prbs_enable  (prbs_enable),
+        .manual       (manual),
+        .boost        (boost),
+        .tol          (tol),
+        .manual_codes (manual_codes),
+        .start        (start),
+        .research     (research),
+        .errors_clear (errors_clear)
+    );
+
+    assign codes = manual ? manual_codes : trained_codes;
+
+endmodule

@@ -1,0 +1,100 @@
+// ----------------------------------------------------------------------------
+// rx_seq.sv : bring-up sequence with a time-out for each step
+// ----------------------------------------------------------------------------
+module rx_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       research,
+    input  logic       cal_done,
+    input  logic [5:0] timeout,
+    input  logic [5:0] search_fail,
+    output logic       en,
+    output logic       ctle_short,
+    output logic       busy,
+    output logic       ready,
+    output logic       cal_start,
+    output logic       search_start,
+    output logic       expire,
+    output logic       halt
+);
+
+    // ------------------------------------------------------------------------
+    // Step lengths and time-outs in clk320 cycles
+    // ------------------------------------------------------------------------
+    localparam logic [15:0] LOOP_LAST   = 16'd511;      // loop wait, 512 cycles
+    localparam logic [15:0] CAL_LAST    = 16'd3071;     // calibration, 16 windows of 160 need 2560
+    localparam logic [15:0] SEARCH_LAST = 16'd45055;    // search, 256 windows of 160 need 40960
+
+    typedef enum logic [1:0] {LOOP, CAL, SEARCH, DONE} state_t;
+
+    state_t      state;
+    logic [15:0] count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= LOOP;
+            count        <= 16'd0;
+            en           <= 1'b0;
+            ctle_short   <= 1'b0;
+            busy         <= 1'b1;
+            ready        <= 1'b0;
+            cal_start    <= 1'b0;
+            search_start <= 1'b0;
+            expire       <= 1'b0;
+            halt         <= 1'b0;
+        end else begin
+            en           <= 1'b1;
+            cal_start    <= 1'b0;
+            search_start <= 1'b0;
+            expire       <= 1'b0;
+            halt         <= 1'b0;
+            count        <= count + 16'd1;
+
+            if (start) begin
+                state <= LOOP;
+                count <= 16'd0;
+                ctle_short <= 1'b0;
+                busy       <= 1'b1;
+                ready <= 1'b0;
+                halt  <= 1'b1;
+            end else if (research && (state == SEARCH || state == DONE)) begin
+                state        <= SEARCH;
+                count        <= 16'd0;
+                busy         <= 1'b1;
+                ready        <= 1'b0;
+                search_start <= 1'b1;
+            end else begin
+                case (state)
+                    LOOP:
+                        if (count == LOOP_LAST) begin
+                            state     <= CAL;
+                            count     <= 16'd0;
+                            ctle_short <= 1'b1;
+                            cal_start <= 1'b1;
+                        end
+                    CAL:
+                        if (cal_done) begin
+                            state        <= SEARCH;
+                            count        <= 16'd0;
+                            ctle_short   <= 1'b0;
+                            search_start <= 1'b1;
+                        end else if (count == CAL_LAST) begin
+                            expire <= 1'b1;
+                        end
+                    SEARCH:
+                        if (cal_done) begin
+                            state <= DONE;
+                            busy  <= 1'b0;
+                            ready <= ~|{timeout, search_fail};
+                        end else if (count == SEARCH_LAST) begin
+                            expire <= 1'b1;
+                        end
+                    default:
+                        count <= count;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,268 @@
+# ----------------------------------------------------------------------------
+# driver.py : cocotb driver closing both loops around the link model
+# ----------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+import numpy
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+from indar.training import PATTERN, PERIOD_NS, SLICERS, Link
+
+# ----------------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------------
+CTRL, BOOST, STATUS, CODE0, TOL, ERRORS = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA
+CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
+
+SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
+POLL = 64                   # cycles between status reads
+NOISE_BLOCK = 4096          # cycles of noise drawn at a time
+
+OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready"]
+
+
+def signed(code):
+    return code - 256 if code >= 128 else code
+
+
+def unpack_codes(raw):
+    return [signed((raw >> (8 * slicer)) & 0xFF) for slicer in range(SLICERS)]
+
+
+def case_data():
+    return json.loads(Path(os.environ["INDAR_CASE"]).read_text())
+
+
+def write_result(data):
+    Path(os.environ["INDAR_RESULT"]).write_text(json.dumps(data))
+
+
+# ----------------------------------------------------------------------------
+# Clock, reset and register access
+# ----------------------------------------------------------------------------
+def idle_inputs(dut):
+    dut.data_in.value = 0
+    dut.reg_addr.value = STATUS
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+
+
+async def start(dut, cycles=4):
+    """Clock started with reset asserted; reset released at a falling edge after the given cycles."""
+    dut.rst_n.value = 0
+    idle_inputs(dut)
+    Clock(dut.clk320, PERIOD_NS, unit="ns").start()
+    for _ in range(cycles):
+        await FallingEdge(dut.clk320)
+    dut.rst_n.value = 1
+
+
+async def write(dut, address, value):
+    await FallingEdge(dut.clk320)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk320)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = STATUS
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk320)
+    dut.reg_addr.value = address
+    await Timer(PERIOD_NS / 4, unit="ns")
+    value = dut.reg_rdata.value.to_unsigned()
+    dut.reg_addr.value = STATUS
+    return value
+
+
+def status_fields(status):
+    return {"busy": bool(status & 1), "ready": bool(status & 2),
+            "timeout": [bool((status >> (2 + slicer)) & 1) for slicer in range(SLICERS)],
+            "search_fail": [bool((status >> (8 + slicer)) & 1) for slicer in range(SLICERS)]}
+
+
+# ----------------------------------------------------------------------------
+# Link loop
+# ----------------------------------------------------------------------------
+class Loop:
+    """Drives data_in each cycle from the link's decisions on the codes, boost and short read back."""
+
+    def __init__(self, dut, link, position=None):
+        self.dut = dut
+        self.link = link
+        self.random = numpy.random.default_rng(link.seed)
+        first = int(self.random.integers(PATTERN))
+        self.position = first if position is None else int(position) % PATTERN
+        self.levels = {boost: values.tolist() * 2 for boost, values in link.levels.items()}
+        self.thresholds = {}
+        self.noise = []
+        self.noise_index = 0
+        self.cycles = 0
+        self.task = None
+
+    def threshold_of(self, raw):
+        values = self.thresholds.get(raw)
+        if values is None:
+            values = self.link.thresholds(unpack_codes(raw)).tolist()
+            self.thresholds[raw] = values
+        return values
+
+    def draw_noise(self):
+        if self.link.noise > 0:
+            self.noise = (self.random.standard_normal(12 * NOISE_BLOCK) * self.link.noise).tolist()
+        else:
+            self.noise = [0.0] * (12 * NOISE_BLOCK)
+        self.noise_index = 0
+
+    def start(self):
+        self.task = cocotb.start_soon(self.run())
+        return self
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    async def run(self):
+        dut = self.dut
+        falling = FallingEdge(dut.clk320)
+        codes, short, boost, data = dut.codes, dut.short, dut.boost, dut.data_in
+
+        # Decisions of each cycle use what the RTL drove two cycles earlier
+        await falling
+        state = (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())
+        history = [state, state]
+        while True:
+            raw, shorted, setting = history[0]
+            thresholds = self.threshold_of(raw)
+            if self.noise_index >= len(self.noise):
+                self.draw_noise()
+            noise, index = self.noise, self.noise_index
+            if shorted:
+                values = (0.0, 0.0, 0.0, 0.0)
+            else:
+                stream = self.levels[setting]
+                values = stream[self.position:self.position + 4]
+            word = 0
+            for slot in range(4):
+                value = values[slot]
+                base = 3 * (slot & 1)
+                for slicer in range(3):
+                    if value + noise[index] > thresholds[base + slicer]:
+                        word |= 1 << (3 * slot + slicer)
+                    index += 1
+            self.noise_index = index
+            data.value = word
+            self.position = (self.position + 4) % PATTERN
+            self.cycles += 1
+
+            await falling
+            history = [history[1], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
+
+
+async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
+    """Status once the sequence is no longer busy; fails past the cycle limit."""
+    end = loop.cycles + limit
+    while loop.cycles < end:
+        await Timer(POLL * PERIOD_NS, unit="ns")
+        status = await read(dut, STATUS)
+        if not status & 1:
+            return status
+    raise AssertionError(f"the sequence was still busy after {limit} cycles")
+
+
+async def outcome(dut, loop):
+    fields = status_fields(await read(dut, STATUS))
+    fields.update(codes=unpack_codes(dut.codes.value.to_unsigned()), boost=dut.boost.value.to_unsigned(),
+                  cycles=loop.cycles)
+    return fields
+
+
+async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT):
+    """Reset, the link loop and any register writes ahead of the search; returns the outcome."""
+    await start(dut)
+    loop = Loop(dut, link, position).start()
+    if route != 1:
+        await write(dut, CTRL, CTRL_PRBS | (CTRL_ROUTE if route else 0))
+    if boost is not None:
+        await write(dut, BOOST, boost)
+    if tol is not None:
+        await write(dut, TOL, tol)
+    await wait_done(dut, loop, limit)
+    return loop, await outcome(dut, loop)
+
+
+# ----------------------------------------------------------------------------
+# Rows of decisions
+# ----------------------------------------------------------------------------
+def row_bits(row):
+    """Eight decoded bits of one row, oldest symbol first and MSB first."""
+    bits = 0
+    for slot in range(4):
+        low, middle, high = ((row >> (3 * slot + slicer)) & 1 for slicer in range(3))
+        bits = (bits << 2) | (middle << 1) | (low ^ high)
+    return bits
+
+
+def level_rows(levels):
+    """Rows of twelve decisions for a stream of levels 0..3, four symbols a row."""
+    rows = []
+    for start_index in range(0, len(levels) - 3, 4):
+        row = 0
+        for slot in range(4):
+            level = int(levels[start_index + slot])
+            row |= ((level >= 1) | ((level >= 2) << 1) | ((level >= 3) << 2)) << (3 * slot)
+        rows.append(row)
+    return rows
+
+
+async def count_errors(dut, rows, first, last):
+    """The checker's count over the words holding rows first to last, rows driven from a falling edge.
+
+    Row r is captured at rising edge E0 + r. A word marked valid after edge k holds the rows
+    captured at edges k - 4 to k - 1, and its errors enter the count at edge k + 1.
+    """
+    falling = FallingEdge(dut.clk320)
+    dut.reg_addr.value = ERRORS
+    edge, phase = 0, None
+    for _ in range(8):
+        await falling
+        edge += 1
+        if int(dut.word_valid.value):
+            phase = edge % 4
+    assert phase is not None, "word_valid never rose"
+
+    launch = edge + 1
+    captured = launch + 1
+
+    def valid_edge(row):
+        edge_after = captured + row + 1
+        return edge_after + (phase - edge_after) % 4
+
+    clear_edge, read_edge = valid_edge(first), valid_edge(last) + 2
+    assert read_edge - 3 - captured < len(rows), "the word holding the last row runs past the rows"
+
+    mismatched = 0
+    while True:
+        await falling
+        edge += 1
+        row = edge - launch
+        dut.data_in.value = rows[row] if 0 <= row < len(rows) else 0
+        dut.reg_we.value = int(edge == clear_edge - 1)
+        if int(dut.word_valid.value) and edge - 4 >= captured and edge - 1 - captured < len(rows):
+            expected = 0
+            for index in range(edge - 4 - captured, edge - captured):
+                expected = (expected << 8) | row_bits(rows[index])
+            mismatched += int(dut.word.value.to_unsigned() != expected)
+        if edge == read_edge:
+            errors = dut.reg_rdata.value.to_unsigned()
+            break
+    dut.reg_addr.value = STATUS
+    assert mismatched == 0, f"{mismatched} words differ from the rows decoded in Python"
+    return errors

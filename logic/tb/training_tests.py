@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# training_tests.py : cocotb runs behind indar.training
+# ----------------------------------------------------------------------------
+import cocotb
+
+from driver import bring_up, case_data, count_errors, start, write_result
+from indar.training import Link
+
+
+@cocotb.test()
+async def train(dut):
+    case = case_data()
+    link = Link.from_dict(case["link"])
+    settings = {key: case[key] for key in ("boost", "tol", "position", "limit") if key in case}
+    loop, result = await bring_up(dut, link, route=case["route"], **settings)
+    loop.stop()
+    write_result(result)
+
+
+@cocotb.test()
+async def check(dut):
+    case = case_data()
+    await start(dut)
+    errors = await count_errors(dut, case["rows"], case["first"], case["last"])
+    write_result({"errors": errors})
