@@ -22,6 +22,9 @@ CLOCK_EDGE = 60e-12
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 AC_POINTS, AC_STEP = 1024, 20e6
 BOOSTS = range(8)
+NOISE = 1e-3                # slicer input noise, V rms, until the model has its .noise figure
+TRAININGS = [("long", 0.05, 11), ("long", -0.05, 12), ("short", 0.05, 13), ("short", -0.05, 14)]
+LANE_SEED = 21
 DAC_PROBE = (-100, 0, 100)
 
 # channel netlist and subcircuit of each route
@@ -232,6 +235,19 @@ def write_case(path, corner, routes, dac, command):
     Path(path).write_text(json.dumps(case, indent=1) + "\n")
 
 
+def rtl_training(ws, route, plans, dac, offset, seed, name):
+    """Offset calibration and threshold search of the logic on the model's link."""
+    from . import training
+
+    link = training.Link(**link_fields(plans, dac), slicer_offset=numpy.full(len(SLICERS), offset), noise=NOISE, seed=seed)
+    result = training.train(link, route, ws.folder / "logic" / name)
+    centres, _ = training.eye_centres(link, result["boost"])
+    result["centres"] = centres
+    result["flags"] = sum(result["timeout"]) + sum(result["search_fail"])
+    result["failures"] = max(result["flags"], int(not result["ready"]))
+    return result
+
+
 def _printed(text, count):
     found = [line.split("=")[1].strip() for line in text.splitlines() if line.strip().startswith("v(rp")]
     if len(found) != count:
@@ -308,6 +324,12 @@ def data_rows(decisions):
     return rows
 
 
+def compared_rows(shift_bits):
+    """Rows that hold the first and the last compared symbol, for a received stream shifted by shift_bits."""
+    first = WINDOW[0] + shift_bits // 2
+    return first // 4, (first + COMPARED - 1) // 4
+
+
 def analyse(wave, levels, bits, plan, vdd):
     time = wave["time"]
     half = vdd / 2
@@ -322,6 +344,7 @@ def analyse(wave, levels, bits, plan, vdd):
     odd = numpy.array([[[decision[("o", index, part)][cycle] for part in range(2)] for index in range(3)] for cycle in range(edges.size)])
     received = measure.thermometer_bits(measure.demux_thermometer(even, odd))
     figures.update(measure.compare(bits, received, 2 * WINDOW[0], 2 * COMPARED, search=40))
+    rows = data_rows(decision)
 
     # eye at the slicer inputs, each phase at its own sampling instants
     sampling = sampling_points(wave, levels, vdd)
@@ -355,7 +378,7 @@ def analyse(wave, levels, bits, plan, vdd):
         holds.append(hold)
     figures["demux_setup_ps"] = 1e12 * min(setups)
     figures["demux_hold_ps"] = 1e12 * min(holds)
-    return figures
+    return figures, rows
 
 
 # ----------------------------------------------------------------------------
@@ -437,6 +460,34 @@ def boost_table(routes):
     return figures
 
 
+def model_bench(ws, routes, dac):
+    """Both routes trained by the logic with every slicer offset at +50 mV and at -50 mV."""
+    figures, results = {}, []
+    for route, offset, seed in TRAININGS:
+        name = f"{route}_{'plus' if offset > 0 else 'minus'}"
+        result = rtl_training(ws, route, routes[route], dac, offset, seed, name)
+        results.append((route, result))
+        figures[f"{name}_failures"] = result["failures"]
+        figures[f"{name}_boost"] = result["boost"]
+        figures[f"{name}_code_error_lsb"] = float(numpy.abs(numpy.array(result["codes"]) - result["centres"]).max())
+    figures["search_failures"] = sum(result["failures"] for _, result in results)
+
+    # eye at the boost that the logic drove on the long route
+    driven = {result["boost"] for route, result in results if route == "long"}
+    if len(driven) != 1:
+        raise RuntimeError(f"the long-route trainings drove different boosts {sorted(driven)}")
+    boost = driven.pop()
+    plans = routes["long"]
+    plan = plans[boost]
+    figures.update({"eye_height_mv": 1e3 * plan["eye"], "worst_eye_mv": 1e3 * plan["worst_eye"],
+                    "eye_early_mv": 1e3 * plan["eye_early"], "eye_late_mv": 1e3 * plan["eye_late"],
+                    "phase_ps": 1e12 * plan["tau"], "boost": boost,
+                    "best_boost": max(BOOSTS, key=lambda key: plans[key]["eye"]),
+                    "best_eye_mv": 1e3 * max(plans[key]["eye"] for key in BOOSTS),
+                    "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"]})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m indar.lane")
     parser.add_argument("--model-only", action="store_true")
@@ -451,39 +502,42 @@ def main(argv=None):
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
 
-    # link data of both routes
-    if arguments.case or arguments.boost_table:
+    # link data and model of both routes
+    if arguments.case or arguments.boost_table or arguments.model_only:
         dac = dac_transfer(ws)
         routes = {route: route_plans(ws, route, levels) for route in ROUTES}
         if arguments.case:
             write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}")
         if arguments.boost_table:
             report(boost_table(routes))
+        if arguments.model_only:
+            report(model_bench(ws, routes, dac))
         return 0
 
-    from . import clock_bench
+    from . import clock_bench, training
 
+    # long route trained by the logic
     clock = clock_bench.settle(ws)
-    plans = route_plans(ws, "long", levels)
     dac = dac_transfer(ws)
-    boost = max(BOOSTS, key=lambda key: plans[key]["eye"])
-    plan = dict(plans[boost], boost=boost, lsb=dac["lsb"], dac_offset=dac["offset"])
-    plan["codes"] = [model.dac_code(threshold, dac["lsb"], dac["offset"]) for threshold in plan["thresholds"]] * 2
+    plans = route_plans(ws, "long", levels)
+    result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long")
+    boost = result["boost"]
+    plan = dict(plans[boost], boost=boost, codes=result["codes"])
+    report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
+            "boost": boost, "best_boost": max(BOOSTS, key=lambda key: plans[key]["eye"]),
+            "model_worst_eye_mv": 1e3 * plan["worst_eye"], "model_eye_early_mv": 1e3 * plan["eye_early"],
+            "model_eye_late_mv": 1e3 * plan["eye_late"], "model_phase_ps": 1e12 * plan["tau"],
+            "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
+            **{f"code{index}": code for index, code in enumerate(result["codes"])},
+            **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
+            "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})
 
-    model_figures = {"eye_height_mv": 1e3 * plan["eye"], "worst_eye_mv": 1e3 * plan["worst_eye"],
-                     "eye_early_mv": 1e3 * plan["eye_early"], "eye_late_mv": 1e3 * plan["eye_late"],
-                     "phase_ps": 1e12 * plan["tau"], "boost": plan["boost"],
-                     "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
-                     **{f"code{index}": code for index, code in enumerate(plan["codes"])},
-                     "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]}
-    if arguments.model_only:
-        report(model_figures)
-        return 0
-    report({f"model_{name}" if not name.startswith(("code", "vctl", "clock", "dac")) else name: value
-            for name, value in model_figures.items() if name != "eye_height_mv"})
-
+    # transistors on the trained codes, words through the logic's checker
     wave = run_lane(ws, levels, plan, clock)
-    figures = analyse(wave, levels, bits, plan, ws.corner.vdd)
+    figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd)
+    first, last = compared_rows(figures["shift_bits"])
+    figures["rx_errors"] = training.check_words(rows, first, last, ws.folder / "logic" / "check")
+    figures["rx_first_row"], figures["rx_last_row"] = first, last
     report(figures)
     if arguments.plot:
         plot_eye(wave, plan, ws.corner.vdd, arguments.plot, ws.corner.name)

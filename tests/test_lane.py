@@ -71,3 +71,18 @@ def test_case_file_holds_every_boost(tmp_path):
         assert all(len(values) == 127 for values in case["routes"][route]["levels"].values())
         assert case["routes"][route]["lsb"] == [2.5e-3] * 6
         assert case["routes"][route]["dac_offset"] == [1.2e-3] * 6
+
+
+# ----------------------------------------------------------------------------
+# Rows through the logic's checker
+# ----------------------------------------------------------------------------
+def test_checker_counts_zero_in_order_and_fails_with_halves_swapped(tmp_path):
+    from indar import training
+
+    first, last = 6, 6 + 64 // 4
+    count = last + 8
+    levels = STREAM[:4 * count]
+    ordered = training.check_words(lane.data_rows(net_decisions(levels)), first, last, tmp_path / "ordered")
+    swapped = training.check_words(lane.data_rows(net_decisions(levels, swap_halves=True)), first, last, tmp_path / "swapped")
+    assert ordered == 0
+    assert swapped > 0
