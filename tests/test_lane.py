@@ -86,3 +86,16 @@ def test_checker_counts_zero_in_order_and_fails_with_halves_swapped(tmp_path):
     swapped = training.check_words(lane.data_rows(net_decisions(levels, swap_halves=True)), first, last, tmp_path / "swapped")
     assert ordered == 0
     assert swapped > 0
+
+
+def test_checker_window_is_clear_of_the_idle_symbols_at_every_latency(tmp_path):
+    from indar import training
+
+    # 0 V at the slicers decodes as level 1 with the typical codes
+    idle = 1
+    _, sent = lane.sent_stream()
+    for lag in range(16):
+        stream = numpy.concatenate([numpy.full(lag, idle), sent, numpy.full(32, idle)])
+        stream = stream[:4 * (stream.size // 4)]
+        first, last = lane.compared_rows(2 * lag)
+        assert training.check_words(lane.data_rows(net_decisions(stream)), first, last, tmp_path / str(lag)) == 0, lag
