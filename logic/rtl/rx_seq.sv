@@ -37,7 +37,7 @@ module rx_seq (
             count        <= 16'd0;
             en           <= 1'b0;
             ctle_short   <= 1'b0;
-            busy         <= 1'b1;
+            busy         <= 1'b0;
             ready        <= 1'b0;
             cal_start    <= 1'b0;
             search_start <= 1'b0;
@@ -52,12 +52,12 @@ module rx_seq (
             count        <= count + 16'd1;
 
             if (start) begin
-                state <= LOOP;
-                count <= 16'd0;
+                state      <= LOOP;
+                count      <= 16'd0;
                 ctle_short <= 1'b0;
                 busy       <= 1'b1;
-                ready <= 1'b0;
-                halt  <= 1'b1;
+                ready      <= 1'b0;
+                halt       <= 1'b1;
             end else if (research && (state == SEARCH || state == DONE)) begin
                 state        <= SEARCH;
                 count        <= 16'd0;
@@ -66,13 +66,15 @@ module rx_seq (
                 search_start <= 1'b1;
             end else begin
                 case (state)
-                    LOOP:
+                    LOOP: begin
+                        busy <= 1'b1;
                         if (count == LOOP_LAST) begin
-                            state     <= CAL;
-                            count     <= 16'd0;
+                            state      <= CAL;
+                            count      <= 16'd0;
                             ctle_short <= 1'b1;
-                            cal_start <= 1'b1;
+                            cal_start  <= 1'b1;
                         end
+                    end
                     CAL:
                         if (cal_done) begin
                             state        <= SEARCH;

@@ -223,10 +223,11 @@ def level_rows(levels):
 
 
 async def count_errors(dut, rows, first, last):
-    """The checker's count over the words holding rows first to last, rows driven from a falling edge.
+    """The checker's count over the words holding rows first to last.
 
-    Row r is captured at rising edge E0 + r. A word marked valid after edge k holds the rows
-    captured at edges k - 4 to k - 1, and its errors enter the count at edge k + 1.
+    Row 0 is launched so that it starts a word. Row r is captured at rising edge E0 + r; a word
+    marked valid after edge k holds the rows captured at edges k - 4 to k - 1, and its errors
+    enter the count at edge k + 1.
     """
     falling = FallingEdge(dut.clk320)
     dut.reg_addr.value = ERRORS
@@ -238,15 +239,11 @@ async def count_errors(dut, rows, first, last):
             phase = edge % 4
     assert phase is not None, "word_valid never rose"
 
-    launch = edge + 1
+    launch = edge + 1 + (phase - edge - 2) % 4
     captured = launch + 1
-
-    def valid_edge(row):
-        edge_after = captured + row + 1
-        return edge_after + (phase - edge_after) % 4
-
-    clear_edge, read_edge = valid_edge(first), valid_edge(last) + 2
-    assert read_edge - 3 - captured < len(rows), "the word holding the last row runs past the rows"
+    clear_edge = captured + 4 * (first // 4) + 4
+    read_edge = captured + 4 * (last // 4) + 6
+    assert 4 * (last // 4) + 3 < len(rows), "the word holding the last row runs past the rows"
 
     mismatched = 0
     while True:

@@ -1,0 +1,319 @@
+# ----------------------------------------------------------------------------
+# logic_cases.py : cases of the logic bench on the typical model
+# ----------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+import numpy
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+import links
+from driver import (BOOST, CODE0, CTRL, CTRL_PRBS, CTRL_ROUTE, ERRORS, OUTPUTS, STATUS, TOL, Loop, bring_up,
+                    count_errors, idle_inputs, level_rows, outcome, read, start, status_fields, wait_done, write)
+from indar.training import PERIOD_NS, SLICERS, Link, eye_centres, expected_search, search_counts, stream_levels
+
+CENTRE_LSB = 2              # trained code within this many codes of the eye centre
+OFFSET = 0.05               # slicer offsets of the short-route cases (V)
+NOISE = 1e-3                # V rms at the slicers where the model's file gives none
+SEED = 20
+RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0,
+                 **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
+
+figures = {}
+
+
+def record(**values):
+    figures.update(values)
+    Path(os.environ["INDAR_RESULT"]).write_text(json.dumps(figures))
+
+
+def typical(route, **changes):
+    """The typical corner's link of the route, with seeded noise."""
+    data = json.loads(Path(os.environ["INDAR_LINKS"]).read_text())["routes"][route]
+    changes.setdefault("noise", data.get("noise", NOISE))
+    changes.setdefault("seed", data.get("seed", SEED))
+    return Link.from_dict(data, **changes)
+
+
+def report(dut, name, result, centres=None):
+    line = f"{name}: codes {result['codes']} timeout {result['timeout']} search_fail {result['search_fail']}"
+    if centres is not None:
+        line += f" centres {numpy.round(centres, 1).tolist()}"
+    dut._log.info(line)
+
+
+def assert_centred(result, centres, slicers=range(SLICERS)):
+    for slicer in slicers:
+        distance = result["codes"][slicer] - centres[slicer]
+        assert abs(distance) <= CENTRE_LSB, \
+            f"slicer {slicer} trained at {result['codes'][slicer]}, {distance:+.1f} codes from its eye centre"
+
+
+def assert_trained(result, centres):
+    assert not any(result["timeout"]) and not any(result["search_fail"]), "a flag is set"
+    assert result["ready"], "ready is low"
+    assert_centred(result, centres)
+
+
+def calibration_code(link, slicer):
+    """Last code whose decisions on a shorted input are ones, without noise."""
+    return int(numpy.ceil((link.slicer_offset[slicer] - link.dac_offset[slicer]) / link.lsb[slicer])) - 1
+
+
+# ----------------------------------------------------------------------------
+# Training on the typical model
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def long_route_centred(dut):
+    link = typical("long")
+    loop, result = await bring_up(dut, link, route=1)
+    loop.stop()
+    centres = eye_centres(link, result["boost"])[0]
+    report(dut, "long route", result, centres)
+    assert_trained(result, centres)
+
+
+async def short_route_with_offset(dut, offset):
+    link = typical("short", slicer_offset=numpy.full(SLICERS, offset))
+    loop, result = await bring_up(dut, link, route=0)
+    loop.stop()
+    centres = eye_centres(link, result["boost"])[0]
+    report(dut, f"short route at {offset * 1e3:+.0f} mV", result, centres)
+    assert_trained(result, centres)
+
+
+@cocotb.test()
+async def short_route_offset_plus(dut):
+    await short_route_with_offset(dut, OFFSET)
+
+
+@cocotb.test()
+async def short_route_offset_minus(dut):
+    await short_route_with_offset(dut, -OFFSET)
+
+
+@cocotb.test()
+async def offset_beyond_dac(dut):
+    base = typical("long")
+    beyond = 4
+    offsets = base.slicer_offset.copy()
+    offsets[beyond] = base.dac_offset[beyond] + 127 * base.lsb[beyond] + OFFSET
+    link = typical("long", slicer_offset=offsets)
+    loop, result = await bring_up(dut, link, route=1)
+    loop.stop()
+    centres = eye_centres(link, result["boost"])[0]
+    report(dut, "offset beyond the DAC", result, centres)
+    flagged = result["timeout"][beyond] and result["codes"][beyond] == 0 and not result["search_fail"][beyond]
+    record(timeout_flagged=int(flagged))
+    assert result["timeout"] == [slicer == beyond for slicer in range(SLICERS)], "wrong time-out flags"
+    assert result["codes"][beyond] == 0, "the flagged slicer left code 0"
+    assert not any(result["search_fail"]), "a search failed"
+    assert not result["ready"], "ready is high with a flag set"
+    assert_centred(result, centres, [slicer for slicer in range(SLICERS) if slicer != beyond])
+
+
+# ----------------------------------------------------------------------------
+# Special eyes on synthetic links
+# ----------------------------------------------------------------------------
+def plateau_widths(link, boost, tol=1):
+    widths = []
+    for slicer in range(SLICERS):
+        counts = search_counts(link, boost, slicer)
+        widths.append(int(numpy.count_nonzero(numpy.abs(counts - (192, 128, 64)[slicer % 3]) <= tol)))
+    return widths
+
+
+async def failed_search(dut, name, link, expected_fail):
+    loop, result = await bring_up(dut, link, route=1)
+    loop.stop()
+    report(dut, name, result, eye_centres(link, result["boost"])[0])
+    assert result["search_fail"] == expected_fail, f"search_fail {result['search_fail']}, expected {expected_fail}"
+    assert not any(result["timeout"]), "a calibration timed out"
+    assert not result["ready"], "ready is high with a flag set"
+    for slicer in range(SLICERS):
+        if expected_fail[slicer]:
+            assert abs(result["codes"][slicer] - calibration_code(link, slicer)) <= 1, \
+                f"slicer {slicer} left its calibration code"
+    return result
+
+
+@cocotb.test()
+async def closed_eye(dut):
+    link = links.synthetic(-0.004)
+    widths = plateau_widths(link, 6)
+    assert any(1 <= width <= 3 for width in widths), "the closed eye has no short plateau to reject"
+    await failed_search(dut, "closed eye", link, [True] * SLICERS)
+
+
+@cocotb.test()
+async def narrow_eye(dut):
+    link = links.synthetic(0.006)
+    assert all(2 <= width <= 3 for width in plateau_widths(link, 6)), "the eye is not 2 to 3 codes wide"
+    await failed_search(dut, "eye narrower than 4 codes", link, [True] * SLICERS)
+
+
+@cocotb.test()
+async def plateau_at_dac_end(dut):
+    link = links.synthetic(0.1, outer=0.42)
+    result = await failed_search(dut, "plateau at a DAC end", link, [slicer % 3 != 1 for slicer in range(SLICERS)])
+    assert_centred(result, eye_centres(link, result["boost"])[0], [1, 4])
+
+
+# ----------------------------------------------------------------------------
+# Register writes after ready
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def boost_write_after_ready(dut):
+    link = typical("long")
+    loop, first = await bring_up(dut, link, route=1)
+    assert first["ready"], "the first search did not end in ready"
+    others = [boost for boost in link.levels if boost != first["boost"]]
+    boost = max(others, key=lambda setting: eye_centres(link, setting)[1].min())
+    short_setting = (await read(dut, BOOST)) & 7
+    await write(dut, BOOST, (boost << 3) | short_setting)
+    await Timer(4 * PERIOD_NS, unit="ns")
+    status = status_fields(await read(dut, STATUS))
+    assert not status["ready"] and status["busy"], "ready stayed high or no search started after the write"
+    await wait_done(dut, loop)
+    second = await outcome(dut, loop)
+    loop.stop()
+    centres = eye_centres(link, boost)[0]
+    report(dut, f"boost {first['boost']} to {boost}", second, centres)
+    assert second["boost"] == boost, f"boost output {second['boost']}, written {boost}"
+    assert_trained(second, centres)
+
+
+@cocotb.test()
+async def tolerance_register(dut):
+    link = links.synthetic(0.045, noise=0.0)
+    await start(dut)
+    for written, expected in ((1, 1), (31, 31), (40, 31), (0xFFFF, 31), (31, 31)):
+        await write(dut, TOL, written)
+        value = await read(dut, TOL)
+        assert value == expected, f"TOL wrote {written}, read {value}"
+
+    loop = Loop(dut, link).start()
+    await wait_done(dut, loop)
+    result = await outcome(dut, loop)
+    loop.stop()
+    calibration = [calibration_code(link, slicer) for slicer in range(SLICERS)]
+    wide, flags = expected_search(link, result["boost"], 31, calibration)
+    narrow = expected_search(link, result["boost"], 1, calibration)[0]
+    report(dut, "tolerance 31", result)
+    assert wide != narrow, "tolerances 1 and 31 give the same codes on this link"
+    assert result["search_fail"] == flags and result["codes"] == wide, f"expected codes {wide} at tolerance 31"
+
+
+# ----------------------------------------------------------------------------
+# PRBS checker
+# ----------------------------------------------------------------------------
+def clean_rows(count):
+    levels = numpy.resize(stream_levels(), 4 * count)
+    return level_rows(levels)
+
+
+MSB_OF_SLOT0 = 1 << 1       # t1 of the oldest symbol: word bit 31 when the row starts a word
+LSB_OF_SLOT3 = 1 << 9       # t0 of the newest symbol: word bit 0 when the row ends a word
+
+
+async def reset(dut):
+    dut.rst_n.value = 0
+    for _ in range(3):
+        await FallingEdge(dut.clk320)
+    dut.rst_n.value = 1
+
+
+@cocotb.test()
+async def prbs_word_boundaries(dut):
+    await start(dut)
+    runs = [("bit 31 of word 3", {12: MSB_OF_SLOT0}, 4, 39, 3),
+            ("bit 0 of word 3", {15: LSB_OF_SLOT3}, 4, 39, 3),
+            ("bit 0 of word 3, count ending with word 3", {15: LSB_OF_SLOT3}, 4, 15, 1),
+            ("both ends of words 3, 5 and 7", {12: MSB_OF_SLOT0, 23: LSB_OF_SLOT3, 28: MSB_OF_SLOT0,
+                                               31: LSB_OF_SLOT3}, 4, 39, 12)]
+    misses = []
+    for name, errors, first, last, expected in runs:
+        rows = clean_rows(48)
+        for row, mask in errors.items():
+            rows[row] ^= mask
+        count = await count_errors(dut, rows, first, last)
+        dut._log.info(f"PRBS errors at {name}: {count}, expected {expected}")
+        if count != expected:
+            misses.append(f"{name}: {count} against {expected}")
+        await reset(dut)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_saturation(dut):
+    await start(dut)
+    level_two = level_rows([2] * 4 * 9000)
+    count = await count_errors(dut, level_two, 4, 399)
+    assert count == 99 * 32, f"{count} errors in 99 words of ones, expected {99 * 32}"
+    await reset(dut)
+    count = await count_errors(dut, level_two, 4, 8995)
+    assert count == 0xFFFF, f"the count reached {count} without saturating"
+
+
+# ----------------------------------------------------------------------------
+# Resets
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def reset_during_search(dut):
+    link = typical("long")
+    await start(dut)
+    loop = Loop(dut, link).start()
+    while loop.cycles < 20000:
+        await Timer(256 * PERIOD_NS, unit="ns")
+    await Timer(1.0, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(0.5, unit="ns")
+    held = {"en": dut.en.value, "short": dut.short.value, "ready": dut.ready.value, "codes": dut.codes.value}
+    for _ in range(3):
+        await FallingEdge(dut.clk320)
+    dut.rst_n.value = 1
+    assert all(str(value).strip("0") == "" for value in held.values()), f"outputs held in reset: {held}"
+    restarted = loop.cycles
+    await wait_done(dut, loop)
+    result = await outcome(dut, loop)
+    loop.stop()
+    centres = eye_centres(link, result["boost"])[0]
+    report(dut, "after a reset during the search", result, centres)
+    assert result["cycles"] - restarted > 40000, "the sequence did not run again from the loop wait"
+    assert_trained(result, centres)
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    dut.rst_n.value = 0
+    idle_inputs(dut)
+    Clock(dut.clk320, PERIOD_NS, unit="ns").start()
+    for _ in range(2):
+        await FallingEdge(dut.clk320)
+
+    unknown, wrong = 0, []
+    for name in OUTPUTS:
+        unknown += sum(1 for bit in str(getattr(dut, name).value) if bit not in "01")
+    for address, expected in RESET_RESULTS.items():
+        dut.reg_addr.value = address
+        await Timer(0.1, unit="ns")
+        value = str(dut.reg_rdata.value)
+        unknown += sum(1 for bit in value if bit not in "01")
+        if "x" not in value.lower() and "z" not in value.lower() and int(value, 2) != expected:
+            wrong.append(f"register {address:#x} reads {int(value, 2):#x} in reset")
+    dut.reg_addr.value = STATUS
+
+    await FallingEdge(dut.clk320)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await FallingEdge(dut.clk320)
+    for name in OUTPUTS:
+        unknown += sum(1 for bit in str(getattr(dut, name).value) if bit not in "01")
+    record(unknown_outputs=unknown)
+    assert unknown == 0, f"{unknown} output bits are unknown or floating after reset"
+    assert not wrong, "; ".join(wrong)
+    assert int(dut.en.value) == 1, "en did not rise after the reset"
