@@ -15,6 +15,7 @@ RTL = ROOT / "logic" / "rtl"
 TESTBENCH = ROOT / "logic" / "tb"
 MODULES = ["rx_decode", "rx_gearbox", "rx_prbs", "rx_cal", "rx_seq", "rx_regs", "rx_logic"]
 TOP = "rx_logic"
+CASES = "training_tests"
 TIMESCALE = ("1ns", "1fs")
 PERIOD_NS = 3.125
 
@@ -175,10 +176,9 @@ def _run_case(folder, testcase, case):
     case_file, result_file = folder / f"{testcase}.case.json", folder / f"{testcase}.result.json"
     result_file.unlink(missing_ok=True)
     case_file.write_text(json.dumps(case))
-    tests, failed = run_tests(folder, "training_tests", testcase,
-                              {"INDAR_CASE": str(case_file), "INDAR_RESULT": str(result_file)})
+    tests, failed = run_tests(folder, CASES, testcase, {"INDAR_CASE": str(case_file), "INDAR_RESULT": str(result_file)})
     if tests != 1 or failed:
-        raise RuntimeError(f"the RTL test {testcase} failed, see {folder / 'training_tests.log'}")
+        raise RuntimeError(f"the RTL test {testcase} failed, see {folder / (CASES + '.log')}")
     if not result_file.is_file():
         raise RuntimeError(f"the RTL test {testcase} wrote no results file {result_file}")
     return json.loads(result_file.read_text())
