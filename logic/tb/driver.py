@@ -22,6 +22,7 @@ CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
 SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
+SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
 
 OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready"]
 
@@ -52,14 +53,21 @@ def idle_inputs(dut):
     dut.reg_we.value = 0
 
 
+async def release(dut):
+    """Reset released at a falling edge; returns once the synchroniser has let it through."""
+    dut.rst_n.value = 1
+    for _ in range(SYNCHRONISER):
+        await FallingEdge(dut.clk320)
+
+
 async def start(dut, cycles=4):
-    """Clock started with reset asserted; reset released at a falling edge after the given cycles."""
+    """Clock started with reset asserted for the given cycles, then released."""
     dut.rst_n.value = 0
     idle_inputs(dut)
     Clock(dut.clk320, PERIOD_NS, unit="ns").start()
     for _ in range(cycles):
         await FallingEdge(dut.clk320)
-    dut.rst_n.value = 1
+    await release(dut)
 
 
 async def write(dut, address, value):
@@ -194,6 +202,9 @@ async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limi
         await write(dut, BOOST, boost)
     if tol is not None:
         await write(dut, TOL, tol)
+    control, setting = await read(dut, CTRL), await read(dut, BOOST)
+    assert bool(control & CTRL_ROUTE) == bool(route), "the route write did not land"
+    assert dut.boost.value.to_unsigned() == (setting >> 3 if route else setting) & 7, "boost is not the route's setting"
     await wait_done(dut, loop, limit)
     return loop, await outcome(dut, loop)
 

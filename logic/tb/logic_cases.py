@@ -13,7 +13,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 import links
 from driver import (BOOST, CODE0, CTRL, CTRL_PRBS, CTRL_ROUTE, ERRORS, OUTPUTS, STATUS, TOL, Loop, bring_up,
-                    count_errors, idle_inputs, level_rows, outcome, read, start, status_fields, wait_done, write)
+                    count_errors, idle_inputs, level_rows, outcome, read, release, start, status_fields, wait_done, write)
 from indar.training import PERIOD_NS, SLICERS, Link, eye_centres, expected_search, search_counts, stream_levels
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
@@ -224,7 +224,7 @@ async def reset(dut):
     dut.rst_n.value = 0
     for _ in range(3):
         await FallingEdge(dut.clk320)
-    dut.rst_n.value = 1
+    await release(dut)
 
 
 @cocotb.test()
