@@ -12,8 +12,9 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 import links
-from driver import (BOOST, CODE0, CTRL, CTRL_PRBS, CTRL_ROUTE, ERRORS, OUTPUTS, STATUS, TOL, Loop, bring_up,
-                    count_errors, idle_inputs, level_rows, outcome, read, release, start, status_fields, wait_done, write)
+from driver import (BOOST, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS, STATUS,
+                    TOL, Loop, bring_up, count_errors, idle_inputs, level_rows, outcome, read, release, signed, start,
+                    status_fields, unpack_codes, wait_done, write)
 from indar.training import PERIOD_NS, SLICERS, Link, eye_centres, expected_search, search_counts, stream_levels
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
@@ -208,6 +209,35 @@ async def tolerance_register(dut):
     assert result["search_fail"] == flags and result["codes"] == wide, f"expected codes {wide} at tolerance 31"
 
 
+@cocotb.test()
+async def manual_codes_and_restart(dut):
+    await start(dut)
+    written = [-100, -7, 0, 5, 64, 127]
+    for slicer, code in enumerate(written):
+        await write(dut, CODE0 + slicer, code & 0xFF)
+    assert unpack_codes(dut.codes.value.to_unsigned()) == [0] * SLICERS, "a code write acted without manual"
+
+    await write(dut, CTRL, CTRL_ROUTE | CTRL_PRBS | CTRL_MANUAL)
+    assert unpack_codes(dut.codes.value.to_unsigned()) == written, "manual codes are not driven"
+    readback = [signed(await read(dut, CODE0 + slicer)) for slicer in range(SLICERS)]
+    assert readback == written, f"CODE registers read {readback}"
+    await write(dut, CTRL, CTRL_ROUTE | CTRL_PRBS)
+    assert unpack_codes(dut.codes.value.to_unsigned()) == [0] * SLICERS, "manual codes stayed after manual cleared"
+
+    for _ in range(600):
+        await FallingEdge(dut.clk320)
+    assert int(dut.short.value) == 1, "calibration did not start after the loop wait"
+    await write(dut, CTRL, CTRL_START | CTRL_ROUTE | CTRL_PRBS)
+    for _ in range(3):
+        await FallingEdge(dut.clk320)
+    status = status_fields(await read(dut, STATUS))
+    assert status["busy"] and int(dut.short.value) == 0 and int(dut.en.value) == 1, "start did not return to the loop wait"
+    assert (await read(dut, CTRL)) & CTRL_START == 0, "CTRL.start does not read 0"
+    for _ in range(530):
+        await FallingEdge(dut.clk320)
+    assert int(dut.short.value) == 1, "calibration did not follow the second loop wait"
+
+
 # ----------------------------------------------------------------------------
 # PRBS checker
 # ----------------------------------------------------------------------------
@@ -236,6 +266,13 @@ async def prbs_word_boundaries(dut):
             ("both ends of words 3, 5 and 7", {12: MSB_OF_SLOT0, 23: LSB_OF_SLOT3, 28: MSB_OF_SLOT0,
                                                31: LSB_OF_SLOT3}, 4, 39, 12)]
     misses = []
+    await write(dut, CTRL, CTRL_ROUTE)
+    rows = clean_rows(48)
+    rows[12] ^= MSB_OF_SLOT0
+    count = await count_errors(dut, rows, 4, 39)
+    if count != 0:
+        misses.append(f"{count} errors counted with prbs_enable clear")
+    await reset(dut)
     for name, errors, first, last, expected in runs:
         rows = clean_rows(48)
         for row, mask in errors.items():
