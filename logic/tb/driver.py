@@ -11,7 +11,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from indar.training import PATTERN, PERIOD_NS, SLICERS, Link
+from indar.training import PATTERN, PERIOD_NS, SLICERS
 
 # ----------------------------------------------------------------------------
 # Register map
@@ -142,10 +142,10 @@ class Loop:
         falling = FallingEdge(dut.clk320)
         codes, short, boost, data = dut.codes, dut.short, dut.boost, dut.data_in
 
-        # Decisions of each cycle use what the RTL drove two cycles earlier
+        # Decisions driven at a falling edge use what was read two falling edges earlier
         await falling
         state = (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())
-        history = [state, state]
+        history = [state, state, state]
         while True:
             raw, shorted, setting = history[0]
             thresholds = self.threshold_of(raw)
@@ -171,7 +171,7 @@ class Loop:
             self.cycles += 1
 
             await falling
-            history = [history[1], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
+            history = [history[1], history[2], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
 
 
 async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
