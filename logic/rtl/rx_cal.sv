@@ -63,7 +63,6 @@ module rx_cal (
                 sweep     <= CODE_LOWEST;
             end else if (expire && state != IDLE) begin
                 state <= IDLE;
-                done  <= 1'b1;
             end else begin
                 case (state)
                     SETTLE: begin
@@ -126,6 +125,7 @@ module rx_cal (
         logic [7:0] low_after, high_after;
         logic [7:0] middle;
         logic       passed;
+        logic       cut_short;
 
         // Both decisions of this slicer in one cycle
         assign early = data[3 * PHASE + INDEX];
@@ -137,6 +137,9 @@ module rx_cal (
         assign position    = 3'(STEP_LSB - step);
         assign trial       = sar | (8'd1 << position);
         assign kept        = mostly_ones ? trial : sar;
+
+        // A calibration time-out arrives with the search start and flags an unfinished slicer
+        assign cut_short = expire && step != STEP_DONE;
 
         // Search: the plateau as it stands after this code
         assign hit          = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
@@ -187,16 +190,16 @@ module rx_cal (
                     low       <= CODE_LOWEST;
                     high      <= CODE_LOWEST;
                     flag_fail <= 1'b0;
-                    code      <= flag_time ? CODE_ZERO : CODE_LOWEST;
-
-                // Step time-out from the sequence
-                end else if (expire && state != IDLE) begin
-                    if (!searching && step != STEP_DONE) begin
+                    code      <= (flag_time || cut_short) ? CODE_ZERO : CODE_LOWEST;
+                    if (cut_short) begin
                         step      <= STEP_DONE;
                         flag_time <= 1'b1;
                         cal_code  <= CODE_ZERO;
-                        code      <= CODE_ZERO;
-                    end else if (searching && !flag_time) begin
+                    end
+
+                // Search time-out from the sequence
+                end else if (expire && searching && state != IDLE) begin
+                    if (!flag_time) begin
                         flag_fail <= 1'b1;
                         code      <= cal_code;
                     end

@@ -76,21 +76,19 @@ module rx_seq (
                         end
                     end
                     CAL:
-                        if (cal_done) begin
+                        if (cal_done || count == CAL_LAST) begin
                             state        <= SEARCH;
                             count        <= 16'd0;
                             ctle_short   <= 1'b0;
                             search_start <= 1'b1;
-                        end else if (count == CAL_LAST) begin
-                            expire <= 1'b1;
+                            expire       <= !cal_done;
                         end
                     SEARCH:
-                        if (cal_done) begin
-                            state <= DONE;
-                            busy  <= 1'b0;
-                            ready <= ~|{timeout, search_fail};
-                        end else if (count == SEARCH_LAST) begin
-                            expire <= 1'b1;
+                        if (cal_done || count == SEARCH_LAST) begin
+                            state  <= DONE;
+                            busy   <= 1'b0;
+                            ready  <= cal_done && !(|{timeout, search_fail});
+                            expire <= !cal_done;
                         end
                     default:
                         count <= count;

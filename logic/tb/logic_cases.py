@@ -9,6 +9,7 @@ import numpy
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, Timer
 
 import links
@@ -236,6 +237,28 @@ async def manual_codes_and_restart(dut):
     for _ in range(530):
         await FallingEdge(dut.clk320)
     assert int(dut.short.value) == 1, "calibration did not follow the second loop wait"
+
+
+@cocotb.test()
+async def step_timeouts(dut):
+    link = typical("long")
+    await start(dut)
+    dut.u_cal.done.value = Force(0)
+    loop = Loop(dut, link).start()
+    while not int(dut.short.value):
+        await FallingEdge(dut.clk320)
+    calibrating = loop.cycles
+    while int(dut.short.value):
+        await FallingEdge(dut.clk320)
+    searching = loop.cycles
+    status = await wait_done(dut, loop)
+    ended = loop.cycles
+    loop.stop()
+    dut.u_cal.done.value = Release()
+    dut._log.info(f"step time-outs: calibration {searching - calibrating} cycles, search ended by cycle {ended - searching}")
+    assert searching - calibrating == 3072, f"calibration ran {searching - calibrating} cycles, its time-out is 3072"
+    assert 45056 <= ended - searching <= 45056 + 2 * 64, f"the search ended {ended - searching} cycles after it began"
+    assert not status_fields(status)["ready"], "ready is high after a time-out"
 
 
 # ----------------------------------------------------------------------------

@@ -21,13 +21,13 @@ The bus sampled at rising edge k reaches the gearbox at edge k + 1. A word marke
 
 ## 3. Sequence
 
-The sequence starts by itself after reset. Every slicer is counted over a window of 32 settling cycles after a code change, 127 counting cycles (254 decisions) and one cycle of evaluation, which is 160 cycles.
+The sequence starts by itself after reset and moves on from a step at its time-out whether or not `rx_cal` has finished. Every slicer is counted over a window of 32 settling cycles after a code change, 127 counting cycles (254 decisions) and one cycle of evaluation, which is 160 cycles.
 
 | Step | Outputs | Length | Time-out |
 |---|---|---|---|
 | Loop wait | `en` high from the first cycle | 512 cycles | ends by its count |
-| Offset calibration | `short` high | 10 windows (1600 cycles) when both DAC ends agree at the first try | four tries of the DAC ends for each slicer (`timeout[j]`, code 0); the step ends after 3072 cycles |
-| Threshold search | `short` low | 256 windows (40960 cycles) | the step ends after 45056 cycles and flags `search_fail` on every slicer still searching |
+| Offset calibration | `short` high | 10 windows (1600 cycles) when both DAC ends pass at the first try | four tries of the DAC ends for each slicer (`timeout[j]`, code 0); the step ends after 3072 cycles and flags `timeout` on every slicer still calibrating |
+| Threshold search | `short` low | 256 windows (40960 cycles) | the step ends after 45056 cycles with `ready` low and flags `search_fail` on every slicer still searching |
 | Ready | `busy` low | | |
 
 Calibration checks both DAC ends first (mostly ones at -128, mostly zeros at +127, where mostly means 128 or more of 254). A slicer that passes then runs an eight-step binary search and keeps the last code whose decisions are mostly ones. A slicer whose ends fail four times keeps code 0, sets its `timeout` flag and takes no part in the search.
