@@ -11,7 +11,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from indar.training import PATTERN, PERIOD_NS, SLICERS, Link
+from indar.training import PATTERN, PERIOD_NS, SLICERS
 
 # ----------------------------------------------------------------------------
 # Register map
@@ -22,6 +22,7 @@ CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
 SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
+SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
 
 OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready"]
 
@@ -52,14 +53,21 @@ def idle_inputs(dut):
     dut.reg_we.value = 0
 
 
+async def release(dut):
+    """Reset released at a falling edge; returns once the synchroniser has let it through."""
+    dut.rst_n.value = 1
+    for _ in range(SYNCHRONISER):
+        await FallingEdge(dut.clk320)
+
+
 async def start(dut, cycles=4):
-    """Clock started with reset asserted; reset released at a falling edge after the given cycles."""
+    """Clock started with reset asserted for the given cycles, then released."""
     dut.rst_n.value = 0
     idle_inputs(dut)
     Clock(dut.clk320, PERIOD_NS, unit="ns").start()
     for _ in range(cycles):
         await FallingEdge(dut.clk320)
-    dut.rst_n.value = 1
+    await release(dut)
 
 
 async def write(dut, address, value):
@@ -134,10 +142,10 @@ class Loop:
         falling = FallingEdge(dut.clk320)
         codes, short, boost, data = dut.codes, dut.short, dut.boost, dut.data_in
 
-        # Decisions of each cycle use what the RTL drove two cycles earlier
+        # Decisions driven at a falling edge use what was read two falling edges earlier
         await falling
         state = (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())
-        history = [state, state]
+        history = [state, state, state]
         while True:
             raw, shorted, setting = history[0]
             thresholds = self.threshold_of(raw)
@@ -163,7 +171,7 @@ class Loop:
             self.cycles += 1
 
             await falling
-            history = [history[1], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
+            history = [history[1], history[2], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
 
 
 async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
@@ -194,6 +202,9 @@ async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limi
         await write(dut, BOOST, boost)
     if tol is not None:
         await write(dut, TOL, tol)
+    control, setting = await read(dut, CTRL), await read(dut, BOOST)
+    assert bool(control & CTRL_ROUTE) == bool(route), "the route write did not land"
+    assert dut.boost.value.to_unsigned() == (setting >> 3 if route else setting) & 7, "boost is not the route's setting"
     await wait_done(dut, loop, limit)
     return loop, await outcome(dut, loop)
 
@@ -223,10 +234,11 @@ def level_rows(levels):
 
 
 async def count_errors(dut, rows, first, last):
-    """The checker's count over the words holding rows first to last, rows driven from a falling edge.
+    """The checker's count over the words holding rows first to last.
 
-    Row r is captured at rising edge E0 + r. A word marked valid after edge k holds the rows
-    captured at edges k - 4 to k - 1, and its errors enter the count at edge k + 1.
+    Row 0 is launched so that it starts a word. Row r is captured at rising edge E0 + r; a word
+    marked valid after edge k holds the rows captured at edges k - 4 to k - 1, and its errors
+    enter the count at edge k + 1.
     """
     falling = FallingEdge(dut.clk320)
     dut.reg_addr.value = ERRORS
@@ -238,15 +250,11 @@ async def count_errors(dut, rows, first, last):
             phase = edge % 4
     assert phase is not None, "word_valid never rose"
 
-    launch = edge + 1
+    launch = edge + 1 + (phase - edge - 2) % 4
     captured = launch + 1
-
-    def valid_edge(row):
-        edge_after = captured + row + 1
-        return edge_after + (phase - edge_after) % 4
-
-    clear_edge, read_edge = valid_edge(first), valid_edge(last) + 2
-    assert read_edge - 3 - captured < len(rows), "the word holding the last row runs past the rows"
+    clear_edge = captured + 4 * (first // 4) + 4
+    read_edge = captured + 4 * (last // 4) + 6
+    assert 4 * (last // 4) + 3 < len(rows), "the word holding the last row runs past the rows"
 
     mismatched = 0
     while True:
