@@ -11,10 +11,7 @@ import numpy
 from . import measure, model, spice, symbols
 from .model import UI
 
-# The checker's first counted word can start 15 symbols ahead of the first compared
-# symbol, and its history reaches 4 symbols further back, so the preamble is 24 symbols
-# to keep the idle symbols before the data out of the count at every latency.
-PREAMBLE, COMPARED, TRAILING = 24, 64, 16
+PREAMBLE, COMPARED, TRAILING = 16, 64, 16
 SYMBOLS = PREAMBLE + COMPARED + TRAILING
 WINDOW = (PREAMBLE, PREAMBLE + COMPARED)
 PERIOD = symbols.bits_to_levels(symbols.prbs7(254))

@@ -212,6 +212,12 @@ def check_words(samples, first, last, folder):
         raise ValueError("samples must be rows of twelve 0/1 decisions")
     if not 0 <= first <= last or samples.shape[0] < last + 4:
         raise ValueError("rows first..last must lie in samples, with three rows after last")
+
+    # Row 0 starts a word, so a few leading rows put the first counted word's start
+    # on row first, and the count reaches no more than three symbols ahead of it.
+    pad = -first % 4
+    samples = numpy.concatenate([numpy.zeros((pad, 12), dtype=samples.dtype), samples])
+    first, last = first + pad, last + pad
     rows = [int(sum(int(bit) << position for position, bit in enumerate(row))) for row in samples]
     result = _run_case(folder, "check", {"rows": rows, "first": int(first), "last": int(last)})
     return int(result["errors"])
