@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all channels lane model logic-case lint logic test pytest signoff pending clean
+.PHONY: all channels lane model logic-case training-plot lint logic test pytest signoff pending clean
 
 all: channels
 
@@ -23,6 +23,10 @@ model: channels
 # typical link data of both routes for the logic bench
 logic-case: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/case/tt --case tests/cases/link_tt.json
+
+# search counts of the six slicers on the typical long route
+training-plot:
+	$(PYTHON) -m indar.training --folder build/training --plot doc/training_tt.png
 
 # RTL lint; any warning of either tool fails, and every flip-flop must have its reset
 lint:

@@ -188,17 +188,23 @@ def train(link, route, folder, **case):
     """Bring-up of the RTL on the link: codes, timeout, search_fail, ready, boost and cycles.
 
     case may set boost (a BOOST write, [2:0] short and [5:3] long), tol, position (the stream's
-    first symbol) and limit (clk320 cycles allowed for the sequence).
+    first symbol), limit (clk320 cycles allowed for the sequence) and trace, which adds the
+    search's ones-counters of every slicer at each code as rows [code, [six counts]].
     """
     if route not in ROUTES:
         raise ValueError(f"route must be one of {sorted(ROUTES)}")
-    unknown = set(case) - {"boost", "tol", "position", "limit"}
+    unknown = set(case) - {"boost", "tol", "position", "limit", "trace"}
     if unknown:
         raise ValueError(f"unknown training settings {sorted(unknown)}")
     result = _run_case(folder, "train", {"link": link.to_dict(), "route": ROUTES[route], **case})
-    return {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
-            "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
-            "boost": int(result["boost"]), "cycles": int(result["cycles"])}
+    outcome = {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
+               "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
+               "boost": int(result["boost"]), "cycles": int(result["cycles"])}
+    if case.get("trace"):
+        if "trace" not in result:
+            raise RuntimeError("the training run returned no search trace")
+        outcome["trace"] = result["trace"]
+    return outcome
 
 
 def check_words(samples, first, last, folder):
@@ -221,3 +227,62 @@ def check_words(samples, first, last, folder):
     rows = [int(sum(int(bit) << position for position, bit in enumerate(row))) for row in samples]
     result = _run_case(folder, "check", {"rows": rows, "first": int(first), "last": int(last)})
     return int(result["errors"])
+
+
+# ----------------------------------------------------------------------------
+# Search plot
+# ----------------------------------------------------------------------------
+def plot_search(trace, link, boost, path, title):
+    """The search's ones count against the code for the six slicers, with the codes it set."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    codes = numpy.array([row[0] for row in trace])
+    counts = numpy.array([row[1] for row in trace])
+    if counts.shape != (codes.size, SLICERS) or codes.size < 2:
+        raise RuntimeError("the search trace holds no counts of the six slicers")
+    centres, _ = eye_centres(link, boost)
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for slicer in range(SLICERS):
+        phase = "even" if slicer < 3 else "odd"
+        style = "-" if slicer < 3 else "--"
+        axis.plot(codes, counts[:, slicer], style, lw=1, label=f"{phase} {('low', 'middle', 'high')[slicer % 3]}")
+        axis.axvline(centres[slicer], color="grey", lw=0.5, ls=":")
+    axis.plot([], [], color="grey", lw=0.5, ls=":", label="model's eye centres")
+    for target in TARGETS:
+        axis.axhline(target, color="k", lw=0.5)
+    axis.set_xlim(-128, 127)
+    axis.set_ylim(0, 256)
+    axis.set_xlabel("DAC code")
+    axis.set_ylabel("ones in 254 decisions")
+    axis.set_title(title)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m indar.training")
+    parser.add_argument("--links", default=str(ROOT / "tests" / "cases" / "link_tt.json"))
+    parser.add_argument("--route", default="long", choices=sorted(ROUTES))
+    parser.add_argument("--noise", type=float, default=1e-3, help="V rms at the slicers")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "training"))
+    parser.add_argument("--plot", required=True)
+    arguments = parser.parse_args(argv)
+
+    link = read_links(arguments.links, noise=arguments.noise, seed=1)[arguments.route]
+    result = train(link, arguments.route, arguments.folder, trace=True)
+    flags = sum(result["timeout"]) + sum(result["search_fail"])
+    print(f"ready = {int(result['ready'])}\nflags = {flags}\nboost = {result['boost']}")
+    print("codes = " + " ".join(str(code) for code in result["codes"]))
+    plot_search(result["trace"], link, result["boost"], arguments.plot,
+                f"Threshold search, {arguments.route} route, typical model, boost {result['boost']}")
+    return 0 if result["ready"] and not flags else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,6 +23,7 @@ SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
 SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
+EVAL = 3                    # rx_cal window state that ends a count
 
 OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready"]
 
@@ -101,8 +102,9 @@ def status_fields(status):
 class Loop:
     """Drives data_in each cycle from the link's decisions on the codes, boost and short read back."""
 
-    def __init__(self, dut, link, position=None):
+    def __init__(self, dut, link, position=None, trace=False):
         self.dut = dut
+        self.trace = [] if trace else None
         self.link = link
         self.random = numpy.random.default_rng(link.seed)
         first = int(self.random.integers(PATTERN))
@@ -172,6 +174,15 @@ class Loop:
 
             await falling
             history = [history[1], history[2], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
+            if self.trace is not None:
+                self.record()
+
+    def record(self):
+        """The search's own ones-counters at each code it evaluates."""
+        cal = self.dut.u_cal
+        if int(cal.searching.value) and cal.state.value.to_unsigned() == EVAL:
+            ones = [cal.slicer[slicer].ones.value.to_unsigned() for slicer in range(SLICERS)]
+            self.trace.append([cal.sweep.value.to_unsigned() - 128, ones])
 
 
 async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
@@ -192,10 +203,10 @@ async def outcome(dut, loop):
     return fields
 
 
-async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT):
+async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT, trace=False):
     """Reset, the link loop and any register writes ahead of the search; returns the outcome."""
     await start(dut)
-    loop = Loop(dut, link, position).start()
+    loop = Loop(dut, link, position, trace).start()
     if route != 1:
         await write(dut, CTRL, CTRL_PRBS | (CTRL_ROUTE if route else 0))
     if boost is not None:

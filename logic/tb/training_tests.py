@@ -11,9 +11,11 @@ from indar.training import Link
 async def train(dut):
     case = case_data()
     link = Link.from_dict(case["link"])
-    settings = {key: case[key] for key in ("boost", "tol", "position", "limit") if key in case}
+    settings = {key: case[key] for key in ("boost", "tol", "position", "limit", "trace") if key in case}
     loop, result = await bring_up(dut, link, route=case["route"], **settings)
     loop.stop()
+    if loop.trace is not None:
+        result["trace"] = loop.trace
     write_result(result)
 
 
