@@ -27,6 +27,22 @@ FIT_BAND = (30e6, 5e9)
 SKIN_CORNERS = numpy.geomspace(10.7e6, 13.9e9, 4)
 DIELECTRIC_CORNERS = numpy.geomspace(37e6, 4.1e9, 3)
 
+# Rational fit: the T line takes most of the delay, because the rest of S21 must stay
+# causal for the fit. With the whole delay taken out the fit missed the pulse by 2% to 4%.
+@dataclass(frozen=True)
+class FitSetting:
+    delay_share: float        # of the line delay, carried by the T line
+    top: float                # Hz, highest fitted frequency
+    real_poles: int
+    complex_pairs: int
+
+
+FIT_POINTS = 300
+FITS = {
+    "short": FitSetting(0.80, 15e9, 6, 16),
+    "long":  FitSetting(0.85, 10e9, 6, 12),
+}
+
 
 class ChannelError(RuntimeError):
     pass
@@ -161,8 +177,8 @@ def is_station(route, index):
 # ----------------------------------------------------------------------------
 # Ladder transfer
 # ----------------------------------------------------------------------------
-def ladder_s21(route, skin, frequency):
-    """S21 of one side with 50 ohm ports, from the ladder's own elements."""
+def ladder_chain(route, skin, frequency):
+    """ABCD matrix of one side of the ladder, one 2x2 block a frequency."""
     if route.segments % route.station:
         raise ChannelError(f"{route.name}: {route.segments} segments do not split into groups of {route.station}")
     cell = segment(route, skin)
@@ -188,8 +204,25 @@ def ladder_s21(route, skin, frequency):
             chain = chain @ lossy @ shunt(admittance + dielectric)
         else:
             chain = chain @ plain @ shunt(admittance)
+    return chain
+
+
+def ladder_s21(route, skin, frequency):
+    """S21 of one side with 50 ohm ports, from the ladder's own elements."""
+    chain = ladder_chain(route, skin, frequency)
     a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
     return 2 / (a + b / IMPEDANCE + c * IMPEDANCE + d)
+
+
+def ladder_s(route, skin, frequency):
+    """Two-port S matrix of one side with 50 ohm ports; the ladder is reciprocal."""
+    chain = ladder_chain(route, skin, frequency)
+    a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
+    denominator = a + b / IMPEDANCE + c * IMPEDANCE + d
+    s11 = (a + b / IMPEDANCE - c * IMPEDANCE - d) / denominator
+    s22 = (-a + b / IMPEDANCE - c * IMPEDANCE + d) / denominator
+    s21 = 2 / denominator
+    return numpy.array([[s11, s21], [s21, s22]]).transpose(2, 0, 1)
 
 
 def line_s21(route, skin, frequency):
@@ -278,8 +311,85 @@ def write_all(folder=HERE):
     for route in ROUTES.values():
         text, skin = netlist(route)
         (Path(folder) / f"{route.name}.sp").write_text(text)
+        (Path(folder) / f"{route.name}_fit.sp").write_text(fit_netlist(route))
         fits[route.name] = skin
     return fits
+
+
+# ----------------------------------------------------------------------------
+# Rational fit beside the ladder
+# ----------------------------------------------------------------------------
+def line_delay(route):
+    return route.length * numpy.sqrt(route.permittivity) / LIGHT
+
+
+def fit_frequencies(route):
+    return numpy.concatenate([[0.0], numpy.geomspace(1e6, FITS[route.name].top, FIT_POINTS)])
+
+
+def vector_fit(route):
+    """Vector fit of one ladder side with part of its delay taken out of S21.
+
+    The T line goes at the input, so S22 holds as fitted and S11 gains the line's
+    round trip. The bench sources are matched, so nothing returns to the input.
+    """
+    import warnings
+    import skrf
+
+    setting = FITS[route.name]
+    frequency = fit_frequencies(route)
+    delay = setting.delay_share * line_delay(route)
+    matrix = ladder_s(route, fit_skin(route), frequency)
+    advance = numpy.exp(2j * numpy.pi * frequency * delay)
+    matrix[:, 1, 0] *= advance
+    matrix[:, 0, 1] *= advance
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=IMPEDANCE)
+
+    # The delayed S21 beside the raw reflections is slightly active at low frequency,
+    # so passivity is enforced over the fitted band after the fit.
+    fit = skrf.vectorFitting.VectorFitting(network)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        fit.vector_fit(n_poles_real=setting.real_poles, n_poles_cmplx=setting.complex_pairs, init_pole_spacing="log")
+        if not fit.is_passive():
+            fit.passivity_enforce(n_samples=2000, f_max=setting.top)
+    if not fit.is_passive():
+        raise ChannelError(f"{route.name}: the rational fit is not passive")
+    return fit, delay
+
+
+def fit_s21(fit, delay, frequency):
+    """S21 of the fitted side with its T line."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    return fit.get_model_response(1, 0, frequency) * numpy.exp(-2j * numpy.pi * frequency * delay)
+
+
+def fit_netlist(route):
+    fit, delay = vector_fit(route)
+    setting = FITS[route.name]
+    name = f"channel_{route.name}_fit"
+    rule = "* " + "-" * 76
+    with tempfile.TemporaryDirectory(prefix="channel_fit_") as scratch:
+        path = Path(scratch) / "shape.sp"
+        fit.write_spice_subcircuit_s(str(path), fitted_model_name=f"{name}_shape")
+        shape = [line for line in path.read_text().splitlines() if not line.startswith("* ")]
+    loss = loss_db(fit_s21(fit, delay, [0.0, TARGET_FREQUENCY]))
+    real = int(numpy.sum(numpy.imag(fit.poles) == 0))
+
+    lines = [rule, f"* {route.name}_fit.sp : {route.title} channel, rational fit", rule,
+             "* Generated by channel/generate.py (do not edit).", "*",
+             f"* Vector fit of the ladder channel_{route.name} from DC to {setting.top / 1e9:g} GHz,"
+             f" {real} real poles and {fit.poles.size - real} complex pairs,",
+             f"* behind a lossless T line of {delay * 1e12:.1f} ps ({setting.delay_share:.0%} of the line delay)",
+             f"* loss {loss[0]:.3f} dB at DC and {loss[1]:.3f} dB at 640 MHz", "",
+             *shape, "",
+             f".subckt {name} in_p in_n out_p out_n",
+             f"tp  in_p 0 mid_p 0 z0={IMPEDANCE:g} td={delay:.6e} rel=10",
+             f"tn  in_n 0 mid_n 0 z0={IMPEDANCE:g} td={delay:.6e} rel=10",
+             f"xp  mid_p out_p {name}_shape",
+             f"xn  mid_n out_n {name}_shape",
+             ".ends", ""]
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -291,11 +401,8 @@ def run_deck(folder, name, deck):
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=12\n")
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise ChannelError(f"{name}: ngspice ran past 600 s") from None
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^\s*(Error|Fatal)|aborted|Timestep too small", log, re.M | re.I):
         raise ChannelError(f"{name}: ngspice failed, see {folder / name}.sp\n{log[-2000:]}")

@@ -22,6 +22,8 @@ RAMP_START  = 200e-9
 RAMP_TIME   = 1e-6
 RAMP_LOW    = 1.14
 RAMP_HIGH   = 1.26
+PRINT_STEP  = 2e-12
+MAX_STEP    = 10e-12
 
 
 # ----------------------------------------------------------------------------
@@ -208,7 +210,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save {' '.join(probes)}
-tran 2p {stop:.6e} 0 10p
+tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 wrdata {name}.txt {' '.join(probes)}
 .endc
 .end
@@ -217,7 +219,7 @@ wrdata {name}.txt {' '.join(probes)}
 
 def simulate(ws, name, stop, **options):
     """Runs a clock deck and returns its probes by name."""
-    ws.run(name, clock_deck(ws, name, stop, **options), minutes=12)
+    ws.run(name, clock_deck(ws, name, stop, **options))
     path = ws.folder / f"{name}.txt"
     try:
         with open(path) as handle:
@@ -342,7 +344,7 @@ def report(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m indar.clock_bench")
-    parser.add_argument("bench", choices=["clock", "ramp"])
+    parser.add_argument("bench", choices=["clock", "settle", "ramp"])
     parser.add_argument("--corner")
     parser.add_argument("--folder")
     arguments = parser.parse_args(argv)
@@ -351,6 +353,8 @@ def main(argv=None):
         if arguments.bench == "clock":
             figures = settle(ws, with_tau=True)
             figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
+        elif arguments.bench == "settle":
+            figures = settle(ws, with_tau=True)
         else:
             figures = ramp(ws)
     except (spice.SpiceError, ClockError, OSError) as error:

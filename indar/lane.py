@@ -202,8 +202,7 @@ def run_lane(ws, levels, plan, clock):
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop),
-           minutes=25)
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop))
     path = ws.folder / "lane.txt"
     with open(path) as handle:
         names = handle.readline().split()

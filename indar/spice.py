@@ -105,15 +105,12 @@ class Workspace:
             lines.append(f".include {ROOT / 'circuits/lane.sp'}")
         return "\n".join(lines) + "\n"
 
-    def run(self, name, deck, minutes=20):
+    def run(self, name, deck):
         """Runs one deck in batch mode and returns its printed values and log text."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
-                                  capture_output=True, text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{name}: ngspice ran past {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                              capture_output=True, text=True)
         text = done.stdout + done.stderr
         (self.folder / f"{name}.out").write_text(text)
         fatal = FATAL.search(text)
