@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: channels
 
-# generated channel netlists and their loss plot
+# generated channel netlists, ladders and fits, and their loss plot
 channels:
-	$(PYTHON) channel/generate.py --plot doc/channel_loss.png
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/generate.py --plot doc/channel_loss.png
 
 # whole transistor lane at typical, with its eye plot
 lane: channels

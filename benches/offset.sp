@@ -49,8 +49,12 @@ cload_qb  qb      0       5f
 * edge (2.35 ns). Steps run through the stages below and keep the mismatch sample:
 *   0, 1   DAC end points (operating point), for the ideal half LSB
 *   2      threshold at code 0, bisection over +-150 mV
-*   3      code search at zero input, binary over -128 to 127
+*   3      code search at zero input, from the code that threshold0 and the LSB predict,
+*          in strides that double until the decision turns, then binary
 *   4, 5   threshold at the two codes beside zero, bisection over +-20 mV
+* Stage 3 ends on the same pair of codes as a binary search over -128 to 127 while the
+* threshold rises with the code. Stages 4 and 5 take their first step, at zero input,
+* from stage 3, which ran that same step.
 .control
 let supply = @vsup[dc]
 let stage = 0
@@ -67,6 +71,12 @@ let code_high = 127
 let threshold_low = 0
 let threshold_high = 0
 let decision = 0
+let last_decision = 0
+let stride = 1
+let turned = 0
+let tested_low = 0
+let tested_high = 0
+let decisions = 0
 
 while stage lt 6
 
@@ -83,19 +93,54 @@ while stage lt 6
       let low = -0.15
       let high = 0.15
     end
+    if stage eq 3
+      let lsb = (vhigh_end - vlow_end) / 255
+      let code = floor(-threshold0 / lsb + 0.5)
+      if code lt -127
+        let code = -127
+      end
+      if code gt 126
+        let code = 126
+      end
+    end
     if stage eq 4
       let code = code_low
       let low = -0.02
       let high = 0.02
+      if tested_low
+        let high = 0
+        let count = 1
+      end
     end
     if stage eq 5
       let code = code_high
       let low = -0.02
       let high = 0.02
+      if tested_high
+        let low = 0
+        let count = 1
+      end
     end
   end
   if stage eq 3
-    let code = floor((code_low + code_high) / 2)
+    if count gt 0
+      if turned
+        let code = floor((code_low + code_high) / 2)
+      else
+        if decision
+          let code = code_low + stride
+        else
+          let code = code_high - stride
+        end
+        let stride = 2 * stride
+        if code ge code_high
+          let code = floor((code_low + code_high) / 2)
+        end
+        if code le code_low
+          let code = floor((code_low + code_high) / 2)
+        end
+      end
+    end
     let input = 0
   else
     let input = (low + high) / 2
@@ -134,13 +179,22 @@ while stage lt 6
     let decision = v(q)[samples - 1] gt supply / 2
     destroy all
     let count = count + 1
+    let decisions = decisions + 1
 
     * bisection on the input, q high means the input lies above the threshold
     if stage eq 3
+      if count gt 1
+        if decision ne last_decision
+          let turned = 1
+        end
+      end
+      let last_decision = decision
       if decision
         let code_low = code
+        let tested_low = 1
       else
         let code_high = code
+        let tested_high = 1
       end
       if code_high - code_low le 1
         let stage = 4
@@ -182,7 +236,7 @@ if abs(threshold_high) lt abs(threshold_low)
   let trimmed_mv = 1000 * abs(threshold_high)
 end
 let lsb_mv = 2000 * half_lsb
-echo trim codes $&code_low $&code_high, thresholds $&threshold_low $&threshold_high V
+echo trim codes $&code_low $&code_high, thresholds $&threshold_low $&threshold_high V, $&decisions decisions
 print lsb_mv untrimmed_mv trimmed_mv
 .endc
 .end

@@ -18,8 +18,10 @@ BAND        = 5e-12
 ENABLE      = 12e-9
 SETTLE_STOP = 230e-9
 GAIN_STEP   = 10e-3
-RAMP_START  = 200e-9
+RAMP_START  = 170e-9       # the loop settles within 140 ns of enable at every corner
 RAMP_TIME   = 1e-6
+RAMP_TAIL   = 5e-9
+OFF_HOLD    = 10 * T
 RAMP_LOW    = 1.14
 RAMP_HIGH   = 1.26
 PRINT_STEP  = 2e-12
@@ -312,7 +314,7 @@ def ramp(workspace):
     """Settles at the low supply, ramps to the high one, and measures the loop-off skew at both."""
     figures = {}
     supply = [(0, RAMP_LOW), (RAMP_START, RAMP_LOW), (RAMP_START + RAMP_TIME, RAMP_HIGH),
-              (RAMP_START + RAMP_TIME + 20e-9, RAMP_HIGH)]
+              (RAMP_START + RAMP_TIME + RAMP_TAIL, RAMP_HIGH)]
     wave = simulate(workspace, "ramp_on", supply[-1][0], vdd=supply, enable=2e-9)
     times, skew = edge_skews(wave, None)
     during = (times >= RAMP_START) & (times <= RAMP_START + RAMP_TIME)
@@ -321,7 +323,7 @@ def ramp(workspace):
     figures["skew_ps"] = 1e12 * worst(skew[during])
     figures["skew_before_ps"] = 1e12 * float(numpy.mean(skew[(times > RAMP_START - 10 * T) & (times < RAMP_START)]))
 
-    hold = 16 * T
+    hold = OFF_HOLD
     supply = [(0, RAMP_LOW), (hold, RAMP_LOW), (hold + 2e-9, RAMP_HIGH), (2 * hold + 2e-9, RAMP_HIGH)]
     wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply)
     times, skew = edge_skews(wave, None)

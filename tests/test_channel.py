@@ -2,7 +2,11 @@
 # test_channel.py : channel ladders, loss and pulse response
 # ----------------------------------------------------------------------------
 import math
+import os
 from pathlib import Path
+
+# one BLAS thread for the vector fits, set before numpy loads
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy
 import pytest
@@ -166,7 +170,7 @@ def test_committed_netlists_match_generator():
 
 
 # ----------------------------------------------------------------------------
-# ngspice runs (about 15 s in all)
+# ngspice runs
 # ----------------------------------------------------------------------------
 def test_ngspice_divider_loss(tmp_path):
     path = divider_file(tmp_path, 50, 50)
@@ -196,15 +200,66 @@ def test_ngspice_loss_at_640_mhz(name, tmp_path):
     assert generate.loss_db(s21)[0] == pytest.approx(route.target_db, abs=0.1)
 
 
-@pytest.mark.parametrize("name", ["short", "long"])
-def test_ngspice_pulse_matches_inverse_fft(name, tmp_path):
-    channel_file = FOLDER / f"{name}.sp"
-    network = generate.s_network(channel_file, f"channel_{name}", 1 / (STEP * SAMPLES), SAMPLES // 2, tmp_path)
-    time, reference = generate.pulse_from_s21(network, STEP, 100e-12)
-    transient_time, transient = generate.pulse_transient(channel_file, f"channel_{name}", time[-1], tmp_path)
-    received = numpy.interp(time, transient_time, transient)
+@pytest.fixture(scope="module")
+def ladder_pulses(tmp_path_factory):
+    """Inverse-FFT and transient pulses of each ladder, shared by the ladder and fit checks."""
+    pulses = {}
+    for name in generate.ROUTES:
+        folder = tmp_path_factory.mktemp(f"ladder_{name}")
+        channel_file = FOLDER / f"{name}.sp"
+        network = generate.s_network(channel_file, f"channel_{name}", 1 / (STEP * SAMPLES), SAMPLES // 2, folder)
+        time, reference = generate.pulse_from_s21(network, STEP, 100e-12)
+        transient_time, transient = generate.pulse_transient(channel_file, f"channel_{name}", time[-1], folder)
+        pulses[name] = time, reference, numpy.interp(time, transient_time, transient)
+    return pulses
 
+
+@pytest.mark.parametrize("name", ["short", "long"])
+def test_ngspice_pulse_matches_inverse_fft(name, ladder_pulses):
+    time, reference, received = ladder_pulses[name]
     assert generate.pulse_error(reference, received) <= 0.02
     assert not generate.pulses_agree(reference, numpy.roll(received, 1))
     delay = generate.ROUTES[name].length * math.sqrt(generate.ROUTES[name].permittivity) / generate.LIGHT
     assert time[numpy.argmax(reference)] > 100e-12 + delay
+
+
+# ----------------------------------------------------------------------------
+# Rational fits
+# ----------------------------------------------------------------------------
+def test_committed_fits_match_generator():
+    for route in generate.ROUTES.values():
+        committed = (FOLDER / f"{route.name}_fit.sp").read_text()
+        assert committed == generate.fit_netlist(route), f"{route.name}_fit.sp differs from channel/generate.py output"
+        lines = committed.splitlines()
+        assert lines[1].startswith(f"* {route.name}_fit.sp : ")
+        assert "do not edit" in lines[3]
+        assert f".subckt channel_{route.name}_fit in_p in_n out_p out_n" in committed
+        assert sum(line.startswith("t") and "rel=10" in line for line in lines) == 2
+
+
+def test_fit_is_passive_and_keeps_the_loss():
+    frequency = numpy.array([0.0, 100e6, generate.TARGET_FREQUENCY, 2e9])
+    for route in generate.ROUTES.values():
+        fit, delay = generate.vector_fit(route)
+        assert fit.is_passive()
+        assert delay == pytest.approx(generate.FITS[route.name].delay_share * generate.line_delay(route))
+        ladder = generate.loss_db(generate.ladder_s21(route, generate.fit_skin(route), frequency))
+        fitted = generate.loss_db(generate.fit_s21(fit, delay, frequency))
+        assert fitted == pytest.approx(ladder, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["short", "long"])
+def test_ngspice_fit_loss_at_640_mhz(name, tmp_path):
+    route = generate.ROUTES[name]
+    s21 = generate.ac_s21(FOLDER / f"{name}_fit.sp", f"channel_{name}_fit", [generate.TARGET_FREQUENCY], tmp_path)
+    assert generate.loss_db(s21)[0] == pytest.approx(route.target_db, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["short", "long"])
+def test_ngspice_fit_pulse_matches_ladder(name, ladder_pulses, tmp_path):
+    time, reference, ladder = ladder_pulses[name]
+    fit_time, fit = generate.pulse_transient(FOLDER / f"{name}_fit.sp", f"channel_{name}_fit", time[-1], tmp_path)
+    received = numpy.interp(time, fit_time, fit)
+    assert generate.pulse_error(ladder, received) <= 0.02
+    assert generate.pulse_error(reference, received) <= 0.02
+    assert not generate.pulses_agree(ladder, numpy.roll(received, 1))
