@@ -38,6 +38,7 @@ class FitSetting:
 
 
 FIT_POINTS = 300
+FIT_ROUNDS = 8
 FITS = {
     "short": FitSetting(0.80, 15e9, 6, 16),
     "long":  FitSetting(0.85, 10e9, 6, 12),
@@ -345,17 +346,34 @@ def vector_fit(route):
     matrix[:, 0, 1] *= advance
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=IMPEDANCE)
 
-    # The delayed S21 beside the raw reflections is slightly active at low frequency,
-    # so passivity is enforced over the fitted band after the fit.
+    # The constants take up what is left of the DC point, because a DC error of 1e-5 in S
+    # is a shunt conductance of about 1e-5 S, which pulls the floating channel's common
+    # mode away from the receiver termination. The delayed S21 beside the raw reflections
+    # is slightly active at low frequency, and enforcing passivity moves the DC point
+    # again, so the two steps alternate until both hold.
     fit = skrf.vectorFitting.VectorFitting(network)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         fit.vector_fit(n_poles_real=setting.real_poles, n_poles_cmplx=setting.complex_pairs, init_pole_spacing="log")
-        if not fit.is_passive():
+        for _ in range(FIT_ROUNDS):
+            for index, response in enumerate(matrix[0].reshape(-1)):
+                row, column = divmod(index, 2)
+                fit.constant_coeff[index] += response.real - fit.get_model_response(row, column, [0.0])[0].real
+            if fit.is_passive():
+                break
             fit.passivity_enforce(n_samples=2000, f_max=setting.top)
     if not fit.is_passive():
-        raise ChannelError(f"{route.name}: the rational fit is not passive")
+        raise ChannelError(f"{route.name}: the rational fit is not passive after {FIT_ROUNDS} rounds")
+    if shunt_conductance(fit) > 1e-12:
+        raise ChannelError(f"{route.name}: the rational fit leaks {shunt_conductance(fit):.2e} S to ground at DC")
     return fit, delay
+
+
+def shunt_conductance(fit):
+    """Largest conductance from a port to ground at DC; zero for a series channel."""
+    matrix = numpy.array([[fit.get_model_response(row, column, [0.0])[0] for column in range(2)] for row in range(2)])
+    admittance = (numpy.eye(2) - matrix) @ numpy.linalg.inv(numpy.eye(2) + matrix) / IMPEDANCE
+    return float(numpy.max(numpy.abs(admittance.sum(axis=1).real)))
 
 
 def fit_s21(fit, delay, frequency):
@@ -364,8 +382,8 @@ def fit_s21(fit, delay, frequency):
     return fit.get_model_response(1, 0, frequency) * numpy.exp(-2j * numpy.pi * frequency * delay)
 
 
-def fit_netlist(route):
-    fit, delay = vector_fit(route)
+def fit_netlist(route, fitted=None):
+    fit, delay = fitted or vector_fit(route)
     setting = FITS[route.name]
     name = f"channel_{route.name}_fit"
     rule = "* " + "-" * 76

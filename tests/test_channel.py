@@ -226,10 +226,16 @@ def test_ngspice_pulse_matches_inverse_fft(name, ladder_pulses):
 # ----------------------------------------------------------------------------
 # Rational fits
 # ----------------------------------------------------------------------------
-def test_committed_fits_match_generator():
+@pytest.fixture(scope="module")
+def fits():
+    return {name: generate.vector_fit(route) for name, route in generate.ROUTES.items()}
+
+
+def test_committed_fits_match_generator(fits):
     for route in generate.ROUTES.values():
         committed = (FOLDER / f"{route.name}_fit.sp").read_text()
-        assert committed == generate.fit_netlist(route), f"{route.name}_fit.sp differs from channel/generate.py output"
+        text = generate.fit_netlist(route, fits[route.name])
+        assert committed == text, f"{route.name}_fit.sp differs from channel/generate.py output"
         lines = committed.splitlines()
         assert lines[1].startswith(f"* {route.name}_fit.sp : ")
         assert "do not edit" in lines[3]
@@ -237,11 +243,12 @@ def test_committed_fits_match_generator():
         assert sum(line.startswith("t") and "rel=10" in line for line in lines) == 2
 
 
-def test_fit_is_passive_and_keeps_the_loss():
+def test_fit_is_passive_and_keeps_the_loss(fits):
     frequency = numpy.array([0.0, 100e6, generate.TARGET_FREQUENCY, 2e9])
     for route in generate.ROUTES.values():
-        fit, delay = generate.vector_fit(route)
+        fit, delay = fits[route.name]
         assert fit.is_passive()
+        assert generate.shunt_conductance(fit) < 1e-12
         assert delay == pytest.approx(generate.FITS[route.name].delay_share * generate.line_delay(route))
         ladder = generate.loss_db(generate.ladder_s21(route, generate.fit_skin(route), frequency))
         fitted = generate.loss_db(generate.fit_s21(fit, delay, frequency))
@@ -253,6 +260,22 @@ def test_ngspice_fit_loss_at_640_mhz(name, tmp_path):
     route = generate.ROUTES[name]
     s21 = generate.ac_s21(FOLDER / f"{name}_fit.sp", f"channel_{name}_fit", [generate.TARGET_FREQUENCY], tmp_path)
     assert generate.loss_db(s21)[0] == pytest.approx(route.target_db, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["short", "long"])
+def test_ngspice_fit_holds_a_floating_common_mode(name, tmp_path):
+    """AC-coupled input and a 6.4 kohm bias at the output, as in the lane; a leak shows as a drop."""
+    levels = {}
+    for subckt, path in ((f"channel_{name}", FOLDER / f"{name}.sp"), (f"channel_{name}_fit", FOLDER / f"{name}_fit.sp")):
+        deck = (f"* {subckt} floating\n.include {path}\n"
+                "vb bias 0 0.48\ncp inp 0 100n\ncn inn 0 100n\n"
+                f"xchannel inp inn outp outn {subckt}\nrbp outp bias 6.4k\nrbn outn bias 6.4k\n"
+                ".control\nop\nprint v(inp) v(outp) v(outn)\n.endc\n.end\n")
+        log = generate.run_deck(tmp_path, subckt, deck)
+        levels[subckt] = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("v(")]
+    assert len(levels[f"channel_{name}_fit"]) == 3
+    assert levels[f"channel_{name}_fit"] == pytest.approx(levels[f"channel_{name}"], abs=1e-6)
+    assert levels[f"channel_{name}"] == pytest.approx([0.48] * 3, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["short", "long"])
