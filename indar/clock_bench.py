@@ -18,14 +18,16 @@ BAND        = 5e-12
 ENABLE      = 12e-9
 SETTLE_STOP = 230e-9
 GAIN_STEP   = 10e-3
-RAMP_START  = 170e-9       # the loop settles within 140 ns of enable at every corner
+RAMP_START  = 200e-9
 RAMP_TIME   = 1e-6
 RAMP_TAIL   = 5e-9
-OFF_HOLD    = 10 * T
+OFF_HOLD    = 16 * T
 RAMP_LOW    = 1.14
 RAMP_HIGH   = 1.26
 PRINT_STEP  = 2e-12
-MAX_STEP    = 10e-12
+MAX_STEP    = 10e-12        # the time-constant fit needs it
+SETTLE_STEP = 15e-12        # settled figures without the time constant
+RAMP_STEP   = 15e-12
 
 
 # ----------------------------------------------------------------------------
@@ -151,7 +153,7 @@ def vctl_source(vctl):
     return f"vctl vctl 0 pwl({points})"
 
 
-def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES):
+def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP):
     """The clock receiver with its real load: three slicers and the divider on each phase."""
     half = T / 2 - EDGE
     low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
@@ -212,7 +214,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save {' '.join(probes)}
-tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+tran {PRINT_STEP:.3e} {stop:.6e} 0 {max_step:.3e}
 wrdata {name}.txt {' '.join(probes)}
 .endc
 .end
@@ -293,7 +295,8 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
 def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False):
     """Closes the loop from its reset level and returns the settled figures, vctl among them."""
     vdd = workspace.corner.vdd
-    wave = simulate(workspace, "clock_settle", stop, enable=enable)
+    step = MAX_STEP if with_tau else SETTLE_STEP
+    wave = simulate(workspace, "clock_settle", stop, enable=enable, max_step=step)
     return settled(wave, vdd, enable, with_tau)
 
 
@@ -315,7 +318,7 @@ def ramp(workspace):
     figures = {}
     supply = [(0, RAMP_LOW), (RAMP_START, RAMP_LOW), (RAMP_START + RAMP_TIME, RAMP_HIGH),
               (RAMP_START + RAMP_TIME + RAMP_TAIL, RAMP_HIGH)]
-    wave = simulate(workspace, "ramp_on", supply[-1][0], vdd=supply, enable=2e-9)
+    wave = simulate(workspace, "ramp_on", supply[-1][0], vdd=supply, enable=2e-9, max_step=RAMP_STEP)
     times, skew = edge_skews(wave, None)
     during = (times >= RAMP_START) & (times <= RAMP_START + RAMP_TIME)
     if numpy.count_nonzero(during) < 100:
@@ -325,7 +328,7 @@ def ramp(workspace):
 
     hold = OFF_HOLD
     supply = [(0, RAMP_LOW), (hold, RAMP_LOW), (hold + 2e-9, RAMP_HIGH), (2 * hold + 2e-9, RAMP_HIGH)]
-    wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply)
+    wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply, max_step=RAMP_STEP)
     times, skew = edge_skews(wave, None)
     low = skew[(times > hold - 6 * T) & (times < hold)]
     high = skew[times > 2 * hold + 2e-9 - 6 * T]
@@ -356,7 +359,7 @@ def main(argv=None):
             figures = settle(ws, with_tau=True)
             figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
         elif arguments.bench == "settle":
-            figures = settle(ws, with_tau=True)
+            figures = settle(ws)
         else:
             figures = ramp(ws)
     except (spice.SpiceError, ClockError, OSError) as error:

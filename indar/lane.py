@@ -17,7 +17,7 @@ BIT_RATE = 2 / UI
 T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
 CLOCK_EDGE = 60e-12
-CHANNEL = "channel/long.sp"
+CHANNEL = "channel/long_fit.sp"
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 AC_POINTS, AC_STEP = 1024, 20e6
 
@@ -68,7 +68,7 @@ rtxp txp txp_r 50
 rtxn txn txn_r 50
 cacp txp_r chin_p 100n
 cacn txn_r chin_n 100n
-xch  chin_p chin_n pad_p pad_n channel_long
+xch  chin_p chin_n pad_p pad_n channel_long_fit
 
 * bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
 vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
@@ -115,7 +115,7 @@ def ac_deck(ws, boosts):
     lines = [f"INDAR lane small-signal transfer\n{ws.preamble(with_lane=True)}.include {spice.ROOT / CHANNEL}",
              "vtxp txp 0 dc 0.6 ac 0.5", "vtxn txn 0 dc 0.6 ac 0.5 180",
              "rtxp txp txp_r 50", "rtxn txn txn_r 50", "cacp txp_r chin_p 100n", "cacn txn_r chin_n 100n",
-             "xch chin_p chin_n pad_p pad_n channel_long",
+             "xch chin_p chin_n pad_p pad_n channel_long_fit",
              "vckp ckpad_p 0 0.7", "vckn ckpad_n 0 0.9",
              "iref vdd iref 50u", "rref vdd iref 1meg", "vdd vdd 0 {vdd}",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",

@@ -190,3 +190,29 @@ def test_path_delay_from_source_to_clk():
 def test_supply_source_forms():
     assert clock_bench.supply_source(1.2) == "vdd  vdd 0 1.2"
     assert clock_bench.supply_source([(0, 1.14), (1e-6, 1.26)]).startswith("vdd  vdd 0 pwl(")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def tran_line(deck):
+    lines = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(lines) == 1
+    return lines[0].split()
+
+
+def test_deck_steps(tmp_path):
+    workspace = clock_bench.spice.Workspace("tt", tmp_path)
+    settle = tran_line(clock_bench.clock_deck(workspace, "settle", 230 * NS, enable=clock_bench.ENABLE))
+    assert float(settle[2]) == pytest.approx(230 * NS)
+    assert float(settle[4]) == pytest.approx(clock_bench.MAX_STEP)
+    ramp = tran_line(clock_bench.clock_deck(workspace, "ramp", 1.2e-6, max_step=clock_bench.RAMP_STEP))
+    assert float(ramp[4]) == pytest.approx(clock_bench.RAMP_STEP)
+
+
+def test_ramp_timing_keeps_the_specified_ramp():
+    assert clock_bench.RAMP_LOW == pytest.approx(1.14)
+    assert clock_bench.RAMP_HIGH == pytest.approx(1.26)
+    assert clock_bench.RAMP_TIME == pytest.approx(1e-6)
+    assert clock_bench.RAMP_START == pytest.approx(200 * NS)
+

@@ -19,3 +19,16 @@ With four skin sections and three dielectric branches in every segment, the long
 ## Band limit of the inverse FFT
 
 The inverse FFT of the ideal trapezoid at a 10 ps sample step (50 GHz Nyquist rate) rings by 1.7% of its height at the corners. The through-connection test allows 2.5% for this. The channels themselves remove the ringing, and their transient and inverse-FFT pulses agree within 0.3% (short) and 0.6% (long), where most of the long-route figure is the tail that wraps around the 20.48 ns window.
+
+## Rational fit beside the ladder
+
+The lane uses a rational fit of the long ladder (`channel_long_fit` in `channel/long_fit.sp`), and both ladders stay as the reference. Each side is a scikit-rf vector fit of the ladder's two-port S-parameters from DC to 10 GHz (long) or 15 GHz (short), behind a lossless T line (`rel=10`) at the input. The T line carries 85% (long) or 80% (short) of the line delay. With the whole delay taken out of S21, the rest was not causal and the fit missed the pulse by 2% to 4% of its peak. With the line at the input, S21 and S22 hold as fitted, and S11 gains the line's round trip, which the matched transmitter absorbs.
+
+The first fit met the pulse but leaked about 1e-5 S to ground at DC, because the DC point was off by 1e-5 in S. The lane's channel floats behind the 100 nF coupling capacitors, so this leak pulled the pads from 0.48 V to 0.39 V, and the CTLE's gain at 20 MHz rose by 60%. The fit's constants now take up the DC error, and passivity enforcement and this correction alternate until both hold (at most eight rounds). A test compares the floating common mode of ladder and fit.
+
+The fits meet the ladders' transient pulse responses within the following errors, as a share of the peak (tests `test_ngspice_fit_pulse_matches_ladder` and `test_ngspice_pulse_matches_inverse_fft`).
+
+| Route | Ladder against its inverse FFT | Fit against the ladder's transient | Fit against the ladder's inverse FFT | Loss at 640 MHz, fit |
+|---|---|---|---|---|
+| short | 0.25% | 0.62% | 0.80% | 3.002 dB |
+| long  | 0.63% | 0.33% | 0.85% | 8.015 dB |
