@@ -1,0 +1,77 @@
+# Simulation cost notes
+
+## Cost of each run kind
+
+Every ngspice run is single-threaded. The clock decks cost about 15 ms of CPU for each time point, and 88% of their points sit at the maximum step, so their cost follows the simulated time over the maximum step. The table gives the CPU time of one run at tt, measured on an 8-core machine that other jobs shared (load 4 to 15), before and after the changes below.
+
+| Run | Before | After | Runs in CI |
+|---|---|---|---|
+| clock settle, 230 ns, with time constant | 367 s | 367 s | 3 (`clock`) |
+| clock settle, 230 ns, settled figures only | 367 s | 270 s | 16 (`clock_mismatch`, `model`, `lane`) |
+| loop gain, 50 ns | 82 s | 82 s | 13 before, 3 after |
+| supply ramp, loop closed | 1788 s | 1029 s | 3 |
+| supply ramp, loop off | 69 s | 47 s | 3 |
+| offset sample, trim search | 45 s | 39 s | 30 |
+| lane `.ac`, eight boosts | 86 s | 75 s | 6 |
+| DAC operating point | 2 s | 2 s | 6 |
+| lane transient | 1141 s | 869 s | 3 |
+| `ctle` bench | 28 s | 28 s | 3 |
+| `make channels` | 4 s | 14 s | 1 |
+| pytest suite | 13 s | 22 s | 1 |
+
+The lane's figures after the change come from a quieter machine (load 4 against 10), so part of their drop is load. The lane transient takes the same 23,300 time points with either channel.
+
+## Maximum step of the clock decks
+
+The clock decks ran at a 10 ps maximum step. At 15 ps and 20 ps the settled figures moved as follows (settle run with time constant, and the gain run).
+
+| Figure | tt, 10 ps | tt, 15 ps | tt, 20 ps | ss, 10 ps | ss, 15 ps |
+|---|---|---|---|---|---|
+| settled skew (ps) | 2.45 | 1.96 | 2.09 | 16.90 | 17.31 |
+| final skew (ps) | 1.90 | 1.43 | 1.37 | −15.27 | −15.62 |
+| loop-off skew (ps) | 56.78 | 56.46 | 56.16 | −19.96 | −19.76 |
+| settling time (ns) | 101.7 | 101.7 | 107.9 | 134.7 | 134.7 |
+| settled vctl (V) | 0.5192 | 0.5193 | 0.5193 | 0.3813 | 0.3816 |
+| path delay (ps) | 965.8 | 966.8 | 968.2 | 1185.1 | 1186.2 |
+| time constant (ns) | 32.6 | 32.3 | 34.6 | 13.3 | fails |
+| gain (ps/mV) | 1.271 | 1.281 | 1.254 | 1.066 | not run |
+| time points, settle | 24,750 | 17,096 | 13,285 | 24,750 | 17,096 |
+
+At 20 ps the settling time moved by 6 ns and the time constant by 6%, so 20 ps was dropped. At 15 ps every settled figure held within 0.5 ps, 0.3 mV and 1 ns, but the time-constant fit at ss found only three cycles above its 1 ps floor and failed. At ss the loop-off skew lies within 5 ps of the settled skew, so that fit is poorly conditioned at any step. The settle run that prints the time constant (bench `clock`) and the gain run therefore keep 10 ps, and the settle runs that need only the settled skew, `vctl` and path delay (`clock_mismatch`, `model`, `lane`) run at 15 ps and print no time constant.
+
+## Supply ramp
+
+The ramp still runs from 1.14 V to 1.26 V over 1 µs, with the loop closed at 2 ns and the ramp starting at 200 ns. A start at 170 ns was tried. At ss the skew just before the ramp was then −18.2 ps against −15.3 ps settled, and the largest skew in the ramp rose from 15.5 ps to 17.9 ps, so the loop had not settled and the start stays at 200 ns. The run now stops 5 ns after the ramp (20 ns before), which is enough for the last skew, and both ramp runs use a 15 ps maximum step. The table compares the figures.
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| largest skew in the ramp (ps) | 5.10 | 4.71 | 15.5 | 15.84 |
+| skew before the ramp (ps) | −3.10 | −2.87 | not printed | −15.96 |
+| loop-off skew at 1.14 V (ps) | 22.92 | 22.91 | −22.4 | −22.02 |
+| loop-off skew at 1.26 V (ps) | 72.85 | 72.62 | 66.9 | 67.23 |
+
+The ss figures before come from the datasheet's sign-off run, whose tt figures match the run above.
+
+Holding each loop-off supply end for 10 periods in place of 16 was tried in the same runs as the 170 ns start and dropped with it, because the loop-off skew at 1.14 V moved by up to 0.8 ps at ss.
+
+## Offset trim search
+
+The code search at zero input now starts from the code that the untrimmed threshold and the DAC step predict, and moves in strides that double until the decision turns, then bisects. While the threshold rises with the code, it ends on the same pair of codes as the binary search over the whole range. The threshold searches at those two codes take their first step (zero input) from the code search, which ran the same step. A sample now takes 33 to 39 decisions against 41. On 20 fixed seeds at tt the old and new decks printed the same untrimmed and trimmed offsets and the same codes and thresholds, digit for digit.
+
+## Lane channel
+
+The lane runs on the rational fit of the long route (see the channel notes) in place of the ladder. The table compares the lane at tt on the ladder, on the fit with the settle at 10 ps, and on the fit with the settle at 15 ps (the final setting, run by `signoff sim`).
+
+| Figure | Ladder | Fit | Fit, 15 ps settle |
+|---|---|---|---|
+| bit errors in 128 | 0 | 0 | 0 |
+| eye height (mV) | 94.00 | 94.62 | 94.64 |
+| model eye on the same symbols (mV) | 90.02 | 90.75 | 91.33 |
+| model agreement (%) | 4.23 | 4.10 | 3.49 |
+| boost, phase (ps) | 6, 2905 | 6, 2905 | 6, 2905 |
+| settled vctl (V), clock path (ps) | 0.5192, 965.8 | 0.5192, 965.8 | 0.5193, 966.8 |
+| energy (pJ/bit) | 2.073 | 2.073 | 2.073 |
+
+## Projection for CI
+
+The runs above add up to 317 CPU-minutes on this machine before the changes and 221 after. One clock settle takes 5.0 minutes in CI with every core busy against 6.1 minutes alone here, so CI costs about 0.83 of these figures. Before the changes that is 263 CPU-minutes with the ramp runs allowed to finish (225 were measured while the ramp runs were cut at 12 minutes), and after them about 183 CPU-minutes, which is still above the 150 allowed. The clock settle runs take 41% of what is left, the ramp runs 24%, the lane transients 20% and the offset samples 9%.
