@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# generate.py : RLGC ladder netlists of the two bench channels
+# generate.py : ladder and fitted netlists of the bench channels
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -600,7 +600,7 @@ def plot(path, folder=HERE):
 # Command line
 # ----------------------------------------------------------------------------
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="writes channel/short.sp and channel/long.sp")
+    parser = argparse.ArgumentParser(description="writes the channel ladders and their rational fits")
     parser.add_argument("--plot", metavar="PNG", help="also plot the loss of both channels from ngspice .ac")
     options = parser.parse_args(arguments)
 
