@@ -9,9 +9,9 @@ RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.s
 
 all: channels
 
-# generated channel netlists and their loss plot
+# generated channel netlists, ladders and fits, and their loss plot
 channels:
-	$(PYTHON) channel/generate.py --plot doc/channel_loss.png
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/generate.py --plot doc/channel_loss.png
 
 # whole transistor lane at typical, with its eye plot
 lane: channels

@@ -29,8 +29,8 @@ DAC_PROBE = (-100, 0, 100)
 
 # channel netlist and subcircuit of each route
 ROUTES = {
-    "long":  ("channel/long.sp",  "channel_long"),
-    "short": ("channel/short.sp", "channel_short"),
+    "long":  ("channel/long_fit.sp",  "channel_long_fit"),
+    "short": ("channel/short_fit.sp", "channel_short_fit"),
 }
 
 
