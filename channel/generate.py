@@ -15,11 +15,13 @@ import numpy
 from scipy.optimize import brentq, nnls
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from indar.model import EDGE, UI as UNIT_INTERVAL  # noqa: E402
+
 LIGHT = 299792458.0
 IMPEDANCE = 50.0
 TARGET_FREQUENCY = 640e6
-UNIT_INTERVAL = 781.25e-12
-EDGE = 60e-12
 
 # Skin impedance (1 + j) k sqrt(f) and constant loss tangent are both fitted
 # from 30 MHz to 5 GHz, which holds the pulse spectrum that matters.

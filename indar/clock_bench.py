@@ -7,10 +7,10 @@ import sys
 import numpy
 
 from . import spice
+from .model import EDGE
 from .measure import MeasureError as ClockError, crossings, trace
 
 T           = 1562.5e-12
-EDGE        = 60e-12
 CLOCK_EMF   = 0.4           # V per side peak to peak, 0.4 Vppd differential at the matched load
 CLOCK_DELAY = 200e-12
 WINDOW      = 30            # cycles averaged for settled figures
@@ -26,8 +26,9 @@ RAMP_LOW    = 1.14
 RAMP_HIGH   = 1.26
 PRINT_STEP  = 2e-12
 MAX_STEP    = 10e-12        # the time-constant fit needs it
-SETTLE_STEP = 15e-12        # settled figures without the time constant
-RAMP_STEP   = 15e-12
+SETTLE_STEP = 20e-12        # settled figures without the time constant
+RAMP_STEP   = 20e-12
+HOLD_STEP   = 15e-12        # loop-off supply ends
 
 
 # ----------------------------------------------------------------------------
@@ -328,7 +329,7 @@ def ramp(workspace):
 
     hold = OFF_HOLD
     supply = [(0, RAMP_LOW), (hold, RAMP_LOW), (hold + 2e-9, RAMP_HIGH), (2 * hold + 2e-9, RAMP_HIGH)]
-    wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply, max_step=RAMP_STEP)
+    wave = simulate(workspace, "ramp_off", supply[-1][0], vdd=supply, max_step=HOLD_STEP)
     times, skew = edge_skews(wave, None)
     low = skew[(times > hold - 6 * T) & (times < hold)]
     high = skew[times > 2 * hold + 2e-9 - 6 * T]

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .model import EDGE
 
 CELLS        = ["rxterm", "bias", "ctle"]
 CHANNEL      = spice.ROOT / "channel" / "short.sp"
 
 UI           = 781.25e-12
-EDGE         = 60e-12
 HOLD         = 12 * UI
 LEVEL_STEP   = 0.1333          # V differential at the matched load
 LEVELS       = (-3, -1, 1, 3)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import measure, model, spice, symbols
-from .model import UI
+from .model import EDGE, UI
 
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
 SYMBOLS = PREAMBLE + COMPARED + TRAILING
@@ -18,8 +18,8 @@ PERIOD = symbols.bits_to_levels(symbols.prbs7(254))
 BIT_RATE = 2 / UI
 T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
-CLOCK_EDGE = 60e-12
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
+MAX_STEP = 10e-12           # ngspice caps the step at the print step when no maximum is given
 AC_POINTS, AC_STEP = 1024, 20e6
 BOOSTS = range(8)
 NOISE = 1e-3                # slicer input noise, V rms, until the model has its .noise figure
@@ -68,14 +68,14 @@ def bench_sources(ws, levels, clock_delay, vctl, route="long"):
     points = [(0.0, 0.0)]
     for index, value in enumerate(amplitude):
         edge = START + index * UI
-        points += [(edge - model.RISE / 2, points[-1][1]), (edge + model.RISE / 2, value)]
+        points += [(edge - EDGE / 2, points[-1][1]), (edge + EDGE / 2, value)]
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
-    half = T / 2 - CLOCK_EDGE
+    half = T / 2 - EDGE
 
     # The clock runs from the first half period, because a longer static phase at the
     # start pumps vctl away from its settled value and the loop then takes 3 tau to return.
-    rising = (clock_delay - CLOCK_EDGE / 2) % T
+    rising = (clock_delay - EDGE / 2) % T
     clock, first = ((0.6, 1.0), rising) if rising <= T / 2 else ((1.0, 0.6), rising - T / 2)
     return f"""
 * bench transmitter, 50 ohm per side, 100 nF coupling
@@ -88,8 +88,8 @@ cacn txn_r chin_n 100n
 {channel_lines(route)[1]}
 
 * bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
-vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
-vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} {CLOCK_EDGE:.5e} {CLOCK_EDGE:.5e} {half:.5e} {T:.5e})
+vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
+vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
 rckp ckp ckpad_p 50
 rckn ckn ckpad_n 50
 
@@ -120,7 +120,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save {' '.join(probes)}
-tran 4p {stop:.5e}
+tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}
 wrdata lane.txt {' '.join(probes)}
 .endc
 .end
@@ -186,11 +186,11 @@ def dac_transfer(ws):
     return {"lsb": lsb, "offset": middle, "low": middle - 128 * lsb, "high": middle + 127 * lsb}
 
 
-def route_plans(ws, route, levels):
-    """Pulse response, trained phase and eyes of one route at every boost."""
-    ws.run(f"lane_ac_{route}", ac_deck(ws, BOOSTS, route))
+def route_plans(ws, route, levels, boosts=BOOSTS):
+    """Pulse response, trained phase and eyes of one route at the given boosts."""
+    ws.run(f"lane_ac_{route}", ac_deck(ws, boosts, route))
     plans = {}
-    for boost in BOOSTS:
+    for boost in boosts:
         time, response = model.pulse_response(*read_transfer(ws.folder / f"ac_{route}_{boost}.txt"))
         plan = model.best_phase(time, response, levels, WINDOW)
         tau = plan["tau"]
@@ -212,7 +212,7 @@ def model_codes(plan, dac):
 
 def link_fields(plans, dac):
     """The route's part of the training link: sampled levels at every boost and the DAC transfer."""
-    return {"levels": {boost: plans[boost]["period"] for boost in BOOSTS},
+    return {"levels": {boost: plan["period"] for boost, plan in plans.items()},
             "lsb": numpy.full(len(SLICERS), dac["lsb"]),
             "dac_offset": numpy.full(len(SLICERS), dac["offset"])}
 
@@ -482,8 +482,8 @@ def model_bench(ws, routes, dac):
     figures.update({"eye_height_mv": 1e3 * plan["eye"], "worst_eye_mv": 1e3 * plan["worst_eye"],
                     "eye_early_mv": 1e3 * plan["eye_early"], "eye_late_mv": 1e3 * plan["eye_late"],
                     "phase_ps": 1e12 * plan["tau"], "boost": boost,
-                    "best_boost": max(BOOSTS, key=lambda key: plans[key]["eye"]),
-                    "best_eye_mv": 1e3 * max(plans[key]["eye"] for key in BOOSTS),
+                    "best_boost": max(plans, key=lambda key: plans[key]["eye"]),
+                    "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values()),
                     "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"]})
     return figures
 
@@ -502,10 +502,16 @@ def main(argv=None):
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
 
-    # link data and model of both routes
+    from . import clock_bench, training
+
+    # Every boost for the case file and the table; the model needs every boost of the long
+    # route for its best setting, and elsewhere only the logic's reset setting is simulated.
+    settings = training.reset_boosts(ws.folder / "logic" / "settings")
     if arguments.case or arguments.boost_table or arguments.model_only:
         dac = dac_transfer(ws)
-        routes = {route: route_plans(ws, route, levels) for route in ROUTES}
+        every = arguments.case or arguments.boost_table
+        routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]])
+                  for route in ROUTES}
         if arguments.case:
             write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}")
         if arguments.boost_table:
@@ -514,17 +520,15 @@ def main(argv=None):
             report(model_bench(ws, routes, dac))
         return 0
 
-    from . import clock_bench, training
-
     # long route trained by the logic
     clock = clock_bench.settle(ws)
     dac = dac_transfer(ws)
-    plans = route_plans(ws, "long", levels)
+    plans = route_plans(ws, "long", levels, [settings["long"]])
     result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long")
     boost = result["boost"]
     plan = dict(plans[boost], boost=boost, codes=result["codes"])
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
-            "boost": boost, "best_boost": max(BOOSTS, key=lambda key: plans[key]["eye"]),
+            "boost": boost,
             "model_worst_eye_mv": 1e3 * plan["worst_eye"], "model_eye_early_mv": 1e3 * plan["eye_early"],
             "model_eye_late_mv": 1e3 * plan["eye_late"], "model_phase_ps": 1e12 * plan["tau"],
             "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],

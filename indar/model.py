@@ -4,7 +4,7 @@
 import numpy
 
 UI = 781.25e-12
-RISE = 60e-12
+EDGE = 60e-12              # bench transmitter and clock edges
 EMF_OUTER = 0.8            # differential EMF of the outer levels, twice the 0.4 V at the matched load
 STEPS_PER_UI = 32
 
@@ -17,13 +17,13 @@ def level_volts(levels, outer=EMF_OUTER):
 # ----------------------------------------------------------------------------
 # Pulse response
 # ----------------------------------------------------------------------------
-def pulse_spectrum(frequency, width=UI, rise=RISE):
+def pulse_spectrum(frequency, width=UI, rise=EDGE):
     """A trapezoid of the given 50% width and linear edges, centred at width/2."""
     frequency = numpy.asarray(frequency, dtype=float)
     return width * numpy.sinc(frequency * width) * numpy.sinc(frequency * rise) * numpy.exp(-1j * numpy.pi * frequency * width)
 
 
-def pulse_response(frequency, transfer, width=UI, rise=RISE):
+def pulse_response(frequency, transfer, width=UI, rise=EDGE):
     """h(t) of one unit symbol through the transfer, sampled at 1/(N df).
 
     frequency must be the grid df, 2 df, ... N/2 df; DC is taken from the lowest point.

@@ -207,6 +207,13 @@ def train(link, route, folder, **case):
     return outcome
 
 
+def reset_boosts(folder):
+    """The BOOST register's setting of each route after reset, read from the RTL."""
+    result = _run_case(folder, "settings", {})
+    setting = int(result["boost"])
+    return {"short": setting & 7, "long": (setting >> 3) & 7}
+
+
 def check_words(samples, first, last, folder):
     """The RTL checker's error count over the words that hold rows first to last.
 

@@ -114,6 +114,7 @@ class Loop:
         self.noise = []
         self.noise_index = 0
         self.cycles = 0
+        self.unmodelled = 0
         self.task = None
 
     def threshold_of(self, raw):
@@ -156,9 +157,12 @@ class Loop:
             noise, index = self.noise, self.noise_index
             if shorted:
                 values = (0.0, 0.0, 0.0, 0.0)
+            elif setting in self.levels:
+                values = self.levels[setting][self.position:self.position + 4]
             else:
-                stream = self.levels[setting]
-                values = stream[self.position:self.position + 4]
+                # A boost the model was not run at, as before the route write lands
+                values = (0.0, 0.0, 0.0, 0.0)
+                self.unmodelled += 1
             word = 0
             for slot in range(4):
                 value = values[slot]
@@ -216,7 +220,9 @@ async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limi
     control, setting = await read(dut, CTRL), await read(dut, BOOST)
     assert bool(control & CTRL_ROUTE) == bool(route), "the route write did not land"
     assert dut.boost.value.to_unsigned() == (setting >> 3 if route else setting) & 7, "boost is not the route's setting"
+    loop.unmodelled = 0
     await wait_done(dut, loop, limit)
+    assert loop.unmodelled == 0, f"the logic drove a boost the link does not hold for {loop.unmodelled} cycles"
     return loop, await outcome(dut, loop)
 
 

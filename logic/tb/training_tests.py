@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import cocotb
 
-from driver import bring_up, case_data, count_errors, start, write_result
+from driver import BOOST, bring_up, case_data, count_errors, read, start, write_result
 from indar.training import Link
 
 
@@ -25,3 +25,9 @@ async def check(dut):
     await start(dut)
     errors = await count_errors(dut, case["rows"], case["first"], case["last"])
     write_result({"errors": errors})
+
+
+@cocotb.test()
+async def settings(dut):
+    await start(dut)
+    write_result({"boost": await read(dut, BOOST)})

@@ -75,3 +75,42 @@ The lane runs on the rational fit of the long route (see the channel notes) in p
 ## Projection for CI
 
 The runs above add up to 317 CPU-minutes on this machine before the changes and 221 after. One clock settle takes 5.0 minutes in CI with every core busy against 6.1 minutes alone here, so CI costs about 0.83 of these figures. Before the changes that is 263 CPU-minutes with the ramp runs allowed to finish (225 were measured while the ramp runs were cut at 12 minutes), and after them about 183 CPU-minutes, which is still above the 150 allowed. The clock settle runs take 41% of what is left, the ramp runs 24%, the lane transients 20% and the offset samples 9%.
+
+## Lane transient step
+
+The lane deck asked for `tran 4p` with no maximum step, and ngspice then caps the step at the print step, so the transient took 23,300 points of 4 ps. It now runs at a 10 ps print and maximum step, like the clock decks. The table compares the two at tt on the fitted channel, with the codes from the logic (standalone runs of `python3 -m indar.lane --corner tt`, same revision otherwise).
+
+| Figure | 4 ps | 10 ps |
+|---|---|---|
+| CPU time of the whole command (s) | 1178 | 764 |
+| bit errors in 128, checker count | 0, 0 | 0, 0 |
+| eye height (mV) | 94.64 | 94.60 |
+| even and odd eye (mV) | 95.51, 94.64 | 94.69, 94.60 |
+| model eye at the same instants (mV) | 91.33 | 90.81 |
+| model agreement (%) | 3.49 | 4.01 |
+| even/odd sampling skew (ps) | −6.37 | −6.70 |
+| energy (pJ/bit) | 2.073 | 2.073 |
+| demultiplexer setup, hold (ps) | 754, 711 | 756, 710 |
+
+## Ramp step
+
+The run with the loop closed now steps at 20 ps, and the loop-off supply ends stay at 15 ps, where the 20 ps trial moved the loop-off skew at 1.26 V by 1.4 ps. The ramp figures at 20 ps against 15 ps (same script as above):
+
+| Figure | tt, 15 ps | tt, 20 ps | ss, 15 ps | ss, 20 ps |
+|---|---|---|---|---|
+| largest skew in the ramp (ps) | 4.71 | 4.66 | 15.84 | 15.78 |
+| skew before the ramp (ps) | −2.87 | −3.43 | −15.96 | −15.94 |
+
+The run took 924 s against 1029 s, because a longer step needs more Newton iterations.
+
+## Settle-only step
+
+The settle runs that print no time constant (`clock_mismatch` and the lane's settle) now step at 20 ps. Against the 10 ps reference (with the 15 ps step that they used before in brackets) the settled skew reads 2.09 ps against 2.45 ps (1.96 ps) at tt and 17.37 ps against 16.90 ps (17.31 ps) at ss, the settled `vctl` 0.5193 V and 0.3821 V against 0.5192 V and 0.3813 V, and the path delay 968.2 ps and 1187.2 ps against 965.8 ps and 1185.1 ps. A run takes 235 s against 270 s.
+
+## Settle timing
+
+Closing the loop at 2 ns and stopping at 200 ns, without the loop-off window, was tried for the settle-only runs. At ss the settled skew read 19.2 ps against 17.3 ps and the final skew −17.2 ps against −15.6 ps, because the 30-cycle window then starts before the loop has finished its approach, so the 12 ns enable and the 230 ns stop stay.
+
+## Boosts simulated
+
+The lane's `.ac` runs only the long route's `BOOST` reset setting, which the command reads from the logic after its reset, and the model runs every setting of the long route (for its best setting) and the reset setting of the short route. The logic's training fails if the logic drives a boost that was not simulated once its register writes have landed. The case file and the boost table still run every setting of both routes.
