@@ -59,7 +59,7 @@ def channel_lines(route, ends="chin_p chin_n pad_p pad_n"):
     return f".include {spice.ROOT / netlist}", f"xch {ends} {subcircuit}"
 
 
-def bench_sources(ws, levels, clock_delay, vctl, route="long"):
+def bench_sources(levels, clock_delay, vctl, route="long"):
     """Transmitter, clock, reference current and supply of the bench.
 
     clock_delay is the time of the bench clock's rising differential zero crossing, modulo T.
@@ -111,7 +111,7 @@ def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop):
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
     return f"""INDAR lane, long channel, PRBS7
 {ws.preamble(with_lane=True)}{channel_lines("long")[0]}
-{bench_sources(ws, levels, clock_delay, vctl)}
+{bench_sources(levels, clock_delay, vctl)}
 {lane_instance(boost, codes)}
 {output_loads()}
 
@@ -384,7 +384,7 @@ def analyse(wave, levels, bits, plan, vdd):
 # ----------------------------------------------------------------------------
 # Eye plot
 # ----------------------------------------------------------------------------
-def plot_eye(wave, plan, vdd, path, corner):
+def plot_eye(wave, vdd, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -544,7 +544,7 @@ def main(argv=None):
     figures["rx_first_row"], figures["rx_last_row"] = first, last
     report(figures)
     if arguments.plot:
-        plot_eye(wave, plan, ws.corner.vdd, arguments.plot, ws.corner.name)
+        plot_eye(wave, ws.corner.vdd, arguments.plot, ws.corner.name)
     if arguments.margin_plot:
         plot_margin(wave, levels, plan, ws.corner.vdd, arguments.margin_plot, ws.corner.name)
     return 0
