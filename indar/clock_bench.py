@@ -197,7 +197,7 @@ cwcb1 clkb   0  8f
 cwc2  clk_s  0  8f
 cwcb2 clkb_s 0  8f
 
-* slicers at a fixed decision, inputs near the CTLE output common mode
+* slicers at a fixed decision
 vdp dp 0 0.825
 vdn dn 0 0.815
 vrp rp 0 0.82

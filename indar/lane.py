@@ -27,7 +27,7 @@ TRAININGS = [("long", 0.05, 11), ("long", -0.05, 12), ("short", 0.05, 13), ("sho
 LANE_SEED = 21
 DAC_PROBE = (-100, 0, 100)
 
-# channel netlist and subcircuit of each route
+# channel of each route
 ROUTES = {
     "long":  ("channel/long_fit.sp",  "channel_long_fit"),
     "short": ("channel/short_fit.sp", "channel_short_fit"),
@@ -87,7 +87,7 @@ cacp txp_r chin_p 100n
 cacn txn_r chin_n 100n
 {channel_lines(route)[1]}
 
-* bench clock, 0.4 Vppd at the matched pads around 0.8 V, 60 ps edges, 50 ohm per side
+* bench clock, 0.4 Vppd, 50 ohm a side
 vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
 vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
 rckp ckp ckpad_p 50
@@ -335,7 +335,7 @@ def analyse(wave, levels, bits, plan, vdd):
     half = vdd / 2
     figures = {}
 
-    # words at the rising edges of clk320
+    # words at rising clk320
     edges = measure.crossings(time, wave["v(clk320)"], half, rising=True)
     edges = edges[edges > START]
     decision = {(phase, index, part): measure.sample(time, wave[f"v(q{phase}{index}_{part})"], edges) > half
@@ -346,7 +346,7 @@ def analyse(wave, levels, bits, plan, vdd):
     figures.update(measure.compare(bits, received, 2 * WINDOW[0], 2 * COMPARED, search=40))
     rows = data_rows(decision)
 
-    # eye at the slicer inputs, each phase at its own sampling instants
+    # eye at the slicer inputs
     sampling = sampling_points(wave, levels, vdd)
     heights, taus = phase_eyes(wave, levels, sampling)
     transistor_eye = min(min(row) for row in heights)
@@ -354,7 +354,7 @@ def analyse(wave, levels, bits, plan, vdd):
     figures["eye_even_mv"] = 1e3 * min(heights[0])
     figures["eye_odd_mv"] = 1e3 * min(heights[1])
 
-    # model on the same symbols at the same instants
+    # model at the same instants
     response_time, response = plan["response"]
     model_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau)[0].min() for tau in taus)
     figures["model_eye_mv"] = 1e3 * model_eye
@@ -472,7 +472,7 @@ def model_bench(ws, routes, dac):
         figures[f"{name}_code_error_lsb"] = float(numpy.abs(numpy.array(result["codes"]) - result["centres"]).max())
     figures["search_failures"] = sum(result["failures"] for _, result in results)
 
-    # eye at the boost that the logic drove on the long route
+    # eye at the driven boost
     driven = {result["boost"] for route, result in results if route == "long"}
     if len(driven) != 1:
         raise RuntimeError(f"the long-route trainings drove different boosts {sorted(driven)}")
@@ -520,7 +520,7 @@ def main(argv=None):
             report(model_bench(ws, routes, dac))
         return 0
 
-    # long route trained by the logic
+    # long route training
     clock = clock_bench.settle(ws)
     dac = dac_transfer(ws)
     plans = route_plans(ws, "long", levels, [settings["long"]])
@@ -536,7 +536,7 @@ def main(argv=None):
             **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
             "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})
 
-    # transistors on the trained codes, words through the logic's checker
+    # transistor run and word check
     wave = run_lane(ws, levels, plan, clock)
     figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd)
     first, last = compared_rows(figures["shift_bits"])

@@ -36,7 +36,7 @@ class Corner:
 
 
 # ----------------------------------------------------------------------------
-# Corner and netlist, from signoff or standalone
+# Corner and netlist
 # ----------------------------------------------------------------------------
 def corners():
     table = tomllib.loads(LIMITS.read_text())

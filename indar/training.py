@@ -86,7 +86,7 @@ def decide(value, slicer_offset, noise, dac_offset, code, lsb):
 
 
 # ----------------------------------------------------------------------------
-# Eye centres and the search on a noise-free link
+# Noise-free references
 # ----------------------------------------------------------------------------
 def eye_centres(link, boost):
     """Code at the centre of each slicer's eye, and each eye's height in volts."""

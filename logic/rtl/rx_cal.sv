@@ -95,7 +95,7 @@ module rx_cal (
     end
 
     // ------------------------------------------------------------------------
-    // One ones-counter and search state for each slicer
+    // Counter and search per slicer
     // ------------------------------------------------------------------------
     for (genvar j = 0; j < 6; j++) begin : slicer
         localparam int         PHASE  = j / 3;
@@ -127,7 +127,7 @@ module rx_cal (
         logic       passed;
         logic       cut_short;
 
-        // Both decisions of this slicer in one cycle
+        // Two decisions a cycle
         assign early = data[3 * PHASE + INDEX];
         assign late  = data[3 * (PHASE + 2) + INDEX];
 
@@ -141,7 +141,7 @@ module rx_cal (
         // A calibration time-out arrives with the search start and flags an unfinished slicer
         assign cut_short = expire && step != STEP_DONE;
 
-        // Search: the plateau as it stands after this code
+        // Plateau after this code
         assign hit          = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
                                                : (TARGET - ones <= {3'd0, tol});
         assign adjacent     = (high + 8'd1 == sweep);
