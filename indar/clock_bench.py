@@ -17,6 +17,7 @@ WINDOW      = 30            # cycles averaged for settled figures
 BAND        = 5e-12
 ENABLE      = 12e-9
 SETTLE_STOP = 230e-9
+MISMATCH_STOP = 190e-9      # typical corner only, where the loop settles within 110 ns
 GAIN_STEP   = 10e-3
 RAMP_START  = 200e-9
 RAMP_TIME   = 1e-6
@@ -278,11 +279,14 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
     start, stop = last_times[0], last_times[-1]
     time = wave["time"]
     inside = (time >= start) & (time <= stop)
+    settle_time = settling_time(times, skew, enable, final)
+    if enable + settle_time > start:
+        raise ClockError(f"the loop settled {1e9 * (enable + settle_time - start):.1f} ns after the settled window began")
     figures = {
         "skew_ps": 1e12 * worst(last),
         "skew_final_ps": 1e12 * final,
         "skew_loop_off_ps": 1e12 * float(numpy.mean(skew[off])),
-        "settle_ns": 1e9 * settling_time(times, skew, enable, final),
+        "settle_ns": 1e9 * settle_time,
         "vctl_settled_v": time_average(time, wave["v(vctl)"], start, stop),
         "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
         "path_delay_ps": 1e12 * path_delay(wave, vdd),
@@ -360,7 +364,7 @@ def main(argv=None):
             figures = settle(ws, with_tau=True)
             figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
         elif arguments.bench == "settle":
-            figures = settle(ws)
+            figures = settle(ws, stop=MISMATCH_STOP)
         else:
             figures = ramp(ws)
     except (spice.SpiceError, ClockError, OSError) as error:

@@ -216,3 +216,31 @@ def test_ramp_timing_keeps_the_specified_ramp():
     assert clock_bench.RAMP_TIME == pytest.approx(1e-6)
     assert clock_bench.RAMP_START == pytest.approx(200 * NS)
 
+
+
+# ----------------------------------------------------------------------------
+# Settled figures
+# ----------------------------------------------------------------------------
+def loop_wave(tau, stop, enable=12 * NS, start_skew=60 * PS, final_skew=2 * PS, step=5 * PS):
+    """Clock waveforms whose skew holds until enable, then decays with tau."""
+    times = numpy.arange(0.0, stop, step)
+    rising = numpy.arange(1 * NS, stop - T, T)
+    skew = numpy.where(rising < enable, start_skew,
+                       final_skew + (start_skew - final_skew) * numpy.exp(-numpy.clip(rising - enable, 0, None) / tau))
+    clk = square(times, rising, rising + T / 2)
+    clkb = square(times, rising + T / 2 + skew, rising + T + skew)
+    source = numpy.sin(2 * numpy.pi * (times - 0.4 * NS) / T)
+    return {"time": times, "v(clk_s)": clk, "v(clkb_s)": clkb, "v(src)": source,
+            "v(vctl)": numpy.full(times.size, 0.5), "i(vrx)": numpy.full(times.size, 1e-3)}
+
+
+def test_settled_figures_of_a_settled_loop():
+    figures = clock_bench.settled(loop_wave(10 * NS, 160 * NS), 1.2, with_tau=False)
+    assert figures["skew_final_ps"] == pytest.approx(2.0, abs=0.1)
+    assert figures["skew_loop_off_ps"] == pytest.approx(60.0, abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(10 * math.log(58 / 5), abs=2)
+
+
+def test_settled_figures_fail_when_the_window_starts_before_settling():
+    with pytest.raises(ClockError, match="settled window"):
+        clock_bench.settled(loop_wave(30 * NS, 100 * NS), 1.2, with_tau=False)
