@@ -114,3 +114,7 @@ Closing the loop at 2 ns and stopping at 200 ns, without the loop-off window, wa
 ## Boosts simulated
 
 The lane's `.ac` runs only the long route's `BOOST` reset setting, which the command reads from the logic after its reset, and the model runs every setting of the long route (for its best setting) and the reset setting of the short route. The logic's training fails if the logic drives a boost that was not simulated once its register writes have landed. The case file and the boost table still run every setting of both routes.
+
+## Mismatch run length
+
+The settled figures now fail when the loop settles after their 30-cycle window begins, so a run that stops too early fails in place of reading an unsettled skew. The 10 mismatch samples of the sign-off run settled 81 to 127 ns after the loop closed at 12 ns (sample 7 the latest), and their window starts 47 ns before the stop, so `clock_mismatch` stops at 200 ns in place of 230 ns and leaves 14 ns of margin. The lane's settle keeps 230 ns, because at ss the loop settles 138 ns after it closes.
