@@ -120,7 +120,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save {' '.join(probes)}
-tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}
+tran {MAX_STEP:.3e} {stop:.5e} 0 {MAX_STEP:.3e}
 wrdata lane.txt {' '.join(probes)}
 .endc
 .end
