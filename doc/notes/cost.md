@@ -107,6 +107,12 @@ The run took 924 s against 1029 s, because a longer step needs more Newton itera
 
 The settle runs that print no time constant (`clock_mismatch` and the lane's settle) now step at 20 ps. Against the 10 ps reference (with the 15 ps step that they used before in brackets) the settled skew reads 2.09 ps against 2.45 ps (1.96 ps) at tt and 17.37 ps against 16.90 ps (17.31 ps) at ss, the settled `vctl` 0.5193 V and 0.3821 V against 0.5192 V and 0.3813 V, and the path delay 968.2 ps and 1187.2 ps against 965.8 ps and 1185.1 ps. A run takes 235 s against 270 s.
 
+## Other trials that were dropped
+
+- A 25 ps ramp step moved the largest ramp skew at ss from 15.78 ps to 16.90 ps and the skew before the ramp from −15.94 ps to −17.04 ps, for a run of 798 s against 924 s, so the ramp stays at 20 ps.
+- A 20 ps step in the offset deck changed the untrimmed and trimmed offsets of one of two seeds by 0.5 mV, so the deck keeps its 5 ps step.
+- A looser Newton tolerance (`reltol=2e-3`), the Gear method and a tighter truncation-error tolerance (`trtol` of 1 to 3) with a longer maximum step were tried on 25 ns of the clock deck. None ran faster than a 15 ps step with the default settings, and every one with a step above 15 ps moved the skew by 1.8 to 3.8 ps. The clock deck spends 92 % of its time loading the devices, at 3.3 Newton iterations a time point, so its cost follows the number of time points.
+
 ## Settle timing
 
 Closing the loop at 2 ns and stopping at 200 ns, without the loop-off window, was tried for the settle-only runs. At ss the settled skew read 19.2 ps against 17.3 ps and the final skew −17.2 ps against −15.6 ps, because the 30-cycle window then starts before the loop has finished its approach, so the 12 ns enable and the 230 ns stop stay.
@@ -118,3 +124,15 @@ The lane's `.ac` runs only the long route's `BOOST` reset setting, which the com
 ## Mismatch run length
 
 The settled figures now fail when the loop settles after their 30-cycle window begins, so a run that stops too early fails in place of reading an unsettled skew. The 10 mismatch samples of the sign-off run settled 81 to 127 ns after the loop closed at 12 ns (sample 7 the latest), and their window starts 47 ns before the stop, so `clock_mismatch` stops at 200 ns in place of 230 ns and leaves 14 ns of margin. The lane's settle keeps 230 ns, because at ss the loop settles 138 ns after it closes.
+
+## CPU budget of CI
+
+CI must stay within 150 CPU-minutes (the user time of `time bash .ci/run` on a clean clone). The steps, each measured or projected on the 8-core machine that runs CI:
+
+1. Wall-clock time-outs removed, `clock_mismatch` without the gain run, 15 ps settle-only and ramp steps, the shorter offset search and the fitted channels: about 184 CPU-minutes projected from the run kinds above.
+2. The lane transient at 10 ps in place of 4 ps, the ramp and the settle-only runs at 20 ps, `.ac` runs only at the boosts that a bench uses and the model bench without the clock settle: 179.5 CPU-minutes and 27 min 53 s of wall time measured, with the logic bench and its planted fault in the run.
+3. `clock_mismatch` stopped at 200 ns with the settled-window check: 147.6 CPU-minutes and 23 min 38 s measured. The `clock` and `offset` benches, which did not change between runs 2 and 3, ran 14 % and 23 % faster in run 3, so part of the drop is the machine, and the 2.4 CPU-minutes left lie well inside the spread between runs.
+
+In run 3 the worst mismatch sample (sample 8) read 12.8 ps against 11.7 ps at 230 ns, because its window now sits on the tail of its approach from the loop-off skew; the shorter run reads high, not low, for this row.
+
+What is left is about one third the supply ramp (three runs of about 16 minutes, 1.2 µs each at 20 ps), one fifth the lane (three runs of about 11 minutes, whose transient is bound by its own truncation error at 10 ps), one fifth the ten mismatch settles, and the offset samples and the clock bench. A clock deck costs about 1 CPU-second for each simulated nanosecond, five times the figure that the simulation budget assumed, so every bench is over its planned budget.
