@@ -85,7 +85,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - A boost switch driven from the wrong bit could not fail ``model_eye_slow``, because the model picked the best of the eight settings at each corner and codes 0 and 7 do not depend on the wiring.
      - fails the ``faults`` check
      - ``BOOST`` resets to one setting for each route, the same at every corner (long 6, short 2), and the model and the lane use the setting that the logic drives. The model prints the best setting beside it.
-     - ``model`` and ``lane`` print ``boost`` and ``best_boost``. The planted wiring fault is not built yet, and with the long setting at 6 the wiring that leaves 2 units gives a 64.6 mV model eye at ss, above the 45 mV row, so that fault needs another wiring or row.
+     - ``model`` prints ``boost`` and ``best_boost``, and ``lane`` the boost that the logic drove. The planted wiring fault is not built yet. With the long setting at 6, the wiring that leaves 2 units gave a model eye of 64.6 mV at ss in the boost table (``python3 -m indar.lane --boost-table``), above the 45 mV row, so that fault needs another wiring or row.
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
