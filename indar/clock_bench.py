@@ -10,26 +10,26 @@ from . import spice
 from .model import EDGE
 from .measure import MeasureError as ClockError, crossings, trace
 
-T           = 1562.5e-12
-CLOCK_EMF   = 0.4           # V per side peak to peak, 0.4 Vppd differential at the matched load
-CLOCK_DELAY = 200e-12
-WINDOW      = 30            # cycles averaged for settled figures
-BAND        = 5e-12
-ENABLE      = 12e-9
-SETTLE_STOP = 230e-9
-MISMATCH_STOP = 200e-9      # typical corner only; mismatch samples settled by 139 ns
-GAIN_STEP   = 10e-3
-RAMP_START  = 200e-9
-RAMP_TIME   = 1e-6
-RAMP_TAIL   = 5e-9
-OFF_HOLD    = 16 * T
-RAMP_LOW    = 1.14
-RAMP_HIGH   = 1.26
-PRINT_STEP  = 2e-12
-MAX_STEP    = 10e-12        # the time-constant fit needs it
-SETTLE_STEP = 20e-12        # settled figures without the time constant
-RAMP_STEP   = 20e-12
-HOLD_STEP   = 15e-12        # loop-off supply ends
+T             = 1562.5e-12
+CLOCK_EMF     = 0.4           # V per side peak to peak, 0.4 Vppd differential at the matched load
+CLOCK_DELAY   = 200e-12
+WINDOW        = 30            # cycles averaged for settled figures
+BAND          = 5e-12
+ENABLE        = 12e-9
+SETTLE_STOP   = 230e-9
+MISMATCH_STOP = 200e-9        # typical corner only; mismatch samples settled by 139 ns
+GAIN_STEP     = 10e-3
+RAMP_START    = 200e-9
+RAMP_TIME     = 1e-6
+RAMP_TAIL     = 5e-9
+OFF_HOLD      = 16 * T
+RAMP_LOW      = 1.14
+RAMP_HIGH     = 1.26
+PRINT_STEP    = 2e-12
+MAX_STEP      = 10e-12        # the time-constant fit needs it
+SETTLE_STEP   = 20e-12        # settled figures without the time constant
+RAMP_STEP     = 20e-12
+HOLD_STEP     = 15e-12        # loop-off supply ends
 
 
 # ----------------------------------------------------------------------------
