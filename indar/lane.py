@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy
 
-from . import measure, model, spice, symbols
+from . import measure, model, spice, symbols, training
 from .model import EDGE, UI
 
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
 SYMBOLS = PREAMBLE + COMPARED + TRAILING
 WINDOW = (PREAMBLE, PREAMBLE + COMPARED)
-PERIOD = symbols.bits_to_levels(symbols.prbs7(254))
+PERIOD = training.stream_levels()
 BIT_RATE = 2 / UI
 T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
@@ -237,8 +237,6 @@ def write_case(path, corner, routes, dac, command):
 
 def rtl_training(ws, route, plans, dac, offset, seed, name):
     """Offset calibration and threshold search of the logic on the model's link."""
-    from . import training
-
     link = training.Link(**link_fields(plans, dac), slicer_offset=numpy.full(len(SLICERS), offset), noise=NOISE, seed=seed)
     result = training.train(link, route, ws.folder / "logic" / name)
     centres, _ = training.eye_centres(link, result["boost"])
@@ -502,7 +500,7 @@ def main(argv=None):
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
 
-    from . import clock_bench, training
+    from . import clock_bench
 
     # Every boost for the case file and the table; the model needs every boost of the long
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
