@@ -207,13 +207,13 @@ while stage lt 6
         let low = input
       end
       if stage eq 2
-        if count ge 13
+        if count ge 10
           let threshold0 = (low + high) / 2
           let stage = 3
           let count = 0
         end
       else
-        if count ge 10
+        if count ge 8
           if stage eq 4
             let threshold_low = (low + high) / 2
             let stage = 5
