@@ -9,7 +9,7 @@ import numpy
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from indar.training import PATTERN, PERIOD_NS, SLICERS
 
@@ -22,6 +22,7 @@ CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
 SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
+BATCH = 128                 # cycles of decisions worked out at a time
 SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
 EVAL = 3                    # rx_cal window state that ends a count
 
@@ -100,93 +101,122 @@ def status_fields(status):
 # Link loop
 # ----------------------------------------------------------------------------
 class Loop:
-    """Drives data_in each cycle from the link's decisions on the codes, boost and short read back."""
+    """Drives data_in each cycle from the link's decisions on the codes, boost and short read back.
 
-    def __init__(self, dut, link, position=None, trace=False):
+    upset maps a DAC code to a shift (V) of a slicer's input while that slicer sits at the code
+    and its input is not shorted.
+    """
+
+    def __init__(self, dut, link, position=None, trace=False, upset=None):
         self.dut = dut
         self.trace = [] if trace else None
         self.link = link
+        self.upset = dict(upset or {})
         self.random = numpy.random.default_rng(link.seed)
         first = int(self.random.integers(PATTERN))
         self.position = first if position is None else int(position) % PATTERN
-        self.levels = {boost: values.tolist() * 2 for boost, values in link.levels.items()}
-        self.thresholds = {}
-        self.noise = []
+        self.levels = {boost: numpy.asarray(values) for boost, values in link.levels.items()}
+        self.limits = {}
+        self.noise = numpy.zeros(0)
         self.noise_index = 0
         self.cycles = 0
         self.unmodelled = 0
-        self.task = None
+        self.outputs = [0, 0, 0]
+        self.tasks = []
 
-    def threshold_of(self, raw):
-        values = self.thresholds.get(raw)
-        if values is None:
-            values = self.link.thresholds(unpack_codes(raw)).tolist()
-            self.thresholds[raw] = values
-        return values
+    def limits_of(self, raw, shorted):
+        """Each slot's three thresholds (4 x 3) less any upset of the slicers' inputs."""
+        key = (raw, shorted)
+        limits = self.limits.get(key)
+        if limits is None:
+            codes = unpack_codes(raw)
+            thresholds = self.link.thresholds(codes)
+            if not shorted:
+                thresholds = thresholds - numpy.array([self.upset.get(code, 0.0) for code in codes])
+            limits = thresholds.reshape(2, 3)[[0, 1, 0, 1]]
+            self.limits[key] = limits
+        return limits
 
     def draw_noise(self):
         if self.link.noise > 0:
-            self.noise = (self.random.standard_normal(12 * NOISE_BLOCK) * self.link.noise).tolist()
+            self.noise = self.random.standard_normal(12 * NOISE_BLOCK) * self.link.noise
         else:
-            self.noise = [0.0] * (12 * NOISE_BLOCK)
+            self.noise = numpy.zeros(12 * NOISE_BLOCK)
         self.noise_index = 0
 
+    def words(self, state):
+        """Rows of decisions for the cycles ahead on one state, up to the end of the noise block."""
+        raw, shorted, setting = state
+        if self.noise_index >= len(self.noise):
+            self.draw_noise()
+        cycles = min(BATCH, (len(self.noise) - self.noise_index) // 12)
+        noise = self.noise[self.noise_index:self.noise_index + 12 * cycles].reshape(cycles, 4, 3)
+        if shorted or setting not in self.levels:
+            values = numpy.zeros((cycles, 4))
+        else:
+            slots = self.position + 4 * numpy.arange(cycles)[:, None] + numpy.arange(4)
+            values = self.levels[setting][slots % PATTERN]
+        decisions = values[:, :, None] + noise > self.limits_of(raw, shorted)
+        return (decisions.reshape(cycles, 12) << numpy.arange(12)).sum(axis=1).tolist()
+
     def start(self):
-        self.task = cocotb.start_soon(self.run())
+        self.tasks = [cocotb.start_soon(self.run())]
         return self
 
     def stop(self):
-        if self.task is not None:
-            self.task.cancel()
-            self.task = None
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
+
+    async def follow(self, slot, signal, read):
+        """Keeps the last settled value of one output, which changes only after a rising edge."""
+        while True:
+            await signal.value_change
+            await ReadOnly()
+            self.outputs[slot] = read(signal)
+
+    async def follow_search(self):
+        """The search's own ones-counters at each code it evaluates."""
+        cal = self.dut.u_cal
+        while True:
+            await cal.state.value_change
+            await ReadOnly()
+            if int(cal.searching.value) and cal.state.value.to_unsigned() == EVAL:
+                ones = [cal.slicer[slicer].ones.value.to_unsigned() for slicer in range(SLICERS)]
+                self.trace.append([cal.sweep.value.to_unsigned() - 128, ones])
 
     async def run(self):
         dut = self.dut
         falling = FallingEdge(dut.clk320)
-        codes, short, boost, data = dut.codes, dut.short, dut.boost, dut.data_in
+        data = dut.data_in
+        readers = ((dut.codes, lambda signal: signal.value.to_unsigned()), (dut.short, lambda signal: int(signal.value)),
+                   (dut.boost, lambda signal: signal.value.to_unsigned()))
 
         # Decisions driven at a falling edge use what was read two falling edges earlier
         await falling
-        state = (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())
+        for slot, (signal, read) in enumerate(readers):
+            self.outputs[slot] = read(signal)
+            self.tasks.append(cocotb.start_soon(self.follow(slot, signal, read)))
+        if self.trace is not None:
+            self.tasks.append(cocotb.start_soon(self.follow_search()))
+        state = tuple(self.outputs)
         history = [state, state, state]
+        rows, used, batch_state = [], 0, None
         while True:
-            raw, shorted, setting = history[0]
-            thresholds = self.threshold_of(raw)
-            if self.noise_index >= len(self.noise):
-                self.draw_noise()
-            noise, index = self.noise, self.noise_index
-            if shorted:
-                values = (0.0, 0.0, 0.0, 0.0)
-            elif setting in self.levels:
-                values = self.levels[setting][self.position:self.position + 4]
-            else:
+            state = history[0]
+            if state != batch_state or used == len(rows):
+                rows, used, batch_state = self.words(state), 0, state
+            data.value = rows[used]
+            used += 1
+            if not state[1] and state[2] not in self.levels:
                 # A boost the model was not run at, as before the route write lands
-                values = (0.0, 0.0, 0.0, 0.0)
                 self.unmodelled += 1
-            word = 0
-            for slot in range(4):
-                value = values[slot]
-                base = 3 * (slot & 1)
-                for slicer in range(3):
-                    if value + noise[index] > thresholds[base + slicer]:
-                        word |= 1 << (3 * slot + slicer)
-                    index += 1
-            self.noise_index = index
-            data.value = word
+            self.noise_index += 12
             self.position = (self.position + 4) % PATTERN
             self.cycles += 1
 
             await falling
-            history = [history[1], history[2], (codes.value.to_unsigned(), int(short.value), boost.value.to_unsigned())]
-            if self.trace is not None:
-                self.record()
-
-    def record(self):
-        """The search's own ones-counters at each code it evaluates."""
-        cal = self.dut.u_cal
-        if int(cal.searching.value) and cal.state.value.to_unsigned() == EVAL:
-            ones = [cal.slicer[slicer].ones.value.to_unsigned() for slicer in range(SLICERS)]
-            self.trace.append([cal.sweep.value.to_unsigned() - 128, ones])
+            history = [history[1], history[2], tuple(self.outputs)]
 
 
 async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
@@ -207,10 +237,11 @@ async def outcome(dut, loop):
     return fields
 
 
-async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT, trace=False):
+async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT, trace=False,
+                   upset=None):
     """Reset, the link loop and any register writes ahead of the search; returns the outcome."""
     await start(dut)
-    loop = Loop(dut, link, position, trace).start()
+    loop = Loop(dut, link, position, trace, upset).start()
     if route != 1:
         await write(dut, CTRL, CTRL_PRBS | (CTRL_ROUTE if route else 0))
     if boost is not None:
