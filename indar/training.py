@@ -108,18 +108,91 @@ def search_counts(link, boost, slicer):
     return 2 * (link.levels[boost][None, :] > threshold[:, None]).sum(axis=1)
 
 
+def longest_run(hits):
+    """First and last index of the longest run of True in hits, the lowest on a tie; None without one."""
+    edges = numpy.diff(numpy.concatenate([[0], numpy.asarray(hits, dtype=int), [0]]))
+    starts, ends = numpy.flatnonzero(edges == 1), numpy.flatnonzero(edges == -1) - 1
+    if starts.size == 0:
+        return None
+    best = int(numpy.argmax(ends - starts))
+    return int(starts[best]), int(ends[best])
+
+
+def search_result(counts, target, tol):
+    """Code index (0 for -128) that the search sets from its 256 counts, or None where it fails.
+
+    The longest run of codes within tolerance is kept. It must span at least 4 codes and touch
+    neither end of the DAC.
+    """
+    run = longest_run(numpy.abs(numpy.asarray(counts) - target) <= tol)
+    if run is None or run[1] - run[0] < 3 or run[0] == 0 or run[1] == 255:
+        return None
+    return (run[0] + run[1]) // 2
+
+
+def spanning_result(counts, target, tol):
+    """The rule before the longest run: every code within tolerance must lie in one run."""
+    hits = numpy.flatnonzero(numpy.abs(numpy.asarray(counts) - target) <= tol)
+    if (hits.size < 4 or hits[-1] - hits[0] != hits.size - 1 or hits[0] == 0 or hits[-1] == 255):
+        return None
+    return int(hits[0] + hits[-1]) // 2
+
+
+RULES = {"longest run": search_result, "whole span": spanning_result}
+
+
 def expected_search(link, boost, tol, calibration=None):
     """Codes and search_fail flags that the search must give on a noise-free link."""
     calibration = numpy.zeros(SLICERS, dtype=int) if calibration is None else calibration
     codes, failed = [], []
     for slicer in range(SLICERS):
-        counts = search_counts(link, boost, slicer)
-        hits = numpy.flatnonzero(numpy.abs(counts - TARGETS[slicer % 3]) <= tol)
-        passed = (hits.size >= 4 and hits[-1] - hits[0] == hits.size - 1
-                  and hits[0] != 0 and hits[-1] != 255)
-        codes.append(int((hits[0] + hits[-1]) // 2) - 128 if passed else int(calibration[slicer]))
-        failed.append(not passed)
+        index = search_result(search_counts(link, boost, slicer), TARGETS[slicer % 3], tol)
+        codes.append(int(calibration[slicer]) if index is None else index - 128)
+        failed.append(index is None)
     return codes, failed
+
+
+# ----------------------------------------------------------------------------
+# Search under slicer noise
+# ----------------------------------------------------------------------------
+def noisy_counts(link, boost, slicer, searches, random):
+    """Ones in 254 decisions at every code for each search, each decision with its own noise draw."""
+    codes = numpy.arange(-128, 128)
+    threshold = link.dac_offset[slicer] + codes * link.lsb[slicer] - link.slicer_offset[slicer]
+    values = link.levels[boost]
+    counts = numpy.empty((searches, codes.size), dtype=int)
+    for search in range(searches):
+        noise = random.standard_normal((codes.size, 2, PATTERN)) * link.noise
+        counts[search] = (values + noise > threshold[:, None, None]).sum(axis=(1, 2))
+    return counts
+
+
+def search_estimate(link, boost, searches, seed, tol=1, distance=2):
+    """Outcome of noisy searches of each slicer under the link's noise, for each rule.
+
+    Returns {rule: {"failed", "off_centre", "worst"}}, each an array over the six slicers: the
+    searches that set search_fail, those that passed more than distance codes from the eye
+    centre, and the largest distance of a passed search from the centre, in codes.
+    """
+    if searches < 1:
+        raise ValueError("the estimate needs at least one search")
+    if not link.noise > 0:
+        raise ValueError("the estimate needs a positive noise")
+    random = numpy.random.default_rng(seed)
+    centres = eye_centres(link, boost)[0]
+    tally = {rule: {"failed": numpy.zeros(SLICERS, dtype=int), "off_centre": numpy.zeros(SLICERS, dtype=int),
+                    "worst": numpy.zeros(SLICERS)} for rule in RULES}
+    for slicer in range(SLICERS):
+        for counts in noisy_counts(link, boost, slicer, searches, random):
+            for rule, result in RULES.items():
+                index, outcome = result(counts, TARGETS[slicer % 3], tol), tally[rule]
+                if index is None:
+                    outcome["failed"][slicer] += 1
+                    continue
+                error = abs(index - 128 - centres[slicer])
+                outcome["off_centre"][slicer] += int(error > distance)
+                outcome["worst"][slicer] = max(outcome["worst"][slicer], error)
+    return tally
 
 
 # ----------------------------------------------------------------------------
@@ -270,18 +343,48 @@ def plot_search(trace, link, boost, path, title):
     figure.savefig(path)
 
 
+def print_estimate(links, boosts, noises, searches, seed, tol):
+    """Failed and off-centre searches of each slicer, route and noise, for both rules."""
+    print(f"search estimate (numpy): {searches} searches of each slicer, tolerance {tol}, "
+          "off centre beyond 2 codes")
+    print(f"{'route':<6s} {'boost':>5s} {'mV rms':>6s} {'seed':<14s} {'rule':<12s} "
+          f"{'failed by slicer':<24s} {'failed':>7s} {'off centre':>10s} {'worst':>6s}")
+    for route in ROUTES:
+        for noise in noises:
+            link = Link.from_dict(links[route].to_dict(), noise=noise)
+            case_seed = [seed, ROUTES[route], round(noise * 1e6)]
+            for rule, outcome in search_estimate(link, boosts[route], searches, case_seed, tol).items():
+                failed = outcome["failed"]
+                share = failed.sum() / (SLICERS * searches)
+                print(f"{route:<6s} {boosts[route]:>5d} {noise * 1e3:>6.1f} {str(case_seed):<14s} {rule:<12s} "
+                      f"{' '.join(f'{count:3d}' for count in failed):<24s} {100 * share:>6.2f}% "
+                      f"{outcome['off_centre'].sum():>10d} {outcome['worst'].max():>6.2f}")
+
+
 def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="python3 -m indar.training")
     parser.add_argument("--links", default=str(ROOT / "tests" / "cases" / "link_tt.json"))
     parser.add_argument("--route", default="long", choices=sorted(ROUTES))
-    parser.add_argument("--noise", type=float, default=1e-3, help="V rms at the slicers")
+    parser.add_argument("--noise", type=float, nargs="+", default=[1e-3], help="V rms at the slicers")
     parser.add_argument("--folder", default=str(ROOT / "build" / "training"))
-    parser.add_argument("--plot", required=True)
+    parser.add_argument("--plot", help="search plot of one RTL training")
+    parser.add_argument("--estimate", type=int, metavar="SEARCHES",
+                        help="numpy estimate of the search under noise on both routes, in place of the RTL run")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--tol", type=int, default=1)
     arguments = parser.parse_args(argv)
 
-    link = read_links(arguments.links, noise=arguments.noise, seed=1)[arguments.route]
+    if arguments.estimate is not None:
+        boosts = reset_boosts(Path(arguments.folder) / "settings")
+        print_estimate(read_links(arguments.links), boosts, arguments.noise, arguments.estimate,
+                       arguments.seed, arguments.tol)
+        return 0
+    if arguments.plot is None or len(arguments.noise) != 1:
+        parser.error("an RTL training needs --plot and one --noise")
+
+    link = read_links(arguments.links, noise=arguments.noise[0], seed=1)[arguments.route]
     result = train(link, arguments.route, arguments.folder, trace=True)
     flags = sum(result["timeout"]) + sum(result["search_fail"])
     print(f"ready = {int(result['ready'])}\nflags = {flags}\nboost = {result['boost']}")

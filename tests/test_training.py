@@ -61,6 +61,88 @@ def test_eye_centre_of_a_clean_link():
 
 
 # ----------------------------------------------------------------------------
+# Search rule and its noise estimate
+# ----------------------------------------------------------------------------
+def plateau_counts(*runs, target=128):
+    """Counts of 256 codes that lie within a tolerance of 1 of the target only on the given runs."""
+    counts = numpy.full(256, target + 40)
+    for low, high in runs:
+        counts[low:high + 1] = target + numpy.resize([0, 1, -1], high + 1 - low)
+    return counts
+
+
+def test_longest_run_in_both_orders():
+    assert training.longest_run([0, 1, 1, 0, 1, 1, 1, 0]) == (4, 6)
+    assert training.longest_run([1, 1, 1, 0, 1, 1, 0, 0]) == (0, 2)
+    assert training.longest_run([0, 1, 1, 0, 0, 1, 1, 0]) == (1, 2)
+    assert training.longest_run([0, 0, 0]) is None
+
+
+def test_search_keeps_the_longest_run():
+    counts = plateau_counts((40, 45), (60, 80), (100, 103))
+    assert training.search_result(counts, 128, 1) == 70
+    assert training.search_result(counts[::-1], 128, 1) == 255 - 70
+    assert training.spanning_result(counts, 128, 1) is None
+    assert training.search_result(counts, 128, 0) is None
+    assert training.search_result(plateau_counts((60, 80)), 128, 1) == training.spanning_result(
+        plateau_counts((60, 80)), 128, 1) == 70
+
+
+def test_search_needs_four_codes():
+    assert training.search_result(plateau_counts((60, 62), (90, 91)), 128, 1) is None
+    assert training.search_result(plateau_counts((60, 63), (90, 91)), 128, 1) == 61
+
+
+def test_search_fails_on_a_run_at_a_dac_end():
+    assert training.search_result(plateau_counts((0, 30), (90, 99)), 128, 1) is None
+    assert training.search_result(plateau_counts((90, 99), (230, 255)), 128, 1) is None
+    assert training.search_result(plateau_counts((0, 5), (90, 99)), 128, 1) == 94
+    assert training.search_result(plateau_counts((90, 99), (250, 255)), 128, 1) == 94
+
+
+def test_expected_search_of_a_clean_link():
+    codes, failed = training.expected_search(flat_link(), 6, 1)
+    assert codes == [-67, 0, 66] * 2
+    assert failed == [False] * 6
+
+
+def test_noisy_counts_without_noise_are_the_clean_counts():
+    link = flat_link()
+    counts = training.noisy_counts(link, 6, 1, 2, numpy.random.default_rng(1))
+    assert (counts == training.search_counts(link, 6, 1)).all()
+
+
+def test_noise_spreads_the_count_at_a_level():
+    # Code 33 lies 0.83 mV under level 2, one sigma at this noise, so its symbols give ones at Phi(1).
+    link = flat_link()
+    link.noise = 2.5e-3 / 3
+    levels = training.stream_levels()
+    counts = training.noisy_counts(link, 6, 2, 50, numpy.random.default_rng(2))[:, 128 + 33]
+    expected = 2 * (numpy.count_nonzero(levels == 3) + 0.8413 * numpy.count_nonzero(levels == 2))
+    assert counts.mean() == pytest.approx(expected, abs=2.0)
+
+
+def test_estimate_of_open_and_closed_eyes():
+    link = flat_link()
+    link.noise = 1e-3
+    for outcome in training.search_estimate(link, 6, 3, 5).values():
+        assert outcome["failed"].sum() == 0 and outcome["off_centre"].sum() == 0
+        assert outcome["worst"].max() <= 1.0
+    link.levels = {6: numpy.random.default_rng(3).uniform(-0.25, 0.25, training.PATTERN)}
+    for outcome in training.search_estimate(link, 6, 3, 5).values():
+        assert (outcome["failed"] == 3).all()
+
+
+def test_estimate_refuses_no_searches_or_no_noise():
+    link = flat_link()
+    with pytest.raises(ValueError):
+        training.search_estimate(link, 6, 3, 5)
+    link.noise = 1e-3
+    with pytest.raises(ValueError):
+        training.search_estimate(link, 6, 0, 5)
+
+
+# ----------------------------------------------------------------------------
 # Word check through the RTL
 # ----------------------------------------------------------------------------
 def test_clean_prbs7_counts_no_error(tmp_path):

@@ -109,8 +109,8 @@ module rx_cal (
         logic       low_ok;
         logic [7:0] sar;
         logic [7:0] cal_code;
-        logic       found, broken;
-        logic [7:0] low, high;
+        logic       found, in_run;
+        logic [7:0] run_low, low, high;
         logic       flag_time, flag_fail;
         logic [7:0] code;
 
@@ -120,8 +120,9 @@ module rx_cal (
         logic [7:0] trial;
         logic [7:0] kept;
         logic       hit;
-        logic       adjacent;
-        logic       found_after, broken_after;
+        logic [7:0] run_start;
+        logic       longer;
+        logic       found_after;
         logic [7:0] low_after, high_after;
         logic [7:0] middle;
         logic       passed;
@@ -141,17 +142,18 @@ module rx_cal (
         // A calibration time-out arrives with the search start and flags an unfinished slicer
         assign cut_short = expire && step != STEP_DONE;
 
-        // Plateau after this code
-        assign hit          = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
-                                               : (TARGET - ones <= {3'd0, tol});
-        assign adjacent     = (high + 8'd1 == sweep);
-        assign found_after  = found || hit;
-        assign broken_after = broken || (hit && found && !adjacent);
-        assign low_after    = (hit && !found) ? sweep : low;
-        assign high_after   = (hit && (!found || adjacent)) ? sweep : high;
-        assign middle       = 8'(({1'b0, low_after} + {1'b0, high_after}) >> 1);
-        assign passed       = found_after && !broken_after && high_after - low_after >= 8'd3
-                              && low_after != CODE_LOWEST && high_after != CODE_HIGHEST;
+        // Longest run of codes within tolerance, the lowest on a tie. A noisy count can step
+        // out of tolerance and back at a plateau edge, so the short runs there are dropped.
+        assign hit         = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
+                                              : (TARGET - ones <= {3'd0, tol});
+        assign run_start   = in_run ? run_low : sweep;
+        assign longer      = hit && (!found || sweep - run_start > high - low);
+        assign found_after = found || hit;
+        assign low_after   = longer ? run_start : low;
+        assign high_after  = longer ? sweep : high;
+        assign middle      = 8'(({1'b0, low_after} + {1'b0, high_after}) >> 1);
+        assign passed      = found_after && high_after - low_after >= 8'd3
+                             && low_after != CODE_LOWEST && high_after != CODE_HIGHEST;
 
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -162,7 +164,8 @@ module rx_cal (
                 sar       <= 8'd0;
                 cal_code  <= CODE_ZERO;
                 found     <= 1'b0;
-                broken    <= 1'b0;
+                in_run    <= 1'b0;
+                run_low   <= CODE_LOWEST;
                 low       <= CODE_LOWEST;
                 high      <= CODE_LOWEST;
                 flag_time <= 1'b0;
@@ -186,7 +189,8 @@ module rx_cal (
                     code      <= CODE_LOWEST;
                 end else if (search_start) begin
                     found     <= 1'b0;
-                    broken    <= 1'b0;
+                    in_run    <= 1'b0;
+                    run_low   <= CODE_LOWEST;
                     low       <= CODE_LOWEST;
                     high      <= CODE_LOWEST;
                     flag_fail <= 1'b0;
@@ -236,12 +240,13 @@ module rx_cal (
                         end
                     end
 
-                // Threshold search: one contiguous plateau of four codes or more
+                // Threshold search: longest run, four codes or more
                 end else if (state == EVAL && searching && !flag_time) begin
-                    found  <= found_after;
-                    broken <= broken_after;
-                    low    <= low_after;
-                    high   <= high_after;
+                    found   <= found_after;
+                    in_run  <= hit;
+                    run_low <= run_start;
+                    low     <= low_after;
+                    high    <= high_after;
                     if (sweep != CODE_HIGHEST)
                         code <= sweep + 8'd1;
                     else if (passed)
