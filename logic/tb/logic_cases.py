@@ -16,12 +16,16 @@ import links
 from driver import (BOOST, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS, STATUS,
                     TOL, Loop, bring_up, count_errors, idle_inputs, level_rows, outcome, read, release, signed, start,
                     status_fields, unpack_codes, wait_done, write)
-from indar.training import PERIOD_NS, SLICERS, Link, eye_centres, expected_search, search_counts, stream_levels
+from indar.training import (PERIOD_NS, SLICERS, TARGETS, Link, eye_centres, expected_search, search_counts,
+                            search_result, spanning_result, stream_levels)
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
 OFFSET = 0.05               # slicer offsets of the short-route cases (V)
 NOISE = 1e-3                # V rms at the slicers where the model's file gives none
 SEED = 20
+NOISY = 2e-3                # V rms of the noisy long-route case
+NOISY_SEED = 24
+UPSET = {-12: 0.03, 10: -0.03, 11: -0.03}   # input shift (V) at three codes of the middle eye
 RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0,
                  **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
 
@@ -76,6 +80,32 @@ async def long_route_centred(dut):
     loop.stop()
     centres = eye_centres(link, result["boost"])[0]
     report(dut, "long route", result, centres)
+    assert_trained(result, centres)
+
+
+def split_slicers(trace, tol=1):
+    """Slicers whose codes within tolerance of the target lie in more than one run."""
+    counts = numpy.array([row[1] for row in sorted(trace)])
+    assert counts.shape == (256, SLICERS), f"the search trace holds {counts.shape[0]} codes, not 256"
+    split = []
+    for slicer in range(SLICERS):
+        hits = numpy.abs(counts[:, slicer] - TARGETS[slicer % 3]) <= tol
+        if numpy.count_nonzero(numpy.diff(hits.astype(int)) == 1) + int(hits[0]) > 1:
+            split.append(slicer)
+    return split
+
+
+@cocotb.test()
+async def long_route_noisy(dut):
+    # Seed 24 splits slicer 0's codes within tolerance at a plateau edge, which a rule that
+    # needs every such code in one contiguous span would fail.
+    link = typical("long", noise=NOISY, seed=NOISY_SEED)
+    loop, result = await bring_up(dut, link, route=1, trace=True)
+    loop.stop()
+    centres = eye_centres(link, result["boost"])[0]
+    split = split_slicers(loop.trace)
+    report(dut, f"long route at {NOISY * 1e3:.0f} mV rms, split runs on slicers {split}", result, centres)
+    assert split, "the noise split no plateau, so the case no longer tests the longest run"
     assert_trained(result, centres)
 
 
@@ -163,6 +193,33 @@ async def plateau_at_dac_end(dut):
     link = links.synthetic(0.1, outer=0.42)
     result = await failed_search(dut, "plateau at a DAC end", link, [slicer % 3 != 1 for slicer in range(SLICERS)])
     assert_centred(result, eye_centres(link, result["boost"])[0], [1, 4])
+
+
+def upset_counts(link, boost, slicer, upset):
+    """Noise-free search counts with the slicer's input shifted at the upset codes."""
+    counts = search_counts(link, boost, slicer)
+    for code, shift in upset.items():
+        threshold = link.thresholds([code] * SLICERS)[slicer]
+        counts[code + 128] = 2 * numpy.count_nonzero(link.levels[boost] + shift > threshold)
+    return counts
+
+
+@cocotb.test()
+async def separated_runs(dut):
+    link = typical("long", noise=0.0)
+    boost = RESET_RESULTS[BOOST] >> 3
+    expected = []
+    for slicer in range(SLICERS):
+        counts = upset_counts(link, boost, slicer, UPSET)
+        expected.append(search_result(counts, TARGETS[slicer % 3], 1) - 128)
+        if slicer % 3 == 1:
+            assert spanning_result(counts, TARGETS[1], 1) is None, "the upset leaves the middle plateau whole"
+    loop, result = await bring_up(dut, link, route=1, upset=UPSET)
+    loop.stop()
+    report(dut, "three runs in the middle eye", result, eye_centres(link, result["boost"])[0])
+    assert result["boost"] == boost, f"the search ran at boost {result['boost']}, not {boost}"
+    assert not any(result["timeout"]) and not any(result["search_fail"]), "a flag is set"
+    assert result["codes"] == expected, f"codes {result['codes']}, expected {expected} from the longest runs"
 
 
 # ----------------------------------------------------------------------------
