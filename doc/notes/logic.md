@@ -8,6 +8,32 @@ The first training runs wrote `CTRL.route` on the first cycle after `rst_n` rose
 
 The checker works on whole 32-bit words, so the first counted word could start up to 15 symbols ahead of the first compared symbol, and its PRBS history reaches 3.5 symbols further back. With the data 14 symbols late against the rows, a correct lane then counted 2 errors from the idle symbols before the data. The word check now adds up to three leading rows, so the first counted word starts on the row that holds the first compared symbol. The count then reaches at most 6.5 symbols ahead of it, inside the 16 preamble symbols, and `tests/test_lane.py` shows a count of zero for every delay from 0 to 15 symbols.
 
-## Search sensitivity to noise
+## Search under slicer noise
 
-A plateau must be contiguous within the tolerance. With noise, the count near a plateau edge can step out of the tolerance and back in, which breaks contiguity. A numpy estimate on the typical links, 200 searches for each case at a tolerance of 1, found no failed search on the long route and 1 in 600 on the short route at 1 mV rms, and 1.7 % (long) and 3.3 % (short) at 2 mV rms. The benches use 1 mV rms until the model has its noise from `.noise`, and the rule is listed as open in `signoff/pending`.
+The search first required every code within tolerance to lie in one contiguous span. Noise makes the count at a plateau edge step out of tolerance and back in, so an open eye could fail its search. The search now keeps the longest run of contiguous codes within tolerance, the lowest run on a tie, and sets its midpoint rounded down. The run must span at least 4 codes and must reach neither code -128 nor +127, otherwise the slicer keeps its calibration code and sets `search_fail`. Short runs at the plateau edges are ignored. `expected_search` in `indar/training.py` applies the same rule.
+
+The figures below are a numpy estimate, not an RTL run. The model draws its own Gaussian noise for each of the 254 decisions at each of the 256 codes and applies both rules to the same counts. `python3 -m indar.training --estimate 200 --noise 1e-3 2e-3 3e-3` runs 200 searches of each of the six slicers (1200 for each row) on the typical corner's model links in `tests/cases/link_tt.json`, at the `BOOST` reset settings (short 2, long 6) and a tolerance of 1. Each row is seeded with [1, route, noise in µV], with route 0 for short and 1 for long. The table gives the slicer searches that set `search_fail` on these open eyes.
+
+| Route | Noise (mV rms) | One contiguous span | Longest run |
+|---|---|---|---|
+| short | 1 | 6 (0.50 %) | 0 |
+| short | 2 | 35 (2.92 %) | 0 |
+| short | 3 | 83 (6.92 %) | 0 |
+| long | 1 | 0 | 0 |
+| long | 2 | 18 (1.50 %) | 0 |
+| long | 3 | 93 (7.75 %) | 0 |
+
+No passed search in the estimate lay more than 1.75 codes from the model's eye centre. The logic bench holds two cases for the rule. One trains the typical long route at 2 mV rms with seed 24, where noise splits slicer 0's codes within tolerance at a plateau edge. The other shifts the slicer inputs at codes -12, +10 and +11, so that the middle eye's codes within tolerance form runs of 6, 21 and 8 codes, and the search must set the midpoint of the run of 21.
+
+Noise also weakens the rejection of a closed eye, under either rule. Its count then crosses the target less steeply, so a run of 4 codes within tolerance can appear. The same command with `--links` on the closed eye (-4 mV) and the narrow eye (6 mV) of the logic testbench's synthetic links, written as both routes, gave the following share of slicer searches that passed on the long route, out of 1200 each.
+
+| Eye | Noise (mV rms) | One contiguous span | Longest run |
+|---|---|---|---|
+| closed | 1 | 0 | 0 |
+| closed | 2 | 2.50 % | 2.50 % |
+| closed | 3 | 7.33 % | 7.50 % |
+| narrow | 1 | 9.42 % | 9.42 % |
+| narrow | 2 | 28.75 % | 28.83 % |
+| narrow | 3 | 34.08 % | 36.25 % |
+
+The bench's closed-eye and narrow-eye cases run at 0.3 mV rms, where all 1200 estimated searches of each eye failed on both routes. The benches assume 1 mV rms of slicer noise until the model has its own figure from `.noise`.
