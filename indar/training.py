@@ -118,13 +118,20 @@ def longest_run(hits):
     return int(starts[best]), int(ends[best])
 
 
+def codes_counts(counts):
+    counts = numpy.asarray(counts)
+    if counts.shape != (256,):
+        raise ValueError(f"the search needs one count for each of the 256 codes, not {counts.shape}")
+    return counts
+
+
 def search_result(counts, target, tol):
     """Code index (0 for -128) that the search sets from its 256 counts, or None where it fails.
 
     The longest run of codes within tolerance is kept. It must span at least 4 codes and touch
     neither end of the DAC.
     """
-    run = longest_run(numpy.abs(numpy.asarray(counts) - target) <= tol)
+    run = longest_run(numpy.abs(codes_counts(counts) - target) <= tol)
     if run is None or run[1] - run[0] < 3 or run[0] == 0 or run[1] == 255:
         return None
     return (run[0] + run[1]) // 2
@@ -132,7 +139,7 @@ def search_result(counts, target, tol):
 
 def spanning_result(counts, target, tol):
     """The rule before the longest run: every code within tolerance must lie in one run."""
-    hits = numpy.flatnonzero(numpy.abs(numpy.asarray(counts) - target) <= tol)
+    hits = numpy.flatnonzero(numpy.abs(codes_counts(counts) - target) <= tol)
     if (hits.size < 4 or hits[-1] - hits[0] != hits.size - 1 or hits[0] == 0 or hits[-1] == 255):
         return None
     return int(hits[0] + hits[-1]) // 2

@@ -100,6 +100,12 @@ def test_search_fails_on_a_run_at_a_dac_end():
     assert training.search_result(plateau_counts((90, 99), (250, 255)), 128, 1) == 94
 
 
+def test_search_refuses_a_short_sweep():
+    for rule in training.RULES.values():
+        with pytest.raises(ValueError):
+            rule(plateau_counts((60, 80))[:255], 128, 1)
+
+
 def test_expected_search_of_a_clean_link():
     codes, failed = training.expected_search(flat_link(), 6, 1)
     assert codes == [-67, 0, 66] * 2
