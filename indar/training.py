@@ -118,7 +118,7 @@ def longest_run(hits):
     return int(starts[best]), int(ends[best])
 
 
-def codes_counts(counts):
+def sweep_counts(counts):
     counts = numpy.asarray(counts)
     if counts.shape != (256,):
         raise ValueError(f"the search needs one count for each of the 256 codes, not {counts.shape}")
@@ -131,7 +131,7 @@ def search_result(counts, target, tol):
     The longest run of codes within tolerance is kept. It must span at least 4 codes and touch
     neither end of the DAC.
     """
-    run = longest_run(numpy.abs(codes_counts(counts) - target) <= tol)
+    run = longest_run(numpy.abs(sweep_counts(counts) - target) <= tol)
     if run is None or run[1] - run[0] < 3 or run[0] == 0 or run[1] == 255:
         return None
     return (run[0] + run[1]) // 2
@@ -139,7 +139,7 @@ def search_result(counts, target, tol):
 
 def spanning_result(counts, target, tol):
     """The rule before the longest run: every code within tolerance must lie in one run."""
-    hits = numpy.flatnonzero(numpy.abs(codes_counts(counts) - target) <= tol)
+    hits = numpy.flatnonzero(numpy.abs(sweep_counts(counts) - target) <= tol)
     if (hits.size < 4 or hits[-1] - hits[0] != hits.size - 1 or hits[0] == 0 or hits[-1] == 255):
         return None
     return int(hits[0] + hits[-1]) // 2
