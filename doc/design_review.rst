@@ -89,7 +89,7 @@ The plan of the slice was reviewed against its requirements before any design wo
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
-     - A plateau counts only if its codes within tolerance are contiguous and span at least 4 codes.
+     - A plateau counts only if its longest run of adjacent codes within tolerance spans at least 4 codes (the longest run, so that noise at the plateau edges does not fail an open eye).
      - Logic bench cases ``closed_eye`` (an eye that is just closed) and ``narrow_eye`` (an open eye narrower than 4 codes).
    * - D4
      - Nothing that gates CI joined the demultiplexer's word order to ``rx_decode``. Idle symbols gave 12 to 16 checker errors on a correct lane, and a shared misreading of the order would pass.

@@ -32,7 +32,7 @@ The sequence starts by itself after reset and moves on from a step at its time-o
 
 Calibration checks both DAC ends first (mostly ones at -128, mostly zeros at +127, where mostly means 128 or more of 254). A slicer that passes then runs an eight-step binary search and keeps the last code whose decisions are mostly ones. A slicer whose ends fail four times keeps code 0, sets its `timeout` flag and takes no part in the search.
 
-The search sweeps every active slicer from -128 to +127 and counts its ones at each code against 192, 128 or 64. It records the lowest and highest code within `TOL` of that target and sets their midpoint, rounded down, only if every code between them was also within `TOL`, the two are at least three codes apart (four codes in all) and neither is -128 or +127. Otherwise the slicer keeps its calibration code and sets `search_fail`. `ready` rises at the end of the search only if every flag is clear.
+The search sweeps every active slicer from -128 to +127 and counts its ones at each code against 192, 128 or 64. It keeps the longest run of adjacent codes within `TOL` of that target, the lowest run on a tie, and sets its midpoint rounded down, only if the run spans at least four codes and reaches neither -128 nor +127. Otherwise the slicer keeps its calibration code and sets `search_fail`. `ready` rises at the end of the search only if every flag is clear.
 
 A write to `BOOST`, or a write to `CTRL` that changes `route`, clears `ready` and starts the search again when it lands during the search or after it. A write that lands earlier takes effect when the search starts. A write of 1 to `CTRL.start` returns the sequence to the loop wait, and the codes and flags are kept until calibration starts. While `CTRL.manual` is set, the codes come from `CODE0` to `CODE5`, and the sequence runs on unaffected.
 
