@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# aperture.py : slicer aperture delay and in-situ threshold transfer
+# ----------------------------------------------------------------------------
+import numpy
+
+from . import measure, spice
+from .model import EDGE
+
+T              = 1562.5e-12
+CLOCK_START    = 1e-9
+CLOCK_EDGE     = 40e-12        # slicer clock edge, about the clock driver's into its load
+CLOCK_SOURCE   = 100           # ohm
+STEP_EDGE      = 20e-12
+STEP_AMPLITUDE = 25e-3         # V differential either side of zero
+STEP_OFFSETS   = numpy.arange(-80e-12, 81e-12, 5e-12)
+DATA_SOURCE    = 370           # ohm, the CTLE's load resistor
+READ_AFTER     = 0.9 * T       # decisions are read just before the next edge
+CODES          = (-30, 0, 30)
+RAMP_EMF       = 0.6           # V differential at either end of the threshold ramp
+RAMP_CYCLES    = 64
+RAMP_SETTLE    = 4             # cycles at the low end before the ramp
+
+
+class ApertureError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+def flip_point(inputs, decisions):
+    """Input at which rising inputs turn the decisions from 0 to 1: midway between the
+    highest input decided 0 and the lowest decided 1 above it."""
+    inputs, decisions = numpy.asarray(inputs, dtype=float), numpy.asarray(decisions, dtype=bool)
+    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 4:
+        raise ApertureError("a flip point needs four or more inputs with a decision each")
+    if decisions.all() or not decisions.any():
+        raise ApertureError("the decisions never change")
+    order = numpy.argsort(inputs)
+    inputs, decisions = inputs[order], decisions[order]
+    ones = numpy.flatnonzero(decisions)
+    zeros = numpy.flatnonzero(~decisions)
+    if ones[0] == 0 or zeros[-1] == inputs.size - 1:
+        raise ApertureError("the decisions are not 0 at the low end and 1 at the high end")
+    return float(0.5 * (inputs[zeros[-1]] + inputs[ones[0]]))
+
+
+def decisions_at(time, output, edges, vdd):
+    """Each decision, read READ_AFTER its clock edge."""
+    return measure.sample(time, output, numpy.asarray(edges) + READ_AFTER) > vdd / 2
+
+
+def fit_transfer(codes, thresholds):
+    """Threshold step, offset at code 0 and both ends of the 8-bit range, by a straight-line fit."""
+    codes, thresholds = numpy.asarray(codes, dtype=float), numpy.asarray(thresholds, dtype=float)
+    if codes.shape != thresholds.shape or codes.size < 2 or numpy.unique(codes).size < 2:
+        raise ApertureError("the transfer needs thresholds at two or more codes")
+    lsb, offset = numpy.polyfit(codes, thresholds, 1)
+    if lsb <= 0:
+        raise ApertureError(f"the threshold falls as the code rises ({1e3 * lsb:.3g} mV a code)")
+    return {"lsb": float(lsb), "offset": float(offset), "low": float(offset - 128 * lsb), "high": float(offset + 127 * lsb)}
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def clock_sources(vdd):
+    half = T / 2 - CLOCK_EDGE
+    return f"""vclk  clk_src  0 pulse(0 {vdd} {CLOCK_START:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.5e} {T:.5e})
+vclkb clkb_src 0 pulse({vdd} 0 {CLOCK_START:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.5e} {T:.5e})
+rclk  clk_src  clk  {CLOCK_SOURCE}
+rclkb clkb_src clkb {CLOCK_SOURCE}"""
+
+
+def step_points(offsets=STEP_OFFSETS, amplitude=STEP_AMPLITUDE):
+    """Differential input that rests at -amplitude and steps up offsets[k] after clock edge k."""
+    points = [(0.0, -amplitude)]
+    for cycle, offset in enumerate(offsets):
+        edge = CLOCK_START + CLOCK_EDGE / 2 + cycle * T
+        rise = edge + offset - STEP_EDGE / 2
+        fall = edge + 0.75 * T
+        points += [(rise, -amplitude), (rise + STEP_EDGE, amplitude), (fall, amplitude), (fall + STEP_EDGE, -amplitude)]
+    return points
+
+
+def aperture_deck(ws, vcm):
+    points = step_points()
+    stop = points[-1][0] + T
+    positive = " ".join(f"{time:.5e} {vcm + value / 2:.6f}" for time, value in points)
+    negative = " ".join(f"{time:.5e} {vcm - value / 2:.6f}" for time, value in points)
+    return f"""INDAR slicer aperture
+{ws.preamble()}
+vdd   vdd 0 {{vdd}}
+{clock_sources("{vdd}")}
+
+* data from the CTLE's load resistance, threshold from the DAC's
+vdp   dsrc_p 0 pwl({positive})
+vdn   dsrc_n 0 pwl({negative})
+rdp   dsrc_p in_p {DATA_SOURCE}
+rdn   dsrc_n in_n {DATA_SOURCE}
+vref  vref 0 {vcm}
+rrp   vref ref_p 3.9k
+rrn   vref ref_n 3.9k
+crp   ref_p 0 200f
+crn   ref_n 0 200f
+
+xs    in_p in_n ref_p ref_n clk q qb vdd 0 slicer
+cq    q  0 5f
+cqb   qb 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 2p {stop:.5e} 0 10p
+let input = v(in_p) - v(in_n)
+wrdata aperture.txt v(clk) input v(q) v(xs.latch_p) v(xs.latch_n)
+.endc
+.end
+"""
+
+
+def ramp_points():
+    """EMF that leaves zero after the operating point, so the coupling capacitors start
+    at the ramp's mean, rests at the low end and ramps through every threshold."""
+    start = CLOCK_START + RAMP_SETTLE * T
+    stop = start + RAMP_CYCLES * T
+    return [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + T, -RAMP_EMF), (start, -RAMP_EMF),
+            (stop, RAMP_EMF), (stop + T, RAMP_EMF)]
+
+
+def threshold_deck(ws, boost, codes=CODES):
+    """Termination, CTLE at the boost and the lane's wire into three slicers on the even
+    phase, each with its own DAC, while the bench transmitter ramps through every threshold."""
+    vdd = ws.corner.vdd
+    points = ramp_points()
+    positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
+    negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
+    bits = ["vdd" if (boost >> bit) & 1 else "0" for bit in range(3)]
+    slicers = []
+    for phase, clock in (("e", "clk"),):
+        for index, code in enumerate(codes):
+            word = " ".join("vdd" if ((code & 0xFF) >> bit) & 1 else "0" for bit in range(8))
+            slicers += [f"xdac{phase}{index} {word} vcm r{phase}{index}_p r{phase}{index}_n vdd 0 nb{phase}{index} sdac",
+                        f"xs{phase}{index} slc_p slc_n r{phase}{index}_p r{phase}{index}_n {clock} q{phase}{index} qb{phase}{index} vdd 0 slicer",
+                        f"cq{phase}{index} q{phase}{index} 0 5f"]
+    outputs = " ".join(f"v(qe{index})" for index in range(len(codes)))
+    return f"""INDAR threshold transfer in situ
+{ws.preamble()}
+vdd   vdd 0 {{vdd}}
+iref  vdd iref 50u
+rref  vdd iref 1meg
+xbias iref vdd 0 nbc nbk nbe0 nbe1 nbe2 no0 no1 no2 bias
+rnbk  nbk 0 10k
+rno0  no0 0 10k
+rno1  no1 0 10k
+rno2  no2 0 10k
+{clock_sources("{vdd}")}
+
+* bench transmitter, straight to the pads
+vtxp  txp 0 pwl({positive})
+vtxn  txn 0 pwl({negative})
+rtxp  txp txp_r 50
+rtxn  txn txn_r 50
+cacp  txp_r pad_p 100n
+cacn  txn_r pad_n 100n
+xterm pad_p pad_n in_p in_n vdd 0 rxterm
+xctle in_p in_n ctle_p ctle_n vcm {" ".join(bits)} 0 vdd 0 nbc ctle
+
+* CTLE output to the slicers, as in the lane
+rwdp  ctle_p slc_p 20
+rwdn  ctle_n slc_n 20
+cwdp1 ctle_p 0 15f
+cwdn1 ctle_n 0 15f
+cwdp2 slc_p  0 15f
+cwdn2 slc_n  0 15f
+
+{chr(10).join(slicers)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 5p {points[-1][0]:.5e} 0 10p
+let input = v(slc_p) - v(slc_n)
+wrdata thresholds.txt v(clk) input {outputs}
+.endc
+.end
+"""
+
+
+def _table(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = spice.read_table(path, header=True)
+    except (OSError, ValueError) as error:
+        raise ApertureError(f"{path} is unreadable: {error}") from None
+    if data.shape[1] != len(names):
+        raise ApertureError(f"{path} has {data.shape[1]} columns under {len(names)} names")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def aperture(ws, vcm=0.82):
+    """Aperture delay (input zero crossing that balances the decision, after the clock's
+    mid-rail crossing) and the time from the clock edge to the first latch node at mid-rail."""
+    vdd = ws.corner.vdd
+    ws.run("slicer_aperture", aperture_deck(ws, vcm))
+    wave = _table(ws.folder / "aperture.txt")
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(clk)"], vdd / 2, rising=True)
+    if edges.size < STEP_OFFSETS.size:
+        raise ApertureError(f"{edges.size} clock edges for {STEP_OFFSETS.size} steps")
+    edges = edges[:STEP_OFFSETS.size]
+    steps = measure.crossings(time, wave["input"], 0.0, rising=True)
+    following = numpy.searchsorted(steps, edges - T / 2)
+    if numpy.any(following >= steps.size):
+        raise ApertureError("a cycle has no input step")
+    offsets = steps[following] - edges
+    decided = decisions_at(time, wave["v(q)"], edges, vdd)
+
+    # An early step is seen as a high input, so the decision falls from 1 to 0 as the
+    # step moves later; the flip is found on the reversed sense.
+    delay = flip_point(offsets, ~decided)
+    latch = numpy.minimum(wave["v(xs.latch_p)"], wave["v(xs.latch_n)"])
+    falls = measure.crossings(time, latch, vdd / 2, rising=False)
+    after = numpy.searchsorted(falls, edges)
+    if numpy.any(after >= falls.size):
+        raise ApertureError("a latch node stays above mid-rail after a clock edge")
+    integration = float(numpy.mean(falls[after] - edges))
+    return {"aperture": delay, "integration": integration}
+
+
+def thresholds(ws, boost, codes=CODES):
+    """Threshold at the slicer inputs of each slicer's DAC code, with the CTLE driving them."""
+    vdd = ws.corner.vdd
+    ws.run("dac_in_situ", threshold_deck(ws, boost, codes))
+    wave = _table(ws.folder / "thresholds.txt")
+    time = wave["time"]
+    start = CLOCK_START + RAMP_SETTLE * T
+    found = {}
+    edges = measure.crossings(time, wave["v(clk)"], vdd / 2, rising=True)
+    edges = edges[(edges > start) & (edges + READ_AFTER < time[-1])]
+    inputs = measure.sample(time, wave["input"], edges)
+    values = [flip_point(inputs, decisions_at(time, wave[f"v(qe{index})"], edges, vdd)) for index in range(len(codes))]
+    transfer = fit_transfer(codes, values)
+    transfer.update(thresholds=values, codes=list(codes))
+    return transfer

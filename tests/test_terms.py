@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_terms.py : aperture, threshold transfer and noise arithmetic
+# ----------------------------------------------------------------------------
+import numpy
+import pytest
+
+from indar import aperture, noise
+from indar.aperture import ApertureError
+from indar.noise import NoiseError
+
+
+# ----------------------------------------------------------------------------
+# Flip point and transfer
+# ----------------------------------------------------------------------------
+def test_flip_point_lies_between_the_last_zero_and_the_first_one():
+    inputs = numpy.arange(-20, 21) * 1e-3
+    assert aperture.flip_point(inputs, inputs > 4.5e-3) == pytest.approx(4.5e-3)
+    assert aperture.flip_point(inputs[::-1], inputs[::-1] > -7.5e-3) == pytest.approx(-7.5e-3)
+
+
+def test_flip_point_spans_a_chattering_edge():
+    inputs = numpy.arange(10) * 1.0
+    decisions = numpy.array([0, 0, 0, 1, 0, 1, 1, 1, 1, 1], dtype=bool)
+    assert aperture.flip_point(inputs, decisions) == pytest.approx(3.5)
+
+
+def test_flip_point_needs_a_change_the_right_way():
+    inputs = numpy.arange(8) * 1.0
+    with pytest.raises(ApertureError):
+        aperture.flip_point(inputs, numpy.ones(8, dtype=bool))
+    with pytest.raises(ApertureError):
+        aperture.flip_point(inputs, inputs < 3.5)
+    with pytest.raises(ApertureError):
+        aperture.flip_point(inputs[:3], inputs[:3] > 1)
+
+
+def test_transfer_of_three_codes():
+    transfer = aperture.fit_transfer([-30, 0, 30], [-0.0945, 0.0030, 0.1005])
+    assert transfer["lsb"] == pytest.approx(3.25e-3)
+    assert transfer["offset"] == pytest.approx(0.003)
+    assert transfer["low"] == pytest.approx(0.003 - 128 * 3.25e-3)
+    assert transfer["high"] == pytest.approx(0.003 + 127 * 3.25e-3)
+    with pytest.raises(ApertureError):
+        aperture.fit_transfer([-30, 0, 30], [0.1, 0.0, -0.1])
+    with pytest.raises(ApertureError):
+        aperture.fit_transfer([0, 0], [0.0, 0.001])
+
+
+def test_step_points_step_after_each_edge():
+    points = aperture.step_points(offsets=[-40e-12, 30e-12])
+    rises = [time for (time, value), (_, after) in zip(points, points[1:]) if value < 0 < after]
+    edges = aperture.CLOCK_START + aperture.CLOCK_EDGE / 2 + numpy.arange(2) * aperture.T
+    assert numpy.allclose(numpy.array(rises) + aperture.STEP_EDGE / 2 - edges, [-40e-12, 30e-12])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+def test_flat_density_reads_the_band():
+    frequency = numpy.logspace(5, 10.5, 111)
+    density = 3e-9 * (1 + 1e6 / frequency)
+    assert noise.flat_density(frequency, density) == pytest.approx(3e-9, rel=0.01)
+    with pytest.raises(NoiseError):
+        noise.flat_density(frequency[:20], density[:20])
+    with pytest.raises(NoiseError):
+        noise.flat_density(frequency, -density)
+
+
+def test_sampled_noise_of_an_integrating_window():
+    assert noise.sampled_noise(10e-9, 50e-12) == pytest.approx(1e-3)
+    assert noise.sampled_noise(10e-9, 200e-12) == pytest.approx(0.5e-3)
+    with pytest.raises(NoiseError):
+        noise.sampled_noise(10e-9, 0.0)
+
+
+def test_crossing_jitter_adds_in_quadrature():
+    assert noise.crossing_jitter(0.4e-3, 0.1e9, bench=3e-12) == pytest.approx(5e-12)
+    assert noise.crossing_jitter(0.0, 1e9) == pytest.approx(noise.BENCH_JITTER)
+    with pytest.raises(NoiseError):
+        noise.crossing_jitter(1e-3, 0.0)
+    assert noise.clock_slope() == pytest.approx(0.8 / 60e-12)
