@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all channels lane model logic-case training-plot lint logic test pytest signoff pending clean
+.PHONY: all channels lane model bathtub logic-case training-plot lint logic test pytest signoff pending clean
 
 all: channels
 
@@ -19,6 +19,10 @@ lane: channels
 
 model: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only
+
+# error-rate estimate of the link model against the sampling phase, both routes at typical
+bathtub: channels
+	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only --bathtub doc/bathtub_tt.png
 
 # typical link data of both routes for the logic bench
 logic-case: channels

@@ -216,36 +216,62 @@ def staircase(start=HOLD):
     return points, starts
 
 
-def tran_deck(workspace, vdd, channel):
+def tran_deck(workspace, vdd, channel, code=0, route=(CHANNEL, "channel_short"), name="stair", grid=None):
+    """The staircase through the route's channel (or straight to the pads) at a boost code.
+
+    A grid of (points, step) adds a linear .ac sweep of the same deck from the EMF, written
+    to NAME_ac.txt, which the link model uses for the linear values of the levels.
+    """
     points, _ = staircase()
     stop = points[-1][0]
     half_p = " ".join(f"{time:.6e} {TX_CM + value / 2:.6f}" for time, value in points)
     half_n = " ".join(f"{time:.6e} {TX_CM - value / 2:.6f}" for time, value in points)
     if channel:
-        route = f".include {CHANNEL}\nxchan    txc_p txc_n pad_p pad_n channel_short"
+        netlist, subcircuit = route
+        path = f".include {netlist}\nxchan    txc_p txc_n pad_p pad_n {subcircuit}"
     else:
-        route = "rdirect_p txc_p pad_p 1m\nrdirect_n txc_n pad_n 1m"
+        path = "rdirect_p txc_p pad_p 1m\nrdirect_n txc_n pad_n 1m"
+    small = ("", "")
+    sweep = ""
+    if grid:
+        count, step = grid
+        small = (" ac 0.5", " ac 0.5 180")
+        sweep = f"ac lin {count} {step:g} {count * step:g}\nlet gain = v(out_p) - v(out_n)\nwrdata {name}_ac.txt gain"
     return f"""* ctle staircase
 {workspace.preamble()}
-{slice_text(vdd)}
+{slice_text(vdd, code)}
 * bench TX, 60 ps edges, 50 ohm a side, AC coupled
-vtx_p    tx_p   0   pwl({half_p})
-vtx_n    tx_n   0   pwl({half_n})
+vtx_p    tx_p   0   dc {TX_CM}{small[0]} pwl({half_p})
+vtx_n    tx_n   0   dc {TX_CM}{small[1]} pwl({half_n})
 rtx_p    tx_p   txs_p  50
 rtx_n    tx_n   txs_n  50
 cac_p    txs_p  txc_p  100n
 cac_n    txs_n  txc_n  100n
-{route}
+{path}
 
 .control
 tran 5p {stop:.6e}
 let diff = v(out_p) - v(out_n)
-wrdata stair.txt diff
+wrdata {name}.txt diff
 let tail = min(v(xctle.src_p), v(xctle.src_n))
 meas tran tail_min min tail
+{sweep}
 .endc
 .end
 """
+
+
+def linear_levels(frequency, gain, step=5e-12):
+    """Level means that a linear system of the given transfer from the EMF gives for the staircase."""
+    from .model import pulse_response
+
+    time, response = pulse_response(frequency, gain, width=HOLD, rise=EDGE)
+    points, starts = staircase()
+    grid = numpy.arange(0.0, points[-1][0], step)
+    wave = numpy.zeros(grid.size)
+    for level, start in zip(LEVELS, starts):
+        wave += 2 * LEVEL_STEP * level * numpy.interp(grid - start - EDGE / 2, time, response, left=0.0, right=0.0)
+    return level_means(grid, wave, starts, HOLD)
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import measure, model, spice, symbols, training
+from . import aperture, ctle_bench, measure, model, noise, spice, symbols, training
 from .model import EDGE, UI
 
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
@@ -20,9 +20,11 @@ T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 MAX_STEP = 10e-12           # ngspice caps the step at the print step when no maximum is given
-AC_POINTS, AC_STEP = 1024, 20e6
+AC_POINTS, AC_STEP = 768, 20e6      # 15.4 GHz, past the edges' first spectral null
 BOOSTS = range(8)
-NOISE = 1e-3                # slicer input noise, V rms, until the model has its .noise figure
+SKEW = model.SKEW_LIMIT      # sampling window of the model bench, which runs no clock loop
+RATE_LIMIT = -12.0          # log10 of the error rate that the timing margin holds
+BATHTUB = numpy.arange(-128, 129) * UI / 128
 TRAININGS = [("long", 0.05, 11), ("long", -0.05, 12), ("short", 0.05, 13), ("short", -0.05, 14)]
 LANE_SEED = 21
 DAC_PROBE = (-100, 0, 100)
@@ -178,31 +180,73 @@ def read_transfer(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def dac_transfer(ws):
-    """Threshold step and code-0 offset of the DAC, from three codes."""
+def dac_output(ws):
+    """Step and code-0 offset of the DAC's own output, from three codes."""
     _, text = ws.run("lane_dac", dac_deck(ws, DAC_PROBE))
     low, middle, high = (float(value) for value in _printed(text, len(DAC_PROBE)))
     lsb = (high - low) / (DAC_PROBE[-1] - DAC_PROBE[0])
     return {"lsb": lsb, "offset": middle, "low": middle - 128 * lsb, "high": middle + 127 * lsb}
 
 
-def route_plans(ws, route, levels, boosts=BOOSTS):
-    """Pulse response, trained phase and eyes of one route at the given boosts."""
+def compression(ws, route, boost):
+    """The CTLE's large-signal curve at the route's boost, from a staircase straight into the
+    pads and the same deck's .ac for the linear value of each level.
+
+    The channel is left out, because its slow tail made each level depend on the ones before
+    it (5.6 mV between the inner levels of the long route at tt) where the curve must be static.
+    """
+    name = f"stair_{route}"
+    ws.run(name, ctle_bench.tran_deck(ws, ws.corner.vdd, False, boost, name=name, grid=(AC_POINTS, AC_STEP)))
+    table = ctle_bench.load_table(ws.folder / f"{name}.txt", 2)
+    _, starts = ctle_bench.staircase()
+    means = numpy.array(ctle_bench.level_means(table[:, 0], table[:, 1], starts, ctle_bench.HOLD))
+    frequency, gain = ctle_bench.transfer(ctle_bench.load_table(ws.folder / f"{name}_ac.txt", 3))
+    return model.Compression(ctle_bench.linear_levels(frequency, gain), means)
+
+
+def route_plans(ws, route, levels, boosts, curve):
+    """Pulse response, trained phase and eyes of one route at the given boosts.
+
+    The curve is measured at the route's own setting and serves every boost, because the
+    boost capacitors leave the settled levels alone.
+    """
     ws.run(f"lane_ac_{route}", ac_deck(ws, boosts, route))
     plans = {}
     for boost in boosts:
-        time, response = model.pulse_response(*read_transfer(ws.folder / f"ac_{route}_{boost}.txt"))
-        plan = model.best_phase(time, response, levels, WINDOW)
+        frequency, transfer = read_transfer(ws.folder / f"ac_{route}_{boost}.txt")
+        time, response = model.pulse_response(frequency, transfer)
+        plan = model.best_phase(time, response, levels, WINDOW, curve=curve)
         tau = plan["tau"]
         plan["response"] = (time, response)
-        plan["worst_eye"] = model.worst_eye(model.cursors(time, response, tau))
-        plan["eye_early"] = model.eye_at(time, response, levels, WINDOW, tau - UI / 16)[0].min()
-        plan["eye_late"] = model.eye_at(time, response, levels, WINDOW, tau + UI / 16)[0].min()
-        plan["period"] = model.periodic_received(PERIOD, time, response, tau)
+        plan["curve"] = curve
+        plan["worst_eye"] = model.worst_eye(model.cursors(time, response, tau), curve=curve)
+        plan["eye_early"] = model.eye_at(time, response, levels, WINDOW, tau - SKEW, curve)[0].min()
+        plan["eye_late"] = model.eye_at(time, response, levels, WINDOW, tau + SKEW, curve)[0].min()
+        plan["period"] = curve(model.periodic_received(PERIOD, time, response, tau))
         heights, middles = model.pattern_eye(plan["period"], PERIOD)
         plan["period_eye"], plan["period_thresholds"] = heights.min(), middles
         plans[boost] = plan
     return plans
+
+
+def timing(plan, levels, sigma, jitter, skew):
+    """Eye margins, error-rate estimate and timing margin of a plan.
+
+    The estimate runs on the periodic stream with the thresholds at the eye centres of the
+    trained phase. The timing margin is the width over which it stays below 1e-12, less the
+    sampling window of +-skew.
+    """
+    time, response = plan["response"]
+    tau, curve = plan["tau"], plan["curve"]
+    rate = lambda shift: model.rate_at(time, response, PERIOD, tau + shift, plan["period_thresholds"], sigma, jitter, curve)
+    rates = numpy.array([rate(shift) for shift in BATHTUB])
+    early, late = model.open_width(BATHTUB, rates, RATE_LIMIT)
+    figures = {"rates": rates, "open_early": early, "open_late": late,
+               "margin_ui": (early + late - 2 * skew) / UI,
+               "estimate": max(rate(-skew), rate(0.0), rate(skew))}
+    for name, floor in (("45", 45e-3), ("zero", 0.0)):
+        figures[f"early_{name}"], figures[f"late_{name}"] = model.margins(time, response, levels, WINDOW, tau, floor, curve)
+    return figures
 
 
 def model_codes(plan, dac):
@@ -235,9 +279,10 @@ def write_case(path, corner, routes, dac, command):
     Path(path).write_text(json.dumps(case, indent=1) + "\n")
 
 
-def rtl_training(ws, route, plans, dac, offset, seed, name):
-    """Offset calibration and threshold search of the logic on the model's link."""
-    link = training.Link(**link_fields(plans, dac), slicer_offset=numpy.full(len(SLICERS), offset), noise=NOISE, seed=seed)
+def rtl_training(ws, route, plans, dac, offset, seed, name, sigma):
+    """Offset calibration and threshold search of the logic on the model's link, with the
+    slicer-input noise sigma from .noise."""
+    link = training.Link(**link_fields(plans, dac), slicer_offset=numpy.full(len(SLICERS), offset), noise=sigma, seed=seed)
     result = training.train(link, route, ws.folder / "logic" / name)
     centres, _ = training.eye_centres(link, result["boost"])
     result["centres"] = centres
@@ -258,7 +303,7 @@ def _printed(text, count):
 # ----------------------------------------------------------------------------
 def run_lane(ws, levels, plan, clock):
     """The whole transistor lane; returns the table of probed waveforms."""
-    sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
+    sampling = START + plan["tau"] - plan["aperture"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
     ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop))
@@ -289,18 +334,20 @@ def sampling_points(wave, levels, vdd):
 
 
 def phase_eyes(wave, levels, sampling, offset=0.0):
-    """Eye heights of each phase over the compared symbols, and each phase's sampling delay."""
+    """Eye heights and centres of each phase over the compared symbols, sampled offset after
+    each clock edge, and each phase's sampling delay after the symbol start."""
     instants, phases, symbol = sampling
     differential = wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"]
-    heights, taus = [], []
+    heights, taus, centres = [], [], []
     for phase in (0, 1):
         inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
         if inside.sum() < COMPARED // 2 - 1:
             raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
         values = measure.sample(wave["time"], differential, instants[inside] + offset)
         heights.append(measure.eye_heights(values, levels[symbol[inside]]))
-        taus.append(float(numpy.mean(instants[inside] - START - symbol[inside] * UI)))
-    return heights, taus
+        centres.append(model.pattern_eye(values, levels[symbol[inside]])[1])
+        taus.append(float(numpy.mean(instants[inside] + offset - START - symbol[inside] * UI)))
+    return heights, taus, centres
 
 
 def data_rows(decisions):
@@ -328,7 +375,7 @@ def compared_rows(shift_bits):
     return first // 4, (first + COMPARED - 1) // 4
 
 
-def analyse(wave, levels, bits, plan, vdd):
+def analyse(wave, levels, bits, plan, vdd, dac):
     time = wave["time"]
     half = vdd / 2
     figures = {}
@@ -344,17 +391,23 @@ def analyse(wave, levels, bits, plan, vdd):
     figures.update(measure.compare(bits, received, 2 * WINDOW[0], 2 * COMPARED, search=40))
     rows = data_rows(decision)
 
-    # eye at the slicer inputs
+    # eye at the slicer inputs, at the slicers' aperture after each clock edge
     sampling = sampling_points(wave, levels, vdd)
-    heights, taus = phase_eyes(wave, levels, sampling)
+    heights, taus, centres = phase_eyes(wave, levels, sampling, plan["aperture"])
     transistor_eye = min(min(row) for row in heights)
     figures["eye_height_mv"] = 1e3 * transistor_eye
     figures["eye_even_mv"] = 1e3 * min(heights[0])
     figures["eye_odd_mv"] = 1e3 * min(heights[1])
 
+    # thresholds against the transistor eye centres
+    distances = slicer_distances(centres, plan["codes"], dac)
+    for index, distance in enumerate(distances):
+        figures[f"slicer{index}_distance_mv"] = 1e3 * distance
+    figures["slicer_distance_mv"] = 1e3 * float(numpy.abs(distances).max())
+
     # model at the same instants
     response_time, response = plan["response"]
-    model_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau)[0].min() for tau in taus)
+    model_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau, plan["curve"])[0].min() for tau in taus)
     figures["model_eye_mv"] = 1e3 * model_eye
     figures["model_eye_error_pct"] = 100 * abs(model_eye - transistor_eye) / abs(transistor_eye)
     figures["sampling_skew_ps"] = 1e12 * (taus[1] - taus[0])
@@ -414,14 +467,14 @@ def plot_margin(wave, levels, plan, vdd, path, corner):
     import matplotlib.pyplot as pyplot
 
     sampling = sampling_points(wave, levels, vdd)
-    _, taus = phase_eyes(wave, levels, sampling)
+    _, taus, _ = phase_eyes(wave, levels, sampling, plan["aperture"])
     response_time, response = plan["response"]
     offsets = numpy.arange(-12, 13) * UI / 32
     transistor, linear = [], []
     for offset in offsets:
-        heights, _ = phase_eyes(wave, levels, sampling, offset)
+        heights, _, _ = phase_eyes(wave, levels, sampling, plan["aperture"] + offset)
         transistor.append(1e3 * min(min(row) for row in heights))
-        linear.append(1e3 * min(model.eye_at(response_time, response, levels, WINDOW, tau + offset)[0].min() for tau in taus))
+        linear.append(1e3 * min(model.eye_at(response_time, response, levels, WINDOW, tau + offset, plan["curve"])[0].min() for tau in taus))
     figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(1e12 * offsets, transistor, "o-", ms=3, label="transistor lane")
     axis.plot(1e12 * offsets, linear, "s--", ms=3, label="link model, same symbols")
@@ -446,7 +499,7 @@ def report(figures):
 
 
 def boost_table(routes):
-    """Eye of every route and boost at the trained phase and 1/16 UI either side."""
+    """Eye of every route and boost at the trained phase and at the window's ends."""
     figures = {}
     for route, plans in routes.items():
         for boost, plan in plans.items():
@@ -458,32 +511,120 @@ def boost_table(routes):
     return figures
 
 
-def model_bench(ws, routes, dac):
+def block_terms(ws, boosts, with_path=True):
+    """The block figures that the model takes: in-situ DAC transfer, slicer aperture, noise
+    at the slicer inputs for each route's boost, clock jitter and the loop-off clock path."""
+    terms = {"dac": aperture.thresholds(ws, boosts["long"]), "dac_output": dac_output(ws)}
+    terms.update(aperture.aperture(ws))
+    density = noise.slicer_density(ws)
+    terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
+    terms["ctle_noise"] = {route: noise.ctle_noise(ws, boost) for route, boost in boosts.items()}
+    terms["sigma"] = {route: float(numpy.hypot(value, terms["slicer_noise"])) for route, value in terms["ctle_noise"].items()}
+    terms["clock_noise"] = noise.clock_noise(ws)
+    terms["jitter"] = noise.crossing_jitter(terms["clock_noise"], noise.clock_slope())
+    if with_path:
+        terms["path"] = noise.clock_path(ws)
+    return terms
+
+
+def term_figures(terms, curves):
+    """The printed block figures, with the model's levels against the staircase means."""
+    dac = terms["dac"]
+    figures = {"dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
+               "dac_offset_mv": 1e3 * dac["offset"], "dac_output_lsb_mv": 1e3 * terms["dac_output"]["lsb"],
+               "aperture_ps": 1e12 * terms["aperture"], "integration_ps": 1e12 * terms["integration"],
+               "noise_slicer_mv": 1e3 * terms["slicer_noise"],
+               "clock_noise_mv": 1e3 * terms["clock_noise"], "jitter_ps": 1e12 * terms["jitter"]}
+    for route, value in terms["ctle_noise"].items():
+        figures[f"{route}_noise_ctle_mv"] = 1e3 * value
+        figures[f"{route}_noise_mv"] = 1e3 * terms["sigma"][route]
+    for route, curve in curves.items():
+        modelled = curve(curve.linear)
+        for index in range(4):
+            figures[f"{route}_level{index}_mv"] = 1e3 * curve.measured[index]
+            figures[f"{route}_model_level{index}_mv"] = 1e3 * modelled[index]
+        figures[f"{route}_level_error_pct"] = 100 * curve.error
+    return figures
+
+
+def timing_figures(prefix, plan, margins, sigma, jitter, skew):
+    return {f"{prefix}eye_height_mv": 1e3 * plan["eye"], f"{prefix}eye_early_mv": 1e3 * plan["eye_early"],
+            f"{prefix}eye_late_mv": 1e3 * plan["eye_late"], f"{prefix}worst_eye_mv": 1e3 * plan["worst_eye"],
+            f"{prefix}phase_ps": 1e12 * plan["tau"],
+            f"{prefix}margin_early_45_ps": 1e12 * margins["early_45"], f"{prefix}margin_late_45_ps": 1e12 * margins["late_45"],
+            f"{prefix}margin_early_zero_ps": 1e12 * margins["early_zero"], f"{prefix}margin_late_zero_ps": 1e12 * margins["late_zero"],
+            f"{prefix}timing_margin_ui": margins["margin_ui"], f"{prefix}ber_estimate_log10": margins["estimate"],
+            f"{prefix}noise_sigma_mv": 1e3 * sigma, f"{prefix}jitter_sigma_ps": 1e12 * jitter, f"{prefix}skew_window_ps": 1e12 * skew}
+
+
+def model_bench(ws, routes, terms, settings, levels):
     """Both routes trained by the logic with every slicer offset at +50 mV and at -50 mV."""
     figures, results = {}, []
     for route, offset, seed in TRAININGS:
         name = f"{route}_{'plus' if offset > 0 else 'minus'}"
-        result = rtl_training(ws, route, routes[route], dac, offset, seed, name)
+        result = rtl_training(ws, route, routes[route], terms["dac"], offset, seed, name, terms["sigma"][route])
         results.append((route, result))
         figures[f"{name}_failures"] = result["failures"]
         figures[f"{name}_boost"] = result["boost"]
         figures[f"{name}_code_error_lsb"] = float(numpy.abs(numpy.array(result["codes"]) - result["centres"]).max())
     figures["search_failures"] = sum(result["failures"] for _, result in results)
 
-    # eye at the driven boost
-    driven = {result["boost"] for route, result in results if route == "long"}
-    if len(driven) != 1:
-        raise RuntimeError(f"the long-route trainings drove different boosts {sorted(driven)}")
-    boost = driven.pop()
+    # both routes at their driven boosts
+    margins = {}
+    for route in ROUTES:
+        driven = {result["boost"] for trained, result in results if trained == route}
+        if driven != {settings[route]}:
+            raise RuntimeError(f"the {route}-route trainings drove boosts {sorted(driven)}, not {settings[route]}")
+        plan = routes[route][settings[route]]
+        margins[route] = timing(plan, levels, terms["sigma"][route], terms["jitter"], SKEW)
+        prefix = "" if route == "long" else "short_"
+        figures.update(timing_figures(prefix, plan, margins[route], terms["sigma"][route], terms["jitter"], SKEW))
+    figures["long_timing_margin_ui"] = figures["timing_margin_ui"]
+    figures["timing_margin_ui"] = min(margins[route]["margin_ui"] for route in ROUTES)
+    figures["long_ber_estimate_log10"] = figures["ber_estimate_log10"]
+    figures["ber_estimate_log10"] = max(margins[route]["estimate"] for route in ROUTES)
+
     plans = routes["long"]
-    plan = plans[boost]
-    figures.update({"eye_height_mv": 1e3 * plan["eye"], "worst_eye_mv": 1e3 * plan["worst_eye"],
-                    "eye_early_mv": 1e3 * plan["eye_early"], "eye_late_mv": 1e3 * plan["eye_late"],
-                    "phase_ps": 1e12 * plan["tau"], "boost": boost,
-                    "best_boost": max(plans, key=lambda key: plans[key]["eye"]),
-                    "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values()),
-                    "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"]})
-    return figures
+    plan = plans[settings["long"]]
+    figures.update({"boost": settings["long"], "best_boost": max(plans, key=lambda key: plans[key]["eye"]),
+                    "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values())})
+    figures.update(term_figures(terms, {route: routes[route][settings[route]]["curve"] for route in ROUTES}))
+    figures["clock_path_loop_off_ps"] = 1e12 * terms["path"]
+    figures["bench_clock_phase_ps"] = 1e12 * ((plan["tau"] - terms["path"] - terms["aperture"]) % T)
+    return figures, margins
+
+
+def plot_bathtub(margins, routes, settings, path, corner):
+    """log10 of the error-rate estimate against the sampling offset, both routes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axis = pyplot.subplots(figsize=(6, 3.8), dpi=100)
+    for route, style in (("long", "o-"), ("short", "s--")):
+        rates = numpy.maximum(margins[route]["rates"], -40)
+        axis.plot(1e12 * BATHTUB, rates, style, ms=2.5, lw=1,
+                  label=f"{route} route, boost {settings[route]}, {margins[route]['margin_ui']:.3f} UI")
+    axis.axhline(RATE_LIMIT, color="k", lw=0.8, ls=":")
+    for edge in (-SKEW, SKEW):
+        axis.axvline(1e12 * edge, color="grey", lw=0.6, ls="--")
+    axis.set_ylim(-40, 0)
+    axis.set_xlabel("sampling offset from the trained phase (ps)")
+    axis.set_ylabel("log10 error-rate estimate")
+    axis.set_title(f"Link model bathtub, {corner}")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def slicer_distances(centres, codes, dac):
+    """Each slicer's threshold, from its code and the in-situ transfer, less its transistor eye centre."""
+    centres = numpy.asarray(centres, dtype=float).reshape(-1)
+    if centres.size != len(SLICERS) or len(codes) != len(SLICERS):
+        raise measure.MeasureError("the distances need a code and an eye centre for each of the six slicers")
+    thresholds = dac["offset"] + numpy.asarray(codes, dtype=float) * dac["lsb"]
+    return thresholds - centres
 
 
 def main(argv=None):
@@ -493,6 +634,7 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--plot")
     parser.add_argument("--margin-plot")
+    parser.add_argument("--bathtub", help="with --model-only, plot the error-rate estimate against the phase")
     parser.add_argument("--case", help="write the corner's link data for the logic bench to this file")
     parser.add_argument("--boost-table", action="store_true", help="print the eye of every route and boost")
     arguments = parser.parse_args(argv)
@@ -506,37 +648,45 @@ def main(argv=None):
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
     if arguments.case or arguments.boost_table or arguments.model_only:
-        dac = dac_transfer(ws)
+        terms = block_terms(ws, settings, with_path=arguments.model_only)
+        dac = terms["dac"]
         every = arguments.case or arguments.boost_table
-        routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]])
+        curves = {route: compression(ws, route, settings[route]) for route in ROUTES}
+        routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]], curves[route])
                   for route in ROUTES}
         if arguments.case:
             write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}")
         if arguments.boost_table:
             report(boost_table(routes))
         if arguments.model_only:
-            report(model_bench(ws, routes, dac))
+            figures, margins = model_bench(ws, routes, terms, settings, levels)
+            report(figures)
+            if arguments.bathtub:
+                plot_bathtub(margins, routes, settings, arguments.bathtub, ws.corner.name)
         return 0
 
     # long route training
     clock = clock_bench.settle(ws)
-    dac = dac_transfer(ws)
-    plans = route_plans(ws, "long", levels, [settings["long"]])
-    result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long")
+    terms = block_terms(ws, settings, with_path=False)
+    dac = terms["dac"]
+    curve = compression(ws, "long", settings["long"])
+    plans = route_plans(ws, "long", levels, [settings["long"]], curve)
+    result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long", terms["sigma"]["long"])
     boost = result["boost"]
-    plan = dict(plans[boost], boost=boost, codes=result["codes"])
+    plan = dict(plans[boost], boost=boost, codes=result["codes"], aperture=terms["aperture"])
+    skew = 1e-12 * clock["skew_ps"]
+    margins = timing(plan, levels, terms["sigma"]["long"], terms["jitter"], skew)
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
             "boost": boost,
-            "model_worst_eye_mv": 1e3 * plan["worst_eye"], "model_eye_early_mv": 1e3 * plan["eye_early"],
-            "model_eye_late_mv": 1e3 * plan["eye_late"], "model_phase_ps": 1e12 * plan["tau"],
-            "dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
+            **timing_figures("model_", plan, margins, terms["sigma"]["long"], terms["jitter"], skew),
+            **term_figures(terms, {"long": curve}),
             **{f"code{index}": code for index, code in enumerate(result["codes"])},
             **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
             "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})
 
     # transistor run and word check
     wave = run_lane(ws, levels, plan, clock)
-    figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd)
+    figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd, dac)
     first, last = compared_rows(figures["shift_bits"])
     figures["rx_errors"] = training.check_words(rows, first, last, ws.folder / "logic" / "check")
     figures["rx_first_row"], figures["rx_last_row"] = first, last

@@ -9,8 +9,8 @@ from .model import EDGE
 BENCH_JITTER   = 1e-12         # s rms of the bench clock
 FLAT_BAND      = (100e6, 10e9) # where the slicer's input-referred density is read
 SWEEP          = "dec 20 1e5 30e9"
-CLOCK_PERIODS  = 12            # loop-off clock run for the path delay
-CLOCK_EDGES    = 8
+CLOCK_PERIODS  = 8             # loop-off clock run for the path delay
+CLOCK_EDGES    = 5
 
 
 class NoiseError(RuntimeError):

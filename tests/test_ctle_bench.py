@@ -173,3 +173,19 @@ def test_staircase_enters_every_level_from_zero():
     for start in starts:
         index = numpy.searchsorted(times, start)
         assert values[index] == 0
+
+
+# ----------------------------------------------------------------------------
+# Linear staircase levels
+# ----------------------------------------------------------------------------
+def test_linear_levels_of_a_flat_transfer():
+    frequency = 20e6 * numpy.arange(1, 1025)
+    levels = ctle_bench.linear_levels(frequency, numpy.full(frequency.size, 0.25))
+    expected = 0.25 * 2 * ctle_bench.LEVEL_STEP * numpy.array(ctle_bench.LEVELS)
+    assert levels == pytest.approx(expected, rel=2e-3)
+
+
+def test_linear_levels_follow_the_sign_of_the_transfer():
+    frequency = 20e6 * numpy.arange(1, 1025)
+    levels = ctle_bench.linear_levels(frequency, numpy.full(frequency.size, -0.5 + 0j))
+    assert levels[0] > 0 > levels[-1]

@@ -99,3 +99,18 @@ def test_checker_window_is_clear_of_the_idle_symbols_at_every_latency(tmp_path):
         stream = stream[:4 * (stream.size // 4)]
         first, last = lane.compared_rows(2 * lag)
         assert training.check_words(lane.data_rows(net_decisions(stream)), first, last, tmp_path / str(lag)) == 0, lag
+
+
+# ----------------------------------------------------------------------------
+# Slicer distance from the transistor eye centres
+# ----------------------------------------------------------------------------
+def test_slicer_distances_keep_the_slicer_order():
+    dac = {"lsb": 3e-3, "offset": 1e-3}
+    codes = [-40, 0, 40, -41, 1, 39]
+    centres = [[-0.12, 0.0, 0.125], [-0.118, 0.006, 0.115]]
+    distances = lane.slicer_distances(centres, codes, dac)
+    assert distances == pytest.approx([0.001, 0.001, -0.004, -0.004, -0.002, 0.003])
+    swapped = lane.slicer_distances(centres[::-1], codes, dac)
+    assert swapped[0] == pytest.approx(-0.001) and swapped[3] == pytest.approx(-0.002)
+    with pytest.raises(measure.MeasureError):
+        lane.slicer_distances(centres[:1], codes, dac)
