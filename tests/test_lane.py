@@ -63,8 +63,10 @@ def test_case_file_holds_every_boost(tmp_path):
              for boost in lane.BOOSTS}
     dac = {"lsb": 2.5e-3, "offset": 1.2e-3}
     path = tmp_path / "cases" / "link.json"
-    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json")
+    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json",
+                    {"long": 0.65e-3, "short": 0.64e-3})
     case = json.loads(path.read_text())
+    assert case["routes"]["long"]["noise"] == 0.65e-3 and case["routes"]["short"]["noise"] == 0.64e-3
     assert "generated" in case["generated"] and case["corner"] == "tt"
     for route in ("long", "short"):
         assert sorted(case["routes"][route]["levels"]) == [str(boost) for boost in range(8)]

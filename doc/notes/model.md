@@ -1,0 +1,151 @@
+# Link model design notes
+
+## 1. Model
+
+The link model is a peak-distortion model of both routes. The pulse response comes from a transistor `.ac` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as a static curve, for the eyes, the worst case and the levels that the logic trains on. The sampling phase maximises the smallest eye over a window of ±20 ps around it, swept in steps of 1/32 UI. The error-rate estimate and the timing margin add the noise at the slicer inputs and the clock jitter, both from `.noise` runs at the same corner. Every block figure comes from a run inside the same command (`python3 -m indar.lane --model-only`, bench `model`), and the lane bench runs the same blocks again.
+
+All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core (commit c27715b, folders `build/model/tt4` and `build/model/ss4`), unless a section names another run.
+
+## 2. Block figures
+
+The model takes the block figures that the table lists.
+
+| Figure | Run | tt | ss |
+|---|---|---|---|
+| Threshold step with the CTLE driving the slicers | `dac_in_situ`, ramp through three codes | 3.26 mV | 3.39 mV |
+| Threshold range, code −128 to +127 | same | −414 to 417 mV | −433 to 433 mV |
+| Threshold at code 0 | same | 3.0 mV | 1.6 mV |
+| DAC's own output step | `lane_dac`, operating points | 2.57 mV | 2.74 mV |
+| Slicer aperture delay after the clock's mid-rail crossing | `slicer_aperture` | 23.5 ps | 28.7 ps |
+| Slicer integration time (clock edge to a latch node at mid-rail) | same | 66 ps | 89 ps |
+| Noise at the slicer inputs from source, termination and CTLE, long route | `noise_ctle_6` | 0.40 mV rms | 0.43 mV rms |
+| Slicer input stage noise over its integration time | `noise_slicer` | 0.51 mV rms | 0.63 mV rms |
+| Total noise sigma, long route | | 0.65 mV rms | 0.76 mV rms |
+| Clock receiver noise referred to the bench clock's EMF | `noise_clock` | 0.40 mV rms | 1.08 mV rms |
+| Clock jitter sigma (1 ps of bench jitter included) | | 1.0005 ps | 1.0033 ps |
+| Clock path delay, loop off | `clock_path` | 921 ps | 1191 ps |
+| Largest departure of the large-signal curve from a level mean, long route | `stair_long` | 0.60 % | 0.70 % |
+
+The threshold step is measured with three slicers on one clock phase at codes −30, 0 and +30, behind the CTLE at the route's `BOOST` setting and the lane's wire, while the bench transmitter ramps through every threshold over 64 clock cycles. Each threshold is read between the last sampled input that gave a zero and the first that gave a one, so it carries up to ±2.7 mV of resolution error, about 1 % of the step. The step is 27 % above the DAC's own output step at tt, because the StrongARM's kickback moves the data pair's operating point against the threshold pair's.
+
+The slicer's noise comes from its input stage (both pairs and the tail) at the start of evaluation, with the stack nodes held near vdd by noiseless sense resistors. Its input-referred density over 0.1 to 10 GHz (5.9 nV/√Hz at tt) is taken over the noise bandwidth 1/(2 t) of the integration time t. The clock receiver's own jitter is the noise of its first stage at the crossing over the bench clock's slope, which adds 0.03 ps (tt) in quadrature to the bench's 1 ps.
+
+## 3. Large-signal curve
+
+The curve is an odd cubic fitted by least squares to the four level means of a staircase against the linear value of each level. The staircase runs from the bench transmitter straight into the pads at the route's `BOOST` setting, and the linear values come from an `.ac` run of the same deck, so the fit sees the CTLE's static transfer alone. Beyond the outer levels the curve continues along its end tangents. At tt and ss the CTLE expands slightly, and the outer level lies 3 % above its linear value at tt and 6 % at ss while the inner levels lie within 0.5 %, so the outer eyes grow by 1 to 2 mV against the linear model.
+
+The model prints its curve at the four linear values against the level means. The table gives the long route.
+
+| Level | tt mean | tt model | ss mean | ss model |
+|---|---|---|---|---|
+| 0 | −230.8 mV | −231.0 mV | −248.5 mV | −248.6 mV |
+| 1 | −74.6 mV | −75.1 mV | −77.3 mV | −77.8 mV |
+| 2 | 75.1 mV | 74.7 mV | 77.8 mV | 77.2 mV |
+| 3 | 231.1 mV | 231.0 mV | 248.8 mV | 248.6 mV |
+
+## 4. Sampling phase
+
+Each candidate phase, 1/32 UI apart within one UI of the pulse peak, is scored by its smallest eye at five offsets from −20 ps to +20 ps, and the phase with the largest score is kept. The eye row, the training levels and the lane's clock all use that phase. The lane's bench clock is then placed so that the clock at the slicers crosses mid-rail one aperture delay before the phase, which takes the clock path delay of the lane's own clock settle, and the lane's transistor eye is read one aperture delay after each clock edge.
+
+The table compares the window rule with the largest-eye rule on the lane's symbols, at the register's setting of each route.
+
+| Route, corner | Rule | Phase | Eye | Eye at −20 ps | Eye at +20 ps |
+|---|---|---|---|---|---|
+| long, tt | largest eye, linear | 2905.3 ps | 93.9 mV | 76.9 mV | 82.4 mV |
+| long, tt | window, with the curve | 2905.3 ps | 96.2 mV | 78.5 mV | 84.6 mV |
+| long, ss | largest eye, linear | 2929.7 ps | 97.0 mV | 79.8 mV | 85.4 mV |
+| long, ss | window, with the curve | 2929.7 ps | 97.1 mV | 84.5 mV | 85.4 mV |
+| short, tt | largest eye, linear | 878.9 ps | 107.1 mV | 107.3 mV | 106.8 mV |
+| short, tt | window, with the curve | 878.9 ps | 109.5 mV | 109.4 mV | 109.1 mV |
+| short, ss | largest eye, linear | 976.6 ps | 115.0 mV | 112.9 mV | 115.0 mV |
+| short, ss | window, with the curve | 1001.0 ps | 117.3 mV | 117.1 mV | 116.7 mV |
+
+At the register's settings the window rule keeps the phase of the largest eye, because both ends of the ±20 ps window stay above 78 mV there. The early side of the long route's eye is steep, so the phase still lies close to the early edge of the opening. The rule moves the phase where the window's ends differ more, for example boost 5 on the long route at ss (one step later, 93.6 mV with 104.0 and 85.3 mV at the ends, against 103.1 mV with 75.1 and 95.9 mV).
+
+The model bench prints the offsets from the phase at which the smallest eye on the lane's symbols falls to 45 mV and to zero, as the table shows.
+
+| Route, corner | Early to 45 mV | Late to 45 mV | Early to zero | Late to zero |
+|---|---|---|---|---|
+| long, tt | 37.4 ps | 146.6 ps | 57.9 ps | 602.6 ps |
+| long, ss | 39.5 ps | 531.8 ps | 59.1 ps | 578.4 ps |
+| short, tt | 295.1 ps | 227.9 ps | 486.5 ps | 242.4 ps |
+| short, ss | 353.0 ps | 112.7 ps | 601.8 ps | 125.5 ps |
+
+## 5. Error-rate estimate and timing margin
+
+The error-rate estimate is a figure of the link model, not a measured rate, and it rests on these assumptions:
+
+- The sampled values are those of the periodic PRBS7 stream (127 symbols, every cursor of the pulse response folded onto the period), through the large-signal curve.
+- The thresholds stay at the eye centres of that stream at the trained phase while the sampling phase moves.
+- The noise at the slicer inputs is Gaussian with the sigma of section 2 (CTLE and slicer `.noise`), and includes no residual offset, DAC quantisation, crosstalk or supply noise.
+- The jitter is Gaussian with the sigma of section 2 and acts through each sample's slope, as noise of slope times jitter added in quadrature.
+- Each slicer error between adjacent levels costs one of the symbol's two bits (Gray code), and the rate is the sum of the slicer errors over the bits of the stream.
+- The even/odd skew lies anywhere within ±20 ps, the limit of the specification, because the model bench runs no clock loop. The lane uses the worst settled skew of its own clock settle in its place.
+
+The estimate at the trained phase is the largest of the estimates at the phase and at ±20 ps from it. The timing margin is the width of the run of phases around the trained phase over which the estimate stays below 1e-12, less the 40 ps of the window, in UI. At 1e-12 a single Gaussian tail lies at Q = 7.03. The table gives both routes.
+
+| Figure | long, tt | long, ss | short, tt | short, ss |
+|---|---|---|---|---|
+| Noise sigma | 0.65 mV | 0.76 mV | 0.65 mV | 0.76 mV |
+| Jitter sigma | 1.00 ps | 1.00 ps | 1.00 ps | 1.00 ps |
+| log10 of the error-rate estimate at the trained phase | −115.5 | −92.5 | −1337 | −1259 |
+| Timing margin at 1e-12 | 0.137 UI | 0.123 UI | 0.555 UI | 0.464 UI |
+
+`timing_margin_ui` is the smaller of the two routes, 0.137 UI at tt and 0.123 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt (`make bathtub`).
+
+## 6. Planted boost fault
+
+The planted fault must move `model_eye_slow` at ss through the long route's `BOOST` setting, 6. A single boost switch driven from a wrong bit leaves at least 2 of the 7 units at setting 6, and the model's eye at ss with 2 units is 67.1 mV, above 45 mV. The table gives the model's eye at ss for each wiring that was considered, from the eyes of the settings with the same number of units (bench `model` at ss, `build/model/ss4`).
+
+| Wiring | Units at setting 6 | Eye at ss |
+|---|---|---|
+| as drawn | 6 | 97.1 mV |
+| b2's switches from bit 0 | 2 | 67.1 mV |
+| b2's switches from bit 1, or b1's from bit 2 | 6 | 97.1 mV |
+| b1's switches from bit 0 | 4 | 94.7 mV |
+| b0's switches from bit 1 or bit 2 | 7 | 90.2 mV |
+| b0 and b2 exchanged | 3 | 86.6 mV |
+| b0 and b1 exchanged | 5 | 93.6 mV |
+| b1's and b2's switches from bit 0, as copied from b0's lines | 0 | 22.7 mV |
+
+The planted fault (`tests/faults/ctle_boost_bit.patch`) is the last wiring. In a patched copy of the project the model bench at ss printed an eye of 22.7 mV at setting 6, which misses `model_eye_slow`, and a best setting of 1, at which bit 0 now switches in all seven units (90.3 mV). Training still ended with no flag, so only the eye row catches the fault.
+
+## 7. Bench problems met
+
+The first slicer noise run took the whole slicer at its balanced DC point with the clock high. That point is the end of a decision, with the input devices in triode, and it gave 0.5 µV/√Hz, 40 mV rms over the integration time. The deck now holds the input stage at the start of its evaluation.
+
+The first staircase for the curve ran through the route's channel, whose slow tail made each level depend on the levels before it. The inner levels of the long route sat 5.6 mV off centre at tt although the linear model of the same deck put them within 0.4 mV, and a curve through them would have moved every threshold by that offset. The staircase now runs straight into the pads, where the inner levels are symmetric within 0.25 mV.
+
+The first threshold ramp started at its low end, so the operating point charged the coupling capacitors to it and the pads saw only half the ramp. The ramp now leaves zero after the operating point.
+
+A 768-point `.ac` sweep in place of 1024 points saved 5 CPU-s, but its 33 ps sampling of the pulse moved the long route's phase by 8 ps on the steep early edge and the eye at −20 ps by 16 mV, so the 1024-point sweep stays.
+
+## 8. Cost
+
+The table gives the CPU time (user, ngspice and Python together) of each run alone on one core.
+
+| Run | Before | After |
+|---|---|---|
+| `model`, tt | 78 s | 184 s |
+| `model`, ss | | 230 s |
+| `model`, ss, planted fault | | 170 s |
+| `lane`, tt | 10.1 to 10.8 min in the CI run on 8 busy cores | 9.1 min |
+
+The lane was not timed alone before the change. Its new parts (the threshold ramp, one staircase, the aperture and noise runs) took about 90 s of the 9.1 min. The in-situ threshold ramp takes about 70 s of each `model` and `lane` run, the two staircases 25 s and the loop-off clock path 9 s. The planted fault adds one more `model` run at ss.
+
+## 9. Lane at tt
+
+The lane bench at tt (`python3 -m indar.lane --corner tt`, folder `build/lane/tt`, schematic) trained the long route on the model with 0.65 mV rms of noise and ran 128 bits through the transistor lane with no error. Its figures are in the table.
+
+| Figure | tt |
+|---|---|
+| Transistor eye at the aperture after each clock edge | 88.5 mV |
+| Model eye at the same instants | 94.2 mV (6.4 %) |
+| Sampling skew, lane | −6.5 ps |
+| Worst settled skew of the clock settle | 2.1 ps |
+| Model timing margin with that skew | 0.183 UI |
+| Codes (even low, middle, high, then odd) | −38, 0, 35, −38, 0, 34 |
+| Slicer distance, even low, middle, high | −8.7, −0.3, 7.2 mV |
+| Slicer distance, odd low, middle, high | −15.5, 0.3, 5.7 mV |
+
+Every outer threshold sits outside its transistor eye centre, by 5.7 to 15.5 mV. The transistor's outer eye centres lie near ±110 mV where the model puts them near ±117 mV, and the static curve, which expands the outer levels by 3 % at tt, accounts for about half of that. The rest may come from the in-situ threshold step, which is measured with three slicers on one phase and a slow ramp and may differ from the step in the lane with six slicers on live data. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 15.5 mV is above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
