@@ -16,9 +16,10 @@ STEP_OFFSETS   = numpy.arange(-80e-12, 81e-12, 5e-12)
 DATA_SOURCE    = 370           # ohm, the CTLE's load resistor
 READ_AFTER     = 0.9 * T       # decisions are read just before the next edge
 CODES          = (-30, 0, 30)
-RAMP_EMF       = 0.6           # V differential at either end of the threshold ramp
-RAMP_CYCLES    = 64
+RAMP_STEP      = 5e-3          # V at the slicer inputs per clock cycle inside a window
 RAMP_SETTLE    = 4             # cycles at the low end before the ramp
+STEP_RATIO     = (0.9, 1.6)    # threshold step against the DAC's own step, either side of the expected
+OFFSET_REACH   = 10e-3         # V either side of the DAC's own code-0 output
 
 
 class ApertureError(RuntimeError):
@@ -120,20 +121,45 @@ wrdata aperture.txt v(clk) input v(q) v(xs.latch_p) v(xs.latch_n)
 """
 
 
-def ramp_points():
-    """EMF that leaves zero after the operating point, so the coupling capacitors start
-    at the ramp's mean, rests at the low end and ramps through every threshold."""
+def windows(codes, lsb, offset, ratio=STEP_RATIO, reach=OFFSET_REACH):
+    """Ranges of slicer input that hold each code's threshold, for a threshold step between
+    ratio times the DAC's own step lsb, merged where they overlap."""
+    spans = []
+    for code in codes:
+        ends = sorted(offset + code * lsb * factor for factor in ratio)
+        spans.append([ends[0] - reach, ends[1] + reach])
+    spans.sort()
+    merged = [spans[0]]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return merged
+
+
+def ramp_points(spans, gain, step=RAMP_STEP):
+    """EMF that leaves zero after the operating point, so the coupling capacitors start at
+    zero, rests below the first window, and crosses each window at step a cycle and each
+    gap between windows in one cycle. gain is the EMF to slicer-input gain."""
+    if gain <= 0 or not spans:
+        raise ApertureError("the ramp needs a positive gain and one window or more")
     start = CLOCK_START + RAMP_SETTLE * T
-    stop = start + RAMP_CYCLES * T
-    return [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + T, -RAMP_EMF), (start, -RAMP_EMF),
-            (stop, RAMP_EMF), (stop + T, RAMP_EMF)]
+    points = [(0.0, 0.0), (CLOCK_START, 0.0), (CLOCK_START + T, spans[0][0] / gain), (start, spans[0][0] / gain)]
+    time = start
+    for index, (low, high) in enumerate(spans):
+        if index:
+            time += T
+            points.append((time, low / gain))
+        time += numpy.ceil((high - low) / step) * T
+        points.append((time, high / gain))
+    points.append((time + T, spans[-1][1] / gain))
+    return points
 
 
-def threshold_deck(ws, boost, codes=CODES):
+def threshold_deck(ws, boost, points, codes=CODES):
     """Termination, CTLE at the boost and the lane's wire into three slicers on the even
     phase, each with its own DAC, while the bench transmitter ramps through every threshold."""
-    vdd = ws.corner.vdd
-    points = ramp_points()
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
     bits = ["vdd" if (boost >> bit) & 1 else "0" for bit in range(3)]
@@ -234,14 +260,19 @@ def aperture(ws, vcm=0.82):
     return {"aperture": delay, "integration": integration}
 
 
-def thresholds(ws, boost, codes=CODES):
-    """Threshold at the slicer inputs of each slicer's DAC code, with the CTLE driving them."""
+def thresholds(ws, boost, guide, gain, codes=CODES):
+    """Threshold at the slicer inputs of each slicer's DAC code, with the CTLE driving them.
+
+    guide holds the DAC's own step and code-0 output, which place the ramp's windows, and
+    gain is the static EMF to slicer-input gain. A threshold outside its window is still
+    found, on the coarser samples of a gap.
+    """
     vdd = ws.corner.vdd
-    ws.run("dac_in_situ", threshold_deck(ws, boost, codes))
+    spans = windows(codes, guide["lsb"], guide["offset"])
+    ws.run("dac_in_situ", threshold_deck(ws, boost, ramp_points(spans, gain), codes))
     wave = _table(ws.folder / "thresholds.txt")
     time = wave["time"]
     start = CLOCK_START + RAMP_SETTLE * T
-    found = {}
     edges = measure.crossings(time, wave["v(clk)"], vdd / 2, rising=True)
     edges = edges[(edges > start) & (edges + READ_AFTER < time[-1])]
     inputs = measure.sample(time, wave["input"], edges)

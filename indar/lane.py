@@ -188,27 +188,27 @@ def dac_output(ws):
     return {"lsb": lsb, "offset": middle, "low": middle - 128 * lsb, "high": middle + 127 * lsb}
 
 
-def compression(ws, route, boost):
-    """The CTLE's large-signal curve at the route's boost, from a staircase straight into the
-    pads and the same deck's .ac for the linear value of each level.
+def compression(ws, boost):
+    """The CTLE's large-signal curve at a boost, from a staircase straight into the pads and
+    the same deck's .ac for the linear value of each level.
 
     The channel is left out, because its slow tail made each level depend on the ones before
     it (5.6 mV between the inner levels of the long route at tt) where the curve must be static.
+    One curve serves both routes, because the boost capacitors leave the settled levels alone
+    (boost 2 and 6 gave the same means within 0.02 mV at tt).
     """
-    name = f"stair_{route}"
-    ws.run(name, ctle_bench.tran_deck(ws, ws.corner.vdd, False, boost, name=name, grid=(AC_POINTS, AC_STEP)))
-    table = ctle_bench.load_table(ws.folder / f"{name}.txt", 2)
+    ws.run("stair", ctle_bench.tran_deck(ws, ws.corner.vdd, False, boost, name="stair", grid=(AC_POINTS, AC_STEP)))
+    table = ctle_bench.load_table(ws.folder / "stair.txt", 2)
     _, starts = ctle_bench.staircase()
     means = numpy.array(ctle_bench.level_means(table[:, 0], table[:, 1], starts, ctle_bench.HOLD))
-    frequency, gain = ctle_bench.transfer(ctle_bench.load_table(ws.folder / f"{name}_ac.txt", 3))
+    frequency, gain = ctle_bench.transfer(ctle_bench.load_table(ws.folder / "stair_ac.txt", 3))
     return model.Compression(ctle_bench.linear_levels(frequency, gain), means)
 
 
 def route_plans(ws, route, levels, boosts, curve):
     """Pulse response, trained phase and eyes of one route at the given boosts.
 
-    The curve is measured at the route's own setting and serves every boost, because the
-    boost capacitors leave the settled levels alone.
+    The curve serves every boost, because the boost capacitors leave the settled levels alone.
     """
     ws.run(f"lane_ac_{route}", ac_deck(ws, boosts, route))
     plans = {}
@@ -514,10 +514,15 @@ def boost_table(routes):
     return figures
 
 
-def block_terms(ws, boosts, with_path=True):
+def block_terms(ws, boosts, curve, with_path=True):
     """The block figures that the model takes: in-situ DAC transfer, slicer aperture, noise
-    at the slicer inputs for each route's boost, clock jitter and the loop-off clock path."""
-    terms = {"dac": aperture.thresholds(ws, boosts["long"]), "dac_output": dac_output(ws)}
+    at the slicer inputs for each route's boost, clock jitter and the loop-off clock path.
+
+    The DAC's own transfer and the curve's static gain place the windows of the threshold ramp.
+    """
+    terms = {"dac_output": dac_output(ws)}
+    gain = (curve.measured[-1] - curve.measured[0]) / (2 * model.EMF_OUTER)
+    terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain)
     terms.update(aperture.aperture(ws))
     density = noise.slicer_density(ws)
     terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
@@ -530,7 +535,7 @@ def block_terms(ws, boosts, with_path=True):
     return terms
 
 
-def term_figures(terms, curves):
+def term_figures(terms, curve):
     """The printed block figures, with the model's levels against the staircase means."""
     dac = terms["dac"]
     figures = {"dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
@@ -541,12 +546,11 @@ def term_figures(terms, curves):
     for route, value in terms["ctle_noise"].items():
         figures[f"{route}_noise_ctle_mv"] = 1e3 * value
         figures[f"{route}_noise_mv"] = 1e3 * terms["sigma"][route]
-    for route, curve in curves.items():
-        modelled = curve(curve.linear)
-        for index in range(4):
-            figures[f"{route}_level{index}_mv"] = 1e3 * curve.measured[index]
-            figures[f"{route}_model_level{index}_mv"] = 1e3 * modelled[index]
-        figures[f"{route}_level_error_pct"] = 100 * curve.error
+    modelled = curve(curve.linear)
+    for index in range(4):
+        figures[f"level{index}_mv"] = 1e3 * curve.measured[index]
+        figures[f"model_level{index}_mv"] = 1e3 * modelled[index]
+    figures["level_error_pct"] = 100 * curve.error
     return figures
 
 
@@ -591,7 +595,7 @@ def model_bench(ws, routes, terms, settings, levels):
     plan = plans[settings["long"]]
     figures.update({"boost": settings["long"], "best_boost": max(plans, key=lambda key: plans[key]["eye"]),
                     "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values())})
-    figures.update(term_figures(terms, {route: routes[route][settings[route]]["curve"] for route in ROUTES}))
+    figures.update(term_figures(terms, plan["curve"]))
     figures["clock_path_loop_off_ps"] = 1e12 * terms["path"]
     figures["bench_clock_phase_ps"] = 1e12 * ((plan["tau"] - terms["path"] - terms["aperture"]) % T)
     return figures, margins
@@ -651,11 +655,11 @@ def main(argv=None):
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
     if arguments.case or arguments.boost_table or arguments.model_only:
-        terms = block_terms(ws, settings, with_path=arguments.model_only)
+        curve = compression(ws, settings["long"])
+        terms = block_terms(ws, settings, curve, with_path=arguments.model_only)
         dac = terms["dac"]
         every = arguments.case or arguments.boost_table
-        curves = {route: compression(ws, route, settings[route]) for route in ROUTES}
-        routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]], curves[route])
+        routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]], curve)
                   for route in ROUTES}
         if arguments.case:
             write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}",
@@ -671,9 +675,9 @@ def main(argv=None):
 
     # long route training
     clock = clock_bench.settle(ws)
-    terms = block_terms(ws, settings, with_path=False)
+    curve = compression(ws, settings["long"])
+    terms = block_terms(ws, settings, curve, with_path=False)
     dac = terms["dac"]
-    curve = compression(ws, "long", settings["long"])
     plans = route_plans(ws, "long", levels, [settings["long"]], curve)
     result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long", terms["sigma"]["long"])
     boost = result["boost"]
@@ -683,7 +687,7 @@ def main(argv=None):
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
             "boost": boost,
             **timing_figures("model_", plan, margins, terms["sigma"]["long"], terms["jitter"], skew),
-            **term_figures(terms, {"long": curve}),
+            **term_figures(terms, curve),
             **{f"code{index}": code for index, code in enumerate(result["codes"])},
             **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
             "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})

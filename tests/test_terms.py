@@ -79,3 +79,26 @@ def test_crossing_jitter_adds_in_quadrature():
     with pytest.raises(NoiseError):
         noise.crossing_jitter(1e-3, 0.0)
     assert noise.clock_slope() == pytest.approx(0.8 / 60e-12)
+
+
+# ----------------------------------------------------------------------------
+# Threshold ramp
+# ----------------------------------------------------------------------------
+def test_windows_hold_every_expected_threshold():
+    spans = aperture.windows((-30, 0, 30), 2.5e-3, 1e-3, ratio=(0.9, 1.6), reach=10e-3)
+    assert numpy.array(spans) == pytest.approx(numpy.array([[-0.129, -0.0565], [-0.009, 0.011], [0.0585, 0.131]]))
+    merged = aperture.windows((-3, 0, 3), 2.5e-3, 0.0, ratio=(0.9, 1.6), reach=10e-3)
+    assert len(merged) == 1 and merged[0] == pytest.approx([-0.022, 0.022])
+
+
+def test_ramp_crosses_each_window_at_its_step():
+    spans = [[-0.12, -0.07], [-0.01, 0.01], [0.07, 0.12]]
+    points = aperture.ramp_points(spans, 0.25, step=5e-3)
+    times, values = numpy.array(points).T
+    assert values[0] == 0.0 and values[-1] == pytest.approx(0.12 / 0.25)
+    slopes = numpy.diff(values) / numpy.diff(times)
+    slow = 5e-3 / 0.25 / aperture.T
+    assert numpy.isclose(slopes, slow).sum() == 3
+    assert numpy.all(slopes[2:] >= 0)
+    with pytest.raises(ApertureError):
+        aperture.ramp_points(spans, 0.0)
