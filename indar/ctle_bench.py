@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .model import EDGE
+from .model import EDGE, pulse_response
 
 CELLS        = ["rxterm", "bias", "ctle"]
 CHANNEL      = spice.ROOT / "channel" / "short.sp"
@@ -216,8 +216,8 @@ def staircase(start=HOLD):
     return points, starts
 
 
-def tran_deck(workspace, vdd, channel, code=0, route=(CHANNEL, "channel_short"), name="stair", grid=None):
-    """The staircase through the route's channel (or straight to the pads) at a boost code.
+def tran_deck(workspace, vdd, channel, code=0, name="stair", grid=None):
+    """The staircase through the short channel (or straight to the pads) at a boost code.
 
     A grid of (points, step) adds a linear .ac sweep of the same deck from the EMF, written
     to NAME_ac.txt, which the link model uses for the linear values of the levels.
@@ -227,8 +227,7 @@ def tran_deck(workspace, vdd, channel, code=0, route=(CHANNEL, "channel_short"),
     half_p = " ".join(f"{time:.6e} {TX_CM + value / 2:.6f}" for time, value in points)
     half_n = " ".join(f"{time:.6e} {TX_CM - value / 2:.6f}" for time, value in points)
     if channel:
-        netlist, subcircuit = route
-        path = f".include {netlist}\nxchan    txc_p txc_n pad_p pad_n {subcircuit}"
+        path = f".include {CHANNEL}\nxchan    txc_p txc_n pad_p pad_n channel_short"
     else:
         path = "rdirect_p txc_p pad_p 1m\nrdirect_n txc_n pad_n 1m"
     small = ("", "")
@@ -263,8 +262,6 @@ meas tran tail_min min tail
 
 def linear_levels(frequency, gain, step=5e-12):
     """Level means that a linear system of the given transfer from the EMF gives for the staircase."""
-    from .model import pulse_response
-
     time, response = pulse_response(frequency, gain, width=HOLD, rise=EDGE)
     points, starts = staircase()
     grid = numpy.arange(0.0, points[-1][0], step)

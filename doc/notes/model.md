@@ -4,7 +4,7 @@
 
 The link model is a peak-distortion model of both routes. The pulse response comes from a transistor `.ac` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as a static curve, for the eyes, the worst case and the levels that the logic trains on. The sampling phase maximises the smallest eye over a window of ±20 ps around it, swept in steps of 1/32 UI. The error-rate estimate and the timing margin add the noise at the slicer inputs and the clock jitter, both from `.noise` runs at the same corner. Every block figure comes from a run inside the same command (`python3 -m indar.lane --model-only`, bench `model`), and the lane bench runs the same blocks again.
 
-All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core (commit c27715b, folders `build/model/tt4` and `build/model/ss4`), unless a section names another run.
+All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core (commit f8565f5, folders `build/model/tt5` and `build/model/ss5`), unless a section names another run.
 
 ## 2. Block figures
 
@@ -12,9 +12,9 @@ The model takes the block figures that the table lists.
 
 | Figure | Run | tt | ss |
 |---|---|---|---|
-| Threshold step with the CTLE driving the slicers | `dac_in_situ`, ramp through three codes | 3.26 mV | 3.39 mV |
-| Threshold range, code −128 to +127 | same | −414 to 417 mV | −433 to 433 mV |
-| Threshold at code 0 | same | 3.0 mV | 1.6 mV |
+| Threshold step with the CTLE driving the slicers | `dac_in_situ`, ramp through three codes | 3.30 mV | 3.39 mV |
+| Threshold range, code −128 to +127 | same | −420 to 422 mV | −433 to 432 mV |
+| Threshold at code 0 | same | 2.4 mV | 1.3 mV |
 | DAC's own output step | `lane_dac`, operating points | 2.57 mV | 2.74 mV |
 | Slicer aperture delay after the clock's mid-rail crossing | `slicer_aperture` | 23.5 ps | 28.7 ps |
 | Slicer integration time (clock edge to a latch node at mid-rail) | same | 66 ps | 89 ps |
@@ -24,17 +24,17 @@ The model takes the block figures that the table lists.
 | Clock receiver noise referred to the bench clock's EMF | `noise_clock` | 0.40 mV rms | 1.08 mV rms |
 | Clock jitter sigma (1 ps of bench jitter included) | | 1.0005 ps | 1.0033 ps |
 | Clock path delay, loop off | `clock_path` | 921 ps | 1191 ps |
-| Largest departure of the large-signal curve from a level mean, long route | `stair_long` | 0.60 % | 0.70 % |
+| Largest departure of the large-signal curve from a level mean | `stair` | 0.60 % | 0.70 % |
 
-The threshold step is measured with three slicers on one clock phase at codes −30, 0 and +30, behind the CTLE at the route's `BOOST` setting and the lane's wire, while the bench transmitter ramps through every threshold over 64 clock cycles. Each threshold is read between the last sampled input that gave a zero and the first that gave a one, so it carries up to ±2.7 mV of resolution error, about 1 % of the step. The step is 27 % above the DAC's own output step at tt, because the StrongARM's kickback moves the data pair's operating point against the threshold pair's.
+The threshold step is measured with three slicers on one clock phase at codes −30, 0 and +30, behind the CTLE at the long route's `BOOST` setting and the lane's wire, while the bench transmitter ramps through every threshold. The ramp rises by 5 mV at the slicer inputs for each clock cycle inside windows that hold each threshold for a step from 0.9 to 1.6 times the DAC's own step, and crosses the gaps between them in one cycle. Each threshold is read between the last sampled input that gave a zero and the first that gave a one, so it carries up to ±2.5 mV of resolution error, about 1 % of the step. The step is 28 % above the DAC's own output step at tt, because the StrongARM's kickback moves the data pair's operating point against the threshold pair's.
 
 The slicer's noise comes from its input stage (both pairs and the tail) at the start of evaluation, with the stack nodes held near vdd by noiseless sense resistors. Its input-referred density over 0.1 to 10 GHz (5.9 nV/√Hz at tt) is taken over the noise bandwidth 1/(2 t) of the integration time t. The clock receiver's own jitter is the noise of its first stage at the crossing over the bench clock's slope, which adds 0.03 ps (tt) in quadrature to the bench's 1 ps.
 
 ## 3. Large-signal curve
 
-The curve is an odd cubic fitted by least squares to the four level means of a staircase against the linear value of each level. The staircase runs from the bench transmitter straight into the pads at the route's `BOOST` setting, and the linear values come from an `.ac` run of the same deck, so the fit sees the CTLE's static transfer alone. Beyond the outer levels the curve continues along its end tangents. At tt and ss the CTLE expands slightly, and the outer level lies 3 % above its linear value at tt and 6 % at ss while the inner levels lie within 0.5 %, so the outer eyes grow by 1 to 2 mV against the linear model.
+The curve is an odd cubic fitted by least squares to the four level means of a staircase against the linear value of each level. The staircase runs from the bench transmitter straight into the pads at the long route's `BOOST` setting, and the linear values come from an `.ac` run of the same deck, so the fit sees the CTLE's static transfer alone. The same curve serves the short route, because the boost capacitors leave the settled levels alone (staircases at settings 2 and 6 gave the same means within 0.02 mV at tt). Beyond the outer levels the curve continues along its end tangents. At tt and ss the CTLE expands slightly, and the outer level lies 3 % above its linear value at tt and 6 % at ss while the inner levels lie within 0.5 %, so the outer eyes grow by 1 to 2 mV against the linear model.
 
-The model prints its curve at the four linear values against the level means. The table gives the long route.
+The model prints its curve at the four linear values against the level means, as the table shows.
 
 | Level | tt mean | tt model | ss mean | ss model |
 |---|---|---|---|---|
@@ -91,11 +91,11 @@ The estimate at the trained phase is the largest of the estimates at the phase a
 | log10 of the error-rate estimate at the trained phase | −115.5 | −92.5 | −1337 | −1259 |
 | Timing margin at 1e-12 | 0.137 UI | 0.123 UI | 0.555 UI | 0.464 UI |
 
-`timing_margin_ui` is the smaller of the two routes, 0.137 UI at tt and 0.123 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt (`make bathtub`).
+`timing_margin_ui` is the smaller of the two routes, 0.137 UI at tt and 0.123 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt, made by the command of `make bathtub` at commit c27715b. At ff (commit e8fe2fb, folder `build/model/ff4`) the long route's eye is 80.3 mV, with 79.2 and 79.8 mV at −20 and +20 ps, the timing margin is 0.728 UI on the long route and 0.648 UI on the short one, and the four trainings end with no flag.
 
 ## 6. Planted boost fault
 
-The planted fault must move `model_eye_slow` at ss through the long route's `BOOST` setting, 6. A single boost switch driven from a wrong bit leaves at least 2 of the 7 units at setting 6, and the model's eye at ss with 2 units is 67.1 mV, above 45 mV. The table gives the model's eye at ss for each wiring that was considered, from the eyes of the settings with the same number of units (bench `model` at ss, `build/model/ss4`).
+The planted fault must move `model_eye_slow` at ss through the long route's `BOOST` setting, 6. A single boost switch driven from a wrong bit leaves at least 2 of the 7 units at setting 6, and the model's eye at ss with 2 units is 67.1 mV, above 45 mV. The table gives the model's eye at ss for each wiring that was considered, from the eyes of the settings with the same number of units (bench `model` at ss, commit c27715b, folder `build/model/ss4`).
 
 | Wiring | Units at setting 6 | Eye at ss |
 |---|---|---|
@@ -112,7 +112,7 @@ The planted fault (`tests/faults/ctle_boost_bit.patch`) is the last wiring. In a
 
 ## 7. Bench problems met
 
-The first slicer noise run took the whole slicer at its balanced DC point with the clock high. That point is the end of a decision, with the input devices in triode, and it gave 0.5 µV/√Hz, 40 mV rms over the integration time. The deck now holds the input stage at the start of its evaluation.
+The first slicer noise run took the whole slicer at its balanced DC point with the clock high. That point is the end of a decision, with the input devices in triode, and it gave about 0.3 µV/√Hz over the band, 23 mV rms over the integration time. The deck now holds the input stage at the start of its evaluation.
 
 The first staircase for the curve ran through the route's channel, whose slow tail made each level depend on the levels before it. The inner levels of the long route sat 5.6 mV off centre at tt although the linear model of the same deck put them within 0.4 mV, and a curve through them would have moved every threshold by that offset. The staircase now runs straight into the pads, where the inner levels are symmetric within 0.25 mV.
 
@@ -126,26 +126,27 @@ The table gives the CPU time (user, ngspice and Python together) of each run alo
 
 | Run | Before | After |
 |---|---|---|
-| `model`, tt | 78 s | 184 s |
-| `model`, ss | | 230 s |
-| `model`, ss, planted fault | | 170 s |
-| `lane`, tt | 10.1 to 10.8 min in the CI run on 8 busy cores | 9.1 min |
+| `model`, tt | 78 s | 169 s |
+| `model`, ss | | 205 s |
+| `model`, ss, planted fault (commit c27715b) | | 170 s |
+| `model`, ff (commit e8fe2fb) | | 218 s |
+| `lane`, tt | 10.1 to 10.8 min in the CI run on 8 busy cores | 9.7 min |
 
-The lane was not timed alone before the change. Its new parts (the threshold ramp, one staircase, the aperture and noise runs) took about 90 s of the 9.1 min. The in-situ threshold ramp takes about 70 s of each `model` and `lane` run, the two staircases 25 s and the loop-off clock path 9 s. The planted fault adds one more `model` run at ss.
+The lane was not timed alone before the change. The in-situ threshold ramp takes about 47 s of each `model` and `lane` run at tt, the staircase 14 s, the loop-off clock path 8 s and the aperture and noise runs 5 s. The planted fault adds one more `model` run at ss.
 
 ## 9. Lane at tt
 
-The lane bench at tt (`python3 -m indar.lane --corner tt`, folder `build/lane/tt`, schematic) trained the long route on the model with 0.65 mV rms of noise and ran 128 bits through the transistor lane with no error. Its figures are in the table.
+The lane bench at tt (`python3 -m indar.lane --corner tt`, commit f8565f5, folder `build/lane/tt2`, schematic) trained the long route on the model with 0.65 mV rms of noise and ran 128 bits through the transistor lane with no error. Its figures are in the table.
 
 | Figure | tt |
 |---|---|
-| Transistor eye at the aperture after each clock edge | 88.5 mV |
+| Transistor eye, one aperture delay after each clock edge | 88.5 mV |
 | Model eye at the same instants | 94.2 mV (6.4 %) |
 | Sampling skew, lane | −6.5 ps |
 | Worst settled skew of the clock settle | 2.1 ps |
 | Model timing margin with that skew | 0.183 UI |
-| Codes (even low, middle, high, then odd) | −38, 0, 35, −38, 0, 34 |
-| Slicer distance, even low, middle, high | −8.7, −0.3, 7.2 mV |
-| Slicer distance, odd low, middle, high | −15.5, 0.3, 5.7 mV |
+| Codes (even low, middle, high, then odd) | −37, 0, 35, −37, 0, 34 |
+| Slicer distance, even low, middle, high | −7.7, −0.9, 8.2 mV |
+| Slicer distance, odd low, middle, high | −14.4, −0.3, 6.6 mV |
 
-Every outer threshold sits outside its transistor eye centre, by 5.7 to 15.5 mV. The transistor's outer eye centres lie near ±110 mV where the model puts them near ±117 mV, and the static curve, which expands the outer levels by 3 % at tt, accounts for about half of that. The rest may come from the in-situ threshold step, which is measured with three slicers on one phase and a slow ramp and may differ from the step in the lane with six slicers on live data. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 15.5 mV is above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
+Every outer threshold sits outside its transistor eye centre, by 6.6 to 14.4 mV. The model puts the outer eye centres of the periodic stream at −118.3 and 117.5 mV, where the transistors' lie near ±110 mV, and the codes follow the model (2.4 mV + 35 × 3.30 mV = 118 mV). The static curve moves those centres by only 1.3 mV, so the linear model itself places the outer levels about 6 % further out than the transistors do, the same share by which its eye exceeds the transistor eye. The staircase, whose levels are held for 9.4 ns, shows a slight expansion instead, so whatever shrinks the outer levels acts at the symbol rate (the slicers' kickback into the CTLE output at the sampling instant is one candidate) and a static curve cannot hold it. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 14.4 mV is well above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
