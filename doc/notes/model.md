@@ -149,4 +149,4 @@ The lane bench at tt (`python3 -m indar.lane --corner tt`, commit f8565f5, folde
 | Slicer distance, even low, middle, high | −7.7, −0.9, 8.2 mV |
 | Slicer distance, odd low, middle, high | −14.4, −0.3, 6.6 mV |
 
-Every outer threshold sits outside its transistor eye centre, by 6.6 to 14.4 mV. The model puts the outer eye centres of the periodic stream at −118.3 and 117.5 mV, where the transistors' lie near ±110 mV, and the codes follow the model (2.4 mV + 35 × 3.30 mV = 118 mV). The static curve moves those centres by only 1.3 mV, so the linear model itself places the outer levels about 6 % further out than the transistors do, the same share by which its eye exceeds the transistor eye. The staircase, whose levels are held for 9.4 ns, shows a slight expansion instead, so whatever shrinks the outer levels acts at the symbol rate, where a static curve cannot hold it. The lane's waveform points at the slicers' kickback. From the clock edge to one aperture delay later the common mode at the slicer inputs falls by 24 mV, and the mean of the top level stops rising (161.5 mV at the edge, 160.3 mV at the aperture, 168.1 mV 60 ps after the edge) while the pulse response is still rising there. The model's `.ac` sees the slicers' input capacitance at rest and none of that charge. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 14.4 mV is well above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
+Every outer threshold sits outside its transistor eye centre, by 6.6 to 14.4 mV. The model puts the outer eye centres of the periodic stream at −118.3 and 117.5 mV, where the transistors' lie near ±110 mV, and the codes follow the model (2.4 mV + 35 × 3.30 mV = 118 mV). The static curve moves those centres by only 1.3 mV, so the linear model itself places the outer levels about 6 % further out than the transistors do, the same share by which its eye exceeds the transistor eye. The staircase, whose levels are held for 9.4 ns, shows a slight expansion instead, so whatever shrinks the outer levels acts at the symbol rate, where a static curve cannot hold it. The lane's waveform points at the slicers' kickback. From the clock edge to one aperture delay later the common mode at the slicer inputs falls by 24 mV, and the mean of the top level stops rising there (161.5 mV at the edge, 160.3 mV at the aperture) before it rises again (168.1 mV 60 ps and 185.2 mV 100 ps after the edge). The model's `.ac` sees the slicers' input capacitance at rest and none of that charge. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 14.4 mV is well above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
