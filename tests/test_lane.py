@@ -63,8 +63,10 @@ def test_case_file_holds_every_boost(tmp_path):
              for boost in lane.BOOSTS}
     dac = {"lsb": 2.5e-3, "offset": 1.2e-3}
     path = tmp_path / "cases" / "link.json"
-    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json")
+    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json",
+                    {"long": 0.65e-3, "short": 0.64e-3})
     case = json.loads(path.read_text())
+    assert case["routes"]["long"]["noise"] == 0.65e-3 and case["routes"]["short"]["noise"] == 0.64e-3
     assert "generated" in case["generated"] and case["corner"] == "tt"
     for route in ("long", "short"):
         assert sorted(case["routes"][route]["levels"]) == [str(boost) for boost in range(8)]
@@ -99,3 +101,18 @@ def test_checker_window_is_clear_of_the_idle_symbols_at_every_latency(tmp_path):
         stream = stream[:4 * (stream.size // 4)]
         first, last = lane.compared_rows(2 * lag)
         assert training.check_words(lane.data_rows(net_decisions(stream)), first, last, tmp_path / str(lag)) == 0, lag
+
+
+# ----------------------------------------------------------------------------
+# Slicer distance from the transistor eye centres
+# ----------------------------------------------------------------------------
+def test_slicer_distances_keep_the_slicer_order():
+    dac = {"lsb": 3e-3, "offset": 1e-3}
+    codes = [-40, 0, 40, -41, 1, 39]
+    centres = [[-0.12, 0.0, 0.125], [-0.118, 0.006, 0.115]]
+    distances = lane.slicer_distances(centres, codes, dac)
+    assert distances == pytest.approx([0.001, 0.001, -0.004, -0.004, -0.002, 0.003])
+    swapped = lane.slicer_distances(centres[::-1], codes, dac)
+    assert swapped[0] == pytest.approx(-0.001) and swapped[3] == pytest.approx(-0.002)
+    with pytest.raises(measure.MeasureError):
+        lane.slicer_distances(centres[:1], codes, dac)
