@@ -2,10 +2,11 @@
 # Makefile : INDAR build, lane run and sign-off
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+JOBS    ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all channels lane model logic-case training-plot lint logic test pytest signoff pending clean
+.PHONY: all channels lane model logic-case training-plot lint logic crossed test pytest signoff pending clean
 
 all: channels
 
@@ -36,6 +37,10 @@ lint:
 # logic bench on the typical model
 logic:
 	$(PYTHON) -m indar.logic_bench --folder build/logic
+
+# shortest bench of each block at the crossed corners, outside CI
+crossed: channels
+	$(PYTHON) -m indar.crossed --folder build/crossed --jobs $(JOBS)
 
 pytest: channels
 	$(PYTHON) -m pytest -q tests
