@@ -4,16 +4,16 @@
 .subckt ctle in_p in_n out_p out_n vcm boost0 boost1 boost2 short vdd vss nbias
 
 * current reference, about 50 uA a unit
-* The rppd from vdd adds about 80 uA to the 20 uA from nbias, so the tails follow (vdd - Vgs)/R.
+* The rppd from vdd adds about 60 uA to the 20 uA from nbias, so the tails follow (vdd - Vgs)/R.
 * A fixed tail current would move the output common mode by 0.2 V over the corners.
 xmref   nbias  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=2
-xrref   vdd    nbias  vss    rppd w=1u    l=36.5u  b=0                 $ 9.5 kohm
+xrref   vdd    nbias  vss    rppd w=1u    l=46.3u  b=0                 $ 12 kohm
 
 * input pair and tails
 xmin_p  out_n  in_p   src_p  vss  sg13_lv_nmos w=120u  l=0.13u ng=40   $ low Vgs, so the tail keeps its Vds at ss
 xmin_n  out_p  in_n   src_n  vss  sg13_lv_nmos w=120u  l=0.13u ng=40
-xmt_p   src_p  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=20    $ 1 mA at tt, 0.24 V of Vds at ss
-xmt_n   src_n  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=20
+xmt_p   src_p  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=23    $ 0.93 mA at tt, low Vdsat for ss cold
+xmt_n   src_n  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=23
 
 * loads and degeneration
 xrl_p   vdd    out_p  vss    rppd w=4u    l=5.4u   b=0                 $ 367 ohm, 0.35 V drop
@@ -53,9 +53,9 @@ xmiv_p  shortb short  vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
 * output common-mode replica, 1/20 scale
 xrcm_p  in_p   icm    vss    rppd w=0.5u  l=38u    b=0                 $ 20 kohm each, input CM sense
 xrcm_n  in_n   icm    vss    rppd w=0.5u  l=38u    b=0
-xrrep   vdd    rep    vss    rppd w=4u    l=112.6u b=0                 $ 20 x load, trimmed for the tail Vds difference
+xrrep   vdd    rep    vss    rppd w=4u    l=107.3u b=0                 $ 20 x load, trimmed for the tail Vds difference
 xmrep   rep    icm    srep   vss  sg13_lv_nmos w=6u    l=0.13u ng=2    $ same 3 um fingers as the pair
-xmtrep  srep   nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u
+xmtrep  srep   nbias  vss    vss  sg13_lv_nmos w=9.2u  l=0.3u
 
 * vcm buffer
 * An OTA drives a PMOS source into vcm against a fixed sink, which gives 80 to 330 ohm.
