@@ -2,6 +2,7 @@
 # crossed.py : block benches at the crossed corners
 # ----------------------------------------------------------------------------
 import argparse
+import datetime
 import re
 import resource
 import subprocess
@@ -44,31 +45,36 @@ class Row:
 # Rows
 # ----------------------------------------------------------------------------
 ROWS = [
-    Row("CTLE RLM, short route, boost 0",      "ctle",          "rlm",                 low=0.90, source="specification"),
-    Row("CTLE peaking, boost 0 (dB)",          "ctle",          "peaking_min_db",      high=1.0, source="specification"),
-    Row("CTLE peaking, boost 7 (dB)",          "ctle",          "peaking_max_db",      low=6.0,  source="specification"),
-    Row("CTLE output common mode (V)",         "ctle",          "output_cm_v",         low=0.75, high=0.90),
-    Row("DAC LSB (mV)",                        "slicer_timing", "dac_lsb_mv",          low=1.97, high=3.0),
-    Row("DAC range, low end (mV)",             "slicer_timing", "dac_range_low_mv",    high=-250),
-    Row("DAC range, high end (mV)",            "slicer_timing", "dac_range_high_mv",   low=250),
-    Row("DAC smallest step (LSB)",             "slicer_timing", "dac_step_min_lsb",    low=0),
-    Row("DAC settling (ns)",                   "slicer_timing", "dac_settle_ns",       high=100),
-    Row("Slicer delay, 5 mV (ps)",             "slicer_timing", "slicer_delay_ps",     high=400),
-    Row("Slicer hysteresis (mV)",              "slicer_timing", "slicer_hysteresis_mv", high=3),
+    Row("CTLE RLM, short route, boost 0",                "ctle",          "rlm",                  low=0.90,  source="specification"),
+    Row("CTLE peaking, boost 0 (dB)",                    "ctle",          "peaking_min_db",       high=1.0,  source="specification"),
+    Row("CTLE peaking, boost 7 (dB)",                    "ctle",          "peaking_max_db",       low=6.0,   source="specification"),
+    Row("CTLE output common mode (V)",                   "ctle",          "output_cm_v",          low=0.75,  high=0.90),
+    Row("DAC LSB (mV)",                                  "slicer_timing", "dac_lsb_mv",           low=1.97,  high=3.0),
+    Row("DAC range, low end (mV)",                       "slicer_timing", "dac_range_low_mv",     high=-250),
+    Row("DAC range, high end (mV)",                      "slicer_timing", "dac_range_high_mv",    low=250),
+    Row("DAC smallest step (LSB)",                       "slicer_timing", "dac_step_min_lsb",     low=0),
+    Row("DAC settling (ns)",                             "slicer_timing", "dac_settle_ns",        high=100),
+    Row("Slicer delay, 5 mV (ps)",                       "slicer_timing", "slicer_delay_ps",      high=400),
+    Row("Slicer hysteresis (mV)",                        "slicer_timing", "slicer_hysteresis_mv", high=3),
     *(row for state in (0, 1) for row in (
-        Row(f"t_div smallest, state {state} (ps)",      "demux_timing", f"t_div_min_ps_s{state}",     low=100),
-        Row(f"t_div largest, state {state} (ps)",       "demux_timing", f"t_div_max_ps_s{state}",     high=400),
-        Row(f"Demux setup to window, state {state} (ps)", "demux_timing", f"window_setup_ps_s{state}", low=480),
-        Row(f"Demux hold to window, state {state} (ps)",  "demux_timing", f"window_hold_ps_s{state}",  low=480),
-        Row(f"Demux order errors, state {state}",       "demux_timing", f"order_errors_s{state}",     high=0),
+        Row(f"t_div smallest, state {state} (ps)",         "demux_timing",  f"t_div_min_ps_s{state}",     low=100),
+        Row(f"t_div largest, state {state} (ps)",          "demux_timing",  f"t_div_max_ps_s{state}",     high=400),
+        Row(f"Demux setup to window, state {state} (ps)",  "demux_timing",  f"window_setup_ps_s{state}",  low=480),
+        Row(f"Demux hold to window, state {state} (ps)",   "demux_timing",  f"window_hold_ps_s{state}",   low=480),
+        Row(f"Demux order errors, state {state}",          "demux_timing",  f"order_errors_s{state}",     high=0),
     )),
-    Row(f"Offset untrimmed, worst of {len(SEEDS)} (mV)", "offset", "untrimmed_mv"),
-    Row(f"Offset trimmed, worst of {len(SEEDS)} (mV)",   "offset", "trimmed_mv",       high=12, source="specification"),
-    Row("Clock settled skew (ps)",             "clock",         "skew_ps",             high=20, source="specification"),
-    Row("Clock settling (ns)",                 "clock",         "settle_ns",           high=300, source="specification"),
-    Row("Clock loop-off skew (ps)",            "clock",         "skew_loop_off_ps"),
-    Row("Clock settled vctl (V)",              "clock",         "vctl_settled_v"),
+    Row(f"Offset untrimmed, worst of {len(SEEDS)} (mV)",  "offset",        "untrimmed_mv",         source="specification"),
+    Row(f"Offset trimmed, worst of {len(SEEDS)} (mV)",    "offset",        "trimmed_mv",           high=12,   source="specification"),
+    Row("Clock settled skew (ps)",                       "clock",         "skew_ps",              high=20,   source="specification"),
+    Row("Clock settling (ns)",                           "clock",         "settle_ns",            high=300,  source="specification"),
+    Row("Clock loop-off skew (ps)",                      "clock",         "skew_loop_off_ps",     source="specification"),
+    Row("Clock settled vctl (V)",                        "clock",         "vctl_settled_v"),
 ]
+
+
+# Misses and failures that stand, with their reason
+KNOWN = {
+}
 
 
 def limit_text(row):
@@ -198,7 +204,9 @@ def table(corners, results, rows=ROWS):
             text = "failed" if value is None else f"{value:.4g}"
             if verdict != "pass":
                 text += f" ({verdict})"
-                problems.append(f"{name}: {row.label}: {verdict}" + (f" ({reason})" if reason else ""))
+                known = KNOWN.get((name, row.bench if verdict == "fail" else row.figure), "")
+                detail = "; ".join(part for part in (reason, known) if part)
+                problems.append(f"{name}: {row.label}: {verdict}" + (f" ({detail})" if detail else ""))
             cells.append(text)
         lines.append(f"| {row.label} | {limit_text(row)} | {row.source} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n", problems
@@ -210,6 +218,11 @@ def sections(corner):
     parts = re.findall(r"corner(\w+)\.lib (\w+)", header)
     return ", ".join(f"{section}" for part, section in parts if part in ("MOSlv", "RES", "CAP")) + \
         f", {corner.vdd:g} V, {corner.temp:g} C"
+
+
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
 
 
 def main(argv=None):
@@ -228,12 +241,13 @@ def main(argv=None):
     benches = options.bench or list(BENCHES)
     folder = Path(options.folder).resolve()
 
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results = run(corners, benches, folder, options.jobs)
     rows = [row for row in ROWS if row.bench in benches]
     text, problems = table(corners, results, rows)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     corner_lines = "".join(f"- {corner.name}: {sections(corner)}\n" for corner in corners)
-    report = f"{corner_lines}\n{text}\n" + "".join(f"- {line}\n" for line in problems) + \
+    report = f"Revision {revision()}, started {started}, schematic leaves\n\n{corner_lines}\n{text}\n" + "".join(f"- {line}\n" for line in problems) + \
         f"\nCPU time (user, this command and its runs): {used / 60:.1f} min\n"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "table.md").write_text(report)
