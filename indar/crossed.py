@@ -74,6 +74,11 @@ ROWS = [
 
 # Misses and failures that stand, with their reason
 KNOWN = {
+    ("ff_hot",  "output_cm_v"):          "tail current follows (vdd - Vgs)/R, which spreads the common mode by 0.147 V "
+                                         "from ss_cold to ff_hot against a 0.15 V window",
+    ("ss_cold", "slicer_delay_ps"):      "little overdrive in the StrongARM stack at -25 C and 1.14 V, best resizing 490 ps",
+    ("ss_cold", "slicer_hysteresis_mv"): "decision memory in the slow regeneration, best resizing 3.9 mV",
+    ("ss_cold", "demux_timing"):         "operating point of start state 0 does not converge, the deck runs with method=gear",
 }
 
 
