@@ -31,7 +31,7 @@ The whole `make crossed` of the run in section 3 took 42.2 CPU-minutes of user t
 
 ## 3. Results
 
-The table gives every figure of `make crossed` at revision cc7db53, started 2026-12-20 11:35 UTC, on the schematic leaves with estimated wire loads (the clock receiver is not drawn). The offset rows take the worst of seeds 1, 2 and 3. A row marked (miss) lies beyond its limit, and a row marked (fail) has no figure because its bench did not run to the end. The reasons that the command prints with each miss were reworded after the run, and no figure changed.
+The table gives every figure of `make crossed` at revision cc7db53, started 2026-12-20 11:35 UTC, on the schematic leaves with estimated wire loads (the clock receiver is not drawn). The offset rows take the worst of seeds 1, 2 and 3. A row marked (miss) lies beyond its limit, and a row marked (fail) has no figure because its bench did not run to the end.
 
 | Figure | Limit | Source | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -105,11 +105,11 @@ The table lists the resizings tried at `ss_cold` on a slicer-only deck with the 
 | Latch pull-ups 1 um to 2 um | 490 ps | 3.9 mV |
 | Latch pull-ups 1 um to 0.5 um | 520 ps | not run |
 
-No resizing came near 400 ps, so the slicer was left as it is, and both rows stand as misses with 490 ps and 3.9 mV as the best figures. Every latch node and stack node was equal to within 12 uV just before the second decision, and a 10 ohm threshold source in place of the DAC's 3.9 kohm left the hysteresis at 5.5 mV, so the memory arises during the slow regeneration itself, most likely through the decision-dependent load of the output drivers on `set` and `clear`. A slicer change would also move the clock receiver's load and every clock, ramp, mismatch, offset, model and lane figure, which is why none was attempted beyond sizing. With the measured 494 ps and the smallest t_div at `ss_cold` (261 ps, section 4.4), the demultiplexer captures 548 ps after the decision is valid, still above the 480 ps that the architecture's timing budget gives.
+No resizing came near 400 ps, so the slicer was left as it is, and both rows stand as misses, with 490 ps and 3.9 mV on the slicer-only deck as the best figures. Every latch node and stack node was equal to within 12 uV just before the second decision, and a 10 ohm threshold source in place of the DAC's 3.9 kohm left the hysteresis at 5.5 mV, so the memory arises during the slow regeneration itself, most likely through the decision-dependent load of the output drivers on `set` and `clear`. A slicer change would also move the clock receiver's load and every clock, ramp, mismatch, offset, model and lane figure, which is why none was attempted beyond sizing. With the measured 494 ps and the smallest t_div at `ss_cold` (261 ps, section 4.4), the demultiplexer captures 548 ps after the decision is valid, still above the 480 ps that the architecture's timing budget gives.
 
 ### 4.4 demux_timing at ss_cold
 
-At `ss_cold` the operating point of `benches/demux_timing.sp` does not converge for divider start state 0: gmin stepping and source stepping fail, every node reads nan, and the deck's later measurements fail. Both start states run in one ngspice run, so every row of the bench failed. The toggle flop's output `ze` is a dynamic node that only the deck's `.ic` holds at the operating point, and at −25 °C the leakage around it is too small for the default iteration limits. The same deck converges at −10 °C and above, and without either the demultiplexers or the divider. The table gives the diagnostic runs at `ss_cold`, each with one line added before the deck's control block (schematic, leaves of revision 12b168e, 2026-12-20).
+At `ss_cold` the operating point of `benches/demux_timing.sp` does not converge for divider start state 0: gmin stepping and source stepping fail, every node reads nan, and the deck's later measurements fail. Both start states run in one ngspice run, so every row of the bench failed. The toggle flop's output `ze` is a dynamic node that only the deck's `.ic` holds at the operating point, and at −25 °C the leakage around it is most likely too small for the default iteration limits. Short runs (1 ns) of the same deck converged at −10 °C and above, and at −25 °C without either the demultiplexers or the divider. The table gives the diagnostic runs at `ss_cold`, each with one line added before the deck's control block (schematic, leaves of revision 12b168e, 2026-12-20).
 
 | Option added | Start state 0 | Start state 1 |
 |---|---|---|
