@@ -145,6 +145,10 @@ vdo2 so2 vss pwl(
 + 49.06250n {vdd}  52.08750n {vdd}  52.14750n 0  55.20750n 0  55.26750n {vdd})
 rdo2 so2 do2 1k
 
+* More operating-point iterations, because at ss and -25 C the divider's dynamic
+* node held by its .ic leaks too little for the default limits to converge.
+.options itl1=1000 itl6=200
+
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
