@@ -58,7 +58,7 @@ xi6p    d      f      vdd    vdd  sg13_lv_pmos w=12u  l=0.13u
 * splitter
 * Channel length 0.2 um in the splitter, because at 0.13 um the spread of
 * length alone gave several ps of main to replica skew.
-xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=1.5u l=0.2u          $ sets clk rise against clkb fall for the pump
+xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=1.8u l=0.2u          $ sets clk rise against clkb fall for the pump
 xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=6u   l=0.2u
 xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=3u   l=0.2u          $ pass gate in place of an inverter delay
 xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=6u   l=0.2u
@@ -77,7 +77,7 @@ xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u
 * Replica output
 * ----------------------------------------------------------------------------
 * A copy of the main output, device for device.
-xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=1.5u l=0.2u
+xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=1.8u l=0.2u
 xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=6u   l=0.2u
 xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=3u   l=0.2u
 xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=6u   l=0.2u
@@ -122,33 +122,59 @@ xlbdp2_r vdd   clkbs_r vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
 * starves the clk rising edge. Both sources run all the time and are steered
 * either to vctl or to vdump, which a follower holds at vctl, so no switched
 * node shares its charge with vctl.
-xcnr    cr1    nbias  vss    vss  sg13_lv_nmos w=1u   l=1u          $ 5 uA, common to up and down
-xcpr    cr1    cr1    crs1   vdd  sg13_lv_pmos w=5u   l=5u          $ up reference diode, 25 um2 for matching
-xcpm    cr2    cr1    crs2   vdd  sg13_lv_pmos w=5u   l=5u
-xcnd    cr2    cr2    crs3   vss  sg13_lv_nmos w=3u   l=6u          $ down reference diode, 18 um2 for matching
-xccr1   cr1    vdd    cap_cmim w=8u  l=8u                           $ 100 fF against switch kickback
-xccr2   cr2    vss    cap_cmim w=8u  l=8u
 
-* The reference branches carry copies of the enable switches, so the
-* mirrors see equal source drops and up equals down near vctl = 0.45 V.
-xcpr0   crs1   vss    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xcpm0   crs2   vss    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u
-xcnd0   crs3   vdd    vss    vss  sg13_lv_nmos w=1u   l=0.13u
+* down reference
+xcnr    cr1    nbias  vss    vss  sg13_lv_nmos w=1u   l=1u   m=2    $ 10 uA, twice the first pump for a loop near 20 ns
+xcpr    cr1    cr1    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2
+xcpm    cr2    cr1    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2
+xcnd    cr2    cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ down reference diode, 36 um2 for matching
+xccr2   cr2    vss    cap_cmim w=8u  l=8u                           $ 100 fF against switch kickback
 
 * up and down sources
-xcpu1   cu1    enb    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u         $ enable, at the rail
-xcpu2   cu     cr1    cu1    vdd  sg13_lv_pmos w=5u   l=5u          $ 5 uA
-xcpd2   cd     cr2    cd1    vss  sg13_lv_nmos w=3u   l=6u          $ 5 uA
-xcpd1   cd1    en     vss    vss  sg13_lv_nmos w=1u   l=0.13u         $ enable, at the rail
+* They run all the time, because a source switched on at enable would kick vbp
+* through its gate capacitance, and the slow balance amplifier would take tens of
+* ns to restore it. While the loop is off, the output mux sends the current that
+* would reach vctl to vdump, and the reset switch holds vctl.
+xcpu2   cu     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ 10 uA, 50 um2 for matching against the replica
+xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ 10 uA
 
 * steering
-xcsu1   vctl   clkb_r cu     vdd  sg13_lv_pmos w=1u   l=0.13u         $ short switches, little injection
+xcsu1   vpump  clkb_r cu     vdd  sg13_lv_pmos w=1u   l=0.13u         $ short switches, little injection
 xcsu2   vdump  clk_r  cu     vdd  sg13_lv_pmos w=1u   l=0.13u
-xcsd1   vctl   clkb_r cd     vss  sg13_lv_nmos w=0.5u l=0.13u
+xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.5u l=0.13u
 xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.5u l=0.13u
 
+* output mux
+xmon    vctl   en     vpump  vss  sg13_lv_nmos w=8u   l=0.13u         $ wide, its drop at the pump current shifts the skew
+xmop    vctl   enb    vpump  vdd  sg13_lv_pmos w=8u   l=0.13u
+xmfn    vdump  enb    vpump  vss  sg13_lv_nmos w=2u   l=0.13u         $ carries the pump only while the loop is off
+xmfp    vdump  en     vpump  vdd  sg13_lv_pmos w=2u   l=0.13u
+
+* replica pump, both sources on into vrep
+* A copy of one up and one down path with every switch closed. The amplifier
+* sets vbp so that vrep sits at vctl, where up then equals down.
+xrpu2   ru     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ copy of xcpu2, one to one so no ratio error
+xrsu    vrep   vss    ru     vdd  sg13_lv_pmos w=1u   l=0.13u         $ copy of the closed xcsu1
+xrsd    vrep   vdd    rd     vss  sg13_lv_nmos w=0.5u l=0.13u         $ copy of the closed xcsd1
+xrpd2   rd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2
+
+* balance amplifier
+* PMOS pair with its body at the tail, so it still conducts with vctl at 0.75 V
+* and vdd at 1.14 V. The source gates make vbp the dominant pole, and rz with cz
+* puts a zero below the crossover. Any current that moves vrep also reaches vctl
+* through the main up source, so cz returns to vctl: vrep then follows vctl
+* through cz, and the up source carries no such current.
+xbt     bt     vrst   vdd    vdd  sg13_lv_pmos w=2u   l=2u          $ about 4 uA
+xbp     ba     vrep   bt     bt   sg13_lv_pmos w=4u   l=1u            $ weak inversion, offset 2 to 6 mV costs under 0.1 %
+xbm     vbp    vctl   bt     bt   sg13_lv_pmos w=4u   l=1u
+xbna    ba     ba     vss    vss  sg13_lv_nmos w=1u   l=2u            $ small, its pole far above the crossover
+xbnb    vbp    ba     vss    vss  sg13_lv_nmos w=1u   l=2u
+xcvbp   vbp    vdd    cap_cmim w=12u l=12u                          $ 210 fF against kickback from the up source
+xrz     vrep   rz     vss    rppd w=0.5u  l=120u  b=0               $ 62 kohm
+xcz     rz     vctl   cap_cmim w=20u l=20u                          $ 600 fF, zero near 4 MHz
+
 * vdump follower
-xfbt    ft     vrst   vdd    vdd  sg13_lv_pmos w=2u   l=0.5u        $ about 20 uA, twice the steered current
+xfbt    ft     vrst   vdd    vdd  sg13_lv_pmos w=4u   l=0.5u        $ about 40 uA, twice the steered current
 xfbp    fa     vctl   ft     vdd  sg13_lv_pmos w=8u   l=1u            $ PMOS input for vctl near 0.5 V
 xfbm    vdump  vdump  ft     vdd  sg13_lv_pmos w=8u   l=1u
 xfna    fa     fa     vss    vss  sg13_lv_nmos w=4u   l=1u            $ mirror load
