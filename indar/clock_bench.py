@@ -16,8 +16,8 @@ CLOCK_DELAY   = 200e-12
 WINDOW        = 30            # cycles averaged for settled figures
 BAND          = 5e-12
 ENABLE        = 12e-9
-SETTLE_STOP   = 230e-9
-MISMATCH_STOP = 200e-9        # typical corner only; mismatch samples settled by 139 ns
+SETTLE_STOP   = 150e-9
+MISMATCH_STOP = 160e-9        # typical corner only, where mismatch samples settle latest
 GAIN_STEP     = 10e-3
 RAMP_START    = 200e-9
 RAMP_TIME     = 1e-6
@@ -26,10 +26,15 @@ OFF_HOLD      = 16 * T
 RAMP_LOW      = 1.14
 RAMP_HIGH     = 1.26
 PRINT_STEP    = 2e-12
-MAX_STEP      = 10e-12        # the time-constant fit needs it
+MAX_STEP      = 15e-12        # settle with the time constant, and the gain run
 SETTLE_STEP   = 20e-12        # settled figures without the time constant
 RAMP_STEP     = 20e-12
 HOLD_STEP     = 15e-12        # loop-off supply ends
+TAU_RESIDUAL  = 0.1           # relative rms misfit of the exponential
+TAU_POINTS    = 8
+PUMP_LOW      = 0.30          # vctl range over which up and down must match
+PUMP_HIGH     = 0.75
+PUMP_STEP     = 5e-3
 
 
 # ----------------------------------------------------------------------------
@@ -89,21 +94,40 @@ def settling_time(times, values, start, final, band=BAND):
     return float(times[last + 1] - start)
 
 
-def fit_tau(times, values, start, final, floor=1e-12):
-    """Time constant of an exponential approach to final, by a straight-line fit to
-    the log of the error, from start until the error first falls below floor."""
+def fit_tau(times, values, start, final, floor=BAND, bound=TAU_RESIDUAL, least=TAU_POINTS):
+    """Time constant of the approach to final and the fit's relative rms residual.
+
+    The fit is a straight line through the log of the error, from the largest error after
+    start, where the enable transient has ended, to the last sample before the error first
+    falls within floor. It fails on too few samples, an error that changes sign, a growing
+    error or a residual above bound.
+    """
     times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise ClockError("the time constant needs equal time and value vectors")
     after = times >= start
-    times, error = times[after], numpy.abs(values[after] - final)
-    below = numpy.nonzero(error < floor)[0]
-    end = below[0] if below.size else times.size
-    times, error = times[:end], error[:end]
-    if times.size < 4:
-        raise ClockError("too few samples above the floor to fit a time constant")
-    slope = numpy.polyfit(times - times[0], numpy.log(error), 1)[0]
+    times, error = times[after], values[after] - final
+    if times.size == 0:
+        raise ClockError("no samples after the start of settling")
+    peak = int(numpy.argmax(numpy.abs(error)))
+    times, error = times[peak:], error[peak:]
+    inside = numpy.nonzero(numpy.abs(error) <= floor)[0]
+    if inside.size == 0:
+        raise ClockError("the error never falls within the floor, so the approach has no end")
+    times, error = times[:inside[0]], error[:inside[0]]
+    if times.size < least:
+        raise ClockError(f"{times.size} samples between the peak and the floor, the fit needs {least}")
+    if numpy.any(numpy.sign(error) != numpy.sign(error[0])):
+        raise ClockError("the error changes sign before it reaches the floor")
+    offset = times - times[0]
+    log_error = numpy.log(numpy.abs(error))
+    slope, intercept = numpy.polyfit(offset, log_error, 1)
     if slope >= 0:
         raise ClockError("the error does not decay, so it has no time constant")
-    return float(-1 / slope)
+    residual = float(numpy.sqrt(numpy.mean((log_error - (slope * offset + intercept)) ** 2)))
+    if residual > bound:
+        raise ClockError(f"the exponential fits the approach with a residual of {residual:.3f}, above {bound}")
+    return float(-1 / slope), residual
 
 
 def loop_gain(skew_low, skew_high, step=GAIN_STEP):
@@ -238,6 +262,48 @@ def simulate(ws, name, stop, **options):
     return {label.lower(): data[:, column] for column, label in enumerate(names)}
 
 
+def pump_deck(ws, name, vdd="{vdd}"):
+    """The receiver with a static clock and vctl swept by a source, once in each steering state."""
+    unused = " ".join(["nb_ctle"] + [f"nb_dac{index}" for index in range(6)])
+    low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
+    sweep = f"dc vset {PUMP_LOW} {PUMP_HIGH} {PUMP_STEP:.4f}"
+    probes = "i(vset) v(xrx.clk_r) v(xrx.clkb_r)"
+    return f"""INDAR charge pump balance, {name}
+{ws.preamble()}
+{supply_source(vdd)}
+
+* static bench clock
+vckp ckp 0 {high}
+vckn ckn 0 {low}
+rckp ckp ckpad_p 50
+rckn ckn ckpad_n 50
+xterm ckpad_p ckpad_n ck_p ck_n vdd 0 rxterm
+
+* reference current and bias
+iref vdd iref 50u
+rref vdd iref 1meg
+xbias iref vdd 0 {unused} nb_clk bias
+{chr(10).join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused.split()))}
+
+* loop enabled, vctl from the bench
+vset vctl 0 0.5
+xrx  ck_p ck_n clk clkb vdd vctl vdd 0 nb_clk clkrx
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{sweep}
+wrdata {name}_a.txt {probes}
+alter vckp dc = {low}
+alter vckn dc = {high}
+{sweep}
+wrdata {name}_b.txt {probes}
+.endc
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
@@ -268,6 +334,24 @@ def path_delay(wave, vdd, count=WINDOW):
     return float(numpy.mean(clk - source[index]))
 
 
+def rise_phase(wave, level, start, stop, period=T):
+    """Delay from the bench clock's rising zero crossing to the next rise of vctl through
+    level, as a circular mean over the cycles between start and stop."""
+    time = wave["time"]
+    source = crossings(time, wave["v(src)"], 0.0)
+    rising = crossings(time, wave["v(vctl)"], level)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    index = numpy.searchsorted(source, rising, side="right") - 1
+    rising, index = rising[index >= 0], index[index >= 0]
+    if rising.size < 3:
+        raise ClockError("vctl rises through its mean in fewer than three cycles of the window")
+    angle = 2 * numpy.pi * (rising - source[index]) / period
+    mean = numpy.mean(numpy.exp(1j * angle))
+    if abs(mean) < 0.9:
+        raise ClockError("vctl rises through its mean at no fixed phase of the bench clock")
+    return float(numpy.angle(mean) % (2 * numpy.pi) * period / (2 * numpy.pi))
+
+
 def settled(wave, vdd, enable=ENABLE, with_tau=True):
     """Figures of a loop run that holds vctl at reset until enable, then closes the loop."""
     times, skew = edge_skews(wave, vdd)
@@ -282,18 +366,21 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
     settle_time = settling_time(times, skew, enable, final)
     if enable + settle_time > start:
         raise ClockError(f"the loop settled {1e9 * (enable + settle_time - start):.1f} ns after the settled window began")
+    vctl = time_average(time, wave["v(vctl)"], start, stop)
     figures = {
         "skew_ps": 1e12 * worst(last),
         "skew_final_ps": 1e12 * final,
         "skew_loop_off_ps": 1e12 * float(numpy.mean(skew[off])),
         "settle_ns": 1e9 * settle_time,
-        "vctl_settled_v": time_average(time, wave["v(vctl)"], start, stop),
+        "vctl_settled_v": vctl,
+        "vctl_phase_ps": 1e12 * rise_phase(wave, vctl, start, stop),
         "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
         "path_delay_ps": 1e12 * path_delay(wave, vdd),
         "power_mw": 1e3 * vdd * time_average(time, wave["i(vrx)"], start, stop),
     }
     if with_tau:
-        figures["tau_ns"] = 1e9 * fit_tau(times, skew, enable, final)
+        tau, residual = fit_tau(times, skew, enable, final, floor=BAND + float(numpy.ptp(last)))
+        figures["tau_ns"], figures["tau_residual"] = 1e9 * tau, residual
     return figures
 
 
@@ -305,7 +392,7 @@ def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False):
     return settled(wave, vdd, enable, with_tau)
 
 
-def gain(workspace, vctl, step=GAIN_STEP, segment=16 * T):
+def gain(workspace, vctl, step=GAIN_STEP, segment=10 * T):
     """Control gain at vctl from one run with the bench driving vctl a step below, then above."""
     vdd = workspace.corner.vdd
     points = [(0, vctl - step), (segment, vctl - step), (segment + 100e-12, vctl + step), (2 * segment, vctl + step)]
@@ -347,6 +434,58 @@ def ramp(workspace):
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
+def pump_currents(sweep_a, sweep_b):
+    """Up and down currents over the vctl grid from the two steering states.
+
+    Each sweep is (vctl, current into vctl). The state that charges vctl gives the up
+    current and the one that discharges it the down current, whichever steering it is.
+    """
+    (grid_a, current_a), (grid_b, current_b) = (numpy.asarray(part, dtype=float) for part in (sweep_a, sweep_b))
+    if grid_a.shape != grid_b.shape or grid_a.size < 2 or not numpy.allclose(grid_a, grid_b):
+        raise ClockError("the pump sweeps cover different vctl grids")
+    if not (numpy.all(numpy.isfinite(current_a)) and numpy.all(numpy.isfinite(current_b))):
+        raise ClockError("a pump current is not finite")
+    if numpy.all(current_a > 0) and numpy.all(current_b < 0):
+        return grid_a, current_a, -current_b
+    if numpy.all(current_b > 0) and numpy.all(current_a < 0):
+        return grid_a, current_b, -current_a
+    raise ClockError("the two steering states do not give one charging and one discharging current")
+
+
+def mismatch_pct(up, down):
+    """Up less down over their mean, in percent."""
+    up, down = numpy.asarray(up, dtype=float), numpy.asarray(down, dtype=float)
+    return 200 * (up - down) / (up + down)
+
+
+def pump_balance(ws, vctl):
+    """Pump currents at vctl and the worst mismatch over the vctl range, from two DC sweeps."""
+    ws.run("pump", pump_deck(ws, "pump"))
+    sweeps = []
+    for state in "ab":
+        path = ws.folder / f"pump_{state}.txt"
+        try:
+            data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise spice.SpiceError(f"pump: unreadable sweep table ({error})") from None
+        if data.shape[1] != 4:
+            raise spice.SpiceError("pump: the sweep table does not match its probes")
+        clk, clkb = data[:, 2], data[:, 3]
+        if not (numpy.all(numpy.abs(clk - clkb) > 0.5 * ws.corner.vdd)):
+            raise ClockError(f"the static clock leaves the replica outputs undecided in steering state {state}")
+        sweeps.append((data[:, 0], data[:, 1]))
+    grid, up, down = pump_currents(*sweeps)
+    if not (grid[0] <= vctl <= grid[-1]):
+        raise ClockError(f"the settled vctl {vctl:.3f} V lies outside the pump sweep")
+    up_at, down_at = float(numpy.interp(vctl, grid, up)), float(numpy.interp(vctl, grid, down))
+    return {
+        "pump_up_ua": 1e6 * up_at,
+        "pump_down_ua": 1e6 * down_at,
+        "pump_mismatch_pct": abs(float(mismatch_pct(up_at, down_at))),
+        "pump_mismatch_range_pct": worst(mismatch_pct(up, down)),
+    }
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -363,6 +502,7 @@ def main(argv=None):
         if arguments.bench == "clock":
             figures = settle(ws, with_tau=True)
             figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
+            figures.update(pump_balance(ws, figures["vctl_settled_v"]))
         elif arguments.bench == "settle":
             figures = settle(ws, stop=MISMATCH_STOP)
         else:

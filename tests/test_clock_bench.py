@@ -138,24 +138,71 @@ def test_settling_time_fails_when_unsettled():
         clock_bench.settling_time(times, values, 10 * NS, 2 * PS)
 
 
+def rippled(tau, ripple=0.4 * PS, kick=8 * NS, initial=100 * PS, final=2 * PS, start=10 * NS):
+    """A decay that starts kick after enable, from a loop-off level 30 % lower, with an
+    alternating ripple on every cycle."""
+    times = numpy.arange(0, 400 * NS, T)
+    peak = start + kick
+    loop_off = final + 0.7 * (initial - final)
+    values = final + (initial - final) * numpy.exp(-numpy.clip(times - peak, 0, None) / tau)
+    rising = times < peak
+    values[rising] = loop_off + (initial - loop_off) * numpy.clip(times[rising] - start, 0, None) / kick
+    return times, values + ripple * (-1.0) ** numpy.arange(times.size)
+
+
 def test_tau_fit_recovers_the_time_constant():
     for tau in (15 * NS, 30 * NS):
-        times, values = decay(tau)
-        assert clock_bench.fit_tau(times, values, 10 * NS, 2 * PS) == pytest.approx(tau, rel=0.02)
+        times, values = rippled(tau)
+        fitted, residual = clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=6 * PS)
+        assert fitted == pytest.approx(tau, rel=0.03)
+        assert 0 < residual < 0.05
 
 
 def test_tau_fit_of_a_negative_approach():
-    times, values = decay(25 * NS, initial=-80 * PS, final=-3 * PS)
-    assert clock_bench.fit_tau(times, values, 10 * NS, -3 * PS) == pytest.approx(25 * NS, rel=0.02)
+    times, values = rippled(25 * NS, initial=-80 * PS, final=-3 * PS)
+    fitted, _ = clock_bench.fit_tau(times, values, 10 * NS, -3 * PS, floor=6 * PS)
+    assert fitted == pytest.approx(25 * NS, rel=0.03)
+
+
+def test_tau_fit_ignores_the_tail_inside_the_floor():
+    times, values = decay(20 * NS)
+    tail = times > 100 * NS
+    values = values.copy()
+    values[tail] += 2.5 * PS * numpy.sin(times[tail] / (7 * NS))
+    fitted, _ = clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=6 * PS)
+    assert fitted == pytest.approx(20 * NS, rel=0.02)
 
 
 def test_tau_fit_rejects_growth_and_short_data():
     times = numpy.arange(0, 50 * NS, T)
-    growing = 1 * PS * numpy.exp(times / (20 * NS)) + 2 * PS
+    growing = 1 * PS * numpy.exp(-times / (20 * NS)) * -1 + 30 * PS
     with pytest.raises(ClockError):
         clock_bench.fit_tau(times, growing, 0.0, 0.0)
-    with pytest.raises(ClockError):
-        clock_bench.fit_tau(times[:3], growing[:3], 0.0, 0.0)
+    times, values = decay(3 * NS, initial=12 * PS)
+    with pytest.raises(ClockError, match="samples"):
+        clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=5 * PS)
+
+
+def test_tau_fit_fails_on_a_large_residual():
+    times, values = decay(20 * NS)
+    values = values + 6 * PS * (-1.0) ** numpy.arange(times.size)
+    with pytest.raises(ClockError, match="residual"):
+        clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=8 * PS)
+
+
+def test_tau_fit_fails_when_the_error_jumps_across_zero():
+    times, values = decay(20 * NS)
+    values = values.copy()
+    jump = numpy.searchsorted(times, 30 * NS)
+    values[jump] = 2 * 2 * PS - values[jump]
+    with pytest.raises(ClockError, match="sign"):
+        clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=5 * PS)
+
+
+def test_tau_fit_fails_without_an_end():
+    times, values = decay(30 * NS, stop=40 * NS)
+    with pytest.raises(ClockError, match="floor"):
+        clock_bench.fit_tau(times, values, 10 * NS, 2 * PS, floor=5 * PS)
 
 
 # ----------------------------------------------------------------------------
@@ -231,7 +278,7 @@ def loop_wave(tau, stop, enable=12 * NS, start_skew=60 * PS, final_skew=2 * PS, 
     clkb = square(times, rising + T / 2 + skew, rising + T + skew)
     source = numpy.sin(2 * numpy.pi * (times - 0.4 * NS) / T)
     return {"time": times, "v(clk_s)": clk, "v(clkb_s)": clkb, "v(src)": source,
-            "v(vctl)": numpy.full(times.size, 0.5), "i(vrx)": numpy.full(times.size, 1e-3)}
+            "v(vctl)": 0.5 + 2e-3 * numpy.sin(2 * numpy.pi * (times - 0.6 * NS) / T), "i(vrx)": numpy.full(times.size, 1e-3)}
 
 
 def test_settled_figures_of_a_settled_loop():
@@ -239,8 +286,72 @@ def test_settled_figures_of_a_settled_loop():
     assert figures["skew_final_ps"] == pytest.approx(2.0, abs=0.1)
     assert figures["skew_loop_off_ps"] == pytest.approx(60.0, abs=0.1)
     assert figures["settle_ns"] == pytest.approx(10 * math.log(58 / 5), abs=2)
+    assert figures["vctl_settled_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["vctl_phase_ps"] == pytest.approx(200, abs=2)
 
 
 def test_settled_figures_fail_when_the_window_starts_before_settling():
     with pytest.raises(ClockError, match="settled window"):
         clock_bench.settled(loop_wave(30 * NS, 100 * NS), 1.2, with_tau=False)
+
+
+# ----------------------------------------------------------------------------
+# Phase of the vctl ripple
+# ----------------------------------------------------------------------------
+def ripple_wave(delay, cycles=20, mean=0.5):
+    """A bench clock with rising zero crossings at k T, and a vctl triangle that rises
+    through its mean delay after each of them."""
+    time = numpy.linspace(0, cycles * T, cycles * 400 + 1)
+    source = numpy.sin(2 * numpy.pi * time / T)
+    phase = ((time - delay) / T) % 1.0
+    vctl = mean + 2e-3 * numpy.where(phase < 0.25, 4 * phase, numpy.where(phase < 0.75, 2 - 4 * phase, 4 * phase - 4))
+    return {"time": time, "v(src)": source, "v(vctl)": vctl}
+
+
+def test_rise_phase_of_a_known_ripple():
+    for delay in (130 * PS, 900 * PS):
+        wave = ripple_wave(delay)
+        assert clock_bench.rise_phase(wave, 0.5, 2 * T, 18 * T) == pytest.approx(delay, abs=1 * PS)
+
+
+def test_rise_phase_across_the_wrap():
+    wave = ripple_wave(T - 2 * PS)
+    phase = clock_bench.rise_phase(wave, 0.5, 2 * T, 18 * T)
+    assert min(phase, T - phase) == pytest.approx(2 * PS, abs=1 * PS)
+
+
+def test_rise_phase_fails_without_ripple_or_cycles():
+    wave = ripple_wave(130 * PS)
+    flat = dict(wave, **{"v(vctl)": numpy.full(wave["time"].size, 0.5)})
+    with pytest.raises(ClockError):
+        clock_bench.rise_phase(flat, 0.5, 2 * T, 18 * T)
+    with pytest.raises(ClockError):
+        clock_bench.rise_phase(wave, 0.5, 2 * T, 3 * T)
+
+
+# ----------------------------------------------------------------------------
+# Pump currents
+# ----------------------------------------------------------------------------
+def test_pump_currents_by_sign_in_either_state():
+    grid = numpy.linspace(0.3, 0.75, 10)
+    charging, discharging = 10e-6 + 0 * grid, -(10e-6 + 1e-7 * grid)
+    for first, second in (((grid, charging), (grid, discharging)), ((grid, discharging), (grid, charging))):
+        _, up, down = clock_bench.pump_currents(first, second)
+        assert up == pytest.approx(charging)
+        assert down == pytest.approx(-discharging)
+
+
+def test_pump_currents_reject_one_sided_or_garbled_sweeps():
+    grid = numpy.linspace(0.3, 0.75, 10)
+    with pytest.raises(ClockError):
+        clock_bench.pump_currents((grid, 1e-5 + 0 * grid), (grid, 1e-5 + 0 * grid))
+    with pytest.raises(ClockError):
+        clock_bench.pump_currents((grid, 1e-5 + 0 * grid), (grid[:5], -1e-5 + 0 * grid[:5]))
+    with pytest.raises(ClockError):
+        clock_bench.pump_currents((grid, numpy.full(10, numpy.nan)), (grid, -1e-5 + 0 * grid))
+
+
+def test_mismatch_sign_and_scale():
+    assert clock_bench.mismatch_pct(10.1, 9.9) == pytest.approx(2.0)
+    assert clock_bench.mismatch_pct(9.9, 10.1) == pytest.approx(-2.0)
+    assert clock_bench.worst(clock_bench.mismatch_pct([10.0, 10.2], [10.0, 9.8])) == pytest.approx(4.0)
