@@ -20,6 +20,7 @@ T = 2 * UI
 START = 4e-9                # first symbol at the transmitter, after the clocks start
 SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 MAX_STEP = 10e-12           # ngspice caps the step at the print step when no maximum is given
+RELEASE = 6e-9              # vctl held until the replica clock has run a few cycles
 AC_POINTS, AC_STEP = 1024, 20e6
 BOOSTS = range(8)
 NOISE = 1e-3                # slicer input noise, V rms, until the model has its .noise figure
@@ -62,7 +63,9 @@ def channel_lines(route, ends="chin_p chin_n pad_p pad_n"):
 def bench_sources(levels, clock_delay, vctl, route="long"):
     """Transmitter, clock, reference current and supply of the bench.
 
-    clock_delay is the time of the bench clock's rising differential zero crossing, modulo T.
+    clock_delay is the time of the bench clock's rising differential zero crossing, modulo T,
+    and vctl the clock bench's settled mean with the delay from that crossing to the rise of
+    the settled vctl through its mean.
     """
     amplitude = model.level_volts(levels)
     points = [(0.0, 0.0)]
@@ -73,10 +76,14 @@ def bench_sources(levels, clock_delay, vctl, route="long"):
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
     half = T / 2 - EDGE
 
-    # The clock runs from the first half period, because a longer static phase at the
-    # start pumps vctl away from its settled value and the loop then takes 3 tau to return.
     rising = (clock_delay - EDGE / 2) % T
     clock, first = ((0.6, 1.0), rising) if rising <= T / 2 else ((1.0, 0.6), rising - T / 2)
+
+    # Until the replica clock runs, the pump steers one way and moves vctl by tens of mV,
+    # which the loop then removes over the compared symbols. vctl is therefore held at its
+    # settled mean and let go at the point of the cycle where the settled vctl rises through it.
+    volts, phase = vctl
+    release = clock_delay + phase + T * numpy.ceil((RELEASE - clock_delay - phase) / T)
     return f"""
 * bench transmitter, 50 ohm per side, 100 nF coupling
 vtxp txp 0 pwl({positive})
@@ -97,7 +104,12 @@ rckn ckn ckpad_n 50
 iref vdd iref 50u
 rref vdd iref 1meg
 vdd  vdd 0 {{vdd}}
-.ic v(vctl)={vctl:.5f}
+
+* vctl held until {1e9 * release:.3f} ns
+vhold vctl_hold 0 {volts:.5f}
+shold vctl_hold vctl vctl_free 0 vctl_switch
+vfree vctl_free 0 pwl(0 1 {release:.5e} 1 {release + 1e-12:.5e} 0)
+.model vctl_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 """
 
 
@@ -261,7 +273,8 @@ def run_lane(ws, levels, plan, clock):
     sampling = START + plan["tau"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, clock["vctl_settled_v"], stop))
+    vctl = (clock["vctl_settled_v"], 1e-12 * clock["vctl_phase_ps"])
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, vctl, stop))
     path = ws.folder / "lane.txt"
     with open(path) as handle:
         names = handle.readline().split()
