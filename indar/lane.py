@@ -371,6 +371,7 @@ def analyse(wave, levels, bits, plan, vdd):
     figures["model_eye_mv"] = 1e3 * model_eye
     figures["model_eye_error_pct"] = 100 * abs(model_eye - transistor_eye) / abs(transistor_eye)
     figures["sampling_skew_ps"] = 1e12 * (taus[1] - taus[0])
+    figures["sampling_skew_abs_ps"] = abs(figures["sampling_skew_ps"])
 
     # energy over the compared symbols
     start, stop = START + WINDOW[0] * UI, START + WINDOW[1] * UI
