@@ -16,7 +16,7 @@ CLOCK_DELAY   = 200e-12
 WINDOW        = 30            # cycles averaged for settled figures
 BAND          = 5e-12
 ENABLE        = 12e-9
-SETTLE_STOP   = 150e-9
+SETTLE_STOP   = 140e-9
 MISMATCH_STOP = 160e-9        # typical corner only, where mismatch samples settle latest
 GAIN_STEP     = 10e-3
 RAMP_START    = 200e-9
@@ -26,7 +26,7 @@ OFF_HOLD      = 16 * T
 RAMP_LOW      = 1.14
 RAMP_HIGH     = 1.26
 PRINT_STEP    = 2e-12
-MAX_STEP      = 15e-12        # settle with the time constant, and the gain run
+MAX_STEP      = 10e-12        # settle with the time constant, and the gain run
 SETTLE_STEP   = 20e-12        # settled figures without the time constant
 RAMP_STEP     = 20e-12
 HOLD_STEP     = 15e-12        # loop-off supply ends
@@ -379,8 +379,12 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
         "power_mw": 1e3 * vdd * time_average(time, wave["i(vrx)"], start, stop),
     }
     if with_tau:
-        tau, residual = fit_tau(times, skew, enable, final, floor=BAND + float(numpy.ptp(last)))
-        figures["tau_ns"], figures["tau_residual"] = 1e9 * tau, residual
+        try:
+            tau, residual = fit_tau(times, skew, enable, final, floor=BAND + float(numpy.ptp(last)))
+        except ClockError as error:
+            print(f"clock bench: no time constant, {error}", file=sys.stderr)
+        else:
+            figures["tau_ns"], figures["tau_residual"] = 1e9 * tau, residual
     return figures
 
 
@@ -392,14 +396,19 @@ def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False):
     return settled(wave, vdd, enable, with_tau)
 
 
-def gain(workspace, vctl, step=GAIN_STEP, segment=10 * T):
-    """Control gain at vctl from one run with the bench driving vctl a step below, then above."""
+def gain(workspace, vctl, step=GAIN_STEP, lead=16 * T, segment=8 * T):
+    """Control gain at vctl from one run with the bench driving vctl a step below, then above.
+
+    The receiver takes the whole lead to settle from its operating point, and a few cycles
+    after the step.
+    """
     vdd = workspace.corner.vdd
-    points = [(0, vctl - step), (segment, vctl - step), (segment + 100e-12, vctl + step), (2 * segment, vctl + step)]
-    wave = simulate(workspace, "clock_gain", 2 * segment, enable=0.0, vctl=points)
+    stop = lead + segment
+    points = [(0, vctl - step), (lead, vctl - step), (lead + 100e-12, vctl + step), (stop, vctl + step)]
+    wave = simulate(workspace, "clock_gain", stop, enable=0.0, vctl=points)
     times, skew = edge_skews(wave, vdd)
-    low = skew[(times > segment - 6 * T) & (times < segment)]
-    high = skew[times > 2 * segment - 6 * T]
+    low = skew[(times > lead - 6 * T) & (times < lead)]
+    high = skew[times > stop - 6 * T]
     if low.size < 3 or high.size < 3:
         raise ClockError("too few cycles in a gain segment")
     return loop_gain(float(numpy.mean(low)), float(numpy.mean(high)), step)
@@ -500,9 +509,17 @@ def main(argv=None):
     try:
         ws = spice.Workspace(arguments.corner, arguments.folder)
         if arguments.bench == "clock":
+            # A measurement that fails here leaves its figures out, so that their rows fail
+            # while the skew rows still judge the run.
             figures = settle(ws, with_tau=True)
-            figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
-            figures.update(pump_balance(ws, figures["vctl_settled_v"]))
+            try:
+                figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
+            except ClockError as error:
+                print(f"clock bench: no loop gain, {error}", file=sys.stderr)
+            try:
+                figures.update(pump_balance(ws, figures["vctl_settled_v"]))
+            except ClockError as error:
+                print(f"clock bench: no pump currents, {error}", file=sys.stderr)
         elif arguments.bench == "settle":
             figures = settle(ws, stop=MISMATCH_STOP)
         else:
