@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all channels lane model logic-case training-plot lint logic test pytest signoff pending clean
+.PHONY: all channels lane model logic-case training-plot mismatch-ss lint logic test pytest signoff pending clean
 
 all: channels
 
@@ -27,6 +27,11 @@ logic-case: channels
 # search counts of the six slicers on the typical long route
 training-plot:
 	$(PYTHON) -m indar.training --folder build/training --plot doc/training_tt.png
+
+# ten fixed-seed mismatch samples of the clock receiver's settle at ss, outside CI
+mismatch-ss:
+	signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 --out build/mismatch_ss
+	cat build/mismatch_ss/spec/table.md
 
 # RTL lint; any warning of either tool fails, and every flip-flop must have its reset
 lint:
