@@ -352,7 +352,7 @@ def rise_phase(wave, level, start, stop, period=T):
     return float(numpy.angle(mean) % (2 * numpy.pi) * period / (2 * numpy.pi))
 
 
-def settled(wave, vdd, enable=ENABLE, with_tau=True):
+def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):
     """Figures of a loop run that holds vctl at reset until enable, then closes the loop."""
     times, skew = edge_skews(wave, vdd)
     off = (times > enable - 6 * T) & (times < enable)
@@ -364,14 +364,16 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
     time = wave["time"]
     inside = (time >= start) & (time <= stop)
     settle_time = settling_time(times, skew, enable, final)
-    if enable + settle_time > start:
-        raise ClockError(f"the loop settled {1e9 * (enable + settle_time - start):.1f} ns after the settled window began")
+    margin = start - enable - settle_time
+    if strict and margin < 0:
+        raise ClockError(f"the loop settled {-1e9 * margin:.1f} ns after the settled window began")
     vctl = time_average(time, wave["v(vctl)"], start, stop)
     figures = {
         "skew_ps": 1e12 * worst(last),
         "skew_final_ps": 1e12 * final,
         "skew_loop_off_ps": 1e12 * float(numpy.mean(skew[off])),
         "settle_ns": 1e9 * settle_time,
+        "settle_margin_ns": 1e9 * margin,
         "vctl_settled_v": vctl,
         "vctl_phase_ps": 1e12 * rise_phase(wave, vctl, start, stop),
         "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
@@ -388,12 +390,12 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True):
     return figures
 
 
-def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False):
+def settle(workspace, stop=SETTLE_STOP, enable=ENABLE, with_tau=False, strict=True):
     """Closes the loop from its reset level and returns the settled figures, vctl among them."""
     vdd = workspace.corner.vdd
     step = MAX_STEP if with_tau else SETTLE_STEP
     wave = simulate(workspace, "clock_settle", stop, enable=enable, max_step=step)
-    return settled(wave, vdd, enable, with_tau)
+    return settled(wave, vdd, enable, with_tau, strict)
 
 
 def gain(workspace, vctl, step=GAIN_STEP, lead=16 * T, segment=8 * T):
@@ -509,9 +511,10 @@ def main(argv=None):
     try:
         ws = spice.Workspace(arguments.corner, arguments.folder)
         if arguments.bench == "clock":
-            # A measurement that fails here leaves its figures out, so that their rows fail
-            # while the skew rows still judge the run.
-            figures = settle(ws, with_tau=True)
+            # A measurement that fails here leaves its figures out, and a loop that settles
+            # late prints a negative margin, so that their rows fail while the skew rows
+            # still judge the run.
+            figures = settle(ws, with_tau=True, strict=False)
             try:
                 figures["gain_ps_per_mv"] = 1e9 * gain(ws, figures["vctl_settled_v"])
             except ClockError as error:
@@ -521,7 +524,7 @@ def main(argv=None):
             except ClockError as error:
                 print(f"clock bench: no pump currents, {error}", file=sys.stderr)
         elif arguments.bench == "settle":
-            figures = settle(ws, stop=MISMATCH_STOP)
+            figures = settle(ws, stop=MISMATCH_STOP, strict=False)
         else:
             figures = ramp(ws)
     except (spice.SpiceError, ClockError, OSError) as error:

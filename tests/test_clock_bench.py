@@ -293,6 +293,10 @@ def test_settled_figures_of_a_settled_loop():
 def test_settled_figures_fail_when_the_window_starts_before_settling():
     with pytest.raises(ClockError, match="settled window"):
         clock_bench.settled(loop_wave(30 * NS, 100 * NS), 1.2, with_tau=False)
+    late = clock_bench.settled(loop_wave(30 * NS, 100 * NS), 1.2, with_tau=False, strict=False)
+    assert late["settle_margin_ns"] < 0
+    settled = clock_bench.settled(loop_wave(10 * NS, 160 * NS), 1.2, with_tau=False)
+    assert settled["settle_margin_ns"] == pytest.approx(160 - 12 - 30 * T / NS - settled["settle_ns"], abs=2)
 
 
 # ----------------------------------------------------------------------------
