@@ -364,7 +364,7 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):
     time = wave["time"]
     inside = (time >= start) & (time <= stop)
     settle_time = settling_time(times, skew, enable, final)
-    margin = start - enable - settle_time
+    margin = float(start - enable - settle_time)
     if strict and margin < 0:
         raise ClockError(f"the loop settled {-1e9 * margin:.1f} ns after the settled window began")
     vctl = time_average(time, wave["v(vctl)"], start, stop)
@@ -375,11 +375,16 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):
         "settle_ns": 1e9 * settle_time,
         "settle_margin_ns": 1e9 * margin,
         "vctl_settled_v": vctl,
-        "vctl_phase_ps": 1e12 * rise_phase(wave, vctl, start, stop),
         "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
         "path_delay_ps": 1e12 * path_delay(wave, vdd),
         "power_mw": 1e3 * vdd * time_average(time, wave["i(vrx)"], start, stop),
     }
+    try:
+        figures["vctl_phase_ps"] = 1e12 * rise_phase(wave, vctl, start, stop)
+    except ClockError as error:
+        if strict:
+            raise
+        print(f"clock bench: no vctl phase, {error}", file=sys.stderr)
     if with_tau:
         try:
             tau, residual = fit_tau(times, skew, enable, final, floor=BAND + float(numpy.ptp(last)))
