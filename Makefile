@@ -2,6 +2,7 @@
 # Makefile : INDAR build, lane run and sign-off
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+JOBS    ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
@@ -30,7 +31,7 @@ training-plot:
 
 # ten fixed-seed mismatch samples of the clock receiver's settle at ss, outside CI
 mismatch-ss:
-	signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 --out build/mismatch_ss
+	signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j $(JOBS) --out build/mismatch_ss
 	cat build/mismatch_ss/spec/table.md
 
 # RTL lint; any warning of either tool fails, and every flip-flop must have its reset
