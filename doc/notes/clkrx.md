@@ -39,3 +39,50 @@ The dummy copied an older slicer clock pin (tail 4 um, two fingers). It now copi
 ## Settled vctl spread over the corners
 
 With the controlled pull-up at 4 um the settled `vctl` was 0.58 V at tt and the loop-off skew 144 ps. The pull-up is now 1.6 um, which brings the settled `vctl` to 0.52 V at tt, close to `vrst`, and the loop-off skew to 57 ps. The settled `vctl` still follows `vrst` from 0.38 V at ss to 0.64 V at ff, while the pump balances best near 0.45 V, so the settled skew is 17 ps at ss and 13 ps at ff. A 235 fF loop capacitor shortened the loop but raised the ripple at ss and the settled skew there to 21 ps, so the capacitor stays at 340 fF.
+
+## Charge pump balanced over the vctl range
+
+The pump's up current is now set by a balance loop. A replica branch copies one up path and one down path device for device, with every switch in it closed, and feeds node `vrep`. An amplifier compares `vrep` with `vctl` and drives `vbp`, the gate of both the replica and the main up source, so that up equals down at whatever `vctl` the loop settles to. The down sources still mirror the 10 uA reference diode. The amplifier is a PMOS pair with its body at the tail, which keeps it working with `vctl` at 0.75 V and vdd at 1.14 V. Its systematic offset of 2 mV to 6 mV moves the balance by less than 0.1 %.
+
+The clock bench measures the currents by two DC sweeps of `vctl` from 0.3 V to 0.75 V, one in each steering state with the bench clock held static. The table gives them at the settled `vctl` and the worst mismatch over the range, from `signoff sim signoff/indar.toml clock --corner C` on the schematic.
+
+| Corner | Settled vctl (V) | Up (uA) | Down (uA) | Mismatch at settled vctl | Worst, 0.3 V to 0.75 V |
+|---|---|---|---|---|---|
+| tt | 0.531 | 10.731 | 10.725 | 0.056 % | 0.115 % |
+| ss | 0.381 | 9.667 | 9.659 | 0.078 % | 0.218 % |
+| ff | 0.656 | 12.066 | 12.059 | 0.060 % | 0.250 % |
+
+The pump current doubled from 5 uA to 10 uA at the same time, which halves the loop time constant (see the simulation cost notes).
+
+## Replica node acting as a negative capacitance on vctl
+
+The first balance amplifier was compensated by 600 fF in series with 62 kohm from `vrep` to ground. Any current that moves `vrep` flows through the replica up source, and the main up source carries the same current into `vctl` for half of each cycle. The capacitor on `vrep` therefore appeared on `vctl` as about -300 fF against the 340 fF loop capacitor. In 160 ns settle runs at ss (10 ps step, pump sources without enables), the skew swung from +4 ps to -32 ps and was still at -7.5 ps at the end, against an approach within 5 ps in 30 ns with the capacitor returned to `vctl`. A replica at twice the pump current would have halved the effect, but its ratio to the main pump left 0.46 % of mismatch. The capacitor now returns to `vctl` in place of ground, so `vrep` follows `vctl` through it and the up source carries no current for that.
+
+## Enable switches kicking the amplifier output
+
+The pump's enable switches sat at the rails in series with the sources. When `en` rose, the source node of the up source jumped to vdd and kicked `vbp` through the 50 um2 gate, and the slow amplifier took tens of ns to restore it. `vctl` fell by 140 mV after enable and the skew overshot to 170 ps at tt. The sources now run all the time, and an output mux sends the current that would reach `vctl` to `vdump` while the loop is off.
+
+Running the sources through the reset switch with no mux was tried first. The reset level `vrst` is a diode node of several kohm, and the pump pulled `vctl` from 0.39 V to between 0.30 V and 0.32 V at ss during reset, even with the reset switch four times wider, which moved the loop-off skew from -20 ps to between -10 ps and -2 ps. The mux keeps the loop-off skew where it was (57.4 ps, -19.6 ps and 85.6 ps at tt, ss and ff with the earlier splitter). The mux switches on the `vctl` side are 8 um wide, because at 2 um their drop moved the settled skew by 0.9 ps at tt.
+
+## Splitter retuned for the new pump
+
+With the new pump the settled skew was -5.2 ps at tt and about -9 ps at ss, with the pump balanced to 0.1 %. The steering offset from the splitter edges had been tuned against the old pump's charge, and at 10 uA it no longer cancelled. The splitter NMOS (main and replica alike) went from 1.5 um to 1.8 um, which moved the settled skew at tt to -1.5 ps (1.2 um gave -9.3 ps). The loop-off skew rose to 69 ps at tt and 94 ps at ff, inside the +/-120 ps that the control range must cover.
+
+## Mismatch samples at ss
+
+The ten fixed-seed mismatch samples of the `clock_mismatch` settle (seeds 1 to 10, the kit's `_mismatch` sections) were run at ss on the schematic with `make mismatch-ss JOBS=1`, which calls `signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10` and leaves its table in `build/mismatch_ss/spec/table.md`. Every sample settled and met the 20 ps of `skew_mismatch`, as the table shows.
+
+| Seed | Settled skew, worst of 30 cycles (ps) | Settled mean (ps) | Settling (ns) | Window margin (ns) | Settled vctl (V) |
+|---|---|---|---|---|---|
+| 1 | 8.93 | 8.05 | 62.8 | 39.1 | 0.374 |
+| 2 | 2.09 | −0.86 | 56.6 | 45.3 | 0.377 |
+| 3 | 8.82 | −7.43 | 66.0 | 35.9 | 0.360 |
+| 4 | 4.96 | 4.24 | 37.8 | 64.1 | 0.383 |
+| 5 | 6.53 | 5.61 | 56.6 | 43.7 | 0.374 |
+| 6 | 6.02 | 4.65 | 75.3 | 26.6 | 0.366 |
+| 7 | 12.15 | 11.60 | 3.5 | 96.9 | 0.391 |
+| 8 | 13.54 | 13.04 | 0 | 100.3 | 0.390 |
+| 9 | 9.20 | 7.92 | 69.1 | 32.8 | 0.365 |
+| 10 | 14.47 | 13.58 | 50.3 | 50.0 | 0.378 |
+
+The worst sample reads 14.5 ps. The settled mean spreads with a sigma of 6.5 ps over the ten samples, well above the 1.5 ps budgeted for random main to replica skew, and this run does not split it between the pump's random mismatch and the main to replica path. Samples 7 and 8 have a loop-off skew within 5 ps of their settled value, so their settling reads near zero.
