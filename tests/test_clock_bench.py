@@ -261,7 +261,7 @@ def test_ramp_timing_keeps_the_specified_ramp():
     assert clock_bench.RAMP_LOW == pytest.approx(1.14)
     assert clock_bench.RAMP_HIGH == pytest.approx(1.26)
     assert clock_bench.RAMP_TIME == pytest.approx(1e-6)
-    assert clock_bench.RAMP_START == pytest.approx(200 * NS)
+    assert clock_bench.RAMP_START == pytest.approx(100 * NS)
 
 
 
