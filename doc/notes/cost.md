@@ -136,3 +136,47 @@ CI must stay within 150 CPU-minutes (the user time of `time bash .ci/run` on a c
 In run 3 the worst mismatch sample (sample 8) read 12.8 ps against 11.7 ps at 230 ns, because its window now sits on the tail of its approach from the loop-off skew; the shorter run reads high, not low, for this row.
 
 What is left is about one third the supply ramp (three runs of about 16 minutes, 1.2 µs each at 20 ps), one fifth the lane (three runs of about 11 minutes, whose transient is bound by its own truncation error at 10 ps), one fifth the ten mismatch settles, and the offset samples and the clock bench. A clock deck costs about 1 CPU-second for each simulated nanosecond, five times the figure that the simulation budget assumed, so every bench is over its planned budget.
+
+## Faster loop and shorter clock runs
+
+The balanced pump carries 10 uA in place of 5 uA into the same 340 fF, and the fitted time constant fell from 32.6 ns to 23.6 ns at tt (13.3 ns untrusted to 24.2 ns at ss, 32.9 ns to 19.7 ns at ff). The loop now settles 35 ns to 58 ns after enable against 102 ns to 135 ns, so every run that waits for the loop stops earlier. The trials below were run on this branch's circuit, on the schematic, one at a time per corner with up to three runs side by side on the 8-core machine (load 5 to 7).
+
+The first table compares the settle run of bench `clock` at a 15 ps step (150 ns, gain segments of 10 periods) against a 10 ps reference (150 ns, gain segments of 16 periods), at tt, ss and ff.
+
+| Figure | 10 ps | 15 ps |
+|---|---|---|
+| settled skew (ps) | 1.97, 2.37, 3.86 | 1.85, 2.14, 4.60 |
+| settled mean (ps) | −1.33, 1.50, −3.40 | −1.23, 1.29, −4.06 |
+| loop-off skew (ps) | 69.30, −2.78, 94.18 | 69.21, −2.61, 93.28 |
+| time constant (ns) | 23.5, 26.0, 19.8 | 22.5, 26.1, 20.0 |
+| gain (ps/mV) | 1.31, 1.05, 1.32 | 1.29, 0.97, 1.28 |
+
+At ff the 15 ps step moved the settled skew by 0.74 ps and the loop-off skew by 0.9 ps, so the clock decks keep 10 ps.
+
+Gain segments of 8 periods at 10 ps read 1.23, 0.89 and 1.29 ps/mV against 1.31, 1.05 and 1.32 ps/mV, because the receiver is still settling from its operating point during the first segment (its skew rose by 1.5 ps a cycle at ss). The step to the second segment settles within two cycles, so the gain run keeps 16 periods before the step and takes 8 after it (37.5 ns against 50 ns).
+
+The settle of bench `clock` now stops at 140 ns. Against the 150 ns reference the settled skew reads 1.90, 2.20 and 3.81 ps (0.07 ps to 0.17 ps lower) and the settled mean −1.05, 1.20 and −3.20 ps (0.2 ps to 0.3 ps closer to zero), and the window still starts 23 ns to 46 ns after the loop has settled (row `settle_margin`). The mismatch settle stops at 160 ns, which leaves 20 ns more for a sample that settles late, and the lane's settle uses the 140 ns of bench `clock` at its 20 ps step.
+
+The supply ramp still closes its loop at 2 ns and now starts the ramp at 100 ns in place of 200 ns. In a run that started the ramp at 200 ns at ss, the mean skew over the 10 periods before 100 ns read 1.61 ps and before 200 ns 1.97 ps, so the faster loop has settled to within 0.4 ps by 100 ns. A longer step was tried as well. The table compares the ramp runs at ss.
+
+| Figure at ss | 200 ns, 20 ps | 100 ns, 20 ps | 100 ns, 22 ps | 100 ns, 25 ps |
+|---|---|---|---|---|
+| largest skew in the ramp (ps) | 7.38 | 7.37 | 6.46 | 5.97 |
+| skew before the ramp (ps) | 1.97 | 1.61 | 1.38 | 1.34 |
+| time points with the loop closed | 69,436 | 63,676 | 59,433 | 52,360 |
+
+The 22 ps and 25 ps steps moved the largest ramp skew by 0.9 ps and 1.4 ps, so the ramp keeps 20 ps. The loop-off runs at the supply ends did not change (3,881 points at 15 ps). The ramp therefore costs about 8 % less and stays above its 13-minute aim. Its figures at tt, ss and ff with the 100 ns start are 3.84, 7.37 and 4.75 ps in the ramp, 0.71, 1.61 and 0.43 ps before it, and a loop-off skew of 37.3, −4.6 and 67.4 ps at 1.14 V and 84.8, 81.7 and 92.8 ps at 1.26 V.
+
+The mismatch settle was also tried at 140 ns, which would have met the 1.8-minute aim for a sample. Against 160 ns, six of the ten samples at tt read 0.6 ps to 1.6 ps higher (sample 7 10.45 ps against 8.88 ps, sample 8 11.26 ps against 10.36 ps), because their window then sits on the tail of the approach, so the 160 ns stop stays.
+
+The table gives the CPU time (user) of one run before and after, with its time points.
+
+| Run | Before | After | Runs in CI |
+|---|---|---|---|
+| `clock`, one corner | 241 s at tt, 30,143 points; about 6 min in CI | 150 s, 141 s and 157 s at tt, ss and ff, 19,118 points; about 3.8 min in CI | 3, and 3 more under the new fault |
+| `clock_mismatch`, one sample | 200 ns, about 11,500 points; about 2.5 min in CI | 160 ns, 9,235 points, 86 s at tt; about 2.0 min in CI | 10 |
+| `ramp`, one corner | 73,317 points; about 16 min in CI | 67,557 points, 727 s at tt; about 14.7 min in CI | 3 |
+| lane's settle | 230 ns, about 13,300 points; about 4 min in CI | 140 ns, 8,084 points; about 2.4 min in CI | 3 |
+| pump DC sweeps (new, in `clock`) | | 3 s | 3 |
+
+The CI figures after the change scale the CI figures before it by the time points, because the clock decks spend 88 % or more of their points at the maximum step and a point costs the same. With the fault's three extra `clock` runs, CI changes by about −6.6 (`clock`), +11.4 (fault), −3.9 (`ramp`), −5 (`clock_mismatch`) and −4.8 (lane's settle) CPU-minutes, about 9 CPU-minutes less in all. `clock` (3.8 min against 3.5), the mismatch sample (2.0 min against 1.8) and `ramp` (14.7 min against 13) remain above their aims, and every clock deck is still above the simulation cost budget (2, 2 and 4 minutes).
