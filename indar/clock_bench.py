@@ -447,9 +447,6 @@ def ramp(workspace):
     return figures
 
 
-# ----------------------------------------------------------------------------
-# Commands
-# ----------------------------------------------------------------------------
 def pump_currents(sweep_a, sweep_b):
     """Up and down currents over the vctl grid from the two steering states.
 
@@ -502,6 +499,9 @@ def pump_balance(ws, vctl):
     }
 
 
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
