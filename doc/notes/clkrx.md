@@ -52,7 +52,7 @@ The clock bench measures the currents by two DC sweeps of `vctl` from 0.3 V to 0
 | ss | 0.381 | 9.667 | 9.659 | 0.078 % | 0.218 % |
 | ff | 0.656 | 12.066 | 12.059 | 0.060 % | 0.250 % |
 
-The pump current doubled from 5 uA to 10 uA at the same time, which halves the loop time constant (see the simulation cost notes).
+The pump current doubled from 5 uA to 10 uA at the same time, which shortened the loop time constant from 32.6 ns to 23.6 ns at tt (see the simulation cost notes).
 
 ## Replica node acting as a negative capacitance on vctl
 
@@ -62,11 +62,11 @@ The first balance amplifier was compensated by 600 fF in series with 62 kohm fro
 
 The pump's enable switches sat at the rails in series with the sources. When `en` rose, the source node of the up source jumped to vdd and kicked `vbp` through the 50 um2 gate, and the slow amplifier took tens of ns to restore it. `vctl` fell by 140 mV after enable and the skew overshot to 170 ps at tt. The sources now run all the time, and an output mux sends the current that would reach `vctl` to `vdump` while the loop is off.
 
-Running the sources through the reset switch with no mux was tried first. The reset level `vrst` is a diode node of several kohm, and the pump pulled `vctl` from 0.39 V to between 0.30 V and 0.32 V at ss during reset, even with the reset switch four times wider, which moved the loop-off skew from -20 ps to between -10 ps and -2 ps. The mux keeps the loop-off skew where it was (57.4 ps, -19.6 ps and 85.6 ps at tt, ss and ff with the earlier splitter). The mux switches on the `vctl` side are 8 um wide, because at 2 um their drop moved the settled skew by 0.9 ps at tt.
+Running the sources through the reset switch with no mux was tried first. The reset level `vrst` is a diode node of several kohm, and the pump pulled `vctl` from 0.39 V to between 0.30 V and 0.32 V at ss during reset, even with the reset switch four times wider, which moved the loop-off skew from -20 ps to between -10 ps and -2 ps. The mux keeps the loop-off skew where it was (57.4 ps, -19.6 ps and 85.6 ps at tt, ss and ff with the earlier splitter). The mux switches on the `vctl` side are 8 um wide, because at 2 um their drop moved the settled skew by 0.7 ps at tt.
 
 ## Splitter retuned for the new pump
 
-With the new pump the settled skew was -5.2 ps at tt and about -9 ps at ss, with the pump balanced to 0.1 %. The steering offset from the splitter edges had been tuned against the old pump's charge, and at 10 uA it no longer cancelled. The splitter NMOS (main and replica alike) went from 1.5 um to 1.8 um, which moved the settled skew at tt to -1.5 ps (1.2 um gave -9.3 ps). The loop-off skew rose to 69 ps at tt and 94 ps at ff, inside the +/-120 ps that the control range must cover.
+With the new pump the settled skew was -5.2 ps at tt and about -9 ps at ss, with the pump balanced to 0.1 %. The steering offset from the splitter edges had been tuned against the old pump's charge, and at 10 uA it no longer cancelled. The splitter NMOS (main and replica alike) went from 1.5 um to 1.8 um, which moved the settled skew at tt to -1.5 ps (1.2 um gave -9.3 ps). The loop-off skew moved to 69 ps at tt, -2.8 ps at ss and 94 ps at ff, inside the +/-120 ps that the control range must cover.
 
 ## Mismatch samples at ss
 
