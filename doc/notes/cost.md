@@ -175,7 +175,7 @@ The table gives the CPU time (user) of one run before and after, with its time p
 |---|---|---|---|
 | `clock`, one corner | 241 s at tt, 30,143 points; about 6 min in CI | 150 s, 141 s and 157 s at tt, ss and ff, 19,118 points; about 3.8 min in CI | 3, and 3 more under the new fault |
 | `clock_mismatch`, one sample | 200 ns, about 11,500 points; about 2.5 min in CI | 160 ns, 9,235 points, 86 s at tt; about 2.0 min in CI | 10 |
-| `ramp`, one corner | 73,317 points; about 16 min in CI | 67,557 points, 727 s at tt; about 14.7 min in CI | 3 |
+| `ramp`, one corner | 73,317 points; about 16 min in CI | 67,557 points, 543 s to 727 s at tt with the load; about 14.7 min in CI | 3 |
 | lane's settle | 230 ns, about 13,300 points; about 4 min in CI | 140 ns, 8,084 points; about 2.4 min in CI | 3 |
 | pump DC sweeps (new, in `clock`) | | 3 s | 3 |
 
