@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1, D3 and D4, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The pulse response's peak is not the eye centre, and the slicer's aperture delay was ignored.
      - blocks ``model_eye_slow``
      - The model sweeps the phase in 1/32 UI steps on the lane's symbols and sets the bench clock from the clock bench's path delay.
-     - ``lane`` prints the model eye at the chosen phase and at 1/16 UI either side. The aperture-delay term and its pytest are not built yet (link model).
+     - ``model`` prints the eye at the chosen phase and at ±20 ps and the early and late margins (E1). The lane's bench clock is placed one aperture delay (``slicer_aperture``, 23.5 ps at tt) and one clock path delay before the phase. Pytests of the window rule on an off-centre pulse (``tests/test_model.py``).
    * - R3
      - The logic captured the 12-bit bus on the edge that launched it.
      - corrupts words on silicon
@@ -45,7 +45,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The loop's settling, ripple and range implied an unstated control gain and left no room for the supply ramp.
      - blocks ``loop_settling`` or ``skew_supply_ramp``
      - Budgets for k, τ and the loop-off skew's supply change, and a loop capacitor referred to the rail of the device that ``vctl`` drives.
-     - ``clock`` prints k, τ and the ripple; ``ramp`` prints the ramp skew and the loop-off skew at both supply ends.
+     - ``clock`` prints k, τ with its fit residual and the ripple (rows ``loop_gain`` and ``loop_time_constant``, own); ``ramp`` prints the ramp skew and the loop-off skew at both supply ends. At ss the loop-off skew moves 86 ps across the supply range, above the 80 ps line, but the lag that the line bounds is 2.1 ps with τ of 24 ns, and that miss is listed in ``signoff/pending``.
    * - R7
      - A search tolerance of 8 counts widened the plateau beyond the eye.
      - costs margin
@@ -55,7 +55,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Random mismatch between the main and the replica receiver was neither budgeted nor simulated.
      - costs margin
      - A budget of 1.5 ps sigma with input pairs of about 7 µm², and a mismatch row.
-     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``). The input-pair budget was superseded by case C1.
+     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``), and ``make mismatch-ss`` at ss. The input-pair budget was superseded by case C1. The settled skew of the samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss, above the 1.5 ps line, while the worst sample stays within 20 ps, and that miss is listed in ``signoff/pending``.
    * - R9
      - Bring-up had no failure path after offset calibration.
      - costs diagnosability
@@ -85,7 +85,12 @@ The plan of the slice was reviewed against its requirements before any design wo
      - A boost switch driven from the wrong bit could not fail ``model_eye_slow``, because the model picked the best of the eight settings at each corner and codes 0 and 7 do not depend on the wiring.
      - fails the ``faults`` check
      - ``BOOST`` resets to one setting for each route, the same at every corner (long 6, short 2), and the model and the lane use the setting that the logic drives. The model prints the best setting beside it.
-     - ``model`` prints ``boost`` and ``best_boost``, and ``lane`` the boost that the logic drove. The planted wiring fault is not built yet. With the long setting at 6, the wiring that leaves 2 units gave a model eye of 64.6 mV at ss in the boost table (``python3 -m indar.lane --boost-table``), above the 45 mV row, so that fault needs another wiring or row.
+     - ``model`` prints ``boost`` and ``best_boost``, and ``lane`` the boost that the logic drove. Planted fault ``tests/faults/ctle_boost_bit.patch`` (b1's and b2's switches copied from b0's lines, so setting 6 switches in no unit) fails ``model_eye_slow`` (22.7 mV at ss in a patched copy). No single switch driven from a wrong bit fails the row, because every such wiring leaves at least 2 of the 7 units at setting 6 (67.1 mV at ss with 2 units); the model notes list every wiring tried.
+   * - D2
+     - Once ``clkrx`` is drawn, a pump-swap patch to its schematic alone changes only LVS, and ``skew_settled`` no longer catches it.
+     - fails the ``faults`` check once the layout lands
+     - The patch must exchange up and down in the schematic and in the layout script alike, and its build must draw and extract again.
+     - Planted fault ``tests/faults/pump_swapped.patch`` fails ``skew_settled`` on the schematic (295 ps at tt in a patched copy). The layout part of the patch comes with the layout.
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
@@ -96,6 +101,31 @@ The plan of the slice was reviewed against its requirements before any design wo
      - corrupts every word with no failing row
      - The checker's count is cleared at the row of the first compared symbol, whose word the check aligns to start there, and read after the word that holds the last one. The lane's 16 preamble symbols keep the idle symbols out of the count.
      - Row ``lane_rx_errors`` at every corner; ``tests/test_lane.py`` swaps ``q0`` and ``q1`` (the count then fails) and moves the data 0 to 15 symbols against the rows (the count stays zero).
+   * - D5
+     - The lane's even/odd sampling skew (−6.6, −20.8 and +17.4 ps at tt, ss and ff) differed from the clock bench's by up to 9 ps, where the budget gave 2 ps.
+     - eats the timing margin; misses 20 ps in the lane
+     - The cause was the lane's start. With ``.ic`` on ``vctl`` alone and the bench clock static at the operating point, the pump steered one way until the first clock edge reached the replica, and the loop then removed that error across the compared symbols (``vctl`` drifted by about 7 mV over them). The lane now holds ``vctl`` at the clock bench's settled mean and releases it at the settle run's ripple phase. The clock deck started as the old lane reproduced its skew and drift without the lane's load, so the live load was not the cause.
+     - Row ``lane_sampling_skew`` (own, at most 20 ps at every corner). Lane runs gave −1.7, +0.6 and −3.6 ps, within 0.7 ps of the clock bench's settled mean, and that gap replaces the budget's 2 ps line.
+   * - E1
+     - The largest-eye phase sat at the early edge of the opening, so skew and jitter closed the eye from its steep side.
+     - costs the timing margin and the stretch row
+     - The phase maximises the smallest eye over ±20 ps around it, and the model prints the eye at ±20 ps and the early and late margins to 45 mV and to zero.
+     - ``model`` at every corner on both routes, and ``doc/bathtub_tt.png``. At the register's settings the rule keeps the same phase (the window's ends stay above 78 mV), so the long route's early margin to 45 mV is still only 37 ps at tt, and ``timing_margin_ui`` (stretch) reads 0.12 to 0.14 UI against 0.2 UI.
+   * - E2
+     - The charge pump balanced only near ``vctl`` = 0.45 V, which left 16.9 ps of settled skew at ss and 13.0 ps at ff before mismatch.
+     - can miss ``skew_settled``; misses the 10 ps stretch row
+     - A replica pump branch, with its switches closed, is held at ``vctl`` by an amplifier that sets the gate of both up sources, so up equals down at whatever ``vctl`` the loop settles to.
+     - ``clock`` prints both currents at the settled ``vctl`` from DC sweeps of 0.3 V to 0.75 V (row ``pump_mismatch``, own, at most 1 %); ``make mismatch-ss`` runs the ten mismatch samples at ss, recorded in the datasheet.
+   * - E3
+     - The loop's time constant at ss (13.3 ns) was not a trusted fit.
+     - leaves a budget unshown
+     - τ is fitted from the largest error after enable to the first cycle within the band plus the settled ripple, and the fit fails on fewer than 8 points, a growing error or a residual above 0.1.
+     - ``clock`` prints τ and ``tau_residual`` at every corner (row ``loop_time_constant``, own, at most 60 ns); pytests on a known exponential with ripple, too few points and a large residual.
+   * - X1
+     - At the crossed corners the CTLE's level mismatch fell to 0.895 at ss, 1.14 V, −25 °C, and further figures missed the architecture's budgets there.
+     - blocks ``rlm_short`` on silicon at a legal corner
+     - The CTLE's tails were widened and its reference resistor raised (RLM 0.908 there). The output common mode at ff, 1.14 V, 125 °C (0.743 V against 0.75 V) and the slicer's delay and hysteresis at ss, 1.14 V, −25 °C (494 ps and 5.3 mV against 400 ps and 3 mV) stand as listed misses after three or more attempts each.
+     - ``make crossed`` (outside CI), recorded in the datasheet; the misses stand in ``signoff/pending``.
    * - C1
      - A replica receiver with its own front end differed from the main one by up to 42.5 ps of skew over 10 fixed-seed samples at tt, because the minimum-size starved stages and inverters after the input pair mismatch and the loop sees only the replica.
      - blocks ``skew_mismatch``
