@@ -26,36 +26,44 @@ Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`,
 | `sdac` | 6 | 8-bit two's-complement threshold and offset DAC around `vcm` |
 | `demux` | 6 | TSPC 1:2 demultiplexer, launched on the falling edge of `clk320` |
 | `clkdiv` | 1 | TSPC divide-by-two, capture phases and `clk320` |
-| `clkrx` | 1 | clock receiver, replica output stage with dummy load, charge pump and loop capacitor |
+| `clkrx` | 1 | clock receiver, replica output stage with dummy load, charge pump balanced by a replica branch, loop capacitor |
 
 The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`: `rx_decode` (thermometer to Gray to bits), `rx_gearbox` (32-bit words), `rx_prbs` (self-synchronising PRBS7 checker), `rx_cal` (offset calibration and threshold search), `rx_seq` (bring-up with time-outs) and `rx_regs` (register block).
 
 ## 2. Results
 
-Every analog figure below comes from the transistor schematics with estimated wire loads (no block is extracted yet), and the logic's from its RTL in Icarus, in one whole sign-off run (`signoff run signoff/indar.toml`) of this revision inside CI, which took 23 min 38 s and 147.6 CPU-minutes on 8 cores. The lane figures are from the whole transistor lane carrying 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate.
+Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. Until the CI run of this revision (`signoff run signoff/indar.toml`) is recorded, the table gives the runs of the design notes, each named in its last column, and leaves TBD where no such run is recorded. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.65 mV (tt) and 0.76 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | 0 of 128 | 0 of 128 |
-| Errors in the logic's PRBS checker over the compared symbols (`lane`) | = 0 | 0 | 0 | 0 |
-| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 94.6 mV | 85.0 mV | 78.6 mV |
-| Model's eye against the transistors' (`lane`) | ≤ 20 % | 3.0 % | 2.8 % | 1.7 % |
-| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.07 pJ/bit | 1.76 pJ/bit | 2.52 pJ/bit |
-| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 2.4 ps | 16.9 ps | 13.0 ps |
-| Loop-off skew (`clock`) | printed | 56.8 ps | −20.0 ps | 85.1 ps |
-| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 4.7 ps | 15.8 ps | 12.5 ps |
-| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 102 ns | 135 ns | 112 ns |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 12.8 ps worst | | |
-| RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.986 | 0.953 | 0.980 |
-| CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.38, 8.55 dB | 0.57, 9.13 dB | 0.23, 7.57 dB |
-| Slicer offset over 30 mismatch samples (`offset`) | ≤ 12 mV after trim | 3.2 mV trimmed, 49.5 mV untrimmed | | |
-| Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 93.9 mV | 97.0 mV | 80.3 mV |
-| Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | 0 | 0 |
-| Failed logic bench cases (`logic`) | = 0 | 0 of 15 | | |
-| Unknown logic outputs after reset (`logic`) | = 0 | 0 | | |
-| Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | | |
+| Row | Limit | tt | ss | ff | Run (schematic) |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | 0 of 128 | 0 of 128 | `python3 -m indar.lane --corner C`, held start |
+| Errors in the logic's PRBS checker (`lane`) | = 0 | TBD | TBD | TBD | CI run |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | −1.72 ps | +0.62 ps | −3.60 ps | `python3 -m indar.lane --corner C`, held start |
+| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 88.5 mV | TBD | TBD | `python3 -m indar.lane --corner tt`, commit f8565f5 |
+| Model's eye against the transistors' (`lane`) | ≤ 20 % | 6.4 % | TBD | TBD | same |
+| Largest slicer distance from its transistor eye centre (`lane`) | printed | 14.4 mV | TBD | TBD | same |
+| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.09 pJ/bit | TBD | TBD | `python3 -m indar.lane --corner tt`, held start |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 1.90 ps | 2.20 ps | 3.81 ps | `signoff sim signoff/indar.toml clock --corner C` |
+| Loop-off skew (`clock`) | printed | 69.3 ps | −2.8 ps | 94.2 ps | same bench, 150 ns reference run |
+| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.056 % | 0.078 % | 0.060 % | `signoff sim signoff/indar.toml clock --corner C` |
+| Loop time constant (`clock`) | ≤ 60 ns | 23.6 ns | 24.2 ns | 19.7 ns | same |
+| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.31 ps/mV | 1.05 ps/mV | 1.32 ps/mV | same bench, 150 ns reference run |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | TBD | TBD | TBD | CI run |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 3.84 ps | 7.37 ps | 4.75 ps | `signoff sim signoff/indar.toml ramp --corner C` |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 10.4 ps worst | 14.5 ps worst | | tt: `clock_mismatch`, 160 ns settle; ss: `make mismatch-ss` |
+| RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.987 | 0.960 | 0.979 | `python3 -m indar.ctle_bench --corner C`, commit 12b168e |
+| CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.51, 8.57 dB | 0.74, 9.16 dB | 0.33, 7.59 dB | same |
+| Slicer offset over 30 mismatch samples (`offset`) | ≤ 12 mV after trim | TBD | | | CI run |
+| Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 96.2 mV | 97.1 mV | 80.3 mV | `python3 -m indar.lane --model-only --corner C`, commit f8565f5 (ff e8fe2fb) |
+| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.137 UI | 0.123 UI | 0.648 UI | same |
+| Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | TBD | TBD | 0 | ff: commit e8fe2fb |
+| Failed logic bench cases (`logic`) | = 0 | TBD of 17 | | | CI run |
+| Unknown logic outputs after reset (`logic`) | = 0 | TBD | | | CI run |
+| Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | TBD | | | CI run |
 
-The logic's flow, the layout of the clock receiver, three of the four planted faults, and the model's compression, noise and timing terms are not built yet. `signoff/pending` lists them with every other open item, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. The planted search fault of the logic is caught in the same run.
+The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. Two budget lines of the duty loop are missed: the loop-off skew moves by 86.3 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss (1.5 ps line). At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed. The largest slicer distance at tt, 14.4 mV, exceeds the 3 mV that the eye budget gives to threshold placement.
+
+The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI: the search fault fails `logic_failures`, the boost-wiring fault `model_eye_slow`, and the swapped pump `skew_settled`. `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
 
 ## 3. Building and testing
 
@@ -66,6 +74,9 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | `make channels` | regenerates both channel netlists and `doc/channel_loss.png` |
 | `make lane` | runs the whole transistor lane at typical, prints its figures and writes `doc/lane_eye_tt.png` |
 | `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
+| `make bathtub` | trains the typical corner on the link model and writes `doc/bathtub_tt.png` |
+| `make mismatch-ss` | the ten mismatch samples of the clock settle at ss, outside CI (`JOBS` sets the parallel runs) |
+| `make crossed` | the shortest bench of every block at the four crossed corners, outside CI |
 | `make lint` | Verilator and Yosys on the RTL; any warning fails |
 | `make logic` | the logic bench: cocotb cases in Icarus on the typical model |
 | `make logic-case` | regenerates the typical link data that the logic bench reads (`tests/cases/link_tt.json`) |
