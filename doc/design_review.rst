@@ -110,7 +110,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The largest-eye phase sat at the early edge of the opening, so skew and jitter closed the eye from its steep side.
      - costs the timing margin and the stretch row
      - The phase maximises the smallest eye over ±20 ps around it, and the model prints the eye at ±20 ps and the early and late margins to 45 mV and to zero.
-     - ``model`` at every corner on both routes, and ``doc/bathtub_tt.png``. At the register's settings the rule keeps the same phase (the window's ends stay above 78 mV), so the long route's early margin to 45 mV is still only 37 ps at tt, and ``timing_margin_ui`` (stretch) reads 0.12 to 0.14 UI against 0.2 UI.
+     - ``model`` at every corner on both routes, and ``doc/bathtub_tt.png``. At the long route's register setting the rule keeps the largest-eye phase (the window's ends stay above 78 mV), while on the short route at ss it moves the phase 24 ps later. The long route's early margin to 45 mV is still only 37 ps at tt, and ``timing_margin_ui`` (stretch) reads 0.12 to 0.14 UI against 0.2 UI.
    * - E2
      - The charge pump balanced only near ``vctl`` = 0.45 V, which left 16.9 ps of settled skew at ss and 13.0 ps at ff before mismatch.
      - can miss ``skew_settled``; misses the 10 ps stretch row
