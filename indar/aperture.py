@@ -8,17 +8,18 @@ from .model import EDGE
 
 T              = 1562.5e-12
 CLOCK_START    = 1e-9
-CLOCK_EDGE     = 40e-12        # slicer clock edge, about the clock driver's into its load
 CLOCK_SOURCE   = 100           # ohm
+RISE_SHARE     = 0.6           # 20 to 80% rise of a linear edge, as a share of the edge
 STEP_EDGE      = 20e-12
 STEP_AMPLITUDE = 25e-3         # V differential either side of zero
 STEP_OFFSETS   = numpy.arange(-80e-12, 81e-12, 5e-12)
 DATA_SOURCE    = 370           # ohm, the CTLE's load resistor
 READ_AFTER     = 0.9 * T       # decisions are read just before the next edge
 CODES          = (-30, 0, 30)
-RAMP_STEP      = 5e-3          # V at the slicer inputs per clock cycle inside a window
-RAMP_SETTLE    = 4             # cycles at the low end before the ramp
-STEP_RATIO     = (0.9, 1.6)    # threshold step against the DAC's own step, either side of the expected
+PHASES         = (("e", "clk"), ("o", "clkb"))
+RAMP_STEP      = 10e-3         # V at the slicer inputs per clock cycle, 5 mV between the phases
+RAMP_SETTLE    = 2             # cycles at the low end before the ramp
+STEP_RATIO     = (1.0, 1.45)   # threshold step against the DAC's own step, 1.18 to 1.22 at tt and ss
 OFFSET_REACH   = 10e-3         # V either side of the DAC's own code-0 output
 
 
@@ -65,34 +66,47 @@ def fit_transfer(codes, thresholds):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def clock_sources(vdd):
-    half = T / 2 - CLOCK_EDGE
-    return f"""vclk  clk_src  0 pulse(0 {vdd} {CLOCK_START:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.5e} {T:.5e})
-vclkb clkb_src 0 pulse({vdd} 0 {CLOCK_START:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.5e} {T:.5e})
+def clock_edge(rise):
+    """Length of the linear source edge whose 20 to 80% rise is the given one."""
+    if not 0 < rise < T / 4:
+        raise ApertureError(f"a slicer clock rise of {1e12 * rise:.3g} ps is out of range")
+    return rise / RISE_SHARE
+
+
+def clock_sources(vdd, rise):
+    """Both slicer clocks, with edges as slow as the lane's clock at the slicers (rise, 20 to 80%).
+
+    The aperture delay follows the edge, by 9 ps between a 28 ps and a 98 ps rise at tt.
+    """
+    edge = clock_edge(rise)
+    half = T / 2 - edge
+    return f"""vclk  clk_src  0 pulse(0 {vdd} {CLOCK_START:.4e} {edge:.4e} {edge:.4e} {half:.5e} {T:.5e})
+vclkb clkb_src 0 pulse({vdd} 0 {CLOCK_START:.4e} {edge:.4e} {edge:.4e} {half:.5e} {T:.5e})
 rclk  clk_src  clk  {CLOCK_SOURCE}
 rclkb clkb_src clkb {CLOCK_SOURCE}"""
 
 
-def step_points(offsets=STEP_OFFSETS, amplitude=STEP_AMPLITUDE):
+def step_points(rise, offsets=STEP_OFFSETS, amplitude=STEP_AMPLITUDE):
     """Differential input that rests at -amplitude and steps up offsets[k] after clock edge k."""
     points = [(0.0, -amplitude)]
+    middle = CLOCK_START + clock_edge(rise) / 2
     for cycle, offset in enumerate(offsets):
-        edge = CLOCK_START + CLOCK_EDGE / 2 + cycle * T
-        rise = edge + offset - STEP_EDGE / 2
+        edge = middle + cycle * T
+        step = edge + offset - STEP_EDGE / 2
         fall = edge + 0.75 * T
-        points += [(rise, -amplitude), (rise + STEP_EDGE, amplitude), (fall, amplitude), (fall + STEP_EDGE, -amplitude)]
+        points += [(step, -amplitude), (step + STEP_EDGE, amplitude), (fall, amplitude), (fall + STEP_EDGE, -amplitude)]
     return points
 
 
-def aperture_deck(ws, vcm):
-    points = step_points()
+def aperture_deck(ws, vcm, rise):
+    points = step_points(rise)
     stop = points[-1][0] + T
     positive = " ".join(f"{time:.5e} {vcm + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {vcm - value / 2:.6f}" for time, value in points)
     return f"""INDAR slicer aperture
 {ws.preamble()}
 vdd   vdd 0 {{vdd}}
-{clock_sources("{vdd}")}
+{clock_sources("{vdd}", rise)}
 
 * data from the CTLE's load resistance, threshold from the DAC's
 vdp   dsrc_p 0 pwl({positive})
@@ -157,31 +171,29 @@ def ramp_points(spans, gain, step=RAMP_STEP):
     return points
 
 
-def threshold_deck(ws, boost, points, codes=CODES):
-    """Termination, CTLE at the boost and the lane's wire into three slicers on the even
-    phase, each with its own DAC, while the bench transmitter ramps through every threshold."""
+def threshold_deck(ws, boost, points, rise, codes=CODES):
+    """Termination, CTLE at the boost and the lane's wire into six slicers, three on each
+    clock phase with their own DACs at the codes, while the bench transmitter ramps through
+    every threshold."""
     positive = " ".join(f"{time:.5e} {0.6 + value / 2:.6f}" for time, value in points)
     negative = " ".join(f"{time:.5e} {0.6 - value / 2:.6f}" for time, value in points)
     bits = ["vdd" if (boost >> bit) & 1 else "0" for bit in range(3)]
     slicers = []
-    for phase, clock in (("e", "clk"),):
+    for phase, clock in PHASES:
         for index, code in enumerate(codes):
             word = " ".join("vdd" if ((code & 0xFF) >> bit) & 1 else "0" for bit in range(8))
             slicers += [f"xdac{phase}{index} {word} vcm r{phase}{index}_p r{phase}{index}_n vdd 0 nb{phase}{index} sdac",
                         f"xs{phase}{index} slc_p slc_n r{phase}{index}_p r{phase}{index}_n {clock} q{phase}{index} qb{phase}{index} vdd 0 slicer",
                         f"cq{phase}{index} q{phase}{index} 0 5f"]
-    outputs = " ".join(f"v(qe{index})" for index in range(len(codes)))
+    outputs = " ".join(f"v(q{phase}{index})" for phase, _ in PHASES for index in range(len(codes)))
     return f"""INDAR threshold transfer in situ
 {ws.preamble()}
 vdd   vdd 0 {{vdd}}
 iref  vdd iref 50u
 rref  vdd iref 1meg
-xbias iref vdd 0 nbc nbk nbe0 nbe1 nbe2 no0 no1 no2 bias
+xbias iref vdd 0 nbc nbk nbe0 nbe1 nbe2 nbo0 nbo1 nbo2 bias
 rnbk  nbk 0 10k
-rno0  no0 0 10k
-rno1  no1 0 10k
-rno2  no2 0 10k
-{clock_sources("{vdd}")}
+{clock_sources("{vdd}", rise)}
 
 * bench transmitter, straight to the pads
 vtxp  txp 0 pwl({positive})
@@ -209,7 +221,7 @@ set wr_vecnames
 option numdgt=10
 tran 5p {points[-1][0]:.5e} 0 10p
 let input = v(slc_p) - v(slc_n)
-wrdata thresholds.txt v(clk) input {outputs}
+wrdata thresholds.txt v(clk) v(clkb) input {outputs}
 .endc
 .end
 """
@@ -230,11 +242,12 @@ def _table(path):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def aperture(ws, vcm=0.82):
+def aperture(ws, rise, vcm=0.82):
     """Aperture delay (input zero crossing that balances the decision, after the clock's
-    mid-rail crossing) and the time from the clock edge to the first latch node at mid-rail."""
+    mid-rail crossing) and the time from the clock edge to the first latch node at mid-rail,
+    for a clock of the given 20 to 80% rise."""
     vdd = ws.corner.vdd
-    ws.run("slicer_aperture", aperture_deck(ws, vcm))
+    ws.run("slicer_aperture", aperture_deck(ws, vcm, rise))
     wave = _table(ws.folder / "aperture.txt")
     time = wave["time"]
     edges = measure.crossings(time, wave["v(clk)"], vdd / 2, rising=True)
@@ -260,23 +273,43 @@ def aperture(ws, vcm=0.82):
     return {"aperture": delay, "integration": integration}
 
 
-def thresholds(ws, boost, guide, gain, codes=CODES):
-    """Threshold at the slicer inputs of each slicer's DAC code, with the CTLE driving them.
+def thresholds(ws, boost, guide, gain, delay, rise, codes=CODES):
+    """Threshold at the slicer inputs of each DAC code, with the CTLE driving six slicers.
 
     guide holds the DAC's own step and code-0 output, which place the ramp's windows, and
-    gain is the static EMF to slicer-input gain. A threshold outside its window is still
-    found, on the coarser samples of a gap.
+    gain is the static EMF to slicer-input gain. Each threshold pools the decisions of both
+    phases. It is read on the input at the clock edge, before the slicers' kickback, which is
+    the frame of the link model's levels, and on the input one aperture delay (delay) later,
+    which is the frame of the lane's eye. A threshold outside its window is still found, on
+    the coarser samples of a gap. The clocks rise as the lane's do (rise, 20 to 80%).
     """
     vdd = ws.corner.vdd
     spans = windows(codes, guide["lsb"], guide["offset"])
-    ws.run("dac_in_situ", threshold_deck(ws, boost, ramp_points(spans, gain), codes))
+    ws.run("dac_in_situ", threshold_deck(ws, boost, ramp_points(spans, gain), rise, codes))
     wave = _table(ws.folder / "thresholds.txt")
+    needed = ["time", "input", *(f"v({clock})" for _, clock in PHASES),
+              *(f"v(q{phase}{index})" for phase, _ in PHASES for index in range(len(codes)))]
+    missing = [name for name in needed if name not in wave]
+    if missing:
+        raise ApertureError(f"the threshold ramp wrote no {', '.join(missing)}")
     time = wave["time"]
     start = CLOCK_START + RAMP_SETTLE * T
-    edges = measure.crossings(time, wave["v(clk)"], vdd / 2, rising=True)
-    edges = edges[(edges > start) & (edges + READ_AFTER < time[-1])]
-    inputs = measure.sample(time, wave["input"], edges)
-    values = [flip_point(inputs, decisions_at(time, wave[f"v(qe{index})"], edges, vdd)) for index in range(len(codes))]
-    transfer = fit_transfer(codes, values)
-    transfer.update(thresholds=values, codes=list(codes))
+    edges = {}
+    for phase, clock in PHASES:
+        found = measure.crossings(time, wave[f"v({clock})"], vdd / 2, rising=True)
+        edges[phase] = found[(found > start) & (found + READ_AFTER < time[-1])]
+    if min(times.size for times in edges.values()) < 4:
+        raise ApertureError("the threshold ramp holds too few clock edges")
+
+    frames = {}
+    for frame, shift in (("edge", 0.0), ("aperture", delay)):
+        values = []
+        for index in range(len(codes)):
+            inputs = numpy.concatenate([measure.sample(time, wave["input"], edges[phase] + shift) for phase, _ in PHASES])
+            decided = numpy.concatenate([decisions_at(time, wave[f"v(q{phase}{index})"], edges[phase], vdd) for phase, _ in PHASES])
+            values.append(flip_point(inputs, decided))
+        frames[frame] = fit_transfer(codes, values)
+        frames[frame].update(thresholds=values, codes=list(codes))
+    transfer = dict(frames["edge"])
+    transfer["aperture_frame"] = frames["aperture"]
     return transfer

@@ -402,8 +402,8 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     figures["eye_even_mv"] = 1e3 * min(heights[0])
     figures["eye_odd_mv"] = 1e3 * min(heights[1])
 
-    # thresholds against the transistor eye centres
-    distances = slicer_distances(centres, plan["codes"], dac)
+    # thresholds against the transistor eye centres, both read one aperture after the edge
+    distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"])
     for index, distance in enumerate(distances):
         figures[f"slicer{index}_distance_mv"] = 1e3 * distance
     figures["slicer_distance_mv"] = 1e3 * float(numpy.abs(distances).max())
@@ -414,6 +414,8 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     figures["model_eye_mv"] = 1e3 * model_eye
     figures["model_eye_error_pct"] = 100 * abs(model_eye - transistor_eye) / abs(transistor_eye)
     figures["sampling_skew_ps"] = 1e12 * (taus[1] - taus[0])
+    figures["lane_clock_rise_ps"] = 1e12 * numpy.mean([noise.rise_time(time, wave[net], vdd, COMPARED // 2)
+                                                       for net in ("v(xl.clk_s)", "v(xl.clkb_s)")])
 
     # energy over the compared symbols
     start, stop = START + WINDOW[0] * UI, START + WINDOW[1] * UI
@@ -515,23 +517,29 @@ def boost_table(routes):
 
 
 def block_terms(ws, boosts, curve, with_path=True):
-    """The block figures that the model takes: in-situ DAC transfer, slicer aperture, noise
-    at the slicer inputs for each route's boost, clock jitter and the loop-off clock path.
+    """The block figures that the model takes: the loop-off clock path, slicer aperture,
+    in-situ DAC transfer, noise at the slicer inputs for each route's boost and clock jitter.
 
-    The DAC's own transfer and the curve's static gain place the windows of the threshold ramp.
+    The DAC's own transfer and the curve's static gain place the windows of the threshold ramp,
+    and the clock's rise at the slicers in the loop-off run sets the edges of the slicer benches.
     """
     terms = {"dac_output": dac_output(ws)}
     gain = (curve.measured[-1] - curve.measured[0]) / (2 * model.EMF_OUTER)
-    terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain)
-    terms.update(aperture.aperture(ws))
+
+    # slicer benches clocked with the lane's clock edge
+    clock = noise.clock_path(ws)
+    terms["clock_rise"] = clock["rise"]
+    if with_path:
+        terms["path"] = clock["path"]
+    terms.update(aperture.aperture(ws, terms["clock_rise"]))
+    terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain, terms["aperture"], terms["clock_rise"])
+
     density = noise.slicer_density(ws)
     terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
     terms["ctle_noise"] = {route: noise.ctle_noise(ws, boost) for route, boost in boosts.items()}
     terms["sigma"] = {route: float(numpy.hypot(value, terms["slicer_noise"])) for route, value in terms["ctle_noise"].items()}
     terms["clock_noise"] = noise.clock_noise(ws)
     terms["jitter"] = noise.crossing_jitter(terms["clock_noise"], noise.clock_slope())
-    if with_path:
-        terms["path"] = noise.clock_path(ws)
     return terms
 
 
@@ -540,6 +548,9 @@ def term_figures(terms, curve):
     dac = terms["dac"]
     figures = {"dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
                "dac_offset_mv": 1e3 * dac["offset"], "dac_output_lsb_mv": 1e3 * terms["dac_output"]["lsb"],
+               "dac_lsb_aperture_mv": 1e3 * dac["aperture_frame"]["lsb"],
+               "dac_offset_aperture_mv": 1e3 * dac["aperture_frame"]["offset"],
+               "slicer_clock_rise_ps": 1e12 * terms["clock_rise"],
                "aperture_ps": 1e12 * terms["aperture"], "integration_ps": 1e12 * terms["integration"],
                "noise_slicer_mv": 1e3 * terms["slicer_noise"],
                "clock_noise_mv": 1e3 * terms["clock_noise"], "jitter_ps": 1e12 * terms["jitter"]}

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy
 
-from . import clock_bench, ctle_bench, spice
+from . import clock_bench, ctle_bench, measure, spice
 from .model import EDGE
 
 BENCH_JITTER   = 1e-12         # s rms of the bench clock
@@ -178,12 +178,28 @@ def clock_noise(ws):
     return values["clock_noise"] / values["clock_gain"]
 
 
+def rise_time(time, wave, vdd, count):
+    """Mean 20 to 80% rise of the last count rising edges, each 80% crossing paired with the
+    20% crossing before it."""
+    low = measure.crossings(time, wave, 0.2 * vdd, rising=True)
+    high = measure.crossings(time, wave, 0.8 * vdd, rising=True)
+    if low.size == 0 or high.size == 0:
+        raise NoiseError("the clock never rises through 20 and 80% of the supply")
+    high = high[high > low[0]][-count:]
+    if high.size < count:
+        raise NoiseError(f"{high.size} whole rising edges, {count} needed")
+    before = low[numpy.searchsorted(low, high) - 1]
+    return float(numpy.mean(high - before))
+
+
 def clock_path(ws):
-    """Path delay of the clock receiver and divider load with the loop off, from a short run."""
+    """Path delay of the clock receiver and divider load with the loop off, and the 20 to 80%
+    rise of both clocks at the slicers, from a short run."""
     vdd = ws.corner.vdd
     stop = clock_bench.CLOCK_DELAY + CLOCK_PERIODS * clock_bench.T
     wave = clock_bench.simulate(ws, "clock_path", stop, enable=None, max_step=clock_bench.SETTLE_STEP)
-    return clock_bench.path_delay(wave, vdd, CLOCK_EDGES)
+    rise = numpy.mean([rise_time(wave["time"], wave[net], vdd, CLOCK_EDGES) for net in ("v(clk_s)", "v(clkb_s)")])
+    return {"path": clock_bench.path_delay(wave, vdd, CLOCK_EDGES), "rise": float(rise)}
 
 
 def clock_slope():

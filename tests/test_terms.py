@@ -47,10 +47,18 @@ def test_transfer_of_three_codes():
 
 
 def test_step_points_step_after_each_edge():
-    points = aperture.step_points(offsets=[-40e-12, 30e-12])
+    points = aperture.step_points(60e-12, offsets=[-40e-12, 30e-12])
     rises = [time for (time, value), (_, after) in zip(points, points[1:]) if value < 0 < after]
-    edges = aperture.CLOCK_START + aperture.CLOCK_EDGE / 2 + numpy.arange(2) * aperture.T
+    edges = aperture.CLOCK_START + 50e-12 + numpy.arange(2) * aperture.T
     assert numpy.allclose(numpy.array(rises) + aperture.STEP_EDGE / 2 - edges, [-40e-12, 30e-12])
+
+
+def test_clock_edge_gives_the_rise():
+    assert aperture.clock_edge(96e-12) == pytest.approx(160e-12)
+    assert "pulse(0 1.2 1.0000e-09 1.6000e-10 1.6000e-10" in aperture.clock_sources(1.2, 96e-12)
+    for rise in (0.0, -30e-12, aperture.T / 2):
+        with pytest.raises(ApertureError):
+            aperture.clock_edge(rise)
 
 
 # ----------------------------------------------------------------------------
@@ -81,6 +89,20 @@ def test_crossing_jitter_adds_in_quadrature():
     assert noise.clock_slope() == pytest.approx(0.8 / 60e-12)
 
 
+def test_rise_time_of_the_last_edges():
+    # trapezoid clock, 100 ps from 0 to 1.2 V, then a slower last edge
+    time = numpy.arange(0.0, 6e-9, 1e-12)
+    phase = time % 1.5e-9
+    edge = numpy.where(time < 4.5e-9, 100e-12, 200e-12)
+    wave = 1.2 * numpy.clip(numpy.minimum(phase / edge, (1.2e-9 - phase) / edge), 0.0, 1.0)
+    assert noise.rise_time(time, wave, 1.2, 2) == pytest.approx(0.5 * (60e-12 + 120e-12), abs=1e-12)
+    assert noise.rise_time(time, wave, 1.2, 1) == pytest.approx(120e-12, abs=1e-12)
+    with pytest.raises(NoiseError):
+        noise.rise_time(time, wave, 1.2, 5)
+    with pytest.raises(NoiseError):
+        noise.rise_time(time, 0.5 * wave, 1.2, 1)
+
+
 # ----------------------------------------------------------------------------
 # Threshold ramp
 # ----------------------------------------------------------------------------
@@ -102,3 +124,61 @@ def test_ramp_crosses_each_window_at_its_step():
     assert numpy.all(slopes[2:] >= 0)
     with pytest.raises(ApertureError):
         aperture.ramp_points(spans, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Threshold frames
+# ----------------------------------------------------------------------------
+class RampBench:
+    """Writes the table of a ramp through three thresholds on both phases, where every slicer
+    pulls the input towards its own threshold by kick from 10 ps to T/4 after its clock edge."""
+
+    def __init__(self, folder, thresholds=(-0.1, 0.0, 0.1), kick=5e-3, drop=None):
+        self.folder, self.thresholds, self.kick, self.drop = folder, numpy.array(thresholds), kick, drop
+        self.corner = type("Corner", (), {"vdd": 1.2})()
+
+    def preamble(self):
+        return ""
+
+
+    def run(self, name, deck):
+        assert name == "dac_in_situ" and "xso2" in deck
+        T, start = aperture.T, aperture.CLOCK_START
+        time = numpy.arange(0.0, start + 330 * T, 5e-12)
+        ramp = numpy.clip((time - start - aperture.RAMP_SETTLE * T) / T * 1e-3 - 0.15, -0.15, 0.15)
+        clock = ((time - start) % T < T / 2) & (time >= start)
+        columns = {"v(clk)": 1.2 * clock, "v(clkb)": 1.2 * (~clock & (time >= start)), "input": ramp.copy()}
+        for phase, delay in (("e", 0.0), ("o", T / 2)):
+            since = (time - start - delay) % T
+            edge = time - since
+            sampled = numpy.interp(edge, time, ramp)
+            kicked = (since > 10e-12) & (since < T / 4) & (edge >= start)
+            pull = numpy.sign(sampled[:, None] - self.thresholds[None, :]).sum(axis=1)
+            columns["input"] -= numpy.where(kicked, self.kick * pull, 0.0)
+            for index, threshold in enumerate(self.thresholds):
+                columns[f"v(q{phase}{index})"] = 1.2 * (sampled > threshold)
+        if self.drop:
+            del columns[self.drop]
+        names = ["time", *columns]
+        table = numpy.column_stack([time, *columns.values()])
+        numpy.savetxt(self.folder / "thresholds.txt", table, header=" ".join(names), comments="")
+        return {}, ""
+
+
+def test_threshold_frames_before_and_after_the_kickback(tmp_path):
+    guide = {"lsb": 2.5e-3, "offset": 0.0}
+    transfer = aperture.thresholds(RampBench(tmp_path), 6, guide, 0.3, 20e-12, 96e-12)
+    assert transfer["thresholds"] == pytest.approx([-0.1, 0.0, 0.1], abs=0.6e-3)
+    assert transfer["lsb"] == pytest.approx(0.2 / 60, rel=0.01)
+
+    # Two other slicers pull an outer threshold 10 mV inwards at the aperture.
+    inside = transfer["aperture_frame"]
+    assert inside["thresholds"] == pytest.approx([-0.09, 0.0, 0.09], abs=0.6e-3)
+    assert inside["lsb"] == pytest.approx(0.18 / 60, rel=0.01)
+
+
+def test_threshold_ramp_needs_both_phases(tmp_path):
+    with pytest.raises(ApertureError, match="v\\(clkb\\)"):
+        aperture.thresholds(RampBench(tmp_path, drop="v(clkb)"), 6, {"lsb": 2.5e-3, "offset": 0.0}, 0.3, 20e-12, 96e-12)
+    with pytest.raises(ApertureError, match="v\\(qo1\\)"):
+        aperture.thresholds(RampBench(tmp_path, drop="v(qo1)"), 6, {"lsb": 2.5e-3, "offset": 0.0}, 0.3, 20e-12, 96e-12)
