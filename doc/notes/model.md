@@ -4,7 +4,7 @@
 
 The link model is a peak-distortion model of both routes. The pulse response comes from a transistor `.ac` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as a static curve, for the eyes, the worst case and the levels that the logic trains on. The sampling phase maximises the smallest eye over a window of ±20 ps around it, swept in steps of 1/32 UI. The error-rate estimate and the timing margin add the noise at the slicer inputs and the clock jitter, both from `.noise` runs at the same corner. Every block figure comes from a run inside the same command (`python3 -m indar.lane --model-only`, bench `model`), and the lane bench runs the same blocks again.
 
-All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core (commit f8565f5, folders `build/model/tt5` and `build/model/ss5`), unless a section names another run.
+All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core, unless a section names another run. Sections 2 and 5 come from commit 2019fc2 (folders `build/distance/model3` and `build/distance/model_ss3`), and the other sections from commit f8565f5 (folders `build/model/tt5` and `build/model/ss5`), whose eyes, phases and levels the later commit leaves unchanged.
 
 ## 2. Block figures
 
@@ -12,21 +12,27 @@ The model takes the block figures that the table lists.
 
 | Figure | Run | tt | ss |
 |---|---|---|---|
-| Threshold step with the CTLE driving the slicers | `dac_in_situ`, ramp through three codes | 3.30 mV | 3.39 mV |
-| Threshold range, code −128 to +127 | same | −420 to 422 mV | −433 to 432 mV |
-| Threshold at code 0 | same | 2.4 mV | 1.3 mV |
+| Threshold step with the CTLE driving six slicers, read at the clock edge | `dac_in_situ`, ramp through three codes on both phases | 3.14 mV | 3.24 mV |
+| Threshold range, code −128 to +127 | same | −401 to 400 mV | −413 to 413 mV |
+| Threshold at code 0 | same | 0.9 mV | 1.7 mV |
+| Threshold step read one aperture delay after the clock edge | same | 2.87 mV | 2.98 mV |
 | DAC's own output step | `lane_dac`, operating points | 2.57 mV | 2.74 mV |
-| Slicer aperture delay after the clock's mid-rail crossing | `slicer_aperture` | 23.5 ps | 28.7 ps |
-| Slicer integration time (clock edge to a latch node at mid-rail) | same | 66 ps | 89 ps |
+| Clock rise at the slicers, 20 to 80 %, loop off | `clock_path` | 96 ps | 130 ps |
+| Slicer aperture delay after the clock's mid-rail crossing, with that rise | `slicer_aperture` | 32.9 ps | 48.1 ps |
+| Slicer integration time (clock edge to a latch node at mid-rail) | same | 84 ps | 118 ps |
 | Noise at the slicer inputs from source, termination and CTLE, long route | `noise_ctle_6` | 0.40 mV rms | 0.43 mV rms |
-| Slicer input stage noise over its integration time | `noise_slicer` | 0.51 mV rms | 0.63 mV rms |
-| Total noise sigma, long route | | 0.65 mV rms | 0.76 mV rms |
+| Slicer input stage noise over its integration time | `noise_slicer` | 0.45 mV rms | 0.55 mV rms |
+| Total noise sigma, long route | | 0.60 mV rms | 0.69 mV rms |
 | Clock receiver noise referred to the bench clock's EMF | `noise_clock` | 0.40 mV rms | 1.08 mV rms |
 | Clock jitter sigma (1 ps of bench jitter included) | | 1.0005 ps | 1.0033 ps |
 | Clock path delay, loop off | `clock_path` | 921 ps | 1191 ps |
 | Largest departure of the large-signal curve from a level mean | `stair` | 0.60 % | 0.70 % |
 
-The threshold step is measured with three slicers on one clock phase at codes −30, 0 and +30, behind the CTLE at the long route's `BOOST` setting and the lane's wire, while the bench transmitter ramps through every threshold. The ramp rises by 5 mV at the slicer inputs for each clock cycle inside windows that hold each threshold for a step from 0.9 to 1.6 times the DAC's own step, and crosses the gaps between them in one cycle. Each threshold is read between the last sampled input that gave a zero and the first that gave a one, so it carries up to ±2.5 mV of resolution error, about 1 % of the step. The step is 28 % above the DAC's own output step at tt, because the StrongARM's kickback moves the data pair's operating point against the threshold pair's.
+The threshold step is measured as the lane uses the slicers: six slicers, three on each clock phase at codes −30, 0 and +30, behind the CTLE at the long route's `BOOST` setting and the lane's wire, while the bench transmitter ramps through every threshold. The ramp rises by 10 mV at the slicer inputs for each clock cycle inside windows that hold each threshold for a step from 1.0 to 1.45 times the DAC's own step, and crosses the gaps between them in one cycle. The two phases sample the ramp 5 mV apart, and each threshold pools the decisions of both. It is read between the highest sampled input that gave a zero and the lowest that gave a one, so it carries up to ±2.5 mV of resolution error.
+
+Each threshold is read twice from the same decisions. The first reading takes the input at the clock edge, before the slicers' kickback, and gives the transfer that training uses, because the model's levels carry no kickback. The step there is 22 % above the DAC's own output step at tt, because the kickback of the other slicers on the same inputs, which lie far from their own thresholds, pulls the input towards zero while the slicer at its threshold is balanced. The second reading takes the input one aperture delay after the edge, where the lane reads its eye, and gives the transfer for the slicer distances of section 9. Within that delay the kickback pulls the differential input towards zero by about 9 % of its value (2.87 against 3.14 mV a code at tt).
+
+The aperture, threshold and integration-time benches clock the slicers with linear edges whose 20 to 80 % rise equals that of the clock at the slicers in the loop-off clock run, because the aperture delay follows the edge. The lane's own clock rose in 96.9 ps at tt (lane run of section 9) against 96.0 ps in the loop-off run.
 
 The slicer's noise comes from its input stage (both pairs and the tail) at the start of evaluation, with the stack nodes held near vdd by noiseless sense resistors. Its input-referred density over 0.1 to 10 GHz (5.9 nV/√Hz at tt) is taken over the noise bandwidth 1/(2 t) of the integration time t. The clock receiver's own jitter is the noise of its first stage at the crossing over the bench clock's slope, which adds 0.03 ps (tt) in quadrature to the bench's 1 ps.
 
@@ -86,12 +92,12 @@ The estimate at the trained phase is the largest of the estimates at the phase a
 
 | Figure | long, tt | long, ss | short, tt | short, ss |
 |---|---|---|---|---|
-| Noise sigma | 0.65 mV | 0.76 mV | 0.65 mV | 0.76 mV |
+| Noise sigma | 0.60 mV | 0.69 mV | 0.60 mV | 0.69 mV |
 | Jitter sigma | 1.00 ps | 1.00 ps | 1.00 ps | 1.00 ps |
-| log10 of the error-rate estimate at the trained phase | −115.5 | −92.5 | −1337 | −1259 |
-| Timing margin at 1e-12 | 0.137 UI | 0.123 UI | 0.555 UI | 0.464 UI |
+| log10 of the error-rate estimate at the trained phase | −118.8 | −96.1 | −1533 | −1516 |
+| Timing margin at 1e-12 | 0.139 UI | 0.125 UI | 0.555 UI | 0.466 UI |
 
-`timing_margin_ui` is the smaller of the two routes, 0.137 UI at tt and 0.123 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt, made by the command of `make bathtub` at commit c27715b. At ff (commit e8fe2fb, folder `build/model/ff4`) the long route's eye is 80.3 mV, with 79.2 and 79.8 mV at −20 and +20 ps, the timing margin is 0.728 UI on the long route and 0.648 UI on the short one, and the four trainings end with no flag.
+`timing_margin_ui` is the smaller of the two routes, 0.139 UI at tt and 0.125 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt, made by the command of `make bathtub` at commit c27715b. At ff (commit e8fe2fb, folder `build/model/ff4`) the long route's eye is 80.3 mV, with 79.2 and 79.8 mV at −20 and +20 ps, the timing margin is 0.728 UI on the long route and 0.648 UI on the short one, and the four trainings end with no flag.
 
 ## 6. Planted boost fault
 
@@ -118,6 +124,10 @@ The first staircase for the curve ran through the route's channel, whose slow ta
 
 The first threshold ramp started at its low end, so the operating point charged the coupling capacitors to it and the pads saw only half the ramp. The ramp now leaves zero after the operating point.
 
+The first threshold ramp ran three slicers on the even phase alone. The lane's six slicers kick its inputs differently, and the step at the clock edge was 3.30 mV a code against 3.14 mV with six slicers at tt, so the outer codes that training chose sat about 6 mV nearer zero in the lane than the model intended. The ramp now runs all six slicers.
+
+The first slicer benches clocked the slicers with 40 ps linear edges (28 ps from 20 to 80 %), where the lane's clock at the slicers rises in 96 ps at tt. The aperture delay was 23.5 ps instead of 32.9 ps at tt and 28.7 ps instead of 48.1 ps at ss, so the lane placed its clock 9 ps late at tt and read its eye 9 ps before the slicers decided. The benches now take the rise from the loop-off clock run.
+
 A 768-point `.ac` sweep in place of 1024 points saved 5 CPU-s, but its 33 ps sampling of the pulse moved the long route's phase by 8 ps on the steep early edge and the eye at −20 ps by 16 mV, so the 1024-point sweep stays.
 
 ## 8. Cost
@@ -132,21 +142,55 @@ The table gives the CPU time (user, ngspice and Python together) of each run alo
 | `model`, ff (commit e8fe2fb) | | 218 s |
 | `lane`, tt | 10.1 to 10.8 min in the CI run on 8 busy cores | 9.7 min |
 
-The lane was not timed alone before the change. The in-situ threshold ramp takes about 47 s of each `model` and `lane` run at tt, the staircase 14 s, the loop-off clock path 8 s and the aperture and noise runs 5 s. The planted fault adds one more `model` run at ss.
+The lane was not timed alone before the change. The staircase takes about 14 s of each `model` and `lane` run at tt, and the aperture and noise runs 5 s. The planted fault adds one more `model` run at ss.
+
+The six-slicer threshold ramp and the clock rise of commit 2019fc2 were timed against commit e8b63cf with both commits run side by side at tt, so that both saw the same load on the shared machine. The table gives the CPU time (user) of the whole runs and of single decks.
+
+| Run at tt | Commit e8b63cf | Commit 2019fc2 |
+|---|---|---|
+| `model`, whole run (`build/distance/model_old`, `model4`) | 131 s | 120 s |
+| `lane`, whole run (`build/distance/lane_old`, `lane4`) | 475 s | 474 s |
+| Threshold ramp deck alone | 44.9 s | 47.5 s |
+| Loop-off clock path deck alone, now also in `lane` | 9.2 s | 9.2 s |
+| Aperture deck alone | 4.3 s | 4.0 s |
+
+The ramp runs twice the slicers over 30.7 ns of ramp against 65 ns, so its cost grows by 2.6 s. The lane now runs the loop-off clock path for the clock rise, which adds 9.2 s. The two add about 14 s a corner to `model` and `lane` together, within the noise of the whole runs. The `model` run at ss took 161 s (`build/distance/model_ss3`).
 
 ## 9. Lane at tt
 
-The lane bench at tt (`python3 -m indar.lane --corner tt`, commit f8565f5, folder `build/lane/tt2`, schematic) trained the long route on the model with 0.65 mV rms of noise and ran 128 bits through the transistor lane with no error. Its figures are in the table.
+The lane bench at tt (`python3 -m indar.lane --corner tt`, commit 2019fc2, folder `build/distance/lane3`, schematic) trained the long route on the model with 0.60 mV rms of noise and ran 128 bits through the transistor lane with no bit error and no `rx_errors`. Its figures are in the table.
 
 | Figure | tt |
 |---|---|
-| Transistor eye, one aperture delay after each clock edge | 88.5 mV |
-| Model eye at the same instants | 94.2 mV (6.4 %) |
+| Transistor eye, one aperture delay after each clock edge | 86.4 mV |
+| Model eye at the same instants | 94.2 mV (9.0 %) |
 | Sampling skew, lane | −6.5 ps |
+| Clock rise at the slicers, 20 to 80 %, lane | 96.9 ps |
 | Worst settled skew of the clock settle | 2.1 ps |
-| Model timing margin with that skew | 0.183 UI |
-| Codes (even low, middle, high, then odd) | −37, 0, 35, −37, 0, 34 |
-| Slicer distance, even low, middle, high | −7.7, −0.9, 8.2 mV |
-| Slicer distance, odd low, middle, high | −14.4, −0.3, 6.6 mV |
+| Model timing margin with that skew | 0.184 UI |
+| Codes (even low, middle, high, then odd) | −38, 1, 37, −38, 1, 37 |
+| Slicer distance, even low, middle, high | 0.9, 0.3, −0.3 mV |
+| Slicer distance, odd low, middle, high | −5.4, 1.0, 1.5 mV |
 
-Every outer threshold sits outside its transistor eye centre, by 6.6 to 14.4 mV. The model puts the outer eye centres of the periodic stream at −118.3 and 117.5 mV, where the transistors' lie near ±110 mV, and the codes follow the model (2.4 mV + 35 × 3.30 mV = 118 mV). The static curve moves those centres by only 1.3 mV, so the linear model itself places the outer levels about 6 % further out than the transistors do, the same share by which its eye exceeds the transistor eye. The staircase, whose levels are held for 9.4 ns, shows a slight expansion instead, so whatever shrinks the outer levels acts at the symbol rate, where a static curve cannot hold it. The lane's waveform points at the slicers' kickback. From the clock edge to one aperture delay later the common mode at the slicer inputs falls by 24 mV, and the mean of the top level stops rising there (161.5 mV at the edge, 160.3 mV at the aperture) before it rises again (168.1 mV 60 ps and 185.2 mV 100 ps after the edge). The model's `.ac` sees the slicers' input capacitance at rest and none of that charge. The odd low slicer adds 7 mV more, because the lane's odd phase samples 6.5 ps earlier than the even one on the steep side of the low eye. The 14.4 mV is well above the 3 mV that the budget gives to threshold placement, and it is not resolved here.
+A slicer distance is the slicer's threshold, from its code and the transfer read one aperture delay after the clock edge (section 2), less the transistor eye centre of its phase at the same instant. Both readings then hold the same kickback.
+
+### 9.1 Kickback and the model eye
+
+The model's levels agree with the transistors' up to the clock edge. Over the compared symbols of the run above, the transistors' outer level means lie 1.6 to 2.7 mV nearer zero than the model's from 20 ps before the edge to the edge itself, and the inner ones within 0.4 mV. After the edge the slicers' kickback pulls the inputs towards zero, and the outer means lie 5.6 mV inside the model's 10 ps after the edge and 14 mV inside 23.5 ps after it. The kickback is the reason why the model eye exceeds the transistor eye, by 9.0 % when the eye is read 32.9 ps after the edge against 6.4 % at 23.5 ps. It acts in the threshold ramp as in the lane, and the transfer read at the edge holds its effect on the thresholds, so the model's levels stay free of it.
+
+### 9.2 Slicer distance attempts
+
+The lane at commit f8565f5 (folder `build/lane/tt2`, reproduced at commit e8b63cf in `build/distance/lane0`) printed slicer distances of up to 14.4 mV, against the 3 mV that the eye budget of the architecture gives to threshold placement. Its thresholds came from a transfer read at the clock edge in a ramp with three slicers on one phase, and its eye centres from the input 23.5 ps after the edge, after most of the kickback. The table gives each attempt at tt, all on the schematic with the CPU time of the whole lane run.
+
+| Run | Change | Even low, middle, high | Odd low, middle, high | Lane CPU |
+|---|---|---|---|---|
+| `lane0` | none (commit e8b63cf) | −7.7, −0.9, 8.2 mV | −14.5, −0.3, 6.6 mV | 549 s |
+| `lane1` | attempt 1, six slicers in the ramp and distances in the aperture frame | 5.6, −1.9, −6.2 mV | −1.1, −1.3, −1.6 mV | 499 s |
+| `lane2` | attempt 2, slicer benches clocked with the lane's clock rise | −0.1, −1.1, −2.1 mV | −6.4, −0.4, 2.5 mV | 519 s |
+| `lane3` | attempt 2 with the shorter ramp (commit 2019fc2) | 0.9, 0.3, −0.3 mV | −5.4, 1.0, 1.5 mV | 485 s |
+
+Attempt 1 ran the threshold ramp with all six slicers and read every threshold both at the clock edge and one aperture delay later. The step at the edge fell from 3.30 to 3.14 mV a code, so training moved each outer code one to three steps outwards, and the distances, taken in the aperture frame, fell to 6.2 mV. The even outer slicers still sat 5.6 and 6.2 mV inside their eye centres, because the lane placed its clock and read its eye for an aperture delay measured with a 28 ps clock rise.
+
+Attempt 2 clocked the aperture, threshold and integration-time benches with the lane's clock rise, which moved the aperture delay from 23.5 to 32.9 ps at tt. The lane now places its clock 9 ps earlier, so the slicers decide at the model's phase, and reads its eye there. Every even slicer came within 2.1 mV and the odd middle and high slicers within 2.5 mV. The shorter ramp of the final run (two settling cycles, windows from 1.0 to 1.45 times the DAC's own step) moved the threshold at code 0 by 1.6 mV, inside the ramp's resolution, and left every slicer but the odd low one within 1.5 mV.
+
+The odd low slicer stays 5.4 mV below its eye centre, above the 3 mV budget, and its cause is not found here. It belongs to the odd phase's low eye alone. At the lane's sampling instants the odd low eye centre of the transistors lies 6.3 mV nearer zero than the even one, where the model puts the two 1.8 mV apart, while the high eye centres of the two phases differ by 1.8 mV in the transistors and 2.0 mV in the model. The threshold ramp pools both phases and cannot see a difference between them, and in the lane the phases differ only in their clocks, which sample with a skew of −6.5 ps. The ramp's resolution of ±2.5 mV on each threshold also lies close to the budget.
