@@ -336,16 +336,23 @@ def sampling_points(wave, levels, vdd):
     return instants, phases, symbol
 
 
+def compared(sampling, phase):
+    """Which sampling points of a phase fall on the compared symbols."""
+    _, phases, symbol = sampling
+    inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
+    if inside.sum() < COMPARED // 2 - 1:
+        raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
+    return inside
+
+
 def phase_eyes(wave, levels, sampling, offset=0.0):
     """Eye heights and centres of each phase over the compared symbols, sampled offset after
     each clock edge, and each phase's sampling delay after the symbol start."""
-    instants, phases, symbol = sampling
+    instants, _, symbol = sampling
     differential = wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"]
     heights, taus, centres = [], [], []
     for phase in (0, 1):
-        inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
-        if inside.sum() < COMPARED // 2 - 1:
-            raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
+        inside = compared(sampling, phase)
         values = measure.sample(wave["time"], differential, instants[inside] + offset)
         heights.append(measure.eye_heights(values, levels[symbol[inside]]))
         centres.append(model.pattern_eye(values, levels[symbol[inside]])[1])
@@ -402,10 +409,14 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     figures["eye_even_mv"] = 1e3 * min(heights[0])
     figures["eye_odd_mv"] = 1e3 * min(heights[1])
 
-    # thresholds against the transistor eye centres, both read one aperture after the edge
-    distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"])
-    for index, distance in enumerate(distances):
+    # Thresholds against the transistor eye centres, both read one aperture after the edge.
+    # Training aims at the periodic stream's centres at the model's phase, so the share by which
+    # the model itself puts each phase's compared symbols elsewhere is taken out.
+    shares = pattern_shares(plan["period_thresholds"], model_centres(plan, levels, sampling, taus), dac)
+    distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"]) - shares
+    for index, (distance, share) in enumerate(zip(distances, shares)):
         figures[f"slicer{index}_distance_mv"] = 1e3 * distance
+        figures[f"slicer{index}_pattern_mv"] = 1e3 * share
     figures["slicer_distance_mv"] = 1e3 * float(numpy.abs(distances).max())
 
     # model at the same instants
@@ -643,6 +654,30 @@ def slicer_distances(centres, codes, dac):
         raise measure.MeasureError("the distances need a code and an eye centre for each of the six slicers")
     thresholds = dac["offset"] + numpy.asarray(codes, dtype=float) * dac["lsb"]
     return thresholds - centres
+
+
+def model_centres(plan, levels, sampling, taus):
+    """The model's eye centres of each phase on the compared symbols, at each phase's own instant."""
+    time, response = plan["response"]
+    _, _, symbol = sampling
+    centres = []
+    for phase, tau in enumerate(taus):
+        chosen = symbol[compared(sampling, phase)]
+        values = plan["curve"](model.received(levels, time, response, tau))[chosen]
+        centres.append(model.pattern_eye(values, levels[chosen])[1])
+    return numpy.array(centres)
+
+
+def pattern_shares(targets, centres, dac):
+    """How far the training's targets lie from the model's own eye centres on the lane's symbols
+    and instants, in the frame one aperture delay after the edge; each phase's three targets are
+    those of the periodic stream at the model's phase."""
+    targets = numpy.asarray(targets, dtype=float)
+    centres = numpy.asarray(centres, dtype=float)
+    if targets.shape != (3,) or centres.shape != (2, 3):
+        raise measure.MeasureError("the shares need three targets and three model centres a phase")
+    scale = dac["aperture_frame"]["lsb"] / dac["lsb"]
+    return ((targets[None, :] - centres) * scale).reshape(-1)
 
 
 def main(argv=None):

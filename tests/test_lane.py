@@ -116,3 +116,35 @@ def test_slicer_distances_keep_the_slicer_order():
     assert swapped[0] == pytest.approx(-0.001) and swapped[3] == pytest.approx(-0.002)
     with pytest.raises(measure.MeasureError):
         lane.slicer_distances(centres[:1], codes, dac)
+
+
+# ----------------------------------------------------------------------------
+# Pattern share of the slicer distances
+# ----------------------------------------------------------------------------
+def test_pattern_shares_in_the_aperture_frame():
+    dac = {"lsb": 3e-3, "offset": 1e-3, "aperture_frame": {"lsb": 2.7e-3, "offset": 0.8e-3}}
+    targets = [-0.1, 0.0, 0.1]
+    centres = [[-0.098, 0.001, 0.095], [-0.103, 0.0, 0.1]]
+    shares = lane.pattern_shares(targets, centres, dac)
+    assert shares == pytest.approx([-0.0018, -0.0009, 0.0045, 0.0027, 0.0, 0.0])
+    assert lane.pattern_shares(targets, centres[::-1], dac)[:3] == pytest.approx([0.0027, 0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        lane.pattern_shares(targets, centres[:1], dac)
+    with pytest.raises(measure.MeasureError):
+        lane.pattern_shares(targets[:2], centres, dac)
+
+
+def test_model_centres_follow_each_phase_instant():
+    # one cursor, 0.5 at 1 ns and 0.25 at 1.2 ns, nothing a UI away
+    time = numpy.arange(0.0, 6e-9, 1e-12)
+    response = numpy.interp(time, [0.5e-9, 1e-9, 1.4e-9], [0.0, 0.5, 0.0])
+    plan = {"response": (time, response), "curve": lambda values: values}
+    _, levels = lane.sent_stream()
+    symbol = numpy.arange(lane.SYMBOLS)
+    sampling = (symbol * lane.UI, symbol % 2, symbol)
+    centres = lane.model_centres(plan, levels, sampling, [1e-9, 1.2e-9])
+    step = 2 * 0.8 / 3
+    assert centres[0] == pytest.approx([-0.5 * step, 0.0, 0.5 * step], abs=1e-9)
+    assert centres[1] == pytest.approx([-0.25 * step, 0.0, 0.25 * step], abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        lane.model_centres(plan, levels, (symbol * lane.UI, numpy.zeros_like(symbol), symbol), [1e-9, 1.2e-9])
