@@ -158,7 +158,7 @@ The ramp runs twice the slicers over 30.7 ns of ramp against 65 ns, so its cost 
 
 ## 9. Lane at tt
 
-The lane bench at tt (`python3 -m indar.lane --corner tt`, commit 2019fc2, folder `build/distance/lane3`, schematic) trained the long route on the model with 0.60 mV rms of noise and ran 128 bits through the transistor lane with no bit error and no `rx_errors`. Its figures are in the table.
+The lane bench at tt (`python3 -m indar.lane --corner tt`, commit 3c6b5c2, folder `build/distance/lane5`, schematic) trained the long route on the model with 0.60 mV rms of noise and ran 128 bits through the transistor lane with no bit error and no `rx_errors`. Its figures are in the table.
 
 | Figure | tt |
 |---|---|
@@ -169,10 +169,12 @@ The lane bench at tt (`python3 -m indar.lane --corner tt`, commit 2019fc2, folde
 | Worst settled skew of the clock settle | 2.1 ps |
 | Model timing margin with that skew | 0.184 UI |
 | Codes (even low, middle, high, then odd) | −38, 1, 37, −38, 1, 37 |
-| Slicer distance, even low, middle, high | 0.9, 0.3, −0.3 mV |
-| Slicer distance, odd low, middle, high | −5.4, 1.0, 1.5 mV |
+| Slicer distance, even low, middle, high | −3.2, 0.6, 1.3 mV |
+| Slicer distance, odd low, middle, high | −1.8, 1.4, 1.1 mV |
+| Pattern share, even low, middle, high | 4.1, −0.3, −1.6 mV |
+| Pattern share, odd low, middle, high | −3.6, −0.4, 0.4 mV |
 
-A slicer distance is the slicer's threshold, from its code and the transfer read one aperture delay after the clock edge (section 2), less the transistor eye centre of its phase at the same instant. Both readings then hold the same kickback.
+A slicer distance is the slicer's threshold, from its code and the transfer read one aperture delay after the clock edge (section 2), less the transistor eye centre of its phase at the same instant, less the pattern share. Both readings then hold the same kickback. Training aims at the eye centres of the periodic stream at the model's phase, while each phase of the lane sees 32 compared symbols at its own instant. The pattern share is the model's own difference between the two, scaled into the frame one aperture delay after the edge, so the distance compares transistors and model on the same symbols at the same instant, as the eye comparison does.
 
 ### 9.1 Kickback and the model eye
 
@@ -188,9 +190,12 @@ The lane at commit f8565f5 (folder `build/lane/tt2`, reproduced at commit e8b63c
 | `lane1` | attempt 1, six slicers in the ramp and distances in the aperture frame | 5.6, −1.9, −6.2 mV | −1.1, −1.3, −1.6 mV | 499 s |
 | `lane2` | attempt 2, slicer benches clocked with the lane's clock rise | −0.1, −1.1, −2.1 mV | −6.4, −0.4, 2.5 mV | 519 s |
 | `lane3` | attempt 2 with the shorter ramp (commit 2019fc2) | 0.9, 0.3, −0.3 mV | −5.4, 1.0, 1.5 mV | 485 s |
+| `lane5` | attempt 3, pattern share taken out (commit 3c6b5c2) | −3.2, 0.6, 1.3 mV | −1.8, 1.4, 1.1 mV | 481 s |
 
 Attempt 1 ran the threshold ramp with all six slicers and read every threshold both at the clock edge and one aperture delay later. The step at the edge fell from 3.30 to 3.14 mV a code, so training moved each outer code one to three steps outwards, and the distances, taken in the aperture frame, fell to 6.2 mV. The even outer slicers still sat 5.6 and 6.2 mV inside their eye centres, because the lane placed its clock and read its eye for an aperture delay measured with a 28 ps clock rise.
 
 Attempt 2 clocked the aperture, threshold and integration-time benches with the lane's clock rise, which moved the aperture delay from 23.5 to 32.9 ps at tt. The lane now places its clock 9 ps earlier, so the slicers decide at the model's phase, and reads its eye there. Every even slicer came within 2.1 mV and the odd middle and high slicers within 2.5 mV. The shorter ramp of the final run (two settling cycles, windows from 1.0 to 1.45 times the DAC's own step) moved the threshold at code 0 by 1.6 mV, inside the ramp's resolution, and left every slicer but the odd low one within 1.5 mV.
 
-The odd low slicer stays 5.4 mV below its eye centre, above the 3 mV budget, and its cause is not found here. It belongs to the odd phase's low eye alone. At the lane's sampling instants the odd low eye centre of the transistors lies 6.3 mV nearer zero than the even one, where the model puts the two 1.8 mV apart, while the high eye centres of the two phases differ by 1.8 mV in the transistors and 2.0 mV in the model. The threshold ramp pools both phases and cannot see a difference between them, and in the lane the phases differ only in their clocks, which sample with a skew of −6.5 ps. The ramp's resolution of ±2.5 mV on each threshold also lies close to the budget.
+Attempt 3 compares like with like. Training aims at the periodic stream's eye centres at the model's phase (−118.3, 3.4 and 117.4 mV at tt), but each phase of the lane sees only its 32 compared symbols, at its own instant. On those symbols the model itself puts the odd low eye centre 3.6 mV nearer zero than the target and the even low one 4.1 mV further out (both in the aperture frame), and the transistors follow. With that share taken out the odd low slicer lies 1.8 mV from its eye centre. The largest distance is now the even low slicer's, 3.2 mV, just above the 3 mV budget, and the attempt costs no simulation.
+
+The even low distance is a property of one symbol. The transistors' even low eye centre is set by a level-0 sample (symbol 64) other than the model's (symbol 28), because the transistors depart from the model by amounts that vary by 7.1 mV from symbol to symbol on level 0 of the even phase, against 2.0 mV on level 3. The departure grows after the clock edge with the kickback (section 9.1), which the model does not hold. The ramp's resolution of ±2.5 mV on each threshold also lies close to the budget.
