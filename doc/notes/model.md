@@ -182,7 +182,7 @@ The model's levels agree with the transistors' up to the clock edge. Over the co
 
 ### 9.2 Slicer distance attempts
 
-The lane at commit f8565f5 (folder `build/lane/tt2`, reproduced at commit e8b63cf in `build/distance/lane0`) printed slicer distances of up to 14.4 mV, against the 3 mV that the eye budget of the architecture gives to threshold placement. Its thresholds came from a transfer read at the clock edge in a ramp with three slicers on one phase, and its eye centres from the input 23.5 ps after the edge, after most of the kickback. The table gives each attempt at tt, all on the schematic with the CPU time of the whole lane run.
+The lane at commit f8565f5 (folder `build/lane/tt2`, reproduced at commit e8b63cf in `build/distance/lane0`) printed slicer distances of up to 14.5 mV, against the 3 mV that the eye budget of the architecture gives to threshold placement. Its thresholds came from a transfer read at the clock edge in a ramp with three slicers on one phase, and its eye centres from the input 23.5 ps after the edge, after most of the kickback. The table gives each attempt at tt, all on the schematic with the CPU time of the whole lane run.
 
 | Run | Change | Even low, middle, high | Odd low, middle, high | Lane CPU |
 |---|---|---|---|---|
@@ -194,7 +194,7 @@ The lane at commit f8565f5 (folder `build/lane/tt2`, reproduced at commit e8b63c
 
 Attempt 1 ran the threshold ramp with all six slicers and read every threshold both at the clock edge and one aperture delay later. The step at the edge fell from 3.30 to 3.14 mV a code, so training moved each outer code one to three steps outwards, and the distances, taken in the aperture frame, fell to 6.2 mV. The even outer slicers still sat 5.6 and 6.2 mV inside their eye centres, because the lane placed its clock and read its eye for an aperture delay measured with a 28 ps clock rise.
 
-Attempt 2 clocked the aperture, threshold and integration-time benches with the lane's clock rise, which moved the aperture delay from 23.5 to 32.9 ps at tt. The lane now places its clock 9 ps earlier, so the slicers decide at the model's phase, and reads its eye there. Every even slicer came within 2.1 mV and the odd middle and high slicers within 2.5 mV. The shorter ramp of the final run (two settling cycles, windows from 1.0 to 1.45 times the DAC's own step) moved the threshold at code 0 by 1.6 mV, inside the ramp's resolution, and left every slicer but the odd low one within 1.5 mV.
+Attempt 2 clocked the aperture, threshold and integration-time benches with the lane's clock rise, which moved the aperture delay from 23.5 to 32.9 ps at tt. The lane now places its clock 9 ps earlier, so the slicers decide at the model's phase, and reads its eye there. Every even slicer came within 2.1 mV and the odd middle and high slicers within 2.5 mV. The shorter ramp of `lane3` (two settling cycles, windows from 1.0 to 1.45 times the DAC's own step) moved the threshold at code 0 by 1.6 mV, inside the ramp's resolution, and left every slicer but the odd low one within 1.5 mV.
 
 Attempt 3 compares like with like. Training aims at the periodic stream's eye centres at the model's phase (−118.3, 3.4 and 117.4 mV at tt), but each phase of the lane sees only its 32 compared symbols, at its own instant. On those symbols the model itself puts the odd low eye centre 3.6 mV nearer zero than the target and the even low one 4.1 mV further out (both in the aperture frame), and the transistors follow. With that share taken out the odd low slicer lies 1.8 mV from its eye centre. The largest distance is now the even low slicer's, 3.2 mV, just above the 3 mV budget, and the attempt costs no simulation.
 
