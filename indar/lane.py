@@ -349,16 +349,23 @@ def sampling_points(wave, levels, vdd):
     return instants, phases, symbol
 
 
+def compared(sampling, phase):
+    """Which sampling points of a phase fall on the compared symbols."""
+    _, phases, symbol = sampling
+    inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
+    if inside.sum() < COMPARED // 2 - 1:
+        raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
+    return inside
+
+
 def phase_eyes(wave, levels, sampling, offset=0.0):
     """Eye heights and centres of each phase over the compared symbols, sampled offset after
     each clock edge, and each phase's sampling delay after the symbol start."""
-    instants, phases, symbol = sampling
+    instants, _, symbol = sampling
     differential = wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"]
     heights, taus, centres = [], [], []
     for phase in (0, 1):
-        inside = (phases == phase) & (symbol >= WINDOW[0]) & (symbol < WINDOW[1])
-        if inside.sum() < COMPARED // 2 - 1:
-            raise measure.MeasureError(f"phase {phase} sampled {inside.sum()} compared symbols")
+        inside = compared(sampling, phase)
         values = measure.sample(wave["time"], differential, instants[inside] + offset)
         heights.append(measure.eye_heights(values, levels[symbol[inside]]))
         centres.append(model.pattern_eye(values, levels[symbol[inside]])[1])
@@ -415,10 +422,14 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     figures["eye_even_mv"] = 1e3 * min(heights[0])
     figures["eye_odd_mv"] = 1e3 * min(heights[1])
 
-    # thresholds against the transistor eye centres
-    distances = slicer_distances(centres, plan["codes"], dac)
-    for index, distance in enumerate(distances):
+    # Thresholds against the transistor eye centres, both read one aperture after the edge.
+    # Training aims at the periodic stream's centres at the model's phase, so the share by which
+    # the model itself puts each phase's compared symbols elsewhere is taken out.
+    shares = pattern_shares(plan["period_thresholds"], model_centres(plan, levels, sampling, taus), dac)
+    distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"]) - shares
+    for index, (distance, share) in enumerate(zip(distances, shares)):
         figures[f"slicer{index}_distance_mv"] = 1e3 * distance
+        figures[f"slicer{index}_pattern_mv"] = 1e3 * share
     figures["slicer_distance_mv"] = 1e3 * float(numpy.abs(distances).max())
 
     # model at the same instants
@@ -428,6 +439,8 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     figures["model_eye_error_pct"] = 100 * abs(model_eye - transistor_eye) / abs(transistor_eye)
     figures["sampling_skew_ps"] = 1e12 * (taus[1] - taus[0])
     figures["sampling_skew_abs_ps"] = abs(figures["sampling_skew_ps"])
+    figures["lane_clock_rise_ps"] = 1e12 * numpy.mean([noise.rise_time(time, wave[net], vdd, COMPARED // 2)
+                                                       for net in ("v(xl.clk_s)", "v(xl.clkb_s)")])
 
     # energy over the compared symbols
     start, stop = START + WINDOW[0] * UI, START + WINDOW[1] * UI
@@ -529,23 +542,29 @@ def boost_table(routes):
 
 
 def block_terms(ws, boosts, curve, with_path=True):
-    """The block figures that the model takes: in-situ DAC transfer, slicer aperture, noise
-    at the slicer inputs for each route's boost, clock jitter and the loop-off clock path.
+    """The block figures that the model takes: the loop-off clock path, slicer aperture,
+    in-situ DAC transfer, noise at the slicer inputs for each route's boost and clock jitter.
 
-    The DAC's own transfer and the curve's static gain place the windows of the threshold ramp.
+    The DAC's own transfer and the curve's static gain place the windows of the threshold ramp,
+    and the clock's rise at the slicers in the loop-off run sets the edges of the slicer benches.
     """
     terms = {"dac_output": dac_output(ws)}
     gain = (curve.measured[-1] - curve.measured[0]) / (2 * model.EMF_OUTER)
-    terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain)
-    terms.update(aperture.aperture(ws))
+
+    # slicer benches clocked with the lane's clock edge
+    clock = noise.clock_path(ws)
+    terms["clock_rise"] = clock["rise"]
+    if with_path:
+        terms["path"] = clock["path"]
+    terms.update(aperture.aperture(ws, terms["clock_rise"]))
+    terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain, terms["aperture"], terms["clock_rise"])
+
     density = noise.slicer_density(ws)
     terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
     terms["ctle_noise"] = {route: noise.ctle_noise(ws, boost) for route, boost in boosts.items()}
     terms["sigma"] = {route: float(numpy.hypot(value, terms["slicer_noise"])) for route, value in terms["ctle_noise"].items()}
     terms["clock_noise"] = noise.clock_noise(ws)
     terms["jitter"] = noise.crossing_jitter(terms["clock_noise"], noise.clock_slope())
-    if with_path:
-        terms["path"] = noise.clock_path(ws)
     return terms
 
 
@@ -554,6 +573,9 @@ def term_figures(terms, curve):
     dac = terms["dac"]
     figures = {"dac_lsb_mv": 1e3 * dac["lsb"], "dac_low_mv": 1e3 * dac["low"], "dac_high_mv": 1e3 * dac["high"],
                "dac_offset_mv": 1e3 * dac["offset"], "dac_output_lsb_mv": 1e3 * terms["dac_output"]["lsb"],
+               "dac_lsb_aperture_mv": 1e3 * dac["aperture_frame"]["lsb"],
+               "dac_offset_aperture_mv": 1e3 * dac["aperture_frame"]["offset"],
+               "slicer_clock_rise_ps": 1e12 * terms["clock_rise"],
                "aperture_ps": 1e12 * terms["aperture"], "integration_ps": 1e12 * terms["integration"],
                "noise_slicer_mv": 1e3 * terms["slicer_noise"],
                "clock_noise_mv": 1e3 * terms["clock_noise"], "jitter_ps": 1e12 * terms["jitter"]}
@@ -646,6 +668,30 @@ def slicer_distances(centres, codes, dac):
         raise measure.MeasureError("the distances need a code and an eye centre for each of the six slicers")
     thresholds = dac["offset"] + numpy.asarray(codes, dtype=float) * dac["lsb"]
     return thresholds - centres
+
+
+def model_centres(plan, levels, sampling, taus):
+    """The model's eye centres of each phase on the compared symbols, at each phase's own instant."""
+    time, response = plan["response"]
+    _, _, symbol = sampling
+    centres = []
+    for phase, tau in enumerate(taus):
+        chosen = symbol[compared(sampling, phase)]
+        values = plan["curve"](model.received(levels, time, response, tau))[chosen]
+        centres.append(model.pattern_eye(values, levels[chosen])[1])
+    return numpy.array(centres)
+
+
+def pattern_shares(targets, centres, dac):
+    """How far the training's targets lie from the model's own eye centres on the lane's symbols
+    and instants, in the frame one aperture delay after the edge; each phase's three targets are
+    those of the periodic stream at the model's phase."""
+    targets = numpy.asarray(targets, dtype=float)
+    centres = numpy.asarray(centres, dtype=float)
+    if targets.shape != (3,) or centres.shape != (2, 3):
+        raise measure.MeasureError("the shares need three targets and three model centres a phase")
+    scale = dac["aperture_frame"]["lsb"] / dac["lsb"]
+    return ((targets[None, :] - centres) * scale).reshape(-1)
 
 
 def main(argv=None):
