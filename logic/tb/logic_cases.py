@@ -23,8 +23,8 @@ CENTRE_LSB = 2              # trained code within this many codes of the eye cen
 OFFSET = 0.05               # slicer offsets of the short-route cases (V)
 NOISE = 1e-3                # V rms at the slicers where the model's file gives none
 SEED = 20
-NOISY = 2e-3                # V rms of the noisy long-route case
-NOISY_SEED = 30
+NOISY = 3e-3                # V rms of the noisy long-route case
+NOISY_SEED = 22
 UPSET = {-12: 0.03, 10: -0.03, 11: -0.03}   # input shift (V) at three codes of the middle eye
 RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0,
                  **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
@@ -97,8 +97,8 @@ def split_slicers(trace, tol=1):
 
 @cocotb.test()
 async def long_route_noisy(dut):
-    # On the committed typical link, seed 30 splits slicer 3's codes within tolerance at a
-    # plateau edge, which a rule that needs every such code in one contiguous span would fail.
+    # On the committed typical link, seed 22 at 3 mV splits slicer 4's codes within tolerance
+    # at a plateau edge, which a rule that needs every such code in one contiguous span would fail.
     # The seed follows the link file, so the case checks that the split still happens.
     link = typical("long", noise=NOISY, seed=NOISY_SEED)
     loop, result = await bring_up(dut, link, route=1, trace=True)

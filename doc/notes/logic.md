@@ -23,7 +23,7 @@ The figures below are a numpy estimate, not an RTL run. The model draws its own 
 | long | 2 | 18 (1.50 %) | 0 |
 | long | 3 | 93 (7.75 %) | 0 |
 
-No passed search in the estimate lay more than 1.75 codes from the model's eye centre. The logic bench holds two cases for the rule. One trains the typical long route at 2 mV rms with a seed at which noise splits a slicer's codes within tolerance at a plateau edge, and fails if no split occurs. Which seed does so follows the committed link file: seed 24 split slicer 0 on the first file, and on the file regenerated with the in-situ threshold step and the large-signal curve seeds 24 to 29 split none and seed 30 splits slicer 3 (single-case runs of the logic bench). The other shifts the slicer inputs at codes -12, +10 and +11, so that the middle eye's codes within tolerance form runs of 6, 21 and 8 codes, and the search must set the midpoint of the run of 21.
+No passed search in the estimate lay more than 1.75 codes from the model's eye centre. The logic bench holds two cases for the rule. One trains the typical long route under noise with a seed at which the noise splits a slicer's codes within tolerance at a plateau edge, and fails if no split occurs. Which seed does so follows the committed link file. On the first file seed 24 at 2 mV rms split slicer 0. On the file regenerated with the threshold step read where the slicers decide (3.14 mV a code), seeds 24 to 40 at 2 mV split none, so the case now runs at 3 mV rms, where seed 22 splits slicer 4 and every code lands within 2 LSB of its eye centre (single-case runs of the logic bench). The other shifts the slicer inputs at codes -12, +10 and +11, so that the middle eye's codes within tolerance form runs of 6, 21 and 8 codes, and the search must set the midpoint of the run of 21.
 
 Noise also weakens the rejection of a closed eye, under either rule. Its count then crosses the target less steeply, so a run of 4 codes within tolerance can appear. The same command with `--links` on the closed eye (-4 mV) and the narrow eye (6 mV) of the logic testbench's synthetic links, written as both routes, gave the following share of slicer searches that passed on the long route, out of 1200 each.
 
