@@ -58,10 +58,10 @@ The table gives every figure of `make crossed` at revision cc7db53, started 2026
 | Demux order errors, state 1 | <= 0 | architecture | 0 (rerun) | 0 | 0 | 0 |
 | Offset untrimmed, worst of 3 (mV) | printed | specification | 31.1 | 34.53 | 33.82 | 28.51 |
 | Offset trimmed, worst of 3 (mV) | <= 12 | specification | 1.855 | 0.8008 | 1.348 | 1.035 |
-| Clock settled skew (ps) | <= 20 | specification | 12.48 | 4.772 | 12.37 | 12.47 |
-| Clock settling (ns) | <= 300 | specification | 62.8 | 164.2 | 166 | 131.2 |
-| Clock loop-off skew (ps) | printed | specification | 32.13 | 90.16 | -25.74 | 84.34 |
-| Clock settled vctl (V) | printed | architecture | 0.4127 | 0.5672 | 0.3706 | 0.6384 |
+| Clock settled skew (ps) | <= 20 | specification | 3.147 | 6.388 | 5.505 | 3.97 |
+| Clock settling (ns) | <= 300 | specification | 44.04 | 92.32 | 62.84 | 74.99 |
+| Clock loop-off skew (ps) | printed | specification | 48.65 | 101.6 | -8.843 | 93.32 |
+| Clock settled vctl (V) | printed | architecture | 0.4164 | 0.5874 | 0.3696 | 0.6583 |
 
 The misses and failures of this run are the following:
 
@@ -122,15 +122,13 @@ With more operating-point iterations every `demux_timing` row holds at `ss_cold`
 
 ### 4.5 Clock receiver
 
-The clock receiver ran as `circuits/clkrx.sp` of revision c287021 (the version with the shared front end ahead of the replica split), unchanged on this branch. Its charge pump is being redesigned, so it was run and not changed. The table gives its figures from the run in section 3 (settled skew worst over the last 30 cycles, loop closed at 12 ns). The final skew and the path delay come from the same waveforms, read afterwards with `indar.clock_bench.settled`.
+The clock rows of section 3 come from a rerun of the clock bench alone on the balanced charge pump (`python3 -m indar.crossed --bench clock --jobs 1`, revision 8b16168, 2026-12-20, 11.6 CPU-minutes), and every clock row holds at every crossing. The first run, on `circuits/clkrx.sp` of revision c287021 (the earlier pump, whose up and down currents matched only near a `vctl` of 0.45 V), gave the figures below, which the balanced pump replaced.
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | Settled skew (ps) | ≤ 20 | 12.5 | 4.8 | 12.4 | 12.5 |
-| Final skew, mean of the window (ps) | | −12.2 | 4.3 | −11.9 | 12.2 |
-| Path delay, bench clock to `clk` (ps) | | 1135 | 961 | 1188 | 811 |
 | Settling to 5 ps (ns) | ≤ 300 | 63 | 164 | 166 | 131 |
 | Loop-off skew (ps) | printed | 32.1 | 90.2 | −25.7 | 84.3 |
 | Settled `vctl` (V) | | 0.413 | 0.567 | 0.371 | 0.638 |
 
-Every clock row holds at the crossings. The settled skew of about 12 ps at three crossings, negative at slow transistors and positive at `ff_wcs`, has the size and the signs that the pump's up to down imbalance away from a `vctl` of 0.45 V gives at the locked ss and ff corners. This run does not separate it further. At `ff_hot` and `ss_bcs` the loop took 164 ns and 166 ns to settle, longer than the 141 ns that the 200 ns run of `python3 -m indar.clock_bench settle` can resolve before its settled window, so that command would fail there. The crossed run therefore lasts 360 ns.
+The settled skew of about 12 ps at three crossings had the size and the signs of that pump's imbalance away from 0.45 V. With the balanced pump it falls to 3.1 to 6.4 ps, and the loop settles within 92 ns. The crossed run lasts 360 ns, so that a loop slower than the 200 ns mismatch run can resolve would still give its settled window.
