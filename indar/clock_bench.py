@@ -363,8 +363,17 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):
     start, stop = last_times[0], last_times[-1]
     time = wave["time"]
     inside = (time >= start) & (time <= stop)
-    settle_time = settling_time(times, skew, enable, final)
-    margin = float(start - enable - settle_time)
+    try:
+        settle_time = settling_time(times, skew, enable, final)
+    except ClockError as error:
+        if strict:
+            raise
+        print(f"clock bench: no settling time, {error}", file=sys.stderr)
+        settle_time = None
+
+    # A loop still moving at the end of the run settles later than the run's last edge,
+    # so its margin is at most the window start less that edge, and it gets no settling time.
+    margin = float(start - enable - settle_time) if settle_time is not None else float(start - times[-1])
     if strict and margin < 0:
         raise ClockError(f"the loop settled {-1e9 * margin:.1f} ns after the settled window began")
     vctl = time_average(time, wave["v(vctl)"], start, stop)
@@ -372,13 +381,14 @@ def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):
         "skew_ps": 1e12 * worst(last),
         "skew_final_ps": 1e12 * final,
         "skew_loop_off_ps": 1e12 * float(numpy.mean(skew[off])),
-        "settle_ns": 1e9 * settle_time,
         "settle_margin_ns": 1e9 * margin,
         "vctl_settled_v": vctl,
         "ripple_mv": 1e3 * float(numpy.ptp(wave["v(vctl)"][inside])),
         "path_delay_ps": 1e12 * path_delay(wave, vdd),
         "power_mw": 1e3 * vdd * time_average(time, wave["i(vrx)"], start, stop),
     }
+    if settle_time is not None:
+        figures["settle_ns"] = 1e9 * settle_time
     try:
         figures["vctl_phase_ps"] = 1e12 * rise_phase(wave, vctl, start, stop)
     except ClockError as error:

@@ -299,6 +299,16 @@ def test_settled_figures_fail_when_the_window_starts_before_settling():
     assert settled["settle_margin_ns"] == pytest.approx(160 - 12 - 30 * T / NS - settled["settle_ns"], abs=2)
 
 
+def test_settled_figures_of_a_runaway_loop():
+    wave = loop_wave(200 * NS, 160 * NS, final_skew=400 * PS)
+    with pytest.raises(ClockError, match="still outside the band"):
+        clock_bench.settled(wave, 1.2, with_tau=False)
+    runaway = clock_bench.settled(wave, 1.2, with_tau=False, strict=False)
+    assert "settle_ns" not in runaway
+    assert runaway["settle_margin_ns"] < -30 * T / NS + 2
+    assert runaway["skew_ps"] > 200
+
+
 # ----------------------------------------------------------------------------
 # Phase of the vctl ripple
 # ----------------------------------------------------------------------------
