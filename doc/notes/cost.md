@@ -180,3 +180,8 @@ The table gives the CPU time (user) of one run before and after, with its time p
 | pump DC sweeps (new, in `clock`) | | 3 s | 3 |
 
 The CI figures after the change scale the CI figures before it by the time points, because the clock decks spend 88 % or more of their points at the maximum step and a point costs the same. With the fault's three extra `clock` runs, CI changes by about −6.6 (`clock`), +11.4 (fault), −3.9 (`ramp`), −5 (`clock_mismatch`) and −4.8 (lane's settle) CPU-minutes, about 9 CPU-minutes less in all. `clock` (3.8 min against 3.5), the mismatch sample (2.0 min against 1.8) and `ramp` (14.7 min against 13) remain above their aims, and every clock deck is still above the simulation cost budget (2, 2 and 4 minutes).
+
+## Offset trim search, fewer bisections
+
+The untrimmed threshold now takes 10 bisections over ±150 mV (0.29 mV resolution) in place of 13, and each trim-code threshold 8 over ±20 mV (0.16 mV) in place of 10, well inside the 12 mV row. On mismatch seeds 3 and 7 at tt (standalone ngspice runs of the deck) the untrimmed offset read 14.00 and 17.36 mV against 14.12 and 17.30 mV, the trimmed offset 1.33 and 0.70 mV against 1.31 and 0.64 mV, with the same trim codes, and a sample took 24.4 s against 30.1 s (28 decisions against 35).
+
