@@ -32,38 +32,41 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. Until the CI run of this revision (`signoff run signoff/indar.toml`) is recorded, the table gives the runs of the design notes, each named in its last column, and leaves TBD where no such run is recorded. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.65 mV (tt) and 0.76 mV (ss) rms of noise and 1.0 ps rms of jitter.
+Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. The table gives the CI run of commit 0438713 (`signoff run signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. That run ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open, and caught all three planted faults. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.60 mV (tt) and 0.69 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
-| Row | Limit | tt | ss | ff | Run (schematic) |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | 0 of 128 | 0 of 128 | `python3 -m indar.lane --corner C`, held start |
-| Errors in the logic's PRBS checker (`lane`) | = 0 | TBD | TBD | TBD | CI run |
-| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | −1.72 ps | +0.62 ps | −3.60 ps | `python3 -m indar.lane --corner C`, held start |
-| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 88.5 mV | TBD | TBD | `python3 -m indar.lane --corner tt`, commit f8565f5 |
-| Model's eye against the transistors' (`lane`) | ≤ 20 % | 6.4 % | TBD | TBD | same |
-| Largest slicer distance from its transistor eye centre (`lane`) | printed | 14.4 mV | TBD | TBD | same |
-| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.09 pJ/bit | TBD | TBD | `python3 -m indar.lane --corner tt`, held start |
-| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 1.90 ps | 2.20 ps | 3.81 ps | `signoff sim signoff/indar.toml clock --corner C` |
-| Loop-off skew (`clock`) | printed | 69.3 ps | −2.8 ps | 94.2 ps | same bench, 150 ns reference run |
-| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.056 % | 0.078 % | 0.060 % | `signoff sim signoff/indar.toml clock --corner C` |
-| Loop time constant (`clock`) | ≤ 60 ns | 23.6 ns | 24.2 ns | 19.7 ns | same |
-| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.31 ps/mV | 1.05 ps/mV | 1.32 ps/mV | same bench, 150 ns reference run |
-| Loop settling to 5 ps (`clock`) | ≤ 300 ns | TBD | TBD | TBD | CI run |
-| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 3.84 ps | 7.37 ps | 4.75 ps | `signoff sim signoff/indar.toml ramp --corner C` |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 10.4 ps worst | 14.5 ps worst | | tt: `clock_mismatch`, 160 ns settle; ss: `make mismatch-ss` |
-| RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.987 | 0.960 | 0.979 | `python3 -m indar.ctle_bench --corner C`, commit 12b168e |
-| CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.51, 8.57 dB | 0.74, 9.16 dB | 0.33, 7.59 dB | same |
-| Slicer offset over 30 mismatch samples (`offset`) | ≤ 12 mV after trim | TBD | | | CI run |
-| Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 96.2 mV | 97.1 mV | 80.3 mV | `python3 -m indar.lane --model-only --corner C`, commit f8565f5 (ff e8fe2fb) |
-| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.137 UI | 0.123 UI | 0.648 UI | same |
-| Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | TBD | TBD | 0 | ff: commit e8fe2fb |
-| Failed logic bench cases (`logic`) | = 0 | TBD of 17 | | | CI run |
-| Unknown logic outputs after reset (`logic`) | = 0 | TBD | | | CI run |
-| Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | TBD | | | CI run |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | every corner |
+| Errors in the logic's PRBS checker (`lane`) | = 0 | 0 | every corner |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 3.59 ps | ff |
+| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 91.6 mV | ss (72.0 mV at ff, 86.9 mV at tt) |
+| Model's eye against the transistors' (`lane`) | ≤ 20 % | 11.1 % | ff |
+| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 5.33 mV | ss, odd low slicer |
+| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.06 pJ/bit | tt |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 3.81 ps | ff |
+| Loop-off skew (`clock`) | printed | 94.2 ps | ff (−2.8 ps at ss) |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 57.9 ns | tt |
+| Settled window after settling (`clock`) | ≥ 0 ns | 23.4 ns | tt |
+| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.078 % | ss |
+| Loop time constant (`clock`) | ≤ 60 ns | 24.2 ns | ss |
+| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.04 ps/mV | ss |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 7.37 ps | ss |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 10.4 ps | tt, sample 8 |
+| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 37.5 ns | tt, sample 7 |
+| RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.960 | ss |
+| CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.74, 9.16 dB | ss |
+| Slicer offset over 30 mismatch samples, after trim (`offset`) | ≤ 12 mV | 3.20 mV | tt, sample 12 |
+| Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
+| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.121 UI | ss, long route |
+| Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
+| Failed logic bench cases (`logic`) | = 0 | 0 of 17 | one run, no corner |
+| Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
+| Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
+| Setup and hold slack, routing violations and derate of the logic's flow (`flow`) | ≥ 0 ns, ≥ 0 ns, = 0, ≥ 5 % | not measured | open, flow not built |
 
-The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. Two budget lines of the duty loop are missed: the loop-off skew moves by 86.3 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss (1.5 ps line). At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed. The largest slicer distance at tt, 14.4 mV, exceeds the 3 mV that the eye budget gives to threshold placement.
+The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner (3.54 mV at tt, 5.33 mV at ss, 3.82 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 96.1 ps at tt and 129.5 ps at ss (20 to 80 %, loop off) against the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 86.3 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss (1.5 ps line), where the worst sample at ss, outside CI (`make mismatch-ss`), reads 14.5 ps. At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI: the search fault fails `logic_failures`, the boost-wiring fault `model_eye_slow`, and the swapped pump `skew_settled`. `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
+The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), and the swapped pump `skew_settled` (324 ps at ff). `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
 
 ## 3. Building and testing
 
@@ -72,7 +75,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | Command | What it does |
 |---|---|
 | `make channels` | regenerates both channel netlists and `doc/channel_loss.png` |
-| `make lane` | runs the whole transistor lane at typical, prints its figures and writes `doc/lane_eye_tt.png` |
+| `make lane` | runs the whole transistor lane at typical, prints its figures and writes `doc/lane_eye_tt.png` and `doc/margin_scan_tt.png` |
 | `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
 | `make bathtub` | trains the typical corner on the link model and writes `doc/bathtub_tt.png` |
 | `make mismatch-ss` | the ten mismatch samples of the clock settle at ss, outside CI (`JOBS` sets the parallel runs) |
@@ -84,7 +87,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | `make test` | CI's command: lint, channels, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`.
+CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 0438713 took 19 min 31 s of wall time and 105.5 CPU-minutes, within the 150 allowed.
 
 ## 4. Documents
 
