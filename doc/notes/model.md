@@ -198,4 +198,6 @@ Attempt 2 clocked the aperture, threshold and integration-time benches with the 
 
 Attempt 3 compares like with like. Training aims at the periodic stream's eye centres at the model's phase (−118.3, 3.4 and 117.4 mV at tt), but each phase of the lane sees only its 32 compared symbols, at its own instant. On those symbols the model itself puts the odd low eye centre 3.6 mV nearer zero than the target and the even low one 4.1 mV further out (both in the aperture frame), and the transistors follow. With that share taken out the odd low slicer lies 1.8 mV from its eye centre. The largest distance is now the even low slicer's, 3.2 mV, just above the 3 mV budget, and the attempt costs no simulation.
 
+The runs of this table predate the lane's held `vctl` start, so their odd phase sampled about 6.5 ps early. In the CI run of commit 0438713, which holds every change, the largest distance reads 3.5 mV at tt, 5.3 mV at ss and 3.8 mV at ff, above the 3 mV budget at every corner, and it stands as a listed miss.
+
 The even low distance is a property of one symbol. The transistors' even low eye centre is set by a level-0 sample (symbol 64) other than the model's (symbol 28), because the transistors depart from the model by amounts that vary by 7.1 mV from symbol to symbol on level 0 of the even phase, against 2.0 mV on level 3. The departure grows after the clock edge with the kickback (section 9.1), which the model does not hold. The ramp's resolution of ±2.5 mV on each threshold also lies close to the budget.
