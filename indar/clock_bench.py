@@ -179,6 +179,21 @@ def vctl_source(vctl):
     return f"vctl vctl 0 pwl({points})"
 
 
+def receiver_front():
+    """Termination behind the bench clock's 50 ohm, and the bias cell with its unused outputs loaded."""
+    unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
+    loads = "\n".join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused))
+    return f"""rckp ckp ckpad_p 50
+rckn ckn ckpad_n 50
+xterm ckpad_p ckpad_n ck_p ck_n vdd 0 rxterm
+
+* reference current and bias
+iref vdd iref 50u
+rref vdd iref 1meg
+xbias iref vdd 0 {' '.join(unused)} nb_clk bias
+{loads}"""
+
+
 def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP):
     """The clock receiver with its real load: three slicers and the divider on each phase."""
     half = T / 2 - EDGE
@@ -188,7 +203,6 @@ def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBE
         for index in range(3):
             slicers += [f"xs{phase}{index} dp dn rp rn {net} q{phase}{index} qb{phase}{index} vdd 0 slicer",
                         f"cq{phase}{index} q{phase}{index} 0 3f"]
-    unused = " ".join(["nb_ctle"] + [f"nb_dac{index}" for index in range(6)])
     return f"""INDAR clock receiver bench, {name}
 {ws.preamble()}
 * supply, clkrx measured apart
@@ -199,15 +213,7 @@ vrx  vdd vrx 0
 vckp ckp 0 pulse({low} {high} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
 vckn ckn 0 pulse({high} {low} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
 esrc src 0 ckp ckn 1
-rckp ckp ckpad_p 50
-rckn ckn ckpad_n 50
-xterm ckpad_p ckpad_n ck_p ck_n vdd 0 rxterm
-
-* reference current and bias
-iref vdd iref 50u
-rref vdd iref 1meg
-xbias iref vdd 0 {unused} nb_clk bias
-{chr(10).join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused.split()))}
+{receiver_front()}
 
 * device under test and loop control
 {enable_source(enable)}
@@ -264,7 +270,6 @@ def simulate(ws, name, stop, **options):
 
 def pump_deck(ws, name, vdd="{vdd}"):
     """The receiver with a static clock and vctl swept by a source, once in each steering state."""
-    unused = " ".join(["nb_ctle"] + [f"nb_dac{index}" for index in range(6)])
     low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
     sweep = f"dc vset {PUMP_LOW} {PUMP_HIGH} {PUMP_STEP:.4f}"
     probes = "i(vset) v(xrx.clk_r) v(xrx.clkb_r)"
@@ -275,15 +280,7 @@ def pump_deck(ws, name, vdd="{vdd}"):
 * static bench clock
 vckp ckp 0 {high}
 vckn ckn 0 {low}
-rckp ckp ckpad_p 50
-rckn ckn ckpad_n 50
-xterm ckpad_p ckpad_n ck_p ck_n vdd 0 rxterm
-
-* reference current and bias
-iref vdd iref 50u
-rref vdd iref 1meg
-xbias iref vdd 0 {unused} nb_clk bias
-{chr(10).join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused.split()))}
+{receiver_front()}
 
 * loop enabled, vctl from the bench
 vset vctl 0 0.5
