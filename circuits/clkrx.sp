@@ -49,8 +49,8 @@ xi4n    e      c      vss    vss  sg13_lv_nmos w=1.5u l=0.2u          $ light lo
 xi4p    e      c      vdd    vdd  sg13_lv_pmos w=3u   l=0.2u
 xi5n    f      e      vss    vss  sg13_lv_nmos w=2u   l=0.13u
 xi5p    f      e      vdd    vdd  sg13_lv_pmos w=4u   l=0.13u
-xi6n    d      f      vss    vss  sg13_lv_nmos w=6u   l=0.13u         $ drives both splitters
-xi6p    d      f      vdd    vdd  sg13_lv_pmos w=12u  l=0.13u
+xi6n    d      f      vss    vss  sg13_lv_nmos w=9u    l=0.13u ng=2    $ drives both splitters
+xi6p    d      f      vdd    vdd  sg13_lv_pmos w=18u   l=0.13u ng=3
 
 * ----------------------------------------------------------------------------
 * Main output
@@ -58,38 +58,38 @@ xi6p    d      f      vdd    vdd  sg13_lv_pmos w=12u  l=0.13u
 * splitter
 * Channel length 0.2 um in the splitter, because at 0.13 um the spread of
 * length alone gave several ps of main to replica skew.
-xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=1.8u l=0.2u          $ sets clk rise against clkb fall for the pump
-xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=6u   l=0.2u
-xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=3u   l=0.2u          $ pass gate in place of an inverter delay
-xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=6u   l=0.2u
-xkan_m  xa_m   xb_m   vss    vss  sg13_lv_nmos w=1.2u l=0.2u          $ weak cross-coupling aligns xa_m and xb_m
-xkap_m  xa_m   xb_m   vdd    vdd  sg13_lv_pmos w=2.4u l=0.2u
-xkbn_m  xb_m   xa_m   vss    vss  sg13_lv_nmos w=1.2u l=0.2u
-xkbp_m  xb_m   xa_m   vdd    vdd  sg13_lv_pmos w=2.4u l=0.2u
+xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u          $ sets clk rise against clkb fall for the pump
+xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u          $ clk fall, keeps the ss loop-off skew apart from the settled one
+xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u          $ pass gate in place of an inverter delay
+xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u
+xkan_m  xa_m   xb_m   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u          $ weak cross-coupling aligns xa_m and xb_m
+xkap_m  xa_m   xb_m   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
+xkbn_m  xb_m   xa_m   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
+xkbp_m  xb_m   xa_m   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
 
 * drivers
-xdan_m  clk    xa_m   vss    vss  sg13_lv_nmos w=3u   l=0.13u         $ about 80 fF a phase
-xdap_m  clk    xa_m   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u
-xdbn_m  clkb   xb_m   vss    vss  sg13_lv_nmos w=3u   l=0.13u
-xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u
+xdan_m  clk    xa_m   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2    $ about 110 fF a phase, 75 ps rise at ss
+xdap_m  clk    xa_m   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
+xdbn_m  clkb   xb_m   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2
+xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 
 * ----------------------------------------------------------------------------
 * Replica output
 * ----------------------------------------------------------------------------
 * A copy of the main output, device for device.
-xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=1.8u l=0.2u
-xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=6u   l=0.2u
-xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=3u   l=0.2u
-xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=6u   l=0.2u
-xkan_r  xa_r   xb_r   vss    vss  sg13_lv_nmos w=1.2u l=0.2u
-xkap_r  xa_r   xb_r   vdd    vdd  sg13_lv_pmos w=2.4u l=0.2u
-xkbn_r  xb_r   xa_r   vss    vss  sg13_lv_nmos w=1.2u l=0.2u
-xkbp_r  xb_r   xa_r   vdd    vdd  sg13_lv_pmos w=2.4u l=0.2u
+xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u
+xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u
+xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u
+xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u
+xkan_r  xa_r   xb_r   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
+xkap_r  xa_r   xb_r   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
+xkbn_r  xb_r   xa_r   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
+xkbp_r  xb_r   xa_r   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
 
-xdan_r  clk_r  xa_r   vss    vss  sg13_lv_nmos w=3u   l=0.13u
-xdap_r  clk_r  xa_r   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u
-xdbn_r  clkb_r xb_r   vss    vss  sg13_lv_nmos w=3u   l=0.13u
-xdbp_r  clkb_r xb_r   vdd    vdd  sg13_lv_pmos w=6u   l=0.13u
+xdan_r  clk_r  xa_r   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2
+xdap_r  clk_r  xa_r   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
+xdbn_r  clkb_r xb_r   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2
+xdbp_r  clkb_r xb_r   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 
 * dummy load, a copy of the lane's clock spine
 * On each phase, after the same wire: three slicer clock pins (tail NMOS and
