@@ -86,3 +86,62 @@ The ten fixed-seed mismatch samples of the `clock_mismatch` settle (seeds 1 to 1
 | 10 | 14.47 | 13.58 | 50.3 | 50.0 | 0.378 |
 
 The worst sample reads 14.5 ps. The settled mean spreads with a sigma of 6.5 ps over the ten samples, well above the 1.5 ps budgeted for random main to replica skew, and this run does not split it between the pump's random mismatch and the main to replica path. Samples 7 and 8 have a loop-off skew within 5 ps of their settled value, so their settling reads near zero.
+
+## Clock edge at the slicers and random main to replica skew
+
+With 3 um and 6 um drivers the clock at the slicer pins rose in 93.6 ps (20 to 80 %, `v(clk_s)` of the clock bench) at tt and 127.4 ps at ss, against the 80 ps of the level table. The settled skew of the ten fixed-seed mismatch samples at tt spread with a sigma of 5.2 ps (worst sample 10.4 ps, CI run of commit 0438713), against 1.5 ps budgeted for the random part of the main to replica skew. The splitters and drivers of both outputs were resized alike, device for device, in three attempts. The dummy load is unchanged.
+
+Every figure below comes from the schematic. Rises are measured on the bench's own waveform table with the 20 to 80 % rise of `indar.noise`, over the last 30 edges of the settle run. The mismatch figures come from `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10`, and "open-loop sigma" is a scratch run on the same seeds with `vctl` held at 0.53 V for 25 ns, which compares the main skew (`clk_s` against `clkb_s`) with the replica skew (`clk_r` against `clkb_r`) and so leaves out the loop and the pump. The power is that of `clkrx` at tt. The figures of the earlier sizing, other than the sigma and worst sample, come from the same commands run on it. No nominal clock run was made at tt for attempts 1 and 2, so their rise at tt comes from the open-loop run without mismatch and the power of attempt 1 is the mean of its ten samples.
+
+The table compares the attempts with the earlier sizing (widths in um, main and replica alike, splitter channels 0.2 um and drivers 0.13 um).
+
+| Sizing | Earlier | Attempt 1 | Attempt 2 | Attempt 3 (kept) |
+|---|---|---|---|---|
+| Driver NMOS, PMOS | 3, 6 | 7.5, 15 | 6, 12 | 6, 12 |
+| Splitter inverter NMOS, PMOS | 1.8, 6 | 3.6, 12 | 2.7, 9 | 2.7, 11 |
+| Splitter pass gate NMOS, PMOS | 3, 6 | 6, 12 | 4.5, 9 | 4.5, 9 |
+| Cross-coupling NMOS, PMOS | 1.2, 2.4 | 2.4, 4.8 | 1.8, 3.6 | 1.8, 3.6 |
+| Shared buffer `xi6` NMOS, PMOS | 6, 12 | 12, 24 | 9, 18 | 9, 18 |
+| Rise at `clk_s`, tt (ps) | 93.6 | 46.5 | 54.0 | 54.3 |
+| Rise at `clk_s`, ss (ps) | 127.4 | 63.2 | 73.3 | 73.6 |
+| Settled skew at tt, no mismatch (ps) | 1.90 | not run | not run | 2.21 |
+| Settled skew, mean of the ten samples at tt (ps) | not run | −0.99 | −0.57 | 0.74 |
+| Settled skew sigma, ten samples at tt (ps) | 5.2 | 4.60 | 4.60 | 4.50 |
+| Worst sample at tt (ps) | 10.4 | 8.89 | 8.76 | 7.24 |
+| Open-loop main to replica sigma at tt (ps) | 4.10 | 2.35 | 2.69 | 2.74 |
+| Power at tt (mW) | 1.139 | 1.54 | 1.35 | 1.361 |
+
+### Attempt 1
+
+The drivers were made 2.5 times wider (with fingers, to keep their drain capacitance down), the splitters twice as wide, and the shared buffer that drives both splitters twice as wide (the inverter ahead of it 1.5 times), so that the driver input edges stay sharp. The clock rose in 63.2 ps at ss, well inside the limit, and the open-loop main to replica sigma fell from 4.10 ps to 2.35 ps. In open-loop runs with the kit's mismatch switched off (`mm_ok=0`) on every device but one group, the drivers gave 1.40 ps of that sigma and the splitters 0.74 ps. The settled skew of the mismatch samples still spread by 4.60 ps, and the power rose by 0.40 mW, above the 0.3 mW allowed. The time constant at ss was not measured, because the loop-off skew (3.4 ps) lay within 5.6 ps of the settled skew (−2.2 ps) and the enable step left the skew inside the fit's floor.
+
+### Attempt 2
+
+The drivers went to twice and the splitters and buffer to 1.5 times the earlier widths, with the inverter ahead of the buffer back at its earlier size, which brought the power down to 1.35 mW (+0.21 mW). The clock rose in 73.3 ps at ss (78.9 ps at `clkb_s`). The open-loop sigma rose to 2.69 ps, while the settled sigma stayed at 4.60 ps. The time constant at ss was again not measured, with the loop-off skew at 0.5 ps and the settled skew at −1.5 ps.
+
+### Attempt 3
+
+The splitter inverter PMOS went from 9 um to 11 um in both outputs. It sets the clk fall, which the pump sees and the rise-to-rise skew does not, so it moves the settled `vctl` against the reset level. At ss the loop-off skew moved to −7.1 ps against a settled skew of 0.1 ps, and the time constant was fitted again (34.4 ns). The rise and the power hardly changed. The ten samples at tt settled with a sigma of 4.50 ps and a worst sample of 7.24 ps, and every sample met `skew_mismatch` and `settle_margin_mismatch`. This sizing is kept.
+
+### Kept sizing
+
+The clock rows of the kept circuit are given in the table, from `signoff sim signoff/indar.toml clock --corner C` on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Settled skew, worst of 30 cycles (ps) | 2.21 | 1.09 | 5.01 |
+| Loop-off skew (ps) | 65.9 | −7.1 | 90.1 |
+| Settling (ns) | 54.8 | 44.1 | 57.8 |
+| Time constant (ns) | 23.2 | 34.4 | 20.1 |
+| Gain (ps/mV) | 1.29 | 1.02 | 1.31 |
+| Pump mismatch at the settled `vctl` (%) | 0.056 | 0.079 | 0.061 |
+| Settle margin (ns) | 26.6 | 37.5 | 23.4 |
+| Settled `vctl` (V) | 0.529 | 0.378 | 0.654 |
+| Rise at `clk_s`, `clkb_s` (ps) | 54.3, 58.1 | 73.6, 77.9 | 40.9, 45.3 |
+| Power (mW) | 1.361 | 1.199 | 1.564 |
+
+The supply ramp from 1.14 V to 1.26 V at ss (`signoff sim signoff/indar.toml ramp --corner ss`) gave a largest skew of 6.9 ps against the 25 ps of `skew_supply_ramp`, with 0.35 ps just before the ramp and a loop-off skew of −9.3 ps at 1.14 V and 77.7 ps at 1.26 V. The loop-off skew therefore moved by 87.0 ps between the supply ends, above the 80 ps budget line for that change, which no row checks and which was not measured on the earlier sizing. The clock command cost 127 s of CPU at ss against 125 s before, and two mismatch samples 150 s against 172 s on a busier machine, so the cost notes are unchanged.
+
+The edge line of the level table is met at every corner, at 77.9 ps or less on either phase at ss. The random main to replica line is not met. Held open loop, the copied splitters and drivers now differ by 2.74 ps (1 sigma over the ten seeds, 4.10 ps with the earlier sizing), and holding `vctl` on each seed where the replica skew returns to its nominal value gives the same differences within 0.2 ps. In the model the channel length of every device spreads by 2 nm whatever its width, so the random delay of a 0.13 um driver follows its delay more than its gate area, and halving it again needs drive strength that the 0.3 mW allowance does not cover.
+
+The settled skew of the ten samples spread by 4.60 ps, 4.60 ps and 4.50 ps over the three attempts, although the open-loop figure fell by a third, so the copied outputs are not its only source. DC sweeps of the pump on the same seeds near their settled `vctl` gave up to down mismatches from −1.09 % to +0.87 % (seeds 2 and 8 above the 1 % budget line for every mismatch sample), a sigma of 2.5 ps of settled skew. A fit of the settled skew on the pump term and the open-loop difference still leaves 2.2 ps unexplained, so the split between the pump and the copied outputs is not settled by these runs.
