@@ -142,6 +142,6 @@ The clock rows of the kept circuit are given in the table, from `signoff sim sig
 
 The supply ramp from 1.14 V to 1.26 V at ss (`signoff sim signoff/indar.toml ramp --corner ss`) gave a largest skew of 6.9 ps against the 25 ps of `skew_supply_ramp`, with 0.35 ps just before the ramp and a loop-off skew of −9.3 ps at 1.14 V and 77.7 ps at 1.26 V. The loop-off skew therefore moved by 87.0 ps between the supply ends, above the 80 ps budget line for that change, which no row checks and which was not measured on the earlier sizing. The clock command cost 127 s of CPU at ss against 125 s before, and two mismatch samples 150 s against 172 s on a busier machine, so the cost notes are unchanged.
 
-The edge line of the level table is met at every corner, at 77.9 ps or less on either phase at ss. The random main to replica line is not met. Held open loop, the copied splitters and drivers now differ by 2.74 ps (1 sigma over the ten seeds, 4.10 ps with the earlier sizing), and holding `vctl` on each seed where the replica skew returns to its nominal value gives the same differences within 0.2 ps. In the model the channel length of every device spreads by 2 nm whatever its width, so the random delay of a 0.13 um driver follows its delay more than its gate area, and halving it again needs drive strength that the 0.3 mW allowance does not cover.
+The edge line of the level table is met at every corner, at 77.9 ps or less on either phase at ss. The random main to replica line is not met. Held open loop, the copied splitters and drivers now differ by 2.74 ps (1 sigma over the ten seeds, 4.10 ps with the earlier sizing), and holding `vctl` on each seed where the replica skew returns to its nominal value gives the same differences within 0.25 ps (2.69 ps sigma). In the model the channel length of every device spreads by 2 nm whatever its width, so the random delay of a 0.13 um driver follows its delay more than its gate area, and halving it again needs drive strength that the 0.3 mW allowance does not cover.
 
 The settled skew of the ten samples spread by 4.60 ps, 4.60 ps and 4.50 ps over the three attempts, although the open-loop figure fell by a third, so the copied outputs are not its only source. DC sweeps of the pump on the same seeds near their settled `vctl` gave up to down mismatches from −1.09 % to +0.87 % (seeds 2 and 8 above the 1 % budget line for every mismatch sample), a sigma of 2.5 ps of settled skew. A fit of the settled skew on the pump term and the open-loop difference still leaves 2.2 ps unexplained, so the split between the pump and the copied outputs is not settled by these runs.
