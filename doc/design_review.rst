@@ -55,7 +55,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Random mismatch between the main and the replica receiver was neither budgeted nor simulated.
      - costs margin
      - A budget of 1.5 ps sigma with input pairs of about 7 µm², and a mismatch row.
-     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``), and ``make mismatch-ss`` at ss. The input-pair budget was superseded by case C1. The settled skew of the samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss, above the 1.5 ps line, while the worst sample stays within 20 ps, and that miss is listed in ``signoff/pending``.
+     - ``clock_mismatch`` over 10 fixed-seed samples (row ``skew_mismatch``), and ``make mismatch-ss`` at ss. The input-pair budget was superseded by case C1. The settled skew of the samples spreads with a sigma of 4.5 ps at tt after the splitters and drivers were resized (5.2 ps before, 6.5 ps at ss on the earlier drivers), above the 1.5 ps line, while the worst sample stays within 20 ps. The copied outputs alone give 2.7 ps open loop, and the pump's random up-to-down mismatch (up to 1.09 %) most of the rest, and that miss is listed in ``signoff/pending``.
    * - R9
      - Bring-up had no failure path after offset calibration.
      - costs diagnosability
@@ -115,12 +115,12 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The charge pump balanced only near ``vctl`` = 0.45 V, which left 16.9 ps of settled skew at ss and 13.0 ps at ff before mismatch.
      - can miss ``skew_settled``; misses the 10 ps stretch row
      - A replica pump branch, with its switches closed, is held at ``vctl`` by an amplifier that sets the gate of both up sources, so up equals down at whatever ``vctl`` the loop settles to.
-     - ``clock`` prints both currents at the settled ``vctl`` from DC sweeps of 0.3 V to 0.75 V (row ``pump_mismatch``, own, at most 1 %); ``make mismatch-ss`` runs the ten mismatch samples at ss, recorded in the datasheet.
+     - ``clock`` prints both currents at the settled ``vctl`` from DC sweeps of 0.3 V to 0.75 V (row ``pump_mismatch``, own, at most 1 %); ``make mismatch-ss`` runs the ten mismatch samples at ss, recorded in the datasheet. With mismatch the pump's up and down differ by up to 1.09 % on two of ten seeds at tt, above the 1 % that the budget sets for every sample, which is listed in ``signoff/pending``.
    * - E3
      - The loop's time constant at ss (13.3 ns) was not a trusted fit.
      - leaves a budget unshown
      - τ is fitted from the largest error after enable to the first cycle within the band plus the settled ripple, and the fit fails on fewer than 8 points, a growing error or a residual above 0.1.
-     - ``clock`` prints τ and ``tau_residual`` at every corner (row ``loop_time_constant``, own, at most 60 ns); pytests on a known exponential with ripple, too few points and a large residual.
+     - ``clock`` prints τ and ``tau_residual`` at every corner (row ``loop_time_constant``, own, at most 60 ns); pytests on a known exponential with ripple, too few points and a large residual. At ss the loop-off skew lies within a few ps of the settled skew, so the fit has little to work on there; a driver sizing that brought them within 6 ps left no fit and failed the row, and the kept sizing fits 34 ns.
    * - X1
      - At the crossed corners the CTLE's level mismatch fell to 0.895 at ss, 1.14 V, −25 °C, and further figures missed the architecture's budgets there.
      - blocks ``rlm_short`` on silicon at a legal corner
