@@ -32,41 +32,41 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. The table gives the CI run of commit 0438713 (`signoff run signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. That run ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open, and caught all three planted faults. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.60 mV (tt) and 0.69 mV (ss) rms of noise and 1.0 ps rms of jitter.
+Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. The table gives the CI run of commit e775ec0 (`signoff run signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. That run ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open, and caught all three planted faults. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.62 mV (tt) and 0.72 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | every corner |
 | Errors in the logic's PRBS checker (`lane`) | = 0 | 0 | every corner |
-| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 3.59 ps | ff |
-| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 91.6 mV | ss (72.0 mV at ff, 86.9 mV at tt) |
-| Model's eye against the transistors' (`lane`) | ≤ 20 % | 11.1 % | ff |
-| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 5.33 mV | ss, odd low slicer |
-| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.06 pJ/bit | tt |
-| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 3.81 ps | ff |
-| Loop-off skew (`clock`) | printed | 94.2 ps | ff (−2.8 ps at ss) |
-| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 57.9 ns | tt |
-| Settled window after settling (`clock`) | ≥ 0 ns | 23.4 ns | tt |
-| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.078 % | ss |
-| Loop time constant (`clock`) | ≤ 60 ns | 24.2 ns | ss |
-| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.04 ps/mV | ss |
-| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 7.37 ps | ss |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 10.4 ps | tt, sample 8 |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 4.71 ps | ff |
+| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 90.9 mV | ss (71.4 mV at ff, 85.9 mV at tt) |
+| Model's eye against the transistors' (`lane`) | ≤ 20 % | 12.1 % | ff |
+| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 6.25 mV | ss, odd low slicer |
+| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.14 pJ/bit | tt |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 5.01 ps | ff |
+| Loop-off skew (`clock`) | printed | 90.1 ps | ff (−7.1 ps at ss) |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 57.8 ns | ff |
+| Settled window after settling (`clock`) | ≥ 0 ns | 23.4 ns | ff |
+| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.079 % | ss |
+| Loop time constant (`clock`) | ≤ 60 ns | 34.4 ns | ss |
+| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.02 ps/mV | ss |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 6.93 ps | ss |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 7.24 ps | tt, sample 3 |
 | Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 37.5 ns | tt, sample 7 |
 | RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.960 | ss |
 | CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.74, 9.16 dB | ss |
 | Slicer offset over 30 mismatch samples, after trim (`offset`) | ≤ 12 mV | 3.20 mV | tt, sample 12 |
 | Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
-| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.121 UI | ss, long route |
+| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.120 UI | ss, long route |
 | Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
 | Failed logic bench cases (`logic`) | = 0 | 0 of 17 | one run, no corner |
 | Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
 | Setup and hold slack, routing violations and derate of the logic's flow (`flow`) | ≥ 0 ns, ≥ 0 ns, = 0, ≥ 5 % | not measured | open, flow not built |
 
-The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner (3.54 mV at tt, 5.33 mV at ss, 3.82 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 96.1 ps at tt and 129.5 ps at ss (20 to 80 %, loop off) against the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 86.3 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 5.2 ps at tt and 6.5 ps at ss (1.5 ps line), where the worst sample at ss, outside CI (`make mismatch-ss`), reads 14.5 ps. At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
+The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.73 mV and 6.25 mV, 1.02 mV at ff) after three recorded attempts. The clock receiver's splitters and drivers were resized so that the clock at the slicer pins rises in 57.0 ps at tt, 76.4 ps at ss and 43.7 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.0 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 4.50 ps at tt (1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), and the swapped pump `skew_settled` (324 ps at ff). `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
+The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), and the swapped pump `skew_settled` (320 ps at ff). `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
 
 ## 3. Building and testing
 
@@ -87,7 +87,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | `make test` | CI's command: lint, channels, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 0438713 took 19 min 31 s of wall time and 105.5 CPU-minutes, within the 150 allowed.
+CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit e775ec0 took 19 min 30 s of wall time and 106.8 CPU-minutes, within the 150 allowed.
 
 ## 4. Documents
 
