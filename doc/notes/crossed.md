@@ -58,10 +58,10 @@ The table gives every figure of `make crossed` at revision cc7db53, started 2026
 | Demux order errors, state 1 | <= 0 | architecture | 0 (rerun) | 0 | 0 | 0 |
 | Offset untrimmed, worst of 3 (mV) | printed | specification | 31.1 | 34.53 | 33.82 | 28.51 |
 | Offset trimmed, worst of 3 (mV) | <= 12 | specification | 1.855 | 0.8008 | 1.348 | 1.035 |
-| Clock settled skew (ps) | <= 20 | specification | 3.147 | 6.388 | 5.505 | 3.97 |
-| Clock settling (ns) | <= 300 | specification | 44.04 | 92.32 | 62.84 | 74.99 |
-| Clock loop-off skew (ps) | printed | specification | 48.65 | 101.6 | -8.843 | 93.32 |
-| Clock settled vctl (V) | printed | architecture | 0.4164 | 0.5874 | 0.3696 | 0.6583 |
+| Clock settled skew (ps) | <= 20 | specification | 2.883 | 7.906 | 5.224 | 4.168 |
+| Clock settling (ns) | <= 300 | specification | 40.91 | 92.32 | 72.21 | 73.42 |
+| Clock loop-off skew (ps) | printed | specification | 45.02 | 95.96 | -12.96 | 88.03 |
+| Clock settled vctl (V) | printed | architecture | 0.4146 | 0.5839 | 0.3662 | 0.6552 |
 
 The misses and failures of this run are the following:
 
@@ -122,7 +122,7 @@ With more operating-point iterations every `demux_timing` row holds at `ss_cold`
 
 ### 4.5 Clock receiver
 
-The clock rows of section 3 come from a rerun of the clock bench alone on the balanced charge pump (`python3 -m indar.crossed --bench clock --jobs 1`, revision 8b16168, 2026-12-20, 11.6 CPU-minutes), and every clock row holds at every crossing. The first run, on `circuits/clkrx.sp` of revision c287021 (the earlier pump, whose up and down currents matched only near a `vctl` of 0.45 V), gave the figures below, which the balanced pump replaced.
+The clock rows of section 3 come from a rerun of the clock bench alone on the balanced charge pump with the resized splitters and drivers (`python3 -m indar.crossed --bench clock --jobs 2`, circuit of commit e775ec0, 2026-12-20, 10.8 CPU-minutes), and every clock row holds at every crossing: settled skew 2.9 to 7.9 ps, settling 41 to 92 ns. A rerun on the balanced pump with the earlier drivers (revision 8b16168, 11.6 CPU-minutes) gave 3.1 to 6.4 ps and 44 to 92 ns. The first run, on `circuits/clkrx.sp` of revision c287021 (the earlier pump, whose up and down currents matched only near a `vctl` of 0.45 V), gave the figures below, which the balanced pump replaced.
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
