@@ -131,4 +131,4 @@ The clock rows of section 3 come from a rerun of the clock bench alone on the ba
 | Loop-off skew (ps) | printed | 32.1 | 90.2 | −25.7 | 84.3 |
 | Settled `vctl` (V) | | 0.413 | 0.567 | 0.371 | 0.638 |
 
-The settled skew of about 12 ps at three crossings had the size and the signs of that pump's imbalance away from 0.45 V. With the balanced pump it falls to 3.1 to 6.4 ps, and the loop settles within 92 ns. The crossed run lasts 360 ns, so that a loop slower than the 200 ns mismatch run can resolve would still give its settled window.
+The settled skew of about 12 ps at three crossings had the size and the signs of that pump's imbalance away from 0.45 V. With the balanced pump it falls to 3.1 to 6.4 ps (2.9 to 7.9 ps with the resized drivers), and the loop settles within 92 ns. The crossed run lasts 360 ns, so that a loop slower than the 200 ns mismatch run can resolve would still give its settled window.
