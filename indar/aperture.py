@@ -198,10 +198,7 @@ rnbk  nbk 0 10k
 * bench transmitter, straight to the pads
 vtxp  txp 0 pwl({positive})
 vtxn  txn 0 pwl({negative})
-rtxp  txp txp_r 50
-rtxn  txn txn_r 50
-cacp  txp_r pad_p 100n
-cacn  txn_r pad_n 100n
+{spice.transmitter('pad_p', 'pad_n')}
 xterm pad_p pad_n in_p in_n vdd 0 rxterm
 xctle in_p in_n ctle_p ctle_n vcm {" ".join(bits)} 0 vdd 0 nbc ctle
 

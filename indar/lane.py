@@ -90,10 +90,7 @@ def bench_sources(levels, clock_delay, vctl, route="long"):
 * bench transmitter, 50 ohm per side, 100 nF coupling
 vtxp txp 0 pwl({positive})
 vtxn txn 0 pwl({negative})
-rtxp txp txp_r 50
-rtxn txn txn_r 50
-cacp txp_r chin_p 100n
-cacn txn_r chin_n 100n
+{spice.transmitter('chin_p', 'chin_n')}
 {channel_lines(route)[1]}
 
 * bench clock, 0.4 Vppd, 50 ohm a side
@@ -146,7 +143,7 @@ def ac_deck(ws, boosts, route):
     include, channel = channel_lines(route)
     lines = [f"INDAR lane small-signal transfer, {route} route\n{ws.preamble(with_lane=True)}{include}",
              "vtxp txp 0 dc 0.6 ac 0.5", "vtxn txn 0 dc 0.6 ac 0.5 180",
-             "rtxp txp txp_r 50", "rtxn txn txn_r 50", "cacp txp_r chin_p 100n", "cacn txn_r chin_n 100n",
+             spice.transmitter("chin_p", "chin_n"),
              channel,
              "vckp ckpad_p 0 0.7", "vckn ckpad_n 0 0.9",
              "iref vdd iref 50u", "rref vdd iref 1meg", "vdd vdd 0 {vdd}",

@@ -120,6 +120,12 @@ class Workspace:
         return values(text), text
 
 
+def transmitter(far_p, far_n):
+    """The bench transmitter's 50 ohm a side and 100 nF coupling, from txp and txn to the far nets."""
+    return (f"rtxp txp txp_r 50\nrtxn txn txn_r 50\n"
+            f"cacp txp_r {far_p} 100n\ncacn txn_r {far_n} 100n")
+
+
 def values(text):
     """The 'name = number' lines of an ngspice log, the last of each name."""
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}
