@@ -6,13 +6,17 @@ JOBS    ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all layout channels lane model bathtub logic-case training-plot mismatch-ss lint logic crossed test pytest signoff pending clean
+.PHONY: all layout layout-plot channels lane model bathtub logic-case training-plot mismatch-ss lint logic crossed test pytest signoff pending clean
 
 all: channels
 
 # clock receiver layout, build/gds/clkrx.gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clkrx.py
+
+# picture of the drawn block for the datasheet
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 # generated channel netlists, ladders and fits, and their loss plot
 channels:
@@ -58,7 +62,7 @@ crossed: channels
 pytest: channels
 	$(PYTHON) -m pytest -q tests
 
-signoff: channels
+signoff: channels layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
