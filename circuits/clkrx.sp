@@ -59,9 +59,9 @@ xi6p    d      f      vdd    vdd  sg13_lv_pmos w=18u   l=0.13u ng=3
 * Channel length 0.2 um in the splitter, because at 0.13 um the spread of
 * length alone gave several ps of main to replica skew.
 xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u          $ sets clk rise against clkb fall for the pump
-xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u          $ clk fall, keeps the ss loop-off skew apart from the settled one
-xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u          $ pass gate in place of an inverter delay
-xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u
+xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4    $ clk fall, keeps the ss loop-off skew apart from the settled one, folded to the row height
+xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2    $ pass gate in place of an inverter delay, folded to the row height
+xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3    $ folded to the row height
 xkan_m  xa_m   xb_m   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u          $ weak cross-coupling aligns xa_m and xb_m
 xkap_m  xa_m   xb_m   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
 xkbn_m  xb_m   xa_m   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
@@ -78,9 +78,9 @@ xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 * ----------------------------------------------------------------------------
 * A copy of the main output, device for device.
 xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u
-xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u
-xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u
-xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u
+xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4
+xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2
+xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3
 xkan_r  xa_r   xb_r   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
 xkap_r  xa_r   xb_r   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.2u
 xkbn_r  xb_r   xa_r   vss    vss  sg13_lv_nmos w=1.8u  l=0.2u
@@ -92,28 +92,23 @@ xdbn_r  clkb_r xb_r   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2
 xdbp_r  clkb_r xb_r   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 
 * dummy load, a copy of the lane's clock spine
-* On each phase, after the same wire: three slicer clock pins (tail NMOS and
-* four precharge PMOS each) and the divider's clock pin (two NMOS, two PMOS).
-rwc_r   clk_r  clks_r  10                                           $ wire estimate
-rwcb_r  clkb_r clkbs_r 10                                           $ wire estimate
-cwc1_r  clk_r   vss    8f                                           $ wire estimate
-cwc2_r  clks_r  vss    8f                                           $ wire estimate
-cwcb1_r clkb_r  vss    8f                                           $ wire estimate
-cwcb2_r clkbs_r vss    8f                                           $ wire estimate
+* On each phase: three slicer clock pins (tail NMOS and four precharge PMOS
+* each) and the divider's clock pin (two NMOS, two PMOS). The layout reaches
+* them through 100 um of drawn Metal3 spine, so the wire comes from extraction.
 
-xlsn_r  vss    clks_r  vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
-xlsp_r  vdd    clks_r  vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
-xldn1_r vss    clks_r  vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xldn2_r vss    clks_r  vss    vss  sg13_lv_nmos w=0.6u l=0.13u
-xldp1_r vdd    clks_r  vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
-xldp2_r vdd    clks_r  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
+xlsn_r  vss    clk_r   vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
+xlsp_r  vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
+xldn1_r vss    clk_r   vss    vss  sg13_lv_nmos w=1u   l=0.13u
+xldn2_r vss    clk_r   vss    vss  sg13_lv_nmos w=0.6u l=0.13u
+xldp1_r vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
+xldp2_r vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
 
-xlbsn_r vss    clkbs_r vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
-xlbsp_r vdd    clkbs_r vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
-xlbdn1_r vss   clkbs_r vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xlbdn2_r vss   clkbs_r vss    vss  sg13_lv_nmos w=0.6u l=0.13u
-xlbdp1_r vdd   clkbs_r vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
-xlbdp2_r vdd   clkbs_r vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
+xlbsn_r vss    clkb_r vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
+xlbsp_r vdd    clkb_r vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
+xlbdn1_r vss   clkb_r vss    vss  sg13_lv_nmos w=1u   l=0.13u
+xlbdn2_r vss   clkb_r vss    vss  sg13_lv_nmos w=0.6u l=0.13u
+xlbdp1_r vdd   clkb_r vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
+xlbdp2_r vdd   clkb_r vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Charge pump and loop capacitor
