@@ -401,7 +401,7 @@ def draw_outputs():
         l0, l1 = length(spine(65.0)), length(spine(66.0))
         pts = spine(round(65.0 + (100.0 - l0) / (l1 - l0), 2))
         assert abs(length(pts) - 100.0) < 0.05 and runs[-1] == x_tap[net]
-        wire("Metal3", pts, 0.9)
+        wire("Metal3", pts, 0.9)                # 10 ohm, as the lane's estimate
         via(x_tap[net], 57.5, "Metal2", "Metal3", cols=2)
         box("Metal3", x_tap[net] - 0.45, BUS[net][0] - 0.15, x_tap[net] + 0.45, 57.5)
         bus_tap(net, x_tap[net])
