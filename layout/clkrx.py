@@ -103,32 +103,35 @@ def strips(cell):
     return [(a / 1000, b / 1000) for a, b in spans]
 
 
-def mos(kind, x, y, w, l, ng=1):
+def mos(kind, x, y, w, l, ng=1, flip=False):
     """A transistor of ng fingers with its active's lower left corner at (x, y).
 
     Returns the points to wire to: g (gate pad centre), s and d (bar centres, with
-    the bars' x spans as s_x and d_x) and the device's outline as box.
+    the bars' x spans as s_x and d_x) and the device's outline as box. With flip
+    the gate bar and drain bar go below the fingers and the source bar above.
     """
     wf = w / ng
     cell = pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     sp = strips(cell)
     # gate: a poly bar over the fingers' upper ends, contact at the left
-    yg = y + wf + 0.30
+    yg = y - 0.30 if flip else y + wf + 0.30
     gx = x - 0.35
-    box("GatPoly", gx - 0.15, y + wf + 0.15, x + sp[-1][0] - 0.11, y + wf + 0.45)
+    box("GatPoly", gx - 0.15, yg - 0.15, x + sp[-1][0] - 0.11, yg + 0.15)
     via(gx, yg, "GatPoly", "Metal1")
     # sources (even strips) down to a bar, drains (odd strips) up to a bar
     src, drn = sp[0::2], sp[1::2]
-    for a, b in src:
+    low, high = (drn, src) if flip else (src, drn)
+    for a, b in low:
         box("Metal1", x + a, y - 0.45, x + b, y + 0.1)
-    for a, b in drn:
+    for a, b in high:
         box("Metal1", x + a, y + wf - 0.1, x + b, y + wf + 0.45)
-    box("Metal1", x + src[0][0], y - 0.45, x + src[-1][1], y - 0.25)
-    box("Metal1", x + drn[0][0], y + wf + 0.25, x + drn[-1][1], y + wf + 0.45)
+    box("Metal1", x + low[0][0], y - 0.45, x + low[-1][1], y - 0.25)
+    box("Metal1", x + high[0][0], y + wf + 0.25, x + high[-1][1], y + wf + 0.45)
     if kind == "pmos":
         box("NWell", x - 0.7, y - 0.8, x + sp[-1][1] + 0.31, y + wf + 0.8)
-    return {"g": (gx, yg), "s": (x + (src[0][0] + src[-1][1]) / 2, y - 0.35),
-            "d": (x + (drn[0][0] + drn[-1][1]) / 2, y + wf + 0.35),
+    ys, yd = (y + wf + 0.35, y - 0.35) if flip else (y - 0.35, y + wf + 0.35)
+    return {"g": (gx, yg), "s": (x + (src[0][0] + src[-1][1]) / 2, ys),
+            "d": (x + (drn[0][0] + drn[-1][1]) / 2, yd),
             "s_x": (x + src[0][0], x + src[-1][1]), "d_x": (x + drn[0][0], x + drn[-1][1]),
             "box": (x - 0.5, y - 0.45, x + sp[-1][1], y + wf + 0.45)}
 
@@ -176,7 +179,257 @@ def draw_channel():
 # stages and the buffer that drives both splitters (region FRONT)
 # ----------------------------------------------------------------------------
 def draw_front():
-    pass
+    def drop(net, x, y, bottom="Metal1"):
+        """A supply or bias wire from (x, y) down to its bus."""
+        via(x, y, bottom, "Metal3")
+        wire("Metal3", [(x, y), (x, BUS[net][0])])
+        bus_tap(net, x)
+
+    def tie(kind, x1, y1, x2, y2):
+        """A tap trimmed to a whole number of contact pitches, so that its end
+        contacts keep their enclosure."""
+        if x2 - x1 >= y2 - y1:
+            x2 = x1 + 0.36 * int((x2 - x1) / 0.36)
+        else:
+            y2 = y1 + 0.36 * int((y2 - y1) / 0.36)
+        tap(kind, x1, y1, x2, y2)
+
+    def gate_via(g):
+        """A gate pad lifted to Metal2, with Metal1 enough for its area."""
+        box("Metal1", g[0] - 0.15, g[1] - 0.25, g[0] + 0.15, g[1] + 0.2)
+        via(g[0], g[1], "Metal1", "Metal2")
+
+    # ------------------------------------------------------------------
+    # Bias and tail array
+    # ------------------------------------------------------------------
+    # Five rows of 1u/1u units: the diode and vrst sink, then the tail's 40
+    # in four rows of ten. Gates on a Metal1 spine at the left (nbias), tail
+    # drains on a spine at the right, sources to vss through Metal3 columns.
+    xa, y0, pitch = 9.35, 51.3, 2.3
+    rail_lo, rail_hi = 50.3, 50.75
+    rail_y = (rail_lo + rail_hi) / 2
+    tie("p", 7.5, rail_lo, 25.2, rail_hi)
+    box("Metal2", 7.52, rail_lo + 0.05, 25.1, rail_hi - 0.05)
+    for x in (11.0, 19.0):
+        via(x, rail_y, "Metal1", "Metal2", cols=2)
+
+    nb = mos("nmos", xa, y0, 4, 1, ng=4)
+    nr = mos("nmos", xa + 6.5, y0, 4, 1, ng=4)
+    for dev in (nb, nr):
+        box("Metal1", dev["s_x"][0], rail_lo + 0.05, dev["s_x"][1], y0 - 0.25)
+    # diode: drain bar out to both gate pads
+    box("Metal1", nb["g"][0] - 0.13, y0 + 1.25, nr["g"][0] + 0.13, y0 + 1.45)
+    # vrst out on Metal2 to its own column right of the array
+    via(nr["d"][0], nr["d"][1], "Metal1", "Metal2", cols=2)
+    wire("Metal2", [nr["d"], (25.0, nr["d"][1])])
+    drop("vrst", 25.0, nr["d"][1], "Metal2")
+
+    rows = [mos("nmos", xa, y0 + pitch * i, 10, 1, ng=10) for i in range(1, 5)]
+    xt = xa + 14.6
+    for row in rows:
+        box("Metal1", row["d_x"][1], row["d"][1] - 0.1, xt + 0.08, row["d"][1] + 0.1)
+        for x in (13.0, 21.0):
+            via(x, row["s"][1], "Metal1", "Metal3")
+    box("Metal1", xt - 0.08, rows[0]["d"][1] - 0.1, xt + 0.08, rows[-1]["d"][1] + 0.1)
+    for x in (13.0, 21.0):
+        drop("vss", x, rail_y)
+        wire("Metal3", [(x, rail_y), (x, rows[-1]["s"][1])])
+
+    # nbias spine on Metal1, down to its bus at x = 9
+    wire("Metal1", [nb["g"], rows[-1]["g"]])
+    drop("nbias", nb["g"][0], nb["g"][1])
+
+    # ------------------------------------------------------------------
+    # Input pair
+    # ------------------------------------------------------------------
+    # Units of two fingers in the order A B B A, so that both devices share
+    # one centroid, with a dummy finger at each end of the row.
+    yp = rows[-1]["box"][3] + 0.65
+    p0 = xa + 2.12                                  # A B B A centred on the array
+    units = [("p", p0), ("n", p0 + 2.6), ("n", p0 + 5.2), ("p", p0 + 7.8)]
+    pair = [(side, mos("nmos", x, yp, 8, 0.5, ng=2)) for side, x in units]
+    # tail: a Metal1 plate from the top tail row to the pair's sources
+    box("Metal1", pair[0][1]["s_x"][0], rows[-1]["d"][1] - 0.1, pair[-1][1]["s_x"][1], yp - 0.25)
+
+    # dummies tied to vss, to the tap columns at the row ends
+    for xd, edge in ((p0 - 1.9, -1), (p0 + 10.6, 1)):
+        dm = mos("nmos", xd, yp, 4, 0.5)
+        xv = xd - 0.35 if edge < 0 else xd + 1.53
+        box("Metal1", min(xv, dm["g"][0]) - 0.13, yp + 4.25, max(xv, dm["d_x"][1]) + 0.08, yp + 4.45)
+        box("Metal1", min(xv, dm["s_x"][0]) - 0.08, yp - 0.45, max(xv, dm["s_x"][1]) + 0.08, yp - 0.25)
+        box("Metal1", xv - 0.08, yp - 0.45, xv + 0.08, yp + 4.45)
+        xc = 8.08 if edge < 0 else 24.52
+        box("Metal1", min(xv, xc), yp + 1.9, max(xv, xc), yp + 2.1)
+    for xc in (7.5, 24.5):
+        tie("p", xc, rail_hi, xc + 0.6, yp + 4.4)
+        box("Metal1", xc + 0.02, rail_lo + 0.02, xc + 0.58, rail_hi + 0.1)
+
+    # tracks above the pair. Each input lies next to its own drain's track,
+    # so that both sides see the same coupling.
+    t_md, t_ckp, t_ckn, t_a = (yp + 5.0 + 0.5 * i for i in range(4))
+    x_end = pair[-1][1]["g"][0]
+    for track in (t_ckp, t_ckn):
+        wire("Metal2", [(0.3, track), (x_end, track)])
+    wire("Metal2", [(pair[0][1]["d"][0], t_md), (pair[-1][1]["d"][0], t_md)])
+    for side, dev in pair:
+        gx, gy = dev["g"]
+        track = t_ckp if side == "p" else t_ckn
+        wire("Metal1", [(gx, gy), (gx, track)])
+        via(gx, track, "Metal1", "Metal2")
+        dx, dy = dev["d"]
+        track = t_md if side == "p" else t_a
+        wire("Metal1", [(dx, dy), (dx, track)])
+        via(dx, track, "Metal1", "Metal2")
+
+    # ports: both pins at the left edge, drawn alike
+    via(0.3, t_ckp, "Metal2", "Metal3")
+    via(0.3, t_ckn, "Metal2", "Metal3")
+    wire("Metal3", [(0.3, t_ckp), (0.3, t_ckp - 0.8)])
+    wire("Metal3", [(0.3, t_ckn), (0.3, t_ckn + 0.8)])
+    label("Metal3", "ck_p", 0.3, t_ckp - 0.55)
+    label("Metal3", "ck_n", 0.3, t_ckn + 0.55)
+
+    # ------------------------------------------------------------------
+    # Loads
+    # ------------------------------------------------------------------
+    # Diode and mirror side by side, over the pair's first A and B units:
+    # the diode's gate strap and the mirror's drain then drop straight onto
+    # those units' drain wires.
+    yl = t_a + 0.9
+    xl = pair[1][1]["d"][0] - 3.23
+    ldd = mos("pmos", xl, yl, 8, 0.3, ng=2, flip=True)
+    lda = mos("pmos", xl + 2.4, yl, 8, 0.3, ng=2, flip=True)
+    box("Metal1", ldd["g"][0] - 0.13, yl - 0.45, lda["g"][0] + 0.13, yl - 0.25)
+    x_md = pair[0][1]["d"][0]
+    wire("Metal1", [(x_md, t_md), (x_md, yl - 0.35)])
+    wire("Metal1", [lda["d"], (lda["d"][0], t_a)])
+
+    # vdd rail with its well tie
+    vdd_y = yl + 5.4
+    tie("n", xl - 0.6, vdd_y - 0.5, 17.6, vdd_y + 0.5)
+    box("NWell", xl - 0.84, yl - 0.8, 17.84, vdd_y + 0.74)
+    box("Metal2", xl - 0.58, vdd_y - 0.25, 17.3, vdd_y + 0.25)
+    for dev in (ldd, lda):
+        box("Metal1", dev["s_x"][0], dev["s"][1] - 0.1, dev["s_x"][1], vdd_y)
+    via(xl + 1.0, vdd_y, "Metal1", "Metal2", cols=2)
+    drop("vdd", 17.0, vdd_y)
+
+    # ------------------------------------------------------------------
+    # Restoring inverter, starved stages and buffers
+    # ------------------------------------------------------------------
+    # NMOS below and PMOS above a common middle at y = 70, gates facing it,
+    # so that every stage's input and output stay in the gap between rows.
+    yn, yq, ym = 69.0, 71.0, 70.0
+    chain = [("mpr", 2, 0.5, 1, None), ("i1", 3, 0.2, 1, (1.5, 0.2, 1)),
+             ("s2p", 2, 0.13, 1, (0.5, 0.13, 1)), ("m7", 1.6, 0.5, 1, None),
+             ("m6", 1, 0.5, 1, None), ("s3p", 2, 0.13, 1, (2, 0.13, 1)),
+             ("m8", 6, 0.5, 2, None), ("i4", 3, 0.2, 1, (1.5, 0.2, 1)),
+             ("i5", 4, 0.13, 1, (2, 0.13, 1)), ("i6", 18, 0.13, 3, (9, 0.13, 2))]
+
+    # Columns packed from the left (finger pitch l + 0.38 um, 0.75 um from the
+    # last strip to the next gate pad), then moved right against x = 49.3 and
+    # back to the nearest place where xm7's gate lies on a vctl column.
+    xs, x = {}, 0.0
+    for name, w, l, ng, _ in chain:
+        xs[name] = x
+        x += ng * (l + 0.38) + 0.23 + 0.75
+    shift = 49.3 - (x - 0.75)
+    shift -= (xs["m7"] - 0.35 + shift - 1.0) % 4.0
+    xs = {k: v + shift for k, v in xs.items()}
+
+    p, n = {}, {}
+    for name, w, l, ng, nw in chain:
+        p[name] = mos("pmos", xs[name], yq, w, l, ng, flip=True)
+        if nw:
+            n[name] = mos("nmos", xs[name], yn - nw[0] / nw[2], *nw)
+
+    # supplies: vss rail under the NMOS row, vdd rail over the PMOS row
+    x_lo, x_hi = p["mpr"]["box"][0] - 0.3, 49.7
+    vss_y, vdd_y = 63.3, 78.5
+    tie("p", x_lo, vss_y - 0.3, x_hi, vss_y + 0.3)
+    tie("n", x_lo, vdd_y - 0.5, x_hi, vdd_y + 0.5)
+    box("NWell", x_lo - 0.3, yq - 0.8, x_hi + 0.24, vdd_y + 0.74)
+    for y in (vss_y, vdd_y):
+        box("Metal2", x_lo + 0.02, y - 0.25, x_hi - 0.02, y + 0.25)
+        for xv in (x_lo + 1.0, 36.0, 42.0):
+            via(xv, y, "Metal1", "Metal2", cols=2)
+    for dev in n.values():
+        box("Metal1", dev["s_x"][0], vss_y, dev["s_x"][1], dev["s"][1] + 0.1)
+    for name in ("mpr", "i1", "s2p", "s3p", "i4", "i5", "i6"):
+        dev = p[name]
+        box("Metal1", dev["s_x"][0], dev["s"][1] - 0.1, dev["s_x"][1], vdd_y)
+    drop("vss", 45.0, vss_y)
+    drop("vdd", 49.0, vdd_y)
+
+    # inputs: a Metal1 spine from each NMOS gate up to its PMOS gate
+    for name in ("i1", "s2p", "s3p", "i4", "i5", "i6"):
+        wire("Metal1", [n[name]["g"], p[name]["g"]])
+
+    # a from the mirror's drain to the restoring inverter
+    g = p["i1"]["g"][0]
+    box("Metal1", g - 0.145, t_a - 0.1, g + 0.145, n["i1"]["g"][1] + 0.08)
+    via(g, t_a, "Metal1", "Metal2")
+    wire("Metal2", [(x_md, t_a), (g, t_a)])
+
+    def out(name):
+        """Joins a column's drains and returns the x of the join."""
+        xd = n[name]["d"][0]
+        box("Metal1", xd - 0.08, n[name]["d"][1], xd + 0.08, p[name]["d"][1])
+        return xd
+
+    def line(x1, x2):
+        box("Metal1", x1 - 0.08, ym - 0.08, x2 + 0.08, ym + 0.08)
+
+    # s1, then b through the controlled stage
+    line(out("i1"), p["s2p"]["g"][0])
+    xb = n["s2p"]["d"][0]
+    box("Metal1", xb - 0.08, n["s2p"]["d"][1], xb + 0.08, ym)
+    for name in ("m7", "m6"):
+        xd = p[name]["d"][0]
+        box("Metal1", xd - 0.08, ym, xd + 0.08, p[name]["d"][1])
+    line(xb, p["s3p"]["g"][0])
+
+    # p2: switch drain up and over to the starved pair's sources
+    yp2 = 73.6
+    for dev in (p["s2p"], p["s3p"]):
+        box("Metal1", dev["d_x"][0], dev["box"][3] - 0.55, dev["d_x"][1], yp2 + 0.1)
+    box("Metal1", p["s2p"]["d_x"][0], yp2 - 0.1, p["m6"]["s_x"][1], yp2 + 0.1)
+    for name in ("m7", "m6"):
+        sx = p[name]["s_x"]
+        box("Metal1", sx[0], p[name]["s"][1], sx[1], yp2 + 0.1)
+
+    # c through the fixed stage, p3 over to xm8's sources
+    xc = n["s3p"]["d"][0]
+    box("Metal1", xc - 0.08, n["s3p"]["d"][1], xc + 0.08, ym)
+    xd = p["m8"]["d"][0]
+    box("Metal1", xd - 0.08, ym, xd + 0.08, p["m8"]["d"][1])
+    line(xc, p["i4"]["g"][0])
+    box("Metal1", p["s3p"]["d_x"][0], yp2 - 0.1, p["m8"]["s_x"][0] + 0.16, yp2 + 0.1)
+
+    # e and f
+    line(out("i4"), p["i5"]["g"][0])
+    line(out("i5"), p["i6"]["g"][0])
+
+    # d: a Metal1 plate between the output drains and a wide Metal2 to x = 50
+    d_lo = p["i6"]["d_x"][0] - 0.08
+    box("Metal1", d_lo, n["i6"]["d"][1] - 0.1, p["i6"]["d_x"][1], p["i6"]["d"][1] + 0.1)
+    via((d_lo + p["i6"]["d_x"][1]) / 2, ym, "Metal1", "Metal2", cols=3, rows=2)
+    box("Metal2", d_lo, ym - 0.3, 50.0, ym + 0.3)
+
+    # vrst: the diode's gate to its drain, a Metal2 track over the gates
+    g = p["mpr"]["g"]
+    box("Metal1", g[0] - 0.13, yq - 0.45, p["mpr"]["d_x"][1], yq - 0.25)
+    via(g[0], g[1], "Metal1", "Metal2")
+    for name in ("m6", "m8"):
+        gate_via(p[name]["g"])
+    wire("Metal2", [g, p["m8"]["g"]])
+    x_vrst = p["m7"]["g"][0] + 4.0
+    drop("vrst", x_vrst, g[1], "Metal2")
+
+    # vctl: up beside xm7, then down to its bus
+    g = p["m7"]["g"]
+    wire("Metal1", [g, (g[0], 72.2)])
+    drop("vctl", g[0], 72.2)
 
 
 # ----------------------------------------------------------------------------
