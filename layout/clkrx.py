@@ -304,11 +304,19 @@ def draw_front():
     wire("Metal1", [(x_md, t_md), (x_md, yl - 0.35)])
     wire("Metal1", [lda["d"], (lda["d"][0], t_a)])
 
-    # vdd rail with its well tie
+    # dummies tied to vdd at both ends
     vdd_y = yl + 5.4
-    tie("n", xl - 0.6, vdd_y - 0.5, 17.6, vdd_y + 0.5)
-    box("NWell", xl - 0.84, yl - 0.8, 17.84, vdd_y + 0.74)
-    box("Metal2", xl - 0.58, vdd_y - 0.25, 17.3, vdd_y + 0.25)
+    for xd, edge in ((xl - 1.7, -1), (xl + 4.74, 1)):
+        dm = mos("pmos", xd, yl, 4, 0.3, flip=True)
+        xv = xd - 0.35 if edge < 0 else xd + 1.25
+        box("Metal1", min(xv, dm["g"][0]) - 0.13, yl - 0.45, max(xv, dm["d_x"][1]), yl - 0.25)
+        box("Metal1", xv - 0.08, yl - 0.45, xv + 0.08, vdd_y)
+        box("Metal1", dm["s_x"][0], dm["s"][1] - 0.1, dm["s_x"][1], vdd_y)
+
+    # vdd rail with its well tie
+    tie("n", xl - 2.4, vdd_y - 0.5, xl + 6.5, vdd_y + 0.5)
+    box("NWell", xl - 2.64, yl - 0.8, xl + 6.64, vdd_y + 0.74)
+    box("Metal2", xl - 2.38, vdd_y - 0.25, xl + 6.1, vdd_y + 0.25)
     for dev in (ldd, lda):
         box("Metal1", dev["s_x"][0], dev["s"][1] - 0.1, dev["s_x"][1], vdd_y)
     via(xl + 1.0, vdd_y, "Metal1", "Metal2", cols=2)
