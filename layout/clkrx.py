@@ -202,10 +202,10 @@ def draw_front():
     # ------------------------------------------------------------------
     # Bias and tail array
     # ------------------------------------------------------------------
-    # Five rows of 1u/1u units: the diode and vrst sink, then the tail's 40
-    # in four rows of ten. Gates on a Metal1 spine at the left (nbias), tail
-    # drains on a spine at the right, sources to vss through Metal3 columns.
-    xa, y0, pitch = 9.35, 51.3, 2.3
+    # Five rows of 1u/1u units, the diode and the vrst sink under the tail's
+    # four rows of ten, so that all three mirror devices share one array.
+    # Tail rows are flipped in turn so that pairs of rows share a vss bar.
+    xa, y0 = 9.35, 51.3
     rail_lo, rail_hi = 50.3, 50.75
     rail_y = (rail_lo + rail_hi) / 2
     tie("p", 7.5, rail_lo, 25.2, rail_hi)
@@ -224,12 +224,14 @@ def draw_front():
     wire("Metal2", [nr["d"], (25.0, nr["d"][1])])
     drop("vrst", 25.0, nr["d"][1], "Metal2")
 
-    rows = [mos("nmos", xa, y0 + pitch * i, 10, 1, ng=10) for i in range(1, 5)]
+    rows = [mos("nmos", xa, y0 + dy, 10, 1, ng=10, flip=flip)
+            for dy, flip in ((2.3, True), (4.0, False), (6.3, True), (8.0, False))]
     xt = xa + 14.6
     for row in rows:
         box("Metal1", row["d_x"][1], row["d"][1] - 0.1, xt + 0.08, row["d"][1] + 0.1)
+    for y in sorted({round(row["s"][1], 3) for row in rows}):
         for x in (13.0, 21.0):
-            via(x, row["s"][1], "Metal1", "Metal3")
+            via(x, y, "Metal1", "Metal3")
     box("Metal1", xt - 0.08, rows[0]["d"][1] - 0.1, xt + 0.08, rows[-1]["d"][1] + 0.1)
     for x in (13.0, 21.0):
         drop("vss", x, rail_y)
@@ -264,8 +266,8 @@ def draw_front():
         tie("p", xc, rail_hi, xc + 0.6, yp + 4.4)
         box("Metal1", xc + 0.02, rail_lo + 0.02, xc + 0.58, rail_hi + 0.1)
 
-    # tracks above the pair. Each input lies next to its own drain's track,
-    # so that both sides see the same coupling.
+    # Tracks above the pair, each input next to its own drain, so that both
+    # sides see the same coupling.
     t_md, t_ckp, t_ckn, t_a = (yp + 5.0 + 0.5 * i for i in range(4))
     x_end = pair[-1][1]["g"][0]
     for track in (t_ckp, t_ckn):
@@ -292,9 +294,8 @@ def draw_front():
     # ------------------------------------------------------------------
     # Loads
     # ------------------------------------------------------------------
-    # Diode and mirror side by side, over the pair's first A and B units:
-    # the diode's gate strap and the mirror's drain then drop straight onto
-    # those units' drain wires.
+    # Diode and mirror side by side over the first A and B units, whose drain
+    # wires then run straight up into them.
     yl = t_a + 0.9
     xl = pair[1][1]["d"][0] - 3.23
     ldd = mos("pmos", xl, yl, 8, 0.3, ng=2, flip=True)
@@ -328,6 +329,7 @@ def draw_front():
     # NMOS below and PMOS above a common middle at y = 70, gates facing it,
     # so that every stage's input and output stay in the gap between rows.
     yn, yq, ym = 69.0, 71.0, 70.0
+    # column: PMOS w, l, ng and the NMOS under it
     chain = [("mpr", 2, 0.5, 1, None), ("i1", 3, 0.2, 1, (1.5, 0.2, 1)),
              ("s2p", 2, 0.13, 1, (0.5, 0.13, 1)), ("m7", 1.6, 0.5, 1, None),
              ("m6", 1, 0.5, 1, None), ("s3p", 2, 0.13, 1, (2, 0.13, 1)),
