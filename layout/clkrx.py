@@ -205,9 +205,13 @@ def draw_front():
     # Five rows of 1u/1u units, the diode and the vrst sink under the tail's
     # four rows of ten, so that all three mirror devices share one array.
     # Tail rows are flipped in turn so that pairs of rows share a vss bar.
-    xa, y0 = 9.35, 51.3
-    rail_lo, rail_hi = 50.3, 50.75
+    xa, y0 = 9.35, 52.9
+    rail_lo, rail_hi = 51.9, 52.35
     rail_y = (rail_lo + rail_hi) / 2
+
+    # well tie along the lower edge, on the loads' vdd column at x = 17
+    tie("n", 7.5, 50.3, 25.2, 51.3)
+    via(17.0, 50.8, "Metal1", "Metal3")
     tie("p", 7.5, rail_lo, 25.2, rail_hi)
     box("Metal2", 7.52, rail_lo + 0.05, 25.1, rail_hi - 0.05)
     for x in (11.0, 19.0):
@@ -377,7 +381,8 @@ def draw_front():
 
     # a from the mirror's drain to the restoring inverter
     g = p["i1"]["g"][0]
-    box("Metal1", g - 0.145, t_a - 0.1, g + 0.145, n["i1"]["g"][1] + 0.08)
+    gy = n["i1"]["g"][1]
+    box("Metal1", g - 0.145, min(t_a, gy) - 0.105, g + 0.145, max(t_a, gy) + 0.105)
     via(g, t_a, "Metal1", "Metal2")
     wire("Metal2", [(x_md, t_a), (g, t_a)])
 
