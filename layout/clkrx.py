@@ -5,8 +5,9 @@
 # Writes build/gds/clkrx.gds. The kit's PCells draw every device; wires are
 # written here by coordinates, in um. Each device has its gate contact at its
 # upper left, its sources joined by a Metal1 bar below the fingers and its
-# drains by a Metal1 bar above them; wires between devices run on Metal2
-# (horizontal) and Metal3 (vertical), supplies on Metal4.
+# drains by a Metal1 bar above them, all mirrored top to bottom when flipped;
+# wires between devices run on Metal2 (horizontal) and Metal3 (vertical),
+# supplies on Metal4.
 import os
 import pya
 
@@ -113,12 +114,12 @@ def mos(kind, x, y, w, l, ng=1, flip=False):
     wf = w / ng
     cell = pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     sp = strips(cell)
-    # gate: a poly bar over the fingers' upper ends, contact at the left
+    # gate: a poly bar over the fingers' ends, contact at the left
     yg = y - 0.30 if flip else y + wf + 0.30
     gx = x - 0.35
     box("GatPoly", gx - 0.15, yg - 0.15, x + sp[-1][0] - 0.11, yg + 0.15)
     via(gx, yg, "GatPoly", "Metal1")
-    # sources (even strips) down to a bar, drains (odd strips) up to a bar
+    # sources (even strips) and drains (odd strips) to bars on opposite sides
     src, drn = sp[0::2], sp[1::2]
     low, high = (drn, src) if flip else (src, drn)
     for a, b in low:
