@@ -684,10 +684,16 @@ def draw_pump():
     pass
 
 
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
 draw_channel()
 draw_front()
 draw_outputs()
 draw_pump()
+
+# joins between regions
+box("NWell", 49.9, 78.55, 50.3, 79.24)       # the front and output wells, both on vdd
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 print(f"clkrx: wrote {OUT}")
