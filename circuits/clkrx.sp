@@ -146,7 +146,8 @@ xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * output mux
 xmon    vctl   en     vpump  vss  sg13_lv_nmos w=8u   l=0.13u         $ wide, its drop at the pump current shifts the skew
-xmop    vctl   enb    vpump  vdd  sg13_lv_pmos w=8u   l=0.13u
++ ng=4                                                              $ folded to fit the pump's rows
+xmop    vctl   enb    vpump  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4    $ folded like xmon
 xmfn    vdump  enb    vpump  vss  sg13_lv_nmos w=2u   l=0.13u         $ carries the pump only while the loop is off
 xmfp    vdump  en     vpump  vdd  sg13_lv_pmos w=2u   l=0.13u
 
@@ -170,13 +171,14 @@ xbm     vbp    vctl   bt     bt   sg13_lv_pmos w=4u   l=1u
 xbna    ba     ba     vss    vss  sg13_lv_nmos w=1u   l=2u            $ small, its pole far above the crossover
 xbnb    vbp    ba     vss    vss  sg13_lv_nmos w=1u   l=2u
 xcvbp   vbp    vdd    cap_cmim w=12u l=12u                          $ 210 fF against kickback from the up source
-xrz     vrep   rz     vss    rppd w=0.5u  l=120u  b=0               $ 62 kohm
+xrza    vrep   rzm    vss    rppd w=0.5u  l=60u   b=0               $ 62 kohm in two 60 um segments, as drawn
+xrzb    rzm    rz     vss    rppd w=0.5u  l=60u   b=0
 xcz     rz     vctl   cap_cmim w=20u l=20u                          $ 600 fF, zero near 4 MHz
 
 * vdump follower
 xfbt    ft     vrst   vdd    vdd  sg13_lv_pmos w=4u   l=0.5u        $ about 40 uA, twice the steered current
-xfbp    fa     vctl   ft     vdd  sg13_lv_pmos w=8u   l=1u            $ PMOS input for vctl near 0.5 V
-xfbm    vdump  vdump  ft     vdd  sg13_lv_pmos w=8u   l=1u
+xfbp    fa     vctl   ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ PMOS input for vctl near 0.5 V, folded to fit the pump's rows
+xfbm    vdump  vdump  ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ folded like xfbp
 xfna    fa     fa     vss    vss  sg13_lv_nmos w=4u   l=1u            $ mirror load
 xfnb    vdump  fa     vss    vss  sg13_lv_nmos w=4u   l=1u
 xcdump  vdump  vss    cap_cmim w=6u  l=6u                           $ 55 fF, keeps the follower stable
