@@ -219,7 +219,7 @@ def draw_pump():
     def device(kind, x, y, w, l, ng=1):
         dev = mos(kind, x, y, w, l, ng)
         gx, gy = dev["g"]
-        box("Metal1", gx - 0.2, gy - 0.15, gx + 0.13, gy + 0.15)   # M1.d
+        box("Metal1", gx - 0.2, gy - 0.15, gx + 0.13, gy + 0.15)   # gate pad to the Metal1 area
         return dev
 
     # ------------------------------------------------------------------
@@ -403,10 +403,12 @@ def draw_pump():
     via(*rsu["s"], "Metal1", "Metal3")
     wire("Metal3", [rsu["s"], (rsu["s"][0], 19.9)])
     via(rsu["s"][0], 19.9, "Metal2", "Metal3")
-    for dev in (rsd, rsu):                             # vrep
-        via(*dev["d"], "Metal1", "Metal4")
-        wire("Metal4", [dev["d"], (92.0, dev["d"][1])])
-        via(92.0, dev["d"][1], "Metal3", "Metal4")
+    via(*rsd["d"], "Metal1", "Metal4")                 # vrep
+    via(*rsu["d"], "Metal1", "Metal4")
+    wire("Metal4", [rsd["d"], (92.0, rsd["d"][1])])
+    wire("Metal4", [rsu["d"], (92.0, rsu["d"][1])])
+    via(92.0, rsd["d"][1], "Metal3", "Metal4")
+    via(92.0, rsu["d"][1], "Metal3", "Metal4")
     wire("Metal3", [(92.0, rsd["d"][1]), (92.0, 37.0)])
     via(92.0, 37.0, "Metal3", "Metal4")
     wire("Metal4", [(34.65, 37.0), (92.0, 37.0)])
