@@ -151,13 +151,13 @@ PUMP = (0.0, 0.0, W, 40.0)
 FRONT = (0.0, 50.0, 50.0, 90.0)
 OUTPUTS = (50.0, 50.0, W, 90.0)
 BUS = {                                      # y centre, width, x span
-    "vss":    (41.5, 2.0, (0.0, W)),         # supplies 2 um wide, block average 1.1 mA
+    "vss":    (41.5, 2.0, (0.0, W)),         # block average 1.1 mA
     "vctl":   (43.2, 0.4, (0.0, W)),
     "nbias":  (44.0, 0.4, (0.0, W)),
-    "vrst":   (44.8, 0.4, (0.0, W)),         # quiet nets between vctl and the clocks
-    "clkb_r": (46.0, 0.4, (50.0, W)),
-    "clk_r":  (46.8, 0.4, (50.0, W)),
-    "vdd":    (48.5, 2.0, (0.0, W)),
+    "vrst":   (44.8, 0.4, (0.0, W)),
+    "vdd":    (46.3, 1.6, (0.0, W)),         # shields vrst and vctl from the clocks
+    "clkb_r": (47.8, 0.4, (78.0, 82.0)),     # only between their risers
+    "clk_r":  (48.6, 0.4, (56.0, 84.0)),
 }
 
 
