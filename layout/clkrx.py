@@ -156,8 +156,8 @@ BUS = {                                      # y centre, width, x span
     "nbias":  (44.0, 0.4, (0.0, W)),
     "vrst":   (44.8, 0.4, (0.0, W)),
     "vdd":    (46.3, 1.6, (0.0, W)),         # shields vrst and vctl from the clocks
-    "clkb_r": (47.8, 0.4, (78.0, 82.0)),     # only between their risers
-    "clk_r":  (48.6, 0.4, (56.0, 84.0)),
+    "clkb_r": (47.8, 0.4, (78.0, 84.0)),     # only over the risers
+    "clk_r":  (48.6, 0.4, (56.0, 84.0)),     # only over the risers
 }
 
 
