@@ -689,7 +689,7 @@ def draw_pump():
     def tie_off(dev, rail_y):
         # dummy: gate, source and drain on one Metal1 plate down to its rail
         x1, y1, x2, y2 = dev["box"]
-        box("Metal1", x1 + 0.02, rail_y, dev["d_x"][1], y2)
+        box("Metal1", x1 + 0.02, rail_y, max(dev["d_x"][1], dev["s_x"][1], x2 - 0.02), y2)
 
     def cap(x, y, size):
         pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
@@ -705,10 +705,31 @@ def draw_pump():
         for m in METALS[METALS.index(bottom) + 1:METALS.index("Metal5")]:
             box(m, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
-    def device(kind, x, y, w, l, ng=1):
-        dev = mos(kind, x, y, w, l, ng)
+    def mirror(kind, x, y, w, l):
+        # one finger drawn like mos() but reflected left to right: gate contact
+        # at the upper right, drain strip at the left
+        cell = pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng="1")
+        (sa, sb), (da, db) = strips(cell)[1], strips(cell)[0]
+        right = strips(cell)[-1][1] + 0.07
+        yg, gx = y + w + 0.30, x + right + 0.35
+        box("GatPoly", x + strips(cell)[0][1] + 0.11, yg - 0.15, gx + 0.15, yg + 0.15)
+        via(gx, yg, "GatPoly", "Metal1")
+        box("Metal1", x + sa, y - 0.45, x + sb, y + 0.1)
+        box("Metal1", x + da, y + w - 0.1, x + db, y + w + 0.45)
+        if kind == "pmos":
+            box("NWell", x - 0.31, y - 0.8, x + right + 0.7, y + w + 0.8)
+        return {"g": (gx, yg), "s": (x + (sa + sb) / 2, y - 0.35),
+                "d": (x + (da + db) / 2, y + w + 0.35),
+                "s_x": (x + sa, x + sb), "d_x": (x + da, x + db),
+                "box": (x + da - 0.07, y - 0.45, x + right + 0.5, y + w + 0.45)}
+
+    def device(kind, x, y, w, l, ng=1, mirrored=False):
+        dev = mirror(kind, x, y, w, l) if mirrored else mos(kind, x, y, w, l, ng)
         gx, gy = dev["g"]
-        box("Metal1", gx - 0.2, gy - 0.15, gx + 0.13, gy + 0.15)   # gate pad to the Metal1 area
+        if mirrored:
+            box("Metal1", gx - 0.13, gy - 0.15, gx + 0.2, gy + 0.15)
+        else:
+            box("Metal1", gx - 0.2, gy - 0.15, gx + 0.13, gy + 0.15)   # gate pad to the Metal1 area
         return dev
 
     # ------------------------------------------------------------------
@@ -738,66 +759,72 @@ def draw_pump():
     wire("Metal3", [(15, 21.2), bus_tap("vdd", 15)])
 
     # ------------------------------------------------------------------
-    # down reference and sources, nmos: D A B C C B A D
+    # down reference and sources, nmos: D A C B B C A D
     # ------------------------------------------------------------------
-    # A = xcnd, B = xcpd2, C = xcpd2's replica xrpd2, common centroid so
-    # that a gradient moves the three currents alike.
-    order1 = "DABCCBAD"
-    n = [device("nmos", 3.0 + 7.6 * i, Y1, 3, 6) for i in range(8)]
+    # A = xcnd, B = xcpd2, C = its replica xrpd2, common centroid. The right
+    # half is mirrored, so the two B drains face each other in the middle and
+    # the down steering pair sits right above them.
+    order1 = "DACBBCAD"
+    n = [device("nmos", 38.9 + 7.6 * i, Y1, 3, 6, mirrored=i > 3) for i in range(8)]
     for dev, role in zip(n, order1):
         if role == "D":
             tie_off(dev, 0.7)
             continue
         strap(dev["s"], 0.7)
-        wire("Metal2", [dev["g"], (dev["g"][0], 6.0)])
-        if role != "B":
-            via(*dev["g"], "Metal1", "Metal2")
-    wire("Metal2", [(n[1]["g"][0], 6.0), (n[6]["d"][0], 6.0)])   # cr2
+    for i in (1, 2, 3, 6, 5):                          # cr2, split around the steering
+        if i != 3:
+            via(*n[i]["g"], "Metal1", "Metal2")
+        wire("Metal2", [n[i]["g"], (n[i]["g"][0], 6.0)])
     for i in (1, 6):
         via(*n[i]["d"], "Metal1", "Metal2")
         wire("Metal2", [n[i]["d"], (n[i]["d"][0], 6.0)])
+    wire("Metal2", [(12.0, 6.0), (n[3]["g"][0], 6.0)])
+    wire("Metal2", [(n[5]["g"][0], 6.0), (n[6]["g"][0], 6.0)])
+    wire("Metal2", [(n[3]["g"][0], 8.4), (n[5]["g"][0], 8.4)])
+    wire("Metal2", [(n[5]["g"][0], 6.0), (n[5]["g"][0], 8.4)])
 
     # down source xcpd2, one contact a line
-    cpd_a, cpd_b = n[2], n[5]
+    cpd_a, cpd_b = n[3], n[4]
     via(*cpd_a["g"], "Metal1", "Metal2")
     via(*cpd_b["g"], "Metal1", "Metal2")
-    via(*cpd_a["d"], "Metal1", "Metal3")
-    via(*cpd_b["d"], "Metal1", "Metal3")
-    wire("Metal3", [cpd_a["d"], (cpd_a["d"][0], 6.8)])
-    wire("Metal3", [cpd_b["d"], (cpd_b["d"][0], 6.8)])
-    via(cpd_a["d"][0], 6.8, "Metal2", "Metal3")
-    via(cpd_b["d"][0], 6.8, "Metal2", "Metal3")
+    via(cpd_a["g"][0], 6.0, "Metal2", "Metal3")
+    wire("Metal3", [(cpd_a["g"][0], 6.0), (cpd_a["g"][0], 8.4)])
+    via(cpd_a["g"][0], 8.4, "Metal2", "Metal3")
+    box("Metal2", cpd_b["g"][0] - 0.15, cpd_b["g"][1] - 0.25, cpd_b["g"][0] + 0.15, cpd_b["g"][1] + 0.25)
+    via(*cpd_b["g"], "Metal2", "Metal3")
+    wire("Metal3", [cpd_b["g"], (cpd_b["g"][0], 8.4)])
+    via(cpd_b["g"][0], 8.4, "Metal2", "Metal3")
 
-    for i in (3, 4):                                   # rd
+    for i in (2, 5):                                   # rd
         via(*n[i]["d"], "Metal1", "Metal3")
         wire("Metal3", [n[i]["d"], (n[i]["d"][0], 7.6)])
         via(n[i]["d"][0], 7.6, "Metal2", "Metal3")
-    wire("Metal2", [(n[2]["d"][0], 6.8), (78.0, 6.8)])
-    wire("Metal2", [(n[3]["d"][0], 7.6), (90.15, 7.6)])
+    wire("Metal2", [(n[2]["d"][0], 7.6), (n[5]["d"][0], 7.6)])
 
     # down reference input
-    cnr = device("nmos", 64.5, Y1, 2, 1, ng=2)
+    cnr = device("nmos", 33.0, Y1, 2, 1, ng=2)
     strap((cnr["s_x"][0] + 0.08, cnr["s"][1]), 0.7)
     strap((cnr["s_x"][1] - 0.08, cnr["s"][1]), 0.7)
-    via(*cnr["g"], "Metal1", "Metal2")
-    wire("Metal2", [cnr["g"], (63.0, cnr["g"][1])])
-    via(63.0, cnr["g"][1], "Metal2", "Metal3")
-    wire("Metal3", [(63.0, cnr["g"][1]), bus_tap("nbias", 63)])
+    via(*cnr["g"], "Metal1", "Metal4")                 # over its own drain
+    wire("Metal4", [cnr["g"], (43.0, cnr["g"][1])])
+    via(43.0, cnr["g"][1], "Metal3", "Metal4")
+    wire("Metal3", [(43.0, cnr["g"][1]), bus_tap("nbias", 43)])
     via(*cnr["d"], "Metal1", "Metal3")
     wire("Metal3", [cnr["d"], (cnr["d"][0], 8.4)])
     via(cnr["d"][0], 8.4, "Metal2", "Metal3")
-    wire("Metal2", [(35.5, 8.4), (cnr["d"][0], 8.4)])  # cr1
+    wire("Metal2", [(cnr["d"][0], 8.4), (35.5, 8.4)])  # cr1
     via(35.5, 8.4, "Metal2", "Metal3")
     wire("Metal3", [(35.5, 8.4), (35.5, 18.3)])
     via(35.5, 18.3, "Metal2", "Metal3")
 
     # ------------------------------------------------------------------
-    # pmos mirrors and up sources: D A B B A D C E E C D
+    # pmos mirrors and up sources: D A B B A D, D E C C E D
     # ------------------------------------------------------------------
-    # A = xcpr, B = xcpm; C = xcpu2, E = its replica xrpu2, interdigitated
-    # so that the replica sees the same gradient as the up source.
-    order2 = "DABBADCEECD"
-    p = [device("pmos", 3.0 + 6.6 * i, Y2, 5, 5) for i in range(11)]
+    # A = xcpr, B = xcpm; C = xcpu2, E = its replica xrpu2. The up group's
+    # right half is mirrored like the nmos row.
+    order2 = "DABBADDECCED"
+    xs = [3.0 + 6.6 * i for i in range(6)] + [60.0 + 6.6 * i for i in range(6)]
+    p = [device("pmos", x, Y2, 5, 5, mirrored=i > 8) for i, x in enumerate(xs)]
     for dev, role in zip(p, order2):
         if role == "D":
             tie_off(dev, 10.5)
@@ -807,7 +834,7 @@ def draw_pump():
         if role != "C":
             via(*dev["g"], "Metal1", "Metal2")
     wire("Metal2", [(p[1]["g"][0], 18.3), (35.5, 18.3)])         # cr1
-    wire("Metal2", [(40.53, 18.3), (p[9]["g"][0], 18.3)])        # vbp
+    wire("Metal2", [(40.53, 18.3), (p[10]["g"][0], 18.3)])       # vbp
     for i in (1, 4):
         via(*p[i]["d"], "Metal1", "Metal2")
         wire("Metal2", [p[i]["d"], (p[i]["d"][0], 18.3)])
@@ -817,81 +844,76 @@ def draw_pump():
         via(p[i]["d"][0], 6.0, "Metal2", "Metal3")
 
     # up source xcpu2, one contact a line
-    cpu_a, cpu_b = p[6], p[9]
+    cpu_a, cpu_b = p[8], p[9]
     via(*cpu_a["g"], "Metal1", "Metal2")
     via(*cpu_b["g"], "Metal1", "Metal2")
-    via(*cpu_a["d"], "Metal1", "Metal3")
-    via(*cpu_b["d"], "Metal1", "Metal3")
-    wire("Metal3", [cpu_a["d"], (cpu_a["d"][0], 19.1)])
-    wire("Metal3", [cpu_b["d"], (cpu_b["d"][0], 19.1)])
-    via(cpu_a["d"][0], 19.1, "Metal2", "Metal3")
-    via(cpu_b["d"][0], 19.1, "Metal2", "Metal3")
-
-    for i in (7, 8):                                   # ru
-        via(*p[i]["d"], "Metal1", "Metal3")
-        wire("Metal3", [p[i]["d"], (p[i]["d"][0], 19.9)])
-        via(p[i]["d"][0], 19.9, "Metal2", "Metal3")
-    wire("Metal2", [(p[6]["d"][0], 19.1), (78.0, 19.1)])
-    wire("Metal2", [(p[7]["d"][0], 19.9), (90.15, 19.9)])
 
     # ------------------------------------------------------------------
-    # steering and replica switches, under the clock buses
+    # steering switches over their sources, replica switches beside the replicas
     # ------------------------------------------------------------------
-    csd1 = device("nmos", 76.0, 2.0, 0.5, 0.13)
-    csd2 = device("nmos", 80.4, 2.0, 0.5, 0.13)
-    rsd = device("nmos", 90.0, 2.0, 0.5, 0.13)
-    csu1 = device("pmos", 76.0, 14.0, 1, 0.13)
-    csu2 = device("pmos", 80.4, 14.0, 1, 0.13)
-    rsu = device("pmos", 90.0, 14.0, 1, 0.13)
+    YU, YD = 18.3, 5.5
+    csu1 = device("pmos", 79.35, YU, 1, 0.13)
+    csu2 = device("pmos", 81.84, YU, 1, 0.13, mirrored=True)
+    csd1 = device("nmos", 67.19, YD, 0.5, 0.13)
+    csd2 = device("nmos", 69.68, YD, 0.5, 0.13, mirrored=True)
+    rsu = device("pmos", 88.0, 19.3, 1, 0.13)
+    rsd = device("nmos", 77.6, YD + 0.1, 0.5, 0.13)
+    box("NWell", 78.6, 17.5, 89.6, 21.2)
 
-    # cd and cu to the switch sources
-    via(*csd1["s"], "Metal1", "Metal4")
-    via(*csd2["s"], "Metal1", "Metal4")
-    wire("Metal4", [csd1["s"], csd2["s"]])
-    via(78.0, 1.65, "Metal3", "Metal4")
-    wire("Metal3", [(78.0, 1.65), (78.0, 6.8)])
-    via(78.0, 6.8, "Metal2", "Metal3")
-    via(*csu1["s"], "Metal1", "Metal4")
-    via(*csu2["s"], "Metal1", "Metal4")
-    wire("Metal4", [csu1["s"], csu2["s"]])
-    via(78.0, 13.65, "Metal3", "Metal4")
-    wire("Metal3", [(78.0, 13.65), (78.0, 19.1)])
-    via(78.0, 19.1, "Metal2", "Metal3")
+    # cu: the facing drains and both switch sources, all Metal1
+    box("Metal1", cpu_a["d_x"][0], 17.25, cpu_b["d_x"][1], 17.45)
+    box("Metal1", csu1["s_x"][0], 17.25, csu1["s_x"][1], 18.05)
+    box("Metal1", csu1["s_x"][0], 17.85, csu2["s_x"][1], 18.05)
 
-    # vpump and vdump columns through both drains
-    via(*csd1["d"], "Metal1", "Metal3")
-    via(*csu1["d"], "Metal1", "Metal3")
-    wire("Metal3", [csd1["d"], (csd1["d"][0], 31.25)])
-    via(*csd2["d"], "Metal1", "Metal3")
-    via(*csu2["d"], "Metal1", "Metal3")
-    wire("Metal3", [csd2["d"], (csd2["d"][0], 33.95)])
+    # cd, the same below
+    box("Metal1", csd1["s_x"][0], 4.85, csd2["s_x"][1], 5.05)
 
-    # clock gates, each pair on one Metal3 column
-    for dev, x in ((csd1, 79), (csu1, 79), (csd2, 83), (csu2, 83)):
-        gx, gy = dev["g"]
-        wire("Metal2", [(gx, gy), (gx, gy + 0.8), (x, gy + 0.8)])
-    via(*csd1["g"], "Metal1", "Metal2")
-    via(*csu1["g"], "Metal1", "Metal2")
-    via(*csd2["g"], "Metal1", "Metal2")
-    via(*csu2["g"], "Metal1", "Metal2")
-    via(79, csd1["g"][1] + 0.8, "Metal2", "Metal3")
-    via(79, csu1["g"][1] + 0.8, "Metal2", "Metal3")
-    via(83, csd2["g"][1] + 0.8, "Metal2", "Metal3")
-    via(83, csu2["g"][1] + 0.8, "Metal2", "Metal3")
-    wire("Metal3", [(79, 3.6), bus_tap("clkb_r", 79)])   # xcsu1, xcsd1
-    wire("Metal3", [(83, 3.6), bus_tap("clk_r", 83)])    # xcsu2, xcsd2
+    # vpump and vdump columns from the switch drains
+    for dev in (csu1, csu2, csd1, csd2):
+        via(*dev["d"], "Metal1", "Metal3")
+    wire("Metal3", [csu1["d"], (csu1["d"][0], 31.25)])
+    wire("Metal3", [csu2["d"], (csu2["d"][0], 33.95)])
+    wire("Metal3", [csd1["d"], (csd1["d"][0], 23.25)])
+    wire("Metal3", [csd2["d"], (csd2["d"][0], 22.0), (70.26, 22.0), (70.26, 25.95)])
+
+    # clock gates: one column a phase down to its up switch, then over the
+    # dummy at x 60 to its down switch
+    for dev in (csu1, csu2, csd1, csd2):
+        via(*dev["g"], "Metal1", "Metal3")
+    wire("Metal3", [csu1["g"], bus_tap("clkb_r", 79)])   # xcsu1, xcsd1
+    wire("Metal3", [csu2["g"], bus_tap("clk_r", 83)])    # xcsu2, xcsd2
+    for column, y_high, drop, y_low, dev in ((79, 21.3, 60.8, 9.4, csd1),
+                                             (83, 20.5, 64.8, 8.7, csd2)):
+        via(column, y_high, "Metal3", "Metal4")
+        wire("Metal4", [(column, y_high), (drop, y_high)])
+        via(drop, y_high, "Metal3", "Metal4")
+        wire("Metal3", [(drop, y_high), (drop, y_low)])
+        via(drop, y_low, "Metal3", "Metal4")
+        wire("Metal4", [(drop, y_low), (dev["g"][0], y_low)])
+        via(dev["g"][0], y_low, "Metal3", "Metal4")
+        wire("Metal3", [(dev["g"][0], y_low), dev["g"]])
+
+    # ru: the mirrored replica's drain through Metal1, the other over the top
+    e_left, e_right = p[7], p[10]
+    box("Metal1", e_right["d_x"][0], 17.25, e_right["d_x"][1], 19.05)
+    box("Metal1", e_right["d_x"][0], 18.85, 89.58, 19.05)
+    via(89.5, 18.95, "Metal1", "Metal3")
+    via(*e_left["d"], "Metal1", "Metal3")
+    wire("Metal3", [e_left["d"], (e_left["d"][0], 21.6)])
+    via(e_left["d"][0], 21.6, "Metal2", "Metal3")
+    wire("Metal2", [(e_left["d"][0], 21.6), (89.5, 21.6)])
+    via(89.5, 21.6, "Metal2", "Metal3")
+    wire("Metal3", [(89.5, 18.95), (89.5, 21.6)])
+
+    # rd: the mirrored replica's drain to xrsd's source through Metal1
+    c_right = n[5]
+    box("Metal1", c_right["d_x"][0], 4.85, rsd["s_x"][1], 5.05)
+    box("Metal1", rsd["s_x"][0], 4.85, rsd["s_x"][1], 5.35)
 
     # replica switches, always closed
     box("Metal1", rsd["g"][0] - 0.08, rsd["g"][1], rsd["g"][0] + 0.08, 10.4)
-    via(*rsu["g"], "Metal1", "Metal2")
-    wire("Metal2", [rsu["g"], (87, rsu["g"][1])])
-    via(87, rsu["g"][1], "Metal2", "Metal3")
-    via(*rsd["s"], "Metal1", "Metal3")
-    wire("Metal3", [rsd["s"], (rsd["s"][0], 7.6)])
-    via(rsd["s"][0], 7.6, "Metal2", "Metal3")
-    via(*rsu["s"], "Metal1", "Metal3")
-    wire("Metal3", [rsu["s"], (rsu["s"][0], 19.9)])
-    via(rsu["s"][0], 19.9, "Metal2", "Metal3")
+    via(*rsu["g"], "Metal1", "Metal3")
+    wire("Metal3", [rsu["g"], (87.0, rsu["g"][1])])
     via(*rsd["d"], "Metal1", "Metal4")                 # vrep
     via(*rsu["d"], "Metal1", "Metal4")
     wire("Metal4", [rsd["d"], (92.0, rsd["d"][1])])
@@ -916,18 +938,19 @@ def draw_pump():
     wire("Metal3", [(67.0, mop["d"][1]), bus_tap("vctl", 67)])
     via(67.17, mon["s"][1], "Metal1", "Metal4")        # vpump
     via(*mfn["s"], "Metal1", "Metal4")
-    wire("Metal4", [(67.17, mon["s"][1]), (csd1["d"][0], mon["s"][1])])
+    wire("Metal4", [(67.17, mon["s"][1]), (csu1["d"][0], mon["s"][1])])
     via(csd1["d"][0], mon["s"][1], "Metal3", "Metal4")
+    via(csu1["d"][0], mon["s"][1], "Metal3", "Metal4")
     via(66.17, mop["s"][1], "Metal1", "Metal4")
     via(*mfp["s"], "Metal1", "Metal4")
-    wire("Metal4", [(66.17, mop["s"][1]), (csd1["d"][0], mop["s"][1])])
-    via(csd1["d"][0], mop["s"][1], "Metal3", "Metal4")
+    wire("Metal4", [(66.17, mop["s"][1]), (csu1["d"][0], mop["s"][1])])
+    via(csu1["d"][0], mop["s"][1], "Metal3", "Metal4")
     via(*mfn["d"], "Metal1", "Metal4")                 # vdump
-    wire("Metal4", [mfn["d"], (csd2["d"][0], mfn["d"][1])])
-    via(csd2["d"][0], mfn["d"][1], "Metal3", "Metal4")
+    wire("Metal4", [mfn["d"], (csu2["d"][0], mfn["d"][1])])
+    via(csu2["d"][0], mfn["d"][1], "Metal3", "Metal4")
     via(*mfp["d"], "Metal1", "Metal4")
-    wire("Metal4", [(53.03, mfp["d"][1]), (csd2["d"][0], mfp["d"][1])])
-    via(csd2["d"][0], mfp["d"][1], "Metal3", "Metal4")
+    wire("Metal4", [(53.03, mfp["d"][1]), (csu2["d"][0], mfp["d"][1])])
+    via(csu2["d"][0], mfp["d"][1], "Metal3", "Metal4")
     for dev, y in ((mon, 20.7), (mfp, 20.7), (mop, 21.5), (mfn, 21.5)):
         via(*dev["g"], "Metal1", "Metal3")
         wire("Metal3", [dev["g"], (dev["g"][0], y)])
@@ -1085,7 +1108,7 @@ def draw_pump():
 
     cap(84.0, 26.0, 6)                                 # xcdump: vdump, vss
     box("TopMetal1", 81.0, 28.18, 84.5, 29.82)
-    top_via(csd2["d"][0], 29.0, "Metal3")
+    top_via(csu2["d"][0], 29.0, "Metal3")
     box("Metal5", 86.5, 22.2, 87.5, 25.6)
 
 
