@@ -871,10 +871,10 @@ def draw_pump():
     # vpump and vdump columns from the switch drains
     for dev in (csu1, csu2, csd1, csd2):
         via(*dev["d"], "Metal1", "Metal3")
-    wire("Metal3", [csu1["d"], (csu1["d"][0], 31.25)])
-    wire("Metal3", [csu2["d"], (csu2["d"][0], 33.95)])
-    wire("Metal3", [csd1["d"], (csd1["d"][0], 23.25)])
-    wire("Metal3", [csd2["d"], (csd2["d"][0], 22.0), (70.26, 22.0), (70.26, 25.95)])
+    wire("Metal3", [csu1["d"], (csu1["d"][0], 23.25)])
+    wire("Metal3", [csu2["d"], (csu2["d"][0], 25.95)])
+    wire("Metal3", [csd1["d"], (csd1["d"][0], 31.25)])
+    wire("Metal3", [csd2["d"], (csd2["d"][0], 22.0), (70.26, 22.0), (70.26, 33.95)])
 
     # clock gates: one column a phase down to its up switch, then over the
     # dummy at x 60 to its down switch
@@ -882,8 +882,8 @@ def draw_pump():
         via(*dev["g"], "Metal1", "Metal3")
     wire("Metal3", [csu1["g"], bus_tap("clkb_r", 79)])   # xcsu1, xcsd1
     wire("Metal3", [csu2["g"], bus_tap("clk_r", 83)])    # xcsu2, xcsd2
-    for column, y_high, drop, y_low, dev in ((79, 21.3, 60.8, 9.4, csd1),
-                                             (83, 20.5, 64.8, 8.7, csd2)):
+    for column, y_high, drop, y_low, dev in ((79, 20.5, 59.4, 9.4, csd1),
+                                             (83, 21.3, 63.8, 8.7, csd2)):
         via(column, y_high, "Metal3", "Metal4")
         wire("Metal4", [(column, y_high), (drop, y_high)])
         via(drop, y_high, "Metal3", "Metal4")
@@ -943,14 +943,14 @@ def draw_pump():
     via(csu1["d"][0], mon["s"][1], "Metal3", "Metal4")
     via(66.17, mop["s"][1], "Metal1", "Metal4")
     via(*mfp["s"], "Metal1", "Metal4")
-    wire("Metal4", [(66.17, mop["s"][1]), (csu1["d"][0], mop["s"][1])])
-    via(csu1["d"][0], mop["s"][1], "Metal3", "Metal4")
+    wire("Metal4", [(66.17, mop["s"][1]), (69.15, mop["s"][1])])
+    via(csd1["d"][0], mop["s"][1], "Metal3", "Metal4")
     via(*mfn["d"], "Metal1", "Metal4")                 # vdump
     wire("Metal4", [mfn["d"], (csu2["d"][0], mfn["d"][1])])
     via(csu2["d"][0], mfn["d"][1], "Metal3", "Metal4")
     via(*mfp["d"], "Metal1", "Metal4")
-    wire("Metal4", [(53.03, mfp["d"][1]), (csu2["d"][0], mfp["d"][1])])
-    via(csu2["d"][0], mfp["d"][1], "Metal3", "Metal4")
+    wire("Metal4", [(53.03, mfp["d"][1]), (70.26, mfp["d"][1])])
+    via(70.26, mfp["d"][1], "Metal3", "Metal4")
     for dev, y in ((mon, 20.7), (mfp, 20.7), (mop, 21.5), (mfn, 21.5)):
         via(*dev["g"], "Metal1", "Metal3")
         wire("Metal3", [dev["g"], (dev["g"][0], y)])
@@ -1108,7 +1108,8 @@ def draw_pump():
 
     cap(84.0, 26.0, 6)                                 # xcdump: vdump, vss
     box("TopMetal1", 81.0, 28.18, 84.5, 29.82)
-    top_via(csu2["d"][0], 29.0, "Metal3")
+    wire("Metal4", [(csu2["d"][0], 25.95), (csu2["d"][0], 29.0)])
+    top_via(csu2["d"][0], 29.0, "Metal4")
     box("Metal5", 86.5, 22.2, 87.5, 25.6)
 
 
