@@ -771,7 +771,7 @@ def draw_pump():
             tie_off(dev, 0.7)
             continue
         strap(dev["s"], 0.7)
-    for i in (1, 2, 3, 6, 5):                          # cr2, split around the steering
+    for i in (1, 2, 3, 5, 6):                          # cr2, split around the steering
         if i != 3:
             via(*n[i]["g"], "Metal1", "Metal2")
         wire("Metal2", [n[i]["g"], (n[i]["g"][0], 6.0)])
@@ -790,8 +790,9 @@ def draw_pump():
     via(cpd_a["g"][0], 6.0, "Metal2", "Metal3")
     wire("Metal3", [(cpd_a["g"][0], 6.0), (cpd_a["g"][0], 8.4)])
     via(cpd_a["g"][0], 8.4, "Metal2", "Metal3")
-    box("Metal2", cpd_b["g"][0] - 0.15, cpd_b["g"][1] - 0.25, cpd_b["g"][0] + 0.15, cpd_b["g"][1] + 0.25)
-    via(*cpd_b["g"], "Metal2", "Metal3")
+    gx, gy = cpd_b["g"]
+    box("Metal2", gx - 0.15, gy - 0.25, gx + 0.15, gy + 0.25)     # Metal2 area
+    via(gx, gy, "Metal2", "Metal3")
     wire("Metal3", [cpd_b["g"], (cpd_b["g"][0], 8.4)])
     via(cpd_b["g"][0], 8.4, "Metal2", "Metal3")
 
@@ -805,7 +806,7 @@ def draw_pump():
     cnr = device("nmos", 33.0, Y1, 2, 1, ng=2)
     strap((cnr["s_x"][0] + 0.08, cnr["s"][1]), 0.7)
     strap((cnr["s_x"][1] - 0.08, cnr["s"][1]), 0.7)
-    via(*cnr["g"], "Metal1", "Metal4")                 # over its own drain
+    via(*cnr["g"], "Metal1", "Metal4")                 # Metal4 to pass its drain riser
     wire("Metal4", [cnr["g"], (43.0, cnr["g"][1])])
     via(43.0, cnr["g"][1], "Metal3", "Metal4")
     wire("Metal3", [(43.0, cnr["g"][1]), bus_tap("nbias", 43)])
@@ -868,16 +869,19 @@ def draw_pump():
     # cd, the same below
     box("Metal1", csd1["s_x"][0], 4.85, csd2["s_x"][1], 5.05)
 
-    # vpump and vdump columns from the switch drains
-    for dev in (csu1, csu2, csd1, csd2):
-        via(*dev["d"], "Metal1", "Metal3")
+    # vpump and vdump columns from the switch drains, one contact a line
+    via(*csu1["d"], "Metal1", "Metal3")
+    via(*csu2["d"], "Metal1", "Metal3")
+    via(*csd1["d"], "Metal1", "Metal3")
+    via(*csd2["d"], "Metal1", "Metal3")
     wire("Metal3", [csu1["d"], (csu1["d"][0], 23.25)])
     wire("Metal3", [csu2["d"], (csu2["d"][0], 25.95)])
     wire("Metal3", [csd1["d"], (csd1["d"][0], 31.25)])
     wire("Metal3", [csd2["d"], (csd2["d"][0], 22.0), (70.26, 22.0), (70.26, 33.95)])
 
-    # clock gates: one column a phase down to its up switch, then over the
-    # dummy at x 60 to its down switch
+    # clock gates: each phase runs straight down to its up switch, and through
+    # a jog above the pmos row and a drop at the x 60 dummy to its down switch.
+    # The jog heights and drops give both phases 68.5 um from bus to down gate.
     for dev in (csu1, csu2, csd1, csd2):
         via(*dev["g"], "Metal1", "Metal3")
     wire("Metal3", [csu1["g"], bus_tap("clkb_r", 79)])   # xcsu1, xcsd1
