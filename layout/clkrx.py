@@ -689,7 +689,7 @@ def draw_pump():
     def tie_off(dev, rail_y):
         # dummy: gate, source and drain on one Metal1 plate down to its rail
         x1, y1, x2, y2 = dev["box"]
-        box("Metal1", x1 + 0.02, rail_y, max(dev["d_x"][1], dev["s_x"][1], x2 - 0.02), y2)
+        box("Metal1", x1 + 0.02, rail_y, max(dev["d_x"][1], x2 - 0.02), y2)
 
     def cap(x, y, size):
         pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
@@ -726,10 +726,8 @@ def draw_pump():
     def device(kind, x, y, w, l, ng=1, mirrored=False):
         dev = mirror(kind, x, y, w, l) if mirrored else mos(kind, x, y, w, l, ng)
         gx, gy = dev["g"]
-        if mirrored:
-            box("Metal1", gx - 0.13, gy - 0.15, gx + 0.2, gy + 0.15)
-        else:
-            box("Metal1", gx - 0.2, gy - 0.15, gx + 0.13, gy + 0.15)   # gate pad to the Metal1 area
+        left, right = (0.13, 0.2) if mirrored else (0.2, 0.13)
+        box("Metal1", gx - left, gy - 0.15, gx + right, gy + 0.15)   # gate pad to the Metal1 area
         return dev
 
     # ------------------------------------------------------------------
@@ -761,9 +759,9 @@ def draw_pump():
     # ------------------------------------------------------------------
     # down reference and sources, nmos: D A C B B C A D
     # ------------------------------------------------------------------
-    # A = xcnd, B = xcpd2, C = its replica xrpd2, common centroid. The right
-    # half is mirrored, so the two B drains face each other in the middle and
-    # the down steering pair sits right above them.
+    # A = xcnd, B = xcpd2, C = its replica xrpd2, common centroid so that a
+    # gradient moves the three currents alike. The right half is mirrored, so
+    # the two B drains face each other in the middle, under the down switches.
     order1 = "DACBBCAD"
     n = [device("nmos", 38.9 + 7.6 * i, Y1, 3, 6, mirrored=i > 3) for i in range(8)]
     for dev, role in zip(n, order1):
@@ -821,8 +819,9 @@ def draw_pump():
     # ------------------------------------------------------------------
     # pmos mirrors and up sources: D A B B A D, D E C C E D
     # ------------------------------------------------------------------
-    # A = xcpr, B = xcpm; C = xcpu2, E = its replica xrpu2. The up group's
-    # right half is mirrored like the nmos row.
+    # A = xcpr, B = xcpm; C = xcpu2, E = its replica xrpu2, common centroid
+    # so that the replica sees the same gradient as the up source. The up
+    # group's right half is mirrored like the nmos row.
     order2 = "DABBADDECCED"
     xs = [3.0 + 6.6 * i for i in range(6)] + [60.0 + 6.6 * i for i in range(6)]
     p = [device("pmos", x, Y2, 5, 5, mirrored=i > 8) for i, x in enumerate(xs)]
