@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 # klayout -zz -r layout/clkrx.py  (KLAYOUT_PATH on the kit's klayout folder)
 # Writes build/gds/clkrx.gds. The kit's PCells draw every device; wires are
-# written here by coordinates, in um. Each device has its gate contact at its
+# written here by coordinates, in um. A device has its gate contact at its
 # upper left, its sources joined by a Metal1 bar below the fingers and its
-# drains by a Metal1 bar above them, all mirrored top to bottom when flipped;
-# wires between devices run on Metal2 (horizontal) and Metal3 (vertical),
-# supplies on Metal4.
+# drains by a Metal1 bar above them (top to bottom when flipped, and left to
+# right for the pump's mirrored halves). Wires between devices run on Metal2
+# (horizontal) and Metal3 (vertical), supplies on Metal4.
 import os
 import pya
 
