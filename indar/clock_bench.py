@@ -519,9 +519,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=["clock", "settle", "ramp"])
     parser.add_argument("--corner")
     parser.add_argument("--folder")
+    parser.add_argument("--fixtures", default="", help="leaves taken from their schematics around the given cells")
     arguments = parser.parse_args(argv)
     try:
-        ws = spice.Workspace(arguments.corner, arguments.folder)
+        fixtures = [leaf for leaf in arguments.fixtures.split(",") if leaf]
+        ws = spice.Workspace(arguments.corner, arguments.folder, fixtures=fixtures)
         if arguments.bench == "clock":
             # A measurement that fails here leaves its figures out, and a loop that settles
             # late prints a negative margin, so that their rows fail while the skew rows

@@ -73,7 +73,7 @@ def header_text(corner, seed=None):
 class Workspace:
     """A run folder with the header and the cell netlist that the decks include."""
 
-    def __init__(self, corner=None, folder=None, seed=None):
+    def __init__(self, corner=None, folder=None, seed=None, fixtures=()):
         inside = "SIGNOFF_HEADER" in os.environ and corner is None
         self.corner = current_corner(corner)
         if folder is None:
@@ -85,6 +85,7 @@ class Workspace:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+            self.add_fixtures(fixtures)
             return
         self.seed = seed
         self.header = self.folder / "header.spice"
@@ -98,6 +99,21 @@ class Workspace:
                                                     *(f"osdi {path}" for path in osdi)]) + "\n")
         self.environment["SPICE_USERINIT_DIR"] = str(init)
         self.environment["PDK"] = "ihp-sg13g2"
+
+    def add_fixtures(self, fixtures):
+        """Schematic leaves that a bench places around the cells that signoff gives it.
+
+        A configuration of one drawn block hands over that block alone, so the bench
+        brings its termination, bias and load from their schematics.
+        """
+        given = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
+        missing = [leaf for leaf in fixtures if leaf not in given]
+        if not missing:
+            return
+        combined = self.folder / "cells_with_fixtures.spice"
+        combined.write_text(f".include {self.netlist}\n" + "".join(
+            (ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in missing))
+        self.netlist = combined
 
     def preamble(self, with_lane=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]

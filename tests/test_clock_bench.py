@@ -369,3 +369,23 @@ def test_mismatch_sign_and_scale():
     assert clock_bench.mismatch_pct(10.1, 9.9) == pytest.approx(2.0)
     assert clock_bench.mismatch_pct(9.9, 10.1) == pytest.approx(-2.0)
     assert clock_bench.worst(clock_bench.mismatch_pct([10.0, 10.2], [10.0, 9.8])) == pytest.approx(4.0)
+
+
+def test_fixtures_fill_only_the_missing_leaves(tmp_path, monkeypatch):
+    from indar import spice
+    netlist = tmp_path / "given.spice"
+    netlist.write_text(".subckt clkrx a b\n.ends clkrx\n.SUBCKT slicer a\n.ends slicer\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    ws = spice.Workspace(folder=tmp_path / "run", fixtures=["rxterm", "slicer", "clkdiv"])
+    text = ws.netlist.read_text()
+    assert text.startswith(f".include {netlist}")
+    assert ".subckt rxterm" in text and ".subckt clkdiv" in text
+    assert ".subckt slicer" not in text
+    assert spice.Workspace(folder=tmp_path / "plain").netlist == netlist

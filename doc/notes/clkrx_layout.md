@@ -1,0 +1,63 @@
+# Clock receiver layout
+
+## 1. Design
+
+`layout/clkrx.py` draws the clock receiver, its replica output and the charge pump on the kit's PCells (`nmos`, `pmos`, `rppd`, `cmim`, and `via_stack` for the via stacks) at coordinates written in the script. `make layout` writes `build/gds/clkrx.gds`. The block is 99.7 um by 90 um (8973 um2, the `clkrx.area_um2` figure of `signoff run signoff/clkrx.toml`) in three regions and a bus channel.
+
+| Region | Span (um) | Contents |
+|---|---|---|
+| Front | x 0 to 50, y 50 to 90 | bias and reset level, input pair and loads, tail array, restoring inverter, the two starved stages, the buffer that drives `d` |
+| Outputs | x 50 to 100, y 50 to 90 | main and replica splitters and drivers side by side, the replica's 100 um spines and dummy loads, `clk` and `clkb` on the top edge |
+| Channel | y 40 to 50 | Metal4 buses `vss`, `vctl`, `nbias`, `vrst`, `vdd`, `clkb_r`, `clk_r` |
+| Pump | x 0 to 100, y 0 to 40 | reference mirrors and sources, steering switches, output mux, replica pump, balance amplifier, `vdump` follower, MIM capacitors over the devices |
+
+The placement follows the matching that the circuit relies on:
+
+- The input pair is an A B B A row with dummies, and the two loads sit side by side between dummies. `ck_p` and `ck_n` run on equal Metal2 tracks, each beside its own drain's track.
+- The main and replica outputs are one block drawn twice, 24 um apart in the same orientation, each row with a dummy at both ends. `d` forks into two equal branches (1.22 fF to each `xa` net, extracted).
+- The up source and its replica are a common-centroid row (replica, source, source, replica) beside the reference mirror's A B B A row. The down reference diode, the down source and the replica's down source are a common-centroid row (D, reference, replica, source, source, replica, reference, D).
+- The steering switches sit directly above the two paired source units, so `cu` and `cd` are short (section 2).
+- The loop capacitor sits at the left of the pump beside `vctl`, 60 um from the clock buses. The clock buses exist only over the risers that use them (x 56 to 84), with the `vdd` bus between them and the quiet buses.
+- Each output block has 2 um Metal4 straps for `vss` and `vdd` at the same places in main and replica, joined to 1.6 um Metal2 rails with several cuts. The supply buses are 2 um (`vss`) and 1.6 um (`vdd`) wide for a block average of 1.1 mA.
+
+The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, folded) in place of the 10 ohm and 16 fF estimate, which `circuits/lane.sp` keeps for the main outputs. Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
+
+## 2. Pump source nodes
+
+The first extracted run settled to 17.7 ps of skew at tt against 1.0 ps on the schematic of the same commit (`signoff sim signoff/indar.toml clock --corner tt`, extracted and `--schematic`). The loop time constant rose from 23 ns to 36 ns. The wire capacitors of single nets were then removed from the extracted netlist and the settle run repeated. The table gives the settled mean skew of each run.
+
+| Wire capacitance removed from the extracted clock receiver | Settled mean skew at tt |
+|---|---|
+| none | +16.1 ps |
+| all | +1.0 ps |
+| every pump net | −1.7 ps |
+| `cu` and `cd` | −1.6 ps |
+| `cu` alone | −7.3 ps |
+| `cd` alone | +20.9 ps |
+| the balance amplifier's nets | +14.3 ps |
+| `vpump` and `vdump` | +17.4 ps |
+| the outputs' nets | +7.4 ps |
+
+`cu` (the up source's drain, 7.5 fF of wire) and `cd` (the down source's drain, 9.8 fF) ran 30 to 60 um from the source arrays to the steering switches, beside the static replica and reference wires. Through each steering transition these nodes hold charge that lands on `vctl` unevenly, so the pump behaves as if up and down were mismatched, and the loop settles where the replica's duty makes up for it. The source units of each row were paired in the middle of their common-centroid rows, with the steering switches directly above them. `cu` fell to 1.7 fF and `cd` to 1.0 fF, and the settled skew at tt to 1.9 ps.
+
+## 3. Layout failures
+
+Each failure met while drawing, with its cause and fix:
+
+| Check | Cause | Fix |
+|---|---|---|
+| LVS time-out | Magic's extraction hung for minutes on a 50 nm Metal1 gap left by a reversed wire | `wire` sorts its end points, and every region is made DRC clean before LVS |
+| fault build | `make layout` reported the target up to date because a `layout/` folder exists | `layout` is a phony target |
+| Pin.e | a port's pin box reached beyond its metal | pin boxes of 0.1 um inside the wire |
+| M1.d, M2.d | a gate contact or via pad alone is under the least area | the `via` helper pads the metals between its ends, and gate pads are 0.3 um square |
+| Cnt.g, Cnt.h, M1.c1 | the `tap` helper's end contacts come too close to the active's end for some lengths | ties are trimmed to a whole number of 0.36 um contact pitches |
+| CntB, M1.b | tie columns that overlap a tie rail merge their contacts, and their Metal1 leaves a notch | columns start beside the rail, with a Metal1 bridge |
+| M1.b | a Via1 pad on a 0.16 um spine beside a gate pad left a 15 nm notch | one Metal1 box over both |
+| grid | an 11 um finger split three ways is off the 5 nm grid | `xsap` has 4 fingers |
+| LVS | a dummy's tie ended beyond a trimmed well tie, so the dummy floated | the tie rail is longer |
+| Sal.b | the two resistor segments were 1.3 um apart | 1.35 um pitch |
+| TM1.b | the 20 um capacitor's top plate ends short of its strap | the strap starts 1 um lower |
+| NW.b | the front and output wells met 0.2 um apart at x = 50 | a well bridge, both wells on `vdd` |
+| LVS | `vpump` shorted to `vdump` where a column ran through a via pad, and `xcnr`'s gate to its drain where a Metal2 gate wire crossed a drain via | a jog, and the gate on Metal4 |
+| skew | `clkb_r` ran beside `vrst` over 50 um (3.1 fF), the two clock buses beside each other (6.3 fF) | `vdd` between the quiet buses and the clocks, clock buses only over their risers |
+| skew | `cu` and `cd` wiring (section 2) | sources paired, switches above them |
