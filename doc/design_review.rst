@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ The plan of the slice was reviewed against its requirements before any design wo
    * - D2
      - Once ``clkrx`` is drawn, a pump-swap patch to its schematic alone changes only LVS, and ``skew_settled`` no longer catches it.
      - fails the ``faults`` check once the layout lands
-     - The patch must exchange up and down in the schematic and in the layout script alike, and its build must draw and extract again.
-     - Planted fault ``tests/faults/pump_swapped.patch`` fails ``skew_settled`` on the schematic (295 ps at tt in a patched copy). The layout part of the patch comes with the layout.
+     - The patch exchanges up and down in the schematic and in the layout script alike, and its build draws again, so that signoff extracts the patched layout and LVS still matches.
+     - Planted fault ``tests/faults/pump_swapped.patch`` swaps ``clk_r`` and ``clkb_r`` on the four steering gates in ``circuits/clkrx.sp`` and the two bus taps of the steering columns in ``layout/clkrx.py``, with ``build = "make layout"``. On the extracted block it fails ``skew_settled`` at tt and ff (257 and 288 ps in the CI run of commit ba3ec31); at ss the swapped loop is still moving at the end of the run (18.9 ps).
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
@@ -126,6 +126,11 @@ The plan of the slice was reviewed against its requirements before any design wo
      - blocks ``rlm_short`` on silicon at a legal corner
      - The CTLE's tails were widened and its reference resistor raised (RLM 0.908 there). The output common mode at ff, 1.14 V, 125 °C (0.743 V against 0.75 V) and the slicer's delay and hysteresis at ss, 1.14 V, −25 °C (494 ps and 5.3 mV against 400 ps and 3 mV) stand as listed misses after three or more attempts each.
      - ``make crossed`` (outside CI), recorded in the datasheet; the misses stand in ``signoff/pending``.
+   * - L1
+     - On the first drawn block the loop settled to 17.7 ps of skew at tt against 1.0 ps on the schematic. The wiring of the pump's switched source nodes (``cu`` 7.5 fF, ``cd`` 9.8 fF, run 30 to 60 um from the source arrays to the steering switches) holds charge through each steering transition that lands on ``vctl`` unevenly, so the pump acts as if up and down were mismatched.
+     - can miss ``skew_settled``; misses the 10 ps stretch row
+     - The source units of each matched row are paired in the middle of the common-centroid row, with the steering switches directly above them, so ``cu`` and ``cd`` are a few um of Metal1 (1.7 fF and 1.0 fF). Runs with single nets' wire capacitance removed from the extracted netlist found the cause (clock receiver layout notes, section 2).
+     - ``clock`` on the extracted block at every corner (row ``skew_settled``, 1.9, 4.0 and 2.1 ps at tt, ss and ff in the CI run of commit ba3ec31), and ``signoff/clkrx.toml`` (row ``clkrx_skew_settled``).
    * - C1
      - A replica receiver with its own front end differed from the main one by up to 42.5 ps of skew over 10 fixed-seed samples at tt, because the minimum-size starved stages and inverters after the input pair mismatch and the loop sees only the replica.
      - blocks ``skew_mismatch``

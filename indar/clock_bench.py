@@ -331,22 +331,35 @@ def path_delay(wave, vdd, count=WINDOW):
     return float(numpy.mean(clk - source[index]))
 
 
-def rise_phase(wave, level, start, stop, period=T):
-    """Delay from the bench clock's rising zero crossing to the next rise of vctl through
-    level, as a circular mean over the cycles between start and stop."""
+def rise_phase(wave, level, start, stop, period=T, points=256):
+    """Delay from the bench clock's rising zero crossing to the rise of vctl through
+    level, on the ripple averaged over the cycles between start and stop.
+
+    The injection of the clock edges can bring vctl back near its mean once more in a
+    cycle, so a crossing taken cycle by cycle wanders between two phases. Of the
+    averaged ripple's rising crossings, the one followed by the longest time above
+    the level is taken.
+    """
     time = wave["time"]
     source = crossings(time, wave["v(src)"], 0.0)
-    rising = crossings(time, wave["v(vctl)"], level)
-    rising = rising[(rising >= start) & (rising <= stop)]
-    index = numpy.searchsorted(source, rising, side="right") - 1
-    rising, index = rising[index >= 0], index[index >= 0]
-    if rising.size < 3:
-        raise ClockError("vctl rises through its mean in fewer than three cycles of the window")
-    angle = 2 * numpy.pi * (rising - source[index]) / period
-    mean = numpy.mean(numpy.exp(1j * angle))
-    if abs(mean) < 0.9:
-        raise ClockError("vctl rises through its mean at no fixed phase of the bench clock")
-    return float(numpy.angle(mean) % (2 * numpy.pi) * period / (2 * numpy.pi))
+    source = source[(source >= start) & (source + period <= stop)]
+    if source.size < 3:
+        raise ClockError("fewer than three bench clock cycles in the window for the vctl phase")
+    phase = numpy.arange(points) * period / points
+    ripple = numpy.mean([numpy.interp(edge + phase, time, wave["v(vctl)"]) for edge in source], axis=0) - level
+    above = ripple >= 0
+    rising = numpy.flatnonzero(~above & numpy.roll(above, -1))
+    if rising.size == 0:
+        raise ClockError("the averaged vctl ripple never rises through its mean")
+
+    def time_above(index):
+        run = numpy.roll(above, -(index + 1))
+        return int(numpy.argmin(run)) if not run.all() else points
+
+    best = max(rising, key=time_above)
+    after = (best + 1) % points
+    fraction = -ripple[best] / (ripple[after] - ripple[best])
+    return float(((best + fraction) * period / points) % period)
 
 
 def settled(wave, vdd, enable=ENABLE, with_tau=True, strict=True):

@@ -334,6 +334,16 @@ def test_rise_phase_across_the_wrap():
     assert min(phase, T - phase) == pytest.approx(2 * PS, abs=1 * PS)
 
 
+def test_rise_phase_takes_the_crossing_that_stays_above():
+    time = numpy.linspace(0, 20 * T, 20 * 400 + 1)
+    phase = (time / T) % 1.0
+    glitch = (phase > 0.30) & (phase < 0.35)
+    main = (phase > 0.50) & (phase < 0.90)
+    wave = {"time": time, "v(src)": numpy.sin(2 * numpy.pi * time / T),
+            "v(vctl)": 0.5 + 2e-3 * numpy.where(main | glitch, 1.0, -1.0)}
+    assert clock_bench.rise_phase(wave, 0.5, 2 * T, 18 * T) == pytest.approx(0.5 * T, abs=0.01 * T)
+
+
 def test_rise_phase_fails_without_ripple_or_cycles():
     wave = ripple_wave(130 * PS)
     flat = dict(wave, **{"v(vctl)": numpy.full(wave["time"].size, 0.5)})

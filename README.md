@@ -70,10 +70,12 @@ The logic's flow, the layout of the clock receiver and the planted fault that ne
 
 ## 3. Building and testing
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys (with its built-in `read_slang`), Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff` judges every row of the specification on the project's own benches, at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that `signoff/pending` lists with their reasons.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout (which draws the clock receiver on the kit's PCells), Magic and Netgen (which signoff uses for LVS and extraction), Icarus Verilog 13, Verilator and Yosys (with its built-in `read_slang`), Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff` judges every row of the specification on the project's own benches, at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that `signoff/pending` lists with their reasons.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the clock receiver with `layout/clkrx.py` into `build/gds/clkrx.gds` |
+| `make layout-plot` | draws the block and writes `doc/clkrx_layout.png` |
 | `make channels` | regenerates both channel netlists and `doc/channel_loss.png` |
 | `make lane` | runs the whole transistor lane at typical, prints its figures and writes `doc/lane_eye_tt.png` and `doc/margin_scan_tt.png` |
 | `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
@@ -84,7 +86,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus V
 | `make logic` | the logic bench: cocotb cases in Icarus on the typical model |
 | `make logic-case` | regenerates the typical link data that the logic bench reads (`tests/cases/link_tt.json`) |
 | `make training-plot` | trains the typical long route with the logic and writes `doc/training_tt.png` |
-| `make test` | CI's command: lint, channels, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit e775ec0 took 19 min 30 s of wall time and 106.8 CPU-minutes, within the 150 allowed.
