@@ -90,7 +90,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Once ``clkrx`` is drawn, a pump-swap patch to its schematic alone changes only LVS, and ``skew_settled`` no longer catches it.
      - fails the ``faults`` check once the layout lands
      - The patch exchanges up and down in the schematic and in the layout script alike, and its build draws again, so that signoff extracts the patched layout and LVS still matches.
-     - Planted fault ``tests/faults/pump_swapped.patch`` swaps ``clk_r`` and ``clkb_r`` on the four steering gates in ``circuits/clkrx.sp`` and the two bus taps of the steering columns in ``layout/clkrx.py``, with ``build = "make layout"``. On the extracted block it fails ``skew_settled`` at tt and ff (257 and 288 ps in the CI run of commit ba3ec31); at ss the swapped loop is still moving at the end of the run (18.9 ps).
+     - Planted fault ``tests/faults/pump_swapped.patch`` swaps ``clk_r`` and ``clkb_r`` on the four steering gates in ``circuits/clkrx.sp`` and the two bus taps of the steering columns in ``layout/clkrx.py``, with ``build = "make layout"``. On the extracted block it fails ``skew_settled`` at tt and ff (257 and 288 ps in the CI run of commit 1eb5f48); at ss the swapped loop is still moving at the end of the run (18.9 ps).
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
@@ -130,7 +130,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - On the first drawn block the loop settled to 17.7 ps of skew at tt against 1.0 ps on the schematic. The wiring of the pump's switched source nodes (``cu`` 7.5 fF, ``cd`` 9.8 fF, run 30 to 60 um from the source arrays to the steering switches) holds charge through each steering transition that lands on ``vctl`` unevenly, so the pump acts as if up and down were mismatched.
      - can miss ``skew_settled``; misses the 10 ps stretch row
      - The source units of each matched row are paired in the middle of the common-centroid row, with the steering switches directly above them, so ``cu`` and ``cd`` are a few um of Metal1 (1.7 fF and 1.0 fF). Runs with single nets' wire capacitance removed from the extracted netlist found the cause (clock receiver layout notes, section 2).
-     - ``clock`` on the extracted block at every corner (row ``skew_settled``, 1.9, 4.0 and 2.1 ps at tt, ss and ff in the CI run of commit ba3ec31), and ``signoff/clkrx.toml`` (row ``clkrx_skew_settled``).
+     - ``clock`` on the extracted block at every corner (row ``skew_settled``, 1.87, 3.99 and 2.14 ps at tt, ss and ff in the CI run of commit 1eb5f48), and ``signoff/clkrx.toml`` (row ``clkrx_skew_settled``).
    * - C1
      - A replica receiver with its own front end differed from the main one by up to 42.5 ps of skew over 10 fixed-seed samples at tt, because the minimum-size starved stages and inverters after the input pair mismatch and the loop sees only the replica.
      - blocks ``skew_mismatch``

@@ -32,27 +32,28 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-Every analog figure below comes from the transistor schematics with estimated wire loads (no block is drawn or extracted yet), and the logic's from its RTL in Icarus. The table gives the CI run of commit e775ec0 (`signoff run signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. That run ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open, and caught all three planted faults. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.62 mV (tt) and 0.72 mV (ss) rms of noise and 1.0 ps rms of jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model` and `lane`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the CI run of commit 1eb5f48 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction and its settled skew), and the slice ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.62 mV (tt) and 0.72 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | every corner |
 | Errors in the logic's PRBS checker (`lane`) | = 0 | 0 | every corner |
-| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 4.71 ps | ff |
-| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 90.9 mV | ss (71.4 mV at ff, 85.9 mV at tt) |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 2.17 ps | ff |
+| Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 89.6 mV | ss (71.6 mV at ff, 86.8 mV at tt) |
 | Model's eye against the transistors' (`lane`) | ≤ 20 % | 12.1 % | ff |
-| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 6.25 mV | ss, odd low slicer |
-| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.14 pJ/bit | tt |
-| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 5.01 ps | ff |
-| Loop-off skew (`clock`) | printed | 90.1 ps | ff (−7.1 ps at ss) |
-| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 57.8 ns | ff |
-| Settled window after settling (`clock`) | ≥ 0 ns | 23.4 ns | ff |
-| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.079 % | ss |
-| Loop time constant (`clock`) | ≤ 60 ns | 34.4 ns | ss |
-| Control gain (`clock`) | ≥ 0.6 ps/mV | 1.02 ps/mV | ss |
-| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 6.93 ps | ss |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 7.24 ps | tt, sample 3 |
-| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 37.5 ns | tt, sample 7 |
+| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 6.20 mV | ss, odd low slicer |
+| Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.13 pJ/bit | tt |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 3.99 ps | ss |
+| Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 2.73 ps | ff |
+| Loop-off skew (`clock`) | printed | 83.9 ps | ff (−18.9 ps at ss) |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 65.5 ns | ff |
+| Settled window after settling (`clock`) | ≥ 0 ns | 15.6 ns | ff |
+| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.099 % | ss |
+| Loop time constant (`clock`) | ≤ 60 ns | 41.4 ns | ss |
+| Control gain (`clock`) | ≥ 0.6 ps/mV | 0.90 ps/mV | ss |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 7.45 ps | ss |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 9.77 ps | tt, sample 5 |
+| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 23.4 ns | tt, sample 4 |
 | RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.960 | ss |
 | CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.74, 9.16 dB | ss |
 | Slicer offset over 30 mismatch samples, after trim (`offset`) | ≤ 12 mV | 3.20 mV | tt, sample 12 |
@@ -64,9 +65,9 @@ Every analog figure below comes from the transistor schematics with estimated wi
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
 | Setup and hold slack, routing violations and derate of the logic's flow (`flow`) | ≥ 0 ns, ≥ 0 ns, = 0, ≥ 5 % | not measured | open, flow not built |
 
-The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.73 mV and 6.25 mV, 1.02 mV at ff) after three recorded attempts. The clock receiver's splitters and drivers were resized so that the clock at the slicer pins rises in 57.0 ps at tt, 76.4 ps at ss and 43.7 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.0 ps across the supply range at ss (80 ps line), and the settled skew of the mismatch samples spreads with a sigma of 4.50 ps at tt (1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
+The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.28 mV and 6.20 mV, 1.02 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 56.1 ps at tt, 75.6 ps at ss and 42.9 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 3.93 ps at tt on the extracted block (4.81 ps on the schematic, 1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples on the schematic (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the schematic with the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-The logic's flow, the layout of the clock receiver and the planted fault that needs it (a missing contact in the drawn charge pump) are not built yet. The other three planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), and the swapped pump `skew_settled` (320 ps at ff). `signoff/pending` lists every open item with its reason, and the sign-off run therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run.
+The logic's flow is not built yet. All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `skew_settled` on the extracted block (257 ps at tt and 288 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, and the sign-off run of the slice therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run, and the schematic figures of the clock receiver beside the extracted ones.
 
 ## 3. Building and testing
 
@@ -89,7 +90,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit e775ec0 took 19 min 30 s of wall time and 106.8 CPU-minutes, within the 150 allowed.
+CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 1eb5f48 took 29 min 31 s of wall time and 139.0 CPU-minutes, within the 150 allowed.
 
 ## 4. Documents
 
