@@ -20,7 +20,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Thresholds trained on a linear model land 13 to 24 mV off the transistors' eye centres once the CTLE compresses the outer levels.
      - blocks ``lane_prbs`` at ss
      - The model applies the CTLE's large-signal transfer from a transistor staircase run after the linear sum.
-     - ``ctle`` prints the level means. The model's compression and the slicer-distance figure are not built yet (link model).
+     - ``ctle`` prints the level means, the model applies the compression (row ``model_eye_slow``), and the lane prints each slicer's distance from its transistor eye centre (4.3, 6.2 and 1.0 mV at tt, ss and ff in the CI run of commit 1eb5f48), which stands against the 3 mV budget in ``signoff/pending``.
    * - R2
      - The pulse response's peak is not the eye centre, and the slicer's aperture delay was ignored.
      - blocks ``model_eye_slow``
@@ -105,7 +105,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The lane's even/odd sampling skew (−6.6, −20.8 and +17.4 ps at tt, ss and ff) differed from the clock bench's by up to 9 ps, where the budget gave 2 ps.
      - eats the timing margin; misses 20 ps in the lane
      - The cause was the lane's start. With ``.ic`` on ``vctl`` alone and the bench clock static at the operating point, the pump steered one way until the first clock edge reached the replica, and the loop then removed that error across the compared symbols (``vctl`` drifted by about 7 mV over them). The lane now holds ``vctl`` at the clock bench's settled mean and releases it at the settle run's ripple phase. The clock deck started as the old lane reproduced its skew and drift without the lane's load, so the live load was not the cause.
-     - Row ``lane_sampling_skew`` (own, at most 20 ps at every corner). Lane runs gave −1.7, +0.6 and −3.6 ps, within 0.7 ps of the clock bench's settled mean, and that gap replaces the budget's 2 ps line.
+     - Row ``lane_sampling_skew`` (own, at most 20 ps at every corner). On the extracted clock receiver the lane gave −1.2, −1.1 and −2.2 ps at tt, ss and ff, within 1.2 ps of the clock bench's settled mean (CI run of commit 1eb5f48), and that gap replaces the budget's 2 ps line.
    * - E1
      - The largest-eye phase sat at the early edge of the opening, so skew and jitter closed the eye from its steep side.
      - costs the timing margin and the stretch row
@@ -120,7 +120,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The loop's time constant at ss (13.3 ns) was not a trusted fit.
      - leaves a budget unshown
      - τ is fitted from the largest error after enable to the first cycle within the band plus the settled ripple, and the fit fails on fewer than 8 points, a growing error or a residual above 0.1.
-     - ``clock`` prints τ and ``tau_residual`` at every corner (row ``loop_time_constant``, own, at most 60 ns); pytests on a known exponential with ripple, too few points and a large residual. At ss the loop-off skew lies within a few ps of the settled skew, so the fit has little to work on there; a driver sizing that brought them within 6 ps left no fit and failed the row, and the kept sizing fits 34 ns.
+     - ``clock`` prints τ and ``tau_residual`` at every corner (row ``loop_time_constant``, own, at most 60 ns); pytests on a known exponential with ripple, too few points and a large residual. At ss the loop-off skew lies within a few ps of the settled skew, so the fit has little to work on there; a driver sizing that brought them within 6 ps left no fit and failed the row, and the kept sizing fits 34 ns on the schematic and 41 ns on the extracted block (CI run of commit 1eb5f48).
    * - X1
      - At the crossed corners the CTLE's level mismatch fell to 0.895 at ss, 1.14 V, −25 °C, and further figures missed the architecture's budgets there.
      - blocks ``rlm_short`` on silicon at a legal corner
