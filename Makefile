@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 JOBS    ?= 2
-# Sign-off runs at most four benches at once: with every core of the machine busy,
-# each ngspice run took up to three times the CPU time that it takes alone.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
@@ -66,7 +63,7 @@ pytest: channels
 	$(PYTHON) -m pytest -q tests
 
 signoff: channels layout
-	@set -e; for config in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config; done
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
