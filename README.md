@@ -90,7 +90,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 1eb5f48 took 29 min 31 s of wall time and 139.0 CPU-minutes, within the 150 allowed.
+CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 1eb5f48 took 29 min 31 s of wall time and 139.0 CPU-minutes, within the 150 allowed, but a later run of the same circuits took 31 min 34 s and 157.2 CPU-minutes, above it. The cost stands as an open item in `signoff/pending`.
 
 ## 4. Documents
 

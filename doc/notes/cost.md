@@ -185,3 +185,8 @@ The CI figures after the change scale the CI figures before it by the time point
 
 The untrimmed threshold now takes 10 bisections over ±150 mV (0.29 mV resolution) in place of 13, and each trim-code threshold 8 over ±20 mV (0.16 mV) in place of 10, well inside the 12 mV row. On mismatch seeds 3 and 7 at tt (standalone ngspice runs of the deck) the untrimmed offset read 14.00 and 17.36 mV against 14.12 and 17.30 mV, the trimmed offset 1.33 and 0.70 mV against 1.31 and 0.64 mV, with the same trim codes, and a sample took 24.4 s against 30.1 s (28 decisions against 35).
 
+## Drawn clock receiver
+
+With the clock receiver extracted in every bench that contains it, the clock deck costs about 15 % more than on the schematic (2.98 against about 2.6 CPU-minutes for one `clock` run at tt, run alone). The CI run of commit 1eb5f48 took 139.0 CPU-minutes (29 min 31 s), of which ramp 41.9, lane 24.4, clock_mismatch 19.2, clock 11.1, offset 10.0 and the pump-swap fault 12.2, now with the layout drawn and extracted again in its copy, and `signoff/clkrx.toml` about 6. Two later runs of the same circuits took 157.2 CPU-minutes (31 min 34 s) and 156.5 CPU-minutes, every bench 15 to 30 % slower than in the first.
+
+The second of these limited sign-off to four benches at once (`signoff run -j 4`), on the view that contention on a full machine inflates each run's CPU time. It did not: a `lane` run took 10.2 to 11.0 minutes against 9.6 to 10.8 minutes with eight at once in the run before, and the wall time rose to 49 min 52 s. The change was reverted. The cost stands in `signoff/pending` as `ci_cost`.
