@@ -70,6 +70,11 @@ def header_text(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def schematics(leaves):
+    """The schematic netlists of the leaves, one after another."""
+    return "".join((ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in leaves)
+
+
 class Workspace:
     """A run folder with the header and the cell netlist that the decks include."""
 
@@ -91,7 +96,7 @@ class Workspace:
         self.header = self.folder / "header.spice"
         self.header.write_text(header_text(self.corner, seed))
         self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in LEAVES))
+        self.netlist.write_text(schematics(LEAVES))
         init = self.folder / "init"
         init.mkdir(exist_ok=True)
         osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
@@ -111,8 +116,7 @@ class Workspace:
         if not missing:
             return
         combined = self.folder / "cells_with_fixtures.spice"
-        combined.write_text(f".include {self.netlist}\n" + "".join(
-            (ROOT / "circuits" / f"{leaf}.sp").read_text() + "\n" for leaf in missing))
+        combined.write_text(f".include {self.netlist}\n" + schematics(missing))
         self.netlist = combined
 
     def preamble(self, with_lane=False):
