@@ -395,6 +395,20 @@ def compared_rows(shift_bits):
     return first // 4, (first + COMPARED - 1) // 4
 
 
+def rtl_check(rows, shift_bits, folder):
+    """The logic's checker over the words that hold the compared symbols, read only in lock.
+
+    Without prbs_lock after the last of those words, or with CHECKED other than their number,
+    rx_errors counts every bit of them as wrong. rx_count is ERRORS as read.
+    """
+    first, last = compared_rows(shift_bits)
+    check = training.check_words(rows, first, last, folder)
+    in_lock = bool(check["lock"]) and check["checked"] == check["words"]
+    return {"rx_errors": check["errors"] if in_lock else 32 * check["words"], "rx_count": check["errors"],
+            "rx_lock": check["lock"], "rx_checked_words": check["checked"], "rx_words": check["words"],
+            "rx_first_row": first, "rx_last_row": last}
+
+
 def analyse(wave, levels, bits, plan, vdd, dac):
     time = wave["time"]
     half = vdd / 2
@@ -752,9 +766,7 @@ def main(argv=None):
     # transistor run and word check
     wave = run_lane(ws, levels, plan, clock)
     figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd, dac)
-    first, last = compared_rows(figures["shift_bits"])
-    figures["rx_errors"] = training.check_words(rows, first, last, ws.folder / "logic" / "check")
-    figures["rx_first_row"], figures["rx_last_row"] = first, last
+    figures.update(rtl_check(rows, figures["shift_bits"], ws.folder / "logic" / "check"))
     report(figures)
     if arguments.plot:
         plot_eye(wave, ws.corner.vdd, arguments.plot, ws.corner.name)

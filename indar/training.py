@@ -295,10 +295,12 @@ def reset_boosts(folder):
 
 
 def check_words(samples, first, last, folder):
-    """The RTL checker's error count over the words that hold rows first to last.
+    """The RTL checker over the words that hold rows first to last.
 
     samples holds one row of twelve decisions (data_in order) per clk320 cycle, and must run
-    at least three rows past last so that the word holding row last is complete.
+    at least three rows past last so that the word holding row last is complete. Returns the
+    ERRORS and CHECKED counts over those words, prbs_lock after the last of them, and words,
+    the number of words that hold the rows.
     """
     samples = numpy.asarray(samples)
     if samples.ndim != 2 or samples.shape[1] != 12 or not numpy.isin(samples, (0, 1)).all():
@@ -307,13 +309,17 @@ def check_words(samples, first, last, folder):
         raise ValueError("rows first..last must lie in samples, with three rows after last")
 
     # Row 0 starts a word, so a few leading rows put the first counted word's start
-    # on row first, and the count reaches no more than three symbols ahead of it.
+    # on row first, and the word before it holds the preamble that the checker locks on.
     pad = -first % 4
     samples = numpy.concatenate([numpy.zeros((pad, 12), dtype=samples.dtype), samples])
     first, last = first + pad, last + pad
     rows = [int(sum(int(bit) << position for position, bit in enumerate(row))) for row in samples]
     result = _run_case(folder, "check", {"rows": rows, "first": int(first), "last": int(last)})
-    return int(result["errors"])
+    for key in ("errors", "checked", "lock"):
+        if key not in result:
+            raise RuntimeError(f"the RTL check returned no {key}")
+    return {"errors": int(result["errors"]), "checked": int(result["checked"]), "lock": int(result["lock"]),
+            "words": last // 4 - first // 4 + 1}
 
 
 # ----------------------------------------------------------------------------

@@ -78,29 +78,36 @@ def test_case_file_holds_every_boost(tmp_path):
 # ----------------------------------------------------------------------------
 # Rows through the logic's checker
 # ----------------------------------------------------------------------------
-def test_checker_counts_zero_in_order_and_fails_with_halves_swapped(tmp_path):
-    from indar import training
-
-    first, last = 6, 6 + 64 // 4
-    count = last + 8
-    levels = STREAM[:4 * count]
-    ordered = training.check_words(lane.data_rows(net_decisions(levels)), first, last, tmp_path / "ordered")
-    swapped = training.check_words(lane.data_rows(net_decisions(levels, swap_halves=True)), first, last, tmp_path / "swapped")
-    assert ordered == 0
-    assert swapped > 0
-
-
-def test_checker_window_is_clear_of_the_idle_symbols_at_every_latency(tmp_path):
-    from indar import training
-
-    # 0 V at the slicers decodes as level 1 with the typical codes
-    idle = 1
+def lane_rows(lag, level=None, swap_halves=False):
+    """Rows of the lane's symbols arriving lag symbols late behind idle level 1, or every symbol at one level."""
     _, sent = lane.sent_stream()
+    stream = numpy.concatenate([numpy.full(lag, 1), sent, numpy.full(32, 1)])
+    stream = stream[:4 * (stream.size // 4)]
+    if level is not None:
+        stream = numpy.full(stream.size, level)
+    return lane.data_rows(net_decisions(stream, swap_halves))
+
+
+def test_checker_reads_zero_in_lock_and_fails_with_halves_swapped(tmp_path):
+    ordered = lane.rtl_check(lane_rows(6), 12, tmp_path / "ordered")
+    swapped = lane.rtl_check(lane_rows(6, swap_halves=True), 12, tmp_path / "swapped")
+    assert ordered["rx_lock"] == 1 and ordered["rx_checked_words"] == ordered["rx_words"] == 5
+    assert ordered["rx_errors"] == 0
+    assert swapped["rx_errors"] > 0
+
+
+def test_checker_fails_a_lane_held_at_level_zero(tmp_path):
+    dead = lane.rtl_check(lane_rows(0, level=0), 0, tmp_path)
+    assert dead["rx_lock"] == 0 and dead["rx_checked_words"] == 0 and dead["rx_count"] == 0
+    assert dead["rx_errors"] == 32 * dead["rx_words"] == 128
+
+
+def test_checker_locks_in_the_preamble_at_every_latency(tmp_path):
+    # 0 V at the slicers decodes as level 1 with the typical codes
     for lag in range(16):
-        stream = numpy.concatenate([numpy.full(lag, idle), sent, numpy.full(32, idle)])
-        stream = stream[:4 * (stream.size // 4)]
-        first, last = lane.compared_rows(2 * lag)
-        assert training.check_words(lane.data_rows(net_decisions(stream)), first, last, tmp_path / str(lag)) == 0, lag
+        check = lane.rtl_check(lane_rows(lag), 2 * lag, tmp_path / str(lag))
+        words = 4 if lag % 4 == 0 else 5
+        assert (check["rx_lock"], check["rx_checked_words"], check["rx_words"], check["rx_errors"]) == (1, words, words, 0), lag
 
 
 # ----------------------------------------------------------------------------

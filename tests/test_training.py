@@ -153,12 +153,14 @@ def test_estimate_refuses_no_searches_or_no_noise():
 # ----------------------------------------------------------------------------
 def test_clean_prbs7_counts_no_error(tmp_path):
     levels = symbols.bits_to_levels(symbols.prbs7(2 * 160))
-    assert training.check_words(lane_samples(levels), 4, 30, tmp_path) == 0
+    assert training.check_words(lane_samples(levels), 4, 30, tmp_path) == {"errors": 0, "checked": 7, "lock": 1,
+                                                                          "words": 7}
 
 
-def test_swapped_halves_count_errors(tmp_path):
+def test_swapped_halves_count_errors_or_lose_lock(tmp_path):
     levels = symbols.bits_to_levels(symbols.prbs7(2 * 160))
-    assert training.check_words(lane_samples(levels, swap_halves=True), 4, 30, tmp_path) > 0
+    check = training.check_words(lane_samples(levels, swap_halves=True), 4, 30, tmp_path)
+    assert check["errors"] > 0 or not check["lock"] or check["checked"] != check["words"]
 
 
 def test_check_words_needs_three_rows_after_last(tmp_path):

@@ -19,18 +19,19 @@ module rx_logic (
     output logic [31:0] word,
     output logic        word_valid,
     output logic        word_clk,
-    output logic        ready
+    output logic        ready,
+    output logic        prbs_lock
 );
 
     logic [1:0]  reset_sync;
     logic        reset_n;
     logic [11:0] data;
     logic [7:0]  bits;
-    logic [15:0] errors;
+    logic [15:0] errors, checked;
     logic        prbs_enable, manual;
     logic [4:0]  tol;
     logic [47:0] manual_codes, trained_codes;
-    logic        start, research, errors_clear;
+    logic        start, research, counts_clear;
     logic        busy, cal_start, search_start, expire, halt, cal_done;
     logic [5:0]  timeout, search_fail;
 
@@ -79,8 +80,10 @@ module rx_logic (
         .word       (word),
         .word_valid (word_valid),
         .enable     (prbs_enable),
-        .clear      (errors_clear),
-        .errors     (errors)
+        .clear      (counts_clear),
+        .lock       (prbs_lock),
+        .errors     (errors),
+        .checked    (checked)
     );
 
     // ------------------------------------------------------------------------
@@ -134,7 +137,9 @@ module rx_logic (
         .timeout      (timeout),
         .search_fail  (search_fail),
         .codes        (codes),
+        .prbs_lock    (prbs_lock),
         .errors       (errors),
+        .checked      (checked),
         .prbs_enable  (prbs_enable),
         .manual       (manual),
         .boost        (boost),
@@ -142,7 +147,7 @@ module rx_logic (
         .manual_codes (manual_codes),
         .start        (start),
         .research     (research),
-        .errors_clear (errors_clear)
+        .counts_clear (counts_clear)
     );
 
     assign codes = manual ? manual_codes : trained_codes;

@@ -13,7 +13,9 @@ module rx_regs (
     input  logic [5:0]  timeout,
     input  logic [5:0]  search_fail,
     input  logic [47:0] codes,
+    input  logic        prbs_lock,
     input  logic [15:0] errors,
+    input  logic [15:0] checked,
     output logic        prbs_enable,
     output logic        manual,
     output logic [2:0]  boost,
@@ -21,19 +23,20 @@ module rx_regs (
     output logic [47:0] manual_codes,
     output logic        start,
     output logic        research,
-    output logic        errors_clear
+    output logic        counts_clear
 );
 
     // ------------------------------------------------------------------------
     // Map and reset values
     // ------------------------------------------------------------------------
-    localparam logic [3:0] ADDR_CTRL   = 4'h0;
-    localparam logic [3:0] ADDR_BOOST  = 4'h1;
-    localparam logic [3:0] ADDR_STATUS = 4'h2;
-    localparam logic [3:0] ADDR_CODE0  = 4'h3;
-    localparam logic [3:0] ADDR_CODE5  = 4'h8;
-    localparam logic [3:0] ADDR_TOL    = 4'h9;
-    localparam logic [3:0] ADDR_ERRORS = 4'hA;
+    localparam logic [3:0] ADDR_CTRL    = 4'h0;
+    localparam logic [3:0] ADDR_BOOST   = 4'h1;
+    localparam logic [3:0] ADDR_STATUS  = 4'h2;
+    localparam logic [3:0] ADDR_CODE0   = 4'h3;
+    localparam logic [3:0] ADDR_CODE5   = 4'h8;
+    localparam logic [3:0] ADDR_TOL     = 4'h9;
+    localparam logic [3:0] ADDR_ERRORS  = 4'hA;
+    localparam logic [3:0] ADDR_CHECKED = 4'hB;
 
     localparam logic [2:0] BOOST_SHORT_RESET = 3'd2;
     localparam logic [2:0] BOOST_LONG_RESET  = 3'd6;
@@ -50,7 +53,7 @@ module rx_regs (
     assign write_boost  = reg_we && reg_addr == ADDR_BOOST;
     assign write_code   = reg_we && reg_addr >= ADDR_CODE0 && reg_addr <= ADDR_CODE5;
     assign write_tol    = reg_we && reg_addr == ADDR_TOL;
-    assign errors_clear = reg_we && reg_addr == ADDR_ERRORS;
+    assign counts_clear = reg_we && (reg_addr == ADDR_ERRORS || reg_addr == ADDR_CHECKED);
     assign code_slot    = reg_addr - ADDR_CODE0;
 
     // ------------------------------------------------------------------------
@@ -94,18 +97,19 @@ module rx_regs (
     // ------------------------------------------------------------------------
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {12'd0, manual, prbs_enable, route, 1'b0};
-            ADDR_BOOST:  reg_rdata = {10'd0, boost_long, boost_short};
-            ADDR_STATUS: reg_rdata = {2'd0, search_fail, timeout, ready, busy};
-            4'h3:        reg_rdata = {8'd0, codes[7:0]};
-            4'h4:        reg_rdata = {8'd0, codes[15:8]};
-            4'h5:        reg_rdata = {8'd0, codes[23:16]};
-            4'h6:        reg_rdata = {8'd0, codes[31:24]};
-            4'h7:        reg_rdata = {8'd0, codes[39:32]};
-            4'h8:        reg_rdata = {8'd0, codes[47:40]};
-            ADDR_TOL:    reg_rdata = {11'd0, tol};
-            ADDR_ERRORS: reg_rdata = errors;
-            default:     reg_rdata = 16'd0;
+            ADDR_CTRL:    reg_rdata = {12'd0, manual, prbs_enable, route, 1'b0};
+            ADDR_BOOST:   reg_rdata = {10'd0, boost_long, boost_short};
+            ADDR_STATUS:  reg_rdata = {1'b0, search_fail, timeout, prbs_lock, ready, busy};
+            4'h3:         reg_rdata = {8'd0, codes[7:0]};
+            4'h4:         reg_rdata = {8'd0, codes[15:8]};
+            4'h5:         reg_rdata = {8'd0, codes[23:16]};
+            4'h6:         reg_rdata = {8'd0, codes[31:24]};
+            4'h7:         reg_rdata = {8'd0, codes[39:32]};
+            4'h8:         reg_rdata = {8'd0, codes[47:40]};
+            ADDR_TOL:     reg_rdata = {11'd0, tol};
+            ADDR_ERRORS:  reg_rdata = errors;
+            ADDR_CHECKED: reg_rdata = checked;
+            default:      reg_rdata = 16'd0;
         endcase
     end
 

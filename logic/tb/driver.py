@@ -16,8 +16,9 @@ from indar.training import PATTERN, PERIOD_NS, SLICERS
 # ----------------------------------------------------------------------------
 # Register map
 # ----------------------------------------------------------------------------
-CTRL, BOOST, STATUS, CODE0, TOL, ERRORS = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA
+CTRL, BOOST, STATUS, CODE0, TOL, ERRORS, CHECKED = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA, 0xB
 CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
+STATUS_LOCK = 4
 
 SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
 POLL = 64                   # cycles between status reads
@@ -26,7 +27,7 @@ BATCH = 128                 # cycles of decisions worked out at a time
 SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
 EVAL = 3                    # rx_cal window state that ends a count
 
-OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready"]
+OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready", "prbs_lock"]
 
 
 def signed(code):
@@ -63,13 +64,15 @@ async def release(dut):
 
 
 async def start(dut, cycles=4):
-    """Clock started with reset asserted for the given cycles, then released."""
+    """Clock started with reset asserted for the given cycles, then released; returns the clock."""
     dut.rst_n.value = 0
     idle_inputs(dut)
-    Clock(dut.clk320, PERIOD_NS, unit="ns").start()
+    clock = Clock(dut.clk320, PERIOD_NS, unit="ns")
+    clock.start()
     for _ in range(cycles):
         await FallingEdge(dut.clk320)
     await release(dut)
+    return clock
 
 
 async def write(dut, address, value):
@@ -92,9 +95,9 @@ async def read(dut, address):
 
 
 def status_fields(status):
-    return {"busy": bool(status & 1), "ready": bool(status & 2),
-            "timeout": [bool((status >> (2 + slicer)) & 1) for slicer in range(SLICERS)],
-            "search_fail": [bool((status >> (8 + slicer)) & 1) for slicer in range(SLICERS)]}
+    return {"busy": bool(status & 1), "ready": bool(status & 2), "prbs_lock": bool(status & STATUS_LOCK),
+            "timeout": [bool((status >> (3 + slicer)) & 1) for slicer in range(SLICERS)],
+            "search_fail": [bool((status >> (9 + slicer)) & 1) for slicer in range(SLICERS)]}
 
 
 # ----------------------------------------------------------------------------
@@ -281,12 +284,13 @@ def level_rows(levels):
     return rows
 
 
-async def count_errors(dut, rows, first, last):
-    """The checker's count over the words holding rows first to last.
+async def check_rows(dut, rows, first, last):
+    """The checker's counts over the words holding rows first to last, and its lock after them.
 
     Row 0 is launched so that it starts a word. Row r is captured at rising edge E0 + r; a word
-    marked valid after edge k holds the rows captured at edges k - 4 to k - 1, and its errors
-    enter the count at edge k + 1.
+    marked valid after edge k holds the rows captured at edges k - 4 to k - 1, and it enters the
+    counts and may drop the lock at edge k + 2. The counts are cleared at the edge that marks the
+    first counted word valid. locks holds prbs_lock after each word of the rows.
     """
     falling = FallingEdge(dut.clk320)
     dut.reg_addr.value = ERRORS
@@ -301,24 +305,39 @@ async def count_errors(dut, rows, first, last):
     launch = edge + 1 + (phase - edge - 2) % 4
     captured = launch + 1
     clear_edge = captured + 4 * (first // 4) + 4
-    read_edge = captured + 4 * (last // 4) + 6
+    read_edge = captured + 4 * (last // 4) + 7
     assert 4 * (last // 4) + 3 < len(rows), "the word holding the last row runs past the rows"
 
-    mismatched = 0
+    decoded = {}
+    for row in set(rows):
+        decoded[row] = row_bits(row)
+    mismatched, locks = 0, []
+    data, word_valid, word, prbs_lock = dut.data_in, dut.word_valid, dut.word, dut.prbs_lock
     while True:
         await falling
         edge += 1
         row = edge - launch
-        dut.data_in.value = rows[row] if 0 <= row < len(rows) else 0
-        dut.reg_we.value = int(edge == clear_edge - 1)
-        if int(dut.word_valid.value) and edge - 4 >= captured and edge - 1 - captured < len(rows):
-            expected = 0
-            for index in range(edge - 4 - captured, edge - captured):
-                expected = (expected << 8) | row_bits(rows[index])
-            mismatched += int(dut.word.value.to_unsigned() != expected)
+        data.value = rows[row] if 0 <= row < len(rows) else 0
+        if edge in (clear_edge - 1, clear_edge):
+            dut.reg_we.value = int(edge == clear_edge - 1)
+        if (edge - captured) % 4 == 0 and edge - 4 >= captured and edge - 1 - captured < len(rows):
+            if not int(word_valid.value):
+                mismatched += 1
+            else:
+                index = edge - 4 - captured
+                expected = (decoded[rows[index]] << 24 | decoded[rows[index + 1]] << 16
+                            | decoded[rows[index + 2]] << 8 | decoded[rows[index + 3]])
+                mismatched += int(word.value.to_unsigned() != expected)
+        if (edge - captured - 7) % 4 == 0 and 0 <= (edge - captured - 7) // 4 < len(rows) // 4:
+            locks.append(int(prbs_lock.value))
         if edge == read_edge:
-            errors = dut.reg_rdata.value.to_unsigned()
+            counts = {}
+            for name, address in (("errors", ERRORS), ("checked", CHECKED), ("status", STATUS)):
+                dut.reg_addr.value = address
+                await Timer(0.1, unit="ns")
+                counts[name] = dut.reg_rdata.value.to_unsigned()
             break
     dut.reg_addr.value = STATUS
     assert mismatched == 0, f"{mismatched} words differ from the rows decoded in Python"
-    return errors
+    return {"errors": counts["errors"], "checked": counts["checked"],
+            "lock": int(bool(counts["status"] & STATUS_LOCK)), "locks": locks}

@@ -13,11 +13,12 @@ from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, Timer
 
 import links
-from driver import (BOOST, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS, STATUS,
-                    TOL, Loop, bring_up, count_errors, idle_inputs, level_rows, outcome, read, release, signed, start,
-                    status_fields, unpack_codes, wait_done, write)
-from indar.training import (PERIOD_NS, SLICERS, TARGETS, Link, eye_centres, expected_search, search_counts,
-                            search_result, spanning_result, stream_levels)
+from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS,
+                    STATUS, STATUS_LOCK, TOL, Loop, bring_up, check_rows, idle_inputs, level_rows, outcome, read,
+                    release, signed, start, status_fields, unpack_codes, wait_done, write)
+from indar import lane, symbols
+from indar.training import (PATTERN, PERIOD_NS, SLICERS, TARGETS, Link, eye_centres, expected_search, search_counts,
+                            search_result, spanning_result)
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
 OFFSET = 0.05               # slicer offsets of the short-route cases (V)
@@ -26,7 +27,7 @@ SEED = 20
 NOISY = 3e-3                # V rms of the noisy long-route case
 NOISY_SEED = 22
 UPSET = {-12: 0.03, 10: -0.03, 11: -0.03}   # input shift (V) at three codes of the middle eye
-RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0,
+RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0, CHECKED: 0,
                  **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
 
 figures = {}
@@ -322,9 +323,32 @@ async def step_timeouts(dut):
 # ----------------------------------------------------------------------------
 # PRBS checker
 # ----------------------------------------------------------------------------
+WORD = 32
+BURST = 8                   # wrong bits in one word that drop the lock
+SATURATED = 0xFFFF
+
+
+def prbs_bits(count, skip=0):
+    """The periodic PRBS7 bit stream from bit skip on; its period of 127 bits divides the 254 of one stream."""
+    return numpy.resize(numpy.roll(symbols.prbs7(2 * PATTERN), -skip), count)
+
+
+def bit_rows(bits):
+    return level_rows(symbols.bits_to_levels(numpy.asarray(bits, dtype=int)))
+
+
 def clean_rows(count):
-    levels = numpy.resize(stream_levels(), 4 * count)
-    return level_rows(levels)
+    return bit_rows(prbs_bits(8 * count))
+
+
+def flipped(bits, positions):
+    bits = numpy.array(bits)
+    bits[list(positions)] ^= 1
+    return bits
+
+
+def word_bits(words, index):
+    return words[WORD * index:WORD * (index + 1)]
 
 
 MSB_OF_SLOT0 = 1 << 1       # t1 of the oldest symbol: word bit 31 when the row starts a word
@@ -338,43 +362,204 @@ async def reset(dut):
     await release(dut)
 
 
+def compare_check(name, check, errors, checked, lock, misses, locks=None):
+    seen = (check["errors"], check["checked"], check["lock"])
+    if seen != (errors, checked, lock):
+        misses.append(f"{name}: errors, checked and lock {seen}, expected {(errors, checked, lock)}")
+    if locks is not None and check["locks"][:len(locks)] != locks:
+        misses.append(f"{name}: lock after each word {check['locks']}, expected {locks}")
+
+
+async def read_counts(dut):
+    """ERRORS, CHECKED and prbs_lock, read without a clock edge."""
+    values = []
+    for address in (ERRORS, CHECKED, STATUS):
+        dut.reg_addr.value = address
+        await Timer(0.1, unit="ns")
+        values.append(dut.reg_rdata.value.to_unsigned())
+    dut.reg_addr.value = STATUS
+    return {"errors": values[0], "checked": values[1], "lock": int(bool(values[2] & STATUS_LOCK))}
+
+
+async def feed(dut, rows):
+    """Drives the rows at every falling edge, over and over."""
+    while True:
+        for row in rows:
+            await FallingEdge(dut.clk320)
+            dut.data_in.value = row
+
+
+async def wait_lock(dut, words):
+    for _ in range(4 * words):
+        await FallingEdge(dut.clk320)
+        if int(dut.prbs_lock.value):
+            return
+    raise AssertionError(f"no lock within {words} words of clean PRBS7")
+
+
 @cocotb.test()
 async def prbs_word_boundaries(dut):
+    # Word 0 seeds the generator; words 1 to 9 are compared in lock.
     await start(dut)
-    runs = [("bit 31 of word 3", {12: MSB_OF_SLOT0}, 4, 39, 3),
-            ("bit 0 of word 3", {15: LSB_OF_SLOT3}, 4, 39, 3),
-            ("bit 0 of word 3, count ending with word 3", {15: LSB_OF_SLOT3}, 4, 15, 1),
-            ("both ends of words 3, 5 and 7", {12: MSB_OF_SLOT0, 23: LSB_OF_SLOT3, 28: MSB_OF_SLOT0,
-                                               31: LSB_OF_SLOT3}, 4, 39, 12)]
+    runs = [("bit 31 of word 3", {12: MSB_OF_SLOT0}, 39, 1, 9),
+            ("bit 0 of word 3", {15: LSB_OF_SLOT3}, 39, 1, 9),
+            ("bit 0 of word 3, count ending with word 3", {15: LSB_OF_SLOT3}, 15, 1, 3),
+            ("bit 0 of word 5 and bit 31 of word 6", {23: LSB_OF_SLOT3, 24: MSB_OF_SLOT0}, 39, 2, 9),
+            ("both ends of words 3, 5 and 7", {12: MSB_OF_SLOT0, 15: LSB_OF_SLOT3, 20: MSB_OF_SLOT0,
+                                               23: LSB_OF_SLOT3, 28: MSB_OF_SLOT0, 31: LSB_OF_SLOT3}, 39, 6, 9)]
     misses = []
     await write(dut, CTRL, CTRL_ROUTE)
     rows = clean_rows(48)
     rows[12] ^= MSB_OF_SLOT0
-    count = await count_errors(dut, rows, 4, 39)
-    if count != 0:
-        misses.append(f"{count} errors counted with prbs_enable clear")
+    compare_check("prbs_enable clear", await check_rows(dut, rows, 4, 39), 0, 0, 0, misses)
     await reset(dut)
-    for name, errors, first, last, expected in runs:
+    for name, errors, last, expected, words in runs:
         rows = clean_rows(48)
         for row, mask in errors.items():
             rows[row] ^= mask
-        count = await count_errors(dut, rows, first, last)
-        dut._log.info(f"PRBS errors at {name}: {count}, expected {expected}")
-        if count != expected:
-            misses.append(f"{name}: {count} against {expected}")
+        check = await check_rows(dut, rows, 4, last)
+        dut._log.info(f"PRBS errors at {name}: {check['errors']} in {check['checked']} words, expected {expected} in {words}")
+        compare_check(name, check, expected, words, 1, misses)
         await reset(dut)
     assert not misses, "; ".join(misses)
 
 
 @cocotb.test()
-async def prbs_saturation(dut):
+async def prbs_all_zero_words(dut):
+    # 100 words at the lowest level, as a lane whose decisions never rise, then the
+    # same after a clean lock, where the first dead word is a burst.
     await start(dut)
-    level_two = level_rows([2] * 4 * 9000)
-    count = await count_errors(dut, level_two, 4, 399)
-    assert count == 99 * 32, f"{count} errors in 99 words of ones, expected {99 * 32}"
+    misses = []
+    check = await check_rows(dut, bit_rows(numpy.zeros(100 * WORD, dtype=int)), 4, 399)
+    dut._log.info(f"all-zero words: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
+    compare_check("all-zero words", check, 0, 0, 0, misses, [0] * 100)
+
     await reset(dut)
-    count = await count_errors(dut, level_two, 4, 8995)
-    assert count == 0xFFFF, f"the count reached {count} without saturating"
+    bits = numpy.concatenate([prbs_bits(4 * WORD), numpy.zeros(8 * WORD, dtype=int)])
+    expected = int(word_bits(prbs_bits(5 * WORD), 4).sum())
+    check = await check_rows(dut, bit_rows(bits), 4, 47)
+    compare_check("all-zero words after lock", check, expected, 4, 0, misses, [1, 1, 1, 1] + [0] * 8)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_all_one_words(dut):
+    await start(dut)
+    misses = []
+    check = await check_rows(dut, bit_rows(numpy.ones(100 * WORD, dtype=int)), 4, 399)
+    dut._log.info(f"all-one words: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
+    compare_check("all-one words", check, 0, 0, 0, misses, [0] * 100)
+
+    await reset(dut)
+    bits = numpy.concatenate([prbs_bits(4 * WORD), numpy.ones(8 * WORD, dtype=int)])
+    expected = int(WORD - word_bits(prbs_bits(5 * WORD), 4).sum())
+    check = await check_rows(dut, bit_rows(bits), 4, 47)
+    compare_check("all-one words after lock", check, expected, 4, 0, misses, [1, 1, 1, 1] + [0] * 8)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_stopped_words(dut):
+    # The lock is held while no word arrives, so CHECKED is what shows a stopped lane.
+    clock = await start(dut)
+    misses = []
+    feeder = cocotb.start_soon(feed(dut, clean_rows(PATTERN)))
+    await wait_lock(dut, 3)
+
+    # word_valid held low with clean decisions still arriving
+    dut.u_gearbox.word_valid.value = Force(0)
+    await write(dut, ERRORS, 0)
+    await Timer(400 * PERIOD_NS, unit="ns")
+    await FallingEdge(dut.clk320)
+    compare_check("word_valid low for 100 words", await read_counts(dut), 0, 0, 1, misses)
+    dut.u_gearbox.word_valid.value = Release()
+
+    # clk320 stopped, once the checker has locked again on the stream that ran on meanwhile
+    await Timer(40 * PERIOD_NS, unit="ns")
+    await wait_lock(dut, 3)
+    await write(dut, CHECKED, 0)
+    clock.stop()
+    feeder.cancel()
+    await Timer(400 * PERIOD_NS, unit="ns")
+    compare_check("clk320 stopped for 100 words", await read_counts(dut), 0, 0, 1, misses)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_burst_and_relock(dut):
+    await start(dut)
+    misses = []
+
+    # Seven wrong bits keep the lock and eight drop it; the next clean word seeds again.
+    bits = prbs_bits(12 * WORD)
+    bits = flipped(bits, [4 * WORD + 4 * position for position in range(BURST - 1)])
+    bits = flipped(bits, [5 * WORD + 3 * position + 1 for position in range(BURST)])
+    check = await check_rows(dut, bit_rows(bits), 4, 39)
+    dut._log.info(f"burst: {check['errors']} errors in {check['checked']} words, lock after each word {check['locks']}")
+    compare_check("seven and then eight wrong bits", check, 2 * BURST - 1, 8, 1, misses,
+                  [1, 1, 1, 1, 1, 0, 1, 1, 1, 1])
+
+    # A lane that slips by one symbol after word 3 errs against the free-running generator,
+    # drops the lock, and locks again on the new phase one word later.
+    await reset(dut)
+    sent = prbs_bits(12 * WORD)
+    bits = numpy.concatenate([sent[:4 * WORD], prbs_bits(8 * WORD, skip=4 * WORD + 2)])
+    expected = int((word_bits(bits, 4) != word_bits(sent, 4)).sum())
+    assert expected >= BURST, f"the slip gives only {expected} wrong bits in word 4"
+    check = await check_rows(dut, bit_rows(bits), 4, 39)
+    dut._log.info(f"slip: {check['errors']} errors in {check['checked']} words, lock after each word {check['locks']}")
+    compare_check("slip of one symbol", check, expected, 8, 1, misses, [1, 1, 1, 1, 0, 1, 1, 1, 1, 1])
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_saturation(dut):
+    # 9400 words with seven wrong bits each pass 65535 errors without dropping the lock.
+    await start(dut)
+    misses = []
+    words = 9402
+    bits = prbs_bits(words * WORD)
+    for index in range(1, 9401):
+        bits[index * WORD:index * WORD + 4 * (BURST - 1):4] ^= 1
+    check = await check_rows(dut, bit_rows(bits), 4, 4 * words - 1)
+    dut._log.info(f"ERRORS saturation: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
+    compare_check("ERRORS past 65535", check, SATURATED, words - 1, 1, misses)
+
+    # CHECKED is preloaded 6 words short of saturation, because counting up to it takes
+    # 262144 cycles and about 20 CPU seconds in Icarus.
+    await reset(dut)
+    feeder = cocotb.start_soon(feed(dut, clean_rows(PATTERN)))
+    await wait_lock(dut, 3)
+    await FallingEdge(dut.clk320)
+    dut.u_prbs.checked.value = SATURATED - 6
+    for _ in range(4 * 20):
+        await FallingEdge(dut.clk320)
+    feeder.cancel()
+    counts = await read_counts(dut)
+    dut._log.info(f"CHECKED saturation: {counts['checked']} words after 20 more")
+    compare_check("CHECKED past 65535", counts, 0, SATURATED, 1, misses)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_lane_preamble(dut):
+    # The lane's 96 symbols behind 0 to 15 idle symbols, framed as the lane's check frames
+    # them: the checker locks on the word before the first compared one and compares the rest.
+    await start(dut)
+    _, sent = lane.sent_stream()
+    misses = []
+    for lag in range(16):
+        stream = numpy.concatenate([numpy.full(lag, 1), sent, numpy.full(32, 1)])
+        first, last = lane.compared_rows(2 * lag)
+        pad = -first % 4
+        rows = [0] * pad + level_rows(stream)
+        first, last = first + pad, last + pad
+        words = last // 4 - first // 4 + 1
+        check = await check_rows(dut, rows, first, last)
+        locks = [0] * (first // 4 - 1) + [1] * (words + 1)
+        compare_check(f"{lag} idle symbols", check, 0, words, 1, misses, locks)
+        await reset(dut)
+    assert not misses, "; ".join(misses)
 
 
 # ----------------------------------------------------------------------------

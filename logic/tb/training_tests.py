@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import cocotb
 
-from driver import BOOST, bring_up, case_data, count_errors, read, start, write_result
+from driver import BOOST, bring_up, case_data, check_rows, read, start, write_result
 from indar.training import Link
 
 
@@ -23,8 +23,8 @@ async def train(dut):
 async def check(dut):
     case = case_data()
     await start(dut)
-    errors = await count_errors(dut, case["rows"], case["first"], case["last"])
-    write_result({"errors": errors})
+    counts = await check_rows(dut, case["rows"], case["first"], case["last"])
+    write_result(counts)
 
 
 @cocotb.test()
