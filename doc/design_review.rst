@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +136,8 @@ The plan of the slice was reviewed against its requirements before any design wo
      - blocks ``skew_mismatch``
      - Architecture change: the main and replica outputs share the receiver up to the last restoring inverter, and only the splitter, the drivers and the dummy load are copied. The random delay of every slow edge then reaches both outputs and the loop removes it. What stays unseen by the loop is the mismatch of the two splitters and drivers, whose edges are fast.
      - ``clock_mismatch`` (row ``skew_mismatch``), ``clock`` and ``ramp`` at every corner.
+   * - P1
+     - The PRBS checker only predicted each bit from the received bits 7 and 6 before it. Fed 100 words of zeros (3200 bits, a lane held at the lowest level) it counted no error, stopped words also read zero, one wrong bit counted three times, and no register told how much was compared.
+     - the slice's own test reports a dead link as clean
+     - ``rx_prbs`` runs its own PRBS7 generator, seeded from the received bits. It locks on a word whose 16 newest bits all follow from the 7 before them with a non-zero state, then counts each wrong bit once in ``ERRORS`` and each word compared in ``CHECKED`` (0xB), and drops the lock on a word with 8 or more wrong bits. ``prbs_lock`` is in ``STATUS``. The lane takes the count only with ``prbs_lock`` set and ``CHECKED`` equal to the words that hold the compared symbols, and otherwise counts every bit of those words as wrong.
+     - Logic bench cases ``prbs_all_zero_words``, ``prbs_all_one_words``, ``prbs_stopped_words``, ``prbs_word_boundaries`` (one wrong bit at bit 31 or bit 0 counts once), ``prbs_burst_and_relock``, ``prbs_saturation`` and ``prbs_lane_preamble`` (row ``logic_failures``). Row ``lane_rx_errors``, read in lock at every corner (0 bits in 5 words compared at tt, ``signoff sim`` at commit c0387b5). ``tests/test_lane.py`` holds the lane's twelve outputs at level 0, which makes the row read 128, and swaps ``q0`` and ``q1``.

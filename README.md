@@ -28,7 +28,7 @@ Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`,
 | `clkdiv` | 1 | TSPC divide-by-two, capture phases and `clk320` |
 | `clkrx` | 1 | clock receiver, replica output stage with dummy load, charge pump balanced by a replica branch, loop capacitor |
 
-The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`: `rx_decode` (thermometer to Gray to bits), `rx_gearbox` (32-bit words), `rx_prbs` (self-synchronising PRBS7 checker), `rx_cal` (offset calibration and threshold search), `rx_seq` (bring-up with time-outs) and `rx_regs` (register block).
+The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`: `rx_decode` (thermometer to Gray to bits), `rx_gearbox` (32-bit words), `rx_prbs` (PRBS7 generator seeded from the received bits, and a checker that counts in lock), `rx_cal` (offset calibration and threshold search), `rx_seq` (bring-up with time-outs) and `rx_regs` (register block).
 
 ## 2. Results
 

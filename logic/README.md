@@ -10,16 +10,22 @@ The table lists the modules under the top level.
 |---|---|
 | `rx_decode` | thermometer decisions to Gray bits, oldest symbol first, MSB first |
 | `rx_gearbox` | eight bits a cycle to a 32-bit word with `word_valid`, and `word_clk` as a registered divide-by-four |
-| `rx_prbs` | self-synchronising PRBS7 (x^7 + x^6 + 1) checker and 16-bit saturating error count |
+| `rx_prbs` | PRBS7 (x^7 + x^6 + 1) generator seeded from the received bits, lock and loss of lock, and 16-bit saturating counts of wrong bits and of words compared in lock |
 | `rx_cal` | six ones-counters, the offset calibration and the threshold search, all slicers in parallel |
 | `rx_seq` | bring-up sequence, `en`, `short`, `busy`, `ready` and the step time-outs |
 | `rx_regs` | register block, `BOOST` reset values `BOOST_SHORT_RESET` and `BOOST_LONG_RESET` |
 
 ## 2. Pipeline
 
-The bus sampled at rising edge k reaches the gearbox at edge k + 1. A word marked valid after edge k holds the rows captured at edges k - 4 to k - 1, with `word[31]` the oldest bit, and its errors enter the count at edge k + 1. `word_clk` rises two cycles after each new word. A write to `ERRORS` clears the count at its own edge and wins over a word counted at that edge. `reg_rdata` is combinational from `reg_addr`.
+The bus sampled at rising edge k reaches the gearbox at edge k + 1. A word marked valid after edge k holds the rows captured at edges k - 4 to k - 1, with `word[31]` the oldest bit. The checker compares it at edge k + 1, where a seeding word also sets the lock, and the word enters `ERRORS` and `CHECKED` at edge k + 2, where a burst also drops the lock. `word_clk` rises two cycles after each new word. A write to `ERRORS` or `CHECKED` clears both counts at its own edge and wins over a word counted at that edge. `reg_rdata` is combinational from `reg_addr`.
 
-## 3. Sequence
+## 3. PRBS checker
+
+Out of lock, the checker looks for a seed in every word. A word seeds the generator when each of its 16 newest bits equals the XOR of the bits 7 and 6 before it, and its 7 newest bits are not all zero. The 23 bits of that run lie at the end of one word, so a word whose first three symbols still carry the idle line ahead of the preamble can lock. The seeding word sets `prbs_lock` and is neither compared nor counted. In lock, each word is compared with the next 32 bits of the free-running generator, its wrong bits are added to `ERRORS` and the word to `CHECKED`, both saturating at 65535. A word with 8 or more wrong bits is counted and then drops the lock, and the next words seed again. Reset and a clear `prbs_enable` also drop the lock. While no word arrives the lock is held and nothing is counted, so a stopped lane shows as a `CHECKED` short of the words expected.
+
+A dead lane at level 0 or at level 2 gives words of all zeros or all ones, and neither seeds. After a lock, such a word differs from every 32-bit window of PRBS7 in at least 10 bits, and so does every whole word of a lane that slipped by one or more symbols, so either drops the lock at its first whole word.
+
+## 4. Sequence
 
 The sequence starts by itself after reset and moves on from a step at its time-out whether or not `rx_cal` has finished. Every slicer is counted over a window of 32 settling cycles after a code change, 127 counting cycles (254 decisions) and one cycle of evaluation, which is 160 cycles.
 
@@ -36,8 +42,8 @@ The search sweeps every active slicer from -128 to +127 and counts its ones at e
 
 A write to `BOOST`, or a write to `CTRL` that changes `route`, clears `ready` and starts the search again when it lands during the search or after it. A write that lands earlier takes effect when the search starts. A write of 1 to `CTRL.start` returns the sequence to the loop wait, and the codes and flags are kept until calibration starts. While `CTRL.manual` is set, the codes come from `CODE0` to `CODE5`, and the sequence runs on unaffected.
 
-## 4. Lint and benches
+## 5. Lint and benches
 
 `make lint` runs Verilator (`--lint-only -Wall`) and Yosys (`read_slang` with every warning as an error, `check -assert`, and a check that no flip-flop is left without its reset). Any warning fails. The only waiver is local to the `short` port, whose name Verilator warns of as a C++ keyword.
 
-`make logic` runs the logic bench (`python3 -m indar.logic_bench`) on the typical corner's links in `tests/cases/link_tt.json`. The cocotb cases are in `tb/logic_cases.py`, the driver that closes both loops around the model is in `tb/driver.py`, and `indar/training.py` gives the model and lane benches their training and word check.
+`make logic` runs the logic bench (`python3 -m indar.logic_bench`) on the typical corner's links in `tests/cases/link_tt.json`. The cocotb cases are in `tb/logic_cases.py`, the driver that closes both loops around the model and feeds rows to the checker is in `tb/driver.py`, and `indar/training.py` gives the model and lane benches their training and word check.

@@ -6,7 +6,19 @@ The first training runs wrote `CTRL.route` on the first cycle after `rst_n` rose
 
 ## Checker window reaching the idle symbols
 
-The checker works on whole 32-bit words, so the first counted word could start up to 15 symbols ahead of the first compared symbol, and its PRBS history reaches 3.5 symbols further back. With the data 14 symbols late against the rows, a correct lane then counted 2 errors from the idle symbols before the data. The word check now adds up to three leading rows, so the first counted word starts on the row that holds the first compared symbol. The count then reaches at most 6.5 symbols ahead of it, inside the 16 preamble symbols, and `tests/test_lane.py` shows a count of zero for every delay from 0 to 15 symbols.
+The checker works on whole 32-bit words, so the first counted word could start up to 15 symbols ahead of the first compared symbol, and its PRBS history reaches 3.5 symbols further back. With the data 14 symbols late against the rows, a correct lane then counted 2 errors from the idle symbols before the data. The word check now adds up to three leading rows, so the first counted word starts on the row that holds the first compared symbol. The count then reached at most 6.5 symbols ahead of it, inside the 16 preamble symbols. The checker that replaced the self-synchronising one compares against its own generator, so the first counted word now reaches at most 3 symbols ahead, and the word before it carries the lock (next note). `tests/test_lane.py` shows a count of zero in lock for every delay from 0 to 15 symbols.
+
+## Checker that read a dead lane as clean
+
+The first `rx_prbs` only predicted each received bit from the received bits 7 and 6 before it. Fed 100 words of zeros, as from a lane whose decisions stay at the lowest level, it counted no error, because x^7 + x^6 + 1 predicts zero from zero. A lane whose words stopped also read zero, one wrong bit was counted three times (once as itself and once in each prediction it fed), and nothing told how many words had been checked.
+
+The checker now runs its own PRBS7 generator. Out of lock, a word seeds it when its 16 newest bits each equal the XOR of the bits 7 and 6 before them and its 7 newest bits are not all zero. In lock, each word is compared with the free-running generator, each wrong bit is counted once in `ERRORS`, and the word is counted in `CHECKED` (0xB). A word with 8 or more wrong bits drops the lock, and the next words seed again. `prbs_lock` is bit 2 of `STATUS` and an output of `rx_logic`, so `timeout` and `search_fail` moved up by one bit.
+
+The run length follows from the lane. The lane's word check frames the words so that the first counted word starts on the row that holds the first compared symbol. The word before it then holds 13 to 16 preamble symbols behind 0 to 3 idle ones, so at least 26 of its newest bits are preamble. A seed of 7 bits and a run of 16 fit in 23 of them. A run of random bits passes with a probability of 2^-16, and a dead lane (all zeros or all ones) never does. The burst threshold of 8 lies below the 10 wrong bits that any 32-bit window of PRBS7 gives against a word of zeros, of ones, or of the same stream slipped by any number of bits, and a word with up to 7 wrong bits keeps the lock, so scattered errors are counted rather than lost with the lock.
+
+The lane reads the count only when `prbs_lock` is set after the last counted word and `CHECKED` equals the words that hold the compared symbols. Those are 4 words when the first compared symbol starts a row and 5 otherwise, the fifth holding the rest of the compared symbols with some trailing ones. Otherwise `rx_errors` counts every bit of those words as wrong, so a dead, stopped or unlocked lane fails its row.
+
+The logic bench's saturation case counts `ERRORS` past 65535 with 9400 words of seven wrong bits each. It preloads `CHECKED` 6 words short of saturation, because counting 65536 real words took 262144 cycles and 20.6 CPU seconds in a single-case run of the bench, most of it the driver's work at each cycle.
 
 ## Search under slicer noise
 
