@@ -35,6 +35,7 @@ TAU_POINTS    = 8
 PUMP_LOW      = 0.30          # vctl range over which up and down must match
 PUMP_HIGH     = 0.75
 PUMP_STEP     = 5e-3
+SLICERS       = 3             # on each clock phase
 
 
 # ----------------------------------------------------------------------------
@@ -198,11 +199,14 @@ def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBE
     """The clock receiver with its real load: three slicers and the divider on each phase."""
     half = T / 2 - EDGE
     low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
+
+    # The three slicers of a phase share their inputs and decision, so one instance with
+    # m multiplies every device and loads the clock alike at a third of the devices. In a
+    # mismatch sample they then share one draw, which moves only the load's own mismatch.
     slicers = []
     for phase, net in (("e", "clk_s"), ("o", "clkb_s")):
-        for index in range(3):
-            slicers += [f"xs{phase}{index} dp dn rp rn {net} q{phase}{index} qb{phase}{index} vdd 0 slicer",
-                        f"cq{phase}{index} q{phase}{index} 0 3f"]
+        slicers += [f"xs{phase} dp dn rp rn {net} q{phase} qb{phase} vdd 0 slicer m={SLICERS}",
+                    f"cq{phase} q{phase} 0 {3 * SLICERS}f"]
     return f"""INDAR clock receiver bench, {name}
 {ws.preamble()}
 * supply, clkrx measured apart

@@ -257,6 +257,17 @@ def test_deck_steps(tmp_path):
     assert float(ramp[4]) == pytest.approx(clock_bench.RAMP_STEP)
 
 
+def test_deck_loads_each_phase_with_three_slicers(tmp_path):
+    workspace = clock_bench.spice.Workspace("tt", tmp_path)
+    deck = clock_bench.clock_deck(workspace, "settle", 140 * NS, enable=clock_bench.ENABLE)
+    lines = [line.split() for line in deck.splitlines() if line.strip()]
+    slicers = [words for words in lines if words[-2:-1] == ["slicer"]]
+    assert [(words[5], words[-1]) for words in slicers] == [("clk_s", "m=3"), ("clkb_s", "m=3")]
+    outputs = {words[6] for words in slicers}
+    loads = {words[1]: words[3] for words in lines if words[0].startswith("cq")}
+    assert loads == {net: "9f" for net in outputs}
+
+
 def test_ramp_timing_keeps_the_specified_ramp():
     assert clock_bench.RAMP_LOW == pytest.approx(1.14)
     assert clock_bench.RAMP_HIGH == pytest.approx(1.26)
