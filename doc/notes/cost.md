@@ -190,3 +190,66 @@ The untrimmed threshold now takes 10 bisections over ±150 mV (0.29 mV resolutio
 With the clock receiver extracted in every bench that contains it, the clock deck costs about 15 % more than on the schematic (2.98 against about 2.6 CPU-minutes for one `clock` run at tt, run alone). The CI run of commit 1eb5f48 took 139.0 CPU-minutes (29 min 31 s), of which ramp 41.9, lane 24.4, clock_mismatch 19.2, clock 11.1, offset 10.0 and the pump-swap fault 12.2, now with the layout drawn and extracted again in its copy, and `signoff/clkrx.toml` about 6. Two later runs of the same circuits took 157.2 CPU-minutes (31 min 34 s) and 156.5 CPU-minutes, every bench 15 to 30 % slower than in the first.
 
 The second of these limited sign-off to four benches at once (`signoff run -j 4`), on the view that contention on a full machine inflates each run's CPU time. It did not: a `lane` run took 10.2 to 11.0 minutes against 9.6 to 10.8 minutes with eight at once in the run before, and the wall time rose to 49 min 52 s. The change was reverted. The cost stands in `signoff/pending` as `ci_cost`.
+
+## One slicer instance for each phase
+
+Every clock deck (the settle runs of `clock`, `clock_mismatch`, the lane and `signoff/clkrx.toml`, the gain run and both ramp runs) held three slicers on each phase at one fixed decision with the same inputs. Each phase now has one slicer instance with `m=3`, whose output carries 9 fF in place of three outputs of 3 fF. ngspice multiplies every device of the instance by three, so the clock sees the same load without mismatch, and a deck holds 355 transistors in place of 471 (250 fingers of the extracted receiver, 36 in the divider, 11 in the bias cell and 29 in a slicer). In a mismatch sample the three slicers of a phase now share one draw, which changes only the load's own mismatch. The lane transient keeps its six slicers.
+
+The runs below used `signoff sim` on the extracted receiver, one bench at one corner, before (commit b5f4e1a) and after (commit b547936) on the 8-core machine, with up to four of these runs at once and other jobs beside them (load 4 to 6). At the 10 ps step of bench `clock` the figures did not move. The table gives them before and after.
+
+| Figure (bench `clock`, 10 ps) | tt | ss | ff |
+|---|---|---|---|
+| settled skew (ps) | 1.874, 1.875 | 3.990, 3.990 | 2.137, 2.138 |
+| settled mean (ps) | −0.032, −0.032 | −1.951, −1.951 | −1.080, −1.082 |
+| loop-off skew (ps) | 56.10, 56.10 | −18.89, −18.89 | 83.86, 83.86 |
+| time constant (ns) | 28.91, 28.91 | 41.39, 41.39 | 23.70, 23.70 |
+| gain (ps/mV) | 1.142, 1.142 | 0.903, 0.903 | 1.126, 1.126 |
+
+The runs at 20 ps and 15 ps moved by up to 0.64 ps, because their step follows the truncation error, which the merged instance changes a little around each clock edge (the lane's settle at tt took 8,215 points against 8,080). The next table gives the ramp and the settle of `signoff/clkrx.toml` before and after, and the ramp at ff with both ramp runs at 10 ps as the reference.
+
+| Figure | tt | ss | ff | ff at 10 ps |
+|---|---|---|---|---|
+| largest skew in the ramp (ps) | 2.10, 2.22 | 7.45, 7.46 | 3.81, 3.17 | 2.38, 2.39 |
+| skew before the ramp (ps) | 1.25, 1.29 | −1.44, −1.44 | 2.75, 2.31 | 2.26, 2.24 |
+| loop-off skew at 1.14 V (ps) | 23.17, 23.18 | −20.37, −20.37 | 55.19, 54.95 | 55.52, 55.52 |
+| loop-off skew at 1.26 V (ps) | 73.23, 73.11 | 67.08, 67.08 | 83.50, 83.01 | 83.58, 83.58 |
+| settled skew, `signoff/clkrx.toml` (ps) | 1.57, 1.69 | 2.40, 2.39 | 2.73, 3.13 | |
+| loop-off skew, `signoff/clkrx.toml` (ps) | 55.15, 55.50 | −18.98, −18.98 | 81.97, 82.52 | |
+
+At 10 ps the ramp at ff reads the same before and after, to 0.013 ps. The 20 ps ramp reads its largest skew 1.42 ps above that reference before and 0.79 ps above it after, and the 15 ps supply ends 0.09 to 0.32 ps below it before and 0.56 to 0.58 ps below it after. The loop-off skew of the 20 ps settle lies 0.96 ps (tt) and 1.89 ps (ff) below the 10 ps figure of bench `clock` before, and 0.60 ps and 1.34 ps after. Every move therefore stays inside the error of the step itself and below the 0.7 ps that refused the earlier step changes. A bench clock 1 ps later moved no figure of either deck at ff by more than 0.02 ps, so the runs repeat and the moves come from the step sequence.
+
+The ten mismatch samples at tt read a worst settled skew of 10.14 ps (sample 5) against 9.77 ps (sample 5) in the CI run of commit 1eb5f48, and a sigma of the settled mean of 3.98 ps against 3.93 ps. The smallest settle margin is 21.9 ns (sample 4). Samples 1 and 2 read 0.90 and 1.10 ps against 1.23 and 1.03 ps before.
+
+The table gives the CPU time (user) of each `signoff sim` command, before and after. Runs marked as pairs ran side by side, so they shared the load.
+
+| Run | Before | After | Ratio |
+|---|---|---|---|
+| `clock` at tt, pair | 181.8 s | 145.6 s | 0.80 |
+| `clock` at tt, apart | 257.9 s | 144.7 s | 0.56 |
+| `clock` at ss, pair | 236.9 s | 146.0 s | 0.62 |
+| `clock` at ff, pair | 199.7 s | 135.1 s | 0.68 |
+| `ramp` at tt, apart | 888.4 s | 609.1 s | 0.69 |
+| `ramp` at ss, pair | 916.5 s | 636.3 s | 0.69 |
+| `ramp` at ff, pair | 943.4 s | 741.6 s | 0.79 |
+| `ramp` at ff, bench clock 1 ps later, pair | 747.5 s | 559.3 s | 0.75 |
+| `ramp` at ff, 10 ps, pair | 1206.1 s | 925.8 s | 0.77 |
+| `clock_mismatch`, samples 1 and 2, pair | 243.9 s | 164.4 s | 0.67 |
+| `clock_mismatch`, samples 1 and 2, apart | 285.4 s | 172.4 s | 0.60 |
+| `clock_mismatch`, ten samples, two at once | | 732.4 s | |
+| `signoff/clkrx.toml` `clock` at tt, apart | 131.7 s | 85.1 s | 0.65 |
+| `signoff/clkrx.toml` `clock` at ss, pair | 100.6 s | 65.6 s | 0.65 |
+| `signoff/clkrx.toml` `clock` at ff, pair | 97.0 s | 80.0 s | 0.82 |
+| `signoff/clkrx.toml` `clock` at ff, bench clock 1 ps later, pair | 131.2 s | 96.1 s | 0.73 |
+| lane's settle at tt, pair | 122.7 s | 105.7 s | 0.86 |
+
+The lane's settle was run as `clock_bench.settle` on the netlist and header of a `clock` run, outside signoff. Standalone with `rusage`, its load time per Newton iteration fell from 2.86 ms to 2.19 ms (0.77, close to the ratio of transistors), while 3 % more iterations offset part of it. Over the pairs the cost is about 0.69 of what it was for `clock`, 0.74 for `ramp`, 0.67 for `clock_mismatch`, 0.74 for the settle of `signoff/clkrx.toml` and 0.86 for the lane's settle.
+
+## Pump-swap fault on the drawn block
+
+The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make layout`) moved from `signoff/indar.toml`, where it reran the whole bench `clock` (settle, gain run and pump sweeps) at three corners, to `signoff/clkrx.toml`, where it reruns the 160 ns settle at 20 ps and fails `clkrx_skew_settled`. With the merged slicers that settle costs 0.54 of a `clock` run over the three corners (230.7 s against 426.7 s in the runs above). On a copy of commit b547936 with the patch applied and the layout drawn again, `signoff sim signoff/clkrx.toml clock --corner tt` read a settled skew of 257.35 ps against the 20 ps limit, with `vctl` at 0.106 V, in 93.3 s of CPU time. The fault needs one corner that fails, and the runs at ss and ff were not made.
+
+## Projection for CI after the merge
+
+Scaled by the ratios above, the CI run of commit 1eb5f48 (139.0 CPU-minutes) loses about 10.8 CPU-minutes in `ramp` (41.9 to 31.1), 6.3 in `clock_mismatch` (19.2 to 12.9), 3.4 in `clock` (11.1 to 7.7), 1.6 in `signoff/clkrx.toml` (6.1 to 4.5), 7.6 with the fault (12.2 to about 4.6, its layout and extraction included) and about 1.0 in the lane's settles, about 31 in all, which leaves about 108 CPU-minutes. The later runs of 157 CPU-minutes would lose about 35 and end near 122. No CI run has been made on these changes. What is left is about 31 CPU-minutes of ramp, 23 of lane, 13 of mismatch samples, 12 of the model bench with its fault and 10 of offset samples.
+
+The offset deck (76 transistors, 28 decisions of 2.35 ns at 5 ps a sample) took 22.7 s for one sample standalone, 13,860 time points and 35,670 iterations, of which 20.3 s loading the devices, so its cost follows the decisions and their points. It was not changed.
