@@ -246,7 +246,7 @@ The lane's settle was run as `clock_bench.settle` on the netlist and header of a
 
 ## Pump-swap fault on the drawn block
 
-The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make layout`) moved from `signoff/indar.toml`, where it reran the whole bench `clock` (settle, gain run and pump sweeps) at three corners, to `signoff/clkrx.toml`, where it reruns the 160 ns settle at 20 ps and fails `clkrx_skew_settled`. With the merged slicers that settle costs 0.54 of a `clock` run over the three corners (230.7 s against 426.7 s in the runs above). On a copy of commit b547936 with the patch applied and the layout drawn again, `signoff sim signoff/clkrx.toml clock --corner tt` read a settled skew of 257.35 ps against the 20 ps limit, with `vctl` at 0.106 V, in 93.3 s of CPU time. The fault needs one corner that fails, and the runs at ss and ff were not made.
+The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make layout`) moved from `signoff/indar.toml`, where it reran the whole bench `clock` (settle, gain run and pump sweeps) at three corners, to `signoff/clkrx.toml`, where it reruns the 160 ns settle at 20 ps and fails `clkrx_skew_settled`. With the merged slicers that settle costs 0.54 of a `clock` run over the three corners (230.7 s against 426.7 s in the runs above). On a copy of commit b547936 with the patch applied and the layout drawn again, `signoff sim signoff/clkrx.toml clock --corner tt` read a settled skew of 257.35 ps against the 20 ps limit, with `vctl` at 0.106 V, in 93.3 s of CPU time. The same command read 30.94 ps at ss, where the swapped loop is still moving at the end of the run, and 285.97 ps at ff (76.1 s and 81.8 s), so the fault now fails at all three corners, where bench `clock` read 18.9 ps at ss in the CI run of commit 1eb5f48.
 
 ## Projection for CI after the merge
 
