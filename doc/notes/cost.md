@@ -195,7 +195,7 @@ The second of these limited sign-off to four benches at once (`signoff run -j 4`
 
 Every clock deck (the settle runs of `clock`, `clock_mismatch`, the lane and `signoff/clkrx.toml`, the gain run and both ramp runs) held three slicers on each phase at one fixed decision with the same inputs. Each phase now has one slicer instance with `m=3`, whose output carries 9 fF in place of three outputs of 3 fF. ngspice multiplies every device of the instance by three, so the clock sees the same load without mismatch, and a deck holds 355 transistors in place of 471 (250 fingers of the extracted receiver, 36 in the divider, 11 in the bias cell and 29 in a slicer). In a mismatch sample the three slicers of a phase now share one draw, which changes only the load's own mismatch. The lane transient keeps its six slicers.
 
-The runs below used `signoff sim` on the extracted receiver, one bench at one corner, before (commit b5f4e1a) and after (commit b547936) on the 8-core machine, with up to four of these runs at once and other jobs beside them (load 4 to 6). At the 10 ps step of bench `clock` the figures did not move. The table gives them before and after.
+The runs below used `signoff sim` on the extracted receiver, one bench at one corner, before (commit b5f4e1a) and after (commit b547936) on the 8-core machine, with up to four of these runs at once and other jobs beside them (load 4 to 6). At the 10 ps step of bench `clock` no figure moved by more than 0.003 ps or 0.0001 ps/mV. The table gives them before and after.
 
 | Figure (bench `clock`, 10 ps) | tt | ss | ff |
 |---|---|---|---|
@@ -246,7 +246,7 @@ The lane's settle was run as `clock_bench.settle` on the netlist and header of a
 
 ## Pump-swap fault on the drawn block
 
-The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make layout`) moved from `signoff/indar.toml`, where it reran the whole bench `clock` (settle, gain run and pump sweeps) at three corners, to `signoff/clkrx.toml`, where it reruns the 160 ns settle at 20 ps and fails `clkrx_skew_settled`. With the merged slicers that settle costs 0.54 of a `clock` run over the three corners (230.7 s against 426.7 s in the runs above). On a copy of commit b547936 with the patch applied and the layout drawn again, `signoff sim signoff/clkrx.toml clock --corner tt` read a settled skew of 257.35 ps against the 20 ps limit, with `vctl` at 0.106 V, in 93.3 s of CPU time. The same command read 30.94 ps at ss, where the swapped loop is still moving at the end of the run, and 285.97 ps at ff (76.1 s and 81.8 s), so the fault now fails at all three corners, where bench `clock` read 18.9 ps at ss in the CI run of commit 1eb5f48.
+The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make layout`) moved from `signoff/indar.toml`, where it reran the whole bench `clock` (settle, gain run and pump sweeps) at three corners, to `signoff/clkrx.toml`, where it reruns the 160 ns settle at 20 ps and fails `clkrx_skew_settled`. With the merged slicers that settle costs 0.54 of a `clock` run over the three corners (230.7 s against 426.7 s in the runs above). On a copy of commit b547936 with the patch applied and the layout drawn again, `signoff sim signoff/clkrx.toml clock --corner tt` read a settled skew of 257.35 ps against the 20 ps limit, with `vctl` at 0.106 V, in 93.3 s of CPU time. The same command read 30.94 ps at ss, where the swapped loop is still moving at the end of the run, and 285.97 ps at ff (76.1 s and 81.8 s), so the fault now fails at all three corners. Bench `clock` had read 18.9 ps at ss, under the limit, in the CI run of commit 1eb5f48.
 
 ## Projection for CI after the merge
 
