@@ -6,7 +6,7 @@ JOBS    ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all layout layout-plot channels lane model bathtub logic-case training-plot mismatch-ss lint logic crossed test pytest signoff pending clean
+.PHONY: all layout layout-plot channels lane model bathtub logic-case training-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
 
 all: channels
 
@@ -54,6 +54,10 @@ lint:
 # logic bench on the typical model
 logic:
 	$(PYTHON) -m indar.logic_bench --folder build/logic
+
+# stock OpenROAD flow of the logic at the slow and fast corners, with its slack
+flow:
+	$(PYTHON) -m indar.flow_bench --folder build/flow
 
 # shortest bench of each block at the crossed corners, outside CI
 crossed: channels

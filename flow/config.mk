@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# config.mk : ORFS configuration of rx_logic on ihp-sg13g2
+# ----------------------------------------------------------------------------
+INDAR_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+export DESIGN_NAME        = rx_logic
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(sort $(wildcard $(INDAR_FLOW)/../logic/rtl/*.sv))
+export SDC_FILE           = $(INDAR_FLOW)/rx_logic.sdc
+export INDAR_SDC          = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+# The stock flow repairs only the corner it is given, so both extremes are loaded.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+# Half the core is left free for the cells that timing repair and later RTL add.
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.68
+export MAKE_TRACKS      = $(INDAR_FLOW)/make_tracks.tcl
+
+# ----------------------------------------------------------------------------
+# Clock tree and repair
+# ----------------------------------------------------------------------------
+# The Liberty fanout limit of 8 applies to the tree as well, at the leaves and the root.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+export HOLD_SLACK_MARGIN = 0.05
+
+# ----------------------------------------------------------------------------
+# Routing and fill
+# ----------------------------------------------------------------------------
+export FASTROUTE_TCL = $(INDAR_FLOW)/fastroute.tcl
+
+# Plain fill, no decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
