@@ -85,6 +85,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make crossed` | the shortest bench of every block at the four crossed corners, outside CI |
 | `make lint` | Verilator and Yosys on the RTL; any warning fails |
 | `make logic` | the logic bench: cocotb cases in Icarus on the typical model |
+| `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, timed at the kit's slow and fast corners, with its slack, route violations, derate, area and cell count (`build/flow`) |
 | `make logic-case` | regenerates the typical link data that the logic bench reads (`tests/cases/link_tt.json`) |
 | `make training-plot` | trains the typical long route with the logic and writes `doc/training_tt.png` |
 | `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
