@@ -85,7 +85,7 @@ def parse_derate(text):
         words = line.split()
         if not words or words[0] != "set_timing_derate":
             continue
-        flags = [word for word in words[1:-1]]
+        flags = words[1:-1]
         try:
             value = float(words[-1])
         except ValueError:
