@@ -38,7 +38,7 @@ The first run took 41.7 CPU-minutes against the 10 that the plan allows, and the
 | placement | 1.0 |
 | synthesis, floorplan, fill and final report | 1.3 |
 
-The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and will fall once the RTL meets setup. The cost stands as the project's row `flow` in `signoff/pending`.
+The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. A further run with one site of padding on each side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` of 1) still left 2755 violations after the first iteration, which took 6.9 CPU-minutes, and it was stopped there. Padding was therefore not kept. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and will fall once the RTL meets setup. The cost stands as the project's row `flow` in `signoff/pending`.
 
 ## Timing run
 
