@@ -22,6 +22,7 @@ module rx_cal (
     localparam logic [7:0] SETTLE_LAST  = 8'd31;     // 32 cycles after a code change
     localparam logic [7:0] COUNT_LAST   = 8'd126;    // 127 cycles, 254 decisions
     localparam logic [1:0] ATTEMPT_LAST = 2'd3;      // four tries of the DAC ends
+    localparam logic [7:0] FINISH_LAST  = 8'd2;      // last run, its midpoint, then the code
 
     localparam logic [3:0] STEP_LOW  = 4'd0;
     localparam logic [3:0] STEP_HIGH = 4'd1;
@@ -34,12 +35,15 @@ module rx_cal (
     localparam logic [7:0] CODE_ZERO    = 8'h80;
     localparam logic [7:0] CODE_HIGHEST = 8'hFF;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, EVAL} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, EVAL, FINISH} state_t;
 
     state_t     state;
     logic [7:0] tick;
     logic       searching;
     logic [7:0] sweep;
+    logic [7:0] following;
+    logic       sweep_end;
+    logic       evaluate, judge, measure, finish;
     logic [5:0] finished_next;
 
     // ------------------------------------------------------------------------
@@ -51,9 +55,22 @@ module rx_cal (
             tick      <= 8'd0;
             searching <= 1'b0;
             sweep     <= CODE_LOWEST;
+            following <= CODE_LOWEST + 8'd1;
+            sweep_end <= 1'b0;
+            evaluate  <= 1'b0;
+            judge     <= 1'b0;
+            measure   <= 1'b0;
+            finish    <= 1'b0;
             done      <= 1'b0;
         end else begin
-            done <= 1'b0;
+            // Taken from sweep a cycle late, which is safe because sweep holds for a window
+            following <= sweep + 8'd1;
+            sweep_end <= sweep == CODE_HIGHEST;
+            evaluate  <= 1'b0;
+            judge     <= 1'b0;
+            measure   <= 1'b0;
+            finish    <= 1'b0;
+            done      <= 1'b0;
             if (halt) begin
                 state <= IDLE;
             end else if (cal_start || search_start) begin
@@ -74,18 +91,35 @@ module rx_cal (
                     end
                     COUNT: begin
                         tick <= tick + 8'd1;
-                        if (tick == COUNT_LAST)
-                            state <= EVAL;
+                        if (tick == COUNT_LAST) begin
+                            state    <= EVAL;
+                            evaluate <= 1'b1;
+                        end
                     end
                     EVAL: begin
-                        tick <= 8'd0;
-                        if (searching ? sweep == CODE_HIGHEST : &finished_next) begin
+                        tick  <= 8'd0;
+                        judge <= searching;
+                        if (searching) begin
+                            if (sweep_end) begin
+                                state <= FINISH;
+                            end else begin
+                                state <= SETTLE;
+                                sweep <= following;
+                            end
+                        end else if (&finished_next) begin
                             state <= IDLE;
                             done  <= 1'b1;
                         end else begin
                             state <= SETTLE;
-                            if (searching)
-                                sweep <= sweep + 8'd1;
+                        end
+                    end
+                    FINISH: begin
+                        tick    <= tick + 8'd1;
+                        measure <= tick == 8'd0;
+                        finish  <= tick == FINISH_LAST - 8'd1;
+                        if (tick == FINISH_LAST) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
                         end
                     end
                     default: ;
@@ -114,14 +148,19 @@ module rx_cal (
         logic       flag_time, flag_fail;
         logic [7:0] code;
 
+        logic       in_tolerance;
+        logic [7:0] length, best;
+        logic       hit, longer;
+        logic [7:0] judged;
+        logic [7:0] centre;
+        logic       centred;
+
         logic       mostly_ones;
         logic       ends_ok;
         logic [2:0] position;
         logic [7:0] trial;
         logic [7:0] kept;
-        logic       hit;
         logic [7:0] run_start;
-        logic       longer;
         logic       found_after;
         logic [7:0] low_after, high_after;
         logic [7:0] middle;
@@ -144,16 +183,72 @@ module rx_cal (
 
         // Longest run of codes within tolerance, the lowest on a tie. A noisy count can step
         // out of tolerance and back at a plateau edge, so the short runs there are dropped.
-        assign hit         = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
-                                              : (TARGET - ones <= {3'd0, tol});
-        assign run_start   = in_run ? run_low : sweep;
-        assign longer      = hit && (!found || sweep - run_start > high - low);
+        assign in_tolerance = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
+                                               : (TARGET - ones <= {3'd0, tol});
+
+        // The evaluation of a code is registered at the end of its window and the run is
+        // updated one cycle later, in the first settling cycle of the next code
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                hit    <= 1'b0;
+                longer <= 1'b0;
+                judged <= CODE_LOWEST;
+            end else if (evaluate) begin
+                hit    <= in_tolerance;
+                longer <= in_tolerance && (!found || length > best);
+                judged <= sweep;
+            end
+        end
+
+        assign run_start   = in_run ? run_low : judged;
         assign found_after = found || hit;
         assign low_after   = longer ? run_start : low;
-        assign high_after  = longer ? sweep : high;
-        assign middle      = 8'(({1'b0, low_after} + {1'b0, high_after}) >> 1);
-        assign passed      = found_after && high_after - low_after >= 8'd3
-                             && low_after != CODE_LOWEST && high_after != CODE_HIGHEST;
+        assign high_after  = longer ? judged : high;
+
+        // Longest run so far. The lengths are counted along with the sweep, so length is the
+        // current code less the start of its run and best is high less low, without subtracting.
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                found   <= 1'b0;
+                in_run  <= 1'b0;
+                run_low <= CODE_LOWEST;
+                low     <= CODE_LOWEST;
+                high    <= CODE_LOWEST;
+                length  <= 8'd0;
+                best    <= 8'd0;
+            end else if (search_start) begin
+                found   <= 1'b0;
+                in_run  <= 1'b0;
+                run_low <= CODE_LOWEST;
+                low     <= CODE_LOWEST;
+                high    <= CODE_LOWEST;
+                length  <= 8'd0;
+                best    <= 8'd0;
+            end else if (judge && !flag_time) begin
+                found   <= found_after;
+                in_run  <= hit;
+                run_low <= run_start;
+                low     <= low_after;
+                high    <= high_after;
+                length  <= hit ? length + 8'd1 : 8'd0;
+                if (longer)
+                    best <= length;
+            end
+        end
+
+        // Midpoint of the longest run, registered a cycle before it becomes the code
+        assign middle = 8'(({1'b0, low} + {1'b0, high}) >> 1);
+        assign passed = found && best >= 8'd3 && low != CODE_LOWEST && high != CODE_HIGHEST;
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                centre  <= CODE_ZERO;
+                centred <= 1'b0;
+            end else if (measure) begin
+                centre  <= middle;
+                centred <= passed;
+            end
+        end
 
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
@@ -163,11 +258,6 @@ module rx_cal (
                 low_ok    <= 1'b0;
                 sar       <= 8'd0;
                 cal_code  <= CODE_ZERO;
-                found     <= 1'b0;
-                in_run    <= 1'b0;
-                run_low   <= CODE_LOWEST;
-                low       <= CODE_LOWEST;
-                high      <= CODE_LOWEST;
                 flag_time <= 1'b0;
                 flag_fail <= 1'b0;
                 code      <= CODE_ZERO;
@@ -188,11 +278,6 @@ module rx_cal (
                     flag_fail <= 1'b0;
                     code      <= CODE_LOWEST;
                 end else if (search_start) begin
-                    found     <= 1'b0;
-                    in_run    <= 1'b0;
-                    run_low   <= CODE_LOWEST;
-                    low       <= CODE_LOWEST;
-                    high      <= CODE_LOWEST;
                     flag_fail <= 1'b0;
                     code      <= (flag_time || cut_short) ? CODE_ZERO : CODE_LOWEST;
                     if (cut_short) begin
@@ -209,7 +294,7 @@ module rx_cal (
                     end
 
                 // Offset calibration
-                end else if (state == EVAL && !searching && step != STEP_DONE) begin
+                end else if (evaluate && !searching && step != STEP_DONE) begin
                     if (step == STEP_LOW) begin
                         low_ok <= mostly_ones;
                         step   <= STEP_HIGH;
@@ -241,19 +326,16 @@ module rx_cal (
                     end
 
                 // Threshold search: longest run, four codes or more
-                end else if (state == EVAL && searching && !flag_time) begin
-                    found   <= found_after;
-                    in_run  <= hit;
-                    run_low <= run_start;
-                    low     <= low_after;
-                    high    <= high_after;
-                    if (sweep != CODE_HIGHEST)
-                        code <= sweep + 8'd1;
-                    else if (passed)
-                        code <= middle;
-                    else begin
-                        code      <= cal_code;
-                        flag_fail <= 1'b1;
+                end else if (searching && !flag_time) begin
+                    if (evaluate && !sweep_end)
+                        code <= following;
+                    else if (finish) begin
+                        if (centred)
+                            code <= centre;
+                        else begin
+                            code      <= cal_code;
+                            flag_fail <= 1'b1;
+                        end
                     end
                 end
             end

@@ -46,15 +46,17 @@ module rx_regs (
     logic       route;
     logic [2:0] boost_short;
     logic [2:0] boost_long;
-    logic [3:0] code_slot;
-    logic       write_ctrl, write_boost, write_code, write_tol;
+    logic       write_ctrl, write_boost, write_tol;
+    logic [5:0] write_code;
 
     assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
     assign write_boost  = reg_we && reg_addr == ADDR_BOOST;
-    assign write_code   = reg_we && reg_addr >= ADDR_CODE0 && reg_addr <= ADDR_CODE5;
     assign write_tol    = reg_we && reg_addr == ADDR_TOL;
     assign counts_clear = reg_we && (reg_addr == ADDR_ERRORS || reg_addr == ADDR_CHECKED);
-    assign code_slot    = reg_addr - ADDR_CODE0;
+
+    for (genvar slicer = 0; slicer < 6; slicer++) begin : code_writes
+        assign write_code[slicer] = reg_we && reg_addr == ADDR_CODE0 + 4'(unsigned'(slicer));
+    end
 
     // ------------------------------------------------------------------------
     // Writes
@@ -85,7 +87,7 @@ module rx_regs (
             if (write_tol)
                 tol <= (reg_wdata > {11'd0, TOL_MAX}) ? TOL_MAX : reg_wdata[4:0];
             for (int slicer = 0; slicer < 6; slicer++)
-                if (write_code && int'(code_slot) == slicer)
+                if (write_code[slicer])
                     manual_codes[8 * slicer +: 8] <= reg_wdata[7:0];
         end
     end
@@ -100,12 +102,12 @@ module rx_regs (
             ADDR_CTRL:    reg_rdata = {12'd0, manual, prbs_enable, route, 1'b0};
             ADDR_BOOST:   reg_rdata = {10'd0, boost_long, boost_short};
             ADDR_STATUS:  reg_rdata = {1'b0, search_fail, timeout, prbs_lock, ready, busy};
-            4'h3:         reg_rdata = {8'd0, codes[7:0]};
+            ADDR_CODE0:   reg_rdata = {8'd0, codes[7:0]};
             4'h4:         reg_rdata = {8'd0, codes[15:8]};
             4'h5:         reg_rdata = {8'd0, codes[23:16]};
             4'h6:         reg_rdata = {8'd0, codes[31:24]};
             4'h7:         reg_rdata = {8'd0, codes[39:32]};
-            4'h8:         reg_rdata = {8'd0, codes[47:40]};
+            ADDR_CODE5:   reg_rdata = {8'd0, codes[47:40]};
             ADDR_TOL:     reg_rdata = {11'd0, tol};
             ADDR_ERRORS:  reg_rdata = errors;
             ADDR_CHECKED: reg_rdata = checked;

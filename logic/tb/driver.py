@@ -288,9 +288,9 @@ async def check_rows(dut, rows, first, last):
     """The checker's counts over the words holding rows first to last, and its lock after them.
 
     Row 0 is launched so that it starts a word. Row r is captured at rising edge E0 + r; a word
-    marked valid after edge k holds the rows captured at edges k - 4 to k - 1, and it enters the
-    counts and may drop the lock at edge k + 2. The counts are cleared at the edge that marks the
-    first counted word valid. locks holds prbs_lock after each word of the rows.
+    marked valid after edge k holds the rows captured at edges k - 4 to k - 1. It may drop the
+    lock at edge k + 2 and enters the counts at edge k + 3. The counts are cleared at the edge
+    that marks the first counted word valid. locks holds prbs_lock after each word of the rows.
     """
     falling = FallingEdge(dut.clk320)
     dut.reg_addr.value = ERRORS
@@ -305,7 +305,7 @@ async def check_rows(dut, rows, first, last):
     launch = edge + 1 + (phase - edge - 2) % 4
     captured = launch + 1
     clear_edge = captured + 4 * (first // 4) + 4
-    read_edge = captured + 4 * (last // 4) + 7
+    read_edge = captured + 4 * (last // 4) + 8
     assert 4 * (last // 4) + 3 < len(rows), "the word holding the last row runs past the rows"
 
     decoded = {}
