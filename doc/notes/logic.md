@@ -49,3 +49,28 @@ Noise also weakens the rejection of a closed eye, under either rule. Its count t
 | narrow | 3 | 34.08 % | 36.25 % |
 
 The bench's closed-eye and narrow-eye cases run at 0.3 mV rms, where all 1200 estimated searches of each eye failed on both routes. The benches assume 1 mV rms of slicer noise until the model has its own figure from `.noise`.
+
+## Setup at the slow corner
+
+The first routed flow missed setup by about 3 ns at the kit's slow Liberty corner (1.08 V, 125 °C) on two groups of paths, which sizing could not close (flow design notes, "Setup at the slow corner"). Before this change the PRBS checker still predicted its 32 generator bits, formed the mismatch and counted its ones in the cycle after `word_valid`. The threshold search compared `ones` with its target, compared the run length with the longest so far, formed the midpoint and chose the next `code` in its single evaluation cycle.
+
+The checker is now a three-stage pipeline. The generator keeps its whole next word in a register, so the compare starts from flip-flops, and the wrong bits of each byte are registered at the edge after `word_valid`. The four byte counts are added at the next edge, where a burst of 8 drops the lock, and the word enters `ERRORS` and `CHECKED` one edge later. The upper bits of both counts plus one are formed a cycle ahead, so the add at the count is only 6 bits (`ERRORS`) or 8 bits (`CHECKED`) wide. This holds because words come at most one cycle in four, and a clear loads the values that belong to zero. Out of lock the generator takes every word and is used only after one that seeds, which keeps the seed test out of its enables.
+
+The search registers whether the count lies within `TOL` and whether the run would become the longest at the end of each window, and updates the run in the first settling cycle of the next window. The run length and the longest length are counted along with the sweep instead of being subtracted from codes. After the last code the search takes three more cycles, one for the last run update, one to register the midpoint and one to set the code, and `done` follows with the code. The windows keep their 160 cycles and the codes change on the same cycles as before. A first version that added a cycle to every window changed the noise that each code sees, and `long_route_noisy` failed because seed 22 no longer split a plateau, so that version was dropped. The register port now decodes each `CODE` write straight from `reg_addr`.
+
+The slack was measured outside the flow bench, on the stock flow of `flow/config.mk` run with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=build/rtl/<run> NUM_CORES=2 place`, and then `cts` with `SETUP_SLACK_MARGIN=0.3` given on the command line. OpenSTA read each stage's database with its SDC and both Liberty corners, with parasitics estimated from placement and the clock propagated after the tree. Nothing was routed. The table gives the worst setup slack of each kind of path at the slow corner for commit 5be2f30 (before) and commit 287a30f (after).
+
+| Paths | Stage | Before (ns) | After (ns) |
+|---|---|---|---|
+| threshold search, register to register | synthesis and floorplan | -2.221 | 0.474 |
+| PRBS checker, register to register | synthesis and floorplan | -1.846 | 0.605 |
+| every register to register | placement | -2.817 | 0.138 |
+| every register to register | clock tree, repaired to 0.3 ns | not run | 0.297 |
+| `reg_addr` to `reg_rdata` | synthesis and floorplan | -0.215 | -0.186 |
+| `reg_addr` to `reg_rdata` | placement | -0.630 | -0.654 |
+| register port to registers | placement | -0.131 | -0.113 |
+| register port to registers | clock tree, repaired to 0.3 ns | not run | 0.137 |
+
+At placement the remaining register paths are limited by drive strength (single-drive flip-flops such as `u_cal.evaluate` with a fanout of seven) and not by depth, and the repair after the clock tree brings them to within 3 ps of 0.3 ns. At the fast corner the worst register path at placement gained from 0.596 ns to 1.843 ns, and the worst setup path of all is `reg_addr` to `reg_rdata` (0.342 ns before and 0.335 ns after at placement, 0.359 ns after the tree). Placement holds 8497 cells before and 6159 after, tap cells included. The placement run took 1.4 CPU-minutes and the clock tree 0.6 CPU-minutes (user time).
+
+The combinational read from `reg_addr` to `reg_rdata` still misses at the slow corner, by 0.65 ns at placement. The SDC gives it 1.0 ns of input delay and 1.0 ns of output delay, which leaves about 1 ns for the port buffers, the address decode and the 12-way select. After the tree, register paths to `reg_rdata` and `codes` miss too (-0.726 ns), because the launching registers' tree latency is charged against the same 1.0 ns output budget. Both are budgets of the register port and the outputs, which the RTL cannot meet by pipelining without moving the read out of the register map. The recovery paths from the reset synchroniser keep 0.86 ns after the tree.
