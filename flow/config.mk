@@ -38,6 +38,11 @@ export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.05
 
+# The SDC is read again once the tree is built, so the register port and the
+# outputs count from the clock at the registers; the repair runs after it.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(INDAR_FLOW)/post_cts.tcl
+
 # ----------------------------------------------------------------------------
 # Routing and fill
 # ----------------------------------------------------------------------------
