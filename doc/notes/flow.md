@@ -4,7 +4,7 @@
 
 The logic has one clock, `clk320` at 3.125 ns, and every port is timed against it. The clock is propagated once the tree is built, so the tree's own latency shows in every path.
 
-The twelve `data_in` bits come from the demultiplexers, which launch on the falling edge of `clk320` at the slice. The bus may move for 0.625 ns after that edge, so it is given an input delay of 1.6 ns (min) to 2.3 ns (max) from the rising edge at the logic's clock root. Because the delay counts from the root and not from the mean arrival at the registers, the logic's clock tree is charged to the capture side. That is the case of the design review's R3, where a late capture tree ate into the bus's hold window: a longer tree now shows as less hold slack on these twelve paths.
+The twelve `data_in` bits come from the demultiplexers, which launch on the falling edge of `clk320` at the slice. The bus may move for 0.625 ns after that edge, so it is given an input delay of 1.6 ns (min) to 2.3 ns (max) from the rising edge at the logic's clock root. Because the delay counts from the root and not from the mean arrival at the registers, the logic's clock tree is charged to the capture side. This is the failing case R3 of the design review, in which the capture tree's latency ate into the bus's hold window. A longer tree now shows as less hold slack on these twelve paths.
 
 The register port (`reg_addr`, `reg_wdata`, `reg_we`) is driven by a register master on the same `clk320` near the slice. It gets 0.2 ns to 1.0 ns, a third of the period for the master's clock-to-output and the route. `rst_n` gets 0 ns to 1.0 ns. It only reaches the two-flop synchroniser, whose first stage absorbs an asynchronous release, so its removal check is false-pathed and its recovery check is kept.
 
@@ -38,7 +38,7 @@ The first run took 41.7 CPU-minutes against the 10 that the plan allows, and the
 | placement | 1.0 |
 | synthesis, floorplan, fill and final report | 1.3 |
 
-The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. A further run with one site of padding on each side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` of 1) still left 2755 violations after the first iteration, which took 6.9 CPU-minutes, and it was stopped there. Padding was therefore not kept. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and will fall once the RTL meets setup. The cost stands as the project's row `flow` in `signoff/pending`.
+The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. A further run with one site of padding on each side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` of 1) still left 2755 violations after the first iteration, which took 6.9 CPU-minutes, and it was stopped there. Padding was therefore not kept. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and it is expected to shrink once the RTL meets setup. The cost stands as the project's row `flow` in `signoff/pending`.
 
 ## Timing run
 
