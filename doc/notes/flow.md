@@ -38,7 +38,41 @@ The first run took 41.7 CPU-minutes against the 10 that the plan allows, and the
 | placement | 1.0 |
 | synthesis, floorplan, fill and final report | 1.3 |
 
-The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. A further run with one site of padding on each side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` of 1) still left 2755 violations after the first iteration, which took 6.9 CPU-minutes, and it was stopped there. Padding was therefore not kept. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and it is expected to shrink once the RTL meets setup. The cost stands as the project's row `flow` in `signoff/pending`.
+The detailed router's first three iterations each cost about 8 CPU-minutes. They left 2956, 1373 and 1324 violations, nearly all Metal2 shorts and spacing errors between signal nets, which the fourth iteration cleared to 28 and the fifth to none. Raising the core utilisation from 35 % to 50 % shortened the wires but gave more violations in the first iteration, so the routing time did not fall. A further run with one site of padding on each side of every cell (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` of 1) still left 2755 violations after the first iteration, which took 6.9 CPU-minutes, and it was stopped there. Padding was therefore not kept. The timing repair after the clock tree and after global routing is spent nearly all on the setup paths above, and it is expected to shrink once the RTL meets setup.
+
+## Cost of the detailed router
+
+The detailed router runs its first three iterations over the whole design and stops early only once an iteration leaves no violation. Each of those iterations therefore costs about as much as the first, and the cost follows how much rerouting the first route needs.
+
+The cause was the global router's use of Metal2. With an adjustment of 0.3 on every layer it put nearly all signal wiring on Metal2 and Metal3 (40 % and 33 % of their capacity, 3 % and 2 % on Metal4 and Metal5). Every one of the 25 370 cell pins is on Metal1 and is reached through a Via1 whose Metal2 pad the global router does not count, so the vertical runs on Metal2 crossed those pads and gave the shorts. The first iteration left 1177 Metal2 shorts and 915 Metal2 spacing errors out of 2956, and the routed wire was 104 mm on Metal2, 102 mm on Metal3, 11 mm on Metal4 and 6 mm on Metal5.
+
+The rest of the setup was checked and found right. The rows start at x = 17.76 µm (37 sites) and y = 18.9 µm (five rows), so with the tracks every 0.48 µm in x and 0.42 µm in y from the die origin every Metal1 pin column of the cells lies on a Metal2 track and every row on a Metal1 and Metal3 track. The input and output pins lie on Metal3 tracks. Synthesis leaves two tie cells, and the global router found no antenna violation.
+
+Metal2 is now held back with an adjustment of 0.8, Metal3 with 0.5 and Metal4 and Metal5 with 0.2 (`flow/fastroute.tcl`). Note that ORFS sources `FASTROUTE_TCL` at the floorplan and keeps the adjustment in the database, so a trial that starts from a placed design must set it again in `PRE_GLOBAL_ROUTE_TCL`.
+
+The trials below were run by hand with `make -f $FLOW_HOME/Makefile` at two threads. The base trial ran the configuration of commit 346d541 from synthesis. The others start from its clock tree and skip the timing repair after global routing (`SKIP_INCREMENTAL_REPAIR=1`), which moved the first iteration's count by only 5 %. The CPU time of each iteration is read from the detailed router's log.
+
+| Trial | Adjustment, Metal2 / Metal3 / Metal4 / Metal5 | Violations after each iteration | CPU-minutes of each iteration |
+|---|---|---|---|
+| base | 0.3 / 0.3 / 0.3 / 0.3 | 2956 (first iteration only) | 9.6 |
+| T1 | set in `FASTROUTE_TCL` on a placed design, so still 0.3 | 2807, stopped | 8.9 |
+| T2 | 0.7 / 0.5 / 0.2 / 0.2 | 1454, 350, stopped | 3.9, 3.7 |
+| T3 | 0.9 / 0.6 / 0.3 / 0.2 | 1243, 182, 157, 5, 0 | 3.0, 3.0, 3.1, 1.3 |
+
+In T3 the first iteration left 59 Metal2 shorts, and the routed wire moved to 49 mm on Metal2, 79 mm on Metal3, 60 mm on Metal4 and 28 mm on Metal5. The total (215 mm) hardly changed. Its detailed routing step took 13.2 CPU-minutes, 2.5 of them in pin access.
+
+The flow bench of commit 548030a (`signoff sim signoff/indar.toml flow --corner tt --out build/bench1`) took 28.7 CPU-minutes against 43.0 before, with 0 route violations and the same slack within 0.06 ns. Its detailed router left 1342, 279, 265 and 0 violations after 3.7, 3.7, 2.7 and 1.2 CPU-minutes. The table gives its steps from the ORFS logs.
+
+| Step | CPU-minutes |
+|---|---|
+| detailed routing | 13.8 |
+| global routing with its timing repair | 7.5 |
+| clock tree with its timing repair | 4.1 |
+| placement | 1.4 |
+| synthesis, floorplan, fill and final report | 1.3 |
+| timing run of the bench | 0.6 |
+
+The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. The cost stands as the project's row `flow` in `signoff/pending`.
 
 ## Timing run
 
