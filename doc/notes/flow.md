@@ -58,8 +58,9 @@ The trials below were run by hand with `make -f $FLOW_HOME/Makefile` at two thre
 | T1 | set in `FASTROUTE_TCL` on a placed design, so still 0.3 | 2807, stopped | 8.9 |
 | T2 | 0.7 / 0.5 / 0.2 / 0.2 | 1454, 350, stopped | 3.9, 3.7 |
 | T3 | 0.9 / 0.6 / 0.3 / 0.2 | 1243, 182, 157, 5, 0 | 3.0, 3.0, 3.1, 1.3 |
+| T4 | 0.95 / 0.7 / 0.4 / 0.3 | 1226, 168, 163, 0 | 2.8, 3.5, 3.3, 1.2 |
 
-In T3 the first iteration left 59 Metal2 shorts, and the routed wire moved to 49 mm on Metal2, 79 mm on Metal3, 60 mm on Metal4 and 28 mm on Metal5. The total (215 mm) hardly changed. Its detailed routing step took 13.2 CPU-minutes, 2.5 of them in pin access.
+In T3 the first iteration left 59 Metal2 shorts, and the routed wire moved to 49 mm on Metal2, 79 mm on Metal3, 60 mm on Metal4 and 28 mm on Metal5. The total (215 mm) hardly changed. Its detailed routing step took 13.2 CPU-minutes, 2.5 of them in pin access. T4 took 13.1, so holding back more than in T3 gains nothing, and the bench keeps the milder setting of 0.8, whose step cost about the same (below).
 
 The flow bench of commit 548030a (`signoff sim signoff/indar.toml flow --corner tt --out build/bench1`) took 28.7 CPU-minutes against 43.0 before, with 0 route violations and the same slack within 0.06 ns. Its detailed router left 1342, 279, 265 and 0 violations after 3.7, 3.7, 2.7 and 1.2 CPU-minutes. The table gives its steps from the ORFS logs.
 
