@@ -73,7 +73,7 @@ The flow bench of commit 548030a (`signoff sim signoff/indar.toml flow --corner 
 | synthesis, floorplan, fill and final report | 1.3 |
 | timing run of the bench | 0.6 |
 
-The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. A fifth trial (T5) reran the detailed router of T4 from its global route with `-no_pin_access`, which reuses the access points that the global routing step stored. It left the same 1226, 168, 163 and 0 violations in 11.2 CPU-minutes against 13.1. It was not taken into the flow, because the post-route antenna repair reruns the detailed router with the same arguments, and diodes that it inserts would have no access points. It needs `DETAILED_ROUTE_ARGS`, which replaces every default argument of the router, and a check of that case first.
+The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. A fifth trial (T5) reran the detailed router of T4 from its global route with `-no_pin_access`, which reuses the access points that the global routing step stored. It left the same 1226, 168, 163 and 0 violations in 11.2 CPU-minutes against 13.1. It was not taken into the flow, because the post-route antenna repair reruns the detailed router with the same arguments, and diodes that it inserts may then lack access points (not tested). Taking it in needs `DETAILED_ROUTE_ARGS`, which replaces every default argument of the router, and a check of that case first.
 
 The cost stands as the project's row `flow` in `signoff/pending`.
 
