@@ -10,6 +10,10 @@ The register port (`reg_addr`, `reg_wdata`, `reg_we`) is driven by a register ma
 
 Every output gets 0 ns to 1.0 ns. The outputs go to registers on `clk320` next to the slice (the 80 MHz fabric and the register master) or are static while they are used (`codes`, `boost`, `short`, `en`). One nanosecond covers the route and the receiving setup, and a minimum of zero is enough because the receiving registers see a clock latency like this block's own.
 
+Before the tree is built these delays count from the clock root. Once it is built, the SDC is read again with `::clock_tree_built` set, and the register port, `rst_n` and every output count from the clock at the bus capture register `data[0]` (`-reference_pin`), because the register master and the fabric sit on a tree balanced with this block's. Counted from the root, the outputs lost the whole tree latency (about 0.7 ns at the slow corner) against their 1.0 ns, and paths from the registers to `reg_rdata` and `codes` missed by 0.73 ns after the tree. ORFS's own repair after the tree is skipped (`SKIP_CTS_REPAIR_TIMING`), and `flow/post_cts.tcl` reads the SDC again, repairs and legalises. The bus keeps its delays from the root, as above.
+
+The register read is combinational from `reg_addr` through a twelve-way select, which left about 1.1 ns between the 1.0 ns of input delay and the 1.0 ns of output delay and missed by 0.65 ns at the slow corner after placement. A read therefore holds `reg_addr` for two cycles and takes `reg_rdata` at the second edge, and the SDC gives the paths from `reg_addr` to `reg_rdata` two cycles for setup (hold stays at the launching edge). Paths from the registers to `reg_rdata` keep one cycle, so a count that changes during a read is still taken whole.
+
 The clock carries 0.10 ns of setup and 0.05 ns of hold uncertainty. Its jitter is a few picoseconds, so this is margin for the tree and the wire model against the extracted layout. Inputs are driven by `sg13g2_buf_4` and outputs carry 10 fF.
 
 The derate is part of the SDC (early 0.95 and late 1.05 on cells and nets), so the flow repairs against the same derated delays that the timing run reports. The timing run writes its constraints back with `write_sdc`, and the bench reads the derate from that file.
@@ -24,7 +28,7 @@ The PRBS checker (`rx_prbs`) forms the 32-bit mismatch, counts its ones and adds
 
 The threshold search (`rx_cal`) computes, in its single evaluation cycle, the distance of `ones` from its target against `tol`, compares the run length with the longest so far, forms the midpoint and selects the next `code`. Those paths end at `u_cal.slicer[*].code` and miss by about 3 ns as well.
 
-Both need a pipeline stage in the RTL. `word_valid` comes one cycle in four and the evaluation once in each 160-cycle window, so registering the popcount, and splitting the evaluation into two cycles, adds one cycle of latency without changing what is counted or found. The RTL was not changed here, and the row `flow_setup_slack` stays in `signoff/pending`.
+Both need a pipeline stage in the RTL. `word_valid` comes one cycle in four and the evaluation once in each 160-cycle window, so registering the popcount, and splitting the evaluation into two cycles, adds latency without changing what is counted or found. Both were pipelined (logic design notes, setup at the slow corner), and with the port budgets above the flow bench of commit a9eaaaf (`signoff sim signoff/indar.toml flow --corner tt --out build/flow2`) met setup with 0.119 ns to spare at the slow corner and 0.952 ns at the fast one, and hold with 0.219 ns and 0.061 ns. The twelve bus paths keep at least 0.952 ns of setup and 0.769 ns of hold slack. The routed block holds 6341 cells (fill excluded, 101 920 um2 of cell area on a 215 450 um2 die), against 8163 before, because most of the timing repair is gone.
 
 ## Cost of the flow
 
@@ -74,6 +78,8 @@ The flow bench of commit 548030a (`signoff sim signoff/indar.toml flow --corner 
 | timing run of the bench | 0.6 |
 
 The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. A fifth trial (T5) reran the detailed router of T4 from its global route with `-no_pin_access`, which reuses the access points that the global routing step stored. It left the same 1226, 168, 163 and 0 violations in 11.2 CPU-minutes against 13.1. It was not taken into the flow, because the post-route antenna repair reruns the detailed router with the same arguments, and diodes that it inserts may then lack access points (not tested). Taking it in needs `DETAILED_ROUTE_ARGS`, which replaces every default argument of the router, and a check of that case first.
+
+With the pipelined RTL and the port budgets the same bench (commit a9eaaaf, above) took 16.0 CPU-minutes (920.8 s user and 41.4 s system, 9 min 0 s of wall time with two threads). Its detailed router left 1140, 222, 160, 5 and 0 violations. The run of commit 491b27e, with the same RTL and constraints but the adjustment of 0.3 on every layer, took 25.4 CPU-minutes, 18.1 of them in the detailed router (1954, 870, 761, 1 and 0 violations).
 
 The cost stands as the project's row `flow` in `signoff/pending`.
 
