@@ -424,38 +424,32 @@ async def prbs_word_boundaries(dut):
     assert not misses, "; ".join(misses)
 
 
-@cocotb.test()
-async def prbs_all_zero_words(dut):
-    # 100 words at the lowest level, as a lane whose decisions never rise, then the
-    # same after a clean lock, where the first dead word is a burst.
+async def dead_words(dut, level, name):
+    """100 words held at one bit value, then the same after a clean lock, where the first dead word is a burst."""
     await start(dut)
     misses = []
-    check = await check_rows(dut, bit_rows(numpy.zeros(100 * WORD, dtype=int)), 4, 399)
-    dut._log.info(f"all-zero words: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
-    compare_check("all-zero words", check, 0, 0, 0, misses, [0] * 100)
+    check = await check_rows(dut, bit_rows(numpy.full(100 * WORD, level, dtype=int)), 4, 399)
+    dut._log.info(f"{name}: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
+    compare_check(name, check, 0, 0, 0, misses, [0] * 100)
 
     await reset(dut)
-    bits = numpy.concatenate([prbs_bits(4 * WORD), numpy.zeros(8 * WORD, dtype=int)])
-    expected = int(word_bits(prbs_bits(5 * WORD), 4).sum())
+    bits = numpy.concatenate([prbs_bits(4 * WORD), numpy.full(8 * WORD, level, dtype=int)])
+    ones = int(word_bits(prbs_bits(5 * WORD), 4).sum())
+    expected = WORD - ones if level else ones
     check = await check_rows(dut, bit_rows(bits), 4, 47)
-    compare_check("all-zero words after lock", check, expected, 4, 0, misses, [1, 1, 1, 1] + [0] * 8)
+    compare_check(f"{name} after lock", check, expected, 4, 0, misses, [1, 1, 1, 1] + [0] * 8)
     assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def prbs_all_zero_words(dut):
+    # A lane whose decisions never leave the lowest level
+    await dead_words(dut, 0, "all-zero words")
 
 
 @cocotb.test()
 async def prbs_all_one_words(dut):
-    await start(dut)
-    misses = []
-    check = await check_rows(dut, bit_rows(numpy.ones(100 * WORD, dtype=int)), 4, 399)
-    dut._log.info(f"all-one words: {check['errors']} errors in {check['checked']} words, lock {check['lock']}")
-    compare_check("all-one words", check, 0, 0, 0, misses, [0] * 100)
-
-    await reset(dut)
-    bits = numpy.concatenate([prbs_bits(4 * WORD), numpy.ones(8 * WORD, dtype=int)])
-    expected = int(WORD - word_bits(prbs_bits(5 * WORD), 4).sum())
-    check = await check_rows(dut, bit_rows(bits), 4, 47)
-    compare_check("all-one words after lock", check, expected, 4, 0, misses, [1, 1, 1, 1] + [0] * 8)
-    assert not misses, "; ".join(misses)
+    await dead_words(dut, 1, "all-one words")
 
 
 @cocotb.test()
