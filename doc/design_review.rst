@@ -30,7 +30,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The logic captured the 12-bit bus on the edge that launched it.
      - corrupts words on silicon
      - The demultiplexers launch on the falling edge of ``clk320``, the logic captures on the rising edge, and the flow gets an input delay of 1.6 to 2.3 ns.
-     - ``demux`` launches on the falling edge (lane run), and ``rx_logic`` captures on the rising edge. ``flow`` prints the setup and hold slack of each of the twelve ``data_in`` paths at the kit's slow and fast corners, with the worst as ``bus_setup_slack_ns`` and ``bus_hold_slack_ns`` (0.911 ns and 0.865 ns in ``signoff sim`` of commit dfd3e91, routed layout with extracted parasitics).
+     - ``demux`` launches on the falling edge (lane run), and ``rx_logic`` captures on the rising edge. ``flow`` prints the setup and hold slack of each of the twelve ``data_in`` paths at the kit's slow and fast corners, with the worst as ``bus_setup_slack_ns`` and ``bus_hold_slack_ns`` (0.952 ns and 0.769 ns in ``signoff sim`` of commit a9eaaaf, routed layout with extracted parasitics).
    * - R4
      - An 80-symbol run cannot compare 127 bits.
      - blocks ``lane_bits``
