@@ -90,7 +90,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - Once ``clkrx`` is drawn, a pump-swap patch to its schematic alone changes only LVS, and ``skew_settled`` no longer catches it.
      - fails the ``faults`` check once the layout lands
      - The patch exchanges up and down in the schematic and in the layout script alike, and its build draws again, so that signoff extracts the patched layout and LVS still matches.
-     - Planted fault ``tests/faults/pump_swapped.patch`` swaps ``clk_r`` and ``clkb_r`` on the four steering gates in ``circuits/clkrx.sp`` and the two bus taps of the steering columns in ``layout/clkrx.py``, with ``build = "make layout"``. On the extracted block it fails ``skew_settled`` at tt and ff (257 and 288 ps in the CI run of commit 1eb5f48); at ss the swapped loop is still moving at the end of the run (18.9 ps).
+     - Planted fault ``tests/faults/pump_swapped.patch`` swaps ``clk_r`` and ``clkb_r`` on the four steering gates in ``circuits/clkrx.sp`` and the two bus taps of the steering columns in ``layout/clkrx.py``, with ``build = "make layout"``. It runs in ``signoff/clkrx.toml`` on the drawn block's settle and fails ``clkrx_skew_settled`` at every corner (257.3, 30.9 and 286.0 ps at tt, ss and ff in the CI run of commit 8358fdd). On bench ``clock`` of ``signoff/indar.toml``, where it ran before, it read 257 and 288 ps at tt and ff and 18.9 ps at ss (CI run of commit 1eb5f48).
    * - D3
      - A closed eye did not set ``search_fail``, because the count passes through its target on a plateau of one to three codes even where the levels overlap.
      - ``logic_failures`` by seed; ``ready`` on a closed eye
@@ -140,4 +140,4 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The PRBS checker only predicted each bit from the received bits 7 and 6 before it. Fed 100 words of zeros (3200 bits, a lane held at the lowest level) it counted no error, stopped words also read zero, one wrong bit counted three times, and no register told how much was compared.
      - the slice's own test reports a dead link as clean
      - ``rx_prbs`` runs its own PRBS7 generator, seeded from the received bits. It locks on a word whose 16 newest bits all follow from the 7 before them with a non-zero state, then counts each wrong bit once in ``ERRORS`` and each word compared in ``CHECKED`` (0xB), and drops the lock on a word with 8 or more wrong bits. ``prbs_lock`` is in ``STATUS``. The lane takes the count only with ``prbs_lock`` set and ``CHECKED`` equal to the words that hold the compared symbols, and otherwise counts every bit of those words as wrong.
-     - Logic bench cases ``prbs_all_zero_words``, ``prbs_all_one_words``, ``prbs_stopped_words``, ``prbs_word_boundaries`` (one wrong bit at bit 31 or bit 0 counts once), ``prbs_burst_and_relock``, ``prbs_saturation`` and ``prbs_lane_preamble`` (row ``logic_failures``). Row ``lane_rx_errors``, read in lock at every corner (0 bits in 5 words compared at tt, ``signoff sim`` at commit c0387b5). ``tests/test_lane.py`` holds the lane's twelve outputs at level 0, which makes the row read 128, and swaps ``q0`` and ``q1``.
+     - Logic bench cases ``prbs_all_zero_words``, ``prbs_all_one_words``, ``prbs_stopped_words``, ``prbs_word_boundaries`` (one wrong bit at bit 31 or bit 0 counts once), ``prbs_burst_and_relock``, ``prbs_saturation`` and ``prbs_lane_preamble`` (row ``logic_failures``). Row ``lane_rx_errors``, read in lock at every corner (0 bits in 5, 5 and 4 words compared at tt, ss and ff in the CI run of commit 8358fdd). ``tests/test_lane.py`` holds the lane's twelve outputs at level 0, which makes the row read 128, and swaps ``q0`` and ``q1``.

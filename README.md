@@ -32,19 +32,19 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model` and `lane`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the CI run of commit 1eb5f48 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction and its settled skew), and the slice ended SIGNOFF OPEN with 27 of 31 specification items met, the four failed being the flow rows listed open. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.62 mV (tt) and 0.72 mV (ss) rms of noise and 1.0 ps rms of jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model` and `lane`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the CI run of commit 8358fdd (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction and its settled skew), and the slice ended SIGNOFF PASS with all 31 specification items met and both of its planted faults caught. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. The lane carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through the long channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.62 mV (tt) and 0.72 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | every corner |
-| Errors in the logic's PRBS checker (`lane`) | = 0 | 0 | every corner |
+| Errors in the logic's PRBS checker, read in lock with every word checked (`lane`) | = 0 | 0 | every corner (5, 5 and 4 words at tt, ss and ff) |
 | Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 2.17 ps | ff |
 | Smallest eye at the slicer inputs (`lane`) | ≥ 45 mV at ss | 89.6 mV | ss (71.6 mV at ff, 86.8 mV at tt) |
 | Model's eye against the transistors' (`lane`) | ≤ 20 % | 12.1 % | ff |
-| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 6.20 mV | ss, odd low slicer |
+| Largest slicer distance from its transistor eye centre (`lane`) | printed, 3 mV budget | 6.21 mV | ss |
 | Energy per bit (`lane`) | ≤ 8 pJ/bit at tt | 2.13 pJ/bit | tt |
 | Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 3.99 ps | ss |
-| Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 2.73 ps | ff |
+| Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 3.13 ps | ff |
 | Loop-off skew (`clock`) | printed | 83.9 ps | ff (−18.9 ps at ss) |
 | Loop settling to 5 ps (`clock`) | ≤ 300 ns | 65.5 ns | ff |
 | Settled window after settling (`clock`) | ≥ 0 ns | 15.6 ns | ff |
@@ -52,22 +52,26 @@ The clock receiver is drawn, and every analog figure of the benches that contain
 | Loop time constant (`clock`) | ≤ 60 ns | 41.4 ns | ss |
 | Control gain (`clock`) | ≥ 0.6 ps/mV | 0.90 ps/mV | ss |
 | Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 7.45 ps | ss |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 9.77 ps | tt, sample 5 |
-| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 23.4 ns | tt, sample 4 |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 10.14 ps | tt, sample 5 |
+| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 21.9 ns | tt, sample 4 |
 | RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.960 | ss |
 | CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.74, 9.16 dB | ss |
 | Slicer offset over 30 mismatch samples, after trim (`offset`) | ≤ 12 mV | 3.20 mV | tt, sample 12 |
 | Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
 | Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.120 UI | ss, long route |
 | Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
-| Failed logic bench cases (`logic`) | = 0 | 0 of 17 | one run, no corner |
+| Failed logic bench cases (`logic`) | = 0 | 0 of 22 | one run, no corner |
 | Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
-| Setup and hold slack, routing violations and derate of the logic's flow (`flow`) | ≥ 0 ns, ≥ 0 ns, = 0, ≥ 5 % | not measured | open, flow not built |
+| Setup slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.119 ns | slow Liberty corner (0.952 ns at fast) |
+| Hold slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.061 ns | fast Liberty corner (0.219 ns at slow) |
+| Setup and hold slack of the twelve `data_in` paths (`flow`) | printed | 0.952 ns, 0.769 ns | fast, slow |
+| Routing violations (`flow`) | = 0 | 0 | 6341 cells, 101 922 µm² of cells |
+| Derate read back from the timing run (`flow`) | ≥ 5 % | 5 % | both corners |
 
-The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.28 mV and 6.20 mV, 1.02 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 56.1 ps at tt, 75.6 ps at ss and 42.9 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 3.93 ps at tt on the extracted block (4.81 ps on the schematic, 1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples on the schematic (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the schematic with the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
+The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.34 mV and 6.21 mV, 1.62 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 56.1 ps at tt, 75.6 ps at ss and 42.9 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 3.93 ps at tt on the extracted block (4.81 ps on the schematic, 1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples on the schematic (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the schematic with the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-The logic's flow is not built yet. All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 17 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `skew_settled` on the extracted block (257 ps at tt and 288 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, and the sign-off run of the slice therefore ends SIGNOFF OPEN, not SIGNOFF PASS. `doc/datasheet.rst` gives every figure with its run, and the schematic figures of the clock receiver beside the extracted ones.
+All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (257.3, 30.9 and 286.0 ps at tt, ss and ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons: the flow bench's cost (16.4 CPU-minutes against 10), the budget lines above, the crossed corners and the stretch row. That CI run took 27 min 2 s and 134.9 CPU-minutes on 8 cores, against the 150 allowed. `doc/datasheet.rst` gives every figure with its run, and the schematic figures of the clock receiver beside the extracted ones.
 
 ## 3. Building and testing
 

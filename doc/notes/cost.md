@@ -253,3 +253,21 @@ The pump-swap fault (`tests/faults/pump_swapped.patch`, still built with `make l
 Scaled by the ratios above, the CI run of commit 1eb5f48 (139.0 CPU-minutes) loses about 10.8 CPU-minutes in `ramp` (41.9 to 31.1), 6.3 in `clock_mismatch` (19.2 to 12.9), 3.4 in `clock` (11.1 to 7.7), 1.6 in `signoff/clkrx.toml` (6.1 to 4.5), 7.6 with the fault (12.2 to about 4.6, its layout and extraction included) and about 1.0 in the lane's settles, about 31 in all, which leaves about 108 CPU-minutes. The later runs of 157 CPU-minutes would lose about 35 and end near 122. No CI run has been made on these changes. What is left is about 31 CPU-minutes of ramp, 23 of lane, 13 of mismatch samples, 12 of the model bench with its fault and 10 of offset samples.
 
 The offset deck (76 transistors, 28 decisions of 2.35 ns at 5 ps a sample) took 22.7 s for one sample standalone, 13,860 time points and 35,670 iterations, of which 20.3 s loading the devices, so its cost follows the decisions and their points. It was not changed.
+
+## CI run with the merged slicers, the moved fault and the flow
+
+The clean-clone CI run of commit 8358fdd (`time bash .ci/run`, empty home directory, 8 cores) was green in 27 min 2 s and 134.9 CPU-minutes of user time (1.4 of system), with the logic's OpenROAD flow in it. The spans of the bench folders, in minutes:
+
+| Bench | 1eb5f48 | 8358fdd | Ratio |
+|---|---|---|---|
+| `ramp` | 41.9 | 35.3 | 0.84 |
+| `lane` | 24.4 | 25.6 | 1.05 |
+| `clock_mismatch` | 19.2 | 16.9 | 0.88 |
+| `clock` | 11.1 | 8.1 | 0.73 |
+| `offset` | 10.0 | 10.7 | 1.07 |
+| `model` | 8.9 | 10.1 | 1.13 |
+| pump-swap fault | 12.2 (bench `clock`) | 3.1 (settle of `signoff/clkrx.toml`) | 0.25 |
+| `signoff/clkrx.toml` settle | about 6 | 4.0 | 0.67 |
+| `flow` | | 16.4 CPU-minutes (9.3 of wall time on two threads) | |
+
+The benches that did not change (`offset`, `model`, `lane`) ran 5 to 13 % slower than in the run of commit 1eb5f48, so the ratios of the changed ones understate the cut that the paired single runs above show (0.69 to 0.74). Without the flow the run would have taken about 118.5 CPU-minutes, which leaves about 15 CPU-minutes for a short-route lane at tt (about 10) under the 150 allowed on a machine of this speed. The row `ci_cost` left `signoff/pending` with this run.
