@@ -71,7 +71,7 @@ The clock receiver is drawn, and every analog figure of the benches that contain
 
 The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at tt and ss (4.34 mV and 6.21 mV, 1.62 mV at ff) after three recorded attempts. The clock at the slicer pins rises in 56.1 ps at tt, 75.6 ps at ss and 42.9 ps at ff (20 to 80 %), within the 80 ps of the architecture's level table. Two budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 3.93 ps at tt on the extracted block (4.81 ps on the schematic, 1.5 ps line) after three recorded resizings, where the pump's up-to-down mismatch reaches 1.09 % on two of the ten samples on the schematic (1 % line). The ss mismatch run (`make mismatch-ss`, outside CI) was made on the schematic with the earlier drivers and read a sigma of 6.5 ps and a worst sample of 14.5 ps. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (257.3, 30.9 and 286.0 ps at tt, ss and ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons: the flow bench's cost (16.4 CPU-minutes against 10), the budget lines above, the crossed corners and the stretch row. That CI run took 27 min 2 s and 134.9 CPU-minutes on 8 cores, against the 150 allowed. `doc/datasheet.rst` gives every figure with its run, and the schematic figures of the clock receiver beside the extracted ones.
+All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (257.3, 30.9 and 286.0 ps at tt, ss and ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons: the flow bench's cost (16.4 CPU-minutes against 10), the CI cost, the budget lines above, the crossed corners and the stretch row. That CI run took 27 min 2 s and 134.9 CPU-minutes on 8 cores, against the 150 allowed, but a second clean-clone run of the same circuits (commit 68425b9, every row the same) took 32 min 24 s and 155.0 CPU-minutes, so the CI cost stays open in `signoff/pending` (`ci_cost`). `doc/datasheet.rst` gives every figure with its run, and the schematic figures of the clock receiver beside the extracted ones.
 
 ## 3. Building and testing
 

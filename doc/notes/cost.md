@@ -270,4 +270,4 @@ The clean-clone CI run of commit 8358fdd (`time bash .ci/run`, empty home direct
 | `signoff/clkrx.toml` settle | about 6 | 4.0 | 0.67 |
 | `flow` | | 16.4 CPU-minutes (9.3 of wall time on two threads) | |
 
-The benches that did not change (`offset`, `model`, `lane`) ran 5 to 13 % slower than in the run of commit 1eb5f48, so the ratios of the changed ones understate the cut that the paired single runs above show (0.69 to 0.74). Without the flow the run would have taken about 118.5 CPU-minutes, which leaves about 15 CPU-minutes for a short-route lane at tt (about 10) under the 150 allowed on a machine of this speed. The row `ci_cost` left `signoff/pending` with this run.
+The benches that did not change (`offset`, `model`, `lane`) ran 5 to 13 % slower than in the run of commit 1eb5f48, so the ratios of the changed ones understate the cut that the paired single runs above show (0.69 to 0.74). Without the flow the run would have taken about 118.5 CPU-minutes, which leaves about 15 CPU-minutes for a short-route lane at tt (about 10) under the 150 allowed on a machine of this speed. A second clean-clone run of commit 68425b9, whose circuits, benches and figures are those of 8358fdd (documents, pending text and one logic-bench routine changed), was green in 32 min 24 s and took 155.0 CPU-minutes (1.6 of system), above the 150 allowed. Every bench ran longer: ramp 38.5, lane 30.3, clock_mismatch 17.1, offset 10.3, model 10.9, clock 11.9 minutes of span, and the flow 19.1 CPU-minutes against 16.4. No other job ran on the machine during either run. The row `ci_cost` therefore stays in `signoff/pending` with both runs.
