@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt ctle in_p in_n out_p out_n vcm boost0 boost1 boost2 short vdd vss nbias
 
-* current reference, about 50 uA a unit
+* current reference, about 40 uA a tail unit at tt
 * The rppd from vdd adds about 60 uA to the 20 uA from nbias, so the tails follow (vdd - Vgs)/R.
 * A fixed tail current would move the output common mode by 0.2 V over the corners.
 xmref   nbias  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=2
@@ -16,9 +16,11 @@ xmt_p   src_p  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=23    $ 0.93 mA
 xmt_n   src_n  nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u  m=23
 
 * loads and degeneration
+* The low-frequency gain is 0.56 at tt, not the 0.41 of 367 ohm over 800 ohm plus 1/gm,
+* because each tail's output resistance carries signal current beside the resistor.
 xrl_p   vdd    out_p  vss    rppd w=4u    l=5.4u   b=0                 $ 367 ohm, 0.35 V drop
 xrl_n   vdd    out_n  vss    rppd w=4u    l=5.4u   b=0
-xrdeg   src_p  src_n  vss    rppd w=2u    l=12u    b=0                 $ 1.6 kohm, gain near 0.55
+xrdeg   src_p  src_n  vss    rppd w=2u    l=12u    b=0                 $ 1.6 kohm, 800 ohm a side
 
 * fixed boost
 * Lifts code 0 just above flat, so its peaking stays between 0 and 1 dB at every corner.
@@ -59,15 +61,16 @@ xmtrep  srep   nbias  vss    vss  sg13_lv_nmos w=9.2u  l=0.3u
 
 * vcm buffer
 * An OTA drives a PMOS source into vcm against a fixed sink, which gives 80 to 330 ohm.
-* The source runs at the current density of the OTA's PMOS mirror to avoid a systematic
-* offset, and the Miller capacitance sets about 15 MHz of loop bandwidth.
-xmota_t ota_t  nbias  vss    vss  sg13_lv_nmos w=3.2u  l=0.3u          $ 20 uA
+* The source is seven mirror devices and carries 8.6 times a branch current at tt, so vcm
+* sits within 1 mV of the outputs' common mode. The Miller capacitance sets about 15 MHz
+* of loop bandwidth.
+xmota_t ota_t  nbias  vss    vss  sg13_lv_nmos w=3.2u  l=0.3u          $ 14 uA at tt
 xmota_a ota_o  rep    ota_t  vss  sg13_lv_nmos w=2u    l=1u            $ high Vgs keeps the pair's Vds at ss
 xmota_b ota_d  vcm    ota_t  vss  sg13_lv_nmos w=2u    l=1u
 xmota_c ota_d  ota_d  vdd    vdd  sg13_lv_pmos w=8u    l=2u
 xmota_e ota_o  ota_d  vdd    vdd  sg13_lv_pmos w=8u    l=2u
-xmsrc   vcm    ota_o  vdd    vdd  sg13_lv_pmos w=8u    l=2u    m=7     $ 7 x the OTA branch current
-xmsink  vcm    nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u          $ 50 uA
+xmsrc   vcm    ota_o  vdd    vdd  sg13_lv_pmos w=8u    l=2u    m=7
+xmsink  vcm    nbias  vss    vss  sg13_lv_nmos w=8u    l=0.3u          $ 59 uA at tt, one tail unit at a higher Vds
 xcmil   vcm    ota_o  cap_cmim w=26u   l=26u                           $ 1 pF Miller
 xcvcm   vcm    vss    cap_cmim w=30u   l=30u                           $ 1.35 pF decoupling
 

@@ -17,7 +17,7 @@ xrtn   pad_n  tap   vss  rppd w=10u   l=1.65u  b=0
 xrdt   vdd    tap   vss  rppd w=0.5u  l=30.6u  b=0   $ 16 kohm
 xrdb1  tap    mid   vss  rppd w=0.5u  l=30.6u  b=0
 xrdb2  mid    vss   vss  rppd w=0.5u  l=30.6u  b=0
-xctap  tap    vss   cap_cmim w=45u l=45u            $ 3 pF, 48 ns with the 10.7 kohm divider
+xctap  tap    vss   cap_cmim w=45u l=45u            $ 3.04 pF, 32 ns with the 10.7 kohm divider
 
 * route to the CTLE (wire estimate)
 rwp    pad_p  out_p  5
