@@ -22,6 +22,8 @@ SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 MAX_STEP = 10e-12           # ngspice caps the step at the print step when no maximum is given
 RELEASE = 6e-9              # vctl held until the replica clock has run a few cycles
 AC_POINTS, AC_STEP = 1024, 20e6
+CLOCK_SIDE = {"ckpad_p", "ckpad_n", "ck_p", "ck_n", "clk", "clkb", "div_e", "div_o", "clk320", "vctl",
+              *(f"q{phase}{index}_{half}" for phase in "eo" for index in range(3) for half in range(2))}
 BOOSTS = range(8)
 SKEW = model.SKEW_LIMIT      # sampling window of the model bench, which runs no clock loop
 RATE_LIMIT = -12.0          # log10 of the error rate that the timing margin holds
@@ -138,17 +140,39 @@ wrdata lane.txt {' '.join(probes)}
 """
 
 
+def data_path():
+    """The lane less its clock side and demultiplexers, as subcircuit lane_data with the slicer
+    clocks as pins.
+
+    The whole lane's operating point took about 12 s of every .ac run, most of it in the
+    clock receiver and the latches behind it. The data path's transfer needs none of them,
+    so the clock side is dropped and the slicer clocks are held where the whole lane's
+    static bench clock leaves them (clk low, clkb high).
+    """
+    text = (spice.ROOT / "circuits/lane.sp").read_text()
+    kept = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xrcv" and CLOCK_SIDE & set(words[1:]):
+            continue
+        kept.append(line)
+    body = "\n".join(kept)
+    return body.replace(".subckt lane ", ".subckt lane_data clk_s clkb_s ", 1).replace(".ends lane", ".ends lane_data")
+
+
 def ac_deck(ws, boosts, route):
     """Small-signal transfer from the transmitter EMF to the slicer inputs at each boost."""
     include, channel = channel_lines(route)
-    lines = [f"INDAR lane small-signal transfer, {route} route\n{ws.preamble(with_lane=True)}{include}",
+    instance = lane_instance(0, [0] * 6, boost_nets=["b0", "b1", "b2"])
+    instance = "xl clk_low clk_high " + instance[len("xl "):].removesuffix(" lane") + " lane_data"
+    lines = [f"INDAR lane small-signal transfer, {route} route\n{ws.preamble()}{data_path()}\n{include}",
              "vtxp txp 0 dc 0.6 ac 0.5", "vtxn txn 0 dc 0.6 ac 0.5 180",
              spice.transmitter("chin_p", "chin_n"),
              channel,
-             "vckp ckpad_p 0 0.7", "vckn ckpad_n 0 0.9",
+             "vclo clk_low 0 0", "vchi clk_high 0 {vdd}",
              "iref vdd iref 50u", "rref vdd iref 1meg", "vdd vdd 0 {vdd}",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
-             lane_instance(0, [0] * 6, boost_nets=["b0", "b1", "b2"]), output_loads(), ".control", "set wr_singlescale"]
+             instance, ".control", "set wr_singlescale"]
     for boost in boosts:
         for bit in range(3):
             lines.append(f"alter vb{bit} dc = {ws.corner.vdd if (boost >> bit) & 1 else 0}")
