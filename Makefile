@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------
 # Makefile : INDAR build, lane run and sign-off
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
-JOBS    ?= 2
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL     := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
+PYTHON     ?= python3
+JOBS       ?= 2
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LANE_SHORT := lane-short-tt lane-short-ss lane-short-ff
+RTL        := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all layout layout-plot channels lane model bathtub logic-case training-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
+.PHONY: all layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
 
 all: channels
 
@@ -22,9 +23,18 @@ layout-plot: layout
 channels:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) channel/generate.py --plot doc/channel_loss.png
 
-# whole transistor lane at typical, with its eye plot
-lane: channels
-	$(PYTHON) -m indar.lane --corner tt --folder build/lane/tt --plot doc/lane_eye_tt.png --margin-plot doc/margin_scan_tt.png
+# both routes' transistor lanes at typical on the extracted clock receiver, and their eye plot
+lane: lane-long-tt lane-short-tt
+	$(PYTHON) -m indar.lane --corner tt --eye-plot doc/lane_eye_tt.png --runs build/lane/tt/spec/lane/tt build/lane_short/tt/spec/lane_short/tt
+
+lane-long-tt: channels layout
+	signoff sim signoff/indar.toml lane --corner tt --out build/lane/tt
+
+# short-route lane at every corner, outside CI (make -j 2 lane-short)
+lane-short: $(LANE_SHORT)
+
+$(LANE_SHORT): lane-short-%: channels layout
+	signoff sim signoff/indar.toml lane_short --corner $* --out build/lane_short/$*
 
 model: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only

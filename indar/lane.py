@@ -36,6 +36,16 @@ ROUTES = {
     "short": ("channel/short_fit.sp", "channel_short_fit"),
 }
 
+# supply tap of each block group in the lane
+TAPS = {
+    "ctle":   "i(v.xl.vtap_ctle)",
+    "slicer": "i(v.xl.vtap_slicer)",
+    "sdac":   "i(v.xl.vtap_sdac)",
+    "demux":  "i(v.xl.vtap_demux)",
+    "clkrx":  "i(v.xl.vtap_clkrx)",
+    "bias":   "i(v.xl.vtap_bias)",
+}
+
 
 def sent_stream():
     bits = symbols.prbs7(2 * SYMBOLS)
@@ -116,13 +126,13 @@ def output_loads():
     return "\n".join(f"cl{phase}{index}{half} q{phase}{index}_{half} 0 5f" for phase, index in SLICERS for half in range(2))
 
 
-def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop):
+def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop, route="long"):
     probes = ["v(xl.slc_p)", "v(xl.slc_n)", "v(xl.clk_s)", "v(xl.clkb_s)", "v(clk320)", "v(xl.div_e)", "v(xl.div_o)",
-              "i(vdd)", "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
+              "i(vdd)", *TAPS.values(), "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
-    return f"""INDAR lane, long channel, PRBS7
-{ws.preamble(with_lane=True)}{channel_lines("long")[0]}
-{bench_sources(levels, clock_delay, vctl)}
+    return f"""INDAR lane, {route} channel, PRBS7
+{ws.preamble(with_lane=True)}{channel_lines(route)[0]}
+{bench_sources(levels, clock_delay, vctl, route)}
 {lane_instance(boost, codes)}
 {output_loads()}
 
@@ -313,16 +323,23 @@ def _printed(text, count):
 # ----------------------------------------------------------------------------
 # Transistor run and its measurements
 # ----------------------------------------------------------------------------
-def run_lane(ws, levels, plan, clock):
+def run_lane(ws, levels, plan, clock, route="long"):
     """The whole transistor lane; returns the table of probed waveforms."""
     sampling = START + plan["tau"] - plan["aperture"] - clock["path_delay_ps"] * 1e-12
     clock_delay = sampling % T
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
     vctl = (clock["vctl_settled_v"], 1e-12 * clock["vctl_phase_ps"])
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, vctl, stop))
-    path = ws.folder / "lane.txt"
-    with open(path) as handle:
-        names = handle.readline().split()
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, vctl, stop, route))
+    return read_wave(ws.folder / "lane.txt")
+
+
+def read_wave(path):
+    """The lane's probed waveforms by name, from its wrdata table."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+    except OSError as error:
+        raise spice.SpiceError(f"no lane table: {error}") from None
     data = spice.read_table(path, header=True) if names else None
     if data is None or data.shape[1] != len(names):
         raise spice.SpiceError("the lane table has no header or its columns do not match")
@@ -474,16 +491,53 @@ def analyse(wave, levels, bits, plan, vdd, dac):
 
 
 # ----------------------------------------------------------------------------
+# Block power and skew
+# ----------------------------------------------------------------------------
+def mean_current(time, current, start, stop):
+    """Mean of a current over start to stop, trapezoidal on the simulator's points."""
+    time, current = measure.trace(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError("the power window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = numpy.concatenate([[start], time[inside], [stop]])
+    return float(numpy.trapezoid(numpy.interp(grid, time, current), grid) / (stop - start))
+
+
+def block_powers(wave, vdd, start, stop):
+    """Mean power of each block group from its supply tap, the bench supply's total and the
+    rest, in W.
+
+    The rest is what the bench supply gives outside the taps, which is the reference current
+    into iref and its 1 Mohm. A tap's current is positive into the block, so a tap read the
+    wrong way round shows as a negative power.
+    """
+    missing = [probe for probe in ("i(vdd)", *TAPS.values()) if probe not in wave]
+    if missing:
+        raise measure.MeasureError(f"the block powers need every supply tap, {', '.join(missing)} missing")
+    time = wave["time"]
+    powers = {group: vdd * mean_current(time, wave[probe], start, stop) for group, probe in TAPS.items()}
+    powers["total"] = -vdd * mean_current(time, wave["i(vdd)"], start, stop)
+    powers["rest"] = powers["total"] - sum(powers[group] for group in TAPS)
+    return powers
+
+
+def power_figures(wave, vdd):
+    """Block powers over the compared symbols, in mW."""
+    start, stop = START + WINDOW[0] * UI, START + WINDOW[1] * UI
+    return {f"power_{group}_mw": 1e3 * value for group, value in block_powers(wave, vdd, start, stop).items()}
+
+
+def skew_figures(sampling_skew_ps, clock):
+    """The clock settle's settled mean skew beside the lane's, and the lane's less it."""
+    return {"settle_skew_final_ps": clock["skew_final_ps"], "skew_gap_ps": sampling_skew_ps - clock["skew_final_ps"]}
+
+
+# ----------------------------------------------------------------------------
 # Eye plot
 # ----------------------------------------------------------------------------
-def plot_eye(wave, vdd, path, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
+def draw_eye(axis, wave, vdd, title):
     time = wave["time"]
     differential = 1e3 * (wave["v(xl.slc_p)"] - wave["v(xl.slc_n)"])
-    figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
     for phase, clock, colour in (("even", "v(xl.clk_s)", "tab:blue"), ("odd", "v(xl.clkb_s)", "tab:orange")):
         instants = measure.crossings(time, wave[clock], vdd / 2, rising=True)
         instants = instants[(instants > START + WINDOW[0] * UI) & (instants < START + WINDOW[1] * UI)]
@@ -493,15 +547,26 @@ def plot_eye(wave, vdd, path, corner):
         axis.plot([], [], color=colour, label=f"{phase} phase")
     axis.axvline(0, color="k", lw=0.8, ls="--")
     axis.set_xlabel("time from the slicer clock edge (ps)")
-    axis.set_ylabel("slicer input, differential (mV)")
-    axis.set_title(f"Long route at the slicer inputs, {corner}, transistor lane")
+    axis.set_title(title, fontsize=10)
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
+
+
+def plot_eyes(waves, vdd, path, corner):
+    """The slicer inputs of each route's lane around the clock edges, one panel a route."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, axes = pyplot.subplots(1, len(waves), figsize=(4.5 * len(waves) + 1.5, 4), dpi=90, sharey=True, squeeze=False)
+    for axis, (route, wave) in zip(axes[0], waves.items()):
+        draw_eye(axis, wave, vdd, f"{route.capitalize()} route, {corner}, transistor lane")
+    axes[0][0].set_ylabel("slicer input, differential (mV)")
     figure.tight_layout()
     figure.savefig(path)
 
 
-def plot_margin(wave, levels, plan, vdd, path, corner):
+def plot_margin(wave, levels, plan, vdd, path, corner, route="long"):
     """Smallest eye against the sampling offset, transistors and model on the same symbols."""
     import matplotlib
     matplotlib.use("Agg")
@@ -523,7 +588,7 @@ def plot_margin(wave, levels, plan, vdd, path, corner):
     axis.set_ylim(bottom=min(-50, min(transistor + linear)))
     axis.set_xlabel("sampling offset from the trained phase (ps)")
     axis.set_ylabel("smallest eye height (mV)")
-    axis.set_title(f"Long route margin scan, {corner}")
+    axis.set_title(f"{route.capitalize()} route margin scan, {corner}")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -715,7 +780,21 @@ def main(argv=None):
     parser.add_argument("--bathtub", help="with --model-only, plot the error-rate estimate against the phase")
     parser.add_argument("--case", help="write the corner's link data for the logic bench to this file")
     parser.add_argument("--boost-table", action="store_true", help="print the eye of every route and boost")
+    parser.add_argument("--route", choices=sorted(ROUTES), default="long", help="route of the transistor lane")
+    parser.add_argument("--eye-plot", help="draw the eyes of two lane runs, long and short, into this file")
+    parser.add_argument("--runs", nargs=2, metavar=("LONG", "SHORT"), help="with --eye-plot, the two runs' folders")
     arguments = parser.parse_args(argv)
+    if arguments.route != "long" and (arguments.model_only or arguments.case or arguments.boost_table):
+        parser.error("--route applies to the transistor lane alone; the model runs both routes")
+
+    # eyes of two finished runs
+    if arguments.eye_plot:
+        if not arguments.runs:
+            parser.error("--eye-plot needs --runs LONG SHORT")
+        corner = spice.current_corner(arguments.corner)
+        waves = {route: read_wave(Path(folder) / "lane.txt") for route, folder in zip(("long", "short"), arguments.runs)}
+        plot_eyes(waves, corner.vdd, arguments.eye_plot, corner.name)
+        return 0
 
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
@@ -744,34 +823,39 @@ def main(argv=None):
                 plot_bathtub(margins, routes, settings, arguments.bathtub, ws.corner.name)
         return 0
 
-    # long route training
+    # route training; the curve and the DAC transfer are the long boost's for both routes, as in the model bench
+    route = arguments.route
     clock = clock_bench.settle(ws)
     curve = compression(ws, settings["long"])
     terms = block_terms(ws, settings, curve, with_path=False)
     dac = terms["dac"]
-    plans = route_plans(ws, "long", levels, [settings["long"]], curve)
-    result = rtl_training(ws, "long", plans, dac, 0.0, LANE_SEED, "long", terms["sigma"]["long"])
+    plans = route_plans(ws, route, levels, [settings[route]], curve)
+    result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route])
     boost = result["boost"]
+    if boost not in plans:
+        raise RuntimeError(f"the logic drove boost {boost} on the {route} route, not its reset setting {settings[route]}")
     plan = dict(plans[boost], boost=boost, codes=result["codes"], aperture=terms["aperture"])
     skew = 1e-12 * clock["skew_ps"]
-    margins = timing(plan, levels, terms["sigma"]["long"], terms["jitter"], skew)
+    margins = timing(plan, levels, terms["sigma"][route], terms["jitter"], skew)
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
             "boost": boost,
-            **timing_figures("model_", plan, margins, terms["sigma"]["long"], terms["jitter"], skew),
+            **timing_figures("model_", plan, margins, terms["sigma"][route], terms["jitter"], skew),
             **term_figures(terms, curve),
             **{f"code{index}": code for index, code in enumerate(result["codes"])},
             **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
             "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})
 
-    # transistor run and word check
-    wave = run_lane(ws, levels, plan, clock)
+    # transistor run, word check, block power and skew against the settle
+    wave = run_lane(ws, levels, plan, clock, route)
     figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd, dac)
     figures.update(rtl_check(rows, figures["shift_bits"], ws.folder / "logic" / "check"))
+    figures.update(power_figures(wave, ws.corner.vdd))
+    figures.update(skew_figures(figures["sampling_skew_ps"], clock))
     report(figures)
     if arguments.plot:
-        plot_eye(wave, ws.corner.vdd, arguments.plot, ws.corner.name)
+        plot_eyes({route: wave}, ws.corner.vdd, arguments.plot, ws.corner.name)
     if arguments.margin_plot:
-        plot_margin(wave, levels, plan, ws.corner.vdd, arguments.margin_plot, ws.corner.name)
+        plot_margin(wave, levels, plan, ws.corner.vdd, arguments.margin_plot, ws.corner.name, route)
     return 0
 
 

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_lane.py : lane data rows and the logic's link data
+# test_lane.py : lane data rows, link data, routes and block power
 # ----------------------------------------------------------------------------
 import json
 
 import numpy
 import pytest
 
-from indar import lane, measure, symbols
+from indar import lane, measure, spice, symbols
 
 STREAM = symbols.bits_to_levels(symbols.prbs7(2 * 127 * 4))
 
@@ -155,3 +155,146 @@ def test_model_centres_follow_each_phase_instant():
     assert centres[1] == pytest.approx([-0.25 * step, 0.0, 0.25 * step], abs=1e-9)
     with pytest.raises(measure.MeasureError):
         lane.model_centres(plan, levels, (symbol * lane.UI, numpy.zeros_like(symbol), symbol), [1e-9, 1.2e-9])
+
+
+# ----------------------------------------------------------------------------
+# Route of the transistor lane
+# ----------------------------------------------------------------------------
+class DeckSpace:
+    corner = spice.current_corner("tt")
+
+    def preamble(self, with_lane=False):
+        return "* preamble\n"
+
+
+def test_lane_deck_follows_the_route():
+    _, levels = lane.sent_stream()
+    decks = {route: lane.lane_deck(DeckSpace(), levels, 2, [-40, 0, 40] * 2, 1e-10, (0.5, 1e-10), 1e-7, route)
+             for route in ("long", "short")}
+    for route, other in (("long", "short"), ("short", "long")):
+        deck = decks[route]
+        assert deck.splitlines()[0] == f"INDAR lane, {route} channel, PRBS7"
+        assert f"channel/{route}_fit.sp" in deck and f"channel_{route}_fit" in deck
+        assert f"channel_{other}_fit" not in deck
+    assert lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7) == \
+        lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7, "long")
+
+
+def test_lane_deck_probes_every_tap():
+    _, levels = lane.sent_stream()
+    deck = lane.lane_deck(DeckSpace(), levels, 2, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7, "short")
+    probes = next(line for line in deck.splitlines() if line.startswith("wrdata lane.txt"))
+    assert all(probe in probes.split() for probe in lane.TAPS.values())
+
+
+@pytest.mark.parametrize("arguments", [["--route", "short", "--model-only"], ["--route", "short", "--boost-table"],
+                                       ["--route", "medium"], ["--eye-plot", "eye.png"]])
+def test_route_and_plot_options_refuse_what_cannot_run(arguments):
+    with pytest.raises(SystemExit) as stopped:
+        lane.main(arguments)
+    assert stopped.value.code != 0
+
+
+# ----------------------------------------------------------------------------
+# Supply taps and block power
+# ----------------------------------------------------------------------------
+def test_every_block_draws_through_its_tap():
+    netlist = (spice.ROOT / "circuits" / "lane.sp").read_text().lower().splitlines()
+    expected = {"xtermd": "bias", "xtermc": "bias", "xbias": "bias", "xctle": "ctle", "xclkrx": "clkrx", "xdiv": "demux",
+                **{f"xdac{phase}{index}": "sdac" for phase in "eo" for index in range(3)},
+                **{f"xs{phase}{index}": "slicer" for phase in "eo" for index in range(3)},
+                **{f"xdm{phase}{index}": "demux" for phase in "eo" for index in range(3)}}
+    found = {}
+    for line in netlist:
+        words = line.split()
+        if words and words[0].startswith("x"):
+            assert "vdd" not in words, f"{words[0]} draws from vdd outside the taps"
+            found[words[0]] = [word[4:] for word in words if word.startswith("vdd_")]
+    assert found == {name: [group] for name, group in expected.items()}
+    for group, probe in lane.TAPS.items():
+        name = probe[len("i(v.xl."):-1]
+        assert any(line.split()[:4] == [name, "vdd", f"vdd_{group}", "0"] for line in netlist if line.strip()), name
+
+
+def tap_wave(currents, supply=None, points=2001, stop=1e-7):
+    time = numpy.linspace(0.0, stop, points)
+    wave = {"time": time}
+    for group, current in currents.items():
+        wave[lane.TAPS[group]] = numpy.full(points, current) if numpy.isscalar(current) else current(time)
+    if supply is None:
+        supply = -sum(values for name, values in wave.items() if name != "time")
+    wave["i(vdd)"] = supply
+    return wave
+
+
+def test_block_powers_of_known_currents():
+    currents = {"ctle": 2.5e-3, "slicer": 0.5e-3, "sdac": 0.6e-3, "demux": 0.3e-3, "clkrx": 1.4e-3, "bias": 0.2e-3}
+    # the slicers draw a square wave of 1 mA on every second 10 ns, 0.5 mA on average over whole periods
+    currents["slicer"] = lambda time: numpy.where((time // 10e-9) % 2 == 0, 1e-3, 0.0)
+    wave = tap_wave(currents)
+    wave["i(vdd)"] = wave["i(vdd)"] - 50e-6
+    powers = lane.block_powers(wave, 1.2, 20e-9, 60e-9)
+    expected = {"ctle": 3.0e-3, "slicer": 0.6e-3, "sdac": 0.72e-3, "demux": 0.36e-3, "clkrx": 1.68e-3, "bias": 0.24e-3}
+    for group, value in expected.items():
+        assert powers[group] == pytest.approx(value, rel=2e-3), group
+    assert powers["rest"] == pytest.approx(1.2 * 50e-6, rel=2e-2)
+    assert powers["total"] == pytest.approx(sum(expected.values()) + 60e-6, rel=2e-3)
+    energy = measure.energy_per_bit(wave["time"], wave["i(vdd)"], 1.2, 20e-9, 60e-9, lane.BIT_RATE)
+    assert powers["total"] / lane.BIT_RATE == pytest.approx(energy, rel=1e-9)
+
+
+def test_block_powers_show_a_tap_read_backwards():
+    currents = {"ctle": 2e-3, "slicer": 1e-3, "sdac": 1e-3, "demux": 1e-3, "clkrx": 1e-3, "bias": 1e-3}
+    wave = tap_wave(currents)
+    wave[lane.TAPS["clkrx"]] = -wave[lane.TAPS["clkrx"]]
+    powers = lane.block_powers(wave, 1.0, 10e-9, 90e-9)
+    assert powers["clkrx"] == pytest.approx(-1e-3)
+    assert powers["rest"] == pytest.approx(2e-3)
+
+
+def test_block_powers_need_every_tap_and_the_window():
+    currents = {group: 1e-3 for group in lane.TAPS}
+    wave = tap_wave(currents)
+    del wave[lane.TAPS["sdac"]]
+    with pytest.raises(measure.MeasureError, match="sdac"):
+        lane.block_powers(wave, 1.2, 10e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        lane.block_powers(tap_wave(currents), 1.2, 10e-9, 200e-9)
+    garbled = tap_wave(currents)
+    garbled[lane.TAPS["ctle"]] = garbled[lane.TAPS["ctle"]][:-1]
+    with pytest.raises(measure.MeasureError):
+        lane.block_powers(garbled, 1.2, 10e-9, 90e-9)
+
+
+def test_power_figures_over_the_compared_symbols():
+    stop = lane.START + lane.SYMBOLS * lane.UI + 3e-9
+    window = (lane.START + lane.WINDOW[0] * lane.UI, lane.START + lane.WINDOW[1] * lane.UI)
+    # the CTLE draws 4 mA inside the compared symbols and nothing outside
+    currents = {group: 0.0 for group in lane.TAPS}
+    currents["ctle"] = lambda time: numpy.where((time >= window[0]) & (time <= window[1]), 4e-3, 0.0)
+    figures = lane.power_figures(tap_wave(currents, points=200001, stop=stop), 1.2)
+    assert figures["power_ctle_mw"] == pytest.approx(4.8, rel=1e-3)
+    assert sorted(figures) == sorted(f"power_{name}_mw" for name in [*lane.TAPS, "total", "rest"])
+
+
+def test_lane_table_reader(tmp_path):
+    path = tmp_path / "lane.txt"
+    path.write_text(" time i(vdd) i(v.xl.vtap_ctle)\n 0 -1e-3 1e-3\n 1e-9 -2e-3 2e-3\n")
+    wave = lane.read_wave(path)
+    assert sorted(wave) == ["i(v.xl.vtap_ctle)", "i(vdd)", "time"] and wave["i(vdd)"][1] == -2e-3
+    path.write_text(" time i(vdd)\n 0 -1e-3 1e-3\n 1e-9 -2e-3 2e-3\n")
+    with pytest.raises(spice.SpiceError):
+        lane.read_wave(path)
+    with pytest.raises(spice.SpiceError):
+        lane.read_wave(tmp_path / "missing.txt")
+
+
+# ----------------------------------------------------------------------------
+# Lane skew against the clock settle
+# ----------------------------------------------------------------------------
+def test_skew_gap_is_the_lane_less_the_settle():
+    figures = lane.skew_figures(-1.22, {"skew_final_ps": -0.03, "skew_ps": 1.53})
+    assert figures == {"settle_skew_final_ps": -0.03, "skew_gap_ps": pytest.approx(-1.19)}
+    assert lane.skew_figures(2.0, {"skew_final_ps": 3.5})["skew_gap_ps"] == pytest.approx(-1.5)
+    with pytest.raises(KeyError):
+        lane.skew_figures(1.0, {"skew_ps": 1.0})
