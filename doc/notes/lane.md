@@ -23,3 +23,37 @@ The lane's bench clock swung 0.7 V to 0.9 V per side at the source, which is 0.2
 ## Threshold step larger than the DAC step
 
 With a 1 kΩ source on the data inputs, one DAC code moved the slicer's threshold by about 4.2 mV at typical, against the DAC's own 2.46 mV step, and by 2.8 mV with a stiff source. The StrongARM's kickback pulls the data pair's common mode down while the DAC outputs hold theirs, so the two pairs no longer work at the same common mode and the threshold stops tracking the DAC voltage one to one. The lane trains its codes on the DAC's output voltage, which held zero errors at every corner, but the model's DAC transfer must be measured with the CTLE driving the slicers before the thresholds can be trusted to the millivolt.
+
+## Short route on transistors
+
+The lane command takes `--route short` (bench `lane_short`). It runs the same clock settle and block benches as the long route, the logic trains the short route on the model at its `BOOST` setting (2) with the long setting's DAC transfer and large-signal curve, as the model bench does, and the lane runs on `channel/short_fit.sp` with the codes found. `make -j 2 lane lane-short` at commit b0bb57d ran it at tt, ss and ff on the extracted clock receiver (`signoff sim signoff/indar.toml lane_short --corner C --out build/lane_short/C`).
+
+| Corner | Bit errors | Checker errors, words in lock | Eye | Model's eye | Agreement | Largest slicer distance | Skew | Energy |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 in 128 | 0, 4 of 4 | 99.6 mV | 109.9 mV | 10.3 % | 2.93 mV | −1.05 ps | 2.12 pJ/bit |
+| ss | 0 in 128 | 0, 5 of 5 | 108.8 mV | 117.4 mV | 8.0 % | 3.00 mV | −0.16 ps | 1.82 pJ/bit |
+| ff | 0 in 128 | 0, 4 of 4 | 92.2 mV | 100.7 mV | 9.3 % | 3.63 mV | −2.21 ps | 2.57 pJ/bit |
+
+Every corner passed. The largest slicer distance at ff (3.63 mV, even low slicer) exceeds the 3 mV placement budget, as the long route's does at tt and ss. It has not been analysed.
+
+`/usr/bin/time signoff sim signoff/indar.toml lane_short --corner tt --out build/short/tt` took 645 s of user time (10.7 CPU-minutes) against the 12 of the plan, while the load average ran from 6 to 9 on the 8 cores. The long route's lane at tt took 641 s in the same minutes, and 673 s at commit 9f0c2e3 a few minutes earlier.
+
+`signoff run` takes check names after `--only` (spec, models and the like), not rows, so `--only lane_short_bits` was refused, and the spec check covers every row of the configuration. `signoff sim signoff/indar.toml lane_short -j 1 --out build/short/rows`, which runs the bench at its rows' own corners, ran it at tt alone and judged the four rows there (534 s of user time on a quieter machine).
+
+## Block power from supply taps
+
+Each block group in `circuits/lane.sp` draws its supply through a 0 V source inside the lane subcircuit (`vtap_ctle`, `vtap_slicer`, `vtap_sdac`, `vtap_demux` with `clkdiv`, `vtap_clkrx`, `vtap_bias` with both `rxterm`). The lane prints each group's mean power over the compared symbols (`power_GROUP_mw`), the bench supply's total (`power_total_mw`, the energy per bit times the bit rate) and the rest (`power_rest_mw`), which is the bench's 50 µA reference current into `iref` and its 1 MΩ. At tt the long route reads 2.443, 0.455, 0.656, 0.225, 1.317 and 0.288 mW and the rest 0.061 mW, 5.445 mW in all.
+
+The taps change no device. The long-route lane at tt read 2.12682 pJ/bit with them (b0bb57d) and without them (9f0c2e3). Its transistor eye moved by 0.3 µV and its skew by 0.3 fs. The model's figures moved slightly more, by up to 0.05 mV of eye at −20 ps and 0.015 mV of slicer distance, because the model's small-signal run includes the lane subcircuit and its operating point converged to a slightly different point within the simulator's tolerance.
+
+## Lane skew against its own clock settle
+
+The lane now prints the settled mean skew of the clock settle that it runs to start `vctl` (`settle_skew_final_ps`) and its own sampling skew less that mean (`skew_gap_ps`). The settle in the lane steps at 20 ps and stops at 140 ns, so its mean can differ by a few tenths of a ps from that of bench `clock`, which steps at 10 ps. The runs of commit b0bb57d read these gaps (long route at tt from `make lane`, at ss and ff from `signoff sim signoff/indar.toml lane --corner C --out build/lane/C`, 497 s and 537 s of user time).
+
+| Corner | Settle mean | Long: skew, gap, vctl drift | Short: skew, gap, vctl drift |
+|---|---|---|---|
+| tt | −0.21 ps | −1.31 ps, −1.10 ps, +0.41 mV | −1.05 ps, −0.84 ps, +0.42 mV |
+| ss | −2.19 ps | −1.14 ps, +1.05 ps, −0.01 mV | −0.16 ps, +2.03 ps, −1.76 mV |
+| ff | −1.41 ps | −2.17 ps, −0.76 ps, +1.25 mV | −2.21 ps, −0.80 ps, +0.18 mV |
+
+At ss the short route's gap exceeds the 2 ps that the duty loop budget allows for main to replica and lane against clock bench, where the CI run of commit 1eb5f48 read 0.82 ps against bench `clock` on the long route. The mean of `vctl` over each clock cycle, taken from the lane tables at ss, falls from the settle's 369.0 mV to about 367.5 mV within 15 cycles of the release on both routes. On the long route it then stays between 366.9 and 368.2 mV. On the short route it keeps falling to 365.8 mV by the end of the run. The lane's loop therefore settles below the settle's `vctl` at ss and has not finished moving within the run, so the gap at ss is a lower bound of the lane's settled difference. Whether the cause is the main spines' 10 Ω, which the replica's spines lack (design review, W1), or the lane's live load has not been separated. No change was made for it.
