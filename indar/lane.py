@@ -436,6 +436,7 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     # Thresholds against the transistor eye centres, both read one aperture after the edge.
     # Training aims at the periodic stream's centres at the model's phase, so the share by which
     # the model itself puts each phase's compared symbols elsewhere is taken out.
+    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
     shares = pattern_shares(plan["period_thresholds"], model_centres(plan, levels, sampling, taus), dac)
     distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"]) - shares
     for index, (distance, share) in enumerate(zip(distances, shares)):
@@ -443,9 +444,11 @@ def analyse(wave, levels, bits, plan, vdd, dac):
         figures[f"slicer{index}_pattern_mv"] = 1e3 * share
     figures["slicer_distance_mv"] = 1e3 * float(numpy.abs(distances).max())
 
-    # model at the same instants
+    # model at the same instants, with the kickback
     response_time, response = plan["response"]
-    model_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau, plan["curve"])[0].min() for tau in taus)
+    edge_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau, plan["curve"])[0].min() for tau in taus)
+    model_eye = float(model.kicked(edge_eye, pull))
+    figures["model_eye_edge_mv"] = 1e3 * edge_eye
     figures["model_eye_mv"] = 1e3 * model_eye
     figures["model_eye_error_pct"] = 100 * abs(model_eye - transistor_eye) / abs(transistor_eye)
     figures["sampling_skew_ps"] = 1e12 * (taus[1] - taus[0])
@@ -554,7 +557,8 @@ def boost_table(routes):
 
 def block_terms(ws, boosts, curve, with_path=True):
     """The block figures that the model takes: the loop-off clock path, slicer aperture,
-    in-situ DAC transfer, noise at the slicer inputs for each route's boost and clock jitter.
+    in-situ DAC transfer and the kickback pull read from it, noise at the slicer inputs for
+    each route's boost and clock jitter.
 
     The DAC's own transfer and the curve's static gain place the windows of the threshold ramp,
     and the clock's rise at the slicers in the loop-off run sets the edges of the slicer benches.
@@ -569,6 +573,7 @@ def block_terms(ws, boosts, curve, with_path=True):
         terms["path"] = clock["path"]
     terms.update(aperture.aperture(ws, terms["clock_rise"]))
     terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain, terms["aperture"], terms["clock_rise"])
+    terms["kickback"] = model.kickback_pull(terms["dac"]["lsb"], terms["dac"]["aperture_frame"]["lsb"])
 
     density = noise.slicer_density(ws)
     terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
@@ -586,7 +591,7 @@ def term_figures(terms, curve):
                "dac_offset_mv": 1e3 * dac["offset"], "dac_output_lsb_mv": 1e3 * terms["dac_output"]["lsb"],
                "dac_lsb_aperture_mv": 1e3 * dac["aperture_frame"]["lsb"],
                "dac_offset_aperture_mv": 1e3 * dac["aperture_frame"]["offset"],
-               "slicer_clock_rise_ps": 1e12 * terms["clock_rise"],
+               "kickback_pull_pct": 100 * terms["kickback"], "slicer_clock_rise_ps": 1e12 * terms["clock_rise"],
                "aperture_ps": 1e12 * terms["aperture"], "integration_ps": 1e12 * terms["integration"],
                "noise_slicer_mv": 1e3 * terms["slicer_noise"],
                "clock_noise_mv": 1e3 * terms["clock_noise"], "jitter_ps": 1e12 * terms["jitter"]}
@@ -695,14 +700,14 @@ def model_centres(plan, levels, sampling, taus):
 
 def pattern_shares(targets, centres, dac):
     """How far the training's targets lie from the model's own eye centres on the lane's symbols
-    and instants, in the frame one aperture delay after the edge; each phase's three targets are
-    those of the periodic stream at the model's phase."""
+    and instants, moved by the kickback into the frame one aperture delay after the edge; each
+    phase's three targets are those of the periodic stream at the model's phase."""
     targets = numpy.asarray(targets, dtype=float)
     centres = numpy.asarray(centres, dtype=float)
     if targets.shape != (3,) or centres.shape != (2, 3):
         raise measure.MeasureError("the shares need three targets and three model centres a phase")
-    scale = dac["aperture_frame"]["lsb"] / dac["lsb"]
-    return ((targets[None, :] - centres) * scale).reshape(-1)
+    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
+    return model.kicked(targets[None, :] - centres, pull).reshape(-1)
 
 
 def main(argv=None):

@@ -197,6 +197,30 @@ def dac_code(threshold, lsb, offset):
 
 
 # ----------------------------------------------------------------------------
+# Kickback
+# ----------------------------------------------------------------------------
+def kickback_pull(edge_lsb, aperture_lsb):
+    """Share k by which the slicers' kickback pulls the slicer inputs towards zero within the
+    aperture delay, from the in-situ threshold step read at the clock edge and one aperture
+    delay later on the same decisions: k = 1 - step_aperture / step_edge.
+
+    Each slicer's differential kick follows its own overdrive, so the three slicers of a
+    phase, with thresholds placed about zero, pull every input by nearly the same share.
+    """
+    if not (edge_lsb > 0 and aperture_lsb > 0):
+        raise ValueError("both threshold steps must be positive")
+    pull = 1 - aperture_lsb / edge_lsb
+    if abs(pull) >= 0.5:
+        raise ValueError(f"a kickback pull of {100 * pull:.3g} % is out of range")
+    return float(pull)
+
+
+def kicked(values, pull):
+    """Slicer inputs one aperture delay after the clock edge, y (1 - k)."""
+    return (1 - pull) * numpy.asarray(values, dtype=float)
+
+
+# ----------------------------------------------------------------------------
 # Error-rate estimate
 # ----------------------------------------------------------------------------
 def log_error_rate(values, levels, thresholds, sigma):

@@ -155,3 +155,24 @@ def test_model_centres_follow_each_phase_instant():
     assert centres[1] == pytest.approx([-0.25 * step, 0.0, 0.25 * step], abs=1e-9)
     with pytest.raises(measure.MeasureError):
         lane.model_centres(plan, levels, (symbol * lane.UI, numpy.zeros_like(symbol), symbol), [1e-9, 1.2e-9])
+
+
+def test_pattern_shares_follow_the_kickback_pull():
+    targets = [-0.1, 0.0, 0.1]
+    centres = [[-0.098, 0.001, 0.095], [-0.103, 0.0, 0.1]]
+    free = {"lsb": 3e-3, "offset": 1e-3, "aperture_frame": {"lsb": 3e-3, "offset": 1e-3}}
+    pulled = {"lsb": 3e-3, "offset": 1e-3, "aperture_frame": {"lsb": 2.4e-3, "offset": 0.8e-3}}
+    assert lane.pattern_shares(targets, centres, free)[:3] == pytest.approx([-0.002, -0.001, 0.005])
+    assert lane.pattern_shares(targets, centres, pulled)[:3] == pytest.approx([-0.0016, -0.0008, 0.004])
+
+
+def test_block_figures_print_the_kickback_pull():
+    frame = {"lsb": 2.88e-3, "offset": 0.5e-3}
+    dac = {"lsb": 3.2e-3, "offset": 0.8e-3, "low": -0.41, "high": 0.41, "aperture_frame": frame}
+    terms = {"dac": dac, "dac_output": {"lsb": 2.57e-3}, "kickback": 0.1, "clock_rise": 56e-12,
+             "aperture": 28e-12, "integration": 75e-12, "slicer_noise": 0.48e-3, "clock_noise": 0.39e-3,
+             "jitter": 1e-12, "ctle_noise": {"long": 0.4e-3}, "sigma": {"long": 0.62e-3}}
+    curve = lane.model.Compression([-0.24, -0.08, 0.08, 0.24], [-0.23, -0.075, 0.075, 0.23])
+    figures = lane.term_figures(terms, curve)
+    assert figures["kickback_pull_pct"] == pytest.approx(10.0)
+    assert figures["dac_lsb_aperture_mv"] == pytest.approx(2.88)

@@ -303,3 +303,25 @@ def test_curve_error_shows_a_departure_from_odd_symmetry():
     shifted = model.Compression(linear, linear + 0.002)
     assert shifted.error == pytest.approx(0.002 / (linear[2] - 0.002), rel=1e-6)
     assert shifted(0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Kickback
+# ----------------------------------------------------------------------------
+def test_kickback_pull_from_the_two_threshold_frames():
+    assert model.kickback_pull(3.2e-3, 2.88e-3) == pytest.approx(0.1)
+    assert model.kickback_pull(3e-3, 3e-3) == 0.0
+    with pytest.raises(ValueError):
+        model.kickback_pull(0.0, 2.9e-3)
+    with pytest.raises(ValueError):
+        model.kickback_pull(3e-3, 1e-3)
+
+
+def test_kicked_values_shrink_every_eye_by_the_pull():
+    levels = numpy.array([0, 1, 2, 3, 0, 1, 2, 3])
+    values = numpy.array([-0.23, -0.075, 0.075, 0.23, -0.21, -0.08, 0.07, 0.24])
+    heights, middles = model.pattern_eye(values, levels)
+    kicked_heights, kicked_middles = model.pattern_eye(model.kicked(values, 0.09), levels)
+    assert kicked_heights == pytest.approx(0.91 * heights)
+    assert kicked_middles == pytest.approx(0.91 * middles)
+    assert model.kicked(values, 0.0) == pytest.approx(values)
