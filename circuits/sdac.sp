@@ -9,8 +9,16 @@
 xref      nbias   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=64
 
 * loads
-xload_p   vcm     ref_p   vss          rppd w=1u l=15u b=0  $ 3.9 kohm, LSB = 2 R Iunit = 2.46 mV at tt
-xload_n   vcm     ref_n   vss          rppd w=1u l=15u b=0
+xload_p   vcm     out_p   vss          rppd w=1u l=15u b=0  $ 3.9 kohm, LSB = 2 R Iunit = 2.46 mV at tt
+xload_n   vcm     out_n   vss          rppd w=1u l=15u b=0
+
+* gate resistors
+* The slicer's data gates share the CTLE's 367 ohm loads with two other slicers that kick at
+* the same edge, while the outputs here hold 0.38 pF of push drains and barely move. These
+* resistors let the threshold gates fall with the data gates during integration, so the
+* threshold step at the slicer input equals the step at out_p and out_n.
+xgate_p   out_p   ref_p   vss          rppd w=2u l=1.27u b=0  $ 200 ohm at tt
+xgate_n   out_n   ref_n   vss          rppd w=2u l=1.27u b=0
 
 * common-mode source, half the sink current into each output
 * Weak-inversion PMOS keeps Vdsat near 0.12 V, because an output can rise to 1.0 V at ss.
@@ -18,8 +26,8 @@ xload_n   vcm     ref_n   vss          rppd w=1u l=15u b=0
 * leg and the cells at high Vds and keeps the output common mode within 2.2 mV of vcm.
 xleg      pgate   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=16  $ 5 uA
 xpdiode   pgate   pgate   vdd     vdd  sg13_lv_pmos w=2u   l=0.5u m=32
-xpush_p   ref_p   pgate   vdd     vdd  sg13_lv_pmos w=2u   l=0.5u m=242
-xpush_n   ref_n   pgate   vdd     vdd  sg13_lv_pmos w=2u   l=0.5u m=242
+xpush_p   out_p   pgate   vdd     vdd  sg13_lv_pmos w=2u   l=0.5u m=242
+xpush_n   out_n   pgate   vdd     vdd  sg13_lv_pmos w=2u   l=0.5u m=242
 
 * code inverters
 xinv0p    codeb0  code0   vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u
@@ -39,33 +47,33 @@ xinv6n    codeb6  code6   vss     vss  sg13_lv_nmos w=0.3u l=0.13u
 xinv7p    codeb7  code7   vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u
 xinv7n    codeb7  code7   vss     vss  sg13_lv_nmos w=0.3u l=0.13u
 
-* binary cells, a set bit pulls ref_n down
+* binary cells, a set bit pulls out_n down
 xcell0    cell0   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=1
-xon0      ref_n   code0   cell0   vss  sg13_lv_nmos w=0.3u l=0.13u
-xoff0     ref_p   codeb0  cell0   vss  sg13_lv_nmos w=0.3u l=0.13u
+xon0      out_n   code0   cell0   vss  sg13_lv_nmos w=0.3u l=0.13u
+xoff0     out_p   codeb0  cell0   vss  sg13_lv_nmos w=0.3u l=0.13u
 xcell1    cell1   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=2
-xon1      ref_n   code1   cell1   vss  sg13_lv_nmos w=0.3u l=0.13u
-xoff1     ref_p   codeb1  cell1   vss  sg13_lv_nmos w=0.3u l=0.13u
+xon1      out_n   code1   cell1   vss  sg13_lv_nmos w=0.3u l=0.13u
+xoff1     out_p   codeb1  cell1   vss  sg13_lv_nmos w=0.3u l=0.13u
 xcell2    cell2   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=4
-xon2      ref_n   code2   cell2   vss  sg13_lv_nmos w=0.3u l=0.13u
-xoff2     ref_p   codeb2  cell2   vss  sg13_lv_nmos w=0.3u l=0.13u
+xon2      out_n   code2   cell2   vss  sg13_lv_nmos w=0.3u l=0.13u
+xoff2     out_p   codeb2  cell2   vss  sg13_lv_nmos w=0.3u l=0.13u
 xcell3    cell3   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=8
-xon3      ref_n   code3   cell3   vss  sg13_lv_nmos w=0.3u l=0.13u
-xoff3     ref_p   codeb3  cell3   vss  sg13_lv_nmos w=0.3u l=0.13u
+xon3      out_n   code3   cell3   vss  sg13_lv_nmos w=0.3u l=0.13u
+xoff3     out_p   codeb3  cell3   vss  sg13_lv_nmos w=0.3u l=0.13u
 xcell4    cell4   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=16
-xon4      ref_n   code4   cell4   vss  sg13_lv_nmos w=0.3u l=0.13u
-xoff4     ref_p   codeb4  cell4   vss  sg13_lv_nmos w=0.3u l=0.13u
+xon4      out_n   code4   cell4   vss  sg13_lv_nmos w=0.3u l=0.13u
+xoff4     out_p   codeb4  cell4   vss  sg13_lv_nmos w=0.3u l=0.13u
 xcell5    cell5   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=32
-xon5      ref_n   code5   cell5   vss  sg13_lv_nmos w=0.5u l=0.13u
-xoff5     ref_p   codeb5  cell5   vss  sg13_lv_nmos w=0.5u l=0.13u
+xon5      out_n   code5   cell5   vss  sg13_lv_nmos w=0.5u l=0.13u
+xoff5     out_p   codeb5  cell5   vss  sg13_lv_nmos w=0.5u l=0.13u
 xcell6    cell6   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=64
-xon6      ref_n   code6   cell6   vss  sg13_lv_nmos w=1u   l=0.13u
-xoff6     ref_p   codeb6  cell6   vss  sg13_lv_nmos w=1u   l=0.13u
+xon6      out_n   code6   cell6   vss  sg13_lv_nmos w=1u   l=0.13u
+xoff6     out_p   codeb6  cell6   vss  sg13_lv_nmos w=1u   l=0.13u
 
 * sign cell, wired crosswise
 * Offset binary is two's complement with the sign bit inverted, so code 0 sits half an
 * LSB above zero and the transfer is (2 code + 1) LSB/2.
 xcell7    cell7   nbias   vss     vss  sg13_lv_nmos w=0.3u l=5u m=128
-xon7      ref_p   code7   cell7   vss  sg13_lv_nmos w=2u   l=0.13u
-xoff7     ref_n   codeb7  cell7   vss  sg13_lv_nmos w=2u   l=0.13u
+xon7      out_p   code7   cell7   vss  sg13_lv_nmos w=2u   l=0.13u
+xoff7     out_n   codeb7  cell7   vss  sg13_lv_nmos w=2u   l=0.13u
 .ends sdac
