@@ -7,8 +7,11 @@
 xtail     tail    clk     vss     vss  sg13_lv_nmos w=12u  l=0.13u ng=4  $ fast integration, 355 ps decision at ss
 
 * data and threshold pairs
-* The threshold pair is wired crosswise and sized exactly like the data pair, so the
-* trip point is (in_p - in_n) = (ref_p - ref_n) by symmetry even where the pairs compress.
+* The threshold pair is wired crosswise and sized exactly like the data pair. The trip point
+* is (in_p - in_n) = (ref_p - ref_n) by symmetry only where both pairs see the same source
+* impedance and kickback, which the DAC's gate resistors give the threshold gates. The other
+* slicers on the same clock edge still pull the data inputs towards zero, so the threshold
+* step at the slicer input is measured in situ.
 xdata_p   stack_n in_p    tail    vss  sg13_lv_nmos w=4u   l=0.25u  $ 1 um2, 3.9 mV sigma each
 xdata_n   stack_p in_n    tail    vss  sg13_lv_nmos w=4u   l=0.25u
 xref_p    stack_p ref_p   tail    vss  sg13_lv_nmos w=4u   l=0.25u  $ equal to the data pair

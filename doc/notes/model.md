@@ -178,7 +178,7 @@ A slicer distance is the slicer's threshold, from its code and the transfer read
 
 ### 9.1 Kickback and the model eye
 
-The model's levels agree with the transistors' up to the clock edge. Over the compared symbols of the run above, the transistors' outer level means lie 1.6 to 2.7 mV nearer zero than the model's from 20 ps before the edge to the edge itself, and the inner ones within 0.4 mV. After the edge the slicers' kickback pulls the inputs towards zero, and the outer means lie 5.6 mV inside the model's 10 ps after the edge and 14 mV inside 23.5 ps after it. The kickback is the reason why the model eye exceeds the transistor eye, by 9.0 % when the eye is read 32.9 ps after the edge against 6.4 % at 23.5 ps. It acts in the threshold ramp as in the lane, and the transfer read at the edge holds its effect on the thresholds, so the model's levels stay free of it.
+The model's levels agree with the transistors' up to the clock edge. Over the compared symbols of the run above, the transistors' outer level means lie 1.6 to 2.7 mV nearer zero than the model's from 20 ps before the edge to the edge itself, and the inner ones within 0.4 mV. After the edge the slicers' kickback pulls the inputs towards zero, and the outer means lie 5.6 mV inside the model's 10 ps after the edge and 14 mV inside 23.5 ps after it. The kickback is the reason why the model eye exceeded the transistor eye, by 9.0 % when the eye is read 32.9 ps after the edge against 6.4 % at 23.5 ps. It acts in the threshold ramp as in the lane, and the transfer read at the edge holds its effect on the thresholds, so the model's levels stay free of it. The model now holds the pull as a term (section 10).
 
 ### 9.2 Slicer distance attempts
 
@@ -201,3 +201,51 @@ Attempt 3 compares like with like. Training aims at the periodic stream's eye ce
 The runs of this table predate the lane's held `vctl` start, so their odd phase sampled about 6.5 ps early. In the CI run of commit 0438713, which holds every change, the largest distance reads 3.5 mV at tt, 5.3 mV at ss and 3.8 mV at ff, above the 3 mV budget at every corner, and it stands as a listed miss.
 
 The even low distance is a property of one symbol. The transistors' even low eye centre is set by a level-0 sample (symbol 64) other than the model's (symbol 28), because the transistors depart from the model by amounts that vary by 7.1 mV from symbol to symbol on level 0 of the even phase, against 2.0 mV on level 3. The departure grows after the clock edge with the kickback (section 9.1), which the model does not hold. The ramp's resolution of ±2.5 mV on each threshold also lies close to the budget.
+
+## 10. Kickback term
+
+Within the aperture delay the slicers' kickback pulls the slicer inputs towards zero. The link model holds this as one term per corner, the pull k, taken from the in-situ threshold ramp of section 2. Both readings of each threshold come from the same decisions, so the pull is
+
+  k = 1 − s_a / s_e,
+
+where s_e is the threshold step read at the clock edge and s_a the step read one aperture delay later. The model's value at the slicers' decision instant is (1 − k)·y, where y is the compressed value of section 3. Each slicer's differential kick follows its own overdrive, so the three slicers of a phase pull an input v by about 3κ(v − t̄), where t̄ is the mean of their thresholds. With the thresholds placed about zero the pull is proportional to v, and one share serves every level.
+
+Two development runs checked that form. A DC input through the termination and CTLE at boost 6 into six slicers at codes −38, 0 and 37, each with its DAC, was pulled by 10.2, 9.7, 9.9 and 10.0 % within 28.2 ps of the clock edge at inputs of 40, 124, 216 and 341 mV (tt, schematic). The staircase of section 3 straight into the pads at ss, with the six slicers and their DACs clocked on the CTLE's outputs through the lane's wire, read the settled levels within 0.2 % of those with the static load at the clock edge, and 7.7 to 8.0 % inside them one aperture delay later. The slicers therefore leave the CTLE's settled levels alone and pull every level by about the same share.
+
+The term enters the comparison with the transistors, which is made one aperture delay after each clock edge: the lane's model eye (`model_eye_mv`) and the model's eye centres behind the pattern shares. Training stays in the frame of the clock edge, where the model's levels and the threshold transfer read at the edge carry no kickback, and the phase search is unchanged because the term scales every eye alike. The model and lane benches print k as `kickback_pull_pct`, and the lane prints the model's eye before the term as `model_eye_edge_mv`.
+
+## 11. Lane with the kickback term and the DAC's gate resistors
+
+Each threshold DAC now drives its threshold gates through 200 Ω a side, so the threshold gates take the same common-mode kickback as the data gates (slicer and threshold DAC design notes). The lane ran at each corner with that DAC and the term of section 10 (`signoff sim signoff/indar.toml lane --corner CORNER` at commit 6e92b9b, clock receiver extracted by Magic, every other leaf on the schematic). The first row of the table is the lane of the circuit before the change (folder `build/kick/lane_tt0`), analysed again without simulation with the term in place.
+
+| Figure | tt, before, with the term | tt | ss | ff |
+|---|---|---|---|---|
+| Kickback pull k | 8.95 % | 9.33 % | 7.58 % | 10.10 % |
+| Threshold step at the edge, in situ | 3.18 mV | 2.81 mV | 3.04 mV | 2.71 mV |
+| Threshold step one aperture delay later | 2.89 mV | 2.55 mV | 2.81 mV | 2.44 mV |
+| DAC's own output step | 2.57 mV | 2.57 mV | 2.74 mV | 2.46 mV |
+| Transistor eye | 86.8 mV | 86.7 mV | 89.5 mV | 71.3 mV |
+| Model eye at the same instants, without the term | 95.8 mV | 95.9 mV | 98.9 mV | 80.2 mV |
+| Model eye with the term | 87.3 mV | 86.9 mV | 91.4 mV | 72.1 mV |
+| Model against transistors | 0.55 % | 0.28 % | 2.14 % | 1.11 % |
+| Largest slicer distance | 4.34 mV | 2.66 mV | 6.02 mV | 1.99 mV |
+| Codes, even low, middle, high (odd the same unless given) | −38, 1, 36 (odd −38, 0, 36) | −43, 0, 41 | −44, −1, 42 (odd −43, −1, 42) | −42, 0, 39 |
+| Bit errors and `rx_errors` | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Energy per bit | 2.13 pJ/bit | 2.13 pJ/bit | 1.82 pJ/bit | 2.57 pJ/bit |
+| Lane CPU time (user) | 11.2 min | 10.4 min | 10.0 min | 9.5 min |
+
+The model now agrees with the transistors within 2.2 % at every corner, against 10.4 to 12.1 % in the CI run of commit 8358fdd. The table gives each slicer's distance.
+
+| Slicer | tt | ss | ff |
+|---|---|---|---|
+| even low | −2.66 mV | −5.12 mV | −1.99 mV |
+| even middle | −0.90 mV | −3.22 mV | 0.52 mV |
+| even high | 0.55 mV | 4.95 mV | −1.27 mV |
+| odd low | −0.95 mV | −4.71 mV | −1.85 mV |
+| odd middle | 0.15 mV | −1.51 mV | 0.37 mV |
+| odd high | 0.79 mV | 6.02 mV | −0.43 mV |
+
+At tt the largest distance falls from 4.34 to 2.66 mV, within the 3 mV budget, but the larger part of that change comes from the codes. The model's even low eye centre in the frame after the kickback still lies 2.3 mV outside the transistors' in both runs, and the smaller threshold step moves the chosen threshold closer to its target.
+
+At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.6 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 0.5 % (1.0 to 1.3 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
+

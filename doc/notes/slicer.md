@@ -20,6 +20,19 @@ With 0.4 um reset PMOS the latch nodes reached only 1.09 V after the 780 ps low 
 
 Unit sinks of 0.5/4 um at 0.31 uA sat in weak inversion, where the cells at 0.5 V of Vds and the leg feeding the PMOS diode at 0.87 V carried 6% and 14% more than the reference. The PMOS push current then exceeded the sink current and lifted the output common mode by 13 mV. Units of 0.3/5 um and push devices of m=242 in place of 255 bring the common-mode error under 2.2 mV at every corner.
 
-## Open: threshold pair gain against the data pair depends on the source impedance
+## Threshold gates kicked less than the data gates
 
-The trip point equals the DAC voltage only when both pairs see the same source impedance. With a 1 kohm data source and the DAC's 3.9 kohm and large PMOS drain capacitance on the threshold side, the threshold moves by about 4.2 mV for one DAC code at tt against 2.46 mV at the DAC output, and by 2.8 mV with a near-ideal data source. The kick of the falling tail and stack nodes lowers the data pair's common mode during integration, while the DAC nodes barely move, so the data pair has less gain than the threshold pair. Neutralization devices across the pairs did not change it. The trim itself is unaffected, but the step at the slicer input must be measured with the CTLE driving the slicer.
+The trip point equals the DAC voltage only where both input pairs see the same source impedance and kickback. The data gates hang on the CTLE's 367 Ω loads, which three slicers kick at the same clock edge, while each threshold pair has its own DAC outputs with 3.9 kΩ and 0.38 pF of push-device drains (422 Ω at 1 GHz). In a development deck at tt (CTLE at boost 6 with a DC input into six slicers at codes −38, 0 and 37, each with its DAC) the data gates' common mode fell by 52 mV within 30 ps of the clock edge and the threshold gates' by 11 mV. The data pair then worked at a lower gate voltage than the threshold pair during integration, and one code moved the threshold at the slicer input by 2.88 mV, read one aperture delay after the edge, against 2.57 mV at the DAC outputs. The same kickback also pulls the differential data input towards zero, by about 10 % of its value within the aperture at every input from 40 mV to 340 mV, because each slicer's differential kick follows its own overdrive and the three thresholds lie about zero.
+
+Decoupling the DAC outputs cannot close the gap, because the threshold gates then move even less. With 1 pF from each output to ground, one of the three ramp thresholds moved outwards by one ramp step. Each DAC now drives its threshold gates through a 200 Ω `rppd` per side (`xgate_p`, `xgate_n`), which lets the gates fall with the data gates while the DAC's outputs hold their level. The resistors carry no DC current, so the DAC's transfer, common mode, power and settling stay as they were. The threshold step read one aperture delay after the edge is now the DAC's own step within the ±2.5 mV resolution of each ramp threshold. The pull of the data inputs by the other slicers on the same edge remains, and the link model holds it as a term (link model design notes, section 10).
+
+The table gives the in-situ threshold step of each variant tried, from the development ramp of the model's threshold bench (six slicers behind the CTLE at boost 6, codes −30, 0 and 30, clock rise 56.4 ps at tt and 76.1 ps at ss, schematic leaves, clock receiver included only through its rise).
+
+| Variant | Corner | Step at the edge | Step one aperture delay later | DAC's own step | Ratio, aperture to own |
+|---|---|---|---|---|---|
+| as before | tt | 3.16 mV | 2.88 mV | 2.57 mV | 1.118 |
+| 1 pF from each DAC output to ground | tt | 3.24 mV | 2.95 mV | 2.57 mV | 1.145 |
+| 200 Ω gate resistors | tt | 2.80 mV | 2.54 mV | 2.57 mV | 0.985 |
+| 200 Ω gate resistors | ss | 3.01 mV | 2.78 mV | 2.74 mV | 1.013 |
+
+A 600 Ω gate resistor overshoots. In the development deck the threshold gates' common mode then fell by 120 mV within 30 ps against the data gates' 59 mV, and each slicer's own regeneration kicked its threshold gates apart by up to 50 mV. A lower DAC output impedance was not tried, because the six DACs draw 626 µW at tt (`dac_power_uw`, 104.4 µW each) against the 700 µW of the power budget, and halving the loads would double that.
