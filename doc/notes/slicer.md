@@ -36,3 +36,15 @@ The table gives the in-situ threshold step of each variant tried, from the devel
 | 200 Ω gate resistors | ss | 3.01 mV | 2.78 mV | 2.74 mV | 1.013 |
 
 A 600 Ω gate resistor overshoots. In the development deck the threshold gates' common mode then fell by 120 mV within 30 ps against the data gates' 59 mV, and each slicer's own regeneration kicked its threshold gates apart by up to 50 mV. A lower DAC output impedance was not tried, because the six DACs draw 626 µW at tt (`dac_power_uw`, 104.4 µW each) against the 700 µW of the power budget, and halving the loads would double that.
+
+The table records each attempt on the lane, all with `signoff sim signoff/indar.toml lane` (clock receiver extracted by Magic, every other leaf on the schematic). Attempt 1 is the lane of commit 9f0c2e3 (folder `build/kick/lane_tt0`), analysed again without simulation with the model's kickback term of commit 8b4da96. Attempt 2 adds the gate resistors (commit 6e92b9b, folders `build/kick/lane_tt1`, `lane_ss2` and `lane_ff2`). The DAC figures come from `python3 -m indar.crossed --bench slicer_timing` at the row's corner, on commit 9f0c2e3 for the first row and on commit 6e92b9b for attempt 2, and the power is that of one DAC with its reference branch excluded.
+
+| Attempt | Corner | Largest slicer distance | Model against transistors | Transistor eye | In-situ step, edge and aperture | DAC's own LSB, settling | DAC power |
+|---|---|---|---|---|---|---|---|
+| before (CI run of commit 8358fdd) | tt, ss, ff | 4.34, 6.21, 1.62 mV | 10.4, 10.5, 12.1 % | 86.8, 89.6, 71.6 mV | 3.18 and 2.89 mV at tt | 2.46 mV, 9.8 ns at tt | 104.4 µW |
+| 1, kickback term | tt | 4.34 mV | 0.55 % | 86.8 mV | 3.18 and 2.89 mV | unchanged | unchanged |
+| 2, term and 200 Ω gate resistors | tt | 2.66 mV | 0.28 % | 86.7 mV | 2.81 and 2.55 mV | 2.46 mV, 9.8 ns | 104.4 µW |
+| 2 | ss | 6.02 mV | 2.14 % | 89.5 mV | 3.04 and 2.81 mV | 2.69 mV, 11.2 ns | 96.6 µW |
+| 2 | ff | 1.99 mV | 1.11 % | 71.3 mV | 2.71 and 2.44 mV | 2.26 mV, 8.7 ns | 113.7 µW |
+
+The model's agreement is within the 5 % aim at every corner, and the slicer distance within its 3 mV budget at tt and ff. At ss the worst slicer sits 6.02 mV from its eye centre because the model's outer levels lie 3.4 to 3.6 % outside the transistors' at the clock edge, before any kickback (link model design notes, section 11). The kickback term and the gate resistors cannot remove that part, so it is left to the CTLE's large-signal model.
