@@ -234,7 +234,7 @@ Each threshold DAC now drives its threshold gates through 200 Ω a side, so the 
 | Energy per bit | 2.13 pJ/bit | 2.13 pJ/bit | 1.82 pJ/bit | 2.57 pJ/bit |
 | Lane CPU time (user) | 11.2 min | 10.4 min | 10.0 min | 9.5 min |
 
-The model now agrees with the transistors within 2.2 % at every corner, against 10.4 to 12.1 % in the CI run of commit 8358fdd. The table gives each slicer's distance.
+The model bench at tt on the same circuit (`signoff sim signoff/indar.toml model --corner tt`, 3.7 CPU-minutes) printed a threshold step of 2.81 mV at the edge and 2.55 mV one aperture delay later, a pull of 9.33 %, no flagged slicer in its four trainings and the same eye of 96.2 mV. The model now agrees with the transistors within 2.2 % at every corner, against 10.4 to 12.1 % in the CI run of commit 8358fdd. The table gives each slicer's distance.
 
 | Slicer | tt | ss | ff |
 |---|---|---|---|

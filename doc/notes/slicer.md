@@ -48,3 +48,8 @@ The table records each attempt on the lane, all with `signoff sim signoff/indar.
 | 2 | ff | 1.99 mV | 1.11 % | 71.3 mV | 2.71 and 2.44 mV | 2.26 mV, 8.7 ns | 113.7 µW |
 
 The model's agreement is within the 5 % aim at every corner, and the slicer distance within its 3 mV budget at tt and ff. At ss the worst slicer sits 6.02 mV from its eye centre because the model's outer levels lie 3.4 to 3.6 % outside the transistors' at the clock edge, before any kickback (link model design notes, section 11). The kickback term and the gate resistors cannot remove that part, so it is left to the CTLE's large-signal model.
+
+## Trimmed offset at the DAC's major carry
+
+After the gate resistors were added, the worst of the 30 trimmed offsets at tt rose from 3.20 mV (CI run of commit 1eb5f48) to 7.11 mV, within the 12 mV row but above the 4 mV design target (`signoff sim signoff/indar.toml offset --corner tt --samples 30 -j 2`, commit 6e92b9b, 9.3 CPU-minutes). The worst sample, 14, trims between codes −1 and 0, and operating points of its DAC read −6.27 mV and +5.91 mV there, a step of 12.2 mV, against 2.55 mV between the neighbouring codes. The two new resistors shift every later device of the netlist to other fixed-seed draws. The same seed with the earlier DAC netlist reads 1.7 mV at that step. The kit's mismatch model scales the threshold and mobility errors with the square root of the area times `m`, but draws the width and length errors (4 nm and 2 nm) once for the whole instance, so the sign cell (`m=128`) carries the 1.3 % width error of one 0.3 µm unit, about 1.7 LSB at one sigma. Drawing the large cells as separate unit instances would average that error as the layout will. It was not done here, and the case stays as found.
+
