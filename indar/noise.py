@@ -81,7 +81,8 @@ def slicer_deck(ws, vcm=0.82):
     stack nodes near vdd, held there by small noiseless sense resistors.
 
     A DC point of the whole slicer with its clock high is the regenerated or metastable
-    state, whose input devices sit in triode and say nothing of the noise it samples.
+    state, whose input devices sit in triode and say nothing of the noise it samples. The
+    threshold gates sit behind the DAC's gate resistors, whose noise lies in the band.
     """
     return f"""INDAR slicer input stage noise
 {ws.preamble()}
@@ -89,8 +90,10 @@ def slicer_deck(ws, vcm=0.82):
 vdd      vdd     0  {{vdd}}
 vip      ip      0  dc {vcm} ac 0.5
 vin      in      0  dc {vcm} ac -0.5
-vrp      rp      0  {vcm}
-vrn      rn      0  {vcm}
+vrp      dac_p   0  {vcm}
+vrn      dac_n   0  {vcm}
+xgate_p  dac_p   rp  0  rppd w=2u l=1.27u b=0
+xgate_n  dac_n   rn  0  rppd w=2u l=1.27u b=0
 rsense_p vdd     stack_p 100 noisy=0
 rsense_n vdd     stack_n 100 noisy=0
 
