@@ -436,7 +436,6 @@ def analyse(wave, levels, bits, plan, vdd, dac):
     # Thresholds against the transistor eye centres, both read one aperture after the edge.
     # Training aims at the periodic stream's centres at the model's phase, so the share by which
     # the model itself puts each phase's compared symbols elsewhere is taken out.
-    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
     shares = pattern_shares(plan["period_thresholds"], model_centres(plan, levels, sampling, taus), dac)
     distances = slicer_distances(centres, plan["codes"], dac["aperture_frame"]) - shares
     for index, (distance, share) in enumerate(zip(distances, shares)):
@@ -446,6 +445,7 @@ def analyse(wave, levels, bits, plan, vdd, dac):
 
     # model at the same instants, with the kickback
     response_time, response = plan["response"]
+    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
     edge_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau, plan["curve"])[0].min() for tau in taus)
     model_eye = float(model.kicked(edge_eye, pull))
     figures["model_eye_edge_mv"] = 1e3 * edge_eye
