@@ -216,7 +216,7 @@ The term enters the comparison with the transistors, which is made one aperture 
 
 ## 11. Lane with the kickback term and the DAC's gate resistors
 
-Each threshold DAC now drives its threshold gates through 200 Ω a side, so the threshold gates take the same common-mode kickback as the data gates (slicer and threshold DAC design notes). The lane ran at each corner with that DAC and the term of section 10 (`signoff sim signoff/indar.toml lane --corner CORNER` at commit 6e92b9b, clock receiver extracted by Magic, every other leaf on the schematic). The folders are `build/kick/lane_tt1`, `lane_ss2` and `lane_ff2`. The lanes at commit a9559ff, whose slicer noise deck also holds the gate resistors (folders `lane_tt3`, `lane_ss3` and `lane_ff3`, 7.5, 8.8 and 9.3 CPU-minutes), printed the same figures except the noise. The first column of the table is the lane of the circuit before the change (commit 9f0c2e3, folder `build/kick/lane_tt0`), analysed again without simulation with the term in place.
+Each threshold DAC now drives its threshold gates through 200 Ω a side, so the threshold gates take the same common-mode kickback as the data gates (slicer and threshold DAC design notes). The lane ran at each corner with that DAC and the term of section 10 (`signoff sim signoff/indar.toml lane --corner CORNER` at commit 6e92b9b, clock receiver extracted by Magic, every other leaf on the schematic). The folders are `build/kick/lane_tt1`, `lane_ss2` and `lane_ff2`. The lanes at commits a9559ff (ss, ff) and 4fb0a94 (tt), whose slicer noise deck also holds the gate resistors (folders `lane_tt3`, `lane_ss3` and `lane_ff3`, 7.5, 8.8 and 9.3 CPU-minutes), printed the same figures except the noise. The first column of the table is the lane of the circuit before the change (commit 9f0c2e3, folder `build/kick/lane_tt0`), analysed again without simulation with the term in place.
 
 | Figure | tt, before, with the term | tt | ss | ff |
 |---|---|---|---|---|

@@ -39,7 +39,7 @@ The gate resistors add their thermal noise to the threshold gates, about 2.6 nV/
 
 A 600 Ω gate resistor overshoots. In the development deck the threshold gates' common mode then fell by 120 mV within 30 ps against the data gates' 59 mV, and each slicer's own regeneration kicked its threshold gates apart by up to 50 mV. A lower DAC output impedance was not tried, because the six DACs draw 626 µW at tt (`dac_power_uw`, 104.4 µW each) against the 700 µW of the power budget, and halving the loads would double that.
 
-The table records each attempt on the lane, all with `signoff sim signoff/indar.toml lane` (clock receiver extracted by Magic, every other leaf on the schematic). Attempt 1 is the lane of commit 9f0c2e3 (folder `build/kick/lane_tt0`), analysed again without simulation with the model's kickback term of commit 8b4da96. Attempt 2 adds the gate resistors (commit 6e92b9b, folders `build/kick/lane_tt1`, `lane_ss2` and `lane_ff2`). The lanes at commit a9559ff, whose slicer noise deck also holds the gate resistors, printed the same figures. The DAC figures come from `python3 -m indar.crossed --bench slicer_timing` at the row's corner, on commit 9f0c2e3 for the first row and on commit 6e92b9b for attempt 2, and the power is that of one DAC with its reference branch excluded.
+The table records each attempt on the lane, all with `signoff sim signoff/indar.toml lane` (clock receiver extracted by Magic, every other leaf on the schematic). Attempt 1 is the lane of commit 9f0c2e3 (folder `build/kick/lane_tt0`), analysed again without simulation with the model's kickback term of commit 8b4da96. Attempt 2 adds the gate resistors (commit 6e92b9b, folders `build/kick/lane_tt1`, `lane_ss2` and `lane_ff2`). The lanes at commits a9559ff (ss, ff) and 4fb0a94 (tt), whose slicer noise deck also holds the gate resistors, printed the same figures. The DAC figures come from `python3 -m indar.crossed --bench slicer_timing` at the row's corner, on commit 9f0c2e3 for the first row and on commit 6e92b9b for attempt 2, and the power is that of one DAC with its reference branch excluded.
 
 | Attempt | Corner | Largest slicer distance | Model against transistors | Transistor eye | In-situ step, edge and aperture | DAC's own LSB, settling | DAC power |
 |---|---|---|---|---|---|---|---|
