@@ -35,7 +35,7 @@ The table gives the in-situ threshold step of each variant tried, from the devel
 | 200 Ω gate resistors | tt | 2.80 mV | 2.54 mV | 2.57 mV | 0.985 |
 | 200 Ω gate resistors | ss | 3.01 mV | 2.78 mV | 2.74 mV | 1.013 |
 
-The gate resistors add their thermal noise to the threshold gates, about 2.6 nV/√Hz differential at tt. The slicer's noise deck now places them in front of its threshold gates, which raises the slicer's input-referred density from 5.9 to 6.4 nV/√Hz at tt and its noise over the integration time from 0.48 to 0.52 mV rms at tt, 0.58 to 0.62 mV at ss and 0.44 to 0.49 mV at ff (bench `model` at tt and the lanes at ss and ff, commit a9559ff). The long route's total sigma becomes 0.66, 0.75 and 0.62 mV rms, and the model's timing margin at tt 0.136 UI against 0.137 UI.
+The gate resistors add their thermal noise to the threshold gates, about 2.6 nV/√Hz differential at tt. The slicer's noise deck now places them in front of its threshold gates, which raises the slicer's input-referred density from 5.9 to 6.4 nV/√Hz at tt and its noise over the integration time from 0.48 to 0.52 mV rms at tt, 0.58 to 0.62 mV at ss and 0.44 to 0.49 mV at ff (bench `model` at tt on commit 4fb0a94, 2.9 CPU-minutes, and the lanes at ss and ff on commit a9559ff). The long route's total sigma becomes 0.66, 0.75 and 0.62 mV rms, and the model's timing margin at tt 0.136 UI against 0.137 UI.
 
 A 600 Ω gate resistor overshoots. In the development deck the threshold gates' common mode then fell by 120 mV within 30 ps against the data gates' 59 mV, and each slicer's own regeneration kicked its threshold gates apart by up to 50 mV. A lower DAC output impedance was not tried, because the six DACs draw 626 µW at tt (`dac_power_uw`, 104.4 µW each) against the 700 µW of the power budget, and halving the loads would double that.
 
