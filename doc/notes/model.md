@@ -208,7 +208,7 @@ Within the aperture delay the slicers' kickback pulls the slicer inputs towards 
 
   k = 1 − s_a / s_e,
 
-where s_e is the threshold step read at the clock edge and s_a the step read one aperture delay later. The model's value at the slicers' decision instant is (1 − k)·y, where y is the compressed value of section 3. Each slicer's differential kick follows its own overdrive, so the three slicers of a phase pull an input v by about 3κ(v − t̄), where t̄ is the mean of their thresholds. With the thresholds placed about zero the pull is proportional to v, and one share serves every level.
+where s_e is the threshold step read at the clock edge and s_a the step read one aperture delay later. The model's value at the slicers' decision instant is (1 − k)·y, where y is the compressed value of section 3. Each slicer's differential kick follows its own overdrive, a share κ of v − t for its threshold t, so the three slicers of a phase pull an input v by about 3κ(v − t̄), where t̄ is the mean of their thresholds. With the thresholds placed about zero the pull is proportional to v, and one share serves every level.
 
 Two development runs checked that form. A DC input through the termination and CTLE at boost 6 into six slicers at codes −38, 0 and 37, each with its DAC, was pulled by 10.2, 9.7, 9.9 and 10.0 % within 28.2 ps of the clock edge at inputs of 40, 124, 216 and 341 mV (tt, schematic). The staircase of section 3 straight into the pads at ss, with the six slicers and their DACs clocked on the CTLE's outputs through the lane's wire, read the settled levels within 0.2 % of those with the static load at the clock edge, and 7.7 to 8.0 % inside them one aperture delay later. The slicers therefore leave the CTLE's settled levels alone and pull every level by about the same share.
 
@@ -234,7 +234,7 @@ Each threshold DAC now drives its threshold gates through 200 Ω a side, so the 
 | Energy per bit | 2.13 pJ/bit | 2.13 pJ/bit | 1.82 pJ/bit | 2.57 pJ/bit |
 | Lane CPU time (user) | 11.2 min | 10.4 min | 10.0 min | 9.5 min |
 
-The model bench at tt on the same circuit (`signoff sim signoff/indar.toml model --corner tt`, 3.7 CPU-minutes) printed a threshold step of 2.81 mV at the edge and 2.55 mV one aperture delay later, a pull of 9.33 %, no flagged slicer in its four trainings and the same eye of 96.2 mV. The model now agrees with the transistors within 2.2 % at every corner, against 10.4 to 12.1 % in the CI run of commit 8358fdd. The table gives each slicer's distance.
+The model bench at tt on the same circuit (`signoff sim signoff/indar.toml model --corner tt` at commit 9151edd, 3.7 CPU-minutes) printed a threshold step of 2.81 mV at the edge and 2.55 mV one aperture delay later, a pull of 9.33 %, no flagged slicer in its four trainings and the same eye of 96.2 mV. The model now agrees with the transistors within 2.2 % at every corner, against 10.4 to 12.1 % in the CI run of commit 8358fdd. The table gives each slicer's distance.
 
 | Slicer | tt | ss | ff |
 |---|---|---|---|
@@ -247,5 +247,5 @@ The model bench at tt on the same circuit (`signoff sim signoff/indar.toml model
 
 At tt the largest distance falls from 4.34 to 2.66 mV, within the 3 mV budget, but the larger part of that change comes from the codes. The model's even low eye centre in the frame after the kickback still lies 2.3 mV outside the transistors' in both runs, and the smaller threshold step moves the chosen threshold closer to its target.
 
-At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.6 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 0.5 % (1.0 to 1.3 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
+At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.7 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 1.1 % (1.0 to 1.4 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
 

@@ -43,13 +43,13 @@ The table records each attempt on the lane, all with `signoff sim signoff/indar.
 
 | Attempt | Corner | Largest slicer distance | Model against transistors | Transistor eye | In-situ step, edge and aperture | DAC's own LSB, settling | DAC power |
 |---|---|---|---|---|---|---|---|
-| before (CI run of commit 8358fdd) | tt, ss, ff | 4.34, 6.21, 1.62 mV | 10.4, 10.5, 12.1 % | 86.8, 89.6, 71.6 mV | 3.18 and 2.89 mV at tt | 2.46 mV, 9.8 ns at tt | 104.4 µW |
+| before (distances, agreement and eyes from the CI run of commit 8358fdd, the rest from commit 9f0c2e3) | tt, ss, ff | 4.34, 6.21, 1.62 mV | 10.4, 10.5, 12.1 % | 86.8, 89.6, 71.6 mV | 3.18 and 2.89 mV at tt | 2.46 mV, 9.8 ns at tt | 104.4 µW |
 | 1, kickback term | tt | 4.34 mV | 0.55 % | 86.8 mV | 3.18 and 2.89 mV | unchanged | unchanged |
 | 2, term and 200 Ω gate resistors | tt | 2.66 mV | 0.28 % | 86.7 mV | 2.81 and 2.55 mV | 2.46 mV, 9.8 ns | 104.4 µW |
 | 2 | ss | 6.02 mV | 2.14 % | 89.5 mV | 3.04 and 2.81 mV | 2.69 mV, 11.2 ns | 96.6 µW |
 | 2 | ff | 1.99 mV | 1.11 % | 71.3 mV | 2.71 and 2.44 mV | 2.26 mV, 8.7 ns | 113.7 µW |
 
-The model's agreement is within the 5 % aim at every corner, and the slicer distance within its 3 mV budget at tt and ff. At ss the worst slicer sits 6.02 mV from its eye centre because the model's outer levels lie 3.4 to 3.6 % outside the transistors' at the clock edge, before any kickback (link model design notes, section 11). The kickback term and the gate resistors cannot remove that part, so it is left to the CTLE's large-signal model.
+The model's agreement is within the 5 % aim at every corner, and the slicer distance within its 3 mV budget at tt and ff. At ss the worst slicer sits 6.02 mV from its eye centre because the model's outer levels lie 3.4 to 3.7 % outside the transistors' at the clock edge, before any kickback (link model design notes, section 11). The kickback term and the gate resistors cannot remove that part, so it is left to the CTLE's large-signal model.
 
 ## Trimmed offset at the DAC's major carry
 
