@@ -247,5 +247,5 @@ The model bench at tt on the same circuit (`signoff sim signoff/indar.toml model
 
 At tt the largest distance falls from 4.34 to 2.66 mV, within the 3 mV budget, but the larger part of that change comes from the codes. The model's even low eye centre in the frame after the kickback still lies 2.3 mV outside the transistors' in both runs, and the smaller threshold step moves the chosen threshold closer to its target.
 
-At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.7 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 1.1 % (1.0 to 1.4 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The departure is about half of the expansion that the curve gives the outer levels (6 % at ss and 3 % at tt, section 3), so the expansion seen on the settled staircase may appear only in part on the lane's symbols. That was not tested. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
+At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.7 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 1.1 % (1.0 to 1.4 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The departure is about the expansion that the curve gives the outer levels (section 3). On the lane's compared symbols at the clock edge the linear model, without the curve, lies within 0.5 % of the transistors' outer level means at ss and tt, where the curve puts them 3 to 4 % out at ss. The expansion of the settled staircase therefore does not appear on the lane's symbols. The lanes above were analysed again without simulation with the linear model in place of the curve and with the codes that the noise-free model itself gives (`dac_code` at each eye centre of the periodic stream), which training would come close to. The largest distance then reads 2.62, 3.28 and 2.00 mV at tt, ss and ff, against 2.66, 6.02 and 2.01 mV with the curve and the same rule, and the agreement 1.45, 2.07 and 0.99 %. These are estimates on the waveforms of the runs above, not lane runs with the logic's training, and the curve and its staircase were not changed here. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
 
