@@ -92,23 +92,14 @@ xdbn_r  clkb_r xb_r   vss    vss  sg13_lv_nmos w=6u    l=0.13u ng=2
 xdbp_r  clkb_r xb_r   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 
 * dummy load, a copy of the lane's clock spine
-* On each phase: three slicer clock pins (tail NMOS and four precharge PMOS
-* each) and the divider's clock pin (two NMOS, two PMOS). The layout reaches
-* them through 100 um of drawn Metal3 spine, so the wire comes from extraction.
-
-xlsn_r  vss    clk_r   vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
-xlsp_r  vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
-xldn1_r vss    clk_r   vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xldn2_r vss    clk_r   vss    vss  sg13_lv_nmos w=0.6u l=0.13u
-xldp1_r vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
-xldp2_r vdd    clk_r   vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
-
-xlbsn_r vss    clkb_r vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 m=3
-xlbsp_r vdd    clkb_r vdd    vdd  sg13_lv_pmos w=0.8u l=0.13u m=12
-xlbdn1_r vss   clkb_r vss    vss  sg13_lv_nmos w=1u   l=0.13u
-xlbdn2_r vss   clkb_r vss    vss  sg13_lv_nmos w=0.6u l=0.13u
-xlbdp1_r vdd   clkb_r vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u
-xlbdp2_r vdd   clkb_r vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u
+* On each phase the gate area of three slicer clock pins (tail NMOS 12 um and
+* four 0.8 um precharge PMOS each) and of the divider's clock pin (NMOS 1 um
+* and 0.6 um, PMOS 0.6 um and 0.3 um), drawn as one NMOS and one PMOS in wide
+* fingers. The layout reaches them through 100 um of drawn Metal3 spine.
+xlsn_r  vss    clk_r  vss    vss  sg13_lv_nmos w=37.6u l=0.13u ng=8
+xlsp_r  vdd    clk_r  vdd    vdd  sg13_lv_pmos w=10.5u l=0.13u ng=3
+xlbsn_r vss    clkb_r vss    vss  sg13_lv_nmos w=37.6u l=0.13u ng=8
+xlbsp_r vdd    clkb_r vdd    vdd  sg13_lv_pmos w=10.5u l=0.13u ng=3
 
 * ----------------------------------------------------------------------------
 * Charge pump and loop capacitor

@@ -33,8 +33,9 @@ cwdn2   slc_n  vss   15f
 xclkrx  ck_p ck_n clk clkb en vctl vdd vss nb_clk clkrx
 
 * clock spines to three slicers and the divider, 100 um each
-rwc     clk  clk_s  10
-rwcb    clkb clkb_s 10
+* Capacitance only, like the replica's extracted spine.
+vwc     clk  clk_s  0
+vwcb    clkb clkb_s 0
 cwc1    clk    vss  8f
 cwcb1   clkb   vss  8f
 cwc2    clk_s  vss  8f

@@ -225,8 +225,10 @@ esrc src 0 ckp ckn 1
 xrx  ck_p ck_n clk clkb en vctl vrx 0 nb_clk clkrx
 
 * clock spines, as in the lane
-rwc   clk  clk_s  10
-rwcb  clkb clkb_s 10
+* Capacitance only, because the replica's drawn spine is extracted without
+* resistance; a 10 ohm spine moved the settled skew by under a picosecond.
+vwc   clk  clk_s  0
+vwcb  clkb clkb_s 0
 cwc1  clk    0  8f
 cwcb1 clkb   0  8f
 cwc2  clk_s  0  8f

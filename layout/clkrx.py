@@ -590,21 +590,24 @@ def draw_outputs():
     # ------------------------------------------------------------------
     def load(xl):
         y_ls, y_ld = 52.0, 61.0             # rails
-        y_nt, y_pb, y_bus = 56.2, 58.8, 57.5
+        y_bus = 57.5
         tie_rail("p", xl - 1.7, xl + 11.7, y_ls)
         tie_rail("n", xl - 1.7, xl + 11.7, y_ld)
-        box("NWell", xl - 2.0, y_pb - 0.8, xl + 12.0, y_ld + 0.64)
-        columns = ((xl, 36, 12, 9.6, 12),           # slicer tails and precharge, as fingers
-                   (xl + 7.62, 1, 1, 0.6, 1),       # divider pin
-                   (xl + 9.63, 0.6, 1, 0.3, 1))
-        for x, wn, ngn, wp, ngp in columns:
-            nd = mos("nmos", x, y_nt - wn / ngn, wn, 0.13, ngn)
-            pd = mos("pmos", x, y_pb, wp, 0.13, ngp, flip=True)
-            tie_all(nd, y_ls)
-            tie_all(pd, y_ld)
-            wire("Metal1", [nd["g"], pd["g"]], 0.2)
-            m1m2(nd["g"][0], y_bus)
-        wire("Metal2", [(xl - 0.35, y_bus), (xl + 9.28, y_bus)])
+
+        # NMOS and PMOS side by side, each in wide fingers to keep the
+        # extracted device count low; their gate area is that of the lane's pins
+        x_p, wp, ngp = xl + 6.0, 10.5, 3
+        y_pb = 59.6 - wp / ngp
+        box("NWell", x_p - 0.7, y_pb - 0.8, xl + 12.0, y_ld + 0.64)
+        nd = mos("nmos", xl, 53.2, 37.6, 0.13, 8)
+        pd = mos("pmos", x_p, y_pb, wp, 0.13, ngp, flip=True)
+        tie_all(nd, y_ls)
+        tie_all(pd, y_ld)
+        for dev in (nd, pd):
+            gx, gy = dev["g"]
+            wire("Metal1", [(gx, gy), (gx, y_bus)], 0.2)
+            m1m2(gx, y_bus)
+        wire("Metal2", [(nd["g"][0], y_bus), (pd["g"][0], y_bus)])
 
     # ------------------------------------------------------------------
     # Blocks, d, outputs
@@ -654,7 +657,9 @@ def draw_outputs():
         l0, l1 = length(spine(65.0)), length(spine(66.0))
         pts = spine(round(65.0 + (100.0 - l0) / (l1 - l0), 2))
         assert abs(length(pts) - 100.0) < 0.05 and runs[-1] == x_tap[net]
-        wire("Metal3", pts, 0.9)                # 10 ohm, as the lane's estimate
+        # About 10 ohm as drawn, but extraction keeps only its capacitance, and
+        # the benches give the main spines none either.
+        wire("Metal3", pts, 0.9)
         via(x_tap[net], 57.5, "Metal2", "Metal3", cols=2)
         box("Metal3", x_tap[net] - 0.45, BUS[net][0] - 0.15, x_tap[net] + 0.45, 57.5)
         bus_tap(net, x_tap[net])
