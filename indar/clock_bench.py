@@ -226,7 +226,7 @@ xrx  ck_p ck_n clk clkb en vctl vrx 0 nb_clk clkrx
 
 * clock spines, as in the lane
 * Capacitance only, because the replica's drawn spine is extracted without
-* resistance; a 10 ohm spine moved the settled skew by under a picosecond.
+* resistance. A 10 ohm main spine moved the settled mean skew by 0.01 ps at tt.
 vwc   clk  clk_s  0
 vwcb  clkb clkb_s 0
 cwc1  clk    0  8f

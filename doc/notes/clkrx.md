@@ -145,3 +145,44 @@ The supply ramp from 1.14 V to 1.26 V at ss (`signoff sim signoff/indar.toml ram
 The edge line of the level table is met at every corner, at 77.9 ps or less on either phase at ss. The random main to replica line is not met. Held open loop, the copied splitters and drivers now differ by 2.74 ps (1 sigma over the ten seeds, 4.10 ps with the earlier sizing), and holding `vctl` on each seed where the replica skew returns to its nominal value gives the same differences within 0.25 ps (2.69 ps sigma). In the model the channel length of every device spreads by 2 nm whatever its width, so the random delay of a 0.13 um driver follows its delay more than its gate area, and halving it again needs drive strength that the 0.3 mW allowance does not cover.
 
 The settled skew of the ten samples spread by 4.60 ps, 4.60 ps and 4.50 ps over the three attempts, although the open-loop figure fell by a third, so the copied outputs are not its only source. DC sweeps of the pump on the same seeds near their settled `vctl` gave up to down mismatches from −1.09 % to +0.87 % (seeds 2 and 8 above the 1 % budget line for every mismatch sample), a sigma of 2.5 ps of settled skew. A fit of the settled skew on the pump term and the open-loop difference still leaves 2.2 ps unexplained, so the split between the pump and the copied outputs is not settled by these runs.
+
+## Settled skew at yield over the mismatch samples
+
+Ten samples can each meet 20 ps while the spread of their settled mean leaves no yield margin. The architecture therefore adds a yield line, |mean| + 3σ of the settled mean skew (`skew_final_ps` of the `clock_mismatch` settle) within 20 ps at tt and at ss. Two rows of `signoff/indar.toml` judge it over the ten fixed-seed samples: `skew_mismatch_yield` (statistic 3sigma, from −20 ps to 20 ps) and `skew_mismatch_sigma` (statistic sigma, printed as a stretch row against the 1.5 ps line for random main to replica skew). signoff takes the sigma with the sample count less one. The figures below were also computed from the samples' own prints and from `spec/values.csv`, and agree with the table to the last digit.
+
+The runs are `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10` and `make mismatch-ss` (the same bench at ss), both on the extracted block.
+
+| Run | Corner | Mean (ps) | Sigma (ps) | \|mean\| + 3σ (ps) | Worst settled skew (ps) |
+|---|---|---|---|---|---|
+| commit 9f0c2e3 | tt | −1.61 | 3.98 | 13.56 | 10.14, sample 5 |
+| commit 9f0c2e3 | ss | −0.78 | 5.30 | 16.68 | 10.85, sample 5 |
+| wide-finger load, spines without resistance | tt | 0.09 | 6.63 | 19.99 | 17.92, sample 2 |
+| wide-finger load, spines without resistance | ss | −0.61 | 9.48 | 29.04 | 25.29, sample 2 |
+
+The tt run of commit 9f0c2e3 ran its last four samples with the main spines already without resistance, which moves the settled mean by about 0.01 ps (clock receiver layout notes, section 4). The earlier ss run on the schematic with the 3 um and 6 um drivers had a sigma of 6.5 ps (section "Mismatch samples at ss"), and on the extracted block with the present drivers the sigma is 5.3 ps.
+
+The two blocks differ only in the replica's dummy load (clock receiver layout notes, section 4), which moved the nominal figures of `signoff sim signoff/indar.toml clock --corner tt` by 0.05 ps at most. Magic numbers the extracted devices afresh for every layout, and the kit draws each device's mismatch in netlist order, so the same seed gives every device a new draw and the two runs are independent sets of ten samples of nearly the same circuit. On the present block sample 2 settles at −17.1 ps at tt and −24.7 ps at ss. Without it the other nine samples at ss have a sigma of 4.5 ps, and the twenty samples of both runs at ss give a sigma of 7.5 ps and |mean| + 3σ of 23.1 ps (16.9 ps at tt). The yield line is therefore missed at ss and met at tt by 0.01 ps, and ten samples fix the sigma only to about a quarter of its value.
+
+Sample 2 at ss was taken apart by running its settle deck again on the same draws, with the kit's mismatch switched off (`mm_ok=0`) on groups of devices in the extracted netlist. The table gives the settled mean of each run. With no mismatch at all the deck settles at −0.97 ps.
+
+| Mismatch kept on | Settled mean at ss (ps) |
+|---|---|
+| every device (sample 2) | −24.7 |
+| the copied outputs alone (splitters, cross-coupling, drivers, dummy loads) | 2.7 |
+| the pump alone (sources and their replicas, reference mirrors, steering switches, output mux) | −0.8 |
+| the front end alone (receiver up to the buffer that drives `d`, bias, reset level) | −1.1 |
+| the balance amplifier and the `vdump` follower alone | −2.5 |
+| the slicers, the divider or the bias cell alone | −0.8 to −1.0 |
+| every device but the copied outputs | −0.9 |
+| every device but the front end | 1.5 |
+| every device but the pump | −0.6 |
+| every device but the pump's up and down sources and their replicas | 8.7 |
+| every device but the steering switches and output mux | −5.1 |
+| every device but the balance amplifier and the follower | 1.1 |
+| every device but the balance amplifier | −11.4 |
+| every device but the follower | −5.6 |
+| every device but the slicers | −24.6 |
+
+No group alone moves the settled mean by more than 3.7 ps from the run without mismatch, while removing the mismatch of the copied outputs, the front end, the pump or both amplifiers each brings the sample within 1.5 ps of zero. The outlier therefore comes from an interaction. The front end's mismatch raises the loop-off skew by about 30 ps and with it the settled `vctl` (0.43 V against 0.37 V), and at that point the pump, the replica's steering edges and the amplifier offsets together shift the pump's balance. The skew first settles near 1 ps after enable and then drifts to −25 ps over 100 ns as `vctl` rises.
+
+The same deck with the pump's up and down sources and their replicas at twice their width and length (four times the area, so half the random spread on the same draws) settled at −53.7 ps, with 3.1 ns of settle margin left, while without mismatch it moved by only 0.08 ps. Enlarging the pump sources for their area alone would therefore make this sample worse, and enlarging the copied splitters and drivers cannot help more than the 2.7 ps that their mismatch gives alone. No resizing was made, and the yield line at ss stays open until the mechanism in the pump's balance is found. The sigma also stays 2.7 to 6.3 times the 1.5 ps line for random main to replica skew.

@@ -20,7 +20,7 @@ The placement follows the matching that the circuit relies on:
 - The loop capacitor sits at the left of the pump beside `vctl`, 60 um from the clock buses. The clock buses exist only over the risers that use them (x 56 to 84), with the `vdd` bus between them and the quiet buses.
 - Each output block has 2 um Metal4 straps for `vss` and `vdd` at the same places in main and replica, joined to 1.6 um Metal2 rails with several cuts. The supply buses are 2 um (`vss`) and 1.6 um (`vdd`) wide for a block average of 1.1 mA.
 
-The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, folded) in place of the 10 ohm and 16 fF estimate, which `circuits/lane.sp` keeps for the main outputs. Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
+The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, 0.9 um wide, folded), about 10 ohm as drawn. Extraction gives them their capacitance only, so the clock decks and `circuits/lane.sp` give the main spines their 16 fF estimate and no resistance either (section 4). Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
 
 ## 2. Pump source nodes
 
@@ -61,3 +61,22 @@ Each failure met while drawing, with its cause and fix:
 | LVS | `vpump` shorted to `vdump` where a column ran through a via pad, and `xcnr`'s gate to its drain where a Metal2 gate wire crossed a drain via | a jog, and the gate on Metal4 |
 | skew | `clkb_r` ran beside `vrst` over 50 um (3.1 fF), the two clock buses beside each other (6.3 fF) | `vdd` between the quiet buses and the clocks, clock buses only over their risers |
 | skew | `cu` and `cd` wiring (section 2) | sources paired, switches above them |
+
+## 4. Replica load and spines as simulated
+
+signoff simulates the extracted block finger by finger, so every finger costs a device evaluation in each clock deck. The replica's dummy load copied the lane's clock pins device for device, 28 fingers a phase (the slicer tails as 3 um fingers, the precharge PMOS as 0.8 um fingers, and four divider devices). Only their gate area loads `clk_r` and `clkb_r`, because their sources and drains sit on the rails. Each phase now has one NMOS of 37.6 um in 8 fingers of 4.7 um and one PMOS of 10.5 um in 3 fingers of 3.5 um, side by side in the same band, with the gate area of the three slicer pins and the divider pin. The spine still lands on the gate wire at the same point, so its drawn length and folds are unchanged. A pytest checks the load's gate widths against `circuits/slicer.sp` and `circuits/clkdiv.sp`.
+
+The table gives the extracted block before and after (`signoff extract signoff/clkrx.toml clkrx` and `signoff run signoff/clkrx.toml --only drc,lvs,pex`, both DRC and LVS clean).
+
+| Figure | Before (commit 9f0c2e3) | After |
+|---|---|---|
+| MOS fingers in the extracted netlist | 250 | 216 |
+| Devices that LVS compares | 99 | 91 |
+| Wiring capacitance (`clkrx.wiring_fF`) | 456 fF | 452.1 fF |
+| Wiring on `clk_r`, `clkb_r` | 28.7 fF, 26.7 fF | 26.4 fF, 24.4 fF |
+
+On this machine `signoff sim signoff/indar.toml clock --corner tt` took 143.1 s of CPU (user) on the present block against 158.5 s on commit 9f0c2e3, the two runs started together beside other jobs, a ratio of 0.90. Its figures moved by 0.05 ps at most in skew and 4 uW in power.
+
+The other narrow fingers were left as drawn. The splitters and drivers keep their 2.25 um to 4 um fingers, because fewer and wider fingers would add drain diffusion on the clock nodes, and the row ends keep their dummies. The front end's tail array (40 fingers of 1 um by 1 um, with the bias diode and the reset sink in the same array) could be drawn in 4 um fingers, at the cost of redoing the mirror that sets `vrst`.
+
+The main outputs carry 4.3 fF of drawn riser on `clk` and 4.2 fF on `clkb` in the extracted block, and the decks add the 16 fF estimate of each main spine, so the main phases are simulated with about 20 fF of wire against 26.4 fF and 24.4 fF on the replica's phases. A 10 ohm main spine, as the decks had it before, moved the settled figures of `signoff sim signoff/indar.toml clock --corner tt` (extracted) by 0.01 ps in the settled mean, 0.04 ps in the worst settled skew and 0.35 ps in the path delay, so both spines are now simulated without resistance.
