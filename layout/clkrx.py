@@ -594,8 +594,8 @@ def draw_outputs():
         tie_rail("p", xl - 1.7, xl + 11.7, y_ls)
         tie_rail("n", xl - 1.7, xl + 11.7, y_ld)
 
-        # NMOS and PMOS side by side, each in wide fingers to keep the
-        # extracted device count low; their gate area is that of the lane's pins
+        # NMOS and PMOS side by side in wide fingers, so that the extracted
+        # block has few devices, with the gate area of the lane's clock pins
         x_p, wp, ngp = xl + 6.0, 10.5, 3
         y_pb = 59.6 - wp / ngp
         box("NWell", x_p - 0.7, y_pb - 0.8, xl + 12.0, y_ld + 0.64)
