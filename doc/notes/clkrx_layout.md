@@ -75,7 +75,7 @@ The table gives the extracted block before and after (`signoff extract signoff/c
 | Wiring capacitance (`clkrx.wiring_fF`) | 456 fF | 452.1 fF |
 | Wiring on `clk_r`, `clkb_r` | 28.7 fF, 26.7 fF | 26.4 fF, 24.4 fF |
 
-On this machine `signoff sim signoff/indar.toml clock --corner tt` took 143.1 s and 138.8 s of CPU (user) on commit f2483d0 against 158.5 s and 158.6 s on commit 9f0c2e3, in two pairs of runs started together beside other jobs, ratios of 0.90 and 0.88. Its figures moved by 0.05 ps at most in skew and 4 uW in power.
+On this machine `signoff sim signoff/indar.toml clock --corner tt` took 143.1 s and 138.8 s of CPU (user) on commit f2483d0 against 158.5 s and 158.6 s on commit 9f0c2e3, in two pairs of runs started together beside other jobs (the second on commit f12d4b9, the same circuits and layout), ratios of 0.90 and 0.88. Its figures moved by 0.05 ps at most in skew and 4 uW in power.
 
 The other narrow fingers were left as drawn. The splitters and drivers keep their 2.25 um to 4 um fingers, because fewer and wider fingers would add drain diffusion on the clock nodes, and the row ends keep their dummies. The front end's tail array (40 fingers of 1 um by 1 um, with the bias diode and the reset sink in the same array) could be drawn in 4 um fingers, at the cost of redoing the mirror that sets `vrst`.
 
