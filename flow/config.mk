@@ -13,6 +13,7 @@ export VERILOG_FILES      = $(sort $(wildcard $(INDAR_FLOW)/../logic/rtl/*.sv))
 export SDC_FILE           = $(INDAR_FLOW)/rx_logic.sdc
 export INDAR_SDC          = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -48,5 +49,21 @@ export POST_CTS_TCL           = $(INDAR_FLOW)/post_cts.tcl
 # ----------------------------------------------------------------------------
 export FASTROUTE_TCL = $(INDAR_FLOW)/fastroute.tcl
 
+# The global routing step stores its pin access in the database, so the
+# detailed router reuses it. The other arguments are the stock ones. A route
+# after an antenna repair computes pin access again (flow/antenna.tcl).
+export DETAILED_ROUTE_ARGS          = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(INDAR_FLOW)/antenna.tcl
+
 # Plain fill, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+# The bench reads its own timing run, so the stage metrics and the drop
+# analysis of the final report are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
