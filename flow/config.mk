@@ -27,8 +27,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 # Half the core is left free for the cells that timing repair and later RTL add.
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.68
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY    = 0.75
 export MAKE_TRACKS      = $(INDAR_FLOW)/make_tracks.tcl
 
 # ----------------------------------------------------------------------------
