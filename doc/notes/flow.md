@@ -77,11 +77,60 @@ The flow bench of commit 548030a (`signoff sim signoff/indar.toml flow --corner 
 | synthesis, floorplan, fill and final report | 1.3 |
 | timing run of the bench | 0.6 |
 
-The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. A fifth trial (T5) reran the detailed router of T4 from its global route with `-no_pin_access`, which reuses the access points that the global routing step stored. It left the same 1226, 168, 163 and 0 violations in 11.2 CPU-minutes against 13.1. It was not taken into the flow, because the post-route antenna repair reruns the detailed router with the same arguments, and diodes that it inserts may then lack access points (not tested). Taking it in needs `DETAILED_ROUTE_ARGS`, which replaces every default argument of the router, and a check of that case first.
+The bench still misses its budget of 10 CPU-minutes. Pin access is computed twice, for the global router (2.3 CPU-minutes) and again in the detailed router (2.3), and the three full iterations cost about 10 together. A fifth trial (T5) reran the detailed router of T4 from its global route with `-no_pin_access`, which reuses the access points that the global routing step stored. It left the same 1226, 168, 163 and 0 violations in 11.2 CPU-minutes against 13.1. It was not taken into the flow then, because the post-route antenna repair reruns the detailed router with the same arguments, and diodes that it inserts may then lack access points. That case was tested later (cost by step, below).
 
 With the pipelined RTL and the port budgets the same bench (commit a9eaaaf, above) took 16.0 CPU-minutes (920.8 s user and 41.4 s system, 9 min 0 s of wall time with two threads). Its detailed router left 1140, 222, 160, 5 and 0 violations. The run of commit 491b27e, with the same RTL and constraints but the adjustment of 0.3 on every layer, took 25.4 CPU-minutes, 18.1 of them in the detailed router (1954, 870, 761, 1 and 0 violations).
 
-The cost stands as the project's row `flow` in `signoff/pending`.
+## Cost by step
+
+The bench of commit 9f0c2e3 was run again (`/usr/bin/time python3 -m indar.flow_bench --folder build/flow0`, two threads, with other jobs keeping six to seven of the eight cores busy). It took 19.2 CPU-minutes of user time and 0.8 of system time (the bench printed 20.0) in 11 min 21 s, and its figures were those of commit a9eaaaf. The table gives each step's user time from the ORFS logs. The parts of the two routing steps are the detailed router's own CPU times from the same logs.
+
+| Step | CPU-minutes |
+|---|---|
+| synthesis | 0.22 |
+| floorplan | 0.15 |
+| placement | 0.95 |
+| clock tree with its timing repair | 0.39 |
+| global routing, with its timing repair and antenna check | 3.50 |
+| of which pin access | 2.38 |
+| detailed routing | 13.13 |
+| of which pin access | 2.28 |
+| of which its four iterations | 10.58 |
+| antenna repair after routing | none needed |
+| fill | 0.03 |
+| final report (extraction, drop analysis, metrics) | 0.43 |
+| timing run of the bench | 0.43 |
+| total | 19.21 |
+
+The block's cells come from the RTL. Synthesis gave 6068 cells, 880 of them flip-flops with 43 110 µm² (47 % of the synthesized area). Global placement removed the 826 buffers that ABC had inserted and added 139 port buffers and, in its timing-driven passes, about 680 buffers on nets above the Liberty fanout limit of 8. The clock tree added 189 buffers, the timing repair after the tree and after global routing 10 buffers and about 60 larger cells, and hold repair added none. A synthesis of the same RTL with its hierarchy kept (Yosys with its default ABC script, run by hand) puts 3471 of its 4760 cells and 606 of the flip-flops in the calibration and threshold search, whose six slicers hold about 100 registers each, 715 cells in the PRBS checker and 278 in the register file. The checker and its ones-counters are therefore a small share, and synthesis options reach only the combinational part.
+
+The table gives the attempts, each a whole bench run like the one above. Flow1 changes the configuration of flow0, flow2 that of flow1, and flow3 and flow4 that of flow2. The detailed router's figures are the CPU time and the violations left after each of its iterations.
+
+| Run | Change | CPU-minutes, user | Detailed router, CPU-minutes | Violations | Setup / hold slack | Cells | Die area |
+|---|---|---|---|---|---|---|---|
+| flow0 | none (commit 9f0c2e3) | 19.21 | 3.03, 3.55, 2.82, 1.18 | 1140, 222, 160, 5, 0 | 0.119 / 0.061 ns | 6341 | 215 454 µm² |
+| flow1 | ABC area script, `-no_pin_access`, no stage metrics or drop analysis | 13.76 | 2.75, 2.37, 2.33, 1.13 | 1054, 151, 136, 12, 0 | 0.139 / 0.049 ns | 6576 | 205 549 µm² |
+| flow2 | core utilisation 65 % and placement density 0.75, antenna loop of `flow/antenna.tcl` | 12.03 | 1.98, 2.40, 2.62, 0.92 | 1063, 199, 120, 0 | 0.129 / 0.061 ns | 6491 | 161 556 µm² |
+| flow3 | core utilisation 75 % and placement density 0.85 | stopped | 3.87 | 1131, stopped | | | |
+| flow4 | core utilisation 70 % and placement density 0.80 | 14.04 | 3.02, 2.83, 2.45, 1.20 | 1063, 229, 181, 0 | 0.130 / 0.061 ns | 6472 | 151 002 µm² |
+| flow5 | none (flow2 again, commit 99afb08) | 11.28 | 2.43, 2.05, 2.08, 0.80 | 1063, 199, 120, 0 | 0.129 / 0.061 ns | 6491 | 161 556 µm² |
+| flow6 | none (flow0 again, commit 9f0c2e3) | 16.04 | 2.68, 2.70, 2.23, 1.10 | 1140, 222, 160, 5, 0 | 0.119 / 0.061 ns | 6341 | 215 454 µm² |
+
+Every completed run met setup and hold at both corners with the 5 % derate read back, and left no route violation. The twelve `data_in` paths kept at least 0.90 ns of setup and 0.76 ns of hold slack in each.
+
+The area script (`ABC_AREA`) gave 5994 cells and 87 515 µm² out of synthesis, against 6068 and 92 086 with the speed script. Placement removes ABC's buffers either way, so the routed block of flow1 has more cells (6576) but less area (99 801 µm² against 101 922). A further synthesis, not routed, left out the platform's Kogge-Stone carry map (any `SYNTH_OPERATIONS_ARGS` replaces it), which gave 5945 cells, so it was not kept.
+
+In flow1 the detailed router reused the pin access of the global routing step (`-no_pin_access`, which needs `DETAILED_ROUTE_ARGS` and so repeats the stock arguments). The post-route antenna repair was then tested on flow1's global route, with the stock repair made to insert diodes by an antenna ratio margin of 98 % in a test hook outside the flow. It inserted 23 diodes, and the detailed router that the stock script runs again with the same arguments stopped with DRT-0218 ("Guide is not connected to design") on 24 nets, because the diodes had no access points. The flow therefore skips the stock repair (`SKIP_ANTENNA_REPAIR_POST_DRT`) and runs the same loop in `flow/antenna.tcl`, where every route after a repair computes its own pin access. In the same test with that loop the 23 diodes were inserted, the second route left 67, 4, 3 and 0 violations, and the antenna check found none. A repair costs a second pin access and route only when the first route leaves an antenna violation (the test's routing step took 13.6 CPU-minutes against 9.2 for the same step with no diode inserted), and none of the bench runs needed one.
+
+Leaving out the stage metrics (`SKIP_REPORT_METRICS`) and the drop analysis of the final report (empty `PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES`) cut floorplan, placement, clock tree and final report together from 1.92 to 1.11 CPU-minutes in flow1, whose synthesis also changed. The bench reads neither.
+
+A denser core shortens the wire. At 65 % the detailed route held 177.5 mm against 185.8 mm in flow1, and global routing, pin access included, took 2.44 CPU-minutes against 3.17. At 70 % the routed wire hardly changed (176.8 mm) and every iteration of the detailed router cost more than at 65 %. At 75 % the global route was longer again (288.6 mm against 278.1 mm at 65 %), and the detailed router's first iteration took 3.87 CPU-minutes against 1.98, so that run was stopped there. The flow keeps 65 % and 0.75. The spread between the three is larger than the change of wire explains, so part of it is the machine's load, and a second run of the kept configuration is given below.
+
+Most violations that the detailed router's iterations leave lie within one net. A probe on flow1's global route (`detailed_route` run by hand with `-droute_end_iter 1 -drc_report_iter_step 1`, which ran two iterations) left 151 violations, 126 of them Metal2 spacing errors whose markers name a single net and measure 0.04 to 0.2 µm, and 25 shorts. Because the first three iterations reroute the whole block whatever they leave, their cost follows the size of the block and its wire, which the runs above cut.
+
+The kept configuration ran twice. Flow5 had fewer other jobs beside it than flow2 (four to five of the eight cores busy) and took 11.28 CPU-minutes of user time (11.80 printed by the bench, 6 min 39 s of wall time) for the same figures. The configuration of commit 9f0c2e3 ran right after it under the same load (flow6, with the flow files of that commit) and took 16.04, so the cut is a ratio of 0.70 on this machine (0.63 between flow2 and flow0). In flow5 the detailed router took 7.64 CPU-minutes, global routing 2.42 (1.83 of it pin access), and the other steps with the timing run 1.22.
+
+The bench still misses the 10 CPU-minutes of the plan. Reaching them needs about one whole iteration of the detailed router fewer, or a block and wire about a fifth smaller, and neither was found here. The buffers on nets above the Liberty fanout limit of 8 (565 in flow2) were left in, because that limit is a rule of the kit's library. The cost stands as the project's row `flow` in `signoff/pending`.
 
 ## Timing run
 
