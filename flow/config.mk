@@ -13,7 +13,9 @@ export VERILOG_FILES      = $(sort $(wildcard $(INDAR_FLOW)/../logic/rtl/*.sv))
 export SDC_FILE           = $(INDAR_FLOW)/rx_logic.sdc
 export INDAR_SDC          = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
-export ABC_AREA           = 1
+
+# Placement removes ABC's buffers either way, so its area script is used.
+export ABC_AREA = 1
 
 # ----------------------------------------------------------------------------
 # Corners
