@@ -14,6 +14,9 @@ export SDC_FILE           = $(INDAR_FLOW)/rx_logic.sdc
 export INDAR_SDC          = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
+# Placement removes ABC's buffers either way, so its area script is used.
+export ABC_AREA = 1
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
@@ -25,9 +28,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
-# Half the core is left free for the cells that timing repair and later RTL add.
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.68
+# A denser core shortens the detailed router's wire. The buffers of placement,
+# clock tree and repair take the routed block to about 74 %.
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY    = 0.75
 export MAKE_TRACKS      = $(INDAR_FLOW)/make_tracks.tcl
 
 # ----------------------------------------------------------------------------
@@ -48,5 +52,21 @@ export POST_CTS_TCL           = $(INDAR_FLOW)/post_cts.tcl
 # ----------------------------------------------------------------------------
 export FASTROUTE_TCL = $(INDAR_FLOW)/fastroute.tcl
 
+# The global routing step stores its pin access in the database, so the
+# detailed router reuses it. The other arguments are the stock ones. A route
+# after an antenna repair computes pin access again (flow/antenna.tcl).
+export DETAILED_ROUTE_ARGS          = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(INDAR_FLOW)/antenna.tcl
+
 # Plain fill, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+# The bench reads its own timing run, so the stage metrics and the drop
+# analysis of the final report are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
