@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked by hand, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked from the plan's figures, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, Y1, K1 and W1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +141,13 @@ The plan of the slice was reviewed against its requirements before any design wo
      - the slice's own test reports a dead link as clean
      - ``rx_prbs`` runs its own PRBS7 generator, seeded from the received bits. It locks on a word whose 16 newest bits all follow from the 7 before them with a non-zero state, then counts each wrong bit once in ``ERRORS`` and each word compared in ``CHECKED`` (0xB), and drops the lock on a word with 8 or more wrong bits. ``prbs_lock`` is in ``STATUS``. The lane takes the count only with ``prbs_lock`` set and ``CHECKED`` equal to the words that hold the compared symbols, and otherwise counts every bit of those words as wrong.
      - Logic bench cases ``prbs_all_zero_words``, ``prbs_all_one_words``, ``prbs_stopped_words``, ``prbs_word_boundaries`` (one wrong bit at bit 31 or bit 0 counts once), ``prbs_burst_and_relock``, ``prbs_saturation`` and ``prbs_lane_preamble`` (row ``logic_failures``). Row ``lane_rx_errors``, read in lock at every corner (0 bits in 5, 5 and 4 words compared at tt, ss and ff in the CI run of commit 8358fdd). ``tests/test_lane.py`` holds the lane's twelve outputs at level 0, which makes the row read 128, and swaps ``q0`` and ``q1``.
+   * - K1
+     - The threshold pair hangs on the DAC's 3.9 kΩ loads and the data pair on the CTLE's 367 Ω loads, so the StrongARM's kickback was taken to move the two gate pairs unequally. The worst slicer sat 6.2 mV from its transistor eye centre at ss, and the model's eye read 10.4 to 12.1 % above the transistors' at every corner, because the model held no kickback term.
+     - costs eye margin; leaves the model optimistic
+     - A development deck showed the opposite sign: the data gates, kicked by three slicers at once, fall 52 mV within 30 ps of the edge against 11 mV on the threshold gates, so decoupling the DAC outputs made the balance worse. Each DAC now drives its threshold gates through 200 Ω (``xgate_p``, ``xgate_n``), which makes the in-situ threshold step one aperture delay after the edge equal the DAC's own step (ratio 0.99 at tt and ff, 1.02 at ss) and carries no DC current. The model scales the slicer input by 1 − k, where k is the kickback pull measured at its corner from the two frames of the in-situ threshold ramp (about 9.3 % at tt). The slicer's comment states that its symmetry holds only where both pairs see the same source impedance and kickback.
+     - ``lane`` and ``lane_short`` print ``model_eye_error_pct``, ``slicer_distance_mv`` and ``kickback_pull_pct`` at every corner (row ``model_agreement``; the distance against its 3 mV budget in ``signoff/pending``), and ``model`` prints the in-situ step at both frames. Pytests of the pull on the model's eye and the pattern shares (``tests/test_model.py``, ``tests/test_lane.py``).
+   * - W1
+     - The layout script drew the replica's 100 µm spine as 10 Ω, but extraction is capacitance only, so that spine had no resistance in any extracted bench while the lane and the clock decks gave each main spine 10 Ω.
+     - misleading; about 1 ps on the main clock pins
+     - Both spines are simulated alike, as capacitance only: the main spines in ``circuits/lane.sp`` and the clock decks are 0 V sources with their wire capacitance, and the layout script's comment and the datasheet's load claim say so. The 10 Ω moved the settled mean skew by 0.01 ps and the path delay by 0.35 ps at tt when measured once. The replica's dummy load is drawn as one wide NMOS and PMOS a phase with the gate area of the lane's clock pins (extracted fingers 250 to 216).
+     - ``lane`` and ``lane_short`` print the lane's sampling skew beside the settled mean of their own clock settle (``settle_skew_final_ps``) and the gap (``skew_gap_ps``) at every corner; ``tests/test_clkrx_load.py`` checks the dummy load's gate area and that the main spines carry no resistance.
