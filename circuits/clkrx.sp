@@ -125,8 +125,11 @@ xcpu2   cu     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ 10 uA, 50 
 xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ 10 uA
 
 * steering
-xcsu1   vpump  clkb_r cu     vdd  sg13_lv_pmos w=1u   l=0.13u         $ short switches, little injection
-xcsu2   vdump  clk_r  cu     vdd  sg13_lv_pmos w=1u   l=0.13u
+* The up switches conduct in saturation, so each holds cu at its own Vsg. A Vt
+* difference between the two steps cu at every change, and that charge reaches
+* vctl once a cycle where the static replica cannot see it.
+xcsu1   vpump  clkb_r cu     vdd  sg13_lv_pmos w=2u   l=0.26u         $ 0.52 um2, cu steps little between the two
+xcsu2   vdump  clk_r  cu     vdd  sg13_lv_pmos w=2u   l=0.26u
 xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.5u l=0.13u
 xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.5u l=0.13u
 
@@ -141,7 +144,7 @@ xmfp    vdump  en     vpump  vdd  sg13_lv_pmos w=2u   l=0.13u
 * A copy of one up and one down path with every switch closed. The amplifier
 * sets vbp so that vrep sits at vctl, where up then equals down.
 xrpu2   ru     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ copy of xcpu2, one to one so no ratio error
-xrsu    vrep   vss    ru     vdd  sg13_lv_pmos w=1u   l=0.13u         $ copy of the closed xcsu1
+xrsu    vrep   vss    ru     vdd  sg13_lv_pmos w=2u   l=0.26u ng=2    $ copy of the closed xcsu1, folded beside the ru column
 xrsd    vrep   vdd    rd     vss  sg13_lv_nmos w=0.5u l=0.13u         $ copy of the closed xcsd1
 xrpd2   rd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2
 

@@ -857,13 +857,13 @@ def draw_pump():
     # steering switches over their sources, replica switches beside the replicas
     # ------------------------------------------------------------------
     YU, YD = 18.3, 5.5
-    csu1 = device("pmos", 79.35, YU, 1, 0.13)
-    csu2 = device("pmos", 81.84, YU, 1, 0.13, mirrored=True)
+    csu1 = device("pmos", 79.35, YU, 2, 0.26)
+    csu2 = device("pmos", 81.71, YU, 2, 0.26, mirrored=True)
     csd1 = device("nmos", 67.19, YD, 0.5, 0.13)
     csd2 = device("nmos", 69.68, YD, 0.5, 0.13, mirrored=True)
-    rsu = device("pmos", 88.0, 19.3, 1, 0.13)
+    rsu = device("pmos", 88.0, 19.3, 2, 0.26, ng=2)
     rsd = device("nmos", 77.6, YD + 0.1, 0.5, 0.13)
-    box("NWell", 78.6, 17.5, 89.6, 21.2)
+    box("NWell", 78.6, 17.5, max(89.6, rsu["box"][2] + 0.31), 21.2)
 
     # cu: the facing drains and both switch sources, all Metal1
     box("Metal1", cpu_a["d_x"][0], 17.25, cpu_b["d_x"][1], 17.45)
@@ -889,7 +889,7 @@ def draw_pump():
     for dev in (csu1, csu2, csd1, csd2):
         via(*dev["g"], "Metal1", "Metal3")
     wire("Metal3", [csu1["g"], bus_tap("clkb_r", 79)])   # xcsu1, xcsd1
-    wire("Metal3", [csu2["g"], bus_tap("clk_r", 83)])    # xcsu2, xcsd2
+    wire("Metal3", [(83.0, csu2["g"][1]), bus_tap("clk_r", 83)])   # xcsu2, xcsd2
     for column, y_high, drop, y_low, dev in ((79, 20.5, 59.4, 9.4, csd1),
                                              (83, 21.3, 63.8, 8.7, csd2)):
         via(column, y_high, "Metal3", "Metal4")
