@@ -20,7 +20,7 @@ The placement follows the matching that the circuit relies on:
 - The loop capacitor sits at the left of the pump beside `vctl`, 60 um from the clock buses. The clock buses exist only over the risers that use them (x 56 to 84), with the `vdd` bus between them and the quiet buses.
 - Each output block has 2 um Metal4 straps for `vss` and `vdd` at the same places in main and replica, joined to 1.6 um Metal2 rails with several cuts. The supply buses are 2 um (`vss`) and 1.6 um (`vdd`) wide for a block average of 1.1 mA.
 
-The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, 0.9 um wide, folded), about 10 ohm as drawn. Extraction gives them their capacitance only, so the clock decks and `circuits/lane.sp` give the main spines their 16 fF estimate and no resistance either (section 4). Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
+The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, 0.9 um wide, folded), about 10 ohm as drawn. Extraction gives them their capacitance only, so the clock decks and `circuits/lane.sp` give the main spines their 16 fF estimate and no resistance either (section 4). Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2, the replica's up switch `xrsu` 2 so that it fits beside the `ru` column), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
 
 ## 2. Pump source nodes
 
@@ -38,7 +38,7 @@ The first extracted run settled to 17.7 ps of skew at tt against 1.0 ps on the s
 | `vpump` and `vdump` | +17.4 ps |
 | the outputs' nets | +7.4 ps |
 
-`cu` (the up source's drain, 7.5 fF of wire) and `cd` (the down source's drain, 9.8 fF) ran 30 to 60 um from the source arrays to the steering switches, beside the static replica and reference wires. Through each steering transition these nodes hold charge that lands on `vctl` unevenly, so the pump behaves as if up and down were mismatched, and the loop settles where the replica's duty makes up for it. The source units of each row were paired in the middle of their common-centroid rows, with the steering switches directly above them. `cu` fell to 1.7 fF and `cd` to 1.0 fF, and the settled skew at tt to 1.9 ps.
+`cu` (the up source's drain, 7.5 fF of wire) and `cd` (the down source's drain, 9.8 fF) ran 30 to 60 um from the source arrays to the steering switches, beside the static replica and reference wires. Through each steering transition these nodes hold charge that lands on `vctl` unevenly, so the pump behaves as if up and down were mismatched, and the loop settles where the replica's duty makes up for it. The source units of each row were paired in the middle of their common-centroid rows, with the steering switches directly above them. `cu` fell to 1.7 fF and `cd` to 1.0 fF, and the settled skew at tt to 1.9 ps. With the up steering switches at 2 um by 0.26 um (clock receiver notes, last section) `cu` carries 1.97 fF of wire, and the second switch sits 0.13 um further left so that its gate stays on the `clk_r` column.
 
 ## 3. Layout failures
 
