@@ -202,3 +202,14 @@ The switches were resized in the extracted netlist of commit f2483d0 first, on t
 | 2: up switches and `xrsu` at twice W and L | −2.2 | −2.0 | −1.16, −3.18 | 2.32, 4.76, 16.60 | 4.20, 6.58, 23.92 |
 
 Attempt 1 was drawn and then given up, because the down switches moved every sample by about +8 ps at tt. Attempt 2 is kept. `xcsu1` and `xcsu2` are 2 um by 0.26 um, and `xrsu` the same in two 1 um fingers beside the `ru` column. The wire on `cu` rose from 1.74 fF to 1.97 fF, `cd` is unchanged, and the block keeps its 8973 um2. At tt the power moved from 1.3115 mW to 1.3146 mW, the time constant from 28.6 ns to 28.9 ns, the gain from 1.14 to 1.14 ps/mV and the pump mismatch from 0.067 % to 0.056 %. The new draws of attempt 2 at tt have their worst sample at 11.95 ps (sample 5, worst cycle 12.64 ps). The sigma is still three times the 1.5 ps line for random main to replica skew.
+
+At ss the new draws spread from −6.75 ps to +12.50 ps, and the two highest samples were taken apart in the same way on the extracted netlist of commit af7488e. The table gives their settled means.
+
+| Mismatch switched off | Sample 1 at ss (ps) | Sample 5 at ss (ps) |
+|---|---|---|
+| none | +12.05 | +12.50 |
+| `xcsu1`, `xcsu2` and `xrsu` | +7.07 | +2.47 |
+| all six pump switches | −4.74 | −1.99 |
+| every pump device (sources, references, switches, mux) | −1.68 | +0.01 |
+
+The switches therefore still set most of the spread at ss, and the down switches, still at 0.5 um by 0.13 um, give 11.8 ps and 4.5 ps of it. Enlarging the down switches at the same W/L moved the nominal settled skew by about +8 ps in attempt 1, so the next attempt needs the down side resized together with a change that brings the nominal mean back. That attempt was not run.
