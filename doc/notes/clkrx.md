@@ -200,8 +200,9 @@ The switches were resized in the extracted netlist of commit f2483d0 first, on t
 | commit f2483d0 | −24.7 | −17.1 | −0.03, not run | 0.09, 6.63, 19.99 | −0.61, 9.48, 29.04 |
 | 1: all six switches at twice W and L | +3.5 | +4.5 | +8.34, +3.97 | 11.25, 4.79, 25.63 | not run |
 | 2: up switches and `xrsu` at twice W and L | −2.2 | −2.0 | −1.16, −3.18 | 2.32, 4.76, 16.60 | 4.20, 6.58, 23.92 |
+| 3: as 2, down switches at 0.7 um by 0.18 um, `xrsd` at 2 um by 0.18 um | not run | not run | +1.17, −2.06 | 2.38, 7.82, 25.83 | 1.51, 8.33, 26.51 |
 
-Attempt 1 was drawn and then given up, because the down switches moved every sample by about +8 ps at tt. Attempt 2 is kept. `xcsu1` and `xcsu2` are 2 um by 0.26 um, and `xrsu` the same in two 1 um fingers beside the `ru` column. The wire on `cu` rose from 1.74 fF to 1.97 fF, `cd` is unchanged, and the block keeps its 8973 um2. At tt the power moved from 1.3115 mW to 1.3146 mW, the time constant from 28.6 ns to 28.9 ns, the gain from 1.14 to 1.14 ps/mV and the pump mismatch from 0.067 % to 0.056 %. The new draws of attempt 2 at tt have their worst sample at 11.95 ps (sample 5, worst cycle 12.64 ps). The sigma is still three times the 1.5 ps line for random main to replica skew.
+Attempt 1 was drawn and then given up, because the down switches moved every sample by about +8 ps at tt. Attempt 3 is described below. Attempt 2 is kept. `xcsu1` and `xcsu2` are 2 um by 0.26 um, and `xrsu` the same in two 1 um fingers beside the `ru` column. The wire on `cu` rose from 1.74 fF to 1.97 fF, `cd` is unchanged, and the block keeps its 8973 um2. At tt the power moved from 1.3115 mW to 1.3146 mW, the time constant from 28.6 ns to 28.9 ns, the gain from 1.14 to 1.14 ps/mV and the pump mismatch from 0.067 % to 0.056 %. The new draws of attempt 2 at tt have their worst sample at 11.95 ps (sample 5, worst cycle 12.64 ps). The sigma is still three times the 1.5 ps line for random main to replica skew.
 
 At ss the new draws spread from −6.75 ps to +12.50 ps, and the two highest samples were taken apart in the same way on the extracted netlist of commit af7488e. The table gives their settled means.
 
@@ -212,4 +213,6 @@ At ss the new draws spread from −6.75 ps to +12.50 ps, and the two highest sam
 | all six pump switches | −4.74 | −1.99 |
 | every pump device (sources, references, switches, mux) | −1.68 | +0.01 |
 
-The switches therefore still set most of the spread at ss, and the down switches, still at 0.5 um by 0.13 um, give 11.8 ps and 4.5 ps of it. Enlarging the down switches at the same W/L moved the nominal settled skew by about +8 ps in attempt 1, so the next attempt needs the down side resized together with a change that brings the nominal mean back. That attempt was not run.
+The switches therefore still set most of the spread at ss, and the down switches, still at 0.5 um by 0.13 um, give 11.8 ps and 4.5 ps of it. Enlarging the down switches at the same W/L moved the nominal settled skew by about +8 ps in attempt 1, so the next attempt needs the down side resized together with a change that brings the nominal mean back.
+
+In attempt 3 the down steering switches went to 0.7 um by 0.18 um (1.9 times their area) and the replica's `xrsd` to 2 um by 0.18 um in two fingers, because a wider `xrsd` moves the settled skew the other way. On the extracted netlist of commit af7488e without mismatch this settled at −0.12 ps at tt (−2.06 ps before) and −1.37 ps at ss (−2.23 ps before), and on their own draws samples 1 and 5 at ss fell from +12.05 ps to +5.51 ps and from +12.50 ps to +9.30 ps. Drawn (DRC and LVS clean), the block's new draws gave a mean of 2.38 ps, a sigma of 7.82 ps and |mean| + 3σ of 25.83 ps at tt (worst cycle 13.90 ps, sample 6), and 1.51 ps, 8.33 ps and 26.51 ps at ss (worst cycle 15.25 ps, sample 7). These ten samples are a fresh set, and ten samples fix a sigma only to about a quarter, so the rise from 4.76 ps to 7.82 ps at tt does not show that the change is harmful. The wider `xrsd` also unbalances the pump at DC, to 0.63 % at tt and 0.72 % at ss at the settled `vctl` (1.01 % and 1.55 % at worst over the `vctl` range, against 0.11 % and 0.31 % for attempt 2), while the time constant, gain, settling and power moved little. It misses the yield row at tt, which attempt 2 meets, so attempt 3 was not kept and the block stays at attempt 2.
