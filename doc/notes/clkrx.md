@@ -191,9 +191,9 @@ The same deck with the pump's up and down sources and their replicas at twice th
 
 Sample 2 of commit f2483d0 was run again at ss and at tt on its own draws, with a zero-volt source in series with each steering and replica switch, and with `vrep`, `vbp`, `vdump`, `cu`, `cd`, `ru`, `rd` and the amplifier nodes printed through the settle. The balance loop does what it is meant to do. At ss `vrep` sits 3.5 mV and `vdump` 3.8 mV above `vctl`, the replica's up and down currents agree within 0.1 % (9.37 uA and 9.36 uA), the amplifier's tail keeps 0.26 V across it, and `vrep` follows `vctl` within 4 mV from enable to the end of the run. The drift after enable is the main loop settling from a loop-off skew of +12 ps with its own time constant, not a slow balance loop.
 
-The up switches carry the source current in saturation. Their gates swing to 0 V, so each holds `cu` at its own Vsg, near 0.68 V at ss with `vctl` at 0.43 V, and `cd` likewise sits one NMOS Vgs below `vdd`. In sample 2 at ss, `cu` sat at 0.675 V while `xcsu1` conducted and at 0.696 V while `xcsu2` conducted, a step of 21 mV against 2.5 mV without mismatch, and `cd` stepped by 4 mV. At every steering change the capacitance on `cu` (the source's drains, the switch sources and the wire) is charged by the step, and that charge reaches `vctl` once a cycle in the same direction. The replica's switches never change state, so the balance loop cannot see it. With the kit's mismatch switched off on the four steering switches alone, sample 2 settled at +4.0 ps at ss instead of −24.7 ps, and its settled `vctl` fell to 0.395 V (0.369 V without any mismatch). The groups of the earlier table that seemed to interact each moved the settled `vctl`, and with it the operating point of the two switches.
+The up switches carry the source current in saturation. Their gates swing to 0 V, so each holds `cu` at its own Vsg, near 0.68 V at ss with `vctl` at 0.43 V, and `cd` likewise sits one NMOS Vgs below `vdd`. In sample 2 at ss, `cu` sat at 0.675 V while `xcsu1` conducted and at 0.696 V while `xcsu2` conducted, a step of 21 mV against 2.5 mV without mismatch, and `cd` stepped by 4 mV. At every steering change the capacitance on `cu` (the source's drains, the switch sources and the wire) is charged by the step, and that charge reaches `vctl` once a cycle in the same direction. The replica's switches never change state, so the balance loop cannot see it. With the kit's mismatch switched off on the four steering switches alone, sample 2 settled at +4.0 ps at ss instead of −24.7 ps, and its settled `vctl` fell to 0.395 V (0.369 V without any mismatch). Why removing the mismatch of the other groups of the earlier table also brought the sample near zero was not run down.
 
-The switches were resized in the extracted netlist of commit f2483d0 first, on the same draws, and then drawn. Without mismatch, the same deck at tt settled at −1.09 ps with the old switches, −1.91 ps with the up switches and `xrsu` at 2 um by 0.26 um, +6.75 ps with the down switches and `xrsd` at 1 um by 0.26 um as well, and +2.85 ps with the down switches at 1 um by 0.13 um instead. Larger down switches thus shift the nominal settled skew, while the step that makes sample 2 comes from the up side. The table gives each attempt, with the ten-sample figures from `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10` and `make mismatch-ss` on the drawn block (extracted), and the nominal settled mean from `signoff sim signoff/indar.toml clock --corner C` (extracted).
+The switches were resized in the extracted netlist of commit f2483d0 first, on the same draws, and then drawn. Without mismatch, the same deck at tt settled at −1.09 ps with the old switches, −1.91 ps with the up switches and `xrsu` at 2 um by 0.26 um, +6.75 ps with the down switches and `xrsd` at 1 um by 0.26 um as well, and +2.85 ps with the down switches and `xrsd` at 1 um by 0.13 um instead. Larger down switches thus shift the nominal settled skew, while the step that makes sample 2 comes from the up side. The table gives each attempt, with the ten-sample figures from `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10` and `make mismatch-ss` on the drawn block (extracted), and the nominal settled mean from `signoff sim signoff/indar.toml clock --corner C` (extracted).
 
 | Attempt | Sample 2, ss (ps) | Sample 2, tt (ps) | Nominal mean tt, ss (ps) | Ten samples at tt: mean, sigma, \|mean\| + 3σ (ps) | Ten samples at ss (ps) |
 |---|---|---|---|---|---|
@@ -202,7 +202,7 @@ The switches were resized in the extracted netlist of commit f2483d0 first, on t
 | 2: up switches and `xrsu` at twice W and L | −2.2 | −2.0 | −1.16, −3.18 | 2.32, 4.76, 16.60 | 4.20, 6.58, 23.92 |
 | 3: as 2, down switches at 0.7 um by 0.18 um, `xrsd` at 2 um by 0.18 um | not run | not run | +1.17, −2.06 | 2.38, 7.82, 25.83 | 1.51, 8.33, 26.51 |
 
-Attempt 1 was drawn and then given up, because the down switches moved every sample by about +8 ps at tt. Attempt 3 is described below. Attempt 2 is kept. `xcsu1` and `xcsu2` are 2 um by 0.26 um, and `xrsu` the same in two 1 um fingers beside the `ru` column. The wire on `cu` rose from 1.74 fF to 1.97 fF, `cd` is unchanged, and the block keeps its 8973 um2. At tt the power moved from 1.3115 mW to 1.3146 mW, the time constant from 28.6 ns to 28.9 ns, the gain from 1.14 to 1.14 ps/mV and the pump mismatch from 0.067 % to 0.056 %. The new draws of attempt 2 at tt have their worst sample at 11.95 ps (sample 5, worst cycle 12.64 ps). The sigma is still three times the 1.5 ps line for random main to replica skew.
+Attempt 1 was drawn and then given up, because the down switches moved every sample by about +8 ps at tt. Attempt 3 is described below. Attempt 2 is kept. `xcsu1` and `xcsu2` are 2 um by 0.26 um, and `xrsu` the same in two 1 um fingers beside the `ru` column. The wire on `cu` rose from 1.74 fF to 1.97 fF, `cd` is unchanged, and the block keeps its 8973 um2. At tt the power moved from 1.3115 mW to 1.3146 mW, the time constant from 28.6 ns to 28.9 ns, the gain stayed at 1.14 ps/mV, and the pump mismatch moved from 0.067 % to 0.056 %. The new draws of attempt 2 at tt have their worst sample at 11.95 ps (sample 5, worst cycle 12.64 ps). The sigma is still three times the 1.5 ps line for random main to replica skew.
 
 At ss the new draws spread from −6.75 ps to +12.50 ps, and the two highest samples were taken apart in the same way on the extracted netlist of commit af7488e. The table gives their settled means.
 
