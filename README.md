@@ -82,7 +82,8 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make layout` | draws the clock receiver with `layout/clkrx.py` into `build/gds/clkrx.gds` |
 | `make layout-plot` | draws the block and writes `doc/clkrx_layout.png` |
 | `make channels` | regenerates both channel netlists and `doc/channel_loss.png` |
-| `make lane` | runs the whole transistor lane at typical, prints its figures and writes `doc/lane_eye_tt.png` and `doc/margin_scan_tt.png` |
+| `make lane` | runs the whole transistor lane on both routes at typical on the extracted clock receiver, prints their figures and writes `doc/lane_eye_tt.png` |
+| `make -j 2 lane-short` | the short-route lane at tt, ss and ff, outside CI (bench `lane_short` runs at tt in CI) |
 | `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
 | `make bathtub` | trains the typical corner on the link model and writes `doc/bathtub_tt.png` |
 | `make mismatch-ss` | the ten mismatch samples of the clock settle at ss, outside CI (`JOBS` sets the parallel runs) |
