@@ -142,9 +142,9 @@ The plan of the slice was reviewed against its requirements before any design wo
      - ``rx_prbs`` runs its own PRBS7 generator, seeded from the received bits. It locks on a word whose 16 newest bits all follow from the 7 before them with a non-zero state, then counts each wrong bit once in ``ERRORS`` and each word compared in ``CHECKED`` (0xB), and drops the lock on a word with 8 or more wrong bits. ``prbs_lock`` is in ``STATUS``. The lane takes the count only with ``prbs_lock`` set and ``CHECKED`` equal to the words that hold the compared symbols, and otherwise counts every bit of those words as wrong.
      - Logic bench cases ``prbs_all_zero_words``, ``prbs_all_one_words``, ``prbs_stopped_words``, ``prbs_word_boundaries`` (one wrong bit at bit 31 or bit 0 counts once), ``prbs_burst_and_relock``, ``prbs_saturation`` and ``prbs_lane_preamble`` (row ``logic_failures``). Row ``lane_rx_errors``, read in lock at every corner (0 bits in 5, 5 and 4 words compared at tt, ss and ff in the CI run of commit 8358fdd). ``tests/test_lane.py`` holds the lane's twelve outputs at level 0, which makes the row read 128, and swaps ``q0`` and ``q1``.
    * - Y1
-     - The settled skew of the ten mismatch samples spread with a sigma of 3.9 ps at tt on the extracted block and 6.5 ps at ss on the schematic, so |mean| + 3σ came near 21.5 ps at ss while each sample met 20 ps.
+     - The settled skew of the ten mismatch samples spread with a sigma of 3.9 ps at tt on the extracted block and 6.5 ps at ss on the schematic, so \|mean\| + 3σ came near 21.5 ps at ss while each sample met 20 ps.
      - misses ``skew_settled`` on silicon at a yield that ten samples cannot show
-     - The yield line |mean| + 3σ ≤ 20 ps at tt and ss. The ss run was repeated on the extracted block. An outlier sample (−24.7 ps at ss) was taken apart on its own draws: the up steering switches carry the source current in saturation, so the source node ``cu`` steps between the two paths by their threshold mismatch once a cycle (21 mV in that sample against 2.5 mV without mismatch), and that charge reaches ``vctl`` where the static replica cannot see it. The up switches and their replica are now 2 µm by 0.26 µm, which brought the sample to −2.2 ps. Enlarging the pump sources for area alone made that sample worse, and enlarging the down switches too unbalanced the pump.
+     - The yield line \|mean\| + 3σ ≤ 20 ps at tt and ss. The ss run was repeated on the extracted block. An outlier sample (−24.7 ps at ss) was taken apart on its own draws: the up steering switches carry the source current in saturation, so the source node ``cu`` steps between the two paths by their threshold mismatch once a cycle (21 mV in that sample against 2.5 mV without mismatch), and that charge reaches ``vctl`` where the static replica cannot see it. The up switches and their replica are now 2 µm by 0.26 µm, which brought the sample to −2.2 ps. Enlarging the pump sources for area alone made that sample worse, and enlarging the down switches too unbalanced the pump.
      - Row ``skew_mismatch_yield`` (statistic 3sigma over the ten samples of ``clock_mismatch`` at tt, 16.6 ps in ``signoff sim`` of commit af7488e) and the printed sigma row ``skew_mismatch_sigma``; ``make mismatch-ss`` reads 23.9 ps at ss, which stands with three recorded attempts in ``signoff/pending`` (``mismatch_yield_ss``), and the datasheet gives both corners.
    * - K1
      - The threshold pair hangs on the DAC's 3.9 kΩ loads and the data pair on the CTLE's 367 Ω loads, so the StrongARM's kickback was taken to move the two gate pairs unequally. The worst slicer sat 6.2 mV from its transistor eye centre at ss, and the model's eye read 10.4 to 12.1 % above the transistors' at every corner, because the model held no kickback term.
