@@ -22,7 +22,7 @@ The lane's bench clock swung 0.7 V to 0.9 V per side at the source, which is 0.2
 
 ## Threshold step larger than the DAC step
 
-With a 1 kΩ source on the data inputs, one DAC code moved the slicer's threshold by about 4.2 mV at typical, against the DAC's own 2.46 mV step, and by 2.8 mV with a stiff source. The StrongARM's kickback pulls the data pair's common mode down while the DAC outputs hold theirs, so the two pairs no longer work at the same common mode and the threshold stops tracking the DAC voltage one to one. The lane trains its codes on the DAC's output voltage, which held zero errors at every corner, but the model's DAC transfer must be measured with the CTLE driving the slicers before the thresholds can be trusted to the millivolt.
+With a 1 kΩ source on the data inputs, one DAC code moved the slicer's threshold by about 4.2 mV at typical, against the DAC's own 2.46 mV step, and by 2.8 mV with a stiff source. The StrongARM's kickback pulls the data pair's common mode down while the DAC outputs hold theirs, so the two pairs no longer work at the same common mode and the threshold stops tracking the DAC voltage one to one. The first lane trained its codes on the DAC's output voltage. Training now takes the in-situ transfer measured with the CTLE driving six clocked slicers, read at the clock edge, and the threshold DACs drive their gates through 200 Ω, which makes the step one aperture delay after the edge equal the DAC's own step within 2 % (slicer notes).
 
 ## Short route on transistors
 
