@@ -32,7 +32,7 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the last whole CI run, of commit 5bc6605 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction, its settled skew and both of its planted faults), and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through its channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the last whole CI run, of commit 5bc6605 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction, its settled skew and both of its planted faults), and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. `signoff run --release` on both configurations, run once in the same clone after CI, also ended SIGNOFF PASS, with the project's own open items of `signoff/pending` (below) outside signoff's checks. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through its channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
