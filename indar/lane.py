@@ -486,7 +486,7 @@ def analyse(wave, levels, bits, plan, vdd, dac):
 
     # model at the same instants, with the kickback
     response_time, response = plan["response"]
-    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
+    pull = kickback(dac)
     edge_eye = min(model.eye_at(response_time, response, levels, WINDOW, tau, plan["curve"])[0].min() for tau in taus)
     model_eye = float(model.kicked(edge_eye, pull))
     figures["model_eye_edge_mv"] = 1e3 * edge_eye
@@ -644,6 +644,12 @@ def boost_table(routes):
     return figures
 
 
+def kickback(dac):
+    """The kickback pull of an in-situ DAC transfer, from its steps at the edge and one
+    aperture delay later."""
+    return model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
+
+
 def block_terms(ws, boosts, curve, with_path=True):
     """The block figures that the model takes: the loop-off clock path, slicer aperture,
     in-situ DAC transfer and the kickback pull read from it, noise at the slicer inputs for
@@ -662,7 +668,7 @@ def block_terms(ws, boosts, curve, with_path=True):
         terms["path"] = clock["path"]
     terms.update(aperture.aperture(ws, terms["clock_rise"]))
     terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain, terms["aperture"], terms["clock_rise"])
-    terms["kickback"] = model.kickback_pull(terms["dac"]["lsb"], terms["dac"]["aperture_frame"]["lsb"])
+    terms["kickback"] = kickback(terms["dac"])
 
     density = noise.slicer_density(ws)
     terms["slicer_noise"] = noise.sampled_noise(density, terms["integration"])
@@ -795,8 +801,7 @@ def pattern_shares(targets, centres, dac):
     centres = numpy.asarray(centres, dtype=float)
     if targets.shape != (3,) or centres.shape != (2, 3):
         raise measure.MeasureError("the shares need three targets and three model centres a phase")
-    pull = model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
-    return model.kicked(targets[None, :] - centres, pull).reshape(-1)
+    return model.kicked(targets[None, :] - centres, kickback(dac)).reshape(-1)
 
 
 def main(argv=None):
