@@ -74,7 +74,7 @@ The clock receiver is drawn, and every analog figure of the benches that contain
 
 The model's eye agrees with the transistors' within 2.8 % at every corner, since the threshold DACs drive their gates through 200 Ω so that both gate pairs of a slicer take the same kickback, and the model carries the kickback that remains as a pull measured at its corner (7.7 to 10.2 %). The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at ss (5.80 mV), where the model's static large-signal curve puts the outer levels 3.4 to 3.7 % outside the transistors'. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line, from the front end; the lag that the line bounds is 3.6 ps against 5 ps), the settled mean of the mismatch samples spreads with a sigma of 4.76 ps at tt (1.5 ps line), and the yield line reads 23.9 ps at ss against 20 ps after the pump's up steering switches were resized (29.0 ps before). At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (up to 286.1 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons and attempts: the flow bench's cost (11.3 to 14.3 CPU-minutes against 10), the CI cost, the budget lines above, the crossed corners and the stretch row. That CI run took 28 min 51 s and 144.6 CPU-minutes on 8 cores, within the 150 allowed, but earlier runs of one state differed by 15 %, so the CI cost stays open (`ci_cost`). `doc/datasheet.rst` gives every figure with its run, both routes side by side (section 4.3), the power of every block (section 7) and the CPU cost of every bench (section 9).
+All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (up to 286.1 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons and attempts: the flow bench's cost (11.3 to 14.3 CPU-minutes against 10), the CI cost, the budget lines above, the crossed corners and the stretch row. That CI run took 28 min 51 s and 144.6 CPU-minutes on 8 cores, within the 150 allowed, but a second run of the same circuits (commit 8a3d324, same figures) took 30 min 38 s and 154.5 CPU-minutes, so the CI cost stays open (`ci_cost`). `doc/datasheet.rst` gives every figure with its run, both routes side by side (section 4.3), the power of every block (section 7) and the CPU cost of every bench (section 9).
 
 ## 3. Building and testing
 
@@ -99,7 +99,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 5bc6605 took 28 min 51 s of wall time and 144.6 CPU-minutes, within the 150 allowed. Runs of one state have differed by 15 % on this machine, so the cost stands as an open item in `signoff/pending`.
+CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 5bc6605 took 28 min 51 s of wall time and 144.6 CPU-minutes, within the 150 allowed, and a run of commit 8a3d324 (same circuits) took 30 min 38 s and 154.5 CPU-minutes, above it, so the cost stands as an open item in `signoff/pending`.
 
 ## 4. Documents
 
