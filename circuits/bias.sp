@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* bias.sp : 50 uA reference mirrored to eight 20 uA outputs
+* bias.sp : 50 uA reference mirrored to nine 20 uA outputs
 * ----------------------------------------------------------------------------
-.subckt bias iref vdd vss nb_ctle nb_clk nb_dac0 nb_dac1 nb_dac2 nb_dac3 nb_dac4 nb_dac5
+.subckt bias iref vdd vss nb_ctle nb_clk nb_dac0 nb_dac1 nb_dac2 nb_dac3 nb_dac4 nb_dac5 nb_pi
 
 * reference diode, 10 uA a unit
 * Long channels give mirror accuracy and output resistance; the mirrors carry no signal.
@@ -18,5 +18,6 @@ xmp4   nb_dac2 pgate vdd  vdd  sg13_lv_pmos w=8u l=2u m=2
 xmp5   nb_dac3 pgate vdd  vdd  sg13_lv_pmos w=8u l=2u m=2
 xmp6   nb_dac4 pgate vdd  vdd  sg13_lv_pmos w=8u l=2u m=2
 xmp7   nb_dac5 pgate vdd  vdd  sg13_lv_pmos w=8u l=2u m=2
+xmp8   nb_pi   pgate vdd  vdd  sg13_lv_pmos w=8u l=2u m=2
 
 .ends bias

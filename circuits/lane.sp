@@ -27,7 +27,7 @@ vtap_bias    vdd vdd_bias    0
 * ----------------------------------------------------------------------------
 xtermd  pad_p pad_n in_p in_n vdd_bias vss rxterm
 xtermc  ckpad_p ckpad_n ck_p ck_n vdd_bias vss rxterm
-xbias   iref vdd_bias vss nb_ctle nb_clk nb_dac0 nb_dac1 nb_dac2 nb_dac3 nb_dac4 nb_dac5 bias
+xbias   iref vdd_bias vss nb_ctle nb_clk nb_dac0 nb_dac1 nb_dac2 nb_dac3 nb_dac4 nb_dac5 nb_pi bias
 xctle   in_p in_n ctle_p ctle_n vcm boost0 boost1 boost2 short vdd_ctle vss nb_ctle ctle
 
 * CTLE output to six slicers, 150 um of M3 each side

@@ -191,8 +191,9 @@ def threshold_deck(ws, boost, points, rise, codes=CODES):
 vdd   vdd 0 {{vdd}}
 iref  vdd iref 50u
 rref  vdd iref 1meg
-xbias iref vdd 0 nbc nbk nbe0 nbe1 nbe2 nbo0 nbo1 nbo2 bias
+xbias iref vdd 0 nbc nbk nbe0 nbe1 nbe2 nbo0 nbo1 nbo2 nbpi bias
 rnbk  nbk 0 10k
+rnbpi nbpi 0 10k
 {clock_sources("{vdd}", rise)}
 
 * bench transmitter, straight to the pads

@@ -182,7 +182,7 @@ def vctl_source(vctl):
 
 def receiver_front():
     """Termination behind the bench clock's 50 ohm, and the bias cell with its unused outputs loaded."""
-    unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
+    unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)] + ["nb_pi"]
     loads = "\n".join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused))
     return f"""rckp ckp ckpad_p 50
 rckn ckn ckpad_n 50

@@ -125,14 +125,14 @@ def rlm(levels):
 def slice_text(vdd, code=0):
     """Bias, termination and CTLE with its load; the TX drives pads tx_p and tx_n."""
     bits = [vdd * (code >> bit & 1) for bit in range(3)]
-    dummies = "\n".join(f"xmd{index} nb{index} nb{index} 0 0 sg13_lv_nmos w=6u l=0.3u" for index in range(1, 8))
+    dummies = "\n".join(f"xmd{index} nb{index} nb{index} 0 0 sg13_lv_nmos w=6u l=0.3u" for index in range(1, 9))
     return f"""
 * supplies and reference
 vdd      vdd    0   {vdd}
 vddc     vddc   0   {vdd}
 iref     0      iref  50u
 rref     iref   0     1meg
-xbias    iref vdd 0 nbc nb1 nb2 nb3 nb4 nb5 nb6 nb7 bias
+xbias    iref vdd 0 nbc nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 bias
 {dummies}
 
 * termination and CTLE

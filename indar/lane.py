@@ -204,7 +204,7 @@ vip ip 0 0.8
 vin in 0 0.8
 iref vdd iref 50u
 rref vdd iref 1meg
-xbias iref vdd 0 nbc nbk nb0 nb1 nb2 nbx nby nbz bias
+xbias iref vdd 0 nbc nbk nb0 nb1 nb2 nbx nby nbz nbpi bias
 xctle ip in op on vcm 0 0 0 0 vdd 0 nbc ctle
 {chr(10).join(ties)}
 .control

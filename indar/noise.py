@@ -119,7 +119,7 @@ wrdata slicer_noise.txt onoise_spectrum
 
 def clock_deck(ws):
     """The clock receiver at the crossing of its input, loop off, with its gain at 1 MHz."""
-    unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
+    unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)] + ["nb_pi"]
     return f"""INDAR clock receiver noise at the crossing
 {ws.preamble()}
 .option sparse
