@@ -10,8 +10,9 @@ The slice's own logic, in synthesisable SystemVerilog, closes the clock loop, ca
  bench TX ──100 nF── channel ── rxterm ── ctle ──┬─ 3 slicers + sdac (clk)  ── 3 demux ─┐
  (0.8 Vppd, 50 Ω)    (RLGC)                      └─ 3 slicers + sdac (clkb) ── 3 demux ─┤ 12 b, 320 MHz
                                                                                          ▼
- bench clock 640 MHz ── rxterm ── clkrx ── clk, clkb ── clkdiv ── clk320 ──────────▶ rx_logic ── 32 b word, 80 MHz
-                                  replica outputs ── charge pump ── vctl (pull-up bias of the receiver)
+ bench clock 640 MHz ── rxterm ── clkpi ── clkrx ── clk, clkb ── clkdiv ── clk320 ──▶ rx_logic ── 32 b word, 80 MHz
+                                    ▲      replica outputs ── charge pump ── vctl (pull-up bias of the receiver)
+                                    └── phase[5:0], Gray code ── rx_logic
  rx_logic ── en, short, boost, six DAC codes ──▶ clkrx, ctle, sdac
 ```
 
@@ -26,13 +27,18 @@ Every leaf is a hand-written SPICE subcircuit in `circuits/`, on `sg13_lv_nmos`,
 | `sdac` | 6 | 8-bit two's-complement threshold and offset DAC around `vcm` |
 | `demux` | 6 | TSPC 1:2 demultiplexer, launched on the falling edge of `clk320` |
 | `clkdiv` | 1 | TSPC divide-by-two, capture phases and `clk320` |
+| `clkpi` | 1 | phase interpolator between the clock pads' `rxterm` and `clkrx`, 64 phase codes of T/64 from the Gray-coded `phase[5:0]` of `rx_logic` |
 | `clkrx` | 1 | clock receiver, replica output stage with dummy load, charge pump balanced by a replica branch, loop capacitor |
 
-The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`: `rx_decode` (thermometer to Gray to bits), `rx_gearbox` (32-bit words), `rx_prbs` (PRBS7 generator seeded from the received bits, and a checker that counts in lock), `rx_cal` (offset calibration and threshold search), `rx_seq` (bring-up with time-outs) and `rx_regs` (register block).
+The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`: `rx_decode` (thermometer to Gray to bits), `rx_gearbox` (32-bit words), `rx_prbs` (PRBS7 generator seeded from the received bits, and a checker that counts in lock), `rx_cal` (offset calibration and threshold search), `rx_phase` (phase training of the `clkpi` code on the eye heights that the search measures), `rx_seq` (bring-up with time-outs) and `rx_regs` (register block).
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The table gives the last whole CI run, of commit 5bc6605 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction, its settled skew and both of its planted faults), and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. `signoff run --release` on both configurations, run once in the same clone after CI, also ended SIGNOFF PASS, with the project's own open items of `signoff/pending` (below) outside signoff's checks. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through its channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the last whole CI run, of commit 5bc6605 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction, its settled skew and both of its planted faults), and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. `signoff run --release` on both configurations, run once in the same clone after CI, also ended SIGNOFF PASS, with the project's own open items of `signoff/pending` (below) outside signoff's checks. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through its channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter.
+
+### 2.1 Lane
+
+The lane's rows come from benches `lane` and `lane_short`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -45,6 +51,13 @@ The clock receiver is drawn, and every analog figure of the benches that contain
 | Model's eye against the transistors' (`lane`, `lane_short`) | ≤ 20 % (aim 5 %) | 2.8 % | ss, long route |
 | Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 5.80 mV | ss, long route (2.56 mV at tt, 1.99 mV at ff, 2.75 mV short at tt) |
 | Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.13 pJ/bit | tt, long route (2.12 short) |
+
+### 2.2 Clock receiver
+
+The clock receiver's rows come from benches `clock`, `ramp` and `clock_mismatch` on the extracted block, and from the block's own configuration.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
 | Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 5.10 ps | ss |
 | Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 4.29 ps | ff |
 | Loop-off skew (`clock`) | printed | 83.9 ps | ff (−18.9 ps at ss) |
@@ -57,12 +70,33 @@ The clock receiver is drawn, and every analog figure of the benches that contain
 | Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 12.64 ps | tt, sample 5 |
 | Settled mean skew at yield, \|mean\| + 3σ over the 10 samples (`clock_mismatch`) | ≤ 20 ps | 16.6 ps | tt (23.9 ps at ss with `make mismatch-ss`, open) |
 | Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 28.1 ns | tt, sample 4 |
+
+### 2.3 CTLE and slicer
+
+The CTLE's rows come from bench `ctle` and the slicer's from deck `offset`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
 | RLM, short route, minimum boost (`ctle`) | ≥ 0.90 | 0.960 | ss |
 | CTLE peaking, lowest and highest boost (`ctle`) | ≤ 1 dB and ≥ 6 dB at ss | 0.74, 9.16 dB | ss |
 | Slicer offset over 30 mismatch samples, after trim (`offset`) | ≤ 12 mV | 7.11 mV | tt, sample 14 |
+
+### 2.4 Link model
+
+The link model's rows come from bench `model`, which trains both routes with the logic at every corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
 | Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
 | Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.119 UI | ss, long route |
 | Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
+
+### 2.5 Logic and flow
+
+The logic's rows come from bench `logic`, and the routed logic's from bench `flow`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
 | Failed logic bench cases (`logic`) | = 0 | 0 of 22 | one run, no corner |
 | Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
