@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked from the plan's figures, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases S1, S2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, Y1, K1 and W1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked from the plan's figures, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases A1, A2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, Y1, K1 and W1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The review of the release and of the phase addition added S1 to S6, which keep the review's numbers, and the lesser cases SL1 to SL5. Their fixes are the phase interpolator ``clkpi`` and the phase training of the logic (architecture, sections 4.6 and 5), and each entry names the run or test that will cover it. Their figures come with the runs that land them. The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The plan of the slice was reviewed against its requirements before any design wo
      - margin in the circuit
      - The capture lies T/2 + t_div after the decision's edge, with t_div of 100 to 400 ps.
      - ``lane`` prints the demultiplexers' setup and hold margins from the transistor run.
-   * - S1
+   * - A1
      - On the short route with outer levels near ±300 mV, the high slicer's plateau ends beyond the DAC's +250 mV once a 50 mV offset adds to it, so the search fails on an open eye.
      - blocks training on the short route
      - The CTLE's gain puts the short route's outer levels at ±200 to ±225 mV at minimum boost, and the DAC reaches ±313 mV or more at every corner, so a plateau shifted by a 50 mV offset still ends inside the range.
      - ``model`` trains both routes with the logic at every corner with every slicer offset at +50 mV and at −50 mV (row ``model_search_failures``); logic bench cases ``short_route_offset_plus`` and ``short_route_offset_minus``.
-   * - S2
+   * - A2
      - The symbol order at the demultiplexer outputs was undefined, and no bench joined them to the RTL.
      - corrupts every word
      - ``clk320`` falls between the odd ``q1`` capture and the next even capture, so each launch holds even ``q0``, odd ``q0``, even ``q1``, odd ``q1`` in time order with ``q0`` the older.
@@ -156,3 +156,58 @@ The plan of the slice was reviewed against its requirements before any design wo
      - misleading; about 1 ps on the main clock pins
      - Both spines are simulated alike, as capacitance only: the main spines in ``circuits/lane.sp`` and the clock decks are 0 V sources with their wire capacitance, and the layout script's comment and the datasheet's load claim say so. The 10 Ω moved the settled mean skew by 0.01 ps and the path delay by 0.35 ps at tt when measured once. The replica's dummy load is drawn as one wide NMOS and PMOS a phase with the gate area of the lane's clock pins (extracted fingers 250 to 216).
      - ``lane`` and ``lane_short`` print the lane's sampling skew beside the settled mean of their own clock settle (``settle_skew_final_ps``) and the gap (``skew_gap_ps``) at every corner; ``tests/test_clkrx_load.py`` checks the dummy load's gate area and that the main spines carry no resistance.
+   * - S1
+     - The lane places the bench clock at each corner's own model phase, from a settled clock path of 760, 900 and 1098 ps at ff, tt and ss. With the bench clock held at the typical corner's phase, the long-route lane on the extracted clock receiver read an eye of 44.1 mV at ss and 21 errors in 128 bits with no checker lock at ff. A host forwards its clock at one phase.
+     - the released slice fails its binding rows at ss and ff under a fixed clock phase
+     - A phase interpolator between the clock pads' termination and the clock receiver, whose code the logic trains at bring-up, and a lane whose bench clock sits at one pad phase at every corner and on both routes.
+     - The rows of ``lane`` at every corner and of ``lane_short`` at tt, with the bench clock at one fixed pad phase and the lane on the trained code. Rows ``phase_margin`` and ``phase_training_flags`` of ``model``, trained from four pad phases.
+   * - S2
+     - Limited quadrature clocks with 80 ps edges leave the interpolator's summing node flat for about 257 ps at the middle code of each quadrant, so that code has no defined crossing, one of the steps beside it is at least 144 ps, and chatter there can give ``clkdiv`` an extra edge.
+     - the block cannot meet its step row; a code can upset the divider
+     - No hard limiting ahead of the interpolator. The edges at its summing node span at least T/4, and ``clkrx`` restores them.
+     - Rows ``pi_step_max`` and ``pi_extra_crossings`` of the ``clkpi`` bench at every corner.
+   * - S3
+     - The loop starves only the rising edge of ``clk``, so the settled ``clk`` path differs from the loop-off path by +49, −15 and +76 ps at tt, ss and ff. A model that takes the loop-off path delay, and the phase of code c from the mean of both edges, trains thresholds up to 76 ps from where the lane samples.
+     - the lane no longer checks the operating point that the logic would choose
+     - The path delay is taken from the settled loop with ``clkpi`` in place at code 0, and the phase of code c from the rising edges of ``clkb``, which the loop does not move. The lane prints its measured sampling instant less the model's t(c).
+     - The lane's sampling instant less the model's t(c) at the trained code, its own row, within 10 ps at every corner; row ``model_agreement``.
+   * - S4
+     - At tt the centre of the half-height run lies about 51 ps after the model's optimum, in a window from −25 ps to +100 ps. Rounding, the choice between two middle codes and a count flipped by noise can move the trained phase to about +88 ps. Pad phases of 0, T/4, T/2 and 3T/4 are whole multiples of 16 codes, so four trainings see one alignment.
+     - the margin row can pass on the bench and fail at another pad phase
+     - Pad phases a different part of a step apart (0, T/4 + T/256, T/2 + T/128, 3T/4 + 3T/256) and a make target over eight. The rule's fraction and offset are chosen on the model at every corner and on both routes and stated in the datasheet, with a step target of 36.6 ps.
+     - Row ``phase_margin`` over the model bench's trainings; the eight-phase sweep ``make phase-sweep`` at every corner, recorded in the datasheet.
+   * - S5
+     - A phase step of 2^18 cycles makes every training about 311,000 cycles. Ten trainings a corner in the model bench, 22 trained logic cases run three times with two planted faults, and a ``clkpi`` bench with its fault at three corners add about 43 CPU-minutes to the 144.6 of the last CI run.
+     - CI overruns its 150 CPU-minutes
+     - Training over one unit interval (32 codes), coarse and then fine, within 2^17 cycles; six trainings a corner in the model bench; logic cases that do not test the phase start from a set code; the interpolator fault on a step row at tt alone; the heaviest decks cut first.
+     - The user time of the clean-clone CI run (``time bash .ci/run``), given in every closing note and in section 9 of the datasheet.
+   * - S6
+     - The lane holds ``vctl`` at the value that a clock settle from the pads reached. With ``clkpi`` at the trained code, its duty error of up to 20 ps moves the loop's target by about 22 mV at ss and its delay moves the release off the settle's ripple phase, so the compared symbols would see a mean skew of about 9 ps moving across them.
+     - the lane's skew row would measure the bench's start, not the slice
+     - After training, the lane's clock settle runs with ``clkpi`` at the trained code, and that settle's value and ripple phase set the lane's start.
+     - The lane's skew gap against its own clock settle at the trained code (``skew_gap_ps``) at every corner.
+   * - SL1
+     - A slicer that timed out has no plateau at any code, so an eye height taken as the minimum over all six slicers sets ``phase_fail`` whenever one slicer times out.
+     - lesser; a single flagged slicer stops phase training
+     - The minimum is taken over the slicers that calibrated without a time-out.
+     - Logic bench case of a slicer beyond its DAC, after whose time-out the other five still train the phase.
+   * - SL2
+     - A fraction field in ``PHASE`` would restart phase training on every manual write of the code.
+     - lesser; manual eye scans retrain
+     - The fraction of the phase rule lies in ``TOL``.
+     - Logic bench cases on the fraction field of ``TOL`` and on manual phase codes.
+   * - SL3
+     - ``rx_seq`` counts each step in 16 bits, too few for the phase step's time-out.
+     - lesser; the phase step's time-out cannot be counted
+     - The phase step's counter is sized to the step.
+     - Logic bench case in which the phase step ends at its time-out.
+   * - SL4
+     - A binary phase code that changes several bits at one step can select a code half a period away for an instant.
+     - lesser; a glitch or lost edge at ``clkrx`` and ``clkdiv``
+     - The logic drives the code on ``phase[5:0]`` in reflected Gray code, so one step changes one pin, and the code moves one step at a time.
+     - Logic bench checks on every case that the phase pins carry the Gray code of ``PHASE`` and that each change of the code is one step.
+   * - SL5
+     - After training, a change of supply moves the clock path against the data path, and nothing tracks it. At tt the clock receiver's edges already move about 50 ps apart over the supply range with the loop off.
+     - lesser; the drift after training is not shown
+     - The model bench prints the drift of the trained phase per 100 mV of supply, from the settled clock path and the data path's pulse peak at the corner's supply ±60 mV, as the figure that a tracking loop must cover.
+     - The model bench's drift per 100 mV at every corner.
