@@ -137,4 +137,4 @@ CI runs `.ci/run`, which installs what the build uses and then runs `make test`.
 
 ## 4. Documents
 
-`doc/datasheet.rst` holds the figures at every corner, `doc/design_review.rst` the review of the plan with the test that covers each case, and `doc/notes/` the design failures met on the way with their causes and fixes.
+`doc/datasheet.rst` holds the figures at every corner, `doc/design_review.rst` the review of the plan with the test that covers each case, and `doc/notes/` the design failures met on the way with their causes and fixes. The notes whose names start with `history_` hold the earlier runs and the figures that later runs replaced, topic by topic, as the datasheet's sections name them.
