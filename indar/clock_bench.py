@@ -208,7 +208,7 @@ def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBE
         slicers += [f"xs{phase} dp dn rp rn {net} q{phase} qb{phase} vdd 0 slicer m={SLICERS}",
                     f"cq{phase} q{phase} 0 {3 * SLICERS}f"]
     return f"""INDAR clock receiver bench, {name}
-{ws.preamble()}
+{ws.preamble(merged=True)}
 * supply, clkrx measured apart
 {supply_source(vdd)}
 vrx  vdd vrx 0
@@ -280,7 +280,7 @@ def pump_deck(ws, name, vdd="{vdd}"):
     sweep = f"dc vset {PUMP_LOW} {PUMP_HIGH} {PUMP_STEP:.4f}"
     probes = "i(vset) v(xrx.clk_r) v(xrx.clkb_r)"
     return f"""INDAR charge pump balance, {name}
-{ws.preamble()}
+{ws.preamble(merged=True)}
 {supply_source(vdd)}
 
 * static bench clock

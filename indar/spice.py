@@ -16,6 +16,9 @@ LEAVES = ["rxterm", "bias", "ctle", "slicer", "sdac", "demux", "clkdiv", "clkrx"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\b", re.M)
+KIT_MOS = re.compile(r"^sg13_[lh]v_[np]mos$", re.I)
+JUNCTION = ("as", "ad", "ps", "pd")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|no such vector|^Undefined parameter", re.M)
 
@@ -119,8 +122,22 @@ class Workspace:
         combined.write_text(f".include {self.netlist}\n" + schematics(missing))
         self.netlist = combined
 
-    def preamble(self, with_lane=False):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+    def merged_netlist(self):
+        """The cell netlist with parallel transistors merged, written beside the run.
+
+        A mismatch sample keeps the netlist as given, because the kit draws the mismatch
+        of every instance apart and in netlist order.
+        """
+        if self.seed or "_mismatch" in self.header.read_text():
+            return self.netlist
+        merged = self.folder / "cells_merged.spice"
+        merged.write_text(f"* {self.netlist.name} with parallel transistors merged by indar.spice\n"
+                          + merge_parallel(inlined(self.netlist)))
+        return merged
+
+    def preamble(self, with_lane=False, merged=False):
+        netlist = self.merged_netlist() if merged else self.netlist
+        lines = [f".include {self.header}", f".include {netlist}"]
         if with_lane:
             lines.append(f".include {ROOT / 'circuits/lane.sp'}")
         return "\n".join(lines) + "\n"
@@ -138,6 +155,105 @@ class Workspace:
             line = fatal.group(0) if fatal else f"exit {done.returncode}"
             raise SpiceError(f"{name}: ngspice failed ({line.strip()}); see {self.folder / (name + '.out')}")
         return values(text), text
+
+
+# ----------------------------------------------------------------------------
+# Parallel transistors
+# ----------------------------------------------------------------------------
+def number(text):
+    """A SPICE number with its scale suffix, or None for an expression."""
+    found = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip(), re.I)
+    if not found:
+        return None
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def inlined(path, depth=0):
+    """A netlist file's text with its .include lines replaced by the files they name."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if depth < 4 and len(words) == 2 and words[0].lower() == ".include":
+            lines.append(inlined(Path(path).parent / words[1].strip("'\""), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def merge_parallel(text):
+    """The netlist with the kit transistors of each subcircuit that share all four nets
+    and their size as one instance of multiplicity m, and dummies (all four terminals
+    on one net) left out.
+
+    Each finger of an extracted block is its own instance. Source and drain are swapped
+    where needed, since the model is symmetric, and the junction areas and perimeters
+    are averaged, weighted by m, so the merged instance carries their sum. Without
+    mismatch the circuit is the same.
+    """
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    out, groups = [], {}
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower().startswith((".subckt", ".ends")):
+            groups = {}
+        device = parallel_key(words)
+        if device is None:
+            out.append(line)
+            continue
+        key, nets, size, junction = device
+        if len(set(nets)) == 1:
+            continue
+        if key not in groups:
+            groups[key] = (len(out), words[0], nets, size, [junction])
+            out.append(line)
+            continue
+        index, name, nets, size, members = groups[key]
+        members.append(junction)
+        out[index] = merged_line(name, nets, key[0], size, members)
+    return "\n".join(out) + "\n"
+
+
+def parallel_key(words):
+    """Grouping key, nets, size and (m, junction) of a kit transistor line, or None."""
+    if len(words) < 6 or not words[0].lower().startswith("x") or not KIT_MOS.match(words[5]):
+        return None
+    params = {}
+    for word in words[6:]:
+        name, equals, value = word.partition("=")
+        if not equals or not value:
+            return None
+        params[name.lower()] = value
+    drain, gate, source, bulk = words[1:5]
+    multiplicity = number(params.pop("m", "1"))
+    junction = {name: params.pop(name) for name in JUNCTION if name in params}
+    junction = {name: number(value) for name, value in junction.items()}
+    if multiplicity is None or None in junction.values():
+        return None
+    # Source and drain swap only where the junctions are given, because the kit gives
+    # the source the outer diffusions of an even finger count when it computes them.
+    if source < drain and len(junction) == len(JUNCTION):
+        drain, source = source, drain
+        junction = {{"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name]: value for name, value in junction.items()}
+    size = tuple(sorted(params.items()))
+    key = (words[5].lower(), drain, gate, source, bulk, size, tuple(sorted(junction)))
+    return key, (drain, gate, source, bulk), size, (multiplicity, junction)
+
+
+def merged_line(name, nets, model, size, members):
+    total = sum(multiplicity for multiplicity, _ in members)
+    junction = {part: sum(multiplicity * values[part] for multiplicity, values in members) / total
+                for part in members[0][1]}
+    words = [name, *nets, model, *(f"{key}={value}" for key, value in size),
+             *(f"{key}={value:.9g}" for key, value in junction.items())]
+    if total != 1:
+        words.append(f"m={total:.9g}")
+    return " ".join(words)
 
 
 def transmitter(far_p, far_n):

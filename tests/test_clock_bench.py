@@ -410,3 +410,42 @@ def test_fixtures_fill_only_the_missing_leaves(tmp_path, monkeypatch):
     assert ".subckt rxterm" in text and ".subckt clkdiv" in text
     assert ".subckt slicer" not in text
     assert spice.Workspace(folder=tmp_path / "plain").netlist == netlist
+
+
+# ----------------------------------------------------------------------------
+# Parallel fingers
+# ----------------------------------------------------------------------------
+FINGERS = """.subckt cell a b c vdd vss
+X0 a b c vss sg13_lv_nmos ad=0.2p pd=2u as=0.4p ps=4u w=1u l=0.13u pre_layout=0
+X1 c b a vss sg13_lv_nmos ad=0.6p pd=6u as=0.2p ps=2u w=1u l=0.13u pre_layout=0
+X2 vdd vdd vdd vdd sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=5u l=5u pre_layout=0
+X3 a b c vss sg13_lv_nmos ad=0.2p pd=2u as=0.4p ps=4u w=2u l=0.13u pre_layout=0
+X4 a c vss vss sg13_lv_nmos w=1u l=0.13u m=2
+X5 a c vss vss sg13_lv_nmos w=1u
++ l=0.13u
+R0 a b 1k
+.ends cell
+"""
+
+
+def instances(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_parallel_fingers_merge_with_their_junctions():
+    merged = instances(clock_bench.spice.merge_parallel(FINGERS))
+    assert sorted(merged) == ["X0", "X3", "X4"]
+    params = dict(word.split("=") for word in merged["X0"][6:])
+    assert merged["X0"][1:6] == ["a", "b", "c", "vss", "sg13_lv_nmos"]
+    assert params["m"] == "2" and params["w"] == "1u"
+    assert float(params["ad"]) == pytest.approx(0.2e-12) and float(params["as"]) == pytest.approx(0.5e-12)
+    assert float(params["pd"]) == pytest.approx(2e-6) and float(params["ps"]) == pytest.approx(5e-6)
+    assert "m=" not in " ".join(merged["X3"])
+    assert dict(word.split("=") for word in merged["X4"][6:])["m"] == "3"
+
+
+def test_parallel_fingers_stay_apart_in_a_mismatch_sample(tmp_path):
+    plain = clock_bench.spice.Workspace("tt", tmp_path / "plain")
+    assert plain.merged_netlist() == tmp_path / "plain" / "cells_merged.spice"
+    sample = clock_bench.spice.Workspace("tt", tmp_path / "sample", seed=3)
+    assert sample.merged_netlist() == sample.netlist
