@@ -55,6 +55,10 @@ cload_qb  qb      0       5f
 * Stage 3 ends on the same pair of codes as a binary search over -128 to 127 while the
 * threshold rises with the code. Stages 4 and 5 take their first step, at zero input,
 * from stage 3, which ran that same step.
+* Stage 2 starts within 75 mV of zero and stages 4 and 5 within 5 mV, where the
+* bisection over the whole range arrives after its first steps, so a threshold inside
+* takes the same steps to the same result. A result in the last step at the edge of the
+* narrow range repeats the stage over the whole range.
 .control
 let supply = @vsup[dc]
 let stage = 0
@@ -77,6 +81,8 @@ let turned = 0
 let tested_low = 0
 let tested_high = 0
 let decisions = 0
+let narrow = 0
+let wide = 0
 
 while stage lt 6
 
@@ -92,6 +98,12 @@ while stage lt 6
       let code = 0
       let low = -0.15
       let high = 0.15
+      let narrow = 1 - wide
+      if narrow
+        let low = -0.075
+        let high = 0.075
+        let count = 1
+      end
     end
     if stage eq 3
       let lsb = (vhigh_end - vlow_end) / 255
@@ -107,18 +119,30 @@ while stage lt 6
       let code = code_low
       let low = -0.02
       let high = 0.02
+      let narrow = 0
       if tested_low
         let high = 0
         let count = 1
+        let narrow = 1 - wide
+      end
+      if narrow
+        let low = -0.005
+        let count = 3
       end
     end
     if stage eq 5
       let code = code_high
       let low = -0.02
       let high = 0.02
+      let narrow = 0
       if tested_high
         let low = 0
         let count = 1
+        let narrow = 1 - wide
+      end
+      if narrow
+        let high = 0.005
+        let count = 3
       end
     end
   end
@@ -209,19 +233,36 @@ while stage lt 6
       if stage eq 2
         if count ge 10
           let threshold0 = (low + high) / 2
-          let stage = 3
           let count = 0
+          let wide = 0
+          if narrow
+            if abs(threshold0) gt 0.0747
+              let wide = 1
+            end
+          end
+          if wide eq 0
+            let stage = 3
+          end
         end
       else
         if count ge 8
-          if stage eq 4
-            let threshold_low = (low + high) / 2
-            let stage = 5
-          else
-            let threshold_high = (low + high) / 2
-            let stage = 6
-          end
+          let threshold = (low + high) / 2
           let count = 0
+          let wide = 0
+          if narrow
+            if abs(threshold) gt 0.0048
+              let wide = 1
+            end
+          end
+          if wide eq 0
+            if stage eq 4
+              let threshold_low = threshold
+              let stage = 5
+            else
+              let threshold_high = threshold
+              let stage = 6
+            end
+          end
         end
       end
     end
