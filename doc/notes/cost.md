@@ -271,3 +271,91 @@ The clean-clone CI run of commit 8358fdd (`time bash .ci/run`, empty home direct
 | `flow` | | 16.4 CPU-minutes (9.3 of wall time on two threads) | |
 
 The benches that did not change (`offset`, `model`, `lane`) ran 5 to 13 % slower than in the run of commit 1eb5f48, so the ratios of the changed ones understate the cut that the paired single runs above show (0.69 to 0.74). Without the flow the run would have taken about 118.5 CPU-minutes, which leaves about 15 CPU-minutes for a short-route lane at tt (about 10) under the 150 allowed on a machine of this speed. A second clean-clone run of commit 68425b9, whose circuits, benches and figures are those of 8358fdd (documents, pending text and one logic-bench routine changed), was green in 32 min 24 s and took 155.0 CPU-minutes (1.6 of system), above the 150 allowed. Every bench ran longer: ramp 38.5, lane 30.3, clock_mismatch 17.1, offset 10.3, model 10.9, clock 11.9 minutes of span, and the flow 19.1 CPU-minutes against 16.4. No other job ran on the machine during either run. The row `ci_cost` therefore stays in `signoff/pending` with both runs.
+
+## Parallel fingers merged in the clock decks
+
+The extracted clock receiver holds 217 transistor fingers, each its own instance of the kit's PSP model, and a clock deck spends about 92 % of its CPU time loading the devices. Every clock deck outside a mismatch sample (the settle and gain runs of `clock`, both ramp runs, the settle of `signoff/clkrx.toml`, the lane's settle and the model's clock-path run) now includes the netlist that `indar.spice.merge_parallel` writes beside the run as `cells_merged.spice`. Transistors of one subcircuit on the same four nets and of the same size become one instance whose `m` is their number, with their junction areas and perimeters averaged, so that the instance carries their sum. Source and drain are swapped to match where the junctions are given, because the model is symmetric. The 18 dummies with all four terminals on one net carry no current and are left out. The receiver then holds 83 instances in place of 217, and a clock deck 160 in place of 294 (its schematic leaves hold no parallel transistors).
+
+Mismatch samples keep the netlist as given, because the kit draws the mismatch of every instance apart and in netlist order. A merged instance would draw once for all its fingers, and every later instance would get another draw, so `clock_mismatch` runs the same decks as before.
+
+The kit computes the junctions of an instance without `as` from its finger count, and with an even count it gives the source the outer diffusions. Such instances keep their orientation. A first version swapped them too, which turned the CTLE's output short switches (2 and 16 fingers) around and moved every slicer distance of the lane by 0.77 mV at tt.
+
+The runs below are `signoff sim` on the extracted receiver, before (commit 5339649) and after (commit 726ccc1), on the 8-core machine with other jobs beside them (load 5 to 10). The table gives the CPU time (user) of each command. Runs marked as a pair started together, and the others ran one after the other.
+
+| Run | Before | After | Ratio |
+|---|---|---|---|
+| `ramp` at tt, pair | 843.0 s | 484.1 s | 0.57 |
+| `ramp` at ss, pair | 948.5 s | 551.2 s | 0.58 |
+| `ramp` at ff, pair | 1001.3 s | 519.8 s | 0.52 |
+| `clock` at tt, pair | 252.9 s | 140.8 s | 0.56 |
+| `clock` at ss, pair | 232.3 s | 143.9 s | 0.62 |
+| `clock` at ff, pair | 214.2 s | 107.0 s | 0.50 |
+| `signoff/clkrx.toml` `clock` at tt | 140.8 s | 73.5 s | 0.52 |
+| `signoff/clkrx.toml` `clock` at ss | 130.8 s | 85.3 s | 0.65 |
+| `signoff/clkrx.toml` `clock` at ff | 168.2 s | 95.4 s | 0.57 |
+
+Over the three corners `ramp` takes 0.56 of its time (1555 s against 2793 s), `clock` 0.56 (392 s against 699 s) and the settle of `signoff/clkrx.toml` 0.58 (254 s against 440 s).
+
+The loop-off runs of `ramp`, the settle of `signoff/clkrx.toml` at ss and every figure of `clock` at tt, ss and ff read the same before and after to the printed digits (0.0001 ps at most). The table gives the skews of the ramp and the figures that moved.
+
+| Figure | Before | After |
+|---|---|---|
+| `ramp` at tt, largest skew in the ramp | 3.58 ps | 4.13 ps |
+| `ramp` at tt, skew before the ramp | 0.7653 ps | 0.7653 ps |
+| `ramp` at ss, largest skew in the ramp | 5.78 ps | 5.78 ps |
+| `ramp` at ff, largest skew in the ramp | 4.43 ps | 4.43 ps |
+| `ramp` at ff, skew before the ramp | 1.246 ps | 1.225 ps |
+| `signoff/clkrx.toml` at tt, settled skew | 2.534 ps | 2.523 ps |
+| `signoff/clkrx.toml` at tt, settled mean | −2.038 ps | −2.020 ps |
+| `signoff/clkrx.toml` at tt, loop-off skew | 55.70 ps | 55.55 ps |
+| `signoff/clkrx.toml` at ff, settled skew | 4.278 ps | 4.307 ps |
+| `signoff/clkrx.toml` at ff, settled mean | −3.512 ps | −3.476 ps |
+| `signoff/clkrx.toml` at ff, loop-off skew | 82.60 ps | 82.62 ps |
+
+At tt the closed-loop ramp ran point for point the same for its first 500 ns. After that rounding changed the step sequence, and single cycles moved by up to 0.8 ps (rms 0.1 to 0.2 ps) while the mean over each 100 ns stayed within 0.03 ps. The largest skew is a maximum over 640 cycles, so it took one such cycle and read 0.55 ps higher. That lies within the 0.79 ps by which the 20 ps step reads the same figure above a 10 ps reference (section "One slicer instance for each phase"). The settles at 20 ps moved by 0.15 ps at most, within the 0.4 ps by which that step reads the loop-off skew below the 10 ps reference.
+
+## Step and tolerance trials on the settle
+
+Each run below is the 140 ns settle of bench `clock` at tt, run from Python on the netlist and header of a `clock` run (commit 5339649), with the loop-off, settled and window figures of `clock_bench.settled`. The 10 ps row is the reference, and the other rows change one setting of the 20 ps settle. The CPU times come from runs at different times and loads, so the time points and Newton iterations compare them better. The 20 ps run took 127 s when it ran beside the first merged run (80 s), and the two merged runs of the last rows ran side by side. The first merged version kept source and drain as drawn and so left 118 instances.
+
+| Setting | Time points | Iterations | CPU time | Settled skew | Settled mean | Loop-off skew |
+|---|---|---|---|---|---|---|
+| 10 ps step (reference) | 15,068 | | | 2.349 ps | −1.165 ps | 56.09 ps |
+| 20 ps step | 8,444 | 31,566 | 108 s, 127 s | 2.306 ps | −1.185 ps | 55.70 ps |
+| 30 ps step | 6,558 | 26,115 | 109 s | 5.347 ps | −2.664 ps | 57.67 ps |
+| 20 ps, `reltol=3e-3` | 8,080 | 29,515 | 101 s | 2.120 ps | −1.017 ps | 55.21 ps |
+| 20 ps, `abstol=1e-9`, `vntol=1e-5` | 8,416 | 30,730 | 116 s | 2.301 ps | −1.164 ps | 55.60 ps |
+| 20 ps, fingers merged to 118 instances | 8,398 | 31,434 | 80 s | 2.281 ps | −1.175 ps | 55.55 ps |
+| the same, print step 20 ps | 8,395 | 31,428 | 81 s | 2.281 ps | −1.175 ps | 55.55 ps |
+| 20 ps, fingers merged to 83 instances | 8,398 | 31,433 | 62 s | 2.281 ps | −1.175 ps | 55.55 ps |
+
+The 30 ps step saved a fifth of the points but needed more iterations for each and read the settled skew 3 ps high. The looser tolerances saved 3 to 7 % of the iterations and moved the loop-off skew by 0.5 ps at `reltol=3e-3`. The print step does not change the step sequence, because every deck gives its maximum step. None of these was kept. The operating point takes 843 iterations, 2.6 % of the run. The probes and the written table cost nothing that shows beside the device loading.
+
+## Offset trim search, narrow starts
+
+The threshold searches now start inside the range that the bisection over the whole range reaches after its first steps: the untrimmed threshold inside ±75 mV (one step fewer) and each trim-code threshold inside 5 mV of zero (two steps fewer each). A threshold inside takes the same steps to the same result. A result in the last step at the edge of the narrow range repeats the search over the whole range, so a threshold outside costs more decisions but reads the same. The 30 samples of `signoff sim signoff/indar.toml offset --corner tt --samples 30 -j 1` (schematic, commit 5339649 against commit d5b10eb, the two commands side by side) printed the same LSB, untrimmed and trimmed offset, trim codes and thresholds in every sample, digit for digit. They took 728 decisions against 850 and 776.7 s against 905.1 s of CPU time (0.86). Two samples repeat their trim-code searches (39 decisions against 30), because codes −1 and 0 lie 15.8 mV apart in one of them (the DAC's carry into its top bit) and the trimmed offset reads 7.11 mV, worst of the 30. The untrimmed offsets reach 52 mV, so a start inside ±37.5 mV repeated too many searches and was dropped.
+
+## Lane with the merged settle
+
+The lane's clock settle goes through `clock_bench.settle`, so it now runs on the merged netlist at its 20 ps step. `signoff sim signoff/indar.toml lane --corner tt` before (commit 5339649) and after (commit 726ccc1) printed the same 128 compared bits without errors and 2.126 pJ/bit. The settled `vctl` read 0.52782 V against 0.52785 V and the clock path 900.00 ps against 900.03 ps, and through them the smallest eye read 86.56 mV against 86.54 mV, the worst slicer distance 2.556 mV against 2.561 mV and the sampling skew −2.405 ps against −2.418 ps. These moves lie well inside those of the lane's own step change (0.04 mV of eye and 0.33 ps of skew, section "Lane transient step").
+
+## Lane transient settings
+
+The lane transient was rerun by hand from the folder of `signoff sim signoff/indar.toml lane --corner tt` (commit 5339649, extracted receiver), with every other deck and the logic's training read from that run, so each trial changes the transient alone. The unchanged deck printed all 105 figures of the signoff run, digit for digit. It takes 10,186 time points and 36,220 Newton iterations over 88.25 ns.
+
+| Setting | Time points | Iterations | CPU time | Ratio |
+|---|---|---|---|---|
+| as run, 10 ps step | 10,186 | 36,220 | 496.3 s | |
+| netlist merged, pair with the row above | 10,186 | 36,212 | 437.4 s | 0.88 |
+| netlist merged, `reltol=2e-3`, pair with the unchanged deck (452.7 s) | 10,091 | 35,066 | 395.9 s | 0.87 |
+| netlist merged, 12.5 ps step | | | more than 915 s, stopped | |
+
+The merged netlist removes 134 of the lane's 1021 transistor instances (the receiver's fingers and dummies), since the lane's schematic leaves hold no parallel transistors. With the CTLE's short switches kept as drawn, every printed figure of the lane read the same to the sixth digit. `reltol=2e-3` moved the smallest eye by 0.06 mV, the worst slicer distance by 0.04 mV (0.08 mV on one slicer), the sampling skew by 0.03 ps and the energy by 0.00003 pJ/bit, with 0 errors in 128 bits. The 12.5 ps step was stopped after it had used 15 CPU-minutes, twice the run at 10 ps, so the lane keeps 10 ps. `reltol=2e-3` adds little to the merged netlist, and neither setting reaches a fifth, so the lane transient is bound by its time points at the 10 ps step. The lane deck takes the merged netlist with `merged=True` in its call of `Workspace.preamble`.
+
+## Mismatch samples
+
+`clock_mismatch` keeps the netlist as given, and `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10` printed the same figures before (samples 1 and 2, commit 5339649) and after (all ten, commit 726ccc1). No cut of these runs was found that keeps every draw. The step and tolerance trials above move the settled figures by more than they save, and the 160 ns stop is set by the approach (section "Faster loop and shorter clock runs"). A held `vctl` start was not run. It would shorten the approach, and the window would then lose the tail of the approach that it still holds at 160 ns, which moved six of ten samples by 0.6 ps to 1.6 ps when the stop was cut to 140 ns (same section). On the circuit of commit 5339649, whose bias cell gained a ninth mirror output and so gives every later instance another draw, the ten samples at tt read a worst settled skew of 14.62 ps (sample 3), a sigma of the settled mean of 8.60 ps and |mean| + 3 sigma of 26.3 ps, so row `skew_mismatch_yield` fails at tt on this draw (16.6 ps in the CI run of commit 5bc6605).
+
+## Projection for CI with the merged decks
+
+Scaled by the paired ratios above, the CI run of commit 5bc6605 (144.6 CPU-minutes) loses about 15.3 CPU-minutes in `ramp` (34.5 to 19.2), 3.8 in `clock` (8.7 to 4.9), 2.3 in the settle of `signoff/clkrx.toml` (5.4 to 3.1), 2.2 with the pump-swap fault, which reruns that settle (5.3 to 3.1), and 1.4 in `offset` (10.0 to 8.6). The lane's settle (four runs with `lane_short`) and the model's clock-path runs lose about 3 more, about 28 CPU-minutes in all, which leaves about 117 CPU-minutes (about 126 from the run of 154.5). The merged netlist in the lane transient would take about 3 more. Every clock settle that the phase addition adds to the model and lane runs costs about 0.57 of what it would have. No CI run has been made on these changes.
