@@ -337,7 +337,7 @@ The threshold searches now start inside the range that the bisection over the wh
 
 ## Lane with the merged settle
 
-The lane's clock settle goes through `clock_bench.settle`, so it now runs on the merged netlist at its 20 ps step. `signoff sim signoff/indar.toml lane --corner tt` before (commit 5339649) and after (commit 726ccc1) printed the same 128 compared bits without errors and 2.126 pJ/bit. The settled `vctl` read 0.52782 V against 0.52785 V and the clock path 900.00 ps against 900.03 ps, and through them the smallest eye read 86.56 mV against 86.54 mV, the worst slicer distance 2.556 mV against 2.561 mV and the sampling skew −2.405 ps against −2.418 ps. These moves lie well inside those of the lane's own step change (0.04 mV of eye and 0.33 ps of skew, section "Lane transient step").
+The lane's clock settle goes through `clock_bench.settle`, so it now runs on the merged netlist at its 20 ps step. `signoff sim signoff/indar.toml lane --corner tt` before (commit 5339649) and after (commit 726ccc1) printed the same 128 compared bits without errors and 2.126 pJ/bit. The settled `vctl` read 0.52782 V against 0.52785 V and the clock path 900.00 ps against 900.03 ps, and through them the smallest eye read 86.56 mV against 86.54 mV, the worst slicer distance 2.556 mV against 2.561 mV and the sampling skew −2.405 ps against −2.418 ps. These moves lie well inside those of the lane's own step change (0.04 mV of eye and 0.33 ps of skew, section "Lane transient step"). The model bench's clock-path run uses the same deck. `signoff sim signoff/indar.toml model --corner tt`, before and after side by side, took 211.1 s and 209.4 s, and its figures moved by 0.015 ps at most (loop-off clock path 847.92 ps, aperture 28.278 ps against 28.281 ps, timing margin 0.135911 UI against 0.135912 UI).
 
 ## Lane transient settings
 
