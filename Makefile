@@ -56,6 +56,11 @@ mismatch-ss:
 	signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j $(JOBS) --out build/mismatch_ss
 	cat build/mismatch_ss/spec/table.md
 
+# phase interpolator bench at typical, every code into the drawn clock receiver
+.PHONY: clkpi
+clkpi: layout
+	signoff sim signoff/indar.toml clkpi --corner tt --out build/clkpi/tt
+
 # RTL lint; any warning of either tool fails, and every flip-flop must have its reset
 lint:
 	verilator --lint-only -Wall --top-module rx_logic $(RTL)

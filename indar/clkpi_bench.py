@@ -13,10 +13,10 @@ from .measure import MeasureError, crossings, trace
 from .model import EDGE
 
 CODES         = 64
-HOLD          = 2             # periods a code in the sweep
-LONG_HOLD     = 8             # after the steps that switch the widest devices
-LONG_CODES    = (8, 16, 48)   # and the last step, 63 to 0
-LEAD          = 4             # periods at the first code before the first step
+HOLD          = 3             # periods a code in the sweep
+LONG_HOLD     = 5             # after the steps that switch the widest devices
+LONG_CODES    = (16, 48)      # and the last step, 63 to 0
+LEAD          = 3             # periods at the first code before the first step
 CODE_EDGE     = 50e-12        # rise and fall of the code pins
 SETTLE_BAND   = 2e-12
 SUPPLY_CODES  = (0, 16, 32, 48)
@@ -237,18 +237,24 @@ def steps(phases):
 def count_faults(rising, falling, period=T, short=SHORT, long=LONG):
     """Extra and missing crossings of a clock over a run.
 
-    With phase steps far below half a period, consecutive crossings of one direction lie
-    close to a period apart. An interval shorter than short periods holds a crossing too
-    many, and one longer than long periods has lost one or more.
+    With phase steps far below half a period, the crossings of one direction lie close
+    to a period apart. A crossing within short periods of the last one kept is extra and
+    is not kept; a gap of more than long periods has lost crossings.
     """
     extra = missing = 0
     for edges in (rising, falling):
         edges = numpy.asarray(edges, dtype=float)
         if edges.size < 2:
             raise PhaseError("fewer than two crossings of one direction")
-        gaps = numpy.diff(edges) / period
-        extra += int(numpy.count_nonzero(gaps < short))
-        missing += int(numpy.sum(numpy.round(gaps[gaps > long]) - 1))
+        kept = edges[0]
+        for edge in edges[1:]:
+            gap = (edge - kept) / period
+            if gap < short:
+                extra += 1
+                continue
+            if gap > long:
+                missing += int(round(gap)) - 1
+            kept = edge
     return extra, missing
 
 
@@ -493,15 +499,16 @@ def noise(ws, codes=(0, 8)):
     return largest
 
 
-def phases(workspace, codes):
+def phases(workspace, codes=range(CODES), loads=False):
     """phi(c) in ps against code 0 at the workspace's corner, for the codes given.
 
-    The deck is the bench's own, clkrx without the lane's clock load. The codes run in
-    the order given after code 0, two periods each.
+    The deck is the bench's own: the pads drive clkpi, and clkrx runs with its loop held
+    off, without the lane's clock load unless loads is set. The codes are visited in
+    rising order from code 0, a few periods each, and phi(c) is read from the last
+    rising edge of clkb in each.
     """
-    codes = [int(code) for code in codes]
-    order = [0] + [code for code in codes if code != 0]
-    wave = simulate(workspace, "clkpi_phases", order, hold=HOLD)
+    order = sorted({0, *(int(code) for code in codes)})
+    wave = simulate(workspace, "clkpi_phases", order, hold=HOLD, loads=loads)
     settled, _ = segment_delays(wave, order, count=1)
     nominal = numpy.array(order) * T / CODES
     phase = nominal + numpy.mod(settled - settled[0] - nominal + T / 2, T) - T / 2
