@@ -499,13 +499,13 @@ def noise(ws, codes=(0, 8)):
     return largest
 
 
-def phases(workspace, codes=range(CODES), loads=False):
+def phases(workspace, codes=range(CODES), loads=True):
     """phi(c) in ps against code 0 at the workspace's corner, for the codes given.
 
     The deck is the bench's own: the pads drive clkpi, and clkrx runs with its loop held
-    off, without the lane's clock load unless loads is set. The codes are visited in
-    rising order from code 0, a few periods each, and phi(c) is read from the last
-    rising edge of clkb in each.
+    off and, by default, the lane's slicer and divider load, which moves phi(c) by more
+    than a picosecond. The codes are visited in rising order from code 0, a few periods
+    each, and phi(c) is read from the last rising edge of clkb in each.
     """
     order = sorted({0, *(int(code) for code in codes)})
     wave = simulate(workspace, "clkpi_phases", order, hold=HOLD, loads=loads)
