@@ -9,7 +9,7 @@ import numpy
 
 from . import spice
 from .clock_bench import CLOCK_DELAY, CLOCK_EMF, T, enable_source, supply_source
-from .measure import MeasureError, crossings, trace
+from .measure import MeasureError, crossings
 from .model import EDGE
 
 CODES         = 64
@@ -121,7 +121,7 @@ def front():
     loads = "\n".join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused))
     start = CLOCK_DELAY + EDGE + half / 2
     return f"""* The clock starts from zero differential in the middle of its first high
-* half, so that the output coupling of clkpi starts at its mean.
+* half, as the operating point has it, so clkpi starts near its mean.
 vckq ckq 0 pulse(-1 1 {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
 vcks cks 0 pwl(0 0 {start:.6e} 0 {start + EDGE / 2:.6e} 1)
 bckp ckp 0 v=0.8+{CLOCK_EMF / 2}*v(ckq)*v(cks)

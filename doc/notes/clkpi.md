@@ -44,7 +44,9 @@ The figures below come from `signoff sim signoff/indar.toml clkpi --corner X --o
 
 The phase change over the supply is judged at the `clkrx` input, where it belongs to `clkpi`. At `clkb` the receiver's own delay adds 60 ps to 77 ps, the loop-off movement that the clock benches already hold. The jitter is the rms differential noise at the `clkrx` input from `.noise` (1 MHz to 20 GHz) at the input's crossing, the larger of codes 0 and 8, over the slowest output slope of the sweep.
 
-`phases(workspace, codes=range(64), loads=True)` in `indar/clkpi_bench.py` returns φ(c) in ps for other benches. It runs the bench's own deck over the codes in rising order, three periods a code, so all 64 codes cost about one sweep (section 5). The lane's clock load on `clkrx` (three slicers and the divider on each phase, with the spines) moved φ(c) by up to 1.27 ps on the schematic of `clkrx` at tt (codes 0 to 56 in steps of 8, and 63), so the function includes it unless told otherwise, and the bench's own rows run without it.
+`phases(workspace, codes=range(64), loads=True)` in `indar/clkpi_bench.py` returns φ(c) in ps for other benches. It runs the bench's own deck over the codes in rising order, three periods a code, so all 64 codes cost about one sweep (section 5). The lane's clock load on `clkrx` (three slicers and the divider on each phase, with the spines) moved φ(c) by up to 1.27 ps on the schematic of `clkrx` at tt (codes 0 to 56 in steps of 8, and 63), so the function includes it unless told otherwise, and the bench's own rows run without it. One call over all 64 codes with that load took 197 CPU-s on the schematic of `clkrx` at tt, on the busy machine of section 5.
+
+The planted fault `tests/faults/pi_unit_bit.patch` steers unit 2 from code bit 1 in place of bit 0. On a patched copy of commit 8f2a949 the same command at tt read a largest step of 60.2 ps, so `pi_step_max_tt` fails.
 
 ## 3. Design failures on the way
 
