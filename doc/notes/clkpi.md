@@ -80,4 +80,4 @@ On the first, AC-coupled design, a quadrature network with four times the capaci
 
 ## 5. Cost
 
-One bench run costs 4.85 to 5.23 CPU-minutes (user time of the signoff sim, extraction of `clkrx` included) on this machine with every core busy, which the shared machine was throughout. The sweep is 201 periods (314 ns) and took 313 s to 334 s of wall time there, beside 16 periods at each supply end and two `.noise` runs. This is above the 2 CPU-minutes of the plan, as far as a busy machine can tell. The sweep cannot drop to two periods a code without reading the edge that the `clkrx` memory moves (section 3), and a 40 ps time step moved φ(c) by 7 ps against 20 ps.
+One bench run cost 4.85 to 5.23 CPU-minutes (user time of the signoff sim, extraction of `clkrx` included) at the three corners run together on this shared machine with every core busy, and 5.34 CPU-minutes at tt alone at a load of about six. The sweep is 201 periods (314 ns) and took 238 s of wall time in that last run, beside 16 periods at each supply end (29 s and 30 s) and two `.noise` runs (7 s each). That is above the 2 CPU-minutes of the plan for the sweep, as far as a busy machine can tell. Two periods a code would cut the sweep by a third but read the edge that the `clkrx` memory moves (section 3), and a 40 ps time step moved φ(c) by 7 ps against a 20 ps step.
