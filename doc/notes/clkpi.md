@@ -50,7 +50,7 @@ The planted fault `tests/faults/pi_unit_bit.patch` steers unit 2 from code bit 1
 
 ## 3. Design failures on the way
 
-**Bench clock started away from zero.** The first deck started the clock at its low level, and the AC-coupled output of the first version started 0.25 V off its mean, so `clkrx` did not toggle for tens of nanoseconds. The bench now starts the clock from zero differential in the middle of a high half, as the bench transmitter holds its data source.
+**Bench clock started away from zero.** The first deck started the clock at its low level, and the AC-coupled output of the first version started 0.25 V off its mean, so `clkrx` did not toggle for tens of nanoseconds. The bench now holds the clock at zero differential for the operating point, as it does its data source, and starts it in the middle of a high half.
 
 **Miller kick of the `clkrx` input.** `ck_n` drives the input device whose drain swings rail to rail, so its kick lands on one side only. From a 1 kΩ source it flattened the top of `out_n` and read −17 ps of duty error at codes 0 and 8, against 1 ps to 4 ps with 80 fF in place of `clkrx`. Short interpolator pairs, which leave less capacitance on the outputs, and a 40 fF shunt on `out_n` keep the duty within −15.5 ps to 4.7 ps.
 
