@@ -140,7 +140,7 @@ def deck(ws, name, codes, hold=HOLD, lead=LEAD, vdd="{vdd}", loads=False, probes
     """clkpi between the pads and clkrx, clkrx's loop held off, the codes in turn."""
     starts, stop = schedule(codes, hold, lead)
     return f"""INDAR phase interpolator bench, {name}
-{ws.preamble()}
+{ws.preamble(merged=True)}
 * supply, clkpi measured apart
 {supply_source(vdd)}
 vpi  vdd vpi 0
@@ -459,7 +459,7 @@ def noise_deck(ws, code, name):
     pins = "\n".join(f"vph{bit} phase{bit} 0 {{vdd * {(level >> bit) & 1}}}" for bit in range(6))
     unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
     return f"""INDAR phase interpolator noise, {name}
-{ws.preamble()}
+{ws.preamble(merged=True)}
 .option sparse
 vdd  vdd 0 {{vdd}}
 vckp ckp 0 dc 0.8 ac 0.5
