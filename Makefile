@@ -5,7 +5,7 @@ PYTHON     ?= python3
 JOBS       ?= 2
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_SHORT := lane-short-tt lane-short-ss lane-short-ff
-RTL        := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_seq.sv rx_regs.sv rx_logic.sv)
+RTL        := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_phase.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
 .PHONY: all layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
 

@@ -2,6 +2,7 @@
 # training.py : RTL training and word check around the link model
 # ----------------------------------------------------------------------------
 import json
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,7 @@ from . import symbols
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "logic" / "rtl"
 TESTBENCH = ROOT / "logic" / "tb"
-MODULES = ["rx_decode", "rx_gearbox", "rx_prbs", "rx_cal", "rx_seq", "rx_regs", "rx_logic"]
+MODULES = ["rx_decode", "rx_gearbox", "rx_prbs", "rx_cal", "rx_phase", "rx_seq", "rx_regs", "rx_logic"]
 TOP = "rx_logic"
 CASES = "training_tests"
 TIMESCALE = ("1ns", "1fs")
@@ -23,6 +24,13 @@ SLICERS = 6
 PATTERN = 127               # PRBS7 symbols in one period of the stream
 ROUTES = {"short": 0, "long": 1}
 TARGETS = (192, 128, 64)    # ones in 254 decisions inside each eye
+
+UI = PERIOD_NS * 1e-9 / 4   # s, four symbols a clk320 cycle
+GRID = 64                   # waveform samples a UI
+CODES = 64                  # interpolator codes over one clock period
+SWEEP = 32                  # codes over one UI, the span that phase training sweeps
+FRACTIONS = (2, 4, 6, 7)    # eighths of the largest eye height, TOL[9:8] = 0 to 3
+HEIGHT_MIN = 4              # DAC codes of eye height below which phase training fails
 
 
 # ----------------------------------------------------------------------------
@@ -36,9 +44,23 @@ class Link:
     slicer_offset: numpy.ndarray
     noise: float            # V rms
     seed: int
+    waveform: dict = None   # boost -> 127 * 64 slicer-input voltages a UI/64 apart from symbol 0's start
+    instants: numpy.ndarray = None  # s, even slicers' sampling instant at each of the 64 codes
+    pad: float = 0.0        # s added to every instant, for another pad phase
 
     def __post_init__(self):
         self.levels = {int(boost): numpy.asarray(values, dtype=float) for boost, values in self.levels.items()}
+        if (self.waveform is None) != (self.instants is None):
+            raise ValueError("a phased link needs both waveform and instants")
+        if self.waveform is not None:
+            self.waveform = {int(boost): numpy.asarray(values, dtype=float) for boost, values in self.waveform.items()}
+            self.instants = numpy.asarray(self.instants, dtype=float)
+            for boost, values in self.waveform.items():
+                if values.shape != (PATTERN * GRID,):
+                    raise ValueError(f"boost {boost} needs {PATTERN * GRID} waveform samples, not {values.shape}")
+            if self.instants.shape != (CODES,):
+                raise ValueError(f"instants needs one value for each of the {CODES} codes")
+        self.pad = float(self.pad)
         self.lsb = numpy.asarray(self.lsb, dtype=float)
         self.dac_offset = numpy.asarray(self.dac_offset, dtype=float)
         self.slicer_offset = numpy.asarray(self.slicer_offset, dtype=float)
@@ -52,21 +74,59 @@ class Link:
             raise ValueError("every DAC step must be positive")
 
     def to_dict(self):
-        return {"levels": {str(boost): values.tolist() for boost, values in sorted(self.levels.items())},
+        data = {"levels": {str(boost): values.tolist() for boost, values in sorted(self.levels.items())},
                 "lsb": self.lsb.tolist(), "dac_offset": self.dac_offset.tolist(),
                 "slicer_offset": self.slicer_offset.tolist(), "noise": float(self.noise), "seed": int(self.seed)}
+        if self.phased:
+            data.update(waveform={str(boost): values.tolist() for boost, values in sorted(self.waveform.items())},
+                        instants=self.instants.tolist(), pad=self.pad)
+        return data
 
     @classmethod
     def from_dict(cls, data, **changes):
-        """A link from its dictionary; slicer_offset, noise and seed default to 0, 0 and 1."""
+        """A link from its dictionary; slicer_offset, noise, seed and pad default to 0, 0, 1 and 0."""
         fields = {"slicer_offset": numpy.zeros(SLICERS), "noise": 0.0, "seed": 1}
-        fields.update({key: data[key] for key in ("levels", "lsb", "dac_offset", "slicer_offset", "noise", "seed") if key in data})
+        fields.update({key: data[key] for key in FIELDS if key in data})
         fields.update(changes)
         return cls(**fields)
+
+    @property
+    def phased(self):
+        return self.waveform is not None
+
+    def sampled(self, boost, code):
+        """Slicer inputs of the 127 stream positions at a phase code, from the waveform."""
+        if not self.phased:
+            return self.levels[boost]
+        times = self.instants[code % CODES] + self.pad + numpy.arange(PATTERN) * UI
+        grid = numpy.mod(times / UI * GRID, PATTERN * GRID)
+        below = numpy.floor(grid).astype(int)
+        weight = grid - below
+        values = self.waveform[boost]
+        return values[below] * (1 - weight) + values[(below + 1) % (PATTERN * GRID)] * weight
+
+    def at_phase(self, code):
+        """The phase-independent link that the slicers see at one code.
+
+        The instant can lie whole UIs away from the stream's own positions, so the levels are
+        turned to the position that matches the stream best, as the search counts need no order.
+        """
+        if not self.phased:
+            return self
+        pattern = stream_levels() - 1.5
+        levels = {}
+        for boost in self.waveform:
+            values = self.sampled(boost, code)
+            match = [numpy.dot(numpy.roll(values, -shift), pattern) for shift in range(PATTERN)]
+            levels[boost] = numpy.roll(values, -int(numpy.argmax(match)))
+        return Link(levels, self.lsb, self.dac_offset, self.slicer_offset, self.noise, self.seed)
 
     def thresholds(self, codes):
         """Input-referred threshold of each slicer at the given codes."""
         return self.dac_offset + numpy.asarray(codes, dtype=float) * self.lsb - self.slicer_offset
+
+
+FIELDS = ("levels", "lsb", "dac_offset", "slicer_offset", "noise", "seed", "waveform", "instants", "pad")
 
 
 def read_links(path, **changes):
@@ -203,6 +263,135 @@ def search_estimate(link, boost, searches, seed, tol=1, distance=2):
 
 
 # ----------------------------------------------------------------------------
+# Phase training
+# ----------------------------------------------------------------------------
+def rtl_setting(module, name):
+    """A localparam of the RTL, as an integer: the phase rule's settings live there alone."""
+    text = (RTL / f"{module}.sv").read_text()
+    match = re.search(rf"localparam\s+logic\s+(signed\s+)?\[\d+:0\]\s+{name}\s*=\s*(-?)\s*\d+'s?d(\d+)", text)
+    if match is None:
+        raise RuntimeError(f"{module}.sv sets no {name}")
+    return -int(match.group(3)) if match.group(2) else int(match.group(3))
+
+
+def eye_heights(link, boost, tol=1, active=None):
+    """Noise-free eye height in DAC codes at each of the 64 phase codes, as phase training measures it.
+
+    The height is the narrowest plateau, in codes whose count lies within tol of the target, among
+    the active slicers.
+    """
+    active = range(SLICERS) if active is None else active
+    heights = numpy.empty(CODES, dtype=int)
+    for code in range(CODES):
+        sampled = link.at_phase(code)
+        heights[code] = min(numpy.count_nonzero(numpy.abs(search_counts(sampled, boost, slicer)
+                                                          - TARGETS[slicer % 3]) <= tol) for slicer in active)
+    return heights
+
+
+def passing(height, largest, fraction):
+    return 8 * height >= FRACTIONS[fraction] * largest
+
+
+def cyclic_runs(passes):
+    """(start, length) of each run of passing entries, taken cyclically, from the first failing entry on."""
+    count = len(passes)
+    first = next(index for index in range(count) if not passes[index])
+    runs, start, length = [], 0, 0
+    for step in range(1, count + 1):
+        index = (first + step) % count
+        if passes[index]:
+            start, length = (index, 1) if length == 0 else (start, length + 1)
+        elif length:
+            runs.append((start, length))
+            length = 0
+    return runs
+
+
+def phase_rule(trace, fraction, shift=0):
+    """Code, run width and failure that phase training sets from the eye heights it measured.
+
+    trace holds rows [code, height] in visiting order: eight codes four apart from the first,
+    then two codes at each end of the widest run. The run's ends move by the codes that pass
+    between the coarse ones, and its centre, rounded down, plus shift is the trained code.
+    """
+    if len(trace) < 8:
+        raise ValueError("phase training measures eight coarse codes first")
+    base = trace[0][0]
+    coarse = [height for _, height in trace[:8]]
+    if [(code - base) % CODES for code, _ in trace[:8]] != list(range(0, SWEEP, 4)):
+        raise ValueError("the coarse codes are not four apart from the first")
+    largest = max(coarse)
+    if largest < HEIGHT_MIN:
+        return {"phase": 0, "width": 0, "fail": True}
+    passes = [passing(height, largest, fraction) for height in coarse]
+    if all(passes):
+        return {"phase": (base + 4 * coarse.index(largest) + shift) % CODES, "width": SWEEP, "fail": False}
+    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
+    if len(trace) != 12:
+        raise ValueError("phase training measures four edge codes after the coarse ones")
+    first, last = 4 * start, (4 * (start + length - 1)) % SWEEP
+    expected = [first - 2, None, last + 2, None]
+    extras = []
+    for side, sign in ((0, -1), (2, 1)):
+        near, far = trace[8 + side], trace[9 + side]
+        near_pass, far_pass = passing(near[1], largest, fraction), passing(far[1], largest, fraction)
+        expected[side + 1] = expected[side] + sign * (1 if near_pass else -1)
+        for row, position in ((near, expected[side]), (far, expected[side + 1])):
+            if (row[0] - base) % CODES != position % SWEEP:
+                raise ValueError(f"edge code {row[0]} is not the one that the rule visits")
+        extras.append((3 if far_pass else 2) if near_pass else (1 if far_pass else 0))
+    left, right = extras
+    if length == 7 and left + right > 3:
+        right = 3 - left
+    reach = 4 * length - 4 + left + right
+    centre = (first - left + reach // 2) % SWEEP
+    return {"phase": (base + centre + shift) % CODES, "width": reach + 1, "fail": False}
+
+
+def phase_visits(heights, fraction, base=0):
+    """The rows [code, height] that phase training visits on noise-free heights of the 64 codes."""
+    heights = numpy.asarray(heights)
+    row = lambda position: [(base + position) % CODES, int(heights[(base + position) % CODES])]
+    trace = [row(position) for position in range(0, SWEEP, 4)]
+    coarse = [height for _, height in trace]
+    largest = max(coarse)
+    passes = [passing(height, largest, fraction) for height in coarse]
+    if largest < HEIGHT_MIN or all(passes):
+        return trace
+    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
+    for position, sign in ((4 * start, -1), (4 * (start + length - 1), 1)):
+        near = (position + 2 * sign) % SWEEP
+        trace.append(row(near))
+        far = near + sign if passing(trace[-1][1], largest, fraction) else near - sign
+        trace.append(row(far % SWEEP))
+    return trace
+
+
+def widest_run(heights, fraction, largest=None):
+    """First and last code (cyclic) of the widest run of codes whose height passes against largest."""
+    largest = max(heights) if largest is None else largest
+    passes = [passing(height, largest, fraction) for height in heights]
+    if all(passes):
+        return 0, len(heights) - 1
+    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
+    return start, (start + length - 1) % len(heights)
+
+
+def instant(link, code):
+    """Sampling instant of the even slicers at a code, the pad phase included."""
+    return float(link.instants[code % CODES] + link.pad)
+
+
+def window_margins(link, code, window):
+    """Early and late margin (s) of the instant at a code inside the window, taken modulo one UI."""
+    early, late = window
+    middle = 0.5 * (early + late)
+    shifted = middle + ((instant(link, code) - middle + UI / 2) % UI - UI / 2)
+    return shifted - early, late - shifted
+
+
+# ----------------------------------------------------------------------------
 # Simulator runs
 # ----------------------------------------------------------------------------
 _built = {}
@@ -265,25 +454,32 @@ def _run_case(folder, testcase, case):
 
 
 def train(link, route, folder, **case):
-    """Bring-up of the RTL on the link: codes, timeout, search_fail, ready, boost and cycles.
+    """Bring-up of the RTL on the link: codes, flags, ready, boost, cycles and the phase.
 
-    case may set boost (a BOOST write, [2:0] short and [5:3] long), tol, position (the stream's
+    case may set boost (a BOOST write, [2:0] short and [5:3] long), tol, fraction (TOL[9:8]),
+    phase (a code set in manual mode, so that the phase is not trained), position (the stream's
     first symbol), limit (clk320 cycles allowed for the sequence) and trace, which adds the
-    search's ones-counters of every slicer at each code as rows [code, [six counts]].
+    search's ones-counters of every slicer at each code as rows [code, [six counts]] and the
+    phase training's eye height at each code it measured as rows [code, height].
     """
     if route not in ROUTES:
         raise ValueError(f"route must be one of {sorted(ROUTES)}")
-    unknown = set(case) - {"boost", "tol", "position", "limit", "trace"}
+    unknown = set(case) - {"boost", "tol", "fraction", "phase", "position", "limit", "trace"}
     if unknown:
         raise ValueError(f"unknown training settings {sorted(unknown)}")
+    if case.get("phase") is not None and not 0 <= case["phase"] < CODES:
+        raise ValueError(f"the phase code must lie from 0 to {CODES - 1}")
     result = _run_case(folder, "train", {"link": link.to_dict(), "route": ROUTES[route], **case})
     outcome = {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
                "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
-               "boost": int(result["boost"]), "cycles": int(result["cycles"])}
+               "boost": int(result["boost"]), "cycles": int(result["cycles"]), "phase": int(result["phase"]),
+               "phase_fail": bool(result["phase_fail"]), "phase_width": int(result["phase_width"]),
+               "phase_cycles": int(result["phase_cycles"])}
     if case.get("trace"):
         if "trace" not in result:
             raise RuntimeError("the training run returned no search trace")
         outcome["trace"] = result["trace"]
+        outcome["phase_trace"] = [[int(code), int(height)] for code, height in result["phase_trace"]]
     return outcome
 
 

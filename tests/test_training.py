@@ -200,3 +200,111 @@ def test_broken_rtl_fails_to_build(tmp_path, monkeypatch):
 def test_unknown_route_is_refused(tmp_path):
     with pytest.raises(ValueError):
         training.train(flat_link(), "medium", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Phase training rule and phased links
+# ----------------------------------------------------------------------------
+def phased_link(shift=164):
+    """A link whose waveform holds each symbol's level over the whole UI, shift samples late."""
+    link = flat_link()
+    waveform = numpy.roll(numpy.repeat(link.levels[6], training.GRID), shift)
+    instants = (shift + 0.5 + 2 * numpy.arange(training.CODES)) * training.UI / training.GRID
+    return training.Link(link.levels, link.lsb, link.dac_offset, link.slicer_offset, 0.0, 1, {6: waveform}, instants)
+
+
+def test_phased_link_samples_the_waveform():
+    link = phased_link()
+    assert link.phased
+    for code in (0, 7, 31, 40, 63):
+        assert link.sampled(6, code) == pytest.approx(link.levels[6][(numpy.arange(training.PATTERN) + code // 32)
+                                                                     % training.PATTERN])
+    assert training.Link.from_dict(link.to_dict()).sampled(6, 5) == pytest.approx(link.sampled(6, 5))
+    shifted = training.Link.from_dict(link.to_dict(), pad=training.UI)
+    assert shifted.sampled(6, 3) == pytest.approx(link.sampled(6, 35))
+
+
+def test_phased_link_needs_both_fields():
+    link = phased_link()
+    with pytest.raises(ValueError):
+        training.Link(link.levels, link.lsb, link.dac_offset, link.slicer_offset, 0.0, 1, link.waveform, None)
+    with pytest.raises(ValueError):
+        training.Link(link.levels, link.lsb, link.dac_offset, link.slicer_offset, 0.0, 1, {6: numpy.zeros(10)},
+                      link.instants)
+
+
+def test_phase_settings_come_from_the_rtl():
+    assert training.rtl_setting("rx_regs", "FRACTION_RESET") in range(4)
+    assert -8 <= training.rtl_setting("rx_phase", "CENTRE_SHIFT") <= 8
+    with pytest.raises(RuntimeError):
+        training.rtl_setting("rx_phase", "NOT_A_SETTING")
+
+
+def test_cyclic_runs_join_across_the_end():
+    assert training.cyclic_runs([1, 1, 0, 0, 1, 0, 1, 1]) == [(4, 1), (6, 4)]
+    assert training.cyclic_runs([0, 1, 1, 0]) == [(1, 2)]
+
+
+def ideal_centre(heights, fraction):
+    """Centre, rounded down, of the widest cyclic run over the 32 codes against the largest coarse height."""
+    first, last = training.widest_run(heights[:32], fraction, max(heights[:32:4]))
+    length = (last - first) % 32 + 1
+    return (first + (length - 1) // 2) % 32, length
+
+
+@pytest.mark.parametrize("fraction", range(4))
+def test_phase_rule_finds_the_run_centre_of_smooth_eyes(fraction):
+    random = numpy.random.default_rng(fraction)
+    for _ in range(200):
+        peak, spread, skew = random.uniform(0, 32), random.uniform(2, 9), random.uniform(0.5, 2)
+        offset = (numpy.arange(32) - peak + 16) % 32 - 16
+        heights = numpy.round(40 * numpy.exp(-(offset / numpy.where(offset < 0, spread, spread * skew)) ** 2))
+        heights = numpy.tile(heights.astype(int), 2)
+        if heights.max() < training.HEIGHT_MIN:
+            continue
+        base = int(random.integers(64))
+        trace = training.phase_visits(heights, fraction, base)
+        result = training.phase_rule(trace, fraction)
+        centre, length = ideal_centre(numpy.roll(heights, -base), fraction)
+        assert not result["fail"]
+        assert result["width"] == length
+        assert result["phase"] == (base + centre) % 64
+
+
+def test_phase_rule_fails_a_closed_eye_and_takes_the_largest_of_a_flat_one():
+    closed = training.phase_visits(numpy.full(64, 3), 1)
+    assert len(closed) == 8 and training.phase_rule(closed, 1)["fail"]
+    heights = numpy.full(64, 20)
+    heights[8::32] = 22
+    flat = training.phase_visits(heights, 1, base=4)
+    assert training.phase_rule(flat, 1) == {"phase": 8, "width": 32, "fail": False}
+    assert training.phase_rule(flat, 1, shift=-2)["phase"] == 6
+
+
+def test_phase_rule_refuses_a_trace_it_did_not_visit():
+    heights = numpy.tile(numpy.array([0] * 12 + [20] * 8 + [0] * 12), 2)
+    trace = training.phase_visits(heights, 1)
+    trace[9][0] += 1
+    with pytest.raises(ValueError):
+        training.phase_rule(trace, 1)
+
+
+def test_window_margins_wrap_by_one_unit_interval():
+    link = phased_link()
+    window = (link.instants[10] - 30e-12, link.instants[10] + 50e-12)
+    early, late = training.window_margins(link, 10, window)
+    assert (early, late) == pytest.approx((30e-12, 50e-12))
+    assert training.window_margins(link, 42, window) == pytest.approx((30e-12, 50e-12))
+    moved = training.Link.from_dict(link.to_dict(), pad=3 * training.UI + 10e-12)
+    assert training.window_margins(moved, 10, window) == pytest.approx((40e-12, 40e-12))
+
+
+def test_eye_heights_follow_the_phase():
+    link = phased_link()
+    heights = training.eye_heights(link, 6)
+    assert heights.shape == (64,) and len(set(heights.tolist())) == 1 and heights[0] > 4
+
+
+def test_training_refuses_a_phase_code_out_of_range(tmp_path):
+    with pytest.raises(ValueError):
+        training.train(flat_link(), "long", tmp_path, phase=64)

@@ -1,11 +1,13 @@
 // ----------------------------------------------------------------------------
-// rx_cal.sv : offset calibration and threshold search, six slicers
+// rx_cal.sv : offset calibration, eye probe and threshold search
 // ----------------------------------------------------------------------------
 module rx_cal (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] data,
     input  logic        cal_start,
+    input  logic        phase_start,
+    input  logic        probe_start,
     input  logic        search_start,
     input  logic        expire,
     input  logic        halt,
@@ -13,6 +15,7 @@ module rx_cal (
     output logic [47:0] codes,
     output logic [5:0]  timeout,
     output logic [5:0]  search_fail,
+    output logic [47:0] widths,
     output logic        done
 );
 
@@ -34,12 +37,19 @@ module rx_cal (
     localparam logic [7:0] CODE_LOWEST  = 8'h00;
     localparam logic [7:0] CODE_ZERO    = 8'h80;
     localparam logic [7:0] CODE_HIGHEST = 8'hFF;
+    localparam logic [7:0] CODE_PROBE   = 8'h7F;     // first trial of each edge
 
     typedef enum logic [2:0] {IDLE, SETTLE, COUNT, EVAL, FINISH} state_t;
 
     state_t     state;
     logic [7:0] tick;
     logic       searching;
+    logic       probing;
+    logic [7:0] probe_bit;
+    logic       probe_high;
+    logic       probe_judge;
+    logic [7:0] probe_fill;
+    logic       probe_last;
     logic [7:0] sweep;
     logic [7:0] following;
     logic       sweep_end;
@@ -54,6 +64,7 @@ module rx_cal (
             state     <= IDLE;
             tick      <= 8'd0;
             searching <= 1'b0;
+            probing   <= 1'b0;
             sweep     <= CODE_LOWEST;
             following <= CODE_LOWEST + 8'd1;
             sweep_end <= 1'b0;
@@ -62,6 +73,9 @@ module rx_cal (
             measure   <= 1'b0;
             finish    <= 1'b0;
             done      <= 1'b0;
+            probe_bit   <= 8'h80;
+            probe_high  <= 1'b0;
+            probe_judge <= 1'b0;
         end else begin
             // Taken from sweep a cycle late, which is safe because sweep holds for a window
             following <= sweep + 8'd1;
@@ -71,12 +85,24 @@ module rx_cal (
             measure   <= 1'b0;
             finish    <= 1'b0;
             done      <= 1'b0;
+            probe_judge <= 1'b0;
+
+            // Edge search: the low edge first, then the high edge, one bit a window from the MSB
+            if (probe_start) begin
+                probe_bit  <= 8'h80;
+                probe_high <= 1'b0;
+            end else if (probe_judge) begin
+                probe_bit  <= probe_last ? 8'h80 : probe_bit >> 1;
+                probe_high <= probe_high || probe_last;
+            end
+
             if (halt) begin
                 state <= IDLE;
-            end else if (cal_start || search_start) begin
+            end else if (cal_start || search_start || probe_start) begin
                 state     <= SETTLE;
                 tick      <= 8'd0;
                 searching <= search_start && !cal_start;
+                probing   <= probe_start && !search_start && !cal_start;
                 sweep     <= CODE_LOWEST;
             end else if (expire && state != IDLE) begin
                 state <= IDLE;
@@ -97,9 +123,15 @@ module rx_cal (
                         end
                     end
                     EVAL: begin
-                        tick  <= 8'd0;
-                        judge <= searching;
-                        if (searching) begin
+                        tick        <= 8'd0;
+                        judge       <= searching;
+                        probe_judge <= probing;
+                        if (probing) begin
+                            if (probe_high && probe_last)
+                                state <= FINISH;
+                            else
+                                state <= SETTLE;
+                        end else if (searching) begin
                             if (sweep_end) begin
                                 state <= FINISH;
                             end else begin
@@ -116,7 +148,7 @@ module rx_cal (
                     FINISH: begin
                         tick    <= tick + 8'd1;
                         measure <= tick == 8'd0;
-                        finish  <= tick == FINISH_LAST - 8'd1;
+                        finish  <= tick == FINISH_LAST - 8'd1 && searching;
                         if (tick == FINISH_LAST) begin
                             state <= IDLE;
                             done  <= 1'b1;
@@ -127,6 +159,9 @@ module rx_cal (
             end
         end
     end
+
+    assign probe_last = probe_bit == 8'd1;
+    assign probe_fill = (probe_bit - 8'd1) >> 1;
 
     // ------------------------------------------------------------------------
     // Counter and search per slicer
@@ -167,6 +202,11 @@ module rx_cal (
         logic       passed;
         logic       cut_short;
 
+        logic       advance;
+        logic [7:0] edge_low, edge_high;
+        logic [7:0] low_next, high_next;
+        logic [7:0] width;
+
         // Two decisions a cycle
         assign early = data[3 * PHASE + INDEX];
         assign late  = data[3 * (PHASE + 2) + INDEX];
@@ -178,13 +218,41 @@ module rx_cal (
         assign trial       = sar | (8'd1 << position);
         assign kept        = mostly_ones ? trial : sar;
 
-        // A calibration time-out arrives with the search start and flags an unfinished slicer
         assign cut_short = expire && step != STEP_DONE;
 
         // Longest run of codes within tolerance, the lowest on a tie. A noisy count can step
         // out of tolerance and back at a plateau edge, so the short runs there are dropped.
         assign in_tolerance = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
                                                : (TARGET - ones <= {3'd0, tol});
+
+        // Eye probe: edge_low counts the codes above the plateau's count band and edge_high the
+        // codes at or above its lower end, so the plateau spans edge_high - edge_low codes. The
+        // trial code of a bit is the result so far with every lower bit set, which needs no adder.
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                advance <= 1'b0;
+            else if (evaluate)
+                advance <= probe_high ? ones >= TARGET - {3'd0, tol} : ones > TARGET + {3'd0, tol};
+        end
+
+        assign low_next  = edge_low  | ((advance && !probe_high) ? probe_bit : 8'd0);
+        assign high_next = edge_high | ((advance &&  probe_high) ? probe_bit : 8'd0);
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                edge_low  <= 8'd0;
+                edge_high <= 8'd0;
+                width     <= 8'd0;
+            end else if (probe_start) begin
+                edge_low  <= 8'd0;
+                edge_high <= 8'd0;
+            end else if (probe_judge) begin
+                edge_low  <= low_next;
+                edge_high <= high_next;
+            end else if (measure && probing) begin
+                width <= (edge_high > edge_low) ? edge_high - edge_low : 8'd0;
+            end
+        end
 
         // The evaluation of a code is registered at the end of its window and the run is
         // updated one cycle later, in the first settling cycle of the next code
@@ -244,7 +312,7 @@ module rx_cal (
             if (!rst_n) begin
                 centre  <= CODE_ZERO;
                 centred <= 1'b0;
-            end else if (measure) begin
+            end else if (measure && searching) begin
                 centre  <= middle;
                 centred <= passed;
             end
@@ -277,14 +345,20 @@ module rx_cal (
                     flag_time <= 1'b0;
                     flag_fail <= 1'b0;
                     code      <= CODE_LOWEST;
-                end else if (search_start) begin
-                    flag_fail <= 1'b0;
-                    code      <= (flag_time || cut_short) ? CODE_ZERO : CODE_LOWEST;
+                // A calibration time-out arrives with the phase step and flags an unfinished slicer
+                end else if (phase_start) begin
                     if (cut_short) begin
                         step      <= STEP_DONE;
                         flag_time <= 1'b1;
                         cal_code  <= CODE_ZERO;
+                        code      <= CODE_ZERO;
                     end
+                end else if (search_start) begin
+                    flag_fail <= 1'b0;
+                    code      <= flag_time ? CODE_ZERO : CODE_LOWEST;
+                end else if (probe_start) begin
+                    if (!flag_time)
+                        code <= CODE_PROBE;
 
                 // Search time-out from the sequence
                 end else if (expire && searching && state != IDLE) begin
@@ -294,7 +368,7 @@ module rx_cal (
                     end
 
                 // Offset calibration
-                end else if (evaluate && !searching && step != STEP_DONE) begin
+                end else if (evaluate && !searching && !probing && step != STEP_DONE) begin
                     if (step == STEP_LOW) begin
                         low_ok <= mostly_ones;
                         step   <= STEP_HIGH;
@@ -325,6 +399,13 @@ module rx_cal (
                         end
                     end
 
+                // Eye probe: both edges of the plateau
+                end else if (probing && !flag_time) begin
+                    if (probe_judge && !probe_high && probe_last)
+                        code <= CODE_PROBE;
+                    else if (probe_judge && !probe_last)
+                        code <= (probe_high ? high_next : low_next) | probe_fill;
+
                 // Threshold search: longest run, four codes or more
                 end else if (searching && !flag_time) begin
                     if (evaluate && !sweep_end)
@@ -347,6 +428,7 @@ module rx_cal (
         assign codes[8 * j +: 8] = code ^ 8'h80;
         assign timeout[j]        = flag_time;
         assign search_fail[j]    = flag_fail;
+        assign widths[8 * j +: 8] = width;
     end
 
 endmodule

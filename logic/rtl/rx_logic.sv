@@ -16,6 +16,7 @@ module rx_logic (
     /* verilator lint_on SYMRSVDWORD */
     output logic [2:0]  boost,
     output logic [47:0] codes,
+    output logic [5:0]  phase,
     output logic [31:0] word,
     output logic        word_valid,
     output logic        word_clk,
@@ -30,10 +31,14 @@ module rx_logic (
     logic [15:0] errors, checked;
     logic        prbs_enable, manual;
     logic [4:0]  tol;
-    logic [47:0] manual_codes, trained_codes;
+    logic [1:0]  fraction;
+    logic [47:0] manual_codes, trained_codes, widths;
+    logic [5:0]  written;
     logic        start, research, counts_clear;
-    logic        busy, cal_start, search_start, expire, halt, cal_done;
+    logic        busy, cal_start, phase_start, search_start, expire, halt, cal_done;
+    logic        probe_start, probe_abort, phase_done, phase_fail;
     logic [5:0]  timeout, search_fail;
+    logic [5:0]  manual_phase, phase_code, phase_width;
 
     // ------------------------------------------------------------------------
     // Reset: asserted at once, released through two flops
@@ -94,14 +99,37 @@ module rx_logic (
         .rst_n        (reset_n),
         .data         (data),
         .cal_start    (cal_start),
+        .phase_start  (phase_start),
+        .probe_start  (probe_start),
         .search_start (search_start),
         .expire       (expire),
-        .halt         (halt),
+        .halt         (halt || phase_start || probe_abort),
         .tol          (tol),
         .codes        (trained_codes),
         .timeout      (timeout),
         .search_fail  (search_fail),
+        .widths       (widths),
         .done         (cal_done)
+    );
+
+    rx_phase u_phase (
+        .clk          (clk320),
+        .rst_n        (reset_n),
+        .start        (phase_start),
+        .halt         (halt),
+        .manual       (manual),
+        .manual_code  (manual_phase),
+        .fraction     (fraction),
+        .probed       (cal_done),
+        .widths       (widths),
+        .active       (~timeout),
+        .probe_start  (probe_start),
+        .probe_abort  (probe_abort),
+        .code         (phase_code),
+        .gray         (phase),
+        .width        (phase_width),
+        .phase_fail   (phase_fail),
+        .done         (phase_done)
     );
 
     rx_seq u_seq (
@@ -110,6 +138,8 @@ module rx_logic (
         .start        (start),
         .research     (research),
         .cal_done     (cal_done),
+        .phase_done   (phase_done),
+        .phase_fail   (phase_fail),
         .timeout      (timeout),
         .search_fail  (search_fail),
         .en           (en),
@@ -117,6 +147,7 @@ module rx_logic (
         .busy         (busy),
         .ready        (ready),
         .cal_start    (cal_start),
+        .phase_start  (phase_start),
         .search_start (search_start),
         .expire       (expire),
         .halt         (halt)
@@ -134,22 +165,32 @@ module rx_logic (
         .reg_rdata    (reg_rdata),
         .busy         (busy),
         .ready        (ready),
+        .phase_fail   (phase_fail),
         .timeout      (timeout),
         .search_fail  (search_fail),
         .codes        (codes),
         .prbs_lock    (prbs_lock),
         .errors       (errors),
         .checked      (checked),
+        .phase_code   (phase_code),
+        .phase_width  (phase_width),
         .prbs_enable  (prbs_enable),
         .manual       (manual),
         .boost        (boost),
         .tol          (tol),
+        .fraction     (fraction),
         .manual_codes (manual_codes),
+        .written      (written),
+        .manual_phase (manual_phase),
         .start        (start),
         .research     (research),
         .counts_clear (counts_clear)
     );
 
-    assign codes = manual ? manual_codes : trained_codes;
+    // In manual a slicer takes its CODE register once written, and the sequence trains the others
+    for (genvar slicer = 0; slicer < 6; slicer++) begin : code_select
+        assign codes[8 * slicer +: 8] = (manual && written[slicer]) ? manual_codes[8 * slicer +: 8]
+                                                                     : trained_codes[8 * slicer +: 8];
+    end
 
 endmodule

@@ -7,6 +7,8 @@ module rx_seq (
     input  logic       start,
     input  logic       research,
     input  logic       cal_done,
+    input  logic       phase_done,
+    input  logic       phase_fail,
     input  logic [5:0] timeout,
     input  logic [5:0] search_fail,
     output logic       en,
@@ -14,19 +16,20 @@ module rx_seq (
     output logic       busy,
     output logic       ready,
     output logic       cal_start,
+    output logic       phase_start,
     output logic       search_start,
     output logic       expire,
     output logic       halt
 );
 
     // ------------------------------------------------------------------------
-    // Step lengths and time-outs in clk320 cycles
+    // Step lengths and time-outs in clk320 cycles; rx_phase times its own step
     // ------------------------------------------------------------------------
     localparam logic [15:0] LOOP_LAST   = 16'd511;      // loop wait, 512 cycles
     localparam logic [15:0] CAL_LAST    = 16'd3071;     // calibration, 16 windows of 160 need 2560
     localparam logic [15:0] SEARCH_LAST = 16'd45055;    // search, 256 windows of 160 need 40960
 
-    typedef enum logic [1:0] {LOOP, CAL, SEARCH, DONE} state_t;
+    typedef enum logic [2:0] {LOOP, CAL, PHASE, SEARCH, DONE} state_t;
 
     state_t      state;
     logic [15:0] count;
@@ -40,12 +43,14 @@ module rx_seq (
             busy         <= 1'b0;
             ready        <= 1'b0;
             cal_start    <= 1'b0;
+            phase_start  <= 1'b0;
             search_start <= 1'b0;
             expire       <= 1'b0;
             halt         <= 1'b0;
         end else begin
             en           <= 1'b1;
             cal_start    <= 1'b0;
+            phase_start  <= 1'b0;
             search_start <= 1'b0;
             expire       <= 1'b0;
             halt         <= 1'b0;
@@ -58,12 +63,12 @@ module rx_seq (
                 busy       <= 1'b1;
                 ready      <= 1'b0;
                 halt       <= 1'b1;
-            end else if (research && (state == SEARCH || state == DONE)) begin
-                state        <= SEARCH;
-                count        <= 16'd0;
-                busy         <= 1'b1;
-                ready        <= 1'b0;
-                search_start <= 1'b1;
+            end else if (research && (state == PHASE || state == SEARCH || state == DONE)) begin
+                state       <= PHASE;
+                count       <= 16'd0;
+                busy        <= 1'b1;
+                ready       <= 1'b0;
+                phase_start <= 1'b1;
             end else begin
                 case (state)
                     LOOP: begin
@@ -77,17 +82,23 @@ module rx_seq (
                     end
                     CAL:
                         if (cal_done || count == CAL_LAST) begin
+                            state       <= PHASE;
+                            count       <= 16'd0;
+                            ctle_short  <= 1'b0;
+                            phase_start <= 1'b1;
+                            expire      <= !cal_done;
+                        end
+                    PHASE:
+                        if (phase_done) begin
                             state        <= SEARCH;
                             count        <= 16'd0;
-                            ctle_short   <= 1'b0;
                             search_start <= 1'b1;
-                            expire       <= !cal_done;
                         end
                     SEARCH:
                         if (cal_done || count == SEARCH_LAST) begin
                             state  <= DONE;
                             busy   <= 1'b0;
-                            ready  <= cal_done && !(|{timeout, search_fail});
+                            ready  <= cal_done && !(|{phase_fail, timeout, search_fail});
                             expire <= !cal_done;
                         end
                     default:

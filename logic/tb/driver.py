@@ -11,23 +11,27 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
-from indar.training import PATTERN, PERIOD_NS, SLICERS
+from indar.training import CODES, PATTERN, PERIOD_NS, SLICERS
 
 # ----------------------------------------------------------------------------
 # Register map
 # ----------------------------------------------------------------------------
-CTRL, BOOST, STATUS, CODE0, TOL, ERRORS, CHECKED = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA, 0xB
+CTRL, BOOST, STATUS, CODE0, TOL, ERRORS, CHECKED, PHASE = 0x0, 0x1, 0x2, 0x3, 0x9, 0xA, 0xB, 0xC
 CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
-STATUS_LOCK = 4
+STATUS_LOCK, STATUS_PHASE_FAIL = 4, 8
 
-SEQUENCE_LIMIT = 60000      # cycles allowed for one bring-up or search
+SEQUENCE_LIMIT = 100000     # cycles allowed for one bring-up, or a phase step and a search
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
 BATCH = 128                 # cycles of decisions worked out at a time
 SYNCHRONISER = 2            # cycles from rst_n rising to the logic leaving reset
-EVAL = 3                    # rx_cal window state that ends a count
+COUNT, EVAL = 2, 3           # rx_cal window states
+SEQUENCE_PHASE = 2          # rx_seq state of the phase step
+PHASE_DECIDE = 4            # rx_phase state that takes a measured eye height
+QUIET = 96                  # cycles from a phase step to the next counting window, at least
 
-OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "word", "word_valid", "word_clk", "ready", "prbs_lock"]
+OUTPUTS = ["reg_rdata", "en", "short", "boost", "codes", "phase", "word", "word_valid", "word_clk", "ready",
+           "prbs_lock"]
 
 
 def signed(code):
@@ -36,6 +40,18 @@ def signed(code):
 
 def unpack_codes(raw):
     return [signed((raw >> (8 * slicer)) & 0xFF) for slicer in range(SLICERS)]
+
+
+def gray_code(code):
+    return code ^ (code >> 1)
+
+
+def binary_code(gray):
+    code = 0
+    while gray:
+        code ^= gray
+        gray >>= 1
+    return code
 
 
 def case_data():
@@ -96,18 +112,21 @@ async def read(dut, address):
 
 def status_fields(status):
     return {"busy": bool(status & 1), "ready": bool(status & 2), "prbs_lock": bool(status & STATUS_LOCK),
-            "timeout": [bool((status >> (3 + slicer)) & 1) for slicer in range(SLICERS)],
-            "search_fail": [bool((status >> (9 + slicer)) & 1) for slicer in range(SLICERS)]}
+            "phase_fail": bool(status & STATUS_PHASE_FAIL),
+            "timeout": [bool((status >> (4 + slicer)) & 1) for slicer in range(SLICERS)],
+            "search_fail": [bool((status >> (10 + slicer)) & 1) for slicer in range(SLICERS)]}
 
 
 # ----------------------------------------------------------------------------
 # Link loop
 # ----------------------------------------------------------------------------
 class Loop:
-    """Drives data_in each cycle from the link's decisions on the codes, boost and short read back.
+    """Drives data_in each cycle from the link's decisions on the codes, boost, short and phase read back.
 
     upset maps a DAC code to a shift (V) of a slicer's input while that slicer sits at the code
-    and its input is not shorted.
+    and its input is not shorted. The loop also keeps every phase step and counting window, and
+    stop() fails if a step moved the code by more than one or a window began within QUIET cycles
+    of a step.
     """
 
     def __init__(self, dut, link, position=None, trace=False, upset=None):
@@ -118,14 +137,19 @@ class Loop:
         self.random = numpy.random.default_rng(link.seed)
         first = int(self.random.integers(PATTERN))
         self.position = first if position is None else int(position) % PATTERN
-        self.levels = {boost: numpy.asarray(values) for boost, values in link.levels.items()}
+        self.boosts = set(link.waveform if link.phased else link.levels)
         self.limits = {}
         self.noise = numpy.zeros(0)
         self.noise_index = 0
         self.cycles = 0
         self.unmodelled = 0
-        self.outputs = [0, 0, 0]
+        self.outputs = [0, 0, 0, 0]
         self.tasks = []
+        self.sampled = {}
+        self.steps = []             # [cycle, code before, code after, pins changed]
+        self.windows = []           # cycle at which each counting window began
+        self.phase_trace = []       # [code, eye height] at each code that phase training measured
+        self.phase_steps = []       # first and last cycle of each phase step, and its first trace row
 
     def limits_of(self, raw, shorted):
         """Each slot's three thresholds (4 x 3) less any upset of the slicers' inputs."""
@@ -140,6 +164,14 @@ class Loop:
             self.limits[key] = limits
         return limits
 
+    def values(self, setting, code):
+        key = (setting, code)
+        values = self.sampled.get(key)
+        if values is None:
+            values = self.link.sampled(setting, code)
+            self.sampled[key] = values
+        return values
+
     def draw_noise(self):
         if self.link.noise > 0:
             self.noise = self.random.standard_normal(12 * NOISE_BLOCK) * self.link.noise
@@ -149,16 +181,16 @@ class Loop:
 
     def words(self, state):
         """Rows of decisions for the cycles ahead on one state, up to the end of the noise block."""
-        raw, shorted, setting = state
+        raw, shorted, setting, gray = state
         if self.noise_index >= len(self.noise):
             self.draw_noise()
         cycles = min(BATCH, (len(self.noise) - self.noise_index) // 12)
         noise = self.noise[self.noise_index:self.noise_index + 12 * cycles].reshape(cycles, 4, 3)
-        if shorted or setting not in self.levels:
+        if shorted or setting not in self.boosts:
             values = numpy.zeros((cycles, 4))
         else:
             slots = self.position + 4 * numpy.arange(cycles)[:, None] + numpy.arange(4)
-            values = self.levels[setting][slots % PATTERN]
+            values = self.values(setting, binary_code(gray))[slots % PATTERN]
         decisions = values[:, :, None] + noise > self.limits_of(raw, shorted)
         return (decisions.reshape(cycles, 12) << numpy.arange(12)).sum(axis=1).tolist()
 
@@ -170,6 +202,28 @@ class Loop:
         for task in self.tasks:
             task.cancel()
         self.tasks = []
+        misses = self.phase_misses()
+        assert not misses, "; ".join(misses[:4]) + (f" and {len(misses) - 4} more" if len(misses) > 4 else "")
+
+    def phase_misses(self):
+        misses = [f"the phase code stepped from {before} to {after} at cycle {cycle}"
+                  for cycle, before, after, pins in self.steps
+                  if pins != 1 or (after - before) % CODES not in (1, CODES - 1)]
+        changes = [row[0] for row in self.steps]
+        for cycle in self.windows:
+            earlier = [change for change in changes if change <= cycle]
+            if earlier and cycle - earlier[-1] < QUIET:
+                misses.append(f"a counting window began at cycle {cycle}, {cycle - earlier[-1]} cycles after a phase step")
+        return misses
+
+    @property
+    def phase_cycles(self):
+        """Cycles of the last phase step."""
+        return self.phase_steps[-1][1] - self.phase_steps[-1][0] if self.phase_steps else 0
+
+    @property
+    def last_phase_trace(self):
+        return self.phase_trace[self.phase_steps[-1][2]:] if self.phase_steps else []
 
     async def follow(self, slot, signal, read):
         """Keeps the last settled value of one output, which changes only after a rising edge."""
@@ -177,6 +231,41 @@ class Loop:
             await signal.value_change
             await ReadOnly()
             self.outputs[slot] = read(signal)
+
+    async def follow_pins(self):
+        """Every step of the phase pins."""
+        signal = self.dut.phase
+        pins = signal.value.to_unsigned()
+        while True:
+            await signal.value_change
+            await ReadOnly()
+            now = signal.value.to_unsigned()
+            if now != pins:
+                self.steps.append([self.cycles, binary_code(pins), binary_code(now), bin(now ^ pins).count("1")])
+                pins = now
+
+    async def follow_state(self, signal, value, entered, left=None):
+        """Calls entered, and left, with the cycle at which a state machine enters, or leaves, one state."""
+        inside = False
+        while True:
+            await signal.value_change
+            await ReadOnly()
+            now = signal.value.to_unsigned() == value
+            if now and not inside:
+                entered(self.cycles)
+            elif inside and not now and left is not None:
+                left(self.cycles)
+            inside = now
+
+    def measured(self, cycle):
+        phase = self.dut.u_phase
+        self.phase_trace.append([phase.code.value.to_unsigned(), phase.height.value.to_unsigned()])
+
+    def phase_step_began(self, cycle):
+        self.phase_steps.append([cycle, cycle, len(self.phase_trace)])
+
+    def phase_step_ended(self, cycle):
+        self.phase_steps[-1][1] = cycle
 
     async def follow_search(self):
         """The search's own ones-counters at each code it evaluates."""
@@ -193,13 +282,18 @@ class Loop:
         falling = FallingEdge(dut.clk320)
         data = dut.data_in
         readers = ((dut.codes, lambda signal: signal.value.to_unsigned()), (dut.short, lambda signal: int(signal.value)),
-                   (dut.boost, lambda signal: signal.value.to_unsigned()))
+                   (dut.boost, lambda signal: signal.value.to_unsigned()), (dut.phase, lambda signal: signal.value.to_unsigned()))
 
         # Decisions driven at a falling edge use what was read two falling edges earlier
         await falling
         for slot, (signal, read) in enumerate(readers):
             self.outputs[slot] = read(signal)
             self.tasks.append(cocotb.start_soon(self.follow(slot, signal, read)))
+        self.tasks += [cocotb.start_soon(self.follow_pins()),
+                       cocotb.start_soon(self.follow_state(dut.u_cal.state, COUNT, self.windows.append)),
+                       cocotb.start_soon(self.follow_state(dut.u_phase.state, PHASE_DECIDE, self.measured)),
+                       cocotb.start_soon(self.follow_state(dut.u_seq.state, SEQUENCE_PHASE, self.phase_step_began,
+                                                           self.phase_step_ended))]
         if self.trace is not None:
             self.tasks.append(cocotb.start_soon(self.follow_search()))
         state = tuple(self.outputs)
@@ -211,7 +305,7 @@ class Loop:
                 rows, used, batch_state = self.words(state), 0, state
             data.value = rows[used]
             used += 1
-            if not state[1] and state[2] not in self.levels:
+            if not state[1] and state[2] not in self.boosts:
                 # A boost the model was not run at, as before the route write lands
                 self.unmodelled += 1
             self.noise_index += 12
@@ -233,29 +327,60 @@ async def wait_done(dut, loop, limit=SEQUENCE_LIMIT):
     raise AssertionError(f"the sequence was still busy after {limit} cycles")
 
 
+async def wait_phase(dut, loop, limit=SEQUENCE_LIMIT):
+    """Returns once the sequence has left its latest phase step; fails past the cycle limit."""
+    end = loop.cycles + limit
+    while loop.cycles < end:
+        await Timer(POLL * PERIOD_NS, unit="ns")
+        if loop.phase_steps and loop.phase_steps[-1][1] > loop.phase_steps[-1][0]:
+            return
+    raise AssertionError(f"no phase step ended within {limit} cycles")
+
+
 async def outcome(dut, loop):
     fields = status_fields(await read(dut, STATUS))
+    phase = await read(dut, PHASE)
     fields.update(codes=unpack_codes(dut.codes.value.to_unsigned()), boost=dut.boost.value.to_unsigned(),
-                  cycles=loop.cycles)
+                  cycles=loop.cycles, phase=phase & 0x3F, phase_width=(phase >> 8) & 0x3F,
+                  phase_cycles=loop.phase_cycles, phase_trace=[list(row) for row in loop.last_phase_trace])
+    assert binary_code(dut.phase.value.to_unsigned()) == fields["phase"], "the phase pins differ from PHASE"
     return fields
 
 
-async def bring_up(dut, link, route=1, boost=None, tol=None, position=None, limit=SEQUENCE_LIMIT, trace=False,
-                   upset=None):
-    """Reset, the link loop and any register writes ahead of the search; returns the outcome."""
+async def set_phase(dut, code, route=1):
+    """Manual mode at a written phase code; the thresholds still train."""
+    await write(dut, CTRL, CTRL_PRBS | CTRL_MANUAL | (CTRL_ROUTE if route else 0))
+    await write(dut, PHASE, code)
+
+
+async def bring_up(dut, link, route=1, boost=None, tol=None, fraction=None, phase=None, position=None,
+                   limit=SEQUENCE_LIMIT, trace=False, upset=None, phase_only=False):
+    """Reset, the link loop and any register writes ahead of the search; returns the outcome.
+
+    phase sets the code in manual mode, so the bring-up spends no cycles in phase training.
+    phase_only returns as the search starts, for cases that test only the phase step.
+    """
     await start(dut)
     loop = Loop(dut, link, position, trace, upset).start()
-    if route != 1:
+    if phase is not None:
+        await set_phase(dut, phase, route)
+    elif route != 1:
         await write(dut, CTRL, CTRL_PRBS | (CTRL_ROUTE if route else 0))
     if boost is not None:
         await write(dut, BOOST, boost)
-    if tol is not None:
-        await write(dut, TOL, tol)
+    if tol is not None or fraction is not None:
+        setting = await read(dut, TOL)
+        tol = setting & 0x1F if tol is None else tol
+        fraction = (setting >> 8) & 3 if fraction is None else fraction
+        await write(dut, TOL, (fraction << 8) | tol)
     control, setting = await read(dut, CTRL), await read(dut, BOOST)
     assert bool(control & CTRL_ROUTE) == bool(route), "the route write did not land"
     assert dut.boost.value.to_unsigned() == (setting >> 3 if route else setting) & 7, "boost is not the route's setting"
     loop.unmodelled = 0
-    await wait_done(dut, loop, limit)
+    if phase_only:
+        await wait_phase(dut, loop, limit)
+    else:
+        await wait_done(dut, loop, limit)
     assert loop.unmodelled == 0, f"the logic drove a boost the link does not hold for {loop.unmodelled} cycles"
     return loop, await outcome(dut, loop)
 

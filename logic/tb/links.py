@@ -53,3 +53,18 @@ def routes():
     """Both routes with ordinary open eyes, in the form of the model's file."""
     long_route, short_route = synthetic(0.045, noise=1e-3), synthetic(0.09, outer=0.22, noise=1e-3, seed=12)
     return {"routes": {"long": long_route.to_dict(), "short": short_route.to_dict()}, "generated": "synthetic"}
+
+
+def phased(link, delay=2.5e-9):
+    """The link with a waveform that holds each symbol's level for 0.3 UI and moves to the next in between."""
+    from indar.training import CODES, GRID, PATTERN, UI
+
+    moment = numpy.arange(PATTERN * GRID) / GRID - delay / UI
+    symbol = numpy.floor(moment).astype(int)
+    part = numpy.clip((moment - symbol - 0.3) / 0.4, 0.0, 1.0)
+    blend = part * part * (3 - 2 * part)
+    waveform = {}
+    for boost, values in link.levels.items():
+        waveform[boost] = values[symbol % PATTERN] * (1 - blend) + values[(symbol + 1) % PATTERN] * blend
+    instants = delay + numpy.arange(CODES) * UI / 32
+    return Link(link.levels, link.lsb, link.dac_offset, link.slicer_offset, link.noise, link.seed, waveform, instants)

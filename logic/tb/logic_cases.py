@@ -14,11 +14,13 @@ from cocotb.triggers import FallingEdge, Timer
 
 import links
 from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS,
-                    STATUS, STATUS_LOCK, TOL, Loop, bring_up, check_rows, idle_inputs, level_rows, outcome, read,
-                    release, signed, start, status_fields, unpack_codes, wait_done, write)
+                    PHASE, STATUS, STATUS_LOCK, TOL, Loop, binary_code, bring_up, check_rows, idle_inputs, level_rows,
+                    outcome, read, release, set_phase, signed, start, status_fields, unpack_codes, wait_done,
+                    wait_phase, write)
 from indar import lane, symbols
-from indar.training import (PATTERN, PERIOD_NS, SLICERS, TARGETS, Link, eye_centres, expected_search, search_counts,
-                            search_result, spanning_result)
+from indar.training import (CODES, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, SWEEP, TARGETS, UI, Link,
+                            eye_centres, expected_search, phase_rule, rtl_setting, search_counts, search_result,
+                            spanning_result, window_margins)
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
 OFFSET = 0.05               # slicer offsets of the short-route cases (V)
@@ -27,8 +29,17 @@ SEED = 20
 NOISY = 3e-3                # V rms of the noisy long-route case
 NOISY_SEED = 22
 UPSET = {-12: 0.03, 10: -0.03, 11: -0.03}   # input shift (V) at three codes of the middle eye
-RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: 1, ERRORS: 0, CHECKED: 0,
-                 **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
+SET_CODE = 0                # phase code of the cases that do not train the phase
+
+FRACTION = rtl_setting("rx_regs", "FRACTION_RESET")
+SHIFT = rtl_setting("rx_phase", "CENTRE_SHIFT")
+MARGIN = 20e-12             # s, trained instant inside each edge of the model's 1e-12 window
+PAD_PHASES = {"0": 0.0, "T/4 + T/256": 2 * UI * (1 / 4 + 1 / 256), "T/2 + T/128": 2 * UI * (1 / 2 + 1 / 128),
+              "3T/4 + 3T/256": 2 * UI * (3 / 4 + 3 / 256)}
+PHASE_BUDGET = 1 << 17      # clk320 cycles allowed for the phase step
+
+RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: (FRACTION << 8) | 1, ERRORS: 0,
+                 CHECKED: 0, PHASE: 0, **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
 
 figures = {}
 
@@ -38,12 +49,25 @@ def record(**values):
     Path(os.environ["INDAR_RESULT"]).write_text(json.dumps(figures))
 
 
-def typical(route, **changes):
-    """The typical corner's link of the route, with seeded noise."""
-    data = json.loads(Path(os.environ["INDAR_LINKS"]).read_text())["routes"][route]
+def route_data(route):
+    return json.loads(Path(os.environ["INDAR_LINKS"]).read_text())["routes"][route]
+
+
+def typical(route, phased=False, **changes):
+    """The typical corner's link of the route, with seeded noise.
+
+    Without phased the link keeps only the levels at the model's own phase, so the decisions do
+    not depend on the phase code.
+    """
+    data = route_data(route)
+    if phased:
+        missing = [key for key in ("waveform", "instants", "window") if key not in data]
+        assert not missing, f"the case file's {route} route carries no {', '.join(missing)}"
+    else:
+        data = {key: value for key, value in data.items() if key not in ("waveform", "instants", "pad")}
     changes.setdefault("noise", data.get("noise", NOISE))
     changes.setdefault("seed", data.get("seed", SEED))
-    return Link.from_dict(data, **changes)
+    return Link.from_dict({key: data[key] for key in FIELDS if key in data}, **changes)
 
 
 def report(dut, name, result, centres=None):
@@ -66,6 +90,28 @@ def assert_trained(result, centres):
     assert_centred(result, centres)
 
 
+def window_of(route):
+    early, late = route_data(route)["window"]
+    return float(early), float(late)
+
+
+def assert_phase_trained(dut, name, link, result, window=None, fraction=FRACTION):
+    """The trained code follows the rule from the heights measured, and lies inside the window."""
+    line = (f"{name}: phase code {result['phase']}, run of {result['phase_width']} codes, "
+            f"{result['phase_cycles']} cycles, heights {result['phase_trace']}")
+    if window is not None:
+        early, late = window_margins(link, result["phase"], window)
+        line += f", margins {early * 1e12:.1f} ps early and {late * 1e12:.1f} ps late"
+    dut._log.info(line)
+    assert not result["phase_fail"], "phase_fail is set"
+    rule = phase_rule(result["phase_trace"], fraction, SHIFT)
+    assert (result["phase"], result["phase_width"]) == (rule["phase"], rule["width"]), \
+        f"phase code {result['phase']} and width {result['phase_width']}, the rule gives {rule}"
+    assert result["phase_cycles"] <= PHASE_BUDGET, f"the phase step took {result['phase_cycles']} cycles"
+    if window is not None:
+        assert min(early, late) >= MARGIN, f"the trained instant lies {min(early, late) * 1e12:.1f} ps inside the window"
+
+
 def calibration_code(link, slicer):
     """Last code whose decisions on a shorted input are ones, without noise."""
     return int(numpy.ceil((link.slicer_offset[slicer] - link.dac_offset[slicer]) / link.lsb[slicer])) - 1
@@ -77,7 +123,7 @@ def calibration_code(link, slicer):
 @cocotb.test()
 async def long_route_centred(dut):
     link = typical("long")
-    loop, result = await bring_up(dut, link, route=1)
+    loop, result = await bring_up(dut, link, route=1, phase=SET_CODE)
     loop.stop()
     centres = eye_centres(link, result["boost"])[0]
     report(dut, "long route", result, centres)
@@ -102,7 +148,7 @@ async def long_route_noisy(dut):
     # at a plateau edge, which a rule that needs every such code in one contiguous span would fail.
     # The seed follows the link file, so the case checks that the split still happens.
     link = typical("long", noise=NOISY, seed=NOISY_SEED)
-    loop, result = await bring_up(dut, link, route=1, trace=True)
+    loop, result = await bring_up(dut, link, route=1, phase=SET_CODE, trace=True)
     loop.stop()
     centres = eye_centres(link, result["boost"])[0]
     split = split_slicers(loop.trace)
@@ -113,7 +159,7 @@ async def long_route_noisy(dut):
 
 async def short_route_with_offset(dut, offset):
     link = typical("short", slicer_offset=numpy.full(SLICERS, offset))
-    loop, result = await bring_up(dut, link, route=0)
+    loop, result = await bring_up(dut, link, route=0, phase=SET_CODE)
     loop.stop()
     centres = eye_centres(link, result["boost"])[0]
     report(dut, f"short route at {offset * 1e3:+.0f} mV", result, centres)
@@ -132,14 +178,15 @@ async def short_route_offset_minus(dut):
 
 @cocotb.test()
 async def offset_beyond_dac(dut):
-    base = typical("long")
+    # The slicer that timed out has no plateau at any phase, so the other five train the phase.
+    base = typical("long", phased=True)
     beyond = 4
     offsets = base.slicer_offset.copy()
     offsets[beyond] = base.dac_offset[beyond] + 127 * base.lsb[beyond] + OFFSET
-    link = typical("long", slicer_offset=offsets)
+    link = typical("long", phased=True, slicer_offset=offsets)
     loop, result = await bring_up(dut, link, route=1)
     loop.stop()
-    centres = eye_centres(link, result["boost"])[0]
+    centres = eye_centres(link.at_phase(result["phase"]), result["boost"])[0]
     report(dut, "offset beyond the DAC", result, centres)
     flagged = result["timeout"][beyond] and result["codes"][beyond] == 0 and not result["search_fail"][beyond]
     record(timeout_flagged=int(flagged))
@@ -148,6 +195,112 @@ async def offset_beyond_dac(dut):
     assert not any(result["search_fail"]), "a search failed"
     assert not result["ready"], "ready is high with a flag set"
     assert_centred(result, centres, [slicer for slicer in range(SLICERS) if slicer != beyond])
+    assert_phase_trained(dut, "phase with a slicer timed out", link, result, window_of("long"))
+
+
+# ----------------------------------------------------------------------------
+# Phase training
+# ----------------------------------------------------------------------------
+async def phase_from_pad(dut, name):
+    # The search that follows is left out, because other cases cover it after phase training.
+    link = typical("long", phased=True, pad=PAD_PHASES[name])
+    loop, result = await bring_up(dut, link, route=1, phase_only=True)
+    loop.stop()
+    assert_phase_trained(dut, f"pad phase {name}", link, result, window_of("long"))
+
+
+@cocotb.test()
+async def phase_pad_0(dut):
+    await phase_from_pad(dut, "0")
+
+
+@cocotb.test()
+async def phase_pad_quarter(dut):
+    await phase_from_pad(dut, "T/4 + T/256")
+
+
+@cocotb.test()
+async def phase_pad_half(dut):
+    await phase_from_pad(dut, "T/2 + T/128")
+
+
+@cocotb.test()
+async def phase_pad_three_quarters(dut):
+    await phase_from_pad(dut, "3T/4 + 3T/256")
+
+
+@cocotb.test()
+async def phase_closed_everywhere(dut):
+    link = links.phased(links.synthetic(-0.004))
+    loop, result = await bring_up(dut, link, route=1)
+    loop.stop()
+    heights = [height for _, height in result["phase_trace"]]
+    dut._log.info(f"closed eye at every phase: heights {result['phase_trace']}, code {result['phase']}, "
+                  f"search_fail {result['search_fail']}")
+    assert len(heights) == 8 and max(heights) < HEIGHT_MIN, f"heights {heights} on an eye closed at every phase"
+    assert result["phase_fail"], "phase_fail is clear"
+    assert result["phase"] == 0 and result["phase_width"] == 0, "the code did not return to its reset value"
+    assert not result["ready"], "ready is high"
+
+
+@cocotb.test()
+async def phase_fraction_register(dut):
+    # Phase training at 1/4, then a TOL write of each other fraction as the search starts, each
+    # of which must train the phase again; the search after the last must end in ready.
+    link = typical("long", phased=True)
+    loop, result = await bring_up(dut, link, route=1, fraction=0, phase_only=True)
+    widths, misses = [], []
+    for fraction in range(4):
+        if fraction:
+            await write(dut, TOL, (fraction << 8) | 1)
+            await wait_phase(dut, loop)
+            result = await outcome(dut, loop)
+        assert (await read(dut, TOL)) >> 8 == fraction, f"TOL does not read fraction {fraction}"
+        try:
+            assert_phase_trained(dut, f"fraction {fraction}", link, result, fraction=fraction)
+        except AssertionError as error:
+            misses.append(f"fraction {fraction}: {error}")
+        widths.append(result["phase_width"])
+    await wait_done(dut, loop)
+    result = await outcome(dut, loop)
+    loop.stop()
+    assert len(loop.phase_steps) == 4, f"{len(loop.phase_steps)} phase steps ran, not 4"
+    assert not misses, "; ".join(misses)
+    assert widths == sorted(widths, reverse=True), f"run widths {widths} grow with the fraction"
+    assert_trained(result, eye_centres(link.at_phase(result["phase"]), result["boost"])[0])
+
+
+@cocotb.test()
+async def phase_manual(dut):
+    # A written code, no training, and an eye scan from the registers afterwards
+    link = typical("long", phased=True)
+    early, late = window_of("long")
+    middle = 0.5 * (early + late)
+    code = min(range(CODES), key=lambda code: abs((link.instants[code] - middle + UI / 2) % UI - UI / 2))
+    loop, result = await bring_up(dut, link, route=1, phase=code)
+    centres = eye_centres(link.at_phase(code), result["boost"])[0]
+    report(dut, f"manual phase code {code}", result, centres)
+    assert result["phase"] == code, f"phase code {result['phase']}, written {code}"
+    assert not result["phase_trace"], "the phase was measured in manual mode"
+    assert result["phase_cycles"] < 200, f"the phase step took {result['phase_cycles']} cycles in manual mode"
+    assert_trained(result, centres)
+
+    scan, walked = (code + 5) % CODES, len(loop.steps)
+    await write(dut, PHASE, scan)
+    await write(dut, CODE0 + 1, 0x20)
+    for _ in range(64):
+        await FallingEdge(dut.clk320)
+    driven = unpack_codes(dut.codes.value.to_unsigned())
+    assert (await read(dut, PHASE)) & 0x3F == scan, "the code did not walk to the written one"
+    assert driven[1] == 0x20 and driven[0] == result["codes"][0], f"codes {driven} after a CODE1 write"
+    assert len(loop.steps) - walked == 5, f"{len(loop.steps) - walked} steps to a code five away"
+    await write(dut, CTRL, CTRL_ROUTE | CTRL_PRBS)
+    for _ in range(32 * 8 + 8):
+        await FallingEdge(dut.clk320)
+    loop.stop()
+    assert not loop.phase_trace, "the phase was measured in manual mode"
+    assert binary_code(dut.phase.value.to_unsigned()) == 0, "out of manual the code did not return to its reset value"
+    assert unpack_codes(dut.codes.value.to_unsigned()) == result["codes"], "out of manual the trained codes are not driven"
 
 
 # ----------------------------------------------------------------------------
@@ -162,7 +315,7 @@ def plateau_widths(link, boost, tol=1):
 
 
 async def failed_search(dut, name, link, expected_fail):
-    loop, result = await bring_up(dut, link, route=1)
+    loop, result = await bring_up(dut, link, route=1, phase=SET_CODE)
     loop.stop()
     report(dut, name, result, eye_centres(link, result["boost"])[0])
     assert result["search_fail"] == expected_fail, f"search_fail {result['search_fail']}, expected {expected_fail}"
@@ -216,7 +369,7 @@ async def separated_runs(dut):
         expected.append(search_result(counts, TARGETS[slicer % 3], 1) - 128)
         if slicer % 3 == 1:
             assert spanning_result(counts, TARGETS[1], 1) is None, "the upset leaves the middle plateau whole"
-    loop, result = await bring_up(dut, link, route=1, upset=UPSET)
+    loop, result = await bring_up(dut, link, route=1, phase=SET_CODE, upset=UPSET)
     loop.stop()
     report(dut, "three runs in the middle eye", result, eye_centres(link, result["boost"])[0])
     assert result["boost"] == boost, f"the search ran at boost {result['boost']}, not {boost}"
@@ -229,11 +382,15 @@ async def separated_runs(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def boost_write_after_ready(dut):
-    link = typical("long")
+    # Both bring-ups train the phase, the second on the boost written after ready.
+    link = typical("long", phased=True)
     loop, first = await bring_up(dut, link, route=1)
     assert first["ready"], "the first search did not end in ready"
-    others = [boost for boost in link.levels if boost != first["boost"]]
-    boost = max(others, key=lambda setting: eye_centres(link, setting)[1].min())
+    assert_phase_trained(dut, f"phase at boost {first['boost']}", link, first, window_of("long"))
+    trained = link.at_phase(first["phase"])
+    others = [boost for boost in link.waveform if boost != first["boost"]]
+    assert others, "the case file holds a waveform at no other boost"
+    boost = max(others, key=lambda setting: eye_centres(trained, setting)[1].min())
     short_setting = (await read(dut, BOOST)) & 7
     await write(dut, BOOST, (boost << 3) | short_setting)
     await Timer(4 * PERIOD_NS, unit="ns")
@@ -242,9 +399,11 @@ async def boost_write_after_ready(dut):
     await wait_done(dut, loop)
     second = await outcome(dut, loop)
     loop.stop()
-    centres = eye_centres(link, boost)[0]
+    centres = eye_centres(link.at_phase(second["phase"]), boost)[0]
     report(dut, f"boost {first['boost']} to {boost}", second, centres)
     assert second["boost"] == boost, f"boost output {second['boost']}, written {boost}"
+    assert len(loop.phase_steps) == 2, f"{len(loop.phase_steps)} phase steps ran, not 2"
+    assert_phase_trained(dut, f"phase at boost {boost}", link, second)
     assert_trained(second, centres)
 
 
@@ -252,11 +411,12 @@ async def boost_write_after_ready(dut):
 async def tolerance_register(dut):
     link = links.synthetic(0.045, noise=0.0)
     await start(dut)
-    for written, expected in ((1, 1), (31, 31), (40, 31), (0xFFFF, 31), (31, 31)):
+    for written, expected in ((1, 1), (31, 31), (40, 31), (0xFFFF, 31), (0x0201, 1), (31, 31)):
         await write(dut, TOL, written)
         value = await read(dut, TOL)
-        assert value == expected, f"TOL wrote {written}, read {value}"
+        assert value == expected | (written & 0x300), f"TOL wrote {written:#x}, read {value:#x}"
 
+    await set_phase(dut, SET_CODE)
     loop = Loop(dut, link).start()
     await wait_done(dut, loop)
     result = await outcome(dut, loop)
@@ -300,24 +460,34 @@ async def manual_codes_and_restart(dut):
 
 @cocotb.test()
 async def step_timeouts(dut):
+    # With rx_cal never done, the phase step waits on its first eye probe until its own time-out.
     link = typical("long")
     await start(dut)
     dut.u_cal.done.value = Force(0)
     loop = Loop(dut, link).start()
+    sequence = dut.u_seq.state
     while not int(dut.short.value):
         await FallingEdge(dut.clk320)
     calibrating = loop.cycles
     while int(dut.short.value):
+        await FallingEdge(dut.clk320)
+    phasing = loop.cycles
+    while sequence.value.to_unsigned() == 2:
         await FallingEdge(dut.clk320)
     searching = loop.cycles
     status = await wait_done(dut, loop)
     ended = loop.cycles
     loop.stop()
     dut.u_cal.done.value = Release()
-    dut._log.info(f"step time-outs: calibration {searching - calibrating} cycles, search ended by cycle {ended - searching}")
-    assert searching - calibrating == 3072, f"calibration ran {searching - calibrating} cycles, its time-out is 3072"
+    fields = status_fields(status)
+    phase = await read(dut, PHASE)
+    dut._log.info(f"step time-outs: calibration {phasing - calibrating} cycles, phase step {searching - phasing}, "
+                  f"search ended by cycle {ended - searching}")
+    assert phasing - calibrating == 3072, f"calibration ran {phasing - calibrating} cycles, its time-out is 3072"
+    assert 49152 <= searching - phasing <= 49152 + 8, f"the phase step ran {searching - phasing} cycles"
     assert 45056 <= ended - searching <= 45056 + 2 * 64, f"the search ended {ended - searching} cycles after it began"
-    assert not status_fields(status)["ready"], "ready is high after a time-out"
+    assert fields["phase_fail"] and phase & 0x3F == 0, "the phase time-out left phase_fail clear or the code moved"
+    assert not fields["ready"], "ready is high after a time-out"
 
 
 # ----------------------------------------------------------------------------
@@ -563,17 +733,21 @@ async def prbs_lane_preamble(dut):
 async def reset_during_search(dut):
     link = typical("long")
     await start(dut)
+    await set_phase(dut, SET_CODE)
     loop = Loop(dut, link).start()
-    while loop.cycles < 20000:
+    while dut.u_seq.state.value.to_unsigned() != 3:
         await Timer(256 * PERIOD_NS, unit="ns")
+    await Timer(20000 * PERIOD_NS, unit="ns")
     await Timer(1.0, unit="ns")
     dut.rst_n.value = 0
     await Timer(0.5, unit="ns")
-    held = {"en": dut.en.value, "short": dut.short.value, "ready": dut.ready.value, "codes": dut.codes.value}
+    held = {"en": dut.en.value, "short": dut.short.value, "ready": dut.ready.value, "codes": dut.codes.value,
+            "phase": dut.phase.value}
     for _ in range(3):
         await FallingEdge(dut.clk320)
-    dut.rst_n.value = 1
+    await release(dut)
     assert all(str(value).strip("0") == "" for value in held.values()), f"outputs held in reset: {held}"
+    await set_phase(dut, SET_CODE)
     restarted = loop.cycles
     await wait_done(dut, loop)
     result = await outcome(dut, loop)

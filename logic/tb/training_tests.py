@@ -11,7 +11,8 @@ from indar.training import Link
 async def train(dut):
     case = case_data()
     link = Link.from_dict(case["link"])
-    settings = {key: case[key] for key in ("boost", "tol", "position", "limit", "trace") if key in case}
+    keys = ("boost", "tol", "fraction", "phase", "position", "limit", "trace")
+    settings = {key: case[key] for key in keys if key in case}
     loop, result = await bring_up(dut, link, route=case["route"], **settings)
     loop.stop()
     if loop.trace is not None:
