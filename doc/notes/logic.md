@@ -74,3 +74,13 @@ The slack was measured outside the flow bench, on the stock flow of `flow/config
 At placement the remaining register paths are limited by drive strength (single-drive flip-flops such as `u_cal.evaluate` with a fanout of seven) and not by depth, and the repair after the clock tree brings them to within 3 ps of 0.3 ns. At the fast corner the worst register path at placement gained from 0.596 ns to 1.843 ns, and the worst setup path of all is `reg_addr` to `reg_rdata` (0.342 ns before and 0.335 ns after at placement, 0.359 ns after the tree). Placement holds 8497 cells before and 6159 after, tap cells included. The placement run took 1.4 CPU-minutes and the clock tree 0.6 CPU-minutes (user time).
 
 The combinational read from `reg_addr` to `reg_rdata` still misses at the slow corner, by 0.65 ns at placement. The SDC gives it 1.0 ns of input delay and 1.0 ns of output delay, which leaves about 1 ns for the port buffers, the address decode and the 12-way select. After the tree, register paths to `reg_rdata` and `codes` miss too (-0.726 ns), because the launching registers' tree latency is charged against the same 1.0 ns output budget. Both are budgets of the register port and the outputs, which the RTL cannot meet by pipelining without moving the read out of the register map. The recovery paths from the reset synchroniser keep 0.86 ns after the tree.
+
+## Phase training
+
+The figures in this section come from the logic bench on the RTL, run as `python3 -m indar.logic_bench --links <file>` on a development link file. That file is the committed typical link file with a made-up waveform, instants and window added to each route, because the model's own waveform was not yet in the committed file. It was not committed, and the bench on the committed file fails its eight phase cases until the file carries the model's waveform.
+
+The first version of the bench took 265 CPU-seconds (user time) against 104.6 before the phase step (commit 5339649). Every phase case ran a whole bring-up, so the four pad-phase cases and the four settings of the fraction each paid a threshold search of 41,000 cycles after a phase step of 32,000. The pad-phase cases now stop when the search starts, and the fraction case writes the next fraction as each search starts, so only its last search runs to the end. The other phase cases (a slicer beyond its DAC, a `BOOST` write after ready, manual mode) still run the search after training. The bench then took 203.3 CPU-seconds on commit 0b28c64 with all 29 cases passing.
+
+In the first runs the eye centres at the trained code lay about 45 codes from the thresholds found, at the pad phases T/4 + T/256 and 3T/4 + 3T/256 alone. The trained code moves the sampling instant by whole unit intervals against the instant of the model's levels, so stream position n then held the sample of symbol n + 1, and the centres came from levels paired with the wrong symbols. The training itself was right, because counts over a whole period do not depend on the order. `Link.at_phase` now turns the sampled levels to the position that matches the stream best.
+
+The driver first followed the phase pins and three state machines in one task that waited for the first of four value changes. When the loop stopped, cocotb 2.1 failed the case with "Task was cancelled, but continued running". Each signal now has its own task, as the other followers have.
