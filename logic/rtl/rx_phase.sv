@@ -24,12 +24,12 @@ module rx_phase (
     // ------------------------------------------------------------------------
     // Code steps, settling and the rule
     // ------------------------------------------------------------------------
-    localparam logic [5:0]  CODE_RESET   = 6'd0;
-    localparam logic signed [5:0] CENTRE_SHIFT = 6'sd0; // added to the run's centre, in codes
-    localparam logic [6:0]  STEP_GAP     = 7'd8;        // cycles between code steps
-    localparam logic [6:0]  QUIET        = 7'd64;       // and after the last step, ahead of a 32-cycle DAC settle
-    localparam logic [7:0]  HEIGHT_MIN   = 8'd4;        // an eye of fewer DAC codes fails
-    localparam logic [15:0] LIMIT        = 16'd49151;   // time-out, 49152 cycles
+    localparam logic        [5:0]  CODE_RESET   = 6'd0;
+    localparam logic signed [5:0]  CENTRE_SHIFT = 6'sd0;      // added to the run's centre, in codes
+    localparam logic        [6:0]  STEP_GAP     = 7'd8;       // cycles from one code step to the next
+    localparam logic        [6:0]  QUIET        = 7'd64;      // cycles from the last step to a probe's start
+    localparam logic        [7:0]  HEIGHT_MIN   = 8'd4;       // DAC codes of eye height, below which training fails
+    localparam logic        [15:0] LIMIT        = 16'd49151;  // time-out, 49152 cycles
 
     typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, BOUND, FIRST, RUN, PLACE, CENTRE, AIM, HOME} state_t;
     typedef enum logic [2:0] {COARSE, LEFT_NEAR, LEFT_FAR, RIGHT_NEAR, RIGHT_FAR} stage_t;
