@@ -74,6 +74,8 @@ module rx_cal (
             finish    <= 1'b0;
             done      <= 1'b0;
             probe_bit   <= 8'h80;
+            probe_fill  <= 8'h3F;
+            probe_last  <= 1'b0;
             probe_high  <= 1'b0;
             probe_judge <= 1'b0;
         end else begin
@@ -87,13 +89,17 @@ module rx_cal (
             done      <= 1'b0;
             probe_judge <= 1'b0;
 
-            // Edge search: the low edge first, then the high edge, one bit a window from the MSB
-            if (probe_start) begin
+            // Edge search: the low edge first, then the high edge, one bit a window from the MSB.
+            // probe_fill holds every bit below the next one, so a trial code needs no adder.
+            if (probe_start || (probe_judge && probe_last)) begin
                 probe_bit  <= 8'h80;
-                probe_high <= 1'b0;
+                probe_fill <= 8'h3F;
+                probe_last <= 1'b0;
+                probe_high <= !probe_start;
             end else if (probe_judge) begin
-                probe_bit  <= probe_last ? 8'h80 : probe_bit >> 1;
-                probe_high <= probe_high || probe_last;
+                probe_bit  <= probe_bit >> 1;
+                probe_fill <= probe_fill >> 1;
+                probe_last <= probe_bit == 8'd2;
             end
 
             if (halt) begin
@@ -160,9 +166,6 @@ module rx_cal (
         end
     end
 
-    assign probe_last = probe_bit == 8'd1;
-    assign probe_fill = (probe_bit - 8'd1) >> 1;
-
     // ------------------------------------------------------------------------
     // Counter and search per slicer
     // ------------------------------------------------------------------------
@@ -206,6 +209,7 @@ module rx_cal (
         logic [7:0] edge_low, edge_high;
         logic [7:0] low_next, high_next;
         logic [7:0] width;
+        logic [8:0] span;
 
         // Two decisions a cycle
         assign early = data[3 * PHASE + INDEX];
@@ -227,7 +231,7 @@ module rx_cal (
 
         // Eye probe: edge_low counts the codes above the plateau's count band and edge_high the
         // codes at or above its lower end, so the plateau spans edge_high - edge_low codes. The
-        // trial code of a bit is the result so far with every lower bit set, which needs no adder.
+        // trial code of a bit is the result so far with every lower bit set.
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)
                 advance <= 1'b0;
@@ -235,6 +239,7 @@ module rx_cal (
                 advance <= probe_high ? ones >= TARGET - {3'd0, tol} : ones > TARGET + {3'd0, tol};
         end
 
+        assign span      = {1'b0, edge_high} - {1'b0, edge_low};
         assign low_next  = edge_low  | ((advance && !probe_high) ? probe_bit : 8'd0);
         assign high_next = edge_high | ((advance &&  probe_high) ? probe_bit : 8'd0);
 
@@ -250,7 +255,7 @@ module rx_cal (
                 edge_low  <= low_next;
                 edge_high <= high_next;
             end else if (measure && probing) begin
-                width <= (edge_high > edge_low) ? edge_high - edge_low : 8'd0;
+                width <= span[8] ? 8'd0 : span[7:0];
             end
         end
 

@@ -37,9 +37,11 @@ module rx_phase (
     state_t      state;
     stage_t      stage;
     logic [15:0] elapsed;
+    logic        expired;
     logic [5:0]  target, goal, next_code;
     logic        down;
     logic [6:0]  pace;
+    logic [1:0]  lag;
     logic        settled;
 
     logic [5:0]  base;
@@ -65,22 +67,27 @@ module rx_phase (
     // ------------------------------------------------------------------------
     // Code walk: one step at a time, the short way round
     // ------------------------------------------------------------------------
-    assign goal      = manual ? manual_code : target;
+    // The goal is registered, so a new target reaches settled two cycles later, and MOVE and HOME
+    // wait out lag before they trust it
     assign down      = (goal - code) > 6'd31;
     assign next_code = down ? code - 6'd1 : code + 6'd1;
-    assign settled   = code == goal && pace >= QUIET;
+    assign settled   = lag == 2'd0 && code == goal && pace >= QUIET;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            goal <= CODE_RESET;
             code <= CODE_RESET;
             gray <= CODE_RESET ^ (CODE_RESET >> 1);
             pace <= 7'h7F;
-        end else if (code != goal && pace >= STEP_GAP - 7'd1) begin
-            code <= next_code;
-            gray <= next_code ^ (next_code >> 1);
-            pace <= 7'd0;
-        end else if (pace != 7'h7F) begin
-            pace <= pace + 7'd1;
+        end else begin
+            goal <= manual ? manual_code : target;
+            if (code != goal && pace >= STEP_GAP - 7'd1) begin
+                code <= next_code;
+                gray <= next_code ^ (next_code >> 1);
+                pace <= 7'd0;
+            end else if (pace != 7'h7F) begin
+                pace <= pace + 7'd1;
+            end
         end
     end
 
@@ -101,6 +108,8 @@ module rx_phase (
             state         <= IDLE;
             stage         <= COARSE;
             elapsed       <= 16'd0;
+            expired       <= 1'b0;
+            lag           <= 2'd0;
             target        <= CODE_RESET;
             base          <= CODE_RESET;
             position      <= 5'd0;
@@ -136,7 +145,11 @@ module rx_phase (
             probe_start <= 1'b0;
             probe_abort <= 1'b0;
             done        <= 1'b0;
-            elapsed     <= (state == IDLE) ? 16'd0 : elapsed + 16'd1;
+            elapsed     <= (state == IDLE || start) ? 16'd0 : elapsed + 16'd1;
+            lag         <= (start || expired || (state != MOVE && state != HOME)) ? 2'd3 : lag - {1'b0, lag != 2'd0};
+
+            // The time-out is decided a cycle ahead, because the count's compare is as deep as its adder
+            expired     <= state != IDLE && !start && !halt && elapsed == LIMIT - 16'd1;
 
             if (halt) begin
                 state <= IDLE;
@@ -153,7 +166,7 @@ module rx_phase (
                     state <= MOVE;
 
             // A step past its time-out returns the code to reset, and HOME is given a time-out of its own
-            end else if (elapsed == LIMIT && state != IDLE) begin
+            end else if (expired && state != IDLE) begin
                 elapsed <= 16'd0;
                 if (state == HOME) begin
                     state <= IDLE;
@@ -171,7 +184,7 @@ module rx_phase (
                         target <= base + {1'b0, position};
                         if (manual) begin
                             state <= HOME;
-                        end else if (target == base + {1'b0, position} && settled) begin
+                        end else if (settled) begin
                             state       <= PROBE;
                             probe_start <= 1'b1;
                         end

@@ -33,6 +33,20 @@ module rx_seq (
 
     state_t      state;
     logic [15:0] count;
+    logic        loop_last, cal_last, search_last;
+
+    // Each step's last cycle is registered a cycle ahead, because the count's compares are as deep as its adder
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            loop_last   <= 1'b0;
+            cal_last    <= 1'b0;
+            search_last <= 1'b0;
+        end else begin
+            loop_last   <= state == LOOP && !start && count == LOOP_LAST - 16'd1;
+            cal_last    <= state == CAL && count == CAL_LAST - 16'd1;
+            search_last <= state == SEARCH && !research && count == SEARCH_LAST - 16'd1;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -73,7 +87,7 @@ module rx_seq (
                 case (state)
                     LOOP: begin
                         busy <= 1'b1;
-                        if (count == LOOP_LAST) begin
+                        if (loop_last) begin
                             state      <= CAL;
                             count      <= 16'd0;
                             ctle_short <= 1'b1;
@@ -81,7 +95,7 @@ module rx_seq (
                         end
                     end
                     CAL:
-                        if (cal_done || count == CAL_LAST) begin
+                        if (cal_done || cal_last) begin
                             state       <= PHASE;
                             count       <= 16'd0;
                             ctle_short  <= 1'b0;
@@ -95,7 +109,7 @@ module rx_seq (
                             search_start <= 1'b1;
                         end
                     SEARCH:
-                        if (cal_done || count == SEARCH_LAST) begin
+                        if (cal_done || search_last) begin
                             state  <= DONE;
                             busy   <= 1'b0;
                             ready  <= cal_done && !(|{phase_fail, timeout, search_fail});
