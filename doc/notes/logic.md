@@ -79,8 +79,16 @@ The combinational read from `reg_addr` to `reg_rdata` still misses at the slow c
 
 The figures in this section come from the logic bench on the RTL, run as `python3 -m indar.logic_bench --links <file>` on a development link file. That file is the committed typical link file with a made-up waveform, instants and window added to each route, because the model's own waveform was not yet in the committed file. It was not committed, and the bench on the committed file fails its eight phase cases until the file carries the model's waveform.
 
-The first version of the bench took 265 CPU-seconds (user time) against 104.6 before the phase step (commit 5339649). Every phase case ran a whole bring-up, so the four pad-phase cases and the four settings of the fraction each paid a threshold search of 41,000 cycles after a phase step of 32,000. The pad-phase cases now stop when the search starts, and the fraction case writes the next fraction as each search starts, so only its last search runs to the end. The other phase cases (a slicer beyond its DAC, a `BOOST` write after ready, manual mode) still run the search after training. The bench then took 203.3 CPU-seconds on commit 0b28c64 with all 29 cases passing.
+The first version of the bench took 265 CPU-seconds (user time) against 104.6 before the phase step (commit 5339649). Every phase case ran a whole bring-up, so the four pad-phase cases and the four settings of the fraction each paid a threshold search of 41,000 cycles after a phase step of 32,000. The pad-phase cases now stop when the search starts, and the fraction case writes the next fraction as each search starts, so only its last search runs to the end. The other phase cases (a slicer beyond its DAC, a `BOOST` write after ready, manual mode) still run the search after training. The bench then took 203.3 CPU-seconds on commit 0b28c64 with all 29 cases passing. On a busier machine (load average 7 to 9 on 8 cores) the bench of commit 0aad5d1 took 265.1 CPU-seconds and that of commit 5339649 116.1, a ratio of 2.3. A phase step takes about 32,100 cycles and a whole bring-up about 75,200, against 43,100 in manual mode.
 
 In the first runs the eye centres at the trained code lay about 45 codes from the thresholds found, at the pad phases T/4 + T/256 and 3T/4 + 3T/256 alone. The trained code moves the sampling instant by whole unit intervals against the instant of the model's levels, so stream position n then held the sample of symbol n + 1, and the centres came from levels paired with the wrong symbols. The training itself was right, because counts over a whole period do not depend on the order. `Link.at_phase` now turns the sampled levels to the position that matches the stream best.
 
 The driver first followed the phase pins and three state machines in one task that waited for the first of four value changes. When the loop stopped, cocotb 2.1 failed the case with "Task was cancelled, but continued running". Each signal now has its own task, as the other followers have.
+
+## Setup with the phase step
+
+The first flow run on commit e7f9a33 (`make flow`, stopped in global routing) missed setup at the slow corner. OpenSTA on its clock-tree database, with parasitics estimated from placement, read -0.56 ns on about 350 endpoints, against the release's 0.129 ns after routing. Three structures were at fault. The phase step's 16-bit time-out count was compared with its limit, and synthesis shared that compare with the count's own carry chain, so every enable of the training state machine waited on 14 stages of carry. The sequencer's step count had the same shape and missed by 0.10 ns. The code walk took `manual` through the goal select, a subtraction and the step's increment or decrement into `code` and `gray` in one cycle (-0.27 ns), and the eye probe formed its trial code with a decrement of the probe bit.
+
+Each compare of a count with its limit is now registered a cycle ahead, the goal of the walk is a register (MOVE and HOME wait three cycles after a new target before they trust the settled state), the probe keeps its fill mask and its last bit in flip-flops, and the plateau width is one subtraction whose sign selects zero. On the clock-tree database of commit 0aad5d1 (stock flow to `cts`, then OpenSTA as above) one endpoint was left at -0.01 ns, and the routed flow of that commit (`make flow`) met setup by 0.069 ns at the slow corner and hold by 0.064 ns at the fast corner, with no route violation.
+
+The logic grew from 6491 to 10307 cells after routing (cell area 97,936 to 150,739 µm²). Of the 418 flip-flops added, 232 are in `rx_phase` and 167 in the eye probe of `rx_cal` (generic synthesis of each module alone). The flow bench took 53.6 CPU-minutes on commit 0aad5d1 with the machine at a load average of 8 to 9, 40.2 of them in detailed routing, whose first iteration left 1704 violations. It was not run on the earlier commit at the same load, so the share of the load in that figure is not known.
