@@ -18,7 +18,7 @@ from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_RO
                     outcome, read, release, set_phase, signed, start, status_fields, unpack_codes, wait_done,
                     wait_phase, write)
 from indar import lane, symbols
-from indar.training import (CODES, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, SWEEP, TARGETS, UI, Link,
+from indar.training import (CODES, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, TARGETS, UI, Link,
                             eye_centres, expected_search, phase_rule, rtl_setting, search_counts, search_result,
                             spanning_result, window_margins)
 
