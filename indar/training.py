@@ -29,8 +29,11 @@ UI = PERIOD_NS * 1e-9 / 4   # s, four symbols a clk320 cycle
 GRID = 64                   # waveform samples a UI
 CODES = 64                  # interpolator codes over one clock period
 SWEEP = 32                  # codes over one UI, the span that phase training sweeps
+COARSE = 16                 # coarse codes of the sweep
+COARSE_STEP = SWEEP // COARSE
 FRACTIONS = (2, 4, 6, 7)    # eighths of the largest eye height, TOL[9:8] = 0 to 3
 HEIGHT_MIN = 4              # DAC codes of eye height below which phase training fails
+HEIGHT_MAX = 63             # eye height at which the logic's measure saturates
 
 
 # ----------------------------------------------------------------------------
@@ -286,7 +289,7 @@ def eye_heights(link, boost, tol=1, active=None):
         sampled = link.at_phase(code)
         heights[code] = min(numpy.count_nonzero(numpy.abs(search_counts(sampled, boost, slicer)
                                                           - TARGETS[slicer % 3]) <= tol) for slicer in active)
-    return heights
+    return numpy.minimum(heights, HEIGHT_MAX)
 
 
 def passing(height, largest, fraction):
@@ -311,60 +314,50 @@ def cyclic_runs(passes):
 def phase_rule(trace, fraction, shift=0):
     """Code, run width and failure that phase training sets from the eye heights it measured.
 
-    trace holds rows [code, height] in visiting order: eight codes four apart from the first,
-    then two codes at each end of the widest run. The run's ends move by the codes that pass
-    between the coarse ones, and its centre, rounded down, plus shift is the trained code.
+    trace holds rows [code, height] in visiting order: sixteen codes two apart from the first,
+    then one code beyond each end of the widest run. The run's ends move by the edge codes that
+    pass, and its centre, rounded down, plus shift is the trained code.
     """
-    if len(trace) < 8:
-        raise ValueError("phase training measures eight coarse codes first")
+    if len(trace) < COARSE:
+        raise ValueError(f"phase training measures {COARSE} coarse codes first")
     base = trace[0][0]
-    coarse = [height for _, height in trace[:8]]
-    if [(code - base) % CODES for code, _ in trace[:8]] != list(range(0, SWEEP, 4)):
-        raise ValueError("the coarse codes are not four apart from the first")
+    coarse = [height for _, height in trace[:COARSE]]
+    if [(code - base) % CODES for code, _ in trace[:COARSE]] != list(range(0, SWEEP, COARSE_STEP)):
+        raise ValueError(f"the coarse codes are not {COARSE_STEP} apart from the first")
     largest = max(coarse)
     if largest < HEIGHT_MIN:
         return {"phase": 0, "width": 0, "fail": True}
     passes = [passing(height, largest, fraction) for height in coarse]
     if all(passes):
-        return {"phase": (base + 4 * coarse.index(largest) + shift) % CODES, "width": SWEEP, "fail": False}
+        return {"phase": (base + COARSE_STEP * coarse.index(largest) + shift) % CODES, "width": SWEEP, "fail": False}
     start, length = max(cyclic_runs(passes), key=lambda run: run[1])
-    if len(trace) != 12:
-        raise ValueError("phase training measures four edge codes after the coarse ones")
-    first, last = 4 * start, (4 * (start + length - 1)) % SWEEP
-    expected = [first - 2, None, last + 2, None]
+    if len(trace) != COARSE + 2:
+        raise ValueError("phase training measures one edge code on each side after the coarse ones")
+    first, last = COARSE_STEP * start, COARSE_STEP * (start + length - 1)
     extras = []
-    for side, sign in ((0, -1), (2, 1)):
-        near, far = trace[8 + side], trace[9 + side]
-        near_pass, far_pass = passing(near[1], largest, fraction), passing(far[1], largest, fraction)
-        expected[side + 1] = expected[side] + sign * (1 if near_pass else -1)
-        for row, position in ((near, expected[side]), (far, expected[side + 1])):
-            if (row[0] - base) % CODES != position % SWEEP:
-                raise ValueError(f"edge code {row[0]} is not the one that the rule visits")
-        extras.append((3 if far_pass else 2) if near_pass else (1 if far_pass else 0))
+    for row, position in ((trace[COARSE], first - 1), (trace[COARSE + 1], last + 1)):
+        if (row[0] - base) % CODES != position % SWEEP:
+            raise ValueError(f"edge code {row[0]} is not the one that the rule visits")
+        extras.append(int(passing(row[1], largest, fraction)))
     left, right = extras
-    if length == 7 and left + right > 3:
-        right = 3 - left
-    reach = 4 * length - 4 + left + right
+    reach = COARSE_STEP * (length - 1) + left + right
     centre = (first - left + reach // 2) % SWEEP
     return {"phase": (base + centre + shift) % CODES, "width": reach + 1, "fail": False}
 
 
 def phase_visits(heights, fraction, base=0):
     """The rows [code, height] that phase training visits on noise-free heights of the 64 codes."""
-    heights = numpy.asarray(heights)
+    heights = numpy.minimum(numpy.asarray(heights), HEIGHT_MAX)
     row = lambda position: [(base + position) % CODES, int(heights[(base + position) % CODES])]
-    trace = [row(position) for position in range(0, SWEEP, 4)]
+    trace = [row(position) for position in range(0, SWEEP, COARSE_STEP)]
     coarse = [height for _, height in trace]
     largest = max(coarse)
     passes = [passing(height, largest, fraction) for height in coarse]
     if largest < HEIGHT_MIN or all(passes):
         return trace
     start, length = max(cyclic_runs(passes), key=lambda run: run[1])
-    for position, sign in ((4 * start, -1), (4 * (start + length - 1), 1)):
-        near = (position + 2 * sign) % SWEEP
-        trace.append(row(near))
-        far = near + sign if passing(trace[-1][1], largest, fraction) else near - sign
-        trace.append(row(far % SWEEP))
+    trace.append(row((COARSE_STEP * start - 1) % SWEEP))
+    trace.append(row((COARSE_STEP * (start + length - 1) + 1) % SWEEP))
     return trace
 
 

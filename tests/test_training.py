@@ -247,7 +247,7 @@ def test_cyclic_runs_join_across_the_end():
 
 def ideal_centre(heights, fraction):
     """Centre, rounded down, of the widest cyclic run over the 32 codes against the largest coarse height."""
-    first, last = training.widest_run(heights[:32], fraction, max(heights[:32:4]))
+    first, last = training.widest_run(heights[:32], fraction, max(heights[:32:training.COARSE_STEP]))
     length = (last - first) % 32 + 1
     return (first + (length - 1) // 2) % 32, length
 
@@ -273,7 +273,7 @@ def test_phase_rule_finds_the_run_centre_of_smooth_eyes(fraction):
 
 def test_phase_rule_fails_a_closed_eye_and_takes_the_largest_of_a_flat_one():
     closed = training.phase_visits(numpy.full(64, 3), 1)
-    assert len(closed) == 8 and training.phase_rule(closed, 1)["fail"]
+    assert len(closed) == training.COARSE and training.phase_rule(closed, 1)["fail"]
     heights = numpy.full(64, 20)
     heights[8::32] = 22
     flat = training.phase_visits(heights, 1, base=4)
@@ -284,7 +284,7 @@ def test_phase_rule_fails_a_closed_eye_and_takes_the_largest_of_a_flat_one():
 def test_phase_rule_refuses_a_trace_it_did_not_visit():
     heights = numpy.tile(numpy.array([0] * 12 + [20] * 8 + [0] * 12), 2)
     trace = training.phase_visits(heights, 1)
-    trace[9][0] += 1
+    trace[training.COARSE][0] += 1
     with pytest.raises(ValueError):
         training.phase_rule(trace, 1)
 

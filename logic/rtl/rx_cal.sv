@@ -15,7 +15,7 @@ module rx_cal (
     output logic [47:0] codes,
     output logic [5:0]  timeout,
     output logic [5:0]  search_fail,
-    output logic [47:0] widths,
+    output logic [35:0] widths,
     output logic        done
 );
 
@@ -206,9 +206,7 @@ module rx_cal (
         logic       cut_short;
 
         logic       advance;
-        logic [7:0] edge_low, edge_high;
         logic [7:0] low_next, high_next;
-        logic [7:0] width;
         logic [8:0] span;
 
         // Two decisions a cycle
@@ -229,9 +227,9 @@ module rx_cal (
         assign in_tolerance = (ones >= TARGET) ? (ones - TARGET <= {3'd0, tol})
                                                : (TARGET - ones <= {3'd0, tol});
 
-        // Eye probe: edge_low counts the codes above the plateau's count band and edge_high the
-        // codes at or above its lower end, so the plateau spans edge_high - edge_low codes. The
-        // trial code of a bit is the result so far with every lower bit set.
+        // Eye probe, in the search's low and high: low counts the codes above the plateau's count
+        // band and high the codes at or above its lower end, so the plateau spans high - low codes.
+        // The trial code of a bit is the result so far with every lower bit set.
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)
                 advance <= 1'b0;
@@ -239,25 +237,12 @@ module rx_cal (
                 advance <= probe_high ? ones >= TARGET - {3'd0, tol} : ones > TARGET + {3'd0, tol};
         end
 
-        assign span      = {1'b0, edge_high} - {1'b0, edge_low};
-        assign low_next  = edge_low  | ((advance && !probe_high) ? probe_bit : 8'd0);
-        assign high_next = edge_high | ((advance &&  probe_high) ? probe_bit : 8'd0);
+        assign low_next  = low  | ((advance && !probe_high) ? probe_bit : 8'd0);
+        assign high_next = high | ((advance &&  probe_high) ? probe_bit : 8'd0);
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n) begin
-                edge_low  <= 8'd0;
-                edge_high <= 8'd0;
-                width     <= 8'd0;
-            end else if (probe_start) begin
-                edge_low  <= 8'd0;
-                edge_high <= 8'd0;
-            end else if (probe_judge) begin
-                edge_low  <= low_next;
-                edge_high <= high_next;
-            end else if (measure && probing) begin
-                width <= span[8] ? 8'd0 : span[7:0];
-            end
-        end
+        // Plateau width, held at 63 because the eye heights that matter lie far below
+        assign span = {1'b0, high} - {1'b0, low};
+        assign widths[6 * j +: 6] = span[8] ? 6'd0 : (|span[7:6]) ? 6'd63 : span[5:0];
 
         // The evaluation of a code is registered at the end of its window and the run is
         // updated one cycle later, in the first settling cycle of the next code
@@ -289,7 +274,7 @@ module rx_cal (
                 high    <= CODE_LOWEST;
                 length  <= 8'd0;
                 best    <= 8'd0;
-            end else if (search_start) begin
+            end else if (search_start || probe_start) begin
                 found   <= 1'b0;
                 in_run  <= 1'b0;
                 run_low <= CODE_LOWEST;
@@ -297,6 +282,9 @@ module rx_cal (
                 high    <= CODE_LOWEST;
                 length  <= 8'd0;
                 best    <= 8'd0;
+            end else if (probe_judge) begin
+                low     <= low_next;
+                high    <= high_next;
             end else if (judge && !flag_time) begin
                 found   <= found_after;
                 in_run  <= hit;
@@ -433,7 +421,6 @@ module rx_cal (
         assign codes[8 * j +: 8] = code ^ 8'h80;
         assign timeout[j]        = flag_time;
         assign search_fail[j]    = flag_fail;
-        assign widths[8 * j +: 8] = width;
     end
 
 endmodule

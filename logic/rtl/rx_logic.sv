@@ -32,7 +32,8 @@ module rx_logic (
     logic        prbs_enable, manual;
     logic [4:0]  tol;
     logic [1:0]  fraction;
-    logic [47:0] manual_codes, trained_codes, widths;
+    logic [47:0] manual_codes, trained_codes;
+    logic [35:0] widths;
     logic [5:0]  written;
     logic        start, research, counts_clear;
     logic        busy, cal_start, phase_start, search_start, expire, halt, cal_done;

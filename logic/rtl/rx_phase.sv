@@ -10,7 +10,7 @@ module rx_phase (
     input  logic [5:0]  manual_code,
     input  logic [1:0]  fraction,
     input  logic        probed,
-    input  logic [47:0] widths,
+    input  logic [35:0] widths,
     input  logic [5:0]  active,
     output logic        probe_start,
     output logic        probe_abort,
@@ -25,14 +25,14 @@ module rx_phase (
     // Code steps, settling and the rule
     // ------------------------------------------------------------------------
     localparam logic        [5:0]  CODE_RESET   = 6'd0;
-    localparam logic signed [5:0]  CENTRE_SHIFT = 6'sd0;      // added to the run's centre, in codes
+    localparam logic signed [5:0]  CENTRE_SHIFT = 6'sd2;      // added to the run's centre, in codes
     localparam logic        [6:0]  STEP_GAP     = 7'd8;       // cycles from one code step to the next
     localparam logic        [6:0]  QUIET        = 7'd64;      // cycles from the last step to a probe's start
-    localparam logic        [7:0]  HEIGHT_MIN   = 8'd4;       // DAC codes of eye height, below which training fails
-    localparam logic        [15:0] LIMIT        = 16'd49151;  // time-out, 49152 cycles
+    localparam logic        [5:0]  HEIGHT_MIN   = 6'd4;       // DAC codes of eye height, below which training fails
+    localparam logic        [15:0] LIMIT        = 16'd65535;  // time-out, 65536 cycles
 
     typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, BOUND, FIRST, RUN, PLACE, CENTRE, AIM, HOME} state_t;
-    typedef enum logic [2:0] {COARSE, LEFT_NEAR, LEFT_FAR, RIGHT_NEAR, RIGHT_FAR} stage_t;
+    typedef enum logic [1:0] {COARSE, LEFT, RIGHT} stage_t;
 
     state_t      state;
     stage_t      stage;
@@ -46,23 +46,20 @@ module rx_phase (
 
     logic [5:0]  base;
     logic [4:0]  position;
-    logic [2:0]  index;
+    logic [3:0]  index;
     logic [2:0]  slicer;
-    logic [7:0]  height, slicer_width;
-    logic        measured;
-    logic [7:0]  heights [8];
-    logic [7:0]  largest;
-    logic [2:0]  largest_index;
-    logic [10:0] bound;
-    logic [7:0]  passes;
+    logic [5:0]  sample, height;
+    logic        loaded, measured, wrapped;
+    logic [5:0]  slicer_width;
+    logic [5:0]  heights [16];
+    logic [5:0]  largest;
+    logic [3:0]  largest_index;
+    logic [8:0]  bound;
     logic        passing;
-    logic [2:0]  scan_index, run_start, best_start;
-    logic [3:0]  run_length, best_length;
-    logic [3:0]  scan_count;
-    logic        near_pass;
-    logic [1:0]  left_extra, right_extra;
-    logic [4:0]  left_end, run_end, centre;
-    logic [5:0]  span, reach;
+    logic [3:0]  run_start, best_start;
+    logic [4:0]  run_length, best_length;
+    logic        left_extra, right_extra;
+    logic [5:0]  reach;
 
     // ------------------------------------------------------------------------
     // Code walk: one step at a time, the short way round
@@ -92,16 +89,27 @@ module rx_phase (
     end
 
     // ------------------------------------------------------------------------
-    // Eye height: the narrowest plateau among the slicers that calibrated
+    // Eye height and the pass level
     // ------------------------------------------------------------------------
-    assign slicer_width = widths[{slicer, 3'd0} +: 8];
-    assign passing      = {height, 3'd0} >= bound;
+    // One comparator serves every pass decision: height holds the measured height at DECIDE and
+    // the stored coarse height under test in FIRST and RUN
+    assign passing = {height, 3'd0} >= bound;
+
+    always_comb
+        case (slicer)
+            3'd0:    slicer_width = widths[5:0];
+            3'd1:    slicer_width = widths[11:6];
+            3'd2:    slicer_width = widths[17:12];
+            3'd3:    slicer_width = widths[23:18];
+            3'd4:    slicer_width = widths[29:24];
+            default: slicer_width = widths[35:30];
+        endcase
 
     // Codes from the run's first to its last
-    assign reach = {1'b0, best_length[2:0], 2'd0} - 6'd4 + {4'd0, left_extra} + {4'd0, right_extra};
+    assign reach = {best_length[3:0], 1'b0} - 6'd2 + {5'd0, left_extra} + {5'd0, right_extra};
 
     // ------------------------------------------------------------------------
-    // Sweep of 32 codes, four apart and then two edge codes on each side
+    // Sweep of 32 codes, two apart and then one edge code on each side
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -113,29 +121,24 @@ module rx_phase (
             target        <= CODE_RESET;
             base          <= CODE_RESET;
             position      <= 5'd0;
-            index         <= 3'd0;
+            index         <= 4'd0;
             slicer        <= 3'd0;
-            height        <= 8'd0;
+            sample        <= 6'd0;
+            height        <= 6'd0;
+            loaded        <= 1'b0;
             measured      <= 1'b0;
-            for (int visit = 0; visit < 8; visit++)
-                heights[visit] <= 8'd0;
-            largest       <= 8'd0;
-            largest_index <= 3'd0;
-            bound         <= 11'd0;
-            passes        <= 8'd0;
-            scan_index    <= 3'd0;
-            run_start     <= 3'd0;
-            best_start    <= 3'd0;
-            run_length    <= 4'd0;
-            best_length   <= 4'd0;
-            scan_count    <= 4'd0;
-            near_pass     <= 1'b0;
-            left_extra    <= 2'd0;
-            right_extra   <= 2'd0;
-            left_end      <= 5'd0;
-            run_end       <= 5'd0;
-            centre        <= 5'd0;
-            span          <= 6'd0;
+            wrapped       <= 1'b0;
+            for (int visit = 0; visit < 16; visit++)
+                heights[visit] <= 6'd0;
+            largest       <= 6'd0;
+            largest_index <= 4'd0;
+            bound         <= 9'd0;
+            run_start     <= 4'd0;
+            best_start    <= 4'd0;
+            run_length    <= 5'd0;
+            best_length   <= 5'd0;
+            left_extra    <= 1'b0;
+            right_extra   <= 1'b0;
             width         <= 6'd0;
             phase_fail    <= 1'b0;
             probe_start   <= 1'b0;
@@ -157,9 +160,9 @@ module rx_phase (
                 phase_fail <= 1'b0;
                 base       <= target;
                 position   <= 5'd0;
-                index      <= 3'd0;
+                index      <= 4'd0;
                 stage      <= COARSE;
-                largest    <= 8'd0;
+                largest    <= 6'd0;
                 if (manual)
                     state <= HOME;
                 else
@@ -194,18 +197,25 @@ module rx_phase (
                         if (probed) begin
                             state    <= SCAN;
                             slicer   <= 3'd0;
+                            loaded   <= 1'b0;
                             measured <= 1'b0;
-                            height   <= 8'd0;
+                            height   <= 6'd0;
                         end
 
+                    // Narrowest plateau among the slicers that calibrated, one slicer every two cycles
                     SCAN: begin
-                        if (active[slicer] && (!measured || slicer_width < height)) begin
-                            height   <= slicer_width;
-                            measured <= 1'b1;
+                        loaded <= !loaded;
+                        if (!loaded) begin
+                            sample <= slicer_width;
+                        end else begin
+                            if (active[slicer] && (!measured || sample < height)) begin
+                                height   <= sample;
+                                measured <= 1'b1;
+                            end
+                            slicer <= slicer + 3'd1;
+                            if (slicer == 3'd5)
+                                state <= DECIDE;
                         end
-                        slicer <= slicer + 3'd1;
-                        if (slicer == 3'd5)
-                            state <= DECIDE;
                     end
 
                     DECIDE: begin
@@ -217,28 +227,18 @@ module rx_phase (
                                     largest       <= height;
                                     largest_index <= index;
                                 end
-                                index    <= index + 3'd1;
-                                position <= position + 5'd4;
-                                if (index == 3'd7)
+                                index    <= index + 4'd1;
+                                position <= position + 5'd2;
+                                if (index == 4'd15)
                                     state <= BOUND;
                             end
-                            LEFT_NEAR: begin
-                                near_pass <= passing;
-                                stage     <= LEFT_FAR;
-                                position  <= passing ? position - 5'd1 : position + 5'd1;
-                            end
-                            LEFT_FAR: begin
-                                left_extra <= near_pass ? (passing ? 2'd3 : 2'd2) : (passing ? 2'd1 : 2'd0);
-                                stage      <= RIGHT_NEAR;
-                                position   <= run_end + 5'd2;
-                            end
-                            RIGHT_NEAR: begin
-                                near_pass <= passing;
-                                stage     <= RIGHT_FAR;
-                                position  <= passing ? position + 5'd1 : position - 5'd1;
+                            LEFT: begin
+                                left_extra <= passing;
+                                stage      <= RIGHT;
+                                position   <= {best_start + best_length[3:0], 1'b0} - 5'd1;
                             end
                             default: begin
-                                right_extra <= near_pass ? (passing ? 2'd3 : 2'd2) : (passing ? 2'd1 : 2'd0);
+                                right_extra <= passing;
                                 state       <= PLACE;
                             end
                         endcase
@@ -252,74 +252,83 @@ module rx_phase (
                             2'd2:    bound <= {1'd0, largest, 2'd0} + {2'd0, largest, 1'b0};
                             default: bound <= {largest, 3'd0} - {3'd0, largest};
                         endcase
-                        state <= FIRST;
-                    end
-
-                    FIRST: begin
-                        for (int visit = 7; visit >= 0; visit--)
-                            passes[visit] <= {heights[visit], 3'd0} >= bound;
-                        state <= RUN;
-                        scan_count  <= 4'd0;
-                        run_length  <= 4'd0;
-                        best_length <= 4'd0;
-                    end
-
-                    // Widest run of passing coarse codes, taken cyclically from the first failing one
-                    RUN: begin
+                        index  <= 4'd0;
+                        loaded <= 1'b0;
                         if (largest < HEIGHT_MIN) begin
                             state      <= HOME;
                             phase_fail <= 1'b1;
                             target     <= CODE_RESET;
                             width      <= 6'd0;
-                        end else if (&passes) begin
-                            state       <= AIM;
-                            centre      <= {largest_index, 2'd0};
-                            span        <= 6'd32;
-                        end else if (scan_count == 4'd0) begin
-                            scan_count <= 4'd1;
-                            for (int visit = 7; visit >= 0; visit--)
-                                if (!passes[visit])
-                                    scan_index <= 3'(unsigned'(visit + 1));
                         end else begin
-                            scan_index <= scan_index + 3'd1;
-                            scan_count <= scan_count + 4'd1;
-                            if (passes[scan_index]) begin
-                                run_length <= run_length + 4'd1;
-                                if (run_length == 4'd0)
-                                    run_start <= scan_index;
-                                if (run_length + 4'd1 > best_length) begin
-                                    best_length <= run_length + 4'd1;
-                                    best_start  <= (run_length == 4'd0) ? scan_index : run_start;
-                                end
-                            end else begin
-                                run_length <= 4'd0;
-                            end
-                            if (scan_count == 4'd8) begin
-                                state    <= MOVE;
-                                stage    <= LEFT_NEAR;
-                                position <= {best_start, 2'd0} - 5'd2;
-                                run_end  <= {best_start, 2'd0} + {best_length[2:0], 2'd0} - 5'd4;
+                            state <= FIRST;
+                        end
+                    end
+
+                    // Lowest failing coarse code, one code every two cycles. With none, the code of
+                    // the largest height is taken and the run is the whole sweep.
+                    FIRST: begin
+                        loaded <= !loaded;
+                        if (!loaded) begin
+                            height <= heights[index];
+                        end else begin
+                            index <= index + 4'd1;
+                            if (!passing) begin
+                                state       <= RUN;
+                                wrapped     <= index == 4'd15;
+                                run_length  <= 5'd0;
+                                best_length <= 5'd0;
+                            end else if (index == 4'd15) begin
+                                state    <= AIM;
+                                position <= {largest_index, 1'b0};
+                                width    <= 6'd32;
                             end
                         end
                     end
 
-                    // Run ends to the code; with one failing coarse code both sides share its gap
+                    // Widest run of passing coarse codes, taken cyclically from the one after the
+                    // lowest failing code, the first on a tie
+                    RUN: begin
+                        loaded <= !loaded;
+                        if (!loaded) begin
+                            height <= heights[index];
+                        end else begin
+                            index <= index + 4'd1;
+                            if (passing) begin
+                                run_length <= run_length + 5'd1;
+                                if (run_length == 5'd0)
+                                    run_start <= index;
+                                if (run_length >= best_length) begin
+                                    best_length <= run_length + 5'd1;
+                                    best_start  <= (run_length == 5'd0) ? index : run_start;
+                                end
+                            end else begin
+                                run_length <= 5'd0;
+                            end
+
+                            // The lap ends on the lowest failing code, the first failing one after index 15
+                            if (index == 4'd15)
+                                wrapped <= 1'b1;
+                            if (!passing && wrapped) begin
+                                state    <= MOVE;
+                                stage    <= LEFT;
+                                position <= {best_start, 1'b0} - 5'd1;
+                            end
+                        end
+                    end
+
                     PLACE: begin
-                        if (best_length == 4'd7 && {1'b0, left_extra} + {1'b0, right_extra} > 3'd3)
-                            right_extra <= 2'd3 - left_extra;
-                        left_end <= {best_start, 2'd0} - {3'd0, left_extra};
+                        position <= {best_start, 1'b0} - {4'd0, left_extra};
                         state    <= CENTRE;
                     end
 
                     CENTRE: begin
-                        span   <= reach + 6'd1;
-                        centre <= left_end + reach[5:1];
-                        state  <= AIM;
+                        position <= position + reach[5:1];
+                        width    <= reach + 6'd1;
+                        state    <= AIM;
                     end
 
                     AIM: begin
-                        target <= base + {1'b0, centre} + unsigned'(CENTRE_SHIFT);
-                        width  <= span;
+                        target <= base + {1'b0, position} + unsigned'(CENTRE_SHIFT);
                         state  <= HOME;
                     end
 

@@ -49,7 +49,7 @@ module rx_regs (
     localparam logic [2:0] BOOST_LONG_RESET  = 3'd6;
     localparam logic [4:0] TOL_RESET         = 5'd1;
     localparam logic [4:0] TOL_MAX           = 5'd31;
-    localparam logic [1:0] FRACTION_RESET    = 2'd1;    // 1/4, 1/2, 3/4 and 7/8 of the largest eye
+    localparam logic [1:0] FRACTION_RESET    = 2'd3;    // 1/4, 1/2, 3/4 and 7/8 of the largest eye
 
     logic       route;
     logic [2:0] boost_short;

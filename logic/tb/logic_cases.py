@@ -18,7 +18,7 @@ from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_RO
                     outcome, read, release, set_phase, signed, start, status_fields, unpack_codes, wait_done,
                     wait_phase, write)
 from indar import lane, symbols
-from indar.training import (CODES, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, TARGETS, UI, Link,
+from indar.training import (CODES, COARSE, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, TARGETS, UI, Link,
                             eye_centres, expected_search, phase_rule, rtl_setting, search_counts, search_result,
                             spanning_result, window_margins)
 
@@ -237,7 +237,7 @@ async def phase_closed_everywhere(dut):
     heights = [height for _, height in result["phase_trace"]]
     dut._log.info(f"closed eye at every phase: heights {result['phase_trace']}, code {result['phase']}, "
                   f"search_fail {result['search_fail']}")
-    assert len(heights) == 8 and max(heights) < HEIGHT_MIN, f"heights {heights} on an eye closed at every phase"
+    assert len(heights) == COARSE and max(heights) < HEIGHT_MIN, f"heights {heights} on an eye closed at every phase"
     assert result["phase_fail"], "phase_fail is clear"
     assert result["phase"] == 0 and result["phase_width"] == 0, "the code did not return to its reset value"
     assert not result["ready"], "ready is high"
@@ -484,7 +484,7 @@ async def step_timeouts(dut):
     dut._log.info(f"step time-outs: calibration {phasing - calibrating} cycles, phase step {searching - phasing}, "
                   f"search ended by cycle {ended - searching}")
     assert phasing - calibrating == 3072, f"calibration ran {phasing - calibrating} cycles, its time-out is 3072"
-    assert 49152 <= searching - phasing <= 49152 + 8, f"the phase step ran {searching - phasing} cycles"
+    assert 65536 <= searching - phasing <= 65536 + 8, f"the phase step ran {searching - phasing} cycles"
     assert 45056 <= ended - searching <= 45056 + 2 * 64, f"the search ended {ended - searching} cycles after it began"
     assert fields["phase_fail"] and phase & 0x3F == 0, "the phase time-out left phase_fail clear or the code moved"
     assert not fields["ready"], "ready is high after a time-out"
