@@ -34,17 +34,17 @@ The sequence starts by itself after reset and moves on from a step at its time-o
 |---|---|---|---|
 | Loop wait | `en` high from the first cycle | 512 cycles | ends by its count |
 | Offset calibration | `short` high | 10 windows (1600 cycles) when both DAC ends pass at the first try | four tries of the DAC ends for each slicer (`timeout[j]`, code 0); the step ends after 3072 cycles and flags `timeout` on every slicer still calibrating |
-| Phase training | `short` low, `phase` | 12 eye probes, about 32,100 cycles; 8 probes when no coarse code reaches 4 codes of eye height or every coarse code passes | 49152 cycles, then `phase_fail` and the reset code |
+| Phase training | `short` low, `phase` | 18 eye probes, about 47,800 to 48,000 cycles; 16 probes when no coarse code reaches 4 codes of eye height or every coarse code passes | 65536 cycles, then `phase_fail` and the reset code |
 | Threshold search | `short` low | 256 windows (40960 cycles) | the step ends after 45056 cycles with `ready` low and flags `search_fail` on every slicer still searching |
 | Ready | `busy` low | | |
 
-A whole bring-up on an open eye takes about 75,000 cycles, and 43,000 with the phase set in manual mode.
+A whole bring-up on an open eye takes about 91,000 cycles, and 43,000 with the phase set in manual mode.
 
 Calibration checks both DAC ends first (mostly ones at -128, mostly zeros at +127, where mostly means 128 or more of 254). A slicer that passes then runs an eight-step binary search and keeps the last code whose decisions are mostly ones. A slicer whose ends fail four times keeps code 0, sets its `timeout` flag and takes no part in phase training or the search.
 
-Phase training measures the eye height at a code with an eye probe in `rx_cal`. Each slicer without a time-out finds both edges of its plateau by binary search, eight windows for the lowest code whose count lies at or below its target plus `TOL` and eight for the highest code whose count lies at or above its target less `TOL`. The six slicers search in parallel, so a probe takes 16 windows (2564 cycles). The plateau spans the codes between the two edges, and the eye height is the narrowest plateau among the slicers without a time-out. The count falls steadily with the code, so this is the width that the search finds on a clean eye.
+Phase training measures the eye height at a code with an eye probe in `rx_cal`. Each slicer without a time-out finds both edges of its plateau by binary search, eight windows for the lowest code whose count lies at or below its target plus `TOL` and eight for the highest code whose count lies at or above its target less `TOL`. The six slicers search in parallel, so a probe takes 16 windows (2564 cycles). The probe keeps its edges in the search's own `low` and `high` registers, which the search clears when it starts. The plateau spans the codes between the two edges, held at 63 codes, and the eye height is the narrowest plateau among the slicers without a time-out. The count falls steadily with the code, so this is the width that the search finds on a clean eye.
 
-The training sweeps the 32 codes from the code at which it starts, because both clock phases sample the same unit interval and the eye repeats every 32 codes. It probes every fourth code first. A code passes when its height reaches the fraction in `TOL[9:8]` of the largest of these eight heights (1/4, 1/2, 3/4 or 7/8), and the widest run of passing codes is taken cyclically over the eight, the first after the lowest failing code on a tie. Each end of the run is refined by two probes in the gap of three codes beyond it, first the middle code and then the next code toward the run if the middle one fails, or away from it if it passes. These codes are judged against the same pass level. The trained code is the centre of the refined run, rounded down, plus `CENTRE_SHIFT`, and `PHASE.width` holds the codes in the run. With every coarse code passing, the code of the largest height is taken and the run is 32 codes. With no coarse height of 4 codes or more, `phase_fail` is set and the code returns to its reset value of 0. `phase_fail` keeps `ready` low, and the search still runs at the reset code.
+The training sweeps the 32 codes from the code at which it starts, because both clock phases sample the same unit interval and the eye repeats every 32 codes. It probes every second code first. A code passes when its height reaches the fraction in `TOL[9:8]` of the largest of these sixteen heights (1/4, 1/2, 3/4 or 7/8), and the widest run of passing codes is taken cyclically over the sixteen, the first after the lowest failing code on a tie. The heights are compared with the pass level one at a time, two cycles a code. Each end of the run is then refined by one probe of the code beyond it, judged against the same pass level, and the run takes in each of these codes that passes. The trained code is the centre of the refined run, rounded down, plus `CENTRE_SHIFT`, and `PHASE.width` holds the codes in the run. With every coarse code passing, the code of the largest height is taken and the run is 32 codes. With no coarse height of 4 codes or more, `phase_fail` is set and the code returns to its reset value of 0. `phase_fail` keeps `ready` low, and the search still runs at the reset code.
 
 The code moves one step at a time, the short way round the 64 codes, at most once every 8 cycles, and the `phase` pins carry its reflected Gray code from a register, so one pin changes at a step. A probe starts 64 cycles after the last step and counts after its 32 settling cycles, and the search starts at least as late after the last step of the training, so no counting window starts within 96 cycles of a step.
 
@@ -64,12 +64,12 @@ The register map is given below. `reg_rdata` is combinational from `reg_addr`.
 | 0x1 | `BOOST` | `short` [2:0], `long` [5:3] | 0x0032 |
 | 0x2 | `STATUS` | `busy` [0], `ready` [1], `prbs_lock` [2], `phase_fail` [3], `timeout` [9:4], `search_fail` [15:10], read only | 0x0000 |
 | 0x3 to 0x8 | `CODE0` to `CODE5` | DAC code [7:0] in two's complement; reads the code driven | 0x0000 |
-| 0x9 | `TOL` | `tol` [4:0], 31 for any larger value written in bits 15:10 and 7:0; `fraction` [9:8] | 0x0101 |
+| 0x9 | `TOL` | `tol` [4:0], 31 for any larger value written in bits 15:10 and 7:0; `fraction` [9:8] | 0x0301 |
 | 0xA | `ERRORS` | wrong bits in lock, saturating; a write clears both counts | 0x0000 |
 | 0xB | `CHECKED` | words compared in lock, saturating; a write clears both counts | 0x0000 |
 | 0xC | `PHASE` | `code` [5:0], reads the code driven; `width` [13:8], codes in the trained run, read only | 0x0000 |
 
-The phase rule has two settings. `FRACTION_RESET` in `rx_regs` is the reset value of `TOL.fraction`, and `CENTRE_SHIFT` in `rx_phase` is the signed offset in codes added to the run's centre. Both are chosen on the model at every corner and on both routes, and the benches read them from the RTL.
+The phase rule has two settings. `FRACTION_RESET` in `rx_regs` is the reset value of `TOL.fraction` (3, so 7/8), and `CENTRE_SHIFT` in `rx_phase` is the signed offset in codes added to the run's centre (+2). Both were chosen on the model at every corner and on both routes, and the benches read them from the RTL. The long route's eye height has a narrow main peak and a broad late plateau at about three quarters of its height, so the fraction must lie above the plateau and the coarse codes must lie close enough to find the peak's top.
 
 ## 6. Lint and benches
 

@@ -92,3 +92,22 @@ The first flow run on commit e7f9a33 (`make flow`, stopped in global routing) mi
 Each compare of a count with its limit is now registered a cycle ahead, the goal of the walk is a register (MOVE and HOME wait three cycles after a new target before they trust the settled state), the probe keeps its fill mask and its last bit in flip-flops, and the plateau width is one subtraction whose sign selects zero. On the clock-tree database of commit 0aad5d1 (stock flow to `cts`, then OpenSTA as above) one endpoint was left at -0.01 ns, and the routed flow of that commit (`make flow`) met setup by 0.069 ns at the slow corner and hold by 0.064 ns at the fast corner, with no route violation.
 
 The logic grew from 6491 to 10307 cells after routing (cell area 97,936 to 150,739 µm²). Of the 418 flip-flops added, 232 are in `rx_phase` and 167 in the eye probe of `rx_cal` (generic synthesis of each module alone). The flow bench took 53.6 CPU-minutes on commit 0aad5d1 with the machine at a load average of 8 to 9, 40.2 of them in detailed routing, whose first iteration left 1704 violations. It was not run on the earlier commit at the same load, so the share of the load in that figure is not known.
+
+## Coarse codes that missed the long route's peak
+
+The first rule probed eight coarse codes four apart and refined each end of the widest run with two more probes. On the model of the long route at tt, the eye height has a peak only two or three codes wide at 7/8 of its height, and a broad late plateau at about three quarters of it. The coarse codes straddled the peak, the largest coarse height came from the plateau, and one training from pad phase 3T/4 + 3T/256 settled on the plateau, 260 ps outside the window's late edge (model bench with the logic copied, lane design notes, section 4). The rule now probes sixteen coarse codes two apart, refines each end with one probe of the code beyond it, resets `TOL.fraction` to 7/8 and adds a centre shift of +2 codes. The phase step's time-out rose from 49,152 to 65,536 cycles because the step now takes about 47,800 to 48,000.
+
+The refined run no longer drops an end code when a single coarse code fails. Both edge codes then lie on either side of that code, so neither is counted twice, and `phase_rule` in `indar/training.py` gives the centre of the widest run over all 32 codes on 800 smooth random eyes (`tests/test_training.py`).
+
+The logic bench on the model's case file of the lane (commit afc803f, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and a phase step took 47,784 to 47,991 cycles. The bench took 285 CPU-seconds (user time) at a load average of about 6 on 8 cores.
+
+## Area of the phase step
+
+The phase step first added 418 flip-flops to the logic. The eye probe kept its own two 8-bit edges and an 8-bit width for each slicer, and the training kept eight 8-bit heights and formed the eight pass decisions at once. The probe now keeps its edges in the search's `low` and `high` registers, which are free until the search starts, and the plateau width is formed from them without a register, held at 63 codes. The heights are 6 bits wide, and the training compares them with the pass level one at a time through the register that holds the measured height, two cycles a code. The scan of the slicers' widths takes two cycles a slicer for the same reason.
+
+With sixteen coarse heights in place of eight, generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) gives the flip-flops below for commit 0e56047 (before) and commit afc803f (after).
+
+| Module | Before | After |
+|---|---|---|
+| `rx_phase` | 232 | 233 |
+| `rx_cal` | 773 | 629 |
