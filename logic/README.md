@@ -34,7 +34,7 @@ The sequence starts by itself after reset and moves on from a step at its time-o
 |---|---|---|---|
 | Loop wait | `en` high from the first cycle | 512 cycles | ends by its count |
 | Offset calibration | `short` high | 10 windows (1600 cycles) when both DAC ends pass at the first try | four tries of the DAC ends for each slicer (`timeout[j]`, code 0); the step ends after 3072 cycles and flags `timeout` on every slicer still calibrating |
-| Phase training | `short` low, `phase` | 18 eye probes, about 47,800 to 48,000 cycles; 16 probes when no coarse code reaches 4 codes of eye height or every coarse code passes | 65536 cycles, then `phase_fail` and the reset code |
+| Phase training | `short` low, `phase` | 18 eye probes, about 48,000 cycles; 16 probes when no coarse code reaches 4 codes of eye height or every coarse code passes | 65536 cycles, then `phase_fail` and the reset code |
 | Threshold search | `short` low | 256 windows (40960 cycles) | the step ends after 45056 cycles with `ready` low and flags `search_fail` on every slicer still searching |
 | Ready | `busy` low | | |
 

@@ -95,11 +95,11 @@ The logic grew from 6491 to 10307 cells after routing (cell area 97,936 to 150,7
 
 ## Coarse codes that missed the long route's peak
 
-The first rule probed eight coarse codes four apart and refined each end of the widest run with two more probes. On the model of the long route at tt, the eye height has a peak only two or three codes wide at 7/8 of its height, and a broad late plateau at about three quarters of it. The coarse codes straddled the peak, the largest coarse height came from the plateau, and one training from pad phase 3T/4 + 3T/256 settled on the plateau, 260 ps outside the window's late edge (model bench with the logic copied, lane design notes, section 4). The rule now probes sixteen coarse codes two apart, refines each end with one probe of the code beyond it, resets `TOL.fraction` to 7/8 and adds a centre shift of +2 codes. The phase step's time-out rose from 49,152 to 65,536 cycles because the step now takes about 47,800 to 48,000.
+The first rule probed eight coarse codes four apart and refined each end of the widest run with two more probes. On the model of the long route at tt, the eye height has a peak only two or three codes wide at 7/8 of its height, and a broad late plateau at about three quarters of it. The coarse codes straddled the peak, the largest coarse height came from the plateau, and one training from pad phase 3T/4 + 3T/256 settled on the plateau, 260 ps outside the window's late edge (model bench with the logic copied, lane design notes, section 4). The rule now probes sixteen coarse codes two apart, refines each end with one probe of the code beyond it, resets `TOL.fraction` to 7/8 and adds a centre shift of +2 codes. The phase step's time-out rose from 49,152 to 65,536 cycles because the step now takes about 48,000.
 
-The refined run no longer drops an end code when a single coarse code fails. Both edge codes then lie on either side of that code, so neither is counted twice, and `phase_rule` in `indar/training.py` gives the centre of the widest run over all 32 codes on 800 smooth random eyes (`tests/test_training.py`).
+The refined run no longer drops an end code when a single coarse code fails. Both edge codes then lie on either side of that code, so neither is counted twice, and `phase_rule` in `indar/training.py` gives the centre of the widest run over all 32 codes on 200 smooth random eyes at each fraction (`tests/test_training.py`).
 
-The logic bench on the model's case file of the lane (commit afc803f, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and a phase step took 47,784 to 47,991 cycles. The bench took 285 CPU-seconds (user time) at a load average of about 6 on 8 cores.
+The logic bench on the model's case file of the lane (commit afc803f, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and the phase steps of the bench took 47,736 to 47,991 cycles. The bench took 285 CPU-seconds (user time) at a load average of about 6 on 8 cores.
 
 ## Area of the phase step
 
