@@ -20,7 +20,7 @@ CTRL, BOOST, STATUS, CODE0, TOL, ERRORS, CHECKED, PHASE = 0x0, 0x1, 0x2, 0x3, 0x
 CTRL_START, CTRL_ROUTE, CTRL_PRBS, CTRL_MANUAL = 1, 2, 4, 8
 STATUS_LOCK, STATUS_PHASE_FAIL = 4, 8
 
-SEQUENCE_LIMIT = 100000     # cycles allowed for one bring-up, or a phase step and a search
+SEQUENCE_LIMIT = 120000     # cycles allowed for one bring-up; the steps' time-outs add up to 114,176
 POLL = 64                   # cycles between status reads
 NOISE_BLOCK = 4096          # cycles of noise drawn at a time
 BATCH = 128                 # cycles of decisions worked out at a time
