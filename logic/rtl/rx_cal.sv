@@ -208,6 +208,7 @@ module rx_cal (
         logic       advance;
         logic [7:0] low_next, high_next;
         logic [8:0] span;
+        logic [5:0] width;
 
         // Two decisions a cycle
         assign early = data[3 * PHASE + INDEX];
@@ -240,9 +241,16 @@ module rx_cal (
         assign low_next  = low  | ((advance && !probe_high) ? probe_bit : 8'd0);
         assign high_next = high | ((advance &&  probe_high) ? probe_bit : 8'd0);
 
-        // Plateau width, held at 63 because the eye heights that matter lie far below
+        // Plateau width, held at 63 because the eye heights that matter lie far below. It is
+        // registered, because the subtraction and the training's slicer select miss setup in one cycle.
         assign span = {1'b0, high} - {1'b0, low};
-        assign widths[6 * j +: 6] = span[8] ? 6'd0 : (|span[7:6]) ? 6'd63 : span[5:0];
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                width <= 6'd0;
+            else if (measure && probing)
+                width <= span[8] ? 6'd0 : (|span[7:6]) ? 6'd63 : span[5:0];
+        end
 
         // The evaluation of a code is registered at the end of its window and the run is
         // updated one cycle later, in the first settling cycle of the next code
@@ -421,6 +429,7 @@ module rx_cal (
         assign codes[8 * j +: 8] = code ^ 8'h80;
         assign timeout[j]        = flag_time;
         assign search_fail[j]    = flag_fail;
+        assign widths[6 * j +: 6] = width;
     end
 
 endmodule

@@ -48,7 +48,7 @@ module rx_phase (
     logic [4:0]  position;
     logic [3:0]  index;
     logic [2:0]  slicer;
-    logic [5:0]  sample, height;
+    logic [5:0]  height;
     logic        loaded, measured, wrapped;
     logic [5:0]  slicer_width;
     logic [5:0]  heights [16];
@@ -123,7 +123,6 @@ module rx_phase (
             position      <= 5'd0;
             index         <= 4'd0;
             slicer        <= 3'd0;
-            sample        <= 6'd0;
             height        <= 6'd0;
             loaded        <= 1'b0;
             measured      <= 1'b0;
@@ -197,25 +196,19 @@ module rx_phase (
                         if (probed) begin
                             state    <= SCAN;
                             slicer   <= 3'd0;
-                            loaded   <= 1'b0;
                             measured <= 1'b0;
                             height   <= 6'd0;
                         end
 
-                    // Narrowest plateau among the slicers that calibrated, one slicer every two cycles
+                    // Narrowest plateau among the slicers that calibrated
                     SCAN: begin
-                        loaded <= !loaded;
-                        if (!loaded) begin
-                            sample <= slicer_width;
-                        end else begin
-                            if (active[slicer] && (!measured || sample < height)) begin
-                                height   <= sample;
-                                measured <= 1'b1;
-                            end
-                            slicer <= slicer + 3'd1;
-                            if (slicer == 3'd5)
-                                state <= DECIDE;
+                        if (active[slicer] && (!measured || slicer_width < height)) begin
+                            height   <= slicer_width;
+                            measured <= 1'b1;
                         end
+                        slicer <= slicer + 3'd1;
+                        if (slicer == 3'd5)
+                            state <= DECIDE;
                     end
 
                     DECIDE: begin
