@@ -99,15 +99,17 @@ The first rule probed eight coarse codes four apart and refined each end of the 
 
 The refined run no longer drops an end code when a single coarse code fails. Both edge codes then lie on either side of that code, so neither is counted twice, and `phase_rule` in `indar/training.py` gives the centre of the widest run over all 32 codes on 200 smooth random eyes at each fraction (`tests/test_training.py`).
 
-The logic bench on the model's case file of the lane (commit afc803f, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and the phase steps of the bench took 47,736 to 47,991 cycles. The bench took 285 CPU-seconds (user time) at a load average of about 6 on 8 cores.
+The logic bench on the model's case file of the lane (commit 4d85cbf, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and the phase steps of the bench took 47,676 to 48,119 cycles. The bench took 288 CPU-seconds (user time) at a load average of about 5 on 8 cores, with a flow run beside it.
 
 ## Area of the phase step
 
-The phase step first added 418 flip-flops to the logic. The eye probe kept its own two 8-bit edges and an 8-bit width for each slicer, and the training kept eight 8-bit heights and formed the eight pass decisions at once. The probe now keeps its edges in the search's `low` and `high` registers, which are free until the search starts, and the plateau width is formed from them without a register, held at 63 codes. The heights are 6 bits wide, and the training compares them with the pass level one at a time through the register that holds the measured height, two cycles a code. The scan of the slicers' widths takes two cycles a slicer for the same reason.
+The phase step first added 418 flip-flops to the logic. The eye probe kept its own two 8-bit edges and an 8-bit width for each slicer, and the training kept eight 8-bit heights and formed the eight pass decisions at once. The probe now keeps its edges in the search's `low` and `high` registers, which are free until the search starts, and registers each plateau width in 6 bits, held at 63 codes. The heights are 6 bits wide, and the training compares them with the pass level one at a time through the register that holds the measured height, two cycles a code.
 
-With sixteen coarse heights in place of eight, generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) gives the flip-flops below for commit 0e56047 (before) and commit afc803f (after).
+A first version formed the widths from `low` and `high` without a register, and the training took one slicer every two cycles through a 6-bit sample register. The stock flow on commit afc803f (`make flow`, stopped after global routing) missed setup at the slow corner by 0.205 ns on 30 endpoints after repair, the worst at that sample register, because the 9-bit subtraction, the saturation and the six-way slicer select made one path from the search's widely loaded registers. The width register of each slicer costs 36 flip-flops and removes the sample register.
+
+Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) gives the flip-flops below for commit 0e56047 (before, eight coarse heights) and commit 4d85cbf (after, sixteen). Before the phase step `rx_cal` held 606.
 
 | Module | Before | After |
 |---|---|---|
-| `rx_phase` | 232 | 233 |
-| `rx_cal` | 773 | 629 |
+| `rx_phase` | 232 | 227 |
+| `rx_cal` | 773 | 665 |
