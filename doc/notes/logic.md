@@ -114,4 +114,4 @@ Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) giv
 | `rx_phase` | 232 | 227 |
 | `rx_cal` | 773 | 665 |
 
-The flow bench on commit 4d85cbf (`make flow`, load average about 5 on 8 cores) met setup by 0.036 ns at the slow corner and hold by 0.060 ns at the fast corner, with no route violation. The logic after routing holds 9983 cells (143,374 µm² of cells) against 10,307 cells (150,739 µm²) on commit 0aad5d1, and 6491 cells (97,936 µm²) before the phase step. The bench took 40.3 CPU-minutes against 53.6 on commit 0aad5d1, 26.6 of them in detailed routing and 9.3 in global routing with its timing repair. After the repair at global routing, the slow corner's estimate still read -0.17 ns on 44 endpoints spread over every module, and the routed timing met it.
+The flow bench on commit 4d85cbf (`make flow`, load average about 5 on 8 cores) met setup by 0.036 ns at the slow corner and hold by 0.060 ns at the fast corner, with no route violation. The logic after routing holds 9983 cells (143,374 µm² of cells) against 10,307 cells (150,739 µm²) on commit 0aad5d1, and 6491 cells (97,936 µm²) before the phase step. The bench took 40.3 CPU-minutes against 53.6 on commit 0aad5d1, 26.6 of them in detailed routing and 9.3 in global routing with its timing repair. After the repair at global routing, the slow corner's estimate still read -0.17 ns on 44 endpoints spread over the calibration, phase, checker and sequencer modules, and the routed timing met it.
