@@ -74,3 +74,44 @@ The slack was measured outside the flow bench, on the stock flow of `flow/config
 At placement the remaining register paths are limited by drive strength (single-drive flip-flops such as `u_cal.evaluate` with a fanout of seven) and not by depth, and the repair after the clock tree brings them to within 3 ps of 0.3 ns. At the fast corner the worst register path at placement gained from 0.596 ns to 1.843 ns, and the worst setup path of all is `reg_addr` to `reg_rdata` (0.342 ns before and 0.335 ns after at placement, 0.359 ns after the tree). Placement holds 8497 cells before and 6159 after, tap cells included. The placement run took 1.4 CPU-minutes and the clock tree 0.6 CPU-minutes (user time).
 
 The combinational read from `reg_addr` to `reg_rdata` still misses at the slow corner, by 0.65 ns at placement. The SDC gives it 1.0 ns of input delay and 1.0 ns of output delay, which leaves about 1 ns for the port buffers, the address decode and the 12-way select. After the tree, register paths to `reg_rdata` and `codes` miss too (-0.726 ns), because the launching registers' tree latency is charged against the same 1.0 ns output budget. Both are budgets of the register port and the outputs, which the RTL cannot meet by pipelining without moving the read out of the register map. The recovery paths from the reset synchroniser keep 0.86 ns after the tree.
+
+## Phase training
+
+The figures in this section come from the logic bench on the RTL, run as `python3 -m indar.logic_bench --links <file>` on a development link file. That file is the committed typical link file with a made-up waveform, instants and window added to each route, because the model's own waveform was not yet in the committed file. It was not committed, and the bench on the committed file fails its eight phase cases until the file carries the model's waveform.
+
+The first version of the bench took 265 CPU-seconds (user time) against 104.6 before the phase step (commit 5339649). Every phase case ran a whole bring-up, so the four pad-phase cases and the four settings of the fraction each paid a threshold search of 41,000 cycles after a phase step of 32,000. The pad-phase cases now stop when the search starts, and the fraction case writes the next fraction as each search starts, so only its last search runs to the end. The other phase cases (a slicer beyond its DAC, a `BOOST` write after ready, manual mode) still run the search after training. The bench then took 203.3 CPU-seconds on commit 0b28c64 with all 29 cases passing. On a busier machine (load average 7 to 9 on 8 cores) the bench of commit 0aad5d1 took 265.1 CPU-seconds and that of commit 5339649 116.1, a ratio of 2.3. A phase step takes about 32,100 cycles and a whole bring-up about 75,200, against 43,100 in manual mode.
+
+In the first runs the eye centres at the trained code lay about 45 codes from the thresholds found, at the pad phases T/4 + T/256 and 3T/4 + 3T/256 alone. The trained code moves the sampling instant by whole unit intervals against the instant of the model's levels, so stream position n then held the sample of symbol n + 1, and the centres came from levels paired with the wrong symbols. The training itself was right, because counts over a whole period do not depend on the order. `Link.at_phase` now turns the sampled levels to the position that matches the stream best.
+
+The driver first followed the phase pins and three state machines in one task that waited for the first of four value changes. When the loop stopped, cocotb 2.1 failed the case with "Task was cancelled, but continued running". Each signal now has its own task, as the other followers have.
+
+## Setup with the phase step
+
+The first flow run on commit e7f9a33 (`make flow`, stopped in global routing) missed setup at the slow corner. OpenSTA on its clock-tree database, with parasitics estimated from placement, read -0.56 ns on about 350 endpoints, against the release's 0.129 ns after routing. Three structures were at fault. The phase step's 16-bit time-out count was compared with its limit, and synthesis shared that compare with the count's own carry chain, so every enable of the training state machine waited on 14 stages of carry. The sequencer's step count had the same shape and missed by 0.10 ns. The code walk took `manual` through the goal select, a subtraction and the step's increment or decrement into `code` and `gray` in one cycle (-0.27 ns), and the eye probe formed its trial code with a decrement of the probe bit.
+
+Each compare of a count with its limit is now registered a cycle ahead, the goal of the walk is a register (MOVE and HOME wait three cycles after a new target before they trust the settled state), the probe keeps its fill mask and its last bit in flip-flops, and the plateau width is one subtraction whose sign selects zero. On the clock-tree database of commit 0aad5d1 (stock flow to `cts`, then OpenSTA as above) one endpoint was left at -0.01 ns, and the routed flow of that commit (`make flow`) met setup by 0.069 ns at the slow corner and hold by 0.064 ns at the fast corner, with no route violation.
+
+The logic grew from 6491 to 10307 cells after routing (cell area 97,936 to 150,739 µm²). Of the 418 flip-flops added, 232 are in `rx_phase` and 167 in the eye probe of `rx_cal` (generic synthesis of each module alone). The flow bench took 53.6 CPU-minutes on commit 0aad5d1 with the machine at a load average of 8 to 9, 40.2 of them in detailed routing, whose first iteration left 1704 violations. It was not run on the earlier commit at the same load, so the share of the load in that figure is not known.
+
+## Coarse codes that missed the long route's peak
+
+The first rule probed eight coarse codes four apart and refined each end of the widest run with two more probes. On the model of the long route at tt, the eye height has a peak only two or three codes wide at 7/8 of its height, and a broad late plateau at about three quarters of it. The coarse codes straddled the peak, the largest coarse height came from the plateau, and one training from pad phase 3T/4 + 3T/256 settled on the plateau, 260 ps outside the window's late edge (model bench with the logic copied, lane design notes, section 4). The rule now probes sixteen coarse codes two apart, refines each end with one probe of the code beyond it, resets `TOL.fraction` to 7/8 and adds a centre shift of +2 codes. The phase step's time-out rose from 49,152 to 65,536 cycles because the step now takes about 48,000.
+
+The refined run no longer drops an end code when a single coarse code fails. Both edge codes then lie on either side of that code, so neither is counted twice, and `phase_rule` in `indar/training.py` gives the centre of the widest run over all 32 codes on 200 smooth random eyes at each fraction (`tests/test_training.py`).
+
+The logic bench on the model's case file of the lane (commit 4d85cbf, `python3 -m indar.logic_bench --links <file>`, RTL with the model's waveforms, the file not committed here) passed all 29 cases. The four pad-phase cases trained inside the window by 54.8 ps or more at each edge, and the phase steps of the bench took 47,676 to 48,119 cycles. The bench took 288 CPU-seconds (user time) at a load average of about 5 on 8 cores, with a flow run beside it.
+
+## Area of the phase step
+
+The phase step first added 418 flip-flops to the logic. The eye probe kept its own two 8-bit edges and an 8-bit width for each slicer, and the training kept eight 8-bit heights and formed the eight pass decisions at once. The probe now keeps its edges in the search's `low` and `high` registers, which are free until the search starts, and registers each plateau width in 6 bits, held at 63 codes. The heights are 6 bits wide, and the training compares them with the pass level one at a time through the register that holds the measured height, two cycles a code.
+
+A first version formed the widths from `low` and `high` without a register, and the training took one slicer every two cycles through a 6-bit sample register. The stock flow on commit afc803f (`make flow`, stopped after global routing) missed setup at the slow corner by 0.205 ns on 30 endpoints after repair, the worst at that sample register, because the 9-bit subtraction, the saturation and the six-way slicer select made one path from the search's widely loaded registers. The width register of each slicer costs 36 flip-flops and removes the sample register.
+
+Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) gives the flip-flops below for commit 0e56047 (before, eight coarse heights) and commit 4d85cbf (after, sixteen). Before the phase step `rx_cal` held 606.
+
+| Module | Before | After |
+|---|---|---|
+| `rx_phase` | 232 | 227 |
+| `rx_cal` | 773 | 665 |
+
+The flow bench on commit 4d85cbf (`make flow`, load average about 5 on 8 cores) met setup by 0.036 ns at the slow corner and hold by 0.060 ns at the fast corner, with no route violation. The logic after routing holds 9983 cells (143,374 µm² of cells) against 10,307 cells (150,739 µm²) on commit 0aad5d1, and 6491 cells (97,936 µm²) before the phase step. The bench took 40.3 CPU-minutes against 53.6 on commit 0aad5d1, 26.6 of them in detailed routing and 9.3 in global routing with its timing repair. After the repair at global routing, the slow corner's estimate still read -0.17 ns on 44 endpoints spread over the calibration, phase, checker and sequencer modules, and the routed timing met it.
