@@ -7,7 +7,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_SHORT := lane-short-tt lane-short-ss lane-short-ff
 RTL        := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_phase.sv rx_seq.sv rx_regs.sv rx_logic.sv)
 
-.PHONY: all layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
+.PHONY: all layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot phase-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
 
 all: channels
 
@@ -50,6 +50,10 @@ logic-case: channels
 # search counts of the six slicers on the typical long route
 training-plot:
 	$(PYTHON) -m indar.training --folder build/training --plot doc/training_tt.png
+
+# eye height against the phase code of one training on the typical long route
+phase-plot:
+	$(PYTHON) -m indar.training --folder build/phase_plot --phase-plot doc/phase_training_tt.png
 
 # ten fixed-seed mismatch samples of the clock receiver's settle at ss, outside CI
 mismatch-ss:

@@ -545,6 +545,42 @@ def plot_search(trace, link, boost, path, title):
     figure.savefig(path)
 
 
+def plot_phase(result, link, boost, fraction, shift, path, title):
+    """Eye height against the phase code: the RTL's measured heights in visiting order, the
+    noise-free heights of the link at every code, and the trained run and code."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    trace = result.get("phase_trace") or []
+    if len(trace) < COARSE:
+        raise RuntimeError("the training returned no phase trace")
+    heights = eye_heights(link, boost)
+    codes = numpy.arange(CODES)
+    figure, axis = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(codes, heights, "-", color="grey", lw=1, label="model, noise-free")
+    measured = numpy.array(trace)
+    axis.plot(measured[:COARSE, 0], measured[:COARSE, 1], "o", ms=4, label="RTL, coarse codes")
+    axis.plot(measured[COARSE:, 0], measured[COARSE:, 1], "s", ms=4, label="RTL, edge codes")
+    largest = measured[:COARSE, 1].max()
+    axis.axhline(FRACTIONS[fraction] * largest / 8, color="k", lw=0.6, ls=":",
+                 label=f"{FRACTIONS[fraction]}/8 of the largest")
+    width = result["phase_width"]
+    centre = (result["phase"] - shift) % CODES
+    first = centre - (width - 1) // 2
+    axis.axvspan(first - 0.5, first + width - 0.5, color="tab:green", alpha=0.15, label=f"trained run, {width} codes")
+    axis.axvline(result["phase"], color="tab:red", lw=1, label=f"trained code {result['phase']} (shift {shift:+d})")
+    axis.set_xlim(-0.5, CODES - 0.5)
+    axis.set_ylim(0, max(heights.max(), largest) * 1.15 + 1)
+    axis.set_xlabel("phase code")
+    axis.set_ylabel("eye height (DAC codes)")
+    axis.set_title(title)
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def print_estimate(links, boosts, noises, searches, seed, tol):
     """Failed and off-centre searches of each slicer, route and noise, for both rules."""
     print(f"search estimate (numpy): {searches} searches of each slicer, tolerance {tol}, "
@@ -572,6 +608,7 @@ def main(argv=None):
     parser.add_argument("--noise", type=float, nargs="+", default=[1e-3], help="V rms at the slicers")
     parser.add_argument("--folder", default=str(ROOT / "build" / "training"))
     parser.add_argument("--plot", help="search plot of one RTL training")
+    parser.add_argument("--phase-plot", help="eye height against the phase code of the same training")
     parser.add_argument("--estimate", type=int, metavar="SEARCHES",
                         help="numpy estimate of the search under noise on both routes, in place of the RTL run")
     parser.add_argument("--seed", type=int, default=1)
@@ -583,17 +620,24 @@ def main(argv=None):
         print_estimate(read_links(arguments.links), boosts, arguments.noise, arguments.estimate,
                        arguments.seed, arguments.tol)
         return 0
-    if arguments.plot is None or len(arguments.noise) != 1:
-        parser.error("an RTL training needs --plot and one --noise")
+    if (arguments.plot is None and arguments.phase_plot is None) or len(arguments.noise) != 1:
+        parser.error("an RTL training needs --plot or --phase-plot, and one --noise")
 
     link = read_links(arguments.links, noise=arguments.noise[0], seed=1)[arguments.route]
     result = train(link, arguments.route, arguments.folder, trace=True)
     flags = sum(result["timeout"]) + sum(result["search_fail"])
     print(f"ready = {int(result['ready'])}\nflags = {flags}\nboost = {result['boost']}")
     print("codes = " + " ".join(str(code) for code in result["codes"]))
-    plot_search(result["trace"], link, result["boost"], arguments.plot,
-                f"Threshold search, {arguments.route} route, typical model, boost {result['boost']}")
-    return 0 if result["ready"] and not flags else 1
+    print(f"phase = {result['phase']}\nphase_fail = {int(result['phase_fail'])}\nphase_width = {result['phase_width']}")
+    if arguments.plot:
+        plot_search(result["trace"], link, result["boost"], arguments.plot,
+                    f"Threshold search, {arguments.route} route, typical model, boost {result['boost']}")
+    if arguments.phase_plot:
+        fraction = rtl_setting("rx_regs", "FRACTION_RESET")
+        shift = rtl_setting("rx_phase", "CENTRE_SHIFT")
+        plot_phase(result, link, result["boost"], fraction, shift, arguments.phase_plot,
+                   f"Phase training, {arguments.route} route, typical model, boost {result['boost']}")
+    return 0 if result["ready"] and not flags and not result["phase_fail"] else 1
 
 
 if __name__ == "__main__":
