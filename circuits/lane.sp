@@ -2,6 +2,7 @@
 * lane.sp : INDAR receiver slice, leaves and wire estimates
 * ----------------------------------------------------------------------------
 .subckt lane pad_p pad_n ckpad_p ckpad_n iref en short boost0 boost1 boost2
++ phase0 phase1 phase2 phase3 phase4 phase5
 + c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7
 + c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7
 + c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c2_6 c2_7
@@ -19,6 +20,7 @@ vtap_ctle    vdd vdd_ctle    0
 vtap_slicer  vdd vdd_slicer  0
 vtap_sdac    vdd vdd_sdac    0
 vtap_demux   vdd vdd_demux   0
+vtap_clkpi   vdd vdd_clkpi   0
 vtap_clkrx   vdd vdd_clkrx   0
 vtap_bias    vdd vdd_bias    0
 
@@ -26,7 +28,7 @@ vtap_bias    vdd vdd_bias    0
 * Termination, bias and CTLE
 * ----------------------------------------------------------------------------
 xtermd  pad_p pad_n in_p in_n vdd_bias vss rxterm
-xtermc  ckpad_p ckpad_n ck_p ck_n vdd_bias vss rxterm
+xtermc  ckpad_p ckpad_n ckt_p ckt_n vdd_bias vss rxterm
 xbias   iref vdd_bias vss nb_ctle nb_clk nb_dac0 nb_dac1 nb_dac2 nb_dac3 nb_dac4 nb_dac5 nb_pi bias
 xctle   in_p in_n ctle_p ctle_n vcm boost0 boost1 boost2 short vdd_ctle vss nb_ctle ctle
 
@@ -39,8 +41,15 @@ cwdp2   slc_p  vss   15f
 cwdn2   slc_n  vss   15f
 
 * ----------------------------------------------------------------------------
-* Clock receiver and divider
+* Phase interpolator, clock receiver and divider
 * ----------------------------------------------------------------------------
+* termination to interpolator, 50 um each side, and interpolator to receiver, 20 um
+* Capacitance only: a few ohms of M3 are nothing against the termination's 50 ohm.
+cwtp    ckt_p  vss  10f
+cwtn    ckt_n  vss  10f
+xclkpi  ckt_p ckt_n ck_p ck_n phase0 phase1 phase2 phase3 phase4 phase5 vdd_clkpi vss nb_pi clkpi
+cwip    ck_p   vss  4f
+cwin    ck_n   vss  4f
 xclkrx  ck_p ck_n clk clkb en vctl vdd_clkrx vss nb_clk clkrx
 
 * clock spines to three slicers and the divider, 100 um each

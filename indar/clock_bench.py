@@ -195,8 +195,10 @@ xbias iref vdd 0 {' '.join(unused)} nb_clk bias
 {loads}"""
 
 
-def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP):
-    """The clock receiver with its real load: three slicers and the divider on each phase."""
+def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP, front=None):
+    """The clock receiver with its real load: three slicers and the divider on each phase.
+
+    front replaces the termination and bias ahead of the receiver, and must drive ck_p and ck_n."""
     half = T / 2 - EDGE
     low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
 
@@ -217,7 +219,7 @@ vrx  vdd vrx 0
 vckp ckp 0 pulse({low} {high} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
 vckn ckn 0 pulse({high} {low} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
 esrc src 0 ckp ckn 1
-{receiver_front()}
+{front or receiver_front()}
 
 * device under test and loop control
 {enable_source(enable)}

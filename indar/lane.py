@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import aperture, ctle_bench, measure, model, noise, spice, symbols, training
+from . import aperture, ctle_bench, measure, model, noise, sampling, spice, symbols, training
 from .model import EDGE, UI
 
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
@@ -22,13 +22,15 @@ SLICERS = [(phase, index) for phase in "eo" for index in range(3)]
 MAX_STEP = 10e-12           # ngspice caps the step at the print step when no maximum is given
 RELEASE = 6e-9              # vctl held until the replica clock has run a few cycles
 AC_POINTS, AC_STEP = 1024, 20e6
-CLOCK_SIDE = {"ckpad_p", "ckpad_n", "ck_p", "ck_n", "clk", "clkb", "div_e", "div_o", "clk320", "vctl",
+CLOCK_SIDE = {"ckpad_p", "ckpad_n", "ckt_p", "ckt_n", "ck_p", "ck_n", "clk", "clkb", "div_e", "div_o", "clk320", "vctl",
               *(f"q{phase}{index}_{half}" for phase in "eo" for index in range(3) for half in range(2))}
 BOOSTS = range(8)
 SKEW = model.SKEW_LIMIT      # sampling window of the model bench, which runs no clock loop
 RATE_LIMIT = -12.0          # log10 of the error rate that the timing margin holds
 BATHTUB = numpy.arange(-128, 129) * UI / 128
-TRAININGS = [("long", 0.05, 11), ("long", -0.05, 12), ("short", 0.05, 13), ("short", -0.05, 14)]
+TRAININGS = [("long", 0, 0.05, 11), ("long", 1, -0.05, 12), ("long", 2, 0.05, 15), ("long", 3, -0.05, 16),
+             ("short", 0, 0.05, 13), ("short", 0, -0.05, 14)]
+PHASE_CYCLES = 2 ** 17      # clk320 cycles allowed for the phase step
 LANE_SEED = 21
 DAC_PROBE = (-100, 0, 100)
 
@@ -44,6 +46,7 @@ TAPS = {
     "slicer": "i(v.xl.vtap_slicer)",
     "sdac":   "i(v.xl.vtap_sdac)",
     "demux":  "i(v.xl.vtap_demux)",
+    "clkpi":  "i(v.xl.vtap_clkpi)",
     "clkrx":  "i(v.xl.vtap_clkrx)",
     "bias":   "i(v.xl.vtap_bias)",
 }
@@ -57,10 +60,12 @@ def sent_stream():
 # ----------------------------------------------------------------------------
 # Lane deck
 # ----------------------------------------------------------------------------
-def lane_instance(boost, codes, boost_nets=None):
-    """The lane instance line with control pins tied to the rails as the logic would drive them."""
+def lane_instance(boost, codes, phase=0, boost_nets=None):
+    """The lane instance line with control pins tied to the rails as the logic would drive them,
+    the phase code in Gray code."""
     pins = ["pad_p pad_n ckpad_p ckpad_n iref vdd 0"]
     pins += boost_nets or ["vdd" if (boost >> bit) & 1 else "0" for bit in range(3)]
+    pins += ["vdd" if (sampling.gray(phase) >> bit) & 1 else "0" for bit in range(6)]
     for code in codes:
         word = code & 0xFF
         pins += ["vdd" if (word >> bit) & 1 else "0" for bit in range(8)]
@@ -128,14 +133,14 @@ def output_loads():
     return "\n".join(f"cl{phase}{index}{half} q{phase}{index}_{half} 0 5f" for phase, index in SLICERS for half in range(2))
 
 
-def lane_deck(ws, levels, boost, codes, clock_delay, vctl, stop, route="long"):
+def lane_deck(ws, levels, boost, codes, phase, clock_delay, vctl, stop, route="long"):
     probes = ["v(xl.slc_p)", "v(xl.slc_n)", "v(xl.clk_s)", "v(xl.clkb_s)", "v(clk320)", "v(xl.div_e)", "v(xl.div_o)",
               "i(vdd)", *TAPS.values(), "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
     return f"""INDAR lane, {route} channel, PRBS7
 {ws.preamble(with_lane=True)}{channel_lines(route)[0]}
 {bench_sources(levels, clock_delay, vctl, route)}
-{lane_instance(boost, codes)}
+{lane_instance(boost, codes, phase)}
 {output_loads()}
 
 .control
@@ -170,8 +175,13 @@ def data_path():
     return body.replace(".subckt lane ", ".subckt lane_data clk_s clkb_s ", 1).replace(".ends lane", ".ends lane_data")
 
 
-def ac_deck(ws, boosts, route):
-    """Small-signal transfer from the transmitter EMF to the slicer inputs at each boost."""
+def ac_name(route, boost, supply=None):
+    return f"ac_{route}_{boost}" + (f"_{round(1e3 * supply)}mv" if supply is not None else "")
+
+
+def ac_deck(ws, boosts, route, supplies=None):
+    """Small-signal transfer from the transmitter EMF to the slicer inputs at each boost, and
+    at each of the given supplies in place of the corner's."""
     include, channel = channel_lines(route)
     instance = lane_instance(0, [0] * 6, boost_nets=["b0", "b1", "b2"])
     instance = "xl clk_low clk_high " + instance[len("xl "):].removesuffix(" lane") + " lane_data"
@@ -184,11 +194,15 @@ def ac_deck(ws, boosts, route):
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              instance, ".control", "set wr_singlescale"]
     for boost in boosts:
-        for bit in range(3):
-            lines.append(f"alter vb{bit} dc = {ws.corner.vdd if (boost >> bit) & 1 else 0}")
-        lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
-                  f"let hre = real(v(xl.slc_p) - v(xl.slc_n))", f"let him = imag(v(xl.slc_p) - v(xl.slc_n))",
-                  f"wrdata ac_{route}_{boost}.txt hre him"]
+        for supply in supplies or [None]:
+            volts = ws.corner.vdd if supply is None else supply
+            if supply is not None:
+                lines += [f"alter vdd dc = {volts}", f"alter vchi dc = {volts}"]
+            for bit in range(3):
+                lines.append(f"alter vb{bit} dc = {volts if (boost >> bit) & 1 else 0}")
+            lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
+                      f"let hre = real(v(xl.slc_p) - v(xl.slc_n))", f"let him = imag(v(xl.slc_p) - v(xl.slc_n))",
+                      f"wrdata {ac_name(route, boost, supply)}.txt hre him"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -248,28 +262,82 @@ def compression(ws, boost):
     return model.Compression(ctle_bench.linear_levels(frequency, gain), means)
 
 
+def at_instant(plan, instant, levels):
+    """A plan's eyes, periodic levels and thresholds at a sampling instant."""
+    time, response = plan["response"]
+    curve = plan["curve"]
+    moved = dict(plan, tau=instant)
+    moved["eye"] = model.eye_at(time, response, levels, WINDOW, instant, curve)[0].min()
+    moved["worst_eye"] = model.worst_eye(model.cursors(time, response, instant), curve=curve)
+    moved["eye_early"] = model.eye_at(time, response, levels, WINDOW, instant - SKEW, curve)[0].min()
+    moved["eye_late"] = model.eye_at(time, response, levels, WINDOW, instant + SKEW, curve)[0].min()
+    moved["period"] = curve(model.periodic_received(PERIOD, time, response, instant))
+    heights, middles = model.pattern_eye(moved["period"], PERIOD)
+    moved["period_eye"], moved["period_thresholds"] = heights.min(), middles
+    return moved
+
+
 def route_plans(ws, route, levels, boosts, curve):
-    """Pulse response, trained phase and eyes of one route at the given boosts.
+    """Pulse response, the model's optimum and the eyes there of one route at the given boosts.
 
     The curve serves every boost, because the boost capacitors leave the settled levels alone.
     """
     ws.run(f"lane_ac_{route}", ac_deck(ws, boosts, route))
     plans = {}
     for boost in boosts:
-        frequency, transfer = read_transfer(ws.folder / f"ac_{route}_{boost}.txt")
+        frequency, transfer = read_transfer(ws.folder / f"{ac_name(route, boost)}.txt")
         time, response = model.pulse_response(frequency, transfer)
-        plan = model.best_phase(time, response, levels, WINDOW, curve=curve)
-        tau = plan["tau"]
-        plan["response"] = (time, response)
-        plan["curve"] = curve
-        plan["worst_eye"] = model.worst_eye(model.cursors(time, response, tau), curve=curve)
-        plan["eye_early"] = model.eye_at(time, response, levels, WINDOW, tau - SKEW, curve)[0].min()
-        plan["eye_late"] = model.eye_at(time, response, levels, WINDOW, tau + SKEW, curve)[0].min()
-        plan["period"] = curve(model.periodic_received(PERIOD, time, response, tau))
-        heights, middles = model.pattern_eye(plan["period"], PERIOD)
-        plan["period_eye"], plan["period_thresholds"] = heights.min(), middles
-        plans[boost] = plan
+        best = model.best_phase(time, response, levels, WINDOW, curve=curve)
+        plans[boost] = at_instant(dict(best, response=(time, response), curve=curve), best["tau"], levels)
     return plans
+
+
+def plan_waveform(plan):
+    """The compressed slicer input of the periodic stream on the UI/64 grid, made once a plan."""
+    if "waveform" not in plan:
+        time, response = plan["response"]
+        plan["waveform"] = sampling.waveform(time, response, PERIOD, plan["curve"])
+    return plan["waveform"]
+
+
+def data_peaks(ws, route, boost):
+    """Peak of the route's pulse response at the corner's supply less and plus the drift step."""
+    supplies = [ws.corner.vdd - sampling.SUPPLY_STEP, ws.corner.vdd + sampling.SUPPLY_STEP]
+    ws.run(f"lane_ac_{route}_supply", ac_deck(ws, [boost], route, supplies))
+    peaks = []
+    for supply in supplies:
+        frequency, transfer = read_transfer(ws.folder / f"{ac_name(route, boost, supply)}.txt")
+        peaks.append(sampling.peak_time(*model.pulse_response(frequency, transfer)))
+    return peaks
+
+
+def phase_terms(ws, aperture, drift=False):
+    """The instant of every phase code: the clock path from the pads with the interpolator at
+    code 0, settled, and the interpolator's phase of each code against code 0."""
+    from . import clkpi_bench
+
+    clock = sampling.settle(ws, 0, "clock_settle_code0", drift)
+    phases = {code: 1e-12 * value for code, value in clkpi_bench.phases(ws, range(sampling.CODES)).items()}
+    instants = sampling.instants(0.0, 1e-12 * clock["pad_path_ps"], phases, aperture)
+    return {"clock": clock, "phases": phases, "instants": instants}
+
+
+def phase_figures(phase, plan):
+    """The clock path and phase steps behind the instants, the code nearest the model's optimum,
+    and the supply drift where it was run."""
+    clock, instants = phase["clock"], phase["instants"]
+    steps = numpy.diff(numpy.append(instants, instants[0] + T))
+    offsets = sampling.wrap(instants - plan["tau"], UI)
+    figures = {"clock_path_ps": clock["pad_path_ps"], "clock_path_clkb_ps": clock["pad_path_clkb_ps"],
+               "clock_pad_lag_ps": clock["pad_lag_ps"], "clock_skew_code0_ps": clock["skew_final_ps"],
+               "phase_step_max_ps": 1e12 * steps.max(), "phase_step_min_ps": 1e12 * steps.min(),
+               "optimum_code": int(numpy.argmin(numpy.abs(offsets[:sampling.CODES // 2]))),
+               "optimum_code_offset_ps": 1e12 * offsets[int(numpy.argmin(numpy.abs(offsets[:sampling.CODES // 2])))]}
+    if "data_peaks" in phase:
+        moved = sampling.drift(1e-12 * clock["pad_path_clkb_low_ps"], 1e-12 * clock["pad_path_clkb_high_ps"], *phase["data_peaks"])
+        figures.update({"clock_drift_ps_per_100mv": 1e12 * moved["clock"], "data_drift_ps_per_100mv": 1e12 * moved["data"],
+                        "phase_drift_ps_per_100mv": 1e12 * moved["phase"]})
+    return figures
 
 
 def timing(plan, levels, sigma, jitter, skew):
@@ -304,11 +372,24 @@ def link_fields(plans, dac):
             "dac_offset": numpy.full(len(SLICERS), dac["offset"])}
 
 
-def write_case(path, corner, routes, dac, command, noise=None):
+def case_boosts(plans, setting):
+    """The reset boost and the other boost with the largest eye, which a BOOST write case takes."""
+    others = [boost for boost in plans if boost != setting]
+    return [setting] + ([max(others, key=lambda boost: plans[boost]["period_eye"])] if others else [])
+
+
+def write_case(path, corner, routes, dac, command, noise=None, phase=None):
     """Link data of every route at one corner, as the logic bench reads it, with each route's
-    noise at the slicer inputs (V rms) where it is given."""
+    noise at the slicer inputs (V rms) where it is given.
+
+    phase adds the instants of the lane's pad phase, and for each route its reset boost, its
+    window at 1e-12 and the waveform at the boosts of case_boosts."""
     case = {"generated": f"generated by {command} (make logic-case); do not edit", "corner": corner,
             "symbols": "bits_to_levels(prbs7(254)), positions 0 to 126, one period",
+            "waveform_grid": "slicer input of the periodic stream, point j at j UI/64 after the start of symbol 0 at the transmitter",
+            "instants_reference": "even slicers' sampling instant of each phase code after the start of an even symbol at the transmitter, "
+                        "bench clock crossing the pads at that start; window is where the estimate crosses 1e-12, "
+                        "compared modulo one UI",
             "units": "V", "routes": {}}
     for route, plans in routes.items():
         fields = link_fields(plans, dac)
@@ -321,17 +402,35 @@ def write_case(path, corner, routes, dac, command, noise=None):
             "thresholds": {str(boost): [round(float(value), 7) for value in plans[boost]["period_thresholds"]] for boost in BOOSTS}}
         if noise:
             case["routes"][route]["noise"] = round(float(noise[route]), 9)
+        if phase:
+            setting = phase["settings"][route]
+            case["routes"][route]["instants"] = [round(float(value), 15) for value in phase["instants"]]
+            case["routes"][route]["window"] = [round(float(value), 15) for value in phase["windows"][route]]
+            case["routes"][route]["waveform"] = {str(boost): [round(float(value), 5) for value in plan_waveform(plans[boost])]
+                                                 for boost in case_boosts(plans, setting)}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(case, indent=1) + "\n")
 
 
-def rtl_training(ws, route, plans, dac, offset, seed, name, sigma):
-    """Offset calibration and threshold search of the logic on the model's link, with the
-    slicer-input noise sigma from .noise."""
-    link = training.Link(**link_fields(plans, dac), slicer_offset=numpy.full(len(SLICERS), offset), noise=sigma, seed=seed)
+def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, pad=0.0, boosts=()):
+    """Offset calibration, phase training and threshold search of the logic on the model's link,
+    with the slicer-input noise sigma from .noise; the waveform is given at the boosts listed.
+
+    The eye centres that the codes are judged against are those at the trained instant.
+    """
+    fields = link_fields(plans, dac)
+    offsets = numpy.full(len(SLICERS), offset)
+    waveforms = {boost: plan_waveform(plans[boost]) for boost in boosts}
+    link = training.Link(**fields, slicer_offset=offsets, noise=sigma, seed=seed, waveform=waveforms,
+                         instants=numpy.asarray(instants), pad=pad)
     result = training.train(link, route, ws.folder / "logic" / name)
-    centres, _ = training.eye_centres(link, result["boost"])
-    result["centres"] = centres
+    boost = result["boost"]
+    if boost not in waveforms:
+        raise RuntimeError(f"the logic drove boost {boost} on the {route} route, where the link holds no waveform")
+    placed = sampling.nearest(instants[result["phase"]] + pad, plans[boost]["tau"])
+    trained = training.Link({boost: sampling.stream_samples(waveforms[boost], placed)}, fields["lsb"],
+                            fields["dac_offset"], offsets, sigma, seed)
+    result["centres"], _ = training.eye_centres(trained, boost)
     result["flags"] = sum(result["timeout"]) + sum(result["search_fail"])
     result["failures"] = max(result["flags"], int(not result["ready"]))
     return result
@@ -348,13 +447,25 @@ def _printed(text, count):
 # Transistor run and its measurements
 # ----------------------------------------------------------------------------
 def run_lane(ws, levels, plan, clock, route="long"):
-    """The whole transistor lane; returns the table of probed waveforms."""
-    sampling = START + plan["tau"] - plan["aperture"] - clock["path_delay_ps"] * 1e-12
-    clock_delay = sampling % T
+    """The whole transistor lane at the trained codes, its bench clock crossing the pads at the
+    start of every even symbol; returns the table of probed waveforms."""
+    clock_delay = sampling.bench_clock_delay(START, 1e-12 * clock["pad_lag_ps"])
     stop = START + SYMBOLS * UI + 3e-9 + 2 * 4 * UI
     vctl = (clock["vctl_settled_v"], 1e-12 * clock["vctl_phase_ps"])
-    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], clock_delay, vctl, stop, route))
+    ws.run("lane_tran", lane_deck(ws, levels, plan["boost"], plan["codes"], plan["phase"], clock_delay, vctl, stop, route))
     return read_wave(ws.folder / "lane.txt")
+
+
+def instant_error(wave, vdd, expected, aperture):
+    """The even slicers' sampling instant, one aperture delay after each rise of clk at the
+    slicers over the compared symbols, against the start of an even symbol at the transmitter:
+    its mean less the expected instant, modulo a period, and the instant itself."""
+    edges = measure.crossings(wave["time"], wave["v(xl.clk_s)"], vdd / 2, rising=True)
+    edges = edges[(edges >= START + WINDOW[0] * UI) & (edges <= START + WINDOW[1] * UI)]
+    if edges.size < COMPARED // 4:
+        raise measure.MeasureError(f"{edges.size} rising edges of clk over the compared symbols")
+    error = float(numpy.mean(sampling.wrap(edges + aperture - START - expected, T)))
+    return error, (expected + error) % T
 
 
 def read_wave(path):
@@ -711,32 +822,70 @@ def timing_figures(prefix, plan, margins, sigma, jitter, skew):
             f"{prefix}noise_sigma_mv": 1e3 * sigma, f"{prefix}jitter_sigma_ps": 1e12 * jitter, f"{prefix}skew_window_ps": 1e12 * skew}
 
 
-def model_bench(ws, routes, terms, settings, levels):
-    """Both routes trained by the logic with every slicer offset at +50 mV and at -50 mV."""
-    figures, results = {}, []
-    for route, offset, seed in TRAININGS:
-        name = f"{route}_{'plus' if offset > 0 else 'minus'}"
-        result = rtl_training(ws, route, routes[route], terms["dac"], offset, seed, name, terms["sigma"][route])
-        results.append((route, result))
-        figures[f"{name}_failures"] = result["failures"]
-        figures[f"{name}_boost"] = result["boost"]
-        figures[f"{name}_code_error_lsb"] = float(numpy.abs(numpy.array(result["codes"]) - result["centres"]).max())
-    figures["search_failures"] = sum(result["failures"] for _, result in results)
+def trained_phase(plan, timing_figures, instants, pad, result, levels):
+    """Trained code's instant against the model's optimum, its margins to the window at 1e-12
+    and the model's eye there."""
+    code = result["phase"]
+    instant = instants[code] + pad
+    edges = sampling.window(plan["tau"], timing_figures["open_early"], timing_figures["open_late"])
+    early, late = sampling.margins(instant, edges)
+    time, response = plan["response"]
+    placed = sampling.nearest(instant, plan["tau"])
+    eye = model.eye_at(time, response, levels, WINDOW, placed, plan["curve"])[0].min()
+    return {"code": code, "instant": placed, "offset": placed - plan["tau"], "early": early, "late": late, "eye": eye}
 
-    # both routes at their driven boosts
+
+def phase_flags(result):
+    """phase_fail, and a phase step that ran to its cycle limit."""
+    return int(result["phase_fail"]) + int(result["phase_cycles"] >= PHASE_CYCLES)
+
+
+def model_bench(ws, routes, terms, settings, levels, phase):
+    """Both routes trained by the logic, phase first, with every slicer offset at +50 mV and at
+    -50 mV, the long route from four pad phases."""
+    figures = {}
+
+    # windows of both routes at their reset boosts
     margins = {}
     for route in ROUTES:
-        driven = {result["boost"] for trained, result in results if trained == route}
-        if driven != {settings[route]}:
-            raise RuntimeError(f"the {route}-route trainings drove boosts {sorted(driven)}, not {settings[route]}")
         plan = routes[route][settings[route]]
         margins[route] = timing(plan, levels, terms["sigma"][route], terms["jitter"], SKEW)
         prefix = "" if route == "long" else "short_"
         figures.update(timing_figures(prefix, plan, margins[route], terms["sigma"][route], terms["jitter"], SKEW))
+        figures[f"{route}_window_early_ps"] = -1e12 * margins[route]["open_early"]
+        figures[f"{route}_window_late_ps"] = 1e12 * margins[route]["open_late"]
     figures["long_timing_margin_ui"] = figures["timing_margin_ui"]
     figures["timing_margin_ui"] = min(margins[route]["margin_ui"] for route in ROUTES)
     figures["long_ber_estimate_log10"] = figures["ber_estimate_log10"]
     figures["ber_estimate_log10"] = max(margins[route]["estimate"] for route in ROUTES)
+
+    # six trainings
+    results, placed = [], []
+    for route, pad_index, offset, seed in TRAININGS:
+        pad = sampling.PAD_PHASES[pad_index]
+        name = f"{route}_pad{pad_index}_{'plus' if offset > 0 else 'minus'}"
+        result = rtl_training(ws, route, routes[route], terms["dac"], offset, seed, name, terms["sigma"][route],
+                              phase["instants"], pad, [settings[route]])
+        results.append((route, result))
+        plan = routes[route][result["boost"]] if result["boost"] in routes[route] else None
+        if plan is None or result["boost"] != settings[route]:
+            raise RuntimeError(f"the {name} training drove boost {result['boost']}, not {settings[route]}")
+        trained = trained_phase(plan, margins[route], phase["instants"], pad, result, levels)
+        placed.append(trained)
+        figures[f"{name}_failures"] = result["failures"]
+        figures[f"{name}_boost"] = result["boost"]
+        figures[f"{name}_code_error_lsb"] = float(numpy.abs(numpy.array(result["codes"]) - result["centres"]).max())
+        figures[f"{name}_phase_code"] = trained["code"]
+        figures[f"{name}_phase_flags"] = phase_flags(result)
+        figures[f"{name}_phase_width"] = result["phase_width"]
+        figures[f"{name}_phase_cycles"] = result["phase_cycles"]
+        figures[f"{name}_phase_offset_ps"] = 1e12 * trained["offset"]
+        figures[f"{name}_phase_early_ps"] = 1e12 * trained["early"]
+        figures[f"{name}_phase_late_ps"] = 1e12 * trained["late"]
+        figures[f"{name}_phase_eye_mv"] = 1e3 * trained["eye"]
+    figures["search_failures"] = sum(result["failures"] for _, result in results)
+    figures["phase_flags"] = sum(phase_flags(result) for _, result in results)
+    figures["phase_margin_ps"] = 1e12 * min(min(trained["early"], trained["late"]) for trained in placed)
 
     plans = routes["long"]
     plan = plans[settings["long"]]
@@ -744,7 +893,7 @@ def model_bench(ws, routes, terms, settings, levels):
                     "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values())})
     figures.update(term_figures(terms, plan["curve"]))
     figures["clock_path_loop_off_ps"] = 1e12 * terms["path"]
-    figures["bench_clock_phase_ps"] = 1e12 * ((plan["tau"] - terms["path"] - terms["aperture"]) % T)
+    figures.update(phase_figures(phase, plan))
     return figures, margins
 
 
@@ -833,8 +982,6 @@ def main(argv=None):
     ws = spice.Workspace(arguments.corner, arguments.folder)
     bits, levels = sent_stream()
 
-    from . import clock_bench
-
     # Every boost for the case file and the table; the model needs every boost of the long
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
@@ -845,44 +992,63 @@ def main(argv=None):
         every = arguments.case or arguments.boost_table
         routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]], curve)
                   for route in ROUTES}
+        if arguments.case or arguments.model_only:
+            phase = phase_terms(ws, terms["aperture"], drift=arguments.model_only)
         if arguments.case:
+            windows = {}
+            for route in ROUTES:
+                plan = routes[route][settings[route]]
+                edges = timing(plan, levels, terms["sigma"][route], terms["jitter"], SKEW)
+                windows[route] = sampling.window(plan["tau"], edges["open_early"], edges["open_late"])
             write_case(arguments.case, ws.corner.name, routes, dac, f"python3 -m indar.lane --corner {ws.corner.name} --case {arguments.case}",
-                       terms["sigma"])
+                       terms["sigma"], dict(phase, settings=settings, windows=windows))
         if arguments.boost_table:
             report(boost_table(routes))
         if arguments.model_only:
-            figures, margins = model_bench(ws, routes, terms, settings, levels)
+            phase["data_peaks"] = data_peaks(ws, "long", settings["long"])
+            figures, margins = model_bench(ws, routes, terms, settings, levels, phase)
             report(figures)
             if arguments.bathtub:
                 plot_bathtub(margins, routes, settings, arguments.bathtub, ws.corner.name)
         return 0
 
-    # route training; the curve and the DAC transfer are the long boost's for both routes, as in the model bench
+    # Phase and thresholds trained on the model; the curve and the DAC transfer are the long
+    # boost's for both routes, as in the model bench.
     route = arguments.route
-    clock = clock_bench.settle(ws)
     curve = compression(ws, settings["long"])
     terms = block_terms(ws, settings, curve, with_path=False)
     dac = terms["dac"]
+    phase = phase_terms(ws, terms["aperture"])
     plans = route_plans(ws, route, levels, [settings[route]], curve)
-    result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route])
-    boost = result["boost"]
-    if boost not in plans:
-        raise RuntimeError(f"the logic drove boost {boost} on the {route} route, not its reset setting {settings[route]}")
-    plan = dict(plans[boost], boost=boost, codes=result["codes"], aperture=terms["aperture"])
+    result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route], phase["instants"], 0.0,
+                          [settings[route]])
+    boost, code = result["boost"], result["phase"]
+    expected = phase["instants"][code]
+    plan = at_instant(plans[boost], sampling.nearest(expected, plans[boost]["tau"]), levels)
+    plan.update(boost=boost, codes=result["codes"], phase=code, aperture=terms["aperture"])
+
+    # clock settle at the trained code, whose value and ripple phase start the lane's loop
+    clock = sampling.settle(ws, code, "clock_settle")
     skew = 1e-12 * clock["skew_ps"]
     margins = timing(plan, levels, terms["sigma"][route], terms["jitter"], skew)
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
-            "boost": boost,
+            "boost": boost, "phase_code": code, "phase_fail": int(result["phase_fail"]), "phase_width": result["phase_width"],
+            "phase_cycles": result["phase_cycles"], "model_instant_ps": 1e12 * expected,
+            "model_optimum_offset_ps": 1e12 * (plan["tau"] - plans[boost]["tau"]),
             **timing_figures("model_", plan, margins, terms["sigma"][route], terms["jitter"], skew),
             **term_figures(terms, curve),
-            **{f"code{index}": code for index, code in enumerate(result["codes"])},
-            **{f"model_code{index}": code for index, code in enumerate(model_codes(plan, dac))},
-            "vctl_settled_v": clock["vctl_settled_v"], "clock_path_ps": clock["path_delay_ps"]})
+            **phase_figures(phase, plans[boost]),
+            **{f"code{index}": value for index, value in enumerate(result["codes"])},
+            **{f"model_code{index}": value for index, value in enumerate(model_codes(plan, dac))},
+            "vctl_settled_v": clock["vctl_settled_v"], "clock_path_trained_ps": clock["pad_path_ps"]})
 
-    # transistor run, word check, block power and skew against the settle
+    # transistor run, word check, sampling instant, block power and skew against the settle
     wave = run_lane(ws, levels, plan, clock, route)
     figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd, dac)
     figures.update(rtl_check(rows, figures["shift_bits"], ws.folder / "logic" / "check"))
+    error, instant = instant_error(wave, ws.corner.vdd, expected, terms["aperture"])
+    figures.update({"sampling_instant_ps": 1e12 * instant, "instant_error_ps": 1e12 * error,
+                    "instant_error_abs_ps": 1e12 * abs(error)})
     figures.update(power_figures(wave, ws.corner.vdd))
     figures.update(skew_figures(figures["sampling_skew_ps"], clock))
     report(figures)

@@ -169,20 +169,20 @@ class DeckSpace:
 
 def test_lane_deck_follows_the_route():
     _, levels = lane.sent_stream()
-    decks = {route: lane.lane_deck(DeckSpace(), levels, 2, [-40, 0, 40] * 2, 1e-10, (0.5, 1e-10), 1e-7, route)
+    decks = {route: lane.lane_deck(DeckSpace(), levels, 2, [-40, 0, 40] * 2, 0, 1e-10, (0.5, 1e-10), 1e-7, route)
              for route in ("long", "short")}
     for route, other in (("long", "short"), ("short", "long")):
         deck = decks[route]
         assert deck.splitlines()[0] == f"INDAR lane, {route} channel, PRBS7"
         assert f"channel/{route}_fit.sp" in deck and f"channel_{route}_fit" in deck
         assert f"channel_{other}_fit" not in deck
-    assert lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7) == \
-        lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7, "long")
+    assert lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 5, 1e-10, (0.5, 1e-10), 1e-7) == \
+        lane.lane_deck(DeckSpace(), levels, 6, [0] * 6, 5, 1e-10, (0.5, 1e-10), 1e-7, "long")
 
 
 def test_lane_deck_probes_every_tap():
     _, levels = lane.sent_stream()
-    deck = lane.lane_deck(DeckSpace(), levels, 2, [0] * 6, 1e-10, (0.5, 1e-10), 1e-7, "short")
+    deck = lane.lane_deck(DeckSpace(), levels, 2, [0] * 6, 0, 1e-10, (0.5, 1e-10), 1e-7, "short")
     probes = next(line for line in deck.splitlines() if line.startswith("wrdata lane.txt"))
     assert all(probe in probes.split() for probe in lane.TAPS.values())
 
@@ -200,7 +200,8 @@ def test_route_and_plot_options_refuse_what_cannot_run(arguments):
 # ----------------------------------------------------------------------------
 def test_every_block_draws_through_its_tap():
     netlist = (spice.ROOT / "circuits" / "lane.sp").read_text().lower().splitlines()
-    expected = {"xtermd": "bias", "xtermc": "bias", "xbias": "bias", "xctle": "ctle", "xclkrx": "clkrx", "xdiv": "demux",
+    expected = {"xtermd": "bias", "xtermc": "bias", "xbias": "bias", "xctle": "ctle", "xclkpi": "clkpi", "xclkrx": "clkrx",
+                "xdiv": "demux",
                 **{f"xdac{phase}{index}": "sdac" for phase in "eo" for index in range(3)},
                 **{f"xs{phase}{index}": "slicer" for phase in "eo" for index in range(3)},
                 **{f"xdm{phase}{index}": "demux" for phase in "eo" for index in range(3)}}
@@ -228,13 +229,15 @@ def tap_wave(currents, supply=None, points=2001, stop=1e-7):
 
 
 def test_block_powers_of_known_currents():
-    currents = {"ctle": 2.5e-3, "slicer": 0.5e-3, "sdac": 0.6e-3, "demux": 0.3e-3, "clkrx": 1.4e-3, "bias": 0.2e-3}
+    currents = {"ctle": 2.5e-3, "slicer": 0.5e-3, "sdac": 0.6e-3, "demux": 0.3e-3, "clkpi": 0.8e-3, "clkrx": 1.4e-3,
+                "bias": 0.2e-3}
     # the slicers draw a square wave of 1 mA on every second 10 ns, 0.5 mA on average over whole periods
     currents["slicer"] = lambda time: numpy.where((time // 10e-9) % 2 == 0, 1e-3, 0.0)
     wave = tap_wave(currents)
     wave["i(vdd)"] = wave["i(vdd)"] - 50e-6
     powers = lane.block_powers(wave, 1.2, 20e-9, 60e-9)
-    expected = {"ctle": 3.0e-3, "slicer": 0.6e-3, "sdac": 0.72e-3, "demux": 0.36e-3, "clkrx": 1.68e-3, "bias": 0.24e-3}
+    expected = {"ctle": 3.0e-3, "slicer": 0.6e-3, "sdac": 0.72e-3, "demux": 0.36e-3, "clkpi": 0.96e-3, "clkrx": 1.68e-3,
+                "bias": 0.24e-3}
     for group, value in expected.items():
         assert powers[group] == pytest.approx(value, rel=2e-3), group
     assert powers["rest"] == pytest.approx(1.2 * 50e-6, rel=2e-2)
@@ -244,7 +247,7 @@ def test_block_powers_of_known_currents():
 
 
 def test_block_powers_show_a_tap_read_backwards():
-    currents = {"ctle": 2e-3, "slicer": 1e-3, "sdac": 1e-3, "demux": 1e-3, "clkrx": 1e-3, "bias": 1e-3}
+    currents = {"ctle": 2e-3, "slicer": 1e-3, "sdac": 1e-3, "demux": 1e-3, "clkpi": 1e-3, "clkrx": 1e-3, "bias": 1e-3}
     wave = tap_wave(currents)
     wave[lane.TAPS["clkrx"]] = -wave[lane.TAPS["clkrx"]]
     powers = lane.block_powers(wave, 1.0, 10e-9, 90e-9)

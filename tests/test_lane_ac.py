@@ -14,7 +14,7 @@ def test_data_path_keeps_the_data_side():
     names = instances(lane.data_path())
     for name in ["xtermd", "xbias", "xctle", "rwdp", "rwdn", "xdace0", "xdaco2", "xse0", "xso2", "cwc2", "cwcb2"]:
         assert name in names
-    for name in ["xtermc", "xclkrx", "rwc", "rwcb", "xdiv", "xdme0", "xdmo2", "cwde", "cw320", "cwqe00"]:
+    for name in ["xtermc", "cwtp", "xclkpi", "cwip", "xclkrx", "rwc", "rwcb", "xdiv", "xdme0", "xdmo2", "cwde", "cw320", "cwqe00"]:
         assert name not in names
 
 
