@@ -47,6 +47,15 @@ bathtub: channels
 logic-case: channels
 	$(PYTHON) -m indar.lane --corner tt --folder build/case/tt --case tests/cases/link_tt.json
 
+# phase training of both routes from eight pad phases at each corner, outside CI
+.PHONY: phase-sweep
+phase-sweep: channels
+	mkdir -p build/phase_sweep
+	@set -e; for corner in tt ss ff; do \
+		$(PYTHON) -m indar.lane --corner $$corner --folder build/phase_sweep/$$corner --phase-sweep > build/phase_sweep/$$corner.txt; \
+		cat build/phase_sweep/$$corner.txt; \
+	done
+
 # search counts of the six slicers on the typical long route
 training-plot:
 	$(PYTHON) -m indar.training --folder build/training --plot doc/training_tt.png

@@ -31,6 +31,7 @@ BATHTUB = numpy.arange(-128, 129) * UI / 128
 TRAININGS = [("long", 0, 0.05, 11), ("long", 1, -0.05, 12), ("long", 2, 0.05, 15), ("long", 3, -0.05, 16),
              ("short", 0, 0.05, 13), ("short", 0, -0.05, 14)]
 PHASE_CYCLES = 2 ** 17      # clk320 cycles allowed for the phase step
+SWEEP_PHASES, SWEEP_SEED = 8, 31
 LANE_SEED = 21
 DAC_PROBE = (-100, 0, 100)
 
@@ -311,12 +312,11 @@ def data_peaks(ws, route, boost):
     return peaks
 
 
-def phase_terms(ws, aperture, drift=False):
-    """The instant of every phase code: the clock path from the pads with the interpolator at
-    code 0, settled, and the interpolator's phase of each code against code 0."""
+def phase_terms(ws, clock, aperture):
+    """The instant of every phase code: the settled clock path from the pads with the
+    interpolator at code 0 and the interpolator's phase of each code against code 0."""
     from . import clkpi_bench
 
-    clock = sampling.settle(ws, 0, "clock_settle_code0", drift)
     phases = {code: 1e-12 * value for code, value in clkpi_bench.phases(ws, range(sampling.CODES)).items()}
     instants = sampling.instants(0.0, 1e-12 * clock["pad_path_ps"], phases, aperture)
     return {"clock": clock, "phases": phases, "instants": instants}
@@ -761,22 +761,18 @@ def kickback(dac):
     return model.kickback_pull(dac["lsb"], dac["aperture_frame"]["lsb"])
 
 
-def block_terms(ws, boosts, curve, with_path=True):
-    """The block figures that the model takes: the loop-off clock path, slicer aperture,
-    in-situ DAC transfer and the kickback pull read from it, noise at the slicer inputs for
-    each route's boost and clock jitter.
+def block_terms(ws, boosts, curve, rise):
+    """The block figures that the model takes: slicer aperture, in-situ DAC transfer and the
+    kickback pull read from it, noise at the slicer inputs for each route's boost and clock
+    jitter.
 
     The DAC's own transfer and the curve's static gain place the windows of the threshold ramp,
-    and the clock's rise at the slicers in the loop-off run sets the edges of the slicer benches.
+    and the rise of the settled clock at the slicers sets the edges of the slicer benches.
     """
-    terms = {"dac_output": dac_output(ws)}
+    terms = {"dac_output": dac_output(ws), "clock_rise": rise}
     gain = (curve.measured[-1] - curve.measured[0]) / (2 * model.EMF_OUTER)
 
     # slicer benches clocked with the lane's clock edge
-    clock = noise.clock_path(ws)
-    terms["clock_rise"] = clock["rise"]
-    if with_path:
-        terms["path"] = clock["path"]
     terms.update(aperture.aperture(ws, terms["clock_rise"]))
     terms["dac"] = aperture.thresholds(ws, boosts["long"], terms["dac_output"], gain, terms["aperture"], terms["clock_rise"])
     terms["kickback"] = kickback(terms["dac"])
@@ -892,9 +888,35 @@ def model_bench(ws, routes, terms, settings, levels, phase):
     figures.update({"boost": settings["long"], "best_boost": max(plans, key=lambda key: plans[key]["eye"]),
                     "best_eye_mv": 1e3 * max(plan["eye"] for plan in plans.values())})
     figures.update(term_figures(terms, plan["curve"]))
-    figures["clock_path_loop_off_ps"] = 1e12 * terms["path"]
     figures.update(phase_figures(phase, plan))
     return figures, margins
+
+
+def phase_sweep(ws, routes, terms, settings, levels, phase):
+    """Phase training of both routes from eight pad phases an eighth of a code step apart, each
+    slicer offset at zero, with each training's code, flags and margins."""
+    figures, results = {}, []
+    step = T / sampling.CODES
+    for route in ROUTES:
+        plan = routes[route][settings[route]]
+        edges = timing(plan, levels, terms["sigma"][route], terms["jitter"], SKEW)
+        for index in range(SWEEP_PHASES):
+            pad = index * step / SWEEP_PHASES
+            name = f"{route}_sweep{index}"
+            result = rtl_training(ws, route, routes[route], terms["dac"], 0.0, SWEEP_SEED + index, name,
+                                  terms["sigma"][route], phase["instants"], pad, [settings[route]])
+            trained = trained_phase(plan, edges, phase["instants"], pad, result, levels)
+            results.append((result, trained))
+            figures.update({f"{name}_pad_ps": 1e12 * pad, f"{name}_phase_code": trained["code"],
+                            f"{name}_failures": result["failures"], f"{name}_phase_flags": phase_flags(result),
+                            f"{name}_phase_width": result["phase_width"], f"{name}_phase_cycles": result["phase_cycles"],
+                            f"{name}_phase_offset_ps": 1e12 * trained["offset"],
+                            f"{name}_phase_early_ps": 1e12 * trained["early"], f"{name}_phase_late_ps": 1e12 * trained["late"],
+                            f"{name}_phase_eye_mv": 1e3 * trained["eye"]})
+    figures["sweep_search_failures"] = sum(result["failures"] for result, _ in results)
+    figures["sweep_phase_flags"] = sum(phase_flags(result) for result, _ in results)
+    figures["sweep_phase_margin_ps"] = 1e12 * min(min(trained["early"], trained["late"]) for _, trained in results)
+    return figures
 
 
 def plot_bathtub(margins, routes, settings, path, corner):
@@ -963,11 +985,13 @@ def main(argv=None):
     parser.add_argument("--bathtub", help="with --model-only, plot the error-rate estimate against the phase")
     parser.add_argument("--case", help="write the corner's link data for the logic bench to this file")
     parser.add_argument("--boost-table", action="store_true", help="print the eye of every route and boost")
+    parser.add_argument("--phase-sweep", action="store_true", help="phase training of both routes from eight pad phases")
     parser.add_argument("--route", choices=sorted(ROUTES), default="long", help="route of the transistor lane")
     parser.add_argument("--eye-plot", help="draw the eyes of two lane runs, long and short, into this file")
     parser.add_argument("--runs", nargs=2, metavar=("LONG", "SHORT"), help="with --eye-plot, the two runs' folders")
     arguments = parser.parse_args(argv)
-    if arguments.route != "long" and (arguments.model_only or arguments.case or arguments.boost_table):
+    modelled = arguments.model_only or arguments.case or arguments.boost_table or arguments.phase_sweep
+    if arguments.route != "long" and modelled:
         parser.error("--route applies to the transistor lane alone; the model runs both routes")
 
     # eyes of two finished runs
@@ -985,15 +1009,16 @@ def main(argv=None):
     # Every boost for the case file and the table; the model needs every boost of the long
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
-    if arguments.case or arguments.boost_table or arguments.model_only:
+    if modelled:
+        clock = sampling.settle(ws, 0, "clock_settle_code0", drift=arguments.model_only)
         curve = compression(ws, settings["long"])
-        terms = block_terms(ws, settings, curve, with_path=arguments.model_only)
+        terms = block_terms(ws, settings, curve, clock["rise"])
         dac = terms["dac"]
         every = arguments.case or arguments.boost_table
         routes = {route: route_plans(ws, route, levels, BOOSTS if every or route == "long" else [settings[route]], curve)
                   for route in ROUTES}
-        if arguments.case or arguments.model_only:
-            phase = phase_terms(ws, terms["aperture"], drift=arguments.model_only)
+        if arguments.case or arguments.model_only or arguments.phase_sweep:
+            phase = phase_terms(ws, clock, terms["aperture"])
         if arguments.case:
             windows = {}
             for route in ROUTES:
@@ -1010,15 +1035,18 @@ def main(argv=None):
             report(figures)
             if arguments.bathtub:
                 plot_bathtub(margins, routes, settings, arguments.bathtub, ws.corner.name)
+        if arguments.phase_sweep:
+            report(phase_sweep(ws, routes, terms, settings, levels, phase))
         return 0
 
     # Phase and thresholds trained on the model; the curve and the DAC transfer are the long
     # boost's for both routes, as in the model bench.
     route = arguments.route
+    start = sampling.settle(ws, 0, "clock_settle_code0")
     curve = compression(ws, settings["long"])
-    terms = block_terms(ws, settings, curve, with_path=False)
+    terms = block_terms(ws, settings, curve, start["rise"])
     dac = terms["dac"]
-    phase = phase_terms(ws, terms["aperture"])
+    phase = phase_terms(ws, start, terms["aperture"])
     plans = route_plans(ws, route, levels, [settings[route]], curve)
     result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route], phase["instants"], 0.0,
                           [settings[route]])

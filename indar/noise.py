@@ -9,7 +9,6 @@ from .model import EDGE
 BENCH_JITTER   = 1e-12         # s rms of the bench clock
 FLAT_BAND      = (100e6, 10e9) # where the slicer's input-referred density is read
 SWEEP          = "dec 20 1e5 30e9"
-CLOCK_PERIODS  = 8             # loop-off clock run for the path delay
 CLOCK_EDGES    = 5
 
 
@@ -193,16 +192,6 @@ def rise_time(time, wave, vdd, count):
         raise NoiseError(f"{high.size} whole rising edges, {count} needed")
     before = low[numpy.searchsorted(low, high) - 1]
     return float(numpy.mean(high - before))
-
-
-def clock_path(ws):
-    """Path delay of the clock receiver and divider load with the loop off, and the 20 to 80%
-    rise of both clocks at the slicers, from a short run."""
-    vdd = ws.corner.vdd
-    stop = clock_bench.CLOCK_DELAY + CLOCK_PERIODS * clock_bench.T
-    wave = clock_bench.simulate(ws, "clock_path", stop, enable=None, max_step=clock_bench.SETTLE_STEP)
-    rise = numpy.mean([rise_time(wave["time"], wave[net], vdd, CLOCK_EDGES) for net in ("v(clk_s)", "v(clkb_s)")])
-    return {"path": clock_bench.path_delay(wave, vdd, CLOCK_EDGES), "rise": float(rise)}
 
 
 def clock_slope():

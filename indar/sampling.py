@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy
 
-from . import clock_bench, measure, model
+from . import clock_bench, measure, model, noise
 from .model import UI
 
 T            = 2 * UI
@@ -229,6 +229,8 @@ def settle(ws, code, name, drift=False):
     figures["pad_lag_ps"] = 1e12 * lag
     figures["pad_path_ps"] = figures["path_delay_ps"] - 1e12 * lag
     figures["pad_path_clkb_ps"] = 1e12 * edge_path(wave, "v(clkb_s)", start, stop)
+    figures["rise"] = float(numpy.mean([noise.rise_time(settled["time"], settled[net], vdd, noise.CLOCK_EDGES)
+                                        for net in ("v(clk_s)", "v(clkb_s)")]))
     if drift:
         for label, end in (("low", ends[0]), ("high", ends[1])):
             figures[f"pad_path_clkb_{label}_ps"] = 1e12 * edge_path(wave, "v(clkb_s)", end - SUPPLY_READ * T, end)
