@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 LIMITS = ROOT / "signoff/indar.limits.toml"
-LEAVES = ["rxterm", "bias", "ctle", "slicer", "sdac", "demux", "clkdiv", "clkrx"]
+LEAVES = ["rxterm", "bias", "ctle", "slicer", "sdac", "demux", "clkdiv", "clkpi", "clkrx"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\b", re.M)
