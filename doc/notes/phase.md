@@ -1,0 +1,47 @@
+# Sampling phase design notes
+
+## 1. Sampling instant of each code
+
+The link model places the even slicers' sample for phase code c at
+
+  t(c) = t_pad + d_path + φ(c) + t_ap,
+
+measured from the start of an even symbol at the transmitter's source. Each term is measured inside the command that uses it, as the table lists.
+
+| Term | Meaning | Run |
+|---|---|---|
+| t_pad | bench clock's rising differential crossing at the clock pads, 0 for the lane's own pad phase | set by the bench |
+| d_path | pads' crossing to the rise of `clk` at the slicers through half the supply, loop settled, interpolator at code 0 | `clock_settle_code0`, the clock bench's deck with `clkpi` between the termination and `clkrx`, the lane's clock load and wires |
+| φ(c) | rise of `clkb` at code c less that at code 0 | `clkpi_phases`, the interpolator bench's deck, two periods a code |
+| t_ap | slicer aperture delay after the clock's mid-rail crossing | `slicer_aperture`, clocked with the rise of the settled clock at the slicers |
+
+The loop moves only the rising edge of `clk`, so `clkb` gives φ(c) and the settled `clk` follows it at half a period. Both clock phases sample the same unit interval, so an instant is compared with the model's optimum and window modulo one UI.
+
+The training link carries the compressed slicer input of the periodic PRBS7 stream on a grid of UI/64 (`waveform`), the 64 instants for the lane's pad phase (`instants`) and the pad phase of a training (`pad`). The logic's driver interpolates the waveform at s(c) + pad + n·UI for each stream position n, at the code that the RTL drives.
+
+## 2. Bench clock of the lanes
+
+The `lane` and `lane_short` benches place the bench clock so that its rising differential crossing at the pads falls on the start of every even symbol at the transmitter's source, at every corner and on both routes. The source's crossing leads by the delay from source to pads (`clock_pad_lag_ps`, 5.6 to 7.0 ps), which the lane's own settle at the trained code measures. No figure of the model sets the bench clock.
+
+After training, the lane runs its clock settle with `clkpi` at the trained code. That settle's mean `vctl` and the phase of its ripple against the bench clock set the lane's held start and its release, as before.
+
+## 3. Window and margins
+
+The model's window at 1e-12 is the run of sampling instants around the model's optimum over which the error-rate estimate stays below 1e-12, with the thresholds held at the eye centres of the optimum (model design notes, section 5). A trained instant's early and late margins are its distances from the window's two edges, and `phase_margin_ps` is the smaller of the two, worst over the model bench's six trainings. The locked row asks for 20 ps on each side, the skew limit.
+
+## 4. Phase rule: fraction and centre shift
+
+The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it (the narrowest plateau of the three slicers), the peak reads 34 codes, falls to 25 codes 49 ps later and to 14 codes at +195 ps, then rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps before it closes. The plateau reaches 74 % of the peak at tt, 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height (28 codes). The model's window at 1e-12 is −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner.
+
+A rule that keeps the widest run above a fraction of the largest height therefore needs two things on the long route. The fraction must lie above the plateau's share of the peak, which leaves 7/8 of the four settings. The largest height must also be found on the peak itself, because the peak's run at 7/8 is only 2 or 3 codes wide. With the first rule of the logic (eight coarse codes 4 apart, then two edge codes on each side of the chosen run) the coarse codes missed the peak's top at tt. The training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV then found the plateau at 7/8 of the largest coarse height, took it as the widest run and set code 27, 486 ps after the optimum and 260 ps outside the window's late edge. A copy of the logic whose coarse sweep takes 16 codes 2 apart, with one edge code on each side of the run, kept every training on the peak.
+
+The table gives the smaller margin to the window over ten trainings at each corner (the model bench's six and the long route from four more pad phases, T/512, 3T/512, 5T/512 and 7T/512), on the model of the present circuits with the 16-code sweep (development runs of `python3 -m indar.lane` pieces with the logic copied and its `CENTRE_SHIFT` set, commit da98467, folders `build/dev/evalfine*`).
+
+| Fraction, shift | tt | ss | ff |
+|---|---|---|---|
+| 3/4, +1 | −249 ps (plateau) | 31.4 ps | 125 ps |
+| 7/8, 0 | 25.1 ps | 28.3 ps | 113 ps |
+| 7/8, +1 | 51.7 ps | 31.4 ps | 88.0 ps |
+| 7/8, +2 | 55.5 ps | 35.9 ps | 63.2 ps |
+
+The run's centre at 7/8 lies within 10 ps of the optimum on the long route, while the window's centre lies 33 to 39 ps after the optimum at tt and ss, so a shift of two codes (about 49 ps) centres the trained instant best. The chosen setting is a fraction of 7/8 (`TOL[9:8]` = 3) and a centre shift of +2 codes, with the 16-code coarse sweep. The phase step then took 47,600 to 48,100 cycles of `clk320`, against the 49,152 cycles of the step's time-out in the logic, so the time-out must rise with it (65,536 cycles were used here, half of the 2^17 that the architecture allows).
