@@ -14,6 +14,7 @@ SUPPLY_EDGE  = 2e-9                     # supply step after the settle
 SUPPLY_HOLD  = 10 * T                   # each supply end, of which the last cycles are read
 SUPPLY_READ  = 5
 PAD_PROBES   = ["v(ckpad_p)", "v(ckpad_n)"]
+SETTLE_STOP  = 200e-9                  # the loop settles 144 ns into the run at ss with the interpolator
 PAD_PHASES   = (0.0, T / 4 + T / 256, T / 2 + T / 128, 3 * T / 4 + 3 * T / 256)
 
 
@@ -218,7 +219,7 @@ def edge_path(wave, net, start, stop):
     return float(numpy.mean(edges - pads[index]))
 
 
-def settle(ws, code, name, drift=False):
+def settle(ws, code, name, drift=False, stop=None):
     """The clock settle of the clock bench with the interpolator at a code between the
     termination and the receiver, and the delays from the pads.
 
@@ -227,7 +228,7 @@ def settle(ws, code, name, drift=False):
     rising edge of clk, so the settled clk edge follows clkb's at half a period.
     """
     vdd = ws.corner.vdd
-    stop = clock_bench.SETTLE_STOP
+    stop = stop or SETTLE_STOP
     supply = vdd
     if drift:
         low, high = vdd - SUPPLY_STEP, vdd + SUPPLY_STEP

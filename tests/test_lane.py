@@ -75,6 +75,25 @@ def test_case_file_holds_every_boost(tmp_path):
         assert case["routes"][route]["dac_offset"] == [1.2e-3] * 6
 
 
+def test_case_file_holds_the_phase_fields(tmp_path):
+    plans = {boost: {"period": numpy.linspace(-0.2, 0.2, 127), "tau": 2.9e-9, "period_eye": 0.05 + (boost == 4) * 0.01,
+                     "period_thresholds": numpy.array([-0.1, 0.0, 0.1]), "waveform": numpy.full(127 * 64, boost * 1e-3)}
+             for boost in lane.BOOSTS}
+    instants = 1.5e-9 + numpy.arange(64) * 24.4e-12
+    phase = {"instants": instants, "settings": {"long": 6, "short": 2},
+             "windows": {"long": (2.87e-9, 3.01e-9), "short": (0.64e-9, 1.1e-9)}}
+    path = tmp_path / "link.json"
+    lane.write_case(path, "tt", {"long": plans, "short": plans}, {"lsb": 2.5e-3, "offset": 1.2e-3}, "make logic-case",
+                    phase=phase)
+    case = json.loads(path.read_text())
+    long_route, short_route = case["routes"]["long"], case["routes"]["short"]
+    assert sorted(long_route["waveform"]) == ["4", "6"] and sorted(short_route["waveform"]) == ["2"]
+    assert len(long_route["waveform"]["6"]) == 127 * 64 and long_route["waveform"]["4"][0] == pytest.approx(4e-3)
+    assert long_route["instants"] == pytest.approx(list(instants)) and len(short_route["instants"]) == 64
+    assert long_route["window"] == pytest.approx([2.87e-9, 3.01e-9]) and short_route["window"] == pytest.approx([0.64e-9, 1.1e-9])
+    assert len(path.read_text().splitlines()) < 200
+
+
 # ----------------------------------------------------------------------------
 # Rows through the logic's checker
 # ----------------------------------------------------------------------------
