@@ -175,3 +175,33 @@ def test_drift_is_the_clock_less_the_data_per_100_mv():
     swapped = sampling.drift(930e-12, 900e-12, 2906e-12, 2900e-12)
     assert swapped["phase"] == pytest.approx(-20e-12)
     assert sampling.drift(0.0, 10e-12, 0.0, 0.0, step=0.1)["phase"] == pytest.approx(10e-12)
+
+
+# ----------------------------------------------------------------------------
+# Delays read from a clock run
+# ----------------------------------------------------------------------------
+def clock_wave(lag=6e-12, delay=300e-12, periods=12, step=1e-12):
+    """Bench clock at its source and pads, and clkb rising delay after each pads' crossing."""
+    time = numpy.arange(0.0, periods * T, step)
+    source = numpy.sin(2 * numpy.pi * (time - 100e-12) / T)
+    pads = numpy.sin(2 * numpy.pi * (time - 100e-12 - lag) / T)
+    clkb = 1.2 * (numpy.sin(2 * numpy.pi * (time - 100e-12 - lag - delay) / T) > 0)
+    return {"time": time, "v(src)": 0.4 * source, "v(ckpad_p)": 0.8 + 0.1 * pads, "v(ckpad_n)": 0.8 - 0.1 * pads,
+            "v(clkb_s)": clkb, "v(vdd)": numpy.full(time.size, 1.2)}
+
+
+def test_pad_lag_and_edge_path_of_a_known_clock():
+    wave = clock_wave()
+    assert sampling.pad_lag(wave, 2 * T, 10 * T) == pytest.approx(6e-12, abs=0.2e-12)
+    assert sampling.edge_path(wave, "v(clkb_s)", 2 * T, 10 * T) == pytest.approx(300e-12, abs=1e-12)
+    later = clock_wave(lag=9e-12, delay=500e-12)
+    assert sampling.pad_lag(later, 2 * T, 10 * T) == pytest.approx(9e-12, abs=0.2e-12)
+    assert sampling.edge_path(later, "v(clkb_s)", 2 * T, 10 * T) == pytest.approx(500e-12, abs=1e-12)
+
+
+def test_delays_need_edges_in_their_window():
+    wave = clock_wave()
+    with pytest.raises(sampling.SamplingError):
+        sampling.edge_path(wave, "v(clkb_s)", 20 * T, 30 * T)
+    with pytest.raises(sampling.SamplingError):
+        sampling.pad_lag(wave, 20 * T, 30 * T)
