@@ -303,15 +303,17 @@ def plan_waveform(plan):
     return plan["waveform"]
 
 
-def data_peaks(ws, route, boost):
-    """Peak of the route's pulse response at the corner's supply less and plus the drift step."""
-    supplies = [ws.corner.vdd - sampling.SUPPLY_STEP, ws.corner.vdd + sampling.SUPPLY_STEP]
+def supply_paths(ws, route, boost, vctl):
+    """The clock path to clkb with the interpolator at code 0, and the peak of the route's pulse
+    response, at the two supplies of the drift."""
+    supplies = sampling.drift_supplies(ws.corner.vdd)
     ws.run(f"lane_ac_{route}_supply", ac_deck(ws, [boost], route, supplies))
-    peaks = []
+    paths = {"clock": [], "data": [], "supplies": supplies}
     for supply in supplies:
         frequency, transfer = read_transfer(ws.folder / f"{ac_name(route, boost, supply)}.txt")
-        peaks.append(sampling.peak_time(*model.pulse_response(frequency, transfer)))
-    return peaks
+        paths["data"].append(sampling.peak_time(*model.pulse_response(frequency, transfer)))
+        paths["clock"].append(sampling.clkb_path(ws, 0, supply, vctl, f"clock_path_{round(1e3 * supply)}mv"))
+    return paths
 
 
 def phase_terms(ws, clock, aperture):
@@ -335,9 +337,11 @@ def phase_figures(phase, plan):
                "phase_step_max_ps": 1e12 * steps.max(), "phase_step_min_ps": 1e12 * steps.min(),
                "optimum_code": int(numpy.argmin(numpy.abs(offsets[:sampling.CODES // 2]))),
                "optimum_code_offset_ps": 1e12 * offsets[int(numpy.argmin(numpy.abs(offsets[:sampling.CODES // 2])))]}
-    if "data_peaks" in phase:
-        moved = sampling.drift(1e-12 * clock["pad_path_clkb_low_ps"], 1e-12 * clock["pad_path_clkb_high_ps"], *phase["data_peaks"])
-        figures.update({"clock_drift_ps_per_100mv": 1e12 * moved["clock"], "data_drift_ps_per_100mv": 1e12 * moved["data"],
+    if "supply_paths" in phase:
+        paths = phase["supply_paths"]
+        moved = sampling.drift(*paths["clock"], *paths["data"], step=paths["supplies"][1] - paths["supplies"][0])
+        figures.update({"drift_supply_low_v": paths["supplies"][0], "drift_supply_high_v": paths["supplies"][1],
+                        "clock_drift_ps_per_100mv": 1e12 * moved["clock"], "data_drift_ps_per_100mv": 1e12 * moved["data"],
                         "phase_drift_ps_per_100mv": 1e12 * moved["phase"]})
     return figures
 
@@ -1018,7 +1022,7 @@ def main(argv=None):
     # route for its best setting, and elsewhere only the logic's reset setting is simulated.
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
     if modelled:
-        clock = sampling.settle(ws, 0, "clock_settle_code0", drift=arguments.model_only)
+        clock = sampling.settle(ws, 0, "clock_settle_code0")
         curve = compression(ws, settings["long"])
         terms = block_terms(ws, settings, curve, clock["rise"])
         dac = terms["dac"]
@@ -1038,7 +1042,7 @@ def main(argv=None):
         if arguments.boost_table:
             report(boost_table(routes))
         if arguments.model_only:
-            phase["data_peaks"] = data_peaks(ws, "long", settings["long"])
+            phase["supply_paths"] = supply_paths(ws, "long", settings["long"], clock["vctl_settled_v"])
             figures, margins = model_bench(ws, routes, terms, settings, levels, phase)
             report(figures)
             if arguments.bathtub:

@@ -10,9 +10,9 @@ T            = 2 * UI
 CODES        = 64
 GRID         = 64                       # waveform points a unit interval
 SUPPLY_STEP  = 60e-3                    # V either side of the corner's supply for the drift
-SUPPLY_EDGE  = 2e-9                     # supply step after the settle
-SUPPLY_HOLD  = 10 * T                   # each supply end, of which the last cycles are read
-SUPPLY_READ  = 5
+SUPPLY_RANGE = (1.14, 1.26)             # V, the specified supply, to which the drift's supplies are held
+DRIFT_STOP   = clock_bench.CLOCK_DELAY + 12 * T
+DRIFT_READ   = 5                        # last rising edges of clkb read at each supply
 PAD_PROBES   = ["v(ckpad_p)", "v(ckpad_n)"]
 SETTLE_STOP  = 200e-9                  # the loop settles 144 ns into the run at ss with the interpolator
 PAD_PHASES   = (0.0, T / 4 + T / 256, T / 2 + T / 128, 3 * T / 4 + 3 * T / 256)
@@ -137,6 +137,18 @@ def peak_time(time, response):
     return float(time[index] + shift * (time[index + 1] - time[index]))
 
 
+def drift_supplies(vdd):
+    """The corner's supply less and plus SUPPLY_STEP, each held inside the specified range.
+
+    At ss, 1.08 V left the clock receiver without current from its operating point, so the
+    slow corner's drift runs from 1.14 V to 1.20 V and the fast corner's from 1.20 V to 1.26 V.
+    """
+    low, high = max(vdd - SUPPLY_STEP, SUPPLY_RANGE[0]), min(vdd + SUPPLY_STEP, SUPPLY_RANGE[1])
+    if high - low < SUPPLY_STEP / 2:
+        raise SamplingError(f"a supply of {vdd} V leaves no span for the drift")
+    return low, high
+
+
 def drift(clock_low, clock_high, data_low, data_high, step=2 * SUPPLY_STEP):
     """Move of the sampling instant against the data per 100 mV of supply.
 
@@ -219,35 +231,37 @@ def edge_path(wave, net, start, stop):
     return float(numpy.mean(edges - pads[index]))
 
 
-def settle(ws, code, name, drift=False, stop=None):
+def settle(ws, code, name, stop=None):
     """The clock settle of the clock bench with the interpolator at a code between the
-    termination and the receiver, and the delays from the pads.
-
-    With drift, the supply then steps to the corner's supply less SUPPLY_STEP and to the
-    corner's supply plus it, and the path to clkb is read at both. The loop moves only the
-    rising edge of clk, so the settled clk edge follows clkb's at half a period.
-    """
+    termination and the receiver, and the delays from the pads."""
     vdd = ws.corner.vdd
     stop = stop or SETTLE_STOP
-    supply = vdd
-    if drift:
-        low, high = vdd - SUPPLY_STEP, vdd + SUPPLY_STEP
-        ends = [stop + SUPPLY_EDGE + SUPPLY_HOLD, stop + 2 * (SUPPLY_EDGE + SUPPLY_HOLD)]
-        supply = [(0, vdd), (stop, vdd), (stop + SUPPLY_EDGE, low), (ends[0], low),
-                  (ends[0] + SUPPLY_EDGE, high), (ends[1], high)]
-    wave = clock_bench.simulate(ws, name, supply[-1][0] if drift else stop, vdd=supply, enable=clock_bench.ENABLE,
-                                max_step=clock_bench.SETTLE_STEP, probes=clock_bench.PROBES + PAD_PROBES,
-                                front=clock_front(code))
-    settled = {key: values[wave["time"] <= stop] for key, values in wave.items()}
-    figures = clock_bench.settled(settled, vdd, clock_bench.ENABLE, with_tau=False)
+    wave = clock_bench.simulate(ws, name, stop, enable=clock_bench.ENABLE, max_step=clock_bench.SETTLE_STEP,
+                                probes=clock_bench.PROBES + PAD_PROBES, front=clock_front(code))
+    figures = clock_bench.settled(wave, vdd, clock_bench.ENABLE, with_tau=False)
     start = stop - clock_bench.WINDOW * T
     lag = pad_lag(wave, start, stop)
     figures["pad_lag_ps"] = 1e12 * lag
     figures["pad_path_ps"] = figures["path_delay_ps"] - 1e12 * lag
     figures["pad_path_clkb_ps"] = 1e12 * edge_path(wave, "v(clkb_s)", start, stop)
-    figures["rise"] = float(numpy.mean([noise.rise_time(settled["time"], settled[net], vdd, noise.CLOCK_EDGES)
+    figures["rise"] = float(numpy.mean([noise.rise_time(wave["time"], wave[net], vdd, noise.CLOCK_EDGES)
                                         for net in ("v(clk_s)", "v(clkb_s)")]))
-    if drift:
-        for label, end in (("low", ends[0]), ("high", ends[1])):
-            figures[f"pad_path_clkb_{label}_ps"] = 1e12 * edge_path(wave, "v(clkb_s)", end - SUPPLY_READ * T, end)
     return figures
+
+
+def clkb_path(ws, code, supply, vctl, name):
+    """Delay from the pads' crossing to the rise of clkb at the slicers from a short run at a
+    supply of its own, vctl held by the bench at the settled value.
+
+    The loop moves only the rising edge of clk, so clkb gives the settled clock path's move with
+    the supply. Each supply has its own operating point, because a step of the supply inside one
+    run left slow nodes of the interpolator moving by 0.5 ps a cycle at ss. With vctl at its
+    reset level instead, clk and clkb stopped at ss and 1.08 V.
+    """
+    wave = clock_bench.simulate(ws, name, DRIFT_STOP, vdd=supply, enable=0.0, vctl=[(0, vctl), (DRIFT_STOP, vctl)],
+                                max_step=clock_bench.SETTLE_STEP, probes=clock_bench.PROBES + PAD_PROBES,
+                                front=clock_front(code))
+    edges = measure.crossings(wave["time"], wave["v(clkb_s)"] - wave["v(vdd)"] / 2, 0.0)
+    if edges.size < DRIFT_READ:
+        raise SamplingError(f"{name}: {edges.size} rising edges of clkb, {DRIFT_READ} needed")
+    return edge_path(wave, "v(clkb_s)", edges[-DRIFT_READ], DRIFT_STOP)

@@ -205,3 +205,11 @@ def test_delays_need_edges_in_their_window():
         sampling.edge_path(wave, "v(clkb_s)", 20 * T, 30 * T)
     with pytest.raises(sampling.SamplingError):
         sampling.pad_lag(wave, 20 * T, 30 * T)
+
+
+def test_drift_supplies_stay_inside_the_specified_range():
+    assert sampling.drift_supplies(1.20) == (pytest.approx(1.14), pytest.approx(1.26))
+    assert sampling.drift_supplies(1.14) == (pytest.approx(1.14), pytest.approx(1.20))
+    assert sampling.drift_supplies(1.26) == (pytest.approx(1.20), pytest.approx(1.26))
+    with pytest.raises(sampling.SamplingError):
+        sampling.drift_supplies(1.40)
