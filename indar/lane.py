@@ -830,12 +830,12 @@ def timing_figures(prefix, plan, margins, sigma, jitter, skew):
             f"{prefix}noise_sigma_mv": 1e3 * sigma, f"{prefix}jitter_sigma_ps": 1e12 * jitter, f"{prefix}skew_window_ps": 1e12 * skew}
 
 
-def trained_phase(plan, timing_figures, instants, pad, result, levels):
+def trained_phase(plan, bathtub, instants, pad, result, levels):
     """Trained code's instant against the model's optimum, its margins to the window at 1e-12
     and the model's eye there."""
     code = result["phase"]
     instant = instants[code] + pad
-    edges = sampling.window(plan["tau"], timing_figures["open_early"], timing_figures["open_late"])
+    edges = sampling.window(plan["tau"], bathtub["open_early"], bathtub["open_late"])
     early, late = sampling.margins(instant, edges)
     time, response = plan["response"]
     placed = sampling.nearest(instant, plan["tau"])
@@ -1073,7 +1073,7 @@ def main(argv=None):
     margins = timing(plan, levels, terms["sigma"][route], terms["jitter"], skew)
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
             "boost": boost, "phase_code": code, "phase_fail": int(result["phase_fail"]), "phase_width": result["phase_width"],
-            "phase_cycles": result["phase_cycles"], "model_instant_ps": 1e12 * expected,
+            "phase_cycles": result["phase_cycles"], "model_instant_ps": 1e12 * (expected % T),
             "model_optimum_offset_ps": 1e12 * (plan["tau"] - plans[boost]["tau"]),
             **timing_figures("model_", plan, margins, terms["sigma"][route], terms["jitter"], skew),
             **term_figures(terms, curve),
