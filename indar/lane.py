@@ -112,12 +112,11 @@ vtxn txn 0 pwl({negative})
 {spice.transmitter('chin_p', 'chin_n')}
 {channel_lines(route)[1]}
 
-* bench clock, 0.4 Vppd, 50 ohm a side, started from zero differential
+* bench clock, 0.4 Vppd, 50 ohm a side
 vckp ckp 0 pulse({clock[0]} {clock[1]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
 vckn ckn 0 pulse({clock[1]} {clock[0]} {first:.5e} {EDGE:.5e} {EDGE:.5e} {half:.5e} {T:.5e})
-{sampling.clock_start(first)}
-rckp ckz_p ckpad_p 50
-rckn ckz_n ckpad_n 50
+rckp ckp ckpad_p 50
+rckn ckn ckpad_n 50
 
 * reference current and supply
 iref vdd iref 50u

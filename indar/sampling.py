@@ -4,7 +4,7 @@
 import numpy
 
 from . import clock_bench, measure, model, noise
-from .model import EDGE, UI
+from .model import UI
 
 T            = 2 * UI
 CODES        = 64
@@ -14,7 +14,7 @@ SUPPLY_RANGE = (1.14, 1.26)             # V, the specified supply, to which the 
 DRIFT_STOP   = clock_bench.CLOCK_DELAY + 12 * T
 DRIFT_READ   = 5                        # last rising edges of clkb read at each supply
 PAD_PROBES   = ["v(ckpad_p)", "v(ckpad_n)"]
-SETTLE_STOP  = 200e-9                  # the loop settles 144 ns into the run at ss with the interpolator
+SETTLE_STOP  = 180e-9                  # in band 91 ns into the run at ss and code 0, later where a code moves the duty
 PAD_PHASES   = (0.0, T / 4 + T / 256, T / 2 + T / 128, 3 * T / 4 + 3 * T / 256)
 
 
@@ -165,28 +165,13 @@ def drift(clock_low, clock_high, data_low, data_high, step=2 * SUPPLY_STEP):
 # ----------------------------------------------------------------------------
 # Clock path with the interpolator
 # ----------------------------------------------------------------------------
-def clock_start(first, positive="ckp", negative="ckn", start="ckz"):
-    """Bench clock nets that follow positive and negative from zero differential, reached
-    half way into the half period after the edge at first.
-
-    The interpolator's output coupling charges to the differential that the operating point
-    holds, and a clock started from there left clk without edges for the first 12 ns at tt.
-    """
-    begin = first + EDGE + (T / 2 - EDGE) / 2
-    return f"""vcks  cks 0 pwl(0 0 {begin:.6e} 0 {begin + EDGE / 2:.6e} 1)
-bckzp {start}_p 0 v=0.8+(v({positive})-0.8)*v(cks)
-bckzn {start}_n 0 v=0.8+(v({negative})-0.8)*v(cks)"""
-
-
 def clock_front(code):
-    """Bench clock from zero differential, termination, interpolator at a set code and bias,
-    wired as in the lane."""
+    """Termination, interpolator at a set code and bias behind the bench clock, wired as in the lane."""
     pins = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(6))
     unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
     loads = "\n".join(f"rnb{index} {net} 0 10k" for index, net in enumerate(unused))
-    return f"""{clock_start(clock_bench.CLOCK_DELAY)}
-rckp ckz_p ckpad_p 50
-rckn ckz_n ckpad_n 50
+    return f"""rckp ckp ckpad_p 50
+rckn ckn ckpad_n 50
 xterm ckpad_p ckpad_n ckt_p ckt_n vdd 0 rxterm
 cwtp  ckt_p 0 10f
 cwtn  ckt_n 0 10f

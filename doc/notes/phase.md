@@ -45,3 +45,31 @@ The table gives the smaller margin to the window over ten trainings at each corn
 | 7/8, +2 | 55.5 ps | 35.9 ps | 63.2 ps |
 
 The run's centre at 7/8 lies within 10 ps of the optimum on the long route, while the window's centre lies 33 to 39 ps after the optimum at tt and ss, so a shift of two codes (about 49 ps) centres the trained instant best. The chosen setting is a fraction of 7/8 (`TOL[9:8]` = 3) and a centre shift of +2 codes, with the 16-code coarse sweep. The phase step then took 47,600 to 48,100 cycles of `clk320`, against the 49,152 cycles of the step's time-out in the logic, so the time-out must rise with it (65,536 cycles were used here, half of the 2^17 that the architecture allows).
+
+The model bench ran at each corner with that setting in a development copy of the logic (`build/dev/with_rtl.py build/dev/rtl_choice --model-only --corner C`, commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics). The table gives its figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `phase_flags` | 0 | 0 | 0 |
+| `phase_margin_ps` | 54.8 | 35.9 | 52.5 |
+| Trained instant less the optimum, long route, four pad phases | +39 to +57 ps | +28 to +63 ps | +16 to +51 ps |
+| Trained instant less the optimum, short route | +81 ps | −33 ps | +139 ps |
+| Phase step, cycles of `clk320` | 47,660 to 47,980 | 47,680 to 48,120 | |
+
+## 5. Supply drift
+
+After training nothing tracks the supply, so the model bench prints how far the sampling instant moves against the data per 100 mV. The clock part is the path from the pads to the rise of `clkb` with the interpolator at code 0, from two short runs at supplies of their own with `vctl` held at the settled value. The data part is the move of the long route's pulse peak, from the data path's `.ac` at the same two supplies. The supplies are the corner's ±60 mV held inside the specified 1.14 V to 1.26 V, so tt runs from 1.14 V to 1.26 V, ss from 1.14 V to 1.20 V and ff from 1.20 V to 1.26 V.
+
+## 6. Design failures met
+
+### 6.1 Interpolator started without edges
+
+The first clock settle with the first interpolator in place (AC-coupled outputs) left `clk` without edges from 1.3 ns to 14 ns at tt, so the settle found too few cycles before the loop's enable at 12 ns and stopped. The bench clock started at the level that the operating point holds, 0.4 V differential, and the output coupling charged to it and then took about 12 ns to relax. The bench clock was first started from zero differential to avoid it. The present interpolator has DC-coupled outputs with a common-mode loop, and from the bench clock's static start the first edge of `clk` at the slicers follows at 3.7 ns at tt and 1.9 ns at ss, within half a nanosecond of a start from zero differential, so the benches start the clock as before.
+
+### 6.2 Settle at ss
+
+With the first interpolator at code 0 the loop-off skew at ss read −97.7 ps and the loop reached its 5 ps band 132 ns after enable, past the clock bench's 140 ns run, with a settled `vctl` of 0.276 V, below the 0.30 V to 0.75 V over which the duty loop budget asks the pump to balance. With the present interpolator the loop-off skew at ss reads −31.2 ps, the loop reaches its band 79 ns after enable and `vctl` settles at 0.354 V (development run at commit 566cf76, folder `build/dev/settle_ss200`). Codes whose duty moves the loop-off skew further settle later, so the settles of the model and lane benches run 180 ns.
+
+### 6.3 Supply steps inside one run
+
+The first drift run stepped the supply of the settled clock run to the corner's supply less 60 mV and then plus 60 mV, ten periods each. At ss the path to `clkb` read 985 ps at 1.08 V and 993 ps at 1.20 V against 1020 ps at 1.14 V, and was still moving by 0.5 ps a cycle at the end of each step, because slow nodes of the interpolator had not settled. Each supply now has a short run of its own from its own operating point. With `vctl` at its reset level those runs gave no edge of `clk` or `clkb` at ss and 1.08 V, and the clock receiver drew no current from that operating point, so `vctl` is held at the settled value, and the drift's supplies are held inside the specified 1.14 V to 1.26 V.
