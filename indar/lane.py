@@ -294,6 +294,20 @@ def route_plans(ws, route, levels, boosts, curve):
     return plans
 
 
+def placed(plan, instant, levels):
+    """The instant moved by whole unit intervals to the symbol that it samples best: of the
+    instant nearest the optimum and those a UI either side, the one with the largest eye on the
+    lane's symbols.
+
+    An instant on the long route's late plateau, more than half a UI after the optimum, still
+    samples the symbol before the one whose optimum lies nearest.
+    """
+    time, response = plan["response"]
+    centre = sampling.nearest(instant, plan["tau"])
+    return max((centre - UI, centre, centre + UI),
+               key=lambda candidate: model.eye_at(time, response, levels, WINDOW, candidate, plan["curve"])[0].min())
+
+
 def plan_waveform(plan):
     """The compressed slicer input of the periodic stream on the UI/64 grid, made once a plan."""
     if "waveform" not in plan:
@@ -423,7 +437,7 @@ def write_case(path, corner, routes, dac, command, noise=None, phase=None):
     Path(path).write_text(text + "\n")
 
 
-def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, pad=0.0, boosts=()):
+def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, levels, pad=0.0, boosts=()):
     """Offset calibration, phase training and threshold search of the logic on the model's link,
     with the slicer-input noise sigma from .noise; the waveform is given at the boosts listed.
 
@@ -438,8 +452,8 @@ def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, pad
     boost = result["boost"]
     if boost not in waveforms:
         raise RuntimeError(f"the logic drove boost {boost} on the {route} route, where the link holds no waveform")
-    placed = sampling.nearest(instants[result["phase"]] + pad, plans[boost]["tau"])
-    trained = training.Link({boost: sampling.stream_samples(waveforms[boost], placed)}, fields["lsb"],
+    sample = placed(plans[boost], instants[result["phase"]] + pad, levels)
+    trained = training.Link({boost: sampling.stream_samples(waveforms[boost], sample)}, fields["lsb"],
                             fields["dac_offset"], offsets, sigma, seed)
     result["centres"], _ = training.eye_centres(trained, boost)
     result["flags"] = sum(result["timeout"]) + sum(result["search_fail"])
@@ -837,9 +851,9 @@ def trained_phase(plan, bathtub, instants, pad, result, levels):
     edges = sampling.window(plan["tau"], bathtub["open_early"], bathtub["open_late"])
     early, late = sampling.margins(instant, edges)
     time, response = plan["response"]
-    placed = sampling.nearest(instant, plan["tau"])
-    eye = model.eye_at(time, response, levels, WINDOW, placed, plan["curve"])[0].min()
-    return {"code": code, "instant": placed, "offset": placed - plan["tau"], "early": early, "late": late, "eye": eye}
+    sample = placed(plan, instant, levels)
+    eye = model.eye_at(time, response, levels, WINDOW, sample, plan["curve"])[0].min()
+    return {"code": code, "instant": sample, "offset": sample - plan["tau"], "early": early, "late": late, "eye": eye}
 
 
 def phase_flags(result):
@@ -872,7 +886,7 @@ def model_bench(ws, routes, terms, settings, levels, phase):
         pad = sampling.PAD_PHASES[pad_index]
         name = f"{route}_pad{pad_index}_{'plus' if offset > 0 else 'minus'}"
         result = rtl_training(ws, route, routes[route], terms["dac"], offset, seed, name, terms["sigma"][route],
-                              phase["instants"], pad, [settings[route]])
+                              phase["instants"], levels, pad, [settings[route]])
         results.append((route, result))
         plan = routes[route][result["boost"]] if result["boost"] in routes[route] else None
         if plan is None or result["boost"] != settings[route]:
@@ -915,7 +929,7 @@ def phase_sweep(ws, routes, terms, settings, levels, phase):
             pad = index * step / SWEEP_PHASES
             name = f"{route}_sweep{index}"
             result = rtl_training(ws, route, routes[route], terms["dac"], 0.0, SWEEP_SEED + index, name,
-                                  terms["sigma"][route], phase["instants"], pad, [settings[route]])
+                                  terms["sigma"][route], phase["instants"], levels, pad, [settings[route]])
             trained = trained_phase(plan, edges, phase["instants"], pad, result, levels)
             results.append((result, trained))
             figures.update({f"{name}_pad_ps": 1e12 * pad, f"{name}_phase_code": trained["code"],
@@ -1059,22 +1073,27 @@ def main(argv=None):
     dac = terms["dac"]
     phase = phase_terms(ws, start, terms["aperture"])
     plans = route_plans(ws, route, levels, [settings[route]], curve)
-    result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route], phase["instants"], 0.0,
-                          [settings[route]])
+    result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route], phase["instants"], levels,
+                          0.0, [settings[route]])
     boost, code = result["boost"], result["phase"]
     expected = phase["instants"][code]
-    plan = at_instant(plans[boost], sampling.nearest(expected, plans[boost]["tau"]), levels)
+    plan = at_instant(plans[boost], placed(plans[boost], expected, levels), levels)
     plan.update(boost=boost, codes=result["codes"], phase=code, aperture=terms["aperture"])
 
     # clock settle at the trained code, whose value and ripple phase start the lane's loop
     clock = sampling.settle(ws, code, "clock_settle")
     skew = 1e-12 * clock["skew_ps"]
-    margins = timing(plan, levels, terms["sigma"][route], terms["jitter"], skew)
+    try:
+        estimate = timing_figures("model_", plan, timing(plan, levels, terms["sigma"][route], terms["jitter"], skew),
+                                  terms["sigma"][route], terms["jitter"], skew)
+    except ValueError as error:
+        print(f"lane: no error-rate estimate at the trained phase, {error}", file=sys.stderr)
+        estimate = {"model_eye_height_mv": 1e3 * plan["eye"]}
     report({"training_failures": result["failures"], "ready": int(result["ready"]), "training_cycles": result["cycles"],
             "boost": boost, "phase_code": code, "phase_fail": int(result["phase_fail"]), "phase_width": result["phase_width"],
             "phase_cycles": result["phase_cycles"], "model_instant_ps": 1e12 * (expected % T),
             "model_optimum_offset_ps": 1e12 * (plan["tau"] - plans[boost]["tau"]),
-            **timing_figures("model_", plan, margins, terms["sigma"][route], terms["jitter"], skew),
+            **estimate,
             **term_figures(terms, curve),
             **phase_figures(phase, plans[boost]),
             **{f"code{index}": value for index, value in enumerate(result["codes"])},
