@@ -73,3 +73,25 @@ With the first interpolator at code 0 the loop-off skew at ss read −97.7 ps an
 ### 6.3 Supply steps inside one run
 
 The first drift run stepped the supply of the settled clock run to the corner's supply less 60 mV and then plus 60 mV, ten periods each. At ss the path to `clkb` read 985 ps at 1.08 V and 993 ps at 1.20 V against 1020 ps at 1.14 V, and was still moving by 0.5 ps a cycle at the end of each step, because slow nodes of the interpolator had not settled. Each supply now has a short run of its own from its own operating point. With `vctl` at its reset level those runs gave no edge of `clk` or `clkb` at ss and 1.08 V, and the clock receiver drew no current from that operating point, so `vctl` is held at the settled value, and the drift's supplies are held inside the specified 1.14 V to 1.26 V.
+
+## 7. Lanes at the fixed pad phase
+
+The long-route lane ran at each corner with the bench clock at the fixed pad phase, on the logic as it stands (fraction 1/2 at reset, no centre shift, eight coarse codes), `signoff sim signoff/indar.toml lane --corner C --out build/lane_C`, clock receiver extracted by Magic and every other leaf on the schematic, 128 bits compared at each corner. The tt run is at commit 6a9e675 and the ss and ff runs at commit 541d9e1, which differs only in how a trained instant beyond half a UI from the optimum is read, which neither of them was. The table gives its figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trained code, width of its run | 10, 11 | 24, 22 | 11, 23 |
+| Trained instant less the model's optimum | +450 ps | +213 ps | −185 ps |
+| Bit errors, checker errors in lock (words in lock) | 0, 0 (5 of 5) | 0, 0 (5 of 5) | 0, 0 (5 of 5) |
+| Transistor eye at the trained phase | 63.4 mV | 43.3 mV | 56.0 mV |
+| Model eye at the same instants, with the kickback | 63.3 mV | 41.7 mV | 54.5 mV |
+| Model eye at t(c) | 69.9 mV | 45.1 mV | 60.6 mV |
+| Measured sampling instant less t(c) | +1.78 ps | +0.50 ps | +2.74 ps |
+| Sampling skew, its own settle's mean, gap | −2.57, −2.39, −0.18 ps | +0.65, −1.71, +2.35 ps | −3.58, −2.97, −0.61 ps |
+| Largest slicer distance | 1.83 mV | 5.91 mV | 2.78 mV |
+| Energy per bit | 2.46 pJ/bit | 2.12 pJ/bit | 2.96 pJ/bit |
+| `clkpi` power | 0.835 mW | 0.731 mW | 0.963 mW |
+| Settled `vctl` at the trained code | 0.525 V | 0.352 V | 0.650 V |
+| CPU time (user) | 24.8 min | 22.1 min | 24.2 min |
+
+The measured instant agrees with the model's t(c) within 2.8 ps at every corner. With the logic's present rule the long route trains on its late plateau at tt and ss, 450 ps and 213 ps after the optimum, and at ss the transistor eye there, 43.3 mV, misses the 45 mV row. That is the failure that section 4 describes, and the lanes were not run with the rule of section 4.
