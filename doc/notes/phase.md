@@ -95,3 +95,30 @@ The long-route lane ran at each corner with the bench clock at the fixed pad pha
 | CPU time (user) | 24.8 min | 22.1 min | 24.2 min |
 
 The measured instant agrees with the model's t(c) within 2.8 ps at every corner. With the logic's present rule the long route trains on its late plateau at tt and ss, 450 ps and 213 ps after the optimum, and at ss the transistor eye there, 43.3 mV, misses the 45 mV row. That is the failure that section 4 describes, and the lanes were not run with the rule of section 4.
+
+## 8. Model bench
+
+The model bench ran at each corner on the logic as it stands, `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit 6a9e675, model on the transistor schematics with the clock receiver extracted by Magic. The table gives the new figures beside the eye that `model_eye_slow` judges.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye at the model's optimum | 96.2 mV | 97.2 mV | 80.3 mV |
+| Long route's window at 1e-12 | −34.3 to +111.9 ps | −33.5 to +99.1 ps | −504.5 to +103.5 ps |
+| `phase_flags` | 0 | 0 | 0 |
+| `phase_margin_ps` | −316.7 ps | −188.9 ps | 260.5 ps |
+| Long route, codes from the four pad phases | 9, 18, 9, 18 | 24, 9, 24, 9 | 11, 26, 10, 25 |
+| Long route, trained instant less the optimum | +430, +248, +443, +260 ps | +213, +276, +225, +288 ps | −185, −215, −195, −224 ps |
+| Long route, model eye at the trained instant | 67.9, 46.0, 69.3, 47.2 mV | 45.1, 47.3, 45.6, 48.1 mV | 60.6, 57.4, 59.7, 56.4 mV |
+| Short route, code, instant less the optimum, eye | 5, −13.7 ps, 110.2 mV | 27, −130.5 ps, 101.0 mV | 11, +34.5 ps, 100.4 mV |
+| Settled clock path at code 0, pads to `clk` | 1501.4 ps | 198.0 ps (1760.5 ps) | 1306.8 ps |
+| Largest and smallest phase step | 34.7, 18.1 ps | 43.0, 14.5 ps | 34.1, 14.8 ps |
+| Drift of the sampling instant against the data | −35.1 ps per 100 mV | −34.0 ps per 100 mV | −26.6 ps per 100 mV |
+| of which the clock path, the data path | −46.4, −11.3 ps | −52.9, −19.0 ps | −40.4, −13.8 ps |
+| `model_search_failures` | 0 | 0 | 0 |
+| CPU time (user) | 14.3 min | 13.8 min | 14.4 min |
+
+With the logic's present rule (fraction 1/2, eight coarse codes) the long route trains on its late plateau at tt and ss and misses `phase_margin`, as section 4 predicted. At ff the plateau is lower than the peak's region and every training lies inside the window. The short route lies inside its window at every corner. A negative drift means that the sample moves early against the data as the supply rises, because the clock path shortens faster than the CTLE's delay.
+
+## 9. Cost
+
+The three new runs of each model and lane bench are the clock settle at code 0 (180 ns with the lane's clock load and the interpolator), the interpolator's phase sweep of 64 codes (`clkpi_phases`, three periods a code with the lane's clock load) and, in the lane, the settle at the trained code. With up to eight simulations on the machine, they took 3.5, 4.8 and 3.8 minutes of wall time in the lane at ff, against 10.2 minutes for the lane's transient and 1.5 minutes for the block benches. The model bench took 13.8 to 14.4 CPU-minutes and the lane 22.1 to 24.8 CPU-minutes in these runs, against budgets of 5 and 12, with every core busy. The development model runs of section 4, with four more short runs (`clkb` at two supplies) on the first interpolator, took 7.8 to 9.0 CPU-minutes on the same machine. No budget of the simulation cost table is met, and the cut that the architecture asks of the heaviest decks is left to the cost work.
