@@ -1,0 +1,124 @@
+# Sampling phase design notes
+
+## 1. Sampling instant of each code
+
+The link model places the even slicers' sample for phase code c at
+
+  t(c) = t_pad + d_path + φ(c) + t_ap,
+
+measured from the start of an even symbol at the transmitter's source. Each term is measured inside the command that uses it, as the table lists.
+
+| Term | Meaning | Run |
+|---|---|---|
+| t_pad | bench clock's rising differential crossing at the clock pads, 0 for the lane's own pad phase | set by the bench |
+| d_path | pads' crossing to the rise of `clk` at the slicers through half the supply, loop settled, interpolator at code 0 | `clock_settle_code0`, the clock bench's deck with `clkpi` between the termination and `clkrx`, the lane's clock load and wires |
+| φ(c) | rise of `clkb` at code c less that at code 0 | `clkpi_phases`, the interpolator bench's deck, two periods a code |
+| t_ap | slicer aperture delay after the clock's mid-rail crossing | `slicer_aperture`, clocked with the rise of the settled clock at the slicers |
+
+The loop moves only the rising edge of `clk`, so `clkb` gives φ(c) and the settled `clk` follows it at half a period. Both clock phases sample the same unit interval, so an instant is compared with the model's optimum and window modulo one UI.
+
+The training link carries the compressed slicer input of the periodic PRBS7 stream on a grid of UI/64 (`waveform`), the 64 instants for the lane's pad phase (`instants`) and the pad phase of a training (`pad`). The logic's driver interpolates the waveform at s(c) + pad + n·UI for each stream position n, at the code that the RTL drives.
+
+## 2. Bench clock of the lanes
+
+The `lane` and `lane_short` benches place the bench clock so that its rising differential crossing at the pads falls on the start of every even symbol at the transmitter's source, at every corner and on both routes. The source's crossing leads by the delay from source to pads (`clock_pad_lag_ps`, 5.6 to 7.0 ps), which the lane's own settle at the trained code measures. No figure of the model sets the bench clock.
+
+After training, the lane runs its clock settle with `clkpi` at the trained code. That settle's mean `vctl` and the phase of its ripple against the bench clock set the lane's held start and its release, as before.
+
+## 3. Window and margins
+
+The model's window at 1e-12 is the run of sampling instants around the model's optimum over which the error-rate estimate stays below 1e-12, with the thresholds held at the eye centres of the optimum (model design notes, section 5). A trained instant's early and late margins are its distances from the window's two edges, and `phase_margin_ps` is the smaller of the two, worst over the model bench's six trainings. The locked row asks for 20 ps on each side, the skew limit.
+
+## 4. Phase rule: fraction and centre shift
+
+The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it (the narrowest plateau of the three slicers), the peak reads 34 codes, falls to 25 codes 49 ps later and to 14 codes at +195 ps, then rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps before it closes. The plateau reaches 74 % of the peak at tt, 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height (28 codes). The model's window at 1e-12 is −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner.
+
+A rule that keeps the widest run above a fraction of the largest height therefore needs two things on the long route. The fraction must lie above the plateau's share of the peak, which leaves 7/8 of the four settings. The largest height must also be found on the peak itself, because the peak's run at 7/8 is only 2 or 3 codes wide. With the first rule of the logic (eight coarse codes 4 apart, then two edge codes on each side of the chosen run) the coarse codes missed the peak's top at tt. The training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV then found the plateau at 7/8 of the largest coarse height, took it as the widest run and set code 27, 486 ps after the optimum and 260 ps outside the window's late edge. A copy of the logic whose coarse sweep takes 16 codes 2 apart, with one edge code on each side of the run, kept every training on the peak.
+
+The table gives the smaller margin to the window over ten trainings at each corner (the model bench's six and the long route from four more pad phases, T/512, 3T/512, 5T/512 and 7T/512), on the model of the present circuits with the 16-code sweep (development runs of `python3 -m indar.lane` pieces with the logic copied and its `CENTRE_SHIFT` set, commit da98467, folders `build/dev/evalfine*`).
+
+| Fraction, shift | tt | ss | ff |
+|---|---|---|---|
+| 3/4, +1 | −249 ps (plateau) | 31.4 ps | 125 ps |
+| 7/8, 0 | 25.1 ps | 28.3 ps | 113 ps |
+| 7/8, +1 | 51.7 ps | 31.4 ps | 88.0 ps |
+| 7/8, +2 | 55.5 ps | 35.9 ps | 63.2 ps |
+
+The run's centre at 7/8 lies within 10 ps of the optimum on the long route, while the window's centre lies 33 to 39 ps after the optimum at tt and ss, so a shift of two codes (about 49 ps) centres the trained instant best. The chosen setting is a fraction of 7/8 (`TOL[9:8]` = 3) and a centre shift of +2 codes, with the 16-code coarse sweep. The phase step then took 47,600 to 48,100 cycles of `clk320`, against the 49,152 cycles of the step's time-out in the logic, so the time-out must rise with it (65,536 cycles were used here, half of the 2^17 that the architecture allows).
+
+The model bench ran at each corner with that setting in a development copy of the logic (`build/dev/with_rtl.py build/dev/rtl_choice --model-only --corner C`, commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics). The table gives its figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `phase_flags` | 0 | 0 | 0 |
+| `phase_margin_ps` | 54.8 | 35.9 | 52.5 |
+| Trained instant less the optimum, long route, four pad phases | +39 to +57 ps | +28 to +63 ps | +16 to +51 ps |
+| Trained instant less the optimum, short route | +81 ps | −33 ps | +139 ps |
+| Phase step, cycles of `clk320` | 47,660 to 47,980 | 47,680 to 48,120 | |
+
+## 5. Supply drift
+
+After training nothing tracks the supply, so the model bench prints how far the sampling instant moves against the data per 100 mV. The clock part is the path from the pads to the rise of `clkb` with the interpolator at code 0, from two short runs at supplies of their own with `vctl` held at the settled value. The data part is the move of the long route's pulse peak, from the data path's `.ac` at the same two supplies. The supplies are the corner's ±60 mV held inside the specified 1.14 V to 1.26 V, so tt runs from 1.14 V to 1.26 V, ss from 1.14 V to 1.20 V and ff from 1.20 V to 1.26 V.
+
+## 6. Design failures met
+
+### 6.1 Interpolator started without edges
+
+The first clock settle with the first interpolator in place (AC-coupled outputs) left `clk` without edges from 1.3 ns to 14 ns at tt, so the settle found too few cycles before the loop's enable at 12 ns and stopped. The bench clock started at the level that the operating point holds, 0.4 V differential, and the output coupling charged to it and then took about 12 ns to relax. The bench clock was first started from zero differential to avoid it. The present interpolator has DC-coupled outputs with a common-mode loop, and from the bench clock's static start the first edge of `clk` at the slicers follows at 3.7 ns at tt and 1.9 ns at ss, within half a nanosecond of a start from zero differential, so the benches start the clock as before.
+
+### 6.2 Settle at ss
+
+With the first interpolator at code 0 the loop-off skew at ss read −97.7 ps and the loop reached its 5 ps band 132 ns after enable, past the clock bench's 140 ns run, with a settled `vctl` of 0.276 V, below the 0.30 V to 0.75 V over which the duty loop budget asks the pump to balance. With the present interpolator the loop-off skew at ss reads −31.2 ps, the loop reaches its band 79 ns after enable and `vctl` settles at 0.354 V (development run at commit 566cf76, folder `build/dev/settle_ss200`). Codes whose duty moves the loop-off skew further settle later, so the settles of the model and lane benches run 180 ns.
+
+### 6.3 Supply steps inside one run
+
+The first drift run stepped the supply of the settled clock run to the corner's supply less 60 mV and then plus 60 mV, ten periods each. At ss the path to `clkb` read 985 ps at 1.08 V and 993 ps at 1.20 V against 1020 ps at 1.14 V, and was still moving by 0.5 ps a cycle at the end of each step, because slow nodes of the interpolator had not settled. Each supply now has a short run of its own from its own operating point. With `vctl` at its reset level those runs gave no edge of `clk` or `clkb` at ss and 1.08 V, and the clock receiver drew no current from that operating point, so `vctl` is held at the settled value, and the drift's supplies are held inside the specified 1.14 V to 1.26 V.
+
+## 7. Lanes at the fixed pad phase
+
+The long-route lane ran at each corner with the bench clock at the fixed pad phase, on the logic as it stands (fraction 1/2 at reset, no centre shift, eight coarse codes), `signoff sim signoff/indar.toml lane --corner C --out build/lane_C`, clock receiver extracted by Magic and every other leaf on the schematic, 128 bits compared at each corner. The tt run is at commit 6a9e675 and the ss and ff runs at commit 541d9e1, which differs only in how a trained instant beyond half a UI from the optimum is read, which neither of them was. The table gives its figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Trained code, width of its run | 10, 11 | 24, 22 | 11, 23 |
+| Trained instant less the model's optimum | +450 ps | +213 ps | −185 ps |
+| Bit errors, checker errors in lock (words in lock) | 0, 0 (5 of 5) | 0, 0 (5 of 5) | 0, 0 (5 of 5) |
+| Transistor eye at the trained phase | 63.4 mV | 43.3 mV | 56.0 mV |
+| Model eye at the same instants, with the kickback | 63.3 mV | 41.7 mV | 54.5 mV |
+| Model eye at t(c) | 69.9 mV | 45.1 mV | 60.6 mV |
+| Measured sampling instant less t(c) | +1.78 ps | +0.50 ps | +2.74 ps |
+| Sampling skew, its own settle's mean, gap | −2.57, −2.39, −0.18 ps | +0.65, −1.71, +2.35 ps | −3.58, −2.97, −0.61 ps |
+| Largest slicer distance | 1.83 mV | 5.91 mV | 2.78 mV |
+| Energy per bit | 2.46 pJ/bit | 2.12 pJ/bit | 2.96 pJ/bit |
+| `clkpi` power | 0.835 mW | 0.731 mW | 0.963 mW |
+| Settled `vctl` at the trained code | 0.525 V | 0.352 V | 0.650 V |
+| CPU time (user) | 24.8 min | 22.1 min | 24.2 min |
+
+The measured instant agrees with the model's t(c) within 2.8 ps at every corner. With the logic's present rule the long route trains on its late plateau at tt and ss, 450 ps and 213 ps after the optimum, and at ss the transistor eye there, 43.3 mV, misses the 45 mV row. That is the failure that section 4 describes, and the lanes were not run with the rule of section 4.
+
+## 8. Model bench
+
+The model bench ran at each corner on the logic as it stands, `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit 6a9e675, model on the transistor schematics with the clock receiver extracted by Magic. The table gives the new figures beside the eye that `model_eye_slow` judges.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye at the model's optimum | 96.2 mV | 97.2 mV | 80.3 mV |
+| Long route's window at 1e-12 | −34.3 to +111.9 ps | −33.5 to +99.1 ps | −504.5 to +103.5 ps |
+| `phase_flags` | 0 | 0 | 0 |
+| `phase_margin_ps` | −316.7 ps | −188.9 ps | 260.5 ps |
+| Long route, codes from the four pad phases | 9, 18, 9, 18 | 24, 9, 24, 9 | 11, 26, 10, 25 |
+| Long route, trained instant less the optimum | +430, +248, +443, +260 ps | +213, +276, +225, +288 ps | −185, −215, −195, −224 ps |
+| Long route, model eye at the trained instant | 67.9, 46.0, 69.3, 47.2 mV | 45.1, 47.3, 45.6, 48.1 mV | 60.6, 57.4, 59.7, 56.4 mV |
+| Short route, code, instant less the optimum, eye | 5, −13.7 ps, 110.2 mV | 27, −130.5 ps, 101.0 mV | 11, +34.5 ps, 100.4 mV |
+| Settled clock path at code 0, pads to `clk` | 1501.4 ps | 198.0 ps (1760.5 ps) | 1306.8 ps |
+| Largest and smallest phase step | 34.7, 18.1 ps | 43.0, 14.5 ps | 34.1, 14.8 ps |
+| Drift of the sampling instant against the data | −35.1 ps per 100 mV | −34.0 ps per 100 mV | −26.6 ps per 100 mV |
+| of which the clock path, the data path | −46.4, −11.3 ps | −52.9, −19.0 ps | −40.4, −13.8 ps |
+| `model_search_failures` | 0 | 0 | 0 |
+| CPU time (user) | 14.3 min | 13.8 min | 14.4 min |
+
+With the logic's present rule (fraction 1/2, eight coarse codes) the long route trains on its late plateau at tt and ss and misses `phase_margin`, as section 4 predicted. At ff the plateau is lower than the peak's region and every training lies inside the window. The short route lies inside its window at every corner. A negative drift means that the sample moves early against the data as the supply rises, because the clock path shortens faster than the CTLE's delay.
+
+## 9. Cost
+
+The three new runs of each model and lane bench are the clock settle at code 0 (180 ns with the lane's clock load and the interpolator), the interpolator's phase sweep of 64 codes (`clkpi_phases`, three periods a code with the lane's clock load) and, in the lane, the settle at the trained code. With up to eight simulations on the machine, they took 3.5, 4.8 and 3.8 minutes of wall time in the lane at ff, against 10.2 minutes for the lane's transient and 1.5 minutes for the block benches. The model bench took 13.8 to 14.4 CPU-minutes and the lane 22.1 to 24.8 CPU-minutes in these runs, against budgets of 5 and 12, with every core busy. The development model runs of section 4, with four more short runs (`clkb` at two supplies) on the first interpolator, took 7.8 to 9.0 CPU-minutes on the same machine. No budget of the simulation cost table is met, and the cut that the architecture asks of the heaviest decks is left to the cost work.
