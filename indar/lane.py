@@ -140,7 +140,7 @@ def lane_deck(ws, levels, boost, codes, phase, clock_delay, vctl, stop, route="l
               "i(vdd)", *TAPS.values(), "v(vctl)", *(f"v(xl.d{phase}{index})" for phase, index in SLICERS),
               *(f"v(q{phase}{index}_{half})" for phase, index in SLICERS for half in range(2))]
     return f"""INDAR lane, {route} channel, PRBS7
-{ws.preamble(with_lane=True)}{channel_lines(route)[0]}
+{ws.preamble(with_lane=True, merged=True)}{channel_lines(route)[0]}
 {bench_sources(levels, clock_delay, vctl, route)}
 {lane_instance(boost, codes, phase)}
 {output_loads()}

@@ -182,7 +182,7 @@ def test_model_centres_follow_each_phase_instant():
 class DeckSpace:
     corner = spice.current_corner("tt")
 
-    def preamble(self, with_lane=False):
+    def preamble(self, with_lane=False, merged=False):
         return "* preamble\n"
 
 
