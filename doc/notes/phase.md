@@ -94,7 +94,9 @@ The long-route lane ran at each corner with the bench clock at the fixed pad pha
 | Settled `vctl` at the trained code | 0.525 V | 0.352 V | 0.650 V |
 | CPU time (user) | 24.8 min | 22.1 min | 24.2 min |
 
-The measured instant agrees with the model's t(c) within 2.8 ps at every corner. With the logic's present rule the long route trains on its late plateau at tt and ss, 450 ps and 213 ps after the optimum, and at ss the transistor eye there, 43.3 mV, misses the 45 mV row. That is the failure that section 4 describes, and the lanes were not run with the rule of section 4.
+The short-route lane at tt (`signoff sim signoff/indar.toml lane_short --corner tt --out build/lane_short_tt`, commit 6a9e675, 24.9 CPU-minutes) trained code 5, 13.7 ps before the optimum, and read 0 bit errors and 0 checker errors in lock (5 of 5 words) in 128 bits, an eye of 100.1 mV against 99.8 mV in the model, a sampling instant 3.67 ps after t(c), a skew of −2.03 ps (gap −0.22 ps), 2.46 pJ/bit and 0.831 mW in `clkpi`.
+
+The measured instant agrees with the model's t(c) within 3.7 ps at every corner and on both routes. With the logic's present rule the long route trains on its late plateau at tt and ss, 450 ps and 213 ps after the optimum, and at ss the transistor eye there, 43.3 mV, misses the 45 mV row. That is the failure that section 4 describes, and the lanes were not run with the rule of section 4.
 
 ## 8. Model bench
 
