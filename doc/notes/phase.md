@@ -121,6 +121,21 @@ The model bench ran at each corner on the logic as it stands, `signoff sim signo
 
 With the logic's present rule (fraction 1/2, eight coarse codes) the long route trains on its late plateau at tt and ss and misses `phase_margin`, as section 4 predicted. At ff the plateau is lower than the peak's region and every training lies inside the window. The short route lies inside its window at every corner. A negative drift means that the sample moves early against the data as the supply rises, because the clock path shortens faster than the CTLE's delay.
 
-## 9. Cost
+## 9. Phase sweep
+
+`make phase-sweep` trains both routes from eight pad phases T/512 apart, from the lane's own, at each corner on the model, every slicer offset at zero. It ran once at commit 6a9e675 on the logic as it stands, model on the transistor schematics (outside signoff, so the clock receiver is its schematic), its three corners side by side with the commands of the target (`python3 -m indar.lane --corner C --folder build/phase_sweep/C --phase-sweep`). The table gives, for each pad phase in turn, the trained code and the smaller margin to the window, and no training set a flag or failed its search.
+
+| Route, corner | Code and smaller margin, pad phases 0 to 7T/512 | Worst margin |
+|---|---|---|
+| long, tt | 1, 1, 0, 0, 0, 0, 0, 0; −151, −154, −134, −138, −141, −144, −147, −150 ps | −154 ps |
+| long, ss | 22, 22, 14, 14, 28, 28, 14, 27; −115, −118, 58, 61, −277, −280, 62, −260 ps | −280 ps |
+| long, ff | 8 at each; 292, 295, 298, 301, 304, 301, 298, 295 ps | 292 ps |
+| short, tt | 2, 2, 2, 2, 1, 1, 1, 1; 213, 216, 219, 222, 195, 198, 201, 204 ps | 195 ps |
+| short, ss | 27 at each; 184 down to 162 ps | 162 ps |
+| short, ff | 9, 9, 9, 9, 9, 8, 8, 8; 259, 256, 253, 250, 247, 260, 263, 266 ps | 247 ps |
+
+On the long route at tt every training lands 246 to 266 ps after the optimum, on the late plateau, and at ss five of eight land 214 to 379 ps after it while three land 25 to 37 ps after it, which shows how the present rule depends on where its coarse codes fall. These failures stand until the rule of section 4 is in the logic.
+
+## 10. Cost
 
 The three new runs of each model and lane bench are the clock settle at code 0 (180 ns with the lane's clock load and the interpolator), the interpolator's phase sweep of 64 codes (`clkpi_phases`, three periods a code with the lane's clock load) and, in the lane, the settle at the trained code. With up to eight simulations on the machine, they took 3.5, 4.8 and 3.8 minutes of wall time in the lane at ff, against 10.2 minutes for the lane's transient and 1.5 minutes for the block benches. The model bench took 13.8 to 14.4 CPU-minutes and the lane 22.1 to 24.8 CPU-minutes in these runs, against budgets of 5 and 12, with every core busy. The development model runs of section 4, with four more short runs (`clkb` at two supplies) on the first interpolator, took 7.8 to 9.0 CPU-minutes on the same machine. No budget of the simulation cost table is met, and the cut that the architecture asks of the heaviest decks is left to the cost work.
