@@ -5,11 +5,11 @@ INDAR half-rate PAM4 receiver slice
 1. Description
 ==============
 
-INDAR receives 1.28 GBd PAM4 (2.56 Gb/s) over a short package route or a long board route in SG13G2 1.2 V CMOS. A 100 Ω termination feeds a source-degenerated CTLE with a 3-bit switched boost. Three StrongARM slicers with 8-bit threshold DACs sample each of the two clock phases, and TSPC demultiplexers bring the six decisions down to twelve bits at 320 MHz. The bench supplies a 640 MHz differential clock. The clock receiver turns it into the CMOS phases ``clk`` and ``clkb``. A replica of its output stage drives a copy of the real load, and a charge pump on the replica's output steers the pull-up current of the receiver, which holds the duty cycle at 50%, so the odd samples stay T/2 after the even ones. A replica pump branch and an amplifier keep the pump's up and down currents equal at whatever control voltage the loop settles to.
+INDAR receives 1.28 GBd PAM4 (2.56 Gb/s) over a short package route or a long board route in SG13G2 1.2 V CMOS. A 100 Ω termination feeds a source-degenerated CTLE with a 3-bit switched boost. Three StrongARM slicers with 8-bit threshold DACs sample each of the two clock phases, and TSPC demultiplexers bring the six decisions down to twelve bits at 320 MHz. The bench supplies a 640 MHz differential clock at one phase to its data. A phase interpolator between the clock pads' termination and the clock receiver moves the clock over one period in 64 steps of about T/64 (24.4 ps), at the code that the logic trains on the data (sections 5.6 and 6.7). The clock receiver turns the interpolator's output into the CMOS phases ``clk`` and ``clkb``. A replica of its output stage drives a copy of the real load, and a charge pump on the replica's output steers the pull-up current of the receiver, which holds the duty cycle at 50%, so the odd samples stay T/2 after the even ones. A replica pump branch and an amplifier keep the pump's up and down currents equal at whatever control voltage the loop settles to.
 
-The slice's logic runs on ``clk320``. It closes the clock loop, calibrates each slicer's offset with the CTLE's outputs shorted, searches each slicer's threshold on the PRBS7 data, and decodes, assembles and checks the received words (section 6).
+The slice's logic runs on ``clk320``. It closes the clock loop, calibrates each slicer's offset with the CTLE's outputs shorted, trains the interpolator's phase code on the eye heights of the data, searches each slicer's threshold on the PRBS7 data, and decodes, assembles and checks the received words (section 6).
 
-The analog figures come from transistor netlists simulated in ngspice 45 with the PDK's corner models, and the logic's figures from its RTL in Icarus. The clock receiver is drawn (section 5.5), and every bench that contains it (``clock``, ``ramp``, ``clock_mismatch``, ``model``, ``lane`` and ``lane_short``) simulates the netlist extracted from its layout, with wiring capacitance only. The other leaves are schematics, with estimated wire loads between them. Signoff's tables for the slice mark every row as judged on the schematic, but the clock receiver in those benches is the netlist extracted by Magic.
+The analog figures come from transistor netlists simulated in ngspice 45 with the PDK's corner models, and the logic's figures from its RTL in Icarus. The clock receiver is drawn (section 5.5), and every bench that contains it (``clock``, ``ramp``, ``clock_mismatch``, ``clkpi``, ``model``, ``lane`` and ``lane_short``) simulates the netlist extracted from its layout, with wiring capacitance only. The other leaves are schematics, with estimated wire loads between them. Signoff's tables for the slice mark every row as judged on the schematic, but the clock receiver in those benches is the netlist extracted by Magic.
 
 Every table names the run that made it. The last whole CI run is that of commit 5bc6605 (``signoff run`` on ``signoff/clkrx.toml`` and ``signoff/indar.toml`` on a clean clone). In that run the drawn clock receiver ended SIGNOFF PASS with both of its planted faults caught, and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. Where a block bench's full table was not taken again from that run, the table gives the CI run of commit 1eb5f48 and the text gives the later figures. Earlier sign-off runs and the figures that they replaced are kept in the sign-off history notes.
 
@@ -22,11 +22,12 @@ The analog slice is the subcircuit ``lane`` in ``circuits/lane.sp``. The table l
 Pin                       Direction  Function
 ========================  =========  =============================================================================================
 ``pad_p``, ``pad_n``      in         data pads, 200 fF each, 100 Ω differential termination to a 0.80 V centre tap
-``ckpad_p``, ``ckpad_n``  in         640 MHz clock pads, same termination
+``ckpad_p``, ``ckpad_n``  in         640 MHz clock pads, same termination, into ``clkpi``
 ``iref``                  in         50 µA reference current from the chip's bias generator
 ``en``                    in         clock loop enable (from the logic); ``vctl`` is held at its reset level while low
 ``short``                 in         CTLE calibration short (from the logic)
 ``boost0`` to ``boost2``  in         CTLE boost setting (from the logic)
+``phase0`` to ``phase5``  in         interpolator phase code in reflected Gray code, pin ``phaseK`` bit K (from the logic)
 ``c0_0`` to ``c5_7``      in         DAC code of slicer j on ``cj_0`` (LSB) to ``cj_7``, two's complement (from the logic)
 ``qe0_0`` to ``qo2_1``    out        demultiplexer outputs ``q{phase}{slicer}_{half}``, launched on the falling edge of ``clk320``
 ``clk320``                out        logic clock, 320 MHz
@@ -428,6 +429,50 @@ Planted fault ``pump_swapped.patch``                       fails ``clkrx_skew_se
 =========================================================  ============================  ===================================================================================
 
 The DRC run does not include the density rules, which signoff runs only on cells marked for them, or the antenna rules, which it does not run, and the configuration runs no mismatch samples. In ``signoff/indar.toml`` the cell ``clkrx`` carries its layout, so every bench with ``clkrx`` in its cell list (``clock``, ``ramp``, ``clock_mismatch``, ``model``, ``lane`` and ``lane_short``) simulates the netlist that signoff extracts from the drawn block, with wiring capacitance only. The failures met while drawing, each with its cause and fix, are listed in the clock receiver layout notes, section 3, and the figures of earlier layouts are kept in the clock receiver history notes.
+
+5.6 Phase interpolator
+----------------------
+
+``clkpi`` takes the bench clock from the clock pads' termination and drives ``clkrx`` in its place. Two clocks in quadrature come from one RC pole on the pads: I is a low pass (2.5 kΩ ``rppd`` into 100 fF) and Q a high pass of the same R and C, taken from the opposite pad so that it lags I. Both paths share the pole, so they stay 90° apart at every corner, and the RC spread moves only their amplitude ratio. A linear NMOS gain stage on each (40 µA, 10 kΩ loads) restores the amplitude without limiting it, so the summing node sees near-sinusoidal edges.
+
+The interpolator is four NMOS pairs (I, −I, Q, −Q) into 1.6 kΩ loads. Fifteen thermometer units of 33 µA and one half unit on each side feed the I and Q tails. Each unit enters a switch tree at its own node, and every node is switched by one pin of the Gray-coded ``phase0`` to ``phase3`` and its inverse, so the tree itself is the decoder and needs no gates beyond six inverters. A pin that toggles at a step carries only the unit that moves, so one code step moves exactly one unit. ``phase4`` and ``phase5`` set the signs of I and Q. The half units place every code half a step off the axes, so a change of quadrant is the sign change of a half unit, a step like any other, and nothing carries weight while its sign changes. The output is DC-coupled, and a common-mode loop (a five-transistor amplifier and two PMOS that add current to the loads) holds it at the pads' common mode, because ``clkrx`` moves its edges by about 1 ps for each mV of input common mode. The block has 107 devices: 85 MOS (75 NMOS and 10 PMOS), 15 ``rppd`` and 7 ``cap_cmim``. It takes its bias from the 20 µA mirror output ``nb_pi`` of ``bias``.
+
+Bench ``clkpi`` (``python3 -m indar.clkpi_bench``) drives the block from the pads through ``rxterm`` into ``clkrx``, extracted, with its loop held off and its spines as the only load. It steps the code from 0 to 63 and back to 0, three periods a code (five after the steps to 16, to 48 and from 63 to 0), and reads φ(c) from the last rising edge of ``clkb`` in each segment, because the loop does not move that edge. Each supply end runs 16 periods of its own. The jitter is the rms differential noise at the ``clkrx`` input from ``.noise`` (1 MHz to 20 GHz) at the input's crossing, the larger of codes 0 and 8, over the slowest output slope of the sweep. The table gives ``signoff sim signoff/indar.toml clkpi --corner C`` at commit bde792b, transistor figures with the clock receiver extracted by Magic. Rows ``pi_step_max``, ``pi_step_min`` and ``pi_extra_crossings`` are locked, and the others are the project's own rows from the architecture's budget.
+
+=====================================================  =======================  =================  =================  =================  ================================================
+Figure                                                 Limit                    tt                 ss                 ff                 Row
+=====================================================  =======================  =================  =================  =================  ================================================
+Largest step between adjacent codes, 63 to 0 included  ≤ 48.8 ps (aim 36.6 ps)  34.2 ps            43.9 ps            35.2 ps            ``pi_step_max``, ``pi_step_max_tt``
+Smallest step, 63 to 0 included                        ≥ 1 ps                   17.0 ps            14.8 ps            15.7 ps            ``pi_step_min``
+Step from 63 to 0                                                               32.7 ps            43.9 ps            34.0 ps
+Extra and missing crossings of ``clk``                 0 and 0                  0, 0               0, 0               0, 0               ``pi_extra_crossings``, ``pi_missing_crossings``
+Duty error at the ``clkrx`` input                      within ±20 ps            −8.8 to 3.6 ps     −6.6 to 4.7 ps     −15.5 to −0.4 ps   ``pi_duty_error``
+Change of the duty error from 1.14 V to 1.26 V         ≤ 5 ps                   2.8 ps             4.4 ps             4.0 ps             ``pi_duty_supply``
+Phase change from 1.14 V to 1.26 V, ``clkrx`` input    ≤ 20 ps                  5.2 ps             7.6 ps             2.8 ps             ``pi_supply_phase``
+Phase change from 1.14 V to 1.26 V, ``clkb``           printed                  71.7 ps            77.2 ps            60.9 ps
+Swing at the ``clkrx`` input                           ≥ 0.4 Vppd               0.78 to 0.93 Vppd  0.67 to 0.80 Vppd  0.74 to 0.97 Vppd  ``pi_swing``
+Common mode at the ``clkrx`` input                                              0.799 to 0.807 V   0.796 to 0.806 V   0.795 to 0.821 V
+Settling after a step, to within 2 ps                  ≤ 20 ns                  4.6 ns             5.6 ns             5.3 ns             ``pi_settling``
+Noise at the ``clkrx`` input                                                    2.23 mV rms        2.33 mV rms        2.12 mV rms
+Random jitter added                                    ≤ 0.5 ps rms             1.80 ps rms        2.03 ps rms        1.94 ps rms        ``pi_jitter``, missed
+Power                                                  ≤ 1.0 mW at tt           0.85 mW            0.75 mW            0.99 mW            ``pi_power``
+=====================================================  =======================  =================  =================  =================  ================================================
+
+Every step lies within the 48.8 ps of two nominal steps, and at ss the largest step (43.9 ps) lies above the 36.6 ps design target. Every code gives one rising and one falling crossing of ``clk`` in each period. The duty error, swing and common mode are taken over every code, and the figures over the supply are the worst of codes 0, 16, 32 and 48. The phase change over the supply is judged at the ``clkrx`` input, where it belongs to the interpolator. At ``clkb`` it also holds the receiver's own loop-off movement over the supply, which the clock benches already hold.
+
+The random jitter misses its 0.5 ps line at every corner, and the row stands in ``signoff/pending`` (``indar:spec:pi_jitter``). At the crossing of code 0 the noise comes mostly from the interpolator pairs and their loads, then from the common-mode PMOS and the gain stages. The line needs about four times less noise power at the same slope, which the 1.0 mW budget does not leave. The table lists the three attempts at tt. The first ran the bench's functions from ``python3`` on the schematic of ``clkrx`` at codes 0, 4, 8, 12, 15 and 16, and the others are the bench's own figures on the extracted ``clkrx``, the second on a working state between commits c737801 and bde792b that was not committed and the third on commit bde792b.
+
+================================================================================  ===============  ==================  =============
+Attempt                                                                           Noise            Slope               Jitter
+================================================================================  ===============  ==================  =============
+AC-coupled output, 150 fF shunts on both outputs to narrow the noise band         0.97 to 1.04 mV  0.62 to 1.15 mV/ps  0.9 to 1.7 ps
+DC-coupled output with the common-mode loop and 1.8 kΩ loads, for a larger swing  1.72 mV          0.94 mV/ps          1.83 ps
+gain-stage loads of 10 kΩ, for a larger drive into the interpolator (kept)        2.23 mV          1.23 mV/ps          1.80 ps
+================================================================================  ===============  ==================  =============
+
+Noise and jitter are rms figures. On the first, AC-coupled design a quadrature network with four times the capacitance and gain stages with twice the current lowered the output noise from 1.17 mV to 0.97 mV only (schematic of ``clkrx``, code 0).
+
+The model and lane benches read φ(c) from the same deck with the lane's clock load on ``clkrx`` (three slicers and the divider on each phase), which moved φ(c) by up to 1.27 ps at tt on the schematic of ``clkrx``. The planted fault ``tests/faults/pi_unit_bit.patch`` steers unit 2 from code bit 1 in place of bit 0, and on a patched copy of commit 8f2a949 the bench read a largest step of 60.2 ps at tt, which fails ``pi_step_max_tt``. The bench took 3.0 CPU-minutes at tt (``signoff sim`` of commit de15525, decks on the netlist with parallel transistors merged, at a machine load of about 5) against the 2 of the plan, because each code is held three periods. At two periods a code, the ``clkb`` edge after a step reads up to 18 ps off while the interpolator's output has settled, which is the receiver's memory of the lengthened or shortened pulse. The cost stands in ``signoff/pending`` (``clkpi_cost``). The failures met in the design, each with its cause and fix, are recorded in the phase interpolator design notes, section 3.
 
 6. Logic
 ========
