@@ -477,7 +477,7 @@ The model and lane benches read φ(c) from the same deck with the lane's clock l
 6. Logic
 ========
 
-The logic (``logic/rtl/``, top level ``rx_logic``) runs on ``clk320`` (3.125 ns) in one clock domain. It captures the twelve demultiplexer outputs on the rising edge of ``clk320``, decodes four symbols a cycle, builds a 32-bit word every fourth cycle, checks it against PRBS7 and trains the six slicer thresholds. ``rst_n`` asserts every flip-flop at once and is released through a two-flop synchroniser. Verilator (``--lint-only -Wall``) and Yosys (``read_slang`` with every warning an error) read it without a warning (``make lint``, run in CI).
+The logic (``logic/rtl/``, top level ``rx_logic``) runs on ``clk320`` (3.125 ns) in one clock domain. It captures the twelve demultiplexer outputs on the rising edge of ``clk320``, decodes four symbols a cycle, builds a 32-bit word every fourth cycle, checks it against PRBS7, trains the interpolator's phase code and trains the six slicer thresholds. ``rst_n`` asserts every flip-flop at once and is released through a two-flop synchroniser. Verilator (``--lint-only -Wall``) and Yosys (``read_slang`` with every warning an error) read it without a warning (``make lint``, run in CI).
 
 6.1 Ports
 ---------
@@ -496,6 +496,7 @@ Port                                     Direction  Width     Function
 ``short``                                out        1         CTLE calibration short
 ``boost``                                out        3         CTLE boost, bit 0 to ``boost0``
 ``codes``                                out        48        DAC code of slicer j in bits 8j + 7 to 8j, two's complement
+``phase``                                out        6         interpolator phase code in reflected Gray code, bit K to the lane's pin ``phaseK``
 ``word``, ``word_valid``                 out        32, 1     received word, oldest bit in bit 31, new when ``word_valid`` is high (one cycle in four)
 ``word_clk``                             out        1         80 MHz, a registered divide-by-four of ``clk320``, rising two cycles after each new word
 ``ready``                                out        1         training done with no flag set
@@ -509,17 +510,18 @@ Slot s of ``data_in`` is the symbol's place in time within one ``clk320`` cycle:
 
 The registers are written and read synchronously to ``clk320``, as the table lists.
 
-==========  ======================  ==============================  ================================================================================================================================
+==========  ======================  ==============================  ======================================================================================================================================================
 Address     Register                Reset                           Fields
-==========  ======================  ==============================  ================================================================================================================================
+==========  ======================  ==============================  ======================================================================================================================================================
 0x0         ``CTRL``                ``route`` 1, ``prbs_enable`` 1  bit 0 ``start`` (a 1 restarts the bring-up, reads 0), bit 1 ``route`` (0 short, 1 long), bit 2 ``prbs_enable``, bit 3 ``manual``
 0x1         ``BOOST``               short 2, long 6                 bits 2 to 0 short route, bits 5 to 3 long route
-0x2         ``STATUS``              0                               bit 0 ``busy``, bit 1 ``ready``, bit 2 ``prbs_lock``, bits 8 to 3 ``timeout``, bits 14 to 9 ``search_fail`` (read only)
-0x3 to 0x8  ``CODE0`` to ``CODE5``  0                               bits 7 to 0, the code that drives slicer j; a write drives it while ``manual`` is set
-0x9         ``TOL``                 1                               bits 4 to 0, search tolerance in counts; a write above 31 sets 31
+0x2         ``STATUS``              0                               bit 0 ``busy``, bit 1 ``ready``, bit 2 ``prbs_lock``, bit 3 ``phase_fail``, bits 9 to 4 ``timeout``, bits 15 to 10 ``search_fail`` (read only)
+0x3 to 0x8  ``CODE0`` to ``CODE5``  0                               bits 7 to 0, the code that drives slicer j; once written, it drives the slicer while ``manual`` is set
+0x9         ``TOL``                 ``tol`` 1, ``fraction`` 3       bits 4 to 0 ``tol``, search tolerance in counts, 31 for any larger value written; bits 9 to 8 ``fraction`` of the phase rule (1/4, 1/2, 3/4, 7/8)
 0xA         ``ERRORS``              0                               wrong bits in the words compared in lock, 16 bits, saturating; a write clears it and ``CHECKED``
 0xB         ``CHECKED``             0                               words compared in lock, 16 bits, saturating; a write clears it and ``ERRORS``
-==========  ======================  ==============================  ================================================================================================================================
+0xC         ``PHASE``               0                               bits 5 to 0 ``code``, the phase code driven, in binary (written while ``manual`` is set); bits 13 to 8 ``width``, codes in the trained run (read only)
+==========  ======================  ==============================  ======================================================================================================================================================
 
 A read holds ``reg_addr`` for two cycles of ``clk320`` and takes ``reg_rdata`` at the second rising edge, because the read select is timed as a two-cycle path from the address port (section 6.6). The register contents reach ``reg_rdata`` within one cycle, so a count that changes during the read is taken whole.
 
@@ -530,16 +532,17 @@ A read holds ``reg_addr`` for two cycles of ``clk320`` and takes ``reg_rdata`` a
 
 The sequence starts by itself when reset is released and moves on from each step at its time-out, as the table shows. Every count window is 32 cycles of settling after a code change (the DAC settles within 100 ns), 127 cycles of counting (254 decisions, every PRBS7 symbol twice) and one cycle of evaluation. The search's code steps at the end of that cycle, while the run of codes within ``TOL`` is updated in the first settling cycle of the next window. After the last code the search takes three more cycles to update its run, register the midpoint and set the code, and only then reports that it is done.
 
-==================  =====================  =================  ==============================================
-Step                Normal length          Time-out           Outputs
-==================  =====================  =================  ==============================================
-Loop wait           512 cycles             ends by its count  ``en`` high from here on
-Offset calibration  1600 cycles            3072 cycles        ``short`` high
-Threshold search    40963 cycles (128 µs)  45056 cycles       ``short`` low
-Ready                                                         ``busy`` low, ``ready`` if every flag is clear
-==================  =====================  =================  ==============================================
+==================  ============================  =================  ==============================================
+Step                Normal length                 Time-out           Outputs
+==================  ============================  =================  ==============================================
+Loop wait           512 cycles                    ends by its count  ``en`` high from here on
+Offset calibration  1600 cycles                   3072 cycles        ``short`` high
+Phase training      about 48,000 cycles (150 µs)  65536 cycles       ``short`` low, ``phase`` moves
+Threshold search    40963 cycles (128 µs)         45056 cycles       ``short`` low
+Ready                                                                ``busy`` low, ``ready`` if every flag is clear
+==================  ============================  =================  ==============================================
 
-Offset calibration checks each slicer's DAC ends first (mostly ones at −128 and mostly zeros at +127, where mostly means at least 128 of 254) and then finds, by an eight-step binary search, the last code at which its decisions are mostly ones. A slicer whose DAC ends still agree after four tries sets its ``timeout`` flag and keeps code 0. The threshold search sweeps every slicer that did not time out from −128 to +127 at once and counts its ones against 192, 128 and 64 for the low, middle and high slicers. It keeps the longest run of adjacent codes within ``TOL`` of the target (the lowest run on a tie) and sets its midpoint, rounded down, only if the run spans at least 4 codes and touches neither end of the DAC. Otherwise the slicer keeps its calibration code and sets ``search_fail``, as does a slicer still searching at the time-out. A write to ``BOOST``, or a write to ``CTRL`` that changes ``route``, clears ``ready`` and runs the search again. While ``manual`` is set, ``CODE0`` to ``CODE5`` drive the DACs.
+Offset calibration checks each slicer's DAC ends first (mostly ones at −128 and mostly zeros at +127, where mostly means at least 128 of 254) and then finds, by an eight-step binary search, the last code at which its decisions are mostly ones. A slicer whose DAC ends still agree after four tries sets its ``timeout`` flag, keeps code 0 and takes no part in phase training or the search. The threshold search sweeps every slicer that did not time out from −128 to +127 at once and counts its ones against 192, 128 and 64 for the low, middle and high slicers. It keeps the longest run of adjacent codes within ``TOL`` of the target (the lowest run on a tie) and sets its midpoint, rounded down, only if the run spans at least 4 codes and touches neither end of the DAC. Otherwise the slicer keeps its calibration code and sets ``search_fail``, as does a slicer still searching at the time-out. A write to ``BOOST``, a write to ``CTRL`` that changes ``route`` or a write to ``TOL`` that changes the fraction clears ``ready`` and runs phase training and the search again (section 6.7). While ``manual`` is set, each ``CODE`` register written since reset drives its DAC, and the sequence trains the other slicers.
 
 Slicer noise can move the count at a plateau edge out of ``TOL`` and back in, which is why the search keeps the longest run and ignores short runs at the edges of a plateau. A numpy estimate of the search on the typical model links (``python3 -m indar.training --estimate 200 --noise 1e-3 2e-3 3e-3``, 1200 slicer searches for each route and noise) set no ``search_fail`` on either route at 1 to 3 mV rms, where a rule that needs every code within ``TOL`` in one span failed up to 7.75 % of them. Noise also lets a closed or narrow eye pass under either rule (7.5 % of searches on the closed eye and 36 % on the narrow eye at 3 mV rms), so the closed-eye and narrow-eye cases of the logic bench run at 0.3 mV rms.
 
@@ -660,6 +663,41 @@ die area                 161556 µm²
 =======================  ===========  ===========  ================================
 
 The worst setup path at the slow corner runs from the ``manual`` register to ``reg_rdata[0]``, and the worst hold path at the fast corner lies in the gearbox's shift register (``shift[15]`` to ``shift[23]``). The bench took 11.3 CPU-minutes of user time (11.8 with system time, as the bench prints it, and 6 min 39 s of wall time on two threads), against the 10 of the plan, and 14.3 CPU-minutes in the CI run of commit 5bc6605 (section 9). Most of it is spent in the detailed router, whose first three iterations reroute the whole block. That cost stands in ``signoff/pending`` (``flow``), and the attempts to cut it are recorded in the flow design notes. Earlier runs of the flow are kept in the flow history notes.
+
+6.7 Phase training
+------------------
+
+``rx_phase`` trains the interpolator's code between offset calibration and the threshold search, so the sequence runs loop wait, offset calibration, phase training, threshold search and ready (section 6.3). The code is held in binary in ``PHASE`` and driven from a register on ``phase[5:0]`` in reflected Gray code, so one pin changes at a step. It moves one step at a time, the short way round the 64 codes and at most once every 8 cycles. An eye probe starts 64 cycles after the last step and counts after its 32 settling cycles, and the search starts at least as late after the last step of the training, so no counting window starts within 96 cycles (300 ns) of a step and the duty loop has settled.
+
+At each code that it visits, the training measures the eye height with the eye probe of ``rx_cal``. Each slicer without a time-out finds both edges of its plateau by binary search, eight windows for the lowest code whose count lies at or below its target plus ``TOL`` and eight for the highest code whose count lies at or above its target less ``TOL``. The six slicers search in parallel, so a probe takes 16 windows (2564 cycles). The eye height is the narrowest plateau among the slicers without a time-out, in DAC codes and held at 63.
+
+Both clock phases sample the same unit interval, so the eye height repeats every 32 codes and the training sweeps 32 codes from the present code. It probes 16 coarse codes two apart over that unit interval. A code passes when its height reaches the fraction in ``TOL[9:8]`` of the largest of the 16 heights, and the widest run of passing coarse codes is taken cyclically, the first after the lowest failing code on a tie. Each end of the run is then refined by one probe of the code beyond it, against the same pass level, and the run takes in each edge code that passes. The trained code is the centre of the refined run, rounded down, plus a centre shift of +2 codes (``CENTRE_SHIFT`` in ``rx_phase``), and ``PHASE.width`` holds the codes in the run. The centre is taken rather than the largest height, because the top of the curve is flat and noise moves its maximum. With every coarse code passing, the code of the largest height is taken and the run is 32 codes. A training takes 18 probes, or 16 when every coarse code passes or none reaches 4 codes.
+
+With no coarse height of 4 codes or more, or at the step's time-out of 65,536 cycles, ``phase_fail`` is set and the code returns to its reset value of 0. The search still runs at that code, but ``phase_fail`` keeps ``ready`` low, as every other flag does. A write that clears ``ready`` (section 6.3) runs phase training and then the search again when it lands during phase training or later, and a write that lands earlier takes effect when phase training starts.
+
+While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` returns the phase to its last trained code and the DACs to their trained codes.
+
+The phase step takes about 48,000 cycles of ``clk320`` (150 µs) on an open eye: 47,676 to 48,119 cycles in the logic bench on a case file with the model's waveforms (``python3 -m indar.logic_bench --links FILE`` at commit 4d85cbf, logic design notes, section "Coarse codes that missed the long route's peak"), and 47,660 to 48,120 cycles at tt and ss in the development runs of the model bench given below. A whole bring-up on an open eye takes about 91,000 cycles (284 µs), against about 43,000 with the phase set in manual mode.
+
+The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it, the peak reads 34 codes, falls to 14 codes at +195 ps and rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps. The plateau reaches 74 % of the peak at tt and 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height. The model's window at 1e-12 on that route is −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner. The fraction must therefore lie above the plateau's share of the peak, which leaves 7/8 of the four settings, and the coarse codes must find the peak's top, whose run at 7/8 is only 2 or 3 codes wide. With eight coarse codes four apart, one training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV found the plateau at tt and set a code 486 ps after the optimum, 260 ps outside the window's late edge. Sixteen coarse codes two apart kept every training on the peak.
+
+The fraction and centre shift were chosen on the model at every corner and on both routes (sampling phase design notes, section 4). The table gives the smaller margin to the window at 1e-12 over ten trainings at each corner: the model bench's six, which are the long route from four pad phases and the short route at offsets of +50 mV and −50 mV, and the long route from pad phases T/512, 3T/512, 5T/512 and 7T/512. They are development runs of the model bench's training with the logic copied and its centre shift set, on the model of the transistor schematics with the 16-code sweep, at commit da98467.
+
+======================  =================  =======  =======
+Fraction, centre shift  tt                 ss       ff
+======================  =================  =======  =======
+3/4, +1                 −249 ps (plateau)  31.4 ps  125 ps
+7/8, 0                  25.1 ps            28.3 ps  113 ps
+7/8, +1                 51.7 ps            31.4 ps  88.0 ps
+7/8, +2 (chosen)        55.5 ps            35.9 ps  63.2 ps
+======================  =================  =======  =======
+
+At 7/8 the run's centre lies within 10 ps of the model's optimum on the long route, while the window's centre lies 33 to 39 ps after it at tt and ss, so a shift of two codes (about 49 ps) centres the trained instant best. ``TOL.fraction`` resets to 3 (7/8, ``FRACTION_RESET`` in ``rx_regs``), and the benches read both settings from the RTL. The model bench at each corner with that setting in a development copy of the logic (commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics) set no phase flag and read a smallest margin of 54.8, 35.9 and 52.5 ps at tt, ss and ff.
+
+``doc/phase_training_tt.png`` shows one RTL training of the typical long route at boost 6 on the logic bench's case file (``tests/cases/link_tt.json``). It gives the eye height in DAC codes against the phase code, the model's noise-free heights at every code, the heights that the RTL measured at its coarse and edge codes, the line at 7/8 of the largest coarse height, and the trained run and code. The largest coarse height lies at code 24, the run at 7/8 holds codes 24 and 25, and the trained code is 26. The figure was made by ``make phase-plot`` (``python3 -m indar.training --folder build/phase_plot --phase-plot doc/phase_training_tt.png``) at commit d765623, on the case file written by ``make logic-case`` at commit 559e6c5 (link model of tt, clock receiver on its schematic).
+
+.. image:: phase_training_tt.png
+   :width: 80 %
 
 7. Power
 ========
