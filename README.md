@@ -1,8 +1,8 @@
 # INDAR
 
-INDAR is a half-rate PAM4 receiver slice at 1.28 GBd (2.56 Gb/s) for the host link of an accelerator chip, in the IHP SG13G2 1.2 V CMOS process. One design serves a short package route (3 dB loss at 640 MHz) and a long board route (8 dB). The slice terminates the line, equalises it with a CTLE, slices each symbol with three StrongARM slicers on each clock phase, and demultiplexes the six decisions to 320 MHz. The bench supplies a 640 MHz clock, and an on-chip clock receiver holds its duty cycle at 50% with a charge-pump loop around a replica of its output stage, which drives a dummy load of the same gate area as the main outputs' slicers and divider, so even and odd samples stay T/2 apart over supply and temperature.
+INDAR is a half-rate PAM4 receiver slice at 1.28 GBd (2.56 Gb/s) for the host link of an accelerator chip, in the IHP SG13G2 1.2 V CMOS process. One design serves a short package route (3 dB loss at 640 MHz) and a long board route (8 dB). The slice terminates the line, equalises it with a CTLE, slices each symbol with three StrongARM slicers on each clock phase, and demultiplexes the six decisions to 320 MHz. The bench supplies a 640 MHz clock at one phase to its data, a phase interpolator moves it by a code that the logic trains on the data, and an on-chip clock receiver holds its duty cycle at 50% with a charge-pump loop around a replica of its output stage, which drives a dummy load of the same gate area as the main outputs' slicers and divider, so even and odd samples stay T/2 apart over supply and temperature.
 
-The slice's own logic, in synthesisable SystemVerilog, closes the clock loop, calibrates each slicer's offset, searches each slicer's threshold on the PRBS7 data, and decodes, assembles and checks the received 32-bit words. It is verified in Icarus under cocotb around the link model, and the transistor lane runs on the codes that it finds.
+The slice's own logic, in synthesisable SystemVerilog, closes the clock loop, calibrates each slicer's offset, trains the interpolator's phase code, searches each slicer's threshold on the PRBS7 data, and decodes, assembles and checks the received 32-bit words. It is verified in Icarus under cocotb around the link model, and the transistor lane runs on the codes that it finds.
 
 ## 1. Block diagram
 
@@ -106,6 +106,19 @@ The logic's rows come from bench `logic`, and the routed logic's from bench `flo
 | Routing violations (`flow`) | = 0 | 0 | 6491 cells, 97 936 µm² of cells |
 | Derate read back from the timing run (`flow`) | ≥ 5 % | 5 % | both corners |
 
+### 2.6 Phase interpolator
+
+The interpolator's rows are not from the CI run above. They come from bench `clkpi` run alone at each corner, `signoff sim signoff/indar.toml clkpi --corner C` at commit bde792b, with the clock receiver extracted (datasheet 5.6).
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Largest phase step between adjacent codes, 63 to 0 included (`pi_step_max`) | ≤ 48.8 ps (aim 36.6 ps) | 43.9 ps | ss (34.2 ps at tt, 35.2 ps at ff) |
+| Smallest phase step between adjacent codes, 63 to 0 included (`pi_step_min`) | ≥ 1 ps | 14.8 ps | ss (17.0 ps at tt, 15.7 ps at ff) |
+| Crossings of `clk` beyond one rising and one falling in each period, every code (`pi_extra_crossings`) | = 0 | 0 | every corner |
+| Random jitter added at the `clkrx` input, from `.noise` (`pi_jitter`) | ≤ 0.5 ps rms | 2.03 ps rms, missed | ss (1.80 ps at tt, 1.94 ps at ff) |
+
+The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending` with the bench's cost, 3.0 CPU-minutes at tt (`signoff sim` of commit de15525) against the 2 of the plan.
+
 The model's eye agrees with the transistors' within 2.8 % at every corner, since the threshold DACs drive their gates through 200 Ω so that both gate pairs of a slicer take the same kickback, and the model carries the kickback that remains as a pull measured at its corner (7.7 to 10.2 %). The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at ss (5.80 mV), where the model's static large-signal curve puts the outer levels 3.4 to 3.7 % outside the transistors'. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line, from the front end; the lag that the line bounds is 3.6 ps against 5 ps), the settled mean of the mismatch samples spreads with a sigma of 4.76 ps at tt (1.5 ps line), and the yield line reads 23.9 ps at ss against 20 ps after the pump's up steering switches were resized (29.0 ps before). At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
 All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (up to 286.1 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons and attempts: the flow bench's cost (11.3 to 14.3 CPU-minutes against 10), the CI cost, the budget lines above, the crossed corners and the stretch row. That CI run took 28 min 51 s and 144.6 CPU-minutes on 8 cores, within the 150 allowed, but a second run of the same circuits (commit 8a3d324, same figures) took 30 min 38 s and 154.5 CPU-minutes, so the CI cost stays open (`ci_cost`). `doc/datasheet.rst` gives every figure with its run, both routes side by side (section 4.3), the power of every block (section 7) and the CPU cost of every bench (section 9).
@@ -130,6 +143,8 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, timed at the kit's slow and fast corners, with its slack, route violations, derate, area and cell count (`build/flow`) |
 | `make logic-case` | regenerates the typical link data that the logic bench reads (`tests/cases/link_tt.json`) |
 | `make training-plot` | trains the typical long route with the logic and writes `doc/training_tt.png` |
+| `make phase-plot` | trains the phase of the typical long route with the logic on the case file and writes `doc/phase_training_tt.png` |
+| `make phase-sweep` | trains both routes from eight pad phases T/512 apart at each corner on the link model, outside CI |
 | `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
