@@ -583,7 +583,7 @@ The first compared symbol falls in the third slot of its row there, so the seedi
 6.5 Logic bench
 ---------------
 
-The logic bench (``python3 -m indar.logic_bench``, bench ``logic``) runs the RTL in Icarus under cocotb. Every ``clk320`` cycle the bench drives the twelve inputs with the decisions of four symbols from the link model: the sampled level of the typical corner at the trained phase for the boost that the logic drives (``tests/cases/link_tt.json``, written by ``make logic-case``), the DAC transfer, each slicer's offset and seeded noise with the sigma that the file gives for its route (0.60 mV rms at tt, from the model's ``.noise`` terms). The file was written at revision eb3ef9a, and the model now gives 0.66 mV rms at tt (section 4.2). The codes, boost and short that the logic drives come back two cycles later. Some cases use a synthetic link with an eye of a chosen shape. The table lists the cases.
+The logic bench (``python3 -m indar.logic_bench``, bench ``logic``) runs the RTL in Icarus under cocotb. Every ``clk320`` cycle the bench drives the twelve inputs with the decisions of four symbols from the link model: the sampled level of the typical corner at the trained phase for the boost that the logic drives (``tests/cases/link_tt.json``), the DAC transfer, each slicer's offset and seeded noise with the sigma that the file gives for its route (0.66 mV rms at tt on both routes, from the model's ``.noise`` terms). The file was written by ``make logic-case`` at commit 559e6c5, and it also carries each route's waveform, the sampling instant of each phase code and the model's window at 1e-12 for the phase cases (section 6.7). The codes, boost and short that the logic drives come back two cycles later. Some cases use a synthetic link with an eye of a chosen shape. The table lists the cases.
 
 =========================================================  ============================================================================================================================================================================================================================================================================
 Case                                                       Checks
@@ -785,7 +785,7 @@ The attempts to cut the cost, the earlier CI runs and the paired runs that measu
 
 Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench costs 11.3 CPU-minutes against the 10 of the plan.
 
-The lane places the bench clock at each corner's own model phase (section 4.1), which a host that forwards its clock at one phase cannot do. With the bench clock held at the typical corner's phase, the long-route lane read an eye of 44.1 mV at ss and 21 errors in 128 bits at ff (design review, case S1). The architecture adds a phase interpolator and phase training for this (architecture, section 4.6).
+The lane places the bench clock at each corner's own model phase (section 4.1), which a host that forwards its clock at one phase cannot do. With the bench clock held at the typical corner's phase, the long-route lane read an eye of 44.1 mV at ss and 21 errors in 128 bits at ff (design review, case S1). The phase interpolator (section 5.6) and phase training (section 6.7) were added for this, and the lane figures of section 4 come from runs before them.
 
 Several budget lines and crossed-corner figures stand as misses with their best figures, each after three or more recorded attempts:
 
@@ -794,6 +794,7 @@ Several budget lines and crossed-corner figures stand as misses with their best 
 - the loop-off skew's change across the supply ramp at ss, 87.4 ps extracted against 80 ps, which comes from the front end's output duty, while the lag itself is 3.6 ps against its 5 ps (section 5.2, clock receiver supply notes)
 - the settled skew at yield at ss, \|mean\| + 3σ of 23.9 ps over ten mismatch samples against 20 ps (16.6 ps at tt, met), after the up steering switches were resized (section 5.2)
 - the random main-to-replica sigma, 4.76 ps at tt and 6.58 ps at ss extracted against 1.5 ps (section 5.2)
+- the random jitter that the phase interpolator adds, 1.80 to 2.03 ps rms against 0.5 ps (section 5.6)
 - the slicer distance at ss, 5.80 mV on the long route and 5.11 mV on the short route against the 3 mV placement budget, because the model's outer levels lie 3.4 to 3.7 % outside the transistors' at the clock edge (section 4.3)
 
-The stretch row ``timing_margin_stretch`` reads 0.136 UI at tt and 0.119 UI at ss against 0.2 UI in the CI run of commit 5bc6605 (section 4.2). The error-rate figures are model estimates, and a lane run compares 128 bits. The crossed corners, the training plot of section 6.3, the margin scan of section 4.1 and the bathtub plot of section 4.2 were made on the schematic of earlier circuits. The logic bench's case file holds the noise of an earlier model (section 6.5). Every open item is listed in ``signoff/pending``.
+The stretch row ``timing_margin_stretch`` reads 0.136 UI at tt and 0.119 UI at ss against 0.2 UI in the CI run of commit 5bc6605 (section 4.2). The error-rate figures are model estimates, and a lane run compares 128 bits. The crossed corners, the training plot of section 6.3, the margin scan of section 4.1 and the bathtub plot of section 4.2 were made on the schematic of earlier circuits. Every open item is listed in ``signoff/pending``.
