@@ -139,3 +139,30 @@ On the long route at tt every training lands 246 to 266 ps after the optimum, on
 ## 10. Cost
 
 The three new runs of each model and lane bench are the clock settle at code 0 (180 ns with the lane's clock load and the interpolator), the interpolator's phase sweep of 64 codes (`clkpi_phases`, three periods a code with the lane's clock load) and, in the lane, the settle at the trained code. With up to eight simulations on the machine, they took 3.5, 4.8 and 3.8 minutes of wall time in the lane at ff, against 10.2 minutes for the lane's transient and 1.5 minutes for the block benches. The model bench took 13.8 to 14.4 CPU-minutes and the lane 22.1 to 24.8 CPU-minutes in these runs, against budgets of 5 and 12, with every core busy. The development model runs of section 4, with four more short runs (`clkb` at two supplies) on the first interpolator, took 7.8 to 9.0 CPU-minutes on the same machine. No budget of the simulation cost table is met, and the cut that the architecture asks of the heaviest decks is left to the cost work.
+
+## 11. Eight-phase sweep on the final rule
+
+`make phase-sweep` (each corner run as `python3 -m indar.lane --corner C --folder build/phase_sweep/C --phase-sweep`, commit 5e19298, the logic with 16 coarse codes, fraction 7/8 and a centre shift of +2) trained both routes from eight pad phases an eighth of a step apart at each corner on the link model. The command runs outside signoff, so its clock receiver is the schematic. No training set `phase_fail` or timed out, and the smallest margin to the window at 1e-12 was 58.2 ps at tt, 54.4 ps at ss and 53.6 ps at ff, against the 20 ps of `phase_margin`. Each cell gives the trained code, the trained instant less the model optimum, the early and late margins to the window and the model eye at the trained instant in mV. The window at ff reaches 505 ps before its optimum, hence the large early margins there.
+
+| Long route | tt | ss | ff |
+|---|---|---|---|
+| pad 0.00 ps | 24, +50.6, 84.9 / 61.3, 69.5 | 15, +36.8, 70.3 / 62.3, 76.8 | 18, +37.6, 542.2 / 65.9, 77.6 |
+| pad 3.05 ps | 24, +53.7, 87.9 / 58.2, 68.2 | 15, +39.8, 73.3 / 59.2, 75.3 | 18, +40.7, 545.2 / 62.8, 77.1 |
+| pad 6.10 ps | 23, +33.8, 68.1 / 78.0, 78.0 | 14, +24.4, 57.9 / 74.7, 82.7 | 18, +43.7, 548.3 / 59.8, 76.6 |
+| pad 9.16 ps | 23, +36.9, 71.2 / 75.0, 76.4 | 14, +27.5, 61.0 / 71.6, 81.2 | 18, +46.8, 551.3 / 56.7, 76.1 |
+| pad 12.21 ps | 23, +39.9, 74.2 / 71.9, 74.8 | 14, +30.5, 64.0 / 68.6, 79.8 | 18, +49.9, 554.4 / 53.6, 75.4 |
+| pad 15.26 ps | 23, +43.0, 77.3 / 68.9, 73.2 | 14, +33.6, 67.1 / 65.5, 78.3 | 17, +27.5, 532.0 / 76.0, 79.2 |
+| pad 18.31 ps | 23, +46.0, 80.3 / 65.8, 71.6 | 14, +36.6, 70.1 / 62.4, 76.8 | 17, +30.5, 535.1 / 73.0, 78.7 |
+| pad 21.36 ps | 23, +49.1, 83.4 / 62.8, 70.1 | 13, +20.8, 54.4 / 78.2, 84.8 | 17, +33.6, 538.1 / 69.9, 78.2 |
+
+| Short route | tt | ss | ff |
+|---|---|---|---|
+| pad 0.00 ps | 7, +98.3, 359.8 / 101.9, 103.9 | 31, +26.7, 312.9 / 79.8, 117.0 | 13, +136.0, 373.2 / 159.0, 94.6 |
+| pad 3.05 ps | 7, +101.4, 362.9 / 98.8, 103.6 | 31, +29.7, 315.9 / 76.8, 116.9 | 13, +139.0, 376.2 / 156.0, 94.3 |
+| pad 6.10 ps | 7, +104.4, 365.9 / 95.8, 103.4 | 30, +5.7, 291.9 / 100.8, 117.6 | 13, +142.1, 379.3 / 152.9, 94.0 |
+| pad 9.16 ps | 6, +79.4, 340.9 / 120.8, 104.8 | 31, +35.8, 322.0 / 70.7, 116.8 | 13, +145.1, 382.3 / 149.9, 93.7 |
+| pad 12.21 ps | 6, +82.5, 344.0 / 117.7, 104.7 | 31, +38.9, 325.1 / 67.6, 116.8 | 13, +148.2, 385.4 / 146.8, 93.5 |
+| pad 15.26 ps | 6, +85.5, 347.1 / 114.7, 104.5 | 31, +41.9, 328.1 / 64.6, 116.7 | 13, +151.2, 388.4 / 143.8, 93.3 |
+| pad 18.31 ps | 6, +88.6, 350.1 / 111.6, 104.4 | 30, +17.9, 304.1 / 88.6, 117.2 | 12, +132.4, 369.6 / 162.6, 95.0 |
+| pad 21.36 ps | 6, +91.6, 353.2 / 108.5, 104.2 | 30, +20.9, 307.1 / 85.6, 117.1 | 13, +157.3, 394.5 / 137.7, 93.1 |
+
