@@ -169,6 +169,6 @@ The three new runs of each model and lane bench are the clock settle at code 0 (
 
 ## 12. Phase margin on the final logic
 
-The model bench of the CI run of commit 451b6d7 (clock receiver extracted by Magic) trained six times at each corner on the final logic (sixteen coarse codes, fraction 7/8, centre shift +2). No training set a flag. The worst margin to the model's window at 1e-12 was 54.0 ps at tt and 57.5 ps at ff, but 18.4 ps at ss, below the 20 ps of `phase_margin`. At ss the long route from pad phase T/4 + T/256 with every offset at −50 mV found a run of three codes (31 to 33), whose centre plus two codes, code 33, lies 80.8 ps after the optimum against a late edge at +99.2 ps. The other five trainings at ss lie 43.3 to 56.7 ps after the optimum on the long route. The development copy of section 4 measured 35.9 ps at ss on the schematic clock receiver with its edge rule, which the final logic does not keep (logic design notes). The three attempts on this row are the first rule (−188.9 ps at ss, section 8), fraction 7/8 with shifts of 0, +1 and +2 on the development copy (28.3, 31.4 and 35.9 ps at ss, section 4) and this final logic (18.4 ps). A shift of +1, or a centre rounded towards the run's early end, would move that training about 24 ps earlier, where the table of section 4 leaves at least 31 ps at every corner, and is the next step.
+The model bench of the CI run of commit 451b6d7 (clock receiver extracted by Magic) trained six times at each corner on the final logic (sixteen coarse codes, fraction 7/8, centre shift +2). No training set a flag. The worst margin to the model's window at 1e-12 was 54.0 ps at tt and 57.5 ps at ff, but 18.4 ps at ss, below the 20 ps of `phase_margin`. At ss the long route from pad phase T/4 + T/256 with every offset at −50 mV found a run of three codes (30 to 32), whose centre (31) plus two codes, code 33, lies 80.8 ps after the optimum against a late edge at +99.2 ps. The other five trainings at ss lie 43.3 to 56.7 ps after the optimum on the long route. The development copy of section 4 measured 35.9 ps at ss on the schematic clock receiver with its edge rule, which the final logic does not keep (logic design notes). The three attempts on this row are the first rule (−188.9 ps at ss, section 8), fraction 7/8 with shifts of 0, +1 and +2 on the development copy (28.3, 31.4 and 35.9 ps at ss, section 4) and this final logic (18.4 ps). A shift of +1, or a centre rounded towards the run's early end, would move that training about 24 ps earlier, where the table of section 4 leaves at least 31 ps at every corner, and is the next step.
 
 The lanes of the same CI run, at the fixed pad phase on the trained codes, read no bit error in 128 bits and no checker error in lock at any corner, with transistor eyes of 70.8, 71.6 and 68.6 mV at tt, ss and ff (codes 26, 17 and 20) and the measured sampling instant 3.2, 1.1 and 4.6 ps from the model's t(c).
