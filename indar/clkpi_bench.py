@@ -459,7 +459,7 @@ def noise_deck(ws, code, name):
     pins = "\n".join(f"vph{bit} phase{bit} 0 {{vdd * {(level >> bit) & 1}}}" for bit in range(6))
     unused = ["nb_ctle"] + [f"nb_dac{index}" for index in range(6)]
     return f"""INDAR phase interpolator noise, {name}
-{ws.preamble(merged=True)}
+{ws.preamble()}
 .option sparse
 vdd  vdd 0 {{vdd}}
 vckp ckp 0 dc 0.8 ac 0.5

@@ -81,3 +81,7 @@ On the first, AC-coupled design, a quadrature network with four times the capaci
 ## 5. Cost
 
 One bench run cost 4.85 to 5.23 CPU-minutes (user time of the signoff sim, extraction of `clkrx` included) at the three corners run together on this shared machine with every core busy, and 5.34 CPU-minutes at tt alone at a load of about six. The sweep is 201 periods (314 ns) and took 238 s of wall time in that last run, beside 16 periods at each supply end (29 s and 30 s) and two `.noise` runs (7 s each). That is above the 2 CPU-minutes of the plan for the sweep, as far as a busy machine can tell. Two periods a code would cut the sweep by a third but read the edge that the `clkrx` memory moves (section 3), and a 40 ps time step moved φ(c) by 7 ps against a 20 ps step.
+
+## 6. Noise deck on the merged netlist
+
+With parallel transistors merged, the operating point of the noise deck at code 8 failed at ff in the CI run of commit 451b6d7 (gmin and source stepping both failed at the bias cell's PMOS gate), and the bench gave no figure at ff. The sweep and supply decks keep the merged netlist (the typical bench read the same figures to the printed digits, 3.0 CPU-minutes against 5.2), while the two `.noise` decks run on the netlist as extracted. The ff bench then ran clean (`signoff sim signoff/indar.toml clkpi --corner ff`, 3.4 CPU-minutes), with a largest step of 35.6 ps and 1.94 ps of jitter.
