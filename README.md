@@ -34,7 +34,7 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the last whole CI run, of commit 5bc6605 (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml` on a clean clone), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS (DRC, LVS, extraction, its settled skew and both of its planted faults), and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. `signoff run --release` on both configurations, run once in the same clone after CI, also ended SIGNOFF PASS, with the project's own open items of `signoff/pending` (below) outside signoff's checks. The logic's flow figures come from the routed layout of the stock OpenROAD flow, timed with its extracted parasitics at the kit's slow and fast Liberty corners. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols through its channel on the DAC codes that the logic trained on the link model, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `clkpi`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only and its parallel fingers merged into one instance each outside the mismatch runs. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the CI run of commit 451b6d7 on a clean clone (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml`), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS. The slice's run failed on two items that were mended or listed afterwards: the interpolator bench's noise deck lost its operating point at ff on the merged netlist (it now runs on the netlist as extracted, and the ff bench then met every row it meets at tt and ss), and `phase_margin` read 18.4 ps at ss, which now stands in `signoff/pending` with its three attempts. The lanes run with the bench clock at one fixed pad phase at every corner (its rising crossing at the pads on the start of an even symbol at the transmitter), and the logic trains the interpolator's code and then the thresholds on the link model. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter, which does not yet include the interpolator's own jitter.
 
 ### 2.1 Lane
 
@@ -42,15 +42,17 @@ The lane's rows come from benches `lane` and `lane_short`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| PRBS7 bit errors, long route (`lane`) | = 0 | 0 of 128 | every corner |
-| PRBS7 bit errors, short route (`lane_short`) | = 0 | 0 of 128 | tt (also 0 at ss and ff with `make lane-short`, datasheet 4.3) |
-| Errors in the logic's PRBS checker, read in lock with every word checked (`lane`, `lane_short`) | = 0 | 0 | every run (5, 5 and 4 words at tt, ss and ff long, 4 short) |
-| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 3.45 ps | ff |
-| Smallest eye at the slicer inputs, long route (`lane`) | ≥ 45 mV at ss | 88.7 mV | ss (71.2 mV at ff, 86.5 mV at tt) |
-| Smallest eye at the slicer inputs, short route (`lane_short`) | printed | 99.5 mV | tt |
-| Model's eye against the transistors' (`lane`, `lane_short`) | ≤ 20 % (aim 5 %) | 2.8 % | ss, long route |
-| Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 5.80 mV | ss, long route (2.56 mV at tt, 1.99 mV at ff, 2.75 mV short at tt) |
-| Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.13 pJ/bit | tt, long route (2.12 short) |
+| PRBS7 bit errors, long route, fixed pad phase (`lane`) | = 0 | 0 of 128 | every corner |
+| PRBS7 bit errors, short route, fixed pad phase (`lane_short`) | = 0 | 0 of 128 | tt |
+| Errors in the logic's PRBS checker, read in lock with every word checked (`lane`, `lane_short`) | = 0 | 0 | every run (5, 5 and 4 words at tt, ss and ff long, 5 short) |
+| Trained phase code (`lane`, `lane_short`) | printed | 26, 17, 20 | tt, ss, ff long (10 short at tt) |
+| Measured sampling instant less the model's t(c) (`lane_instant_error`) | ≤ 10 ps | 4.62 ps | ff (3.18 ps at tt, 1.07 ps at ss, 1.77 ps short) |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 3.52 ps | ff |
+| Smallest eye at the slicer inputs, long route (`lane`) | ≥ 45 mV at ss | 71.6 mV | ss (70.8 mV at tt, 68.6 mV at ff) |
+| Smallest eye at the slicer inputs, short route (`lane_short`) | printed | 93.4 mV | tt |
+| Model's eye against the transistors' (`lane`, `lane_short`) | ≤ 20 % (aim 5 %) | 5.66 % | tt, long route (5.54 % ss, 1.49 % ff) |
+| Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 4.98 mV | ss, long route (3.38 mV at tt, 3.73 mV at ff, 1.96 mV short) |
+| Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.46 pJ/bit | tt, long route (2.46 short; 2.96 at ff) |
 
 ### 2.2 Clock receiver
 
@@ -67,8 +69,8 @@ The clock receiver's rows come from benches `clock`, `ramp` and `clock_mismatch`
 | Loop time constant (`clock`) | ≤ 60 ns | 40.7 ns | ss |
 | Control gain (`clock`) | ≥ 0.6 ps/mV | 0.91 ps/mV | ss |
 | Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 5.78 ps | ss |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 12.64 ps | tt, sample 5 |
-| Settled mean skew at yield, \|mean\| + 3σ over the 10 samples (`clock_mismatch`) | ≤ 20 ps | 16.6 ps | tt (23.9 ps at ss with `make mismatch-ss`, open) |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 13.72 ps | tt, sample 4 |
+| Settled mean skew at yield, \|mean\| + 3σ over the 10 samples (`clock_mismatch`) | ≤ 20 ps | 26.3 ps, open | tt, on the draw after the bias cell's ninth output (16.6 ps on the draw before; 23.9 ps at ss with `make mismatch-ss`, open) |
 | Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 28.1 ns | tt, sample 4 |
 
 ### 2.3 CTLE and slicer
@@ -90,6 +92,9 @@ The link model's rows come from bench `model`, which trains both routes with the
 | Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
 | Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.119 UI | ss, long route |
 | Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
+| Phase flags and time-outs over six trainings, four pad phases (`phase_training_flags`) | = 0 | 0 | every corner |
+| Trained instant inside the model's 1e-12 window, worst side (`phase_margin`) | ≥ 20 ps | 18.4 ps, open | ss (54.0 ps at tt, 57.5 ps at ff) |
+| Drift of the sampling instant against the data per 100 mV (`model`) | printed | −35.5 ps | tt (−33.2 ps at ss, −26.0 ps at ff) |
 
 ### 2.5 Logic and flow
 
@@ -97,22 +102,22 @@ The logic's rows come from bench `logic`, and the routed logic's from bench `flo
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Failed logic bench cases (`logic`) | = 0 | 0 of 22 | one run, no corner |
+| Failed logic bench cases (`logic`) | = 0 | 0 of 29 | one run, no corner |
 | Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
-| Setup slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.129 ns | slow Liberty corner (0.909 ns at fast) |
-| Hold slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.061 ns | fast Liberty corner (0.225 ns at slow) |
-| Setup and hold slack of the twelve `data_in` paths (`flow`) | printed | 0.909 ns, 0.883 ns | both corners |
-| Routing violations (`flow`) | = 0 | 0 | 6491 cells, 97 936 µm² of cells |
+| Setup slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.036 ns | slow Liberty corner (0.951 ns at fast) |
+| Hold slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.060 ns | fast Liberty corner (0.209 ns at slow) |
+| Setup and hold slack of the twelve `data_in` paths (`flow`) | printed | 0.951 ns, 0.763 ns | both corners |
+| Routing violations (`flow`) | = 0 | 0 | 9983 cells |
 | Derate read back from the timing run (`flow`) | ≥ 5 % | 5 % | both corners |
 
 ### 2.6 Phase interpolator
 
-The interpolator's rows are not from the CI run above. They come from bench `clkpi` run alone at each corner, `signoff sim signoff/indar.toml clkpi --corner C` at commit bde792b, with the clock receiver extracted (datasheet 5.6).
+The interpolator's rows at tt and ss come from the CI run above, and at ff from bench `clkpi` run alone after the noise deck was mended (`signoff sim signoff/indar.toml clkpi --corner ff` at commit 0a618c3), with the clock receiver extracted (datasheet 5.6).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest phase step between adjacent codes, 63 to 0 included (`pi_step_max`) | ≤ 48.8 ps (aim 36.6 ps) | 43.9 ps | ss (34.2 ps at tt, 35.2 ps at ff) |
+| Largest phase step between adjacent codes, 63 to 0 included (`pi_step_max`) | ≤ 48.8 ps (aim 36.6 ps) | 43.9 ps | ss (34.2 ps at tt, 35.6 ps at ff) |
 | Smallest phase step between adjacent codes, 63 to 0 included (`pi_step_min`) | ≥ 1 ps | 14.8 ps | ss (17.0 ps at tt, 15.7 ps at ff) |
 | Crossings of `clk` beyond one rising and one falling in each period, every code (`pi_extra_crossings`) | = 0 | 0 | every corner |
 | Random jitter added at the `clkrx` input, from `.noise` (`pi_jitter`) | ≤ 0.5 ps rms | 2.03 ps rms, missed | ss (1.80 ps at tt, 1.94 ps at ff) |
