@@ -208,6 +208,31 @@ The lane's sampling skew lies within 3.6 ps of zero on both routes at every corn
 
 The lanes of the earlier circuits, before the DAC's gate resistors and the resized pump switches, are kept in the lane history notes.
 
+4.4 Lanes at the fixed pad phase
+--------------------------------
+
+The lanes below run with the bench clock at one pad phase at every corner: its rising differential crossing at the clock pads falls on the start of an even symbol at the transmitter's source. The logic trains the interpolator's code and then the thresholds on the link model at the corner, and the transistor lane runs on those codes, with the clock receiver extracted and the other leaves on their schematics. The figures come from the CI run of commit 451b6d7, 128 bits compared in each run.
+
+=====================================================  ============  ============  ============  ===============
+Figure                                                 Long, tt      Long, ss      Long, ff      Short, tt
+=====================================================  ============  ============  ============  ===============
+Trained phase code                                     26            17            20            10
+Bit errors, 128 compared                               0             0             0             0
+Checker errors in lock (words in lock)                 0 (5 of 5)    0 (5 of 5)    0 (4 of 4)    0 (5 of 5)
+Eye at the slicer inputs, transistors                  70.8 mV       71.6 mV       68.6 mV       93.4 mV
+Model eye at the trained phase                         75.5 mV       73.7 mV       78.0 mV
+Model against transistors, same instants               5.66 %        5.54 %        1.49 %        0.04 %
+Measured sampling instant less t(c)                    3.18 ps       1.07 ps       4.62 ps       1.77 ps
+Even/odd sampling skew                                 -1.60 ps      0.05 ps       -3.52 ps      -2.65 ps
+Skew gap to the lane's own settle at the trained code  0.83 ps       1.78 ps       0.45 ps       -0.28 ps
+Largest slicer distance                                3.38 mV       4.98 mV       3.73 mV       1.96 mV
+Energy per bit                                         2.46 pJ/bit   2.11 pJ/bit   2.96 pJ/bit   2.46 pJ/bit
+``clkpi`` power                                        0.831 mW      0.724 mW      0.961 mW
+Settled ``vctl`` at the trained code                   0.524 V       0.344 V       0.650 V
+=====================================================  ============  ============  ============  ===============
+
+The model bench of the same run trained six times at each corner (the long route from four pad phases a different part of a step apart, with offsets of +50 mV and -50 mV, and the short route at both offsets). No training set a phase flag, and the trained instants lay 54.0 ps (tt), 18.4 ps (ss) and 57.5 ps (ff) inside the nearer edge of the model's window at 1e-12, so ``phase_margin`` is missed at ss and stands open with its three attempts (sampling phase notes, section 12). After training, the sampling instant moves against the data by -35.5, -33.2 and -26.0 ps per 100 mV of supply at tt, ss and ff, the figure that a tracking loop must cover. ``make phase-sweep`` (model, schematic clock receiver, commit 2369cdd's notes) trained both routes from eight pad phases an eighth of a step apart at each corner with no flag and at least 53.6 ps of margin (sampling phase notes, section 11).
+
 5. Block results
 ================
 
