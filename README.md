@@ -124,9 +124,9 @@ The interpolator's rows at tt and ss come from the CI run above, and at ff from 
 
 The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending` with the bench's cost, 3.0 CPU-minutes at tt (`signoff sim` of commit de15525) against the 2 of the plan.
 
-The model's eye agrees with the transistors' within 2.8 % at every corner, since the threshold DACs drive their gates through 200 Ω so that both gate pairs of a slicer take the same kickback, and the model carries the kickback that remains as a pull measured at its corner (7.7 to 10.2 %). The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at ss (5.80 mV), where the model's static large-signal curve puts the outer levels 3.4 to 3.7 % outside the transistors'. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line, from the front end; the lag that the line bounds is 3.6 ps against 5 ps), the settled mean of the mismatch samples spreads with a sigma of 4.76 ps at tt (1.5 ps line), and the yield line reads 23.9 ps at ss against 20 ps after the pump's up steering switches were resized (29.0 ps before). At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
+The lanes meet every row they met with a bench-placed clock, now at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.7 %. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (4.98 mV at ss). Open items of the phase addition: `phase_margin` reads 18.4 ps at ss on the final rule (one training of six lands 80.8 ps after the optimum), the interpolator's jitter is about 2 ps rms against the 0.5 ps line, and the link model's jitter term does not yet carry it. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), the settled mean of the mismatch samples spreads with a sigma of 8.60 ps at tt on the present draw (1.5 ps line), and the yield line reads 26.3 ps at tt on the present draw and 23.9 ps at ss. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
 
-All four planted faults run in CI and were caught: the search fault fails `logic_failures` (10 of 22 cases), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump (in the schematic and the layout script alike) `clkrx_skew_settled` on the drawn block's settle (up to 286.1 ps at ff), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists the project's own open items with their reasons and attempts: the flow bench's cost (11.3 to 14.3 CPU-minutes against 10), the CI cost, the budget lines above, the crossed corners and the stretch row. That CI run took 28 min 51 s and 144.6 CPU-minutes on 8 cores, within the 150 allowed, but a second run of the same circuits (commit 8a3d324, same figures) took 30 min 38 s and 154.5 CPU-minutes, so the CI cost stays open (`ci_cost`). `doc/datasheet.rst` gives every figure with its run, both routes side by side (section 4.3), the power of every block (section 7) and the CPU cost of every bench (section 9).
+Six planted faults run in CI and were caught in the run of commit 451b6d7: the search fault fails `logic_failures` (12 of 29 cases), the phase fault that keeps the first code of its run fails it too (3 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow`, the swapped pump `clkrx_skew_settled` on the drawn block's settle, and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost: the phase addition (the interpolator bench, two clock settles and the phase sweep in every model and lane run, the phase step in every training and a logic of 9983 cells in the flow) takes CI well past the 150 CPU-minutes allowed, although the clock decks now run at 0.56 to 0.58 of their former cost. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
 
 ## 3. Building and testing
 
