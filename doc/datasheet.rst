@@ -771,6 +771,8 @@ The figures of the earlier CI runs are kept in the sign-off history notes.
 9. Simulation cost
 ==================
 
+The clean-clone CI run of commit 451b6d7, with the interpolator and phase training in place, took 59 min 6 s of wall time and 271.8 CPU-minutes of user time on 8 cores, against the 150 CPU-minutes allowed; part of that run shared the machine with three model phase sweeps and one interpolator bench. The phase addition's new runs per bench are the interpolator bench (3.0 to 3.4 CPU-minutes a corner), two clock settles with the interpolator and a phase run over its 64 codes in every model and lane run, six phase steps of about 48,000 cycles in every model run, and a logic of 9,983 cells in the flow (42.3 CPU-minutes). The clock decks run on the netlist with parallel transistors merged, at 0.56 to 0.58 of their former cost, and the lane transient at 0.88 (simulation cost notes). The cost stands open in ``signoff/pending`` (``ci_cost``). The table below gives the earlier run.
+
 Each bench runs its ngspice jobs one at a time with one thread, and signoff spreads the benches over the cores. The table gives each bench in the CI run of commit 5bc6605, with the clock receiver extracted, against the budget that the plan gives each run. The time of a run is read from the span of its files, from the first written to the last. That span is close to the run's CPU time when the cores are not all busy, because every ngspice run is single-threaded, and it includes time spent waiting for a core when they are. The flow runs OpenROAD on two threads, so its CPU time is the one that the bench prints from the resource usage of its processes. A planted fault reruns its bench at that row's corners.
 
 ===========================================================  ==========  ===================  =========================================  ===========
