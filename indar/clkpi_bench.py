@@ -8,7 +8,7 @@ import sys
 import numpy
 
 from . import spice
-from .clock_bench import CLOCK_DELAY, CLOCK_EMF, T, enable_source, supply_source
+from .clock_bench import CLOCK_DELAY, CLOCK_EMF, T, clock_load, enable_source, supply_source
 from .measure import MeasureError, crossings
 from .model import EDGE
 
@@ -54,7 +54,7 @@ def schedule(codes, hold=HOLD, lead=LEAD, start=CLOCK_DELAY):
     """Start time of each code's segment and the end of the last one.
 
     hold is the periods of every code, or a list with one entry a code; the first
-    segment takes the lead in its place. Steps fall a quarter period after a bench
+    segment holds the lead periods in its place. Steps fall a quarter period after a bench
     clock rising edge, away from the edges that the phase measurement reads.
     """
     if not codes:
@@ -89,29 +89,6 @@ def pin_sources(codes, starts, edge=CODE_EDGE):
 # Deck
 # ----------------------------------------------------------------------------
 PROBES = ["v(src)", "v(pi_p)", "v(pi_n)", "v(clk)", "v(clkb)", "i(vpi)", "v(vdd)"]
-
-
-def lane_loads():
-    """The lane's clock load on clkrx: spines, three slicers and the divider a phase."""
-    slicers = []
-    for phase, net in (("e", "clk_s"), ("o", "clkb_s")):
-        slicers += [f"xs{phase} dp dn rp rn {net} q{phase} qb{phase} vdd 0 slicer m=3",
-                    f"cq{phase} q{phase} 0 9f"]
-    return f"""vwc   clk  clk_s  0
-vwcb  clkb clkb_s 0
-cwc1  clk    0  8f
-cwcb1 clkb   0  8f
-cwc2  clk_s  0  8f
-cwcb2 clkb_s 0  8f
-vdp dp 0 0.825
-vdn dn 0 0.815
-vrp rp 0 0.82
-vrn rn 0 0.82
-{chr(10).join(slicers)}
-xdiv clk_s clkb_s div_e div_o clk320 vdd 0 clkdiv
-cwde div_e  0 10f
-cwdo div_o  0 10f
-cw320 clk320 0 20f"""
 
 
 def front():
@@ -152,7 +129,7 @@ vpi  vdd vpi 0
 xpi ck_p ck_n pi_p pi_n phase0 phase1 phase2 phase3 phase4 phase5 vpi 0 nb_pi clkpi
 {enable_source(None)}
 xrx pi_p pi_n clk clkb en vctl vdd 0 nb_clk clkrx
-{lane_loads() if loads else ''}
+{clock_load() if loads else ''}
 
 .control
 set wr_singlescale

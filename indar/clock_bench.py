@@ -195,13 +195,8 @@ xbias iref vdd 0 {' '.join(unused)} nb_clk bias
 {loads}"""
 
 
-def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP, front=None):
-    """The clock receiver with its real load: three slicers and the divider on each phase.
-
-    front replaces the termination and bias ahead of the receiver, and must drive ck_p and ck_n."""
-    half = T / 2 - EDGE
-    low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
-
+def clock_load():
+    """The lane's load on the clock outputs: spines, three slicers and the divider on each phase."""
     # The three slicers of a phase share their inputs and decision, so one instance with
     # m multiplies every device and loads the clock alike at a third of the devices. In a
     # mismatch sample they then share one draw, which moves only the load's own mismatch.
@@ -209,24 +204,7 @@ def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBE
     for phase, net in (("e", "clk_s"), ("o", "clkb_s")):
         slicers += [f"xs{phase} dp dn rp rn {net} q{phase} qb{phase} vdd 0 slicer m={SLICERS}",
                     f"cq{phase} q{phase} 0 {3 * SLICERS}f"]
-    return f"""INDAR clock receiver bench, {name}
-{ws.preamble(merged=True)}
-* supply, clkrx measured apart
-{supply_source(vdd)}
-vrx  vdd vrx 0
-
-* bench clock, 60 ps edges, 50 ohm per side
-vckp ckp 0 pulse({low} {high} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
-vckn ckn 0 pulse({high} {low} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
-esrc src 0 ckp ckn 1
-{front or receiver_front()}
-
-* device under test and loop control
-{enable_source(enable)}
-{vctl_source(vctl)}
-xrx  ck_p ck_n clk clkb en vctl vrx 0 nb_clk clkrx
-
-* clock spines, as in the lane
+    return f"""* clock spines, as in the lane
 * Capacitance only, because the replica's drawn spine is extracted without
 * resistance. A 10 ohm main spine moved the settled mean skew by 0.01 ps at tt.
 vwc   clk  clk_s  0
@@ -247,7 +225,34 @@ vrn rn 0 0.82
 xdiv clk_s clkb_s div_e div_o clk320 vdd 0 clkdiv
 cwde div_e  0 10f
 cwdo div_o  0 10f
-cw320 clk320 0 20f
+cw320 clk320 0 20f"""
+
+
+def clock_deck(ws, name, stop, vdd="{vdd}", enable=None, vctl=None, probes=PROBES, max_step=MAX_STEP, front=None):
+    """The clock receiver with its real load: three slicers and the divider on each phase.
+
+    front replaces the termination and bias ahead of the receiver, and must drive ck_p and ck_n."""
+    half = T / 2 - EDGE
+    low, high = 0.8 - CLOCK_EMF / 2, 0.8 + CLOCK_EMF / 2
+
+    return f"""INDAR clock receiver bench, {name}
+{ws.preamble(merged=True)}
+* supply, clkrx measured apart
+{supply_source(vdd)}
+vrx  vdd vrx 0
+
+* bench clock, 60 ps edges, 50 ohm per side
+vckp ckp 0 pulse({low} {high} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
+vckn ckn 0 pulse({high} {low} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {half:.5e} {T:.5e})
+esrc src 0 ckp ckn 1
+{front or receiver_front()}
+
+* device under test and loop control
+{enable_source(enable)}
+{vctl_source(vctl)}
+xrx  ck_p ck_n clk clkb en vctl vrx 0 nb_clk clkrx
+
+{clock_load()}
 
 .control
 set wr_singlescale
