@@ -37,22 +37,22 @@ $(LANE_SHORT): lane-short-%: channels layout
 	signoff sim signoff/indar.toml lane_short --corner $* --out build/lane_short/$*
 
 model: channels
-	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only
+	$(PYTHON) -m indar.model_bench --corner tt --folder build/model/tt
 
 # error-rate estimate of the link model against the sampling phase, both routes at typical
 bathtub: channels
-	$(PYTHON) -m indar.lane --corner tt --folder build/model/tt --model-only --bathtub doc/bathtub_tt.png
+	$(PYTHON) -m indar.model_bench --corner tt --folder build/model/tt --bathtub doc/bathtub_tt.png
 
 # typical link data of both routes for the logic bench
 logic-case: channels
-	$(PYTHON) -m indar.lane --corner tt --folder build/case/tt --case tests/cases/link_tt.json
+	$(PYTHON) -m indar.model_bench --corner tt --folder build/case/tt --case tests/cases/link_tt.json
 
 # phase training of both routes from eight pad phases at each corner, outside CI
 .PHONY: phase-sweep
 phase-sweep: channels
 	mkdir -p build/phase_sweep
 	@set -e; for corner in tt ss ff; do \
-		$(PYTHON) -m indar.lane --corner $$corner --folder build/phase_sweep/$$corner --phase-sweep > build/phase_sweep/$$corner.txt; \
+		$(PYTHON) -m indar.model_bench --corner $$corner --folder build/phase_sweep/$$corner --phase-sweep > build/phase_sweep/$$corner.txt; \
 		cat build/phase_sweep/$$corner.txt; \
 	done
 

@@ -6,7 +6,7 @@ import json
 import numpy
 import pytest
 
-from indar import lane, measure, spice, symbols
+from indar import lane, measure, model_bench, spice, symbols
 
 STREAM = symbols.bits_to_levels(symbols.prbs7(2 * 127 * 4))
 
@@ -63,8 +63,8 @@ def test_case_file_holds_every_boost(tmp_path):
              for boost in lane.BOOSTS}
     dac = {"lsb": 2.5e-3, "offset": 1.2e-3}
     path = tmp_path / "cases" / "link.json"
-    lane.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.lane --corner tt --case link.json",
-                    {"long": 0.65e-3, "short": 0.64e-3})
+    model_bench.write_case(path, "tt", {"long": plans, "short": plans}, dac, "python3 -m indar.model_bench --corner tt --case link.json",
+                           {"long": 0.65e-3, "short": 0.64e-3})
     case = json.loads(path.read_text())
     assert case["routes"]["long"]["noise"] == 0.65e-3 and case["routes"]["short"]["noise"] == 0.64e-3
     assert "generated" in case["generated"] and case["corner"] == "tt"
@@ -83,8 +83,8 @@ def test_case_file_holds_the_phase_fields(tmp_path):
     phase = {"instants": instants, "settings": {"long": 6, "short": 2},
              "windows": {"long": (2.87e-9, 3.01e-9), "short": (0.64e-9, 1.1e-9)}}
     path = tmp_path / "link.json"
-    lane.write_case(path, "tt", {"long": plans, "short": plans}, {"lsb": 2.5e-3, "offset": 1.2e-3}, "make logic-case",
-                    phase=phase)
+    model_bench.write_case(path, "tt", {"long": plans, "short": plans}, {"lsb": 2.5e-3, "offset": 1.2e-3}, "make logic-case",
+                           phase=phase)
     case = json.loads(path.read_text())
     long_route, short_route = case["routes"]["long"], case["routes"]["short"]
     assert sorted(long_route["waveform"]) == ["4", "6"] and sorted(short_route["waveform"]) == ["2"]
@@ -206,8 +206,7 @@ def test_lane_deck_probes_every_tap():
     assert all(probe in probes.split() for probe in lane.TAPS.values())
 
 
-@pytest.mark.parametrize("arguments", [["--route", "short", "--model-only"], ["--route", "short", "--boost-table"],
-                                       ["--route", "medium"], ["--eye-plot", "eye.png"]])
+@pytest.mark.parametrize("arguments", [["--model-only"], ["--route", "medium"], ["--eye-plot", "eye.png"]])
 def test_route_and_plot_options_refuse_what_cannot_run(arguments):
     with pytest.raises(SystemExit) as stopped:
         lane.main(arguments)
