@@ -43,9 +43,11 @@ model: channels
 bathtub: channels
 	$(PYTHON) -m indar.model_bench --corner tt --folder build/model/tt --bathtub doc/bathtub_tt.png
 
-# typical link data of both routes for the logic bench
+# link data of both routes at every corner for the logic bench and its phase-rule sweep
 logic-case: channels
-	$(PYTHON) -m indar.model_bench --corner tt --folder build/case/tt --case tests/cases/link_tt.json
+	@set -e; for corner in tt ss ff; do \
+		$(PYTHON) -m indar.model_bench --corner $$corner --folder build/case/$$corner --case tests/cases/link_$$corner.json; \
+	done
 
 # phase training of both routes from eight pad phases at each corner, outside CI
 .PHONY: phase-sweep

@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import weakref
 
 import numpy
 
@@ -13,6 +14,7 @@ from .measure import MeasureError, crossings
 from .model import EDGE
 
 CODES         = 64
+HALF          = CODES // 2   # codes run for phi(c); the rest lie half a period on
 HOLD          = 3             # periods a code in the sweep
 LONG_HOLD     = 5             # after the steps that switch the widest devices
 LONG_CODES    = (16, 48)      # and the last step, 63 to 0
@@ -29,6 +31,7 @@ SHORT         = 0.75          # crossing interval, in periods, below which a cro
 LONG          = 1.5           # and above which one is missing
 NOISE_LOW     = 1e6
 NOISE_HIGH    = 20e9
+JITTER_CODES  = (0,)
 
 
 class PhaseError(MeasureError):
@@ -476,20 +479,61 @@ def noise(ws, codes=(0, 8)):
     return largest
 
 
-def phases(workspace, codes=range(CODES), loads=True):
-    """phi(c) in ps against code 0 at the workspace's corner, for the codes given.
+def input_slopes(wave, starts, stop):
+    """Slope of the clkrx input at the last rising and at the last falling crossing of each
+    segment, both as magnitudes in V/s."""
+    time = wave["time"]
+    differential = wave["v(pi_p)"] - wave["v(pi_n)"]
+    slopes = []
+    for rising in (True, False):
+        edges = crossings(time, differential, 0.0, rising=rising)
+        found = []
+        for end in list(starts[1:]) + [stop]:
+            last = edges[(edges > end - 2 * T) & (edges < end)]
+            if last.size == 0:
+                raise PhaseError("a segment has no crossing of the clkpi output in its last two periods")
+            found.append(abs(crossing_slope(time, differential, last[-1])))
+        slopes.append(numpy.array(found))
+    return slopes
 
-    The deck is the bench's own: the pads drive clkpi, and clkrx runs with its loop held
-    off and, by default, the lane's slicer and divider load, which moves phi(c) by more
-    than a picosecond. The codes are visited in rising order from code 0, a few periods
-    each, and phi(c) is read from the last rising edge of clkb in each.
+
+# The jitter term and the instants of one workspace share its phase run.
+_RUNS = weakref.WeakKeyDictionary()
+
+
+def phase_run(workspace, loads=True):
+    """phi(c) in s against code 0 for every code, and the slope of the clkrx input at the
+    rising crossing of every code in V/s.
+
+    The deck is the bench's own: the pads drive clkpi, and clkrx runs with its loop held off
+    and, by default, the lane's slicer and divider load, which moves phi(c) by more than a
+    picosecond. Only codes 0 to 31 are run, in rising order from code 0, a few periods each,
+    and phi(c) is read from the last rising edge of clkb in each. Code c + 32 inverts both
+    quadrature signs, so it takes phi(c) + T/2 and the slope of code c's falling crossing.
     """
-    order = sorted({0, *(int(code) for code in codes)})
+    runs = _RUNS.setdefault(workspace, {})
+    if loads in runs:
+        return runs[loads]
+    order = list(range(HALF))
     wave = simulate(workspace, "clkpi_phases", order, hold=HOLD, loads=loads)
     settled, _ = segment_delays(wave, order, count=1)
     nominal = numpy.array(order) * T / CODES
     phase = nominal + numpy.mod(settled - settled[0] - nominal + T / 2, T) - T / 2
-    return {code: 1e12 * float(value) for code, value in zip(order, phase)}
+    rising, falling = input_slopes(wave, wave["starts"], wave["stop"])
+    runs[loads] = {"phases": numpy.concatenate([phase, phase + T / 2]), "slopes": numpy.concatenate([rising, falling])}
+    return runs[loads]
+
+
+def phases(workspace, loads=True):
+    """phi(c) in ps against code 0 at the workspace's corner, every code."""
+    return {code: 1e12 * float(value) for code, value in enumerate(phase_run(workspace, loads)["phases"])}
+
+
+def jitter(workspace, codes=JITTER_CODES, loads=True):
+    """Random jitter that clkpi adds, in s rms: the largest noise at the clkrx input over the
+    codes given, over the slowest slope of any code's crossing in the phase run."""
+    slopes = phase_run(workspace, loads)["slopes"]
+    return {"noise": noise(workspace, codes), "slope": float(slopes.min()), "slope_code": int(slopes.argmin())}
 
 
 # ----------------------------------------------------------------------------

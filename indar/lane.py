@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import aperture, ctle_bench, measure, model, noise, sampling, spice, symbols, training
+from . import aperture, clkpi_bench, ctle_bench, measure, model, noise, sampling, spice, symbols, training
 from .model import EDGE, UI
 
 PREAMBLE, COMPARED, TRAILING = 16, 64, 16
@@ -326,9 +326,7 @@ def supply_paths(ws, route, boost, vctl):
 def phase_terms(ws, clock, aperture):
     """The instant of every phase code: the settled clock path from the pads with the
     interpolator at code 0 and the interpolator's phase of each code against code 0."""
-    from . import clkpi_bench
-
-    phases = {code: 1e-12 * value for code, value in clkpi_bench.phases(ws, range(sampling.CODES)).items()}
+    phases = dict(enumerate(clkpi_bench.phase_run(ws)["phases"]))
     instants = sampling.instants(0.0, 1e-12 * clock["pad_path_ps"], phases, aperture)
     return {"clock": clock, "phases": phases, "instants": instants}
 
@@ -724,7 +722,7 @@ def kickback(dac):
 def block_terms(ws, boosts, curve, rise):
     """The block figures that the model takes: slicer aperture, in-situ DAC transfer and the
     kickback pull read from it, noise at the slicer inputs for each route's boost and clock
-    jitter.
+    jitter from the bench clock, the clock receiver and the interpolator.
 
     The DAC's own transfer and the curve's static gain place the windows of the threshold ramp,
     and the rise of the settled clock at the slicers sets the edges of the slicer benches.
@@ -742,7 +740,13 @@ def block_terms(ws, boosts, curve, rise):
     terms["ctle_noise"] = {route: noise.ctle_noise(ws, boost) for route, boost in boosts.items()}
     terms["sigma"] = {route: float(numpy.hypot(value, terms["slicer_noise"])) for route, value in terms["ctle_noise"].items()}
     terms["clock_noise"] = noise.clock_noise(ws)
-    terms["jitter"] = noise.crossing_jitter(terms["clock_noise"], noise.clock_slope())
+    terms["clock_jitter"] = noise.crossing_jitter(terms["clock_noise"], noise.clock_slope())
+
+    # interpolator jitter, from the phase run that also gives the instants
+    added = clkpi_bench.jitter(ws)
+    terms.update(clkpi_noise=added["noise"], clkpi_slope=added["slope"], clkpi_slope_code=added["slope_code"])
+    terms["clkpi_jitter"] = noise.crossing_jitter(added["noise"], added["slope"], bench=0.0)
+    terms["jitter"] = float(numpy.hypot(terms["clock_jitter"], terms["clkpi_jitter"]))
     return terms
 
 
@@ -756,7 +760,10 @@ def term_figures(terms, curve):
                "kickback_pull_pct": 100 * terms["kickback"], "slicer_clock_rise_ps": 1e12 * terms["clock_rise"],
                "aperture_ps": 1e12 * terms["aperture"], "integration_ps": 1e12 * terms["integration"],
                "noise_slicer_mv": 1e3 * terms["slicer_noise"],
-               "clock_noise_mv": 1e3 * terms["clock_noise"], "jitter_ps": 1e12 * terms["jitter"]}
+               "clock_noise_mv": 1e3 * terms["clock_noise"], "clock_jitter_ps": 1e12 * terms["clock_jitter"],
+               "clkpi_noise_mv": 1e3 * terms["clkpi_noise"], "clkpi_slope_min_mv_per_ps": 1e-9 * terms["clkpi_slope"],
+               "clkpi_slope_min_code": terms["clkpi_slope_code"], "clkpi_jitter_ps": 1e12 * terms["clkpi_jitter"],
+               "jitter_ps": 1e12 * terms["jitter"]}
     for route, value in terms["ctle_noise"].items():
         figures[f"{route}_noise_ctle_mv"] = 1e3 * value
         figures[f"{route}_noise_mv"] = 1e3 * terms["sigma"][route]

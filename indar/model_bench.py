@@ -39,6 +39,27 @@ def phase_flags(result):
     return int(result["phase_fail"]) + int(result["phase_cycles"] >= PHASE_CYCLES)
 
 
+def drift_figures(figures, paths, vdd):
+    """Every training's early and late margin after the supply drifts from the corner's own to
+    each end of the specified range, and the worst of them; nothing tracks the drift yet."""
+    step = paths["supplies"][1] - paths["supplies"][0]
+    drift = sampling.drift(*paths["clock"], *paths["data"], step=step)["phase"]
+    names = [key.removesuffix("_phase_early_ps") for key in figures if key.endswith("_phase_early_ps")]
+    if not names:
+        raise RuntimeError("no training margins to drift")
+    drifted, worst = {}, []
+    for name in names:
+        for end, supply in zip(("low", "high"), sampling.SUPPLY_RANGE):
+            early, late = sampling.drifted(1e-12 * figures[f"{name}_phase_early_ps"], 1e-12 * figures[f"{name}_phase_late_ps"],
+                                           drift, vdd, supply)
+            drifted[f"{name}_drift_{end}_early_ps"] = 1e12 * early
+            drifted[f"{name}_drift_{end}_late_ps"] = 1e12 * late
+            worst.append(min(early, late))
+    drifted["drift_low_v"], drifted["drift_high_v"] = sampling.SUPPLY_RANGE
+    drifted["drift_margin_ps"] = 1e12 * min(worst)
+    return drifted
+
+
 def model_bench(ws, routes, terms, settings, levels, phase):
     """Both routes trained by the logic, phase first, with every slicer offset at +50 mV and at
     -50 mV, the long route from four pad phases."""
@@ -85,6 +106,7 @@ def model_bench(ws, routes, terms, settings, levels, phase):
     figures["search_failures"] = sum(result["failures"] for _, result in results)
     figures["phase_flags"] = sum(phase_flags(result) for _, result in results)
     figures["phase_margin_ps"] = 1e12 * min(min(trained["early"], trained["late"]) for trained in placements)
+    figures.update(drift_figures(figures, phase["supply_paths"], ws.corner.vdd))
 
     plans = routes["long"]
     plan = plans[settings["long"]]
@@ -168,9 +190,10 @@ def case_boosts(plans, setting, route):
     return [setting] + ([max(others, key=lambda boost: plans[boost]["period_eye"])] if others else [])
 
 
-def write_case(path, corner, routes, dac, command, noise=None, phase=None):
+def write_case(path, corner, routes, dac, command, noise=None, phase=None, jitter=None):
     """Link data of every route at one corner, as the logic bench reads it, with each route's
-    noise at the slicer inputs (V rms) where it is given.
+    noise at the slicer inputs (V rms) and the clock jitter behind its window (s rms) where
+    they are given.
 
     phase adds the instants of the lane's pad phase, and for each route its window at 1e-12 and
     the waveform at the boosts of case_boosts. Lists of numbers are kept to one line each.
@@ -193,6 +216,8 @@ def write_case(path, corner, routes, dac, command, noise=None, phase=None):
             "thresholds": {str(boost): [round(float(value), 7) for value in plans[boost]["period_thresholds"]] for boost in BOOSTS}}
         if noise:
             case["routes"][route]["noise"] = round(float(noise[route]), 9)
+        if jitter:
+            case["routes"][route]["jitter"] = round(float(jitter), 15)
         if phase:
             setting = phase["settings"][route]
             case["routes"][route]["instants"] = [round(float(value), 15) for value in phase["instants"]]
@@ -237,9 +262,10 @@ def main(argv=None):
             plan = routes[route][settings[route]]
             edges = timing(plan, levels, terms["sigma"][route], terms["jitter"], SKEW)
             windows[route] = sampling.window(plan["tau"], edges["open_early"], edges["open_late"])
+        folder = f" --folder {arguments.folder}" if arguments.folder else ""
         write_case(arguments.case, ws.corner.name, routes, dac,
-                   f"python3 -m indar.model_bench --corner {ws.corner.name} --case {arguments.case}",
-                   terms["sigma"], dict(phase, settings=settings, windows=windows))
+                   f"python3 -m indar.model_bench --corner {ws.corner.name}{folder} --case {arguments.case}",
+                   terms["sigma"], dict(phase, settings=settings, windows=windows), terms["jitter"])
     if arguments.boost_table:
         report(boost_table(routes))
     if bench:

@@ -162,6 +162,13 @@ def drift(clock_low, clock_high, data_low, data_high, step=2 * SUPPLY_STEP):
     return {"clock": clock, "data": data, "phase": clock - data}
 
 
+def drifted(early, late, drift, vdd, supply):
+    """Early and late margins of a trained instant after the supply moves from vdd to supply,
+    the sample moving against the data by drift (s per 100 mV, positive late)."""
+    shift = drift * (supply - vdd) / 0.1
+    return early + shift, late - shift
+
+
 # ----------------------------------------------------------------------------
 # Clock path with the interpolator
 # ----------------------------------------------------------------------------

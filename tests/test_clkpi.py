@@ -227,3 +227,50 @@ def test_made_up_sweep_counts_a_glitch_in_a_step():
 def test_made_up_sweep_with_a_backward_step_reads_a_negative_minimum():
     codes, wave = made_up_sweep(wrap=-10 * PS)
     assert clkpi_bench.sweep_figures(wave, codes)["step_min_ps"] == pytest.approx(-10, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Phase run over half the codes
+# ----------------------------------------------------------------------------
+class Bench:
+    pass
+
+
+def made_up_half_run(step=24 * PS, edge=20 * PS):
+    """Waveforms of codes 0 to 31 in turn, clkb rising step a code later and the clkrx input
+    crossing with edges of the given length."""
+    codes = list(range(clkpi_bench.HALF))
+    starts, stop = clkpi_bench.schedule(codes, clkpi_bench.HOLD)
+    time = numpy.arange(0, stop, 2 * PS)
+    shift = 500 * PS + step * (numpy.searchsorted(starts, time, side="right") - 1)
+    position = (time - clkpi_bench.CLOCK_DELAY - shift) / T
+    output = trapezoid(position, 0.5, edge / T)
+    src = 0.4 * trapezoid((time - clkpi_bench.CLOCK_DELAY) / T, 0.5, 30 * PS / T)
+    src[time < clkpi_bench.CLOCK_DELAY] = -0.4
+    return {"time": time, "v(src)": src, "v(clkb)": 0.6 + 0.6 * trapezoid(position, 0.5, 10 * PS / T),
+            "v(pi_p)": 0.8 + output / 4, "v(pi_n)": 0.8 - output / 4, "v(vdd)": numpy.full(time.size, 1.2),
+            "starts": starts, "stop": stop}
+
+
+def test_half_run_gives_every_code_and_runs_once(monkeypatch):
+    runs = []
+    monkeypatch.setattr(clkpi_bench, "simulate", lambda ws, name, codes, **options: runs.append(codes) or made_up_half_run())
+    bench = Bench()
+    phases = clkpi_bench.phases(bench)
+    run = clkpi_bench.phase_run(bench)
+    assert runs == [list(range(32))]
+    assert sorted(phases) == list(range(CODES))
+    assert phases[0] == 0 and phases[31] == pytest.approx(31 * 24, abs=0.1)
+    assert phases[40] == pytest.approx(phases[8] + 1e12 * T / 2)
+    assert run["slopes"].shape == (CODES,)
+    assert 1e-9 * run["slopes"] == pytest.approx(numpy.full(CODES, 25.0), rel=0.02)
+    clkpi_bench.phase_run(Bench())
+    assert len(runs) == 2
+
+
+def test_jitter_takes_the_slowest_crossing(monkeypatch):
+    monkeypatch.setattr(clkpi_bench, "phase_run", lambda ws, loads=True: {"slopes": numpy.array([2e9, 1.25e9, 1.5e9])})
+    monkeypatch.setattr(clkpi_bench, "noise", lambda ws, codes: 2.5e-3)
+    added = clkpi_bench.jitter(Bench())
+    assert added["noise"] / added["slope"] == pytest.approx(2e-12)
+    assert added["slope_code"] == 1

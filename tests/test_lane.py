@@ -94,6 +94,36 @@ def test_case_file_holds_the_phase_fields(tmp_path):
     assert len(path.read_text().splitlines()) < 200
 
 
+def test_case_file_names_its_command_and_jitter(tmp_path):
+    plans = {boost: {"period": numpy.linspace(-0.2, 0.2, 127), "tau": 2.9e-9, "period_eye": 0.05,
+                     "period_thresholds": numpy.array([-0.1, 0.0, 0.1])} for boost in lane.BOOSTS}
+    command = "python3 -m indar.model_bench --corner ss --folder build/case/ss --case tests/cases/link_ss.json"
+    path = tmp_path / "link_ss.json"
+    model_bench.write_case(path, "ss", {"long": plans, "short": plans}, {"lsb": 2.5e-3, "offset": 1.2e-3}, command,
+                           jitter=2.26e-12)
+    case = json.loads(path.read_text())
+    assert command in case["generated"] and case["corner"] == "ss"
+    assert case["routes"]["long"]["jitter"] == pytest.approx(2.26e-12) and case["routes"]["short"]["jitter"] == pytest.approx(2.26e-12)
+
+
+# ----------------------------------------------------------------------------
+# Margins after the supply drift
+# ----------------------------------------------------------------------------
+def test_drift_figures_move_every_training_and_keep_the_worst():
+    # clock path 30 ps shorter and data 5 ps later over 1.14 V to 1.26 V: -29.2 ps per 100 mV
+    paths = {"supplies": (1.14, 1.26), "clock": [930e-12, 900e-12], "data": [2900e-12, 2905e-12]}
+    figures = {"long_pad0_plus_phase_early_ps": 40.0, "long_pad0_plus_phase_late_ps": 60.0,
+               "short_pad0_minus_phase_early_ps": 200.0, "short_pad0_minus_phase_late_ps": 150.0, "phase_margin_ps": 40.0}
+    drifted = model_bench.drift_figures(figures, paths, 1.20)
+    assert drifted["long_pad0_plus_drift_high_early_ps"] == pytest.approx(40 - 0.6 * 35 / 1.2)
+    assert drifted["long_pad0_plus_drift_low_late_ps"] == pytest.approx(60 - 0.6 * 35 / 1.2)
+    assert drifted["short_pad0_minus_drift_low_early_ps"] == pytest.approx(200 + 0.6 * 35 / 1.2)
+    assert drifted["drift_margin_ps"] == pytest.approx(40 - 0.6 * 35 / 1.2)
+    assert (drifted["drift_low_v"], drifted["drift_high_v"]) == (1.14, 1.26)
+    with pytest.raises(RuntimeError):
+        model_bench.drift_figures({"phase_margin_ps": 40.0}, paths, 1.20)
+
+
 # ----------------------------------------------------------------------------
 # Rows through the logic's checker
 # ----------------------------------------------------------------------------
@@ -334,8 +364,27 @@ def test_block_figures_print_the_kickback_pull():
     dac = {"lsb": 3.2e-3, "offset": 0.8e-3, "low": -0.41, "high": 0.41, "aperture_frame": frame}
     terms = {"dac": dac, "dac_output": {"lsb": 2.57e-3}, "kickback": 0.1, "clock_rise": 56e-12,
              "aperture": 28e-12, "integration": 75e-12, "slicer_noise": 0.48e-3, "clock_noise": 0.39e-3,
-             "jitter": 1e-12, "ctle_noise": {"long": 0.4e-3}, "sigma": {"long": 0.62e-3}}
+             "clock_jitter": 1e-12, "clkpi_noise": 2.2e-3, "clkpi_slope": 1.2e9, "clkpi_slope_code": 38,
+             "clkpi_jitter": 1.83e-12, "jitter": 2.09e-12, "ctle_noise": {"long": 0.4e-3}, "sigma": {"long": 0.62e-3}}
     curve = lane.model.Compression([-0.24, -0.08, 0.08, 0.24], [-0.23, -0.075, 0.075, 0.23])
     figures = lane.term_figures(terms, curve)
     assert figures["kickback_pull_pct"] == pytest.approx(10.0)
     assert figures["dac_lsb_aperture_mv"] == pytest.approx(2.88)
+    assert figures["clkpi_jitter_ps"] == pytest.approx(1.83) and figures["clock_jitter_ps"] == pytest.approx(1.0)
+    assert figures["clkpi_slope_min_mv_per_ps"] == pytest.approx(1.2) and figures["jitter_ps"] == pytest.approx(2.09)
+
+
+def test_block_terms_add_the_interpolator_jitter_in_quadrature(monkeypatch):
+    frame = {"lsb": 2.9e-3, "offset": 0.5e-3}
+    monkeypatch.setattr(lane, "dac_output", lambda ws: {"lsb": 2.6e-3, "offset": 1e-3, "low": -0.33, "high": 0.33})
+    monkeypatch.setattr(lane.aperture, "aperture", lambda ws, rise: {"aperture": 30e-12, "integration": 80e-12})
+    monkeypatch.setattr(lane.aperture, "thresholds", lambda *arguments: {"lsb": 3.1e-3, "offset": 1e-3, "aperture_frame": frame})
+    monkeypatch.setattr(lane.noise, "slicer_density", lambda ws: 6e-9)
+    monkeypatch.setattr(lane.noise, "ctle_noise", lambda ws, boost: 0.4e-3)
+    monkeypatch.setattr(lane.noise, "clock_noise", lambda ws: 0.0)
+    monkeypatch.setattr(lane.clkpi_bench, "jitter", lambda ws: {"noise": 2.4e-3, "slope": 1.2e9, "slope_code": 6})
+    curve = lane.model.Compression([-0.24, -0.08, 0.08, 0.24], [-0.23, -0.075, 0.075, 0.23])
+    terms = lane.block_terms(None, {"long": 6, "short": 2}, curve, 96e-12)
+    assert terms["clock_jitter"] == pytest.approx(1e-12)
+    assert terms["clkpi_jitter"] == pytest.approx(2e-12)
+    assert terms["jitter"] == pytest.approx(numpy.sqrt(5) * 1e-12)

@@ -177,6 +177,15 @@ def test_drift_is_the_clock_less_the_data_per_100_mv():
     assert sampling.drift(0.0, 10e-12, 0.0, 0.0, step=0.1)["phase"] == pytest.approx(10e-12)
 
 
+def test_drifted_margins_follow_the_sample_against_the_window():
+    # the sample moves 30 ps early per 100 mV of rise, so a rise eats the early margin
+    early, late = sampling.drifted(40e-12, 60e-12, -30e-12, 1.20, 1.26)
+    assert (early, late) == (pytest.approx(22e-12), pytest.approx(78e-12))
+    early, late = sampling.drifted(40e-12, 60e-12, -30e-12, 1.20, 1.14)
+    assert (early, late) == (pytest.approx(58e-12), pytest.approx(42e-12))
+    assert sampling.drifted(40e-12, 60e-12, -30e-12, 1.14, 1.14) == (pytest.approx(40e-12), pytest.approx(60e-12))
+
+
 # ----------------------------------------------------------------------------
 # Delays read from a clock run
 # ----------------------------------------------------------------------------
