@@ -56,6 +56,18 @@ phase-sweep: channels
 		cat build/phase_sweep/$$corner.txt; \
 	done
 
+# phase rule on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of
+# 0 and +-50 mV, outside CI (make -j 2 phase-rule-sweep; CASES=folder for other case files)
+CASES       ?= tests/cases
+RULE_SWEEPS := phase-rule-sweep-tt phase-rule-sweep-ss phase-rule-sweep-ff
+.PHONY: phase-rule-sweep $(RULE_SWEEPS)
+phase-rule-sweep: $(RULE_SWEEPS)
+
+$(RULE_SWEEPS): phase-rule-sweep-%:
+	mkdir -p build/phase_rule_sweep
+	$(PYTHON) -m indar.training --rule-sweep --links $(CASES)/link_$*.json > build/phase_rule_sweep/$*.txt
+	cat build/phase_rule_sweep/$*.txt
+
 # search counts of the six slicers on the typical long route
 training-plot:
 	$(PYTHON) -m indar.training --folder build/training --plot doc/training_tt.png

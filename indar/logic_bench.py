@@ -48,7 +48,7 @@ def main(argv=None):
 
     print(f"failures = {failed}")
     print(f"cases = {tests}")
-    for name in FIGURES:
+    for name in FIGURES + ("phase_cycles_max",):
         if name in figures:
             print(f"{name} = {int(figures[name])}")
     missing = [name for name in FIGURES if name not in figures]

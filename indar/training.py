@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # training.py : RTL training and word check around the link model
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 import re
 import sys
@@ -281,14 +282,18 @@ def eye_heights(link, boost, tol=1, active=None):
     """Noise-free eye height in DAC codes at each of the 64 phase codes, as phase training measures it.
 
     The height is the narrowest plateau, in codes whose count lies within tol of the target, among
-    the active slicers.
+    the active slicers. The counts do not depend on the order of the stream's positions, so the
+    sampled levels serve as they are.
     """
     active = range(SLICERS) if active is None else active
-    heights = numpy.empty(CODES, dtype=int)
-    for code in range(CODES):
-        sampled = link.at_phase(code)
-        heights[code] = min(numpy.count_nonzero(numpy.abs(search_counts(sampled, boost, slicer)
-                                                          - TARGETS[slicer % 3]) <= tol) for slicer in active)
+    values = numpy.stack([link.sampled(boost, code) for code in range(CODES)])
+    codes = numpy.arange(-128, 128)
+    heights = numpy.full(CODES, HEIGHT_MAX + 1)
+    for slicer in active:
+        threshold = link.dac_offset[slicer] + codes * link.lsb[slicer] - link.slicer_offset[slicer]
+        counts = 2 * (values[:, None, :] > threshold[None, :, None]).sum(axis=2)
+        plateau = numpy.count_nonzero(numpy.abs(counts - TARGETS[slicer % 3]) <= tol, axis=1)
+        heights = numpy.minimum(heights, plateau)
     return numpy.minimum(heights, HEIGHT_MAX)
 
 
@@ -311,54 +316,181 @@ def cyclic_runs(passes):
     return runs
 
 
-def phase_rule(trace, fraction, shift=0):
+def _phase_steps(measure, fraction, round_up=False):
+    """The phase rule, with measure(position) giving the eye height at a position of the sweep.
+
+    Positions count codes from the sweep's first code, modulo the 32 codes of one UI, and measure
+    is called in the order in which the logic visits them:
+      1. sixteen coarse positions two apart, 0 to 30;
+      2. the two positions beside the first largest coarse height, below and then above it; the
+         largest of the three (the coarse one on a tie, then the one below) is the reference;
+      3. the widest run of coarse positions that pass against the reference, taken cyclically from
+         the one after the lowest failing position, the first on a tie, and one position beyond
+         each of its ends, left and then right, unless that position is one of step 2's, whose
+         height is kept.
+    A code passes when eight times its height is at least FRACTIONS[fraction] times the reference.
+    The run's ends move out by the edge positions that pass, and the trained position is the run's
+    centre, rounded down, or up with round_up. With no passing coarse position the run is the
+    reference's position alone, and when every coarse position passes it is the whole sweep, at
+    the reference's position.
+    Returns (position, width, fail), the position modulo the sweep.
+    """
+    coarse = [measure(COARSE_STEP * index) for index in range(COARSE)]
+    largest = max(coarse)
+    if largest < HEIGHT_MIN:
+        return 0, 0, True
+    top = coarse.index(largest)
+    below, above = measure(COARSE_STEP * top - 1), measure(COARSE_STEP * top + 1)
+    reference, peak = largest, COARSE_STEP * top
+    if below > reference:
+        reference, peak = below, COARSE_STEP * top - 1
+    if above > reference:
+        reference, peak = above, COARSE_STEP * top + 1
+    passes = [passing(height, reference, fraction) for height in coarse]
+    if all(passes):
+        return peak % SWEEP, SWEEP, False
+    if not any(passes):
+        return peak % SWEEP, 1, False
+    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
+    end = (start + length - 1) % COARSE
+    left = below if start == top else measure(COARSE_STEP * start - 1)
+    right = above if end == top else measure(COARSE_STEP * end + 1)
+    first = COARSE_STEP * start - int(passing(left, reference, fraction))
+    reach = COARSE_STEP * (length - 1) + int(passing(left, reference, fraction)) + int(passing(right, reference, fraction))
+    return (first + (reach + int(round_up)) // 2) % SWEEP, reach + 1, False
+
+
+def phase_rule(trace, fraction, shift=0, round_up=False):
     """Code, run width and failure that phase training sets from the eye heights it measured.
 
-    trace holds rows [code, height] in visiting order: sixteen codes two apart from the first,
-    then one code beyond each end of the widest run. The run's ends move by the edge codes that
-    pass, and its centre, rounded down, plus shift is the trained code.
+    trace holds rows [code, height] in visiting order, as _phase_steps describes: sixteen coarse
+    codes two apart from the first, the two codes beside the largest coarse height, and one code
+    beyond each end of the widest run where that code was not measured yet. The trained code is
+    the first code plus the position of _phase_steps plus shift, modulo the 64 codes.
     """
     if len(trace) < COARSE:
         raise ValueError(f"phase training measures {COARSE} coarse codes first")
     base = trace[0][0]
-    coarse = [height for _, height in trace[:COARSE]]
-    if [(code - base) % CODES for code, _ in trace[:COARSE]] != list(range(0, SWEEP, COARSE_STEP)):
-        raise ValueError(f"the coarse codes are not {COARSE_STEP} apart from the first")
-    largest = max(coarse)
-    if largest < HEIGHT_MIN:
-        return {"phase": 0, "width": 0, "fail": True}
-    passes = [passing(height, largest, fraction) for height in coarse]
-    if all(passes):
-        return {"phase": (base + COARSE_STEP * coarse.index(largest) + shift) % CODES, "width": SWEEP, "fail": False}
-    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
-    if len(trace) != COARSE + 2:
-        raise ValueError("phase training measures one edge code on each side after the coarse ones")
-    first, last = COARSE_STEP * start, COARSE_STEP * (start + length - 1)
-    extras = []
-    for row, position in ((trace[COARSE], first - 1), (trace[COARSE + 1], last + 1)):
+    rows = iter(trace)
+
+    def measure(position):
+        row = next(rows, None)
+        if row is None:
+            raise ValueError(f"the trace ends before the code at position {position % SWEEP}")
         if (row[0] - base) % CODES != position % SWEEP:
-            raise ValueError(f"edge code {row[0]} is not the one that the rule visits")
-        extras.append(int(passing(row[1], largest, fraction)))
-    left, right = extras
-    reach = COARSE_STEP * (length - 1) + left + right
-    centre = (first - left + reach // 2) % SWEEP
-    return {"phase": (base + centre + shift) % CODES, "width": reach + 1, "fail": False}
+            raise ValueError(f"code {row[0]} is not the one that the rule visits at position {position % SWEEP}")
+        return int(row[1])
+
+    position, width, fail = _phase_steps(measure, fraction, round_up)
+    if next(rows, None) is not None:
+        raise ValueError("the trace holds more codes than the rule visits")
+    if fail:
+        return {"phase": 0, "width": 0, "fail": True}
+    return {"phase": (base + position + shift) % CODES, "width": width, "fail": False}
 
 
 def phase_visits(heights, fraction, base=0):
     """The rows [code, height] that phase training visits on noise-free heights of the 64 codes."""
     heights = numpy.minimum(numpy.asarray(heights), HEIGHT_MAX)
-    row = lambda position: [(base + position) % CODES, int(heights[(base + position) % CODES])]
-    trace = [row(position) for position in range(0, SWEEP, COARSE_STEP)]
-    coarse = [height for _, height in trace]
-    largest = max(coarse)
-    passes = [passing(height, largest, fraction) for height in coarse]
-    if largest < HEIGHT_MIN or all(passes):
-        return trace
-    start, length = max(cyclic_runs(passes), key=lambda run: run[1])
-    trace.append(row((COARSE_STEP * start - 1) % SWEEP))
-    trace.append(row((COARSE_STEP * (start + length - 1) + 1) % SWEEP))
+    trace = []
+
+    def measure(position):
+        code = (base + position % SWEEP) % CODES
+        trace.append([code, int(heights[code])])
+        return int(heights[code])
+
+    _phase_steps(measure, fraction)
     return trace
+
+
+def trained_code(heights, fraction, base=0, shift=0, round_up=False):
+    """Code, run width and failure of a noise-free training from the sweep's first code base."""
+    return phase_rule(phase_visits(heights, fraction, base), fraction, shift, round_up)
+
+
+def rtl_rule():
+    """The rule's settings in the RTL: the fraction at reset, the centre shift and the rounding."""
+    return {"fraction": rtl_setting("rx_regs", "FRACTION_RESET"), "shift": rtl_setting("rx_phase", "CENTRE_SHIFT"),
+            "round_up": bool(rtl_setting("rx_phase", "ROUND_UP"))}
+
+
+def rule_sweep(link, boost, window, fraction, shift, pads, starts, offsets=(0.0,), round_up=False):
+    """The phase rule on noise-free heights over pad phases, starting codes and slicer offsets.
+
+    pads is the number of pad phases spread evenly over one UI, starts the number of starting
+    codes spread evenly over the 64, offsets the slicer offsets (V, the same on every slicer).
+    Returns one row a training: offset, pad (s), start, phase, width, fail, early and late (s).
+    """
+    rows = []
+    for offset in offsets:
+        for pad in numpy.arange(pads) * UI / pads:
+            moved = dataclasses.replace(link, pad=float(pad), slicer_offset=numpy.full(SLICERS, float(offset)))
+            heights = eye_heights(moved, boost)
+            for start in range(0, CODES, CODES // starts):
+                result = trained_code(heights, fraction, start, shift, round_up)
+                early, late = window_margins(moved, result["phase"], window) if not result["fail"] else (None, None)
+                rows.append({"offset": float(offset), "pad": float(pad), "start": start, "phase": result["phase"],
+                             "width": result["width"], "fail": result["fail"], "early": early, "late": late})
+    return rows
+
+
+def rule_boosts():
+    """Each route's BOOST setting after reset, read from the RTL's source."""
+    return {"short": rtl_setting("rx_regs", "BOOST_SHORT_RESET"), "long": rtl_setting("rx_regs", "BOOST_LONG_RESET")}
+
+
+MISS_MARGIN = 20e-12        # s, a training nearer than this to either edge of the window is a miss
+
+
+def sweep_case(path, pads, starts, offsets=(0.0,), shift=None, round_up=None):
+    """rule_sweep of both routes of a case file at the reset boosts, with the RTL's rule unless
+    shift or round_up is given; returns {route: rows}. A missing or unreadable file, or a route
+    without its waveform, instants or window, raises."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        routes = {route: data["routes"][route] for route in ROUTES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RuntimeError(f"the case file {path} cannot be read: {error!r}") from None
+    rule = rtl_rule()
+    shift = rule["shift"] if shift is None else shift
+    round_up = rule["round_up"] if round_up is None else round_up
+    boosts = rule_boosts()
+    swept = {}
+    for route, fields in routes.items():
+        missing = [key for key in ("waveform", "instants", "window") if key not in fields]
+        if missing or str(boosts[route]) not in fields.get("waveform", {}):
+            raise RuntimeError(f"the case file {path} holds no {', '.join(missing) or 'waveform at the reset boost'} "
+                               f"on the {route} route")
+        link = Link.from_dict(fields)
+        window = tuple(float(edge) for edge in fields["window"])
+        swept[route] = rule_sweep(link, boosts[route], window, rule["fraction"], shift, pads, starts, offsets, round_up)
+    return swept
+
+
+def sweep_misses(rows, margin=MISS_MARGIN):
+    """The trainings of a sweep that failed or ended nearer than margin to either edge of the window."""
+    return [row for row in rows if row["fail"] or min(row["early"], row["late"]) < margin]
+
+
+def format_sweep(corner, route, rows, margin=MISS_MARGIN):
+    """Lines that summarise a sweep of one route for each slicer offset, then one line for each miss."""
+    lines = []
+    for offset in sorted({row["offset"] for row in rows}):
+        part = [row for row in rows if row["offset"] == offset and not row["fail"]]
+        failed = sum(1 for row in rows if row["offset"] == offset and row["fail"])
+        early = min(row["early"] for row in part) if part else float("nan")
+        late = min(row["late"] for row in part) if part else float("nan")
+        below = sum(1 for row in part if min(row["early"], row["late"]) < margin)
+        lines.append(f"{corner} {route:<5s} offset {offset * 1e3:+4.0f} mV: {len(part) + failed} trainings, "
+                     f"{failed} failed, {below} below {margin * 1e12:.0f} ps, worst {min(early, late) * 1e12:.1f} ps "
+                     f"(early {early * 1e12:.1f} ps, late {late * 1e12:.1f} ps)")
+    for row in sweep_misses(rows, margin):
+        text = "phase_fail" if row["fail"] else (f"margins {row['early'] * 1e12:.1f} ps early, "
+                                                 f"{row['late'] * 1e12:.1f} ps late")
+        lines.append(f"  miss: {corner} {route} offset {row['offset'] * 1e3:+.0f} mV, pad {row['pad'] * 1e12:.2f} ps, "
+                     f"start {row['start']}, code {row['phase']}, width {row['width']}, {text}")
+    return lines
 
 
 def widest_run(heights, fraction, largest=None):
@@ -446,33 +578,57 @@ def _run_case(folder, testcase, case):
     return json.loads(result_file.read_text())
 
 
+def _training_outcome(result):
+    return {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
+            "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
+            "boost": int(result["boost"]), "cycles": int(result["cycles"]), "phase": int(result["phase"]),
+            "phase_fail": bool(result["phase_fail"]), "phase_width": int(result["phase_width"]),
+            "phase_cycles": int(result["phase_cycles"]),
+            "phase_trace": [[int(code), int(height)] for code, height in result["phase_trace"]]}
+
+
 def train(link, route, folder, **case):
     """Bring-up of the RTL on the link: codes, flags, ready, boost, cycles and the phase.
 
-    case may set boost (a BOOST write, [2:0] short and [5:3] long), tol, fraction (TOL[9:8]),
-    phase (a code set in manual mode, so that the phase is not trained), position (the stream's
-    first symbol), limit (clk320 cycles allowed for the sequence) and trace, which adds the
-    search's ones-counters of every slicer at each code as rows [code, [six counts]] and the
-    phase training's eye height at each code it measured as rows [code, height].
+    case may set boost (a BOOST write before the bring-up, [2:0] short and [5:3] long), tol,
+    fraction (TOL[9:8]), phase (a code set in manual mode, so that the phase is not trained),
+    position (the stream's first symbol), limit (clk320 cycles allowed for each sequence), trace,
+    which adds the search's ones-counters of every slicer at each code as rows [code, [six counts]]
+    and the phase training's eye height at each code it measured as rows [code, height], and
+    rewrite.
+
+    rewrite=VALUE retrains from the trained code: once the bring-up has ended (ready, or its flags
+    set), BOOST is written with VALUE, which clears ready and trains the phase again, its sweep
+    starting from the code that the first training set, then searches again. The call returns when
+    that second sequence has ended, and every figure of the result (codes, flags, ready, boost,
+    phase, phase_width, phase_cycles, phase_trace) is the second training's; cycles counts both.
+    The first training's figures are under "first", with the same keys. To retrain at the same
+    boost, VALUE is the BOOST register's own setting, for example from reset_boosts:
+    (long << 3) | short.
     """
     if route not in ROUTES:
         raise ValueError(f"route must be one of {sorted(ROUTES)}")
-    unknown = set(case) - {"boost", "tol", "fraction", "phase", "position", "limit", "trace"}
+    unknown = set(case) - {"boost", "tol", "fraction", "phase", "position", "limit", "trace", "rewrite"}
     if unknown:
         raise ValueError(f"unknown training settings {sorted(unknown)}")
     if case.get("phase") is not None and not 0 <= case["phase"] < CODES:
         raise ValueError(f"the phase code must lie from 0 to {CODES - 1}")
+    if case.get("rewrite") is not None and not 0 <= case["rewrite"] < 1 << 6:
+        raise ValueError("the BOOST value of a rewrite holds six bits, [2:0] short and [5:3] long")
     result = _run_case(folder, "train", {"link": link.to_dict(), "route": ROUTES[route], **case})
-    outcome = {"codes": [int(code) for code in result["codes"]], "timeout": [bool(flag) for flag in result["timeout"]],
-               "search_fail": [bool(flag) for flag in result["search_fail"]], "ready": bool(result["ready"]),
-               "boost": int(result["boost"]), "cycles": int(result["cycles"]), "phase": int(result["phase"]),
-               "phase_fail": bool(result["phase_fail"]), "phase_width": int(result["phase_width"]),
-               "phase_cycles": int(result["phase_cycles"])}
+    outcome = _training_outcome(result)
+    if not case.get("trace"):
+        outcome.pop("phase_trace")
+    if case.get("rewrite") is not None:
+        if "first" not in result:
+            raise RuntimeError("the training run returned no first training of the rewrite")
+        outcome["first"] = _training_outcome(result["first"])
+        if not case.get("trace"):
+            outcome["first"].pop("phase_trace")
     if case.get("trace"):
         if "trace" not in result:
             raise RuntimeError("the training run returned no search trace")
         outcome["trace"] = result["trace"]
-        outcome["phase_trace"] = [[int(code), int(height)] for code, height in result["phase_trace"]]
     return outcome
 
 
@@ -545,7 +701,7 @@ def plot_search(trace, link, boost, path, title):
     figure.savefig(path)
 
 
-def plot_phase(result, link, boost, fraction, shift, path, title):
+def plot_phase(result, link, boost, fraction, shift, path, title, round_up=False):
     """Eye height against the phase code: the RTL's measured heights in visiting order, the
     noise-free heights of the link at every code, and the trained run and code."""
     import matplotlib
@@ -561,15 +717,17 @@ def plot_phase(result, link, boost, fraction, shift, path, title):
     axis.plot(codes, heights, "-", color="grey", lw=1, label="model, noise-free")
     measured = numpy.array(trace)
     axis.plot(measured[:COARSE, 0], measured[:COARSE, 1], "o", ms=4, label="RTL, coarse codes")
-    axis.plot(measured[COARSE:, 0], measured[COARSE:, 1], "s", ms=4, label="RTL, edge codes")
-    largest = measured[:COARSE, 1].max()
+    axis.plot(measured[COARSE:COARSE + 2, 0], measured[COARSE:COARSE + 2, 1], "^", ms=4, label="RTL, beside the largest")
+    axis.plot(measured[COARSE + 2:, 0], measured[COARSE + 2:, 1], "s", ms=4, label="RTL, edge codes")
+    largest = measured[:COARSE + 2, 1].max()
     axis.axhline(FRACTIONS[fraction] * largest / 8, color="k", lw=0.6, ls=":",
-                 label=f"{FRACTIONS[fraction]}/8 of the largest")
+                 label=f"{FRACTIONS[fraction]}/8 of the reference")
     width = result["phase_width"]
     centre = (result["phase"] - shift) % CODES
-    first = centre - (width - 1) // 2
+    first = centre - (width - 1 + int(round_up)) // 2
     axis.axvspan(first - 0.5, first + width - 0.5, color="tab:green", alpha=0.15, label=f"trained run, {width} codes")
-    axis.axvline(result["phase"], color="tab:red", lw=1, label=f"trained code {result['phase']} (shift {shift:+d})")
+    rounding = ", centre rounded up" if round_up else ""
+    axis.axvline(result["phase"], color="tab:red", lw=1, label=f"trained code {result['phase']} (shift {shift:+d}{rounding})")
     axis.set_xlim(-0.5, CODES - 0.5)
     axis.set_ylim(0, max(heights.max(), largest) * 1.6 + 1)
     axis.set_xlabel("phase code")
@@ -613,7 +771,31 @@ def main(argv=None):
                         help="numpy estimate of the search under noise on both routes, in place of the RTL run")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--tol", type=int, default=1)
+    parser.add_argument("--rule-sweep", action="store_true",
+                        help="the phase rule on the noise-free heights of the --links case file over pad phases, "
+                             "starting codes and slicer offsets, in place of the RTL run")
+    parser.add_argument("--pads", type=int, default=256, help="pad phases over one UI")
+    parser.add_argument("--starts", type=int, default=32, help="starting codes over the 64")
+    parser.add_argument("--offsets", type=float, nargs="+", default=[0.0, 0.05, -0.05], help="slicer offsets (V)")
+    parser.add_argument("--shift", type=int, help="centre shift in codes in place of the RTL's")
+    parser.add_argument("--round-up", type=int, choices=(0, 1), help="rounding of the centre in place of the RTL's")
     arguments = parser.parse_args(argv)
+
+    if arguments.rule_sweep:
+        rule = rtl_rule()
+        shift = rule["shift"] if arguments.shift is None else arguments.shift
+        round_up = rule["round_up"] if arguments.round_up is None else bool(arguments.round_up)
+        corner = json.loads(Path(arguments.links).read_text()).get("corner", "?")
+        print(f"phase rule sweep of {arguments.links} ({corner}): fraction {FRACTIONS[rule['fraction']]}/8, "
+              f"centre shift {shift:+d}, centre rounded {'up' if round_up else 'down'}, {arguments.pads} pad phases "
+              f"over one UI, {arguments.starts} starting codes, offsets "
+              f"{', '.join(f'{offset * 1e3:+.0f}' for offset in arguments.offsets)} mV, noise-free heights")
+        swept = sweep_case(arguments.links, arguments.pads, arguments.starts, arguments.offsets, shift, round_up)
+        for route, rows in swept.items():
+            print("\n".join(format_sweep(corner, route, rows)))
+        misses = sum(len(sweep_misses(rows)) for rows in swept.values())
+        print(f"misses = {misses}")
+        return 0
 
     if arguments.estimate is not None:
         boosts = reset_boosts(Path(arguments.folder) / "settings")
@@ -633,10 +815,9 @@ def main(argv=None):
         plot_search(result["trace"], link, result["boost"], arguments.plot,
                     f"Threshold search, {arguments.route} route, typical model, boost {result['boost']}")
     if arguments.phase_plot:
-        fraction = rtl_setting("rx_regs", "FRACTION_RESET")
-        shift = rtl_setting("rx_phase", "CENTRE_SHIFT")
-        plot_phase(result, link, result["boost"], fraction, shift, arguments.phase_plot,
-                   f"Phase training, {arguments.route} route, typical model, boost {result['boost']}")
+        rule = rtl_rule()
+        plot_phase(result, link, result["boost"], rule["fraction"], rule["shift"], arguments.phase_plot,
+                   f"Phase training, {arguments.route} route, typical model, boost {result['boost']}", rule["round_up"])
     return 0 if result["ready"] and not flags and not result["phase_fail"] else 1
 
 

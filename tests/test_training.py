@@ -236,6 +236,9 @@ def test_phased_link_needs_both_fields():
 def test_phase_settings_come_from_the_rtl():
     assert training.rtl_setting("rx_regs", "FRACTION_RESET") in range(4)
     assert -8 <= training.rtl_setting("rx_phase", "CENTRE_SHIFT") <= 8
+    assert training.rtl_rule() == {"fraction": training.rtl_setting("rx_regs", "FRACTION_RESET"),
+                                   "shift": training.rtl_setting("rx_phase", "CENTRE_SHIFT"),
+                                   "round_up": bool(training.rtl_setting("rx_phase", "ROUND_UP"))}
     with pytest.raises(RuntimeError):
         training.rtl_setting("rx_phase", "NOT_A_SETTING")
 
@@ -245,15 +248,17 @@ def test_cyclic_runs_join_across_the_end():
     assert training.cyclic_runs([0, 1, 1, 0]) == [(1, 2)]
 
 
-def ideal_centre(heights, fraction):
-    """Centre, rounded down, of the widest cyclic run over the 32 codes against the largest coarse height."""
-    first, last = training.widest_run(heights[:32], fraction, max(heights[:32:training.COARSE_STEP]))
+def ideal_centre(heights, fraction, round_up=False):
+    """Centre of the widest cyclic run over the 32 codes against the largest of all 32 heights."""
+    first, last = training.widest_run(heights[:32], fraction, max(heights[:32]))
     length = (last - first) % 32 + 1
-    return (first + (length - 1) // 2) % 32, length
+    return (first + (length - 1 + int(round_up)) // 2) % 32, length
 
 
 @pytest.mark.parametrize("fraction", range(4))
 def test_phase_rule_finds_the_run_centre_of_smooth_eyes(fraction):
+    # On a smooth eye with one top the largest coarse height lies beside the top, so the two codes
+    # beside it find the top, and the run is every code that passes against it.
     random = numpy.random.default_rng(fraction)
     for _ in range(200):
         peak, spread, skew = random.uniform(0, 32), random.uniform(2, 9), random.uniform(0.5, 2)
@@ -264,11 +269,54 @@ def test_phase_rule_finds_the_run_centre_of_smooth_eyes(fraction):
             continue
         base = int(random.integers(64))
         trace = training.phase_visits(heights, fraction, base)
-        result = training.phase_rule(trace, fraction)
-        centre, length = ideal_centre(numpy.roll(heights, -base), fraction)
-        assert not result["fail"]
-        assert result["width"] == length
-        assert result["phase"] == (base + centre) % 64
+        assert training.COARSE + 2 <= len(trace) <= training.COARSE + 4
+        for round_up in (False, True):
+            result = training.phase_rule(trace, fraction, round_up=round_up)
+            centre, length = ideal_centre(numpy.roll(heights, -base), fraction, round_up)
+            assert not result["fail"]
+            assert result["width"] == length
+            assert result["phase"] == (base + centre) % 64
+
+
+def late_plateau(top):
+    """The long route's shape at tt: a top of 34 one code wide at code top with 27 beside it, and
+    a late plateau of 24 to 25 codes, 74 % of the top, six codes wide."""
+    heights = numpy.array([15, 15, 16, 17, 18, 19, 20, 22, 24, 25, 25, 25, 24, 24, 18, 11, 1, 0, 4, 0, 1, 0, 10, 27,
+                           34, 27, 22, 19, 17, 16, 15, 15])
+    return numpy.tile(numpy.roll(heights, top - 24), 2)
+
+
+@pytest.mark.parametrize("top", [23, 24])
+def test_phase_rule_finds_a_top_between_coarse_codes(top):
+    # Design review H1: a top on an odd code leaves the largest coarse height on a shoulder, and
+    # 7/8 of the shoulder lets the late plateau pass; the codes beside the shoulder find the top.
+    heights = late_plateau(top)
+    for base in range(64):
+        trace = training.phase_visits(heights, 3, base)
+        result = training.phase_rule(trace, 3)
+        assert (result["phase"] - top) % 32 == 0 and result["width"] == 1, f"from code {base}: {result}"
+        assert len(trace) == training.COARSE + 2, "the top and its run need no more codes"
+
+
+def test_phase_rule_takes_the_widest_run_against_the_top():
+    # Short route at ss with an offset: a one-code spike as tall as the flat top passes alone,
+    # and the flat top's run is the one kept.
+    heights = numpy.array([38, 26, 8, 8, 34, 24, 14, 8, 5, 4, 3, 4, 5, 6, 7, 9, 13, 16, 19, 21, 24, 26, 28, 30, 32,
+                           33, 34, 36, 37, 38, 38, 38])
+    heights = numpy.tile(heights, 2)
+    for base in range(0, 64, 4):
+        result = training.trained_code(heights, 3, base)
+        assert result["width"] > 4 and 26 <= (result["phase"] % 32) <= 31, f"from code {base}: {result}"
+
+
+def test_phase_rule_reuses_the_codes_beside_the_top():
+    # A run that ends on the largest coarse code takes its edge from the code beside it, unmeasured again.
+    heights = numpy.tile(numpy.array([0] * 10 + [20, 24, 30, 31, 32, 28, 18, 10] + [0] * 14), 2)
+    trace = training.phase_visits(heights, 3, 0)
+    codes = [code for code, _ in trace]
+    assert codes[training.COARSE:] == [13, 15, 11]
+    assert training.phase_rule(trace, 3) == {"phase": 13, "width": 4, "fail": False}
+    assert training.phase_rule(trace, 3, shift=1, round_up=True) == {"phase": 15, "width": 4, "fail": False}
 
 
 def test_phase_rule_fails_a_closed_eye_and_takes_the_largest_of_a_flat_one():
@@ -276,17 +324,25 @@ def test_phase_rule_fails_a_closed_eye_and_takes_the_largest_of_a_flat_one():
     assert len(closed) == training.COARSE and training.phase_rule(closed, 1)["fail"]
     heights = numpy.full(64, 20)
     heights[8::32] = 22
+    heights[11::32] = 23
     flat = training.phase_visits(heights, 1, base=4)
     assert training.phase_rule(flat, 1) == {"phase": 8, "width": 32, "fail": False}
     assert training.phase_rule(flat, 1, shift=-2)["phase"] == 6
+    heights[9::32] = 24
+    assert training.trained_code(heights, 1, base=4) == {"phase": 9, "width": 32, "fail": False}
 
 
 def test_phase_rule_refuses_a_trace_it_did_not_visit():
     heights = numpy.tile(numpy.array([0] * 12 + [20] * 8 + [0] * 12), 2)
     trace = training.phase_visits(heights, 1)
-    trace[training.COARSE][0] += 1
+    moved = [list(row) for row in trace]
+    moved[training.COARSE][0] += 1
     with pytest.raises(ValueError):
-        training.phase_rule(trace, 1)
+        training.phase_rule(moved, 1)
+    with pytest.raises(ValueError):
+        training.phase_rule(trace[:-1], 1)
+    with pytest.raises(ValueError):
+        training.phase_rule(trace + [trace[-1]], 1)
 
 
 def test_window_margins_wrap_by_one_unit_interval():
@@ -308,3 +364,8 @@ def test_eye_heights_follow_the_phase():
 def test_training_refuses_a_phase_code_out_of_range(tmp_path):
     with pytest.raises(ValueError):
         training.train(flat_link(), "long", tmp_path, phase=64)
+
+
+def test_training_refuses_a_rewrite_out_of_range(tmp_path):
+    with pytest.raises(ValueError, match="six bits"):
+        training.train(flat_link(), "long", tmp_path, rewrite=64)

@@ -25,14 +25,16 @@ module rx_phase (
     // Code steps, settling and the rule
     // ------------------------------------------------------------------------
     localparam logic        [5:0]  CODE_RESET   = 6'd0;
-    localparam logic signed [5:0]  CENTRE_SHIFT = 6'sd2;      // added to the run's centre, in codes
+    localparam logic signed [5:0]  CENTRE_SHIFT = 6'sd1;      // added to the run's centre, in codes
+    localparam logic        [0:0]  ROUND_UP     = 1'd1;       // a centre between two codes takes the later
     localparam logic        [6:0]  STEP_GAP     = 7'd8;       // cycles from one code step to the next
     localparam logic        [6:0]  QUIET        = 7'd64;      // cycles from the last step to a probe's start
     localparam logic        [5:0]  HEIGHT_MIN   = 6'd4;       // DAC codes of eye height, below which training fails
     localparam logic        [15:0] LIMIT        = 16'd65535;  // time-out, 65536 cycles
 
-    typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, BOUND, FIRST, RUN, PLACE, CENTRE, AIM, HOME} state_t;
-    typedef enum logic [1:0] {COARSE, LEFT, RIGHT} stage_t;
+    typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, NEAR, BOUND, FIRST, RUN, EDGES, PLACE, CENTRE, AIM,
+                              HOME} state_t;
+    typedef enum logic [2:0] {COARSE, BELOW, ABOVE, LEFT, RIGHT} stage_t;
 
     state_t      state;
     stage_t      stage;
@@ -54,8 +56,11 @@ module rx_phase (
     logic [5:0]  heights [16];
     logic [5:0]  largest;
     logic [3:0]  largest_index;
+    logic [4:0]  peak;
+    logic [5:0]  below, above;
     logic [8:0]  bound;
-    logic        passing;
+    logic        passing, below_passing, above_passing;
+    logic        left_known, right_known;
     logic [3:0]  run_start, best_start;
     logic [4:0]  run_length, best_length;
     logic        left_extra, right_extra;
@@ -91,9 +96,12 @@ module rx_phase (
     // ------------------------------------------------------------------------
     // Eye height and the pass level
     // ------------------------------------------------------------------------
-    // One comparator serves every pass decision: height holds the measured height at DECIDE and
-    // the stored coarse height under test in FIRST and RUN
-    assign passing = {height, 3'd0} >= bound;
+    // One comparator serves every pass decision on a coarse or edge code: height holds the measured
+    // height at DECIDE and the stored coarse height under test in FIRST and RUN. The two codes beside
+    // the largest coarse height keep their heights and have comparators of their own.
+    assign passing       = {height, 3'd0} >= bound;
+    assign below_passing = {below, 3'd0} >= bound;
+    assign above_passing = {above, 3'd0} >= bound;
 
     always_comb
         case (slicer)
@@ -108,8 +116,13 @@ module rx_phase (
     // Codes from the run's first to its last
     assign reach = {best_length[3:0], 1'b0} - 6'd2 + {5'd0, left_extra} + {5'd0, right_extra};
 
+    // A run's end code beyond the largest coarse height was measured beside it already
+    assign left_known  = best_start == largest_index;
+    assign right_known = best_start + best_length[3:0] - 4'd1 == largest_index;
+
     // ------------------------------------------------------------------------
-    // Sweep of 32 codes, two apart and then one edge code on each side
+    // Sweep of 32 codes two apart, the two codes beside the largest, and one edge
+    // code on each side of the widest run that was not measured yet
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -131,6 +144,9 @@ module rx_phase (
                 heights[visit] <= 6'd0;
             largest       <= 6'd0;
             largest_index <= 4'd0;
+            peak          <= 5'd0;
+            below         <= 6'd0;
+            above         <= 6'd0;
             bound         <= 9'd0;
             run_start     <= 4'd0;
             best_start    <= 4'd0;
@@ -157,7 +173,7 @@ module rx_phase (
                 state <= IDLE;
             end else if (start) begin
                 phase_fail <= 1'b0;
-                base       <= target;
+                base       <= code;
                 position   <= 5'd0;
                 index      <= 4'd0;
                 stage      <= COARSE;
@@ -223,12 +239,36 @@ module rx_phase (
                                 index    <= index + 4'd1;
                                 position <= position + 5'd2;
                                 if (index == 4'd15)
-                                    state <= BOUND;
+                                    state <= NEAR;
+                            end
+
+                            // The largest of the coarse height and the two beside it is the reference
+                            BELOW: begin
+                                below <= height;
+                                if (height > largest) begin
+                                    largest <= height;
+                                    peak    <= position;
+                                end
+                                stage    <= ABOVE;
+                                position <= {largest_index, 1'b0} + 5'd1;
+                            end
+                            ABOVE: begin
+                                above <= height;
+                                if (height > largest) begin
+                                    largest <= height;
+                                    peak    <= position;
+                                end
+                                state <= BOUND;
                             end
                             LEFT: begin
                                 left_extra <= passing;
-                                stage      <= RIGHT;
-                                position   <= {best_start + best_length[3:0], 1'b0} - 5'd1;
+                                if (right_known) begin
+                                    right_extra <= above_passing;
+                                    state       <= PLACE;
+                                end else begin
+                                    stage    <= RIGHT;
+                                    position <= {best_start + best_length[3:0], 1'b0} - 5'd1;
+                                end
                             end
                             default: begin
                                 right_extra <= passing;
@@ -236,6 +276,20 @@ module rx_phase (
                             end
                         endcase
                     end
+
+                    // With no coarse code of 4 DAC codes, training fails; else the codes beside the largest
+                    NEAR:
+                        if (largest < HEIGHT_MIN) begin
+                            state      <= HOME;
+                            phase_fail <= 1'b1;
+                            target     <= CODE_RESET;
+                            width      <= 6'd0;
+                        end else begin
+                            state    <= MOVE;
+                            stage    <= BELOW;
+                            peak     <= {largest_index, 1'b0};
+                            position <= {largest_index, 1'b0} - 5'd1;
+                        end
 
                     // Pass level as a multiple of the largest height over eight
                     BOUND: begin
@@ -247,18 +301,11 @@ module rx_phase (
                         endcase
                         index  <= 4'd0;
                         loaded <= 1'b0;
-                        if (largest < HEIGHT_MIN) begin
-                            state      <= HOME;
-                            phase_fail <= 1'b1;
-                            target     <= CODE_RESET;
-                            width      <= 6'd0;
-                        end else begin
-                            state <= FIRST;
-                        end
+                        state  <= FIRST;
                     end
 
                     // Lowest failing coarse code, one code every two cycles. With none, the code of
-                    // the largest height is taken and the run is the whole sweep.
+                    // the reference height is taken and the run is the whole sweep.
                     FIRST: begin
                         loaded <= !loaded;
                         if (!loaded) begin
@@ -272,7 +319,7 @@ module rx_phase (
                                 best_length <= 5'd0;
                             end else if (index == 4'd15) begin
                                 state    <= AIM;
-                                position <= {largest_index, 1'b0};
+                                position <= peak;
                                 width    <= 6'd32;
                             end
                         end
@@ -301,13 +348,32 @@ module rx_phase (
                             // The lap ends on the lowest failing code, the first failing one after index 15
                             if (index == 4'd15)
                                 wrapped <= 1'b1;
-                            if (!passing && wrapped) begin
-                                state    <= MOVE;
-                                stage    <= LEFT;
-                                position <= {best_start, 1'b0} - 5'd1;
-                            end
+                            if (!passing && wrapped)
+                                state <= EDGES;
                         end
                     end
+
+                    // With no passing coarse code the run is the reference's code alone. Else each end
+                    // code beyond the run is measured unless it is one of the two beside the largest.
+                    EDGES:
+                        if (best_length == 5'd0) begin
+                            state    <= AIM;
+                            position <= peak;
+                            width    <= 6'd1;
+                        end else if (!left_known) begin
+                            state    <= MOVE;
+                            stage    <= LEFT;
+                            position <= {best_start, 1'b0} - 5'd1;
+                        end else if (!right_known) begin
+                            left_extra <= below_passing;
+                            state      <= MOVE;
+                            stage      <= RIGHT;
+                            position   <= {best_start + best_length[3:0], 1'b0} - 5'd1;
+                        end else begin
+                            left_extra  <= below_passing;
+                            right_extra <= above_passing;
+                            state       <= PLACE;
+                        end
 
                     PLACE: begin
                         position <= {best_start, 1'b0} - {4'd0, left_extra};
@@ -315,7 +381,7 @@ module rx_phase (
                     end
 
                     CENTRE: begin
-                        position <= position + reach[5:1];
+                        position <= position + reach[5:1] + {4'd0, reach[0] & ROUND_UP};
                         width    <= reach + 6'd1;
                         state    <= AIM;
                     end

@@ -85,8 +85,9 @@ module rx_regs (
             start        <= 1'b0;
             research     <= 1'b0;
         end else begin
+            // Clearing manual trains the phase and searches again, because the written codes were not trained
             start    <= write_ctrl && reg_wdata[0];
-            research <= write_boost || (write_ctrl && reg_wdata[1] != route)
+            research <= write_boost || (write_ctrl && (reg_wdata[1] != route || (manual && !reg_wdata[3])))
                         || (write_tol && reg_wdata[9:8] != fraction);
             if (write_ctrl) begin
                 route       <= reg_wdata[1];

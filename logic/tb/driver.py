@@ -353,13 +353,29 @@ async def set_phase(dut, code, route=1):
     await write(dut, PHASE, code)
 
 
+async def rewrite_boost(dut, loop, value, limit=SEQUENCE_LIMIT):
+    """A BOOST write of value once the sequence is no longer busy, which trains the phase again from
+    the code it holds and searches again; returns the status a few cycles after the write and the
+    outcome once the sequence is no longer busy."""
+    await write(dut, BOOST, value)
+    await Timer(4 * PERIOD_NS, unit="ns")
+    status = status_fields(await read(dut, STATUS))
+    await wait_done(dut, loop, limit)
+    return status, await outcome(dut, loop)
+
+
 async def bring_up(dut, link, route=1, boost=None, tol=None, fraction=None, phase=None, position=None,
-                   limit=SEQUENCE_LIMIT, trace=False, upset=None, phase_only=False):
+                   limit=SEQUENCE_LIMIT, trace=False, upset=None, phase_only=False, rewrite=None):
     """Reset, the link loop and any register writes ahead of the search; returns the outcome.
 
     phase sets the code in manual mode, so the bring-up spends no cycles in phase training.
     phase_only returns as the search starts, for cases that test only the phase step.
+    rewrite writes BOOST with that value once the bring-up has ended, which trains the phase again
+    from the trained code and searches again; the outcome is then that of the second training,
+    with the first one's under "first" and the status just after the write under "rewritten".
     """
+    if phase_only and rewrite is not None:
+        raise ValueError("a rewrite needs the whole bring-up")
     await start(dut)
     loop = Loop(dut, link, position, trace, upset).start()
     if phase is not None:
@@ -382,7 +398,14 @@ async def bring_up(dut, link, route=1, boost=None, tol=None, fraction=None, phas
     else:
         await wait_done(dut, loop, limit)
     assert loop.unmodelled == 0, f"the logic drove a boost the link does not hold for {loop.unmodelled} cycles"
-    return loop, await outcome(dut, loop)
+    result = await outcome(dut, loop)
+    if rewrite is not None:
+        first = result
+        status, result = await rewrite_boost(dut, loop, rewrite, limit)
+        assert loop.unmodelled == 0, f"the logic drove a boost the link does not hold for {loop.unmodelled} cycles"
+        result["first"] = first
+        result["rewritten"] = status
+    return loop, result
 
 
 # ----------------------------------------------------------------------------

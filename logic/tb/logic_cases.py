@@ -14,12 +14,12 @@ from cocotb.triggers import FallingEdge, Timer
 
 import links
 from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS,
-                    PHASE, STATUS, STATUS_LOCK, TOL, Loop, binary_code, bring_up, check_rows, idle_inputs, level_rows,
-                    outcome, read, release, set_phase, signed, start, status_fields, unpack_codes, wait_done,
-                    wait_phase, write)
+                    PHASE, POLL, SEQUENCE_LIMIT, STATUS, STATUS_LOCK, TOL, Loop, binary_code, bring_up, check_rows,
+                    idle_inputs, level_rows, outcome, read, release, set_phase, signed, start, status_fields,
+                    unpack_codes, wait_done, wait_phase, write)
 from indar import lane, symbols
 from indar.training import (CODES, COARSE, FIELDS, HEIGHT_MIN, PATTERN, PERIOD_NS, SLICERS, TARGETS, UI, Link,
-                            eye_centres, expected_search, phase_rule, rtl_setting, search_counts, search_result,
+                            eye_centres, expected_search, phase_rule, rtl_rule, search_counts, search_result,
                             spanning_result, window_margins)
 
 CENTRE_LSB = 2              # trained code within this many codes of the eye centre
@@ -31,12 +31,16 @@ NOISY_SEED = 22
 UPSET = {-12: 0.03, 10: -0.03, 11: -0.03}   # input shift (V) at three codes of the middle eye
 SET_CODE = 0                # phase code of the cases that do not train the phase
 
-FRACTION = rtl_setting("rx_regs", "FRACTION_RESET")
-SHIFT = rtl_setting("rx_phase", "CENTRE_SHIFT")
+RULE = rtl_rule()
+FRACTION = RULE["fraction"]
 MARGIN = 20e-12             # s, trained instant inside each edge of the model's 1e-12 window
 PAD_PHASES = {"0": 0.0, "T/4 + T/256": 2 * UI * (1 / 4 + 1 / 256), "T/2 + T/128": 2 * UI * (1 / 2 + 1 / 128),
-              "3T/4 + 3T/256": 2 * UI * (3 / 4 + 3 / 256)}
+              "3T/4 + 3T/256": 2 * UI * (3 / 4 + 3 / 256), "27T/64": 2 * UI * 27 / 64, "T/4": 2 * UI / 4}
 PHASE_BUDGET = 1 << 17      # clk320 cycles allowed for the phase step
+PHASE_LIMIT = 65536         # cycles of rx_phase's own time-out
+MANUAL_PAD = 463.9e-12      # s, pad phase of the manual bring-up whose exit retrains (design review H4)
+MANUAL_CODE = 6
+CHECK_CYCLES = 2048         # cycles of PRBS words counted after a retraining
 
 RESET_RESULTS = {CTRL: CTRL_ROUTE | CTRL_PRBS, BOOST: (6 << 3) | 2, STATUS: 0, TOL: (FRACTION << 8) | 1, ERRORS: 0,
                  CHECKED: 0, PHASE: 0, **{CODE0 + slicer: 0 for slicer in range(SLICERS)}}
@@ -104,10 +108,11 @@ def assert_phase_trained(dut, name, link, result, window=None, fraction=FRACTION
         line += f", margins {early * 1e12:.1f} ps early and {late * 1e12:.1f} ps late"
     dut._log.info(line)
     assert not result["phase_fail"], "phase_fail is set"
-    rule = phase_rule(result["phase_trace"], fraction, SHIFT)
+    rule = phase_rule(result["phase_trace"], fraction, RULE["shift"], RULE["round_up"])
     assert (result["phase"], result["phase_width"]) == (rule["phase"], rule["width"]), \
         f"phase code {result['phase']} and width {result['phase_width']}, the rule gives {rule}"
-    assert result["phase_cycles"] <= PHASE_BUDGET, f"the phase step took {result['phase_cycles']} cycles"
+    assert result["phase_cycles"] <= min(PHASE_BUDGET, PHASE_LIMIT), f"the phase step took {result['phase_cycles']} cycles"
+    record(phase_cycles_max=max(figures.get("phase_cycles_max", 0), result["phase_cycles"]))
     if window is not None:
         assert min(early, late) >= MARGIN, f"the trained instant lies {min(early, late) * 1e12:.1f} ps inside the window"
 
@@ -230,6 +235,13 @@ async def phase_pad_three_quarters(dut):
 
 
 @cocotb.test()
+async def phase_pad_27_64(dut):
+    # Design review H1: from reset at this pad phase the top falls between two coarse codes, and
+    # the first rule trained on the previous symbol's late plateau.
+    await phase_from_pad(dut, "27T/64")
+
+
+@cocotb.test()
 async def phase_closed_everywhere(dut):
     link = links.phased(links.synthetic(-0.004))
     loop, result = await bring_up(dut, link, route=1)
@@ -270,16 +282,26 @@ async def phase_fraction_register(dut):
     assert_trained(result, eye_centres(link.at_phase(result["phase"]), result["boost"])[0])
 
 
+async def prbs_counts(dut, cycles):
+    """ERRORS, CHECKED and prbs_lock over the given cycles of the running link, from cleared counts."""
+    await write(dut, ERRORS, 0)
+    for _ in range(cycles):
+        await FallingEdge(dut.clk320)
+    return {"errors": await read(dut, ERRORS), "checked": await read(dut, CHECKED),
+            "lock": bool(await read(dut, STATUS) & STATUS_LOCK)}
+
+
 @cocotb.test()
 async def phase_manual(dut):
-    # A written code, no training, and an eye scan from the registers afterwards
-    link = typical("long", phased=True)
-    early, late = window_of("long")
-    middle = 0.5 * (early + late)
-    code = min(range(CODES), key=lambda code: abs((link.instants[code] - middle + UI / 2) % UI - UI / 2))
+    # A written code, no training, and an eye scan from the registers afterwards. Clearing manual
+    # then trains the phase and searches again with ready low (design review H4: the first logic
+    # walked to code 0, 81 ps before the window, with ready high), and the link it leaves makes no
+    # wrong decision.
+    link = typical("long", phased=True, pad=MANUAL_PAD)
+    code = MANUAL_CODE
     loop, result = await bring_up(dut, link, route=1, phase=code)
     centres = eye_centres(link.at_phase(code), result["boost"])[0]
-    report(dut, f"manual phase code {code}", result, centres)
+    report(dut, f"manual phase code {code} at pad phase {MANUAL_PAD * 1e12:.1f} ps", result, centres)
     assert result["phase"] == code, f"phase code {result['phase']}, written {code}"
     assert not result["phase_trace"], "the phase was measured in manual mode"
     assert result["phase_cycles"] < 200, f"the phase step took {result['phase_cycles']} cycles in manual mode"
@@ -294,13 +316,31 @@ async def phase_manual(dut):
     assert (await read(dut, PHASE)) & 0x3F == scan, "the code did not walk to the written one"
     assert driven[1] == 0x20 and driven[0] == result["codes"][0], f"codes {driven} after a CODE1 write"
     assert len(loop.steps) - walked == 5, f"{len(loop.steps) - walked} steps to a code five away"
+
+    steps = len(loop.phase_steps)
     await write(dut, CTRL, CTRL_ROUTE | CTRL_PRBS)
-    for _ in range(32 * 8 + 8):
-        await FallingEdge(dut.clk320)
+    await Timer(4 * PERIOD_NS, unit="ns")
+    status = status_fields(await read(dut, STATUS))
+    assert not status["ready"] and status["busy"], "clearing manual left ready high or started no training"
+    end = loop.cycles + SEQUENCE_LIMIT
+    while loop.cycles < end:
+        await Timer(POLL * PERIOD_NS, unit="ns")
+        status = status_fields(await read(dut, STATUS))
+        if not status["busy"]:
+            break
+        assert not status["ready"], "ready rose while the sequence was still busy"
+    trained = await outcome(dut, loop)
+    assert len(loop.phase_steps) == steps + 1, "clearing manual ran no phase step"
+    centres = eye_centres(link.at_phase(trained["phase"]), trained["boost"])[0]
+    report(dut, "after manual was cleared", trained, centres)
+    assert_phase_trained(dut, "phase after manual was cleared", link, trained, window_of("long"))
+    assert_trained(trained, centres)
+    counts = await prbs_counts(dut, CHECK_CYCLES)
     loop.stop()
-    assert not loop.phase_trace, "the phase was measured in manual mode"
-    assert binary_code(dut.phase.value.to_unsigned()) == 0, "out of manual the code did not return to its reset value"
-    assert unpack_codes(dut.codes.value.to_unsigned()) == result["codes"], "out of manual the trained codes are not driven"
+    dut._log.info(f"after manual was cleared: {counts['errors']} PRBS errors in {counts['checked']} words, "
+                  f"lock {counts['lock']}")
+    assert counts["lock"] and counts["checked"] >= CHECK_CYCLES // 4 - 8 and counts["errors"] == 0, \
+        f"with ready high the checker counted {counts['errors']} errors in {counts['checked']} words, lock {counts['lock']}"
 
 
 # ----------------------------------------------------------------------------
@@ -382,28 +422,25 @@ async def separated_runs(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def boost_write_after_ready(dut):
-    # Both bring-ups train the phase, the second on the boost written after ready.
-    link = typical("long", phased=True)
-    loop, first = await bring_up(dut, link, route=1)
+    # Design review H1: at pad phase T/4 a BOOST write after ready retrains from the trained code,
+    # whose sweep starts one code after the top. BOOST is written with its own setting, so the
+    # second training sees the same eye and window, and both must lie inside it.
+    link = typical("long", phased=True, pad=PAD_PHASES["T/4"])
+    setting = RESET_RESULTS[BOOST]
+    loop, second = await bring_up(dut, link, route=1, rewrite=setting)
+    loop.stop()
+    first = second["first"]
     assert first["ready"], "the first search did not end in ready"
     assert_phase_trained(dut, f"phase at boost {first['boost']}", link, first, window_of("long"))
-    trained = link.at_phase(first["phase"])
-    others = [boost for boost in link.waveform if boost != first["boost"]]
-    assert others, "the case file holds a waveform at no other boost"
-    boost = max(others, key=lambda setting: eye_centres(trained, setting)[1].min())
-    short_setting = (await read(dut, BOOST)) & 7
-    await write(dut, BOOST, (boost << 3) | short_setting)
-    await Timer(4 * PERIOD_NS, unit="ns")
-    status = status_fields(await read(dut, STATUS))
+    status = second["rewritten"]
     assert not status["ready"] and status["busy"], "ready stayed high or no search started after the write"
-    await wait_done(dut, loop)
-    second = await outcome(dut, loop)
-    loop.stop()
-    centres = eye_centres(link.at_phase(second["phase"]), boost)[0]
-    report(dut, f"boost {first['boost']} to {boost}", second, centres)
-    assert second["boost"] == boost, f"boost output {second['boost']}, written {boost}"
     assert len(loop.phase_steps) == 2, f"{len(loop.phase_steps)} phase steps ran, not 2"
-    assert_phase_trained(dut, f"phase at boost {boost}", link, second)
+    assert second["phase_trace"][0][0] == first["phase"], \
+        f"the retraining swept from code {second['phase_trace'][0][0]}, not from the trained code {first['phase']}"
+    centres = eye_centres(link.at_phase(second["phase"]), second["boost"])[0]
+    report(dut, f"BOOST {setting:#x} written again", second, centres)
+    assert second["boost"] == setting >> 3, f"boost output {second['boost']}, written {setting >> 3}"
+    assert_phase_trained(dut, "phase after the BOOST write", link, second, window_of("long"))
     assert_trained(second, centres)
 
 
@@ -416,11 +453,15 @@ async def tolerance_register(dut):
         value = await read(dut, TOL)
         assert value == expected | (written & 0x300), f"TOL wrote {written:#x}, read {value:#x}"
 
+    # A long setting other than reset's drives the boost pins and the search sees that eye
+    boost = 3
     await set_phase(dut, SET_CODE)
+    await write(dut, BOOST, (boost << 3) | (RESET_RESULTS[BOOST] & 7))
     loop = Loop(dut, link).start()
     await wait_done(dut, loop)
     result = await outcome(dut, loop)
     loop.stop()
+    assert result["boost"] == boost, f"boost output {result['boost']} after BOOST.long was written with {boost}"
     calibration = [calibration_code(link, slicer) for slicer in range(SLICERS)]
     wide, flags = expected_search(link, result["boost"], 31, calibration)
     narrow = expected_search(link, result["boost"], 1, calibration)[0]
@@ -484,7 +525,7 @@ async def step_timeouts(dut):
     dut._log.info(f"step time-outs: calibration {phasing - calibrating} cycles, phase step {searching - phasing}, "
                   f"search ended by cycle {ended - searching}")
     assert phasing - calibrating == 3072, f"calibration ran {phasing - calibrating} cycles, its time-out is 3072"
-    assert 65536 <= searching - phasing <= 65536 + 8, f"the phase step ran {searching - phasing} cycles"
+    assert PHASE_LIMIT <= searching - phasing <= PHASE_LIMIT + 8, f"the phase step ran {searching - phasing} cycles"
     assert 45056 <= ended - searching <= 45056 + 2 * 64, f"the search ended {ended - searching} cycles after it began"
     assert fields["phase_fail"] and phase & 0x3F == 0, "the phase time-out left phase_fail clear or the code moved"
     assert not fields["ready"], "ready is high after a time-out"

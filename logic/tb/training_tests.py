@@ -11,7 +11,7 @@ from indar.training import Link
 async def train(dut):
     case = case_data()
     link = Link.from_dict(case["link"])
-    keys = ("boost", "tol", "fraction", "phase", "position", "limit", "trace")
+    keys = ("boost", "tol", "fraction", "phase", "position", "limit", "trace", "rewrite")
     settings = {key: case[key] for key in keys if key in case}
     loop, result = await bring_up(dut, link, route=case["route"], **settings)
     loop.stop()
