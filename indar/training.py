@@ -286,12 +286,13 @@ def eye_heights(link, boost, tol=1, active=None):
     sampled levels serve as they are.
     """
     active = range(SLICERS) if active is None else active
-    values = numpy.stack([link.sampled(boost, code) for code in range(CODES)])
+    values = numpy.sort(numpy.stack([link.sampled(boost, code) for code in range(CODES)]), axis=1)
     codes = numpy.arange(-128, 128)
     heights = numpy.full(CODES, HEIGHT_MAX + 1)
     for slicer in active:
         threshold = link.dac_offset[slicer] + codes * link.lsb[slicer] - link.slicer_offset[slicer]
-        counts = 2 * (values[:, None, :] > threshold[None, :, None]).sum(axis=2)
+        # ones above each threshold, as search_counts gives them, from each code's sorted inputs
+        counts = 2 * (PATTERN - numpy.stack([numpy.searchsorted(row, threshold, side="right") for row in values]))
         plateau = numpy.count_nonzero(numpy.abs(counts - TARGETS[slicer % 3]) <= tol, axis=1)
         heights = numpy.minimum(heights, plateau)
     return numpy.minimum(heights, HEIGHT_MAX)
