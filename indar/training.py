@@ -317,36 +317,67 @@ def cyclic_runs(passes):
     return runs
 
 
+def run_tops(coarse, fraction):
+    """Coarse indices of the tops of the two runs with the largest tops, the larger first.
+
+    The runs are those of coarse heights that pass against the largest coarse height, taken
+    cyclically from the one after the lowest failing index; a run's top is its first largest
+    height in that order, and on a tie between runs the earlier run comes first. With every index
+    passing, the one run's top is the first largest height.
+    """
+    largest = max(coarse)
+    passes = [passing(height, largest, fraction) for height in coarse]
+    if all(passes):
+        return [coarse.index(largest)]
+    first, second = None, None
+    for start, length in cyclic_runs(passes):
+        top = start
+        for step in range(1, length):
+            index = (start + step) % len(coarse)
+            if coarse[index] > coarse[top]:
+                top = index
+        if first is None:
+            first = top
+        elif coarse[top] > coarse[first]:
+            first, second = top, first
+        elif second is None or coarse[top] > coarse[second]:
+            second = top
+    return [first] + ([] if second is None else [second])
+
+
 def _phase_steps(measure, fraction, round_up=False):
     """The phase rule, with measure(position) giving the eye height at a position of the sweep.
 
     Positions count codes from the sweep's first code, modulo the 32 codes of one UI, and measure
     is called in the order in which the logic visits them:
       1. sixteen coarse positions two apart, 0 to 30;
-      2. the two positions beside the first largest coarse height, below and then above it; the
-         largest of the three (the coarse one on a tie, then the one below) is the reference;
+      2. the two positions beside the top of each of the two runs with the largest tops (run_tops:
+         runs of coarse heights that pass against the largest coarse height), below and then
+         above the first top, then the second's; the largest of the coarse heights and these (the
+         first largest coarse height on a tie, then the earlier position) is the reference;
       3. the widest run of coarse positions that pass against the reference, taken cyclically from
          the one after the lowest failing position, the first on a tie, and one position beyond
-         each of its ends, left and then right, unless that position is one of step 2's, whose
-         height is kept.
-    A code passes when eight times its height is at least FRACTIONS[fraction] times the reference.
-    The run's ends move out by the edge positions that pass, and the trained position is the run's
-    centre, rounded down, or up with round_up. With no passing coarse position the run is the
-    reference's position alone, and when every coarse position passes it is the whole sweep, at
-    the reference's position.
+         each of its ends, left and then right, unless that position is one of step 2's (the run
+         starts or ends on a top), whose height is kept.
+    A code passes when eight times its height is at least FRACTIONS[fraction] times the largest
+    height it is judged against. The run's ends move out by the edge positions that pass, and the
+    trained position is the run's centre, rounded down, or up with round_up. With no coarse
+    position passing against the reference, the run is the reference's position alone, and when
+    every coarse position passes it is the whole sweep, at the reference's position.
     Returns (position, width, fail), the position modulo the sweep.
     """
     coarse = [measure(COARSE_STEP * index) for index in range(COARSE)]
     largest = max(coarse)
     if largest < HEIGHT_MIN:
         return 0, 0, True
-    top = coarse.index(largest)
-    below, above = measure(COARSE_STEP * top - 1), measure(COARSE_STEP * top + 1)
-    reference, peak = largest, COARSE_STEP * top
-    if below > reference:
-        reference, peak = below, COARSE_STEP * top - 1
-    if above > reference:
-        reference, peak = above, COARSE_STEP * top + 1
+    tops = run_tops(coarse, fraction)
+    reference, peak = largest, COARSE_STEP * coarse.index(largest)
+    beside = {}
+    for top in tops:
+        for side, position in (("below", COARSE_STEP * top - 1), ("above", COARSE_STEP * top + 1)):
+            beside[top, side] = measure(position)
+            if beside[top, side] > reference:
+                reference, peak = beside[top, side], position
     passes = [passing(height, reference, fraction) for height in coarse]
     if all(passes):
         return peak % SWEEP, SWEEP, False
@@ -354,19 +385,19 @@ def _phase_steps(measure, fraction, round_up=False):
         return peak % SWEEP, 1, False
     start, length = max(cyclic_runs(passes), key=lambda run: run[1])
     end = (start + length - 1) % COARSE
-    left = below if start == top else measure(COARSE_STEP * start - 1)
-    right = above if end == top else measure(COARSE_STEP * end + 1)
-    first = COARSE_STEP * start - int(passing(left, reference, fraction))
-    reach = COARSE_STEP * (length - 1) + int(passing(left, reference, fraction)) + int(passing(right, reference, fraction))
-    return (first + (reach + int(round_up)) // 2) % SWEEP, reach + 1, False
+    left = beside[start, "below"] if start in tops else measure(COARSE_STEP * start - 1)
+    right = beside[end, "above"] if end in tops else measure(COARSE_STEP * end + 1)
+    left, right = int(passing(left, reference, fraction)), int(passing(right, reference, fraction))
+    reach = COARSE_STEP * (length - 1) + left + right
+    return (COARSE_STEP * start - left + (reach + int(round_up)) // 2) % SWEEP, reach + 1, False
 
 
 def phase_rule(trace, fraction, shift=0, round_up=False):
     """Code, run width and failure that phase training sets from the eye heights it measured.
 
     trace holds rows [code, height] in visiting order, as _phase_steps describes: sixteen coarse
-    codes two apart from the first, the two codes beside the largest coarse height, and one code
-    beyond each end of the widest run where that code was not measured yet. The trained code is
+    codes two apart from the first, the two codes beside the top of each of the two highest runs,
+    and one code beyond each end of the widest run where that code was not measured yet. The trained code is
     the first code plus the position of _phase_steps plus shift, modulo the 64 codes.
     """
     if len(trace) < COARSE:

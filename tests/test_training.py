@@ -295,7 +295,22 @@ def test_phase_rule_finds_a_top_between_coarse_codes(top):
         trace = training.phase_visits(heights, 3, base)
         result = training.phase_rule(trace, 3)
         assert (result["phase"] - top) % 32 == 0 and result["width"] == 1, f"from code {base}: {result}"
-        assert len(trace) == training.COARSE + 2, "the top and its run need no more codes"
+        # On a coarse code the top alone passes 7/8 of it; between two, the plateau's run does too,
+        # and the codes beside both runs' tops are measured, the top's run needing no edge code.
+        assert len(trace) == training.COARSE + (4 if (top - base) % 2 else 2), f"from code {base}: {trace}"
+
+
+def test_phase_rule_finds_the_top_when_the_plateau_passes_its_shoulder():
+    # The typical long route at pad phase 402.8 ps with one code of measurement error: the top (35)
+    # lies between coarse codes, its larger shoulder (26) is lower than the plateau's largest coarse
+    # height (27), and the codes beside the plateau's top alone would find no top.
+    heights = numpy.tile(numpy.array([4, 0, 1, 2, 24, 35, 26, 22, 19, 17, 15, 15, 15, 15, 16, 15, 16, 16, 17, 17, 19,
+                                      19, 22, 21, 24, 24, 27, 25, 19, 15, 7, 0]), 2)
+    coarse = [heights[(4 + 2 * index) % 64] for index in range(training.COARSE)]
+    assert training.run_tops(coarse, 3) == [11, 1], "the plateau's top and the shoulder head their runs"
+    for base in range(0, 64, 2):
+        result = training.trained_code(heights, 3, base, shift=1, round_up=True)
+        assert result["phase"] % 32 == 6 and result["width"] == 1, f"from code {base}: {result}"
 
 
 def test_phase_rule_takes_the_widest_run_against_the_top():

@@ -32,9 +32,9 @@ module rx_phase (
     localparam logic        [5:0]  HEIGHT_MIN   = 6'd4;       // DAC codes of eye height, below which training fails
     localparam logic        [15:0] LIMIT        = 16'd65535;  // time-out, 65536 cycles
 
-    typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, NEAR, BOUND, FIRST, RUN, EDGES, PLACE, CENTRE, AIM,
+    typedef enum logic [3:0] {IDLE, MOVE, PROBE, SCAN, DECIDE, BOUND, FIRST, RUN, NEXT, EDGES, PLACE, CENTRE, AIM,
                               HOME} state_t;
-    typedef enum logic [2:0] {COARSE, BELOW, ABOVE, LEFT, RIGHT} stage_t;
+    typedef enum logic [1:0] {COARSE, BESIDE, LEFT, RIGHT} stage_t;
 
     state_t      state;
     stage_t      stage;
@@ -54,15 +54,25 @@ module rx_phase (
     logic        loaded, measured, wrapped;
     logic [5:0]  slicer_width;
     logic [5:0]  heights [16];
-    logic [5:0]  largest;
+    logic [5:0]  largest;               // largest coarse height, then the reference
     logic [3:0]  largest_index;
-    logic [4:0]  peak;
-    logic [5:0]  below, above;
+    logic [4:0]  peak;                  // the reference's position
+    logic        final_lap;             // the lap over the coarse heights against the reference
     logic [8:0]  bound;
-    logic        passing, below_passing, above_passing;
-    logic        left_known, right_known;
-    logic [3:0]  run_start, best_start;
+    logic        passing;
+    logic [3:0]  run_start, best_start, best_end;
     logic [4:0]  run_length, best_length;
+    logic [3:0]  run_top;
+    logic [5:0]  run_height;
+    logic [1:0]  tops;                  // runs whose tops are kept, 0 to 2
+    logic [3:0]  top_index [2];
+    logic [5:0]  top_height [2];
+    logic [5:0]  below [2];
+    logic [5:0]  above [2];
+    logic [1:0]  side;                  // next code beside a top: below and above the first, then the second's
+    logic        left_known, right_known, left_slot, right_slot;
+    logic [5:0]  left_height, right_height;
+    logic        left_passing, right_passing;
     logic        left_extra, right_extra;
     logic [5:0]  reach;
 
@@ -97,11 +107,9 @@ module rx_phase (
     // Eye height and the pass level
     // ------------------------------------------------------------------------
     // One comparator serves every pass decision on a coarse or edge code: height holds the measured
-    // height at DECIDE and the stored coarse height under test in FIRST and RUN. The two codes beside
-    // the largest coarse height keep their heights and have comparators of their own.
-    assign passing       = {height, 3'd0} >= bound;
-    assign below_passing = {below, 3'd0} >= bound;
-    assign above_passing = {above, 3'd0} >= bound;
+    // height at DECIDE and the stored coarse height under test in FIRST and RUN. The codes beside the
+    // tops keep their heights, and the two that may end the run have comparators of their own.
+    assign passing = {height, 3'd0} >= bound;
 
     always_comb
         case (slicer)
@@ -114,15 +122,22 @@ module rx_phase (
         endcase
 
     // Codes from the run's first to its last
-    assign reach = {best_length[3:0], 1'b0} - 6'd2 + {5'd0, left_extra} + {5'd0, right_extra};
+    assign best_end = best_start + best_length[3:0] - 4'd1;
+    assign reach    = {best_length[3:0], 1'b0} - 6'd2 + {5'd0, left_extra} + {5'd0, right_extra};
 
-    // A run's end code beyond the largest coarse height was measured beside it already
-    assign left_known  = best_start == largest_index;
-    assign right_known = best_start + best_length[3:0] - 4'd1 == largest_index;
+    // A run that starts or ends on a top takes its edge code's height from the code beside that top
+    assign left_slot     = best_start != top_index[0];
+    assign right_slot    = best_end != top_index[0];
+    assign left_known    = !left_slot || (tops == 2'd2 && best_start == top_index[1]);
+    assign right_known   = !right_slot || (tops == 2'd2 && best_end == top_index[1]);
+    assign left_height   = below[left_slot];
+    assign right_height  = above[right_slot];
+    assign left_passing  = {left_height, 3'd0} >= bound;
+    assign right_passing = {right_height, 3'd0} >= bound;
 
     // ------------------------------------------------------------------------
-    // Sweep of 32 codes two apart, the two codes beside the largest, and one edge
-    // code on each side of the widest run that was not measured yet
+    // Sweep of 32 codes two apart, the codes beside the tops of the two highest runs,
+    // and one edge code on each side of the widest run that was not measured yet
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -145,13 +160,22 @@ module rx_phase (
             largest       <= 6'd0;
             largest_index <= 4'd0;
             peak          <= 5'd0;
-            below         <= 6'd0;
-            above         <= 6'd0;
+            final_lap     <= 1'b0;
             bound         <= 9'd0;
             run_start     <= 4'd0;
             best_start    <= 4'd0;
             run_length    <= 5'd0;
             best_length   <= 5'd0;
+            run_top       <= 4'd0;
+            run_height    <= 6'd0;
+            tops          <= 2'd0;
+            for (int top = 0; top < 2; top++) begin
+                top_index[top]  <= 4'd0;
+                top_height[top] <= 6'd0;
+                below[top]      <= 6'd0;
+                above[top]      <= 6'd0;
+            end
+            side          <= 2'd0;
             left_extra    <= 1'b0;
             right_extra   <= 1'b0;
             width         <= 6'd0;
@@ -178,6 +202,7 @@ module rx_phase (
                 index      <= 4'd0;
                 stage      <= COARSE;
                 largest    <= 6'd0;
+                final_lap  <= 1'b0;
                 if (manual)
                     state <= HOME;
                 else
@@ -239,37 +264,39 @@ module rx_phase (
                                 index    <= index + 4'd1;
                                 position <= position + 5'd2;
                                 if (index == 4'd15)
-                                    state <= NEAR;
+                                    state <= BOUND;
                             end
 
-                            // The largest of the coarse height and the two beside it is the reference
-                            BELOW: begin
-                                below <= height;
+                            // The largest of the coarse heights and the codes beside the tops is the reference
+                            BESIDE: begin
+                                if (side[0])
+                                    above[side[1]] <= height;
+                                else
+                                    below[side[1]] <= height;
                                 if (height > largest) begin
                                     largest <= height;
                                     peak    <= position;
                                 end
-                                stage    <= ABOVE;
-                                position <= {largest_index, 1'b0} + 5'd1;
-                            end
-                            ABOVE: begin
-                                above <= height;
-                                if (height > largest) begin
-                                    largest <= height;
-                                    peak    <= position;
+                                side <= side + 2'd1;
+                                if (side == 2'd3 || (side == 2'd1 && tops != 2'd2)) begin
+                                    state     <= BOUND;
+                                    final_lap <= 1'b1;
+                                end else begin
+                                    state <= NEXT;
                                 end
-                                state <= BOUND;
                             end
+
                             LEFT: begin
                                 left_extra <= passing;
                                 if (right_known) begin
-                                    right_extra <= above_passing;
+                                    right_extra <= right_passing;
                                     state       <= PLACE;
                                 end else begin
                                     stage    <= RIGHT;
-                                    position <= {best_start + best_length[3:0], 1'b0} - 5'd1;
+                                    position <= {best_end, 1'b0} + 5'd1;
                                 end
                             end
+
                             default: begin
                                 right_extra <= passing;
                                 state       <= PLACE;
@@ -277,21 +304,8 @@ module rx_phase (
                         endcase
                     end
 
-                    // With no coarse code of 4 DAC codes, training fails; else the codes beside the largest
-                    NEAR:
-                        if (largest < HEIGHT_MIN) begin
-                            state      <= HOME;
-                            phase_fail <= 1'b1;
-                            target     <= CODE_RESET;
-                            width      <= 6'd0;
-                        end else begin
-                            state    <= MOVE;
-                            stage    <= BELOW;
-                            peak     <= {largest_index, 1'b0};
-                            position <= {largest_index, 1'b0} - 5'd1;
-                        end
-
-                    // Pass level as a multiple of the largest height over eight
+                    // Pass level as a multiple of the largest height over eight; with no coarse code of
+                    // 4 DAC codes, training fails
                     BOUND: begin
                         case (fraction)
                             2'd0:    bound <= {2'd0, largest, 1'b0};
@@ -301,11 +315,21 @@ module rx_phase (
                         endcase
                         index  <= 4'd0;
                         loaded <= 1'b0;
-                        state  <= FIRST;
+                        if (!final_lap)
+                            peak <= {largest_index, 1'b0};
+                        if (largest < HEIGHT_MIN) begin
+                            state      <= HOME;
+                            phase_fail <= 1'b1;
+                            target     <= CODE_RESET;
+                            width      <= 6'd0;
+                        end else begin
+                            state <= FIRST;
+                        end
                     end
 
-                    // Lowest failing coarse code, one code every two cycles. With none, the code of
-                    // the reference height is taken and the run is the whole sweep.
+                    // Lowest failing coarse code, one code every two cycles. With none, the first lap has
+                    // one run, topped by the largest coarse height, and the final lap's run is the whole
+                    // sweep at the reference's code.
                     FIRST: begin
                         loaded <= !loaded;
                         if (!loaded) begin
@@ -317,16 +341,27 @@ module rx_phase (
                                 wrapped     <= index == 4'd15;
                                 run_length  <= 5'd0;
                                 best_length <= 5'd0;
+                                if (!final_lap)
+                                    tops <= 2'd0;
                             end else if (index == 4'd15) begin
-                                state    <= AIM;
-                                position <= peak;
-                                width    <= 6'd32;
+                                if (final_lap) begin
+                                    state    <= AIM;
+                                    position <= peak;
+                                    width    <= 6'd32;
+                                end else begin
+                                    state        <= NEXT;
+                                    tops         <= 2'd1;
+                                    top_index[0] <= largest_index;
+                                    side         <= 2'd0;
+                                end
                             end
                         end
                     end
 
-                    // Widest run of passing coarse codes, taken cyclically from the one after the
-                    // lowest failing code, the first on a tie
+                    // Runs of passing coarse codes, taken cyclically from the one after the lowest failing
+                    // code. The first lap keeps the tops of the two runs with the largest tops (each run's
+                    // first largest height, the earlier run on a tie), the final lap the widest run, the
+                    // first on a tie.
                     RUN: begin
                         loaded <= !loaded;
                         if (!loaded) begin
@@ -341,20 +376,53 @@ module rx_phase (
                                     best_length <= run_length + 5'd1;
                                     best_start  <= (run_length == 5'd0) ? index : run_start;
                                 end
+                                if (run_length == 5'd0 || height > run_height) begin
+                                    run_top    <= index;
+                                    run_height <= height;
+                                end
                             end else begin
                                 run_length <= 5'd0;
+                                if (!final_lap && run_length != 5'd0) begin
+                                    if (tops == 2'd0) begin
+                                        top_index[0]  <= run_top;
+                                        top_height[0] <= run_height;
+                                        tops          <= 2'd1;
+                                    end else if (run_height > top_height[0]) begin
+                                        top_index[0]  <= run_top;
+                                        top_height[0] <= run_height;
+                                        top_index[1]  <= top_index[0];
+                                        top_height[1] <= top_height[0];
+                                        tops          <= 2'd2;
+                                    end else if (tops == 2'd1 || run_height > top_height[1]) begin
+                                        top_index[1]  <= run_top;
+                                        top_height[1] <= run_height;
+                                        tops          <= 2'd2;
+                                    end
+                                end
                             end
 
                             // The lap ends on the lowest failing code, the first failing one after index 15
                             if (index == 4'd15)
                                 wrapped <= 1'b1;
-                            if (!passing && wrapped)
-                                state <= EDGES;
+                            if (!passing && wrapped) begin
+                                side <= 2'd0;
+                                if (final_lap)
+                                    state <= EDGES;
+                                else
+                                    state <= NEXT;
+                            end
                         end
                     end
 
+                    // The next code beside a top: below the first top, above it, then the second's
+                    NEXT: begin
+                        state    <= MOVE;
+                        stage    <= BESIDE;
+                        position <= {top_index[side[1]], 1'b0} + (side[0] ? 5'd1 : 5'd31);
+                    end
+
                     // With no passing coarse code the run is the reference's code alone. Else each end
-                    // code beyond the run is measured unless it is one of the two beside the largest.
+                    // code beyond the run is measured unless it lies beside a top.
                     EDGES:
                         if (best_length == 5'd0) begin
                             state    <= AIM;
@@ -365,13 +433,13 @@ module rx_phase (
                             stage    <= LEFT;
                             position <= {best_start, 1'b0} - 5'd1;
                         end else if (!right_known) begin
-                            left_extra <= below_passing;
+                            left_extra <= left_passing;
                             state      <= MOVE;
                             stage      <= RIGHT;
-                            position   <= {best_start + best_length[3:0], 1'b0} - 5'd1;
+                            position   <= {best_end, 1'b0} + 5'd1;
                         end else begin
-                            left_extra  <= below_passing;
-                            right_extra <= above_passing;
+                            left_extra  <= left_passing;
+                            right_extra <= right_passing;
                             state       <= PLACE;
                         end
 
