@@ -6,10 +6,23 @@ JOBS       ?= 2
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_SHORT := lane-short-tt lane-short-ss lane-short-ff
 RTL        := $(addprefix logic/rtl/,rx_decode.sv rx_gearbox.sv rx_prbs.sv rx_cal.sv rx_phase.sv rx_seq.sv rx_regs.sv rx_logic.sv)
+PACKAGES   := numpy scipy scikit-rf matplotlib cocotb pytest
+MODULES    := numpy scipy skrf matplotlib cocotb pytest
 
-.PHONY: all layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot phase-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
+# signoff holds a bench's output in its log until the bench ends, so the lane
+# also writes its stage lines to the stderr of the recipe's shell
+STAGES     := INDAR_STAGES=/proc/$$$$/fd/2
+
+.PHONY: all python-packages layout layout-plot channels lane lane-long-tt lane-short $(LANE_SHORT) model bathtub logic-case training-plot phase-plot mismatch-ss lint logic flow crossed test pytest signoff pending clean
 
 all: channels
+
+# Python packages from PyPI, installed only when one of them is missing
+python-packages:
+	@$(PYTHON) -c 'import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))' $(MODULES) \
+		|| PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q $(PACKAGES)
+
+channels: python-packages
 
 # clock receiver layout, build/gds/clkrx.gds
 layout:
@@ -27,14 +40,14 @@ channels:
 lane: lane-long-tt lane-short-tt
 	$(PYTHON) -m indar.lane --corner tt --eye-plot doc/lane_eye_tt.png --runs build/lane/tt/spec/lane/tt build/lane_short/tt/spec/lane_short/tt
 
-lane-long-tt: channels layout
-	signoff sim signoff/indar.toml lane --corner tt --out build/lane/tt
+lane-long-tt: python-packages channels layout
+	$(STAGES) signoff sim signoff/indar.toml lane --corner tt --out build/lane/tt
 
 # short-route lane at every corner, outside CI (make -j 2 lane-short)
 lane-short: $(LANE_SHORT)
 
-$(LANE_SHORT): lane-short-%: channels layout
-	signoff sim signoff/indar.toml lane_short --corner $* --out build/lane_short/$*
+$(LANE_SHORT): lane-short-%: python-packages channels layout
+	$(STAGES) signoff sim signoff/indar.toml lane_short --corner $* --out build/lane_short/$*
 
 model: channels
 	$(PYTHON) -m indar.model_bench --corner tt --folder build/model/tt
@@ -88,10 +101,10 @@ flow:
 	$(PYTHON) -m indar.flow_bench --folder build/flow
 
 # shortest bench of each block at the crossed corners, outside CI
-crossed: channels
+crossed: python-packages channels
 	$(PYTHON) -m indar.crossed --folder build/crossed --jobs $(JOBS)
 
-pytest: channels
+pytest: python-packages channels
 	$(PYTHON) -m pytest -q tests
 
 signoff: channels layout
@@ -100,7 +113,7 @@ signoff: channels layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: lint pytest signoff pending
+test: python-packages lint pytest signoff pending
 
 clean:
 	rm -rf build

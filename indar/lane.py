@@ -2,7 +2,9 @@
 # lane.py : transistor lane run on the codes trained on the model
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -810,7 +812,27 @@ def pattern_shares(targets, centres, dac):
     return model.kicked(targets[None, :] - centres, kickback(dac)).reshape(-1)
 
 
+def stage(label, name, begun):
+    """A line as a stage starts, to stderr and to the file that INDAR_STAGES names.
+
+    signoff keeps a bench's stdout and stderr in its log until the bench ends, so make
+    passes its own stderr here to show the stages as they start. The line holds no '=',
+    because signoff reads every 'name = number' line of that log as a figure.
+    """
+    minutes, seconds = divmod(int(time.monotonic() - begun), 60)
+    line = f"{label}: {name}, {minutes} min {seconds:02d} s"
+    print(line, file=sys.stderr, flush=True)
+    target = os.environ.get("INDAR_STAGES")
+    if target:
+        try:
+            with open(target, "a") as handle:
+                print(line, file=handle)
+        except OSError as error:
+            print(f"{label}: no stage line to {target} ({error.strerror})", file=sys.stderr, flush=True)
+
+
 def main(argv=None):
+    begun = time.monotonic()
     parser = argparse.ArgumentParser(prog="python3 -m indar.lane")
     parser.add_argument("--corner")
     parser.add_argument("--folder")
@@ -831,18 +853,24 @@ def main(argv=None):
         return 0
 
     ws = spice.Workspace(arguments.corner, arguments.folder)
+    label = f"lane {arguments.route} {ws.corner.name}"
     bits, levels = sent_stream()
     settings = training.reset_boosts(ws.folder / "logic" / "settings")
 
     # Phase and thresholds trained on the model; the curve and the DAC transfer are the long
     # boost's for both routes, as in the model bench.
     route = arguments.route
+    stage(label, "clock settle at code 0", begun)
     start = sampling.settle(ws, 0, "clock_settle_code0")
+
+    stage(label, "block benches", begun)
     curve = compression(ws, settings["long"])
     terms = block_terms(ws, settings, curve, start["rise"])
     dac = terms["dac"]
     phase = phase_terms(ws, start, terms["aperture"])
     plans = route_plans(ws, route, levels, [settings[route]], curve)
+
+    stage(label, "training", begun)
     result = rtl_training(ws, route, plans, dac, 0.0, LANE_SEED, route, terms["sigma"][route], phase["instants"], levels,
                           0.0, [settings[route]])
     boost, code = result["boost"], result["phase"]
@@ -851,6 +879,7 @@ def main(argv=None):
     plan.update(boost=boost, codes=result["codes"], phase=code, aperture=terms["aperture"])
 
     # clock settle at the trained code, whose value and ripple phase start the lane's loop
+    stage(label, f"clock settle at code {code}", begun)
     clock = sampling.settle(ws, code, "clock_settle")
     skew = 1e-12 * clock["skew_ps"]
     try:
@@ -871,7 +900,10 @@ def main(argv=None):
             "vctl_settled_v": clock["vctl_settled_v"], "clock_path_trained_ps": clock["pad_path_ps"]})
 
     # transistor run, word check, sampling instant, block power and skew against the settle
+    stage(label, "transient", begun)
     wave = run_lane(ws, levels, plan, clock, route)
+
+    stage(label, "analysis", begun)
     figures, rows = analyse(wave, levels, bits, plan, ws.corner.vdd, dac)
     figures.update(rtl_check(rows, figures["shift_bits"], ws.folder / "logic" / "check"))
     error, instant = instant_error(wave, ws.corner.vdd, expected, terms["aperture"])
@@ -884,6 +916,7 @@ def main(argv=None):
         plot_eyes({route: wave}, ws.corner.vdd, arguments.plot, ws.corner.name)
     if arguments.margin_plot:
         plot_margin(wave, levels, plan, ws.corner.vdd, arguments.margin_plot, ws.corner.name, route)
+    stage(label, "done", begun)
     return 0
 
 
