@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import clock_bench, spice
+from . import clkpi_bench, clock_bench, spice
 from .spice import Corner
 
 CROSSINGS = [
@@ -69,6 +69,12 @@ ROWS = [
     Row("Clock settling (ns)",                           "clock",         "settle_ns",            high=300,  source="specification"),
     Row("Clock loop-off skew (ps)",                      "clock",         "skew_loop_off_ps",     source="specification"),
     Row("Clock settled vctl (V)",                        "clock",         "vctl_settled_v"),
+    Row("Interpolator largest step (ps)",                "clkpi",         "step_max_ps",          high=48.8, source="specification"),
+    Row("Interpolator smallest step (ps)",               "clkpi",         "step_min_ps",          low=1,     source="specification"),
+    Row("Interpolator step 63 to 0 (ps)",                "clkpi",         "step_wrap_ps"),
+    Row("Interpolator extra crossings",                  "clkpi",         "extra_crossings",      high=0,    source="specification"),
+    Row("Interpolator missing crossings",                "clkpi",         "missing_crossings",    high=0),
+    Row("Interpolator duty error (ps)",                  "clkpi",         "duty_error_ps",        low=-20,   high=20),
 ]
 
 
@@ -161,12 +167,18 @@ def run_clock(ws):
     return clock_bench.settle(ws, stop=CLOCK_STOP)
 
 
+def run_clkpi(ws):
+    """The interpolator's sweep over every code and back to 0, without its supply and noise runs."""
+    return clkpi_bench.sweep(ws)
+
+
 BENCHES = {
     "ctle":          run_ctle,
     "slicer_timing": lambda ws: run_deck(ws, spice.ROOT / "benches/slicer_timing.sp"),
     "demux_timing":  lambda ws: run_deck(ws, spice.ROOT / "benches/demux_timing.sp"),
     "offset":        lambda ws: run_deck(ws, spice.ROOT / "benches/offset.sp"),
     "clock":         run_clock,
+    "clkpi":         run_clkpi,
 }
 
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from indar import crossed, spice
+from indar import clkpi_bench, crossed, spice
 from indar.crossed import Row
+from test_clkpi import PS, made_up_sweep
 
 
 # ----------------------------------------------------------------------------
@@ -128,3 +129,69 @@ def test_deck_with_failed_analysis_fails(tmp_path, log):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(OSError):
         crossed.run_deck(FakeWorkspace(""), tmp_path / "absent.sp")
+
+
+# ----------------------------------------------------------------------------
+# Interpolator rows
+# ----------------------------------------------------------------------------
+CLKPI_ROWS = [row for row in crossed.ROWS if row.bench == "clkpi"]
+
+
+def clkpi_figures(monkeypatch, **sweep):
+    """The crossed clkpi run on a made-up sweep in place of its transient."""
+    codes, wave = made_up_sweep(**sweep)
+    runs = []
+
+    def simulate(ws, name, given, **options):
+        runs.append((name, given, options))
+        return wave
+
+    monkeypatch.setattr(clkpi_bench, "simulate", simulate)
+    figures = crossed.BENCHES["clkpi"](None)
+    assert [(name, given) for name, given, _ in runs] == [("clkpi_sweep", codes)]
+    return figures
+
+
+def test_clkpi_rows_read_the_sweep(monkeypatch):
+    results = {("clkpi", None): clkpi_figures(monkeypatch)}
+    verdicts = {row.figure: crossed.judge(row, results) for row in CLKPI_ROWS}
+    assert set(verdicts) == {"step_max_ps", "step_min_ps", "step_wrap_ps", "extra_crossings",
+                             "missing_crossings", "duty_error_ps"}
+    assert all(verdict == "pass" for _, verdict, _ in verdicts.values())
+    assert verdicts["step_max_ps"][0] == pytest.approx(30, abs=0.1)
+    assert verdicts["step_min_ps"][0] == pytest.approx(24, abs=0.1)
+    assert verdicts["step_wrap_ps"][0] == pytest.approx(30, abs=0.1)
+    assert verdicts["duty_error_ps"][0] == pytest.approx(-6, abs=0.5)
+    assert verdicts["extra_crossings"][0] == 0 and verdicts["missing_crossings"][0] == 0
+
+
+@pytest.mark.parametrize("sweep, figure", [
+    ({"wrap": 60 * PS},  "step_max_ps"),
+    ({"wrap": -10 * PS}, "step_min_ps"),
+    ({"duty": -25 * PS}, "duty_error_ps"),
+])
+def test_clkpi_rows_miss_beyond_their_limits(monkeypatch, sweep, figure):
+    results = {("clkpi", None): clkpi_figures(monkeypatch, **sweep)}
+    missed = [row.figure for row in CLKPI_ROWS if crossed.judge(row, results)[1] == "miss"]
+    assert missed == [figure]
+
+
+def test_clkpi_glitch_misses_the_crossing_row(monkeypatch):
+    codes, wave = made_up_sweep()
+    glitch = wave["starts"][20] + 200 * PS
+    results = {("clkpi", None): clkpi_figures(monkeypatch, glitch=glitch)}
+    row = next(row for row in CLKPI_ROWS if row.figure == "extra_crossings")
+    assert crossed.judge(row, results) == (2, "miss", "")
+
+
+def test_clkpi_failure_fails_every_row(monkeypatch, tmp_path):
+    def broken(ws, name, codes, **options):
+        raise spice.SpiceError(f"{name}: ngspice failed (Timestep too small)")
+
+    monkeypatch.setattr(clkpi_bench, "simulate", broken)
+    corner = crossed.CROSSINGS[2]
+    results = crossed.run([corner], ["clkpi"], tmp_path)
+    text, problems = crossed.table([corner], results, CLKPI_ROWS)
+    assert len(problems) == len(CLKPI_ROWS)
+    assert all("Timestep too small" in line for line in problems)
+    assert text.count("failed (fail)") == len(CLKPI_ROWS)
