@@ -84,8 +84,8 @@ KNOWN = {
                                          "from ss_cold to ff_hot against a 0.15 V window",
     ("ss_cold", "slicer_delay_ps"):      "little overdrive in the StrongARM stack at -25 C and 1.14 V, best resizing 490 ps",
     ("ss_cold", "slicer_hysteresis_mv"): "decision memory in the slow regeneration, best resizing 3.9 mV",
-    ("ss_cold", "demux_timing"):         "operating point of start state 0 does not converge at -25 C, and the deck runs "
-                                         "both states in one ngspice run",
+    ("ff_wcs",  "demux_timing"):         "operating point of start state 0 does not converge with the iteration limits "
+                                         "that ss_cold needs, and the deck runs both states in one ngspice run",
 }
 
 
