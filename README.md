@@ -130,19 +130,29 @@ Six planted faults run in CI and were caught in the run of commit 451b6d7: the s
 
 ## 3. Building and testing
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout (which draws the clock receiver on the kit's PCells), Magic and Netgen (which signoff uses for LVS and extraction), Icarus Verilog 13, Verilator and Yosys (with its built-in `read_slang`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (which route the logic on the kit's standard cells), Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff` judges every row of the specification on the project's own benches, at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that `signoff/pending` lists with their reasons.
+On a fresh machine that has the tools listed below, two commands are enough. `make lane` runs the main job, the transistor lanes of both routes at typical. `bash .ci/run` runs CI's tests. It installs `make` with `apt-get`, so it needs root, checks that every tool is on the PATH and then calls `make test`, which can also be typed alone.
+
+```
+make lane
+bash .ci/run
+```
+
+Each of them first installs the Python packages that it uses (numpy, scipy, scikit-rf, matplotlib, cocotb and pytest) from PyPI with pip, and only when one of them cannot be imported (`make python-packages`). `make lane` makes two lane runs one after the other, and one run took 11.6 CPU-minutes and 11.7 minutes of wall time (`make lane-long-tt` at commit 3141cc7 on an 8-core machine shared with other jobs). `signoff` holds a bench's output in its log until the bench ends, so `make lane` prints a line on its terminal as each stage of each lane run starts, with the time since that run started. The stages are the clock settle at code 0, the block benches, the training, the clock settle at the trained code, the transient and the analysis, and a last line marks the end. The lines also stand in the bench's `command.log`.
+
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout (which draws the clock receiver on the kit's PCells), Magic and Netgen (which signoff uses for LVS and extraction), Icarus Verilog 13, Verilator and Yosys (with its built-in `read_slang`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (which route the logic on the kit's standard cells), Python 3.11 with pip, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff` judges every row of the specification on the project's own benches, at the typical, slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that `signoff/pending` lists with their reasons.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the clock receiver with `layout/clkrx.py` into `build/gds/clkrx.gds` |
 | `make layout-plot` | draws the block and writes `doc/clkrx_layout.png` |
 | `make channels` | regenerates both channel netlists and `doc/channel_loss.png` |
-| `make lane` | runs the whole transistor lane on both routes at typical on the extracted clock receiver, prints their figures and writes `doc/lane_eye_tt.png` |
+| `make python-packages` | installs the Python packages with pip when one of them is missing, and does nothing otherwise |
+| `make lane` | runs the whole transistor lane on both routes at typical on the extracted clock receiver, prints each run's stages as they start and their figures, and writes `doc/lane_eye_tt.png` |
 | `make -j 2 lane-short` | the short-route lane at tt, ss and ff, outside CI (bench `lane_short` runs at tt in CI) |
 | `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
 | `make bathtub` | trains the typical corner on the link model and writes `doc/bathtub_tt.png` |
 | `make mismatch-ss` | the ten mismatch samples of the clock settle at ss, outside CI (`JOBS` sets the parallel runs) |
-| `make crossed` | the shortest bench of every block at the four crossed corners, outside CI |
+| `make crossed` | the shortest bench of every block, the interpolator's sweep among them, at the four crossed corners, outside CI |
 | `make lint` | Verilator and Yosys on the RTL; any warning fails |
 | `make logic` | the logic bench: cocotb cases in Icarus on the typical model |
 | `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, timed at the kit's slow and fast corners, with its slack, route violations, derate, area and cell count (`build/flow`) |
@@ -150,10 +160,10 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make training-plot` | trains the typical long route with the logic and writes `doc/training_tt.png` |
 | `make phase-plot` | trains the phase of the typical long route with the logic on the case file and writes `doc/phase_training_tt.png` |
 | `make phase-sweep` | trains both routes from eight pad phases T/512 apart at each corner on the link model, outside CI |
-| `make test` | CI's command: lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make test` | CI's command: the Python packages, lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run`, which installs what the build uses and then runs `make test`. On a clean clone with 8 cores the CI run of commit 5bc6605 took 28 min 51 s of wall time and 144.6 CPU-minutes, within the 150 allowed, and a run of commit 8a3d324 (same circuits) took 30 min 38 s and 154.5 CPU-minutes, above it, so the cost stands as an open item in `signoff/pending`.
+CI runs `.ci/run` in the same way. On a clean clone with 8 cores the CI run of commit 5bc6605 took 28 min 51 s of wall time and 144.6 CPU-minutes, within the 150 allowed, and a run of commit 8a3d324 (same circuits) took 30 min 38 s and 154.5 CPU-minutes, above it, so the cost stands as an open item in `signoff/pending`.
 
 ## 4. Documents
 
