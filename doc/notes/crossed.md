@@ -15,7 +15,7 @@ The HBT section is `hbt_typ` and the diode section follows the MOS corner, as `i
 
 ## 2. Benches and command
 
-`make crossed` runs `python3 -m indar.crossed --folder build/crossed --jobs 2` after `make channels`. It prints the results table and writes it to `build/crossed/table.md`, and it exits with an error when any row misses or fails. Each run gets a workspace of `indar.spice` whose header carries the crossing's model sections. A plain deck gets that header and every leaf after its title line, and its own includes of `header.spice` and `cells.spice` are dropped, as signoff does for a deck. The table lists the benches.
+`make crossed` runs `python3 -m indar.crossed --folder build/crossed --jobs 2` after `make channels` (`JOBS` sets the runs at once). It prints the results table and writes it to `build/crossed/table.md`, and it exits with an error when any row misses or fails. Each run gets a workspace of `indar.spice` whose header carries the crossing's model sections. A plain deck gets that header and every leaf after its title line, and its own includes of `header.spice` and `cells.spice` are dropped, as signoff does for a deck. The table lists the benches.
 
 | Bench | Blocks | How it runs | Figures judged |
 |---|---|---|---|
@@ -24,14 +24,17 @@ The HBT section is `hbt_typ` and the diode section follows the MOS corner, as `i
 | `demux_timing` | `clkdiv`, `demux` | `benches/demux_timing.sp`, both divider start states | t_div, setup and hold to the slicer's decision window, word order |
 | `offset` | `slicer`, `sdac` | `benches/offset.sp`, mismatch seeds 1, 2 and 3 | trimmed offset, untrimmed offset printed |
 | `clock` | `clkrx` with `rxterm`, `bias`, six slicers and `clkdiv` as its load | `indar.clock_bench.settle`, loop closed at 12 ns, run to 360 ns | settled skew, settling time, loop-off skew and settled `vctl` printed |
+| `clkpi` | `clkpi` from the pads' `rxterm`, `bias`, and `clkrx` with its loop held off | `indar.clkpi_bench.sweep`, every code in turn and back to code 0 | largest and smallest step, extra and missing crossings of `clk`, duty error at the `clkrx` input, step from 63 to 0 printed |
+
+The interpolator's quadrature comes from a polyphase filter of `rppd` and `cap_cmim`, so its steps depend on the resistor and capacitor corners as well as on the transistors. Its crossed run is the sweep of the `clkpi` bench alone, which gives every step row and the duty error. The bench's supply runs and noise decks are left out to keep the run short, and their rows stay with the locked corners. The step rows and the crossings of `clk` are judged against the specification's rows `pi_step_max`, `pi_step_min` and `pi_extra_crossings`, and the missing crossings and the duty error against the project's rows of the `clkpi` bench. As in every other crossed bench, `clkrx` is its schematic here, whereas signoff runs the `clkpi` bench on the extracted clock receiver.
 
 The clock run lasts 360 ns, so a loop that settles within the specification's 300 ns still leaves the 30-cycle window that the settled figures need. A run that ngspice aborts, a transient that fails or a `.meas` that fails makes every row of that bench a failed row, because a failed `.meas` leaves the deck's start value in place of a figure.
 
-The whole `make crossed` of the run in section 3 took 42.2 CPU-minutes of user time (2532 s, `/usr/bin/time make crossed`) and 22 minutes on two cores of an 8-core machine that other jobs shared. By the run time of each bench, the four `demux_timing` runs took 35 % of it, the four clock runs 31 %, `slicer_timing` 17 %, the twelve offset samples 14 % and `ctle` 3 %. Nothing of it runs in CI.
+The whole `make crossed JOBS=1` of the run in section 3 took 35.2 CPU-minutes of user time (2114 s, `/usr/bin/time make crossed JOBS=1`) and 35.5 minutes on one core of an 8-core machine that other jobs shared. By the run time of each bench, the four `demux_timing` runs took 35 % of it, the four clock runs 20 %, `slicer_timing` 17 %, the four interpolator sweeps 16 % (65 to 105 s each), the twelve offset samples 9 % and `ctle` 3 %. Nothing of it runs in CI.
 
 ## 3. Results
 
-The table gives every figure of `make crossed` at revision cc7db53, started 2026-12-20 11:35 UTC, on the schematic leaves with estimated wire loads (the clock receiver is not drawn). The offset rows take the worst of seeds 1, 2 and 3. A row marked (miss) lies beyond its limit, and a row marked (fail) has no figure because its bench did not run to the end.
+The table gives every figure of `make crossed JOBS=1` at revision 3141cc7, started 2026-12-21 15:16 UTC, on the schematic leaves with estimated wire loads. The clock receiver is its schematic here, not the netlist extracted from its layout. The report reads 3141cc7-dirty because the worktree held uncommitted document edits while the run ended. The offset rows take the worst of seeds 1, 2 and 3. A row marked (miss) lies beyond its limit, and a row marked (fail) has no figure because its bench did not run to the end.
 
 | Figure | Limit | Source | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -43,33 +46,41 @@ The table gives every figure of `make crossed` at revision cc7db53, started 2026
 | DAC range, low end (mV) | <= -250 | architecture | -298.8 | -323.9 | -283.7 | -348.1 |
 | DAC range, high end (mV) | >= 250 | architecture | 298.8 | 323.9 | 283.7 | 348.1 |
 | DAC smallest step (LSB) | >= 0 | architecture | 0.7185 | 0.7592 | 0.7576 | 0.7332 |
-| DAC settling (ns) | <= 100 | architecture | 9.844 | 9.924 | 9.31 | 10.64 |
+| DAC settling (ns) | <= 100 | architecture | 9.864 | 9.931 | 9.33 | 10.66 |
 | Slicer delay, 5 mV (ps) | <= 400 | architecture | 494.2 (miss) | 232.8 | 355.4 | 173.1 |
 | Slicer hysteresis (mV) | <= 3 | architecture | 5.332 (miss) | 0.01465 | 0.5078 | 0.1367 |
-| t_div smallest, state 0 (ps) | >= 100 | architecture | 260.8 (rerun) | 172.3 | 265.6 | 137.2 |
-| t_div largest, state 0 (ps) | <= 400 | architecture | 314.4 (rerun) | 195 | 310 | 160.2 |
-| Demux setup to window, state 0 (ps) | >= 480 | architecture | 642.1 (rerun) | 553.5 | 646.9 | 518.5 |
-| Demux hold to window, state 0 (ps) | >= 480 | architecture | 566.8 (rerun) | 686.3 | 571.2 | 721 |
-| Demux order errors, state 0 | <= 0 | architecture | 0 (rerun) | 0 | 0 | 0 |
-| t_div smallest, state 1 (ps) | >= 100 | architecture | 260.8 (rerun) | 172.3 | 265.6 | 137.2 |
-| t_div largest, state 1 (ps) | <= 400 | architecture | 314.4 (rerun) | 194.9 | 310 | 160.2 |
-| Demux setup to window, state 1 (ps) | >= 480 | architecture | 642.1 (rerun) | 553.5 | 646.9 | 518.5 |
-| Demux hold to window, state 1 (ps) | >= 480 | architecture | 566.9 (rerun) | 686.3 | 571.3 | 721.1 |
-| Demux order errors, state 1 | <= 0 | architecture | 0 (rerun) | 0 | 0 | 0 |
-| Offset untrimmed, worst of 3 (mV) | printed | specification | 31.1 | 34.53 | 33.82 | 28.51 |
-| Offset trimmed, worst of 3 (mV) | <= 12 | specification | 1.855 | 0.8008 | 1.348 | 1.035 |
-| Clock settled skew (ps) | <= 20 | specification | 2.883 | 7.906 | 5.224 | 4.168 |
-| Clock settling (ns) | <= 300 | specification | 40.91 | 92.32 | 72.21 | 73.42 |
-| Clock loop-off skew (ps) | printed | specification | 45.02 | 95.96 | -12.96 | 88.03 |
-| Clock settled vctl (V) | printed | architecture | 0.4146 | 0.5839 | 0.3662 | 0.6552 |
+| t_div smallest, state 0 (ps) | >= 100 | architecture | 260.8 | 172.3 | 265.6 | failed (fail) |
+| t_div largest, state 0 (ps) | <= 400 | architecture | 314.4 | 195 | 310 | failed (fail) |
+| Demux setup to window, state 0 (ps) | >= 480 | architecture | 642.1 | 553.5 | 646.9 | failed (fail) |
+| Demux hold to window, state 0 (ps) | >= 480 | architecture | 566.8 | 686.3 | 571.2 | failed (fail) |
+| Demux order errors, state 0 | <= 0 | architecture | 0 | 0 | 0 | failed (fail) |
+| t_div smallest, state 1 (ps) | >= 100 | architecture | 260.8 | 172.3 | 265.6 | failed (fail) |
+| t_div largest, state 1 (ps) | <= 400 | architecture | 314.4 | 194.9 | 310 | failed (fail) |
+| Demux setup to window, state 1 (ps) | >= 480 | architecture | 642.1 | 553.5 | 646.9 | failed (fail) |
+| Demux hold to window, state 1 (ps) | >= 480 | architecture | 566.9 | 686.3 | 571.3 | failed (fail) |
+| Demux order errors, state 1 | <= 0 | architecture | 0 | 0 | 0 | failed (fail) |
+| Offset untrimmed, worst of 3 (mV) | printed | specification | 44.94 | 51.22 | 46.47 | 40.07 |
+| Offset trimmed, worst of 3 (mV) | <= 12 | specification | 0.3906 | 1.016 | 1.328 | 1.797 |
+| Clock settled skew (ps) | <= 20 | specification | 0.9442 | 6.214 | 5.343 | 3.989 |
+| Clock settling (ns) | <= 300 | specification | 36.22 | 89.19 | 65.96 | 68.73 |
+| Clock loop-off skew (ps) | printed | specification | 50.17 | 98.04 | -8.726 | 89.98 |
+| Clock settled vctl (V) | printed | architecture | 0.4173 | 0.5842 | 0.3711 | 0.6562 |
+| Interpolator largest step (ps) | <= 48.8 | specification | 34.38 | 36.65 | 39.01 | 36.94 |
+| Interpolator smallest step (ps) | >= 1 | specification | 15.34 | 17.39 | 16.91 | 15.99 |
+| Interpolator step 63 to 0 (ps) | printed | architecture | 31.97 | 36.65 | 34.09 | 36.94 |
+| Interpolator extra crossings | <= 0 | specification | 0 | 0 | 0 | 0 |
+| Interpolator missing crossings | <= 0 | architecture | 0 | 0 | 0 | 0 |
+| Interpolator duty error (ps) | -20 to 20 | architecture | -9.295 | -9.756 | -8.569 | -17.79 |
 
 The misses and failures of this run are the following:
 
 - `ff_hot`, CTLE output common mode 0.743 V against 0.75 V to 0.90 V (section 4.2).
 - `ss_cold`, slicer delay 494 ps against 400 ps, and hysteresis 5.3 mV against 3 mV (section 4.3).
-- `ss_cold`, every `demux_timing` row failed in the whole run, because the deck's operating point for start state 0 did not converge at −25 °C. The deck was mended and its `ss_cold` rows now hold (section 4.4).
+- `ff_wcs`, every `demux_timing` row failed, because the deck's operating point for start state 0 does not converge there with the iteration limits that `ss_cold` needs (section 4.6).
 
-RLM at `ss_cold` (0.895 before) was mended (section 4.1). At `ss_bcs` and `ff_wcs` every row holds.
+The interpolator meets every row at every crossing. Its largest step is 39.0 ps at `ss_bcs`, within the 48.8 ps row but above the 36.6 ps design target, as at the locked ss corner (43.9 ps on the extracted clock receiver). Its worst duty error is −17.8 ps at `ff_wcs`, 2.2 ps inside the ±20 ps row, against −8.6 to −9.8 ps at the other three crossings. The cause of the larger error at `ff_wcs` was not studied, and that crossing has the least margin on the row.
+
+The untrimmed offsets are larger than in the run of revision cc7db53 (history notes of the crossed corners, section 1), most likely because the DAC's 200 Ω gate resistors, added since, are sampled instances ahead of the slicer in the deck and so change its mismatch draw. The offset deck's trim searches have also changed since. Every trimmed offset stays within 1.8 mV. The clock rows hold at every crossing.
 
 ## 4. Misses and failures
 
@@ -118,11 +129,11 @@ At `ss_cold` the operating point of `benches/demux_timing.sp` does not converge 
 | `.options gmin=1e-11` | fails | t_div 261 ps, setup 642 ps |
 | `.options itl1=1000 itl6=200` | t_div 261 ps to 314 ps, setup 642 ps, hold 567 ps, no order error | the same |
 
-With more operating-point iterations every `demux_timing` row holds at `ss_cold`, so `clkdiv` and `demux` work there and were not changed. The deck now sets `itl1=1000 itl6=200`, and `python3 -m indar.crossed --corner ss_cold --bench demux_timing` on it (revision 109203e with that line, 2026-12-20 12:08 UTC, 3.7 CPU-minutes) gave every row of section 3: t_div 260.8 ps to 314.4 ps in both start states, setup 642.1 ps, hold 566.8 ps, no order error. The `ss_cold` cells of section 3 come from that run.
+With more operating-point iterations every `demux_timing` row holds at `ss_cold`, so `clkdiv` and `demux` work there and were not changed. The deck now sets `itl1=1000 itl6=200`, and `python3 -m indar.crossed --corner ss_cold --bench demux_timing` on it (revision 109203e with that line, 2026-12-20 12:08 UTC, 3.7 CPU-minutes) gave every row of section 3: t_div 260.8 ps to 314.4 ps in both start states, setup 642.1 ps, hold 566.8 ps, no order error. The `ss_cold` cells of the earlier run (history notes of the crossed corners, section 1) come from that run. Section 4.6 gives what these limits do at `ff_wcs`.
 
 ### 4.5 Clock receiver
 
-The clock rows of section 3 come from a rerun of the clock bench alone on the balanced charge pump with the resized splitters and drivers (`python3 -m indar.crossed --bench clock --jobs 2`, circuit of commit e775ec0, 2026-12-20, 10.8 CPU-minutes), and every clock row holds at every crossing: settled skew 2.9 to 7.9 ps, settling 41 to 92 ns. A rerun on the balanced pump with the earlier drivers (revision 8b16168, 11.6 CPU-minutes) gave 3.1 to 6.4 ps and 44 to 92 ns. The first run, on `circuits/clkrx.sp` of revision c287021 (the earlier pump, whose up and down currents matched only near a `vctl` of 0.45 V), gave the figures below, which the balanced pump replaced.
+In the run of section 3 every clock row holds at every crossing, with a settled skew of 0.9 to 6.2 ps and settling within 36 to 89 ns. The earlier run's clock rows came from a rerun of the clock bench alone on the balanced charge pump with the resized splitters and drivers (`python3 -m indar.crossed --bench clock --jobs 2`, circuit of commit e775ec0, 2026-12-20, 10.8 CPU-minutes), with a settled skew of 2.9 to 7.9 ps and settling within 41 to 92 ns. A rerun on the balanced pump with the earlier drivers (revision 8b16168, 11.6 CPU-minutes) gave 3.1 to 6.4 ps and 44 to 92 ns. The first run, on `circuits/clkrx.sp` of revision c287021 (the earlier pump, whose up and down currents matched only near a `vctl` of 0.45 V), gave the figures below, which the balanced pump replaced.
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -132,3 +143,16 @@ The clock rows of section 3 come from a rerun of the clock bench alone on the ba
 | Settled `vctl` (V) | | 0.413 | 0.567 | 0.371 | 0.638 |
 
 The settled skew of about 12 ps at three crossings had the size and the signs of that pump's imbalance away from 0.45 V. With the balanced pump it falls to 3.1 to 6.4 ps (2.9 to 7.9 ps with the resized drivers), and the loop settles within 92 ns. The crossed run lasts 360 ns, so that a loop slower than the 200 ns mismatch run can resolve would still give its settled window.
+
+### 4.6 demux_timing at ff_wcs
+
+In the run of section 3 every `demux_timing` row failed at `ff_wcs`. The transient's operating point for start state 0 did not converge ("Transient solution failed", with the bench clock inverters `ck1`, `ckb1`, `ck2` and `ckb2` at nan), so every later measurement of the deck failed and ngspice ended with errors. The same crossing held every row in the run of revision cc7db53, before the deck gained `.options itl1=1000 itl6=200` for `ss_cold` (section 4.4).
+
+A copy of the deck without that line was run at `ff_wcs` on the same leaves (`indar.crossed.run_deck` on a workspace of that crossing, revision 3141cc7, 2026-12-21, 4.0 CPU-minutes), and every row held with the earlier figures, as the table below shows. The deck therefore needs the larger limits at `ss_cold` and fails with them at `ff_wcs`, so no one set of options holds both. `clkdiv` and `demux` work at both crossings, and the deck was not changed here.
+
+| Deck at `ff_wcs` | t_div, both states | Setup to window | Hold to window | Order errors |
+|---|---|---|---|---|
+| with `itl1=1000 itl6=200` (`make crossed`) | fails | fails | fails | fails |
+| without the line | 137.2 ps to 160.2 ps | 518.5 ps | 721.1 ps | 0 |
+
+The rows stand as failures at `ff_wcs` until the deck converges at every crossing with one set of options.
