@@ -5,7 +5,7 @@ INDAR design review
 1. Result
 =========
 
-The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked from the plan's figures, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases A1, A2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, Y1, K1 and W1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The review of the release and of the phase addition added S1 to S6, which keep the review's numbers, and the lesser cases SL1 to SL5. Their fixes are the phase interpolator ``clkpi`` and the phase training of the logic (architecture, sections 4.6 and 5), and each entry names the run or test that will cover it. Their figures come with the runs that land them. The table lists every case.
+The plan of the slice was reviewed against its requirements before any design work. Each failing case below was worked from the plan's figures, the plan was fixed where the case held, and the test or run that covers the fix is named. Later readings of the plan added cases A1, A2, D1 to D5 and E1 to E3, the crossed corners added X1, the drawn clock receiver added L1, the review of the slice with its logic added P1, Y1, K1 and W1, and case C1 records a change of the architecture made during design, with the failing case that forced it. The review of the release and of the phase addition added S1 to S6, which keep the review's numbers, and the lesser cases SL1 to SL5. Their fixes are the phase interpolator ``clkpi`` and the phase training of the logic (architecture, sections 4.6 and 5), and each entry names the run or test that will cover it. Their figures come with the runs that land them. The review of the phase addition as built added H1 to H4 and the lesser cases HL1 to HL5. Their figures come from the project's own rule functions and case files and from the link model of the present circuits, and H2 stays open until tracking is built (architecture, section 4.7). The table lists every case.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,48 @@ The plan of the slice was reviewed against its requirements before any design wo
      - lesser; the drift after training is not shown
      - The model bench prints the drift of the trained phase per 100 mV of supply, from the settled clock path and the data path's pulse peak at the corner's supply ±60 mV, as the figure that a tracking loop must cover.
      - The model bench's drift per 100 mV at every corner.
+   * - H1
+     - At tt the long route's eye height against the code has a main peak one code wide (34 DAC codes, 27 to 28 beside it) and a late plateau of 24 to 25 codes. When the peak lies an odd number of codes from the sweep's first code, the largest coarse height is 27, two runs pass the 7/8 level and the rule keeps the first. From reset at pad phase 27T/64 (659.2 ps) on the typical case file, training set code 18, 260.6 ps before the optimum, and a retraining after a ``BOOST`` write at pad phase T/4 set code 30, 235 ps from it. Over 256 pad phases and 32 starting codes 99 of 8,192 trainings ended below 20 ps, and on case files of the present circuits 10 of 1,024 at tt and 32 at ss did. The benches' pad phases and the eight-phase sweep never reach those phases.
+     - ``phase_margin`` fails by about 220 ps at tt for pad phases that a host can send
+     - After the coarse sweep the rule probes the two codes beside the largest coarse code, takes the largest of the three as the reference for the fraction, and keeps the run that holds the largest height. The centre shift is chosen again with that rule on the case files of every corner (with +1 no training of 64 pad phases and 16 starting codes ended below 20 ps, worst 39.0, 33.6 and 38.2 ps at tt, ss and ff).
+     - Logic bench cases from reset at pad phase 27T/64 and with a ``BOOST`` write after ``ready`` at pad phase T/4, each ending at least 20 ps inside the window (row ``logic_failures``). A pytest of the phase rule on each corner's case file over 64 pad phases and 16 starting codes. A make target over 256 pad phases, 32 starting codes and offsets of 0 and ±50 mV, recorded in the sampling phase notes. Two ``model`` bench trainings that retrain from the trained code after a ``BOOST`` write, and row ``phase_margin``.
+   * - H2
+     - Nothing tracks the supply or the temperature after training. The sampling instant drifts against the data by −35.5, −33.2 and −26.0 ps per 100 mV at tt, ss and ff, so a training at ss at 1.26 V that sat 18.4 ps inside the late edge ends 21.4 ps outside it at 1.14 V. On the link model a slice trained at −25 °C and run at 125 °C on the fast process (1.26 V) saw its outer levels fall to 0.81 of trained and its sample move 80 ps late, and the transistor lane there (schematic) made 5 bit errors in 128 on the codes trained cold.
+     - errors with ``ready`` high after the die warms at the fast corner; no margin left at the others
+     - Not yet tracked. Tracking of levels and phase from an eye monitor with its own interpolator, receiver and slicer is planned (architecture, section 4.7).
+     - The ``model`` bench prints each training's margins after the supply drift to each end of the supply range. Rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built.
+   * - H3
+     - The closing figure of 271.8 CPU-minutes was measured beside other runs and is about 136 minutes on 2 cores, past CI's 120. With nothing else running the same main took 141.8 CPU-minutes, about 75 minutes on 2 cores.
+     - no commit lands on a 2-core machine once CI passes about 200 CPU-minutes
+     - CI's cost is measured on a quiet machine, each addition pays for itself, and the model bench's boost fault, the logic faults and the phase cases are kept short.
+     - The user time of a clean-clone CI run (``time bash .ci/run``) with nothing else running, given in each closing note.
+   * - H4
+     - A bring-up with ``manual`` set goes straight to its written code and leaves the training target at 0. Clearing ``manual`` with the same route started no training, so the code walked to 0 while ``ready`` stayed high. On the typical case at pad phase 463.9 ps a manual bring-up at code 6 followed by clearing ``manual`` put the phase 81 ps before the window's early edge, and 69 of 381 even-phase decisions were wrong with no noise. The logic bench's own case asserted code 0 there.
+     - wrong data with ``ready`` high after an ordinary register sequence
+     - Clearing ``manual`` leaves the phase at a trained or written code and never at the training target of 0. Either the phase is trained and searched again, with ``ready`` low meanwhile, or the written code is held.
+     - A logic bench case that clears ``manual`` after a manual bring-up and checks the code and ``ready`` against that rule (row ``logic_failures``).
+   * - HL1
+     - The model's jitter term (1.0 ps rms) left out the interpolator's 1.8 to 2.0 ps rms from ``.noise``, which takes 6 to 7 ps off the early edge of the long route's window and about 3 ps off its late edge.
+     - lesser; the model's window and ``phase_margin`` are optimistic
+     - The model's jitter term takes the interpolator's ``.noise`` figure, from its noise deck run in the same command.
+     - The ``model`` bench's printed jitter term, and row ``phase_margin`` on the window that it gives.
+   * - HL2
+     - A fixed centre shift of two codes meets a 3:1 spread of steps at ss (14.8 to 43.9 ps), so two codes span 30 to 88 ps there.
+     - lesser; the shift can use up the margin at ss
+     - The centre shift is chosen on the case files of every corner, together with the rule of H1.
+     - The pytest of the phase rule on each corner's case file (H1), and row ``phase_margin``.
+   * - HL3
+     - An asynchronous reset moves up to five phase pins at once, which the glitch-free claim of the phase pins did not allow for.
+     - lesser; the claim overstated the design
+     - The claim states that an asynchronous reset moves several pins at once and is harmless while the logic is held in reset.
+     - The datasheet's description of the phase pins (section 6.7).
+   * - HL4
+     - ``make crossed`` did not run ``clkpi``, whose quadrature depends on the passives alone, so the ``res`` and ``cap`` crossings matter to it.
+     - lesser; the interpolator is unchecked at the crossed corners
+     - ``make crossed`` runs the interpolator's sweep over every code at the four crossed corners and judges its step rows, its crossings and its duty error.
+     - ``make crossed`` (outside CI), recorded in the crossed corners notes. In its run at revision 3141cc7 (``build/crossed``, schematic leaves) every interpolator row held at every crossing, with a largest step of 39.0 ps at ``ss_bcs`` and a worst duty error of −17.8 ps at ``ff_wcs``. ``tests/test_crossed.py`` reads the interpolator rows from a made-up sweep.
+   * - HL5
+     - The logic bench's phase cases ran on a case file written for an older interpolator and clock receiver.
+     - lesser; the phase cases judge a link that no longer exists
+     - The case files are regenerated from the present circuits at every corner, with their generator.
+     - The case files of every corner in ``tests/cases/``, regenerated from the present circuits, on which the logic bench's phase cases and the phase-rule pytest run.
