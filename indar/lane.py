@@ -385,9 +385,10 @@ def link_fields(plans, dac):
             "dac_offset": numpy.full(len(SLICERS), dac["offset"])}
 
 
-def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, levels, pad=0.0, boosts=()):
+def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, levels, pad=0.0, boosts=(), rewrite=None):
     """Offset calibration, phase training and threshold search of the logic on the model's link,
     with the slicer-input noise sigma from .noise; the waveform is given at the boosts listed.
+    With rewrite, BOOST is written with that value after ready and the result is the retraining's.
 
     The eye centres that the codes are judged against are those at the trained instant.
     """
@@ -396,7 +397,7 @@ def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, lev
     waveforms = {boost: plan_waveform(plans[boost]) for boost in boosts}
     link = training.Link(**fields, slicer_offset=offsets, noise=sigma, seed=seed, waveform=waveforms,
                          instants=numpy.asarray(instants), pad=pad)
-    result = training.train(link, route, ws.folder / "logic" / name)
+    result = training.train(link, route, ws.folder / "logic" / name, **({} if rewrite is None else {"rewrite": rewrite}))
     boost = result["boost"]
     if boost not in waveforms:
         raise RuntimeError(f"the logic drove boost {boost} on the {route} route, where the link holds no waveform")

@@ -15,8 +15,11 @@ from .lane import (BATHTUB, BOOSTS, RATE_LIMIT, ROUTES, SKEW, T, WINDOW, block_t
                    phase_figures, phase_terms, placed, plan_waveform, report, route_plans, rtl_training, sent_stream,
                    supply_paths, term_figures, timing, timing_figures)
 
-TRAININGS = [("long", 0, 0.05, 11), ("long", 1, -0.05, 12), ("long", 2, 0.05, 15), ("long", 3, -0.05, 16),
-             ("short", 0, 0.05, 13), ("short", 0, -0.05, 14)]
+# route, pad phase, slicer offset, seed, and whether BOOST is written again after ready
+TRAININGS = [("long", 0.0, 0.05, 11, False), ("long", sampling.PAD_PHASES[1], -0.05, 12, False),
+             ("long", sampling.PAD_PHASES[2], 0.05, 15, False), ("long", sampling.PAD_PHASES[3], -0.05, 16, False),
+             ("short", 0.0, 0.05, 13, False), ("short", 0.0, -0.05, 14, False),
+             ("long", 0.0, 0.05, 17, True), ("long", T / 4, -0.05, 18, True)]
 PHASE_CYCLES = 2 ** 17      # clk320 cycles allowed for the phase step
 SWEEP_PHASES, SWEEP_SEED = 8, 31
 
@@ -32,6 +35,15 @@ def trained_phase(plan, bathtub, instants, pad, result, levels):
     sample = placed(plan, instant, levels)
     eye = model.eye_at(time, response, levels, WINDOW, sample, plan["curve"])[0].min()
     return {"code": code, "instant": sample, "offset": sample - plan["tau"], "early": early, "late": late, "eye": eye}
+
+
+def training_name(route, pad, offset, again):
+    """A training's figure prefix: route, pad phase in 1/1024 of a period, offset sign and
+    rewrite; the first four keep the names that the bench has always printed."""
+    sign = "plus" if offset > 0 else "minus"
+    if pad in sampling.PAD_PHASES and not again:
+        return f"{route}_pad{sampling.PAD_PHASES.index(pad)}_{sign}"
+    return f"{route}_pad{round(1024 * pad / T)}t_{sign}" + ("_rewrite" if again else "")
 
 
 def phase_flags(result):
@@ -62,7 +74,7 @@ def drift_figures(figures, paths, vdd):
 
 def model_bench(ws, routes, terms, settings, levels, phase):
     """Both routes trained by the logic, phase first, with every slicer offset at +50 mV and at
-    -50 mV, the long route from four pad phases."""
+    -50 mV, the long route from four pad phases and twice more after a BOOST write."""
     figures = {}
 
     # windows of both routes at their reset boosts
@@ -79,13 +91,14 @@ def model_bench(ws, routes, terms, settings, levels, phase):
     figures["long_ber_estimate_log10"] = figures["ber_estimate_log10"]
     figures["ber_estimate_log10"] = max(margins[route]["estimate"] for route in ROUTES)
 
-    # six trainings
+    # Six trainings from reset, and two that write BOOST again after ready with its own setting,
+    # so the phase retrains from the code that the first training set.
     results, placements = [], []
-    for route, pad_index, offset, seed in TRAININGS:
-        pad = sampling.PAD_PHASES[pad_index]
-        name = f"{route}_pad{pad_index}_{'plus' if offset > 0 else 'minus'}"
+    rewrite = (settings["long"] << 3) | settings["short"]
+    for route, pad, offset, seed, again in TRAININGS:
+        name = training_name(route, pad, offset, again)
         result = rtl_training(ws, route, routes[route], terms["dac"], offset, seed, name, terms["sigma"][route],
-                              phase["instants"], levels, pad, [settings[route]])
+                              phase["instants"], levels, pad, [settings[route]], rewrite if again else None)
         results.append((route, result))
         plan = routes[route][result["boost"]] if result["boost"] in routes[route] else None
         if plan is None or result["boost"] != settings[route]:
@@ -103,8 +116,12 @@ def model_bench(ws, routes, terms, settings, levels, phase):
         figures[f"{name}_phase_early_ps"] = 1e12 * trained["early"]
         figures[f"{name}_phase_late_ps"] = 1e12 * trained["late"]
         figures[f"{name}_phase_eye_mv"] = 1e3 * trained["eye"]
+        if again:
+            figures[f"{name}_first_phase_code"] = result["first"]["phase"]
+            figures[f"{name}_first_phase_flags"] = phase_flags(result["first"])
     figures["search_failures"] = sum(result["failures"] for _, result in results)
-    figures["phase_flags"] = sum(phase_flags(result) for _, result in results)
+    figures["phase_flags"] = sum(phase_flags(result) + (phase_flags(result["first"]) if "first" in result else 0)
+                                 for _, result in results)
     figures["phase_margin_ps"] = 1e12 * min(min(trained["early"], trained["late"]) for trained in placements)
     figures.update(drift_figures(figures, phase["supply_paths"], ws.corner.vdd))
 
