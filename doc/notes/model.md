@@ -2,7 +2,7 @@
 
 ## 1. Model
 
-The link model is a peak-distortion model of both routes. The pulse response comes from a transistor `.ac` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as a static curve, for the eyes, the worst case and the levels that the logic trains on. The sampling phase maximises the smallest eye over a window of ±20 ps around it, swept in steps of 1/32 UI. The error-rate estimate and the timing margin add the noise at the slicer inputs and the clock jitter, both from `.noise` runs at the same corner. Every block figure comes from a run inside the same command (`python3 -m indar.lane --model-only`, bench `model`), and the lane bench runs the same blocks again.
+The link model is a peak-distortion model of both routes. The pulse response comes from a transistor `.ac` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as a static curve, for the eyes, the worst case and the levels that the logic trains on. The sampling phase maximises the smallest eye over a window of ±20 ps around it, swept in steps of 1/32 UI. The error-rate estimate and the timing margin add the noise at the slicer inputs and the clock jitter, both from `.noise` runs at the same corner. The clock jitter holds the bench clock, the clock receiver and the phase interpolator (section 12). Every block figure comes from a run inside the same command (`python3 -m indar.model_bench`, bench `model`), and the lane bench runs the same blocks again.
 
 All figures below are from the link model on the transistor schematics, from standalone runs of `python3 -m indar.lane --model-only --corner tt` and `--corner ss` on one core, unless a section names another run. Sections 2 and 5 come from commit 2019fc2 (folders `build/distance/model3` and `build/distance/model_ss3`), and the other sections from commit f8565f5 (folders `build/model/tt5` and `build/model/ss5`), whose eyes, phases and levels the later commit leaves unchanged.
 
@@ -84,11 +84,11 @@ The error-rate estimate is a figure of the link model, not a measured rate, and 
 - The sampled values are those of the periodic PRBS7 stream (127 symbols, every cursor of the pulse response folded onto the period), through the large-signal curve.
 - The thresholds stay at the eye centres of that stream at the trained phase while the sampling phase moves.
 - The noise at the slicer inputs is Gaussian with the sigma of section 2 (CTLE and slicer `.noise`), and includes no residual offset, DAC quantisation, crosstalk or supply noise.
-- The jitter is Gaussian with the sigma of section 2 and acts through each sample's slope, as noise of slope times jitter added in quadrature.
+- The jitter is Gaussian with the sigma of sections 2 and 12 and acts through each sample's slope, as noise of slope times jitter added in quadrature.
 - Each slicer error between adjacent levels costs one of the symbol's two bits (Gray code), and the rate is the sum of the slicer errors over the bits of the stream.
 - The even/odd skew lies anywhere within ±20 ps, the limit of the specification, because the model bench runs no clock loop. The lane uses the worst settled skew of its own clock settle in its place.
 
-The estimate at the trained phase is the largest of the estimates at the phase and at ±20 ps from it. The timing margin is the width of the run of phases around the trained phase over which the estimate stays below 1e-12, less the 40 ps of the window, in UI. At 1e-12 a single Gaussian tail lies at Q = 7.03. The table gives both routes.
+The estimate at the trained phase is the largest of the estimates at the phase and at ±20 ps from it. The timing margin is the width of the run of phases around the trained phase over which the estimate stays below 1e-12, less the 40 ps of the window, in UI. At 1e-12 a single Gaussian tail lies at Q = 7.03. The table gives both routes before the interpolator's jitter was added (section 12 has the figures with it).
 
 | Figure | long, tt | long, ss | short, tt | short, ss |
 |---|---|---|---|---|
@@ -249,3 +249,58 @@ At tt the largest distance falls from 4.34 to 2.66 mV, within the 3 mV budget, b
 
 At ss the low slicers sit below their eye centres and the high slicers above them, by up to 6.0 mV. That distance does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.7 % inside the model's at the clock edge itself, before any kickback, while the inner levels agree within 1.1 % (1.0 to 1.4 % and 0.3 % at tt). The kickback then pulls every level by nearly the same share up to the aperture. The static curve of section 3, fitted on a settled staircase, does not hold the CTLE's large-signal response on the lane's symbols, so the model places its outer eye centres about 3 to 6 mV too far out at ss, and training aims the outer slicers there. The departure is about the expansion that the curve gives the outer levels (section 3). On the lane's compared symbols at the clock edge the linear model, without the curve, lies within 0.5 % of the transistors' outer level means at ss and tt, where the curve puts them 3 to 4 % out at ss. The expansion of the settled staircase therefore does not appear on the lane's symbols. The lanes above were analysed again without simulation with the linear model in place of the curve and with the codes that the noise-free model itself gives (`dac_code` at each eye centre of the periodic stream), which training would come close to. The largest distance then reads 2.62, 3.28 and 2.00 mV at tt, ss and ff, against 2.66, 6.02 and 2.01 mV with the curve and the same rule, and the agreement 1.45, 2.07 and 0.99 %. These are estimates on the waveforms of the runs above, not lane runs with the logic's training, and the curve and its staircase were not changed here. The same departure narrows the transistors' upper eye on the odd phase's own symbols to 89.5 mV against 99.3 mV in the model after the term. The agreement row still reads 2.1 %, because it compares the model's smallest eye over all compared symbols at both phase instants (91.4 mV) with the transistors' smallest eye.
 
+
+## 12. Interpolator jitter
+
+The clock jitter of the model adds three terms in quadrature: the bench clock's 1 ps rms, the clock receiver's noise over the bench clock's slope (section 2) and the random jitter of `clkpi`. The last is the rms differential noise at the `clkrx` input from one `.noise` run at code 0 (`clkpi_noise_0`, the interpolator bench's own noise deck, 1 MHz to 20 GHz, on the netlist as extracted), over the slowest slope of that input at any code's crossing. The slopes come from the phase run that also gives φ(c), where code c + 32 takes the falling crossing of code c, so the term costs one `.noise` run (7.1 s at tt). The model bench and the lane bench print it as `clkpi_jitter_ps`, beside `clock_jitter_ps` (bench clock and clock receiver) and the total `jitter_ps`.
+
+The noise code and the slope rule were checked once at tt. The noise deck ran at all 64 codes (development run at commit 985cc13 on the extracted clock receiver, folder `build/dev/noise_codes/tt`), and the slopes of all 64 codes were read from the 64-code phase run of the model bench at commit f5310a9 (folder `build/base/model_tt`). The table gives the comparison.
+
+| Figure | tt |
+|---|---|
+| Noise at the `clkrx` input at code 0 | 2.226 mV |
+| Largest and smallest noise over the 64 codes | 2.226 mV (code 63), 1.973 mV (codes 7, 8, 39, 40) |
+| Slowest slope over codes 0 to 31, rising and falling crossings, as the model takes it | 1.267 mV/ps (code 6) |
+| Slowest rising slope over the 64 codes | 1.231 mV/ps (code 38) |
+| Model's interpolator jitter | 1.756 ps |
+| Worst code's own jitter, its noise over its own slope | 1.619 ps (code 38) |
+| The interpolator bench's rule (noise at codes 0 and 8 over the slowest rising slope), same 64-code run | 1.809 ps |
+
+Code c + 32 has the noise of code c to 0.02 µV, and code 0 lies within 0.02 % of the largest noise. The worst code's own jitter lies 7.8 % below the model's term, so the term covers every code. The interpolator bench's rule reads 3.0 % above the model's term on the same run (1.80 ps in the bench's own run without the lane's load), because it sets the largest noise over the slowest slope, which fall on different codes, and the slowest rising slope lies on code 38, whose crossing is 2.9 % slower than code 6's. At ss and ff the noise at code 0 equals the bench's noise figure to the printed digit (2.33 and 2.12 mV), so code 0 carries the larger noise of the bench's two codes there too.
+
+The model bench ran at each corner on the extracted clock receiver (`signoff sim signoff/indar.toml model --corner C --out build/new/model_C`, commit 985cc13). The table gives the figures that the term moves, with the bench before the change at tt (commit f5310a9, folder `build/base/model_tt`).
+
+| Figure | tt, before | tt | ss | ff |
+|---|---|---|---|---|
+| Interpolator noise at code 0 | | 2.226 mV | 2.326 mV | 2.119 mV |
+| Slowest slope, code | | 1.267 mV/ps, 6 | 1.153 mV/ps, 36 | 1.133 mV/ps, 8 |
+| `clkpi_jitter_ps` | | 1.756 ps | 2.017 ps | 1.870 ps |
+| `clock_jitter_ps` | 1.000 ps | 1.000 ps | 1.003 ps | 1.000 ps |
+| `jitter_ps` | 1.000 ps | 2.021 ps | 2.253 ps | 2.121 ps |
+| Long route's window at 1e-12 | −34.3 to +111.9 ps | −28.5 to +109.2 ps | −26.6 to +94.5 ps | −497.7 to +99.3 ps |
+| Short route's window at 1e-12 | −261.5 to +200.2 ps | −257.9 to +195.9 ps | −281.9 to +101.6 ps | −233.3 to +291.0 ps |
+| `timing_margin_ui` | 0.136 UI | 0.125 UI | 0.104 UI | 0.620 UI |
+| log10 of the estimate at the trained phase, long route | −105.0 | −33.8 | −24.4 | −591.3 |
+| `phase_margin_ps` | 53.8 ps | 51.1 ps | 15.3 ps | 53.3 ps |
+| Trained codes, long route from four pad phases | 26, 9, 25, 9 | 26, 9, 25, 9 | 17, 33, 17, 32 | 20, 5, 20, 4 |
+
+At tt the term takes 5.8 ps off the early edge of the long route's window and 2.7 ps off its late edge, and the trained codes stay. At ss `phase_margin` reads 15.3 ps, on the late side of the training from pad phase T/4 + T/256 with every offset at −50 mV (code 33). That code's instant comes from the half-period estimate (simulation cost notes), which puts it 1.6 ps earlier than the 64-code run, so the same training on the 64-code phases would read about 13.7 ps. The row stays in `signoff/pending`.
+
+## 13. Margins after the supply drift
+
+After training, nothing tracks the supply. The model bench therefore prints each training's early and late margin to the window at 1e-12 after the supply moves from the corner's own to 1.14 V and to 1.26 V (`NAME_drift_low_early_ps`, `NAME_drift_low_late_ps`, `NAME_drift_high_early_ps`, `NAME_drift_high_late_ps`), and the smallest of them over the trainings (`drift_margin_ps`). The sample moves against the data by `phase_drift_ps_per_100mv` (section 5 of the sampling phase notes) for every 100 mV, and the window is held as it is at the corner's supply, because its width at the other supplies is not simulated. A negative drift moves the sample early as the supply rises, so the early margin shrinks at 1.26 V and the late margin at 1.14 V. The figures are printed and gate nothing. The table gives them from the runs of section 12.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Corner's supply | 1.20 V | 1.14 V | 1.26 V |
+| `phase_drift_ps_per_100mv` | −35.1 ps | −34.0 ps | −26.5 ps |
+| Move of the sample at 1.14 V and at 1.26 V | +21.1, −21.1 ps | 0, −40.8 ps | +31.8, 0 ps |
+| `drift_margin_ps` | 30.1 ps | 15.3 ps | 21.5 ps |
+| Where | long, pad 3T/4 + 3T/256, −50 mV, late at 1.14 V | long, pad T/4 + T/256, −50 mV, late at 1.14 V | long, pad T/2 + T/128, +50 mV, late at 1.14 V |
+| Smallest margin at the other end | 37.0 ps (early at 1.26 V) | 29.2 ps (early at 1.26 V) | 53.3 ps (late at 1.26 V) |
+
+At ss the corner's supply is the low end, so the worst figure is `phase_margin` itself, and at 1.26 V the early margins fall by 40.8 ps. Over the specified range every training keeps at least 15.3 ps to both edges of the window on the model. That is below the 20 ps of `phase_margin` only at ss, where the corner's own supply is already the low end.
+
+## 14. Case files
+
+`make logic-case` writes the link data of both routes at each corner (`python3 -m indar.model_bench --corner C --folder build/case/C --case tests/cases/link_C.json`), and each file names the command that generated it. The command runs outside signoff, so its clock receiver is the schematic. The windows in the files include the interpolator's jitter (2.03, 2.26 and 2.12 ps at tt, ss and ff), which each route also records as `jitter`. The files of commit 23051f2 were generated at commit 985cc13 and took 241, 252 and 301 CPU-seconds. The logic bench on the new typical file (`python3 -m indar.logic_bench --folder build/logic_new`, 138 CPU-seconds) passed all 29 cases, with one flagged time-out and no unknown output after reset.
