@@ -14,7 +14,7 @@ from .measure import MeasureError, crossings
 from .model import EDGE
 
 CODES         = 64
-HALF          = CODES // 2   # codes run for phi(c); the rest lie half a period on
+HALF          = CODES // 2    # codes run for phi(c), the rest lie half a period on
 HOLD          = 3             # periods a code in the sweep
 LONG_HOLD     = 5             # after the steps that switch the widest devices
 LONG_CODES    = (16, 48)      # and the last step, 63 to 0
