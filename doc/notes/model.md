@@ -97,7 +97,7 @@ The estimate at the trained phase is the largest of the estimates at the phase a
 | log10 of the error-rate estimate at the trained phase | −118.8 | −96.1 | −1533 | −1516 |
 | Timing margin at 1e-12 | 0.139 UI | 0.125 UI | 0.555 UI | 0.466 UI |
 
-`timing_margin_ui` is the smaller of the two routes, 0.139 UI at tt and 0.125 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt, made by the command of `make bathtub` at commit c27715b. At ff (commit e8fe2fb, folder `build/model/ff4`) the long route's eye is 80.3 mV, with 79.2 and 79.8 mV at −20 and +20 ps, the timing margin is 0.728 UI on the long route and 0.648 UI on the short one, and the four trainings end with no flag.
+`timing_margin_ui` is the smaller of the two routes, 0.139 UI at tt and 0.125 UI at ss, against the specification's stretch goal of 0.2 UI. The long route's margin ends early where its eye closes fast, and late where the thresholds trained at the phase fall outside the moving levels (about +100 ps at tt), long before the eye itself closes. `doc/bathtub_tt.png` shows the estimate against the phase for both routes at tt with the interpolator's jitter (section 12), made by the command of `make bathtub` at commit 621b3f0 (clock receiver on its schematic, 0.125 UI long and 0.530 UI short). At ff (commit e8fe2fb, folder `build/model/ff4`) the long route's eye is 80.3 mV, with 79.2 and 79.8 mV at −20 and +20 ps, the timing margin is 0.728 UI on the long route and 0.648 UI on the short one, and the four trainings end with no flag.
 
 ## 6. Planted boost fault
 
