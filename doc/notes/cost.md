@@ -377,7 +377,7 @@ The model bench at tt before this change (`signoff sim signoff/indar.toml model 
 | six trainings and the figures | 58.0 s | 15 % |
 | start and merged netlist | 1.8 s | 0.5 % |
 
-The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at tt on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/tt` and `build/dev/pair32/tt`). The 64-code run took 146.0 CPU-seconds and the 32-code run 80.5 CPU-seconds, a ratio of 0.55, because the operating point and the lead do not shrink. Single 64-code runs took 126.4 CPU-seconds at ss and 115.7 CPU-seconds at ff.
+The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at tt on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/tt` and `build/dev/pair32/tt`). The 64-code run took 146.0 CPU-seconds and the 32-code run 80.5 CPU-seconds, a ratio of 0.55, because the operating point and the lead do not shrink. Single 64-code runs took 126.4 CPU-seconds at ss and 115.7 CPU-seconds at ff, and the 32-code runs inside the model benches of the link model design notes (section 12) took about 73 and 72 seconds there.
 
 The half-period estimate was checked at every corner against the 64-code run and against a development run of all 64 codes held 10 periods each, lead included (folders `build/dev/phases64/C` and `build/dev/reference10/C`). The table gives the results, where e(c) is φ(c + 32) − φ(c) − T/2 and the errors are taken against the 10-period run.
 
