@@ -286,6 +286,8 @@ The model bench ran at each corner on the extracted clock receiver (`signoff sim
 
 At tt the term takes 5.8 ps off the early edge of the long route's window and 2.7 ps off its late edge, and the trained codes stay. At ss `phase_margin` reads 15.3 ps, on the late side of the training from pad phase T/4 + T/256 with every offset at −50 mV (code 33). That code's instant comes from the half-period estimate (simulation cost notes), which puts it 1.6 ps earlier than the 64-code run, so the same training on the 64-code phases would read about 13.7 ps. The row stays in `signoff/pending`.
 
+The lane bench at tt (`signoff sim signoff/indar.toml lane --corner tt --out build/lane_new/tt`, commit 621b3f0, clock receiver extracted, 11.5 CPU-minutes) printed the same interpolator term (1.756 ps, 2.021 ps in all), trained code 26 as before, met every row it carries and read its sampling instant 3.18 ps after t(c), as in the CI run of commit 451b6d7.
+
 ## 13. Margins after the supply drift
 
 After training, nothing tracks the supply. The model bench therefore prints each training's early and late margin to the window at 1e-12 after the supply moves from the corner's own to 1.14 V and to 1.26 V (`NAME_drift_low_early_ps`, `NAME_drift_low_late_ps`, `NAME_drift_high_early_ps`, `NAME_drift_high_late_ps`), and the smallest of them over the trainings (`drift_margin_ps`). The sample moves against the data by `phase_drift_ps_per_100mv` (section 5 of the sampling phase notes) for every 100 mV, and the window is held as it is at the corner's supply, because its width at the other supplies is not simulated. A negative drift moves the sample early as the supply rises, so the early margin shrinks at 1.26 V and the late margin at 1.14 V. The figures are printed and gate nothing. The table gives them from the runs of section 12.
