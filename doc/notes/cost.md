@@ -377,7 +377,13 @@ The model bench at tt before this change (`signoff sim signoff/indar.toml model 
 | six trainings and the figures | 58.0 s | 15 % |
 | start and merged netlist | 1.8 s | 0.5 % |
 
-The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at tt on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/tt` and `build/dev/pair32/tt`). The 64-code run took 146.0 CPU-seconds and the 32-code run 80.5 CPU-seconds, a ratio of 0.55, because the operating point and the lead do not shrink. Single 64-code runs took 126.4 CPU-seconds at ss and 115.7 CPU-seconds at ff, and the 32-code runs inside the model benches of the link model design notes (section 12) took about 73 and 72 seconds there.
+The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at each corner on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/C` and `build/dev/pair32/C`). The table gives their CPU time. The 32-code run costs more than half, because the operating point and the lead do not shrink.
+
+| Corner | 64 codes | 32 codes | Ratio |
+|---|---|---|---|
+| tt | 146.0 s | 80.5 s | 0.55 |
+| ss | 119.3 s | 61.3 s | 0.51 |
+| ff | 152.7 s | 69.5 s | 0.46 |
 
 The half-period estimate was checked at every corner against the 64-code run and against a development run of all 64 codes held 10 periods each, lead included (folders `build/dev/phases64/C` and `build/dev/reference10/C`). The table gives the results, where e(c) is φ(c + 32) − φ(c) − T/2 and the errors are taken against the 10-period run.
 
@@ -389,6 +395,6 @@ The half-period estimate was checked at every corner against the 64-code run and
 | 64-code run, codes 32 to 63, mean and largest error | −5.1, 9.6 ps | −3.6, 9.1 ps | −4.4, 9.0 ps |
 | half-period estimate, codes 32 to 63, mean and largest error | −5.6, 9.5 ps | −4.1, 8.3 ps | −4.9, 9.6 ps |
 
-The estimate therefore lies about 0.5 ps further from the settled phase than the 64-code reading on average, while both read the phase 4 to 5 ps early against a code held 10 periods, which is the receiver's memory of the step (phase interpolator design notes, section 3). The lanes train from reset at the lane's pad phase, and their codes lay below 32 at every corner in the CI run of commit 451b6d7 (26, 17 and 20 on the long route, 10 on the short one), where the instants are unchanged, so `lane_instant_error` (4.62 ps worst) keeps its margin. A trained code of 32 or more would move the lane's t(c) by at most the 3.8 ps of the table. The model bench's trainings at ss end on codes 32 and 33 (section 12 of the link model design notes), whose instants lie 1.6 ps earlier than in the 64-code run at code 33.
+The estimate therefore lies about 0.5 ps further from the settled phase than the 64-code reading on average, while both read the phase 4 to 5 ps early against a code held 10 periods, which is the receiver's memory of the step (phase interpolator design notes, section 3). The lanes train from reset at the lane's pad phase, and their codes lay below 32 at every corner in the CI run of commit 451b6d7 (26, 17 and 20 on the long route, 10 on the short one), where the instants are unchanged, so `lane_instant_error` (4.62 ps worst) keeps its margin. The lane at tt on this change trained code 26 and read 3.18 ps, as before (link model design notes, section 12). A trained code of 32 or more would move the lane's t(c) by at most the 3.8 ps of the table. The model bench's trainings at ss end on codes 32 and 33 (section 12 of the link model design notes), whose instants lie 1.6 ps earlier than in the 64-code run at code 33.
 
-The interpolator's jitter term adds one `.noise` run at code 0 to every model and lane run, 7.1 s at tt. The model bench at tt with both changes (`signoff sim signoff/indar.toml model --corner tt`, commit 985cc13) was run side by side with the bench of commit f5310a9 from an exported copy of that commit, so both saw the same load (folders `build/pair/new_tt` and `build/pair/old_tt`). It took 303.9 CPU-seconds against 375.4, a ratio of 0.81, and both printed the same figures as their single runs (329.8 and 397.9 CPU-seconds). In CI eight runs take the phase run: `model` at three corners and its boost fault at ss, `lane` at three corners and `lane_short` at tt. At the 71.5 CPU-seconds that the paired model runs differ by, CI loses about 9.5 CPU-minutes, or about 7.7 at the 65 CPU-seconds of the paired phase runs less 7 for the `.noise` run. No clean-clone CI run has been made on this change.
+The interpolator's jitter term adds one `.noise` run at code 0 to every model and lane run, 7.1 s at tt. The model bench at tt with both changes (`signoff sim signoff/indar.toml model --corner tt`, commit 985cc13) was run side by side with the bench of commit f5310a9 from an exported copy of that commit, so both saw the same load (folders `build/pair/new_tt` and `build/pair/old_tt`). It took 303.9 CPU-seconds against 375.4, a ratio of 0.81, and both printed the same figures as their single runs (329.8 and 397.9 CPU-seconds). In CI eight runs take the phase run: `model` at three corners and its boost fault at ss, `lane` at three corners and `lane_short` at tt. At the 71.5 CPU-seconds that the paired model runs differ by, CI loses about 9.5 CPU-minutes, or about 8.0 from the paired phase runs of the table (three runs at tt, three at ss and two at ff) less 7 CPU-seconds a run for the `.noise` run. No clean-clone CI run has been made on this change.
