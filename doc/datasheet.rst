@@ -11,7 +11,7 @@ The slice's logic runs on ``clk320``. It closes the clock loop, calibrates each 
 
 The analog figures come from transistor netlists simulated in ngspice 45 with the PDK's corner models, and the logic's figures from its RTL in Icarus. The clock receiver is drawn (section 5.5), and every bench that contains it (``clock``, ``ramp``, ``clock_mismatch``, ``clkpi``, ``model``, ``lane`` and ``lane_short``) simulates the netlist extracted from its layout, with wiring capacitance only. The other leaves are schematics, with estimated wire loads between them. Signoff's tables for the slice mark every row as judged on the schematic, but the clock receiver in those benches is the netlist extracted by Magic.
 
-Every table names the run that made it. The last whole CI run is that of commit 5bc6605 (``signoff run`` on ``signoff/clkrx.toml`` and ``signoff/indar.toml`` on a clean clone). In that run the drawn clock receiver ended SIGNOFF PASS with both of its planted faults caught, and the slice ended SIGNOFF PASS with all 35 specification items met and both of its planted faults caught. Where a block bench's full table was not taken again from that run, the table gives the CI run of commit 1eb5f48 and the text gives the later figures. Earlier sign-off runs and the figures that they replaced are kept in the sign-off history notes.
+Every table names the run that made it. Most block tables come from the CI runs of commits 1eb5f48 and 5bc6605, made before the phase interpolator was added. The CI run of commit 5bc6605 (``signoff run`` on ``signoff/clkrx.toml`` and ``signoff/indar.toml`` on a clean clone) ended SIGNOFF PASS on both, with all 35 specification items of the slice met and every planted fault caught. The lanes at the fixed pad phase come from the CI run of commit 451b6d7, the first with the interpolator and phase training, in which the drawn clock receiver ended SIGNOFF PASS and the slice failed on two items that were mended or listed afterwards (section 4.4). The link model's figures of the present circuit come from bench ``model`` at commit f678876 (section 4.2). Earlier sign-off runs and the figures that they replaced are kept in the sign-off history notes.
 
 1.1 Pins
 --------
@@ -78,21 +78,21 @@ ladder against its inverse FFT            0.63 %  0.25 %
 4.1 Lane run
 ------------
 
-The whole transistor lane carries the PRBS7 period through its channel at each corner. The lane command first runs the clock bench's settle at its corner. A bench switch (1 TΩ when open) then holds ``vctl`` at that settle's mean while the bench clock and the replica start, and opens at the first instant after 6 ns that falls at the release phase of the bench clock (``vctl_phase_ps``), so the loop continues from the settled state, ripple included. The release phase is taken from the settle's ripple averaged over its settled cycles, at the rising crossing of the mean that is followed by the longest time above it. A crossing taken cycle by cycle is not used, because on the extracted clock receiver at ff the clock edges bring ``vctl`` near its mean twice in a cycle (lane history notes, section 1).
+The whole transistor lane carries the PRBS7 period through its channel at each corner. The bench clock is held at one pad phase at every corner and on both routes, with its rising differential crossing at the clock pads on the start of an even symbol at the transmitter's source, and no figure of the model moves it. The lane command first runs the clock settle with the interpolator at code 0 and the block benches of the link model (section 4.2). The logic then trains the interpolator's phase code and the six thresholds on the link model of the corner at the route's ``BOOST`` setting (section 6.7), and the clock settle runs again with the interpolator at the trained code. A bench switch (1 TΩ when open) then holds ``vctl`` at that settle's mean while the bench clock and the replica start, and opens at the first instant after 6 ns that falls at the release phase of the bench clock (``vctl_phase_ps``), so the loop continues from the settled state, ripple included. The release phase is taken from the settle's ripple averaged over its settled cycles, at the rising crossing of the mean that is followed by the longest time above it. A crossing taken cycle by cycle is not used, because on the extracted clock receiver at ff the clock edges bring ``vctl`` near its mean twice in a cycle (lane history notes, section 1).
 
-The logic calibrates and trains the six slicers on the link model of the corner (section 4.2) at the route's ``BOOST`` setting, and the lane runs on the codes that it found, with 16 preamble, 64 compared and 16 trailing symbols. The short route (``--route short``, bench ``lane_short``) runs the same clock settle and block benches and is trained at its own ``BOOST`` setting (2), with the in-situ DAC transfer and the large-signal curve measured at the long route's setting, as the model bench does for both routes. The twelve demultiplexer outputs, sampled at each rising edge of ``clk320``, pass through the logic's decoder, gearbox and PRBS checker, which locks on the preamble. Its counts are cleared at the first compared word and read after the last, with the lock and the words compared in lock (section 6.4). Each run compares 128 bits, which shows the data path working but proves no low error rate.
+The transistor lane runs on the phase code and the thresholds that the logic found, with 16 preamble, 64 compared and 16 trailing symbols. The short route (``--route short``, bench ``lane_short``) runs the same clock settle and block benches and is trained at its own ``BOOST`` setting (2), with the in-situ DAC transfer and the large-signal curve measured at the long route's setting, as the model bench does for both routes. The twelve demultiplexer outputs, sampled at each rising edge of ``clk320``, pass through the logic's decoder, gearbox and PRBS checker, which locks on the preamble. Its counts are cleared at the first compared word and read after the last, with the lock and the words compared in lock (section 6.4). Each run compares 128 bits, which shows the data path working but proves no low error rate.
 
 In CI the long route runs at every corner and the short route at tt alone, where the project's rows ``lane_short_prbs`` (no bit error), ``lane_short_rx_errors`` (no error counted by the checker) and ``lane_short_bits`` (at least 127 bits compared) bind and ``lane_short_eye`` is printed. ``make -j 2 lane-short`` runs the short route at tt, ss and ff outside CI (section 4.3).
 
-The model sets the sampling phase (section 4.2). The bench clock is placed so that the clock at the slicers crosses mid-rail one slicer aperture delay (28.2 ps at tt) before that phase, using the clock path delay of the lane's own clock settle, so the slicers decide at the model's phase. The transistor eye is read at that same instant, one aperture delay after each clock edge. Beside the eye, each lane run prints:
+The transistor eye is read one slicer aperture delay after each clock edge, where the slicers decide. The even slicers' measured sampling instant, one aperture delay after each rise of ``clk`` over the compared symbols, is compared with the model's instant t(c) of the trained code (section 4.2), and the difference is row ``lane_instant_error``. Beside the eye, each lane run prints:
 
 - its even/odd sampling skew at the slicer clock pins over the compared symbols (row ``lane_sampling_skew``), the settled mean skew of its own clock settle (``settle_skew_final_ps``) and the lane's skew less that mean (``skew_gap_ps``)
 - each slicer's distance from its transistor eye centre (``slicer_distance_mv``, the largest magnitude of the six)
 - the mean power of each block group over the compared symbols, read through 0 V supply taps inside ``circuits/lane.sp`` (section 7), beside its energy per bit
 
-A slicer distance is the slicer's threshold, from its code and the in-situ transfer read one aperture delay after the clock edge (section 4.2), less the transistor eye centre of its phase at the same instant, less the pattern share. Training aims at the eye centres of the periodic stream at the model's phase, while each phase of the lane sees its 32 compared symbols at its own instant. The pattern share is the model's own difference between the two, so the distance compares transistors and model on the same symbols at the same instants.
+A slicer distance is the slicer's threshold, from its code and the in-situ transfer read one aperture delay after the clock edge (section 4.2), less the transistor eye centre of its phase at the same instant, less the pattern share. Training aims at the eye centres of the periodic stream at the trained code's instant t(c), while each phase of the lane sees its 32 compared symbols at its own instant. The pattern share is the model's own difference between the two, so the distance compares transistors and model on the same symbols at the same instants.
 
-The lane's figures on both routes are given in section 4.3. The lane's timing figures in the table were not taken again after the CI run of commit 1eb5f48 (long route, clock receiver extracted, every other leaf on the schematic).
+The lanes at the fixed pad phase are given in section 4.4. Section 4.3 gives both routes at every corner from the last runs before the interpolator, with the bench clock placed at each corner's model phase. The lane's timing figures in the table were not taken again after the CI run of commit 1eb5f48 (long route, clock receiver extracted, every other leaf on the schematic).
 
 ===================================================  ========  ========  ========
 Figure                                               tt        ss        ff
@@ -103,18 +103,20 @@ Demultiplexer hold after its capture edge, smallest  723 ps    702 ps    738 ps
 Drift of ``vctl`` over the compared symbols          +0.55 mV  −0.01 mV  +1.26 mV
 ===================================================  ========  ========  ========
 
-``doc/margin_scan_tt.png`` shows the smallest eye of the transistor lane and of the model on the same symbols against the sampling offset, for the long route at tt. It comes from ``python3 -m indar.lane --corner tt --folder build/lane/tt --margin-plot doc/margin_scan_tt.png`` on the circuit of commit e775ec0 with the clock receiver on its schematic, and has not been redrawn since.
+``doc/margin_scan_tt.png`` shows the smallest eye of the transistor lane and of the model on the same symbols against the sampling offset, for the long route at tt. It comes from ``python3 -m indar.lane --corner tt --folder build/lane/tt --margin-plot doc/margin_scan_tt.png`` on the circuit of commit e775ec0 with the clock receiver on its schematic, with the bench clock placed at the model's phase before the interpolator was added, and has not been redrawn since.
 
 The lane runs of earlier circuits and the attempts on the slicer distance are kept in the lane history notes and in the link model design notes (sections 9 and 11).
 
 4.2 Link model
 --------------
 
-The link model is a peak-distortion model of both routes. The pulse response comes from a transistor ``.ac`` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as an odd cubic fitted to the four level means of a transistor staircase driven straight into the pads. The sampling phase is the one, among phases 1/32 UI apart, whose smallest eye over ±20 ps around it is largest. The noise at the slicer inputs comes from ``.noise`` runs of the CTLE path and of the slicer's input stage over its integration time, and the clock jitter adds the clock receiver's noise over the bench clock's slope to 1 ps rms of bench jitter. The aperture delay and the loop-off clock path delay come from transient runs of the same command. Every block figure comes from bench ``model`` (``python3 -m indar.lane --model-only``), and the lane bench runs the same blocks again.
+The link model is a peak-distortion model of both routes. The pulse response comes from a transistor ``.ac`` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as an odd cubic fitted to the four level means of a transistor staircase driven straight into the pads. The model's optimum is the phase, among phases 1/32 UI apart, whose smallest eye over ±20 ps around it is largest. The noise at the slicer inputs comes from ``.noise`` runs of the CTLE path and of the slicer's input stage over its integration time. The clock jitter adds three terms in quadrature: 1 ps rms of bench jitter, the clock receiver's noise over the bench clock's slope, and the interpolator's random jitter. The last is the rms differential noise at the ``clkrx`` input from one ``.noise`` run at code 0 (the interpolator bench's noise deck, 1 MHz to 20 GHz), over the slowest slope of that input at any code's crossing in the phase run below. The bench prints the terms as ``clock_jitter_ps``, ``clkpi_jitter_ps`` and their total ``jitter_ps``. The aperture delay and the loop-off clock path delay come from transient runs of the same command. Every block figure comes from bench ``model`` (``python3 -m indar.model_bench``), and the lane bench runs the same blocks again.
+
+The sampling instant of phase code c, counted from the start of an even symbol at the transmitter's source, is t(c) = t_pad + d_path + φ(c) + t_ap. Here t_pad is the bench clock's crossing at the pads (0 for the lane's pad phase), d_path the delay from that crossing to the rise of ``clk`` at the slicers with the loop settled and the interpolator at code 0, φ(c) the rise of ``clkb`` at code c less that at code 0, and t_ap the slicer aperture delay. d_path comes from a clock settle with ``clkpi`` in place and the lane's clock load, and φ(c) from a phase run on the interpolator bench's deck (section 5.6). The phase run steps codes 0 to 31 only, and code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Against the 64-code run that estimate differs by at most 3.8 ps at any corner (simulation cost notes, section "Model bench profile and the phase run over half the codes").
 
 The threshold step is measured as the lane uses the slicers. Six slicers, three on each clock phase, sit behind the CTLE at the long route's ``BOOST`` setting while the bench transmitter ramps through every threshold, and each threshold is read twice from the same decisions. Read at the clock edge, before the slicers' kickback, it gives the transfer that training uses, because the model's levels carry no kickback. Read one aperture delay after the edge, where the lane reads its eye, it gives the transfer for the slicer distances (section 4.1), about 9 % smaller, because the kickback of the slicers far from their thresholds pulls the inputs towards zero while the slicer at its threshold is balanced. The model takes that pull as its kickback term, k = 1 − s_a/s_e for the steps s_e at the edge and s_a one aperture delay later, printed as ``kickback_pull_pct``. Where the model is compared with the transistors, one aperture delay after the clock edge, each value y becomes (1 − k)·y. The pull is nearly the same share at every input level, because each slicer's differential kick follows its own overdrive and the thresholds lie about zero (link model design notes, section 10). The ramp resolves each threshold to ±2.5 mV. The aperture, threshold and integration-time benches clock the slicers with linear edges whose 20 to 80 % rise equals that of the clock at the slicers in the loop-off clock run, because the aperture delay follows the edge.
 
-The table gives the block figures that the model takes, with the clock receiver extracted and every other leaf on the schematic. The rows that the DAC's gate resistors (section 5.3) changed come from ``signoff sim signoff/indar.toml model --corner tt`` at commit 4fb0a94 and the lane runs at ss and ff at commit a9559ff, and the others from bench ``model`` in the CI run of commit 1eb5f48.
+The table gives the block figures that the model takes, with the clock receiver extracted and every other leaf on the schematic. The rows that the DAC's gate resistors (section 5.3) changed come from ``signoff sim signoff/indar.toml model --corner tt`` at commit 4fb0a94 and the lane runs at ss and ff at commit a9559ff, the two jitter rows that hold the interpolator from ``signoff sim signoff/indar.toml model --corner C --out build/model_C`` at commit f678876, and the others from bench ``model`` in the CI run of commit 1eb5f48.
 
 =============================================================  ===========  ===========  ===========  ================
 Figure                                                         tt           ss           ff           Run
@@ -129,12 +131,28 @@ Slicer integration time                                        75 ps        104 
 Noise at the slicer inputs, CTLE path, long route              0.40 mV rms  0.43 mV rms  0.38 mV rms  CI 1eb5f48
 Noise of the slicer's input stage                              0.52 mV rms  0.62 mV rms  0.49 mV rms  4fb0a94, a9559ff
 Noise sigma in total, long route                               0.66 mV rms  0.75 mV rms  0.62 mV rms  4fb0a94, a9559ff
-Jitter sigma, 1 ps rms of bench jitter included                1.0004 ps    1.0031 ps    1.0002 ps    CI 1eb5f48
+Jitter sigma of bench clock and clock receiver                 1.0004 ps    1.0031 ps    1.0002 ps    CI 1eb5f48
+Interpolator's random jitter (``clkpi_jitter_ps``)             1.756 ps     2.017 ps     1.870 ps     f678876
+Jitter sigma in total (``jitter_ps``)                          2.021 ps     2.253 ps     2.121 ps     f678876
 Clock path delay, loop off                                     848 ps       1111 ps      682 ps       CI 1eb5f48
 Largest departure of the large-signal curve from a level mean  0.60 %       0.70 %       0.53 %       CI 1eb5f48
 =============================================================  ===========  ===========  ===========  ================
 
-The timing figures are for the lane's symbols at the register's boost settings (long 6, short 2), from bench ``model`` in the CI run of commit 1eb5f48, whose noise sigma precedes the DAC's gate resistors. In the CI run of commit 5bc6605 the model's eyes at the phase and at ±20 ps on the long route were the same (section 4.3), and its timing margin read 0.136 UI at tt and 0.119 UI at ss.
+The model bench trains with the logic eight times at each corner (section 6.7). Six trainings start from reset: the long route from four pad phases a different part of a step apart (0, T/4 + T/256, T/2 + T/128 and 3T/4 + 3T/256) with the slicer offsets at +50 mV and −50 mV in turn, and the short route at the lane's pad phase with both offsets. Two more on the long route, at the lane's pad phase and at T/4, write ``BOOST`` again after ``ready`` with its own setting, so the phase retrains from the trained code. ``phase_flags`` counts the phase flags and time-outs of every training, the first trainings of the two rewrites included, and ``phase_margin_ps`` is the smallest distance of the eight trained instants from the nearer edge of the model's window at 1e-12.
+
+The table gives the model's figures of the present circuit from ``signoff sim signoff/indar.toml model --corner C --out build/model_C`` at commit f678876 (phase rule of commit 0d08a45, clock receiver extracted, every other leaf on the schematic). The long route's window at ss and ff comes from the same bench at commit 985cc13 (link model design notes, section 12). The window depends on neither the phase rule nor the trainings, the bench changed in nothing else between the two commits, and the window at tt is the same in both.
+
+====================================================================  ==================  ==================  =================  ==================
+Figure                                                                Limit               tt                  ss                 ff
+====================================================================  ==================  ==================  =================  ==================
+Smallest eye at the model's optimum, long route (``eye_height_mv``)   ≥ 45 mV at ss       96.2 mV             97.2 mV            80.3 mV
+Long route's window at 1e-12, from the optimum                                            −28.5 to +109.2 ps  −26.6 to +94.5 ps  −497.7 to +99.3 ps
+Timing margin at an estimated 1e-12 (``timing_margin_ui``)            ≥ 0.2 UI (stretch)  0.125 UI            0.104 UI           0.620 UI
+Phase flags and time-outs, eight trainings (``phase_flags``)          = 0                 0                   0                  0
+Trained instant inside the window, worst side (``phase_margin_ps``)   ≥ 20 ps             58.1 ps             35.1 ps            52.2 ps
+====================================================================  ==================  ==================  =================  ==================
+
+The next table gives the other figures of each route, for the lane's symbols at the register's boost settings (long 6, short 2), from bench ``model`` in the CI run of commit 1eb5f48. That run took the jitter of the bench clock and the clock receiver alone (1.00 ps) and the noise sigma before the DAC's gate resistors. Its eyes do not depend on the jitter and equal those of the present run on the long route, while its error-rate estimates and timing margins are larger than the present ones.
 
 ===============================================================  ===================  ================  ================  ================  ================  ================  ================
 Figure                                                           Limit                long, tt          long, ss          long, ff          short, tt         short, ss         short, ff
@@ -159,9 +177,11 @@ The error-rate estimate and the timing margin are figures of the model, not meas
 - Each slicer error between adjacent levels costs one of the symbol's two bits (Gray code).
 - The even/odd skew lies anywhere within ±20 ps, because the model bench runs no clock loop. The estimate at the phase is therefore the largest of those at the phase and at ±20 ps, and the timing margin is the width of the run of phases whose estimate stays below 1e-12 (Q = 7.03), less the 40 ps of that window. The lane uses the worst settled skew of its own clock settle in place of the ±20 ps.
 
-``timing_margin_ui`` is the smaller margin of the two routes, so the stretch row ``timing_margin_stretch`` is not met. It gates nothing. The long route's eye closes fast on its early side, where the margin to 45 mV is under 40 ps at tt and ss, and on its late side the thresholds trained at the phase fall outside the moving levels near +100 ps at tt, long before the eye itself closes (link model design notes, section 5). On the long route the phase at tt and ss is that of the largest eye (link model design notes, section 4), because both ends of the window stay above 75 mV there.
+``timing_margin_ui`` is the smaller margin of the two routes, so the stretch row ``timing_margin_stretch`` is not met (0.104 UI at ss at commit f678876). It gates nothing. The long route's eye closes fast on its early side, where the margin to 45 mV is under 40 ps at tt and ss, and on its late side the thresholds trained at the phase fall outside the moving levels near +100 ps at tt, long before the eye itself closes (link model design notes, section 5). On the long route the phase at tt and ss is that of the largest eye (link model design notes, section 4), because both ends of the window stay above 75 mV there.
 
-``doc/bathtub_tt.png`` shows the error-rate estimate against the sampling offset for both routes at tt. It was made by ``make bathtub`` (``python3 -m indar.lane --corner tt --model-only --bathtub doc/bathtub_tt.png``) on the circuit of commit e775ec0 (link model, schematic).
+After training nothing tracks the supply, so the model bench prints how each training's margins hold when the supply moves from the corner's own to 1.14 V and to 1.26 V (``NAME_drift_low_early_ps``, ``NAME_drift_low_late_ps``, ``NAME_drift_high_early_ps`` and ``NAME_drift_high_late_ps``), and the smallest of them (``drift_margin_ps``). The sample moves against the data by ``phase_drift_ps_per_100mv`` for every 100 mV, −35.1, −34.0 and −26.5 ps at tt, ss and ff (bench ``model`` at commit 985cc13), and the window is held as it is at the corner's supply. These figures are the project's own and gate nothing until tracking is built (design review, case H2).
+
+``doc/bathtub_tt.png`` shows the error-rate estimate against the sampling offset for both routes at tt, with the interpolator's jitter. It was made by ``make bathtub`` (``python3 -m indar.model_bench --corner tt --folder build/model/tt --bathtub doc/bathtub_tt.png``) at commit 621b3f0 (link model, clock receiver on its schematic), and reads a timing margin of 0.125 UI on the long route and 0.530 UI on the short route.
 
 .. image:: bathtub_tt.png
    :width: 80 %
@@ -171,7 +191,7 @@ The model's block figures before the DAC's gate resistors are kept in the link m
 4.3 Both routes
 ---------------
 
-The lane runs each route on the same blocks, and the table gives both routes side by side at every corner. Every figure comes from the lane command on the netlist that signoff extracts from the drawn clock receiver, with every other leaf on its schematic, on the circuit and code of commit 5bc6605. The long route at every corner and the short route at tt come from benches ``lane`` and ``lane_short`` of the CI run of that commit, and the short route at ss and ff from ``make -j 3 lane-short`` in the same clone after it, which runs ``signoff sim signoff/indar.toml lane_short --corner C --out build/lane_short/C``. The transistor figures are measured over the lane's 64 compared symbols (128 bits). The timing margin and the error-rate estimate are figures of the link model at the route's trained phase and boost, with the noise and jitter sigma given in the table. In place of the ±20 ps of the model bench (section 4.2), the lane lets the even/odd skew lie anywhere within the worst settled skew of its own clock settle (the skew window in the table).
+The lane runs each route on the same blocks, and the table gives both routes side by side at every corner. Every figure comes from the lane command on the netlist that signoff extracts from the drawn clock receiver, with every other leaf on its schematic, on the circuit and code of commit 5bc6605, before the phase interpolator, with the bench clock placed at each corner's model phase. The long route at every corner and the short route at tt come from benches ``lane`` and ``lane_short`` of the CI run of that commit, and the short route at ss and ff from ``make -j 3 lane-short`` in the same clone after it, which runs ``signoff sim signoff/indar.toml lane_short --corner C --out build/lane_short/C``. The transistor figures are measured over the lane's 64 compared symbols (128 bits). The timing margin and the error-rate estimate are figures of the link model at the route's trained phase and boost, with the noise and jitter sigma given in the table. In place of the ±20 ps of the model bench (section 4.2), the lane lets the even/odd skew lie anywhere within the worst settled skew of its own clock settle (the skew window in the table).
 
 ==============================================  ==========================  ==========================  ==========================  ==========================  ==========================  ==========================
 Figure                                          long, tt                    long, ss                    long, ff                    short, tt                   short, ss                   short, ff
@@ -211,7 +231,7 @@ The lanes of the earlier circuits, before the DAC's gate resistors and the resiz
 4.4 Lanes at the fixed pad phase
 --------------------------------
 
-The lanes below run with the bench clock at one pad phase at every corner: its rising differential crossing at the clock pads falls on the start of an even symbol at the transmitter's source. The logic trains the interpolator's code and then the thresholds on the link model at the corner, and the transistor lane runs on those codes, with the clock receiver extracted and the other leaves on their schematics. The figures come from the CI run of commit 451b6d7, 128 bits compared in each run.
+The lanes below run with the bench clock at the fixed pad phase of section 4.1. The logic trains the interpolator's code and then the thresholds on the link model at the corner, and the transistor lane runs on those codes, with the clock receiver extracted and the other leaves on their schematics. The figures come from the CI run of commit 451b6d7, with 128 bits compared in each run. That commit's phase rule took the first widest run at 7/8 of the largest coarse height with a centre shift of +2 codes, so the trained codes of the present rule (section 6.7) can differ.
 
 =====================================================  ============  ============  ============  ===============
 Figure                                                 Long, tt      Long, ss      Long, ff      Short, tt
@@ -231,7 +251,7 @@ Energy per bit                                         2.46 pJ/bit   2.11 pJ/bit
 Settled ``vctl`` at the trained code                   0.524 V       0.344 V       0.650 V
 =====================================================  ============  ============  ============  ===============
 
-The model bench of the same run trained six times at each corner (the long route from four pad phases a different part of a step apart, with offsets of +50 mV and -50 mV, and the short route at both offsets). No training set a phase flag, and the trained instants lay 54.0 ps (tt), 18.4 ps (ss) and 57.5 ps (ff) inside the nearer edge of the model's window at 1e-12, so ``phase_margin`` is missed at ss and stands open with its three attempts (sampling phase notes, section 12). After training, the sampling instant moves against the data by -35.5, -33.2 and -26.0 ps per 100 mV of supply at tt, ss and ff, the figure that a tracking loop must cover. ``make phase-sweep`` (model, schematic clock receiver, commit 2369cdd's notes) trained both routes from eight pad phases an eighth of a step apart at each corner with no flag and at least 53.6 ps of margin (sampling phase notes, section 11).
+On the model, the bench at commit f678876 trained eight times at each corner with no phase flag, and every trained instant lay at least 58.1 ps (tt), 35.1 ps (ss) and 52.2 ps (ff) inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
 
 5. Block results
 ================
@@ -376,9 +396,9 @@ Crossing     MOS   Resistors, capacitors  Supply  Temperature
 ``ff_wcs``   fast  worst case             1.26 V  −25 °C
 ===========  ====  =====================  ======  ===========
 
-``make crossed`` runs ``python3 -m indar.crossed --folder build/crossed --jobs 2`` after ``make channels``, writes ``build/crossed/table.md`` and exits with an error when any row misses or fails. The benches are ``ctle``, ``benches/slicer_timing.sp``, ``benches/demux_timing.sp`` (both divider start states), ``benches/offset.sp`` (seeds 1, 2 and 3) and the clock settle closed at 12 ns and run to 360 ns. Each figure is judged against the specification's row where a block bench prints it, or else against the architecture's budget. The whole run took 42.2 CPU-minutes.
+``make crossed`` runs ``python3 -m indar.crossed --folder build/crossed --jobs 2`` after ``make channels``, writes ``build/crossed/table.md`` and exits with an error when any row misses or fails. The benches are ``ctle``, ``benches/slicer_timing.sp``, ``benches/demux_timing.sp`` (both divider start states), ``benches/offset.sp`` (seeds 1, 2 and 3), the clock settle closed at 12 ns and run to 360 ns, and the interpolator's sweep over every code (section 5.6). Each figure is judged against the specification's row where a block bench prints it, or else against the architecture's budget. The run at revision 3141cc7 took 35.2 CPU-minutes on one core (``make crossed JOBS=1``).
 
-The table gives the run at revision cc7db53 on the schematic. Offset rows are the worst of the three seeds, and demultiplexer rows the worse of the two start states. The ``ss_cold`` demultiplexer rows come from the rerun on the deck with ``.options itl1=1000 itl6=200`` (``python3 -m indar.crossed --corner ss_cold --bench demux_timing``), which its operating point at ``ss_cold`` needs, and the clock rows from a rerun of the clock bench alone on the schematic of the clock receiver with the balanced pump and the resized drivers (``python3 -m indar.crossed --bench clock``, circuit of commit e775ec0, 10.8 CPU-minutes). The earlier runs are given in the crossed corners notes, sections 4.4 and 4.5.
+The table gives the run at revision cc7db53 on the schematic, before the interpolator, whose crossed figures are given in section 5.6. Offset rows are the worst of the three seeds, and demultiplexer rows the worse of the two start states. The ``ss_cold`` demultiplexer rows come from the rerun on the deck with ``.options itl1=1000 itl6=200`` (``python3 -m indar.crossed --corner ss_cold --bench demux_timing``), which its operating point at ``ss_cold`` needs, and the clock rows from a rerun of the clock bench alone on the schematic of the clock receiver with the balanced pump and the resized drivers (``python3 -m indar.crossed --bench clock``, circuit of commit e775ec0, 10.8 CPU-minutes). The earlier runs are given in the crossed corners notes, sections 4.4 and 4.5.
 
 ==========================================  ===============  ===============  ===============  ===============  ===============
 Figure                                      Limit            ``ss_cold``      ``ff_hot``       ``ss_bcs``       ``ff_wcs``
@@ -406,6 +426,8 @@ Clock settled ``vctl``                      printed          0.415 V          0.
 ==========================================  ===============  ===============  ===============  ===============  ===============
 
 Three rows stand as misses, each after three or more recorded attempts (crossed corners notes, sections 4.2 and 4.3). The CTLE's output common mode at ``ff_hot`` is 0.743 V against the 0.75 V lower end of its window, because its spread over the seven corners (0.124 V to 0.164 V in every sizing tried) nearly fills the 0.15 V window, and holding all of them needs a common-mode loop on the loads. At ``ss_cold`` the slicer resolves 5 mV in 494 ps against 400 ps and shows 5.3 mV of hysteresis against 3 mV. With the smallest t_div there (261 ps) the demultiplexer still captures 548 ps after the decision is valid, above the 480 ps of the timing budget. The CTLE's level mismatch at ``ss_cold``, which set its present tails and reference resistor, is described in the CTLE notes on level mismatch at slow and cold.
+
+In the run at revision 3141cc7 every ``demux_timing`` row failed at ``ff_wcs``, because the deck's transient operating point for divider start state 0 does not converge there with the ``itl1=1000 itl6=200`` options that ``ss_cold`` needs. The same deck without those options held every row at ``ff_wcs`` (t_div 137.2 to 160.2 ps, setup 518.5 ps, hold 721.1 ps, schematic, revision 3141cc7), so ``clkdiv`` and ``demux`` work at both crossings, and the failure stands in ``signoff/pending`` (``crossed_demux_timing``) until one set of options converges at every crossing (crossed corners notes, section 4.6). Every other row of that run ended as in the table, met or missed, with trimmed offsets within 1.8 mV and a settled clock skew of 0.9 to 6.2 ps.
 
 5.5 Clock receiver layout
 -------------------------
@@ -485,7 +507,7 @@ Power                                                  ≤ 1.0 mW at tt         
 
 Every step lies within the 48.8 ps of two nominal steps, and at ss the largest step (43.9 ps) lies above the 36.6 ps design target. Every code gives one rising and one falling crossing of ``clk`` in each period. The duty error, swing and common mode are taken over every code, and the figures over the supply are the worst of codes 0, 16, 32 and 48. The phase change over the supply is judged at the ``clkrx`` input, where it belongs to the interpolator. At ``clkb`` it also holds the receiver's own loop-off movement over the supply, which the clock benches already hold.
 
-The random jitter misses its 0.5 ps line at every corner, and the row stands in ``signoff/pending`` (``indar:spec:pi_jitter``). At the crossing of code 0 the noise comes mostly from the interpolator pairs and their loads, then from the common-mode PMOS and the gain stages. The line needs about four times less noise power at the same slope, which the 1.0 mW budget does not leave. The table lists the three attempts at tt. The first ran the bench's functions from ``python3`` on the schematic of ``clkrx`` at codes 0, 4, 8, 12, 15 and 16, and the others are the bench's own figures on the extracted ``clkrx``, the second on a working state between commits c737801 and bde792b that was not committed and the third on commit bde792b.
+The random jitter misses its 0.5 ps line at every corner, and the row stands in ``signoff/pending`` (``indar:spec:pi_jitter``). The link model carries it in its jitter term (section 4.2). At the crossing of code 0 the noise comes mostly from the interpolator pairs and their loads, then from the common-mode PMOS and the gain stages. The line needs about four times less noise power at the same slope, which the 1.0 mW budget does not leave. The table lists the three attempts at tt. The first ran the bench's functions from ``python3`` on the schematic of ``clkrx`` at codes 0, 4, 8, 12, 15 and 16, and the others are the bench's own figures on the extracted ``clkrx``, the second on a working state between commits c737801 and bde792b that was not committed and the third on commit bde792b.
 
 ================================================================================  ===============  ==================  =============
 Attempt                                                                           Noise            Slope               Jitter
@@ -497,7 +519,19 @@ gain-stage loads of 10 kΩ, for a larger drive into the interpolator (kept)     
 
 Noise and jitter are rms figures. On the first, AC-coupled design a quadrature network with four times the capacitance and gain stages with twice the current lowered the output noise from 1.17 mV to 0.97 mV only (schematic of ``clkrx``, code 0).
 
-The model and lane benches read φ(c) from the same deck with the lane's clock load on ``clkrx`` (three slicers and the divider on each phase), which moved φ(c) by up to 1.27 ps at tt on the schematic of ``clkrx``. The planted fault ``tests/faults/pi_unit_bit.patch`` steers unit 2 from code bit 1 in place of bit 0, and on a patched copy of commit 8f2a949 the bench read a largest step of 60.2 ps at tt, which fails ``pi_step_max_tt``. The bench took 3.0 CPU-minutes at tt (``signoff sim`` of commit de15525, decks on the netlist with parallel transistors merged, at a machine load of about 5) against the 2 of the plan, because each code is held three periods. At two periods a code, the ``clkb`` edge after a step reads up to 18 ps off while the interpolator's output has settled, which is the receiver's memory of the lengthened or shortened pulse. The cost stands in ``signoff/pending`` (``clkpi_cost``). The failures met in the design, each with its cause and fix, are recorded in the phase interpolator design notes, section 3.
+The model and lane benches read φ(c) from the same deck with the lane's clock load on ``clkrx`` (three slicers and the divider on each phase), which moved φ(c) by up to 1.27 ps at tt on the schematic of ``clkrx``. Their phase run steps codes 0 to 31 only and gives code c + 32 the phase φ(c) + T/2 (section 4.2). The planted fault ``tests/faults/pi_unit_bit.patch`` steers unit 2 from code bit 1 in place of bit 0, and on a patched copy of commit 8f2a949 the bench read a largest step of 60.2 ps at tt, which fails ``pi_step_max_tt``. The bench took 3.0 CPU-minutes at tt (``signoff sim`` of commit de15525, decks on the netlist with parallel transistors merged, at a machine load of about 5) against the 2 of the plan, because each code is held three periods. At two periods a code, the ``clkb`` edge after a step reads up to 18 ps off while the interpolator's output has settled, which is the receiver's memory of the lengthened or shortened pulse. The cost stands in ``signoff/pending`` (``clkpi_cost``). The failures met in the design, each with its cause and fix, are recorded in the phase interpolator design notes, section 3.
+
+The quadrature comes from a pole of ``rppd`` and ``cap_cmim``, so the steps follow the resistor and capacitor corners as well as the transistors. ``make crossed`` therefore runs the bench's sweep at the four crossed corners of section 5.4, without its supply and noise runs, with ``clkrx`` on its schematic. The table gives its run at revision 3141cc7 (``make crossed JOBS=1``, every leaf on its schematic). Every row holds at every crossing. The largest step at ``ss_bcs`` lies above the 36.6 ps target, as at ss, and ``ff_wcs`` has the least margin on the duty error, whose cause there was not studied.
+
+=====================================================  ===============  ===========  ===========  ===========  ===========
+Figure                                                 Limit            ``ss_cold``  ``ff_hot``   ``ss_bcs``   ``ff_wcs``
+=====================================================  ===============  ===========  ===========  ===========  ===========
+Largest step between adjacent codes, 63 to 0 included  ≤ 48.8 ps        34.4 ps      36.7 ps      39.0 ps      36.9 ps
+Smallest step, 63 to 0 included                        ≥ 1 ps           15.3 ps      17.4 ps      16.9 ps      16.0 ps
+Step from 63 to 0                                                       32.0 ps      36.7 ps      34.1 ps      36.9 ps
+Extra and missing crossings of ``clk``                 0 and 0          0, 0         0, 0         0, 0         0, 0
+Duty error at the ``clkrx`` input, worst code          within ±20 ps    −9.3 ps      −9.8 ps      −8.6 ps      −17.8 ps
+=====================================================  ===============  ===========  ===========  ===========  ===========
 
 6. Logic
 ========
@@ -550,7 +584,7 @@ Address     Register                Reset                           Fields
 
 A read holds ``reg_addr`` for two cycles of ``clk320`` and takes ``reg_rdata`` at the second rising edge, because the read select is timed as a two-cycle path from the address port (section 6.6). The register contents reach ``reg_rdata`` within one cycle, so a count that changes during the read is taken whole.
 
-``BOOST`` resets to one setting for each route, the same at every corner, because the slice has no adaptation loop. The settings were chosen on the link model at tt, ss and ff (``python3 -m indar.lane --boost-table``). On the long route setting 6 gives the largest smallest eye over the three corners among the settings whose value depends on the wiring of every switch (1 to 6). On the short route setting 2 is the largest that keeps the eye open 1/16 UI either side of the trained phase at ss, where settings 3 and 4 overshoot.
+``BOOST`` resets to one setting for each route, the same at every corner, because the slice has no adaptation loop. The settings were chosen on the link model at tt, ss and ff (``python3 -m indar.model_bench --corner C --folder DIR --boost-table``). On the long route setting 6 gives the largest smallest eye over the three corners among the settings whose value depends on the wiring of every switch (1 to 6). On the short route setting 2 is the largest that keeps the eye open 1/16 UI either side of the trained phase at ss, where settings 3 and 4 overshoot.
 
 6.3 Bring-up
 ------------
@@ -562,12 +596,12 @@ Step                Normal length                 Time-out           Outputs
 ==================  ============================  =================  ==============================================
 Loop wait           512 cycles                    ends by its count  ``en`` high from here on
 Offset calibration  1600 cycles                   3072 cycles        ``short`` high
-Phase training      about 48,000 cycles (150 µs)  65536 cycles       ``short`` low, ``phase`` moves
+Phase training      47,700 to 59,000 cycles       65536 cycles       ``short`` low, ``phase`` moves
 Threshold search    40963 cycles (128 µs)         45056 cycles       ``short`` low
 Ready                                                                ``busy`` low, ``ready`` if every flag is clear
 ==================  ============================  =================  ==============================================
 
-Offset calibration checks each slicer's DAC ends first (mostly ones at −128 and mostly zeros at +127, where mostly means at least 128 of 254) and then finds, by an eight-step binary search, the last code at which its decisions are mostly ones. A slicer whose DAC ends still agree after four tries sets its ``timeout`` flag, keeps code 0 and takes no part in phase training or the search. The threshold search sweeps every slicer that did not time out from −128 to +127 at once and counts its ones against 192, 128 and 64 for the low, middle and high slicers. It keeps the longest run of adjacent codes within ``TOL`` of the target (the lowest run on a tie) and sets its midpoint, rounded down, only if the run spans at least 4 codes and touches neither end of the DAC. Otherwise the slicer keeps its calibration code and sets ``search_fail``, as does a slicer still searching at the time-out. A write to ``BOOST``, a write to ``CTRL`` that changes ``route`` or a write to ``TOL`` that changes the fraction clears ``ready`` and runs phase training and the search again (section 6.7). While ``manual`` is set, each ``CODE`` register written since reset drives its DAC, and the sequence trains the other slicers.
+Offset calibration checks each slicer's DAC ends first (mostly ones at −128 and mostly zeros at +127, where mostly means at least 128 of 254) and then finds, by an eight-step binary search, the last code at which its decisions are mostly ones. A slicer whose DAC ends still agree after four tries sets its ``timeout`` flag, keeps code 0 and takes no part in phase training or the search. The threshold search sweeps every slicer that did not time out from −128 to +127 at once and counts its ones against 192, 128 and 64 for the low, middle and high slicers. It keeps the longest run of adjacent codes within ``TOL`` of the target (the lowest run on a tie) and sets its midpoint, rounded down, only if the run spans at least 4 codes and touches neither end of the DAC. Otherwise the slicer keeps its calibration code and sets ``search_fail``, as does a slicer still searching at the time-out. A write to ``BOOST``, a write to ``CTRL`` that changes ``route`` or clears ``manual``, or a write to ``TOL`` that changes the fraction clears ``ready`` and runs phase training and the search again (section 6.7). While ``manual`` is set, each ``CODE`` register written since reset drives its DAC, and the sequence trains the other slicers.
 
 Slicer noise can move the count at a plateau edge out of ``TOL`` and back in, which is why the search keeps the longest run and ignores short runs at the edges of a plateau. A numpy estimate of the search on the typical model links (``python3 -m indar.training --estimate 200 --noise 1e-3 2e-3 3e-3``, 1200 slicer searches for each route and noise) set no ``search_fail`` on either route at 1 to 3 mV rms, where a rule that needs every code within ``TOL`` in one span failed up to 7.75 % of them. Noise also lets a closed or narrow eye pass under either rule (7.5 % of searches on the closed eye and 36 % on the narrow eye at 3 mV rms), so the closed-eye and narrow-eye cases of the logic bench run at 0.3 mV rms.
 
@@ -608,7 +642,7 @@ The first compared symbol falls in the third slot of its row there, so the seedi
 6.5 Logic bench
 ---------------
 
-The logic bench (``python3 -m indar.logic_bench``, bench ``logic``) runs the RTL in Icarus under cocotb. Every ``clk320`` cycle the bench drives the twelve inputs with the decisions of four symbols from the link model: the sampled level of the typical corner at the trained phase for the boost that the logic drives (``tests/cases/link_tt.json``), the DAC transfer, each slicer's offset and seeded noise with the sigma that the file gives for its route (0.66 mV rms at tt on both routes, from the model's ``.noise`` terms). The file was written by ``make logic-case`` at commit 559e6c5, and it also carries each route's waveform, the sampling instant of each phase code and the model's window at 1e-12 for the phase cases (section 6.7). The codes, boost and short that the logic drives come back two cycles later. Some cases use a synthetic link with an eye of a chosen shape. The table lists the cases.
+The logic bench (``python3 -m indar.logic_bench``, bench ``logic``) runs the RTL in Icarus under cocotb. Every ``clk320`` cycle the bench drives the twelve inputs with the decisions of four symbols from the link model: the sampled level of the typical corner at the trained phase for the boost that the logic drives (``tests/cases/link_tt.json``), the DAC transfer, each slicer's offset and seeded noise with the sigma that the file gives for its route (0.66 mV rms at tt on both routes, from the model's ``.noise`` terms). ``make logic-case`` writes such a file for each corner (``link_tt.json``, ``link_ss.json`` and ``link_ff.json``) with ``python3 -m indar.model_bench --corner C --folder build/case/C --case tests/cases/link_C.json``, outside signoff and so with the clock receiver on its schematic. The files of commit 23051f2 were generated at commit 985cc13 from the present circuits, with the interpolator's jitter in their windows. Every file also carries each route's waveform, the sampling instant of each phase code and the model's window at 1e-12 for the phase cases (section 6.7). The codes, boost and short that the logic drives come back two cycles later. Some cases use a synthetic link with an eye of a chosen shape. The table lists the cases.
 
 =========================================================  ============================================================================================================================================================================================================================================================================
 Case                                                       Checks
@@ -692,34 +726,43 @@ The worst setup path at the slow corner runs from the ``manual`` register to ``r
 6.7 Phase training
 ------------------
 
-``rx_phase`` trains the interpolator's code between offset calibration and the threshold search, so the sequence runs loop wait, offset calibration, phase training, threshold search and ready (section 6.3). The code is held in binary in ``PHASE`` and driven from a register on ``phase[5:0]`` in reflected Gray code, so one pin changes at a step. It moves one step at a time, the short way round the 64 codes and at most once every 8 cycles. An eye probe starts 64 cycles after the last step and counts after its 32 settling cycles, and the search starts at least as late after the last step of the training, so no counting window starts within 96 cycles (300 ns) of a step and the duty loop has settled.
+``rx_phase`` trains the interpolator's code between offset calibration and the threshold search, so the sequence runs loop wait, offset calibration, phase training, threshold search and ready (section 6.3). The code is held in binary in ``PHASE`` and driven from a register on ``phase[5:0]`` in reflected Gray code, so one pin changes at a step. An asynchronous reset returns the code to 0 at once and can move several pins together (all six from code 42), so the interpolator may pass through other codes for an instant. That is harmless while the logic is held in reset, because ``en`` then holds the clock loop at its reset level and nothing is sampled. The code moves one step at a time, the short way round the 64 codes and at most once every 8 cycles. An eye probe starts 64 cycles after the last step and counts after its 32 settling cycles, and the search starts at least as late after the last step of the training, so no counting window starts within 96 cycles (300 ns) of a step and the duty loop has settled.
 
 At each code that it visits, the training measures the eye height with the eye probe of ``rx_cal``. Each slicer without a time-out finds both edges of its plateau by binary search, eight windows for the lowest code whose count lies at or below its target plus ``TOL`` and eight for the highest code whose count lies at or above its target less ``TOL``. The six slicers search in parallel, so a probe takes 16 windows (2564 cycles). The eye height is the narrowest plateau among the slicers without a time-out, in DAC codes and held at 63.
 
-Both clock phases sample the same unit interval, so the eye height repeats every 32 codes and the training sweeps 32 codes from the present code. It probes 16 coarse codes two apart over that unit interval. A code passes when its height reaches the fraction in ``TOL[9:8]`` of the largest of the 16 heights, and the widest run of passing coarse codes is taken cyclically, the first after the lowest failing code on a tie. Each end of the run is then refined by one probe of the code beyond it, against the same pass level, and the run takes in each edge code that passes. The trained code is the centre of the refined run, rounded down, plus a centre shift of +2 codes (``CENTRE_SHIFT`` in ``rx_phase``), and ``PHASE.width`` holds the codes in the run. The centre is taken rather than the largest height, because the top of the curve is flat and noise moves its maximum. With every coarse code passing, the code of the largest height is taken and the run is 32 codes. A training takes 18 probes, or 16 when every coarse code passes or none reaches 4 codes.
+Both clock phases sample the same unit interval, so the eye height repeats every 32 codes and the training sweeps 32 codes. The sweep starts from the code held when the step starts, so a retraining starts from the trained code. A code passes when its height reaches the fraction in ``TOL[9:8]`` of a reference height, and the training runs these steps:
+
+1. It measures 16 coarse codes two apart over the unit interval.
+2. It finds the runs of coarse codes that pass against the largest coarse height, taken cyclically, and the top of each run (its first largest height). It measures the two codes beside the top of each of the two runs with the largest tops, and the largest height measured so far becomes the reference.
+3. It takes the widest run of coarse codes that pass against the reference, cyclically from the one after the lowest failing code and the first on a tie, and measures the code beyond each end of the run. The run takes in each end code that passes.
+4. The trained code is the run's centre, rounded up where it falls between two codes, plus a centre shift of one code (``CENTRE_SHIFT`` and ``ROUND_UP`` in ``rx_phase``), and ``PHASE.width`` holds the codes in the run.
+
+With no coarse code passing against the reference the run is the reference's code alone, and with every coarse code passing the reference's code is taken and the run is 32 codes. The centre is taken rather than the largest height, because the short route's eye has a flat top on which noise moves the maximum. The codes beside the tops are measured because the long route's top is one code wide at tt. When it falls between two coarse codes the largest coarse height is a shoulder, 7/8 of it lets the late plateau pass, and the plateau's run can be the widest (design review, case H1). Measuring beside the tops of two runs finds the top even when one code of measurement error lifts the plateau's top above the shoulder (sampling phase notes, section 13). A training measures 18 to 22 codes.
 
 With no coarse height of 4 codes or more, or at the step's time-out of 65,536 cycles, ``phase_fail`` is set and the code returns to its reset value of 0. The search still runs at that code, but ``phase_fail`` keeps ``ready`` low, as every other flag does. A write that clears ``ready`` (section 6.3) runs phase training and then the search again when it lands during phase training or later, and a write that lands earlier takes effect when phase training starts.
 
-While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` returns the phase to its last trained code and the DACs to their trained codes.
+While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` trains the phase and searches the thresholds again, with ``ready`` low until both end (design review, case H4). The thresholds kept from the last training were searched at another code, so keeping the written code, or walking back to the trained one, would leave phase and thresholds that do not belong together. A write that clears ``manual`` during the loop wait or the offset calibration changes nothing, because the sequence trains the phase next in any case.
 
-The phase step takes about 48,000 cycles of ``clk320`` (150 µs) on an open eye: 47,676 to 48,119 cycles in the logic bench on a case file with the model's waveforms (``python3 -m indar.logic_bench --links FILE`` at commit 4d85cbf, logic design notes, section "Coarse codes that missed the long route's peak"), and 47,660 to 48,120 cycles at tt and ss in the development runs of the model bench given below. A whole bring-up on an open eye takes about 91,000 cycles (284 µs), against about 43,000 with the phase set in manual mode.
+Each measured code takes about 2,650 cycles of ``clk320``, so the phase step takes about 47,700 cycles (149 µs) for 18 codes and about 59,000 cycles for 22 codes, inside its time-out of 65,536 cycles. The longest step in the logic bench took 58,859 cycles, at fraction 1/2 (sampling phase notes, section 13.1). A whole bring-up on an open eye takes the phase step and about 43,000 cycles more, which is its length with the phase set in manual mode.
 
-The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it, the peak reads 34 codes, falls to 14 codes at +195 ps and rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps. The plateau reaches 74 % of the peak at tt and 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height. The model's window at 1e-12 on that route is −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner. The fraction must therefore lie above the plateau's share of the peak, which leaves 7/8 of the four settings, and the coarse codes must find the peak's top, whose run at 7/8 is only 2 or 3 codes wide. With eight coarse codes four apart, one training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV found the plateau at tt and set a code 486 ps after the optimum, 260 ps outside the window's late edge. Sixteen coarse codes two apart kept every training on the peak.
+The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it, the peak reads 34 codes, falls to 14 codes at +195 ps and rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps. The plateau reaches 74 % of the peak at tt and 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height. The model's window at 1e-12 on that route is −28.5 to +109.2 ps at tt, −26.6 to +94.5 ps at ss and −497.7 to +99.3 ps at ff (section 4.2), so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner. The fraction must therefore lie above the plateau's share of the peak, which leaves 7/8 of the four settings, and the training must find the peak's top, whose run at 7/8 is only 2 or 3 codes wide.
 
-The fraction and centre shift were chosen on the model at every corner and on both routes (sampling phase design notes, section 4). The table gives the smaller margin to the window at 1e-12 over ten trainings at each corner: the model bench's six, which are the long route from four pad phases and the short route at offsets of +50 mV and −50 mV, and the long route from pad phases T/512, 3T/512, 5T/512 and 7T/512. They are development runs of the model bench's training with the logic copied and its centre shift set, on the model of the transistor schematics with the 16-code sweep, at commit da98467.
+The centre shift and its rounding were chosen with the rule above on case files of the present circuits at every corner, written at commit f5310a9 without the interpolator's jitter in the window. The table gives, for each setting, the trainings that ended less than 20 ps inside the window and the smallest margin on the long route, over 24,576 trainings at each corner (256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV), from ``python3 -m indar.training --rule-sweep`` at commit 0d08a45 (sampling phase notes, section 13.3). No setting ended a training of the short route below 20 ps.
 
-======================  =================  =======  =======
-Fraction, centre shift  tt                 ss       ff
-======================  =================  =======  =======
-3/4, +1                 −249 ps (plateau)  31.4 ps  125 ps
-7/8, 0                  25.1 ps            28.3 ps  113 ps
-7/8, +1                 51.7 ps            31.4 ps  88.0 ps
-7/8, +2 (chosen)        55.5 ps            35.9 ps  63.2 ps
-======================  =================  =======  =======
+=====================  ====================  ====================  ====================
+Shift, rounding        Long, tt              Long, ss              Long, ff
+=====================  ====================  ====================  ====================
+0, down                1,917 below, 15.5 ps  3,183 below, 12.3 ps  0 below, 23.7 ps
+0, up                  0 below, 28.5 ps      0 below, 21.5 ps      0 below, 30.1 ps
++1, down               0 below, 35.9 ps      0 below, 35.8 ps      0 below, 46.4 ps
++1, up (chosen)        0 below, 44.3 ps      0 below, 33.1 ps      0 below, 46.4 ps
++2, down               0 below, 39.5 ps      737 below, 8.5 ps     0 below, 21.2 ps
++2, up                 31 below, 14.3 ps     2,417 below, −3.7 ps  185 below, 15.9 ps
+=====================  ====================  ====================  ====================
 
-At 7/8 the run's centre lies within 10 ps of the model's optimum on the long route, while the window's centre lies 33 to 39 ps after it at tt and ss, so a shift of two codes (about 49 ps) centres the trained instant best. ``TOL.fraction`` resets to 3 (7/8, ``FRACTION_RESET`` in ``rx_regs``), and the benches read both settings from the RTL. The model bench at each corner with that setting in a development copy of the logic (commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics) set no phase flag and read a smallest margin of 54.8, 35.9 and 52.5 ps at tt, ss and ff.
+The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge. With that taken off, a shift of +1 rounded up leaves 41.3, 30.1 and 42.6 ps at tt, ss and ff, against 28.9 ps at tt and 28.8 ps at ss rounded down, so +1 rounded up was chosen. ``TOL.fraction`` resets to 3 (7/8, ``FRACTION_RESET`` in ``rx_regs``). The model bench's own trainings, with the jitter in the window and the measured heights, are given in section 4.2.
 
-``doc/phase_training_tt.png`` shows one RTL training of the typical long route at boost 6 on the logic bench's case file (``tests/cases/link_tt.json``). It gives the eye height in DAC codes against the phase code, the model's noise-free heights at every code, the heights that the RTL measured at its coarse and edge codes, the line at 7/8 of the largest coarse height, and the trained run and code. The largest coarse height lies at code 24, the run at 7/8 holds codes 24 and 25, and the trained code is 26. The figure was made by ``make phase-plot`` (``python3 -m indar.training --folder build/phase_plot --phase-plot doc/phase_training_tt.png``) at commit d765623, on the case file written by ``make logic-case`` at commit 559e6c5 (link model of tt, clock receiver on its schematic).
+``doc/phase_training_tt.png`` shows one RTL training of the typical long route at boost 6 on the logic bench's case file (``tests/cases/link_tt.json``). It gives the eye height in DAC codes against the phase code, the model's noise-free heights at every code, the heights that the RTL measured at its coarse and edge codes, the line at 7/8 of the largest coarse height, and the trained run and code. It shows the rule before design review case H1, with a centre shift of +2 codes rounded down. The largest coarse height lies at code 24, the run at 7/8 holds codes 24 and 25, and the trained code is 26. The figure was made by ``make phase-plot`` (``python3 -m indar.training --folder build/phase_plot --phase-plot doc/phase_training_tt.png``) at commit d765623, on the case file written by ``make logic-case`` at commit 559e6c5 (link model of tt, clock receiver on its schematic).
 
 .. image:: phase_training_tt.png
    :width: 80 %
@@ -771,9 +814,17 @@ The figures of the earlier CI runs are kept in the sign-off history notes.
 9. Simulation cost
 ==================
 
-The clean-clone CI run of commit 451b6d7, with the interpolator and phase training in place, took 59 min 6 s of wall time and 271.8 CPU-minutes of user time on 8 cores, against the 150 CPU-minutes allowed; part of that run shared the machine with three model phase sweeps and one interpolator bench. The phase addition's new runs per bench are the interpolator bench (3.0 to 3.4 CPU-minutes a corner), two clock settles with the interpolator and a phase run over its 64 codes in every model and lane run, six phase steps of about 48,000 cycles in every model run, and a logic of 9,983 cells in the flow (42.3 CPU-minutes). The clock decks run on the netlist with parallel transistors merged, at 0.56 to 0.58 of their former cost, and the lane transient at 0.88 (simulation cost notes). The cost stands open in ``signoff/pending`` (``ci_cost``). The table below gives the earlier run.
+The clean-clone CI run of commit 451b6d7, with the interpolator and phase training in place, took 59 min 6 s of wall time and 271.8 CPU-minutes of user time on 8 cores, against the 150 CPU-minutes allowed, while three model phase sweeps and one interpolator bench shared the machine for part of it. The same main, run again with nothing else on the machine, took 141.8 CPU-minutes (design review, case H3). The phase addition's new runs are the interpolator bench (3.0 to 3.4 CPU-minutes a corner), two clock settles with the interpolator, a phase run and one interpolator ``.noise`` run in every model and lane run, eight phase trainings in every model run, and a logic of 9,983 cells in the flow (42.3 CPU-minutes). The clock decks run on the netlist with parallel transistors merged, at 0.56 to 0.58 of their former cost, and the lane transient at 0.88 (simulation cost notes). The cost stands open in ``signoff/pending`` (``ci_cost``).
 
-Each bench runs its ngspice jobs one at a time with one thread, and signoff spreads the benches over the cores. The table gives each bench in the CI run of commit 5bc6605, with the clock receiver extracted, against the budget that the plan gives each run. The time of a run is read from the span of its files, from the first written to the last. That span is close to the run's CPU time when the cores are not all busy, because every ngspice run is single-threaded, and it includes time spent waiting for a core when they are. The flow runs OpenROAD on two threads, so its CPU time is the one that the bench prints from the resource usage of its processes. A planted fault reruns its bench at that row's corners.
+The phase run of the model and lane benches steps codes 0 to 31 only (section 4.2). Side by side with the 64-code run it took 0.55, 0.51 and 0.46 of its CPU time at tt, ss and ff, because the operating point and the lead do not shrink. The interpolator's jitter term adds one ``.noise`` run of about 7 CPU-seconds. Run side by side, the model bench at tt took 303.9 CPU-seconds at commit 985cc13 against 375.4 at commit f5310a9 (ratio 0.81), which saves about 8 to 9.5 CPU-minutes over the eight model and lane runs of CI (simulation cost notes, section "Model bench profile and the phase run over half the codes"). The two retrainings of commit f678876 add two phase steps to every model run. The table gives the model bench at that commit. These runs were not paired with runs of the earlier bench, so the cost of the retrainings alone is not measured.
+
+=========================================================================================  ==========  ==========  ==========
+Run, CPU time (user)                                                                       tt          ss          ff
+=========================================================================================  ==========  ==========  ==========
+``signoff sim signoff/indar.toml model --corner C --out build/model_C``, commit f678876     412.6 s     324.5 s     357.8 s
+=========================================================================================  ==========  ==========  ==========
+
+Each bench runs its ngspice jobs one at a time with one thread, and signoff spreads the benches over the cores. The table gives each bench in the CI run of commit 5bc6605, before the phase addition, with the clock receiver extracted, against the budget that the plan gives each run. The time of a run is read from the span of its files, from the first written to the last. That span is close to the run's CPU time when the cores are not all busy, because every ngspice run is single-threaded, and it includes time spent waiting for a core when they are. The flow runs OpenROAD on two threads, so its CPU time is the one that the bench prints from the resource usage of its processes. A planted fault reruns its bench at that row's corners.
 
 ===========================================================  ==========  ===================  =========================================  ===========
 Bench                                                        Runs        Budget for each run  Each run in CI                             Total in CI
@@ -810,9 +861,9 @@ The attempts to cut the cost, the earlier CI runs and the paired runs that measu
 10. Limitations
 ===============
 
-Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench costs 11.3 CPU-minutes against the 10 of the plan.
+Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench cost 42.3 CPU-minutes with the phase training in the CI run of commit 451b6d7, against the 10 of the plan.
 
-The lane places the bench clock at each corner's own model phase (section 4.1), which a host that forwards its clock at one phase cannot do. With the bench clock held at the typical corner's phase, the long-route lane read an eye of 44.1 mV at ss and 21 errors in 128 bits at ff (design review, case S1). The phase interpolator (section 5.6) and phase training (section 6.7) were added for this, and the lane figures of section 4 come from runs before them.
+After training nothing tracks the supply or the temperature. The sampling instant moves against the data by −26.5 to −35.1 ps per 100 mV of supply (section 4.2), and the tracking rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built (design review, case H2). The phase rule was checked on noise-free eye heights and with one code of height error on every code. With two codes of error the late plateau of the long route can reach 7/8 of the top, and every rule tried missed at tt and ss (sampling phase notes, section 13.2).
 
 Several budget lines and crossed-corner figures stand as misses with their best figures, each after three or more recorded attempts:
 
@@ -822,6 +873,8 @@ Several budget lines and crossed-corner figures stand as misses with their best 
 - the settled skew at yield at ss, \|mean\| + 3σ of 23.9 ps over ten mismatch samples against 20 ps (16.6 ps at tt, met), after the up steering switches were resized (section 5.2)
 - the random main-to-replica sigma, 4.76 ps at tt and 6.58 ps at ss extracted against 1.5 ps (section 5.2)
 - the random jitter that the phase interpolator adds, 1.80 to 2.03 ps rms against 0.5 ps (section 5.6)
-- the slicer distance at ss, 5.80 mV on the long route and 5.11 mV on the short route against the 3 mV placement budget, because the model's outer levels lie 3.4 to 3.7 % outside the transistors' at the clock edge (section 4.3)
+- the slicer distance, 3.38 to 4.98 mV on the long route at the fixed pad phase against the 3 mV placement budget (section 4.4), the largest at ss, where the model's outer levels lie 3.4 to 3.7 % outside the transistors' at the clock edge (section 4.3)
 
-The stretch row ``timing_margin_stretch`` reads 0.136 UI at tt and 0.119 UI at ss against 0.2 UI in the CI run of commit 5bc6605 (section 4.2). The error-rate figures are model estimates, and a lane run compares 128 bits. The crossed corners, the training plot of section 6.3, the margin scan of section 4.1 and the bathtub plot of section 4.2 were made on the schematic of earlier circuits. Every open item is listed in ``signoff/pending``.
+Every ``demux_timing`` row fails at ``ff_wcs`` in ``make crossed`` because of the deck's iteration options, while the same deck without them holds every row there (section 5.4, ``crossed_demux_timing``).
+
+The stretch row ``timing_margin_stretch`` reads 0.125 UI at tt and 0.104 UI at ss against 0.2 UI on the model bench at commit f678876 (section 4.2). The error-rate figures are model estimates with their noise and jitter, and a lane run compares 128 bits. The crossed-corner table of section 5.4, the training plot of section 6.3 and the margin scan of section 4.1 were made on the schematic of earlier circuits, the phase training plot of section 6.7 on the rule before design review case H1, and the bathtub plot of section 4.2 with the clock receiver on its schematic. Every open item is listed in ``signoff/pending``.

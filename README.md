@@ -34,7 +34,7 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `clkpi`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only and its parallel fingers merged into one instance each outside the mismatch runs. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the CI run of commit 451b6d7 on a clean clone (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml`), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS. The slice's run failed on two items that were mended or listed afterwards: the interpolator bench's noise deck lost its operating point at ff on the merged netlist (it now runs on the netlist as extracted, and the ff bench then met every row it meets at tt and ss), and `phase_margin` read 18.4 ps at ss, which now stands in `signoff/pending` with its three attempts. The lanes run with the bench clock at one fixed pad phase at every corner (its rising crossing at the pads on the start of an even symbol at the transmitter), and the logic trains the interpolator's code and then the thresholds on the link model. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model, with 0.66 mV (tt) and 0.75 mV (ss) rms of noise and 1.0 ps rms of jitter, which does not yet include the interpolator's own jitter.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `clkpi`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only and its parallel fingers merged into one instance each outside the mismatch runs. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the CI run of commit 451b6d7 on a clean clone (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml`), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS. The slice's run failed on two items that were mended or listed afterwards: the interpolator bench's noise deck lost its operating point at ff on the merged netlist (it now runs on the netlist as extracted, and the ff bench then met every row it meets at tt and ss), and `phase_margin` read 18.4 ps at ss on the phase rule of that commit. On the rule after design review case H1 the model bench reads 35.1 ps there (section 2.4), while `signoff/pending` still lists the row. The lanes run with the bench clock at one fixed pad phase at every corner (its rising crossing at the pads on the start of an even symbol at the transmitter), and the logic trains the interpolator's code and then the thresholds on the link model. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model with its noise and jitter: 0.66 mV (tt) and 0.75 mV (ss) rms of noise, and 2.02 ps (tt) and 2.25 ps (ss) rms of jitter, which holds the interpolator's own 1.76 ps and 2.02 ps from its `.noise` run.
 
 ### 2.1 Lane
 
@@ -85,15 +85,16 @@ The CTLE's rows come from bench `ctle` and the slicer's from deck `offset`.
 
 ### 2.4 Link model
 
-The link model's rows come from bench `model`, which trains both routes with the logic at every corner.
+The link model's rows come from bench `model`, which trains both routes with the logic eight times at every corner: six trainings from reset and two that write `BOOST` again after `ready`, so the phase retrains from the trained code. Rows marked f678876 come from `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit f678876 (phase rule of commit 0d08a45, clock receiver extracted), and the others from the CI run above.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Model's eye on the lane's symbols, long route (`model`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
-| Model's timing margin at an estimated 1e-12, both routes (`model`) | ≥ 0.2 UI (stretch) | 0.119 UI | ss, long route |
+| Model's eye on the lane's symbols, long route (`model_eye_slow`, f678876) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
+| Model's jitter, bench clock, clock receiver and interpolator (`jitter_ps`, f678876) | printed | 2.253 ps | ss (2.021 ps at tt, 2.121 ps at ff) |
+| Model's timing margin at an estimated 1e-12, both routes (`timing_margin_stretch`, f678876) | ≥ 0.2 UI (stretch) | 0.104 UI | ss, long route (0.125 UI at tt) |
 | Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
-| Phase flags and time-outs over six trainings, four pad phases (`phase_training_flags`) | = 0 | 0 | every corner |
-| Trained instant inside the model's 1e-12 window, worst side (`phase_margin`) | ≥ 20 ps | 18.4 ps, open | ss (54.0 ps at tt, 57.5 ps at ff) |
+| Phase flags and time-outs over eight trainings (`phase_training_flags`, f678876) | = 0 | 0 | every corner |
+| Trained instant inside the model's 1e-12 window, worst side (`phase_margin`, f678876) | ≥ 20 ps | 35.1 ps | ss (58.1 ps at tt, 52.2 ps at ff) |
 | Drift of the sampling instant against the data per 100 mV (`model`) | printed | −35.5 ps | tt (−33.2 ps at ss, −26.0 ps at ff) |
 
 ### 2.5 Logic and flow
@@ -124,9 +125,9 @@ The interpolator's rows at tt and ss come from the CI run above, and at ff from 
 
 The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending` with the bench's cost, 3.0 CPU-minutes at tt (`signoff sim` of commit de15525) against the 2 of the plan.
 
-The lanes meet every row they met with a bench-placed clock, now at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.7 %. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (4.98 mV at ss). Open items of the phase addition: `phase_margin` reads 18.4 ps at ss on the final rule (one training of six lands 80.8 ps after the optimum), the interpolator's jitter is about 2 ps rms against the 0.5 ps line, and the link model's jitter term does not yet carry it. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), the settled mean of the mismatch samples spreads with a sigma of 8.60 ps at tt on the present draw (1.5 ps line), and the yield line reads 26.3 ps at tt on the present draw and 23.9 ps at ss. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed.
+The lanes meet every row they met with a bench-placed clock, now at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.7 %. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (4.98 mV at ss). Open items of the phase addition: the interpolator's jitter is about 2 ps rms against the 0.5 ps line, which the link model's jitter term now carries, and nothing tracks the supply after training, so the tracking rows stand in `signoff/pending` until tracking is built. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), the settled mean of the mismatch samples spreads with a sigma of 8.60 ps at tt on the present draw (1.5 ps line), and the yield line reads 26.3 ps at tt on the present draw and 23.9 ps at ss. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed, and every row of the demultiplexer deck fails at fast, best-case passives, 1.26 V and −25 °C because of the iteration options that slow and cold needs (`crossed_demux_timing`). The interpolator meets every row at the four crossings, with a worst duty error of −17.8 ps at that last crossing.
 
-Six planted faults run in CI and were caught in the run of commit 451b6d7: the search fault fails `logic_failures` (12 of 29 cases), the phase fault that keeps the first code of its run fails it too (3 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow`, the swapped pump `clkrx_skew_settled` on the drawn block's settle, and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost: the phase addition (the interpolator bench, two clock settles and the phase sweep in every model and lane run, the phase step in every training and a logic of 9983 cells in the flow) takes CI well past the 150 CPU-minutes allowed, although the clock decks now run at 0.56 to 0.58 of their former cost. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
+Six planted faults run in CI and were caught in the run of commit 451b6d7: the search fault fails `logic_failures` (12 of 29 cases), the phase fault that keeps the first code of its run fails it too (3 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow`, the swapped pump `clkrx_skew_settled` on the drawn block's settle, and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost: the phase addition (the interpolator bench, two clock settles and the phase run in every model and lane run, the phase step in every training and a logic of 9983 cells in the flow) took 271.8 CPU-minutes in the CI run of commit 451b6d7 beside other jobs and 141.8 CPU-minutes with nothing else on the machine (design review, case H3), against the 150 allowed. The clock decks now run at 0.56 to 0.58 of their former cost, and the phase run over half the codes at 0.46 to 0.55. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
 
 ## 3. Building and testing
 
@@ -149,17 +150,20 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make python-packages` | installs the Python packages with pip when one of them is missing, and does nothing otherwise |
 | `make lane` | runs the whole transistor lane on both routes at typical on the extracted clock receiver, prints each run's stages as they start and their figures, and writes `doc/lane_eye_tt.png` |
 | `make -j 2 lane-short` | the short-route lane at tt, ss and ff, outside CI (bench `lane_short` runs at tt in CI) |
-| `make model` | trains both routes with the logic on the link model at typical and prints the model's figures |
-| `make bathtub` | trains the typical corner on the link model and writes `doc/bathtub_tt.png` |
+| `make model` | the model bench at typical (`python3 -m indar.model_bench --corner tt --folder build/model/tt`): eight trainings of both routes with the logic on the link model, and the model's figures |
+| `python3 -m indar.model_bench --corner C --folder DIR` | the model bench at one corner outside signoff, with the clock receiver on its schematic. With `--case FILE`, `--boost-table`, `--phase-sweep` or `--bathtub FILE` it writes the logic bench's link data, prints the eye of every route and boost, trains from eight pad phases or plots the error-rate estimate |
+| `make bathtub` | the model bench at typical with `--bathtub doc/bathtub_tt.png` |
 | `make mismatch-ss` | the ten mismatch samples of the clock settle at ss, outside CI (`JOBS` sets the parallel runs) |
 | `make crossed` | the shortest bench of every block, the interpolator's sweep among them, at the four crossed corners, outside CI |
 | `make lint` | Verilator and Yosys on the RTL; any warning fails |
 | `make logic` | the logic bench: cocotb cases in Icarus on the typical model |
 | `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, timed at the kit's slow and fast corners, with its slack, route violations, derate, area and cell count (`build/flow`) |
-| `make logic-case` | regenerates the typical link data that the logic bench reads (`tests/cases/link_tt.json`) |
+| `make logic-case` | regenerates the link data of both routes at tt, ss and ff that the logic bench and the phase-rule sweep read (`tests/cases/link_tt.json`, `link_ss.json` and `link_ff.json`) |
 | `make training-plot` | trains the typical long route with the logic and writes `doc/training_tt.png` |
 | `make phase-plot` | trains the phase of the typical long route with the logic on the case file and writes `doc/phase_training_tt.png` |
 | `make phase-sweep` | trains both routes from eight pad phases T/512 apart at each corner on the link model, outside CI |
+| `make -j 2 phase-rule-sweep` | the phase rule's Python functions on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0 and ±50 mV, outside CI (`CASES` names another folder of case files) |
+| `make clkpi` | the interpolator bench at typical, every code into the drawn clock receiver |
 | `make test` | CI's command: the Python packages, lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 

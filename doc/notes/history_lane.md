@@ -82,3 +82,7 @@ The margin scan `doc/margin_scan_tt.png` was made by the `make lane` of that tim
 ## 6. Power of the earlier lanes
 
 The lanes of commit b0bb57d, before the DAC's gate resistors and the resized pump switches, read the same block powers as the CI run of commit 5bc6605 within 1 µW a group. The supply taps change no device: with them the long route at tt read 2.12682 pJ/bit, as without them at commit 9f0c2e3 (`signoff sim signoff/indar.toml lane --corner tt`), its transistor eye moved by 0.3 µV and the model's eye at −20 ps by 0.05 mV (lane design notes, section "Block power from supply taps").
+
+## 7. Bench clock placed at the model's phase
+
+Before the phase interpolator, the model set the sampling phase, and the bench clock was placed so that the clock at the slicers crossed mid-rail one slicer aperture delay (28.2 ps at tt) before that phase, using the clock path delay of the lane's own clock settle, so the slicers decided at the model's phase. The lanes of the datasheet's section 4.3 ran that way. A host that forwards its clock at one phase cannot do that, and with the bench clock held at the typical corner's phase the long-route lane read an eye of 44.1 mV at ss and 21 errors in 128 bits at ff (design review, case S1), which is why the interpolator and phase training were added.

@@ -28,3 +28,26 @@ In that run the step at the edge was 23 % larger than the DAC's own output step 
 ## 2. Plots
 
 The bathtub plot `doc/bathtub_tt.png` was first drawn on the earlier clock drivers (commit 0438713), and the run on the circuit of commit e775ec0 drew the same plot.
+
+The datasheet's bathtub plot was drawn again at commit 621b3f0 with the interpolator's jitter in the model (link model design notes, section 5). The earlier plot came from `python3 -m indar.lane --corner tt --model-only --bathtub doc/bathtub_tt.png` on the circuit of commit e775ec0.
+
+## 3. Model figures before the interpolator's jitter
+
+Before the model's jitter term held the interpolator's random jitter, the CI run of commit 5bc6605 read the same model eyes at the phase and at ±20 ps on the long route as the run of commit 1eb5f48, and a timing margin of 0.136 UI at tt and 0.119 UI at ss, with 1.00 ps rms of jitter.
+
+## 4. Phase training on the model before design review H1
+
+The model bench of the CI run of commit 451b6d7 (clock receiver extracted) trained six times at each corner on the rule of that commit (sixteen coarse codes, the first widest run at 7/8 of the largest coarse height, each end refined by one code, centre rounded down plus two codes). The trainings were the long route from four pad phases a different part of a step apart, with offsets of +50 mV and −50 mV, and the short route at both offsets. No training set a phase flag, and the trained instants lay 54.0 ps (tt), 18.4 ps (ss) and 57.5 ps (ff) inside the nearer edge of the model's window at 1e-12, so `phase_margin` was missed at ss (sampling phase notes, section 12). After training the sampling instant moved against the data by −35.5, −33.2 and −26.0 ps per 100 mV of supply at tt, ss and ff. `make phase-sweep` (model, schematic clock receiver, commit 2369cdd's notes) trained both routes from eight pad phases an eighth of a step apart at each corner with no flag and at least 53.6 ps of margin (sampling phase notes, section 11).
+
+That rule took 18 probes, or 16 when every coarse code passed or none reached 4 codes, and the phase step took about 48,000 cycles of `clk320` (150 µs) on an open eye: 47,676 to 48,119 cycles in the logic bench on a case file with the model's waveforms (`python3 -m indar.logic_bench --links FILE` at commit 4d85cbf), and 47,660 to 48,120 cycles at tt and ss in development runs of the model bench. A whole bring-up on an open eye took about 91,000 cycles (284 µs). With eight coarse codes four apart, one training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV had found the plateau at tt and set a code 486 ps after the optimum, 260 ps outside the window's late edge, and sixteen coarse codes two apart were taken for it. Clearing `manual` returned the phase to its last trained code and the DACs to their trained codes, with `ready` left high (design review, case H4).
+
+The fraction and centre shift of that rule were chosen on development runs of the model bench's training with the logic copied and its centre shift set, on the model of the transistor schematics with the 16-code sweep, at commit da98467. The table gives the smaller margin to the window at 1e-12 over ten trainings at each corner: the model bench's six and the long route from pad phases T/512, 3T/512, 5T/512 and 7T/512.
+
+| Fraction, centre shift | tt | ss | ff |
+|---|---|---|---|
+| 3/4, +1 | −249 ps (plateau) | 31.4 ps | 125 ps |
+| 7/8, 0 | 25.1 ps | 28.3 ps | 113 ps |
+| 7/8, +1 | 51.7 ps | 31.4 ps | 88.0 ps |
+| 7/8, +2 (chosen then) | 55.5 ps | 35.9 ps | 63.2 ps |
+
+At 7/8 the run's centre lay within 10 ps of the model's optimum on the long route, while the window's centre lay 33 to 39 ps after it at tt and ss, so a shift of two codes (about 49 ps) was taken. The model bench at each corner with that setting in a development copy of the logic (commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics) set no phase flag and read a smallest margin of 54.8, 35.9 and 52.5 ps at tt, ss and ff. The model's window at 1e-12 on the long route was then −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, without the interpolator's jitter.
