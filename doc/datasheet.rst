@@ -112,7 +112,7 @@ The lane runs of earlier circuits and the attempts on the slicer distance are ke
 
 The link model is a peak-distortion model of both routes. The pulse response comes from a transistor ``.ac`` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as an odd cubic fitted to the four level means of a transistor staircase driven straight into the pads. The model's optimum is the phase, among phases 1/32 UI apart, whose smallest eye over ±20 ps around it is largest. The noise at the slicer inputs comes from ``.noise`` runs of the CTLE path and of the slicer's input stage over its integration time. The clock jitter adds three terms in quadrature: 1 ps rms of bench jitter, the clock receiver's noise over the bench clock's slope, and the interpolator's random jitter. The last is the rms differential noise at the ``clkrx`` input from one ``.noise`` run at code 0 (the interpolator bench's noise deck, 1 MHz to 20 GHz), over the slowest slope of that input at any code's crossing in the phase run below. The bench prints the terms as ``clock_jitter_ps``, ``clkpi_jitter_ps`` and their total ``jitter_ps``. The aperture delay and the loop-off clock path delay come from transient runs of the same command. Every block figure comes from bench ``model`` (``python3 -m indar.model_bench``), and the lane bench runs the same blocks again.
 
-The sampling instant of phase code c, counted from the start of an even symbol at the transmitter's source, is t(c) = t_pad + d_path + φ(c) + t_ap. Here t_pad is the bench clock's crossing at the pads (0 for the lane's pad phase), d_path the delay from that crossing to the rise of ``clk`` at the slicers with the loop settled and the interpolator at code 0, φ(c) the rise of ``clkb`` at code c less that at code 0, and t_ap the slicer aperture delay. d_path comes from a clock settle with ``clkpi`` in place and the lane's clock load, and φ(c) from a phase run on the interpolator bench's deck (section 5.6). The phase run steps codes 0 to 31 only, and code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Against the 64-code run that estimate differs by at most 3.8 ps at any corner (simulation cost notes, section "Model bench profile and the phase run over half the codes").
+The sampling instant of phase code c, counted from the start of an even symbol at the transmitter's source, is t(c) = t_pad + d_path + φ(c) + t_ap. Here t_pad is the bench clock's crossing at the pads (0 for the lane's pad phase), d_path the delay from that crossing to the rise of ``clk`` at the slicers with the loop settled and the interpolator at code 0, φ(c) the rise of ``clkb`` at code c less that at code 0, and t_ap the slicer aperture delay. The delay d_path comes from a clock settle with ``clkpi`` in place and the lane's clock load, and φ(c) from a phase run on the interpolator bench's deck (section 5.6). The phase run steps codes 0 to 31 only, and code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Against the 64-code run that estimate differs by at most 3.8 ps at any corner (simulation cost notes, section "Model bench profile and the phase run over half the codes").
 
 The threshold step is measured as the lane uses the slicers. Six slicers, three on each clock phase, sit behind the CTLE at the long route's ``BOOST`` setting while the bench transmitter ramps through every threshold, and each threshold is read twice from the same decisions. Read at the clock edge, before the slicers' kickback, it gives the transfer that training uses, because the model's levels carry no kickback. Read one aperture delay after the edge, where the lane reads its eye, it gives the transfer for the slicer distances (section 4.1), about 9 % smaller, because the kickback of the slicers far from their thresholds pulls the inputs towards zero while the slicer at its threshold is balanced. The model takes that pull as its kickback term, k = 1 − s_a/s_e for the steps s_e at the edge and s_a one aperture delay later, printed as ``kickback_pull_pct``. Where the model is compared with the transistors, one aperture delay after the clock edge, each value y becomes (1 − k)·y. The pull is nearly the same share at every input level, because each slicer's differential kick follows its own overdrive and the thresholds lie about zero (link model design notes, section 10). The ramp resolves each threshold to ±2.5 mV. The aperture, threshold and integration-time benches clock the slicers with linear edges whose 20 to 80 % rise equals that of the clock at the slicers in the loop-off clock run, because the aperture delay follows the edge.
 
@@ -741,7 +741,7 @@ With no coarse code passing against the reference the run is the reference's cod
 
 With no coarse height of 4 codes or more, or at the step's time-out of 65,536 cycles, ``phase_fail`` is set and the code returns to its reset value of 0. The search still runs at that code, but ``phase_fail`` keeps ``ready`` low, as every other flag does. A write that clears ``ready`` (section 6.3) runs phase training and then the search again when it lands during phase training or later, and a write that lands earlier takes effect when phase training starts.
 
-While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` trains the phase and searches the thresholds again, with ``ready`` low until both end (design review, case H4). The thresholds kept from the last training were searched at another code, so keeping the written code, or walking back to the trained one, would leave phase and thresholds that do not belong together. A write that clears ``manual`` during the loop wait or the offset calibration changes nothing, because the sequence trains the phase next in any case.
+While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` trains the phase and searches the thresholds again, with ``ready`` low until both end (design review, case H4). Out of manual mode the slicers return to their trained thresholds, which may have been searched at a code that the host wrote, for example during an eye scan, so only a new training leaves phase and thresholds that belong together. A write that clears ``manual`` during the loop wait or the offset calibration changes nothing, because the sequence trains the phase next in any case.
 
 Each measured code takes about 2,650 cycles of ``clk320``, so the phase step takes about 47,700 cycles (149 µs) for 18 codes and about 59,000 cycles for 22 codes, inside its time-out of 65,536 cycles. The longest step in the logic bench took 58,859 cycles, at fraction 1/2 (sampling phase notes, section 13.1). A whole bring-up on an open eye takes the phase step and about 43,000 cycles more, which is its length with the phase set in manual mode.
 
