@@ -58,7 +58,7 @@ xi6p    d      f      vdd    vdd  sg13_lv_pmos w=18u   l=0.13u ng=3
 * splitter
 * Channel length 0.2 um in the splitter, because at 0.13 um the spread of
 * length alone gave several ps of main to replica skew.
-xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u          $ sets clk rise against clkb fall for the pump
+xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.2u  l=0.2u          $ sets clk rise against clkb fall for the pump, narrowed to re-centre the longer down switches
 xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4    $ clk fall, keeps the ss loop-off skew apart from the settled one, folded to the row height
 xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2    $ pass gate in place of an inverter delay, folded to the row height
 xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3    $ folded to the row height
@@ -77,7 +77,7 @@ xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 * Replica output
 * ----------------------------------------------------------------------------
 * A copy of the main output, device for device.
-xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.7u  l=0.2u
+xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.2u  l=0.2u
 xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4
 xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2
 xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3
@@ -130,8 +130,11 @@ xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ 10 uA
 * vctl once a cycle where the static replica cannot see it.
 xcsu1   vpump  clkb_r cu     vdd  sg13_lv_pmos w=2u   l=0.26u         $ 0.52 um2, cu steps little between the two
 xcsu2   vdump  clk_r  cu     vdd  sg13_lv_pmos w=2u   l=0.26u
-xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.5u l=0.13u
-xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.5u l=0.13u
+* The down switches hand the current over where clk_r or clkb_r rises through
+* cd plus their threshold, so their own threshold spread moves the down duty.
+* At 0.13 um the spread of length alone gave 4 ps (1 sigma) of settled skew.
+xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.7u l=0.26u         $ 0.18 um2, 1.1 ps of settled skew (1 sigma)
+xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.7u l=0.26u
 
 * output mux
 xmon    vctl   en     vpump  vss  sg13_lv_nmos w=8u   l=0.13u         $ wide, its drop at the pump current shifts the skew
@@ -145,7 +148,7 @@ xmfp    vdump  en     vpump  vdd  sg13_lv_pmos w=2u   l=0.13u
 * sets vbp so that vrep sits at vctl, where up then equals down.
 xrpu2   ru     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ copy of xcpu2, one to one so no ratio error
 xrsu    vrep   vss    ru     vdd  sg13_lv_pmos w=2u   l=0.26u ng=2    $ copy of the closed xcsu1, folded beside the ru column
-xrsd    vrep   vdd    rd     vss  sg13_lv_nmos w=0.5u l=0.13u         $ copy of the closed xcsd1
+xrsd    vrep   vdd    rd     vss  sg13_lv_nmos w=0.7u l=0.26u         $ copy of the closed xcsd1
 xrpd2   rd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2
 
 * balance amplifier
@@ -168,8 +171,8 @@ xcz     rz     vctl   cap_cmim w=20u l=20u                          $ 600 fF, ze
 xfbt    ft     vrst   vdd    vdd  sg13_lv_pmos w=4u   l=0.5u        $ about 40 uA, twice the steered current
 xfbp    fa     vctl   ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ PMOS input for vctl near 0.5 V, folded to fit the pump's rows
 xfbm    vdump  vdump  ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ folded like xfbp
-xfna    fa     fa     vss    vss  sg13_lv_nmos w=4u   l=1u            $ mirror load
-xfnb    vdump  fa     vss    vss  sg13_lv_nmos w=4u   l=1u
+xfna    fa     fa     vss    vss  sg13_lv_nmos w=8u   l=2u   ng=2     $ mirror load, 16 um2 because its offset steps cd at every steering change
+xfnb    vdump  fa     vss    vss  sg13_lv_nmos w=8u   l=2u   ng=2
 xcdump  vdump  vss    cap_cmim w=6u  l=6u                           $ 55 fF, keeps the follower stable
 xcloop  vctl   vdd    cap_cmim w=15u l=15u                          $ 340 fF to vdd, less ripple at ss
 

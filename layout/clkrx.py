@@ -527,7 +527,7 @@ def draw_outputs():
 
         dan, dap = n(x_da, 6, 0.13, 2), p(x_da, 12, 0.13, 3)
         kan, kap = n(x_ka, 1.8, 0.2), p(x_ka, 3.6, 0.2)
-        san, sap = n(x_sa, 2.7, 0.2), p(x_sa, 11, 0.2, 4)
+        san, sap = n(x_sa, 2.2, 0.2), p(x_sa, 11, 0.2, 4)
         sbn, sbp = n(x_sbn, 4.5, 0.2, 2), p(x_sbp, 9, 0.2, 3)
         kbn, kbp = n(x_kb, 1.8, 0.2), p(x_kb, 3.6, 0.2)
         dbn, dbp = n(x_db, 6, 0.13, 2), p(x_db, 12, 0.13, 3)
@@ -859,10 +859,10 @@ def draw_pump():
     YU, YD = 18.3, 5.5
     csu1 = device("pmos", 79.35, YU, 2, 0.26)
     csu2 = device("pmos", 81.71, YU, 2, 0.26, mirrored=True)
-    csd1 = device("nmos", 67.19, YD, 0.5, 0.13)
-    csd2 = device("nmos", 69.68, YD, 0.5, 0.13, mirrored=True)
+    csd1 = device("nmos", 67.19, YD, 0.7, 0.26)
+    csd2 = device("nmos", 69.68, YD, 0.7, 0.26, mirrored=True)
     rsu = device("pmos", 88.0, 19.3, 2, 0.26, ng=2)
-    rsd = device("nmos", 77.6, YD + 0.1, 0.5, 0.13)
+    rsd = device("nmos", 77.6, YD + 0.1, 0.7, 0.26)
     box("NWell", 78.6, 17.5, max(89.6, rsu["box"][2] + 0.31), 21.2)
 
     # cu: the facing drains and both switch sources, all Metal1
@@ -1046,8 +1046,8 @@ def draw_pump():
     fbt = device("pmos", 44.0, YP, 4, 0.5)
     fbp = device("pmos", 47.0, YP, 8, 1, ng=2)
     fbm = device("pmos", 51.5, YP, 8, 1, ng=2)
-    fna = device("nmos", 48.0, YN, 4, 1)
-    fnb = device("nmos", 51.5, YN, 4, 1)
+    fna = device("nmos", 44.5, YN, 8, 2, ng=2)
+    fnb = device("nmos", 50.5, YN, 8, 2, ng=2)
     strap(fbt["s"], 30.1)
     strap(fna["s"], 22.7)
     strap(fnb["s"], 22.7)
