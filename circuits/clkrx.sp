@@ -58,7 +58,7 @@ xi6p    d      f      vdd    vdd  sg13_lv_pmos w=18u   l=0.13u ng=3
 * splitter
 * Channel length 0.2 um in the splitter, because at 0.13 um the spread of
 * length alone gave several ps of main to replica skew.
-xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.2u  l=0.2u          $ sets clk rise against clkb fall for the pump, narrowed to re-centre the longer down switches
+xsan_m  xa_m   d      vss    vss  sg13_lv_nmos w=2.45u l=0.2u          $ sets clk rise against clkb fall for the pump, narrowed from 2.7 um to re-centre the longer down switches
 xsap_m  xa_m   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4    $ clk fall, keeps the ss loop-off skew apart from the settled one, folded to the row height
 xsbn_m  xb_m   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2    $ pass gate in place of an inverter delay, folded to the row height
 xsbp_m  xb_m   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3    $ folded to the row height
@@ -77,7 +77,7 @@ xdbp_m  clkb   xb_m   vdd    vdd  sg13_lv_pmos w=12u   l=0.13u ng=3
 * Replica output
 * ----------------------------------------------------------------------------
 * A copy of the main output, device for device.
-xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.2u  l=0.2u
+xsan_r  xa_r   d      vss    vss  sg13_lv_nmos w=2.45u l=0.2u
 xsap_r  xa_r   d      vdd    vdd  sg13_lv_pmos w=11u   l=0.2u  ng=4
 xsbn_r  xb_r   vdd    d      vss  sg13_lv_nmos w=4.5u  l=0.2u  ng=2
 xsbp_r  xb_r   vss    d      vdd  sg13_lv_pmos w=9u    l=0.2u  ng=3

@@ -527,7 +527,7 @@ def draw_outputs():
 
         dan, dap = n(x_da, 6, 0.13, 2), p(x_da, 12, 0.13, 3)
         kan, kap = n(x_ka, 1.8, 0.2), p(x_ka, 3.6, 0.2)
-        san, sap = n(x_sa, 2.2, 0.2), p(x_sa, 11, 0.2, 4)
+        san, sap = n(x_sa, 2.45, 0.2), p(x_sa, 11, 0.2, 4)
         sbn, sbp = n(x_sbn, 4.5, 0.2, 2), p(x_sbp, 9, 0.2, 3)
         kbn, kbp = n(x_kb, 1.8, 0.2), p(x_kb, 3.6, 0.2)
         dbn, dbp = n(x_db, 6, 0.13, 2), p(x_db, 12, 0.13, 3)
