@@ -131,9 +131,10 @@ xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ 10 uA
 xcsu1   vpump  clkb_r cu     vdd  sg13_lv_pmos w=2u   l=0.26u         $ 0.52 um2, cu steps little between the two
 xcsu2   vdump  clk_r  cu     vdd  sg13_lv_pmos w=2u   l=0.26u
 * The down switches hand the current over where clk_r or clkb_r rises through
-* cd plus their threshold, so their own threshold spread moves the down duty.
-* At 0.13 um the spread of length alone gave 4 ps (1 sigma) of settled skew.
-xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.7u l=0.26u         $ 0.18 um2, 1.1 ps of settled skew (1 sigma)
+* cd plus their threshold, so their threshold spread moves the down duty. They
+* are 0.26 um long, because at 0.13 um the spread of length alone gave about
+* 4 ps (1 sigma) of settled skew.
+xcsd1   vpump  clkb_r cd     vss  sg13_lv_nmos w=0.7u l=0.26u         $ 0.18 um2, a wider switch moves the settled skew up
 xcsd2   vdump  clk_r  cd     vss  sg13_lv_nmos w=0.7u l=0.26u
 
 * output mux
