@@ -216,3 +216,95 @@ At ss the new draws spread from −6.75 ps to +12.50 ps, and the two highest sam
 The switches therefore still set most of the spread at ss, and the down switches, still at 0.5 um by 0.13 um, give 11.8 ps and 4.5 ps of it. Enlarging the down switches at the same W/L moved the nominal settled skew by about +8 ps in attempt 1, so the next attempt needs the down side resized together with a change that brings the nominal mean back.
 
 In attempt 3 the down steering switches went to 0.7 um by 0.18 um (1.9 times their area) and the replica's `xrsd` to 2 um by 0.18 um in two fingers, because a wider `xrsd` moves the settled skew the other way. On the extracted netlist of commit af7488e without mismatch this settled at −0.12 ps at tt (−2.06 ps before) and −1.37 ps at ss (−2.23 ps before), and on their own draws samples 1 and 5 at ss fell from +12.05 ps to +5.51 ps and from +12.50 ps to +9.30 ps. Drawn (DRC and LVS clean), the block's new draws gave a mean of 2.38 ps, a sigma of 7.82 ps and |mean| + 3σ of 25.83 ps at tt (worst cycle 13.90 ps, sample 6), and 1.51 ps, 8.33 ps and 26.51 ps at ss (worst cycle 15.25 ps, sample 7). These ten samples are a fresh set, and ten samples fix a sigma only to about a quarter, so the rise from 4.76 ps to 7.82 ps at tt does not show that the change is harmful. The wider `xrsd` also unbalances the pump at DC, to 0.63 % at tt and 0.72 % at ss at the settled `vctl` (1.01 % and 1.55 % at worst over the `vctl` range, against 0.11 % and 0.31 % for attempt 2), while the time constant, gain, settling and power moved little. It misses the yield row at tt, which attempt 2 meets, so attempt 3 was not kept and the block stays at attempt 2.
+
+## Yield line lost on the draw after the interpolator's bias output
+
+The bias cell's ninth output (`nb_pi`) comes ahead of `clkrx` in every clock deck, so it moved the mismatch draw of every instance of the receiver. On the new draw the ten samples at tt settled between −13.7 ps and +10.5 ps with a sigma of 8.60 ps, and `skew_mismatch_yield` read 26.26 ps against 20 ps (worst settled skew 14.62 ps, sample 3). The run was `signoff sim signoff/indar.toml clock_mismatch --corner tt --samples 10 -j 3` on commit f5310a9, extracted, in `build/mm_tt_0`. The four sets of ten samples recorded at tt on this circuit and on its predecessor with the smaller up switches (3.98, 6.63, 4.76 and 8.60 ps) give a sigma of about 6.3 ps together, so the row had been met on a favourable draw and the circuit had to be sized for the spread itself.
+
+### Where the spread comes from
+
+Scratch runs of the extracted netlist of the same commit held `vctl` at 0.53 V by a source with the loop enabled for 25 ns. Each run gave the main skew (`clk_s` against `clkb_s`), the replica skew (`clk_r` against `clkb_r`) and the mean current of the pump into the `vctl` source over the last eight periods. The loop settles where that current is zero, and without mismatch it changes by 12.07 nA for each ps of replica skew (runs at 0.51 V and 0.55 V). The settled skew of a sample is then predicted as its main to replica difference plus the replica skew at which its pump balances. For the ten samples of `build/mm_tt_0` the prediction came within 2 ps of the bench's settled mean, and within 4 ps for sample 2, whose settled `vctl` (0.50 V) lies furthest from 0.53 V. Sample 1, for example, split into +2.4 ps of main to replica difference and −13.1 ps of pump offset, against −10.6 ps settled.
+
+The kit's mismatch was then kept on one group of devices at a time, with `mm_ok=0` on every other instance, over the same ten seeds. The table gives the sigma of the predicted settled skew for each group.
+
+| Mismatch kept on | Sigma of the predicted settled skew (ps) |
+|---|---|
+| down steering switches `xcsd1`, `xcsd2` | 3.25 |
+| down sources `xcpd2` and their replica `xrpd2` | 3.60 |
+| `vdump` follower | 1.65 |
+| up steering switches `xcsu1`, `xcsu2` | 1.49 |
+| splitters, main and replica | 1.36 |
+| up sources `xcpu2` and their replica `xrpu2` | 1.31 |
+| drivers, main and replica | 0.96 |
+| front end, bias cell, termination, slicers, divider and the passives | 0.67 |
+| replica switches `xrsu`, `xrsd` | 0.50 |
+| reference mirrors | 0.16 |
+| balance amplifier | 0.14 |
+| dummy load | 0.03 |
+| output mux | 0.00 |
+
+Note that an instance with `mm_ok=0` takes no random draw, so every later instance draws afresh. With the mismatch of the output mux alone switched off, whose own share is zero, sample 1 moved from −10.7 ps to +5.5 ps. Each row is therefore a set of draws of its own, and the rows cannot be added sample by sample. The group runs of the earlier sections, which switched groups off, did not keep the other draws either. The root sum of squares of the table is 5.8 ps, close to the spread of the recorded sets.
+
+The copied splitters, drivers and load give about 1.7 ps together, close to the 1.5 ps line for random main to replica skew, and the pump gives the rest. The down steering switches were 0.5 um by 0.13 um. While both clock phases pass mid-swing both switches are off, the down source pulls `cd` down, and the switch that turns on conducts once its rising gate passes `cd` plus its threshold. The charge that restores `cd` then comes from the side that has just switched on, so the down handover follows each switch's own threshold, which at 0.13 um is dominated by the kit's 2 nm spread of channel length. The follower's mirror load (4 um by 1 um) sets the offset of `vdump` against `vctl`, and that offset steps `cd` at every steering change.
+
+### Down switch sizes
+
+The down switches and `xrsd` were resized together in the extracted netlist, with only their own mismatch kept on, and each size was also run without mismatch. The table gives the results.
+
+| Down switches and `xrsd`, W by L | Sigma, their mismatch alone (ps) | Settled skew without mismatch, predicted (ps) |
+|---|---|---|
+| 0.5 um by 0.13 um (before) | 4.19 | −0.93 |
+| 1 um by 0.13 um | 1.93 | +4.20 |
+| 0.7 um by 0.26 um | 1.06 | +5.70, with the follower change below |
+| 1 um by 0.26 um | 0.61 | +9.30 |
+| 0.7 um by 0.36 um | 0.71 | +6.77 |
+| 0.5 um by 0.52 um | 0.86 | +4.69 |
+
+Length helps more than area, and width moves the nominal settled skew up, by about 12 ps for each um at 0.26 um. The size of 0.7 um by 0.26 um was drawn. The longer sizes of the table spread a little less (0.71 ps and 0.86 ps) and were not drawn. `xrsd` stays a copy of the closed `xcsd1`, so the pump's DC balance holds (0.089 % at the settled `vctl` at tt). The follower's mirror went to 8 um by 2 um in two fingers, four times the area at the same W/L and headroom, which brought the follower's share from 1.65 ps to 0.75 ps and moved the settled skew by −0.07 ps.
+
+### Attempts
+
+Both attempts were drawn, DRC and LVS clean (`signoff run signoff/clkrx.toml --only drc,lvs,pex`), with the outline and area (8973 um2) unchanged. The down switches keep their places above the paired down sources, and the follower's mirror moved to x = 44.5 um and 50.5 um in band 3, so that the `vdump` drain stays on the column of `xfbm`. The mismatch figures come from `signoff sim signoff/indar.toml clock_mismatch --corner C --samples 10 -j 3 --out build/mm_C_N` on the extracted block, with C at tt and ss and N the attempt (0 for commit f5310a9). Magic numbers the extracted devices afresh for every layout, so each attempt is a fresh set of draws.
+
+| Attempt | Change | tt: mean, sigma, \|mean\| + 3σ (ps) | tt: worst settled skew | ss: mean, sigma, \|mean\| + 3σ (ps) | ss: worst settled skew |
+|---|---|---|---|---|---|
+| before, commit f5310a9 | | −0.47, 8.60, 26.26 | 14.62 ps, sample 3 | not run on this draw | |
+| 1, commit c8f791f | down switches and `xrsd` at 0.7 um by 0.26 um, follower mirror at 8 um by 2 um, splitter NMOS from 2.7 um to 2.2 um | −0.89, 4.16, 13.38 | 7.63 ps, sample 9 | −3.38, 4.07, 15.58 | 11.08 ps, sample 9 |
+| 2, commit 12a1ada (kept) | as 1, splitter NMOS at 2.45 um | +0.69, 4.88, 15.33 | 11.38 ps, sample 10 | −0.56, 5.14, 15.99 | 11.24 ps, sample 8 |
+
+In attempt 1 the narrower splitter NMOS, which sets the `clk_r` rise against the `clkb_r` fall, took back the +6.6 ps that the longer down switches were predicted to give at tt, but at ss it moved the settled skew without mismatch to −6.34 ps (worst cycle 9.44 ps against the 10 ps of `skew_stretch`) and the loop-off skew to −37.4 ps, against −18.9 ps in the CI run of commit 1eb5f48, and one mismatch sample at ss settled only 1.56 ns before its window. At 2.45 um the splitter NMOS centres the nominal skew between the corners.
+
+The clock rows of the kept sizing are given in the table, from `signoff sim signoff/indar.toml clock --corner C --out build/clock_C_2` (extracted), beside commit f5310a9 at tt. The rise is the 20 to 80 % rise of `indar.noise` over the last 30 edges of the settle run.
+
+| Figure | tt, before | tt | ss | ff |
+|---|---|---|---|---|
+| Settled skew, worst of 30 cycles (ps) | 2.35 | 4.35 | 4.77 | 4.35 |
+| Settled mean skew (ps) | −1.16 | 2.94 | −2.04 | 2.85 |
+| Loop-off skew (ps) | 56.1 | 49.7 | −27.5 | 79.5 |
+| Settling (ns) | 64.1 | 57.9 | 69.0 | 64.0 |
+| Settle margin (ns) | 17.2 | 23.4 | 12.5 | 17.2 |
+| Time constant (ns) | 28.9 | 29.3 | 41.6 | 24.2 |
+| Gain (ps/mV) | 1.14 | 1.12 | 0.88 | 1.10 |
+| Pump mismatch at the settled `vctl` (%) | 0.056 | 0.089 | 0.089 | 0.115 |
+| Pump mismatch, worst from 0.3 V to 0.75 V (%) | 0.112 | 0.112 | 0.331 | 0.248 |
+| Settled `vctl` (V) | 0.528 | 0.519 | 0.359 | 0.650 |
+| Rise at `clk_s`, `clkb_s` (ps) | 53.3, 56.3 | 53.9, 56.2 | 73.7, 75.8 | 40.6, 43.3 |
+| Power of `clkrx` (mW) | 1.315 | 1.318 | 1.170 | 1.501 |
+
+The supply ramp at ss (`signoff sim signoff/indar.toml ramp --corner ss --out build/ramp_ss_2`, extracted, 319 s of CPU) gave a largest skew of 8.79 ps against the 25 ps of `skew_supply_ramp`, with −2.10 ps just before the ramp. The loop-off skew read −28.6 ps at 1.14 V and 59.7 ps at 1.26 V, a change of 88.4 ps against 87.6 ps in the CI run of 451b6d7, so the supply line of the clock receiver supply notes is where it was. The drawn block's own configuration (`signoff run signoff/clkrx.toml -j 2` on commit 1def4f6) ended SIGNOFF PASS. The table gives its checks.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS against `circuits/clkrx.sp` | 91 devices and 9 ports match |
+| Extraction | 456.5 fF of wiring capacitance |
+| Area | 8973 um2 |
+| `clkrx_skew_settled` at tt, ss and ff | 2.48, 2.45 and 2.91 ps |
+| `pump_swapped.patch`, refreshed to the new down switch lines | caught, 250.7, 188.1 and 281.9 ps |
+| `missing_contact.patch` | caught by LVS, 44 nets in the layout against 43 in the schematic |
+
+The front end and its input pair are unchanged, so the load on `clkpi` is the same. The extracted block has two MOS fingers more (the follower's mirror). On this machine `signoff sim signoff/indar.toml clock --corner tt` took 95.9 s of CPU (user) on commit c8f791f against 96.1 s on commit f5310a9, both started together, a ratio of 1.00, and 96.7 s on commit 12a1ada. The ten samples of `clock_mismatch` at tt took 892 s on commit f5310a9, 970 s on commit c8f791f and 818 s on commit 12a1ada (0.92 of before), in runs that were not paired and shared the machine with other jobs.
+
+### What is left
+
+The four sets of ten samples of the two attempts spread with sigmas of 4.07 ps to 5.14 ps (4.6 ps together), so |mean| + 3σ holds at both corners with at least 4 ps to spare on each set, but the sigma is three times the 1.5 ps line for random main to replica skew. The down sources `xcpd2` and `xrpd2` now give the largest share (3.6 ps), from their 36 um2 each. Halving it needs four times their area at the same overdrive, about 150 um2 for each of the two sources, which the down row of the pump, with its switches directly above the paired units, has no room for. A larger overdrive is not available, because `cd` sits near 0.3 V at ss (0.31 V with `vctl` held at 0.36 V in a scratch run).

@@ -20,7 +20,7 @@ The placement follows the matching that the circuit relies on:
 - The loop capacitor sits at the left of the pump beside `vctl`, 60 um from the clock buses. The clock buses exist only over the risers that use them (x 56 to 84), with the `vdd` bus between them and the quiet buses.
 - Each output block has 2 um Metal4 straps for `vss` and `vdd` at the same places in main and replica, joined to 1.6 um Metal2 rails with several cuts. The supply buses are 2 um (`vss`) and 1.6 um (`vdd`) wide for a block average of 1.1 mA.
 
-The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, 0.9 um wide, folded), about 10 ohm as drawn. Extraction gives them their capacitance only, so the clock decks and `circuits/lane.sp` give the main spines their 16 fF estimate and no resistance either (section 4). Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2, the replica's up switch `xrsu` 2 so that it fits beside the `ru` column), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
+The block loses its estimated wire loads. The replica's spines are drawn wire (100 um of Metal3 a phase, 0.9 um wide, folded), about 10 ohm as drawn. Extraction gives them their capacitance only, so the clock decks and `circuits/lane.sp` give the main spines their 16 fF estimate and no resistance either (section 4). Some devices were folded to draw them (the splitters' `xsap` 4 fingers, `xsbp` 3, `xsbn` 2, the mux `xmon`/`xmop` 4, the follower pair 2 and its mirror load 2, the replica's up switch `xrsu` 2 so that it fits beside the `ru` column), main and replica alike, and the 120 um amplifier resistor is two 60 um segments.
 
 ## 2. Pump source nodes
 
