@@ -173,7 +173,7 @@ xfbt    ft     vrst   vdd    vdd  sg13_lv_pmos w=4u   l=0.5u        $ about 40 u
 xfbp    fa     vctl   ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ PMOS input for vctl near 0.5 V, folded to fit the pump's rows
 xfbm    vdump  vdump  ft     vdd  sg13_lv_pmos w=8u   l=1u   ng=2     $ folded like xfbp
 xfna    fa     fa     vss    vss  sg13_lv_nmos w=8u   l=2u   ng=2     $ mirror load, 16 um2 because its offset steps cd at every steering change
-xfnb    vdump  fa     vss    vss  sg13_lv_nmos w=8u   l=2u   ng=2
+xfnb    vdump  fa     vss    vss  sg13_lv_nmos w=8u   l=2u   ng=2     $ copy of xfna
 xcdump  vdump  vss    cap_cmim w=6u  l=6u                           $ 55 fF, keeps the follower stable
 xcloop  vctl   vdd    cap_cmim w=15u l=15u                          $ 340 fF to vdd, less ripple at ss
 

@@ -527,7 +527,7 @@ def draw_outputs():
 
         dan, dap = n(x_da, 6, 0.13, 2), p(x_da, 12, 0.13, 3)
         kan, kap = n(x_ka, 1.8, 0.2), p(x_ka, 3.6, 0.2)
-        san, sap = n(x_sa, 2.45, 0.2), p(x_sa, 11, 0.2, 4)
+        san, sap = n(x_sa, 2.45, 0.2), p(x_sa, 11, 0.2, 4)   # san narrowed to re-centre the down switches
         sbn, sbp = n(x_sbn, 4.5, 0.2, 2), p(x_sbp, 9, 0.2, 3)
         kbn, kbp = n(x_kb, 1.8, 0.2), p(x_kb, 3.6, 0.2)
         dbn, dbp = n(x_db, 6, 0.13, 2), p(x_db, 12, 0.13, 3)
@@ -859,6 +859,8 @@ def draw_pump():
     YU, YD = 18.3, 5.5
     csu1 = device("pmos", 79.35, YU, 2, 0.26)
     csu2 = device("pmos", 81.71, YU, 2, 0.26, mirrored=True)
+    # The down switches and xrsd are 0.26 um long, because at 0.13 um the spread
+    # of length alone moved the down handover by several ps.
     csd1 = device("nmos", 67.19, YD, 0.7, 0.26)
     csd2 = device("nmos", 69.68, YD, 0.7, 0.26, mirrored=True)
     rsu = device("pmos", 88.0, 19.3, 2, 0.26, ng=2)
@@ -1046,6 +1048,8 @@ def draw_pump():
     fbt = device("pmos", 44.0, YP, 4, 0.5)
     fbp = device("pmos", 47.0, YP, 8, 1, ng=2)
     fbm = device("pmos", 51.5, YP, 8, 1, ng=2)
+    # The mirror load is 16 um2 a device against the offset of vdump, and xfnb
+    # sits where its drain finger lands on the xfbm column.
     fna = device("nmos", 44.5, YN, 8, 2, ng=2)
     fnb = device("nmos", 50.5, YN, 8, 2, ng=2)
     strap(fbt["s"], 30.1)
