@@ -113,7 +113,7 @@ xlbsp_r vdd    clkb_r vdd    vdd  sg13_lv_pmos w=10.5u l=0.13u ng=3
 xcnr    cr1    nbias  vss    vss  sg13_lv_nmos w=1u   l=1u   m=2    $ 10 uA, twice the first pump for a loop near 20 ns
 xcpr    cr1    cr1    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2
 xcpm    cr2    cr1    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2
-xcnd    cr2    cr2    vss    vss  sg13_lv_nmos w=2u   l=6u   m=2    $ down reference diode at the W/L of the down sources
+xcnd    cr2    cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ down reference diode, 36 um2 for matching
 xccr2   cr2    vss    cap_cmim w=8u  l=8u                           $ 100 fF against switch kickback
 
 * up and down sources
@@ -122,7 +122,7 @@ xccr2   cr2    vss    cap_cmim w=8u  l=8u                           $ 100 fF aga
 * ns to restore it. While the loop is off, the output mux sends the current that
 * would reach vctl to vdump, and the reset switch holds vctl.
 xcpu2   cu     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ 10 uA, 50 um2 for matching against the replica
-xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=9u   m=2    $ 10 uA, 9 um long against its mismatch with xrpd2
+xcpd2   cd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2    $ 10 uA
 
 * steering
 * The up switches conduct in saturation, so each holds cu at its own Vsg. A Vt
@@ -150,7 +150,7 @@ xmfp    vdump  en     vpump  vdd  sg13_lv_pmos w=2u   l=0.13u
 xrpu2   ru     vbp    vdd    vdd  sg13_lv_pmos w=5u   l=5u   m=2    $ copy of xcpu2, one to one so no ratio error
 xrsu    vrep   vss    ru     vdd  sg13_lv_pmos w=2u   l=0.26u ng=2    $ copy of the closed xcsu1, folded beside the ru column
 xrsd    vrep   vdd    rd     vss  sg13_lv_nmos w=0.7u l=0.26u         $ copy of the closed xcsd1
-xrpd2   rd     cr2    vss    vss  sg13_lv_nmos w=3u   l=9u   m=2    $ copy of xcpd2
+xrpd2   rd     cr2    vss    vss  sg13_lv_nmos w=3u   l=6u   m=2
 
 * balance amplifier
 * PMOS pair with its body at the tail, so it still conducts with vctl at 0.75 V

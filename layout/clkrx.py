@@ -762,34 +762,32 @@ def draw_pump():
     wire("Metal3", [(15, 21.2), bus_tap("vdd", 15)])
 
     # ------------------------------------------------------------------
-    # down reference and sources, nmos: A C B B C A
+    # down reference and sources, nmos: D A C B B C A D
     # ------------------------------------------------------------------
     # A = xcnd, B = xcpd2, C = its replica xrpd2, common centroid so that a
     # gradient moves the three currents alike. The right half is mirrored, so
     # the two B drains face each other in the middle, under the down switches.
-    # B and C are 9 um long against their main to replica mismatch, and A keeps
-    # their W/L at 2 um by 6 um, so that the row fits without end dummies.
-    order1 = "ACBBCA"
-    size1 = {"A": (2, 6), "B": (3, 9), "C": (3, 9)}
-    x1 = (40.4, 48.0, 58.7, 69.3, 80.0, 90.6)
-    n = [device("nmos", x, Y1, *size1[role], mirrored=i > 2)
-         for i, (x, role) in enumerate(zip(x1, order1))]
-    for dev in n:
+    order1 = "DACBBCAD"
+    n = [device("nmos", 38.9 + 7.6 * i, Y1, 3, 6, mirrored=i > 3) for i in range(8)]
+    for dev, role in zip(n, order1):
+        if role == "D":
+            tie_off(dev, 0.7)
+            continue
         strap(dev["s"], 0.7)
-    for i in (0, 1, 2, 4, 5):                          # cr2, split around the steering
-        if i != 2:
+    for i in (1, 2, 3, 5, 6):                          # cr2, split around the steering
+        if i != 3:
             via(*n[i]["g"], "Metal1", "Metal2")
         wire("Metal2", [n[i]["g"], (n[i]["g"][0], 6.0)])
-    for i in (0, 5):
+    for i in (1, 6):
         via(*n[i]["d"], "Metal1", "Metal2")
         wire("Metal2", [n[i]["d"], (n[i]["d"][0], 6.0)])
-    wire("Metal2", [(12.0, 6.0), (n[2]["g"][0], 6.0)])
-    wire("Metal2", [(n[4]["g"][0], 6.0), (n[5]["g"][0], 6.0)])
-    wire("Metal2", [(n[2]["g"][0], 8.4), (n[4]["g"][0], 8.4)])
-    wire("Metal2", [(n[4]["g"][0], 6.0), (n[4]["g"][0], 8.4)])
+    wire("Metal2", [(12.0, 6.0), (n[3]["g"][0], 6.0)])
+    wire("Metal2", [(n[5]["g"][0], 6.0), (n[6]["g"][0], 6.0)])
+    wire("Metal2", [(n[3]["g"][0], 8.4), (n[5]["g"][0], 8.4)])
+    wire("Metal2", [(n[5]["g"][0], 6.0), (n[5]["g"][0], 8.4)])
 
     # down source xcpd2, one contact a line
-    cpd_a, cpd_b = n[2], n[3]
+    cpd_a, cpd_b = n[3], n[4]
     via(*cpd_a["g"], "Metal1", "Metal2")
     via(*cpd_b["g"], "Metal1", "Metal2")
     via(cpd_a["g"][0], 6.0, "Metal2", "Metal3")
@@ -801,11 +799,11 @@ def draw_pump():
     wire("Metal3", [cpd_b["g"], (cpd_b["g"][0], 8.4)])
     via(cpd_b["g"][0], 8.4, "Metal2", "Metal3")
 
-    for i in (1, 4):                                   # rd
+    for i in (2, 5):                                   # rd
         via(*n[i]["d"], "Metal1", "Metal3")
         wire("Metal3", [n[i]["d"], (n[i]["d"][0], 7.6)])
         via(n[i]["d"][0], 7.6, "Metal2", "Metal3")
-    wire("Metal2", [(n[1]["d"][0], 7.6), (n[4]["d"][0], 7.6)])
+    wire("Metal2", [(n[2]["d"][0], 7.6), (n[5]["d"][0], 7.6)])
 
     # down reference input
     cnr = device("nmos", 33.0, Y1, 2, 1, ng=2)
@@ -866,7 +864,7 @@ def draw_pump():
     csd1 = device("nmos", 67.19, YD, 0.7, 0.26)
     csd2 = device("nmos", 69.68, YD, 0.7, 0.26, mirrored=True)
     rsu = device("pmos", 88.0, 19.3, 2, 0.26, ng=2)
-    rsd = device("nmos", 80.6, YD + 0.1, 0.7, 0.26)             # over the C drain
+    rsd = device("nmos", 77.6, YD + 0.1, 0.7, 0.26)
     box("NWell", 78.6, 17.5, max(89.6, rsu["box"][2] + 0.31), 21.2)
 
     # cu: the facing drains and both switch sources, all Metal1
@@ -918,7 +916,7 @@ def draw_pump():
     wire("Metal3", [(89.5, 18.95), (89.5, 21.6)])
 
     # rd: the mirrored replica's drain to xrsd's source through Metal1
-    c_right = n[4]
+    c_right = n[5]
     box("Metal1", c_right["d_x"][0], 4.85, rsd["s_x"][1], 5.05)
     box("Metal1", rsd["s_x"][0], 4.85, rsd["s_x"][1], 5.35)
 
