@@ -264,15 +264,18 @@ Length helps more than area, and width moves the nominal settled skew up, by abo
 
 ### Attempts
 
-Both attempts were drawn, DRC and LVS clean (`signoff run signoff/clkrx.toml --only drc,lvs,pex`), with the outline and area (8973 um2) unchanged. The down switches keep their places above the paired down sources, and the follower's mirror moved to x = 44.5 um and 50.5 um in band 3, so that the `vdump` drain stays on the column of `xfbm`. The mismatch figures come from `signoff sim signoff/indar.toml clock_mismatch --corner C --samples 10 -j 3 --out build/mm_C_N` on the extracted block, with C at tt and ss and N the attempt (0 for commit f5310a9). Magic numbers the extracted devices afresh for every layout, so each attempt is a fresh set of draws.
+Every attempt was drawn, DRC and LVS clean (`signoff run signoff/clkrx.toml --only drc,lvs,pex`), with the outline and area (8973 um2) unchanged. The down switches keep their places above the paired down sources, and the follower's mirror moved to x = 44.5 um and 50.5 um in band 3, so that the `vdump` drain stays on the column of `xfbm`. The mismatch figures come from `signoff sim signoff/indar.toml clock_mismatch --corner C --samples 10 -j 3 --out build/mm_C_N` on the extracted block, with C at tt and ss and N the attempt (0 for commit f5310a9). Magic numbers the extracted devices afresh for every layout, so each attempt is a fresh set of draws.
 
 | Attempt | Change | tt: mean, sigma, \|mean\| + 3σ (ps) | tt: worst settled skew | ss: mean, sigma, \|mean\| + 3σ (ps) | ss: worst settled skew |
 |---|---|---|---|---|---|
 | before, commit f5310a9 | | −0.47, 8.60, 26.26 | 14.62 ps, sample 3 | not run on this draw | |
 | 1, commit c8f791f | down switches and `xrsd` at 0.7 um by 0.26 um, follower mirror at 8 um by 2 um, splitter NMOS from 2.7 um to 2.2 um | −0.89, 4.16, 13.38 | 7.63 ps, sample 9 | −3.38, 4.07, 15.58 | 11.08 ps, sample 9 |
 | 2, commit 12a1ada (kept) | as 1, splitter NMOS at 2.45 um | +0.69, 4.88, 15.33 | 11.38 ps, sample 10 | −0.56, 5.14, 15.99 | 11.24 ps, sample 8 |
+| 3, commit 108572d (not kept) | as 2, down sources `xcpd2` and `xrpd2` 9 um long, reference diode `xcnd` at 2 um by 6 um, no end dummies in the down row | +2.65, 3.79, 14.03 | 10.19 ps, sample 5 | +1.55, 5.37, 17.67 | 15.19 ps, sample 5 |
 
 In attempt 1 the narrower splitter NMOS, which sets the `clk_r` rise against the `clkb_r` fall, took back the +6.6 ps that the longer down switches were predicted to give at tt, but at ss it moved the settled skew without mismatch to −6.34 ps (worst cycle 9.44 ps against the 10 ps of `skew_stretch`) and the loop-off skew to −37.4 ps, against −18.9 ps in the CI run of commit 1eb5f48, and one mismatch sample at ss settled only 1.56 ns before its window. At 2.45 um the splitter NMOS centres the nominal skew between the corners.
+
+Attempt 3 went after the largest remaining share, the down sources' main to replica mismatch. With their length at 9 um and the same width, and the reference diode narrowed to keep their W/L, the scratch runs on the extracted netlist of commit 12a1ada cut their share from 3.66 ps to 2.68 ps on the same ten seeds, with `cd` unchanged (0.455 V against 0.459 V at tt) and the nominal skew moved by −0.7 ps at tt and −0.2 ps at ss. The row was redrawn without its end dummies, DRC and LVS clean. The drawn block held the nominal clock rows (settled mean 2.55, −0.72 and 2.19 ps at tt, ss and ff), but the loop at ss settled later, with 6.25 ns of settle margin against 12.5 ns and a time constant of 46.0 ns against 41.6 ns, although the pump current rose from 9.65 uA to 10.07 uA there. Two of its samples at ss settled only 1.56 ns before their window, and the pump mismatch over the `vctl` range at ss rose to 0.46 %. Its set at ss also spread more (5.37 ps), so it was not kept and the block is back at attempt 2 (commit 401bf5e). The cause of the slower settling at ss was not run down.
 
 The clock rows of the kept sizing are given in the table, from `signoff sim signoff/indar.toml clock --corner C --out build/clock_C_2` (extracted), beside commit f5310a9 at tt. The rise is the 20 to 80 % rise of `indar.noise` over the last 30 edges of the settle run.
 
@@ -291,7 +294,7 @@ The clock rows of the kept sizing are given in the table, from `signoff sim sign
 | Rise at `clk_s`, `clkb_s` (ps) | 53.3, 56.3 | 53.9, 56.2 | 73.7, 75.8 | 40.6, 43.3 |
 | Power of `clkrx` (mW) | 1.315 | 1.318 | 1.170 | 1.501 |
 
-The supply ramp at ss (`signoff sim signoff/indar.toml ramp --corner ss --out build/ramp_ss_2`, extracted, 319 s of CPU) gave a largest skew of 8.79 ps against the 25 ps of `skew_supply_ramp`, with −2.10 ps just before the ramp. The loop-off skew read −28.6 ps at 1.14 V and 59.7 ps at 1.26 V, a change of 88.4 ps against 87.6 ps in the CI run of 451b6d7, so the supply line of the clock receiver supply notes is where it was. The drawn block's own configuration (`signoff run signoff/clkrx.toml -j 2` on commit 1def4f6) ended SIGNOFF PASS. The table gives its checks.
+The supply ramp at ss (`signoff sim signoff/indar.toml ramp --corner ss --out build/ramp_ss_2`, extracted, 319 s of CPU) gave a largest skew of 8.79 ps against the 25 ps of `skew_supply_ramp`, with −2.10 ps just before the ramp. The loop-off skew read −28.6 ps at 1.14 V and 59.7 ps at 1.26 V, a change of 88.4 ps against 87.6 ps in the CI run of 451b6d7, so the supply line of the clock receiver supply notes is where it was. The drawn block's own configuration (`signoff run signoff/clkrx.toml -j 2` on commit 1def4f6, and again with `-j 3` on commit 401bf5e with the fault patches at their new line numbers) ended SIGNOFF PASS with the same figures. The table gives its checks.
 
 | Check | Result |
 |---|---|
@@ -307,4 +310,4 @@ The front end and its input pair are unchanged, so the load on `clkpi` is the sa
 
 ### What is left
 
-The four sets of ten samples of the two attempts spread with sigmas of 4.07 ps to 5.14 ps (4.6 ps together), so |mean| + 3σ holds at both corners with at least 4 ps to spare on each set, but the sigma is three times the 1.5 ps line for random main to replica skew. The down sources `xcpd2` and `xrpd2` now give the largest share (3.6 ps), from their 36 um2 each. Halving it needs four times their area at the same overdrive, about 150 um2 for each of the two sources, which the down row of the pump, with its switches directly above the paired units, has no room for. A larger overdrive is not available, because `cd` sits near 0.3 V at ss (0.31 V with `vctl` held at 0.36 V in a scratch run).
+The six sets of ten samples of the three attempts spread with sigmas of 3.79 ps to 5.37 ps (4.6 ps together). On the kept sizing |mean| + 3σ holds at both corners with at least 4 ps to spare, but the sigma is three times the 1.5 ps line for random main to replica skew. The down sources `xcpd2` and `xrpd2` give the largest share (3.6 ps), from their 36 um2 each. Halving it needs four times their area at the same overdrive, about 150 um2 for each of the two sources, which the down row of the pump, with its switches directly above the paired units, has no room for. A larger overdrive is not available, because `cd` sits near 0.3 V at ss (0.31 V with `vctl` held at 0.36 V in a scratch run), and the longer sources of attempt 3, which need more overdrive at the same current, came with a slower settling at ss whose cause was not found.
