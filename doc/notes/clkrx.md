@@ -223,7 +223,7 @@ The bias cell's ninth output (`nb_pi`) comes ahead of `clkrx` in every clock dec
 
 ### Where the spread comes from
 
-Scratch runs of the extracted netlist of the same commit held `vctl` at 0.53 V by a source with the loop enabled for 25 ns. Each run gave the main skew (`clk_s` against `clkb_s`), the replica skew (`clk_r` against `clkb_r`) and the mean current of the pump into the `vctl` source over the last eight periods. The loop settles where that current is zero, and without mismatch it changes by 12.07 nA for each ps of replica skew (runs at 0.51 V and 0.55 V). The settled skew of a sample is then predicted as its main to replica difference plus the replica skew at which its pump balances. For the ten samples of `build/mm_tt_0` the prediction came within 2 ps of the bench's settled mean, and within 4 ps for sample 2, whose settled `vctl` (0.50 V) lies furthest from 0.53 V. Sample 1, for example, split into +2.4 ps of main to replica difference and −13.1 ps of pump offset, against −10.6 ps settled.
+Scratch runs of the extracted netlist of the same commit held `vctl` at 0.53 V by a source with the loop enabled for 25 ns. Each run gave the main skew (`clk_s` against `clkb_s`), the replica skew (`clk_r` against `clkb_r`) and the mean current of the pump into the `vctl` source over the last eight periods. The loop settles where that current is zero, and without mismatch it changes by 12.07 nA for each ps of replica skew (runs at 0.51 V and 0.55 V). The settled skew of a sample is then predicted as its main to replica difference plus the replica skew at which its pump balances. For the ten samples of `build/mm_tt_0` the prediction came within 2.1 ps of the bench's settled mean, and within 4.0 ps for sample 2, whose settled `vctl` (0.50 V) lies furthest from 0.53 V. Sample 1, for example, split into +2.4 ps of main to replica difference and −13.1 ps of pump offset, against −10.6 ps settled.
 
 The kit's mismatch was then kept on one group of devices at a time, with `mm_ok=0` on every other instance, over the same ten seeds. The table gives the sigma of the predicted settled skew for each group.
 
