@@ -310,4 +310,13 @@ The front end and its input pair are unchanged, so the load on `clkpi` is the sa
 
 ### What is left
 
-The six sets of ten samples of the three attempts spread with sigmas of 3.79 ps to 5.37 ps (4.6 ps together). On the kept sizing |mean| + 3σ holds at both corners with at least 4 ps to spare, but the sigma is three times the 1.5 ps line for random main to replica skew. The down sources `xcpd2` and `xrpd2` give the largest share (3.6 ps), from their 36 um2 each. Halving it needs four times their area at the same overdrive, about 150 um2 for each of the two sources, which the down row of the pump, with its switches directly above the paired units, has no room for. A larger overdrive is not available, because `cd` sits near 0.3 V at ss (0.31 V with `vctl` held at 0.36 V in a scratch run), and the longer sources of attempt 3, which need more overdrive at the same current, came with a slower settling at ss whose cause was not found.
+The six sets of ten samples of the three attempts spread with sigmas of 3.79 ps to 5.37 ps (4.6 ps together). The kept sizing was also run on a further draw of twenty samples at each corner, with `--samples 20 --seed 2` added to the commands above (`build/mm_tt_2s2` and `build/mm_ss_2s2`, commit 401bf5e, extracted, 30.2 and 30.7 CPU-minutes). The table gives both draws of the kept sizing.
+
+| Draw | Corner | Mean (ps) | Sigma (ps) | \|mean\| + 3σ (ps) | Worst settled skew | Least settle margin |
+|---|---|---|---|---|---|---|
+| seeds 1 to 10 | tt | +0.69 | 4.88 | 15.33 | 11.38 ps, sample 10 | 25.0 ns |
+| seeds 20001 to 20020 | tt | +1.32 | 4.83 | 15.81 | 14.92 ps, sample 20010 | 28.1 ns |
+| seeds 1 to 10 | ss | −0.56 | 5.14 | 15.99 | 11.24 ps, sample 8 | 10.9 ns |
+| seeds 20001 to 20020 | ss | −1.36 | 5.24 | 17.09 | 15.22 ps, sample 20010 | 4.7 ns |
+
+Over thirty samples the sigma is about 4.9 ps at tt and 5.2 ps at ss. The yield line holds on every set, with 2.9 ps to spare at worst, but the sigma is not well under 5 ps, and it is more than three times the 1.5 ps line for random main to replica skew. The down sources `xcpd2` and `xrpd2` give the largest share (3.6 ps), from their 36 um2 each. Halving it needs four times their area at the same overdrive, about 150 um2 for each of the two sources, which the down row of the pump, with its switches directly above the paired units, has no room for. A larger overdrive is not available, because `cd` sits near 0.3 V at ss (0.31 V with `vctl` held at 0.36 V in a scratch run), and the longer sources of attempt 3, which need more overdrive at the same current, came with a slower settling at ss whose cause was not found.
