@@ -258,7 +258,8 @@ async def phase_closed_everywhere(dut):
 @cocotb.test()
 async def phase_fraction_register(dut):
     # Phase training at 1/4, then a TOL write of each other fraction as the search starts, each
-    # of which must train the phase again; the search after the last must end in ready.
+    # of which must train the phase again. The case stops as the last search starts, because the
+    # BOOST and manual cases run the search after a retraining to its end.
     link = typical("long", phased=True)
     loop, result = await bring_up(dut, link, route=1, fraction=0, phase_only=True)
     widths, misses = [], []
@@ -273,13 +274,10 @@ async def phase_fraction_register(dut):
         except AssertionError as error:
             misses.append(f"fraction {fraction}: {error}")
         widths.append(result["phase_width"])
-    await wait_done(dut, loop)
-    result = await outcome(dut, loop)
     loop.stop()
     assert len(loop.phase_steps) == 4, f"{len(loop.phase_steps)} phase steps ran, not 4"
     assert not misses, "; ".join(misses)
     assert widths == sorted(widths, reverse=True), f"run widths {widths} grow with the fraction"
-    assert_trained(result, eye_centres(link.at_phase(result["phase"]), result["boost"])[0])
 
 
 async def prbs_counts(dut, cycles):

@@ -115,3 +115,13 @@ Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) giv
 | `rx_cal` | 773 | 665 |
 
 The flow bench on commit 4d85cbf (`make flow`, load average about 5 on 8 cores) met setup by 0.036 ns at the slow corner and hold by 0.060 ns at the fast corner, with no route violation. The logic after routing holds 9983 cells (143,374 µm² of cells) against 10,307 cells (150,739 µm²) on commit 0aad5d1, and 6491 cells (97,936 µm²) before the phase step. The bench took 40.3 CPU-minutes against 53.6 on commit 0aad5d1, 26.6 of them in detailed routing and 9.3 in global routing with its timing repair. After the repair at global routing, the slow corner's estimate still read -0.17 ns on 44 endpoints spread over the calibration, phase, checker and sequencer modules, and the routed timing met it.
+
+## Tops between coarse codes, and leaving manual mode
+
+Design review H1 showed that the sixteen coarse codes can still miss the long route's top, which is one code wide at tt: with the top between two coarse codes the largest coarse height is a shoulder, 7/8 of it lets the late plateau pass, and the plateau's run can be the widest. `rx_phase` now measures, after the coarse codes, the two codes beside the top of each of the two runs (at 7/8 of the largest coarse height) whose tops are largest, takes the largest height measured as the reference, and keeps the widest run against it (sampling phase notes, section 13, for the rule and the attempts). The first lap over the stored heights finds the runs and their tops, the codes beside the tops are measured, and a second lap against the new pass level finds the widest run. An end code of that run that lies beside a top is not measured again, so a training on the long route usually measures 18 codes (47,700 cycles) and at most 22 (about 59,000 cycles, 58,859 in the logic bench at fraction 1/2), inside the step's time-out of 65,536 cycles. The trained code is the run's centre rounded up plus one code. The sweep starts from the code held at the start of the step, so a retraining after a `BOOST` write sweeps from the trained code.
+
+Generic synthesis of `rx_phase` alone (`yosys` `synth -flatten` and `stat`) gives 293 flip-flops and 1,789 cells on commit 0d08a45, against 227 and 1,363 on commit f5310a9: the two tops and their heights, the four heights beside them, the current run's top and the lap's flag.
+
+Clearing `manual` in `CTRL` now raises the research request, so the sequence trains the phase and searches again with `ready` low (design review H4: the first logic walked to the trained code, 0 after a manual bring-up, with `ready` high and the thresholds of another phase). A write that clears `manual` during the loop wait or the calibration changes nothing there, because the sequence then trains the phase anyway.
+
+The logic bench holds 30 cases: the phase from reset at pad phase 27T/64 is new, the `BOOST` write after ready now runs at pad phase T/4 with `BOOST` written with its own setting and asks the retraining, which must sweep from the trained code, for 20 ps to each edge of the window, and the manual case now brings the link up at code 6 at pad phase 463.9 ps, scans, clears `manual` and asks for the retraining inside the window, centred thresholds and no PRBS error in 512 words with `ready` high. The tolerance case writes `BOOST.long` first, so a written boost still reaches the pins and the search. The fraction case stops as its last search starts, since the `BOOST` and manual cases run a search after a retraining to its end.

@@ -172,3 +172,68 @@ The three new runs of each model and lane bench are the clock settle at code 0 (
 The model bench of the CI run of commit 451b6d7 (clock receiver extracted by Magic) trained six times at each corner on the final logic (sixteen coarse codes, fraction 7/8, centre shift +2). No training set a flag. The worst margin to the model's window at 1e-12 was 54.0 ps at tt and 57.5 ps at ff, but 18.4 ps at ss, below the 20 ps of `phase_margin`. At ss the long route from pad phase T/4 + T/256 with every offset at −50 mV found a run of three codes (30 to 32), whose centre (31) plus two codes, code 33, lies 80.8 ps after the optimum against a late edge at +99.2 ps. The other five trainings at ss lie 43.3 to 56.7 ps after the optimum on the long route. The development copy of section 4 measured 35.9 ps at ss on the schematic clock receiver with its edge rule, which the final logic does not keep (logic design notes). The three attempts on this row are the first rule (−188.9 ps at ss, section 8), fraction 7/8 with shifts of 0, +1 and +2 on the development copy (28.3, 31.4 and 35.9 ps at ss, section 4) and this final logic (18.4 ps). A shift of +1, or a centre rounded towards the run's early end, would move that training about 24 ps earlier, where the table of section 4 leaves at least 31 ps at every corner, and is the next step.
 
 The lanes of the same CI run, at the fixed pad phase on the trained codes, read no bit error in 128 bits and no checker error in lock at any corner, with transistor eyes of 70.8, 71.6 and 68.6 mV at tt, ss and ff (codes 26, 17 and 20) and the measured sampling instant 3.2, 1.1 and 4.6 ps from the model's t(c).
+
+## 13. Phase rule after design review H1
+
+### 13.1 The rule
+
+The rule of section 4 read sixteen coarse codes two apart and took the first widest run of codes at 7/8 of the largest coarse height. The long route's top is one code wide at tt, so when it falls between two coarse codes the largest coarse height is a shoulder (27 to 28 against a top of 34), 7/8 of it lets the late plateau (24 to 25) pass, and the plateau's run can be the widest (design review H1). The rule is now, in `rx_phase` and in `indar.training._phase_steps`, which the logic bench holds equal to it:
+
+1. Sixteen coarse codes two apart from the code the step starts from (the code held at the start, so a retraining sweeps from the trained code).
+2. The runs of coarse codes at 7/8 of the largest coarse height, taken cyclically, and the top of each run (its first largest height). The two codes beside the top of each of the two runs with the largest tops are measured, below and then above, the first top's and then the second's. The largest of all the heights measured so far is the reference.
+3. The widest run of coarse codes at 7/8 of the reference, taken cyclically from the one after the lowest failing code, the first on a tie, and one code beyond each of its ends. Where the run starts or ends on a top, the code beyond it was measured in step 2 and is not measured again.
+4. The run's ends move out by the end codes that pass. The trained code is the run's centre, rounded up where it falls between two codes, plus one code (`CENTRE_SHIFT` = +1, `ROUND_UP` = 1 in `rx_phase.sv`). With no coarse code passing against the reference the run is the reference's code alone; with every coarse code passing it is the whole sweep at the reference's code.
+
+A training measures 18 to 22 codes: 16 coarse, two or four beside the tops, and none to two end codes. On the long route it usually takes 18 (one run, whose top is its own end), 47,700 cycles of `clk320`; the largest step in the logic bench took 58,859 cycles (22 codes, fraction 1/2), inside the step's time-out of 65,536 cycles and the 2^17 of the architecture. Each code costs about 2,650 cycles, so the 22 codes of the longest rule take about 59,000 cycles whatever the noise.
+
+### 13.2 Rules tried
+
+Each figure comes from the rule's Python functions on the noise-free eye heights of case files of the present circuits, written into `build/case` by `python3 -m indar.model_bench --corner C --folder build/case/C --case build/case/link_C.json` at commit f5310a9 (model on the schematics, no interpolator jitter in the window), over 256 pad phases UI/256 apart, 32 starting codes and slicer offsets of 0 and ±50 mV (24,576 trainings a corner and route), with a centre shift of +1 and the centre rounded up unless stated. A miss is a training less than 20 ps inside either edge of the window.
+
+| Rule | Misses and worst margin |
+|---|---|
+| First rule (sections 4 and 12: the first widest run at 7/8 of the largest coarse height, shift +2, rounded down) | 557 at tt (−233.1 ps, on the late plateau) and 1,007 at ss (−262.4 ps) on the long route, none at ff (21.2 ps); with no offset over 64 pad phases and 16 starting codes, 15 of 1,024 at tt (−225.6 ps) and 32 at ss (8.5 ps) |
+| Codes beside the largest coarse height, the run that holds the largest height (the review's rule) | 73 at ss on the short route with ±50 mV offsets (−133 ps, late): a one-code spike where the eye closes, as tall as the flat top (38 codes), is the first largest and is kept as the run |
+| The same, the widest of the runs that hold the largest height | none, but the spike and the flat top tie, so a code of measurement error decides |
+| Codes beside the largest coarse height, the widest run against the reference (commit 082ab0b) | none |
+| Final rule of 13.1 (commit 0d08a45) | none |
+
+The measured heights differ from the noise-free ones by a code here and there (the logic bench's traces against `eye_heights`), so the rules were also run with every code's height moved by −1, 0 or +1 codes, drawn uniformly (seed 5, eight draws a training, 64 pad phases and 16 starting codes, no offset, long route; a development script in `build/`). The widest run beside the largest coarse height then ended 15 of 6,144 trainings at tt on the late plateau, 249 ps before the window's early edge. At pad phase 402.8 ps the top (34) falls between coarse codes whose heights are 25 and 27, and the plateau's top is 26 on a coarse code, so one code of error makes the plateau's top the largest coarse height, the codes beside it find no top, and the plateau's run is kept. Measuring beside the top of each of the two highest runs finds the top from either, and no training of 8,192 at any corner then missed. Adjacent pairs of coarse codes with the largest sum, with the code between them measured, did worse (44 of 8,192 at tt, 26 at ss), and a sweep of all 32 codes did as well as the final rule for 32 codes a training (about 85,000 cycles). With two codes of error every rule missed at tt and ss (the full sweep too, 8 to 22 of 4,096), because the plateau then reaches 7/8 of the top.
+
+### 13.3 Centre shift
+
+The shift was chosen again with the final rule over the sweep of 13.2. The table gives, for each setting, the trainings below 20 ps and the worst early and late margin over the three offsets (`python3 -m indar.training --rule-sweep --links build/case/link_C.json --shift S --round-up R`, commit 0d08a45).
+
+| Shift, rounding | Long tt | Long ss | Long ff | Short tt | Short ss | Short ff |
+|---|---|---|---|---|---|---|
+| 0, down | 1,917 below; 15.5 / 97.2 ps | 3,183 below; 12.3 / 80.8 ps | 0; 23.7 / 85.6 ps | 0; 257.2 / 125.6 ps | 0; 226.6 / 85.8 ps | 0; 272.5 / 177.5 ps |
+| 0, up | 0; 28.5 / 74.7 ps | 0; 21.5 / 70.3 ps | 0; 30.1 / 72.8 ps | 0; 266.4 / 113.9 ps | 0; 237.4 / 69.7 ps | 0; 282.6 / 168.2 ps |
+| +1, down | 0; 35.9 / 68.8 ps | 0; 35.8 / 45.1 ps | 0; 46.4 / 49.5 ps | 0; 275.4 / 104.7 ps | 0; 249.1 / 59.6 ps | 0; 296.5 / 153.0 ps |
+| +1, up (chosen) | 0; 54.3 / 44.3 ps | 0; 48.2 / 33.1 ps | 0; 52.1 / 46.4 ps | 0; 290.6 / 92.0 ps | 0; 264.7 / 45.3 ps | 0; 308.9 / 143.8 ps |
+| +2, down | 0; 57.0 / 39.5 ps | 737 below; 51.6 / 8.5 ps | 0; 69.5 / 21.2 ps | 0; 302.8 / 82.0 ps | 0; 267.8 / 30.0 ps | 0; 318.8 / 128.6 ps |
+| +2, up | 31 below; 72.2 / 14.3 ps | 2,417 below; 64.8 / −3.7 ps | 185 below; 73.8 / 15.9 ps | 0; 318.1 / 70.6 ps | 0; 283.2 / 20.8 ps | 0; 335.6 / 119.5 ps |
+
+Rounding up moves the trained code by one only where the run has an even number of codes, so the settings step by about half a code between rows. The interpolator's jitter, which these case files leave out, will take about 6 to 7 ps off the early edge and 3 ps off the late edge. With that taken off, +1 rounded down leaves 28.8 ps at ss (early) and 28.9 ps at tt (early), and +1 rounded up leaves 30.1 ps at ss (late), 41.3 ps at tt and 42.6 ps at ff, so +1 rounded up is kept. With a code of height error (13.2), +1 rounded up left 44.0 ps at tt, 31.9 ps at ss and 22.0 ps at ff (late, 19 ps less 3 ps of jitter, 4 of 8,192 trainings), and +1 rounded down 38.4, 33.6 and 24.0 ps, so the rounding trades about 2 ps at ff under error for 12 ps at tt and 1 ps at ss without it. A step at ss spans 14.8 to 43.9 ps, so a code moved by noise can still take a training at ss or ff below 20 ps; the model bench's noisy trainings are the check.
+
+### 13.4 Sweep of the final rule
+
+`make phase-rule-sweep CASES=build/case` (commit 0d08a45, 30 CPU-seconds for the three corners) ran the final rule over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV on the case files of 13.2. No training failed or ended below 20 ps. The table gives the worst margin, with its early and late parts, over each route's 8,192 trainings at each offset.
+
+| Corner, route | 0 mV | +50 mV | −50 mV |
+|---|---|---|---|
+| tt long | 51.7 ps (54.3 / 51.7) | 44.3 ps (54.3 / 44.3) | 54.5 ps (54.5 / 56.2) |
+| ss long | 33.1 ps (48.2 / 33.1) | 35.0 ps (48.3 / 35.0) | 35.0 ps (48.3 / 35.0) |
+| ff long | 52.0 ps (52.1 / 52.0) | 47.4 ps (52.1 / 47.4) | 46.4 ps (52.1 / 46.4) |
+| tt short | 95.0 ps (293.7 / 95.0) | 92.0 ps (293.7 / 92.0) | 98.1 ps (290.6 / 98.1) |
+| ss short | 45.3 ps (267.8 / 45.3) | 51.4 ps (264.7 / 51.4) | 48.3 ps (264.9 / 48.3) |
+| ff short | 143.8 ps (310.0 / 143.8) | 146.9 ps (312.0 / 146.9) | 149.9 ps (308.9 / 149.9) |
+
+On the committed typical case file, written for an older interpolator, the same sweep (`make phase-rule-sweep-tt`) found no miss either, worst 48.0 ps on the long route and 95.2 ps on the short. `tests/test_phase_rule.py` runs the rule on each corner's committed case file over 64 pad phases and 16 starting codes with no offset, about 3.5 CPU-seconds a corner, prints every miss and fails on any miss not listed in its `KNOWN_MISSES` (none are listed) or on a missing or unreadable case file. Until the case files of the present circuits are merged, its ss and ff cases fail on their missing files; on the copies of 13.2 (`INDAR_CASE_DIR=build/case`) all three pass, worst 54.7, 33.1 and 55.1 ps on the long route.
+
+### 13.5 Retraining from the trained code
+
+A `BOOST` write, a route change or a fraction change trains the phase again from the code the logic holds, so its coarse codes start at the trained code. `indar.training.train(..., rewrite=VALUE)` writes `BOOST` with VALUE once the bring-up has ended, waits until the second sequence ends and returns the second training's figures, with the first's under `first`. The logic bench's `boost_write_after_ready` does that at pad phase T/4 with `BOOST` written with its own setting, so both trainings see the same eye and window. On the committed typical case file (`signoff sim signoff/indar.toml logic` at commit 0d08a45) the first training set code 8 (66.0 ps early, 80.2 ps late) and the retraining from code 8 set code 40, half a period later on the other clock phase (65.5 ps early, 80.6 ps late); the first rule had set code 30 there, 235 ps from the optimum (design review H1). The case from reset at pad phase 27T/64 set code 30 (67.6 ps early, 78.5 ps late), where the first rule had set code 18 (design review H1). Every training of the bench that is judged against the window lay at least 61.8 ps inside it.
+
+### 13.6 Leaving manual mode
+
+Clearing `manual` now trains the phase and searches again, with `ready` low until both end (design review H4). Keeping the written code was the other choice, but out of manual the slicers return to their trained thresholds, which were searched at whatever phase code the host left, for example an eye scan's, so only a new training leaves the thresholds and the phase consistent. A bring-up in manual mode followed by clearing `manual` therefore costs a phase step and a search. The logic bench's `phase_manual` brings the typical link up at pad phase 463.9 ps at code 6, scans to code 11 and clears `manual`: `ready` drops at once, the retraining from code 11 set code 38 on the committed typical case file (81.7 ps early, 64.5 ps late), the search centred every threshold, and with `ready` high the PRBS checker then counted no error in 512 words in lock. The first logic walked to code 0 there, 81 ps before the window, with `ready` high.
