@@ -357,8 +357,7 @@ def _phase_steps(measure, fraction, round_up=False):
          first largest coarse height on a tie, then the earlier position) is the reference;
       3. the widest run of coarse positions that pass against the reference, taken cyclically from
          the one after the lowest failing position, the first on a tie, and one position beyond
-         each of its ends, left and then right, unless that position is one of step 2's (the run
-         starts or ends on a top), whose height is kept.
+         each of its ends, left and then right.
     A code passes when eight times its height is at least FRACTIONS[fraction] times the largest
     height it is judged against. The run's ends move out by the edge positions that pass, and the
     trained position is the run's centre, rounded down, or up with round_up. With no coarse
@@ -372,12 +371,11 @@ def _phase_steps(measure, fraction, round_up=False):
         return 0, 0, True
     tops = run_tops(coarse, fraction)
     reference, peak = largest, COARSE_STEP * coarse.index(largest)
-    beside = {}
     for top in tops:
-        for side, position in (("below", COARSE_STEP * top - 1), ("above", COARSE_STEP * top + 1)):
-            beside[top, side] = measure(position)
-            if beside[top, side] > reference:
-                reference, peak = beside[top, side], position
+        for position in (COARSE_STEP * top - 1, COARSE_STEP * top + 1):
+            height = measure(position)
+            if height > reference:
+                reference, peak = height, position
     passes = [passing(height, reference, fraction) for height in coarse]
     if all(passes):
         return peak % SWEEP, SWEEP, False
@@ -385,8 +383,7 @@ def _phase_steps(measure, fraction, round_up=False):
         return peak % SWEEP, 1, False
     start, length = max(cyclic_runs(passes), key=lambda run: run[1])
     end = (start + length - 1) % COARSE
-    left = beside[start, "below"] if start in tops else measure(COARSE_STEP * start - 1)
-    right = beside[end, "above"] if end in tops else measure(COARSE_STEP * end + 1)
+    left, right = measure(COARSE_STEP * start - 1), measure(COARSE_STEP * end + 1)
     left, right = int(passing(left, reference, fraction)), int(passing(right, reference, fraction))
     reach = COARSE_STEP * (length - 1) + left + right
     return (COARSE_STEP * start - left + (reach + int(round_up)) // 2) % SWEEP, reach + 1, False
@@ -397,7 +394,7 @@ def phase_rule(trace, fraction, shift=0, round_up=False):
 
     trace holds rows [code, height] in visiting order, as _phase_steps describes: sixteen coarse
     codes two apart from the first, the two codes beside the top of each of the two highest runs,
-    and one code beyond each end of the widest run where that code was not measured yet. The trained code is
+    and one code beyond each end of the widest run. The trained code is
     the first code plus the position of _phase_steps plus shift, modulo the 64 codes.
     """
     if len(trace) < COARSE:

@@ -295,9 +295,10 @@ def test_phase_rule_finds_a_top_between_coarse_codes(top):
         trace = training.phase_visits(heights, 3, base)
         result = training.phase_rule(trace, 3)
         assert (result["phase"] - top) % 32 == 0 and result["width"] == 1, f"from code {base}: {result}"
-        # On a coarse code the top alone passes 7/8 of it; between two, the plateau's run does too,
-        # and the codes beside both runs' tops are measured, the top's run needing no edge code.
-        assert len(trace) == training.COARSE + (4 if (top - base) % 2 else 2), f"from code {base}: {trace}"
+        # On a coarse code the top alone passes 7/8 of it, and its run takes two edge codes; between
+        # two, the plateau's run passes too, the codes beside both runs' tops are measured, and the
+        # top alone passes against itself.
+        assert len(trace) == training.COARSE + 4, f"from code {base}: {trace}"
 
 
 def test_phase_rule_finds_the_top_when_the_plateau_passes_its_shoulder():
@@ -324,12 +325,12 @@ def test_phase_rule_takes_the_widest_run_against_the_top():
         assert result["width"] > 4 and 26 <= (result["phase"] % 32) <= 31, f"from code {base}: {result}"
 
 
-def test_phase_rule_reuses_the_codes_beside_the_top():
-    # A run that ends on the largest coarse code takes its edge from the code beside it, unmeasured again.
+def test_phase_rule_measures_beside_the_top_and_beyond_the_run():
+    # The codes beside the top, then the code beyond each end of the run, which may be one of them.
     heights = numpy.tile(numpy.array([0] * 10 + [20, 24, 30, 31, 32, 28, 18, 10] + [0] * 14), 2)
     trace = training.phase_visits(heights, 3, 0)
     codes = [code for code, _ in trace]
-    assert codes[training.COARSE:] == [13, 15, 11]
+    assert codes[training.COARSE:] == [13, 15, 11, 15]
     assert training.phase_rule(trace, 3) == {"phase": 13, "width": 4, "fail": False}
     assert training.phase_rule(trace, 3, shift=1, round_up=True) == {"phase": 15, "width": 4, "fail": False}
 

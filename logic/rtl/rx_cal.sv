@@ -207,7 +207,7 @@ module rx_cal (
 
         logic       advance;
         logic [7:0] low_next, high_next;
-        logic [8:0] span, plateau;
+        logic [8:0] span;
         logic [5:0] width;
 
         // Two decisions a cycle
@@ -241,18 +241,15 @@ module rx_cal (
         assign low_next  = low  | ((advance && !probe_high) ? probe_bit : 8'd0);
         assign high_next = high | ((advance &&  probe_high) ? probe_bit : 8'd0);
 
-        // Plateau width, held at 63 because the eye heights that matter lie far below. The span is
-        // registered, because the subtraction and the training's slicer select miss setup in one
-        // cycle, and held at 63 after its register, because the subtraction from the search's widely
-        // loaded high and low and the hold in one cycle missed setup at the slow corner by 0.11 ns.
-        assign span  = {1'b0, high} - {1'b0, low};
-        assign width = plateau[8] ? 6'd0 : (|plateau[7:6]) ? 6'd63 : plateau[5:0];
+        // Plateau width, held at 63 because the eye heights that matter lie far below. It is
+        // registered, because the subtraction and the training's slicer select miss setup in one cycle.
+        assign span = {1'b0, high} - {1'b0, low};
 
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n)
-                plateau <= 9'd0;
+                width <= 6'd0;
             else if (measure && probing)
-                plateau <= span;
+                width <= span[8] ? 6'd0 : (|span[7:6]) ? 6'd63 : span[5:0];
         end
 
         // The evaluation of a code is registered at the end of its window and the run is

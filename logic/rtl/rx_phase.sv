@@ -67,12 +67,7 @@ module rx_phase (
     logic [1:0]  tops;                  // runs whose tops are kept, 0 to 2
     logic [3:0]  top_index [2];
     logic [5:0]  top_height [2];
-    logic [5:0]  below [2];
-    logic [5:0]  above [2];
     logic [1:0]  side;                  // next code beside a top: below and above the first, then the second's
-    logic        left_known, right_known, left_slot, right_slot;
-    logic [5:0]  left_height, right_height;
-    logic        left_passing, right_passing;
     logic        left_extra, right_extra;
     logic [5:0]  reach;
 
@@ -106,9 +101,8 @@ module rx_phase (
     // ------------------------------------------------------------------------
     // Eye height and the pass level
     // ------------------------------------------------------------------------
-    // One comparator serves every pass decision on a coarse or edge code: height holds the measured
-    // height at DECIDE and the stored coarse height under test in FIRST and RUN. The codes beside the
-    // tops keep their heights, and the two that may end the run have comparators of their own.
+    // One comparator serves every pass decision: height holds the measured height at DECIDE and the
+    // stored coarse height under test in FIRST and RUN
     assign passing = {height, 3'd0} >= bound;
 
     always_comb
@@ -125,19 +119,10 @@ module rx_phase (
     assign best_end = best_start + best_length[3:0] - 4'd1;
     assign reach    = {best_length[3:0], 1'b0} - 6'd2 + {5'd0, left_extra} + {5'd0, right_extra};
 
-    // A run that starts or ends on a top takes its edge code's height from the code beside that top
-    assign left_slot     = best_start != top_index[0];
-    assign right_slot    = best_end != top_index[0];
-    assign left_known    = !left_slot || (tops == 2'd2 && best_start == top_index[1]);
-    assign right_known   = !right_slot || (tops == 2'd2 && best_end == top_index[1]);
-    assign left_height   = below[left_slot];
-    assign right_height  = above[right_slot];
-    assign left_passing  = {left_height, 3'd0} >= bound;
-    assign right_passing = {right_height, 3'd0} >= bound;
 
     // ------------------------------------------------------------------------
     // Sweep of 32 codes two apart, the codes beside the tops of the two highest runs,
-    // and one edge code on each side of the widest run that was not measured yet
+    // and one edge code on each side of the widest run
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -172,8 +157,6 @@ module rx_phase (
             for (int top = 0; top < 2; top++) begin
                 top_index[top]  <= 4'd0;
                 top_height[top] <= 6'd0;
-                below[top]      <= 6'd0;
-                above[top]      <= 6'd0;
             end
             side          <= 2'd0;
             left_extra    <= 1'b0;
@@ -269,10 +252,6 @@ module rx_phase (
 
                             // The largest of the coarse heights and the codes beside the tops is the reference
                             BESIDE: begin
-                                if (side[0])
-                                    above[side[1]] <= height;
-                                else
-                                    below[side[1]] <= height;
                                 if (height > largest) begin
                                     largest <= height;
                                     peak    <= position;
@@ -288,13 +267,8 @@ module rx_phase (
 
                             LEFT: begin
                                 left_extra <= passing;
-                                if (right_known) begin
-                                    right_extra <= right_passing;
-                                    state       <= PLACE;
-                                end else begin
-                                    stage    <= RIGHT;
-                                    position <= {best_end, 1'b0} + 5'd1;
-                                end
+                                stage      <= RIGHT;
+                                position   <= {best_end, 1'b0} + 5'd1;
                             end
 
                             default: begin
@@ -421,26 +395,17 @@ module rx_phase (
                         position <= {top_index[side[1]], 1'b0} + (side[0] ? 5'd1 : 5'd31);
                     end
 
-                    // With no passing coarse code the run is the reference's code alone. Else each end
-                    // code beyond the run is measured unless it lies beside a top.
+                    // With no passing coarse code the run is the reference's code alone. Else the code
+                    // beyond each end of the run is measured, the left one first.
                     EDGES:
                         if (best_length == 5'd0) begin
                             state    <= AIM;
                             position <= peak;
                             width    <= 6'd1;
-                        end else if (!left_known) begin
+                        end else begin
                             state    <= MOVE;
                             stage    <= LEFT;
                             position <= {best_start, 1'b0} - 5'd1;
-                        end else if (!right_known) begin
-                            left_extra <= left_passing;
-                            state      <= MOVE;
-                            stage      <= RIGHT;
-                            position   <= {best_end, 1'b0} + 5'd1;
-                        end else begin
-                            left_extra  <= left_passing;
-                            right_extra <= right_passing;
-                            state       <= PLACE;
                         end
 
                     PLACE: begin

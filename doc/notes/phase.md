@@ -180,11 +180,11 @@ The lanes of the same CI run, at the fixed pad phase on the trained codes, read 
 The rule of section 4 read sixteen coarse codes two apart and took the first widest run of codes at 7/8 of the largest coarse height. The long route's top is one code wide at tt, so when it falls between two coarse codes the largest coarse height is a shoulder (27 to 28 against a top of 34), 7/8 of it lets the late plateau (24 to 25) pass, and the plateau's run can be the widest (design review H1). The rule is now, in `rx_phase` and in `indar.training._phase_steps`, which the logic bench holds equal to it:
 
 1. Sixteen coarse codes two apart from the code the step starts from (the code held at the start, so a retraining sweeps from the trained code).
-2. The runs of coarse codes at 7/8 of the largest coarse height, taken cyclically, and the top of each run (its first largest height). The two codes beside the top of each of the two runs with the largest tops are measured, below and then above, the first top's and then the second's. The largest of all the heights measured so far is the reference.
-3. The widest run of coarse codes at 7/8 of the reference, taken cyclically from the one after the lowest failing code, the first on a tie, and one code beyond each of its ends. Where the run starts or ends on a top, the code beyond it was measured in step 2 and is not measured again.
+2. The runs of coarse codes at the pass fraction (`TOL[9:8]`, 7/8 at reset) of the largest coarse height, taken cyclically, and the top of each run (its first largest height). The two codes beside the top of each of the two runs with the largest tops are measured, below and then above, the first top's and then the second's. The largest of all the heights measured so far is the reference.
+3. The widest run of coarse codes at the pass fraction of the reference, taken cyclically from the one after the lowest failing code, the first on a tie, and one code beyond each of its ends. Where the run starts or ends on a top, the code beyond it was measured in step 2 and is not measured again.
 4. The run's ends move out by the end codes that pass. The trained code is the run's centre, rounded up where it falls between two codes, plus one code (`CENTRE_SHIFT` = +1, `ROUND_UP` = 1 in `rx_phase.sv`). With no coarse code passing against the reference the run is the reference's code alone; with every coarse code passing it is the whole sweep at the reference's code.
 
-A training measures 18 to 22 codes: 16 coarse, two or four beside the tops, and none to two end codes. On the long route it usually takes 18 (one run, whose top is its own end), 47,700 cycles of `clk320`; the largest step in the logic bench took 58,859 cycles (22 codes, fraction 1/2), inside the step's time-out of 65,536 cycles and the 2^17 of the architecture. Each code costs about 2,650 cycles, so the 22 codes of the longest rule take about 59,000 cycles whatever the noise.
+A training measures 18 to 22 codes: 16 coarse, two or four beside the tops, and none to two end codes. On the long route at 7/8 it usually takes 18 (one run, whose top is also its only code), 47,700 cycles of `clk320`; the largest step in the logic bench took 58,859 cycles (22 codes, fraction 1/2), inside the step's time-out of 65,536 cycles and the 2^17 of the architecture. Each code costs about 2,650 cycles, so the 22 codes of the longest rule take about 59,000 cycles whatever the noise.
 
 ### 13.2 Rules tried
 
