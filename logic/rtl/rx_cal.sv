@@ -54,6 +54,7 @@ module rx_cal (
     logic [7:0] following;
     logic       sweep_end;
     logic       evaluate, judge, measure, finish;
+    logic       measure_late;
     logic [5:0] finished_next;
 
     // ------------------------------------------------------------------------
@@ -73,6 +74,7 @@ module rx_cal (
             measure   <= 1'b0;
             finish    <= 1'b0;
             done      <= 1'b0;
+            measure_late <= 1'b0;
             probe_bit   <= 8'h80;
             probe_fill  <= 8'h3F;
             probe_last  <= 1'b0;
@@ -88,6 +90,9 @@ module rx_cal (
             finish    <= 1'b0;
             done      <= 1'b0;
             probe_judge <= 1'b0;
+
+            // The probe's width is formed over two cycles, the last a cycle before done
+            measure_late <= measure && probing;
 
             // Edge search: the low edge first, then the high edge, one bit a window from the MSB.
             // probe_fill holds every bit below the next one, so a trial code needs no adder.
@@ -207,7 +212,7 @@ module rx_cal (
 
         logic       advance;
         logic [7:0] low_next, high_next;
-        logic [8:0] span;
+        logic [4:0] span_low, span_high;
         logic [5:0] width;
 
         // Two decisions a cycle
@@ -242,14 +247,21 @@ module rx_cal (
         assign high_next = high | ((advance &&  probe_high) ? probe_bit : 8'd0);
 
         // Plateau width, held at 63 because the eye heights that matter lie far below. It is
-        // registered, because the subtraction and the training's slicer select miss setup in one cycle.
-        assign span = {1'b0, high} - {1'b0, low};
+        // registered, because the subtraction and the training's slicer select miss setup in one
+        // cycle, and the subtraction takes two cycles, the low nibble with its borrow first, because
+        // the search's widely loaded high and low with nine bits of borrow and the hold missed setup
+        // at the slow corner by 0.11 to 0.14 ns with the phase rule of design review H1 in place.
+        assign span_high = {1'b0, high[7:4]} - {1'b0, low[7:4]} - {4'd0, span_low[4]};
 
         always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n)
-                width <= 6'd0;
-            else if (measure && probing)
-                width <= span[8] ? 6'd0 : (|span[7:6]) ? 6'd63 : span[5:0];
+            if (!rst_n) begin
+                span_low <= 5'd0;
+                width    <= 6'd0;
+            end else if (measure && probing) begin
+                span_low <= {1'b0, high[3:0]} - {1'b0, low[3:0]};
+            end else if (measure_late) begin
+                width <= span_high[4] ? 6'd0 : (|span_high[3:2]) ? 6'd63 : {span_high[1:0], span_low[3:0]};
+            end
         end
 
         // The evaluation of a code is registered at the end of its window and the run is
