@@ -118,9 +118,11 @@ The flow bench on commit 4d85cbf (`make flow`, load average about 5 on 8 cores) 
 
 ## Tops between coarse codes, and leaving manual mode
 
-Design review H1 showed that the sixteen coarse codes can still miss the long route's top, which is one code wide at tt: with the top between two coarse codes the largest coarse height is a shoulder, 7/8 of it lets the late plateau pass, and the plateau's run can be the widest. `rx_phase` now measures, after the coarse codes, the two codes beside the top of each of the two runs (at 7/8 of the largest coarse height) whose tops are largest, takes the largest height measured as the reference, and keeps the widest run against it (sampling phase notes, section 13, for the rule and the attempts). The first lap over the stored heights finds the runs and their tops, the codes beside the tops are measured, and a second lap against the new pass level finds the widest run. An end code of that run that lies beside a top is not measured again, so a training on the long route usually measures 18 codes (47,700 cycles) and at most 22 (about 59,000 cycles, 58,859 in the logic bench at fraction 1/2), inside the step's time-out of 65,536 cycles. The trained code is the run's centre rounded up plus one code. The sweep starts from the code held at the start of the step, so a retraining after a `BOOST` write sweeps from the trained code.
+Design review H1 showed that the sixteen coarse codes can still miss the long route's top, which is one code wide at tt: with the top between two coarse codes the largest coarse height is a shoulder, 7/8 of it lets the late plateau pass, and the plateau's run can be the widest. `rx_phase` now measures, after the coarse codes, the two codes beside the top of each of the two runs (at 7/8 of the largest coarse height) whose tops are largest, takes the largest height measured as the reference, and keeps the widest run against it (sampling phase notes, section 13, for the rule and the attempts). A first lap over the stored heights finds the runs and their tops, the codes beside the tops are measured, and a second lap against the new pass level finds the widest run, whose two end codes are then measured. A training on the long route usually measures 20 codes (about 53,100 cycles) and at most 22 (58,891 cycles in the logic bench at fraction 3/4), inside the step's time-out of 65,536 cycles. The trained code is the run's centre rounded up plus one code. The sweep starts from the code held at the start of the step, so a retraining after a `BOOST` write sweeps from the trained code.
 
-Generic synthesis of `rx_phase` alone (`yosys` `synth -flatten` and `stat`) gives 293 flip-flops and 1,789 cells on commit 0d08a45, against 227 and 1,363 on commit f5310a9: the two tops and their heights, the four heights beside them, the current run's top and the lap's flag.
+Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) gives `rx_phase` 268 flip-flops and 1,618 cells on commit 6ad32ff, against 227 and 1,363 on commit f5310a9 (the two tops and their heights, the current run's top and the lap's flag), and `rx_cal` 696 flip-flops and 4,683 cells against 665 and 4,602 (the width's first stage, below).
+
+The flow on the first version of the rule (commit 0d08a45, 1,789 cells of `rx_phase`, which also kept the heights beside the tops to spare the end codes there) missed setup at the slow corner by 0.113 ns, from the search's `high` to a slicer's plateau width: that path had met by 0.036 ns before (commit 4d85cbf), and the larger logic moved it. Registering the 9-bit span alone and holding it at 63 after the register made the estimate after global routing worse (−0.343 ns) and the global route then failed on congestion (commit ce323bf). Measuring the end codes again in place of keeping the heights beside the tops took `rx_phase` to 1,618 cells, and the flow then missed by 0.141 ns on the same path (commit 82af2dd). The width is now formed over two cycles of the probe's finish, the low nibble of `high` less `low` with its borrow first and then the high nibble and the hold at 63, so each cycle's path from the widely loaded `high` and `low` has a 4-bit borrow chain; the width is ready in the cycle before the probe's `done`, as before.
 
 Clearing `manual` in `CTRL` now raises the research request, so the sequence trains the phase and searches again with `ready` low (design review H4: the first logic walked to the trained code, 0 after a manual bring-up, with `ready` high and the thresholds of another phase). A write that clears `manual` during the loop wait or the calibration changes nothing there, because the sequence then trains the phase anyway.
 

@@ -181,10 +181,10 @@ The rule of section 4 read sixteen coarse codes two apart and took the first wid
 
 1. Sixteen coarse codes two apart from the code the step starts from (the code held at the start, so a retraining sweeps from the trained code).
 2. The runs of coarse codes at the pass fraction (`TOL[9:8]`, 7/8 at reset) of the largest coarse height, taken cyclically, and the top of each run (its first largest height). The two codes beside the top of each of the two runs with the largest tops are measured, below and then above, the first top's and then the second's. The largest of all the heights measured so far is the reference.
-3. The widest run of coarse codes at the pass fraction of the reference, taken cyclically from the one after the lowest failing code, the first on a tie, and one code beyond each of its ends. Where the run starts or ends on a top, the code beyond it was measured in step 2 and is not measured again.
+3. The widest run of coarse codes at the pass fraction of the reference, taken cyclically from the one after the lowest failing code, the first on a tie, and one code beyond each of its ends, left and then right, measured even where step 2 measured it already.
 4. The run's ends move out by the end codes that pass. The trained code is the run's centre, rounded up where it falls between two codes, plus one code (`CENTRE_SHIFT` = +1, `ROUND_UP` = 1 in `rx_phase.sv`). With no coarse code passing against the reference the run is the reference's code alone; with every coarse code passing it is the whole sweep at the reference's code.
 
-A training measures 18 to 22 codes: 16 coarse, two or four beside the tops, and none to two end codes. On the long route at 7/8 it usually takes 18 (one run, whose top is also its only code), 47,700 cycles of `clk320`; the largest step in the logic bench took 58,859 cycles (22 codes, fraction 1/2), inside the step's time-out of 65,536 cycles and the 2^17 of the architecture. Each code costs about 2,650 cycles, so the 22 codes of the longest rule take about 59,000 cycles whatever the noise.
+A training measures 18 to 22 codes: 16 coarse, two or four beside the tops, and two end codes unless the run is a lone code or the whole sweep. On the long route at 7/8 it usually measures 20, about 53,100 cycles of `clk320`; the largest step in the logic bench took 58,891 cycles (22 codes, fraction 3/4), inside the step's time-out of 65,536 cycles and the 2^17 of the architecture. Each code costs about 2,650 cycles, so the 22 codes of the longest rule take about 59,000 cycles whatever the noise. A first version (commit 0d08a45) took an end code's height from step 2 where the run started or ended on a top, which saved two codes (5,300 cycles) on most trainings but cost 154 cells of `rx_phase`, and with it the flow missed setup at the slow corner (logic design notes); the two versions give the same codes on noise-free heights.
 
 ### 13.2 Rules tried
 
