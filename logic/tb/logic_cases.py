@@ -14,7 +14,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 import links
 from driver import (BOOST, CHECKED, CODE0, CTRL, CTRL_MANUAL, CTRL_PRBS, CTRL_ROUTE, CTRL_START, ERRORS, OUTPUTS,
-                    PHASE, POLL, SEQUENCE_LIMIT, STATUS, STATUS_LOCK, TOL, Loop, binary_code, bring_up, check_rows,
+                    PHASE, POLL, SEQUENCE_LIMIT, STATUS, STATUS_LOCK, TOL, Loop, bring_up, check_rows,
                     idle_inputs, level_rows, outcome, read, release, set_phase, signed, start, status_fields,
                     unpack_codes, wait_done, wait_phase, write)
 from indar import lane, symbols

@@ -124,6 +124,8 @@ Generic synthesis of each module alone (`yosys` `synth -flatten` and `stat`) giv
 
 The flow on the first version of the rule (commit 0d08a45, 1,789 cells of `rx_phase`, which also kept the heights beside the tops to spare the end codes there) missed setup at the slow corner by 0.113 ns, from the search's `high` to a slicer's plateau width: that path had met by 0.036 ns before (commit 4d85cbf), and the larger logic moved it. Registering the 9-bit span alone and holding it at 63 after the register made the estimate after global routing worse (−0.343 ns) and the global route then failed on congestion (commit ce323bf). Measuring the end codes again in place of keeping the heights beside the tops took `rx_phase` to 1,618 cells, and the flow then missed by 0.141 ns on the same path (commit 82af2dd). The width is now formed over two cycles of the probe's finish, the low nibble of `high` less `low` with its borrow first and then the high nibble and the hold at 63, so each cycle's path from the widely loaded `high` and `low` has a 4-bit borrow chain; the width is ready in the cycle before the probe's `done`, as before.
 
+The flow bench on commit 6ad32ff (`signoff sim signoff/indar.toml flow`, two threads, load average about 4 on 8 cores) met setup by 0.022 ns at the slow corner, its worst path from `manual` to `reg_rdata[1]` through the code select, and hold by 0.058 ns at the fast corner, with no route violation, on 10,464 cells (150,540 µm² of cells) against 9,983 before. It took 24.4 CPU-minutes by its own count (23.5 minutes of user time, 13.3 minutes of wall time). Before routing, the estimate after global routing still read −0.216 ns on 22 endpoints, the worst at the search's midpoint (`centre`), the same kind of path from `high` and `low` through a 9-bit carry, so that is the next path to split if the logic grows again.
+
 Clearing `manual` in `CTRL` now raises the research request, so the sequence trains the phase and searches again with `ready` low (design review H4: the first logic walked to the trained code, 0 after a manual bring-up, with `ready` high and the thresholds of another phase). A write that clears `manual` during the loop wait or the calibration changes nothing there, because the sequence then trains the phase anyway.
 
-The logic bench holds 30 cases: the phase from reset at pad phase 27T/64 is new, the `BOOST` write after ready now runs at pad phase T/4 with `BOOST` written with its own setting and asks the retraining, which must sweep from the trained code, for 20 ps to each edge of the window, and the manual case now brings the link up at code 6 at pad phase 463.9 ps, scans, clears `manual` and asks for the retraining inside the window, centred thresholds and no PRBS error in 512 words with `ready` high. The tolerance case writes `BOOST.long` first, so a written boost still reaches the pins and the search. The fraction case stops as its last search starts, since the `BOOST` and manual cases run a search after a retraining to its end.
+The logic bench holds 30 cases: the phase from reset at pad phase 27T/64 is new, the `BOOST` write after ready now runs at pad phase T/4 with `BOOST` written with its own setting and asks the retraining, which must sweep from the trained code, for 20 ps to each edge of the window, and the manual case now brings the link up at code 6 at pad phase 463.9 ps, scans, clears `manual` and asks for the retraining inside the window, centred thresholds and no PRBS error in the 513 words that follow with `ready` high. The tolerance case writes `BOOST.long` first, so a written boost still reaches the pins and the search. The fraction case stops as its last search starts, since the `BOOST` and manual cases run a search after a retraining to its end.

@@ -196,9 +196,9 @@ Each figure comes from the rule's Python functions on the noise-free eye heights
 | Codes beside the largest coarse height, the run that holds the largest height (the review's rule) | 73 at ss on the short route with ±50 mV offsets (−133 ps, late): a one-code spike where the eye closes, as tall as the flat top (38 codes), is the first largest and is kept as the run |
 | The same, the widest of the runs that hold the largest height | none, but the spike and the flat top tie, so a code of measurement error decides |
 | Codes beside the largest coarse height, the widest run against the reference (commit 082ab0b) | none |
-| Final rule of 13.1 (commit 0d08a45) | none |
+| Final rule of 13.1 (commits 0d08a45 and 82af2dd, which differ only in whether an end code beside a top is measured again) | none |
 
-The measured heights differ from the noise-free ones by a code here and there (the logic bench's traces against `eye_heights`), so the rules were also run with every code's height moved by −1, 0 or +1 codes, drawn uniformly (seed 5, eight draws a training, 64 pad phases and 16 starting codes, no offset, long route; a development script in `build/`). The widest run beside the largest coarse height then ended 15 of 6,144 trainings at tt on the late plateau, 249 ps before the window's early edge. At pad phase 402.8 ps the top (34) falls between coarse codes whose heights are 25 and 27, and the plateau's top is 26 on a coarse code, so one code of error makes the plateau's top the largest coarse height, the codes beside it find no top, and the plateau's run is kept. Measuring beside the top of each of the two highest runs finds the top from either, and no training of 8,192 at any corner then missed. Adjacent pairs of coarse codes with the largest sum, with the code between them measured, did worse (44 of 8,192 at tt, 26 at ss), and a sweep of all 32 codes did as well as the final rule for 32 codes a training (about 85,000 cycles). With two codes of error every rule missed at tt and ss (the full sweep too, 8 to 22 of 4,096), because the plateau then reaches 7/8 of the top.
+The measured heights differ from the noise-free ones by a code here and there (the logic bench's traces against `eye_heights`), so the rules were also run with every code's height moved by −1, 0 or +1 codes, drawn uniformly and kept for a code measured twice (seed 5, eight draws a training, 64 pad phases and 16 starting codes, no offset, long route; a development script in `build/`). The widest run beside the largest coarse height then ended 15 of 6,144 trainings at tt on the late plateau, 249 ps before the window's early edge. At pad phase 402.8 ps the top (34) falls between coarse codes whose heights are 25 and 27, and the plateau's top is 26 on a coarse code, so one code of error makes the plateau's top the largest coarse height, the codes beside it find no top, and the plateau's run is kept. Measuring beside the top of each of the two highest runs finds the top from either, and no training of 8,192 at any corner then missed. Adjacent pairs of coarse codes with the largest sum, with the code between them measured, did worse (44 of 8,192 at tt, 26 at ss), and a sweep of all 32 codes did as well as the final rule for 32 codes a training (about 85,000 cycles). With two codes of error every rule missed at tt and ss (the full sweep too, 8 to 22 of 4,096), because the plateau then reaches 7/8 of the top.
 
 ### 13.3 Centre shift
 
@@ -217,7 +217,7 @@ Rounding up moves the trained code by one only where the run has an even number 
 
 ### 13.4 Sweep of the final rule
 
-`make phase-rule-sweep CASES=build/case` (commit 0d08a45, 30 CPU-seconds for the three corners) ran the final rule over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV on the case files of 13.2. No training failed or ended below 20 ps. The table gives the worst margin, with its early and late parts, over each route's 8,192 trainings at each offset.
+`make phase-rule-sweep CASES=build/case` (commit bcaa5bf, 28 CPU-seconds for the three corners, the same figures as at commit 0d08a45) ran the final rule over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV on the case files of 13.2. No training failed or ended below 20 ps. The table gives the worst margin, with its early and late parts, over each route's 8,192 trainings at each offset.
 
 | Corner, route | 0 mV | +50 mV | −50 mV |
 |---|---|---|---|
@@ -232,8 +232,8 @@ On the committed typical case file, written for an older interpolator, the same 
 
 ### 13.5 Retraining from the trained code
 
-A `BOOST` write, a route change or a fraction change trains the phase again from the code the logic holds, so its coarse codes start at the trained code. `indar.training.train(..., rewrite=VALUE)` writes `BOOST` with VALUE once the bring-up has ended, waits until the second sequence ends and returns the second training's figures, with the first's under `first`. The logic bench's `boost_write_after_ready` does that at pad phase T/4 with `BOOST` written with its own setting, so both trainings see the same eye and window. On the committed typical case file (`signoff sim signoff/indar.toml logic` at commit 0d08a45) the first training set code 8 (66.0 ps early, 80.2 ps late) and the retraining from code 8 set code 40, half a period later on the other clock phase (65.5 ps early, 80.6 ps late); the first rule had set code 30 there, 235 ps from the optimum (design review H1). The case from reset at pad phase 27T/64 set code 30 (67.6 ps early, 78.5 ps late), where the first rule had set code 18 (design review H1). Every training of the bench that is judged against the window lay at least 61.8 ps inside it.
+A `BOOST` write, a route change or a fraction change trains the phase again from the code the logic holds, so its coarse codes start at the trained code. `indar.training.train(..., rewrite=VALUE)` writes `BOOST` with VALUE once the bring-up has ended, waits until the second sequence ends and returns the second training's figures, with the first's under `first`. The logic bench's `boost_write_after_ready` does that at pad phase T/4 with `BOOST` written with its own setting, so both trainings see the same eye and window. On the committed typical case file (`signoff sim signoff/indar.toml logic` at commit bcaa5bf) the first training set code 8 (66.0 ps early, 80.2 ps late) and the retraining from code 8 set code 40, half a period later on the other clock phase (65.5 ps early, 80.6 ps late); the first rule had set code 30 there, 235 ps from the optimum (design review H1). The case from reset at pad phase 27T/64 set code 30 (67.6 ps early, 78.5 ps late), where the first rule had set code 18 (design review H1). Every training of the bench that is judged against the window lay at least 61.8 ps inside it.
 
 ### 13.6 Leaving manual mode
 
-Clearing `manual` now trains the phase and searches again, with `ready` low until both end (design review H4). Keeping the written code was the other choice, but out of manual the slicers return to their trained thresholds, which were searched at whatever phase code the host left, for example an eye scan's, so only a new training leaves the thresholds and the phase consistent. A bring-up in manual mode followed by clearing `manual` therefore costs a phase step and a search. The logic bench's `phase_manual` brings the typical link up at pad phase 463.9 ps at code 6, scans to code 11 and clears `manual`: `ready` drops at once, the retraining from code 11 set code 38 on the committed typical case file (81.7 ps early, 64.5 ps late), the search centred every threshold, and with `ready` high the PRBS checker then counted no error in 512 words in lock. The first logic walked to code 0 there, 81 ps before the window, with `ready` high.
+Clearing `manual` now trains the phase and searches again, with `ready` low until both end (design review H4). Keeping the written code was the other choice, but out of manual the slicers return to their trained thresholds, which were searched at whatever phase code the host left, for example an eye scan's, so only a new training leaves the thresholds and the phase consistent. A bring-up in manual mode followed by clearing `manual` therefore costs a phase step and a search. The logic bench's `phase_manual` brings the typical link up at pad phase 463.9 ps at code 6, scans to code 11 and clears `manual`: `ready` drops at once, the retraining from code 11 set code 38 on the committed typical case file (81.7 ps early, 64.5 ps late), the search centred every threshold, and with `ready` high the PRBS checker then counted no error in 513 words in lock. The first logic walked to code 0 there, 81 ps before the window, with `ready` high.
