@@ -31,6 +31,8 @@ The model's window at 1e-12 is the run of sampling instants around the model's o
 
 ## 4. Phase rule: fraction and centre shift
 
+Section 13 gives the rule and shift that replaced those of this section after design review H1.
+
 The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it (the narrowest plateau of the three slicers), the peak reads 34 codes, falls to 25 codes 49 ps later and to 14 codes at +195 ps, then rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps before it closes. The plateau reaches 74 % of the peak at tt, 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height (28 codes). The model's window at 1e-12 is −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner.
 
 A rule that keeps the widest run above a fraction of the largest height therefore needs two things on the long route. The fraction must lie above the plateau's share of the peak, which leaves 7/8 of the four settings. The largest height must also be found on the peak itself, because the peak's run at 7/8 is only 2 or 3 codes wide. With the first rule of the logic (eight coarse codes 4 apart, then two edge codes on each side of the chosen run) the coarse codes missed the peak's top at tt. The training from pad phase 3T/4 + 3T/256 with every slicer offset at −50 mV then found the plateau at 7/8 of the largest coarse height, took it as the widest run and set code 27, 486 ps after the optimum and 260 ps outside the window's late edge. A copy of the logic whose coarse sweep takes 16 codes 2 apart, with one edge code on each side of the run, kept every training on the peak.
