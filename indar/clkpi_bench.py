@@ -138,6 +138,9 @@ xrx pi_p pi_n clk clkb en vctl vdd 0 nb_clk clkrx
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* Lower pivot thresholds: at ff the merged netlist's operating point, with the clock at
+* zero differential, failed gmin and source stepping with the defaults.
+option pivtol=1e-15 pivrel=1e-4
 save {' '.join(probes)}
 tran {PRINT_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
 wrdata {name}.txt {' '.join(probes)}
