@@ -214,8 +214,8 @@ The plan of the slice was reviewed against its requirements before any design wo
    * - H1
      - At tt the long route's eye height against the code has a main peak one code wide (34 DAC codes, 27 to 28 beside it) and a late plateau of 24 to 25 codes. When the peak lies an odd number of codes from the sweep's first code, the largest coarse height is 27, two runs pass the 7/8 level and the rule keeps the first. From reset at pad phase 27T/64 (659.2 ps) on the typical case file, training set code 18, 260.6 ps before the optimum, and a retraining after a ``BOOST`` write at pad phase T/4 set code 30, 235 ps from it. Over 256 pad phases and 32 starting codes 99 of 8,192 trainings ended below 20 ps, and on case files of the present circuits 10 of 1,024 at tt and 32 at ss did. The benches' pad phases and the eight-phase sweep never reach those phases.
      - ``phase_margin`` fails by about 220 ps at tt for pad phases that a host can send
-     - After the coarse sweep the rule probes the two codes beside the largest coarse code, takes the largest of the three as the reference for the fraction, and keeps the run that holds the largest height. The centre shift is chosen again with that rule on the case files of every corner (with +1 no training of 64 pad phases and 16 starting codes ended below 20 ps, worst 39.0, 33.6 and 38.2 ps at tt, ss and ff).
-     - Logic bench cases from reset at pad phase 27T/64 and with a ``BOOST`` write after ``ready`` at pad phase T/4, each ending at least 20 ps inside the window (row ``logic_failures``). A pytest of the phase rule on each corner's case file over 64 pad phases and 16 starting codes. A make target over 256 pad phases, 32 starting codes and offsets of 0 and ±50 mV, recorded in the sampling phase notes. Two ``model`` bench trainings that retrain from the trained code after a ``BOOST`` write, and row ``phase_margin``.
+     - After the coarse sweep the rule measures the codes beside the tops of the two highest coarse runs, takes the largest height found as the reference for the fraction, and keeps the widest run against it, with a centre shift of +1 code and the centre rounded up. The review's run that holds the largest height was not taken, because a one-code spike where the short route's eye closes is as tall as the flat top (73 of 24,576 trainings at ss wrong), and the codes beside the largest coarse code alone missed the top with one code of height error (sampling phase notes, section 13).
+     - Logic bench cases ``phase_pad_27_64`` (from reset) and ``boost_write_after_ready`` (a ``BOOST`` write after ``ready`` at pad phase T/4), each ending at least 20 ps inside the window (row ``logic_failures``). ``tests/test_phase_rule.py`` runs the rule on each corner's case file over 64 pad phases and 16 starting codes (no training below 20 ps, worst 50.5, 40.0 and 50.5 ps on the long route at tt, ss and ff). ``make phase-rule-sweep`` over 256 pad phases, 32 starting codes and offsets of 0 and ±50 mV found none below 20 ps (worst 42.9, 30.8 and 42.4 ps, sampling phase notes). The ``model`` bench's trainings ``long_pad0t_plus_rewrite`` and ``long_pad256t_minus_rewrite`` retrain from the trained code after a ``BOOST`` write, and row ``phase_margin`` (54.3, 35.6 and 57.7 ps at tt, ss and ff in ``signoff sim`` of commit bff743d at tt and ss and bd842aa at ff).
    * - H2
      - Nothing tracks the supply or the temperature after training. The sampling instant drifts against the data by −35.5, −33.2 and −26.0 ps per 100 mV at tt, ss and ff, so a training at ss at 1.26 V that sat 18.4 ps inside the late edge ends 21.4 ps outside it at 1.14 V. On the link model a slice trained at −25 °C and run at 125 °C on the fast process (1.26 V) saw its outer levels fall to 0.81 of trained and its sample move 80 ps late, and the transistor lane there (schematic) made 5 bit errors in 128 on the codes trained cold.
      - errors with ``ready`` high after the die warms at the fast corner; no margin left at the others
@@ -229,8 +229,8 @@ The plan of the slice was reviewed against its requirements before any design wo
    * - H4
      - A bring-up with ``manual`` set goes straight to its written code and leaves the training target at 0. Clearing ``manual`` with the same route started no training, so the code walked to 0 while ``ready`` stayed high. On the typical case at pad phase 463.9 ps a manual bring-up at code 6 followed by clearing ``manual`` put the phase 81 ps before the window's early edge, and 69 of 381 even-phase decisions were wrong with no noise. The logic bench's own case asserted code 0 there.
      - wrong data with ``ready`` high after an ordinary register sequence
-     - Clearing ``manual`` leaves the phase at a trained or written code and never at the training target of 0. Either the phase is trained and searched again, with ``ready`` low meanwhile, or the written code is held.
-     - A logic bench case that clears ``manual`` after a manual bring-up and checks the code and ``ready`` against that rule (row ``logic_failures``).
+     - Clearing ``manual`` trains the phase and searches again, with ``ready`` low until both end, because the trained thresholds that leaving manual restores would not match a held code.
+     - Logic bench case ``phase_manual``: a manual bring-up at code 6 from pad phase 463.9 ps, an eye scan, then ``manual`` cleared, after which ``ready`` must fall, the phase must step and train to at least 20 ps inside the window, and the checker must count no error in lock (row ``logic_failures``).
    * - HL1
      - The model's jitter term (1.0 ps rms) left out the interpolator's 1.8 to 2.0 ps rms from ``.noise``, which takes 6 to 7 ps off the early edge of the long route's window and about 3 ps off its late edge.
      - lesser; the model's window and ``phase_margin`` are optimistic
@@ -242,7 +242,7 @@ The plan of the slice was reviewed against its requirements before any design wo
      - The centre shift is chosen on the case files of every corner, together with the rule of H1.
      - The pytest of the phase rule on each corner's case file (H1), and row ``phase_margin``.
    * - HL3
-     - An asynchronous reset moves up to five phase pins at once, which the glitch-free claim of the phase pins did not allow for.
+     - An asynchronous reset can move every phase pin at once (code 42 is 111111 in Gray code), which the glitch-free claim of the phase pins did not allow for.
      - lesser; the claim overstated the design
      - The claim states that an asynchronous reset moves several pins at once and is harmless while the logic is held in reset.
      - The datasheet's description of the phase pins (section 6.7).
