@@ -232,6 +232,19 @@ Rounding up moves the trained code by one only where the run has an even number 
 
 On the committed typical case file, written for an older interpolator, the same sweep (`make phase-rule-sweep-tt`) found no miss either, worst 48.0 ps on the long route and 95.2 ps on the short. `tests/test_phase_rule.py` runs the rule on each corner's committed case file over 64 pad phases and 16 starting codes with no offset, about 3.5 CPU-seconds a corner, prints every miss and fails on any miss not listed in its `KNOWN_MISSES` (none are listed) or on a missing or unreadable case file. Until the case files of the present circuits are merged, its ss and ff cases fail on their missing files; on the copies of 13.2 (`INDAR_CASE_DIR=build/case`) all three pass, worst 54.7, 33.1 and 55.1 ps on the long route.
 
+On the committed case files of the present circuits (`make logic-case`, committed in 0478434, with the interpolator's jitter in the windows and the resized clock receiver, schematic), `make phase-rule-sweep` at commit bff743d found no training that failed or ended below 20 ps either. The table gives the worst margin over each route's 8,192 trainings at each offset, with its early and late parts.
+
+| Corner, route | 0 mV | +50 mV | −50 mV |
+|---|---|---|---|
+| tt long | 49.7 ps (49.7 / 50.6) | 42.9 ps (49.7 / 42.9) | 48.7 ps (48.7 / 54.8) |
+| ss long | 33.8 ps (43.9 / 33.8) | 30.8 ps (43.9 / 30.8) | 30.8 ps (43.9 / 30.8) |
+| ff long | 45.7 ps (45.7 / 48.2) | 44.0 ps (45.7 / 44.0) | 42.4 ps (45.7 / 42.4) |
+| tt short | 92.5 ps (292.4 / 92.5) | 86.4 ps (292.4 / 86.4) | 95.5 ps (289.4 / 95.5) |
+| ss short | 44.1 ps (266.1 / 44.1) | 50.2 ps (260.1 / 50.2) | 44.1 ps (260.1 / 44.1) |
+| ff short | 139.3 ps (289.7 / 139.3) | 145.3 ps (308.2 / 145.3) | 148.3 ps (305.1 / 148.3) |
+
+On the same files `tests/test_phase_rule.py` found no miss, worst 50.5, 40.0 and 50.5 ps on the long route at tt, ss and ff. The model bench on the final rule (`signoff sim signoff/indar.toml model`, clock receiver extracted, commit bff743d at tt and ss and bd842aa at ff) read `phase_margin` 54.3, 35.6 and 57.7 ps, with no flag over its eight trainings.
+
 ### 13.5 Retraining from the trained code
 
 A `BOOST` write, a route change or a fraction change trains the phase again from the code the logic holds, so its coarse codes start at the trained code. `indar.training.train(..., rewrite=VALUE)` writes `BOOST` with VALUE once the bring-up has ended, waits until the second sequence ends and returns the second training's figures, with the first's under `first`. The logic bench's `boost_write_after_ready` does that at pad phase T/4 with `BOOST` written with its own setting, so both trainings see the same eye and window. On the committed typical case file (`signoff sim signoff/indar.toml logic` at commit bcaa5bf) the first training set code 8 (66.0 ps early, 80.2 ps late) and the retraining from code 8 set code 40, half a period later on the other clock phase (65.5 ps early, 80.6 ps late); the first rule had set code 30 there, 235 ps from the optimum (design review H1). The case from reset at pad phase 27T/64 set code 30 (67.6 ps early, 78.5 ps late), where the first rule had set code 18 (design review H1). Every training of the bench that is judged against the window lay at least 61.8 ps inside it.
