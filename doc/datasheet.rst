@@ -11,7 +11,7 @@ The slice's logic runs on ``clk320``. It closes the clock loop, calibrates each 
 
 The analog figures come from transistor netlists simulated in ngspice 45 with the PDK's corner models, and the logic's figures from its RTL in Icarus. The clock receiver is drawn (section 5.5), and every bench that contains it (``clock``, ``ramp``, ``clock_mismatch``, ``clkpi``, ``model``, ``lane`` and ``lane_short``) simulates the netlist extracted from its layout, with wiring capacitance only. The other leaves are schematics, with estimated wire loads between them. Signoff's tables for the slice mark every row as judged on the schematic, but the clock receiver in those benches is the netlist extracted by Magic.
 
-Every table names the run that made it. Most block tables come from the CI runs of commits 1eb5f48 and 5bc6605, made before the phase interpolator was added. The CI run of commit 5bc6605 (``signoff run`` on ``signoff/clkrx.toml`` and ``signoff/indar.toml`` on a clean clone) ended SIGNOFF PASS on both, with all 35 specification items of the slice met and every planted fault caught. The lanes at the fixed pad phase come from the CI run of commit 451b6d7, the first with the interpolator and phase training, in which the drawn clock receiver ended SIGNOFF PASS and the slice failed on two items that were mended or listed afterwards (section 4.4). The link model's figures of the present circuit come from bench ``model`` at commit f678876 (section 4.2). Earlier sign-off runs and the figures that they replaced are kept in the sign-off history notes.
+Every table names the run that made it. Most tables come from the clean-clone CI run of commit c11a7f0 (``time bash .ci/run`` with an empty home directory on 8 cores, which calls ``signoff run`` on ``signoff/clkrx.toml`` and ``signoff/indar.toml``). In that run the drawn clock receiver ended SIGNOFF PASS with both of its planted faults caught. The slice ended SIGNOFF OPEN, with 50 of its 54 specification items met and all four of its planted faults caught. The four items that failed are listed open in ``signoff/pending``: the interpolator's random jitter (``pi_jitter``, section 5.6) and the three tracking rows, whose parts are not built yet (section 10). The tables that come from other runs name them, among them the short route at ss and ff (section 4.3), the DAC and crossed-corner tables (sections 5.3 and 5.4), the plots and the phase rule sweep. Earlier sign-off runs and the figures that they replaced are kept in the sign-off history notes.
 
 1.1 Pins
 --------
@@ -92,15 +92,15 @@ The transistor eye is read one slicer aperture delay after each clock edge, wher
 
 A slicer distance is the slicer's threshold, from its code and the in-situ transfer read one aperture delay after the clock edge (section 4.2), less the transistor eye centre of its phase at the same instant, less the pattern share. Training aims at the eye centres of the periodic stream at the trained code's instant t(c), while each phase of the lane sees its 32 compared symbols at its own instant. The pattern share is the model's own difference between the two, so the distance compares transistors and model on the same symbols at the same instants.
 
-The lanes at the fixed pad phase are given in section 4.4. Section 4.3 gives both routes at every corner from the last runs before the interpolator, with the bench clock placed at each corner's model phase. The lane's timing figures in the table were not taken again after the CI run of commit 1eb5f48 (long route, clock receiver extracted, every other leaf on the schematic).
+The lanes of both routes are given in section 4.3, and their phase training and sampling instants in section 4.4. The table gives the lane's timing figures from bench ``lane`` in the CI run of commit c11a7f0 (long route, clock receiver extracted, every other leaf on the schematic).
 
 ===================================================  ========  ========  ========
 Figure                                               tt        ss        ff
 ===================================================  ========  ========  ========
-Clock rise at the slicers, 20 to 80 %                56.1 ps   75.6 ps   42.9 ps
-Demultiplexer setup to its capture edge, smallest    753 ps    732 ps    770 ps
-Demultiplexer hold after its capture edge, smallest  723 ps    702 ps    738 ps
-Drift of ``vctl`` over the compared symbols          +0.55 mV  −0.01 mV  +1.26 mV
+Clock rise at the slicers, 20 to 80 %                55.8 ps   75.5 ps   42.7 ps
+Demultiplexer setup to its capture edge, smallest    749 ps    738 ps    763 ps
+Demultiplexer hold after its capture edge, smallest  713 ps    690 ps    739 ps
+Drift of ``vctl`` over the compared symbols          +2.83 mV  −2.28 mV  +0.65 mV
 ===================================================  ========  ========  ========
 
 ``doc/margin_scan_tt.png`` shows the smallest eye of the transistor lane and of the model on the same symbols against the sampling offset, for the long route at tt. It comes from ``python3 -m indar.lane --corner tt --folder build/lane/tt --margin-plot doc/margin_scan_tt.png`` on the circuit of commit e775ec0 with the clock receiver on its schematic, with the bench clock placed at the model's phase before the interpolator was added, and has not been redrawn since.
@@ -110,63 +110,63 @@ The lane runs of earlier circuits and the attempts on the slicer distance are ke
 4.2 Link model
 --------------
 
-The link model is a peak-distortion model of both routes. The pulse response comes from a transistor ``.ac`` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as an odd cubic fitted to the four level means of a transistor staircase driven straight into the pads. The model's optimum is the phase, among phases 1/32 UI apart, whose smallest eye over ±20 ps around it is largest. The noise at the slicer inputs comes from ``.noise`` runs of the CTLE path and of the slicer's input stage over its integration time. The clock jitter adds three terms in quadrature: 1 ps rms of bench jitter, the clock receiver's noise over the bench clock's slope, and the interpolator's random jitter. The last is the rms differential noise at the ``clkrx`` input from one ``.noise`` run at code 0 (the interpolator bench's noise deck, 1 MHz to 20 GHz), over the slowest slope of that input at any code's crossing in the phase run below. The bench prints the terms as ``clock_jitter_ps``, ``clkpi_jitter_ps`` and their total ``jitter_ps``. The aperture delay and the loop-off clock path delay come from transient runs of the same command. Every block figure comes from bench ``model`` (``python3 -m indar.model_bench``), and the lane bench runs the same blocks again.
+The link model is a peak-distortion model of both routes. The pulse response comes from a transistor ``.ac`` run of the transmitter, channel, termination, CTLE and slicer load at the corner and boost. The CTLE's large-signal transfer is applied after the linear sum as an odd cubic fitted to the four level means of a transistor staircase driven straight into the pads. The model's optimum is the phase, among phases 1/32 UI apart, whose smallest eye over ±20 ps around it is largest. The noise at the slicer inputs comes from ``.noise`` runs of the CTLE path and of the slicer's input stage over its integration time. The clock jitter adds three terms in quadrature: 1 ps rms of bench jitter, the clock receiver's noise over the bench clock's slope, and the interpolator's random jitter. The last is the rms differential noise at the ``clkrx`` input from one ``.noise`` run at code 0 (the interpolator bench's noise deck, 1 MHz to 20 GHz), over the slowest slope of that input at any code's crossing in the phase run below. The bench prints the terms as ``clock_jitter_ps``, ``clkpi_jitter_ps`` and their total ``jitter_ps``. The aperture delay and the clock path come from transient runs of the same command. Every block figure comes from bench ``model`` (``python3 -m indar.model_bench``), and the lane bench runs the same blocks again.
 
 The sampling instant of phase code c, counted from the start of an even symbol at the transmitter's source, is t(c) = t_pad + d_path + φ(c) + t_ap. Here t_pad is the bench clock's crossing at the pads (0 for the lane's pad phase), d_path the delay from that crossing to the rise of ``clk`` at the slicers with the loop settled and the interpolator at code 0, φ(c) the rise of ``clkb`` at code c less that at code 0, and t_ap the slicer aperture delay. The delay d_path comes from a clock settle with ``clkpi`` in place and the lane's clock load, and φ(c) from a phase run on the interpolator bench's deck (section 5.6). The phase run steps codes 0 to 31 only, and code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Against the 64-code run that estimate differs by at most 3.8 ps at any corner (simulation cost notes, section "Model bench profile and the phase run over half the codes").
 
-The threshold step is measured as the lane uses the slicers. Six slicers, three on each clock phase, sit behind the CTLE at the long route's ``BOOST`` setting while the bench transmitter ramps through every threshold, and each threshold is read twice from the same decisions. Read at the clock edge, before the slicers' kickback, it gives the transfer that training uses, because the model's levels carry no kickback. Read one aperture delay after the edge, where the lane reads its eye, it gives the transfer for the slicer distances (section 4.1), about 9 % smaller, because the kickback of the slicers far from their thresholds pulls the inputs towards zero while the slicer at its threshold is balanced. The model takes that pull as its kickback term, k = 1 − s_a/s_e for the steps s_e at the edge and s_a one aperture delay later, printed as ``kickback_pull_pct``. Where the model is compared with the transistors, one aperture delay after the clock edge, each value y becomes (1 − k)·y. The pull is nearly the same share at every input level, because each slicer's differential kick follows its own overdrive and the thresholds lie about zero (link model design notes, section 10). The ramp resolves each threshold to ±2.5 mV. The aperture, threshold and integration-time benches clock the slicers with linear edges whose 20 to 80 % rise equals that of the clock at the slicers in the loop-off clock run, because the aperture delay follows the edge.
+The threshold step is measured as the lane uses the slicers. Six slicers, three on each clock phase, sit behind the CTLE at the long route's ``BOOST`` setting while the bench transmitter ramps through every threshold, and each threshold is read twice from the same decisions. Read at the clock edge, before the slicers' kickback, it gives the transfer that training uses, because the model's levels carry no kickback. Read one aperture delay after the edge, where the lane reads its eye, it gives the transfer for the slicer distances (section 4.1), about 9 % smaller, because the kickback of the slicers far from their thresholds pulls the inputs towards zero while the slicer at its threshold is balanced. The model takes that pull as its kickback term, k = 1 − s_a/s_e for the steps s_e at the edge and s_a one aperture delay later, printed as ``kickback_pull_pct``. Where the model is compared with the transistors, one aperture delay after the clock edge, each value y becomes (1 − k)·y. The pull is nearly the same share at every input level, because each slicer's differential kick follows its own overdrive and the thresholds lie about zero (link model design notes, section 10). The ramp resolves each threshold to ±2.5 mV. The aperture, threshold and integration-time benches clock the slicers with linear edges whose 20 to 80 % rise equals that of the clock at the slicers in the clock settle at code 0, because the aperture delay follows the edge.
 
-The table gives the block figures that the model takes, with the clock receiver extracted and every other leaf on the schematic. The rows that the DAC's gate resistors (section 5.3) changed come from ``signoff sim signoff/indar.toml model --corner tt`` at commit 4fb0a94 and the lane runs at ss and ff at commit a9559ff, the two jitter rows that hold the interpolator from ``signoff sim signoff/indar.toml model --corner C --out build/model_C`` at commit f678876, and the others from bench ``model`` in the CI run of commit 1eb5f48.
+The table gives the block figures that the model takes, from bench ``model`` in the CI run of commit c11a7f0, with the clock receiver extracted and every other leaf on the schematic. The lane benches of the same run read the same block figures at every corner.
 
-=============================================================  ===========  ===========  ===========  ================
-Figure                                                         tt           ss           ff           Run
-=============================================================  ===========  ===========  ===========  ================
-Threshold step, in situ, at the clock edge                     2.81 mV      3.04 mV      2.71 mV      4fb0a94, a9559ff
-Threshold step, in situ, one aperture delay after the edge     2.55 mV      2.81 mV      2.44 mV      4fb0a94, a9559ff
-Kickback pull k                                                9.33 %       7.58 %       10.10 %      4fb0a94, a9559ff
-DAC's own output step                                          2.57 mV      2.74 mV      2.46 mV      CI 1eb5f48
-Clock rise at the slicers, 20 to 80 %, loop off                56.4 ps      76.1 ps      45.1 ps      CI 1eb5f48
-Slicer aperture delay after the clock's mid-rail crossing      28.2 ps      38.3 ps      23.1 ps      CI 1eb5f48
-Slicer integration time                                        75 ps        104 ps       57 ps        CI 1eb5f48
-Noise at the slicer inputs, CTLE path, long route              0.40 mV rms  0.43 mV rms  0.38 mV rms  CI 1eb5f48
-Noise of the slicer's input stage                              0.52 mV rms  0.62 mV rms  0.49 mV rms  4fb0a94, a9559ff
-Noise sigma in total, long route                               0.66 mV rms  0.75 mV rms  0.62 mV rms  4fb0a94, a9559ff
-Jitter sigma of bench clock and clock receiver                 1.0004 ps    1.0031 ps    1.0002 ps    CI 1eb5f48
-Interpolator's random jitter (``clkpi_jitter_ps``)             1.756 ps     2.017 ps     1.870 ps     f678876
-Jitter sigma in total (``jitter_ps``)                          2.021 ps     2.253 ps     2.121 ps     f678876
-Clock path delay, loop off                                     848 ps       1111 ps      682 ps       CI 1eb5f48
-Largest departure of the large-signal curve from a level mean  0.60 %       0.70 %       0.53 %       CI 1eb5f48
-=============================================================  ===========  ===========  ===========  ================
+=============================================================  ===========  ===========  ===========
+Figure                                                         tt           ss           ff
+=============================================================  ===========  ===========  ===========
+Threshold step, in situ, at the clock edge                     2.81 mV      3.04 mV      2.71 mV
+Threshold step, in situ, one aperture delay after the edge     2.55 mV      2.81 mV      2.45 mV
+Kickback pull k                                                9.33 %       7.57 %       9.90 %
+DAC's own output step                                          2.57 mV      2.74 mV      2.46 mV
+Clock rise at the slicers, 20 to 80 %, settle at code 0        56.3 ps      76.8 ps      45.1 ps
+Slicer aperture delay after the clock's mid-rail crossing      28.2 ps      38.3 ps      23.1 ps
+Slicer integration time                                        75 ps        104 ps       56 ps
+Noise at the slicer inputs, CTLE path, long route              0.40 mV rms  0.43 mV rms  0.38 mV rms
+Noise of the slicer's input stage                              0.52 mV rms  0.62 mV rms  0.49 mV rms
+Noise sigma in total, long route                               0.66 mV rms  0.75 mV rms  0.62 mV rms
+Jitter sigma of bench clock and clock receiver                 1.0004 ps    1.0031 ps    1.0002 ps
+Interpolator's random jitter (``clkpi_jitter_ps``)             1.755 ps     2.017 ps     1.870 ps
+Jitter sigma in total (``jitter_ps``)                          2.020 ps     2.253 ps     2.121 ps
+Largest departure of the large-signal curve from a level mean  0.60 %       0.70 %       0.53 %
+=============================================================  ===========  ===========  ===========
 
 The model bench trains with the logic eight times at each corner (section 6.7). Six trainings start from reset: the long route from four pad phases a different part of a step apart (0, T/4 + T/256, T/2 + T/128 and 3T/4 + 3T/256) with the slicer offsets at +50 mV and −50 mV in turn, and the short route at the lane's pad phase with both offsets. Two more on the long route, at the lane's pad phase and at T/4, write ``BOOST`` again after ``ready`` with its own setting, so the phase retrains from the trained code. ``phase_flags`` counts the phase flags and time-outs of every training, the first trainings of the two rewrites included, and ``phase_margin_ps`` is the smallest distance of the eight trained instants from the nearer edge of the model's window at 1e-12.
 
-The table gives the model's figures of the present circuit from ``signoff sim signoff/indar.toml model --corner C --out build/model_C`` at commit f678876 (phase rule of commit 0d08a45, clock receiver extracted, every other leaf on the schematic). The long route's window at ss and ff comes from the same bench at commit 985cc13 (link model design notes, section 12). The window depends on neither the phase rule nor the trainings, the bench changed in nothing else between the two commits, and the window at tt is the same in both.
+The table gives the model's figures from bench ``model`` in the CI run of commit c11a7f0 (clock receiver extracted, every other leaf on the schematic).
 
-====================================================================  ==================  ==================  =================  ==================
-Figure                                                                Limit               tt                  ss                 ff
-====================================================================  ==================  ==================  =================  ==================
-Smallest eye at the model's optimum, long route (``eye_height_mv``)   ≥ 45 mV at ss       96.2 mV             97.2 mV            80.3 mV
-Long route's window at 1e-12, from the optimum                                            −28.5 to +109.2 ps  −26.6 to +94.5 ps  −497.7 to +99.3 ps
-Timing margin at an estimated 1e-12 (``timing_margin_ui``)            ≥ 0.2 UI (stretch)  0.125 UI            0.104 UI           0.620 UI
-Phase flags and time-outs, eight trainings (``phase_flags``)          = 0                 0                   0                  0
-Trained instant inside the window, worst side (``phase_margin_ps``)   ≥ 20 ps             58.1 ps             35.1 ps            52.2 ps
-====================================================================  ==================  ==================  =================  ==================
+===================================================================  ==================  ========  ========  ========
+Figure                                                               Limit               tt        ss        ff
+===================================================================  ==================  ========  ========  ========
+Smallest eye at the model's optimum, long route (``eye_height_mv``)  ≥ 45 mV at ss       96.2 mV   97.2 mV   80.3 mV
+Timing margin at an estimated 1e-12 (``timing_margin_ui``)           ≥ 0.2 UI (stretch)  0.125 UI  0.104 UI  0.620 UI
+Phase flags and time-outs, eight trainings (``phase_flags``)         = 0                 0         0         0
+Trained instant inside the window, worst side (``phase_margin_ps``)  ≥ 20 ps             54.3 ps   35.6 ps   57.7 ps
+Least margin of a training over the supply (``drift_margin_ps``)     printed             32.6 ps   10.9 ps   25.5 ps
+===================================================================  ==================  ========  ========  ========
 
-The next table gives the other figures of each route, for the lane's symbols at the register's boost settings (long 6, short 2), from bench ``model`` in the CI run of commit 1eb5f48. That run took the jitter of the bench clock and the clock receiver alone (1.00 ps) and the noise sigma before the DAC's gate resistors. Its eyes do not depend on the jitter and equal those of the present run on the long route, while its error-rate estimates and timing margins are larger than the present ones.
+The next table gives the other figures of each route, for the lane's symbols at the register's boost settings (long 6, short 2), from the same run.
 
-===============================================================  ===================  ================  ================  ================  ================  ================  ================
-Figure                                                           Limit                long, tt          long, ss          long, ff          short, tt         short, ss         short, ff
-===============================================================  ===================  ================  ================  ================  ================  ================  ================
-Sampling phase                                                                        2905.3 ps         2929.7 ps         3369.1 ps         903.3 ps          1001.0 ps         805.7 ps
-Smallest eye at the phase                                        ≥ 45 mV at ss, long  96.2 mV           97.2 mV           80.3 mV           109.9 mV          117.5 mV          100.7 mV
-Eye at −20 ps and +20 ps                                                              75.9, 85.8 mV     81.9, 85.3 mV     78.8, 79.8 mV     110.2, 109.4 mV   116.8, 117.2 mV   101.5, 100.6 mV
-Early and late margin to 45 mV                                                        36.1, 146.8 ps    38.2, 170.2 ps    505.0, 102.1 ps   306.8, 203.5 ps   341.5, 112.5 ps   274.5, 297.2 ps
-Early and late margin to zero                                                         56.7, 602.9 ps    58.1, 578.2 ps    528.7, 136.6 ps   511.5, 217.9 ps   602.6, 125.3 ps   417.0, 310.9 ps
-Noise and jitter sigma assumed                                                        0.62 mV, 1.00 ps  0.72 mV, 1.00 ps  0.58 mV, 1.00 ps  0.62 mV, 1.00 ps  0.72 mV, 1.00 ps  0.58 mV, 1.00 ps
-Error-rate estimate at the phase, log10                                               −107.5            −88.9             −765.6            −1538             −1391             −1438
-Timing margin at an estimated 1e-12                              ≥ 0.2 UI (stretch)   0.137 UI          0.120 UI          0.631 UI          0.541 UI          0.452 UI          0.631 UI
-Slicers flagged in four trainings (both routes, ±50 mV offsets)  = 0                  0                 0                 0
-===============================================================  ===================  ================  ================  ================  ================  ================  ================
+================================================================  ===================  ==================  =================  ==================  ===================  ===================  ===================
+Figure                                                            Limit                long, tt            long, ss           long, ff            short, tt            short, ss            short, ff
+================================================================  ===================  ==================  =================  ==================  ===================  ===================  ===================
+Sampling phase                                                                         2905.3 ps           2929.7 ps          3369.1 ps           903.3 ps             1001.0 ps            805.7 ps
+Smallest eye at the phase                                         ≥ 45 mV at ss, long  96.2 mV             97.2 mV            80.3 mV             109.9 mV             117.5 mV             100.7 mV
+Eye at −20 ps and +20 ps                                                               75.9, 85.8 mV       81.9, 85.3 mV      78.8, 79.8 mV       110.2, 109.4 mV      116.8, 117.2 mV      101.5, 100.6 mV
+Early and late margin to 45 mV                                                         36.1, 146.8 ps      38.2, 170.2 ps     505.0, 102.1 ps     306.8, 203.5 ps      341.5, 112.5 ps      274.5, 297.2 ps
+Early and late margin to zero                                                          56.7, 602.9 ps      58.1, 578.2 ps     528.7, 136.6 ps     511.5, 217.9 ps      602.6, 125.3 ps      417.0, 310.9 ps
+Window at 1e-12, from the phase                                                        −28.5 to +109.2 ps  −26.6 to +94.5 ps  −497.7 to +99.3 ps  −257.9 to +195.9 ps  −281.9 to +101.6 ps  −233.2 to +291.0 ps
+Noise and jitter sigma assumed                                                         0.66 mV, 2.02 ps    0.75 mV, 2.25 ps   0.62 mV, 2.12 ps    0.66 mV, 2.02 ps     0.75 mV, 2.25 ps     0.62 mV, 2.12 ps
+Error-rate estimate at the phase, log10                                                −33.9               −24.4              −590.5              −1312                −1213                −1143
+Timing margin at an estimated 1e-12                               ≥ 0.2 UI (stretch)   0.125 UI            0.104 UI           0.713 UI            0.530 UI             0.440 UI             0.620 UI
+Slicers flagged in eight trainings (both routes, ±50 mV offsets)  = 0                  0                   0                  0
+================================================================  ===================  ==================  =================  ==================  ===================  ===================  ===================
 
 The error-rate estimate and the timing margin are figures of the model, not measured rates, and rest on these assumptions:
 
@@ -177,9 +177,9 @@ The error-rate estimate and the timing margin are figures of the model, not meas
 - Each slicer error between adjacent levels costs one of the symbol's two bits (Gray code).
 - The even/odd skew lies anywhere within ±20 ps, because the model bench runs no clock loop. The estimate at the phase is therefore the largest of those at the phase and at ±20 ps, and the timing margin is the width of the run of phases whose estimate stays below 1e-12 (Q = 7.03), less the 40 ps of that window. The lane uses the worst settled skew of its own clock settle in place of the ±20 ps.
 
-``timing_margin_ui`` is the smaller margin of the two routes, so the stretch row ``timing_margin_stretch`` is not met (0.104 UI at ss at commit f678876). It gates nothing. The long route's eye closes fast on its early side, where the margin to 45 mV is under 40 ps at tt and ss, and on its late side the thresholds trained at the phase fall outside the moving levels near +100 ps at tt, long before the eye itself closes (link model design notes, section 5). On the long route the phase at tt and ss is that of the largest eye (link model design notes, section 4), because both ends of the window stay above 75 mV there.
+``timing_margin_ui`` is the smaller margin of the two routes, so the stretch row ``timing_margin_stretch`` is not met (0.104 UI at ss in the CI run of commit c11a7f0). It gates nothing. The long route's eye closes fast on its early side, where the margin to 45 mV is under 40 ps at tt and ss, and on its late side the thresholds trained at the phase fall outside the moving levels near +100 ps at tt, long before the eye itself closes (link model design notes, section 5). On the long route the phase at tt and ss is that of the largest eye (link model design notes, section 4), because both ends of the window stay above 75 mV there.
 
-After training nothing tracks the supply, so the model bench prints how each training's margins hold when the supply moves from the corner's own to 1.14 V and to 1.26 V (``NAME_drift_low_early_ps``, ``NAME_drift_low_late_ps``, ``NAME_drift_high_early_ps`` and ``NAME_drift_high_late_ps``), and the smallest of them (``drift_margin_ps``). The sample moves against the data by ``phase_drift_ps_per_100mv`` for every 100 mV, −35.1, −34.0 and −26.5 ps at tt, ss and ff (bench ``model`` at commit 985cc13), and the window is held as it is at the corner's supply. These figures are the project's own and gate nothing until tracking is built (design review, case H2).
+After training nothing tracks the supply, so the model bench prints how each training's margins hold when the supply moves from the corner's own to 1.14 V and to 1.26 V (``NAME_drift_low_early_ps``, ``NAME_drift_low_late_ps``, ``NAME_drift_high_early_ps`` and ``NAME_drift_high_late_ps``), and the smallest of them (``drift_margin_ps``). The sample moves against the data by ``phase_drift_ps_per_100mv`` for every 100 mV, −36.1, −34.9 and −26.8 ps at tt, ss and ff, and the window is held as it is at the corner's supply. In the CI run of commit c11a7f0 the least margin is the early one at 1.26 V at tt and ss (32.6 ps and 10.9 ps, both for the training from pad phase T/2 + T/128) and the late one at 1.14 V at ff (25.5 ps). These figures are the project's own and gate nothing until tracking is built (design review, case H2).
 
 ``doc/bathtub_tt.png`` shows the error-rate estimate against the sampling offset for both routes at tt, with the interpolator's jitter. It was made by ``make bathtub`` (``python3 -m indar.model_bench --corner tt --folder build/model/tt --bathtub doc/bathtub_tt.png``) at commit 621b3f0 (link model, clock receiver on its schematic), and reads a timing margin of 0.125 UI on the long route and 0.530 UI on the short route.
 
@@ -191,77 +191,73 @@ The model's block figures before the DAC's gate resistors are kept in the link m
 4.3 Both routes
 ---------------
 
-The lane runs each route on the same blocks, and the table gives both routes side by side at every corner. Every figure comes from the lane command on the netlist that signoff extracts from the drawn clock receiver, with every other leaf on its schematic, on the circuit and code of commit 5bc6605, before the phase interpolator, with the bench clock placed at each corner's model phase. The long route at every corner and the short route at tt come from benches ``lane`` and ``lane_short`` of the CI run of that commit, and the short route at ss and ff from ``make -j 3 lane-short`` in the same clone after it, which runs ``signoff sim signoff/indar.toml lane_short --corner C --out build/lane_short/C``. The transistor figures are measured over the lane's 64 compared symbols (128 bits). The timing margin and the error-rate estimate are figures of the link model at the route's trained phase and boost, with the noise and jitter sigma given in the table. In place of the ±20 ps of the model bench (section 4.2), the lane lets the even/odd skew lie anywhere within the worst settled skew of its own clock settle (the skew window in the table).
+The lane runs each route on the same blocks, and the table gives both routes side by side at every corner. Every figure comes from the lane command on the netlist that signoff extracts from the drawn clock receiver, with every other leaf on its schematic. The long route at every corner and the short route at tt come from benches ``lane`` and ``lane_short`` in the CI run of commit c11a7f0, at the fixed pad phase on the codes that the logic trained (section 4.4). The short route is not run at ss and ff in CI. Its columns at ss and ff come from an earlier circuit, before the phase interpolator, with the bench clock placed at each corner's model phase: ``make -j 3 lane-short`` in the clone of the CI run of commit 5bc6605 after that run, which runs ``signoff sim signoff/indar.toml lane_short --corner C --out build/lane_short/C``. Their model figures took 1.00 ps of jitter, without the interpolator's. The transistor figures are measured over the lane's 64 compared symbols (128 bits). The timing margin and the error-rate estimate are figures of the link model at the route's trained phase and boost, with the noise and jitter sigma given in the table. In place of the ±20 ps of the model bench (section 4.2), the lane lets the even/odd skew lie anywhere within the worst settled skew of its own clock settle (the skew window in the table).
 
 ==============================================  ==========================  ==========================  ==========================  ==========================  ==========================  ==========================
-Figure                                          long, tt                    long, ss                    long, ff                    short, tt                   short, ss                   short, ff
+Figure                                          long, tt                    long, ss                    long, ff                    short, tt                   short, ss (5bc6605)         short, ff (5bc6605)
 ==============================================  ==========================  ==========================  ==========================  ==========================  ==========================  ==========================
 Boost (the register's reset setting)            6                           6                           6                           2                           2                           2
-DAC codes, even phase, low, middle and high     −43, 0, 41                  −44, −1, 42                 −42, 0, 39                  −47, −1, 45                 −47, −1, 44                 −46, −1, 44
-DAC codes, odd phase                            −43, 0, 41                  −43, −1, 42                 −42, 0, 39                  −47, −1, 45                 −47, −1, 44                 −46, −1, 44
+DAC codes, even phase, low, middle and high     −46, 0, 43                  −48, −1, 45                 −41, 0, 39                  −46, −1, 43                 −47, −1, 44                 −46, −1, 44
+DAC codes, odd phase                            −47, 0, 43                  −48, 0, 45                  −41, 0, 39                  −46, −1, 43                 −47, −1, 44                 −46, −1, 44
 Bit errors in bits compared                     0 in 128                    0 in 128                    0 in 128                    0 in 128                    0 in 128                    0 in 128
-Checker errors, lock, words in lock of words    0, 1, 5 of 5                0, 1, 5 of 5                0, 1, 4 of 4                0, 1, 4 of 4                0, 1, 5 of 5                0, 1, 4 of 4
-Smallest eye, transistors                       86.5 mV                     88.7 mV                     71.2 mV                     99.5 mV                     108.7 mV                    92.0 mV
-Model's eye, same symbols and instants          86.5 mV                     91.2 mV                     72.0 mV                     99.6 mV                     108.4 mV                    90.5 mV
-Model against transistors                       0.0 %                       2.8 %                       1.1 %                       0.1 %                       0.2 %                       1.6 %
-Largest slicer distance                         2.56 mV                     5.80 mV                     1.99 mV                     2.75 mV                     5.11 mV                     2.28 mV
-Sampling skew in the lane                       −2.43 ps                    −2.49 ps                    −3.45 ps                    −2.05 ps                    −1.58 ps                    −3.58 ps
-Settled mean skew of the lane's clock settle    −1.16 ps                    −3.33 ps                    −2.47 ps                    −1.16 ps                    −3.33 ps                    −2.47 ps
-Lane skew less that mean                        −1.27 ps                    0.84 ps                     −0.98 ps                    −0.89 ps                    1.75 ps                     −1.11 ps
-Model's eye at the phase, at −20 ps and +20 ps  96.2, 75.9, 85.8 mV         97.2, 81.9, 85.3 mV         80.3, 78.8, 79.8 mV         109.9, 110.2, 109.4 mV      117.5, 116.8, 117.2 mV      100.7, 101.5, 100.6 mV
-Model timing margin at an estimated 1e-12       0.181 UI                    0.157 UI                    0.768 UI                    0.585 UI                    0.490 UI                    0.671 UI
-Error-rate estimate at the phase, log10         −299.0                      −228.4                      −759.1                      −1464.2                     −1316.3                     −1365.2
-Noise and jitter sigma, skew window assumed     0.66 mV, 1.00 ps, ±2.31 ps  0.75 mV, 1.00 ps, ±5.05 ps  0.62 mV, 1.00 ps, ±4.07 ps  0.66 mV, 1.00 ps, ±2.31 ps  0.75 mV, 1.00 ps, ±5.05 ps  0.62 mV, 1.00 ps, ±4.07 ps
-Energy per bit                                  2.13 pJ/bit                 1.82 pJ/bit                 2.57 pJ/bit                 2.12 pJ/bit                 1.82 pJ/bit                 2.57 pJ/bit
+Checker errors, lock, words in lock of words    0, 1, 5 of 5                0, 1, 5 of 5                0, 1, 4 of 4                0, 1, 5 of 5                0, 1, 5 of 5                0, 1, 4 of 4
+Smallest eye, transistors                       70.7 mV                     71.1 mV                     70.0 mV                     94.3 mV                     108.7 mV                    92.0 mV
+Model's eye, same symbols and instants          67.4 mV                     67.1 mV                     70.2 mV                     94.7 mV                     108.4 mV                    90.5 mV
+Model against transistors                       4.6 %                       5.6 %                       0.4 %                       0.4 %                       0.2 %                       1.6 %
+Largest slicer distance                         4.08 mV                     5.26 mV                     3.13 mV                     2.37 mV                     5.11 mV                     2.28 mV
+Sampling skew in the lane                       2.33 ps                     1.86 ps                     2.18 ps                     1.78 ps                     −1.58 ps                    −3.58 ps
+Settled mean skew of the lane's clock settle    2.02 ps                     −0.16 ps                    2.22 ps                     1.86 ps                     −3.33 ps                    −2.47 ps
+Lane skew less that mean                        0.32 ps                     2.02 ps                     −0.04 ps                    −0.08 ps                    1.75 ps                     −1.11 ps
+Model's eye at the phase, at −20 ps and +20 ps  77.2, 88.8, 67.5 mV         73.9, 83.7, 65.6 mV         79.0, 80.1, 75.8 mV         104.5, 105.7, 103.4 mV      117.5, 116.8, 117.2 mV      100.7, 101.5, 100.6 mV
+Model timing margin at an estimated 1e-12       0.742 UI                    0.265 UI                    0.763 UI                    0.571 UI                    0.490 UI                    0.671 UI
+Error-rate estimate at the phase, log10         −217.2                      −164.2                      −563.3                      −1375.4                     −1316.3                     −1365.2
+Noise and jitter sigma, skew window assumed     0.66 mV, 2.02 ps, ±2.66 ps  0.75 mV, 2.25 ps, ±2.61 ps  0.62 mV, 2.12 ps, ±2.44 ps  0.66 mV, 2.02 ps, ±2.39 ps  0.75 mV, 1.00 ps, ±5.05 ps  0.62 mV, 1.00 ps, ±4.07 ps
+Energy per bit                                  2.46 pJ/bit                 2.11 pJ/bit                 2.96 pJ/bit                 2.46 pJ/bit                 1.82 pJ/bit                 2.57 pJ/bit
 ==============================================  ==========================  ==========================  ==========================  ==========================  ==========================  ==========================
 
-Neither route made a bit error at any corner, and the checker locked on the preamble and compared in lock every word that holds the compared symbols. The short route's smallest eye is 13 to 21 mV above the long route's. The model reads within 2.8 % of the transistors on both routes, with its kickback term (section 4.2). With the lane's own skew window the model's timing margin is 0.16 to 0.77 UI on the long route and 0.49 to 0.67 UI on the short route.
+Neither route made a bit error in any run, and the checker locked on the preamble and compared in lock every word that holds the compared symbols. At tt the short route's smallest eye is 23.7 mV above the long route's. The model reads within 5.6 % of the transistors on the long route, with its kickback term (section 4.2), and within 0.4 % on the short route at tt. At ss the long route lies above the 5 % aim of ``model_agreement``. With the lane's own skew window the model's timing margin is 0.27 to 0.76 UI on the long route and 0.57 UI on the short route at tt.
 
-The largest slicer distance exceeds the 3 mV placement budget at ss on both routes (5.80 mV long, 5.11 mV short). It does not come from the kickback. On the lane's compared symbols at ss the transistors' outer levels lie 3.4 to 3.7 % inside the model's at the clock edge itself, while the inner levels agree within 1.1 %, so training aims the outer slicers 3 to 6 mV beyond the transistors' eye centres. The static large-signal curve, fitted on a settled staircase, does not hold the CTLE's response on the lane's symbols at ss (link model design notes, section 11).
+The largest slicer distance exceeds the 3 mV placement budget at every corner of the long route, most at ss (5.26 mV), and meets it on the short route at tt (2.37 mV). It does not come from the kickback. On the circuit before the interpolator the transistors' outer levels at ss lay 3.4 to 3.7 % inside the model's at the clock edge, while the inner levels agreed within 1.1 %, so training aimed the outer slicers 3 to 6 mV beyond the transistors' eye centres. The static large-signal curve, fitted on a settled staircase, does not hold the CTLE's response on the lane's symbols at ss (link model design notes, section 11).
 
-The lane's sampling skew lies within 3.6 ps of zero on both routes at every corner, and within 1.75 ps of the settled mean of the lane's own clock settle, inside the 2 ps that the duty-loop budget gives to main against replica and lane against clock bench (section 5.2). Both clock spines are simulated as capacitance alone (design review, W1). The settle inside the lane steps at 20 ps against the 10 ps of bench ``clock`` (simulation cost notes), so its mean can differ from that bench's by a few tenths of a ps. At ss the short route's ``vctl`` still drifts by −1.51 mV over the compared symbols (0.15 mV on the long route), so its gap is that of a loop still moving.
+In the CI run the lane's sampling skew lies within 2.4 ps of zero on both routes, and within 2.02 ps of the settled mean of the lane's own clock settle. The 2 ps that the duty-loop budget gives to main against replica and lane against clock bench (section 5.2) is met at tt and ff and exceeded by 0.02 ps at ss, where ``vctl`` still drifts by −2.28 mV over the compared symbols (section 4.1), so its gap is that of a loop still moving. Both clock spines are simulated as capacitance alone (design review, W1). The settle inside the lane steps at 20 ps against the 10 ps of bench ``clock`` (simulation cost notes), so its mean can differ from that bench's by a few tenths of a ps.
 
-``doc/lane_eye_tt.png`` shows the differential slicer input of each route at tt around every slicer clock edge of the compared symbols, the long route on the left and the short route on the right, with the clock receiver extracted. It was drawn from the waveform tables of benches ``lane`` and ``lane_short`` at tt of the CI run of commit 5bc6605 by ``python3 -m indar.lane --corner tt --eye-plot doc/lane_eye_tt.png --runs RUN_LONG RUN_SHORT``, the last step of ``make lane``.
+``doc/lane_eye_tt.png`` shows the differential slicer input of each route at tt around every slicer clock edge of the compared symbols, the long route on the left and the short route on the right, with the clock receiver extracted. It was drawn from the waveform tables of benches ``lane`` and ``lane_short`` at tt of the CI run of commit 5bc6605, before the interpolator, by ``python3 -m indar.lane --corner tt --eye-plot doc/lane_eye_tt.png --runs RUN_LONG RUN_SHORT``, the last step of ``make lane``, and has not been redrawn since.
 
 .. image:: lane_eye_tt.png
    :width: 100 %
 
-The lanes of the earlier circuits, before the DAC's gate resistors and the resized pump switches, are kept in the lane history notes.
+The lanes of the earlier circuits, before the DAC's gate resistors, the resized pump switches and the interpolator, are kept in the lane history notes.
 
 4.4 Lanes at the fixed pad phase
 --------------------------------
 
-The lanes below run with the bench clock at the fixed pad phase of section 4.1. The logic trains the interpolator's code and then the thresholds on the link model at the corner, and the transistor lane runs on those codes, with the clock receiver extracted and the other leaves on their schematics. The figures come from the CI run of commit 451b6d7, with 128 bits compared in each run. That commit's phase rule took the first widest run at 7/8 of the largest coarse height with a centre shift of +2 codes, so the trained codes of the present rule (section 6.7) can differ.
+The lanes run with the bench clock at the fixed pad phase of section 4.1. The logic trains the interpolator's code and then the thresholds on the link model at the corner (section 6.7), and the transistor lane runs on those codes, with the clock receiver extracted and the other leaves on their schematics. The table gives the phase figures of benches ``lane`` and ``lane_short`` in the CI run of commit c11a7f0, whose eyes, skew and energy are given in section 4.3.
 
-=====================================================  ============  ============  ============  ===============
-Figure                                                 Long, tt      Long, ss      Long, ff      Short, tt
-=====================================================  ============  ============  ============  ===============
-Trained phase code                                     26            17            20            10
-Bit errors, 128 compared                               0             0             0             0
-Checker errors in lock (words in lock)                 0 (5 of 5)    0 (5 of 5)    0 (4 of 4)    0 (5 of 5)
-Eye at the slicer inputs, transistors                  70.8 mV       71.6 mV       68.6 mV       93.4 mV
-Model eye at the trained phase                         75.5 mV       73.7 mV       78.0 mV
-Model against transistors, same instants               5.66 %        5.54 %        1.49 %        0.04 %
-Measured sampling instant less t(c)                    3.18 ps       1.07 ps       4.62 ps       1.77 ps
-Even/odd sampling skew                                 -1.60 ps      0.05 ps       -3.52 ps      -2.65 ps
-Skew gap to the lane's own settle at the trained code  0.83 ps       1.78 ps       0.45 ps       -0.28 ps
-Largest slicer distance                                3.38 mV       4.98 mV       3.73 mV       1.96 mV
-Energy per bit                                         2.46 pJ/bit   2.11 pJ/bit   2.96 pJ/bit   2.46 pJ/bit
-``clkpi`` power                                        0.831 mW      0.724 mW      0.961 mW
-Settled ``vctl`` at the trained code                   0.524 V       0.344 V       0.650 V
-=====================================================  ============  ============  ============  ===============
+============================================================  ========  ========  ========  =========
+Figure                                                        Long, tt  Long, ss  Long, ff  Short, tt
+============================================================  ========  ========  ========  =========
+Trained phase code                                            26        17        20        9
+Codes in the trained run (``PHASE.width``)                    2         2         5         12
+Cycles of the phase step                                      53,073    53,074    58,681    53,353
+Model's instant t(c) less its optimum                         35.3 ps   42.8 ps   28.8 ps   84.9 ps
+Measured sampling instant less t(c) (``lane_instant_error``)  3.08 ps   0.82 ps   4.29 ps   0.52 ps
+``clkpi`` power                                               0.831 mW  0.724 mW  0.961 mW  0.833 mW
+Settled ``vctl`` at the trained code                          0.515 V   0.332 V   0.641 V   0.514 V
+============================================================  ========  ========  ========  =========
 
-On the model, the bench at commit f678876 trained eight times at each corner with no phase flag, and every trained instant lay at least 58.1 ps (tt), 35.1 ps (ss) and 52.2 ps (ff) inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
+Every training ended ``ready`` with no flag set. The measured sampling instant lies within 4.3 ps of the model's t(c) on both routes, inside the 10 ps of ``lane_instant_error``. On the long route the trained instant lies 29 to 43 ps after the model's optimum.
+
+On the model, bench ``model`` of the same CI run trained eight times at each corner with no phase flag, and every trained instant lay at least 54.3 ps (tt), 35.6 ps (ss) and 57.7 ps (ff) inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
 
 5. Block results
 ================
 
-The block benches run at every corner. In the CI run of commit 1eb5f48, from which the full block tables come unless a table names another run, the benches of the clock receiver (``clock``, ``ramp`` and ``clock_mismatch``) simulate the netlist extracted from its drawn block (section 5.5), and the CTLE, slicer and DAC benches run on the schematic.
+The block benches run at every corner. In the CI run of commit c11a7f0, from which the block tables come unless a table names another run, the benches of the clock receiver (``clock``, ``ramp`` and ``clock_mismatch``) and of the interpolator (``clkpi``) simulate the netlist extracted from the drawn clock receiver (section 5.5), and the CTLE, slicer and DAC benches run on the schematic.
 
 5.1 CTLE
 --------
 
-The CTLE is measured from the differential pad input through the termination into its estimated slicer load. Its tails are 23 fingers and its reference resistor 12 kΩ, set for the level mismatch at slow and cold (section 5.4). The table gives bench ``ctle`` (``python3 -m indar.ctle_bench``) in the CI run of commit 1eb5f48, on the schematic. The CI run of commit 5bc6605 read the same worst figures (RLM 0.960, peaking 0.74 dB and 9.16 dB, all at ss).
+The CTLE is measured from the differential pad input through the termination into its estimated slicer load. Its tails are 23 fingers and its reference resistor 12 kΩ, set for the level mismatch at slow and cold (section 5.4). The table gives bench ``ctle`` (``python3 -m indar.ctle_bench``) in the CI run of commit c11a7f0, on the schematic.
 
 ===================================  ==============  =======  =======  =======
 Figure                               Limit           tt       ss       ff
@@ -281,90 +277,73 @@ The clock receiver is measured on the netlist extracted from its drawn block (se
 
 The splitters and drivers of the main and replica outputs are sized alike, device for device, so that the clock at the slicer pins rises within the 80 ps of the architecture's level table at every corner. The drivers are 6 µm NMOS and 12 µm PMOS, and the splitter inverter PMOS is 11 µm (clock receiver notes, section "Clock edge at the slicers and random main to replica skew"). The lane's clock rise at the slicers is given in section 4.1.
 
-The clock bench measures both pump currents by DC sweeps of ``vctl`` from 0.3 V to 0.75 V, one in each steering state with the bench clock held static. The table gives them at the settled ``vctl`` from bench ``clock`` in the CI run of commit 1eb5f48 (extracted).
+The clock bench measures both pump currents by DC sweeps of ``vctl`` from 0.3 V to 0.75 V, one in each steering state with the bench clock held static. The table gives them at the settled ``vctl`` from bench ``clock`` in the CI run of commit c11a7f0 (extracted).
 
 ======  ================  =========  =========  ================================  ===============================
 Corner  Settled ``vctl``  Up         Down       Mismatch at the settled ``vctl``  Worst mismatch, 0.3 V to 0.75 V
 ======  ================  =========  =========  ================================  ===============================
-tt      0.528 V           10.728 µA  10.721 µA  0.067 %                           0.121 %
-ss      0.369 V           9.637 µA   9.627 µA   0.099 %                           0.212 %
-ff      0.658 V           12.068 µA  12.060 µA  0.063 %                           0.253 %
+tt      0.519 V           10.787 µA  10.777 µA  0.089 %                           0.112 %
+ss      0.359 V           9.647 µA   9.638 µA   0.089 %                           0.331 %
+ff      0.650 V           12.175 µA  12.161 µA  0.115 %                           0.248 %
 ======  ================  =========  =========  ================================  ===============================
 
-The loop figures are listed in the table, from the CI run of commit 1eb5f48 (extracted). The settled figures come from the 140 ns settle of bench ``clock``, the loop-off skew, time constant and gain from the same bench's 150 ns reference runs at a 10 ps step, and the ramp figures from bench ``ramp`` with the ramp starting at 100 ns. The time constant is fitted from the largest error after enable to the first cycle within the band plus the settled ripple, and the fit fails on fewer than 8 points, a growing error or a residual above 0.1.
+The loop figures are listed in the table, from the CI run of commit c11a7f0 (extracted). The settled figures come from the 140 ns settle of bench ``clock``, the loop-off skew, time constant and gain from the same bench's 150 ns reference runs at a 10 ps step, and the ramp figures from bench ``ramp`` with the ramp starting at 100 ns. The time constant is fitted from the largest error after enable to the first cycle within the band plus the settled ripple, and the fit fails on fewer than 8 points, a growing error or a residual above 0.1.
 
 ==============================================================================  =========================  =============  ==============  =============
 Figure                                                                          Limit                      tt             ss              ff
 ==============================================================================  =========================  =============  ==============  =============
-Settled even/odd skew, worst of 30 cycles                                       ≤ 20 ps (stretch ≤ 10 ps)  1.87 ps        3.99 ps         2.14 ps
-Settled mean skew                                                                                          −0.03 ps       −1.95 ps        −1.08 ps
-Loop-off skew                                                                   printed                    56.1 ps        −18.9 ps        83.9 ps
-Settling to within 5 ps                                                         ≤ 300 ns                   64.1 ns        62.8 ns         65.5 ns
-Settle margin, settling to the start of the settled window (``settle_margin``)  ≥ 0 ns                     17.2 ns        18.7 ns         15.6 ns
-Pump mismatch at the settled ``vctl`` (``pump_mismatch``)                       ≤ 1 %                      0.067 %        0.099 %         0.063 %
-Loop time constant (``loop_time_constant``)                                     ≤ 60 ns                    28.9 ns        41.4 ns         23.7 ns
-Time-constant fit residual                                                      ≤ 0.1                      0.042          0.019           0.053
-Control gain k (``loop_gain``)                                                  ≥ 0.6 ps/mV                1.14 ps/mV     0.90 ps/mV      1.13 ps/mV
-Ripple on ``vctl``                                                                                         12.4 mV        16.6 mV         15.0 mV
-Path delay, bench clock to ``clk`` at the slicers                                                          897 ps         1096 ps         758 ps
+Settled even/odd skew, worst of 30 cycles                                       ≤ 20 ps (stretch ≤ 10 ps)  4.35 ps        4.77 ps         4.35 ps
+Settled mean skew                                                                                          2.94 ps        −2.04 ps        2.85 ps
+Loop-off skew                                                                   printed                    49.7 ps        −27.5 ps        79.5 ps
+Settling to within 5 ps                                                         ≤ 300 ns                   57.9 ns        69.0 ns         64.0 ns
+Settle margin, settling to the start of the settled window (``settle_margin``)  ≥ 0 ns                     23.4 ns        12.5 ns         17.2 ns
+Pump mismatch at the settled ``vctl`` (``pump_mismatch``)                       ≤ 1 %                      0.089 %        0.089 %         0.115 %
+Loop time constant (``loop_time_constant``)                                     ≤ 60 ns                    29.3 ns        41.6 ns         24.2 ns
+Time-constant fit residual                                                      ≤ 0.1                      0.045          0.014           0.055
+Control gain k (``loop_gain``)                                                  ≥ 0.6 ps/mV                1.12 ps/mV     0.88 ps/mV      1.10 ps/mV
+Ripple on ``vctl``                                                                                         12.9 mV        19.0 mV         15.9 mV
+Path delay, bench clock to ``clk`` at the slicers                                                          894 ps         1096 ps         754 ps
 Power                                                                                                      1.32 mW        1.17 mW         1.50 mW
-Largest skew in a 1.14 V to 1.26 V ramp over 1 µs                               ≤ 25 ps                    2.10 ps        7.45 ps         3.81 ps
-Loop-off skew at 1.14 V and 1.26 V                                              change ≤ 80 ps             23.2, 73.2 ps  −20.4, 67.1 ps  55.2, 83.5 ps
+Largest skew in a 1.14 V to 1.26 V ramp over 1 µs                               ≤ 25 ps                    5.69 ps        8.79 ps         5.00 ps
+Loop-off skew at 1.14 V and 1.26 V                                              change ≤ 80 ps             16.6, 68.0 ps  −28.6, 59.7 ps  49.8, 78.6 ps
 ==============================================================================  =========================  =============  ==============  =============
 
-The up steering switches were resized after that run. The table gives the present circuit: bench ``clock`` (extracted) at tt and ss on commit af7488e, and the worst figure over the corners in the CI run of commit 5bc6605, which holds the same circuit.
+The settled skew of the drawn block's own configuration is given in section 5.5. A comparison of the drawn block with its schematic, on an earlier circuit, is kept in the clock receiver history notes.
 
-==========================================  ===========  ===========  ===================
-Figure                                      tt, af7488e  ss, af7488e  Worst in CI 5bc6605
-==========================================  ===========  ===========  ===================
-Settled even/odd skew, worst of 30 cycles   2.35 ps      5.10 ps      5.10 ps at ss
-Settling to within 5 ps                     64.1 ns      59.6 ns      67.1 ns at ff
-Settle margin                               17.2 ns      21.9 ns      14.1 ns at ff
-Pump mismatch at the settled ``vctl``       0.056 %      0.085 %      0.085 % at ss
-Worst pump mismatch, 0.3 V to 0.75 V        0.11 %       0.31 %
-Loop time constant                          28.9 ns      40.7 ns      40.7 ns at ss
-Control gain k                              1.14 ps/mV   0.91 ps/mV   0.91 ps/mV at ss
-Power                                       1.315 mW     1.167 mW
-Largest skew in the supply ramp (``ramp``)                            5.78 ps at ss
-Loop-off skew                                                         83.9 ps at ff
-==========================================  ===========  ===========  ===================
+The architecture's yield line asks that the settled mean skew of the mismatch samples (``skew_final_ps``) meet \|mean\| + 3σ ≤ 20 ps at tt and at ss. Row ``skew_mismatch_yield`` judges mean − 3σ and mean + 3σ against −20 ps and 20 ps over the ten fixed-seed samples of bench ``clock_mismatch`` (160 ns settle), and the stretch row ``skew_mismatch_sigma`` prints the sigma against the 1.5 ps line for random main-to-replica skew. signoff's sigma takes the sample count less one. The ss run is made outside CI with ``make mismatch-ss``, which calls ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 2 --out build/mismatch_ss`` and prints ``build/mismatch_ss/spec/table.md``. The table gives ``clock_mismatch`` at tt in the CI run of commit c11a7f0, and the same bench at ss from ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 3 --out build/mm_ss_2`` at commit 12a1ada (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output"), both extracted. The block's netlist and layout have changed only in their comments since commit 12a1ada, and the CI run at tt reads that commit's ten samples at tt to the last digit, so both rows hold the same draw of the present circuit.
 
-A comparison of the drawn block with its schematic, on the circuit before the resized switches, is kept in the clock receiver history notes.
+======  ========  =======  =============  ===================  ====================
+Corner  Mean      Sigma    \|mean\| + 3σ  Worst settled skew   Least settle margin
+======  ========  =======  =============  ===================  ====================
+tt      0.69 ps   4.88 ps  15.33 ps       11.38 ps, sample 10  25.0 ns, sample 3
+ss      −0.56 ps  5.14 ps  15.99 ps       11.24 ps, sample 8   10.9 ns
+======  ========  =======  =============  ===================  ====================
 
-The architecture's yield line asks that the settled mean skew of the mismatch samples (``skew_final_ps``) meet \|mean\| + 3σ ≤ 20 ps at tt and at ss. Row ``skew_mismatch_yield`` judges mean − 3σ and mean + 3σ against −20 ps and 20 ps over the ten fixed-seed samples of bench ``clock_mismatch`` (160 ns settle), and the stretch row ``skew_mismatch_sigma`` prints the sigma against the 1.5 ps line for random main-to-replica skew. signoff's sigma takes the sample count less one. The ss run is made outside CI with ``make mismatch-ss``, which calls ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 2 --out build/mismatch_ss`` and prints ``build/mismatch_ss/spec/table.md``. The table gives ``clock_mismatch`` at tt in the CI run of commit 5bc6605 and ``make mismatch-ss`` at commit af7488e, whose circuit that run holds, both extracted.
+Every sample meets the 20 ps of ``skew_mismatch`` and settles before its window, and the yield line is met at tt and at ss. The sigma is more than three times the 1.5 ps line for random main-to-replica skew. Scratch runs that kept the kit's mismatch on one group of devices at a time put the largest shares in the pump's down sources ``xcpd2`` and ``xrpd2`` (3.6 ps) and give about 1.7 ps to the copied splitters, drivers and load together. A second draw of twenty samples at each corner (``--samples 20 --seed 2``, commit 401bf5e) gave a sigma of 4.83 ps at tt and 5.24 ps at ss and \|mean\| + 3σ of 15.81 ps and 17.09 ps. The attempts on the pump and the outputs are recorded in the clock receiver notes, and the earlier sample sets with their figures are kept in the clock receiver history notes.
 
-======  =======  =======  =============  ==================
-Corner  Mean     Sigma    \|mean\| + 3σ  Worst settled skew
-======  =======  =======  =============  ==================
-tt      2.32 ps  4.76 ps  16.60 ps       12.64 ps, sample 5
-ss      4.20 ps  6.58 ps  23.92 ps       14.73 ps, sample 1
-======  =======  =======  =============  ==================
+The architecture budgets the duty loop line by line. The table compares each line with its figure on the present circuit, extracted. The lane's measured gap to its own clock settle takes the place of the 2 ps line for main to replica and lane against clock bench.
 
-Every sample meets the 20 ps of ``skew_mismatch``, and at tt the smallest settle margin of the samples is 28.1 ns (sample 4). The yield line is met at tt and missed at ss. The settled means at ss spread from −6.75 ps to +12.50 ps with no single outlier. In the two highest samples at ss (1 and 5) the pump's six steering switches give most of the spread, and the down switches, still at minimum size, give 11.8 ps and 4.5 ps of it. Three attempts on the switches are recorded in the clock receiver notes (section "Up steering switches stepping the source node"), and the earlier sample sets with their figures are kept in the clock receiver history notes.
+======================================================================  ============  ======================================================================================================================  ===============
+Budget line                                                             Budget        Figure                                                                                                                  Status
+======================================================================  ============  ======================================================================================================================  ===============
+Pump mismatch, 0.3 V to 0.75 V, every corner and mismatch sample        1 % (3.9 ps)  0.331 % at ss over the range (CI c11a7f0); the mismatch samples' pumps are not swept                                       met at corners
+Lane skew against its own clock settle                                  measured gap  2.02 ps at ss on the long route, 0.32 ps or less elsewhere (section 4.3)                                                measured
+Main to replica, random, 1 sigma                                        1.5 ps        4.88 ps at tt and 5.14 ps at ss (settled mean of the ten samples), about 1.7 ps of it from the copied outputs            missed
+Settled skew over the mismatch samples, \|mean\| + 3σ, at tt and at ss  20 ps         15.33 ps at tt, 15.99 ps at ss                                                                                          met
+Loop-off skew that the control range must cover                         ±120 ps       −28.6 to 79.5 ps over the corners and the supply ends (CI c11a7f0)                                                      met
+Control gain k                                                          ≥ 0.6 ps/mV   0.88 ps/mV at ss (CI c11a7f0)                                                                                           met
+Loop time constant                                                      ≤ 60 ns       41.6 ns at ss (CI c11a7f0)                                                                                              met
+Change of loop-off skew from 1.14 V to 1.26 V                           ≤ 80 ps       51.4, 88.4 and 28.8 ps at tt, ss and ff (CI c11a7f0)                                                                    missed at ss
+======================================================================  ============  ======================================================================================================================  ===============
 
-The architecture budgets the duty loop line by line. The table compares each line with its figure on the present circuit, extracted unless the row says otherwise. The lane's measured gap to its own clock settle takes the place of the 2 ps line for main to replica and lane against clock bench.
-
-======================================================================  ============  =================================================================================================================================  =====================
-Budget line                                                             Budget        Figure                                                                                                                             Status
-======================================================================  ============  =================================================================================================================================  =====================
-Pump mismatch, 0.3 V to 0.75 V, every corner and mismatch sample        1 % (3.9 ps)  0.31 % at ss over the range (commit af7488e); up to 1.09 % on two of ten mismatch samples at tt (schematic, clock receiver notes)  missed on two samples
-Lane skew against its own clock settle                                  measured gap  1.75 ps at most (section 4.3)                                                                                                      measured
-Main to replica, random, 1 sigma                                        1.5 ps        4.76 ps at tt and 6.58 ps at ss (settled mean of the ten samples); 2.74 ps at tt held open loop (schematic)                        missed
-Settled skew over the mismatch samples, \|mean\| + 3σ, at tt and at ss  20 ps         16.60 ps at tt, 23.92 ps at ss                                                                                                     missed at ss
-Loop-off skew that the control range must cover                         ±120 ps       −20.4 to 83.9 ps (CI 1eb5f48)                                                                                                      met
-Control gain k                                                          ≥ 0.6 ps/mV   0.91 ps/mV at ss                                                                                                                   met
-Loop time constant                                                      ≤ 60 ns       40.7 ns at ss                                                                                                                      met
-Change of loop-off skew from 1.14 V to 1.26 V                           ≤ 80 ps       50.1, 87.4 and 28.3 ps at tt, ss and ff (CI 1eb5f48)                                                                               missed at ss
-======================================================================  ============  =================================================================================================================================  =====================
-
-Four lines are missed. The loop-off skew moves by 87.4 ps across the supply ramp at ss, above the 80 ps line, and nearly all of it (82.6 ps) is the front end's output duty. The lag that the line bounds is τ times the rate, 41 ns × 87 ps/µs = 3.6 ps, within its 5 ps, and the ramp row reads 5.78 ps against 25 ps. Three attempts are recorded in the clock receiver supply notes. The settled mean of the mismatch samples spreads more than three times as widely as the 1.5 ps budgeted for random main-to-replica skew, and the yield line is missed at ss, as described above. Held open loop, the copied splitters and drivers differ by 2.74 ps, so they are not its only source, and a fit of the settled skew on the pump's up-to-down mismatch and the open-loop difference leaves 2.2 ps unexplained (clock receiver notes, section "Clock edge at the slicers and random main to replica skew"). The pump's up-to-down mismatch reaches 1.09 % on two of ten seeds near their settled ``vctl``, above the 1 % line that the architecture sets for every mismatch sample. The ``clk`` to ``clkb`` path difference (2 ps) is not measured on its own and is contained in the settled skew.
+Two lines are missed. The loop-off skew moves by 88.4 ps across the supply ramp at ss, above the 80 ps line, and nearly all of it is the front end's output duty (82.6 ps on the circuit of the clock receiver supply notes). The lag that the line bounds is τ times the rate, 41.6 ns × 88.4 ps/µs = 3.7 ps, within its 5 ps, and the ramp row reads 8.79 ps against 25 ps. Three attempts are recorded in the clock receiver supply notes. The settled mean of the mismatch samples spreads more than three times as widely as the 1.5 ps budgeted for random main-to-replica skew, and halving the down sources' share needs four times their area, for which the pump's down row has no room (clock receiver notes, section "What is left"). The pump's up-to-down mismatch has not been swept on the mismatch samples of the present circuit. The ``clk`` to ``clkb`` path difference (2 ps) is not measured on its own and is contained in the settled skew.
 
 5.3 Slicer and demultiplexer
 ----------------------------
 
 The demultiplexers capture the even decisions on both edges of ``div_e`` and the odd ones on both edges of ``div_o``, which lags ``div_e`` by T/2 whatever the divider's start state. ``clk320`` falls 371 ps (ff) to 713 ps (ss) after ``div_o`` falls, which is after the odd ``q1`` capture and before the next even capture, so every launch holds even ``q0``, odd ``q0``, even ``q1`` and odd ``q1`` in time order, with ``q0`` the older symbol (development deck ``benches/demux_timing.sp``, both start states). The lane compares its bits in that order. At ss a slicer resolves 5 mV in 355 ps (development deck ``benches/slicer_timing.sp``), inside the 400 ps that the demultiplexer timing assumes.
 
-Each slicer's threshold pair is wired crosswise and sized like its data pair, so its trip point equals the DAC's differential output where both pairs see the same source impedance and kickback. The data gates share the CTLE's 367 Ω loads with the two other slicers that fire on the same edge, while each DAC output holds 0.38 pF of drains behind 3.9 kΩ. Each DAC therefore drives its threshold gates through a 200 Ω ``rppd`` a side (``xgate_p``, ``xgate_n``), which lets them fall with the data gates during integration. The resistors carry no DC current, so the DAC's transfer, common mode, power and settling are those of its outputs. The table gives the DAC at the locked corners from development deck ``benches/slicer_timing.sp`` (``python3 -m indar.crossed --corner tt --corner ss --corner ff --bench slicer_timing``, circuit of commit 6e92b9b, schematic, 5.7 CPU-minutes) and the in-situ threshold range from the lane runs named in section 4.2.
+Each slicer's threshold pair is wired crosswise and sized like its data pair, so its trip point equals the DAC's differential output where both pairs see the same source impedance and kickback. The data gates share the CTLE's 367 Ω loads with the two other slicers that fire on the same edge, while each DAC output holds 0.38 pF of drains behind 3.9 kΩ. Each DAC therefore drives its threshold gates through a 200 Ω ``rppd`` a side (``xgate_p``, ``xgate_n``), which lets them fall with the data gates during integration. The resistors carry no DC current, so the DAC's transfer, common mode, power and settling are those of its outputs. The table gives the DAC at the locked corners from development deck ``benches/slicer_timing.sp`` (``python3 -m indar.crossed --corner tt --corner ss --corner ff --bench slicer_timing``, circuit of commit 6e92b9b, schematic, 5.7 CPU-minutes) and the in-situ threshold range at the clock edge from bench ``model`` in the CI run of commit c11a7f0 (section 4.2).
 
 ==============================================================  =======================  ===============  ===============  ===============
 Figure                                                          Limit                    tt               ss               ff
@@ -375,12 +354,12 @@ DAC smallest step                                               ≥ 0 LSB       
 Settling after a code change from −128 to +127, to half an LSB  ≤ 100 ns                 9.8 ns           11.2 ns          8.7 ns
 Output common mode against ``vcm``                                                       0.21 mV          1.42 mV          2.11 mV
 Power of one DAC, reference branch excluded                     six within 0.7 mW at tt  104.4 µW         96.6 µW          113.7 µW
-Threshold range in situ, one aperture delay after the edge                               −324 to +325 mV  −357 to +359 mV  −311 to +311 mV
+Threshold range in situ, at the clock edge                                               −357 to +359 mV  −386 to +389 mV  −346 to +346 mV
 ==============================================================  =======================  ===============  ===============  ===============
 
-One aperture delay after the edge the in-situ threshold step (section 4.2) is 0.99 times the DAC's own output step at tt and ff and 1.02 times at ss, within the ramp's resolution. The step at the edge is larger, because it also holds the pull of the data inputs by the other slicers (section 4.2). The aperture delay and integration time are read with a 3.9 kΩ and 200 fF stand-in for each DAC output. With the DAC's 0.38 pF and the 200 Ω gate resistor in its place the aperture delay at tt moved from 28.23 to 28.25 ps and the integration time from 75.2 to 75.9 ps, so the stand-in was kept.
+One aperture delay after the edge the in-situ threshold step (section 4.2) is 0.99, 1.02 and 1.00 times the DAC's own output step at tt, ss and ff, within the ramp's resolution. The step at the edge is larger, because it also holds the pull of the data inputs by the other slicers (section 4.2). The aperture delay and integration time are read with a 3.9 kΩ and 200 fF stand-in for each DAC output. With the DAC's 0.38 pF and the 200 Ω gate resistor in its place the aperture delay at tt moved from 28.23 to 28.25 ps and the integration time from 75.2 to 75.9 ps, so the stand-in was kept.
 
-The slicer and its DAC are measured over 30 fixed-seed mismatch samples at typical (deck ``offset``). ``signoff sim signoff/indar.toml offset --corner tt --samples 30 -j 2`` at commit 6e92b9b (schematic, 9.3 CPU-minutes) gave an offset of 0.12 to 52.0 mV before trim and 0.23 to 7.11 mV after trim, and the CI run of commit 5bc6605 the same worst trimmed sample. This meets the 12 mV row but not the 4 mV design target of the eye budget. The worst sample, 14, trims at the DAC's major carry, where its DAC steps by 12.2 mV from code −1 to code 0 against about 2.5 mV elsewhere. The kit draws the width of a device once for all of its ``m``, so the 128-unit sign cell and the 64-unit cell carry the width error of a single unit, and a step of several LSB at the major carry is possible in simulation (slicer and threshold DAC design notes, section "Trimmed offset at the DAC's major carry"). The figures before the gate resistors are kept in the slicer history notes.
+The slicer and its DAC are measured over 30 fixed-seed mismatch samples at typical (deck ``offset``). In the CI run of commit c11a7f0 (schematic) the offset was 0.12 to 52.0 mV before trim and 0.23 to 7.11 mV after trim. This meets the 12 mV row but not the 4 mV design target of the eye budget. The worst sample, 14, trims at the DAC's major carry, where its DAC steps by 12.2 mV from code −1 to code 0 against about 2.5 mV elsewhere. The kit draws the width of a device once for all of its ``m``, so the 128-unit sign cell and the 64-unit cell carry the width error of a single unit, and a step of several LSB at the major carry is possible in simulation (slicer and threshold DAC design notes, section "Trimmed offset at the DAC's major carry"). The figures before the gate resistors are kept in the slicer history notes.
 
 5.4 Crossed corners
 -------------------
@@ -461,19 +440,19 @@ The replica's spines are drawn wire (100 µm of Metal3 a phase, 0.9 µm wide, fo
 .. image:: clkrx_layout.png
    :width: 80 %
 
-``signoff run signoff/clkrx.toml`` signs off the drawn block alone. It runs DRC, LVS against ``circuits/clkrx.sp``, extraction of the wiring capacitance (wire resistance is not extracted) and row ``clkrx_skew_settled``, which is the worst settled skew of the clock bench's settle run on the extracted block, with the termination, bias, slicers and divider from their schematics as the bench's fixture. The planted fault ``tests/faults/missing_contact.patch`` removes the contact from the drain of ``xcsu1`` to its ``vpump`` column and must fail LVS, and ``tests/faults/pump_swapped.patch`` (section 8) exchanges the pump's up and down steering and must fail ``clkrx_skew_settled``. The settle decks hold each phase's three slicers as one instance with ``m=3``. The table gives the configuration in the CI run of commit 5bc6605, which ended SIGNOFF PASS, with the device count and wiring from ``signoff run signoff/clkrx.toml --only drc,lvs,pex`` on the layout with the replica's load in wide fingers.
+``signoff run signoff/clkrx.toml`` signs off the drawn block alone. It runs DRC, LVS against ``circuits/clkrx.sp``, extraction of the wiring capacitance (wire resistance is not extracted) and row ``clkrx_skew_settled``, which is the worst settled skew of the clock bench's settle run on the extracted block, with the termination, bias, slicers and divider from their schematics as the bench's fixture. The planted fault ``tests/faults/missing_contact.patch`` removes the contact from the drain of ``xcsu1`` to its ``vpump`` column and must fail LVS, and ``tests/faults/pump_swapped.patch`` (section 8) exchanges the pump's up and down steering and must fail ``clkrx_skew_settled``. The settle decks hold each phase's three slicers as one instance with ``m=3``. The table gives the configuration in the CI run of commit c11a7f0, which ended SIGNOFF PASS.
 
-=========================================================  ============================  ===================================================================================
-Check                                                      Limit                         Result
-=========================================================  ============================  ===================================================================================
-DRC                                                        no violation                  no violation
-LVS against ``circuits/clkrx.sp``                          match                         91 devices and 9 ports match
-Extraction (``clkrx.wiring_fF``)                           printed                       452.1 fF of wiring capacitance
-Area (``clkrx.area_um2``)                                  printed                       8973 µm²
-``clkrx_skew_settled``, extracted, worst of tt, ss and ff  ≤ 20 ps                       4.29 ps at ff
-Planted fault ``missing_contact.patch``                    fails LVS                     caught, 44 nets in the layout against 43 in the schematic, with ``vpump`` unmatched
-Planted fault ``pump_swapped.patch``                       fails ``clkrx_skew_settled``  caught, 257.9, 27.9 and 286.1 ps at tt, ss and ff
-=========================================================  ============================  ===================================================================================
+===================================================  ============================  ===================================================================================
+Check                                                Limit                         Result
+===================================================  ============================  ===================================================================================
+DRC                                                  no violation                  no violation
+LVS against ``circuits/clkrx.sp``                    match                         91 devices and 9 ports match
+Extraction (``clkrx.wiring_fF``)                     printed                       456.5 fF of wiring capacitance
+Area (``clkrx.area_um2``)                            printed                       8973 µm²
+``clkrx_skew_settled``, extracted, at tt, ss and ff  ≤ 20 ps                       2.48, 2.45 and 2.91 ps
+Planted fault ``missing_contact.patch``              fails LVS                     caught, 44 nets in the layout against 43 in the schematic, with ``vpump`` unmatched
+Planted fault ``pump_swapped.patch``                 fails ``clkrx_skew_settled``  caught, 250.7, 188.1 and 281.9 ps at tt, ss and ff
+===================================================  ============================  ===================================================================================
 
 The DRC run does not include the density rules, which signoff runs only on cells marked for them, or the antenna rules, which it does not run, and the configuration runs no mismatch samples. In ``signoff/indar.toml`` the cell ``clkrx`` carries its layout, so every bench with ``clkrx`` in its cell list (``clock``, ``ramp``, ``clock_mismatch``, ``model``, ``lane`` and ``lane_short``) simulates the netlist that signoff extracts from the drawn block, with wiring capacitance only. The failures met while drawing, each with its cause and fix, are listed in the clock receiver layout notes, section 3, and the figures of earlier layouts are kept in the clock receiver history notes.
 
@@ -484,21 +463,21 @@ The DRC run does not include the density rules, which signoff runs only on cells
 
 The interpolator is four NMOS pairs (I, −I, Q, −Q) into 1.6 kΩ loads. Fifteen thermometer units of 33 µA and one half unit on each side feed the I and Q tails. Each unit enters a switch tree at its own node, and every node is switched by one pin of the Gray-coded ``phase0`` to ``phase3`` and its inverse, so the tree itself is the decoder and needs no gates beyond six inverters. A pin that toggles at a step carries only the unit that moves, so one code step moves exactly one unit. ``phase4`` and ``phase5`` set the signs of I and Q. The half units place every code half a step off the axes, so a change of quadrant is the sign change of a half unit, a step like any other, and nothing carries weight while its sign changes. The output is DC-coupled, and a common-mode loop (a five-transistor amplifier and two PMOS that add current to the loads) holds it at the pads' common mode, because ``clkrx`` moves its edges by about 1 ps for each mV of input common mode. The block has 107 devices: 85 MOS (75 NMOS and 10 PMOS), 15 ``rppd`` and 7 ``cap_cmim``. It takes its bias from the 20 µA mirror output ``nb_pi`` of ``bias``.
 
-Bench ``clkpi`` (``python3 -m indar.clkpi_bench``) drives the block from the pads through ``rxterm`` into ``clkrx``, extracted, with its loop held off and its spines as the only load. It steps the code from 0 to 63 and back to 0, three periods a code (five after the steps to 16, to 48 and from 63 to 0), and reads φ(c) from the last rising edge of ``clkb`` in each segment, because the loop does not move that edge. Each supply end runs 16 periods of its own. The jitter is the rms differential noise at the ``clkrx`` input from ``.noise`` (1 MHz to 20 GHz) at the input's crossing, the larger of codes 0 and 8, over the slowest output slope of the sweep. The table gives ``signoff sim signoff/indar.toml clkpi --corner C`` at commit bde792b, transistor figures with the clock receiver extracted by Magic. Rows ``pi_step_max``, ``pi_step_min`` and ``pi_extra_crossings`` are locked, and the others are the project's own rows from the architecture's budget.
+Bench ``clkpi`` (``python3 -m indar.clkpi_bench``) drives the block from the pads through ``rxterm`` into ``clkrx``, extracted, with its loop held off and its spines as the only load. It steps the code from 0 to 63 and back to 0, three periods a code (five after the steps to 16, to 48 and from 63 to 0), and reads φ(c) from the last rising edge of ``clkb`` in each segment, because the loop does not move that edge. Each supply end runs 16 periods of its own. The jitter is the rms differential noise at the ``clkrx`` input from ``.noise`` (1 MHz to 20 GHz) at the input's crossing, the larger of codes 0 and 8, over the slowest output slope of the sweep. The table gives bench ``clkpi`` in the CI run of commit c11a7f0, transistor figures with the clock receiver extracted by Magic. Rows ``pi_step_max``, ``pi_step_min`` and ``pi_extra_crossings`` are locked, and the others are the project's own rows from the architecture's budget.
 
 =====================================================  =======================  =================  =================  =================  ================================================
 Figure                                                 Limit                    tt                 ss                 ff                 Row
 =====================================================  =======================  =================  =================  =================  ================================================
-Largest step between adjacent codes, 63 to 0 included  ≤ 48.8 ps (aim 36.6 ps)  34.2 ps            43.9 ps            35.2 ps            ``pi_step_max``, ``pi_step_max_tt``
-Smallest step, 63 to 0 included                        ≥ 1 ps                   17.0 ps            14.8 ps            15.7 ps            ``pi_step_min``
-Step from 63 to 0                                                               32.7 ps            43.9 ps            34.0 ps
+Largest step between adjacent codes, 63 to 0 included  ≤ 48.8 ps (aim 36.6 ps)  34.3 ps            43.9 ps            35.1 ps            ``pi_step_max``, ``pi_step_max_tt``
+Smallest step, 63 to 0 included                        ≥ 1 ps                   17.1 ps            14.8 ps            15.6 ps            ``pi_step_min``
+Step from 63 to 0                                                               32.8 ps            43.9 ps            34.2 ps
 Extra and missing crossings of ``clk``                 0 and 0                  0, 0               0, 0               0, 0               ``pi_extra_crossings``, ``pi_missing_crossings``
-Duty error at the ``clkrx`` input                      within ±20 ps            −8.8 to 3.6 ps     −6.6 to 4.7 ps     −15.5 to −0.4 ps   ``pi_duty_error``
+Duty error at the ``clkrx`` input                      within ±20 ps            −8.8 to 3.6 ps     −6.6 to 4.7 ps     −15.5 to −0.5 ps   ``pi_duty_error``
 Change of the duty error from 1.14 V to 1.26 V         ≤ 5 ps                   2.8 ps             4.4 ps             4.0 ps             ``pi_duty_supply``
 Phase change from 1.14 V to 1.26 V, ``clkrx`` input    ≤ 20 ps                  5.2 ps             7.6 ps             2.8 ps             ``pi_supply_phase``
-Phase change from 1.14 V to 1.26 V, ``clkb``           printed                  71.7 ps            77.2 ps            60.9 ps
+Phase change from 1.14 V to 1.26 V, ``clkb``           printed                  71.5 ps            76.7 ps            60.8 ps
 Swing at the ``clkrx`` input                           ≥ 0.4 Vppd               0.78 to 0.93 Vppd  0.67 to 0.80 Vppd  0.74 to 0.97 Vppd  ``pi_swing``
-Common mode at the ``clkrx`` input                                              0.799 to 0.807 V   0.796 to 0.806 V   0.795 to 0.821 V
+Common mode at the ``clkrx`` input                                              0.799 to 0.807 V   0.796 to 0.806 V   0.795 to 0.822 V
 Settling after a step, to within 2 ps                  ≤ 20 ns                  4.6 ns             5.6 ns             5.3 ns             ``pi_settling``
 Noise at the ``clkrx`` input                                                    2.23 mV rms        2.33 mV rms        2.12 mV rms
 Random jitter added                                    ≤ 0.5 ps rms             1.80 ps rms        2.03 ps rms        1.94 ps rms        ``pi_jitter``, missed
@@ -519,7 +498,7 @@ gain-stage loads of 10 kΩ, for a larger drive into the interpolator (kept)     
 
 Noise and jitter are rms figures. On the first, AC-coupled design a quadrature network with four times the capacitance and gain stages with twice the current lowered the output noise from 1.17 mV to 0.97 mV only (schematic of ``clkrx``, code 0).
 
-The model and lane benches read φ(c) from the same deck with the lane's clock load on ``clkrx`` (three slicers and the divider on each phase), which moved φ(c) by up to 1.27 ps at tt on the schematic of ``clkrx``. Their phase run steps codes 0 to 31 only and gives code c + 32 the phase φ(c) + T/2 (section 4.2). The planted fault ``tests/faults/pi_unit_bit.patch`` steers unit 2 from code bit 1 in place of bit 0, and on a patched copy of commit 8f2a949 the bench read a largest step of 60.2 ps at tt, which fails ``pi_step_max_tt``. The bench took 3.0 CPU-minutes at tt (``signoff sim`` of commit de15525, decks on the netlist with parallel transistors merged, at a machine load of about 5) against the 2 of the plan, because each code is held three periods. At two periods a code, the ``clkb`` edge after a step reads up to 18 ps off while the interpolator's output has settled, which is the receiver's memory of the lengthened or shortened pulse. The cost stands in ``signoff/pending`` (``clkpi_cost``). The failures met in the design, each with its cause and fix, are recorded in the phase interpolator design notes, section 3.
+The model and lane benches read φ(c) from the same deck with the lane's clock load on ``clkrx`` (three slicers and the divider on each phase), which moved φ(c) by up to 1.27 ps at tt on the schematic of ``clkrx``. Their phase run steps codes 0 to 31 only and gives code c + 32 the phase φ(c) + T/2 (section 4.2). The planted fault ``tests/faults/pi_unit_bit.patch`` steers unit 2 from code bit 1 in place of bit 0, and in the CI run of commit c11a7f0 the patched copy read a largest step of 60.2 ps at tt, which fails ``pi_step_max_tt``. In the CI run of commit c11a7f0 each corner of the bench took 1.92 to 1.98 minutes by the span of its files (section 9), just within the 2 of the plan, while a single run at tt of commit de15525 at a machine load of about 5 took 3.0 CPU-minutes. Each code is held three periods, because at two periods a code the ``clkb`` edge after a step reads up to 18 ps off while the interpolator's output has settled, which is the receiver's memory of the lengthened or shortened pulse. The cost stands in ``signoff/pending`` (``clkpi_cost``). The failures met in the design, each with its cause and fix, are recorded in the phase interpolator design notes, section 3.
 
 The quadrature comes from a pole of ``rppd`` and ``cap_cmim``, so the steps follow the resistor and capacitor corners as well as the transistors. ``make crossed`` therefore runs the bench's sweep at the four crossed corners of section 5.4, without its supply and noise runs, with ``clkrx`` on its schematic. The table gives its run at revision 3141cc7 (``make crossed JOBS=1``, every leaf on its schematic). Every row holds at every crossing. The largest step at ``ss_bcs`` lies above the 36.6 ps target, as at ss, and ``ff_wcs`` has the least margin on the duty error, whose cause there was not studied.
 
@@ -624,12 +603,12 @@ any          reset, or ``prbs_enable`` clear                              ``prbs
 
 A seed and its run take the 23 newest bits of one word, so a word whose first 3 symbols precede the data can still lock. A word of zeros or of ones never seeds. Against the generator, such a word, or any whole word of a lane that slipped by one or more bits, differs in at least 10 bits, so it drops the lock. While no word arrives (``word_valid`` low or ``clk320`` stopped), the lock is held and nothing is counted, so a stopped lane shows only as a ``CHECKED`` short of the words expected. The checker is a three-stage pipeline. A word valid after rising edge k is compared at edge k + 1, where the wrong bits of each byte are registered. Their sum is taken at edge k + 2, where a burst drops the lock, and the word is counted at edge k + 3. A write to ``ERRORS`` or ``CHECKED`` at the edge where a word is counted wins.
 
-The lane bench feeds the lane's twelve outputs, sampled at each rising ``clk320``, through ``rx_decode``, ``rx_gearbox`` and ``rx_prbs``. The words are framed so that the first counted word starts on the row that holds the first compared symbol. The word before it holds 13 to 16 preamble symbols and is the one that seeds. The counts are cleared as the first counted word arrives and read after the word that holds the last compared symbol, 4 words when the first compared symbol starts a row and 5 otherwise. ``rx_errors`` (row ``lane_rx_errors``) is ``ERRORS`` only when ``prbs_lock`` is set at the read and ``CHECKED`` equals those words. Otherwise it counts every bit of those words as wrong, 128 or 160 bits. The lane prints the raw count (``rx_count``), the lock (``rx_lock``), the words compared in lock (``rx_checked_words``) and the words expected (``rx_words``) beside it. The table gives them at tt from ``signoff sim signoff/indar.toml lane --corner tt`` at commit c0387b5, with the clock receiver extracted and the other blocks as schematics (8.95 CPU minutes for the whole bench).
+The lane bench feeds the lane's twelve outputs, sampled at each rising ``clk320``, through ``rx_decode``, ``rx_gearbox`` and ``rx_prbs``. The words are framed so that the first counted word starts on the row that holds the first compared symbol. The word before it holds 13 to 16 preamble symbols and is the one that seeds. The counts are cleared as the first counted word arrives and read after the word that holds the last compared symbol, 4 words when the first compared symbol starts a row and 5 otherwise. ``rx_errors`` (row ``lane_rx_errors``) is ``ERRORS`` only when ``prbs_lock`` is set at the read and ``CHECKED`` equals those words. Otherwise it counts every bit of those words as wrong, 128 or 160 bits. The lane prints the raw count (``rx_count``), the lock (``rx_lock``), the words compared in lock (``rx_checked_words``) and the words expected (``rx_words``) beside it. The table gives them at tt from bench ``lane`` in the CI run of commit c11a7f0, with the clock receiver extracted and the other blocks as schematics.
 
 ======================================  ====================
 Figure                                  Value at tt
 ======================================  ====================
-``shift_bits`` (data against the rows)  20 bits (10 symbols)
+``shift_bits`` (data against the rows)  18 bits (9 symbols)
 ``rx_first_row``, ``rx_last_row``       6, 22
 ``rx_lock``                             1
 ``rx_checked_words``, ``rx_words``      5, 5
@@ -637,7 +616,7 @@ Figure                                  Value at tt
 ``rx_errors`` (row ``lane_rx_errors``)  0 bits
 ======================================  ====================
 
-The first compared symbol falls in the third slot of its row there, so the seeding word held 2 idle and 14 preamble symbols.
+The first compared symbol falls in the second slot of its row there, so the seeding word held 1 idle and 15 preamble symbols.
 
 6.5 Logic bench
 ---------------
@@ -649,7 +628,13 @@ Case                                                       Checks
 =========================================================  ============================================================================================================================================================================================================================================================================
 ``long_route_centred``                                     long route, ``ready`` and every code within 2 LSB of the model's eye centre
 ``short_route_offset_plus``, ``short_route_offset_minus``  short route with every slicer offset at +50 mV and at −50 mV, no flag and every code within 2 LSB of its eye centre
-``offset_beyond_dac``                                      one slicer's offset beyond its DAC ends in its ``timeout`` flag while the other five train
+``offset_beyond_dac``                                      one slicer's offset beyond its DAC ends in its ``timeout`` flag while the other five train the phase and their thresholds
+``phase_pad_0``, ``phase_pad_quarter``                     phase training alone on the long route from pad phases 0 and T/4 + T/256: the trained code and run are those that the rule gives on the heights measured, within the step's time-out, and the trained instant lies at least 20 ps inside the model's window
+``phase_pad_half``, ``phase_pad_three_quarters``           the same from pad phases T/2 + T/128 and 3T/4 + 3T/256
+``phase_pad_27_64``                                        the same from pad phase 27T/64, where the top falls between two coarse codes (design review, case H1)
+``phase_closed_everywhere``                                an eye closed at every phase: the 16 coarse codes are measured, ``phase_fail`` is set, the code returns to 0 and ``ready`` stays low
+``phase_fraction_register``                                training at each of the four fractions of ``TOL``, each written as the search starts, trains the phase again by the rule, and the run does not widen as the fraction rises
+``phase_manual``                                           a written code in manual mode trains no phase, an eye scan walks the code five steps and a ``CODE`` write drives its DAC, and clearing ``manual`` trains the phase and searches again with ``ready`` low, after which the checker counts no error (design review, case H4)
 ``closed_eye``, ``narrow_eye``                             an eye that is just closed and an open eye narrower than 4 codes set ``search_fail``
 ``plateau_at_dac_end``                                     a plateau that touches a DAC end sets ``search_fail``
 ``long_route_noisy``                                       long route at 3 mV rms on a seed (22) at which noise splits a slicer's codes within ``TOL`` at a plateau edge, every code within 2 LSB of its eye centre, and a failure if no split occurs
@@ -669,7 +654,7 @@ Case                                                       Checks
 ``reset_outputs``                                          no output is unknown or floating after reset (row ``logic_reset_unknowns``)
 =========================================================  ============================================================================================================================================================================================================================================================================
 
-The bench holds 22 cases. In ``signoff sim signoff/indar.toml logic --corner tt`` at commit c0387b5 every case passed, no output was unknown after reset, and the slicer whose offset lies beyond its DAC ended in a flagged time-out (43 CPU seconds). The CI run of commit 5bc6605 gave the same result. With the planted search fault of section 8 applied to a copy, ``python3 -m indar.logic_bench`` failed 10 of the 22 cases, none of them a PRBS case.
+The bench holds 30 cases. In the CI run of commit c11a7f0 every case passed, no output was unknown after reset, and the slicer whose offset lies beyond its DAC ended in a flagged time-out. In the same run the patched copies of section 8 failed 11 of the 30 cases with the search fault, none of them a PRBS or phase-only case, and 7 with the phase fault, five of them phase cases.
 
 6.6 Flow
 --------
@@ -705,23 +690,23 @@ every output                             0 ns to 1.0 ns                         
 ``reg_addr`` to ``reg_rdata``            two cycles for setup                   a read holds the address for two cycles (section 6.2)
 =======================================  =====================================  =========================================================================
 
-The table gives the results of ``python3 -m indar.flow_bench --folder build/flow5`` on the configuration of commit 99afb08, timed on the routed layout with its extracted parasitics. Each slack is the worst path at that corner, and the bus figures are the worst of the twelve ``data_in`` paths. The CI run of commit 5bc6605 gave the same slacks, cell count and cell area.
+The table gives bench ``flow`` in the CI run of commit c11a7f0, timed on the routed layout with its extracted parasitics. Each slack is the worst path at that corner, and the bus figures are the worst of the twelve ``data_in`` paths.
 
 =======================  ===========  ===========  ================================
 Figure                   Slow corner  Fast corner  Row
 =======================  ===========  ===========  ================================
-setup slack              0.129 ns     0.909 ns     ``flow_setup_slack``, at least 0
-hold slack               0.225 ns     0.061 ns     ``flow_hold_slack``, at least 0
-``data_in`` setup slack  1.116 ns     0.909 ns
-``data_in`` hold slack   0.883 ns     1.257 ns
+setup slack              0.022 ns     0.951 ns     ``flow_setup_slack``, at least 0
+hold slack               0.219 ns     0.058 ns     ``flow_hold_slack``, at least 0
+``data_in`` setup slack  1.211 ns     0.951 ns
+``data_in`` hold slack   0.753 ns     1.194 ns
 derate                   5.0 %        5.0 %        ``flow_derate``, at least 5 %
 route violations         0                         ``flow_route_violations``, 0
-cells (no fill)          6491
-cell area                97936 µm²
-die area                 161556 µm²
+cells (no fill)          10464
+cell area                150544 µm²
+die area                 231486 µm²
 =======================  ===========  ===========  ================================
 
-The worst setup path at the slow corner runs from the ``manual`` register to ``reg_rdata[0]``, and the worst hold path at the fast corner lies in the gearbox's shift register (``shift[15]`` to ``shift[23]``). The bench took 11.3 CPU-minutes of user time (11.8 with system time, as the bench prints it, and 6 min 39 s of wall time on two threads), against the 10 of the plan, and 14.3 CPU-minutes in the CI run of commit 5bc6605 (section 9). Most of it is spent in the detailed router, whose first three iterations reroute the whole block. That cost stands in ``signoff/pending`` (``flow``), and the attempts to cut it are recorded in the flow design notes. Earlier runs of the flow are kept in the flow history notes.
+The bench took 22.8 CPU-minutes, as it prints them from the resource usage of its processes, against the 10 of the plan. Most of it is spent in the detailed router, whose first three iterations reroute the whole block. That cost stands in ``signoff/pending`` (``flow``), and the attempts to cut it are recorded in the flow design notes. Earlier runs of the flow, before the phase training, are kept in the flow history notes.
 
 6.7 Phase training
 ------------------
@@ -743,7 +728,7 @@ With no coarse height of 4 codes or more, or at the step's time-out of 65,536 cy
 
 While ``CTRL.manual`` is set, the code walks to the one written to ``PHASE`` and nothing trains it, and the phase step only waits until the code has settled. Out of manual mode ``PHASE`` follows the code, so setting ``manual`` holds the present code, and ``manual`` must be set before ``PHASE`` is written. A bring-up in manual mode with only ``PHASE`` written still calibrates and searches all six slicers. An eye scan writes ``PHASE`` and the ``CODE`` registers and reads ``ERRORS``. Clearing ``manual`` trains the phase and searches the thresholds again, with ``ready`` low until both end (design review, case H4). Out of manual mode the slicers return to their trained thresholds, which may have been searched at a code that the host wrote, for example during an eye scan, so only a new training leaves phase and thresholds that belong together. A write that clears ``manual`` during the loop wait or the offset calibration changes nothing, because the sequence trains the phase next in any case.
 
-Each measured code takes about 2,650 cycles of ``clk320``, so the phase step takes about 47,700 cycles (149 µs) for 18 codes and about 59,000 cycles for 22 codes, inside its time-out of 65,536 cycles. The longest step in the logic bench took 58,859 cycles, at fraction 1/2 (sampling phase notes, section 13.1). A whole bring-up on an open eye takes the phase step and about 43,000 cycles more, which is its length with the phase set in manual mode.
+Each measured code takes about 2,650 cycles of ``clk320``, so the phase step takes about 47,700 cycles (149 µs) for 18 codes and about 59,000 cycles for 22 codes, inside its time-out of 65,536 cycles. The longest step in the logic bench took 58,808 cycles in the CI run of commit c11a7f0 (``phase_cycles_max``). A whole bring-up on an open eye takes the phase step and about 43,000 cycles more, which is its length with the phase set in manual mode.
 
 The long route's eye height against the sampling instant has a narrow main peak at the model's optimum and a broad late plateau. At tt, in DAC codes of eye height as the logic measures it, the peak reads 34 codes, falls to 14 codes at +195 ps and rises again to a plateau of 24 to 26 codes from +400 ps to +560 ps. The plateau reaches 74 % of the peak at tt and 66 % at ss, and at ff a second, narrow hump 317 ps after the optimum reaches the peak's height. The model's window at 1e-12 on that route is −28.5 to +109.2 ps at tt, −26.6 to +94.5 ps at ss and −497.7 to +99.3 ps at ff (section 4.2), so only the main peak lies inside it. The short route's eye is wide and flat-topped at every corner. The fraction must therefore lie above the plateau's share of the peak, which leaves 7/8 of the four settings, and the training must find the peak's top, whose run at 7/8 is only 2 or 3 codes wide.
 
@@ -770,42 +755,47 @@ The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 
 7. Power
 ========
 
-Each block group of ``circuits/lane.sp`` draws its supply through its own 0 V source inside the lane subcircuit, and the lane prints each group's mean power over the 64 compared symbols beside the energy per bit. The taps change no device (lane design notes, section "Block power from supply taps"). The energy per bit comes from the bench supply's current over the same symbols, so it holds the clock receiver, the loop, the bias and the termination centre taps, and also the bench's 50 µA reference current into ``iref``, which enters the slice outside the taps. The table gives the figures at typical beside the architecture's budget, from benches ``lane`` and ``lane_short`` in the CI run of commit 5bc6605 (clock receiver extracted, other leaves on the schematic). The last column gives the block benches' figures, those of ``ctle`` (schematic) and ``clkrx`` (extracted) from their benches in the CI run of commit 1eb5f48 and the others from development decks on the schematic.
+Each block group of ``circuits/lane.sp`` draws its supply through its own 0 V source inside the lane subcircuit, and the lane prints each group's mean power over the 64 compared symbols beside the energy per bit. The taps change no device (lane design notes, section "Block power from supply taps"). The energy per bit comes from the bench supply's current over the same symbols, so it holds the clock receiver, the loop, the bias and the termination centre taps, and also the bench's 50 µA reference current into ``iref``, which enters the slice outside the taps. The table gives the figures at typical beside the architecture's budget, from benches ``lane`` and ``lane_short`` in the CI run of commit c11a7f0 (clock receiver extracted, other leaves on the schematic). The budget of the whole lane leaves out the 2.5 mW of the architecture's monitor path, which is not built. The last column gives the block benches' figures, those of ``ctle`` (schematic), ``clkpi`` and ``clkrx`` (clock receiver extracted) from their benches in the same CI run and the others from development decks on the schematic.
 
 =======================================  ==========  ================  =================  ===========
 Block                                    Budget      Lane, long route  Lane, short route  Block bench
 =======================================  ==========  ================  =================  ===========
 ``ctle``                                 3.0 mW      2.44 mW           2.44 mW            2.43 mW
-six ``slicer``                           0.6 mW      0.454 mW          0.453 mW           0.58 mW
+six ``slicer``                           0.6 mW      0.453 mW          0.454 mW           0.58 mW
 six ``sdac``                             0.7 mW      0.656 mW          0.656 mW           0.63 mW
-six ``demux`` and ``clkdiv``             0.4 mW      0.225 mW          0.225 mW           0.28 mW
-``clkrx`` with replica, pump and loop    1.6 mW      1.316 mW          1.316 mW           1.32 mW
-``bias`` and both ``rxterm``             0.4 mW      0.288 mW          0.288 mW
+six ``demux`` and ``clkdiv``             0.4 mW      0.224 mW          0.224 mW           0.28 mW
+``clkpi``                                1.0 mW      0.831 mW          0.833 mW           0.85 mW
+``clkrx`` with replica, pump and loop    1.6 mW      1.320 mW          1.320 mW           1.32 mW
+``bias`` and both ``rxterm``             0.4 mW      0.313 mW          0.313 mW
 Reference current from the bench supply              0.061 mW          0.061 mW
-Whole lane                               6.7 mW      5.44 mW           5.44 mW
-Energy per bit                           2.6 pJ/bit  2.13 pJ/bit       2.12 pJ/bit
+Whole lane                               7.7 mW      6.30 mW           6.30 mW
+Energy per bit                           3.0 pJ/bit  2.46 pJ/bit       2.46 pJ/bit
 =======================================  ==========  ================  =================  ===========
 
-Every group lies within its budget on both routes, and the two routes differ by 5 µW in all. The slicers and the demultiplexers draw less in the lane than in their development decks, which drove them with other clocks and data. At ss and ff the whole lane draws 4.66 and 6.58 mW on the long route in the same CI run (1.82 and 2.57 pJ/bit), and the CTLE's share of the whole runs from 42 % at ss to 48 % at ff. The power of the earlier lanes is kept in the lane history notes.
+Every group lies within its budget on both routes, and the two routes differ by 1 µW in all. The slicers and the demultiplexers draw less in the lane than in their development decks, which drove them with other clocks and data. At ss and ff the whole lane draws 5.41 and 7.57 mW on the long route in the same CI run (2.11 and 2.96 pJ/bit), and the CTLE's share of the whole is 37 % at ss and 42 % at ff. The power of the earlier lanes is kept in the lane history notes.
 
 8. Planted faults
 =================
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project and that must fail its row or check there. The table lists the four that run in CI, with the figure that each patched copy printed in the CI run of commit 5bc6605, where all four were caught. The boost-wiring fault of ``signoff/indar.toml`` simulates the clock receiver extracted from the patched copy's layout and the search fault runs the RTL alone. The pump swap and the missing contact belong to ``signoff/clkrx.toml``, where the pump swap reruns the drawn block's settle at three corners.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project and that must fail its row or check there. The table lists the six that run in CI, four in ``signoff/indar.toml`` and two in ``signoff/clkrx.toml``, with the figure that each patched copy printed in the CI run of commit c11a7f0, where all six were caught. The boost-wiring fault simulates the clock receiver extracted from the patched copy's layout, the interpolator fault reruns bench ``clkpi`` at tt alone, and the search and phase faults run the RTL alone. The pump swap reruns the drawn block's settle at three corners.
 
-=========================  ===========================  ======================================================================
-Patch                      Row or check that must fail  Figure in a patched copy
-=========================  ===========================  ======================================================================
-``search_lowest.patch``    ``logic_failures``           10 of 22 cases failed, none of them a PRBS case
-``ctle_boost_bit.patch``   ``model_eye_slow``           22.6 mV at ss, with setting 1 the best at 90.8 mV
-``pump_swapped.patch``     ``clkrx_skew_settled``       257.9, 27.9 and 286.1 ps at tt, ss and ff
-``missing_contact.patch``  LVS of the drawn block       44 nets in the layout against 43 in the schematic, ``vpump`` unmatched
-=========================  ===========================  ======================================================================
+==========================  =============  ===========================  ======================================================================
+Patch                       Configuration  Row or check that must fail  Figure in a patched copy
+==========================  =============  ===========================  ======================================================================
+``search_lowest.patch``     ``indar``      ``logic_failures``           11 of 30 cases failed, none of them a PRBS case
+``phase_first_code.patch``  ``indar``      ``logic_failures``           7 of 30 cases failed, five of them phase cases
+``ctle_boost_bit.patch``    ``indar``      ``model_eye_slow``           22.6 mV at ss, with setting 1 the best at 90.8 mV
+``pi_unit_bit.patch``       ``indar``      ``pi_step_max_tt``           60.2 ps at tt
+``pump_swapped.patch``      ``clkrx``      ``clkrx_skew_settled``       250.7, 188.1 and 281.9 ps at tt, ss and ff
+``missing_contact.patch``   ``clkrx``      LVS of the drawn block       44 nets in the layout against 43 in the schematic, ``vpump`` unmatched
+==========================  =============  ===========================  ======================================================================
 
 The patches plant these faults:
 
 - ``search_lowest.patch``: the threshold search keeps the lowest code of its longest run in place of the run's midpoint.
+- ``phase_first_code.patch``: phase training keeps the first code of its widest run in place of the run's centre.
 - ``ctle_boost_bit.patch``: the switches of boost bits 1 and 2 are driven from bit 0, as copied from bit 0's lines, so setting 6 switches in no unit. No boost switch driven from a single wrong bit fails ``model_eye_slow``, because every such wiring leaves at least 2 of the 7 units at setting 6 (67.1 mV at ss with 2 units, link model design notes, section 6), so the patch rewires two bits.
+- ``pi_unit_bit.patch``: the switches that steer unit 2 of the interpolator take code bit 1 in place of bit 0, so in each quadrant one step moves two units and another none.
 - ``pump_swapped.patch``: the charge pump's up and down steering are exchanged in ``circuits/clkrx.sp`` and ``layout/clkrx.py`` alike, built with ``make layout``, so that its build draws the block again, signoff extracts the patched layout and LVS still matches, and the fault is caught by the settled skew rather than by LVS.
 - ``missing_contact.patch``: the contact from the drain of ``xcsu1`` to its ``vpump`` column is removed from the layout, built with ``make layout``.
 
@@ -814,67 +804,60 @@ The figures of the earlier CI runs are kept in the sign-off history notes.
 9. Simulation cost
 ==================
 
-The clean-clone CI run of commit 451b6d7, with the interpolator and phase training in place, took 59 min 6 s of wall time and 271.8 CPU-minutes of user time on 8 cores, against the 150 CPU-minutes allowed, while three model phase sweeps and one interpolator bench shared the machine for part of it. The same main, run again with nothing else on the machine, took 141.8 CPU-minutes (design review, case H3). The phase addition's new runs are the interpolator bench (3.0 to 3.4 CPU-minutes a corner), two clock settles with the interpolator, a phase run and one interpolator ``.noise`` run in every model and lane run, eight phase trainings in every model run, and a logic of 9,983 cells in the flow (42.3 CPU-minutes). The clock decks run on the netlist with parallel transistors merged, at 0.56 to 0.58 of their former cost, and the lane transient at 0.88 (simulation cost notes). The cost stands open in ``signoff/pending`` (``ci_cost``).
+Each bench runs its ngspice jobs one at a time with one thread, and signoff spreads the benches over the cores. The table gives each bench in the CI run of commit c11a7f0, with the clock receiver extracted, against the budget that the plan gives each run. The time of a run is read from the span of its files, from the first written to the last. That span is close to the run's CPU time when the cores are not all busy, because every ngspice run is single-threaded, and it includes time spent waiting for a core when they are. The flow runs OpenROAD on two threads, so its CPU time is the one that the bench prints from the resource usage of its processes. A planted fault reruns its bench at that row's corners, and the missing contact reruns LVS alone.
 
-The phase run of the model and lane benches steps codes 0 to 31 only (section 4.2). Side by side with the 64-code run it took 0.55, 0.51 and 0.46 of its CPU time at tt, ss and ff, because the operating point and the lead do not shrink. The interpolator's jitter term adds one ``.noise`` run of about 7 CPU-seconds. Run side by side, the model bench at tt took 303.9 CPU-seconds at commit 985cc13 against 375.4 at commit f5310a9 (ratio 0.81), which saves about 8 to 9.5 CPU-minutes over the eight model and lane runs of CI (simulation cost notes, section "Model bench profile and the phase run over half the codes"). The two retrainings of commit f678876 add two phase steps to every model run. The table gives the model bench at that commit. These runs were not paired with runs of the earlier bench, so the cost of the retrainings alone is not measured.
+===========================================================  ==========  ===================  ==========================================  ===========
+Bench                                                        Runs        Budget for each run  Each run in CI                              Total in CI
+===========================================================  ==========  ===================  ==========================================  ===========
+``clock`` of ``signoff/clkrx.toml`` (settle only)            3 corners   2 min                0.79 to 0.85 min                            2.5 min
+``clock`` of ``signoff/clkrx.toml``, fault ``pump_swapped``  3 corners   2 min                0.60 to 0.73 min                            2.0 min
+``ctle``                                                     3 corners   1 min                0.18 to 0.27 min                            0.7 min
+``clock``                                                    3 corners   2 min                1.18 to 1.41 min                            3.8 min
+``ramp``                                                     3 corners   4 min                5.21 to 6.45 min                            17.2 min
+``clock_mismatch``                                           10 samples  2 min                1.14 to 1.82 min                            15.7 min
+``offset``                                                   30 samples  40 s                 11 to 24 s                                  7.3 min
+``clkpi``                                                    3 corners   2 min                1.92 to 1.98 min                            5.9 min
+``clkpi``, fault ``pi_unit_bit``                             tt          2 min                1.59 min                                    1.6 min
+``model``                                                    3 corners   5 min                6.06 to 6.50 min                            19.0 min
+``model``, fault ``ctle_boost_bit``                          ss          5 min                5.85 min                                    5.9 min
+``lane``                                                     3 corners   12 min               10.61 to 11.76 min                          33.4 min
+``lane_short``                                               tt          12 min               11.24 min                                   11.2 min
+``logic``                                                    once        3 min                2.48 min                                    2.5 min
+``logic``, fault ``search_lowest``                           once        3 min                2.11 min                                    2.1 min
+``logic``, fault ``phase_first_code``                        once        3 min                2.43 min                                    2.4 min
+``flow``                                                     once        10 min               12.93 min on two threads, 22.8 CPU-minutes  22.8 min
+===========================================================  ==========  ===================  ==========================================  ===========
 
-=========================================================================================  ==========  ==========  ==========
-Run, CPU time (user)                                                                       tt          ss          ff
-=========================================================================================  ==========  ==========  ==========
-``signoff sim signoff/indar.toml model --corner C --out build/model_C``, commit f678876     412.6 s     324.5 s     357.8 s
-=========================================================================================  ==========  ==========  ==========
+The spans add up to 156 minutes, more than the run's user time, because they include the waits for a core. The lanes, the flow, the model and the supply ramp take 104 of them. Against the plan's budget ``model`` and ``ramp`` run over at every corner and ``flow`` by more than twice, while every other bench lies within it. The model and lane benches run the interpolator's phase over codes 0 to 31 only (section 4.2), which took 0.55, 0.51 and 0.46 of the 64-code run's CPU time at tt, ss and ff side by side, because the operating point and the lead do not shrink. The interpolator's jitter term adds one ``.noise`` run of about 7 CPU-seconds to every model and lane run (simulation cost notes, section "Model bench profile and the phase run over half the codes").
 
-Each bench runs its ngspice jobs one at a time with one thread, and signoff spreads the benches over the cores. The table gives each bench in the CI run of commit 5bc6605, before the phase addition, with the clock receiver extracted, against the budget that the plan gives each run. The time of a run is read from the span of its files, from the first written to the last. That span is close to the run's CPU time when the cores are not all busy, because every ngspice run is single-threaded, and it includes time spent waiting for a core when they are. The flow runs OpenROAD on two threads, so its CPU time is the one that the bench prints from the resource usage of its processes. A planted fault reruns its bench at that row's corners.
-
-===========================================================  ==========  ===================  =========================================  ===========
-Bench                                                        Runs        Budget for each run  Each run in CI                             Total in CI
-===========================================================  ==========  ===================  =========================================  ===========
-``clock`` of ``signoff/clkrx.toml`` (settle only)            3 corners   2 min                1.65 to 1.95 min                           5.4 min
-``clock`` of ``signoff/clkrx.toml``, fault ``pump_swapped``  3 corners   2 min                1.71 to 1.87 min                           5.3 min
-``ctle``                                                     3 corners   1 min                0.22 to 0.27 min                           0.8 min
-``clock``                                                    3 corners   2 min                2.61 to 3.12 min                           8.7 min
-``ramp``                                                     3 corners   4 min                11.00 to 11.85 min                         34.5 min
-``clock_mismatch``                                           10 samples  2 min                1.48 to 1.95 min                           17.2 min
-``offset``                                                   30 samples  40 s                 16 to 28 s                                 10.0 min
-``model``                                                    3 corners   5 min                1.99 to 2.25 min                           6.2 min
-``model``, fault ``ctle_boost_bit``                          ss          5 min                2.10 min                                   2.1 min
-``lane``                                                     3 corners   12 min               9.27 to 9.98 min                           28.8 min
-``lane_short``                                               tt          12 min               9.26 min                                   9.3 min
-``logic``                                                    once        3 min                0.98 min                                   1.0 min
-``logic``, fault ``search_lowest``                           once        3 min                1.06 min                                   1.1 min
-``flow``                                                     once        10 min               8.09 min on two threads, 14.3 CPU-minutes  14.3 min
-===========================================================  ==========  ===================  =========================================  ===========
-
-The table gives the whole of CI, ``time bash .ci/run`` on a clean clone with an empty home directory and 8 cores, against the 150 CPU-minutes allowed.
+The table gives the whole of CI, ``time bash .ci/run`` on a clean clone with an empty home directory and 8 cores with nothing else running, against the 150 CPU-minutes allowed.
 
 ==============  ===========  =================  ===================
 Run             Wall time    CPU-minutes, user  CPU-minutes, system
 ==============  ===========  =================  ===================
-commit 5bc6605  28 min 51 s  144.6              1.4
-commit 8a3d324  30 min 38 s  154.5
+commit c11a7f0  31 min 36 s  153.9              1.7
 ==============  ===========  =================  ===================
 
-The run of commit 8a3d324, whose only change to code after 5bc6605 reads the kickback pull through one helper, printed the same figures, with every bench 5 to 11 % longer (ramp 38.3, lane 31.7 and lane_short 10.2 minutes, the flow 14.2 CPU-minutes). Single runs on this machine spread by about 10 %, so the 150 CPU-minutes are met in one run of two and the item stays in ``signoff/pending`` (``ci_cost``). ``ramp`` takes about a quarter of the whole. ``make crossed`` (42.2 CPU-minutes), ``make mismatch-ss`` and ``make lane-short`` run outside CI. ``signoff run signoff/indar.toml --release`` and ``signoff run signoff/clkrx.toml --release``, run once in the CI clone of commit 5bc6605 after CI, ended SIGNOFF PASS with 35 of 35 and 2 of 2 specification items and every planted fault caught.
+The run is 3.9 CPU-minutes (2.6 %) above the 150 allowed, so the cost stands open in ``signoff/pending`` (``ci_cost``). The phase addition's quiet run of commit 451b6d7 took 141.8 CPU-minutes (design review, case H3). ``make crossed`` (42.2 CPU-minutes), ``make mismatch-ss`` and ``make lane-short`` run outside CI.
 
 The attempts to cut the cost, the earlier CI runs and the paired runs that measured each change are recorded in the simulation cost notes and the simulation cost history notes.
 
 10. Limitations
 ===============
 
-Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench cost 42.3 CPU-minutes with the phase training in the CI run of commit 451b6d7, against the 10 of the plan.
+Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench cost 22.8 CPU-minutes in the CI run of commit c11a7f0, against the 10 of the plan, and the whole CI run took 153.9 CPU-minutes against the 150 allowed (section 9).
 
-After training nothing tracks the supply or the temperature. The sampling instant moves against the data by −26.5 to −35.1 ps per 100 mV of supply (section 4.2), and the tracking rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built (design review, case H2). The phase rule was checked on noise-free eye heights and with one code of height error on every code. With two codes of error the late plateau of the long route can reach 7/8 of the top, and every rule tried missed at tt and ss (sampling phase notes, section 13.2).
+After training nothing tracks the supply or the temperature. The sampling instant moves against the data by −26.8 to −36.1 ps per 100 mV of supply, so at ss a training keeps as little as 10.9 ps of its margin at 1.26 V (section 4.2). The tracking rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built (design review, case H2). The phase rule was checked on noise-free eye heights and with one code of height error on every code. With two codes of error the late plateau of the long route can reach 7/8 of the top, and every rule tried missed at tt and ss (sampling phase notes, section 13.2).
 
 Several budget lines and crossed-corner figures stand as misses with their best figures, each after three or more recorded attempts:
 
 - the CTLE's output common mode at ``ff_hot``, 0.743 V against 0.75 V (section 5.4, schematic)
 - the slicer's delay and hysteresis at ``ss_cold``, 494 ps and 5.3 mV against 400 ps and 3 mV (section 5.4, schematic)
-- the loop-off skew's change across the supply ramp at ss, 87.4 ps extracted against 80 ps, which comes from the front end's output duty, while the lag itself is 3.6 ps against its 5 ps (section 5.2, clock receiver supply notes)
-- the settled skew at yield at ss, \|mean\| + 3σ of 23.9 ps over ten mismatch samples against 20 ps (16.6 ps at tt, met), after the up steering switches were resized (section 5.2)
-- the random main-to-replica sigma, 4.76 ps at tt and 6.58 ps at ss extracted against 1.5 ps (section 5.2)
+- the loop-off skew's change across the supply ramp at ss, 88.4 ps extracted against 80 ps, which comes from the front end's output duty, while the lag itself is 3.7 ps against its 5 ps (section 5.2, clock receiver supply notes)
+- the random main-to-replica sigma, 4.88 ps at tt and 5.14 ps at ss extracted against 1.5 ps, although the settled skew at yield is met at both (15.33 ps and 15.99 ps against 20 ps, section 5.2)
 - the random jitter that the phase interpolator adds, 1.80 to 2.03 ps rms against 0.5 ps (section 5.6)
-- the slicer distance, 3.38 to 4.98 mV on the long route at the fixed pad phase against the 3 mV placement budget (section 4.4), the largest at ss, where the model's outer levels lie 3.4 to 3.7 % outside the transistors' at the clock edge (section 4.3)
+- the slicer distance, 3.13 to 5.26 mV on the long route at the fixed pad phase against the 3 mV placement budget, the largest at ss, where on the circuit before the interpolator the model's outer levels lay 3.4 to 3.7 % outside the transistors' at the clock edge (section 4.3)
 
 Every ``demux_timing`` row fails at ``ff_wcs`` in ``make crossed`` because of the deck's iteration options, while the same deck without them holds every row there (section 5.4, ``crossed_demux_timing``).
 
-The stretch row ``timing_margin_stretch`` reads 0.125 UI at tt and 0.104 UI at ss against 0.2 UI on the model bench at commit f678876 (section 4.2). The error-rate figures are model estimates with their noise and jitter, and a lane run compares 128 bits. The crossed-corner table of section 5.4, the training plot of section 6.3 and the margin scan of section 4.1 were made on the schematic of earlier circuits, the phase training plot of section 6.7 on the rule before design review case H1, and the bathtub plot of section 4.2 with the clock receiver on its schematic. Every open item is listed in ``signoff/pending``.
+The stretch row ``timing_margin_stretch`` reads 0.125 UI at tt and 0.104 UI at ss against 0.2 UI in the CI run of commit c11a7f0 (section 4.2). The error-rate figures are model estimates with their noise and jitter, and a lane run compares 128 bits. The crossed-corner table of section 5.4, the training plot of section 6.3 and the margin scan of section 4.1 were made on the schematic of earlier circuits, the lane eye plot of section 4.3 before the interpolator, the phase training plot of section 6.7 on the rule before design review case H1, and the bathtub plot of section 4.2 with the clock receiver on its schematic. Every open item is listed in ``signoff/pending``.

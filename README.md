@@ -34,7 +34,7 @@ The logic lies in `logic/rtl/`, one module a file under the top level `rx_logic`
 
 ## 2. Results
 
-The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `clkpi`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only and its parallel fingers merged into one instance each outside the mismatch runs. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the CI run of commit 451b6d7 on a clean clone (`signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml`), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS. The slice's run failed on two items that were mended or listed afterwards: the interpolator bench's noise deck lost its operating point at ff on the merged netlist (it now runs on the netlist as extracted, and the ff bench then met every row it meets at tt and ss), and `phase_margin` read 18.4 ps at ss on the phase rule of that commit. On the rule after design review case H1 the model bench reads 35.1 ps there (section 2.4), while `signoff/pending` still lists the row. The lanes run with the bench clock at one fixed pad phase at every corner (its rising crossing at the pads on the start of an even symbol at the transmitter), and the logic trains the interpolator's code and then the thresholds on the link model. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model with its noise and jitter: 0.66 mV (tt) and 0.75 mV (ss) rms of noise, and 2.02 ps (tt) and 2.25 ps (ss) rms of jitter, which holds the interpolator's own 1.76 ps and 2.02 ps from its `.noise` run.
+The clock receiver is drawn, and every analog figure of the benches that contain it (`clock`, `ramp`, `clock_mismatch`, `clkpi`, `model`, `lane` and `lane_short`) comes from the netlist extracted from its layout, with wiring capacitance only and its parallel fingers merged into one instance each outside the mismatch runs. The other leaves are transistor schematics with estimated wire loads between them, and the logic's figures come from its RTL in Icarus. The tables below give the CI run of commit c11a7f0 on a clean clone (`time bash .ci/run`, which calls `signoff run` on `signoff/clkrx.toml` and `signoff/indar.toml`), with each row's worst figure over the corners, or over the samples, and where it occurs. In that run the drawn clock receiver ended SIGNOFF PASS. The slice ended SIGNOFF OPEN, with 50 of its 54 specification items met and the other four listed in `signoff/pending`: the interpolator's random jitter and the three tracking rows, whose parts are not built yet. Every planted fault was caught. The lanes run with the bench clock at one fixed pad phase at every corner (its rising crossing at the pads on the start of an even symbol at the transmitter), and the logic trains the interpolator's code and then the thresholds on the link model. Each lane run carries 16 preamble, 64 compared and 16 trailing PRBS7 symbols, so a run compares 128 bits and shows no low error rate. Error rates and timing margins are estimates of the link model with its noise and jitter: 0.66 mV (tt) and 0.75 mV (ss) rms of noise, and 2.02 ps (tt) and 2.25 ps (ss) rms of jitter, which holds the interpolator's own 1.75 ps and 2.02 ps from its `.noise` run.
 
 ### 2.1 Lane
 
@@ -45,14 +45,14 @@ The lane's rows come from benches `lane` and `lane_short`.
 | PRBS7 bit errors, long route, fixed pad phase (`lane`) | = 0 | 0 of 128 | every corner |
 | PRBS7 bit errors, short route, fixed pad phase (`lane_short`) | = 0 | 0 of 128 | tt |
 | Errors in the logic's PRBS checker, read in lock with every word checked (`lane`, `lane_short`) | = 0 | 0 | every run (5, 5 and 4 words at tt, ss and ff long, 5 short) |
-| Trained phase code (`lane`, `lane_short`) | printed | 26, 17, 20 | tt, ss, ff long (10 short at tt) |
-| Measured sampling instant less the model's t(c) (`lane_instant_error`) | ≤ 10 ps | 4.62 ps | ff (3.18 ps at tt, 1.07 ps at ss, 1.77 ps short) |
-| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 3.52 ps | ff |
-| Smallest eye at the slicer inputs, long route (`lane`) | ≥ 45 mV at ss | 71.6 mV | ss (70.8 mV at tt, 68.6 mV at ff) |
-| Smallest eye at the slicer inputs, short route (`lane_short`) | printed | 93.4 mV | tt |
-| Model's eye against the transistors' (`lane`, `lane_short`) | ≤ 20 % (aim 5 %) | 5.66 % | tt, long route (5.54 % ss, 1.49 % ff) |
-| Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 4.98 mV | ss, long route (3.38 mV at tt, 3.73 mV at ff, 1.96 mV short) |
-| Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.46 pJ/bit | tt, long route (2.46 short; 2.96 at ff) |
+| Trained phase code (`lane`, `lane_short`) | printed | 26, 17, 20 | tt, ss, ff long (9 short at tt) |
+| Measured sampling instant less the model's t(c) (`lane_instant_error`) | ≤ 10 ps | 4.29 ps | ff (3.08 ps at tt, 0.82 ps at ss, 0.52 ps short) |
+| Lane even/odd sampling skew (`lane`) | ≤ 20 ps | 2.33 ps | tt |
+| Smallest eye at the slicer inputs, long route (`lane`) | ≥ 45 mV at ss | 71.1 mV | ss (70.7 mV at tt, 70.0 mV at ff) |
+| Smallest eye at the slicer inputs, short route (`lane_short`) | printed | 94.3 mV | tt |
+| Model's eye against the transistors' (`lane`, `lane_short`) | ≤ 20 % (aim 5 %) | 5.59 % | ss, long route (4.63 % tt, 0.40 % ff, 0.40 % short) |
+| Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 5.26 mV | ss, long route (4.08 mV at tt, 3.13 mV at ff, 2.37 mV short) |
+| Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.46 pJ/bit | tt, both routes (2.96 at ff) |
 
 ### 2.2 Clock receiver
 
@@ -60,18 +60,19 @@ The clock receiver's rows come from benches `clock`, `ramp` and `clock_mismatch`
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 5.10 ps | ss |
-| Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 4.29 ps | ff |
-| Loop-off skew (`clock`) | printed | 83.9 ps | ff (−18.9 ps at ss) |
-| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 67.1 ns | ff |
-| Settled window after settling (`clock`) | ≥ 0 ns | 14.1 ns | ff |
-| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.085 % | ss |
-| Loop time constant (`clock`) | ≤ 60 ns | 40.7 ns | ss |
-| Control gain (`clock`) | ≥ 0.6 ps/mV | 0.91 ps/mV | ss |
-| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 5.78 ps | ss |
-| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 13.72 ps | tt, sample 4 |
-| Settled mean skew at yield, \|mean\| + 3σ over the 10 samples (`clock_mismatch`) | ≤ 20 ps | 26.3 ps, open | tt, on the draw after the bias cell's ninth output (16.6 ps on the draw before; 23.9 ps at ss with `make mismatch-ss`, open) |
-| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 28.1 ns | tt, sample 4 |
+| Settled even/odd skew (`clock`) | ≤ 20 ps (stretch ≤ 10 ps) | 4.77 ps | ss |
+| Settled skew of the drawn block alone (`clkrx_skew_settled`) | ≤ 20 ps | 2.91 ps | ff |
+| Loop-off skew (`clock`) | printed | 79.5 ps | ff (−27.5 ps at ss) |
+| Loop settling to 5 ps (`clock`) | ≤ 300 ns | 69.0 ns | ss |
+| Settled window after settling (`clock`) | ≥ 0 ns | 12.5 ns | ss |
+| Pump mismatch at the settled `vctl` (`clock`) | ≤ 1 % | 0.115 % | ff |
+| Loop time constant (`clock`) | ≤ 60 ns | 41.6 ns | ss |
+| Control gain (`clock`) | ≥ 0.6 ps/mV | 0.88 ps/mV | ss |
+| Skew during a 1.14 V to 1.26 V ramp in 1 µs (`ramp`) | ≤ 25 ps | 8.79 ps | ss |
+| Skew over 10 mismatch samples (`clock_mismatch`) | ≤ 20 ps | 11.38 ps | tt, sample 10 |
+| Settled mean skew at yield, \|mean\| + 3σ over the 10 samples (`clock_mismatch`) | ≤ 20 ps | 15.33 ps | tt (15.99 ps at ss on the same draw, `signoff sim` at commit 12a1ada, outside CI) |
+| Sigma of that settled mean (`skew_mismatch_sigma`) | ≤ 1.5 ps (stretch) | 4.88 ps, missed | tt (5.14 ps at ss, commit 12a1ada) |
+| Settled window after settling, mismatch samples (`clock_mismatch`) | ≥ 0 ns | 25.0 ns | tt, sample 3 |
 
 ### 2.3 CTLE and slicer
 
@@ -85,17 +86,18 @@ The CTLE's rows come from bench `ctle` and the slicer's from deck `offset`.
 
 ### 2.4 Link model
 
-The link model's rows come from bench `model`, which trains both routes with the logic eight times at every corner: six trainings from reset and two that write `BOOST` again after `ready`, so the phase retrains from the trained code. Rows marked f678876 come from `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit f678876 (phase rule of commit 0d08a45, clock receiver extracted), and the others from the CI run above.
+The link model's rows come from bench `model`, which trains both routes with the logic eight times at every corner: six trainings from reset and two that write `BOOST` again after `ready`, so the phase retrains from the trained code.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Model's eye on the lane's symbols, long route (`model_eye_slow`, f678876) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
-| Model's jitter, bench clock, clock receiver and interpolator (`jitter_ps`, f678876) | printed | 2.253 ps | ss (2.021 ps at tt, 2.121 ps at ff) |
-| Model's timing margin at an estimated 1e-12, both routes (`timing_margin_stretch`, f678876) | ≥ 0.2 UI (stretch) | 0.104 UI | ss, long route (0.125 UI at tt) |
-| Slicers flagged in training, both routes, ±50 mV offsets (`model`) | = 0 | 0 | every corner |
-| Phase flags and time-outs over eight trainings (`phase_training_flags`, f678876) | = 0 | 0 | every corner |
-| Trained instant inside the model's 1e-12 window, worst side (`phase_margin`, f678876) | ≥ 20 ps | 35.1 ps | ss (58.1 ps at tt, 52.2 ps at ff) |
-| Drift of the sampling instant against the data per 100 mV (`model`) | printed | −35.5 ps | tt (−33.2 ps at ss, −26.0 ps at ff) |
+| Model's eye on the lane's symbols, long route (`model_eye_slow`) | ≥ 45 mV at ss | 97.2 mV | ss (80.3 mV at ff) |
+| Model's jitter, bench clock, clock receiver and interpolator (`jitter_ps`) | printed | 2.253 ps | ss (2.020 ps at tt, 2.121 ps at ff) |
+| Model's timing margin at an estimated 1e-12, both routes (`timing_margin_stretch`) | ≥ 0.2 UI (stretch) | 0.104 UI, missed | ss, long route (0.125 UI at tt) |
+| Slicers flagged in training, both routes, ±50 mV offsets (`model_search_failures`) | = 0 | 0 | every corner |
+| Phase flags and time-outs over eight trainings (`phase_training_flags`) | = 0 | 0 | every corner |
+| Trained instant inside the model's 1e-12 window, worst side (`phase_margin`) | ≥ 20 ps | 35.6 ps | ss (54.3 ps at tt, 57.7 ps at ff) |
+| Least margin of a training with the supply at 1.14 V or 1.26 V (`drift_margin_ps`) | printed | 10.9 ps | ss (32.6 ps at tt, 25.5 ps at ff) |
+| Drift of the sampling instant against the data per 100 mV (`phase_drift_ps_per_100mv`) | printed | −36.1 ps | tt (−34.9 ps at ss, −26.8 ps at ff) |
 
 ### 2.5 Logic and flow
 
@@ -103,31 +105,32 @@ The logic's rows come from bench `logic`, and the routed logic's from bench `flo
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Failed logic bench cases (`logic`) | = 0 | 0 of 29 | one run, no corner |
+| Failed logic bench cases (`logic`) | = 0 | 0 of 30 | one run, no corner |
 | Unknown logic outputs after reset (`logic`) | = 0 | 0 | one run, no corner |
 | Flagged time-out of a slicer beyond its DAC (`logic`) | ≥ 1 | 1 | one run, no corner |
-| Setup slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.036 ns | slow Liberty corner (0.951 ns at fast) |
-| Hold slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.060 ns | fast Liberty corner (0.209 ns at slow) |
-| Setup and hold slack of the twelve `data_in` paths (`flow`) | printed | 0.951 ns, 0.763 ns | both corners |
-| Routing violations (`flow`) | = 0 | 0 | 9983 cells |
+| Setup slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.022 ns | slow Liberty corner (0.951 ns at fast) |
+| Hold slack of the routed logic, 5 % derate (`flow`) | ≥ 0 ns | 0.058 ns | fast Liberty corner (0.219 ns at slow) |
+| Setup and hold slack of the twelve `data_in` paths (`flow`) | printed | 0.951 ns, 0.753 ns | fast and slow corner |
+| Routing violations (`flow`) | = 0 | 0 | 10464 cells |
 | Derate read back from the timing run (`flow`) | ≥ 5 % | 5 % | both corners |
 
 ### 2.6 Phase interpolator
 
-The interpolator's rows at tt and ss come from the CI run above, and at ff from bench `clkpi` run alone after the noise deck was mended (`signoff sim signoff/indar.toml clkpi --corner ff` at commit 0a618c3), with the clock receiver extracted (datasheet 5.6).
+The interpolator's rows come from bench `clkpi`, with the clock receiver extracted (datasheet 5.6).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Largest phase step between adjacent codes, 63 to 0 included (`pi_step_max`) | ≤ 48.8 ps (aim 36.6 ps) | 43.9 ps | ss (34.2 ps at tt, 35.6 ps at ff) |
-| Smallest phase step between adjacent codes, 63 to 0 included (`pi_step_min`) | ≥ 1 ps | 14.8 ps | ss (17.0 ps at tt, 15.7 ps at ff) |
+| Largest phase step between adjacent codes, 63 to 0 included (`pi_step_max`) | ≤ 48.8 ps (aim 36.6 ps) | 43.9 ps | ss (34.3 ps at tt, 35.1 ps at ff) |
+| Smallest phase step between adjacent codes, 63 to 0 included (`pi_step_min`) | ≥ 1 ps | 14.8 ps | ss (17.1 ps at tt, 15.6 ps at ff) |
 | Crossings of `clk` beyond one rising and one falling in each period, every code (`pi_extra_crossings`) | = 0 | 0 | every corner |
 | Random jitter added at the `clkrx` input, from `.noise` (`pi_jitter`) | ≤ 0.5 ps rms | 2.03 ps rms, missed | ss (1.80 ps at tt, 1.94 ps at ff) |
+| Supply power (`pi_power`) | ≤ 1.0 mW at tt | 0.85 mW | tt |
 
-The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending` with the bench's cost, 3.0 CPU-minutes at tt (`signoff sim` of commit de15525) against the 2 of the plan.
+The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending`, and the link model's jitter term carries it.
 
-The lanes meet every row they met with a bench-placed clock, now at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.7 %. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (4.98 mV at ss). Open items of the phase addition: the interpolator's jitter is about 2 ps rms against the 0.5 ps line, which the link model's jitter term now carries, and nothing tracks the supply after training, so the tracking rows stand in `signoff/pending` until tracking is built. Three budget lines of the duty loop are missed: the loop-off skew moves by 87.4 ps across the supply range at ss (80 ps line), the settled mean of the mismatch samples spreads with a sigma of 8.60 ps at tt on the present draw (1.5 ps line), and the yield line reads 26.3 ps at tt on the present draw and 23.9 ps at ss. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed, and every row of the demultiplexer deck fails at fast, best-case passives, 1.26 V and −25 °C because of the iteration options that slow and cold needs (`crossed_demux_timing`). The interpolator meets every row at the four crossings, with a worst duty error of −17.8 ps at that last crossing.
+The lanes meet every row at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.6 %, above the 5 % aim on the long route at ss. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (5.26 mV at ss). Nothing tracks the supply after training, so the tracking rows stand in `signoff/pending` until tracking is built. Two budget lines of the duty loop are missed: the loop-off skew moves by 88.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 4.88 ps at tt and 5.14 ps at ss (1.5 ps line), while the yield line is met at both. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed, and every row of the demultiplexer deck fails at fast, best-case passives, 1.26 V and −25 °C because of the iteration options that slow and cold needs (`crossed_demux_timing`). The interpolator meets every row at the four crossings, with a worst duty error of −17.8 ps at that last crossing.
 
-Six planted faults run in CI and were caught in the run of commit 451b6d7: the search fault fails `logic_failures` (12 of 29 cases), the phase fault that keeps the first code of its run fails it too (3 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow`, the swapped pump `clkrx_skew_settled` on the drawn block's settle, and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost: the phase addition (the interpolator bench, two clock settles and the phase run in every model and lane run, the phase step in every training and a logic of 9983 cells in the flow) took 271.8 CPU-minutes in the CI run of commit 451b6d7 beside other jobs and 141.8 CPU-minutes with nothing else on the machine (design review, case H3), against the 150 allowed. The clock decks now run at 0.56 to 0.58 of their former cost, and the phase run over half the codes at 0.46 to 0.55. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
+Six planted faults run in CI and were caught in the run of commit c11a7f0: the search fault fails `logic_failures` (11 of 30 cases), the phase fault that keeps the first code of its run fails it too (7 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump `clkrx_skew_settled` on the drawn block's settle (188.1 to 281.9 ps), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost, 153.9 CPU-minutes in the CI run of commit c11a7f0 against the 150 allowed. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
 
 ## 3. Building and testing
 
@@ -167,7 +170,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 
 | `make test` | CI's command: the Python packages, lint, channels, pytest, the layout, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `signoff sim signoff/indar.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI runs `.ci/run` in the same way. On a clean clone with 8 cores the CI run of commit 5bc6605 took 28 min 51 s of wall time and 144.6 CPU-minutes, within the 150 allowed, and a run of commit 8a3d324 (same circuits) took 30 min 38 s and 154.5 CPU-minutes, above it, so the cost stands as an open item in `signoff/pending`.
+CI runs `.ci/run` in the same way. On a clean clone with 8 cores and nothing else running, the CI run of commit c11a7f0 took 31 min 36 s of wall time and 153.9 CPU-minutes of user time, above the 150 allowed, so the cost stands as an open item in `signoff/pending`.
 
 ## 4. Documents
 

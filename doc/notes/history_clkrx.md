@@ -94,3 +94,65 @@ The signoff configuration of the drawn block gave the table below in the CI run 
 On copies of the layout with the replica's load in wide fingers both faults were caught before the next CI run: with `pump_swapped.patch` and `make layout`, `signoff sim signoff/clkrx.toml clock --corner tt` missed `clkrx_skew_settled` with 257.5 ps, and with `missing_contact.patch` LVS found 44 nets in the layout against 43 in the schematic, with `vpump` unmatched. The ss and ff corners of the pump swap and the rest of the configuration were not run on those copies.
 
 The wide-finger dummy load and the main spines without resistance together moved the figures of `signoff sim signoff/indar.toml clock --corner tt` by 0.05 ps at most in skew, 0.34 ps in path delay and 4 µW in power (clock receiver layout notes, section 4, which also gives the paired CPU times). The first extracted run of the block, at 17.7 ps of settled skew at tt, is described in the clock receiver layout notes, section 2.
+
+## 7. Clock rows before the resized down switches
+
+These tables stood in the datasheet's section 5.2 before the CI run of commit c11a7f0, whose circuit has the down steering switches and their replica at 0.7 um by 0.26 um, the follower mirror at 8 um by 2 um and the splitter NMOS at 2.45 um. The pump currents and loop figures came from the CI run of commit 1eb5f48 (extracted).
+
+| Corner | Settled `vctl` | Up | Down | Mismatch at the settled `vctl` | Worst mismatch, 0.3 V to 0.75 V |
+|---|---|---|---|---|---|
+| tt | 0.528 V | 10.728 µA | 10.721 µA | 0.067 % | 0.121 % |
+| ss | 0.369 V | 9.637 µA | 9.627 µA | 0.099 % | 0.212 % |
+| ff | 0.658 V | 12.068 µA | 12.060 µA | 0.063 % | 0.253 % |
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Settled even/odd skew, worst of 30 cycles | ≤ 20 ps (stretch ≤ 10 ps) | 1.87 ps | 3.99 ps | 2.14 ps |
+| Settled mean skew |  | −0.03 ps | −1.95 ps | −1.08 ps |
+| Loop-off skew | printed | 56.1 ps | −18.9 ps | 83.9 ps |
+| Settling to within 5 ps | ≤ 300 ns | 64.1 ns | 62.8 ns | 65.5 ns |
+| Settle margin, settling to the start of the settled window (`settle_margin`) | ≥ 0 ns | 17.2 ns | 18.7 ns | 15.6 ns |
+| Pump mismatch at the settled `vctl` (`pump_mismatch`) | ≤ 1 % | 0.067 % | 0.099 % | 0.063 % |
+| Loop time constant (`loop_time_constant`) | ≤ 60 ns | 28.9 ns | 41.4 ns | 23.7 ns |
+| Time-constant fit residual | ≤ 0.1 | 0.042 | 0.019 | 0.053 |
+| Control gain k (`loop_gain`) | ≥ 0.6 ps/mV | 1.14 ps/mV | 0.90 ps/mV | 1.13 ps/mV |
+| Ripple on `vctl` |  | 12.4 mV | 16.6 mV | 15.0 mV |
+| Path delay, bench clock to `clk` at the slicers |  | 897 ps | 1096 ps | 758 ps |
+| Power |  | 1.32 mW | 1.17 mW | 1.50 mW |
+| Largest skew in a 1.14 V to 1.26 V ramp over 1 µs | ≤ 25 ps | 2.10 ps | 7.45 ps | 3.81 ps |
+| Loop-off skew at 1.14 V and 1.26 V | change ≤ 80 ps | 23.2, 73.2 ps | −20.4, 67.1 ps | 55.2, 83.5 ps |
+
+After the up steering switches were resized, bench `clock` (extracted) at tt and ss on commit af7488e and the worst figure over the corners in the CI run of commit 5bc6605 gave the next table.
+
+| Figure | tt, af7488e | ss, af7488e | Worst in CI 5bc6605 |
+|---|---|---|---|
+| Settled even/odd skew, worst of 30 cycles | 2.35 ps | 5.10 ps | 5.10 ps at ss |
+| Settling to within 5 ps | 64.1 ns | 59.6 ns | 67.1 ns at ff |
+| Settle margin | 17.2 ns | 21.9 ns | 14.1 ns at ff |
+| Pump mismatch at the settled `vctl` | 0.056 % | 0.085 % | 0.085 % at ss |
+| Worst pump mismatch, 0.3 V to 0.75 V | 0.11 % | 0.31 % |  |
+| Loop time constant | 28.9 ns | 40.7 ns | 40.7 ns at ss |
+| Control gain k | 1.14 ps/mV | 0.91 ps/mV | 0.91 ps/mV at ss |
+| Power | 1.315 mW | 1.167 mW |  |
+| Largest skew in the supply ramp (`ramp`) |  |  | 5.78 ps at ss |
+| Loop-off skew |  |  | 83.9 ps at ff |
+
+The mismatch samples of that circuit, `clock_mismatch` at tt in the CI run of commit 5bc6605 and `make mismatch-ss` at commit af7488e, both extracted, gave the table below. The yield line was met at tt and missed at ss.
+
+| Corner | Mean | Sigma | \|mean\| + 3σ | Worst settled skew |
+|---|---|---|---|---|
+| tt | 2.32 ps | 4.76 ps | 16.60 ps | 12.64 ps, sample 5 |
+| ss | 4.20 ps | 6.58 ps | 23.92 ps | 14.73 ps, sample 1 |
+
+The duty-loop budget on that circuit read as follows.
+
+| Budget line | Budget | Figure | Status |
+|---|---|---|---|
+| Pump mismatch, 0.3 V to 0.75 V, every corner and mismatch sample | 1 % (3.9 ps) | 0.31 % at ss over the range (commit af7488e); up to 1.09 % on two of ten mismatch samples at tt (schematic, clock receiver notes) | missed on two samples |
+| Lane skew against its own clock settle | measured gap | 1.75 ps at most (section 4.3) | measured |
+| Main to replica, random, 1 sigma | 1.5 ps | 4.76 ps at tt and 6.58 ps at ss (settled mean of the ten samples); 2.74 ps at tt held open loop (schematic) | missed |
+| Settled skew over the mismatch samples, \|mean\| + 3σ, at tt and at ss | 20 ps | 16.60 ps at tt, 23.92 ps at ss | missed at ss |
+| Loop-off skew that the control range must cover | ±120 ps | −20.4 to 83.9 ps (CI 1eb5f48) | met |
+| Control gain k | ≥ 0.6 ps/mV | 0.91 ps/mV at ss | met |
+| Loop time constant | ≤ 60 ns | 40.7 ns at ss | met |
+| Change of loop-off skew from 1.14 V to 1.26 V | ≤ 80 ps | 50.1, 87.4 and 28.3 ps at tt, ss and ff (CI 1eb5f48) | missed at ss |

@@ -39,3 +39,37 @@ Scaled by the ratios of these runs, the CI run of commit 1eb5f48 would have take
 ## 3. Single runs of the clock bench
 
 Two runs of `signoff sim signoff/indar.toml clock --corner tt` on commit 9f0c2e3, with and without the main spines' resistance and under a heavier load, took 229.4 s and 213.0 s of CPU, against the 158.5 s and 158.6 s of the paired runs in the clock receiver layout notes (section 4). Single runs on this machine therefore spread by about 10 %, and only paired ratios are given for a change.
+
+## 4. Bench costs of the CI run of commit 5bc6605
+
+The model bench at commit f678876, with the two retrainings, took the CPU times in the table. These runs were not paired with runs of the earlier bench.
+
+| Run, CPU time (user) | tt | ss | ff |
+|---|---|---|---|
+| `signoff sim signoff/indar.toml model --corner C --out build/model_C`, commit f678876 | 412.6 s | 324.5 s | 357.8 s |
+
+Each bench in the CI run of commit 5bc6605, before the phase addition, took the times in the next table, read from the span of its files.
+
+| Bench | Runs | Budget for each run | Each run in CI | Total in CI |
+|---|---|---|---|---|
+| `clock` of `signoff/clkrx.toml` (settle only) | 3 corners | 2 min | 1.65 to 1.95 min | 5.4 min |
+| `clock` of `signoff/clkrx.toml`, fault `pump_swapped` | 3 corners | 2 min | 1.71 to 1.87 min | 5.3 min |
+| `ctle` | 3 corners | 1 min | 0.22 to 0.27 min | 0.8 min |
+| `clock` | 3 corners | 2 min | 2.61 to 3.12 min | 8.7 min |
+| `ramp` | 3 corners | 4 min | 11.00 to 11.85 min | 34.5 min |
+| `clock_mismatch` | 10 samples | 2 min | 1.48 to 1.95 min | 17.2 min |
+| `offset` | 30 samples | 40 s | 16 to 28 s | 10.0 min |
+| `model` | 3 corners | 5 min | 1.99 to 2.25 min | 6.2 min |
+| `model`, fault `ctle_boost_bit` | ss | 5 min | 2.10 min | 2.1 min |
+| `lane` | 3 corners | 12 min | 9.27 to 9.98 min | 28.8 min |
+| `lane_short` | tt | 12 min | 9.26 min | 9.3 min |
+| `logic` | once | 3 min | 0.98 min | 1.0 min |
+| `logic`, fault `search_lowest` | once | 3 min | 1.06 min | 1.1 min |
+| `flow` | once | 10 min | 8.09 min on two threads, 14.3 CPU-minutes | 14.3 min |
+
+The whole of CI took the times below. The run of commit 8a3d324, whose only change to code after 5bc6605 read the kickback pull through one helper, printed the same figures with every bench 5 to 11 % longer. The phase addition's run of commit 451b6d7 took 59 min 6 s and 271.8 CPU-minutes while three model phase sweeps and one interpolator bench shared the machine. `signoff run --release` on both configurations, run once in the CI clone of commit 5bc6605 after CI, ended SIGNOFF PASS.
+
+| Run | Wall time | CPU-minutes, user | CPU-minutes, system |
+|---|---|---|---|
+| commit 5bc6605 | 28 min 51 s | 144.6 | 1.4 |
+| commit 8a3d324 | 30 min 38 s | 154.5 |  |

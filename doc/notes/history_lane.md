@@ -86,3 +86,68 @@ The lanes of commit b0bb57d, before the DAC's gate resistors and the resized pum
 ## 7. Bench clock placed at the model's phase
 
 Before the phase interpolator, the model set the sampling phase, and the bench clock was placed so that the clock at the slicers crossed mid-rail one slicer aperture delay (28.2 ps at tt) before that phase, using the clock path delay of the lane's own clock settle, so the slicers decided at the model's phase. The lanes of the datasheet's section 4.3 ran that way. A host that forwards its clock at one phase cannot do that, and with the bench clock held at the typical corner's phase the long-route lane read an eye of 44.1 mV at ss and 21 errors in 128 bits at ff (design review, case S1), which is why the interpolator and phase training were added.
+
+## 8. Lanes of the CI runs of commits 1eb5f48, 5bc6605 and 451b6d7
+
+The lane's timing figures came from the CI run of commit 1eb5f48 (long route, clock receiver extracted, every other leaf on the schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Clock rise at the slicers, 20 to 80 % | 56.1 ps | 75.6 ps | 42.9 ps |
+| Demultiplexer setup to its capture edge, smallest | 753 ps | 732 ps | 770 ps |
+| Demultiplexer hold after its capture edge, smallest | 723 ps | 702 ps | 738 ps |
+| Drift of `vctl` over the compared symbols | +0.55 mV | −0.01 mV | +1.26 mV |
+
+Both routes on the circuit and code of commit 5bc6605, before the phase interpolator, with the bench clock placed at each corner's model phase, read as in the table. The long route at every corner and the short route at tt came from the CI run of that commit and the short route at ss and ff from `make -j 3 lane-short` in the same clone. The short route's columns at ss and ff are still given in the datasheet's section 4.3.
+
+| Figure | long, tt | long, ss | long, ff | short, tt | short, ss | short, ff |
+|---|---|---|---|---|---|---|
+| Boost (the register's reset setting) | 6 | 6 | 6 | 2 | 2 | 2 |
+| DAC codes, even phase, low, middle and high | −43, 0, 41 | −44, −1, 42 | −42, 0, 39 | −47, −1, 45 | −47, −1, 44 | −46, −1, 44 |
+| DAC codes, odd phase | −43, 0, 41 | −43, −1, 42 | −42, 0, 39 | −47, −1, 45 | −47, −1, 44 | −46, −1, 44 |
+| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 |
+| Checker errors, lock, words in lock of words | 0, 1, 5 of 5 | 0, 1, 5 of 5 | 0, 1, 4 of 4 | 0, 1, 4 of 4 | 0, 1, 5 of 5 | 0, 1, 4 of 4 |
+| Smallest eye, transistors | 86.5 mV | 88.7 mV | 71.2 mV | 99.5 mV | 108.7 mV | 92.0 mV |
+| Model's eye, same symbols and instants | 86.5 mV | 91.2 mV | 72.0 mV | 99.6 mV | 108.4 mV | 90.5 mV |
+| Model against transistors | 0.0 % | 2.8 % | 1.1 % | 0.1 % | 0.2 % | 1.6 % |
+| Largest slicer distance | 2.56 mV | 5.80 mV | 1.99 mV | 2.75 mV | 5.11 mV | 2.28 mV |
+| Sampling skew in the lane | −2.43 ps | −2.49 ps | −3.45 ps | −2.05 ps | −1.58 ps | −3.58 ps |
+| Settled mean skew of the lane's clock settle | −1.16 ps | −3.33 ps | −2.47 ps | −1.16 ps | −3.33 ps | −2.47 ps |
+| Lane skew less that mean | −1.27 ps | 0.84 ps | −0.98 ps | −0.89 ps | 1.75 ps | −1.11 ps |
+| Model's eye at the phase, at −20 ps and +20 ps | 96.2, 75.9, 85.8 mV | 97.2, 81.9, 85.3 mV | 80.3, 78.8, 79.8 mV | 109.9, 110.2, 109.4 mV | 117.5, 116.8, 117.2 mV | 100.7, 101.5, 100.6 mV |
+| Model timing margin at an estimated 1e-12 | 0.181 UI | 0.157 UI | 0.768 UI | 0.585 UI | 0.490 UI | 0.671 UI |
+| Error-rate estimate at the phase, log10 | −299.0 | −228.4 | −759.1 | −1464.2 | −1316.3 | −1365.2 |
+| Noise and jitter sigma, skew window assumed | 0.66 mV, 1.00 ps, ±2.31 ps | 0.75 mV, 1.00 ps, ±5.05 ps | 0.62 mV, 1.00 ps, ±4.07 ps | 0.66 mV, 1.00 ps, ±2.31 ps | 0.75 mV, 1.00 ps, ±5.05 ps | 0.62 mV, 1.00 ps, ±4.07 ps |
+| Energy per bit | 2.13 pJ/bit | 1.82 pJ/bit | 2.57 pJ/bit | 2.12 pJ/bit | 1.82 pJ/bit | 2.57 pJ/bit |
+
+The lanes at the fixed pad phase of the CI run of commit 451b6d7, whose phase rule took the first widest run at 7/8 of the largest coarse height with a centre shift of +2 codes, read as follows.
+
+| Figure | Long, tt | Long, ss | Long, ff | Short, tt |
+|---|---|---|---|---|
+| Trained phase code | 26 | 17 | 20 | 10 |
+| Bit errors, 128 compared | 0 | 0 | 0 | 0 |
+| Checker errors in lock (words in lock) | 0 (5 of 5) | 0 (5 of 5) | 0 (4 of 4) | 0 (5 of 5) |
+| Eye at the slicer inputs, transistors | 70.8 mV | 71.6 mV | 68.6 mV | 93.4 mV |
+| Model eye at the trained phase | 75.5 mV | 73.7 mV | 78.0 mV |  |
+| Model against transistors, same instants | 5.66 % | 5.54 % | 1.49 % | 0.04 % |
+| Measured sampling instant less t(c) | 3.18 ps | 1.07 ps | 4.62 ps | 1.77 ps |
+| Even/odd sampling skew | -1.60 ps | 0.05 ps | -3.52 ps | -2.65 ps |
+| Skew gap to the lane's own settle at the trained code | 0.83 ps | 1.78 ps | 0.45 ps | -0.28 ps |
+| Largest slicer distance | 3.38 mV | 4.98 mV | 3.73 mV | 1.96 mV |
+| Energy per bit | 2.46 pJ/bit | 2.11 pJ/bit | 2.96 pJ/bit | 2.46 pJ/bit |
+| `clkpi` power | 0.831 mW | 0.724 mW | 0.961 mW |  |
+| Settled `vctl` at the trained code | 0.524 V | 0.344 V | 0.650 V |  |
+
+The block powers at typical of the CI run of commit 5bc6605, before the interpolator, are given in the next table. The block bench column held `ctle` and `clkrx` from the CI run of commit 1eb5f48 and the others from development decks.
+
+| Block | Budget | Lane, long route | Lane, short route | Block bench |
+|---|---|---|---|---|
+| `ctle` | 3.0 mW | 2.44 mW | 2.44 mW | 2.43 mW |
+| six `slicer` | 0.6 mW | 0.454 mW | 0.453 mW | 0.58 mW |
+| six `sdac` | 0.7 mW | 0.656 mW | 0.656 mW | 0.63 mW |
+| six `demux` and `clkdiv` | 0.4 mW | 0.225 mW | 0.225 mW | 0.28 mW |
+| `clkrx` with replica, pump and loop | 1.6 mW | 1.316 mW | 1.316 mW | 1.32 mW |
+| `bias` and both `rxterm` | 0.4 mW | 0.288 mW | 0.288 mW |  |
+| Reference current from the bench supply |  | 0.061 mW | 0.061 mW |  |
+| Whole lane | 6.7 mW | 5.44 mW | 5.44 mW |  |
+| Energy per bit | 2.6 pJ/bit | 2.13 pJ/bit | 2.12 pJ/bit |  |

@@ -51,3 +51,49 @@ The fraction and centre shift of that rule were chosen on development runs of th
 | 7/8, +2 (chosen then) | 55.5 ps | 35.9 ps | 63.2 ps |
 
 At 7/8 the run's centre lay within 10 ps of the model's optimum on the long route, while the window's centre lay 33 to 39 ps after it at tt and ss, so a shift of two codes (about 49 ps) was taken. The model bench at each corner with that setting in a development copy of the logic (commit bcffa23 for tt and ss and 88fc1ce for ff, model on the transistor schematics) set no phase flag and read a smallest margin of 54.8, 35.9 and 52.5 ps at tt, ss and ff. The model's window at 1e-12 on the long route was then −34 to +112 ps at tt, −34 to +99 ps at ss and −505 to +104 ps at ff, without the interpolator's jitter.
+
+## 5. Model figures before the CI run of commit c11a7f0
+
+The block figures that the model takes came from several runs, named in the last column: `signoff sim signoff/indar.toml model --corner tt` at commit 4fb0a94 and the lane runs at ss and ff at commit a9559ff for the rows that the DAC's gate resistors changed, `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit f678876 for the interpolator's jitter, and bench `model` in the CI run of commit 1eb5f48 for the others.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Threshold step, in situ, at the clock edge | 2.81 mV | 3.04 mV | 2.71 mV | 4fb0a94, a9559ff |
+| Threshold step, in situ, one aperture delay after the edge | 2.55 mV | 2.81 mV | 2.44 mV | 4fb0a94, a9559ff |
+| Kickback pull k | 9.33 % | 7.58 % | 10.10 % | 4fb0a94, a9559ff |
+| DAC's own output step | 2.57 mV | 2.74 mV | 2.46 mV | CI 1eb5f48 |
+| Clock rise at the slicers, 20 to 80 %, loop off | 56.4 ps | 76.1 ps | 45.1 ps | CI 1eb5f48 |
+| Slicer aperture delay after the clock's mid-rail crossing | 28.2 ps | 38.3 ps | 23.1 ps | CI 1eb5f48 |
+| Slicer integration time | 75 ps | 104 ps | 57 ps | CI 1eb5f48 |
+| Noise at the slicer inputs, CTLE path, long route | 0.40 mV rms | 0.43 mV rms | 0.38 mV rms | CI 1eb5f48 |
+| Noise of the slicer's input stage | 0.52 mV rms | 0.62 mV rms | 0.49 mV rms | 4fb0a94, a9559ff |
+| Noise sigma in total, long route | 0.66 mV rms | 0.75 mV rms | 0.62 mV rms | 4fb0a94, a9559ff |
+| Jitter sigma of bench clock and clock receiver | 1.0004 ps | 1.0031 ps | 1.0002 ps | CI 1eb5f48 |
+| Interpolator's random jitter (`clkpi_jitter_ps`) | 1.756 ps | 2.017 ps | 1.870 ps | f678876 |
+| Jitter sigma in total (`jitter_ps`) | 2.021 ps | 2.253 ps | 2.121 ps | f678876 |
+| Clock path delay, loop off | 848 ps | 1111 ps | 682 ps | CI 1eb5f48 |
+| Largest departure of the large-signal curve from a level mean | 0.60 % | 0.70 % | 0.53 % | CI 1eb5f48 |
+
+The model's figures of the present circuit came from `signoff sim signoff/indar.toml model --corner C --out build/model_C` at commit f678876 (phase rule of commit 0d08a45), with the long route's window at ss and ff from commit 985cc13.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Smallest eye at the model's optimum, long route (`eye_height_mv`) | ≥ 45 mV at ss | 96.2 mV | 97.2 mV | 80.3 mV |
+| Long route's window at 1e-12, from the optimum |  | −28.5 to +109.2 ps | −26.6 to +94.5 ps | −497.7 to +99.3 ps |
+| Timing margin at an estimated 1e-12 (`timing_margin_ui`) | ≥ 0.2 UI (stretch) | 0.125 UI | 0.104 UI | 0.620 UI |
+| Phase flags and time-outs, eight trainings (`phase_flags`) | = 0 | 0 | 0 | 0 |
+| Trained instant inside the window, worst side (`phase_margin_ps`) | ≥ 20 ps | 58.1 ps | 35.1 ps | 52.2 ps |
+
+The figures of each route came from bench `model` in the CI run of commit 1eb5f48, with the jitter of the bench clock and the clock receiver alone (1.00 ps) and the noise sigma before the DAC's gate resistors.
+
+| Figure | Limit | long, tt | long, ss | long, ff | short, tt | short, ss | short, ff |
+|---|---|---|---|---|---|---|---|
+| Sampling phase |  | 2905.3 ps | 2929.7 ps | 3369.1 ps | 903.3 ps | 1001.0 ps | 805.7 ps |
+| Smallest eye at the phase | ≥ 45 mV at ss, long | 96.2 mV | 97.2 mV | 80.3 mV | 109.9 mV | 117.5 mV | 100.7 mV |
+| Eye at −20 ps and +20 ps |  | 75.9, 85.8 mV | 81.9, 85.3 mV | 78.8, 79.8 mV | 110.2, 109.4 mV | 116.8, 117.2 mV | 101.5, 100.6 mV |
+| Early and late margin to 45 mV |  | 36.1, 146.8 ps | 38.2, 170.2 ps | 505.0, 102.1 ps | 306.8, 203.5 ps | 341.5, 112.5 ps | 274.5, 297.2 ps |
+| Early and late margin to zero |  | 56.7, 602.9 ps | 58.1, 578.2 ps | 528.7, 136.6 ps | 511.5, 217.9 ps | 602.6, 125.3 ps | 417.0, 310.9 ps |
+| Noise and jitter sigma assumed |  | 0.62 mV, 1.00 ps | 0.72 mV, 1.00 ps | 0.58 mV, 1.00 ps | 0.62 mV, 1.00 ps | 0.72 mV, 1.00 ps | 0.58 mV, 1.00 ps |
+| Error-rate estimate at the phase, log10 |  | −107.5 | −88.9 | −765.6 | −1538 | −1391 | −1438 |
+| Timing margin at an estimated 1e-12 | ≥ 0.2 UI (stretch) | 0.137 UI | 0.120 UI | 0.631 UI | 0.541 UI | 0.452 UI | 0.631 UI |
+| Slicers flagged in four trainings (both routes, ±50 mV offsets) | = 0 | 0 | 0 | 0 |  |  |  |
