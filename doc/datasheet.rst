@@ -433,7 +433,7 @@ The placement follows the matching on which the loop relies:
 
 Some devices were folded to draw them, main and replica alike, and ``circuits/clkrx.sp`` carries the same fingers: the splitters' ``xsap`` (4 fingers), ``xsbp`` (3) and ``xsbn`` (2), the mux devices ``xmon`` and ``xmop`` (4), the follower pair (2) and the replica's up switch ``xrsu`` (2, beside the ``ru`` column). The 120 µm resistor of the balance amplifier is two 60 µm segments.
 
-The replica's spines are drawn wire (100 µm of Metal3 a phase, 0.9 µm wide, folded), about 10 Ω as drawn, but extraction gives them their capacitance only. The clock decks and ``circuits/lane.sp`` therefore give the spines of the main outputs their 16 fF estimate and no resistance, so both spines are simulated alike, as wire capacitance. With the replica's load and spine the extracted ``clk_r`` and ``clkb_r`` carry 26.4 fF and 24.4 fF of wire, while the main phases are simulated with about 20 fF (4.3 fF of drawn riser and the 16 fF estimate). The replica's dummy load has the gate area of the lane's clock pins on each phase (three slicer pins and the divider's), drawn as one NMOS of 37.6 µm in 8 fingers and one PMOS of 10.5 µm in 3 fingers, because signoff simulates the extracted block finger by finger. The extracted block has 217 MOS fingers. The effect of the spines' resistance and of the earlier dummy load is given in the clock receiver layout notes, section 4.
+The replica's spines are drawn wire (100 µm of Metal3 a phase, 0.9 µm wide, folded), about 10 Ω as drawn, but extraction gives them their capacitance only. The clock decks and ``circuits/lane.sp`` therefore give the spines of the main outputs their 16 fF estimate and no resistance, so both spines are simulated alike, as wire capacitance. With the replica's load and spine the extracted ``clk_r`` and ``clkb_r`` carry 26.4 fF and 24.4 fF of wire, while the main phases are simulated with about 20 fF (4.3 fF of drawn riser and the 16 fF estimate). The replica's dummy load has the gate area of the lane's clock pins on each phase (three slicer pins and the divider's), drawn as one NMOS of 37.6 µm in 8 fingers and one PMOS of 10.5 µm in 3 fingers, because signoff simulates the extracted block finger by finger. The block that signoff extracted in the CI run of commit c11a7f0 has 219 MOS fingers. The effect of the spines' resistance and of the earlier dummy load is given in the clock receiver layout notes, section 4.
 
 ``doc/clkrx_layout.png`` shows the block with the front at the upper left, the two output blocks and the folded replica spines at the upper right, the bus channel across the middle and the pump below it. It was written by ``make layout-plot``, which runs ``layout/plot.py`` in KLayout after ``make layout``, on the layout of commit af7488e.
 
