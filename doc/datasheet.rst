@@ -247,7 +247,7 @@ Settled ``vctl`` at the trained code                          0.515 V   0.332 V 
 
 Every training ended ``ready`` with no flag set. The measured sampling instant lies within 4.3 ps of the model's t(c) on both routes, inside the 10 ps of ``lane_instant_error``. On the long route the trained instant lies 29 to 43 ps after the model's optimum.
 
-On the model, bench ``model`` of the same CI run trained eight times at each corner with no phase flag, and every trained instant lay at least 54.3 ps (tt), 35.6 ps (ss) and 57.7 ps (ff) inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
+On the model, bench ``model`` of the same CI run trained eight times at each corner with no phase flag and kept every trained instant at least 35.6 ps inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
 
 5. Block results
 ================
@@ -273,7 +273,7 @@ Power                                                2.43 mW  1.98 mW  3.16 mW
 5.2 Clock receiver
 ------------------
 
-The clock receiver is measured on the netlist extracted from its drawn block (section 5.5), with its real load (three slicers and the divider on each phase, with the lane's wire estimates for the spines of the main outputs). In the clock benches the three slicers of a phase share their inputs and decision, so they are one instance with every device multiplied by three. The receiver's charge pump steers two 10 µA sources either to ``vctl`` or to ``vdump``, which a follower holds at ``vctl``. A replica pump branch, with every switch in it closed, is held at ``vctl`` by an amplifier that drives the gate of both the replica and the main up source, so up equals down at whatever ``vctl`` the loop settles to. The down sources mirror the 10 µA reference diode, and an output mux sends the pumped current to ``vdump`` while ``en`` is low. The up steering switches and the replica's up switch are 2 µm by 0.26 µm, because the mismatch of smaller up switches stepped their source node between the two steering states once a cycle (clock receiver notes, section "Up steering switches stepping the source node").
+The clock receiver is measured on the netlist extracted from its drawn block (section 5.5), with its real load (three slicers and the divider on each phase, with the lane's wire estimates for the spines of the main outputs). In the clock benches the three slicers of a phase share their inputs and decision, so they are one instance with every device multiplied by three. The receiver's charge pump steers two 10 µA sources either to ``vctl`` or to ``vdump``, which a follower holds at ``vctl``. A replica pump branch, with every switch in it closed, is held at ``vctl`` by an amplifier that drives the gate of both the replica and the main up source, so up equals down at whatever ``vctl`` the loop settles to. The down sources mirror the 10 µA reference diode, and an output mux sends the pumped current to ``vdump`` while ``en`` is low. The up steering switches and the replica's up switch are 2 µm by 0.26 µm, because the mismatch of smaller up switches stepped their source node between the two steering states once a cycle (clock receiver notes, section "Up steering switches stepping the source node"). The down steering switches and the replica's down switch are 0.7 µm by 0.26 µm and the mirror of the ``vdump`` follower 8 µm by 2 µm, which narrowed the spread of the settled skew over the mismatch samples (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output").
 
 The splitters and drivers of the main and replica outputs are sized alike, device for device, so that the clock at the slicer pins rises within the 80 ps of the architecture's level table at every corner. The drivers are 6 µm NMOS and 12 µm PMOS, and the splitter inverter PMOS is 11 µm (clock receiver notes, section "Clock edge at the slicers and random main to replica skew"). The lane's clock rise at the slicers is given in section 4.1.
 
@@ -310,7 +310,7 @@ Loop-off skew at 1.14 V and 1.26 V                                              
 
 The settled skew of the drawn block's own configuration is given in section 5.5. A comparison of the drawn block with its schematic, on an earlier circuit, is kept in the clock receiver history notes.
 
-The architecture's yield line asks that the settled mean skew of the mismatch samples (``skew_final_ps``) meet \|mean\| + 3σ ≤ 20 ps at tt and at ss. Row ``skew_mismatch_yield`` judges mean − 3σ and mean + 3σ against −20 ps and 20 ps over the ten fixed-seed samples of bench ``clock_mismatch`` (160 ns settle), and the stretch row ``skew_mismatch_sigma`` prints the sigma against the 1.5 ps line for random main-to-replica skew. signoff's sigma takes the sample count less one. The ss run is made outside CI with ``make mismatch-ss``, which calls ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 2 --out build/mismatch_ss`` and prints ``build/mismatch_ss/spec/table.md``. The table gives ``clock_mismatch`` at tt in the CI run of commit c11a7f0, and the same bench at ss from ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 3 --out build/mm_ss_2`` at commit 12a1ada (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output"), both extracted. The block's netlist and layout have changed only in their comments since commit 12a1ada, and the CI run at tt reads that commit's ten samples at tt to the last digit, so both rows hold the same draw of the present circuit.
+The architecture's yield line asks that the settled mean skew of the mismatch samples (``skew_final_ps``) meet \|mean\| + 3σ ≤ 20 ps at tt and at ss. Row ``skew_mismatch_yield`` judges mean − 3σ and mean + 3σ against −20 ps and 20 ps over the ten fixed-seed samples of bench ``clock_mismatch`` (160 ns settle), and the stretch row ``skew_mismatch_sigma`` prints the sigma against the 1.5 ps line for random main-to-replica skew. signoff's sigma takes the sample count less one. The ss run is made outside CI with ``make mismatch-ss``, which calls ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 2 --out build/mismatch_ss`` and prints ``build/mismatch_ss/spec/table.md``. The table gives ``clock_mismatch`` at tt in the CI run of commit c11a7f0, and the same bench at ss from ``signoff sim signoff/indar.toml clock_mismatch --corner ss --samples 10 -j 3 --out build/mm_ss_2`` at commit 12a1ada (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output"), both extracted. The block's netlist and layout have changed only in their comments since commit 12a1ada, and the CI run at tt reads the same figures as that commit's ten samples at tt, so both rows hold the same draw of the present circuit.
 
 ======  ========  =======  =============  ===================  ====================
 Corner  Mean      Sigma    \|mean\| + 3σ  Worst settled skew   Least settle margin
