@@ -40,7 +40,7 @@ Scaled by the ratios of these runs, the CI run of commit 1eb5f48 would have take
 
 Two runs of `signoff sim signoff/indar.toml clock --corner tt` on commit 9f0c2e3, with and without the main spines' resistance and under a heavier load, took 229.4 s and 213.0 s of CPU, against the 158.5 s and 158.6 s of the paired runs in the clock receiver layout notes (section 4). Single runs on this machine therefore spread by about 10 %, and only paired ratios are given for a change.
 
-## 4. Bench costs of the CI run of commit 5bc6605
+## 4. Bench costs before the CI run of commit c11a7f0
 
 The model bench at commit f678876, with the two retrainings, took the CPU times in the table. These runs were not paired with runs of the earlier bench.
 
