@@ -836,9 +836,10 @@ The table gives the whole of CI, ``time bash .ci/run`` on a clean clone with an 
 Run             Wall time    CPU-minutes, user  CPU-minutes, system
 ==============  ===========  =================  ===================
 commit c11a7f0  31 min 36 s  153.9              1.7
+commit 4825b55  33 min 17 s  155.1              1.7
 ==============  ===========  =================  ===================
 
-The run is 3.9 CPU-minutes (2.6 %) above the 150 allowed, so the cost stands open in ``signoff/pending`` (``ci_cost``). The phase addition's quiet run of commit 451b6d7 took 141.8 CPU-minutes (design review, case H3). ``make crossed`` (42.2 CPU-minutes), ``make mismatch-ss`` and ``make lane-short`` run outside CI.
+The run of commit 4825b55, the phase addition before this work, was made on the same machine right after, with the present lock file copied in so that its run went through. It had taken 141.8 CPU-minutes on an earlier quiet machine (design review, case H3), so the machine read about 1.09 times slower on this day, and the present CI costs 0.99 of the earlier one. The run of commit c11a7f0 is 3.9 CPU-minutes (2.6 %) above the 150 allowed, so the cost stands open in ``signoff/pending`` (``ci_cost``). ``make crossed`` (42.2 CPU-minutes), ``make mismatch-ss`` and ``make lane-short`` run outside CI.
 
 The attempts to cut the cost, the earlier CI runs and the paired runs that measured each change are recorded in the simulation cost notes and the simulation cost history notes.
 
