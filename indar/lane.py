@@ -397,7 +397,7 @@ def rtl_training(ws, route, plans, dac, offset, seed, name, sigma, instants, lev
     waveforms = {boost: plan_waveform(plans[boost]) for boost in boosts}
     link = training.Link(**fields, slicer_offset=offsets, noise=sigma, seed=seed, waveform=waveforms,
                          instants=numpy.asarray(instants), pad=pad)
-    result = training.train(link, route, ws.folder / "logic" / name, **({} if rewrite is None else {"rewrite": rewrite}))
+    result = training.train(link, route, ws.folder / "logic" / name, rewrite=rewrite)
     boost = result["boost"]
     if boost not in waveforms:
         raise RuntimeError(f"the logic drove boost {boost} on the {route} route, where the link holds no waveform")

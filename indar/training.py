@@ -746,9 +746,10 @@ def plot_phase(result, link, boost, fraction, shift, path, title, round_up=False
     axis.plot(codes, heights, "-", color="grey", lw=1, label="model, noise-free")
     measured = numpy.array(trace)
     axis.plot(measured[:COARSE, 0], measured[:COARSE, 1], "o", ms=4, label="RTL, coarse codes")
-    axis.plot(measured[COARSE:COARSE + 2, 0], measured[COARSE:COARSE + 2, 1], "^", ms=4, label="RTL, beside the largest")
-    axis.plot(measured[COARSE + 2:, 0], measured[COARSE + 2:, 1], "s", ms=4, label="RTL, edge codes")
-    largest = measured[:COARSE + 2, 1].max()
+    beside = COARSE + 2 * len(run_tops([int(height) for height in measured[:COARSE, 1]], fraction))
+    axis.plot(measured[COARSE:beside, 0], measured[COARSE:beside, 1], "^", ms=4, label="RTL, beside the run tops")
+    axis.plot(measured[beside:, 0], measured[beside:, 1], "s", ms=4, label="RTL, edge codes")
+    largest = measured[:beside, 1].max()
     axis.axhline(FRACTIONS[fraction] * largest / 8, color="k", lw=0.6, ls=":",
                  label=f"{FRACTIONS[fraction]}/8 of the reference")
     width = result["phase_width"]
