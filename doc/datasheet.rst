@@ -828,7 +828,7 @@ Bench                                                        Runs        Budget 
 ``flow``                                                     once        10 min               12.93 min on two threads, 22.8 CPU-minutes  22.8 min
 ===========================================================  ==========  ===================  ==========================================  ===========
 
-The spans add up to 156 minutes, more than the run's user time, because they include the waits for a core. The lanes, the flow, the model and the supply ramp take 104 of them. Against the plan's budget ``model`` and ``ramp`` run over at every corner and ``flow`` by more than twice, while every other bench lies within it. The model and lane benches run the interpolator's phase over codes 0 to 31 only (section 4.2), which took 0.55, 0.51 and 0.46 of the 64-code run's CPU time at tt, ss and ff side by side, because the operating point and the lead do not shrink. The interpolator's jitter term adds one ``.noise`` run of about 7 CPU-seconds to every model and lane run (simulation cost notes, section "Model bench profile and the phase run over half the codes").
+The spans add up to 156 minutes, more than the run's user time, because they include the waits for a core. The lanes, the flow, the model and the supply ramp take 104 of them. Against the plan's budget ``model`` and ``ramp`` run over at every corner and ``flow`` by more than twice, while every other bench lies within it. The model and lane benches run the interpolator's phase over codes 0 to 31 only (section 4.2), which took 0.55, 0.51 and 0.46 of the 64-code run's CPU time at tt, ss and ff side by side, because the operating point and the settling periods before the first step do not shrink. The interpolator's jitter term adds one ``.noise`` run of about 7 CPU-seconds to every model and lane run (simulation cost notes, section "Model bench profile and the phase run over half the codes").
 
 The table gives the whole of CI, ``time bash .ci/run`` on a clean clone with an empty home directory and 8 cores with nothing else running, against the 150 CPU-minutes allowed.
 

@@ -377,7 +377,7 @@ The model bench at tt before this change (`signoff sim signoff/indar.toml model 
 | six trainings and the figures | 58.0 s | 15 % |
 | start and merged netlist | 1.8 s | 0.5 % |
 
-The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at each corner on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/C` and `build/dev/pair32/C`). The table gives their CPU time. The 32-code run costs more than half, because the operating point and the lead do not shrink.
+The phase run is the largest part. It now runs codes 0 to 31 only, and each code c + 32 takes φ(c) + T/2, because it inverts both quadrature signs and so gives the same edge half a period later. Codes 0 to 31 are read from the same segments of the same deck as before, so their phases are equal to the last digit (checked at tt against the 64-code run above). The two runs were timed side by side at each corner on the extracted receiver, with the lane's clock load, from a development script that calls the bench functions (folders `build/dev/pair64/C` and `build/dev/pair32/C`). The table gives their CPU time. The 32-code run costs more than half, because the operating point and the settling periods before the first step do not shrink.
 
 | Corner | 64 codes | 32 codes | Ratio |
 |---|---|---|---|
