@@ -25,8 +25,12 @@ python-packages:
 channels: python-packages
 
 # clock receiver layout, build/gds/clkrx.gds
+# The kit's PCell loader writes and removes fixed file names in the temporary folder, so
+# two layouts drawn at once (the fault builds run in parallel) get a folder each.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clkrx.py
+	@scratch=$$(mktemp -d) && status=0 && \
+		TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clkrx.py || status=$$?; \
+		rm -rf $$scratch; exit $$status
 
 # picture of the drawn block for the datasheet
 layout-plot: layout
