@@ -18,13 +18,13 @@ Every table names the run that made it. Most tables come from the clean-clone CI
 
 The analog slice is the subcircuit ``lane`` in ``circuits/lane.sp``. The table lists its pins, and the logic's ports are given in section 6.1.
 
-========================  =========  =============================================================================================
+========================  =========  ====================================================================================================================================================
 Pin                       Direction  Function
-========================  =========  =============================================================================================
+========================  =========  ====================================================================================================================================================
 ``pad_p``, ``pad_n``      in         data pads, 200 fF each, 100 Ω differential termination to a 0.80 V centre tap
 ``ckpad_p``, ``ckpad_n``  in         640 MHz clock pads, same termination, into ``clkpi``
 ``iref``                  in         50 µA reference current from the chip's bias generator
-``en``                    in         clock loop enable (from the logic); ``vctl`` is held at its reset level while low
+``en``                    in         clock loop enable (from the logic); ``vctl`` is held at its reset level while low; while high the bench clock must run without a break (section 5.2)
 ``short``                 in         CTLE calibration short (from the logic)
 ``boost0`` to ``boost2``  in         CTLE boost setting (from the logic)
 ``phase0`` to ``phase5``  in         interpolator phase code in reflected Gray code, pin ``phaseK`` bit K (from the logic)
@@ -33,7 +33,7 @@ Pin                       Direction  Function
 ``clk320``                out        logic clock, 320 MHz
 ``vctl``                  in/out     loop control voltage, for observation only
 ``vdd``, ``vss``          supply     1.2 V ±5 %
-========================  =========  =============================================================================================
+========================  =========  ====================================================================================================================================================
 
 2. Operating conditions
 =======================
@@ -245,7 +245,7 @@ Measured sampling instant less t(c) (``lane_instant_error``)  3.08 ps   0.82 ps 
 Settled ``vctl`` at the trained code                          0.515 V   0.332 V   0.641 V   0.514 V
 ============================================================  ========  ========  ========  =========
 
-Every training ended ``ready`` with no flag set. The measured sampling instant lies within 4.3 ps of the model's t(c) on both routes, inside the 10 ps of ``lane_instant_error``. On the long route the trained instant lies 29 to 43 ps after the model's optimum.
+Every training ended ``ready`` with no flag set. The measured sampling instant lies within 4.3 ps of the model's t(c) on both routes, inside the 10 ps of ``lane_instant_error``. The long route is error-free on codes trained at the corner where the lane runs, but codes trained at −25 °C and held made 5 bit errors in 128 at 125 °C on the fast corner at 1.26 V (transistor lane, schematic, design review case H2), so until tracking is built the slice must be trained again after the die temperature moves, by a ``BOOST`` write, which retrains the phase and the thresholds (section 6.3). On the long route the trained instant lies 29 to 43 ps after the model's optimum.
 
 On the model, bench ``model`` of the same CI run trained eight times at each corner with no phase flag and kept every trained instant at least 35.6 ps inside the window at 1e-12 (section 4.2). ``make phase-rule-sweep`` runs the phase rule's Python functions, which the logic bench holds equal to the RTL, on each corner's case file over 256 pad phases, 32 starting codes and slicer offsets of 0, +50 mV and −50 mV. On case files of the present circuits without the interpolator's jitter in the window (written at commit f5310a9, rule of commit 0d08a45) no training of 8,192 for each route and offset ended less than 20 ps inside the window, and the worst margin on the long route was 44.3 ps at tt, 33.1 ps at ss and 46.4 ps at ff (sampling phase notes, section 13.4). The interpolator's jitter takes about 6 to 7 ps off the window's early edge and 3 ps off its late edge.
 
@@ -273,7 +273,7 @@ Power                                                2.43 mW  1.98 mW  3.16 mW
 5.2 Clock receiver
 ------------------
 
-The clock receiver is measured on the netlist extracted from its drawn block (section 5.5), with its real load (three slicers and the divider on each phase, with the lane's wire estimates for the spines of the main outputs). In the clock benches the three slicers of a phase share their inputs and decision, so they are one instance with every device multiplied by three. The receiver's charge pump steers two 10 µA sources either to ``vctl`` or to ``vdump``, which a follower holds at ``vctl``. A replica pump branch, with every switch in it closed, is held at ``vctl`` by an amplifier that drives the gate of both the replica and the main up source, so up equals down at whatever ``vctl`` the loop settles to. The down sources mirror the 10 µA reference diode, and an output mux sends the pumped current to ``vdump`` while ``en`` is low. The up steering switches and the replica's up switch are 2 µm by 0.26 µm, because the mismatch of smaller up switches stepped their source node between the two steering states once a cycle (clock receiver notes, section "Up steering switches stepping the source node"). The down steering switches and the replica's down switch are 0.7 µm by 0.26 µm and the mirror of the ``vdump`` follower 8 µm by 2 µm, which narrowed the spread of the settled skew over the mismatch samples (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output").
+The clock receiver is measured on the netlist extracted from its drawn block (section 5.5), with its real load (three slicers and the divider on each phase, with the lane's wire estimates for the spines of the main outputs). Benches ``clock``, ``ramp`` and ``clock_mismatch`` drive it straight from the clock pads' termination, without the interpolator, and the figures of this section are of that drive. In the slice ``clkpi`` always drives it, and behind the interpolator the loop-off skew and the settling time differ from these figures. In the clock benches the three slicers of a phase share their inputs and decision, so they are one instance with every device multiplied by three. The receiver's charge pump steers two 10 µA sources either to ``vctl`` or to ``vdump``, which a follower holds at ``vctl``. A replica pump branch, with every switch in it closed, is held at ``vctl`` by an amplifier that drives the gate of both the replica and the main up source, so up equals down at whatever ``vctl`` the loop settles to. The down sources mirror the 10 µA reference diode, and an output mux sends the pumped current to ``vdump`` while ``en`` is low. The up steering switches and the replica's up switch are 2 µm by 0.26 µm, because the mismatch of smaller up switches stepped their source node between the two steering states once a cycle (clock receiver notes, section "Up steering switches stepping the source node"). The down steering switches and the replica's down switch are 0.7 µm by 0.26 µm and the mirror of the ``vdump`` follower 8 µm by 2 µm, which narrowed the spread of the settled skew over the mismatch samples (clock receiver notes, section "Yield line lost on the draw after the interpolator's bias output").
 
 The splitters and drivers of the main and replica outputs are sized alike, device for device, so that the clock at the slicer pins rises within the 80 ps of the architecture's level table at every corner. The drivers are 6 µm NMOS and 12 µm PMOS, and the splitter inverter PMOS is 11 µm (clock receiver notes, section "Clock edge at the slicers and random main to replica skew"). The lane's clock rise at the slicers is given in section 4.1.
 
@@ -307,6 +307,8 @@ Power                                                                           
 Largest skew in a 1.14 V to 1.26 V ramp over 1 µs                               ≤ 25 ps                    5.69 ps        8.79 ps         5.00 ps
 Loop-off skew at 1.14 V and 1.26 V                                              change ≤ 80 ps             16.6, 68.0 ps  −28.6, 59.7 ps  49.8, 78.6 ps
 ==============================================================================  =========================  =============  ==============  =============
+
+The bench clock must run without a break while ``en`` is high. If it stops, the pump steers one way and ``vctl`` runs to a rail, and when the clock returns the loop does not recover by itself, nor after ``en`` is taken low for one ``clk320`` cycle, the shortest low that a reset of the logic gives. Near ``vdd`` the starved stage's ``vctl`` device has no overdrive and the balance amplifier cannot follow ``vctl``, and one cycle low discharges ``vctl`` but not the amplifier's zero capacitor ``xcz``, which pulls ``vctl`` back through its 62 kΩ resistor. A stopped clock lies outside the requirements, and no bench of the project runs one.
 
 The settled skew of the drawn block's own configuration is given in section 5.5. A comparison of the drawn block with its schematic, on an earlier circuit, is kept in the clock receiver history notes.
 
@@ -848,7 +850,7 @@ The attempts to cut the cost, the earlier CI runs and the paired runs that measu
 
 Only the clock receiver is drawn. Its extracted netlist carries wiring capacitance and no wire resistance, so both clock spines are simulated as capacitance alone (section 5.5), its DRC runs without the density and antenna rules, and the other leaves are schematics with estimated wire loads between them. The logic is routed by the stock OpenROAD flow (section 6.6), whose bench cost 22.8 CPU-minutes in the CI run of commit c11a7f0, against the 10 of the plan, and the whole CI run took 153.9 CPU-minutes against the 150 allowed (section 9).
 
-After training nothing tracks the supply or the temperature. The sampling instant moves against the data by −26.8 to −36.1 ps per 100 mV of supply, so at ss a training keeps as little as 10.9 ps of its margin at 1.26 V (section 4.2). The tracking rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built (design review, case H2). The phase rule was checked on noise-free eye heights and with one code of height error on every code. With two codes of error the late plateau of the long route can reach 7/8 of the top, and every rule tried missed at tt and ss (sampling phase notes, section 13.2).
+After training nothing tracks the supply or the temperature. The long route is error-free on codes trained at the operating temperature, but codes trained at −25 °C and held made 5 bit errors in 128 at 125 °C on the fast corner (transistor lane, schematic, design review case H2), so until tracking is built the slice must be trained again, by a ``BOOST`` write that retrains the phase and the thresholds (section 6.3), after the die temperature moves. The sampling instant also moves against the data by −26.8 to −36.1 ps per 100 mV of supply, and at ss a training keeps as little as 10.9 ps of its margin at 1.26 V on the link model (section 4.2). The tracking rows ``track_flags``, ``track_slicer_margin`` and ``track_window_margin`` stand in ``signoff/pending`` until tracking is built. The phase rule was checked on noise-free eye heights and with one code of height error on every code. With two codes of error the late plateau of the long route can reach 7/8 of the top, and every rule tried missed at tt and ss (sampling phase notes, section 13.2).
 
 Several budget lines and crossed-corner figures stand as misses with their best figures, each after three or more recorded attempts:
 

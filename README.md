@@ -54,9 +54,11 @@ The lane's rows come from benches `lane` and `lane_short`.
 | Largest slicer distance from its transistor eye centre (`lane`, `lane_short`) | printed, 3 mV budget | 5.26 mV | ss, long route (4.08 mV at tt, 3.13 mV at ff, 2.37 mV short) |
 | Energy per bit (`lane`, `lane_short`) | ≤ 8 pJ/bit at tt | 2.46 pJ/bit | tt, both routes (2.96 at ff) |
 
+The long route is error-free on codes that the logic trains at the corner where the lane runs. Codes trained at −25 °C and held do not stay so: on the fast corner at 1.26 V the transistor lane made 5 bit errors in 128 at 125 °C on codes trained at −25 °C (schematic, design review case H2). Until tracking is built, the slice must be trained again after the die temperature moves, and a `BOOST` write retrains the phase and the thresholds (datasheet 6.3).
+
 ### 2.2 Clock receiver
 
-The clock receiver's rows come from benches `clock`, `ramp` and `clock_mismatch` on the extracted block, and from the block's own configuration.
+The clock receiver's rows come from benches `clock`, `ramp` and `clock_mismatch` on the extracted block, and from the block's own configuration. Those benches drive `clkrx` straight from the clock pads' termination, without the interpolator. Behind the interpolator, as in the slice, the loop-off skew and the settling time differ from the figures below.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -128,7 +130,7 @@ The interpolator's rows come from bench `clkpi`, with the clock receiver extract
 
 The jitter misses the architecture's budget line at every corner after three recorded attempts, because meeting it needs about four times less noise power at the same slope than the interpolator's 1.0 mW budget leaves. It stands in `signoff/pending`, and the link model's jitter term carries it.
 
-The lanes meet every row at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.6 %, above the 5 % aim on the long route at ss. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (5.26 mV at ss). Nothing tracks the supply after training, so the tracking rows stand in `signoff/pending` until tracking is built. Two budget lines of the duty loop are missed: the loop-off skew moves by 88.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 4.88 ps at tt and 5.14 ps at ss (1.5 ps line), while the yield line is met at both. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed, and every row of the demultiplexer deck fails at fast, best-case passives, 1.26 V and −25 °C because of the iteration options that slow and cold needs (`crossed_demux_timing`). The interpolator meets every row at the four crossings, with a worst duty error of −17.8 ps at that last crossing.
+The lanes meet every row at one fixed pad phase and on the codes that the logic trains. The model's eye agrees with the transistors' within 5.6 %, above the 5 % aim on the long route at ss. The stretch row of the timing margin is not met, because the long route's eye closes fast on its early side. The largest slicer distance exceeds the 3 mV that the eye budget gives to threshold placement at every corner of the long route (5.26 mV at ss). Nothing tracks the supply or the temperature after training (section 2.1), and the tracking rows stand in `signoff/pending` until tracking is built. Two budget lines of the duty loop are missed: the loop-off skew moves by 88.4 ps across the supply range at ss (80 ps line), and the settled mean of the mismatch samples spreads with a sigma of 4.88 ps at tt and 5.14 ps at ss (1.5 ps line), while the yield line is met at both. At the crossed corners (`make crossed`, outside CI, schematic) the CTLE's output common mode at fast, hot and 1.14 V (0.743 V against 0.75 V) and the slicer's delay and hysteresis at slow, cold and 1.14 V (494 ps and 5.3 mV against 400 ps and 3 mV) are missed, and every row of the demultiplexer deck fails at fast, best-case passives, 1.26 V and −25 °C because of the iteration options that slow and cold needs (`crossed_demux_timing`). The interpolator meets every row at the four crossings, with a worst duty error of −17.8 ps at that last crossing.
 
 Six planted faults run in CI and were caught in the run of commit c11a7f0: the search fault fails `logic_failures` (11 of 30 cases), the phase fault that keeps the first code of its run fails it too (7 cases), the interpolator unit wired to the wrong code bit fails `pi_step_max_tt` (60.2 ps), the boost-wiring fault `model_eye_slow` (22.6 mV at ss), the swapped pump `clkrx_skew_settled` on the drawn block's settle (188.1 to 281.9 ps), and the missing contact in the drawn charge pump fails LVS of the drawn block. `signoff/pending` lists every open item with its reason, best figure and attempts, among them the CI cost, 153.9 CPU-minutes in the CI run of commit c11a7f0 against the 150 allowed. `doc/datasheet.rst` gives every figure with its run, the lanes at the fixed pad phase (section 4.4), the interpolator (section 5.6), phase training (section 6.7) and the CPU cost of every bench (section 9).
 
